@@ -1,0 +1,10 @@
+* demux14: CML 1:4 demultiplexer from two demux12 levels
+.subckt demux14 dp dn ck4p ck4n ck2p ck2n q0p q0n q1p q1n q2p q2n q3p q3n ibias vcc gnd it4=0.6m it2=0.4m
+
+* 8 Gb/s to two 4 Gb/s streams, a (earlier bit) and b (later bit)
+XD4 dp dn ck4p ck4n ap an bp bn ibias vcc gnd demux12 itail={it4}
+
+* 4 Gb/s to 2 Gb/s; q0..q3 hold the four bits in order of arrival
+XD2A ap an ck2p ck2n q0p q0n q2p q2n ibias vcc gnd demux12 itail={it2}
+XD2B bp bn ck2p ck2n q1p q1n q3p q3n ibias vcc gnd demux12 itail={it2}
+.ends demux14

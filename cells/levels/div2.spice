@@ -1,0 +1,24 @@
+* div2: CML divide-by-two, in-phase and quadrature outputs
+
+* latch loop, outputs at L1 (the 1 GHz stage feeds cml2cmos directly)
+.subckt div2_l1 ckp ckn ip in qp qn ibias vcc gnd itail=1.2m
+
+* latch i, open while ckp is high; its output toggles on the rising clock
+XLI qn qp ckp ckn ip in ibias vcc gnd cml_latch itail={itail}
+
+* latch q, open while ckp is low; its output toggles on the falling clock
+XLQ ip in ckn ckp qp qn ibias vcc gnd cml_latch itail={itail}
+.ends div2_l1
+
+* same loop with followers, outputs at L2 to clock the next stage
+.subckt div2 ckp ckn ip in qp qn ibias vcc gnd itail=1.2m iefi=0.5m iefq=0.5m
+XDIV ckp ckn ilp iln qlp qln ibias vcc gnd div2_l1 itail={itail}
+XEI ilp iln ip in ibias vcc gnd emfol ief={iefi}
+XEQ qlp qln qp qn ibias vcc gnd emfol ief={iefq}
+
+* wire est
+C1 ip gnd 30f
+C2 in gnd 30f
+C3 qp gnd 30f
+C4 qn gnd 30f
+.ends div2

@@ -1,0 +1,131 @@
+* summer: CML summer, degenerated main pair and three signed tail taps (h2, h3, h4)
+* MOS junction areas come from the kit model (pre_layout).
+
+* code bit to tail gate: gon = vbn when b = 1, goff = vbn when b = 0, else ground
+.subckt summer_gate b gon goff ibias vdd gnd
+XMip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMin bb b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMpa ibias b gon gnd sg13_lv_nmos w=0.3u l=0.13u
+XMpd gon bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMqa ibias bb goff gnd sg13_lv_nmos w=0.3u l=0.13u
+XMqd goff b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+.ends summer_gate
+
+* one DAC bit: its units go to the straight pair (ep), the crossed pair (en) or the balanced pair (ec)
+.subckt summer_bit b s sb ep en ec ibias vdd gnd units=1
+XMip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMin bb b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* gp = vbn when b and not s
+XMp1 ibias b p1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMp2 p1 sb gp gnd sg13_lv_nmos w=0.3u l=0.13u
+XMp3 gp bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMp4 gp s gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* gn = vbn when b and s
+XMn1 ibias b n1 gnd sg13_lv_nmos w=0.3u l=0.13u
+XMn2 n1 s gn gnd sg13_lv_nmos w=0.3u l=0.13u
+XMn3 gn bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMn4 gn sb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* gc = vbn when not b
+XMc1 ibias bb gc gnd sg13_lv_nmos w=0.3u l=0.13u
+XMc2 gc b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* unit 6.4 uA, 1 mV on the load; L = 2u for matching and output resistance
+XMdp ep gp gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
+XMdn en gn gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
+XMdc ec gc gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
+.ends summer_bit
+
+* signed tail tap: the sign bit sends each bit's units to the straight or the crossed pair
+.subckt summer_tap dp dn xp xn ec b0 b1 b2 b3 b4 b5 s ibias vdd gnd
+* straight pair: d = 1 pulls outp down, so a positive code subtracts
+XQp1 xp dp ep gnd npn13G2 Nx=1
+XQp2 xn dn ep gnd npn13G2 Nx=1
+
+* crossed pair
+XQn1 xn dp en gnd npn13G2 Nx=1
+XQn2 xp dn en gnd npn13G2 Nx=1
+
+XMsi sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMsn sb s gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+
+* 63 units full scale
+X0 b0 s sb ep en ec ibias vdd gnd summer_bit units=1
+X1 b1 s sb ep en ec ibias vdd gnd summer_bit units=2
+X2 b2 s sb ep en ec ibias vdd gnd summer_bit units=4
+X3 b3 s sb ep en ec ibias vdd gnd summer_bit units=8
+X4 b4 s sb ep en ec ibias vdd gnd summer_bit units=16
+X5 b5 s sb ep en ec ibias vdd gnd summer_bit units=32
+
+* wire est
+C1 ep gnd 5f
+C2 en gnd 5f
+.ends summer_tap
+
+.subckt summer inp inn outp outn d2p d2n d3p d3n d4p d4n
++ tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6
++ tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6
++ tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6
++ mute ibias vcc vdd gnd
+
+* loads: 160 ohm, 1 mV per DAC unit; 3.7 mA total puts the common mode near vcc - 0.3 V
+XRLp vcc outp gnd rppd w=6u l=3.44u
+XRLn vcc outn gnd rppd w=6u l=3.44u
+
+* main pair, 1.25 mA a side near peak fT
+XQ1 outn inp e1 gnd npn13G2 Nx=1
+XQ2 outp inn e2 gnd npn13G2 Nx=1
+* degeneration: 75 ohm a side plus the device's own 50 ohm sets a gain near 1.25
+XRe1 e1 t gnd rppd w=4u l=0.89u
+XRe2 e2 t gnd rppd w=4u l=0.89u
+* headroom drop: the tail drain sits near 0.65 V with the pair's emitters at vcc - 0.3 - VBE
+XRs t tm gnd rppd w=8u l=6.5u
+* tail 2.45 mA
+XMt tm gmain gnd gnd sg13_lv_nmos w=54u l=0.5u ng=8
+
+* mute dummy pair, a copy of the main pair with its bases at vq
+XQ3 outn vq e3 gnd npn13G2 Nx=1
+XQ4 outp vq e4 gnd npn13G2 Nx=1
+XRe3 e3 t2 gnd rppd w=4u l=0.89u
+XRe4 e4 t2 gnd rppd w=4u l=0.89u
+XRs2 t2 tm2 gnd rppd w=8u l=6.5u
+XMt2 tm2 gmute gnd gnd sg13_lv_nmos w=54u l=0.5u ng=8
+Xmute mute gmute gmain ibias vdd gnd summer_gate
+
+* tap cascodes: keep the tap pairs' VCE low; bases at vq = vcc - 0.27 V
+XQc1 outp vq xp gnd npn13G2 Nx=1
+XQc2 outn vq xn gnd npn13G2 Nx=1
+
+* balanced pair for the unused DAC current of all three taps
+XQu1 xp vm ec gnd npn13G2 Nx=1
+XQu2 xn vm ec gnd npn13G2 Nx=1
+
+* cascode bases: vq = vcc - 0.27 V, 75 uA string
+XRq vcc vq gnd rppd w=1u l=13.6u
+XQb1 vq vq vb gnd npn13G2 Nx=1
+XQb2 vb vb vs gnd npn13G2 Nx=1
+XMb vs ibias gnd gnd sg13_lv_nmos w=2u l=0.5u
+XCq vq vcc cap_cmim w=10u l=10u
+
+* balanced pair bases: vm = vcc - VBE, the high level of the tap inputs, so ec sits with ep and en
+XQm1 vcc vcc vm gnd npn13G2 Nx=1
+XQm2 vm vm vs2 gnd npn13G2 Nx=1
+XMm vs2 ibias gnd gnd sg13_lv_nmos w=1u l=0.5u
+
+* taps
+Xt2 d2p d2n xp xn ec tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6 ibias vdd gnd summer_tap
+Xt3 d3p d3n xp xn ec tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6 ibias vdd gnd summer_tap
+Xt4 d4p d4n xp xn ec tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 ibias vdd gnd summer_tap
+
+* wire est
+C1 outp gnd 10f
+C2 outn gnd 10f
+C3 t gnd 5f
+C4 xp gnd 5f
+C5 xn gnd 5f
+C6 e1 gnd 5f
+C7 e2 gnd 5f
+C8 ec gnd 5f
+.ends summer

@@ -1,0 +1,1 @@
+"""korspec bench and measurement code."""

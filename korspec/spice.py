@@ -1,0 +1,89 @@
+"""Running ngspice decks and reading what they write."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit_text():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.exists():
+            raise SpiceError(f"missing OSDI model {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="deck.sp", timeout=3600, kit=True):
+    """Write DECK (text) into FOLDER and run ngspice in batch mode there.
+
+    Returns ngspice's output. Raises SpiceError when ngspice fails, times out
+    or reports an error, so that a failed simulation is never read as a pass.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if kit:
+        (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / name).write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {folder / name}") from exc
+    out = proc.stdout + proc.stderr
+    (folder / (name + ".log")).write_text(out)
+    bad = [l for l in out.splitlines()
+           if re.search(r"\b(error|fatal|singular matrix|timestep too small|aborted)\b", l, re.I)
+           and "no error" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join((bad or out.splitlines())[-15:])
+        raise SpiceError(f"ngspice failed in {folder / name} (exit {proc.returncode}):\n{tail}")
+    return out
+
+
+def figures(text):
+    """Read 'name = number' lines (ngspice meas and echo output)."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", line)
+        if m:
+            found[m.group(1).lower()] = float(m.group(2))
+    return found
+
+
+def read_wrdata(path, names):
+    """Read a file written by 'wrdata' with wr_singlescale and wr_vecnames set.
+
+    Returns a dict of numpy arrays: 'time' (or the scale) and each of NAMES.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"missing waveform file {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SpiceError(f"empty waveform file {path}")
+    if len(header) != data.shape[1]:
+        raise SpiceError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    columns = {h.lower(): data[:, i] for i, h in enumerate(header)}
+    out = {"time": data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise SpiceError(f"{path}: no column {name} (has {', '.join(header[:8])} ...)")
+        out[name] = columns[key]
+    return out

@@ -1,0 +1,81 @@
+# Block interfaces
+
+Every cell of the slice keeps to the levels, bias and port orders on this page, so
+that cells drawn and tuned apart connect without glue. Numbers are at the typical
+corner unless a corner is named.
+
+## Supplies and bias
+
+| net | value | used by |
+|---|---|---|
+| `vcc` | 2.5 V (2.375 to 2.625 V) | all HBT CML, termination bias, cml2cmos input side |
+| `vdd` | 1.2 V (1.14 to 1.26 V) | code inputs, switches, cml2cmos output side, CMOS tree |
+| `gnd` | 0 V | one ground for both supplies |
+| `ibias` (net `vbn`) | about 0.58 V | gate of every NMOS tail source |
+
+The bench feeds 100 uA into the `bias` cell's `iref` pin. The cell mirrors it
+into one gate line, `vbn`, which every block takes on its `ibias` port. A tail
+source is an `sg13_lv_nmos` with L = 0.5 um, and it carries 40 uA for each um
+of width (W = 25 um for 1 mA). Tails sit at about 0.35 to 0.7 V, where an NMOS
+stays in saturation with 0.2 V to spare and no thin-oxide terminal sees more
+than 1.32 V. The `bias` cell also makes `vtt`, the termination's common mode.
+
+## CML levels
+
+| level | common mode | swing | carried by |
+|---|---|---|---|
+| L1 | vcc - 0.15 V | 0.3 V single-ended (0.6 Vppd) | latch, mux and slicer outputs; latch data inputs; mux data inputs |
+| L2 | L1 - one VBE (about 1.45 V) | 0.3 V single-ended | every clock input; mux select; summer tap inputs |
+
+An `emfol` cell (an emitter-follower pair) takes L1 to L2. `clkbuf` and `div2`
+deliver their clocks at L2. A `cml_latch` is transparent while `ckp` > `ckn`
+and holds while `ckp` < `ckn`. A logic 1 is `p` above `n`, from the pad
+(`padp` above `padn`) to the demultiplexer outputs; no block inverts.
+
+The analog path has its own levels. The termination centre `vtt` and the CTLE
+input sit near 1.7 V. The CTLE and summer outputs have a common mode of about
+vcc - 0.3 V and are linear over the eye they carry.
+
+## Clocking
+
+The bench's CK8 (8 GHz, differential, 50 ohm per side) enters `clkbuf`. The even
+phase (E) samples on the falling edge of `ck8p`: its slicers take `ckp = ck8p`,
+so they track while `ck8p` is high and hold while it is low. The odd phase (O)
+takes the clock swapped. Each retime latch is open while its own slicers hold.
+The h1 mux of one phase is selected by the other phase's retime output.
+
+## Codes
+
+Code pins are static sg13_lv logic levels (0 or vdd), one port a bit, least
+significant bit first. Until the logic exists, the lane bench drives them.
+
+| code | pins | meaning |
+|---|---|---|
+| termination trim | `code0..code4` | 2 % of 100 ohm a step around the middle code 16 |
+| CTLE boost | `boost0..boost2` | switched degeneration capacitance |
+| slicer threshold | `thr0..thr7` magnitude, `thr8` sign (1 = negative) | 2 mV a code at the slicer input, data and error slicers alike |
+| slicer range | `range` | 0: data slicer, +-200 mV; 1: error slicer, +-400 mV |
+| tail tap k | `tapK_0..tapK_5` magnitude, `tapK_6` sign (1 = negative) | 1 mV a code at the summer output; the sign bit swaps the tap pair |
+| summer mute | `mute` | 1: main pair replaced by its balanced dummy (offset trim) |
+
+## Port orders
+
+| cell | ports |
+|---|---|
+| `bias` | iref vbn vtt vcc vdd gnd |
+| `rxpad` | pad vcc gnd |
+| `term` | padp padn vtt code0 code1 code2 code3 code4 vcc vdd gnd |
+| `ctle` | inp inn outp outn boost0 boost1 boost2 ibias vcc vdd gnd |
+| `summer` | inp inn outp outn d2p d2n d3p d3n d4p d4n tap2_0 .. tap2_6 tap3_0 .. tap3_6 tap4_0 .. tap4_6 mute ibias vcc vdd gnd |
+| `slicer` | inp inn ckp ckn qp qn thr0 .. thr8 range ibias vcc vdd gnd |
+| `h1mux` | ap an bp bn selp seln outp outn ibias vcc gnd (select high passes a) |
+| `cml_latch` | dp dn ckp ckn qp qn ibias vcc gnd |
+| `emfol` | inp inn outp outn ibias vcc gnd |
+| `clkbuf` | ckinp ckinn ckp ckn ibias vcc gnd |
+| `cml2cmos` | inp inn out ibias vcc vdd gnd |
+| `cmos_latch` | d clk q vdd gnd |
+| `cmos_div2` | clk q qb vdd gnd |
+
+Wire loads are estimated until a block is drawn: 5 fF on a net inside a cell,
+10 fF on a cell output that stays local, and 30 fF a side on a clock net that
+crosses the slice. They are plain capacitors marked `wire est` in each netlist.
