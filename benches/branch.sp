@@ -7,12 +7,13 @@
 .include cells/levels/cmos_tree_lane.spice
 
 * clock phase: delay of the 1 GHz clock's falling crossing after the start of bit 0
-.param tph=250p tstop=180n
+.param tph=200p tstop=90n
 
-* supplies, split so each group's energy can be read
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
-Vref vref 0 {vcc}
+* supplies ramp up in 2 ns from zero, which also starts the dividers from power-up;
+* a full-supply operating point failed at cold (HBT self-heating limiter took NaN)
+Vcc vcc 0 pwl(0 0 2n {vcc})
+Vdd vdd 0 pwl(0 0 2n {vdd})
+Vref vref 0 pwl(0 0 2n {vcc})
 Vcc_c vcc vcc_c 0
 Vdd_c vdd vdd_c 0
 Vdd_b vdd vdd_b 0
@@ -20,7 +21,7 @@ Vdd_d vdd vdd_d 0
 Vdd_l vdd vdd_l 0
 
 * bias: 100 uA into a mirror diode, as the bias cell does
-Iref vdd vbn 100u
+Iref vdd vbn pwl(0 0 2n 100u)
 XMB vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u
 
 * PRBS7 at L1 (vcc high, vcc - 0.3 V low), 20 ps edges, 50 ohm a side
@@ -93,23 +94,25 @@ Cck ck250 0 5f
 .tran 10p {tstop}
 .control
 run
-let vhalf = mean(v(vdd))/2
+let vhalf = v(vdd)[length(time)-1]/2
 let tsettle = 20n
-let nw = 40
+let tend = time[length(time)-1]
+let np = 16
 
 * energy per bit of the 2 Gb/s line (branch) and of the 16 Gb/s slice (dividers, loads)
-meas tran ib avg i(Vdd_b) from=$&tsettle to=$&tstop
-meas tran idv avg i(Vdd_d) from=$&tsettle to=$&tstop
-meas tran ild avg i(Vdd_l) from=$&tsettle to=$&tstop
-meas tran icc avg i(Vcc_c) from=$&tsettle to=$&tstop
-meas tran idc avg i(Vdd_c) from=$&tsettle to=$&tstop
-let vddv = mean(v(vdd))
+meas tran ib avg i(Vdd_b) from=$&tsettle to=$&tend
+meas tran idv avg i(Vdd_d) from=$&tsettle to=$&tend
+meas tran ild avg i(Vdd_l) from=$&tsettle to=$&tend
+meas tran icc avg i(Vcc_c) from=$&tsettle to=$&tend
+meas tran idc avg i(Vdd_c) from=$&tsettle to=$&tend
+let vddv = v(vdd)[length(time)-1]
 let e_branch_pj = ib*vddv/2e9*1e12
 let e_div_pj = idv*vddv/16e9*1e12
 let e_load_pj = ild*vddv/16e9*1e12
 
 * words: sample q0..q7 midway between ck250 rising edges
 meas tran tw when v(ck250)=$&vhalf fall=6
+let nw = floor((tend - tw)/4n)
 let nb = nw*8
 let r = vector(nb)
 let k = 0
@@ -150,6 +153,178 @@ let bits = nb
 echo errors = $&errors
 echo bits = $&bits
 echo offset = $&lat
+
+* first 1:2: pairs (b earlier, a later) sampled midway between ck1 rising edges
+meas tran tf1 when v(xt.ck1)=$&vhalf fall=8
+let r1 = vector(2*np)
+let k = 0
+while k lt np
+  let ts = tf1 + k*1n
+  meas tran qs find v(xt.xb0.b) at=$&ts
+  let r1[2*k] = qs gt vhalf
+  meas tran qs find v(xt.xb0.a) at=$&ts
+  let r1[2*k+1] = qs gt vhalf
+  let k = k + 1
+end
+let e1 = 2*np
+let lat1 = 0
+let L = 0
+while L lt 127
+  let e = mean(abs(r1 - s[L, L+2*np-1]))*2*np
+  if e lt e1
+    let e1 = e
+    let lat1 = L
+  end
+  let L = L + 1
+end
+echo first12_errors = $&e1
+
+* set-up and hold at the first 1:2, as clock phase it can lose each way, from crossing times:
+* set-up is the time from the capture latch's last output crossing to its closing clock edge;
+* hold is the time from that edge to the next crossing of d plus the latch's transparent
+* d-to-q delay for that direction (the next bit would reach q by then)
+let dv = vector(400)
+let nd = 0
+let m = 1
+let tprev = 0
+while m lt 400
+  meas tran tx when v(c0)=$&vhalf cross=$&m
+  if tx le tprev
+    break
+  end
+  let dv[nd] = tx
+  let nd = nd + 1
+  let tprev = tx
+  let m = m + 1
+end
+let tdv = dv[0, nd-1]
+let t0 = tdv[0] + 30p
+meas tran dfirst find v(c0) at=$&t0
+let d0 = dfirst gt vhalf
+let setup_ps = 1
+let hold_ps = 1
+let tsu_ps = 0
+foreach ph 0 1
+  if $ph eq 0
+    set ckn = xt.ck1
+    set qn = xt.xb0.1mb
+  else
+    set ckn = xt.xb0.ck1b
+    set qn = xt.xb0.1ma
+  end
+  let qv = vector(400)
+  let nq = 0
+  let m = 1
+  let tprev = 0
+  while m lt 400
+    meas tran tx when v($qn)=$&vhalf cross=$&m
+    if tx le tprev
+      break
+    end
+    let qv[nq] = tx
+    let nq = nq + 1
+    let tprev = tx
+    let m = m + 1
+  end
+  let tqv = qv[0, nq-1]
+  let sr = 0
+  let nr = 0
+  let sf = 0
+  let nf = 0
+  let i = 0
+  while i lt nd
+    let ti = tdv[i]
+    meas tran cl find v($ckn) at=$&ti
+    if cl gt vhalf
+      let dq = tqv - ti
+      let dmin = vecmin(dq + (dq le 0)*1)
+      if dmin lt 300p
+        if (d0 + i) % 2 eq 1
+          let sr = sr + dmin
+          let nr = nr + 1
+        else
+          let sf = sf + dmin
+          let nf = nf + 1
+        end
+      end
+    end
+    let i = i + 1
+  end
+  let dqr = sr/nr
+  let dqf = sf/nf
+  if dqr gt tsu_ps
+    let tsu_ps = dqr
+  end
+  if dqf gt tsu_ps
+    let tsu_ps = dqf
+  end
+  meas tran tc0 when v($ckn)=$&vhalf fall=8
+  let npc = floor((tend - tc0)/1n) - 1
+  let k = 0
+  while k lt npc
+    let tc = tc0 + k*1n
+    let dq = tc - tqv
+    let su = vecmin(dq + (dq le 0)*1)
+    if su lt setup_ps
+      let setup_ps = su
+    end
+    let dd = tdv - tc
+    let dn = vecmin(dd + (dd le 0)*1)
+    if dn lt 1
+      let tn = tc + dn + 30p
+      meas tran dvn find v(c0) at=$&tn
+      if dvn gt vhalf
+        let ho = dn + dqr
+      else
+        let ho = dn + dqf
+      end
+      if ho lt hold_ps
+        let hold_ps = ho
+      end
+    end
+    let k = k + 1
+  end
+end
+* clock to q of the first 1:2: ck1 rising to a and b
+meas tran tr0 when v(xt.ck1)=$&vhalf rise=8
+let tcq_ps = 0
+foreach qn xt.xb0.a xt.xb0.b
+  let m = 1
+  let tprev = 0
+  while m lt 400
+    meas tran tx when v($qn)=$&vhalf cross=$&m
+    if tx le tprev
+      break
+    end
+    let dt1 = tx - tr0
+    let dcq = dt1 - floor(dt1/1n)*1n
+    if tx gt tr0
+      if dcq gt tcq_ps
+        let tcq_ps = dcq
+      end
+    end
+    let tprev = tx
+    let m = m + 1
+  end
+end
+let tcq_ps = tcq_ps*1e12
+let tsu_ps = tsu_ps*1e12
+echo tcq_ps = $&tcq_ps
+echo tsu_ps = $&tsu_ps
+
+* stress: follower VCE, the highest thin-oxide gate, the tree's outputs
+let vce_max = vecmax(v(vcc_c) - v(xc0.ep))
+echo vce_max = $&vce_max
+meas tran vgate_max max v(xc0.gp)
+meas tran vck_max max v(xt.ck1)
+meas tran vq_max max v(q0)
+
+let setup_ps = setup_ps*1e12
+let hold_ps = hold_ps*1e12
+echo setup_ps = $&setup_ps
+echo hold_ps = $&hold_ps
+
+* energy
 print e_branch_pj e_div_pj e_load_pj ib idv ild icc idc
 .endc
 .end

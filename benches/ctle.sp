@@ -11,6 +11,8 @@
 
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
+* the ctle's own vcc source, for its current
+Vvccc vccc 0 {vcc}
 Iref vcc iref 100u
 XB iref vbn vtt vcc vdd 0 bias
 
@@ -33,7 +35,7 @@ Vt3 t3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
 Vt4 t4 0 {vdd*(floor(tcode/16)-2*floor(tcode/32))}
 
 * ctle
-XC padp padn outp outn k0 k1 k2 vbn vcc vdd 0 ctle
+XC padp padn outp outn k0 k1 k2 vbn vccc vdd 0 ctle
 Vk0 k0 0 {vdd*(floor(bcode/1)-2*floor(bcode/2))}
 Vk1 k1 0 {vdd*(floor(bcode/2)-2*floor(bcode/4))}
 Vk2 k2 0 {vdd*(floor(bcode/4)-2*floor(bcode/8))}
@@ -43,15 +45,20 @@ Vdl dl 0 {vcc-1.05}
 XSE outp outn sep sen dl dl dl dl dl dl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vcc vdd 0 summer
 XSO outp outn sop son dl dl dl dl dl dl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vcc vdd 0 summer
 
+* The operating point with both summers stalls at typ without this (a NaN in
+* the HBT self-heating during the first Newton steps); 1 G to ground is
+* far above every node's own impedance.
+.option rshunt=1e9
+
 .control
 op
 let out_cm_v = (v(outp)+v(outn))/2
 let vtt_v = v(vtt)
-let ctle_ma = -1000*(i(vvcc)) 
+let ctle_ma = -1000*i(vvccc)
 let vce1 = v(outn)-v(xc.e1)
 let vce2 = v(outp)-v(xc.e2)
 let tail_vd = v(xc.t1)
-print out_cm_v vtt_v vce1 vce2 tail_vd
+print out_cm_v vtt_v ctle_ma vce1 vce2 tail_vd
 ac dec 50 1meg 40g
 let gdb = db((v(outp)-v(outn))/(v(padp)-v(padn)))
 meas ac gdc find gdb at=10meg

@@ -10,6 +10,8 @@
 * supplies, one ammeter a block under test
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
+Rm1 vdd vmid 10k
+Rm2 vmid 0 10k
 Vide vcc vcc_de 0
 Vido vcc vcc_do 0
 
@@ -37,8 +39,8 @@ XL8a2 dh dl ck8p ck8n l8a2p l8a2n vbn vcc 0 cml_latch itail=1.2m
 XL8a3 dh dl ck8n ck8p l8a3p l8a3n vbn vcc 0 cml_latch itail=1.2m
 XL8b0 dh dl ck8p ck8n l8b0p l8b0n vbn vcc 0 cml_latch itail=0.8m
 XL8b1 dh dl ck8n ck8p l8b1p l8b1n vbn vcc 0 cml_latch itail=0.8m
-XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn vbn vcc 0 div2 itail=1.2m iefi=0.8m iefq=0.8m
-XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn vbn vcc 0 div2 itail=0.6m iefi=0.3m iefq=0.8m
+XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn vbn vcc 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
+XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
 XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn vbn vcc 0 div2_l1 itail=0.4m
 XC1I ck1ip ck1in c1i vbn vcc vdd 0 cml2cmos
 XC1Q ck1qp ck1qn c1q vbn vcc vdd 0 cml2cmos
@@ -219,8 +221,8 @@ let tx = tl - 450p
 meas tran tr when v(ck2qp)=v(ck2qn) rise=1 td=$&tx
 let t_line_ps = 1e12 * (tl - tr)
 meas tran tq when v(ck1qp)=v(ck1qn) cross=1 td=$&tr
-meas tran tqc when v(c1q)=0.5*{vdd} cross=1 td=$&tr
-meas tran tlc when v(ce0)=0.5*{vdd} cross=1 td=10n
+meas tran tqc when v(c1q)=v(vmid) cross=1 td=$&tq
+meas tran tlc when v(ce0)=v(vmid) cross=1 td=$&tl
 let t_ck1q_ps = 1e12 * (tq - tr)
 let t_ck1q_cmos_ps = 1e12 * (tqc - tr)
 let t_line_cmos_ps = 1e12 * (tlc - tr)

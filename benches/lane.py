@@ -6,6 +6,7 @@ SIGNOFF_CORNER set), or by hand with the same variables.
 """
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -28,6 +29,8 @@ LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch"
 PRBS_SEED = 0x5A          # victim PRBS7 start state
 AGGRESSOR_ORDER = 9       # aggressor runs PRBS9 from its own seed
 AGGRESSOR_SEED = 0x1C3
+START = 1e-9            # transmitter's first edge
+CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 40          # bias, dividers and AC coupling settle before the compared bits
 COMPARED_BITS = 168       # at least 127 PRBS7 bits reach the demultiplexer outputs
 TAIL_BITS = 56            # demultiplexer latency
@@ -37,6 +40,7 @@ TAP_MAX = 63
 THR_DATA_MAX = 100
 THR_ERR_MAX = 200
 PARK_CODE = 100           # dummy slicer threshold, parked at full scale
+BOOST = 4                 # CTLE boost code
 
 # supply groups of rx_slice, with the multiplier that takes the lane's carried
 # CMOS branch to the whole tree (eight data branches and the error branch)
@@ -114,15 +118,14 @@ def code_levels(codes, vdd):
     return levels
 
 
-def nrz_source(name, node_p, node_n, pattern, t0, vcm=0.0, swing=0.8):
-    """Differential transmitter: 1.6 V EMF peak to peak behind 50 ohm a side, 20 ps edges,
-    so 800 mVppd reach a matched load."""
-    pts_p = pwl.nrz(pattern, UI, 20e-12, vcm + swing / 2, vcm - swing / 2, t0)
-    pts_n = [(t, 2 * vcm - v) for t, v in pts_p]
-    return (f"V{name}p {name}_ep 0 {pwl.spice_pwl(pts_p)}\n"
-            f"V{name}n {name}_en 0 {pwl.spice_pwl(pts_n)}\n"
-            f"R{name}p {name}_ep {node_p} 50\n"
-            f"R{name}n {name}_en {node_n} 50\n")
+def nrz_source(name, node_p, node_n, pattern, start):
+    """One side pair of a transmitter EMF: +-0.4 V a side, 20 ps edges, so that
+    800 mVppd reach a matched load through txside's 50 ohm a side. Each starts at
+    its mid level, because the operating point charges the AC-coupling capacitors."""
+    points = pwl.nrz(pattern, UI, 20e-12, 0.4, -0.4, start=start, initial=0.0)
+    negative = np.column_stack([points[:, 0], -points[:, 1]])
+    return (pwl.source_line(f"V{name}p", node_p, "0", points) + "\n"
+            + pwl.source_line(f"V{name}n", node_n, "0", negative) + "\n")
 
 
 def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
@@ -135,26 +138,21 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
             lines.append(f".include {path}")
     lines.append(f".include {ROOT / 'benches/parts/channel.spice'}")
 
-    # transmitter, AC coupling, transmit pads
-    lines.append(nrz_source("tx", "txo_p", "txo_n", victim, 0.0))
-    lines.append(nrz_source("ag", "ago_p", "ago_n", aggressor, 0.0))
-    for side in ("p", "n"):
-        lines.append(f"Cac_tx{side} txo_{side} ch_t{side} 100n")
-        lines.append(f"Cac_ag{side} ago_{side} ch_a{side} 100n")
-        lines.append(f"Cpad_tx{side} ch_t{side} 0 200f")
-        lines.append(f"Cpad_ag{side} ch_a{side} 0 200f")
+    # transmitter, transmit pads and AC coupling, channel, aggressor far end
+    lines.append(nrz_source("tx", "tx_p", "tx_n", victim, START))
+    lines.append(nrz_source("ag", "ag_p", "ag_n", aggressor, START))
+    lines.append("Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside")
     lines.append("Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel")
-    # aggressor far end: its own receiver, modelled as 50 ohm a side and 200 fF of pad
-    for side in ("p", "n"):
-        lines.append(f"Rag_rx{side} agr_{side} agr_cm 50")
-        lines.append(f"Cag_rx{side} agr_{side} 0 200f")
-    lines.append("Cag_cm agr_cm 0 10p")
+    lines.append("Xag agr_p agr_n 0 farterm")
 
-    # clock: 8 GHz, 20 ps edges, 50 ohm a side, AC-coupled
-    period = 2 * UI
-    width = period / 2 - 20e-12
-    lines.append(f"Vckp ck_ep 0 PULSE(-0.4 0.4 {ck_delay:.4e} 20p 20p {width:.4e} {period:.4e})")
-    lines.append(f"Vckn ck_en 0 PULSE(0.4 -0.4 {ck_delay:.4e} 20p 20p {width:.4e} {period:.4e})")
+    # clock: 8 GHz, 20 ps edges, 50 ohm a side, AC-coupled; it starts at its mid
+    # level so the coupling capacitors hold no offset
+    cycles = int(tstop / (2 * UI)) + 2
+    clock = pwl.nrz([1, 0] * cycles, UI, 20e-12, 0.4, -0.4, start=CK_START + ck_delay,
+                    initial=0.0)
+    lines.append(pwl.source_line("Vckp", "ck_ep", "0", clock))
+    lines.append(pwl.source_line("Vckn", "ck_en", "0",
+                                 np.column_stack([clock[:, 0], -clock[:, 1]])))
     lines.append("Rckp ck_ep ck_op 50\nRckn ck_en ck_on 50")
     lines.append("Cckp ck_op ck8p 10p\nCckn ck_on ck8n 10p")
 
@@ -173,20 +171,244 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
             conn.append(port)
     lines.append("Xrx " + " ".join(conn) + " rx_slice")
 
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2")
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
+    # rshunt: the summer's DAC gate nodes stall the operating point without it
     lines.append(".control")
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=7")
-    lines.append(f"tran 0.5p {tstop:.4e} 0 1p")
+    lines.append(f"tran 1p {tstop:.4e} 0 2p")
     lines.append("wrdata " + wrfile + " " + " ".join(probes))
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
+def crossings(t, v, rising=True):
+    """Times at which V crosses zero, interpolated; rising or falling."""
+    s = np.sign(v)
+    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
+        np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def diff(w, p, n):
+    return w[p] - w[n]
+
+
+PROBES = {
+    "se": ("v(xrx.sep)", "v(xrx.sen)"),
+    "so": ("v(xrx.sop)", "v(xrx.son)"),
+    "cks": ("v(xrx.cksp)", "v(xrx.cksn)"),
+    "ck2": ("v(xrx.c2qp)", "v(xrx.c2qn)"),
+    "err": ("v(xrx.erp)", "v(xrx.ern)"),
+}
+LINES = [f"l{k}" for k in range(8)]
+# lines 0-3 carry the even phase, 4-7 the odd, each in order of arrival
+LINE_ORDER = [0, 2, 4, 6, 1, 3, 5, 7]
+BRANCH_ORDER = list(range(8))
+CMOS = [f"q{k}" for k in range(8)]
+
+
+def probe_list():
+    names = [n for pair in PROBES.values() for n in pair]
+    names += [f"v(xrx.{l}p)" for l in LINES] + [f"v(xrx.{l}n)" for l in LINES]
+    names += [f"v({q})" for q in CMOS] + ["v(ck250)", "v(xrx.cm0)", "v(xrx.xtree.ck1)"]
+    names += [f"i(v{name})" for name in SUPPLIES]
+    return names
+
+
+def termination_code(cfg, folder):
+    """Every trim code of the termination at this corner, 1 mA differential test
+    current; the code nearest 100 ohm (the bench's stand-in for the calibration loop)."""
+    lines = ["* termination codes", f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    for code in range(32):
+        pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
+        lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
+        lines.append(f"I{code} pn{code} pp{code} 1m")
+    lines += [".options rshunt=1e9", ".control", "op"]
+    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
+    lines += [".endc", ".end", ""]
+    out = spice.run("\n".join(lines), folder, "term.sp")
+    values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", out, re.M)
+    ohms = {int(c): float(v) / 1e-3 for c, v in values}
+    if sorted(ohms) != list(range(32)):
+        raise LaneError(f"termination sweep read {len(ohms)} of 32 codes")
+    code = min(ohms, key=lambda c: abs(ohms[c] - 100.0))
+    return code, ohms[code], ohms[16]
+
+
+def pulse_response(cfg, codes, folder):
+    """Single one among zeros, aggressor quiet: cursors at the even summer."""
+    position = 24
+    pattern = np.zeros(position + 40, dtype=int)
+    pattern[position] = 1
+    quiet = np.zeros_like(pattern)
+    tstop = START + len(pattern) * UI
+    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt")
+    spice.run(text, folder, "pulse.sp")
+    w = spice.read_wrdata(folder / "pulse.txt", probe_list()[:6])
+    t = w["time"]
+    v = diff(w, *PROBES["se"])
+    sent = START + position * UI
+    before = (t > sent - 6 * UI + 0.3e-9) & (t < sent + 0.3e-9)
+    base = float(np.mean(v[before]))
+    window = (t > sent) & (t < sent + 3e-9)
+    peak = float(t[window][np.argmax(v[window])])
+    cursor = {k: (float(np.interp(peak + k * UI, t, v)) - base) / 2 for k in range(-1, 5)}
+    ck = diff(w, *PROBES["cks"])
+    falls = crossings(t, ck, rising=False)
+    falls = falls[falls > START]
+    if cursor[0] <= 0 or falls.size == 0:
+        raise LaneError(f"no pulse or no slicer clock at the even summer (h0 = {cursor[0]:.4f} V)")
+    # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
+    delay = float((falls[0] - CK_START - UI) % (2 * UI))
+    return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
+                edge=float(falls[0]))
+
+
+def choose_codes(cursor, term):
+    h1 = cursor[1]
+    thr = int(round(h1 / THR_LSB))
+    taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
+    return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
+                thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
+
+
 def main():
     started = time.process_time()
     cfg = settings()
-    print(f"lane corner {cfg['corner']}")
-    raise LaneError("lane bench not complete yet")
+    folder = cfg["folder"]
+    print(f"lane corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
+
+    # termination code at this corner
+    term, rdiff, raw = termination_code(cfg, folder)
+    print(f"term_code = {term}")
+    print(f"rdiff_ohm = {rdiff:.1f}")
+    print(f"rdiff_mid_ohm = {raw:.1f}")
+
+    # pulse response with taps off and thresholds at zero
+    zero = dict(term=term, boost=BOOST, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0,
+                thr_d=PARK_CODE, tap2=0, tap3=0, tap4=0)
+    pulse = pulse_response(cfg, zero, folder)
+    cur = pulse["cursor"]
+    print("pulse response at the even summer, from this corner's transistors:")
+    for k in range(-1, 5):
+        print(f"h{k}_mv = {cur[k] * 1e3:.2f}".replace("h-1", "hpre"))
+    codes = choose_codes(cur, term)
+    print("codes computed by this bench by zero-forcing the pulse response "
+          "(until the logic finds them on the model):")
+    for name in ("term", "boost", "thr_ep", "thr_en", "thr_x", "tap2", "tap3", "tap4"):
+        print(f"  {name} {codes[name]}")
+
+    # sampling phase: slicer falling edge at the summer's pulse peak
+    ck_delay = float((pulse["peak"] - pulse["edge"]) % UI)
+    print(f"clock_delay_ps = {pulse['clock_delay'] * 1e12:.1f}")
+    print(f"data_latency_ps = {pulse['latency'] * 1e12:.1f}")
+    print(f"ck_phase_ps = {ck_delay * 1e12:.1f}")
+
+    # the PRBS7 run, aggressor switching
+    total = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
+    victim = prbs.prbs7(total, seed=PRBS_SEED)
+    aggressor = prbs.prbs(AGGRESSOR_ORDER, total, seed=AGGRESSOR_SEED)
+    tstop = START + total * UI
+    names = probe_list()
+    text = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt")
+    spice.run(text, folder, "lane.sp")
+    w = spice.read_wrdata(folder / "lane.txt", names)
+    t = w["time"]
+    first = START + SETTLE_BITS * UI + pulse["latency"]
+    last = tstop - 0.2e-9
+
+    # the eight HBT demultiplexer lines, sampled mid-bit after the 2 GHz launch edge
+    launches = crossings(t, diff(w, *PROBES["ck2"]), rising=True)
+    instants = launches[(launches > first) & (launches + 0.5e-9 < last)] + 0.25e-9
+    if instants.size < 4:
+        raise LaneError(f"only {instants.size} 2 GHz launch edges in the run")
+    lines = [bitcheck.sample(t, w[f"v(xrx.{l}p)"] - w[f"v(xrx.{l}n)"], instants) for l in LINES]
+    hbt = bitcheck.compare(victim, lines, stride=8, order=LINE_ORDER)
+    print(f"errors = {hbt.errors}")
+    print(f"bits = {hbt.bits}")
+    compared_lines = sum(1 for line in lines if line.size > 0) if hbt.aligned else 0
+    print(f"lines = {compared_lines}")
+    print(f"aligned = {int(hbt.aligned)}")
+    print("line errors: " + " ".join(str(e) for e in hbt.line_errors))
+
+    # error line (design review R7): its bit index against line 0's
+    error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
+    err = bitcheck.compare(victim, [error_line], stride=8)
+    line0 = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8
+    index = (err.start - line0) % 8
+    print(f"err_index = {index}")
+    print(f"err_mismatch = {err.best_errors}")
+    print(f"err_bits = {err.bits}")
+
+    # the carried CMOS branch (second review, case S1)
+    vdd = cfg["vdd"]
+    ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
+    cm_instants = ck250[(ck250 > first) & (ck250 + 2.5e-9 < last)] + 2e-9
+    if cm_instants.size:
+        branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
+        order = [(LINE_ORDER[0] + 8 * k) for k in BRANCH_ORDER]
+        cmos = bitcheck.compare(victim, branch, stride=64, order=order)
+        print(f"cmos_errors = {cmos.errors}")
+        print(f"cmos_bits = {cmos.bits}")
+    else:
+        print("cmos branch: no 250 MHz edge inside the compared window")
+        print(f"cmos_errors = {COMPARED_BITS}")
+        print("cmos_bits = 0")
+
+    # set-up and hold at the first CMOS 1:2 of the carried branch (design review R6)
+    data = crossings(t, w["v(xrx.cm0)"] - vdd / 2, True)
+    data = np.sort(np.concatenate([data, crossings(t, w["v(xrx.cm0)"] - vdd / 2, False)]))
+    clock = crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, True)
+    clock = np.sort(np.concatenate([clock, crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, False)]))
+    clock = clock[(clock > first) & (clock < last)]
+    setup, hold = [], []
+    for edge in clock:
+        before = data[data <= edge]
+        after = data[data > edge]
+        if before.size and after.size:
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    if not setup:
+        raise LaneError("no capture edge of the first CMOS 1:2 with data on both sides")
+    print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
+    print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
+
+    # inner eyes around the selected thresholds, both summers (R9, R10)
+    eyes = {}
+    ck = diff(w, *PROBES["cks"])
+    for phase, rising in (("se", False), ("so", True)):
+        edges = crossings(t, ck, rising=rising)
+        edges = edges[(edges > first) & (edges < last - UI)]
+        index = np.rint((edges - START - pulse["latency"]) / UI).astype(int)
+        keep = (index >= 1) & (index < total)
+        edges, index = edges[keep], index[keep]
+        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
+        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
+        thresholds = np.where(victim[index - 1] == 1, plus, minus)
+        eyes[phase] = eye.eye(t, diff(w, *PROBES[phase]), UI, edges, victim[index], thresholds)
+        e = eyes[phase]
+        print(f"eye_mv_{phase[1]} = {e.height * 1e3:.1f}")
+        print(f"eye_ui_{phase[1]} = {e.width:.3f}")
+        print(f"eye_margin_mv_{phase[1]} = {min(e.upper, -e.lower) * 1e3:.1f}")
+    print(f"eye_mv = {min(e.height for e in eyes.values()) * 1e3:.1f}")
+    print(f"eye_ui = {min(e.width for e in eyes.values()):.3f}")
+
+    # energy by block group (design review R5); the tree counts nine carried branches
+    currents = {name: w[f"i(v{name})"] for name in SUPPLIES}
+    volts = {name: cfg[rail] for name, (rail, _) in SUPPLIES.items()}
+    power = energy.supply_power(t, currents, volts, first, last)
+    total_power = 0.0
+    for name, (_, times) in SUPPLIES.items():
+        scaled = power[name] * times
+        total_power += scaled
+        print(f"energy_{name}_pjb = {energy.energy_per_bit(scaled, RATE) * 1e12:.3f}")
+    print(f"power_mw = {total_power * 1e3:.2f}")
+    print(f"energy_pjb = {energy.energy_per_bit(total_power, RATE) * 1e12:.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
+    print(f"cpu_s_per_bit = {cpu / (total + 64):.2f}")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ Iref vcc vbn 100u
 XMr vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u
 
 * main input: CTLE output common mode, 50 ohm a side; 0.6 Vppd at 1 GHz from 2.7 ns for compression
-Vip sip 0 dc {vcc-0.3} ac 0.5 PULSE({vcc-0.45} {vcc-0.15} 2.7n 20p 20p 480p 1n 2)
-Vin sin 0 dc {vcc-0.3} ac 0.5 180 PULSE({vcc-0.15} {vcc-0.45} 2.7n 20p 20p 480p 1n 2)
+Vip sip 0 dc {vcc-0.3} ac 0.5 PWL(0 {vcc-0.3} 2.7n {vcc-0.3} 2.72n {vcc-0.15} 3.2n {vcc-0.15} 3.22n {vcc-0.45} 3.7n {vcc-0.45} 3.72n {vcc-0.15} 4.2n {vcc-0.15} 4.22n {vcc-0.45} 4.7n {vcc-0.45} 4.72n {vcc-0.3})
+Vin sin 0 dc {vcc-0.3} ac 0.5 180 PWL(0 {vcc-0.3} 2.7n {vcc-0.3} 2.72n {vcc-0.45} 3.2n {vcc-0.45} 3.22n {vcc-0.15} 3.7n {vcc-0.15} 3.72n {vcc-0.45} 4.2n {vcc-0.45} 4.22n {vcc-0.15} 4.7n {vcc-0.15} 4.72n {vcc-0.3})
 Rip sip inp 50
 Rin sin inn 50
 
@@ -26,17 +26,17 @@ V3p s3p 0 PWL(0 {vcc} 1000p {vcc} 1020p {vcc-0.3} 1400p {vcc-0.3} 1420p {vcc})
 V3n s3n 0 PWL(0 {vcc-0.3} 1000p {vcc-0.3} 1020p {vcc} 1400p {vcc} 1420p {vcc-0.3})
 V4p s4p 0 PWL(0 {vcc} 1800p {vcc} 1820p {vcc-0.3} 2200p {vcc-0.3} 2220p {vcc})
 V4n s4n 0 PWL(0 {vcc-0.3} 1800p {vcc-0.3} 1820p {vcc} 2200p {vcc} 2220p {vcc-0.3})
-.subckt follower s d vcc
+.subckt tapdrive s d vcc
 R1 s b 100
 XQ vcc b d 0 npn13G2 Nx=1
 R2 d 0 2.4k
-.ends follower
-Xf2p s2p d2p vcc follower
-Xf2n s2n d2n vcc follower
-Xf3p s3p d3p vcc follower
-Xf3n s3n d3n vcc follower
-Xf4p s4p d4p vcc follower
-Xf4n s4n d4n vcc follower
+.ends tapdrive
+Xf2p s2p d2p vcc tapdrive
+Xf2n s2n d2n vcc tapdrive
+Xf3p s3p d3p vcc tapdrive
+Xf3n s3n d3n vcc tapdrive
+Xf4p s4p d4p vcc tapdrive
+Xf4n s4n d4n vcc tapdrive
 
 * codes: magnitude bits and sign (1 = negative) from the signed parameters c2, c3, c4
 V20 tap2_0 0 {vdd*(floor(abs(c2)/1)-2*floor(abs(c2)/2))}
@@ -80,6 +80,8 @@ set c2list = ( 0 63 -63 0 0 0 0 63 -63 0 )
 set c3list = ( 0 0 0 63 -63 0 0 63 -63 0 )
 set c4list = ( 0 0 0 0 0 63 -63 63 -63 0 )
 set mulist = ( 0 0 0 0 0 0 0 0 0 1 )
+set lvnodes = ( x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en )
+set lvop = 0
 set k = 1
 set cmhi = -1e9
 set cmlo = 1e9
@@ -116,6 +118,13 @@ foreach case zero t2p t2n t3p t3n t4p t4n allp alln mute
       set cmlo = "$&cm"
     end
   end
+  foreach n $lvnodes
+    let a = v($n)
+    let hi = $lvop
+    if a > hi
+      set lvop = "$&a"
+    end
+  end
   let kk = $k + 1
   set k = "$&kk"
 end
@@ -142,6 +151,15 @@ echo "gain_db = $&g0"
 echo "bw_ghz = $&bw"
 echo "cin_ff = $&cin1g"
 set gsmall = "$&g0"
+
+* muted: main pair off, balanced dummy on
+alterparam mu = 1
+reset
+ac dec 10 10e6 100e6
+let gm = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+let gmu = gm[0]
+echo "mute_gain_db = $&gmu"
+alterparam mu = 0
 
 * taps: tap2 at +32 (step and sign), tap3 at +63 (full scale), tap4 at -32 (sign)
 alterparam c2 = 32
@@ -190,16 +208,23 @@ let lsb4 = -steps[4]/64
 echo "tap_lsb_mv = $&lsb"
 echo "tap3_lsb_fullscale_mv = $&lsb3"
 echo "tap4_lsb_negative_mv = $&lsb4"
-let sgp = steps[0] > 0
-let sgn = steps[4] < 0
+let sgp = 0
+let sgn = 0
+if steps[0] > 0
+  let sgp = 1
+end
+if steps[4] < 0
+  let sgn = 1
+end
 echo "sign_pos_subtracts = $&sgp"
 echo "sign_neg_adds = $&sgn"
 
 * large signal: 0.6 Vppd at 1 GHz against the small-signal gain
-meas tran ohi avg vd from=3.2n to=3.15n
-meas tran olo avg vd from=3.7n to=3.65n
-meas tran ihi avg v(inp,inn) from=3.2n to=3.15n
-meas tran ilo avg v(inp,inn) from=3.7n to=3.65n
+meas tran ohi avg vd from=3.0n to=3.15n
+meas tran olo avg vd from=3.5n to=3.65n
+let vi = v(inp)-v(inn)
+meas tran ihi avg vi from=3.0n to=3.15n
+meas tran ilo avg vi from=3.5n to=3.65n
 let glarge = (ohi - olo)/(1000*(ihi - ilo))
 let comp = 100*(1 - glarge/10^($gsmall/20))
 let outpp = ohi - olo
@@ -207,14 +232,9 @@ echo "out_mvppd_at_600 = $&outpp"
 echo "compression_pct = $&comp"
 
 * stress over the whole run: HBT VCE, forward VBC and the highest node on a thin-oxide device
-set clist = ( outn outp outn outp outp outn x1.xp x1.xn x1.vq x1.vb vccs x1.vm )
-set elist = ( x1.e1 x1.e2 x1.e3 x1.e4 x1.xp x1.xn x1.ec x1.ec x1.vb x1.vs x1.vm x1.vs2 )
-set blist = ( inp inn x1.vq x1.vq x1.vq x1.vq x1.vm x1.vm x1.vq x1.vb vccs x1.vm )
-foreach t 2 3 4
-  set clist = ( $clist x1.xp x1.xn x1.xn x1.xp )
-  set elist = ( $elist x1.xt$t.ep x1.xt$t.ep x1.xt$t.en x1.xt$t.en )
-  set blist = ( $blist d$t\p d$t\n d$t\p d$t\n )
-end
+set clist = ( outn outp outn outp outp outn x1.xp x1.xn x1.vq x1.vb x1.vmt x1.vm x1.t x1.t2 x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp )
+set elist = ( x1.e1 x1.e2 x1.e3 x1.e4 x1.xp x1.xn x1.ec x1.ec x1.vb x1.vs x1.vm x1.vs2 x1.tm x1.tm2 x1.xt2.ep x1.xt2.ep x1.xt2.en x1.xt2.en x1.xt3.ep x1.xt3.ep x1.xt3.en x1.xt3.en x1.xt4.ep x1.xt4.ep x1.xt4.en x1.xt4.en )
+set blist = ( inp inn x1.vq x1.vq x1.vq x1.vq x1.vm x1.vm x1.vq x1.vb x1.vmt x1.vm x1.vm x1.vm d2p d2n d2p d2n d3p d3n d3p d3n d4p d4n d4p d4n )
 let vcemax = 0
 let vbcmax = -10
 set k = 1
@@ -231,6 +251,9 @@ foreach c $clist
   set k = "$&kk"
 end
 let lvmax = vecmax(v(vdds))
+if $lvop > lvmax
+  let lvmax = $lvop
+end
 foreach n x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en
   let a = vecmax(v($n))
   if a > lvmax

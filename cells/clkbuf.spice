@@ -1,17 +1,18 @@
 * clkbuf: CK8 input termination, CML amplifier and emitter followers to L2
 * MOS junction areas are computed by the kit model (pre_layout).
-.subckt clkbuf ckinp ckinn ckp ckn ibias vcc gnd iamp=1.2m ief=1.4m
+.subckt clkbuf ckinp ckinn ckp ckn ibias vcc gnd iamp=0.9m ief=1.0m
 
 * termination, 50 ohm a side to the held common mode
 XRT1 ckinp cm gnd rppd w=4u l=0.5u
 XRT2 ckinn cm gnd rppd w=4u l=0.5u
 
-* common mode near vcc - 0.5 V, so the off input device keeps VCE below 1.5 V at fast
+* common mode at 0.8 vcc from 5 k and 20 k (100 uA), 0.9 pF to ground
+* The input sits only 0.5 V below vcc so that the off input device stays under 1.5 V VCE at fast.
 XRC1 vcc cm gnd rppd w=1u l=18.3u
 XRC2 cm gnd gnd rppd w=1u l=73.8u
 XCC cm gnd cap_cmim w=25u l=25u
 
-* input pair, Nx=1 near peak fT at 1.2 mA
+* input pair, Nx=1 near peak fT at 0.9 mA
 XQ1 on ckinp et gnd npn13G2 Nx=1
 XQ2 op ckinn et gnd npn13G2 Nx=1
 

@@ -19,32 +19,70 @@ XC2P gp gnd cap_cmim w=3.6u l=3.6u
 XC1N en gn cap_cmim w=5.3u l=5.3u
 XC2N gn gnd cap_cmim w=3.6u l=3.6u
 
-* pair, fully steered by 0.36 Vppd
+* two pairs, inputs swapped: each mirror amplifier is slower rising than falling,
+* so o1 and o1b are built alike and the cross-coupled inverters below average their edges
 XMN1 a gp t gnd sg13_lv_nmos w=2u l=0.13u
 XMN2 o1 gn t gnd sg13_lv_nmos w=2u l=0.13u
+XMN3 ab gn tb gnd sg13_lv_nmos w=2u l=0.13u
+XMN4 o1b gp tb gnd sg13_lv_nmos w=2u l=0.13u
 
-* tail: 160 uA from vbn, 40 uA/um at L = 0.5 um
-XMT t ibias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2
+* tails: 120 uA each from vbn, 40 uA/um at L = 0.5 um
+XMT1 t ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
+XMT2 tb ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
 
-* mirror load
+* mirror loads
 XMP1 a a vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMP2 o1 a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP3 ab ab vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP4 o1b ab vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* 20 uA bleeds keep the mirror on, so o1 falls as fast as it rises
+* 20 uA bleeds keep the mirrors on
 XMB1 a ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 XMB2 o1 ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
+XMB3 ab ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
+XMB4 o1b ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 
-* inverters to the rail
-XMN3 o2 o1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMP3 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN4 out o2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-XMP4 out o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+* inverters
+XMN5 o2 o1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMP5 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN6 o2b o1b gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMP6 o2b o1b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* cross-coupled at 30 % strength: each edge lands between the two paths' edges
+XMN7 o2 o2b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMP7 o2 o2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN8 o2b o2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMP8 o2b o2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* output inverters; the dummy keeps both sides loaded alike
+XMN9 out o2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMP9 out o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMN10 dum o2b gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMP10 dum o2b vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* cross-coupled at 25 %: out and dum cross midway, so out rises and falls alike
+XMN11 out dum gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMP11 out dum vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN12 dum out gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMP12 dum out vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* gate load on dum, about one cmos_branch data input
+XMN13 gnd dum gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMP13 vdd dum vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire est
 C1 gp gnd 5f
 C2 gn gnd 5f
 C3 a gnd 5f
-C4 o1 gnd 5f
-C5 o2 gnd 5f
-C6 out gnd 10f
+C4 ab gnd 5f
+C5 o1 gnd 5f
+C6 o1b gnd 5f
+C7 o2 gnd 5f
+C8 o2b gnd 5f
+C9 out gnd 10f
+C10 dum gnd 10f
+C11 ep gnd 5f
+C12 en gnd 5f
+C13 t gnd 5f
+C14 tb gnd 5f
 .ends cml2cmos

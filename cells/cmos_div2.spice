@@ -32,4 +32,7 @@ C3 z gnd 5f
 C4 zb gnd 5f
 C5 q gnd 10f
 C6 qb gnd 10f
+C7 m gnd 5f
+C8 n gnd 5f
+C9 p gnd 5f
 .ends cmos_div2

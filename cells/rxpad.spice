@@ -1,7 +1,7 @@
 * rxpad: one receive pad with its ESD diodes
 .subckt rxpad pad vcc gnd
 
-* ESD, about 47 fF together with the pad at 2.0 V (typ)
+* ESD, about 47 fF at the pad's 2.08 V bias (typ)
 XDP vcc pad gnd diodevdd_2kv
 XDN vcc pad gnd diodevss_2kv
 

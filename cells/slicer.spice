@@ -35,8 +35,8 @@ XRL2 vcc ap gnd rppd w=2u l=2.333u
 XQ1 an inp e1 gnd npn13G2 Nx=1
 XQ2 ap inn e2 gnd npn13G2 Nx=1
 
-* degeneration 1808 ohm: the trip point stays linear to +-400 mV at -40 C and sets 2 mV a code
-XRE e1 e2 gnd rppd w=1u l=6.437u
+* degeneration 2078 ohm: the trip point stays linear to +-400 mV at -40 C and sets 2 mV a code
+XRE e1 e2 gnd rppd w=1u l=7.437u
 
 * 0.42 V drop keeps the tail drains under 1.32 V at fast
 XRS1 e1 t1 gnd rppd w=1u l=3.185u
@@ -64,45 +64,45 @@ XIS1 thr8b thr8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XIS2 thr8b thr8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * DAC units: 0.9 um at L = 0.5 um (33 uA), LSB = 1/16 unit from series stacks
-* stack widths are raised 1.4 to 4.9 % to square the binary ratios at typ
+* widths trimmed by up to 0.7 % to square the binary weights in place at typ
 * bit 0: 16 in series
-XU0_0 d0 ibias s0_1 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_1 s0_1 ibias s0_2 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_2 s0_2 ibias s0_3 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_3 s0_3 ibias s0_4 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_4 s0_4 ibias s0_5 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_5 s0_5 ibias s0_6 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_6 s0_6 ibias s0_7 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_7 s0_7 ibias s0_8 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_8 s0_8 ibias s0_9 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_9 s0_9 ibias s0_10 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_10 s0_10 ibias s0_11 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_11 s0_11 ibias s0_12 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_12 s0_12 ibias s0_13 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_13 s0_13 ibias s0_14 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_14 s0_14 ibias s0_15 gnd sg13_lv_nmos w=0.944u l=0.5u
-XU0_15 s0_15 ibias gnd gnd sg13_lv_nmos w=0.944u l=0.5u
+XU0_0 d0 ibias s0_1 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_1 s0_1 ibias s0_2 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_2 s0_2 ibias s0_3 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_3 s0_3 ibias s0_4 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_4 s0_4 ibias s0_5 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_5 s0_5 ibias s0_6 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_6 s0_6 ibias s0_7 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_7 s0_7 ibias s0_8 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_8 s0_8 ibias s0_9 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_9 s0_9 ibias s0_10 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_10 s0_10 ibias s0_11 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_11 s0_11 ibias s0_12 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_12 s0_12 ibias s0_13 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_13 s0_13 ibias s0_14 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_14 s0_14 ibias s0_15 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU0_15 s0_15 ibias gnd gnd sg13_lv_nmos w=0.906u l=0.5u
 * bit 1: 8 in series
-XU1_0 d1 ibias s1_1 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_1 s1_1 ibias s1_2 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_2 s1_2 ibias s1_3 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_3 s1_3 ibias s1_4 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_4 s1_4 ibias s1_5 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_5 s1_5 ibias s1_6 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_6 s1_6 ibias s1_7 gnd sg13_lv_nmos w=0.937u l=0.5u
-XU1_7 s1_7 ibias gnd gnd sg13_lv_nmos w=0.937u l=0.5u
+XU1_0 d1 ibias s1_1 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_1 s1_1 ibias s1_2 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_2 s1_2 ibias s1_3 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_3 s1_3 ibias s1_4 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_4 s1_4 ibias s1_5 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_5 s1_5 ibias s1_6 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_6 s1_6 ibias s1_7 gnd sg13_lv_nmos w=0.9u l=0.5u
+XU1_7 s1_7 ibias gnd gnd sg13_lv_nmos w=0.9u l=0.5u
 * bit 2: 4 in series
-XU2_0 d2 ibias s2_1 gnd sg13_lv_nmos w=0.927u l=0.5u
-XU2_1 s2_1 ibias s2_2 gnd sg13_lv_nmos w=0.927u l=0.5u
-XU2_2 s2_2 ibias s2_3 gnd sg13_lv_nmos w=0.927u l=0.5u
-XU2_3 s2_3 ibias gnd gnd sg13_lv_nmos w=0.927u l=0.5u
+XU2_0 d2 ibias s2_1 gnd sg13_lv_nmos w=0.899u l=0.5u
+XU2_1 s2_1 ibias s2_2 gnd sg13_lv_nmos w=0.899u l=0.5u
+XU2_2 s2_2 ibias s2_3 gnd sg13_lv_nmos w=0.899u l=0.5u
+XU2_3 s2_3 ibias gnd gnd sg13_lv_nmos w=0.899u l=0.5u
 * bit 3: 2 in series
-XU3_0 d3 ibias s3_1 gnd sg13_lv_nmos w=0.914u l=0.5u
-XU3_1 s3_1 ibias gnd gnd sg13_lv_nmos w=0.914u l=0.5u
-XU4 d4 ibias gnd gnd sg13_lv_nmos w=0.9u l=0.5u
-XU5 d5 ibias gnd gnd sg13_lv_nmos w=0.9u l=0.5u m=2
+XU3_0 d3 ibias s3_1 gnd sg13_lv_nmos w=0.906u l=0.5u
+XU3_1 s3_1 ibias gnd gnd sg13_lv_nmos w=0.906u l=0.5u
+XU4 d4 ibias gnd gnd sg13_lv_nmos w=0.907u l=0.5u
+XU5 d5 ibias gnd gnd sg13_lv_nmos w=0.903u l=0.5u m=2
 XU6 d6 ibias gnd gnd sg13_lv_nmos w=0.9u l=0.5u m=4
-XU7 d7 ibias gnd gnd sg13_lv_nmos w=0.9u l=0.5u m=8
+XU7 d7 ibias gnd gnd sg13_lv_nmos w=0.8955u l=0.5u m=8
 
 * bit switches
 XB0 d0 cp cn thr0 thr8 thr8b vdd gnd slicer_dacbit wc=0.3u

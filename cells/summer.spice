@@ -2,35 +2,34 @@
 * MOS junction areas come from the kit model (pre_layout).
 
 * code bit to tail gate: gon = vbn when b = 1, goff = vbn when b = 0, else ground
+* The pass pmos has its bulk on ibias. An nmos pass alone barely conducts vbn
+* at slow-process cold, and DAC gate leakage then pulls the gates mV low.
 .subckt summer_gate b gon goff ibias vdd gnd
 XMip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMin bb b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 XMpa ibias b gon gnd sg13_lv_nmos w=0.3u l=0.13u
+XMpb gon bb ibias ibias sg13_lv_pmos w=0.6u l=0.13u
 XMpd gon bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 XMqa ibias bb goff gnd sg13_lv_nmos w=0.3u l=0.13u
+XMqb goff b ibias ibias sg13_lv_pmos w=0.6u l=0.13u
 XMqd goff b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 .ends summer_gate
 
 * one DAC bit: its units go to the straight pair (ep), the crossed pair (en) or the balanced pair (ec)
-.subckt summer_bit b s sb ep en ec ibias vdd gnd units=1
+.subckt summer_bit b vp vn ep en ec ibias vdd gnd units=1
 XMip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMin bb b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
-* gp = vbn when b and not s
-XMp1 ibias b p1 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMp2 p1 sb gp gnd sg13_lv_nmos w=0.3u l=0.13u
+* gate switches; vp and vn carry vbn or ground from the sign bit
+XMp1 vp b gp gnd sg13_lv_nmos w=0.3u l=0.13u
+XMp2 gp bb vp ibias sg13_lv_pmos w=0.6u l=0.13u
 XMp3 gp bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-XMp4 gp s gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-
-* gn = vbn when b and s
-XMn1 ibias b n1 gnd sg13_lv_nmos w=0.3u l=0.13u
-XMn2 n1 s gn gnd sg13_lv_nmos w=0.3u l=0.13u
+XMn1 vn b gn gnd sg13_lv_nmos w=0.3u l=0.13u
+XMn2 gn bb vn ibias sg13_lv_pmos w=0.6u l=0.13u
 XMn3 gn bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-XMn4 gn sb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-
-* gc = vbn when not b
 XMc1 ibias bb gc gnd sg13_lv_nmos w=0.3u l=0.13u
-XMc2 gc b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMc2 gc b ibias ibias sg13_lv_pmos w=0.6u l=0.13u
+XMc3 gc b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * unit 6.4 uA, 1 mV on the load; L = 2u for matching and output resistance
 XMdp ep gp gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
@@ -38,9 +37,9 @@ XMdn en gn gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
 XMdc ec gc gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
 .ends summer_bit
 
-* signed tail tap: the sign bit sends each bit's units to the straight or the crossed pair
+* signed tail tap
 .subckt summer_tap dp dn xp xn ec b0 b1 b2 b3 b4 b5 s ibias vdd gnd
-* straight pair: d = 1 pulls outp down, so a positive code subtracts
+* straight pair: d = 1 pulls outp down, a positive code subtracts
 XQp1 xp dp ep gnd npn13G2 Nx=1
 XQp2 xn dn ep gnd npn13G2 Nx=1
 
@@ -48,16 +47,20 @@ XQp2 xn dn ep gnd npn13G2 Nx=1
 XQn1 xn dp en gnd npn13G2 Nx=1
 XQn2 xp dn en gnd npn13G2 Nx=1
 
-XMsi sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMsn sb s gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+* sign: vn = vbn when s, vp = vbn when not s
+Xs s vn vp ibias vdd gnd summer_gate
+
+* Equal bleeds keep the idle pair biased. The two pairs steer them in opposite senses and they cancel.
+XMbp ep ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
+XMbn en ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
 
 * 63 units full scale
-X0 b0 s sb ep en ec ibias vdd gnd summer_bit units=1
-X1 b1 s sb ep en ec ibias vdd gnd summer_bit units=2
-X2 b2 s sb ep en ec ibias vdd gnd summer_bit units=4
-X3 b3 s sb ep en ec ibias vdd gnd summer_bit units=8
-X4 b4 s sb ep en ec ibias vdd gnd summer_bit units=16
-X5 b5 s sb ep en ec ibias vdd gnd summer_bit units=32
+X0 b0 vp vn ep en ec ibias vdd gnd summer_bit units=1
+X1 b1 vp vn ep en ec ibias vdd gnd summer_bit units=2
+X2 b2 vp vn ep en ec ibias vdd gnd summer_bit units=4
+X3 b3 vp vn ep en ec ibias vdd gnd summer_bit units=8
+X4 b4 vp vn ep en ec ibias vdd gnd summer_bit units=16
+X5 b5 vp vn ep en ec ibias vdd gnd summer_bit units=32
 
 * wire est
 C1 ep gnd 5f
@@ -70,47 +73,52 @@ C2 en gnd 5f
 + tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6
 + mute ibias vcc vdd gnd
 
-* loads: 160 ohm, 1 mV per DAC unit; 3.7 mA total puts the common mode near vcc - 0.3 V
+* loads 160 ohm: 1 mV a DAC unit, vcc - 0.3 V common mode at 3.7 mA
 XRLp vcc outp gnd rppd w=6u l=3.44u
 XRLn vcc outn gnd rppd w=6u l=3.44u
 
-* main pair, 1.25 mA a side near peak fT
+* main pair, 1.2 mA a side near peak fT
 XQ1 outn inp e1 gnd npn13G2 Nx=1
 XQ2 outp inn e2 gnd npn13G2 Nx=1
-* degeneration: 75 ohm a side plus the device's own 50 ohm sets a gain near 1.25
+* degeneration, 75 ohm a side: gain about 1.15 with the device's own 50 ohm
 XRe1 e1 t gnd rppd w=4u l=0.89u
 XRe2 e2 t gnd rppd w=4u l=0.89u
-* headroom drop: the tail drain sits near 0.65 V with the pair's emitters at vcc - 0.3 - VBE
-XRs t tm gnd rppd w=8u l=6.5u
-* tail 2.45 mA
-XMt tm gmain gnd gnd sg13_lv_nmos w=54u l=0.5u ng=8
+* tail cascode: it holds the NMOS drain near vm - VBE, also while mute switches
+* this tail off (a resistor drop let that drain float to 1.66 V)
+XQt t vm tm gnd npn13G2 Nx=2
+* tail 2.4 mA: 47 uA/um at 0.8 V drain with 8 fingers
+XMt tm gmain gnd gnd sg13_lv_nmos w=51u l=0.5u ng=8
 
-* mute dummy pair, a copy of the main pair with its bases at vq
+* mute dummy pair, bases at vq
 XQ3 outn vq e3 gnd npn13G2 Nx=1
 XQ4 outp vq e4 gnd npn13G2 Nx=1
 XRe3 e3 t2 gnd rppd w=4u l=0.89u
 XRe4 e4 t2 gnd rppd w=4u l=0.89u
-XRs2 t2 tm2 gnd rppd w=8u l=6.5u
-XMt2 tm2 gmute gnd gnd sg13_lv_nmos w=54u l=0.5u ng=8
+XQt2 t2 vm tm2 gnd npn13G2 Nx=2
+XMt2 tm2 gmute gnd gnd sg13_lv_nmos w=51u l=0.5u ng=8
 Xmute mute gmute gmain ibias vdd gnd summer_gate
 
-* tap cascodes: keep the tap pairs' VCE low; bases at vq = vcc - 0.27 V
+* tap cascodes, tap pair VCE under 0.8 V
 XQc1 outp vq xp gnd npn13G2 Nx=1
 XQc2 outn vq xn gnd npn13G2 Nx=1
 
-* balanced pair for the unused DAC current of all three taps
+* balanced pair, unused DAC current of all taps
 XQu1 xp vm ec gnd npn13G2 Nx=1
 XQu2 xn vm ec gnd npn13G2 Nx=1
+* bleed: ec stays below 1.32 V with every tap at full scale
+XMbc ec ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
 
-* cascode bases: vq = vcc - 0.27 V, 75 uA string
+* vq = vcc - 0.27 V, 75 uA
 XRq vcc vq gnd rppd w=1u l=13.6u
 XQb1 vq vq vb gnd npn13G2 Nx=1
 XQb2 vb vb vs gnd npn13G2 Nx=1
 XMb vs ibias gnd gnd sg13_lv_nmos w=2u l=0.5u
 XCq vq vcc cap_cmim w=10u l=10u
 
-* balanced pair bases: vm = vcc - VBE, the high level of the tap inputs, so ec sits with ep and en
-XQm1 vcc vcc vm gnd npn13G2 Nx=1
+* vm = vcc - VBE, the high level of the tap inputs, so ec sits with ep and en; 40 uA
+* The 1 k keeps the first Newton steps off a bare diode from vcc.
+XRm vcc vmt gnd rppd w=1u l=3.6u
+XQm1 vmt vmt vm gnd npn13G2 Nx=1
 XQm2 vm vm vs2 gnd npn13G2 Nx=1
 XMm vs2 ibias gnd gnd sg13_lv_nmos w=1u l=0.5u
 

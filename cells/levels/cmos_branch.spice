@@ -2,15 +2,15 @@
 .subckt cmos_branch d ck1 ck500 ck500b ck250 ck250b q0 q1 q2 q3 q4 q5 q6 q7 vdd gnd
 
 * local ck1b, one inverter behind ck1
-XMNI ck1b ck1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMPI ck1b ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNI ck1b ck1 gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMPI ck1b ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * 2 Gb/s to 2 x 1 Gb/s on both ck1 edges; a (rising) holds the later bit of each pair
-X1MA d ck1b 1ma vdd gnd cmos_latch
-X1SA 1ma ck1 a vdd gnd cmos_latch
-X1MB d ck1 1mb vdd gnd cmos_latch
-X1SB 1mb ck1b 1sb vdd gnd cmos_latch
-X1TB 1sb ck1 b vdd gnd cmos_latch
+X1MA d ck1b 1ma vdd gnd cmos_latch k=2
+X1SA 1ma ck1 a vdd gnd cmos_latch k=2
+X1MB d ck1 1mb vdd gnd cmos_latch k=2
+X1SB 1mb ck1b 1sb vdd gnd cmos_latch k=2
+X1TB 1sb ck1 b vdd gnd cmos_latch k=2
 
 * 1 Gb/s to 500 Mb/s on both ck500 edges, which sit midway between ck1 rising edges
 X2AMA a ck500b 2Ama vdd gnd cmos_latch

@@ -1,5 +1,5 @@
 * demux12: CML 1:2 demultiplexer, both outputs launched on the rising clock
-.subckt demux12 dp dn ckp ckn q0p q0n q1p q1n ibias vcc gnd itail=0.6m
+.subckt demux12 dp dn ckp ckn q0p q0n q1p q1n ibias vcc gnd itail=0.4m
 
 * earlier bit: master-slave-slave, sampled on the falling clock
 XM0 dp dn ckp ckn m0p m0n ibias vcc gnd cml_latch itail={itail}
