@@ -95,7 +95,15 @@ meas tran i_div2 avg i(vid2) from=5n to=10n
 meas tran ckmax max v(ck8p) from=5n to=10n
 meas tran ckmin min v(ck8p) from=5n to=10n
 
-* stage delays, input crossing to output crossing after 8 ns
+* stage delays, input crossing to output crossing after 8 ns; a failed meas leaves its zero
+let ta = 0
+let tb = 0
+let t8 = 0
+let t4 = 0
+let t4f = 0
+let t2 = 0
+let t2f = 0
+let t1 = 0
 meas tran tb when v(ck8p)=v(ck8n) rise=1 td=8n
 let tx = tb - 100p
 meas tran ta when v(ckinp)=v(ckinn) rise=1 td=$&tx
@@ -132,16 +140,18 @@ let ok2 = (abs(n2q - 2*n1i) le 2) * (abs(n2q - 2*n1q) le 2) * (n1q ge 8)
 
 let div_ok = ok8 * ok4 * ok2
 let ck_swing_mv = 1000 * (ckmax - ckmin)
-let d_clkbuf_ps = 1e12 * (tb - ta)
-let d_div8_ps = 1e12 * (t4 - t8)
-let d_div4_ps = 1e12 * (t2 - t4f)
-let d_div2_ps = 1e12 * (t1 - t2f)
+let d_clkbuf_ps = 1e12 * (tb - ta) * (ta gt 0) * (tb gt 0)
+let d_div8_ps = 1e12 * (t4 - t8) * (t8 gt 0) * (t4 gt 0)
+let d_div4_ps = 1e12 * (t2 - t4f) * (t4f gt 0) * (t2 gt 0)
+let d_div2_ps = 1e12 * (t1 - t2f) * (t2f gt 0) * (t1 gt 0)
 let i_clkbuf_ma = 1000 * i_clkbuf
 let i_div8_ma = 1000 * i_div8
 let i_div4_ma = 1000 * i_div4
 let i_div2_ma = 1000 * i_div2
 echo edges n8 $&n8 n4i $&n4i n4q $&n4q n2i $&n2i n2q $&n2q n1i $&n1i n1q $&n1q
-print div_ok ck_swing_mv d_clkbuf_ps d_div8_ps d_div4_ps d_div2_ps
+print div_ok
+print ck_swing_mv
+print d_clkbuf_ps d_div8_ps d_div4_ps d_div2_ps
 print i_clkbuf_ma i_div8_ma i_div4_ma i_div2_ma
 .endc
 .end

@@ -52,82 +52,82 @@ XL2q1 dh dl ck2qn ck2qp l2q1p l2q1n vbn vcc 0 cml_latch itail=0.4m
 * E stream: the even retime latch output changes 27 ps after the falling CK8 edge (L1, 50 ohm, 20 ps edges)
 Vecm ecm 0 {vcc-0.15}
 Vep epx ecm PWL(
-+ 0.0p 0.15 580.0p 0.15 600.0p -0.15 1330.0p -0.15 1350.0p 0.15 1455.0p 0.15 1475.0p -0.15 2080.0p -0.15
-+ 2100.0p 0.15 2330.0p 0.15 2350.0p -0.15 2830.0p -0.15 2850.0p 0.15 2955.0p 0.15 2975.0p -0.15 3080.0p -0.15
-+ 3100.0p 0.15 3205.0p 0.15 3225.0p -0.15 3580.0p -0.15 3600.0p 0.15 4080.0p 0.15 4100.0p -0.15 4330.0p -0.15
-+ 4350.0p 0.15 4455.0p 0.15 4475.0p -0.15 4830.0p -0.15 4850.0p 0.15 4955.0p 0.15 4975.0p -0.15 5080.0p -0.15
-+ 5100.0p 0.15 5330.0p 0.15 5350.0p -0.15 5580.0p -0.15 5600.0p 0.15 5955.0p 0.15 5975.0p -0.15 6080.0p -0.15
-+ 6100.0p 0.15 6205.0p 0.15 6225.0p -0.15 6330.0p -0.15 6350.0p 0.15 6455.0p 0.15 6475.0p -0.15 6705.0p -0.15
-+ 6725.0p 0.15 7330.0p 0.15 7350.0p -0.15 7455.0p -0.15 7475.0p 0.15 7580.0p 0.15 7600.0p -0.15 8080.0p -0.15
-+ 8100.0p 0.15 8455.0p 0.15 8475.0p -0.15 8830.0p -0.15 8850.0p 0.15 8955.0p 0.15 8975.0p -0.15 9205.0p -0.15
-+ 9225.0p 0.15 9330.0p 0.15 9350.0p -0.15 9580.0p -0.15 9600.0p 0.15 9830.0p 0.15 9850.0p -0.15 9955.0p -0.15
-+ 9975.0p 0.15 10205.0p 0.15 10225.0p -0.15 10330.0p -0.15 10350.0p 0.15 10455.0p 0.15 10475.0p -0.15 10580.0p -0.15
-+ 10600.0p 0.15 10830.0p 0.15 10850.0p -0.15 10955.0p -0.15 10975.0p 0.15 11455.0p 0.15 11475.0p -0.15 11580.0p -0.15
-+ 11600.0p 0.15 11830.0p 0.15 11850.0p -0.15 12205.0p -0.15 12225.0p 0.15 12455.0p 0.15 12475.0p -0.15 12580.0p -0.15
-+ 12600.0p 0.15 12705.0p 0.15 12725.0p -0.15 12955.0p -0.15 12975.0p 0.15 13080.0p 0.15 13100.0p -0.15 13205.0p -0.15
-+ 13225.0p 0.15 13580.0p 0.15 13600.0p -0.15 13705.0p -0.15 13725.0p 0.15 14080.0p 0.15 14100.0p -0.15 14330.0p -0.15
-+ 14350.0p 0.15 14580.0p 0.15 14600.0p -0.15 14830.0p -0.15 14850.0p 0.15 14955.0p 0.15 14975.0p -0.15 15080.0p -0.15
-+ 15100.0p 0.15 15205.0p 0.15 15225.0p -0.15 15330.0p -0.15 15350.0p 0.15 15455.0p 0.15 15475.0p -0.15 15580.0p -0.15
-+ 15600.0p 0.15 15875.0p 0.15 ) r=0
++ 0.0p -0.15 80.0p -0.15 100.0p 0.15 455.0p 0.15 475.0p -0.15 830.0p -0.15 850.0p 0.15 955.0p 0.15
++ 975.0p -0.15 1205.0p -0.15 1225.0p 0.15 1330.0p 0.15 1350.0p -0.15 1580.0p -0.15 1600.0p 0.15 1830.0p 0.15
++ 1850.0p -0.15 1955.0p -0.15 1975.0p 0.15 2205.0p 0.15 2225.0p -0.15 2330.0p -0.15 2350.0p 0.15 2455.0p 0.15
++ 2475.0p -0.15 2580.0p -0.15 2600.0p 0.15 2830.0p 0.15 2850.0p -0.15 2955.0p -0.15 2975.0p 0.15 3455.0p 0.15
++ 3475.0p -0.15 3580.0p -0.15 3600.0p 0.15 3830.0p 0.15 3850.0p -0.15 4205.0p -0.15 4225.0p 0.15 4455.0p 0.15
++ 4475.0p -0.15 4580.0p -0.15 4600.0p 0.15 4705.0p 0.15 4725.0p -0.15 4955.0p -0.15 4975.0p 0.15 5080.0p 0.15
++ 5100.0p -0.15 5205.0p -0.15 5225.0p 0.15 5580.0p 0.15 5600.0p -0.15 5705.0p -0.15 5725.0p 0.15 6080.0p 0.15
++ 6100.0p -0.15 6330.0p -0.15 6350.0p 0.15 6580.0p 0.15 6600.0p -0.15 6830.0p -0.15 6850.0p 0.15 6955.0p 0.15
++ 6975.0p -0.15 7080.0p -0.15 7100.0p 0.15 7205.0p 0.15 7225.0p -0.15 7330.0p -0.15 7350.0p 0.15 7455.0p 0.15
++ 7475.0p -0.15 7580.0p -0.15 7600.0p 0.15 8455.0p 0.15 8475.0p -0.15 9205.0p -0.15 9225.0p 0.15 9330.0p 0.15
++ 9350.0p -0.15 9955.0p -0.15 9975.0p 0.15 10205.0p 0.15 10225.0p -0.15 10705.0p -0.15 10725.0p 0.15 10830.0p 0.15
++ 10850.0p -0.15 10955.0p -0.15 10975.0p 0.15 11080.0p 0.15 11100.0p -0.15 11455.0p -0.15 11475.0p 0.15 11955.0p 0.15
++ 11975.0p -0.15 12205.0p -0.15 12225.0p 0.15 12330.0p 0.15 12350.0p -0.15 12705.0p -0.15 12725.0p 0.15 12830.0p 0.15
++ 12850.0p -0.15 12955.0p -0.15 12975.0p 0.15 13205.0p 0.15 13225.0p -0.15 13455.0p -0.15 13475.0p 0.15 13830.0p 0.15
++ 13850.0p -0.15 13955.0p -0.15 13975.0p 0.15 14080.0p 0.15 14100.0p -0.15 14205.0p -0.15 14225.0p 0.15 14330.0p 0.15
++ 14350.0p -0.15 14580.0p -0.15 14600.0p 0.15 15205.0p 0.15 15225.0p -0.15 15330.0p -0.15 15350.0p 0.15 15455.0p 0.15
++ 15475.0p -0.15 15875.0p -0.15 ) r=0
 Ven enx ecm PWL(
-+ 0.0p -0.15 580.0p -0.15 600.0p 0.15 1330.0p 0.15 1350.0p -0.15 1455.0p -0.15 1475.0p 0.15 2080.0p 0.15
-+ 2100.0p -0.15 2330.0p -0.15 2350.0p 0.15 2830.0p 0.15 2850.0p -0.15 2955.0p -0.15 2975.0p 0.15 3080.0p 0.15
-+ 3100.0p -0.15 3205.0p -0.15 3225.0p 0.15 3580.0p 0.15 3600.0p -0.15 4080.0p -0.15 4100.0p 0.15 4330.0p 0.15
-+ 4350.0p -0.15 4455.0p -0.15 4475.0p 0.15 4830.0p 0.15 4850.0p -0.15 4955.0p -0.15 4975.0p 0.15 5080.0p 0.15
-+ 5100.0p -0.15 5330.0p -0.15 5350.0p 0.15 5580.0p 0.15 5600.0p -0.15 5955.0p -0.15 5975.0p 0.15 6080.0p 0.15
-+ 6100.0p -0.15 6205.0p -0.15 6225.0p 0.15 6330.0p 0.15 6350.0p -0.15 6455.0p -0.15 6475.0p 0.15 6705.0p 0.15
-+ 6725.0p -0.15 7330.0p -0.15 7350.0p 0.15 7455.0p 0.15 7475.0p -0.15 7580.0p -0.15 7600.0p 0.15 8080.0p 0.15
-+ 8100.0p -0.15 8455.0p -0.15 8475.0p 0.15 8830.0p 0.15 8850.0p -0.15 8955.0p -0.15 8975.0p 0.15 9205.0p 0.15
-+ 9225.0p -0.15 9330.0p -0.15 9350.0p 0.15 9580.0p 0.15 9600.0p -0.15 9830.0p -0.15 9850.0p 0.15 9955.0p 0.15
-+ 9975.0p -0.15 10205.0p -0.15 10225.0p 0.15 10330.0p 0.15 10350.0p -0.15 10455.0p -0.15 10475.0p 0.15 10580.0p 0.15
-+ 10600.0p -0.15 10830.0p -0.15 10850.0p 0.15 10955.0p 0.15 10975.0p -0.15 11455.0p -0.15 11475.0p 0.15 11580.0p 0.15
-+ 11600.0p -0.15 11830.0p -0.15 11850.0p 0.15 12205.0p 0.15 12225.0p -0.15 12455.0p -0.15 12475.0p 0.15 12580.0p 0.15
-+ 12600.0p -0.15 12705.0p -0.15 12725.0p 0.15 12955.0p 0.15 12975.0p -0.15 13080.0p -0.15 13100.0p 0.15 13205.0p 0.15
-+ 13225.0p -0.15 13580.0p -0.15 13600.0p 0.15 13705.0p 0.15 13725.0p -0.15 14080.0p -0.15 14100.0p 0.15 14330.0p 0.15
-+ 14350.0p -0.15 14580.0p -0.15 14600.0p 0.15 14830.0p 0.15 14850.0p -0.15 14955.0p -0.15 14975.0p 0.15 15080.0p 0.15
-+ 15100.0p -0.15 15205.0p -0.15 15225.0p 0.15 15330.0p 0.15 15350.0p -0.15 15455.0p -0.15 15475.0p 0.15 15580.0p 0.15
-+ 15600.0p -0.15 15875.0p -0.15 ) r=0
++ 0.0p 0.15 80.0p 0.15 100.0p -0.15 455.0p -0.15 475.0p 0.15 830.0p 0.15 850.0p -0.15 955.0p -0.15
++ 975.0p 0.15 1205.0p 0.15 1225.0p -0.15 1330.0p -0.15 1350.0p 0.15 1580.0p 0.15 1600.0p -0.15 1830.0p -0.15
++ 1850.0p 0.15 1955.0p 0.15 1975.0p -0.15 2205.0p -0.15 2225.0p 0.15 2330.0p 0.15 2350.0p -0.15 2455.0p -0.15
++ 2475.0p 0.15 2580.0p 0.15 2600.0p -0.15 2830.0p -0.15 2850.0p 0.15 2955.0p 0.15 2975.0p -0.15 3455.0p -0.15
++ 3475.0p 0.15 3580.0p 0.15 3600.0p -0.15 3830.0p -0.15 3850.0p 0.15 4205.0p 0.15 4225.0p -0.15 4455.0p -0.15
++ 4475.0p 0.15 4580.0p 0.15 4600.0p -0.15 4705.0p -0.15 4725.0p 0.15 4955.0p 0.15 4975.0p -0.15 5080.0p -0.15
++ 5100.0p 0.15 5205.0p 0.15 5225.0p -0.15 5580.0p -0.15 5600.0p 0.15 5705.0p 0.15 5725.0p -0.15 6080.0p -0.15
++ 6100.0p 0.15 6330.0p 0.15 6350.0p -0.15 6580.0p -0.15 6600.0p 0.15 6830.0p 0.15 6850.0p -0.15 6955.0p -0.15
++ 6975.0p 0.15 7080.0p 0.15 7100.0p -0.15 7205.0p -0.15 7225.0p 0.15 7330.0p 0.15 7350.0p -0.15 7455.0p -0.15
++ 7475.0p 0.15 7580.0p 0.15 7600.0p -0.15 8455.0p -0.15 8475.0p 0.15 9205.0p 0.15 9225.0p -0.15 9330.0p -0.15
++ 9350.0p 0.15 9955.0p 0.15 9975.0p -0.15 10205.0p -0.15 10225.0p 0.15 10705.0p 0.15 10725.0p -0.15 10830.0p -0.15
++ 10850.0p 0.15 10955.0p 0.15 10975.0p -0.15 11080.0p -0.15 11100.0p 0.15 11455.0p 0.15 11475.0p -0.15 11955.0p -0.15
++ 11975.0p 0.15 12205.0p 0.15 12225.0p -0.15 12330.0p -0.15 12350.0p 0.15 12705.0p 0.15 12725.0p -0.15 12830.0p -0.15
++ 12850.0p 0.15 12955.0p 0.15 12975.0p -0.15 13205.0p -0.15 13225.0p 0.15 13455.0p 0.15 13475.0p -0.15 13830.0p -0.15
++ 13850.0p 0.15 13955.0p 0.15 13975.0p -0.15 14080.0p -0.15 14100.0p 0.15 14205.0p 0.15 14225.0p -0.15 14330.0p -0.15
++ 14350.0p 0.15 14580.0p 0.15 14600.0p -0.15 15205.0p -0.15 15225.0p 0.15 15330.0p 0.15 15350.0p -0.15 15455.0p -0.15
++ 15475.0p 0.15 15875.0p 0.15 ) r=0
 Rep epx dep 50
 Ren enx den 50
 
 * O stream: changes 27 ps after the rising CK8 edge
 Vocm ocm 0 {vcc-0.15}
 Vop opx ocm PWL(
-+ 0.0p -0.15 17.5p -0.15 37.5p 0.15 392.5p 0.15 412.5p -0.15 767.5p -0.15 787.5p 0.15 892.5p 0.15
-+ 912.5p -0.15 1142.5p -0.15 1162.5p 0.15 1267.5p 0.15 1287.5p -0.15 1517.5p -0.15 1537.5p 0.15 1767.5p 0.15
-+ 1787.5p -0.15 1892.5p -0.15 1912.5p 0.15 2142.5p 0.15 2162.5p -0.15 2267.5p -0.15 2287.5p 0.15 2392.5p 0.15
-+ 2412.5p -0.15 2517.5p -0.15 2537.5p 0.15 2767.5p 0.15 2787.5p -0.15 2892.5p -0.15 2912.5p 0.15 3392.5p 0.15
-+ 3412.5p -0.15 3517.5p -0.15 3537.5p 0.15 3767.5p 0.15 3787.5p -0.15 4142.5p -0.15 4162.5p 0.15 4392.5p 0.15
-+ 4412.5p -0.15 4517.5p -0.15 4537.5p 0.15 4642.5p 0.15 4662.5p -0.15 4892.5p -0.15 4912.5p 0.15 5017.5p 0.15
-+ 5037.5p -0.15 5142.5p -0.15 5162.5p 0.15 5517.5p 0.15 5537.5p -0.15 5642.5p -0.15 5662.5p 0.15 6017.5p 0.15
-+ 6037.5p -0.15 6267.5p -0.15 6287.5p 0.15 6517.5p 0.15 6537.5p -0.15 6767.5p -0.15 6787.5p 0.15 6892.5p 0.15
-+ 6912.5p -0.15 7017.5p -0.15 7037.5p 0.15 7142.5p 0.15 7162.5p -0.15 7267.5p -0.15 7287.5p 0.15 7392.5p 0.15
-+ 7412.5p -0.15 7517.5p -0.15 7537.5p 0.15 8392.5p 0.15 8412.5p -0.15 9142.5p -0.15 9162.5p 0.15 9267.5p 0.15
-+ 9287.5p -0.15 9892.5p -0.15 9912.5p 0.15 10142.5p 0.15 10162.5p -0.15 10642.5p -0.15 10662.5p 0.15 10767.5p 0.15
-+ 10787.5p -0.15 10892.5p -0.15 10912.5p 0.15 11017.5p 0.15 11037.5p -0.15 11392.5p -0.15 11412.5p 0.15 11892.5p 0.15
-+ 11912.5p -0.15 12142.5p -0.15 12162.5p 0.15 12267.5p 0.15 12287.5p -0.15 12642.5p -0.15 12662.5p 0.15 12767.5p 0.15
-+ 12787.5p -0.15 12892.5p -0.15 12912.5p 0.15 13142.5p 0.15 13162.5p -0.15 13392.5p -0.15 13412.5p 0.15 13767.5p 0.15
-+ 13787.5p -0.15 13892.5p -0.15 13912.5p 0.15 14017.5p 0.15 14037.5p -0.15 14142.5p -0.15 14162.5p 0.15 14267.5p 0.15
-+ 14287.5p -0.15 14517.5p -0.15 14537.5p 0.15 15142.5p 0.15 15162.5p -0.15 15267.5p -0.15 15287.5p 0.15 15392.5p 0.15
-+ 15412.5p -0.15 15875.0p -0.15 ) r=0
++ 0.0p 0.15 517.5p 0.15 537.5p -0.15 1267.5p -0.15 1287.5p 0.15 1392.5p 0.15 1412.5p -0.15 2017.5p -0.15
++ 2037.5p 0.15 2267.5p 0.15 2287.5p -0.15 2767.5p -0.15 2787.5p 0.15 2892.5p 0.15 2912.5p -0.15 3017.5p -0.15
++ 3037.5p 0.15 3142.5p 0.15 3162.5p -0.15 3517.5p -0.15 3537.5p 0.15 4017.5p 0.15 4037.5p -0.15 4267.5p -0.15
++ 4287.5p 0.15 4392.5p 0.15 4412.5p -0.15 4767.5p -0.15 4787.5p 0.15 4892.5p 0.15 4912.5p -0.15 5017.5p -0.15
++ 5037.5p 0.15 5267.5p 0.15 5287.5p -0.15 5517.5p -0.15 5537.5p 0.15 5892.5p 0.15 5912.5p -0.15 6017.5p -0.15
++ 6037.5p 0.15 6142.5p 0.15 6162.5p -0.15 6267.5p -0.15 6287.5p 0.15 6392.5p 0.15 6412.5p -0.15 6642.5p -0.15
++ 6662.5p 0.15 7267.5p 0.15 7287.5p -0.15 7392.5p -0.15 7412.5p 0.15 7517.5p 0.15 7537.5p -0.15 8017.5p -0.15
++ 8037.5p 0.15 8392.5p 0.15 8412.5p -0.15 8767.5p -0.15 8787.5p 0.15 8892.5p 0.15 8912.5p -0.15 9142.5p -0.15
++ 9162.5p 0.15 9267.5p 0.15 9287.5p -0.15 9517.5p -0.15 9537.5p 0.15 9767.5p 0.15 9787.5p -0.15 9892.5p -0.15
++ 9912.5p 0.15 10142.5p 0.15 10162.5p -0.15 10267.5p -0.15 10287.5p 0.15 10392.5p 0.15 10412.5p -0.15 10517.5p -0.15
++ 10537.5p 0.15 10767.5p 0.15 10787.5p -0.15 10892.5p -0.15 10912.5p 0.15 11392.5p 0.15 11412.5p -0.15 11517.5p -0.15
++ 11537.5p 0.15 11767.5p 0.15 11787.5p -0.15 12142.5p -0.15 12162.5p 0.15 12392.5p 0.15 12412.5p -0.15 12517.5p -0.15
++ 12537.5p 0.15 12642.5p 0.15 12662.5p -0.15 12892.5p -0.15 12912.5p 0.15 13017.5p 0.15 13037.5p -0.15 13142.5p -0.15
++ 13162.5p 0.15 13517.5p 0.15 13537.5p -0.15 13642.5p -0.15 13662.5p 0.15 14017.5p 0.15 14037.5p -0.15 14267.5p -0.15
++ 14287.5p 0.15 14517.5p 0.15 14537.5p -0.15 14767.5p -0.15 14787.5p 0.15 14892.5p 0.15 14912.5p -0.15 15017.5p -0.15
++ 15037.5p 0.15 15142.5p 0.15 15162.5p -0.15 15267.5p -0.15 15287.5p 0.15 15392.5p 0.15 15412.5p -0.15 15517.5p -0.15
++ 15537.5p 0.15 15875.0p 0.15 ) r=0
 Von onx ocm PWL(
-+ 0.0p 0.15 17.5p 0.15 37.5p -0.15 392.5p -0.15 412.5p 0.15 767.5p 0.15 787.5p -0.15 892.5p -0.15
-+ 912.5p 0.15 1142.5p 0.15 1162.5p -0.15 1267.5p -0.15 1287.5p 0.15 1517.5p 0.15 1537.5p -0.15 1767.5p -0.15
-+ 1787.5p 0.15 1892.5p 0.15 1912.5p -0.15 2142.5p -0.15 2162.5p 0.15 2267.5p 0.15 2287.5p -0.15 2392.5p -0.15
-+ 2412.5p 0.15 2517.5p 0.15 2537.5p -0.15 2767.5p -0.15 2787.5p 0.15 2892.5p 0.15 2912.5p -0.15 3392.5p -0.15
-+ 3412.5p 0.15 3517.5p 0.15 3537.5p -0.15 3767.5p -0.15 3787.5p 0.15 4142.5p 0.15 4162.5p -0.15 4392.5p -0.15
-+ 4412.5p 0.15 4517.5p 0.15 4537.5p -0.15 4642.5p -0.15 4662.5p 0.15 4892.5p 0.15 4912.5p -0.15 5017.5p -0.15
-+ 5037.5p 0.15 5142.5p 0.15 5162.5p -0.15 5517.5p -0.15 5537.5p 0.15 5642.5p 0.15 5662.5p -0.15 6017.5p -0.15
-+ 6037.5p 0.15 6267.5p 0.15 6287.5p -0.15 6517.5p -0.15 6537.5p 0.15 6767.5p 0.15 6787.5p -0.15 6892.5p -0.15
-+ 6912.5p 0.15 7017.5p 0.15 7037.5p -0.15 7142.5p -0.15 7162.5p 0.15 7267.5p 0.15 7287.5p -0.15 7392.5p -0.15
-+ 7412.5p 0.15 7517.5p 0.15 7537.5p -0.15 8392.5p -0.15 8412.5p 0.15 9142.5p 0.15 9162.5p -0.15 9267.5p -0.15
-+ 9287.5p 0.15 9892.5p 0.15 9912.5p -0.15 10142.5p -0.15 10162.5p 0.15 10642.5p 0.15 10662.5p -0.15 10767.5p -0.15
-+ 10787.5p 0.15 10892.5p 0.15 10912.5p -0.15 11017.5p -0.15 11037.5p 0.15 11392.5p 0.15 11412.5p -0.15 11892.5p -0.15
-+ 11912.5p 0.15 12142.5p 0.15 12162.5p -0.15 12267.5p -0.15 12287.5p 0.15 12642.5p 0.15 12662.5p -0.15 12767.5p -0.15
-+ 12787.5p 0.15 12892.5p 0.15 12912.5p -0.15 13142.5p -0.15 13162.5p 0.15 13392.5p 0.15 13412.5p -0.15 13767.5p -0.15
-+ 13787.5p 0.15 13892.5p 0.15 13912.5p -0.15 14017.5p -0.15 14037.5p 0.15 14142.5p 0.15 14162.5p -0.15 14267.5p -0.15
-+ 14287.5p 0.15 14517.5p 0.15 14537.5p -0.15 15142.5p -0.15 15162.5p 0.15 15267.5p 0.15 15287.5p -0.15 15392.5p -0.15
-+ 15412.5p 0.15 15875.0p 0.15 ) r=0
++ 0.0p -0.15 517.5p -0.15 537.5p 0.15 1267.5p 0.15 1287.5p -0.15 1392.5p -0.15 1412.5p 0.15 2017.5p 0.15
++ 2037.5p -0.15 2267.5p -0.15 2287.5p 0.15 2767.5p 0.15 2787.5p -0.15 2892.5p -0.15 2912.5p 0.15 3017.5p 0.15
++ 3037.5p -0.15 3142.5p -0.15 3162.5p 0.15 3517.5p 0.15 3537.5p -0.15 4017.5p -0.15 4037.5p 0.15 4267.5p 0.15
++ 4287.5p -0.15 4392.5p -0.15 4412.5p 0.15 4767.5p 0.15 4787.5p -0.15 4892.5p -0.15 4912.5p 0.15 5017.5p 0.15
++ 5037.5p -0.15 5267.5p -0.15 5287.5p 0.15 5517.5p 0.15 5537.5p -0.15 5892.5p -0.15 5912.5p 0.15 6017.5p 0.15
++ 6037.5p -0.15 6142.5p -0.15 6162.5p 0.15 6267.5p 0.15 6287.5p -0.15 6392.5p -0.15 6412.5p 0.15 6642.5p 0.15
++ 6662.5p -0.15 7267.5p -0.15 7287.5p 0.15 7392.5p 0.15 7412.5p -0.15 7517.5p -0.15 7537.5p 0.15 8017.5p 0.15
++ 8037.5p -0.15 8392.5p -0.15 8412.5p 0.15 8767.5p 0.15 8787.5p -0.15 8892.5p -0.15 8912.5p 0.15 9142.5p 0.15
++ 9162.5p -0.15 9267.5p -0.15 9287.5p 0.15 9517.5p 0.15 9537.5p -0.15 9767.5p -0.15 9787.5p 0.15 9892.5p 0.15
++ 9912.5p -0.15 10142.5p -0.15 10162.5p 0.15 10267.5p 0.15 10287.5p -0.15 10392.5p -0.15 10412.5p 0.15 10517.5p 0.15
++ 10537.5p -0.15 10767.5p -0.15 10787.5p 0.15 10892.5p 0.15 10912.5p -0.15 11392.5p -0.15 11412.5p 0.15 11517.5p 0.15
++ 11537.5p -0.15 11767.5p -0.15 11787.5p 0.15 12142.5p 0.15 12162.5p -0.15 12392.5p -0.15 12412.5p 0.15 12517.5p 0.15
++ 12537.5p -0.15 12642.5p -0.15 12662.5p 0.15 12892.5p 0.15 12912.5p -0.15 13017.5p -0.15 13037.5p 0.15 13142.5p 0.15
++ 13162.5p -0.15 13517.5p -0.15 13537.5p 0.15 13642.5p 0.15 13662.5p -0.15 14017.5p -0.15 14037.5p 0.15 14267.5p 0.15
++ 14287.5p -0.15 14517.5p -0.15 14537.5p 0.15 14767.5p 0.15 14787.5p -0.15 14892.5p -0.15 14912.5p 0.15 15017.5p 0.15
++ 15037.5p -0.15 15142.5p -0.15 15162.5p 0.15 15267.5p 0.15 15287.5p -0.15 15392.5p -0.15 15412.5p 0.15 15517.5p 0.15
++ 15537.5p -0.15 15875.0p -0.15 ) r=0
 Rop opx dop 50
 Ron onx don 50
 
@@ -150,8 +150,8 @@ option noinit
 tran 1p 20.5n 0 2p
 
 * bits sent on each phase, one PRBS7 period
-compose etx values 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1
-compose otx values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0
+compose etx values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0
+compose otx values 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1
 let etx2 = vector(254)
 let otx2 = vector(254)
 let i = 0
@@ -171,6 +171,15 @@ let do1 = v(o1p) - v(o1n)
 let do2 = v(o2p) - v(o2n)
 let do3 = v(o3p) - v(o3n)
 let nw = 32
+let te = 0
+let a0 = 0
+let a1 = 0
+let a2 = 0
+let a3 = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
 let erx = vector(4*nw)
 let orx = vector(4*nw)
 let j = 0
@@ -216,6 +225,11 @@ let errors = emin + omin
 let bits = 2*nb
 
 * launch (rising ck2q) to line change, and to the 1 GHz edges (L1 and after cml2cmos)
+let tl = 0
+let tr = 0
+let tq = 0
+let tqc = 0
+let tlc = 0
 meas tran tl when v(e0p)=v(e0n) cross=1 td=10n
 let tx = tl - 450p
 meas tran tr when v(ck2qp)=v(ck2qn) rise=1 td=$&tx
@@ -231,7 +245,9 @@ meas tran i_de avg i(vide) from=5n to=20n
 meas tran i_do avg i(vido) from=5n to=20n
 let i_demux14_ma = 500 * (i_de + i_do)
 
-print errors bits emin omin
+print errors
+print bits
+print emin omin
 print t_line_ps t_ck1q_ps t_line_cmos_ps t_ck1q_cmos_ps i_demux14_ma
 .endc
 .end

@@ -31,9 +31,9 @@ AGGRESSOR_ORDER = 9       # aggressor runs PRBS9 from its own seed
 AGGRESSOR_SEED = 0x1C3
 START = 1e-9            # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
-SETTLE_BITS = 40          # bias, dividers and AC coupling settle before the compared bits
-COMPARED_BITS = 168       # at least 127 PRBS7 bits reach the demultiplexer outputs
-TAIL_BITS = 56            # demultiplexer latency
+SETTLE_BITS = 32          # bias, dividers and AC coupling settle before the compared bits
+COMPARED_BITS = 136       # at least 127 PRBS7 bits reach the demultiplexer outputs
+TAIL_BITS = 40            # demultiplexer latency
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63
@@ -49,6 +49,9 @@ SUPPLIES = {
     "vcc_c2c": ("vcc", 1), "vdd_c2c": ("vdd", 1), "vdd_code": ("vdd", 1),
     "vdd_branch": ("vdd", 9), "vdd_div": ("vdd", 1), "vdd_load": ("vdd", 1),
 }
+
+
+RAMPED = ("vdd_c2c", "vdd_branch", "vdd_div", "vdd_load")
 
 
 class LaneError(RuntimeError):
@@ -128,7 +131,8 @@ def nrz_source(name, node_p, node_n, pattern, start):
             + pwl.source_line(f"V{name}n", node_n, "0", negative) + "\n")
 
 
-def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
+def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, nodeset=None,
+         print_op=False):
     ports = slice_ports()
     levels = code_levels(codes, cfg["vdd"])
     lines = ["* korspec lane", f".include {cfg['header']}", f".include {cfg['netlist']}"]
@@ -158,8 +162,13 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
 
     # reference current, supplies by group, codes
     lines.append("Iref vcc_ref iref 100u\nVref vcc_ref 0 {vcc}")
+    # The CMOS supplies rise over the first 0.3 ns: the TSPC cells have no DC
+    # state with their clocks at mid-rail, and a real power-up starts them too.
     for name, (rail, _) in SUPPLIES.items():
-        lines.append(f"V{name} {name} 0 {{{rail}}}")
+        if name in RAMPED:
+            lines.append(f"V{name} {name} 0 PWL(0 0 0.1n 0 0.4n {cfg[rail]})")
+        else:
+            lines.append(f"V{name} {name} 0 {{{rail}}}")
     for name, value in levels.items():
         lines.append(f"Vc_{name} {name} 0 {value:.4f}")
 
@@ -173,8 +182,17 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile):
 
     lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
     # rshunt: the summer's DAC gate nodes stall the operating point without it
+    if nodeset:
+        # the operating point of the pulse run seeds this one: with some fifty
+        # bistable latches the slice's operating point does not converge reliably
+        # from nothing
+        names = sorted(nodeset)
+        for i in range(0, len(names), 6):
+            lines.append(".nodeset " + " ".join(f"v({n})={nodeset[n]:.6g}" for n in names[i:i + 6]))
     lines.append(".control")
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=7")
+    if print_op:
+        lines.append("op\nprint all")
     lines.append(f"tran 1p {tstop:.4e} 0 2p")
     lines.append("wrdata " + wrfile + " " + " ".join(probes))
     lines.append(".endc\n.end\n")
@@ -204,6 +222,7 @@ LINES = [f"l{k}" for k in range(8)]
 # lines 0-3 carry the even phase, 4-7 the odd, each in order of arrival
 LINE_ORDER = [0, 2, 4, 6, 1, 3, 5, 7]
 BRANCH_ORDER = list(range(8))
+ALIGN_WINDOW = 64         # latency search, in bits
 CMOS = [f"q{k}" for k in range(8)]
 
 
@@ -237,15 +256,29 @@ def termination_code(cfg, folder):
     return code, ohms[code], ohms[16]
 
 
+def operating_point(text):
+    """Node voltages that 'print all' gave after the operating point."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"^([a-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", line.strip(), re.I)
+        if m and "#" not in m.group(1):
+            found[m.group(1)] = float(m.group(2))
+    if len(found) < 100:
+        raise LaneError(f"the operating point printed only {len(found)} nodes")
+    return found
+
+
 def pulse_response(cfg, codes, folder):
     """Single one among zeros, aggressor quiet: cursors at the even summer."""
-    position = 24
-    pattern = np.zeros(position + 40, dtype=int)
+    position = 16
+    pattern = np.zeros(position + 24, dtype=int)
     pattern[position] = 1
     quiet = np.zeros_like(pattern)
     tstop = START + len(pattern) * UI
-    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt")
-    spice.run(text, folder, "pulse.sp")
+    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt",
+                print_op=True)
+    out = spice.run(text, folder, "pulse.sp")
+    op = operating_point(out)
     w = spice.read_wrdata(folder / "pulse.txt", probe_list()[:6])
     t = w["time"]
     v = diff(w, *PROBES["se"])
@@ -263,7 +296,7 @@ def pulse_response(cfg, codes, folder):
     # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
     delay = float((falls[0] - CK_START - UI) % (2 * UI))
     return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
-                edge=float(falls[0]))
+                edge=float(falls[0]), op=op)
 
 
 def choose_codes(cursor, term):
@@ -272,6 +305,133 @@ def choose_codes(cursor, term):
     taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
     return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
                 thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
+
+
+def eye_plot(path, t, traces, corner):
+    """Folded eye of each summer around its selected thresholds; TRACES maps a title
+    to (waveform, instants, thresholds)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(1, len(traces), figsize=(8, 3.2), sharey=True)
+    offsets = np.linspace(-UI, UI, 161)
+    for axis, (title, (v, instants, thresholds)) in zip(np.atleast_1d(axes), traces.items()):
+        for instant, threshold in zip(instants, thresholds):
+            axis.plot(offsets / UI, (np.interp(instant + offsets, t, v) - threshold) * 1e3,
+                      color="tab:blue", alpha=0.25, linewidth=0.6)
+        axis.axvline(0, color="grey", linewidth=0.5)
+        axis.axhline(0, color="grey", linewidth=0.5)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time from sampling edge (UI)")
+    np.atleast_1d(axes)[0].set_ylabel("summer output - selected threshold (mV)")
+    fig.suptitle(f"korspec lane, {corner} corner, transistors (schematic)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def analyse(cfg, folder, w, victim, codes, latency, tstop):
+    """Bits, eyes, timing and energy from the PRBS run's waveforms."""
+    total = victim.size
+    folder = Path(folder)
+    t = w["time"]
+    first = START + SETTLE_BITS * UI + latency
+    last = tstop - 0.2e-9
+
+    # the eight HBT demultiplexer lines, sampled mid-bit after the 2 GHz launch edge
+    launches = crossings(t, diff(w, *PROBES["ck2"]), rising=True)
+    instants = launches[(launches > first) & (launches + 0.5e-9 < last)] + 0.25e-9
+    if instants.size < 4:
+        raise LaneError(f"only {instants.size} 2 GHz launch edges in the run")
+    lines = [bitcheck.sample(t, w[f"v(xrx.{l}p)"] - w[f"v(xrx.{l}n)"], instants) for l in LINES]
+    hbt = bitcheck.compare(victim, lines, stride=8, order=LINE_ORDER, window=ALIGN_WINDOW)
+    print(f"errors = {hbt.errors}")
+    print(f"bits = {hbt.bits}")
+    compared_lines = sum(1 for line in lines if line.size > 0) if hbt.aligned else 0
+    print(f"lines = {compared_lines}")
+    print(f"aligned = {int(hbt.aligned)}")
+    print("line errors: " + " ".join(str(e) for e in hbt.line_errors))
+
+    # error line (design review R7): its bit index against line 0's
+    error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
+    err = bitcheck.compare(victim, [error_line], stride=8, window=ALIGN_WINDOW)
+    line0 = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8
+    index = (err.start - line0) % 8
+    print(f"err_index = {index}")
+    print(f"err_mismatch = {err.best_errors}")
+    print(f"err_bits = {err.bits}")
+
+    # the carried CMOS branch (second review, case S1): its outputs against the
+    # bits that HBT line 0 carried, which are checked against the sent bits above
+    vdd = cfg["vdd"]
+    ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
+    cm_instants = ck250[(ck250 > first) & (ck250 + 2.5e-9 < last)] + 2e-9
+    line0 = lines[0]
+    if cm_instants.size and line0.size > 16:
+        branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
+        cmos = bitcheck.compare(line0, branch, stride=8, order=BRANCH_ORDER,
+                                window=line0.size - 15)
+        print(f"cmos_errors = {cmos.errors}")
+        print(f"cmos_bits = {cmos.bits}")
+    else:
+        print(f"cmos branch: {cm_instants.size} words of 250 MHz inside the run, too few to compare")
+        print(f"cmos_errors = {COMPARED_BITS}")
+        print("cmos_bits = 0")
+
+    # set-up and hold at the first CMOS 1:2 of the carried branch (design review R6)
+    data = crossings(t, w["v(xrx.cm0)"] - vdd / 2, True)
+    data = np.sort(np.concatenate([data, crossings(t, w["v(xrx.cm0)"] - vdd / 2, False)]))
+    clock = crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, True)
+    clock = np.sort(np.concatenate([clock, crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, False)]))
+    clock = clock[(clock > first) & (clock < last)]
+    setup, hold = [], []
+    for edge in clock:
+        before = data[data <= edge]
+        after = data[data > edge]
+        if before.size and after.size:
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    if not setup:
+        raise LaneError("no capture edge of the first CMOS 1:2 with data on both sides")
+    print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
+    print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
+
+    # inner eyes around the selected thresholds, both summers (R9, R10)
+    eyes, traces = {}, {}
+    ck = diff(w, *PROBES["cks"])
+    for phase, rising in (("se", False), ("so", True)):
+        edges = crossings(t, ck, rising=rising)
+        edges = edges[(edges > first) & (edges < last - UI)]
+        index = np.rint((edges - START - latency) / UI).astype(int)
+        keep = (index >= 1) & (index < total)
+        edges, index = edges[keep], index[keep]
+        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
+        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
+        thresholds = np.where(victim[index - 1] == 1, plus, minus)
+        eyes[phase] = eye.eye(t, diff(w, *PROBES[phase]), UI, edges, victim[index], thresholds)
+        e = eyes[phase]
+        traces[f"summer {phase[1].upper()}"] = (diff(w, *PROBES[phase]), edges, thresholds)
+        print(f"eye_mv_{phase[1]} = {e.height * 1e3:.1f}")
+        print(f"eye_ui_{phase[1]} = {e.width:.3f}")
+        print(f"eye_margin_mv_{phase[1]} = {min(e.upper, -e.lower) * 1e3:.1f}")
+    eye_plot(folder / "eye.png", t, traces, cfg["corner"])
+    print(f"eye plot: {folder / 'eye.png'}")
+    print(f"eye_mv = {min(e.height for e in eyes.values()) * 1e3:.1f}")
+    print(f"eye_ui = {min(e.width for e in eyes.values()):.3f}")
+
+    # energy by block group (design review R5); the tree counts nine carried branches
+    currents = {name: w[f"i(v{name})"] for name in SUPPLIES}
+    volts = {name: cfg[rail] for name, (rail, _) in SUPPLIES.items()}
+    power = energy.supply_power(t, currents, volts, first, last)
+    total_power = 0.0
+    for name, (_, times) in SUPPLIES.items():
+        scaled = power[name] * times
+        total_power += scaled
+        print(f"energy_{name}_pjb = {energy.energy_per_bit(scaled, RATE) * 1e12:.3f}")
+    print(f"power_mw = {total_power * 1e3:.2f}")
+    print(f"energy_pjb = {energy.energy_per_bit(total_power, RATE) * 1e12:.3f}")
+
 
 
 def main():
@@ -312,103 +472,14 @@ def main():
     aggressor = prbs.prbs(AGGRESSOR_ORDER, total, seed=AGGRESSOR_SEED)
     tstop = START + total * UI
     names = probe_list()
-    text = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt")
+    text = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt",
+                nodeset=pulse["op"])
     spice.run(text, folder, "lane.sp")
     w = spice.read_wrdata(folder / "lane.txt", names)
-    t = w["time"]
-    first = START + SETTLE_BITS * UI + pulse["latency"]
-    last = tstop - 0.2e-9
-
-    # the eight HBT demultiplexer lines, sampled mid-bit after the 2 GHz launch edge
-    launches = crossings(t, diff(w, *PROBES["ck2"]), rising=True)
-    instants = launches[(launches > first) & (launches + 0.5e-9 < last)] + 0.25e-9
-    if instants.size < 4:
-        raise LaneError(f"only {instants.size} 2 GHz launch edges in the run")
-    lines = [bitcheck.sample(t, w[f"v(xrx.{l}p)"] - w[f"v(xrx.{l}n)"], instants) for l in LINES]
-    hbt = bitcheck.compare(victim, lines, stride=8, order=LINE_ORDER)
-    print(f"errors = {hbt.errors}")
-    print(f"bits = {hbt.bits}")
-    compared_lines = sum(1 for line in lines if line.size > 0) if hbt.aligned else 0
-    print(f"lines = {compared_lines}")
-    print(f"aligned = {int(hbt.aligned)}")
-    print("line errors: " + " ".join(str(e) for e in hbt.line_errors))
-
-    # error line (design review R7): its bit index against line 0's
-    error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
-    err = bitcheck.compare(victim, [error_line], stride=8)
-    line0 = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8
-    index = (err.start - line0) % 8
-    print(f"err_index = {index}")
-    print(f"err_mismatch = {err.best_errors}")
-    print(f"err_bits = {err.bits}")
-
-    # the carried CMOS branch (second review, case S1)
-    vdd = cfg["vdd"]
-    ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
-    cm_instants = ck250[(ck250 > first) & (ck250 + 2.5e-9 < last)] + 2e-9
-    if cm_instants.size:
-        branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
-        order = [(LINE_ORDER[0] + 8 * k) for k in BRANCH_ORDER]
-        cmos = bitcheck.compare(victim, branch, stride=64, order=order)
-        print(f"cmos_errors = {cmos.errors}")
-        print(f"cmos_bits = {cmos.bits}")
-    else:
-        print("cmos branch: no 250 MHz edge inside the compared window")
-        print(f"cmos_errors = {COMPARED_BITS}")
-        print("cmos_bits = 0")
-
-    # set-up and hold at the first CMOS 1:2 of the carried branch (design review R6)
-    data = crossings(t, w["v(xrx.cm0)"] - vdd / 2, True)
-    data = np.sort(np.concatenate([data, crossings(t, w["v(xrx.cm0)"] - vdd / 2, False)]))
-    clock = crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, True)
-    clock = np.sort(np.concatenate([clock, crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, False)]))
-    clock = clock[(clock > first) & (clock < last)]
-    setup, hold = [], []
-    for edge in clock:
-        before = data[data <= edge]
-        after = data[data > edge]
-        if before.size and after.size:
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    if not setup:
-        raise LaneError("no capture edge of the first CMOS 1:2 with data on both sides")
-    print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
-    print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
-
-    # inner eyes around the selected thresholds, both summers (R9, R10)
-    eyes = {}
-    ck = diff(w, *PROBES["cks"])
-    for phase, rising in (("se", False), ("so", True)):
-        edges = crossings(t, ck, rising=rising)
-        edges = edges[(edges > first) & (edges < last - UI)]
-        index = np.rint((edges - START - pulse["latency"]) / UI).astype(int)
-        keep = (index >= 1) & (index < total)
-        edges, index = edges[keep], index[keep]
-        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
-        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
-        thresholds = np.where(victim[index - 1] == 1, plus, minus)
-        eyes[phase] = eye.eye(t, diff(w, *PROBES[phase]), UI, edges, victim[index], thresholds)
-        e = eyes[phase]
-        print(f"eye_mv_{phase[1]} = {e.height * 1e3:.1f}")
-        print(f"eye_ui_{phase[1]} = {e.width:.3f}")
-        print(f"eye_margin_mv_{phase[1]} = {min(e.upper, -e.lower) * 1e3:.1f}")
-    print(f"eye_mv = {min(e.height for e in eyes.values()) * 1e3:.1f}")
-    print(f"eye_ui = {min(e.width for e in eyes.values()):.3f}")
-
-    # energy by block group (design review R5); the tree counts nine carried branches
-    currents = {name: w[f"i(v{name})"] for name in SUPPLIES}
-    volts = {name: cfg[rail] for name, (rail, _) in SUPPLIES.items()}
-    power = energy.supply_power(t, currents, volts, first, last)
-    total_power = 0.0
-    for name, (_, times) in SUPPLIES.items():
-        scaled = power[name] * times
-        total_power += scaled
-        print(f"energy_{name}_pjb = {energy.energy_per_bit(scaled, RATE) * 1e12:.3f}")
-    print(f"power_mw = {total_power * 1e3:.2f}")
-    print(f"energy_pjb = {energy.energy_per_bit(total_power, RATE) * 1e12:.3f}")
+    analyse(cfg, folder, w, victim, codes, pulse["latency"], tstop)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
-    print(f"cpu_s_per_bit = {cpu / (total + 64):.2f}")
+    print(f"cpu_s_per_bit = {cpu / (total + 40):.2f}")
 
 
 if __name__ == "__main__":

@@ -225,7 +225,7 @@ Rlb7 lb7 lan7 50
 XSL7 lap7 lan7 sckp5 sckn5 lqp7 lqn7 0 0 0 0 0 0 0 0 0 0 vbn vcc vdd 0 slicer
 
 .control
-tran 1p 9.1875n uic
+tran 2p 9.1875n uic
 let vck = v(ckp)-v(ckn)
 compose pat values 1 1 0 0 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 0 1 1 1 0 0 0 0 1 0 1 1 0 1 0 0 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1
 let nerr = 0
@@ -244,11 +244,13 @@ while k < 64
     let s2 = v(xe.bp)-v(xe.bn)
     let sm = v(xe.mp)-v(xe.mn)
     let sr = v(rEp)-v(rEn)
+    let sel = v(rfOp)-v(rfOn)
   else
     let s1 = v(xo.ap)-v(xo.an)
     let s2 = v(xo.bp)-v(xo.bn)
     let sm = v(xo.mp)-v(xo.mn)
     let sr = v(rOp)-v(rOn)
+    let sel = v(rfEp)-v(rfEn)
   end
   let t1 = -1
   let t2 = -1
@@ -266,9 +268,16 @@ while k < 64
       let cqmax = t2 - te
     end
   end
+  meas tran selv find sel at=$&te
+  let tsl = t2
+  if selv > 0
+    let tsl = t1
+  end
   if t3 > 0
-    if t3 - te > mxmax
-      let mxmax = t3 - te
+    if tsl > 0
+      if t3 - tsl > mxmax
+        let mxmax = t3 - tsl
+      end
     end
   end
   meas tran rv find sr at=$&tr
@@ -331,11 +340,12 @@ while i < 8
   let i = i + 1
 end
 let ring_cq_ps = cqmax*1e12
-let slicer_cq_ps = cqlate*1e12
+let late_cq_ps = cqlate*1e12
+let slicer_cq_ps = late_cq_ps
 if cqmax > cqlate
-  let slicer_cq_ps = cqmax*1e12
+  let slicer_cq_ps = ring_cq_ps
 end
-let mux_ps = (mxmax-cqmax)*1e12
+let mux_ps = mxmax*1e12
 let retime_setup_ps = setup*1e12
 let loop_ps = slicer_cq_ps + mux_ps + retime_setup_ps
 let loop_slack_ps = 62.5 - loop_ps
@@ -343,181 +353,218 @@ let errors = nerr
 let bits = nbit
 let setup_pass_ps = lpass*1e12
 let setup_fail_ps = lfail*1e12
-print ring_cq_ps slicer_cq_ps mux_ps retime_setup_ps setup_pass_ps setup_fail_ps
+print ring_cq_ps late_cq_ps slicer_cq_ps mux_ps retime_setup_ps setup_pass_ps setup_fail_ps
 print loop_ps loop_slack_ps errors bits
 
 * stress, phase E and the clock emfol
 let lvm = 0
 meas tran x max v(xe.xsp.cp) from=5.0n
+echo lv xe.xsp.cp $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.cn) from=5.0n
+echo lv xe.xsp.cn $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.t1) from=5.0n
+echo lv xe.xsp.t1 $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.t2) from=5.0n
+echo lv xe.xsp.t2 $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.xl.tail) from=5.0n
+echo lv xe.xsp.xl.tail $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xmx.tail) from=5.0n
+echo lv xe.xmx.tail $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xrt.tail) from=5.0n
+echo lv xe.xrt.tail $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xef.sp) from=5.0n
+echo lv xe.xef.sp $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xef.sn) from=5.0n
+echo lv xe.xef.sn $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xck.sp) from=5.0n
+echo lv xck.sp $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xck.sn) from=5.0n
+echo lv xck.sn $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.d7) from=5.0n
+echo lv xe.xsp.d7 $&x
 if x > lvm
   let lvm = x
 end
 meas tran x max v(xe.xsp.d0) from=5.0n
+echo lv xe.xsp.d0 $&x
 if x > lvm
   let lvm = x
 end
 let vcem = 0
 let dv = v(xe.xsp.an)-v(xe.xsp.e1)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.an xe.xsp.e1 $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.ap)-v(xe.xsp.e2)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.ap xe.xsp.e2 $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.ap)-v(xe.xsp.cp)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.ap xe.xsp.cp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.an)-v(xe.xsp.cn)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.an xe.xsp.cn $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.ap)-v(xe.xsp.xl.et)
 meas tran x max dv from=5.0n
+echo vce xe.ap xe.xsp.xl.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.an)-v(xe.xsp.xl.et)
 meas tran x max dv from=5.0n
+echo vce xe.an xe.xsp.xl.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.ap)-v(xe.xsp.xl.eh)
 meas tran x max dv from=5.0n
+echo vce xe.ap xe.xsp.xl.eh $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.an)-v(xe.xsp.xl.eh)
 meas tran x max dv from=5.0n
+echo vce xe.an xe.xsp.xl.eh $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.xl.et)-v(xe.xsp.xl.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.xl.et xe.xsp.xl.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.xl.eh)-v(xe.xsp.xl.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xsp.xl.eh xe.xsp.xl.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mp)-v(xe.xmx.ea)
 meas tran x max dv from=5.0n
+echo vce xe.mp xe.xmx.ea $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mn)-v(xe.xmx.ea)
 meas tran x max dv from=5.0n
+echo vce xe.mn xe.xmx.ea $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mp)-v(xe.xmx.eb)
 meas tran x max dv from=5.0n
+echo vce xe.mp xe.xmx.eb $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mn)-v(xe.xmx.eb)
 meas tran x max dv from=5.0n
+echo vce xe.mn xe.xmx.eb $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xmx.ea)-v(xe.xmx.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xmx.ea xe.xmx.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xmx.eb)-v(xe.xmx.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xmx.eb xe.xmx.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(rEp)-v(xe.xrt.et)
 meas tran x max dv from=5.0n
+echo vce rEp xe.xrt.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(rEn)-v(xe.xrt.et)
 meas tran x max dv from=5.0n
+echo vce rEn xe.xrt.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xrt.et)-v(xe.xrt.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xrt.et xe.xrt.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xrt.eh)-v(xe.xrt.tail)
 meas tran x max dv from=5.0n
+echo vce xe.xrt.eh xe.xrt.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(rfEp)
 meas tran x max dv from=5.0n
+echo vce vcc rfEp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(rfEn)
 meas tran x max dv from=5.0n
+echo vce vcc rfEn $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(ckp)
 meas tran x max dv from=5.0n
+echo vce vcc ckp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(ckn)
 meas tran x max dv from=5.0n
+echo vce vcc ckn $&x
 if x > vcem
   let vcem = x
 end

@@ -1,10 +1,11 @@
 * clkbuf: CK8 input termination, CML amplifier and emitter followers to L2
 * MOS junction areas are computed by the kit model (pre_layout).
-.subckt clkbuf ckinp ckinn ckp ckn ibias vcc gnd iamp=0.9m ief=1.0m
+.subckt clkbuf ckinp ckinn ckp ckn ibias vcc gnd iamp=0.9m ief=1.0m rterm=50
 
-* termination, 50 ohm a side to the held common mode
-XRT1 ckinp cm gnd rppd w=4u l=0.5u
-XRT2 ckinn cm gnd rppd w=4u l=0.5u
+* termination, 50 ohm a side to the held common mode (l = 0.5 um)
+* A second instance on the same CK8 pins takes rterm=5k, which leaves only its bias path.
+XRT1 ckinp cm gnd rppd w=4u l={(rterm-16.3)/67.4*1e-6}
+XRT2 ckinn cm gnd rppd w=4u l={(rterm-16.3)/67.4*1e-6}
 
 * common mode at 0.8 vcc from 5 k and 20 k (100 uA), 0.9 pF to ground
 * The input sits only 0.5 V below vcc so that the off input device stays under 1.5 V VCE at fast.

@@ -2,18 +2,18 @@
 * MOS junction areas come from the kit model (pre_layout)
 .subckt cml2cmos inp inn out ibias vcc vdd gnd
 
-* followers, one VBE down; VCE about 1.0 V, 1.3 V worst at fast
+* followers, one VBE down; VCE 1.16 V at worst (fast and cold)
 XQ1 vcc inp ep gnd npn13G2 Nx=1
 XQ2 vcc inn en gnd npn13G2 Nx=1
 
-* dividers to 0.6 of the emitter, 100 uA a side at typ
+* dividers, 5.9k over 8.9k, to 0.6 of the emitter: 100 uA a side at typ, gates 0.82 to 0.97 V
 * A ratio moves the common mode far less than a fixed I*R shift would over rppd spread.
 XR1P ep gp gnd rppd w=0.5u l=10.7u
 XR2P gp gnd gnd rppd w=0.5u l=16.2u
 XR1N en gn gnd rppd w=0.5u l=10.7u
 XR2N gn gnd gnd rppd w=0.5u l=16.2u
 
-* compensation, R1*C1 = R2*(C2 + gate and wire)
+* compensation, R1*C1 = R2*(C2 + gate and wire): 42 fF across, 20 fF down
 XC1P ep gp cap_cmim w=5.3u l=5.3u
 XC2P gp gnd cap_cmim w=3.6u l=3.6u
 XC1N en gn cap_cmim w=5.3u l=5.3u
@@ -21,6 +21,7 @@ XC2N gn gnd cap_cmim w=3.6u l=3.6u
 
 * two pairs, inputs swapped: each mirror amplifier is slower rising than falling,
 * so o1 and o1b are built alike and the cross-coupled inverters below average their edges
+* 2 um pairs steer fully on the 0.36 Vppd at the gates
 XMN1 a gp t gnd sg13_lv_nmos w=2u l=0.13u
 XMN2 o1 gn t gnd sg13_lv_nmos w=2u l=0.13u
 XMN3 ab gn tb gnd sg13_lv_nmos w=2u l=0.13u
@@ -30,7 +31,7 @@ XMN4 o1b gp tb gnd sg13_lv_nmos w=2u l=0.13u
 XMT1 t ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
 XMT2 tb ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
 
-* mirror loads
+* mirror loads, 2 um like the pair
 XMP1 a a vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMP2 o1 a vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMP3 ab ab vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -42,7 +43,7 @@ XMB2 o1 ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 XMB3 ab ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 XMB4 o1b ibias gnd gnd sg13_lv_nmos w=0.5u l=0.5u
 
-* inverters
+* inverters, 1/2 um: with 0.5/1 um, o1 to out took over 200 ps at typ
 XMN5 o2 o1 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMP5 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMN6 o2b o1b gnd gnd sg13_lv_nmos w=1u l=0.13u
@@ -54,7 +55,7 @@ XMP7 o2 o2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMN8 o2b o2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 XMP8 o2b o2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* output inverters; the dummy keeps both sides loaded alike
+* output inverters, 2/4 um for 25 fF; the dummy keeps both sides loaded alike
 XMN9 out o2 gnd gnd sg13_lv_nmos w=2u l=0.13u
 XMP9 out o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMN10 dum o2b gnd gnd sg13_lv_nmos w=2u l=0.13u

@@ -1,6 +1,7 @@
 * cmos_div2: TSPC divide-by-two on the rising clk, no reset
 * MOS junction areas come from the kit model (pre_layout)
 .subckt cmos_div2 clk q qb vdd gnd
+* z toggles on every rising clk from whatever state it powers up in
 
 * p stage, transparent while clk is low: x = not z
 XMP1 m z vdd vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -12,7 +13,7 @@ XMP3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMN2 y x n gnd sg13_lv_nmos w=1u l=0.13u
 XMN3 n clk gnd gnd sg13_lv_nmos w=1u l=0.13u
 
-* output stage, z = not y while clk is high, held while low; z toggles every rising clk
+* output stage, z = not y while clk is high, held while low
 XMP4 z y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XMN4 z clk p gnd sg13_lv_nmos w=1u l=0.13u
 XMN5 p y gnd gnd sg13_lv_nmos w=1u l=0.13u

@@ -54,9 +54,9 @@ XQCN an vcas cn gnd npn13G2 Nx=1
 XMBP cp ibias gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 XMBN cn ibias gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 
-* cascode base at 0.773 vcc, 50 uA
-XRD1 vcc vcas gnd rppd w=0.5u l=20.76u
-XRD2 vcas gnd gnd rppd w=0.5u l=71.31u
+* cascode base at 0.760 vcc, 50 uA
+XRD1 vcc vcas gnd rppd w=0.5u l=21.96u
+XRD2 vcas gnd gnd rppd w=0.5u l=70.11u
 XCD vcas gnd cap_cmim w=10u l=10u
 
 * sign inverter

@@ -24,7 +24,9 @@ X2BMB b ck500 2Bmb vdd gnd cmos_latch
 X2BSB 2Bmb ck500b 2Bsb vdd gnd cmos_latch
 X2BTB 2Bsb ck500 bb vdd gnd cmos_latch
 
-* 500 Mb/s to 250 Mb/s on both ck250 edges, which sit midway between ck500 rising edges
+* 500 Mb/s to 250 Mb/s on both ck250 edges, which sit midway between ck500 rising edges;
+* q0..q7 hold eight bits in order of arrival, all launched on the rising ck250, and the
+* dividers' start state only decides which bit opens a word
 X3BBMA bb ck250b 3BBma vdd gnd cmos_latch
 X3BBSA 3BBma ck250 q4 vdd gnd cmos_latch
 X3BBMB bb ck250 3BBmb vdd gnd cmos_latch

@@ -1,12 +1,12 @@
-* cmos_load: input transistors of one cmos_branch, nothing behind
+* cmos_load: input devices of one cmos_branch, nothing behind
 * Each gate sits on its branch net with its channel tied off, as in a latch's clocked or data device.
 .subckt cmos_load d ck1 ck500 ck500b ck250 ck250b vdd gnd
 
-* data: two latch inputs (k = 2)
+* data: two k = 2 latch inputs
 XMPD vdd d vdd vdd sg13_lv_pmos w=2u l=0.13u m=2
 XMND gnd d gnd gnd sg13_lv_nmos w=2u l=0.13u m=2
 
-* ck1: three latches (k = 2) and the ck1b inverter
+* ck1: three k = 2 latches and the ck1b inverter
 XMN1A gnd ck1 gnd gnd sg13_lv_nmos w=2u l=0.13u m=3
 XMN1B gnd ck1 gnd gnd sg13_lv_nmos w=3u l=0.13u m=3
 XMNI gnd ck1 gnd gnd sg13_lv_nmos w=2u l=0.13u

@@ -1,13 +1,14 @@
 * cmos_tree_lane: CMOS dividers, the carried branch on line 0 and eight sibling loads
 .subckt cmos_tree_lane d0 d1 d2 d3 d4 d5 d6 d7 derr ck1in q0 q1 q2 q3 q4 q5 q6 q7 ck250o vdd_branch vdd_div vdd_load gnd
 
-* ck1 buffer to nine branches
+* ck1 buffer: nine branches and the divider, about 260 fF with the wire
 XMN1 ck1i ck1in gnd gnd sg13_lv_nmos w=1.5u l=0.13u
 XMP1 ck1i ck1in vdd_div vdd_div sg13_lv_pmos w=3u l=0.13u
 XMN2 ck1 ck1i gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2
 XMP2 ck1 ck1i vdd_div vdd_div sg13_lv_pmos w=12u l=0.13u ng=4
 
-* ck500 toggles on the falling ck1, midway between the first 1:2 launches
+* ck500 toggles on the falling ck1, midway between the first 1:2 launches (rising ck1);
+* its buffers drive about 190 fF a phase, the ck250 ones about 350 fF
 XMN3 ck1n ck1 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMP3 ck1n ck1 vdd_div vdd_div sg13_lv_pmos w=2u l=0.13u
 XD1 ck1n d500 d500b vdd_div gnd cmos_div2

@@ -30,9 +30,10 @@ XSUMO cp cn sop son d2op d2on de1p de1n do2p do2n
 + tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6
 + tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 mute vbn vcc_dfe vdd_code gnd summer
 
-* CK8 to slicers and retime (a), tap delays and first divider (b)
+* CK8 to slicers and retime (a), tap delays and first divider (b); b bridges
+* CK8 without its own 50 ohm, so the input stays terminated once
 XCKA ck8p ck8n cksp cksn vbn vcc_clk gnd clkbuf
-XCKB ck8p ck8n ckbp ckbn vbn vcc_clk gnd clkbuf
+XCKB ck8p ck8n ckbp ckbn vbn vcc_clk gnd clkbuf rterm=5k
 
 * look-ahead pairs: E samples on the falling ck8p, O on the rising; each mux is
 * selected by the other phase's retime output
@@ -67,7 +68,7 @@ XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol
 
 * dividers 8 -> 4 -> 2 -> 1 GHz
 XD4 ckbp ckbn c4p c4n c4qp c4qn vbn vcc_dmx gnd div2 itail=1.2m
-XD2 c4p c4n c2p c2n c2qp c2qn vbn vcc_dmx gnd div2 itail=0.6m
+XD2 c4p c4n c2p c2n c2qp c2qn vbn vcc_dmx gnd div2 itail=0.6m iefi=0.2m iefq=0.6m
 XD1 c2qp c2qn c1p c1n c1qp c1qn vbn vcc_dmx gnd div2_l1 itail=0.4m
 
 * 1:4 demultiplexers, lines 0-3 even and 4-7 odd, in order of arrival; the odd

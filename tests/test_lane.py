@@ -1,0 +1,90 @@
+"""Tests of the lane bench's own measurement and set-up code."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.sin(2 * np.pi * 3e9 * t + 0.3)
+    rising = lane.crossings(t, v, rising=True)
+    falling = lane.crossings(t, v, rising=False)
+    period = 1 / 3e9
+    expected_rise = (2 * np.pi - 0.3) / (2 * np.pi) * period
+    expected_fall = (np.pi - 0.3) / (2 * np.pi) * period
+    assert rising[0] == pytest.approx(expected_rise, abs=2e-13)
+    assert falling[0] == pytest.approx(expected_fall, abs=2e-13)
+    assert rising.size == 3 and falling.size == 3
+
+
+def test_crossings_tell_edges_apart():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-1.0, 1.0, 1.0, -3.0])
+    assert lane.crossings(t, v, rising=True) == pytest.approx([0.5])
+    assert lane.crossings(t, v, rising=False) == pytest.approx([2.25])
+
+
+def test_signed_code_is_sign_magnitude():
+    word, clamped = lane.signed_code(-0.014, 1e-3, 63, 6)
+    assert word == [0, 1, 1, 1, 0, 0, 1] and not clamped
+    word, clamped = lane.signed_code(0.009, 2e-3, 100, 8)
+    assert word[:8] == [0, 0, 1, 0, 0, 0, 0, 0] and word[8] == 0
+
+
+def test_signed_code_clamps():
+    word, clamped = lane.signed_code(0.5, 1e-3, 63, 6)
+    assert clamped and word == [1, 1, 1, 1, 1, 1, 0]
+
+
+def test_code_levels_drive_every_slice_code_pin():
+    codes = dict(term=22, boost=4, thr_ep=9, thr_en=-9, thr_op=9, thr_on=-9, thr_x=9,
+                 thr_d=100, tap2=-14, tap3=1, tap4=0)
+    levels = lane.code_levels(codes, 1.2)
+    assert [levels[f"tcode{i}"] for i in range(5)] == [0, 1.2, 1.2, 0, 1.2]
+    assert levels["thr_en8"] == 1.2 and levels["thr_ep8"] == 0
+    assert levels["tap2_6"] == 1.2 and levels["tap3_0"] == 1.2
+    ports = set(lane.slice_ports())
+    missing = [name for name in levels if name not in ports]
+    assert not missing
+
+
+def test_settings_refuse_a_wrong_corner(monkeypatch, tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* h\n")
+    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=tmp_path,
+                            SIGNOFF_CORNER="nokit_tt", SIGNOFF_VDD="1.2",
+                            SIGNOFF_VCC="2.5").items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(lane.LaneError, match="unknown corner"):
+        lane.settings()
+
+
+def test_settings_refuse_missing_or_empty_inputs(monkeypatch, tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    for name, value in dict(SIGNOFF_HEADER=empty, SIGNOFF_NETLIST=empty, SIGNOFF_DIR=tmp_path,
+                            SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5").items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(lane.LaneError, match="missing or empty"):
+        lane.settings()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(lane.LaneError, match="missing environment"):
+        lane.settings()
+
+
+def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* h\n")
+    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=tmp_path,
+                            SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5",
+                            SIGNOFF_SEED="x1").items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(lane.LaneError, match="seed"):
+        lane.settings()

@@ -41,3 +41,10 @@ stage demux12 sends the earlier of its two bits to its q0, so q0 = a0, q1 = b0,
 q2 = a1, q3 = b1. Which four bits form a group depends on the state the
 dividers start in, so the word can come out rotated; the order inside a group
 does not change.
+
+The first stage tolerates the retime latch's timing well. In `benches/demux.sp`
+the bench streams change 27 ps after their CK8 edge. Moved 45 ps later for one
+phase and 45 ps earlier for the other, and then the reverse (two runs at slow,
+local copies of the bench), both demultiplexers stayed error-free over 256
+bits, with the data changing from 22 ps before to 12 ps after the sampling
+ck4 crossing.

@@ -10,5 +10,6 @@ first 1:2 move against the rising-edge ones, and a 1 bit shrinks against a 0 bit
 
 Fix: two mirror amplifiers with their inputs swapped, one inverter behind each, and
 weak cross-coupled inverters on both the inverter outputs and the output/dummy pair,
-so every output edge is the average of a slow and a fast path. Duty cycle is now 0.488
-at typ, 0.46 at slow and cold, 0.51 at fast, for about 150 uA more from vdd.
+so every output edge is the average of a slow and a fast path. Duty cycle is now 0.493
+at typ, 0.461 at slow, 0.463 at cold and 0.507 at fast, for about 175 uA more from vdd
+(382 uA an instance at typ).

@@ -7,5 +7,6 @@ inverter also added 73 ps at typ, which put the rising-edge captures 394 ps afte
 falling-edge ones instead of 500 ps.
 
 Fix: the five latches of the 1 GHz stage use k = 2 (all widths doubled) and the ck1b
-inverter is 2/4 um. At cold the sum is now 213 + 153 = 366 ps. The sibling load cell
+inverter is 2/4 um. At cold the sum is now 217 + 162 = 379 ps (with the 5 fF wire
+estimates on the stack nodes added later). The sibling load cell
 carries the same doubled input devices.
