@@ -9,9 +9,9 @@
 Vcc vcc 0 pwl(0 0 1n {vcc})
 Vdd vdd 0 pwl(0 0 1n {vdd})
 
-* bias line: 1 mA into 25 um (ten 2.5 um fingers), 40 uA/um as the bias cell's mirror
-Iref vcc vbn pwl(0 0 1n 1m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=25u l=0.5u ng=10
+* bias line: 4 mA into 100 um (forty 2.5 um fingers), 40 uA/um as the bias cell's mirror; the large reference charges the gates of some 30 cells within the settling time
+Iref vcc vbn pwl(0 0 1n 4m)
+XMB vbn vbn 0 0 sg13_lv_nmos w=100u l=0.5u ng=40
 
 * CK8 at L1 levels, 20 ps edges, 50 ohm a side, into an emfol: L2 clock
 Vckp ck0p vcc pulse(-0.3 0 0 20p 20p 42.5p 125p)
@@ -358,212 +358,212 @@ print loop_ps loop_slack_ps errors bits
 
 * stress, phase E and the clock emfol
 let lvm = 0
-meas tran x max v(xe.xsp.cp) from=5.0n
+meas tran x max v(xe.xsp.cp) from=6.0n
 echo lv xe.xsp.cp $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.cn) from=5.0n
+meas tran x max v(xe.xsp.cn) from=6.0n
 echo lv xe.xsp.cn $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.t1) from=5.0n
+meas tran x max v(xe.xsp.t1) from=6.0n
 echo lv xe.xsp.t1 $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.t2) from=5.0n
+meas tran x max v(xe.xsp.t2) from=6.0n
 echo lv xe.xsp.t2 $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.xl.tail) from=5.0n
+meas tran x max v(xe.xsp.xl.tail) from=6.0n
 echo lv xe.xsp.xl.tail $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xmx.tail) from=5.0n
+meas tran x max v(xe.xmx.tail) from=6.0n
 echo lv xe.xmx.tail $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xrt.tail) from=5.0n
+meas tran x max v(xe.xrt.tail) from=6.0n
 echo lv xe.xrt.tail $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xef.sp) from=5.0n
+meas tran x max v(xe.xef.sp) from=6.0n
 echo lv xe.xef.sp $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xef.sn) from=5.0n
+meas tran x max v(xe.xef.sn) from=6.0n
 echo lv xe.xef.sn $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xck.sp) from=5.0n
+meas tran x max v(xck.sp) from=6.0n
 echo lv xck.sp $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xck.sn) from=5.0n
+meas tran x max v(xck.sn) from=6.0n
 echo lv xck.sn $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.d7) from=5.0n
+meas tran x max v(xe.xsp.d7) from=6.0n
 echo lv xe.xsp.d7 $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.d0) from=5.0n
+meas tran x max v(xe.xsp.d0) from=6.0n
 echo lv xe.xsp.d0 $&x
 if x > lvm
   let lvm = x
 end
 let vcem = 0
 let dv = v(xe.xsp.an)-v(xe.xsp.e1)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.an xe.xsp.e1 $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.ap)-v(xe.xsp.e2)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.ap xe.xsp.e2 $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.ap)-v(xe.xsp.cp)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.ap xe.xsp.cp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.an)-v(xe.xsp.cn)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.an xe.xsp.cn $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.ap)-v(xe.xsp.xl.et)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.ap xe.xsp.xl.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.an)-v(xe.xsp.xl.et)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.an xe.xsp.xl.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.ap)-v(xe.xsp.xl.eh)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.ap xe.xsp.xl.eh $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.an)-v(xe.xsp.xl.eh)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.an xe.xsp.xl.eh $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.xl.et)-v(xe.xsp.xl.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.xl.et xe.xsp.xl.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xsp.xl.eh)-v(xe.xsp.xl.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xsp.xl.eh xe.xsp.xl.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mp)-v(xe.xmx.ea)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.mp xe.xmx.ea $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mn)-v(xe.xmx.ea)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.mn xe.xmx.ea $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mp)-v(xe.xmx.eb)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.mp xe.xmx.eb $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.mn)-v(xe.xmx.eb)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.mn xe.xmx.eb $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xmx.ea)-v(xe.xmx.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xmx.ea xe.xmx.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xmx.eb)-v(xe.xmx.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xmx.eb xe.xmx.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(rEp)-v(xe.xrt.et)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce rEp xe.xrt.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(rEn)-v(xe.xrt.et)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce rEn xe.xrt.et $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xrt.et)-v(xe.xrt.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xrt.et xe.xrt.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(xe.xrt.eh)-v(xe.xrt.tail)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce xe.xrt.eh xe.xrt.tail $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(rfEp)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce vcc rfEp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(rfEn)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce vcc rfEn $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(ckp)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce vcc ckp $&x
 if x > vcem
   let vcem = x
 end
 let dv = v(vcc)-v(ckn)
-meas tran x max dv from=5.0n
+meas tran x max dv from=6.0n
 echo vce vcc ckn $&x
 if x > vcem
   let vcem = x

@@ -16,7 +16,8 @@ corner unless a corner is named.
 The bench feeds 100 uA into the `bias` cell's `iref` pin. The cell mirrors it
 into one gate line, `vbn`, which every block takes on its `ibias` port. A tail
 source is an `sg13_lv_nmos` with L = 0.5 um, and it carries 40 uA for each um
-of width (W = 25 um for 1 mA). Tails sit at about 0.35 to 0.7 V, where an NMOS
+of width (W = 25 um for 1 mA). The reference is a 2.5 um device and the tails
+have wider fingers, so real tails carry 5 to 19 % more than this rule. Tails sit at about 0.35 to 0.7 V, where an NMOS
 stays in saturation with 0.2 V to spare and no thin-oxide terminal sees more
 than 1.32 V. The `bias` cell also makes `vtt`, the termination's common mode.
 
@@ -33,7 +34,8 @@ and holds while `ckp` < `ckn`. A logic 1 is `p` above `n`, from the pad
 (`padp` above `padn`) to the demultiplexer outputs; no block inverts.
 
 The analog path has its own levels. The termination centre `vtt` and the CTLE
-input sit near 1.7 V. The CTLE and summer outputs have a common mode of about
+input sit at 5/6 of vcc (2.08 V at typ), which keeps the CTLE pair's collector to
+emitter voltage under 1.5 V at the fast corner. The CTLE and summer outputs have a common mode of about
 vcc - 0.3 V and are linear over the eye they carry.
 
 ## Clocking
