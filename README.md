@@ -30,7 +30,27 @@ decisions.
 The table is filled from runs named beside each figure. "schematic" means the
 transistor-level netlists of `cells/` with estimated wire loads; no block is drawn yet.
 
-RESULTS_TABLE
+The lane figures come from one run of `benches/lane.py` a corner, made by `signoff run` in a fresh clone (CI's command) on the commit that added them. PRBS7 from start state 0x5A, aggressor PRBS9 from 0x1C3, 208 bits simulated. The typical and slow lanes of that run had not finished when these figures were written; their rows are judged by CI.
+
+| figure | fast | cold | source |
+|---|---|---|---|
+| PRBS7 errors / bits compared, eight HBT demultiplexer lines, aggressor switching | 0 / 144 | 0 / 144 | schematic, lane |
+| lines compared | 8 | 8 | schematic, lane |
+| error line: bit index against line 0, mismatches / samples (R7) | 0, 0 / 18 | 0, 0 / 18 | schematic, lane |
+| inner eye at the summer output, worse summer (mVppd, UI) | 366.5, 0.790 | 386.9, 0.834 | schematic, lane |
+| even / odd summer eye (mVppd) | 375.9 / 366.5 | 396.5 / 386.9 | schematic, lane |
+| energy per bit, whole tree counted (pJ/bit) | 14.30 | 11.62 | schematic, lane |
+| of which summers, slicers, muxes, retime and taps (vcc_dfe) | 7.78 | 6.46 | schematic, lane |
+| of which dividers and HBT demultiplexers (vcc_dmx) | 3.31 | 2.72 | schematic, lane |
+| of which clock buffers (vcc_clk) | 1.22 | 1.02 | schematic, lane |
+| of which bias, termination, CTLE (vcc_fe) | 0.83 | 0.70 | schematic, lane |
+| of which cml2cmos (vcc and vdd) and CMOS tree (vdd) | 1.16 | 0.71 | schematic, lane |
+| carried CMOS branch: errors / bits (case S1) | 16 / 16, not aligned | 16 / 16, not aligned | schematic, lane |
+| first CMOS 1:2 in the lane: set-up / hold (ps) (R6) | 354.5 / 118.2 | 422.7 / 14.4 | schematic, lane |
+| pulse response at the even summer h0 / h1 / h2 (mV) | 253.7 / -2.5 / -4.3 | 281.0 / 1.5 / -15.2 | schematic, lane |
+| termination code chosen, and its value (ohm) | 11, 99.2 | 20, 100.5 | schematic, lane |
+| simulation cost (CPU seconds a bit) | 11.8 | 11.8 | lane |
+
 
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
