@@ -52,6 +52,8 @@ The lane figures come from one run of `benches/lane.py` a corner, made by `signo
 | simulation cost (CPU seconds a bit) | 11.8 | 11.8 | lane |
 
 
+![eyes at the cold corner](docs/plots/eye_cold.png)
+
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
 
