@@ -55,13 +55,18 @@ def test_code_levels_drive_every_slice_code_pin():
     assert not missing
 
 
+def signoff_env(monkeypatch, header, folder, **changes):
+    values = dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=folder,
+                  SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5")
+    values.update(changes)
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+
+
 def test_settings_refuse_a_wrong_corner(monkeypatch, tmp_path):
     header = tmp_path / "h.spice"
     header.write_text("* h\n")
-    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=tmp_path,
-                            SIGNOFF_CORNER="nokit_tt", SIGNOFF_VDD="1.2",
-                            SIGNOFF_VCC="2.5").items():
-        monkeypatch.setenv(name, str(value))
+    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_CORNER="nokit_tt")
     with pytest.raises(lane.LaneError, match="unknown corner"):
         lane.settings()
 
@@ -69,9 +74,7 @@ def test_settings_refuse_a_wrong_corner(monkeypatch, tmp_path):
 def test_settings_refuse_missing_or_empty_inputs(monkeypatch, tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("")
-    for name, value in dict(SIGNOFF_HEADER=empty, SIGNOFF_NETLIST=empty, SIGNOFF_DIR=tmp_path,
-                            SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5").items():
-        monkeypatch.setenv(name, str(value))
+    signoff_env(monkeypatch, empty, tmp_path)
     with pytest.raises(lane.LaneError, match="missing or empty"):
         lane.settings()
     monkeypatch.delenv("SIGNOFF_NETLIST")
@@ -82,9 +85,6 @@ def test_settings_refuse_missing_or_empty_inputs(monkeypatch, tmp_path):
 def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
     header = tmp_path / "h.spice"
     header.write_text("* h\n")
-    for name, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=tmp_path,
-                            SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5",
-                            SIGNOFF_SEED="x1").items():
-        monkeypatch.setenv(name, str(value))
+    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_SEED="x1")
     with pytest.raises(lane.LaneError, match="seed"):
         lane.settings()
