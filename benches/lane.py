@@ -33,7 +33,7 @@ START = 1e-9            # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 32          # bias, dividers and AC coupling settle before the compared bits
 COMPARED_BITS = 136       # at least 127 PRBS7 bits reach the demultiplexer outputs
-TAIL_BITS = 40            # demultiplexer latency
+TAIL_BITS = 168           # latency of the HBT demultiplexer, then three 250 MHz words
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63
@@ -41,6 +41,7 @@ THR_DATA_MAX = 100
 THR_ERR_MAX = 200
 PARK_CODE = 100           # dummy slicer threshold, parked at full scale
 BOOST = 4                 # CTLE boost code
+CODES_AT = 0.6e-9         # the PRBS run's codes step from the pulse run's here
 
 # supply groups of rx_slice, with the multiplier that takes the lane's carried
 # CMOS branch to the whole tree (eight data branches and the error branch)
@@ -131,10 +132,14 @@ def nrz_source(name, node_p, node_n, pattern, start):
             + pwl.source_line(f"V{name}n", node_n, "0", negative) + "\n")
 
 
-def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, nodeset=None,
-         print_op=False):
+def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_codes=None):
     ports = slice_ports()
     levels = code_levels(codes, cfg["vdd"])
+    # The codes start as START_CODES and step at CODES_AT, as the logic writes them
+    # after power-up. With the pulse run's codes at t = 0 the operating point is the
+    # pulse run's, which converged; other codes at t = 0 can leave gmin stepping on a
+    # fold in the summer's taps (notes/lane-op-convergence.md).
+    initial = code_levels(start_codes, cfg["vdd"]) if start_codes else levels
     lines = ["* korspec lane", f".include {cfg['header']}", f".include {cfg['netlist']}"]
     for level in LEVELS:
         path = ROOT / "cells/levels" / f"{level}.spice"
@@ -170,7 +175,12 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, nodeset
         else:
             lines.append(f"V{name} {name} 0 {{{rail}}}")
     for name, value in levels.items():
-        lines.append(f"Vc_{name} {name} 0 {value:.4f}")
+        first = initial[name]
+        if first == value:
+            lines.append(f"Vc_{name} {name} 0 {value:.4f}")
+        else:
+            lines.append(f"Vc_{name} {name} 0 PWL(0 {first:.4f} {CODES_AT:.4e} {first:.4f} "
+                         f"{CODES_AT + 20e-12:.4e} {value:.4f})")
 
     conn = []
     for port in ports:
@@ -180,19 +190,14 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, nodeset
             conn.append(port)
     lines.append("Xrx " + " ".join(conn) + " rx_slice")
 
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
-    # rshunt: the summer's DAC gate nodes stall the operating point without it
-    if nodeset:
-        # the operating point of the pulse run seeds this one: with some fifty
-        # bistable latches the slice's operating point does not converge reliably
-        # from nothing
-        names = sorted(nodeset)
-        for i in range(0, len(names), 6):
-            lines.append(".nodeset " + " ".join(f"v({n})={nodeset[n]:.6g}" for n in names[i:i + 6]))
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+                 "gminfactor=100")
+    # rshunt: the summer's DAC gate nodes stall the operating point without it.
+    # gminfactor: gmin stepping in steps of 100 rather than 10 steps over the fold that
+    # the latches' self-heating makes at slow (notes/lane-op-convergence.md); with it the
+    # pulse deck's operating point converged at all four corners, without it not at slow
     lines.append(".control")
     lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=7")
-    if print_op:
-        lines.append("op\nprint all")
     lines.append(f"tran 1p {tstop:.4e} 0 2p")
     lines.append("wrdata " + wrfile + " " + " ".join(probes))
     lines.append(".endc\n.end\n")
@@ -221,8 +226,12 @@ PROBES = {
 LINES = [f"l{k}" for k in range(8)]
 # lines 0-3 carry the even phase, 4-7 the odd, each in order of arrival
 LINE_ORDER = [0, 2, 4, 6, 1, 3, 5, 7]
+# q0..q7 of cmos_branch hold eight consecutive bits of line 0, q0 the earliest
+# (traced through the three 1:2 stages of cells/levels/cmos_branch.spice; the branch
+# bench reads them in the same order); the word boundary is free
 BRANCH_ORDER = list(range(8))
 ALIGN_WINDOW = 64         # latency search, in bits
+WORD_AFTER = 5e-9         # CMOS words: line 0 to cm0 (about 1.5 ns) and one word of the tree
 CMOS = [f"q{k}" for k in range(8)]
 
 
@@ -232,6 +241,14 @@ def probe_list():
     names += [f"v({q})" for q in CMOS] + ["v(ck250)", "v(xrx.cm0)", "v(xrx.xtree.ck1)"]
     names += [f"i(v{name})" for name in SUPPLIES]
     return names
+
+
+def compare_branch(line0_sent, branch):
+    """The carried branch's eight outputs against line 0's sent bits, at every word
+    boundary; the fewest errors wins."""
+    words = min(q.size for q in branch)
+    window = max(line0_sent.size - 8 * words + 1, 1)
+    return bitcheck.compare(line0_sent, branch, stride=8, order=BRANCH_ORDER, window=window)
 
 
 def termination_code(cfg, folder):
@@ -256,18 +273,6 @@ def termination_code(cfg, folder):
     return code, ohms[code], ohms[16]
 
 
-def operating_point(text):
-    """Node voltages that 'print all' gave after the operating point."""
-    found = {}
-    for line in text.splitlines():
-        m = re.match(r"^([a-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", line.strip(), re.I)
-        if m and "#" not in m.group(1):
-            found[m.group(1)] = float(m.group(2))
-    if len(found) < 100:
-        raise LaneError(f"the operating point printed only {len(found)} nodes")
-    return found
-
-
 def pulse_response(cfg, codes, folder):
     """Single one among zeros, aggressor quiet: cursors at the even summer."""
     position = 16
@@ -275,10 +280,8 @@ def pulse_response(cfg, codes, folder):
     pattern[position] = 1
     quiet = np.zeros_like(pattern)
     tstop = START + len(pattern) * UI
-    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt",
-                print_op=True)
-    out = spice.run(text, folder, "pulse.sp")
-    op = operating_point(out)
+    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt")
+    spice.run(text, folder, "pulse.sp")
     w = spice.read_wrdata(folder / "pulse.txt", probe_list()[:6])
     t = w["time"]
     v = diff(w, *PROBES["se"])
@@ -296,7 +299,7 @@ def pulse_response(cfg, codes, folder):
     # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
     delay = float((falls[0] - CK_START - UI) % (2 * UI))
     return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
-                edge=float(falls[0]), op=op)
+                edge=float(falls[0]))
 
 
 def choose_codes(cursor, term):
@@ -362,18 +365,20 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
     print(f"err_mismatch = {err.best_errors}")
     print(f"err_bits = {err.bits}")
 
-    # the carried CMOS branch (second review, case S1): its outputs against the
-    # bits that HBT line 0 carried, which are checked against the sent bits above
+    # the carried CMOS branch (second review, case S1): its outputs against the sent
+    # bits that HBT line 0 carries, 250 MHz words sampled 2 ns after their clock edge.
+    # A word is compared when its edge comes WORD_AFTER past the first compared bit's
+    # arrival at the summer: earlier words hold bits from before the PRBS began.
     vdd = cfg["vdd"]
     ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
-    cm_instants = ck250[(ck250 > first) & (ck250 + 2.5e-9 < last)] + 2e-9
-    line0 = lines[0]
-    if cm_instants.size and line0.size > 16:
+    cm_instants = ck250[(ck250 > first + WORD_AFTER) & (ck250 + 2.1e-9 < last)] + 2e-9
+    if cm_instants.size >= 2:
+        line0_sent = victim[(hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8::8]
         branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
-        cmos = bitcheck.compare(line0, branch, stride=8, order=BRANCH_ORDER,
-                                window=line0.size - 15)
+        cmos = compare_branch(line0_sent, branch)
         print(f"cmos_errors = {cmos.errors}")
         print(f"cmos_bits = {cmos.bits}")
+        print(f"cmos_words = {cm_instants.size}")
     else:
         print(f"cmos branch: {cm_instants.size} words of 250 MHz inside the run, too few to compare")
         print(f"cmos_errors = {COMPARED_BITS}")
@@ -473,7 +478,7 @@ def main():
     tstop = START + total * UI
     names = probe_list()
     text = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt",
-                nodeset=pulse["op"])
+                start_codes=zero)
     spice.run(text, folder, "lane.sp")
     w = spice.read_wrdata(folder / "lane.txt", names)
     analyse(cfg, folder, w, victim, codes, pulse["latency"], tstop)

@@ -88,3 +88,27 @@ def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
     signoff_env(monkeypatch, header, tmp_path, SIGNOFF_SEED="x1")
     with pytest.raises(lane.LaneError, match="seed"):
         lane.settings()
+
+
+def branch_words(line0_sent, start, words):
+    """What the carried CMOS branch would put out: q_j takes place j of each
+    eight-bit group of line 0, from START on."""
+    return [np.array([line0_sent[start + j + 8 * k] for k in range(words)], dtype=np.uint8)
+            for j in range(8)]
+
+
+@pytest.mark.parametrize("start", [0, 3, 9, 16])
+def test_branch_compare_finds_the_word_boundary(start):
+    rng = np.random.default_rng(7)
+    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, start, 3))
+    assert result.aligned and result.errors == 0 and result.bits == 24
+
+
+def test_branch_compare_counts_a_wrong_bit():
+    rng = np.random.default_rng(8)
+    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
+    branch = branch_words(line0_sent, 4, 3)
+    branch[5][1] ^= 1
+    result = lane.compare_branch(line0_sent, branch)
+    assert result.best_errors == 1 and result.bits == 24

@@ -25,7 +25,8 @@ then meets two folds at slow:
   mute dummy removed (1.42e-7), and a 6.4 uA bleed on the idle dummy tail does not move it
   (1.50e-7). Which part of the tap (pairs, DAC units, pass gates) holds it is not settled.
 
-Fix: none yet at slow. Deck settings that help: the CMOS supplies at 0 at the operating point,
+Fix: none yet in the circuit; the lane avoids the fold by starting its PRBS run at the pulse run's
+codes (notes/lane-op-codes.md). Deck settings that help: the CMOS supplies at 0 at the operating point,
 as lane.py has them at t = 0 (typ 22 s), and gminfactor=100 (cold 38 s). No help: nodesets of
 every node from a typ op (cold 134 to 237 s, slow unsolved), optran with a 1 ns supply ramp (over
 300 s), source stepping alone. rshunt=1e6 converged to a false state (vtt 0.71 V, vbn 0.19 V).

@@ -13,5 +13,6 @@ failed by chance.
 
 Fix: the bench raises the CMOS supplies (vdd_c2c, vdd_branch, vdd_div, vdd_load) from
 zero over the first 0.4 ns, as a power-up does; the tree then starts in any state,
-which it is designed to do. The PRBS run, whose codes differ from the pulse run's, takes
-every node voltage of the pulse run's operating point as a nodeset.
+which it is designed to do. The PRBS run first took every node voltage of the pulse run's
+operating point as a nodeset; that failed at typ and slow, and it now starts at the pulse
+run's codes instead (notes/lane-op-codes.md).

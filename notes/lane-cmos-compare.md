@@ -1,0 +1,17 @@
+# The lane's comparison of the CMOS branch never aligned
+
+Seen: `cmos_errors` read every compared bit wrong (16 of 16 at fast and cold, 24 of 24
+at typ), reported as "not aligned", while the HBT lines were error-free.
+
+Cause: the branch was compared with line 0's received samples from the first compared
+bit on, but the first 250 MHz word that the run samples holds bits that line 0 carried
+before then, some from before the PRBS began; with only two or three words in the run,
+no alignment fitted. Tracing the branch in a run of the tree alone showed that its
+outputs were right: q0 to q7 hold eight consecutive bits of line 0, q0 the earliest,
+as the branch bench reads them.
+
+Fix: the branch is compared with the sent bits of line 0 (the PRBS itself, at the
+place that the HBT comparison found for line 0), only words whose 250 MHz edge comes
+5 ns after the first compared bit reaches the summer are used, and the run is 64 bits
+longer so that three words fit. On the earlier runs' waveforms this reads 0 errors in
+16 bits at typ, slow, fast and cold.
