@@ -7,17 +7,20 @@ XMP1 ck1i ck1in vdd_div vdd_div sg13_lv_pmos w=3u l=0.13u
 XMN2 ck1 ck1i gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2
 XMP2 ck1 ck1i vdd_div vdd_div sg13_lv_pmos w=12u l=0.13u ng=4
 
-* ck500 toggles on the falling ck1, midway between the first 1:2 launches (rising ck1);
-* its buffers drive about 190 fF a phase, the ck250 ones about 350 fF
-XMN3 ck1n ck1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMP3 ck1n ck1 vdd_div vdd_div sg13_lv_pmos w=2u l=0.13u
-XD1 ck1n d500 d500b vdd_div gnd cmos_div2
+* ck500 toggles on the rising ck1, the edge that launches the first 1:2's outputs:
+* the divider and its buffer take 300 to 700 ps over the corners, so its edges land
+* inside the 1 ns bits of the first 1:2, away from their changes. Toggling on the
+* falling ck1 put them within about 100 ps of those changes and the second 1:2
+* took wrong bits (notes/cmos-tree-divider-phase.md). Its buffers drive about
+* 190 fF a phase, the ck250 ones about 350 fF.
+XD1 ck1 d500 d500b vdd_div gnd cmos_div2
 XMN4 ck500 d500b gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2
 XMP4 ck500 d500b vdd_div vdd_div sg13_lv_pmos w=12u l=0.13u ng=4
 XMN5 ck500b d500 gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2
 XMP5 ck500b d500 vdd_div vdd_div sg13_lv_pmos w=12u l=0.13u ng=4
 
-* ck250 toggles on the falling ck500, midway between the second 1:2 launches
+* ck250 toggles on the falling ck500, with the same divider delay 1.3 to 1.7 ns after
+* the second 1:2 launches, inside their 2 ns bits
 XD2 ck500b d250 d250b vdd_div gnd cmos_div2
 XMN6 ck250 d250b gnd gnd sg13_lv_nmos w=6u l=0.13u ng=2
 XMP6 ck250 d250b vdd_div vdd_div sg13_lv_pmos w=12u l=0.13u ng=4

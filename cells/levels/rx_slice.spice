@@ -69,7 +69,11 @@ XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol
 * dividers 8 -> 4 -> 2 -> 1 GHz
 XD4 ckbp ckbn c4p c4n c4qp c4qn vbn vcc_dmx gnd div2 itail=1.2m
 XD2 c4p c4n c2p c2n c2qp c2qn vbn vcc_dmx gnd div2 itail=0.6m iefi=0.2m iefq=0.6m
-XD1 c2qp c2qn c1p c1n c1qp c1qn vbn vcc_dmx gnd div2_l1 itail=0.4m
+* The 1 GHz divider runs on the in-phase 2 GHz, a quarter period (125 ps) ahead of
+* the quadrature edge that launches the lines: the CMOS capture clock, which has
+* four more CMOS stages than the data, then lands near mid-bit (design review R6;
+* notes/cmos-capture-phase.md)
+XD1 c2p c2n c1p c1n c1qp c1qn vbn vcc_dmx gnd div2_l1 itail=0.4m
 
 * 1:4 demultiplexers, lines 0-3 even and 4-7 odd, in order of arrival; the odd
 * stream is half a UI later, so it takes the quadrature 4 GHz; every line is
