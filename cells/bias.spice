@@ -3,9 +3,10 @@
 .subckt bias iref vbn vtt vcc vdd gnd
 * vdd is not used inside
 
-* reference diode, 100 uA at 40 uA/um
-* Tails of 6 um fingers get about 43 uA/um from it at 0.5 V drain (typ).
-XMD iref iref gnd gnd sg13_lv_nmos w=2.5u l=0.5u
+* reference diode, 100 uA at 37 uA/um: the tails sit at 0.5 V and more of drain,
+* where channel-length modulation gives them about 8 % more current a micron than
+* the diode, so they land near the plan's 40 uA/um (43 uA/um with a 2.5 um diode)
+XMD iref iref gnd gnd sg13_lv_nmos w=2.7u l=0.5u
 
 * gate line filter, 2 k and 2 x 1.8 pF (about 7 ns)
 XRF iref vbn gnd rppd w=1u l=7.43u
