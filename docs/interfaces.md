@@ -49,7 +49,9 @@ The h1 mux of one phase is selected by the other phase's retime output.
 ## Codes
 
 Code pins are static sg13_lv logic levels (0 or vdd), one port a bit, least
-significant bit first. Until the logic exists, the lane bench drives them.
+significant bit first. Until the logic exists, the lane bench drives them: the pulse
+run's codes (taps off, thresholds at zero) from power-up, then the codes it computed,
+written once at 0.6 ns, as the logic writes them after power-up.
 
 | code | pins | meaning |
 |---|---|---|
@@ -81,3 +83,20 @@ significant bit first. Until the logic exists, the lane bench drives them.
 Wire loads are estimated until a block is drawn: 5 fF on a net inside a cell,
 10 fF on a cell output that stays local, and 30 fF a side on a clock net that
 crosses the slice. They are plain capacitors marked `wire est` in each netlist.
+
+## Rules for the logic (second review, cases S3 and S4)
+
+The logic is not built yet; these rules are part of its description, and the cases
+stay in `signoff/pending` (`review_S3`, `review_S4`) until its benches show them.
+
+- **Tree to logic.** The tree's 72 lines change just after the rising edge of its
+  250 MHz clock. The logic captures them on the opposite (falling) edge, about 2 ns
+  after they change, not on the edge that launched them. The flow constrains the
+  minimum and maximum input delay of those lines with the values that the tree bench
+  measures at each corner, not with a share of the period.
+- **Stale samples.** After every write of a threshold, tap or mute code, the logic
+  discards the data and error words that can still hold samples taken before the new
+  code settled: the DAC's settling time (the summer and slicer benches measure it)
+  plus the latency from the summer through the HBT demultiplexer and the CMOS tree to
+  the logic's input (the lane measures it). The model carries both delays, so that a
+  training run that ignores them fails there too.
