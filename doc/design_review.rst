@@ -105,11 +105,14 @@ Second review
      - The lane compared only the HBT demultiplexer outputs, so late capture
        in the CMOS tree at cold could corrupt words while every row passed.
      - serious
-     - The lane also compares the carried CMOS branch's eight outputs and
-       prints set-up and hold at its first 1:2. The tree bench is to be driven
-       through the real HBT launch latches, dividers and level converters.
-     - Lane figures ``cmos_errors`` and ``cmos_bits``, held by a project row;
-       the tree bench is not built yet.
+     - The lane also compares the carried CMOS branch's eight outputs with the
+       sent bits and prints set-up and hold at its first 1:2. The lane showed the
+       case: hold was 14 ps at cold and 2 ps at slow, so the 1 GHz capture clock
+       now comes from the in-phase 2 GHz, 125 ps earlier. The tree bench is to be
+       driven through the real HBT launch latches, dividers and level converters.
+     - Lane figures ``cmos_errors`` and ``cmos_bits``, held by the project row
+       ``lane_cmos_errors`` (0 errors in 24 bits at typ); the tree bench is not
+       built yet.
    * - S2
      - h1 was learned on the error slicer in 3 mV steps and applied to the data
        slicers in 2 mV steps, so a 60 mV h1 was applied as 40 mV.

@@ -30,29 +30,39 @@ decisions.
 The table is filled from runs named beside each figure. "schematic" means the
 transistor-level netlists of `cells/` with estimated wire loads; no block is drawn yet.
 
-The lane figures come from one run of `benches/lane.py` a corner, made by `signoff run` in a fresh clone (CI's command) on the commit that added them. PRBS7 from start state 0x5A, aggressor PRBS9 from 0x1C3, 208 bits simulated. The typical and slow lanes of that run had not finished when these figures were written; their rows are judged by CI.
+The lane figures come from one run of `benches/lane.py` a corner, made by `.ci/run` (CI's
+command, `signoff run` inside) in a fresh clone of commit ddfa537 on 20 December 2026.
+PRBS7 from start state 0x5A, aggressor PRBS9 from 0x1C3, 336 bits simulated; the codes are
+the bench's own zero-forcing of the pulse response that it measures at the corner (the
+logic that will find them is not built yet).
 
-| figure | fast | cold | source |
-|---|---|---|---|
-| PRBS7 errors / bits compared, eight HBT demultiplexer lines, aggressor switching | 0 / 144 | 0 / 144 | schematic, lane |
-| lines compared | 8 | 8 | schematic, lane |
-| error line: bit index against line 0, mismatches / samples (R7) | 0, 0 / 18 | 0, 0 / 18 | schematic, lane |
-| inner eye at the summer output, worse summer (mVppd, UI) | 366.5, 0.790 | 386.9, 0.834 | schematic, lane |
-| even / odd summer eye (mVppd) | 375.9 / 366.5 | 396.5 / 386.9 | schematic, lane |
-| energy per bit, whole tree counted (pJ/bit) | 14.30 | 11.62 | schematic, lane |
-| of which summers, slicers, muxes, retime and taps (vcc_dfe) | 7.78 | 6.46 | schematic, lane |
-| of which dividers and HBT demultiplexers (vcc_dmx) | 3.31 | 2.72 | schematic, lane |
-| of which clock buffers (vcc_clk) | 1.22 | 1.02 | schematic, lane |
-| of which bias, termination, CTLE (vcc_fe) | 0.83 | 0.70 | schematic, lane |
-| of which cml2cmos (vcc and vdd) and CMOS tree (vdd) | 1.16 | 0.71 | schematic, lane |
-| carried CMOS branch: errors / bits (case S1) | 16 / 16, not aligned | 16 / 16, not aligned | schematic, lane |
-| first CMOS 1:2 in the lane: set-up / hold (ps) (R6) | 354.5 / 118.2 | 422.7 / 14.4 | schematic, lane |
-| pulse response at the even summer h0 / h1 / h2 (mV) | 253.7 / -2.5 / -4.3 | 281.0 / 1.5 / -15.2 | schematic, lane |
-| termination code chosen, and its value (ohm) | 11, 99.2 | 20, 100.5 | schematic, lane |
-| simulation cost (CPU seconds a bit) | 11.8 | 11.8 | lane |
+| figure | typ | slow | fast | cold | source |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared, eight HBT demultiplexer lines, aggressor switching | 0 / 272 | 0 / 272 | 0 / 272 | 0 / 272 | schematic, lane |
+| lines compared | 8 | 8 | 8 | 8 | schematic, lane |
+| error line: bit index against line 0, mismatches / samples (R7) | 0, 0 / 34 | 0, 0 / 34 | 0, 0 / 34 | 0, 0 / 34 | schematic, lane |
+| inner eye at the summer output, worse summer (mVppd, UI) | 340.9, 0.823 | 321.1, 0.855 | 359.0, 0.796 | 384.8, 0.856 | schematic, lane |
+| even / odd summer eye (mVppd) | 351.1 / 340.9 | 325.1 / 321.1 | 369.2 / 359.0 | 384.8 / 397.8 | schematic, lane |
+| energy per bit, whole tree counted (pJ/bit) | 11.60 | 10.32 | 13.16 | 10.46 | schematic, lane |
+| of which summers, slicers, muxes, retime and taps (vcc_dfe) | 6.30 | 5.58 | 7.13 | 5.76 | schematic, lane |
+| of which dividers and HBT demultiplexers (vcc_dmx) | 2.71 | 2.44 | 3.02 | 2.40 | schematic, lane |
+| of which clock buffers (vcc_clk) | 1.00 | 0.89 | 1.13 | 0.92 | schematic, lane |
+| of which bias, termination, CTLE (vcc_fe) | 0.68 | 0.60 | 0.77 | 0.63 | schematic, lane |
+| of which cml2cmos (vcc and vdd) and CMOS tree (vdd) | 0.91 | 0.80 | 1.12 | 0.74 | schematic, lane |
+| carried CMOS branch: errors / bits (case S1) | 0 / 24 | 0 / 24 | 0 / 24 | 0 / 16 | schematic, lane |
+| first CMOS 1:2 in the lane: set-up / hold (ps) (R6) | 270.1 / 207.0 | 300.5 / 111.8 | 225.7 / 242.6 | 287.8 / 120.5 | schematic, lane |
+| pulse response at the even summer hpre / h0 / h1 / h2 (mV) | 15.1 / 243.6 / 1.9 / -8.9 | 21.2 / 236.7 / 11.1 / -15.2 | 8.2 / 241.2 / -2.8 / -2.8 | 23.7 / 270.1 / 1.8 / -10.5 | schematic, lane |
+| termination code chosen, and its value (ohm) | 16, 99.7 | 22, 100.3 | 11, 99.2 | 20, 100.5 | schematic, lane |
+| sampling phase set by the bench (ps) | 38.8 | 41.0 | 37.0 | 41.6 | schematic, lane |
+| simulation cost (CPU seconds a bit) | 6.6 | 8.2 | 9.5 | 8.5 | lane |
 
+In that run `signoff run` judged these rows met: prbs16_typ, prbs16 (on the schematic;
+the drawn latch pair that the row names is not in place yet), prbs16_bits, prbs16_lines,
+eye_height_slow, eye_width_slow, energy_typ (11.60 pJ/bit against 12), ctle_boost_slow,
+and the project's own lane_cmos_errors. The cost row was measured while up to eight ngspice
+runs shared the eight cores.
 
-![eyes at the cold corner](docs/plots/eye_cold.png)
+![eyes at the typical corner](docs/plots/eye_typ.png)
 
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
