@@ -359,6 +359,7 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
     # error line (design review R7): its bit index against line 0's
     error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
     err = bitcheck.compare(victim, [error_line], stride=8, window=ALIGN_WINDOW)
+    # line 0's place in the sent bits, mod 8; the CMOS branch below uses it too
     line0 = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8
     index = (err.start - line0) % 8
     print(f"err_index = {index}")
@@ -373,7 +374,7 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
     ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
     cm_instants = ck250[(ck250 > first + WORD_AFTER) & (ck250 + 2.1e-9 < last)] + 2e-9
     if cm_instants.size >= 2:
-        line0_sent = victim[(hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8::8]
+        line0_sent = victim[line0::8]
         branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
         cmos = compare_branch(line0_sent, branch)
         print(f"cmos_errors = {cmos.errors}")
