@@ -2,7 +2,7 @@
 
 Seen: the first CMOS 1:2 of the lane's carried branch had 14.4 ps of hold at cold and
 2.0 ps at slow (set-up 422.7 and 14.7 ps), against the plan's 50 ps each; typ had
-400.3 / 74.8 ps and fast 354.5 / 118.2 ps (`benches/lane.py`; fast and cold from the
+400.3 / 74.8 ps and fast 354.5 / 118.2 ps (`benches/lane.py`, schematic; fast and cold from the
 fresh-clone run of 19 December, typ and slow from `signoff sim` runs on 20 December).
 The branch still carried its 16 compared bits at slow, with no margin.
 
@@ -13,7 +13,8 @@ process, so capture moved from mid-bit towards the next change of the line.
 
 Fix: the 1 GHz divider (`XD1` in `rx_slice`) now runs on the in-phase 2 GHz, a quarter
 period (125 ps) ahead of the launch edge, which moves the capture clock 125 ps earlier.
-Dev runs of the lane with this change (and the bias diode of notes/spec-bias-density.md)
-gave set-up / hold of 271.3 / 199.9 ps at typ, 225.3 / 242.9 ps at fast and
+Dev runs of `benches/lane.py` on the schematic with this change (and the bias diode of
+notes/spec-bias-density.md), run by hand with signoff's corner headers outside the
+repository, gave set-up / hold of 271.3 / 199.9 ps at typ, 225.3 / 242.9 ps at fast and
 285.6 / 121.1 ps at cold. A shift of 250 ps (the other phase of the 1 GHz divider) was
 also possible; it would have left fast with about 105 ps of set-up.

@@ -13,5 +13,5 @@ as the branch bench reads them.
 Fix: the branch is compared with the sent bits of line 0 (the PRBS itself, at the
 place that the HBT comparison found for line 0), only words whose 250 MHz edge comes
 5 ns after the first compared bit reaches the summer are used, and the run is 64 bits
-longer so that three words fit. On the earlier runs' waveforms this reads 0 errors in
-16 bits at typ, slow, fast and cold.
+longer so that three words fit. Re-analysing the earlier dev runs' waveforms (schematic) with this code read 0 errors in
+16 bits at typ, slow, fast and cold; CI's run of commit ddfa537 read 0 in 24 at typ.

@@ -23,5 +23,5 @@ Seen next: after the bias diode was widened (notes/spec-bias-density.md) the pul
 own operating point failed at slow ("Transient op failed ... xrx.xctle.xq1"), while typ,
 fast and cold converged. Fix: the lane decks step gmin by a factor of 100
 (`.options gminfactor=100`), which steps over the fold W1 of notes/lane-op-convergence.md.
-The pulse deck's operating point then converged at every corner (typ 32 s, fast 18 s,
-cold 19 s of CPU; slow within 2.5 minutes), and failed at slow with factors of 10 and 30.
+Op-only copies of the pulse deck (dev decks, not committed) then converged at every
+corner (typ 32 s, fast 18 s, cold 19 s of CPU; slow within 2.5 minutes), and failed at slow with factors of 10 and 30.

@@ -10,5 +10,5 @@ above the nominal one.
 Fix (20 December): the bias cell's diode is 2.7 um wide (37 uA/um), which brings the tails
 about 7 % down towards the plan's 40 uA/um. The lane at typ went from 12.35 to 11.66 pJ/bit
 (energy_typ: 12 at most), with the same 0 errors and eyes of 343.7 and 343.1 mVppd (dev
-runs of `benches/lane.py` at typ before and after the change; the second run also had the
+runs of `benches/lane.py` on the schematic at typ before and after the change; the second run also had the
 1 GHz divider on its new clock phase, which does not change any current).
