@@ -100,3 +100,62 @@ stay in `signoff/pending` (`review_S3`, `review_S4`) until its benches show them
   plus the latency from the summer through the HBT demultiplexer and the CMOS tree to
   the logic's input (the lane measures it). The model carries both delays, so that a
   training run that ignores them fails there too.
+
+## Logic and model
+
+The logic (`rtl/`, top `rx_ctrl`) and the real-number model (`model/`, top `rx_model`)
+meet at the same pins as the logic and the transistor slice, so the logic bench can put
+the model where the slice will be.
+
+### From the slice (or the model) to the logic
+
+| signal | width | meaning |
+|---|---|---|
+| `ck250` | 1 | the tree's 250 MHz clock; the tree's outputs change just after its rising edge |
+| `lines` | 72 | `lines[8*b + k]`: branch `b` (0 to 7 the HBT lines, 8 the error line), bit `k` of its word, `k = 0` the earliest |
+| `term_cmp` | 1 | `term_cal`'s comparator, asynchronous: 1 while the replica leg is above the reference ratio |
+
+HBT line `b` carries the symbols at position `(ORDER[b] + r) mod 8` of each group of
+eight, with `ORDER = [0, 2, 4, 6, 1, 3, 5, 7]` (lines 0 to 3 the even phase, 4 to 7 the odd,
+each in order of arrival). The rotation `r` (0 to 7) is set by the start state of the HBT
+dividers, which have no reset, so the logic finds it from the training pattern. A word
+of the tree therefore holds 64 consecutive symbols, symbol `8k + position(b)` on
+`lines[8*b + k]`. The error line samples the even summer once in eight symbols, on the
+symbol that line 0 carries in the same group (design review R7), so `lines[64 + k]` is
+the error decision for the symbol on `lines[k]`.
+
+### From the logic to the slice (or the model)
+
+Static code pins, written by the register block and the loops; a code write reaches the
+slice at once and the slice settles within its DAC settling time.
+
+| signal | width | meaning |
+|---|---|---|
+| `term_code` | 5 | termination trim, middle code 16 |
+| `boost` | 3 | CTLE boost |
+| `thr_ep`, `thr_en`, `thr_op`, `thr_on` | 9 each | data slicers E+, E-, O+, O- (8-bit magnitude, bit 8 sign, 1 = negative), 2 mV per code nominal |
+| `thr_x` | 9 | error slicer on summer E, same coding |
+| `thr_d` | 9 | parked dummy front on summer O (held at full scale) |
+| `tap2`, `tap3`, `tap4` | 7 each | tail taps (6-bit magnitude, bit 6 sign), 1 mV per code nominal at the summer output; a positive code subtracts `d[n-k]` |
+| `mute` | 1 | summer main pair replaced by its balanced dummy (offset trim) |
+
+The error slicer has one threshold (its mux inputs are tied), so the LMS works on
+pattern-filtered error samples: with `thr_x = trim + dLev + h1`, only the samples whose
+symbol and previous symbol are both ones update dLev and h1.
+
+### The model
+
+`rx_model` computes, once per symbol and per phase, the summer output
+
+    y[n] = sum_k p[k] a[n-k] + sum_k x[k] g[n-k] - sum_{k=2..4} c_k s_k d[n-k] + o + w[n]
+
+with `a` the sent symbols (+-1), `g` the aggressor's, `p` and `x` the victim and crosstalk
+pulses at the sampling phase, `c_k` the tap step, `s_k` the signed tap code, `o` the
+summer's offset (its mute offset while `mute` is set) and `w` seeded Gaussian noise of a
+stated rms. Each slicer decides `y` against the threshold of its code from the measured
+code-to-threshold curve plus its own offset; the other phase's previous decision selects
++h1 or -h1. Code writes take effect after the DAC settling time, and decisions reach
+`lines` after the path latency, both measured. `term_cmp` follows the transistor sweep of
+`term_cal` against code. Parameters come from a file written by the model bench at its
+corner into its run folder; the logic bench uses a parameter file of its own in
+`tests/cases/`.
