@@ -159,3 +159,19 @@ code-to-threshold curve plus its own offset; the other phase's previous decision
 `term_cal` against code. Parameters come from a file written by the model bench at its
 corner into its run folder; the logic bench uses a parameter file of its own in
 `tests/cases/`.
+
+### Calibration rules
+
+The benches on transistors apply the same rules as the logic, so a code that the logic
+would reach is the code they measure.
+
+- **Termination.** A higher `term_code` gives a lower resistance. `term_cmp` is 1 while the
+  replica leg is above its target. The search is a binary search over the five bits, most
+  significant first: each bit is set, and kept when `term_cmp` still reads 1. The result
+  is a failure when it ends at code 0 or 31 with `term_cmp` asking to go further.
+- **Slicer offset.** With the summer muted and the other phase's slicers parked at full
+  scale (so the select is fixed on the slicer under trim), the code steps by one from the
+  slicer's nominal code, in the direction that brings the count of ones over a window
+  towards half. It stops at the first code where the count crosses half, and takes the
+  code of the two whose count is nearer half. It is a failure when the code reaches its
+  range end without a crossing, or when the count did not move with the code.
