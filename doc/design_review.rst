@@ -134,3 +134,152 @@ Second review
        the DAC settling time plus the path latency; the model holds both
        delays.
      - Logic bench and model (not built yet).
+
+Review of the first lane
+------------------------
+
+The first lane on transistors was read whole (cells, levels, benches, the
+measurement code and the waveforms at four corners), and each finding below
+was backed by a short run at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The ring bench's late inputs crossed zero while the slicer was still
+       transparent, so clock-to-Q read negative and the loop looked 61 ps
+       faster than it is at slow.
+     - serious
+     - The loop is judged by its slack: the select's arrival is moved until the
+       retime latch captures a wrong bit, with the retime outputs loaded as in
+       the slice.
+     - The loop bench prints the slack at every corner (project row, at least
+       10 ps).
+   * - L2
+     - The eye took the best offset over +-0.75 UI, so a clock 0.4 UI late or a
+       threshold above every one gave the same figure.
+     - serious
+     - The eye is read at the slicer's own sampling instant against the
+       threshold that the mux selects.
+     - ``tests/test_eye.py`` with a shifted instant and an offset threshold;
+       lane and model eyes.
+   * - L3
+     - TSPC stacks and output overshoot put up to 1.47 V across thin-oxide
+       devices in the CMOS branch.
+     - serious
+     - Static latches or clamped nodes where a dynamic node overshoots.
+     - The tree bench prints the worst terminal difference over every sg13_lv
+       device (project row at every corner).
+   * - L4
+     - The carried-branch comparison left its latency and rotation free, so a
+       stuck output or a branch on the wrong line could pass.
+     - serious
+     - The latency is pinned to line 0's HBT alignment; only the word rotation
+       is free.
+     - ``tests/test_bits.py`` with a stuck output and a wrong line; the tree
+       bench compares 127 or more bits per line.
+   * - L5
+     - Set-up and hold in the lane were read at pin crossings rather than at
+       the capture latches' own closing edge.
+     - serious
+     - Each latch is read at its own closing edge.
+     - Lane and tree benches.
+   * - L6
+     - A capacitor on a net that a later change removed stopped the branch
+       bench.
+     - serious
+     - The stray element goes and the bench is configured.
+     - A configured tree bench.
+   * - L7
+     - The lane cost 6.4 CPU seconds per UI, mostly static DAC logic.
+     - serious for CI
+     - One sign pair per DAC and binary units, KLU after a default-solver
+       operating point, breakpoint-free bench sources, probes only.
+     - The lane prints CPU seconds per simulated bit.
+   * - L8
+     - The aggressor switched at a kind phase, understating crosstalk by 19 %.
+     - moderate
+     - The aggressor runs at the worst phase of a channel-only sweep.
+     - The model bench's sweep; the lane prints the phase.
+   * - L9
+     - The CTLE equalised away the first post-cursor, so the speculative h1
+       carried nothing.
+     - moderate
+     - The boost is a committed register default from model sweeps, above the
+       floor code that keeps 6 dB at slow.
+     - Lane eye against zero beside the eye against +-h1; model eye with the
+       DFE off and on.
+   * - L10
+     - The threshold step fell 13 % off typ and block benches biased 7 % high.
+     - moderate
+     - Block benches bias through the bias cell; the model takes the measured
+       curve per corner.
+     - Latch and model benches.
+   * - L11
+     - Summer cascodes ran with their base-collector junctions forward by up
+       to 0.49 V at slow.
+     - moderate
+     - More drop in the cascode bias string.
+     - ``benches/summer.sp`` prints VCE and VBC at slow and cold.
+   * - L12
+     - Wire loads between blocks, the logic's input load and the reference
+       current were left out.
+     - moderate
+     - Estimated wire loads at every level; the logic's load on the tree; the
+       reference in the energy.
+     - Lane figures.
+   * - L13
+     - A single pulse missed the lane's large-signal tail, so zero-forced taps
+       added ISI at h3 and h4.
+     - serious
+     - Pulses and codes come from a least-squares fit over a PRBS run with the
+       aggressor on.
+     - The lane prints residual ISI from h-1 to h8; model against lane eyes.
+
+Review of the updated plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - A per-corner boost chosen at run time could fall below 6 dB at slow
+       while the CTLE bench kept measuring another code.
+     - serious
+     - The boost is a committed register default; the CTLE bench measures that
+       code.
+     - CTLE bench at the committed code; the lane prints the code.
+   * - P2
+     - The model had no ``term_cal``, so the search ran to a clamp.
+     - serious
+     - The termination and its replica are swept on transistors, and the model
+       drives the comparator from that sweep.
+     - Termination row at every corner; logic bench case.
+   * - P3
+     - The flow and the eye read figures that other benches printed.
+     - serious
+     - The tree's output window is committed and held by a project row; the
+       aperture is measured inside the lane script.
+     - Tree rows; lane figures.
+   * - P4
+     - Benches as planned did not fit CI on two cores.
+     - serious
+     - A CPU budget for every bench.
+     - CPU minutes and wall time of each CI run.
+   * - P5
+     - The parked dummy's latch cost energy and matched nothing.
+     - moderate
+     - The dummy is a bare slicer front.
+     - Lane energy at typ.
