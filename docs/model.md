@@ -1,0 +1,148 @@
+# The real-number model
+
+`rx_model` (in `model/`) stands where the transistor slice stands and meets the logic at
+the same pins (see Block interfaces, section "Logic and model"). It carries the slice from
+the transmitter to the tree's 250 MHz words as a handful of equations, one evaluation a
+symbol, so that a training run of 400 us and a PRBS31 run of a million bits take seconds
+instead of the lane's CPU-weeks. Every number in it comes from a parameter file, which the
+model bench writes into its run folder after measuring the blocks on transistors at its
+corner. The logic bench keeps a fixed file of its own in `tests/cases/`.
+
+## Equations
+
+We number the symbols `n = 0, 1, 2, ...` from the transmitter's first bit. Symbol `n`
+has its reference instant at `n UI`; the even phase (E) decides the even symbols and the
+odd phase (O) the odd ones. The sent symbols are `a[n] = +-1` and the aggressor's
+`g[n] = +-1`; symbols before the first are 0.
+
+The summer of phase P (E or O) at time `(n + j/16) UI`, for `j = 0 .. 15`, is
+
+    y_P(n, j) = sum_k p_P[k](j) a[n-k] + sum_k x_P[k](j) g[n-k] - sum_{k=2..4} T_k(c_k) d[m-k] + o_P + w_P[n]
+
+- `p_P[k](j)` is the victim pulse, `x_P[k](j)` the crosstalk pulse, both tabulated at 16
+  phases a UI for every lag `k` (negative `k` are pre-cursors);
+- `T_k(c)` is tail tap `k`'s step curve at signed code `c`, and `d[m-k] = +-1` are the
+  decisions that feed it (a positive code subtracts `d`);
+- `o_P` is the summer's offset and `w_P[n]` seeded Gaussian noise of rms `noise`, drawn
+  once a symbol and summer.
+
+While `mute` is set, the main pair is replaced by its dummy: the two pulse sums drop out
+and `o_P` becomes the mute offset. The taps stay, as they do in the circuit.
+
+A slicer samples `y_P` at the decision instant `(n + phase/16) UI`. The pulses there,
+`p_P[k] = p_P[k](phase)`, are interpolated linearly between table phases (across into
+lag `k + 1` above phase 15), so the decision is the same number that the waveform shows.
+In phase P the two data slicers decide
+
+    d[n] = 1  when  y_P(n, phase) > V(c_sel) + v_sel
+
+where the other phase's previous decision `d[n-1]` selects the slicer: the `+h1` slicer
+(code `thr_ep` or `thr_op`) after a one and the `-h1` slicer (`thr_en` or `thr_on`)
+after a zero. `V(c)` is the measured code-to-threshold curve and `v_sel` the slicer's
+own offset. A wrong decision therefore selects the wrong slicer for the next symbol,
+as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x` on the even
+symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
+decides nothing.
+
+The tap inputs change once every two UI. For the waveform we hold the taps of phase P's
+symbol `m` over the two UI that end at `(m + tap_edge/16) UI`; at the decision instant
+they are exactly `d[m-2]`, `d[m-3]` and `d[m-4]`.
+
+### Timing
+
+A code write takes effect for the decisions made `settle` after it; the model keeps
+every write with its time, so a write between two symbols affects the second only if it
+came `settle` before its decision instant. A group of 64 decisions leaves on `lines` at
+the first rising edge of `ck250` that comes `latency` or more after the decision instant
+of the group's first symbol, and `lines` then hold for one period of `ck250` (64 UI).
+The line order and the rotation `r` are those of Block interfaces, section "Logic and
+model": the word holds the 64 consecutive symbols from `64 q - r`, and `lines[8b + k]`
+holds its symbol `8k + (ORDER[b] + r) mod 8`. So HBT line 0 always carries the symbols
+`8m` whatever `r` is, and the error line its symbol.
+
+`term_cmp` is the transistor sweep of `term_cal` against code, read from a table `settle`
+after the code changes.
+
+### Assertions
+
+The model stops the run with a message (`$fatal`) when:
+
+| case | why |
+|---|---|
+| a sign bit set with a zero magnitude, on any threshold or tap code | the register protocol writes a zero as sign 0 |
+| a data threshold (`thr_ep`, `thr_en`, `thr_op`, `thr_on`) above 100 codes | +-200 mV range of a data slicer |
+| the error or dummy threshold above 200 codes | +-400 mV range of the error slicer |
+| `boost` not the code the pulses were measured at | the pulses hold for one boost code only |
+| a threshold outside the measured curve, or a tap outside its measured curve | the curve must cover the range |
+
+Tap magnitudes have six bits, so every tap code is within range. The checks run on every
+write, so a logic that clamps wrongly fails in the model bench and the logic bench alike.
+
+## Parameter file
+
+A plain text file, one `key = values` line each. `#` starts a comment; blank lines are
+ignored. The first line that is not a comment must be `korspec-model-parameters 1`.
+Values are numbers separated by spaces, in mV and ps. Every key below is required,
+except where a default is given; an unknown key, a missing key, a wrong count of values
+or a word where a number belongs stops the model with a message naming the line.
+
+| key | values | meaning | measured by |
+|---|---|---|---|
+| `corner` | one word | the corner's name, printed | |
+| `ui` | 1 | unit interval, ps | |
+| `phase` | 1 | decision instant in sixteenths of a UI after the reference instant, `0 <= phase < 16` | the model bench, from the model's eye |
+| `boost` | 1 | CTLE boost code of the pulses | committed register default |
+| `pulse_even[k]` | 16 | summer E's response to `a[n-k] = +1` at phases `j = 0 .. 15`, mV, one line a lag | least squares over a PRBS run of the front end, aggressor on |
+| `pulse_odd[k]` | 16 | the same for summer O | as above |
+| `crosstalk_even[k]` | 16 | summer E's response to `g[n-k] = +1`, mV | as above |
+| `crosstalk_odd[k]` | 16 | the same for summer O | as above |
+| `offset` | 2 | summer offsets `o_E o_O`, mV | same fit (its constant) |
+| `mute_offset` | 2 | summer offsets while muted, `E O`, mV | DC run with `mute` set |
+| `slicer_offset` | 5 | own offsets of slicers E+ E- O+ O- and the error slicer, mV | mismatch sample, 0 at nominal |
+| `threshold_code` | list | signed codes of the threshold curve, increasing, from -200 to 200 | DC sweep of `slicer_front` |
+| `threshold_mv` | list | threshold at each of those codes, mV at the slicer input | as above |
+| `tap_code` | list | signed codes of the tap curves, increasing, from -63 to 63 | `summer` with a tap input held |
+| `tap2_mv`, `tap3_mv`, `tap4_mv` | list | step of each tap at each of those codes, mV subtracted for `d = +1` | as above |
+| `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
+| `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end |
+| `settle` | 1 | DAC settling after a code write, ps | slicer and summer steps, to 1 % |
+| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI plus `settle` | lane |
+| `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
+| `rotation` | 1 | `r`, 0 to 7 | start state of the HBT dividers |
+
+Lags run from -8 to 23; a lag that is not given is zero, and `pulse_even[k]` and
+`pulse_odd[k]` may be given for different lags. A lag given twice is an error. The
+curves are interpolated linearly between their points.
+
+A short example (most lags left out):
+
+    korspec-model-parameters 1
+    corner = typ
+    ui = 62.5
+    phase = 8
+    boost = 4
+    pulse_even[0] = 180 196 210 222 232 238 242 244 244 242 238 232 222 210 196 180
+    offset = 0.4 -0.3
+    threshold_code = -200 0 200
+    threshold_mv = -400 0 400
+    term_cmp = 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+
+## Run settings
+
+What is not a property of the slice is given to the simulation as plusargs, so a run
+folder's parameter file stays the same for every run at its corner.
+
+| plusarg | meaning | default |
+|---|---|---|
+| `+params=FILE` | the parameter file | required |
+| `+victim=prbs7`, `prbs31` or `file` | the transmitter | `prbs31` |
+| `+victim_seed=N` | PRBS start state | all ones |
+| `+victim_file=FILE` | bits 0 and 1, any spacing, repeated when they run out | |
+| `+aggressor=prbs7`, `prbs9`, `prbs15`, `prbs31` or `off` | the aggressor | `prbs9` |
+| `+aggressor_seed=N` | its start state | `0x1C3` |
+| `+noise_seed=N` | seed of `w` | 1 |
+| `+trace=FILE` | one line a symbol: index, sent bit, summer output at the decision instant, threshold, decision | off |
+| `+wave=FILE` | both summers at 16 phases a UI, for a window of symbols | off |
+
+The PRBS generators are those of `korspec.prbs`, so a Python bench can rebuild every
+sent bit from the seeds.
