@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean
+.PHONY: setup lane check test signoff pending channel clean model-codes
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -14,7 +14,7 @@ lane: setup
 # the tests that CI runs
 check: setup test signoff pending
 
-test:
+test: model-codes
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -26,6 +26,20 @@ pending:
 
 channel:
 	$(PYTHON) benches/channel_check.py build/channel
+
+# real-number model under Verilator; one build job or two, never -march=native
+VERILATOR ?= verilator
+VERILATOR_JOBS ?= 2
+VERILATOR_FLAGS = --binary --timing --no-sched-zero-delay --assert -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+  -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -j $(VERILATOR_JOBS)
+
+# the model on fixed codes (tests, development)
+model-codes: build/model/codes/tb_codes
+
+build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
+	mkdir -p build/model/codes
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_codes -Mdir build/model/codes -o tb_codes \
+	  model/rx_model.sv model/tb_codes.sv
 
 clean:
 	rm -rf build

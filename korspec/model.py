@@ -1,0 +1,159 @@
+"""Parameter files, runs and eyes of the real-number model (model/rx_model.sv)."""
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from korspec import eye as eyes
+
+HEADER = "korspec-model-parameters 1"
+PHASES = 16
+LAGS = range(-8, 24)
+THRESHOLD_RANGE = 200
+TAP_RANGE = 63
+PULSES = ("pulse_even", "pulse_odd", "crosstalk_even", "crosstalk_odd")
+SCALARS = ("ui", "phase", "boost", "tap_edge", "noise", "settle", "latency", "rotation")
+LISTS = {"offset": 2, "mute_offset": 2, "slicer_offset": 5, "term_cmp": 32}
+CURVES = ("threshold_code", "threshold_mv", "tap_code", "tap2_mv", "tap3_mv", "tap4_mv")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def _number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{value} is not a finite number")
+    return f"{value:.6g}" if value != int(value) else str(int(value))
+
+
+def write_parameters(path, params, comment=None):
+    """Write PARAMS (a dict of the keys in the document "The real-number model") to PATH.
+
+    Pulses are dicts of lag -> 16 values in mV; lists and curves are sequences.
+    """
+    missing = [k for k in ("corner",) + SCALARS + tuple(LISTS) + CURVES if k not in params]
+    missing += [k for k in PULSES if k not in params]
+    if missing:
+        raise ModelError("parameters lack " + ", ".join(missing))
+    unknown = set(params) - {"corner"} - set(SCALARS) - set(LISTS) - set(CURVES) - set(PULSES)
+    if unknown:
+        raise ModelError("unknown parameters " + ", ".join(sorted(unknown)))
+    corner = str(params["corner"])
+    if not re.fullmatch(r"\w+", corner):
+        raise ModelError(f"corner '{corner}' must be one word")
+    lines = [f"# {comment}"] if comment else []
+    lines += [HEADER, f"corner = {corner}"]
+    for key in SCALARS:
+        lines.append(f"{key} = {_number(params[key])}")
+    for key in PULSES:
+        table = params[key]
+        for lag in sorted(table):
+            if int(lag) not in LAGS:
+                raise ModelError(f"{key} lag {lag} outside {LAGS.start} to {LAGS.stop - 1}")
+            values = list(table[lag])
+            if len(values) != PHASES:
+                raise ModelError(f"{key}[{lag}] has {len(values)} values, not {PHASES}")
+            lines.append(f"{key}[{int(lag)}] = " + " ".join(_number(v) for v in values))
+    for key, count in LISTS.items():
+        values = list(params[key])
+        if len(values) != count:
+            raise ModelError(f"{key} has {len(values)} values, not {count}")
+        lines.append(f"{key} = " + " ".join(_number(v) for v in values))
+    for key in CURVES:
+        lines.append(f"{key} = " + " ".join(_number(v) for v in params[key]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    """'name = number' lines of a run's output, as a dict."""
+    found = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(-?[0-9.eE+-]+)\s*", line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def run(binary, arguments, timeout):
+    """Run a Verilator binary with plusargs; a crash, a time-out or an assertion raises."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise ModelError(f"no model binary at {binary}: build it with make first")
+    try:
+        done = subprocess.run([str(binary)] + list(arguments), capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise ModelError(f"{binary.name} ran over {timeout} s") from exc
+    if done.returncode != 0:
+        raise ModelError(f"{binary.name} stopped with code {done.returncode}:\n"
+                         + (done.stdout + done.stderr).strip()[-2000:])
+    return done.stdout
+
+
+@dataclass
+class Wave:
+    ui: float               # ps
+    phase: float            # sixteenths of a UI
+    index: np.ndarray       # symbol numbers
+    sent: np.ndarray        # 0/1
+    decided: np.ndarray     # 0/1
+    plus: np.ndarray        # mV, threshold of the +h1 slicer of each symbol's phase
+    minus: np.ndarray       # mV, of the -h1 slicer
+    summer: np.ndarray      # mV, [symbol, side, phase], taps included
+    taps: np.ndarray        # mV, [symbol, side, phase], the taps' part
+
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no wave file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# corner"):
+        raise ModelError(f"{path} has no header line")
+    words = lines[0].split()
+    try:
+        ui = float(words[words.index("ui") + 1])
+        phase = float(words[words.index("phase") + 1])
+        rows = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except (ValueError, IndexError) as exc:
+        raise ModelError(f"{path}: unreadable line ({exc})") from exc
+    width = 5 + 4 * PHASES
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != width:
+        raise ModelError(f"{path}: expected rows of {width} numbers")
+    index = rows[:, 0].astype(int)
+    if (np.diff(index) != 1).any():
+        raise ModelError(f"{path}: symbols are not consecutive")
+    per_side = rows[:, 5:].reshape(-1, 2, 2, PHASES)
+    return Wave(ui=ui, phase=phase, index=index, sent=rows[:, 1].astype(int),
+                decided=rows[:, 2].astype(int), plus=rows[:, 3], minus=rows[:, 4],
+                summer=per_side[:, :, 0, :], taps=per_side[:, :, 1, :])
+
+
+def wave_eye(wave, side, dfe=True, margin=4):
+    """Inner eye of one summer (0 even, 1 odd) over the wave's symbols, in V and UI.
+
+    With the DFE on, each bit is decided against the threshold that the previous
+    sent bit selects, as the lane reads its eye; with it off, the taps are taken
+    out and every bit is decided against the middle of the two thresholds.
+    """
+    ui = wave.ui * 1e-12
+    count = wave.index.size
+    t = ((wave.index[:, None] + np.arange(PHASES)[None, :] / PHASES) * ui).ravel()
+    v = wave.summer[:, side, :]
+    if not dfe:
+        v = v + wave.taps[:, side, :]
+    v = v.ravel() * 1e-3
+    rows = np.arange(margin, count - margin)
+    rows = rows[(wave.index[rows] % 2) == side]
+    instants = (wave.index[rows] + wave.phase / PHASES) * ui
+    bits = wave.sent[rows]
+    if dfe:
+        thresholds = np.where(wave.sent[rows - 1] == 1, wave.plus[rows], wave.minus[rows]) * 1e-3
+    else:
+        thresholds = (wave.plus[rows] + wave.minus[rows]) / 2 * 1e-3
+    return eyes.eye(t, v, ui, instants, bits, thresholds)
