@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean model-codes
+.PHONY: setup lane check test signoff pending channel clean model-codes model-bench
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -30,8 +30,8 @@ channel:
 # real-number model under Verilator; one build job or two, never -march=native
 VERILATOR ?= verilator
 VERILATOR_JOBS ?= 2
-VERILATOR_FLAGS = --binary --timing --no-sched-zero-delay --assert -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
-  -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -j $(VERILATOR_JOBS)
+VERILATOR_FLAGS = --binary --timing --timescale 1ps/1fs --no-sched-zero-delay --assert -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+  -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -Wno-SYNCASYNCNET -j $(VERILATOR_JOBS)
 
 # the model on fixed codes (tests, development)
 model-codes: build/model/codes/tb_codes
@@ -40,6 +40,16 @@ build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
 	mkdir -p build/model/codes
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_codes -Mdir build/model/codes -o tb_codes \
 	  model/rx_model.sv model/tb_codes.sv
+
+# the logic on the model (model and lane benches); RTL_DIR holds rx_ctrl
+RTL_DIR ?= rtl
+model-bench: build/model/bench/tb_model
+
+build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv)
+	@test -f $(RTL_DIR)/rx_ctrl.sv || { echo "model-bench: no $(RTL_DIR)/rx_ctrl.sv"; exit 1; }
+	mkdir -p build/model/bench
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_model -Mdir build/model/bench -o tb_model \
+	  model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv)
 
 clean:
 	rm -rf build

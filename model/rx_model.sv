@@ -41,7 +41,9 @@ module rx_model (
 
   // parameters from the file
   string corner;
-  real   ui, phase, tap_edge, noise, settle, latency;
+  real   ui /*verilator public_flat_rd*/;
+  real   latency /*verilator public_flat_rd*/;
+  real   phase, tap_edge, noise, settle;
   int    boost_code, rotation;
   real   pulse [2][LAGS][PHASES];
   real   crosstalk [2][LAGS][PHASES];
@@ -67,8 +69,11 @@ module rx_model (
   bit    victim_from_file;
   bit    victim_bits [$];
   int    victim_index;
-  int    trace_file, wave_file;
-  longint wave_from, wave_count;
+  int    trace_file;
+  int    wave_file /*verilator public_flat_rd*/;
+  longint wave_from /*verilator public_flat_rd*/;
+  longint wave_count /*verilator public_flat_rd*/;
+  bit    wave_quiet;
   bit    wave_victim [$];
   bit    wave_aggressor [$];
 
@@ -79,9 +84,14 @@ module rx_model (
   bit    error_decision [RING];
   real   noise_even [RING];
   real   noise_odd [RING];
-  longint generated;
+  longint generated /*verilator public_flat_rd*/;
   longint decided /*verilator public_flat_rd*/;
   longint launched;
+
+  // bits compared with the sent ones, from a symbol the bench chooses
+  longint count_from;
+  longint bits_counted /*verilator public_flat_rd*/;
+  longint errors_counted /*verilator public_flat_rd*/;
 
   // code writes with their times
   realtime write_time [WRITES];
@@ -442,7 +452,7 @@ module rx_model (
 
   function automatic void draw_noise(longint n);
     real radius, angle;
-    if (noise == 0.0) begin
+    if (noise == 0.0 || (wave_quiet && n >= wave_from && n < wave_from + wave_count)) begin
       noise_even[slot(n)] = 0.0;
       noise_odd[slot(n)] = 0.0;
       return;
@@ -509,6 +519,10 @@ module rx_model (
     decision[slot(n)] = y > threshold;
     if (n % 8 == 0)
       error_decision[slot(n)] = y > write_threshold[entry(write_now)][XE] + slicer_offset[XE];
+    if (count_from >= 0 && n >= count_from) begin
+      bits_counted++;
+      if (decision[slot(n)] != sent[slot(n)]) errors_counted++;
+    end
     if (trace_file != 0)
       $fwrite(trace_file, "%0d %0d %0d %.6f %.6f %0d\n", n, sent[slot(n)], aggressor_sent[slot(n)],
               y, threshold, decision[slot(n)]);
@@ -554,6 +568,29 @@ module rx_model (
       text = {text, taps_text};
     end
     $fwrite(wave_file, "%s\n", text);
+  endfunction
+
+  // bench controls
+
+  // the transmitter turns to a PRBS from its all-ones state at the next symbol it sends
+  function automatic void transmit(int order);
+    victim_from_file = 0;
+    victim_order = order;
+    victim_state = (64'd1 << order) - 1;
+  endfunction
+
+  // compare decisions with the sent bits from the next symbol on
+  function automatic void start_count();
+    count_from = generated;
+    bits_counted = 0;
+    errors_counted = 0;
+  endfunction
+
+  // the wave window starts at the next symbol sent; returns its first symbol
+  function automatic longint open_wave();
+    if (wave_file == 0) $fatal(1, "rx_model: a wave window needs +wave=FILE");
+    wave_from = generated;
+    return wave_from;
   endfunction
 
   // code writes
@@ -694,6 +731,8 @@ module rx_model (
     aggressor_order = order_of(name, "aggressor");
     aggressor_state = seed_of("aggressor_seed", aggressor_order, 64'h1C3);
     noise_state = seed_of("noise_seed", 0, 1);
+    // the transistor lane has no noise, so its eye is compared without
+    wave_quiet = $test$plusargs("wave_no_noise");
     if (noise_state == 0) $fatal(1, "rx_model: +noise_seed must not be 0");
 
     trace_file = 0;
@@ -708,8 +747,9 @@ module rx_model (
       string text;
       wave_file = $fopen(name, "w");
       if (wave_file == 0) $fatal(1, "rx_model: cannot write '%s'", name);
-      if (!$value$plusargs("wave_from=%s", text)) $fatal(1, "rx_model: +wave needs +wave_from=SYMBOL");
-      wave_from = text.atoi();
+      // a bench may open the window later with open_wave()
+      if ($value$plusargs("wave_from=%s", text)) wave_from = text.atoi();
+      else wave_from = 64'h3FFF_FFFF_FFFF_FFFF;
       if ($value$plusargs("wave_bits=%s", text)) read_bits(text, wave_victim);
       if ($value$plusargs("wave_aggressor=%s", text)) read_bits(text, wave_aggressor);
       if ($value$plusargs("wave_count=%s", text)) wave_count = text.atoi();
@@ -718,10 +758,13 @@ module rx_model (
       $fwrite(wave_file, "# corner %s ui %.4f phase %.4f tap_edge %.4f noise %.4f\n", corner, ui, phase,
               tap_edge, noise);
     end
-    else wave_from = -1;
+    else wave_from = 64'h3FFF_FFFF_FFFF_FFFF;
 
     generated = 0;
     decided = 0;
+    count_from = -1;
+    bits_counted = 0;
+    errors_counted = 0;
     launched = -1;
     writes = 0;
     write_now = 0;

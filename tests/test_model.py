@@ -259,3 +259,77 @@ def test_parameter_writer_refuses_bad_tables(tmp_path):
     del params["noise"]
     with pytest.raises(model.ModelError, match="noise"):
         model.write_parameters(tmp_path / "p.txt", params)
+
+
+def synthetic_wave(path, lin, taps, plus=30.0, minus=-30.0, count=200, phase=8):
+    """A wave file whose summers hold lin(a, n) - taps(a, n) over each whole UI."""
+    bits = prbs.prbs7(count, seed=0x11)
+    a = 2.0 * bits - 1
+    lines = [f"# corner test ui {UI} phase {phase} tap_edge 24 noise 0"]
+    for n in range(count):
+        level = lin(a, n) - taps(a, n)
+        row = [n + 1000, bits[n], bits[n], plus, minus]
+        for _ in range(2):
+            row += [level] * model.PHASES + [taps(a, n)] * model.PHASES
+        lines.append(" ".join(str(v) for v in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def level(a, n, *weights):
+    return sum(w * (a[n - k] if n - k >= 0 else 0.0) for k, w in enumerate(weights))
+
+
+def test_wave_eye_known_answer(tmp_path):
+    # summer 90 a[n] + 30 a[n-1] with the taps at 10 a[n]; thresholds +-30 take out h1
+    synthetic_wave(tmp_path / "wave.txt", lambda a, n: level(a, n, 100, 30),
+                   lambda a, n: level(a, n, 10))
+    wave = model.read_wave(tmp_path / "wave.txt")
+    on = model.wave_eye(wave, 0, dfe=True)
+    off = model.wave_eye(wave, 1, dfe=False)
+    assert on.height == pytest.approx(0.180, abs=1e-6)
+    assert off.height == pytest.approx(0.140, abs=1e-6)
+    assert 0.9 < on.width < 1.01
+
+
+def test_wave_eye_selects_by_previous_bit(tmp_path):
+    # thresholds given the wrong way round close the eye by twice h1
+    synthetic_wave(tmp_path / "wave.txt", lambda a, n: level(a, n, 100, 30), lambda a, n: 0.0,
+                   plus=-30.0, minus=30.0)
+    wave = model.read_wave(tmp_path / "wave.txt")
+    assert model.wave_eye(wave, 0, dfe=True).height == pytest.approx(0.080, abs=1e-6)
+
+
+def test_wave_eye_reads_at_the_decision_phase(tmp_path):
+    # a level that holds only over the second half of each UI: phase 12 sees it, phase 4 does not
+    bits = prbs.prbs7(200, seed=0x11)
+    lines = [f"# corner test ui {UI} phase 12 tap_edge 24 noise 0"]
+    for n, b in enumerate(bits):
+        half = [0.0] * 8 + [100.0 * (2 * int(b) - 1)] * 8
+        lines.append(" ".join(str(v) for v in [n, b, b, 0, 0] + (half + [0.0] * 16) * 2))
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    wave = model.read_wave(tmp_path / "wave.txt")
+    late = model.wave_eye(wave, 0)
+    assert late.height == pytest.approx(0.200, abs=1e-6)
+    assert late.centre == pytest.approx(0.0, abs=0.25)
+    wave.phase = 4
+    early = model.wave_eye(wave, 0)
+    assert early.centre > 0.2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[1:], "no header line"),
+    (lambda lines: [lines[0]] + [l + " 1.0" for l in lines[1:]], "rows of"),
+    (lambda lines: lines[:5] + lines[6:], "not consecutive"),
+    (lambda lines: [lines[0], lines[1].replace(" 30.0 ", " x ", 1)] + lines[2:], "unreadable"),
+])
+def test_garbled_wave_fails(tmp_path, edit, message):
+    synthetic_wave(tmp_path / "wave.txt", lambda a, n: level(a, n, 100), lambda a, n: 0.0)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    (tmp_path / "wave.txt").write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(model.ModelError, match=message):
+        model.read_wave(tmp_path / "wave.txt")
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no wave file"):
+        model.read_wave(tmp_path / "none.txt")

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Runs the logic on the model: training, the PRBS31 run and the model's eye."""
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from korspec import model, prbs  # noqa: E402
+
+BINARY = ROOT / "build/model/bench/tb_model"
+# the lane's bits, so that the model's eye is read on the same pattern
+LANE_BITS = 336
+LANE_SEED = 0x5A
+LANE_AGGRESSOR_ORDER = 9
+LANE_AGGRESSOR_SEED = 0x1C3
+REQUIRED = ("train_us", "term_code", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2",
+            "tap3", "tap4", "h1_code", "dlev_code")
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", type=Path, help="parameter file")
+    parser.add_argument("folder", type=Path, help="run folder")
+    parser.add_argument("--prbs31-bits", type=int, default=1_000_000)
+    parser.add_argument("--eye", action="store_true", help="read the eye on the lane's bits")
+    parser.add_argument("--binary", type=Path, default=BINARY)
+    parser.add_argument("--noise-seed", type=int, default=1)
+    parser.add_argument("--timeout", type=float, default=600)
+    return parser.parse_args()
+
+
+def write_bits(path, bits):
+    Path(path).write_text(" ".join(str(int(b)) for b in bits) + "\n")
+
+
+def main():
+    options = arguments()
+    folder = options.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    if not options.params.is_file():
+        raise model.ModelError(f"no parameter file {options.params}")
+    plusargs = [f"+params={options.params.resolve()}", "+victim=prbs7",
+                f"+noise_seed={options.noise_seed}", f"+prbs31_bits={options.prbs31_bits}"]
+    if options.eye:
+        write_bits(folder / "lane_bits.txt", prbs.prbs7(LANE_BITS, seed=LANE_SEED))
+        write_bits(folder / "lane_aggressor.txt",
+                   prbs.prbs(LANE_AGGRESSOR_ORDER, LANE_BITS, seed=LANE_AGGRESSOR_SEED))
+        plusargs += [f"+wave={folder / 'wave.txt'}", f"+wave_bits={folder / 'lane_bits.txt'}",
+                     f"+wave_aggressor={folder / 'lane_aggressor.txt'}", "+wave_no_noise"]
+    output = model.run(options.binary, plusargs, options.timeout)
+    (folder / "model.log").write_text(output)
+    print(output, end="")
+    found = model.figures(output)
+    missing = [name for name in REQUIRED if name not in found]
+    if options.prbs31_bits > 0:
+        missing += [name for name in ("errors", "bits") if name not in found]
+    if missing:
+        raise model.ModelError("the run printed no " + ", ".join(missing))
+
+    if options.eye:
+        wave = model.read_wave(folder / "wave.txt")
+        worst = {}
+        for dfe in (True, False):
+            label = "" if dfe else "_nodfe"
+            eyes = {side: model.wave_eye(wave, side, dfe=dfe) for side in (0, 1)}
+            for side, name in ((0, "e"), (1, "o")):
+                print(f"model_eye_mv{label}_{name} = {eyes[side].height * 1e3:.1f}")
+                print(f"model_eye_ui{label}_{name} = {eyes[side].width:.3f}")
+            worst[dfe] = (min(e.height for e in eyes.values()), min(e.width for e in eyes.values()))
+            print(f"model_eye_mv{label} = {worst[dfe][0] * 1e3:.1f}")
+            print(f"model_eye_ui{label} = {worst[dfe][1]:.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"model_cpu_s = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except model.ModelError as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+// Logic on the model: training to frozen codes, a PRBS31 run and the eye window.
+// The transmitter sends PRBS7 while the logic trains, since its line alignment
+// looks for PRBS7, and turns to PRBS31 for the long run. Both the logic's checker
+// and a direct comparison of the model's decisions with the sent bits count errors.
+module tb_model;
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam logic [5:0] CONTROL = 6'h00;
+  localparam logic [5:0] STATUS = 6'h01;
+  localparam logic [5:0] ERRORS = 6'h02;
+  localparam logic [5:0] H1 = 6'h0A;
+  localparam logic [5:0] DLEV = 6'h0B;
+  localparam logic [31:0] SELECT31 = 32'h10;
+  localparam logic [31:0] COUNT_CLEAR = 32'h40;
+
+  logic         reset_n;
+  logic [4:0]   term_code;
+  logic [2:0]   boost;
+  logic [8:0]   thr_ep, thr_en, thr_op, thr_on, thr_x, thr_d;
+  logic [6:0]   tap2, tap3, tap4;
+  logic         mute, ck250, term_cmp;
+  logic [71:0]  lines;
+  logic         ck125, reg_refused, data_valid, status_done, status_failed;
+  logic [5:0]   reg_address;
+  logic [31:0]  reg_write_data, reg_read_data;
+  logic         reg_write;
+  logic [127:0] data_word;
+  logic [15:0]  status_failures;
+
+  rx_model model (.*);
+  rx_ctrl logic_block (.*);
+
+  // host bus, driven just after the 125 MHz edge
+
+  task automatic write_register(logic [5:0] address, logic [31:0] value);
+    @(posedge ck125);
+    #1000;
+    reg_address = address;
+    reg_write_data = value;
+    reg_write = 1'b1;
+    @(posedge ck125);
+    #1000;
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(logic [5:0] address, output logic [31:0] value);
+    @(posedge ck125);
+    #1000;
+    reg_address = address;
+    @(posedge ck125);
+    @(posedge ck125);
+    #1000;
+    value = reg_read_data;
+  endtask
+
+  function automatic int threshold(logic [8:0] code);
+    return code[8] ? -int'(code[7:0]) : int'(code[7:0]);
+  endfunction
+
+  function automatic int tap(logic [6:0] code);
+    return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+  endfunction
+
+  initial begin
+    realtime released, limit, frozen;
+    longint bits, first;
+    logic [31:0] value, status, flags;
+    int failures;
+
+    if (!$value$plusargs("train_limit_us=%f", limit)) limit = 1000.0;
+    if (!$value$plusargs("prbs31_bits=%d", bits)) bits = 0;
+    reset_n = 1'b0;
+    reg_address = '0;
+    reg_write_data = '0;
+    reg_write = 1'b0;
+    failures = 0;
+
+    // reset to frozen codes
+    #100000;
+    reset_n = 1'b1;
+    released = $realtime;
+    fork
+      wait (status_done);
+      #(limit * 1e6);
+    join_any
+    disable fork;
+    frozen = $realtime;
+    $display("train_us = %.3f", (frozen - released) / 1e6);
+    if (!status_done) begin
+      $display("tb_model: the logic did not freeze its codes within %.0f us", limit);
+      $fatal(1, "tb_model: training did not finish");
+    end
+    $display("status_failures = 0x%04h", status_failures);
+    if (status_failed) begin
+      $display("tb_model: the logic reported a failure at freeze (status_failures 0x%04h)", status_failures);
+      failures++;
+    end
+
+    // codes as the slice sees them
+    $display("term_code = %0d", term_code);
+    $display("boost = %0d", boost);
+    $display("thr_ep = %0d", threshold(thr_ep));
+    $display("thr_en = %0d", threshold(thr_en));
+    $display("thr_op = %0d", threshold(thr_op));
+    $display("thr_on = %0d", threshold(thr_on));
+    $display("thr_x = %0d", threshold(thr_x));
+    $display("thr_d = %0d", threshold(thr_d));
+    $display("tap2 = %0d", tap(tap2));
+    $display("tap3 = %0d", tap(tap3));
+    $display("tap4 = %0d", tap(tap4));
+    $display("mute = %0d", mute);
+    read_register(H1, value);
+    $display("h1_code = %0d", $signed(value));
+    read_register(DLEV, value);
+    $display("dlev_code = %0d", $signed(value));
+    read_register(STATUS, status);
+    $display("rotation_found = %0d", status[21:19]);
+
+    // the long PRBS31 run, counted by the logic's checker and by the model
+    if (bits > 0) begin
+      model.transmit(31);
+      write_register(CONTROL, SELECT31);
+      #(256 * 64 * model.ui);
+      write_register(CONTROL, SELECT31 | COUNT_CLEAR);
+      model.start_count();
+      #(bits * model.ui);
+      read_register(ERRORS, flags);
+      read_register(STATUS, status);
+      $display("errors = %0d", model.errors_counted);
+      $display("bits = %0d", model.bits_counted);
+      $display("checker_flags = %0d", flags);
+      $display("checker_locked = %0d", status[18]);
+      if ((flags == 0) != (model.errors_counted == 0) || !status[18]) begin
+        $display("tb_model: the logic's checker (%0d flags, locked %0d) and the model (%0d errors) disagree",
+                 flags, status[18], model.errors_counted);
+        failures++;
+      end
+    end
+
+    // both summers at 16 phases a UI over the wave file's bits
+    if (model.wave_file != 0) begin
+      first = model.open_wave();
+      #((model.wave_count + 128) * model.ui + model.latency);
+      if (model.decided < first + model.wave_count)
+        $fatal(1, "tb_model: the wave window did not fill");
+      $display("wave_symbols = %0d", model.wave_count);
+    end
+
+    if (failures > 0) $fatal(1, "tb_model: %0d failed checks", failures);
+    $finish;
+  end
+endmodule
