@@ -2,7 +2,8 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean model-codes model-bench
+.PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
+  model-prbs31 model-eye
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -50,6 +51,18 @@ build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL
 	mkdir -p build/model/bench
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_model -Mdir build/model/bench -o tb_model \
 	  model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv)
+
+# runs of the logic on the model, on the logic bench's parameters unless PARAMS is given
+PARAMS ?= tests/cases/model_params_typ.txt
+
+model-train: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/train --prbs31-bits 0
+
+model-prbs31: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/prbs31
+
+model-eye: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye
 
 clean:
 	rm -rf build

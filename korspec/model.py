@@ -134,7 +134,7 @@ def read_wave(path):
                 summer=per_side[:, :, 0, :], taps=per_side[:, :, 1, :])
 
 
-def wave_eye(wave, side, dfe=True, margin=4):
+def wave_eye(wave, side, dfe=True, lead=24, tail=8):
     """Inner eye of one summer (0 even, 1 odd) over the wave's symbols, in V and UI.
 
     With the DFE on, each bit is decided against the threshold that the previous
@@ -148,7 +148,8 @@ def wave_eye(wave, side, dfe=True, margin=4):
     if not dfe:
         v = v + wave.taps[:, side, :]
     v = v.ravel() * 1e-3
-    rows = np.arange(margin, count - margin)
+    # the first LEAD symbols still carry ISI from bits before the window
+    rows = np.arange(lead, count - tail)
     rows = rows[(wave.index[rows] % 2) == side]
     instants = (wave.index[rows] + wave.phase / PHASES) * ui
     bits = wave.sent[rows]

@@ -28,6 +28,8 @@ def arguments():
     parser.add_argument("--eye", action="store_true", help="read the eye on the lane's bits")
     parser.add_argument("--binary", type=Path, default=BINARY)
     parser.add_argument("--noise-seed", type=int, default=1)
+    parser.add_argument("--train-windows", type=int, default=0,
+                        help="LMS windows written to the TRAIN register (0: the register default)")
     parser.add_argument("--timeout", type=float, default=600)
     return parser.parse_args()
 
@@ -43,7 +45,8 @@ def main():
     if not options.params.is_file():
         raise model.ModelError(f"no parameter file {options.params}")
     plusargs = [f"+params={options.params.resolve()}", "+victim=prbs7",
-                f"+noise_seed={options.noise_seed}", f"+prbs31_bits={options.prbs31_bits}"]
+                f"+noise_seed={options.noise_seed}", f"+prbs31_bits={options.prbs31_bits}",
+                f"+train_windows={options.train_windows}"]
     if options.eye:
         write_bits(folder / "lane_bits.txt", prbs.prbs7(LANE_BITS, seed=LANE_SEED))
         write_bits(folder / "lane_aggressor.txt",

@@ -11,6 +11,7 @@ module tb_model;
   localparam logic [5:0] ERRORS = 6'h02;
   localparam logic [5:0] H1 = 6'h0A;
   localparam logic [5:0] DLEV = 6'h0B;
+  localparam logic [5:0] TRAIN = 6'h11;
   localparam logic [31:0] SELECT31 = 32'h10;
   localparam logic [31:0] COUNT_CLEAR = 32'h40;
 
@@ -65,11 +66,13 @@ module tb_model;
   initial begin
     realtime released, limit, frozen;
     longint bits, first;
+    int windows;
     logic [31:0] value, status, flags;
     int failures;
 
     if (!$value$plusargs("train_limit_us=%f", limit)) limit = 1000.0;
     if (!$value$plusargs("prbs31_bits=%d", bits)) bits = 0;
+    if (!$value$plusargs("train_windows=%d", windows)) windows = 0;
     reset_n = 1'b0;
     reg_address = '0;
     reg_write_data = '0;
@@ -80,6 +83,8 @@ module tb_model;
     #100000;
     reset_n = 1'b1;
     released = $realtime;
+    // a longer training than the register default, for the CPU time of a 400 us run
+    if (windows > 0) write_register(TRAIN, windows);
     fork
       wait (status_done);
       #(limit * 1e6);

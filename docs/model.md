@@ -76,7 +76,19 @@ The model stops the run with a message (`$fatal`) when:
 | a threshold outside the measured curve, or a tap outside its measured curve | the curve must cover the range |
 
 Tap magnitudes have six bits, so every tap code is within range. The checks run on every
-write, so a logic that clamps wrongly fails in the model bench and the logic bench alike.
+write (the boost check from the first write after time zero, since the logic's reset sets
+the boost), so a logic that clamps wrongly fails in the model bench and the logic bench
+alike.
+
+### What the model leaves out
+
+- The pulses hold for the termination code and boost they were measured at; `term_code`
+  only drives `term_cmp`.
+- The sampling phase is fixed: no clock jitter, and one decision instant for both phases.
+- A tap holds its value for two UI and switches at once; at the decision instant this is
+  exact, between instants it shapes only the eye's edges.
+- The slicers are ideal comparators after their threshold and offset: no metastability
+  and no hysteresis.
 
 ## Parameter file
 
@@ -141,8 +153,65 @@ folder's parameter file stays the same for every run at its corner.
 | `+aggressor=prbs7`, `prbs9`, `prbs15`, `prbs31` or `off` | the aggressor | `prbs9` |
 | `+aggressor_seed=N` | its start state | `0x1C3` |
 | `+noise_seed=N` | seed of `w` | 1 |
-| `+trace=FILE` | one line a symbol: index, sent bit, summer output at the decision instant, threshold, decision | off |
-| `+wave=FILE` | both summers at 16 phases a UI, for a window of symbols | off |
+| `+trace=FILE` | one line a symbol: index, sent bit, aggressor bit, summer output at the decision instant, selected threshold with its offset, decision | off |
+| `+wave=FILE` | both summers at 16 phases a UI over a window of symbols | off |
+| `+wave_bits=FILE`, `+wave_aggressor=FILE` | the sent and aggressor bits inside the window | the running PRBS |
+| `+wave_from=N`, `+wave_count=N` | the window's first symbol and length | opened by the bench, length of `wave_bits` |
+| `+wave_no_noise` | no noise inside the window | noise on |
 
-The PRBS generators are those of `korspec.prbs`, so a Python bench can rebuild every
-sent bit from the seeds.
+The PRBS generators are those of `korspec.prbs` (`s[n] = s[n-L] xor s[n-a]`, the logic's
+checker uses the same), so a Python bench can rebuild every sent bit from the seeds.
+
+A line of the wave file holds the symbol number, its sent bit, its decision, the
+thresholds of the `+h1` and `-h1` slicers of its phase (offsets included), then for
+summer E and then summer O the 16 samples of `y` and the 16 samples of the taps' part.
+`korspec.model.wave_eye` reads the eye from it with the project's eye routine, as the
+lane reads the transistors: each bit against the threshold that the previous sent bit
+selects. With the DFE off it adds the taps back and decides every bit against the middle
+of the two thresholds, which is what the logic's DFE bypass does to the slice. The first
+24 symbols of the window are left out, because they still carry ISI from bits before it.
+
+## Running it with the logic
+
+`model/tb_model.sv` puts `rx_ctrl` (from `rtl/`) on the model and acts as the host. It
+releases reset, waits for `status_done` and prints `train_us`, the time from the release
+to the frozen codes, and the codes as the slice sees them. The transmitter sends PRBS7
+while the logic trains, since the logic's line alignment looks for PRBS7. The bench then
+turns the transmitter to PRBS31, sets the checker to PRBS31, clears its counter and runs
+the requested number of bits. It prints two counts: `errors` and `bits` compare the
+model's decisions with the sent bits directly, and `checker_flags` is the logic's own
+counter (three flags for each wrong symbol). The run fails when the two disagree about
+whether there were errors, when the checker has not locked, when the logic reports a
+failure at freeze, or when the codes are not frozen within `+train_limit_us` (1000 us).
+Last, with `+wave=FILE`, it opens the eye window.
+
+`model/run.py PARAMS FOLDER` builds the plusargs, runs the binary, keeps its log in the
+run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
+(PRBS7 from 0x5A, aggressor PRBS9 from 0x1C3, 336 bits), noise off in the window as the
+transistors have none, and prints the eye of each summer with the DFE on and off
+(`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off).
+
+| make target | what it runs |
+|---|---|
+| `make model-codes` | builds the model on fixed codes (`model/tb_codes.sv`), which the tests use |
+| `make model-bench` | builds the logic on the model; `RTL_DIR` (default `rtl`) holds `rx_ctrl` |
+| `make model-train` | training only: `train_us` and the codes |
+| `make model-prbs31` | training, then 10^6 PRBS31 bits: `errors`, `bits` |
+| `make model-eye` | training, then the eye window: the model's eyes with the DFE on and off |
+
+`PARAMS` picks the parameter file, by default the logic bench's own
+(`tests/cases/model_params_typ.txt`, written by `model_params_typ.py` beside it from the
+typical lane's records).
+
+An error count from the model is an estimate for the noise it assumes: Gaussian noise of
+rms `noise` at the summer output, no random jitter (the sampling phase is fixed), and
+the pulses of one least-squares fit. A run of 10^6 bits without error shows a rate below
+about 3e-6 at that noise, not a rate at 1e-12.
+
+## Cost
+
+The model evaluates each symbol once: a sum over the lags in use, one Gaussian draw per
+summer and two comparisons. On the logic bench's parameters, a training run stretched to
+385 us by the `TRAIN` register, followed by 10^6 PRBS31 bits, took 2.6 CPU seconds in
+Verilator 5.046 on this machine, against the plan's 3 CPU minutes (the build takes about
+25 s more).
