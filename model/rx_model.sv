@@ -114,9 +114,10 @@ module rx_model (
   // parameter file
 
   function automatic bit is_number(string token);
-    int i, digits;
+    int i, digits, dots;
     byte c;
     digits = 0;
+    dots = 0;
     i = 0;
     if (token.len() == 0) return 0;
     c = token.getc(0);
@@ -135,7 +136,10 @@ module rx_model (
         end
         return 1;
       end
-      else if (c != ".") return 0;
+      else if (c == ".") begin
+        if (++dots > 1) return 0;
+      end
+      else return 0;
     end
     return digits > 0;
   endfunction
@@ -265,12 +269,20 @@ module rx_model (
         end
         "ui": begin numbers(path, number, key, tokens, 1, values); ui = values[0]; end
         "phase": begin numbers(path, number, key, tokens, 1, values); phase = values[0]; end
-        "boost": begin numbers(path, number, key, tokens, 1, values); boost_code = int'(values[0]); end
+        "boost": begin
+          numbers(path, number, key, tokens, 1, values);
+          if (values[0] != $floor(values[0])) file_error(path, number, "boost must be a whole number");
+          boost_code = int'(values[0]);
+        end
         "tap_edge": begin numbers(path, number, key, tokens, 1, values); tap_edge = values[0]; end
         "noise": begin numbers(path, number, key, tokens, 1, values); noise = values[0]; end
         "settle": begin numbers(path, number, key, tokens, 1, values); settle = values[0]; end
         "latency": begin numbers(path, number, key, tokens, 1, values); latency = values[0]; end
-        "rotation": begin numbers(path, number, key, tokens, 1, values); rotation = int'(values[0]); end
+        "rotation": begin
+          numbers(path, number, key, tokens, 1, values);
+          if (values[0] != $floor(values[0])) file_error(path, number, "rotation must be a whole number");
+          rotation = int'(values[0]);
+        end
         "offset": begin
           numbers(path, number, key, tokens, 2, values);
           offset[0] = values[0];
@@ -401,6 +413,8 @@ module rx_model (
             if (k > lag_high) lag_high = k;
           end
       end
+    // above phase 15 a lag takes its next lag's first sample
+    if (whole + 1 >= PHASES && lag_low > 0) lag_low--;
   endfunction
 
   // transmitters

@@ -97,6 +97,7 @@ module tb_model;
       $fatal(1, "tb_model: training did not finish");
     end
     $display("status_failures = 0x%04h", status_failures);
+    $display("train_failures = %0d", $countones(status_failures));
     if (status_failed) begin
       $display("tb_model: the logic reported a failure at freeze (status_failures 0x%04h)", status_failures);
       failures++;

@@ -122,16 +122,16 @@ def test_hand_computation(binary, tmp_path):
     assert trace[n, 4] != pytest.approx(2 * THR * (1 if sent[n - 1] else -1) + SLICER[right_slicer])
 
 
-def test_error_slicer_and_words(binary, tmp_path):
+@pytest.mark.parametrize("rotation", [0, 3, 7])
+def test_error_slicer_and_words(binary, tmp_path, rotation):
     bits = prbs.prbs7(127, seed=0x5A)
-    done = simulate(binary, tmp_path, hand_parameters(slicer_offset=[0, 0, 0, 0, 0.5]), bits=bits,
-                    symbols=2000)
+    done = simulate(binary, tmp_path, hand_parameters(slicer_offset=[0, 0, 0, 0, 0.5], rotation=rotation),
+                    bits=bits, symbols=2000)
     assert done.returncode == 0, done.stdout + done.stderr
     trace = np.loadtxt(tmp_path / "trace.txt")
     decided = trace[:, 5].astype(int)
     error = (trace[:, 3] > 2 * THR_X + 0.5).astype(int)
     assert (decided[:1500] == np.resize(bits, 1500)).all()
-    rotation = 3
     checked = 0
     for line in (tmp_path / "words.txt").read_text().split("\n"):
         if not line:
@@ -224,6 +224,8 @@ def good_text():
     (lambda t: t.replace("latency = 5000", "latency = 3000"), "at least 64 UI"),
     (lambda t: t.replace("ui = 62.5", "ui 62.5"), "expected 'key = values'"),
     (lambda t: "", "is empty"),
+    (lambda t: t.replace("noise = 1.5", "noise = 1.5.1"), "'1.5.1' is not a number"),
+    (lambda t: t.replace("rotation = 3", "rotation = 2.5"), "rotation must be a whole number"),
 ])
 def test_garbled_parameter_file_fails(binary, tmp_path, edit, message):
     text = edit(good_text())
@@ -333,3 +335,26 @@ def test_garbled_wave_fails(tmp_path, edit, message):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no wave file"):
         model.read_wave(tmp_path / "none.txt")
+
+
+RUNNER = ROOT / "model/run.py"
+
+
+def fake_binary(path, text, code=0):
+    path.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    path.chmod(0o755)
+    return path
+
+
+@pytest.mark.parametrize("text, code, message", [
+    ("train_us = 120.0\nterm_code = 16", 0, "printed no"),
+    ("", 1, "stopped with code 1"),
+    (None, 0, "no model binary"),
+])
+def test_runner_fails_on_a_broken_run(tmp_path, text, code, message):
+    binary = tmp_path / "missing" if text is None else fake_binary(tmp_path / "tb", text, code)
+    done = subprocess.run(["python3", str(RUNNER), str(CASES / "model_params_typ.txt"),
+                           str(tmp_path / "run"), "--binary", str(binary)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert message in done.stderr
