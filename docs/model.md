@@ -4,7 +4,7 @@
 the same pins (see Block interfaces, section "Logic and model"). It carries the slice from
 the transmitter to the tree's 250 MHz words as a handful of equations, one evaluation a
 symbol, so that a training run of 400 us and a PRBS31 run of a million bits take seconds
-instead of the lane's CPU-weeks. Every number in it comes from a parameter file, which the
+where the transistor lane would need more than a CPU-year. Every number in it comes from a parameter file, which the
 model bench writes into its run folder after measuring the blocks on transistors at its
 corner. The logic bench keeps a fixed file of its own in `tests/cases/`.
 
@@ -38,8 +38,8 @@ In phase P the two data slicers decide
 
 where the other phase's previous decision `d[n-1]` selects the slicer: the `+h1` slicer
 (code `thr_ep` or `thr_op`) after a one and the `-h1` slicer (`thr_en` or `thr_on`)
-after a zero. `V(c)` is the measured code-to-threshold curve and `v_sel` the slicer's
-own offset. A wrong decision therefore selects the wrong slicer for the next symbol,
+after a zero. `V(c)` is the measured code-to-threshold curve, one for every slicer since
+every slicer front is the same cell, and `v_sel` the slicer's own offset. A wrong decision therefore selects the wrong slicer for the next symbol,
 as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x` on the even
 symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
 decides nothing.
@@ -73,9 +73,10 @@ The model stops the run with a message (`$fatal`) when:
 | a data threshold (`thr_ep`, `thr_en`, `thr_op`, `thr_on`) above 100 codes | +-200 mV range of a data slicer |
 | the error or dummy threshold above 200 codes | +-400 mV range of the error slicer |
 | `boost` not the code the pulses were measured at | the pulses hold for one boost code only |
-| a threshold outside the measured curve, or a tap outside its measured curve | the curve must cover the range |
 
-Tap magnitudes have six bits, so every tap code is within range. The checks run on every
+Tap magnitudes have six bits, so every tap code is within range. The parameter file's
+threshold and tap curves must cover their DACs' whole ranges, so every code the logic can
+write has a measured value. The checks run on every
 write (the boost check from the first write after time zero, since the logic's reset sets
 the boost), so a logic that clamps wrongly fails in the model bench and the logic bench
 alike.
@@ -94,8 +95,8 @@ alike.
 
 A plain text file, one `key = values` line each. `#` starts a comment; blank lines are
 ignored. The first line that is not a comment must be `korspec-model-parameters 1`.
-Values are numbers separated by spaces, in mV and ps. Every key below is required,
-except where a default is given; an unknown key, a missing key, a wrong count of values
+Values are numbers separated by spaces, in mV and ps. Every key below is required; an
+unknown key, a missing key, a wrong count of values
 or a word where a number belongs stops the model with a message naming the line.
 
 | key | values | meaning | measured by |
@@ -117,8 +118,8 @@ or a word where a number belongs stops the model with a message naming the line.
 | `tap2_mv`, `tap3_mv`, `tap4_mv` | list | step of each tap at each of those codes, mV subtracted for `d = +1` | as above |
 | `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
 | `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end |
-| `settle` | 1 | DAC settling after a code write, ps | slicer and summer steps, to 1 % |
-| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI plus `settle` | lane |
+| `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
+| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | lane |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
 | `rotation` | 1 | `r`, 0 to 7 | start state of the HBT dividers |
 
@@ -126,7 +127,7 @@ Lags run from -8 to 23; a lag that is not given is zero, and `pulse_even[k]` and
 `pulse_odd[k]` may be given for different lags. A lag given twice is an error. The
 curves are interpolated linearly between their points.
 
-A short example (most lags left out):
+A short example (most keys left out):
 
     korspec-model-parameters 1
     corner = typ
