@@ -61,8 +61,11 @@ model-train: model-bench
 model-prbs31: model-bench
 	$(PYTHON) model/run.py $(PARAMS) build/model/prbs31
 
+# random jitter of the sampling clock, rms, assumed for the margin at 1e-12 (not measured)
+JITTER_PS ?= 0.5
+
 model-eye: model-bench
-	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye
+	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye --jitter-ps $(JITTER_PS)
 
 clean:
 	rm -rf build

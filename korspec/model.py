@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
+from scipy.special import erfcinv
 
 from korspec import eye as eyes
 
@@ -99,6 +101,7 @@ def run(binary, arguments, timeout):
 class Wave:
     ui: float               # ps
     phase: float            # sixteenths of a UI
+    noise: float            # mV rms, the parameter file's
     index: np.ndarray       # symbol numbers
     sent: np.ndarray        # 0/1
     decided: np.ndarray     # 0/1
@@ -119,6 +122,7 @@ def read_wave(path):
     try:
         ui = float(words[words.index("ui") + 1])
         phase = float(words[words.index("phase") + 1])
+        noise = float(words[words.index("noise") + 1])
         rows = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except (ValueError, IndexError) as exc:
         raise ModelError(f"{path}: unreadable line ({exc})") from exc
@@ -129,18 +133,13 @@ def read_wave(path):
     if (np.diff(index) != 1).any():
         raise ModelError(f"{path}: symbols are not consecutive")
     per_side = rows[:, 5:].reshape(-1, 2, 2, PHASES)
-    return Wave(ui=ui, phase=phase, index=index, sent=rows[:, 1].astype(int),
+    return Wave(ui=ui, phase=phase, noise=noise, index=index, sent=rows[:, 1].astype(int),
                 decided=rows[:, 2].astype(int), plus=rows[:, 3], minus=rows[:, 4],
                 summer=per_side[:, :, 0, :], taps=per_side[:, :, 1, :])
 
 
-def wave_eye(wave, side, dfe=True, lead=24, tail=8):
-    """Inner eye of one summer (0 even, 1 odd) over the wave's symbols, in V and UI.
-
-    With the DFE on, each bit is decided against the threshold that the previous
-    sent bit selects, as the lane reads its eye; with it off, the taps are taken
-    out and every bit is decided against the middle of the two thresholds.
-    """
+def _waveform(wave, side, dfe, lead, tail):
+    """Time, volts, instants, bits and thresholds of one summer over the window."""
     ui = wave.ui * 1e-12
     count = wave.index.size
     t = ((wave.index[:, None] + np.arange(PHASES)[None, :] / PHASES) * ui).ravel()
@@ -148,13 +147,87 @@ def wave_eye(wave, side, dfe=True, lead=24, tail=8):
     if not dfe:
         v = v + wave.taps[:, side, :]
     v = v.ravel() * 1e-3
-    # the first LEAD symbols still carry ISI from bits before the window
     rows = np.arange(lead, count - tail)
     rows = rows[(wave.index[rows] % 2) == side]
+    if rows.size == 0:
+        raise ModelError("the wave window holds no symbol of that summer")
     instants = (wave.index[rows] + wave.phase / PHASES) * ui
     bits = wave.sent[rows]
     if dfe:
         thresholds = np.where(wave.sent[rows - 1] == 1, wave.plus[rows], wave.minus[rows]) * 1e-3
     else:
         thresholds = (wave.plus[rows] + wave.minus[rows]) / 2 * 1e-3
+    return t, v, instants, bits, thresholds
+
+
+def wave_eye(wave, side, dfe=True, lead=24, tail=8):
+    """Inner eye of one summer (0 even, 1 odd) over the wave's symbols, in V and UI.
+
+    With the DFE on, each bit is decided against the threshold that the previous
+    sent bit selects, as the lane reads its eye; with it off, the taps are taken
+    out and every bit is decided against the middle of the two thresholds. The
+    first LEAD symbols still carry ISI from bits before the window.
+    """
+    t, v, instants, bits, thresholds = _waveform(wave, side, dfe, lead, tail)
+    ui = wave.ui * 1e-12
     return eyes.eye(t, v, ui, instants, bits, thresholds)
+
+
+def q_factor(ber):
+    """Gaussian tail: the number of rms values that a sample exceeds at rate BER."""
+    if not 0 < ber < 0.5:
+        raise ModelError(f"bit error rate {ber} is outside 0 to 0.5")
+    return float(np.sqrt(2) * erfcinv(2 * ber))
+
+
+@dataclass
+class Margin:
+    width: float        # UI, open at the rate, jitter taken off
+    left: float         # UI, edge before the decision instant, noise only
+    right: float        # UI, edge after it, noise only
+    noise: float        # mV rms assumed
+    jitter: float       # ps rms assumed
+    ber: float
+
+
+def margin(wave, side, jitter_ps, ber=1e-12, noise_mv=None, lead=24, tail=8, steps=256):
+    """Horizontal margin at BER of one summer, DFE on, as an estimate.
+
+    Each bit's distance from its selected threshold, read on the noiseless
+    window, must stay above q(BER) times the noise rms; the span around the
+    decision instant where every bit keeps that distance, less q(BER) times the
+    jitter rms at each edge, is the margin. Noise and random jitter add as the
+    worst case of the window's bits, so the estimate holds for those patterns
+    only. A span already closed at the decision instant gives 0.
+    """
+    noise_mv = wave.noise if noise_mv is None else float(noise_mv)
+    if noise_mv < 0 or jitter_ps < 0:
+        raise ModelError("noise and jitter must not be negative")
+    q = q_factor(ber)
+    t, v, instants, bits, thresholds = _waveform(wave, side, True, lead, tail)
+    ui = wave.ui * 1e-12
+    sign = np.where(bits == 1, 1.0, -1.0)
+    need = q * noise_mv * 1e-3
+    if instants.min() - ui < t[0] or instants.max() + ui > t[-1]:
+        raise ModelError("the window is too short for a scan of one UI each side")
+
+    def spare(offset):
+        return float(np.min((np.interp(instants + offset * ui, t, v) - thresholds) * sign) - need)
+
+    if spare(0.0) <= 0:
+        return Margin(0.0, 0.0, 0.0, noise_mv, jitter_ps, ber)
+    grid = np.arange(1, steps + 1) / steps
+    edges = []
+    for direction in (1.0, -1.0):
+        inside = 0.0
+        for x in grid:
+            if spare(direction * x) <= 0:
+                edges.append(direction * brentq(lambda y: spare(direction * y), inside, x,
+                                                xtol=1e-9))
+                break
+            inside = x
+        else:
+            raise ModelError("the eye is still open one UI from the decision instant")
+    right, left = edges
+    width = max(right - left - 2 * q * jitter_ps / wave.ui, 0.0)
+    return Margin(width, left, right, noise_mv, jitter_ps, ber)

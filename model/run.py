@@ -26,6 +26,8 @@ def arguments():
     parser.add_argument("folder", type=Path, help="run folder")
     parser.add_argument("--prbs31-bits", type=int, default=1_000_000)
     parser.add_argument("--eye", action="store_true", help="read the eye on the lane's bits")
+    parser.add_argument("--jitter-ps", type=float, default=None,
+                        help="random jitter rms assumed for the margin at 1e-12 (needs --eye)")
     parser.add_argument("--binary", type=Path, default=BINARY)
     parser.add_argument("--noise-seed", type=int, default=1)
     parser.add_argument("--train-windows", type=int, default=0,
@@ -47,6 +49,8 @@ def main():
     plusargs = [f"+params={options.params.resolve()}", "+victim=prbs7",
                 f"+noise_seed={options.noise_seed}", f"+prbs31_bits={options.prbs31_bits}",
                 f"+train_windows={options.train_windows}"]
+    if options.jitter_ps is not None and not options.eye:
+        raise model.ModelError("--jitter-ps gives the margin, which needs --eye")
     if options.eye:
         write_bits(folder / "lane_bits.txt", prbs.prbs7(LANE_BITS, seed=LANE_SEED))
         write_bits(folder / "lane_aggressor.txt",
@@ -75,6 +79,16 @@ def main():
             worst[dfe] = (min(e.height for e in eyes.values()), min(e.width for e in eyes.values()))
             print(f"model_eye_mv{label} = {worst[dfe][0] * 1e3:.1f}")
             print(f"model_eye_ui{label} = {worst[dfe][1]:.3f}")
+
+        # horizontal margin at 1e-12, an estimate for the noise and jitter it states
+        if options.jitter_ps is not None:
+            margins = {side: model.margin(wave, side, options.jitter_ps) for side in (0, 1)}
+            for side, name in ((0, "e"), (1, "o")):
+                print(f"margin_ui_{name} = {margins[side].width:.3f}")
+            print(f"margin_ui = {min(m.width for m in margins.values()):.3f}")
+            print(f"margin_noise_mv = {margins[0].noise:.2f}")
+            print(f"margin_jitter_ps = {options.jitter_ps:.2f}")
+            print(f"margin_ber = {margins[0].ber:.0e}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"model_cpu_s = {cpu:.2f}")

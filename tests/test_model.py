@@ -358,3 +358,52 @@ def test_runner_fails_on_a_broken_run(tmp_path, text, code, message):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert message in done.stderr
+
+
+def ramp_wave(path, threshold=0.0, noise=2.0, count=200):
+    """Each symbol at +-100 mV on its decision instant (phase 0), straight lines between."""
+    bits = prbs.prbs7(count, seed=0x2B)
+    a = 100.0 * (2.0 * bits.astype(float) - 1)
+    lines = [f"# corner test ui {UI} phase 0 tap_edge 16 noise {noise}"]
+    for n in range(count):
+        following = a[n + 1] if n + 1 < count else a[n]
+        samples = [a[n] + (following - a[n]) * j / model.PHASES for j in range(model.PHASES)]
+        row = [n, bits[n], bits[n], threshold, threshold] + (samples + [0.0] * 16) * 2
+        lines.append(" ".join(str(v) for v in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return model.read_wave(path)
+
+
+def test_margin_known_answer(tmp_path):
+    # a 1-to-0 edge crosses q * 2 mV at (1 - q * 2 / 100) / 2 UI on either side
+    wave = ramp_wave(tmp_path / "wave.txt")
+    q = model.q_factor(1e-12)
+    assert q == pytest.approx(7.034, abs=1e-3)
+    edge = (1 - q * 2.0 / 100) / 2
+    result = model.margin(wave, 0, jitter_ps=0.0)
+    assert result.right == pytest.approx(edge, abs=1e-6)
+    assert result.left == pytest.approx(-edge, abs=1e-6)
+    assert result.width == pytest.approx(2 * edge, abs=1e-6)
+    jittered = model.margin(wave, 0, jitter_ps=0.5)
+    assert jittered.width == pytest.approx(2 * edge - 2 * q * 0.5 / UI, abs=1e-6)
+    assert jittered.noise == 2.0 and jittered.jitter == 0.5
+
+
+def test_margin_follows_threshold_and_noise(tmp_path):
+    # a threshold 20 mV up leaves the ones less room: 1-to-0 edges close first
+    q = model.q_factor(1e-12)
+    wave = ramp_wave(tmp_path / "up.txt", threshold=20.0)
+    result = model.margin(wave, 1, jitter_ps=0.0)
+    assert result.right == pytest.approx((100 - 20 - 2 * q) / 200, abs=1e-6)
+    assert result.left == pytest.approx(-(100 - 20 - 2 * q) / 200, abs=1e-6)
+    quieter = model.margin(wave, 1, jitter_ps=0.0, noise_mv=1.0)
+    assert quieter.width > result.width
+    assert model.margin(wave, 1, jitter_ps=0.0, noise_mv=20.0).width == 0.0
+
+
+def test_margin_refuses_bad_inputs(tmp_path):
+    wave = ramp_wave(tmp_path / "wave.txt")
+    with pytest.raises(model.ModelError, match="negative"):
+        model.margin(wave, 0, jitter_ps=-1.0)
+    with pytest.raises(model.ModelError, match="outside"):
+        model.margin(wave, 0, jitter_ps=0.5, ber=0.0)

@@ -190,7 +190,13 @@ Last, with `+wave=FILE`, it opens the eye window.
 run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
 (PRBS7 from 0x5A, aggressor PRBS9 from 0x1C3, 336 bits), noise off in the window as the
 transistors have none, and prints the eye of each summer with the DFE on and off
-(`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off).
+(`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off). With
+`--jitter-ps J` it also prints `margin_ui`, the horizontal margin at a bit error rate of
+1e-12: on the noiseless window, the span around the decision instant where every bit
+stays 7.03 noise rms (the parameter file's `noise`) from its selected threshold, less
+7.03 times the jitter rms `J` at each edge. Noise and jitter add here as the worst case
+of the window's bits, which is a pessimistic estimate for those patterns and says
+nothing of longer ones.
 
 | make target | what it runs |
 |---|---|
@@ -198,7 +204,7 @@ transistors have none, and prints the eye of each summer with the DFE on and off
 | `make model-bench` | builds the logic on the model; `RTL_DIR` (default `rtl`) holds `rx_ctrl` |
 | `make model-train` | training only: `train_us` and the codes |
 | `make model-prbs31` | training, then 10^6 PRBS31 bits: `errors`, `bits` |
-| `make model-eye` | training, then the eye window: the model's eyes with the DFE on and off |
+| `make model-eye` | training, then the eye window: the model's eyes with the DFE on and off, and the margin at 1e-12 for `JITTER_PS` (0.5 ps rms, an assumption for the bench clock and the clock buffers, not a measurement) |
 
 `PARAMS` picks the parameter file, by default the logic bench's own
 (`tests/cases/model_params_typ.txt`, written by `model_params_typ.py` beside it from the
