@@ -26,6 +26,8 @@ def arguments():
     parser.add_argument("folder", type=Path, help="run folder")
     parser.add_argument("--prbs31-bits", type=int, default=1_000_000)
     parser.add_argument("--eye", action="store_true", help="read the eye on the lane's bits")
+    parser.add_argument("--eye-bits", type=Path, help="sent bits for the eye, in place of the lane's")
+    parser.add_argument("--eye-aggressor", type=Path, help="aggressor bits for the eye")
     parser.add_argument("--jitter-ps", type=float, default=None,
                         help="random jitter rms assumed for the margin at 1e-12 (needs --eye)")
     parser.add_argument("--binary", type=Path, default=BINARY)
@@ -51,12 +53,19 @@ def main():
                 f"+train_windows={options.train_windows}"]
     if options.jitter_ps is not None and not options.eye:
         raise model.ModelError("--jitter-ps gives the margin, which needs --eye")
+    if (options.eye_bits is None) != (options.eye_aggressor is None):
+        raise model.ModelError("--eye-bits and --eye-aggressor go together")
     if options.eye:
-        write_bits(folder / "lane_bits.txt", prbs.prbs7(LANE_BITS, seed=LANE_SEED))
-        write_bits(folder / "lane_aggressor.txt",
-                   prbs.prbs(LANE_AGGRESSOR_ORDER, LANE_BITS, seed=LANE_AGGRESSOR_SEED))
-        plusargs += [f"+wave={folder / 'wave.txt'}", f"+wave_bits={folder / 'lane_bits.txt'}",
-                     f"+wave_aggressor={folder / 'lane_aggressor.txt'}", "+wave_no_noise"]
+        sent, aggressor = options.eye_bits, options.eye_aggressor
+        if sent is None:
+            sent, aggressor = folder / "lane_bits.txt", folder / "lane_aggressor.txt"
+            write_bits(sent, prbs.prbs7(LANE_BITS, seed=LANE_SEED))
+            write_bits(aggressor, prbs.prbs(LANE_AGGRESSOR_ORDER, LANE_BITS, seed=LANE_AGGRESSOR_SEED))
+        for path in (sent, aggressor):
+            if not path.is_file():
+                raise model.ModelError(f"no bit file {path}")
+        plusargs += [f"+wave={folder / 'wave.txt'}", f"+wave_bits={sent.resolve()}",
+                     f"+wave_aggressor={aggressor.resolve()}", "+wave_no_noise"]
     output = model.run(options.binary, plusargs, options.timeout)
     (folder / "model.log").write_text(output)
     print(output, end="")

@@ -188,13 +188,14 @@ Last, with `+wave=FILE`, it opens the eye window.
 
 `model/run.py PARAMS FOLDER` builds the plusargs, runs the binary, keeps its log in the
 run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
-(PRBS7 from 0x5A, aggressor PRBS9 from 0x1C3, 336 bits), noise off in the window as the
+(PRBS7 from 0x5A, aggressor PRBS9 from 0x1C3, 336 bits, or the files given with
+`--eye-bits` and `--eye-aggressor`), noise off in the window as the
 transistors have none, and prints the eye of each summer with the DFE on and off
 (`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off). With
 `--jitter-ps J` it also prints `margin_ui`, the horizontal margin at a bit error rate of
 1e-12: on the noiseless window, the span around the decision instant where every bit
-stays 7.03 noise rms (the parameter file's `noise`) from its selected threshold, less
-7.03 times the jitter rms `J` at each edge. Noise and jitter add here as the worst case
+stays q = 7.03 noise rms (the parameter file's `noise`) from its selected threshold, less
+q times the jitter rms `J` at each edge. Noise and jitter add here as the worst case
 of the window's bits, which is a pessimistic estimate for those patterns and says
 nothing of longer ones.
 
