@@ -46,7 +46,13 @@ build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
 RTL_DIR ?= rtl
 model-bench: build/model/bench/tb_model
 
-build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv)
+# the binary is rebuilt when RTL_DIR names another folder
+build/model/bench/rtl_dir: FORCE
+	@mkdir -p $(@D)
+	@echo "$(abspath $(RTL_DIR))" | cmp -s - $@ || echo "$(abspath $(RTL_DIR))" > $@
+
+build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv) \
+  build/model/bench/rtl_dir
 	@test -f $(RTL_DIR)/rx_ctrl.sv || { echo "model-bench: no $(RTL_DIR)/rx_ctrl.sv"; exit 1; }
 	mkdir -p build/model/bench
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_model -Mdir build/model/bench -o tb_model \
@@ -66,6 +72,8 @@ JITTER_PS ?= 0.5
 
 model-eye: model-bench
 	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye --jitter-ps $(JITTER_PS)
+
+FORCE:
 
 clean:
 	rm -rf build
