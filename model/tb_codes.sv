@@ -1,4 +1,4 @@
-// Model on fixed codes: a schedule of code sets from +codes=FILE, run for +symbols=N
+// The model on fixed codes, for the tests
 module tb_codes;
   timeunit 1ps;
   timeprecision 1fs;

@@ -220,6 +220,6 @@ about 3e-6 at that noise, not a rate at 1e-12.
 
 The model evaluates each symbol once: a sum over the lags in use, one Gaussian draw per
 summer and two comparisons. On the logic bench's parameters, a training run stretched to
-385 us by the `TRAIN` register, followed by 10^6 PRBS31 bits, took 2.6 CPU seconds in
-Verilator 5.046 on this machine, against the plan's 3 CPU minutes (the build takes about
-25 s more).
+385 us by the `TRAIN` register (`model/run.py --train-windows 1700`), followed by 10^6
+PRBS31 bits, took 3.3 CPU seconds in Verilator 5.046 on the shared machine, against the
+plan's 3 CPU minutes; the build takes about 25 s more.
