@@ -37,7 +37,7 @@ module rx_model (
   localparam int ORDER [8] = '{0, 2, 4, 6, 1, 3, 5, 7};
 
   // slicer indices
-  localparam int EP = 0, EN = 1, OP = 2, ON = 3, XE = 4;
+  localparam int EP = 0, EN = 1, OP = 2, ON = 3, X = 4;
 
   // parameters from the file
   string corner;
@@ -532,7 +532,7 @@ module rx_model (
     threshold = write_threshold[entry(write_now)][chosen] + slicer_offset[chosen];
     decision[slot(n)] = y > threshold;
     if (n % 8 == 0)
-      error_decision[slot(n)] = y > write_threshold[entry(write_now)][XE] + slicer_offset[XE];
+      error_decision[slot(n)] = y > write_threshold[entry(write_now)][X] + slicer_offset[X];
     if (count_from >= 0 && n >= count_from) begin
       bits_counted++;
       if (decision[slot(n)] != sent[slot(n)]) errors_counted++;
@@ -745,9 +745,9 @@ module rx_model (
     aggressor_order = order_of(name, "aggressor");
     aggressor_state = seed_of("aggressor_seed", aggressor_order, 64'h1C3);
     noise_state = seed_of("noise_seed", 0, 1);
+    if (noise_state == 0) $fatal(1, "rx_model: +noise_seed must not be 0");
     // the transistor lane has no noise, so its eye is compared without
     wave_quiet = $test$plusargs("wave_no_noise");
-    if (noise_state == 0) $fatal(1, "rx_model: +noise_seed must not be 0");
 
     trace_file = 0;
     if ($value$plusargs("trace=%s", name)) begin
@@ -788,7 +788,6 @@ module rx_model (
     ready = 1;
     $display("rx_model: %s, phase %.2f/16 UI, noise %.2f mV rms, settle %.1f ps, latency %.1f ps, rotation %0d",
              corner, phase, noise, settle, latency, rotation);
-
   end
 
   // every code write, with its time
