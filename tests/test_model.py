@@ -407,3 +407,26 @@ def test_margin_refuses_bad_inputs(tmp_path):
         model.margin(wave, 0, jitter_ps=-1.0)
     with pytest.raises(model.ModelError, match="outside"):
         model.margin(wave, 0, jitter_ps=0.5, ber=0.0)
+
+
+def test_wave_matches_decisions(binary, tmp_path):
+    # between two table phases the decision reads the straight line the wave shows
+    def ramp(base):
+        return [base + 4.0 * j for j in range(model.PHASES)]
+    params = hand_parameters(phase=7.5, tap_edge=24, slicer_offset=[0] * 5, noise=3.0,
+                             pulse_even={-1: ramp(10), 0: ramp(40), 1: ramp(-30), 2: ramp(5)},
+                             pulse_odd={-1: ramp(12), 0: ramp(35), 1: ramp(-20), 2: ramp(8)})
+    done = simulate(binary, tmp_path, params, symbols=400,
+                    extra=[f"+wave={tmp_path / 'wave.txt'}", "+wave_from=100", "+wave_count=200"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    trace = np.loadtxt(tmp_path / "trace.txt")
+    wave = model.read_wave(tmp_path / "wave.txt")
+    assert wave.index[0] == 100 and wave.index.size == 200
+    n = wave.index
+    side = n % 2
+    at_decision = (wave.summer[np.arange(n.size), side, 7] + wave.summer[np.arange(n.size), side, 8]) / 2
+    assert np.allclose(at_decision, trace[n, 3], atol=2e-4)
+    assert (wave.decided == trace[n, 5]).all()
+    # the taps' part at the decision instant is the tap codes times the decisions two to four back
+    d = 2.0 * trace[:, 5] - 1
+    assert np.allclose(wave.taps[np.arange(n.size), side, 8], TAP2 * d[n - 2], atol=2e-4)
