@@ -1,4 +1,5 @@
 """The real-number model against hand computation, its assertions and its parameter file."""
+import importlib.util
 import subprocess
 from pathlib import Path
 
@@ -430,3 +431,12 @@ def test_wave_matches_decisions(binary, tmp_path):
     # the taps' part at the decision instant is the tap codes times the decisions two to four back
     d = 2.0 * trace[:, 5] - 1
     assert np.allclose(wave.taps[np.arange(n.size), side, 8], TAP2 * d[n - 2], atol=2e-4)
+
+
+def test_logic_bench_parameters_match_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("model_params_typ", CASES / "model_params_typ.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    model.write_parameters(tmp_path / "p.txt", generator.parameters(),
+                           comment="written by tests/cases/model_params_typ.py")
+    assert (tmp_path / "p.txt").read_text() == good_text()
