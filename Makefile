@@ -31,10 +31,11 @@ channel:
 # real-number model under Verilator; one build job or two, never -march=native
 VERILATOR ?= verilator
 VERILATOR_JOBS ?= 2
-VERILATOR_FLAGS = --binary --timing --timescale 1ps/1fs --no-sched-zero-delay --assert -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
-  -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -Wno-SYNCASYNCNET -j $(VERILATOR_JOBS)
+VERILATOR_FLAGS = --binary --timing --timescale 1ps/1fs --no-sched-zero-delay --assert \
+  -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -Wno-SYNCASYNCNET \
+  -j $(VERILATOR_JOBS)
 
-# the model on fixed codes (tests, development)
+# the model on fixed codes, for the tests
 model-codes: build/model/codes/tb_codes
 
 build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
