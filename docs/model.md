@@ -188,7 +188,7 @@ Last, with `+wave=FILE`, it opens the eye window.
 
 `model/run.py PARAMS FOLDER` builds the plusargs, runs the binary, keeps its log in the
 run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
-(PRBS7 from 0x5A, aggressor PRBS9 from 0x1C3, 336 bits, or the files given with
+(336 bits of PRBS7 from 0x5A and the default aggressor, or the files given with
 `--eye-bits` and `--eye-aggressor`), noise off in the window as the
 transistors have none, and prints the eye of each summer with the DFE on and off
 (`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off). With
