@@ -12,6 +12,8 @@ module tb_model;
   localparam logic [5:0] H1 = 6'h0A;
   localparam logic [5:0] DLEV = 6'h0B;
   localparam logic [5:0] TRAIN = 6'h11;
+  localparam logic [31:0] RESTART = 32'h01;
+  localparam logic [31:0] CHECKER_ONLY = 32'h08;
   localparam logic [31:0] SELECT31 = 32'h10;
   localparam logic [31:0] COUNT_CLEAR = 32'h40;
 
@@ -128,6 +130,23 @@ module tb_model;
       model.transmit(31);
       write_register(CONTROL, SELECT31);
       #(256 * 64 * model.ui);
+
+      // a checker that takes its pattern from the line alignment needs a new alignment
+      read_register(STATUS, status);
+      if (!status[18]) begin
+        $display("tb_model: the checker did not lock on PRBS31, so the lines are aligned again");
+        write_register(CONTROL, SELECT31 | CHECKER_ONLY | RESTART);
+        fork
+          begin
+            wait (!status_done);
+            wait (status_done);
+          end
+          #(limit * 1e6);
+        join_any
+        disable fork;
+        if (!status_done) $fatal(1, "tb_model: the alignment on PRBS31 did not finish");
+        #(256 * 64 * model.ui);
+      end
       write_register(CONTROL, SELECT31 | COUNT_CLEAR);
       model.start_count();
       #(bits * model.ui);

@@ -178,8 +178,10 @@ of the two thresholds, which is what the logic's DFE bypass does to the slice. T
 releases reset, waits for `status_done` and prints `train_us`, the time from the release
 to the frozen codes, and the codes as the slice sees them. The transmitter sends PRBS7
 while the logic trains, since the logic's line alignment looks for PRBS7. The bench then
-turns the transmitter to PRBS31, sets the checker to PRBS31, clears its counter and runs
-the requested number of bits. It prints two counts: `errors` and `bits` compare the
+turns the transmitter to PRBS31 and sets the checker to PRBS31. A checker that takes its
+pattern from the line alignment does not lock then, so the bench aligns the lines again
+in checker-only mode, which keeps the codes. It clears the counter and runs the requested
+number of bits. It prints two counts: `errors` and `bits` compare the
 model's decisions with the sent bits directly, and `checker_flags` is the logic's own
 counter (three flags for each wrong symbol). The run fails when the two disagree about
 whether there were errors, when the checker has not locked, when the logic reports a
