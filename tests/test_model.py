@@ -104,6 +104,7 @@ def test_hand_computation(binary, tmp_path):
     done = simulate(binary, tmp_path, hand_parameters(), bits=bits)
     assert done.returncode == 0, done.stdout + done.stderr
     trace = np.loadtxt(tmp_path / "trace.txt")
+    assert model.figures(done.stdout)["symbols"] == len(trace) >= 600
     count = 400
     sent = np.resize(bits, count + 1)
     aggressor = prbs.prbs9(count, seed=0x1C3)
