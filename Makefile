@@ -2,7 +2,8 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean
+.PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
+  model-prbs31 model-eye
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -14,7 +15,7 @@ lane: setup
 # the tests that CI runs
 check: setup test signoff pending
 
-test:
+test: model-codes
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -26,6 +27,54 @@ pending:
 
 channel:
 	$(PYTHON) benches/channel_check.py build/channel
+
+# real-number model under Verilator; one build job or two, never -march=native
+VERILATOR ?= verilator
+VERILATOR_JOBS ?= 2
+VERILATOR_FLAGS = --binary --timing --timescale 1ps/1fs --no-sched-zero-delay --assert \
+  -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM -Wno-WIDTHEXPAND -Wno-SYNCASYNCNET \
+  -j $(VERILATOR_JOBS)
+
+# the model on fixed codes, for the tests
+model-codes: build/model/codes/tb_codes
+
+build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
+	mkdir -p build/model/codes
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_codes -Mdir build/model/codes -o tb_codes \
+	  model/rx_model.sv model/tb_codes.sv
+
+# the logic on the model (model and lane benches); RTL_DIR holds rx_ctrl
+RTL_DIR ?= rtl
+model-bench: build/model/bench/tb_model
+
+# the binary is rebuilt when RTL_DIR names another folder
+build/model/bench/rtl_dir: FORCE
+	@mkdir -p $(@D)
+	@echo "$(abspath $(RTL_DIR))" | cmp -s - $@ || echo "$(abspath $(RTL_DIR))" > $@
+
+build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv) \
+  build/model/bench/rtl_dir
+	@test -f $(RTL_DIR)/rx_ctrl.sv || { echo "model-bench: no $(RTL_DIR)/rx_ctrl.sv"; exit 1; }
+	mkdir -p build/model/bench
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_model -Mdir build/model/bench -o tb_model \
+	  model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv)
+
+# runs of the logic on the model, on the logic bench's parameters unless PARAMS is given
+PARAMS ?= tests/cases/model_params_typ.txt
+
+model-train: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/train --prbs31-bits 0
+
+model-prbs31: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/prbs31
+
+# random jitter of the sampling clock, rms, assumed for the margin at 1e-12 (not measured)
+JITTER_PS ?= 0.5
+
+model-eye: model-bench
+	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye --jitter-ps $(JITTER_PS)
+
+FORCE:
 
 clean:
 	rm -rf build
