@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean
+.PHONY: setup lane check test signoff pending channel clean rtl-lint rtl-synth reset logic
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -26,6 +26,23 @@ pending:
 
 channel:
 	$(PYTHON) benches/channel_check.py build/channel
+
+# logic
+RTL := $(wildcard rtl/rx_*.sv)
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module rx_ctrl $(RTL)
+
+# generic cells, then the kit's typical library for a cell count
+rtl-synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top rx_ctrl; synth -top rx_ctrl; \
+	  tee -o build/synth/generic.txt stat; dfflibmap -liberty $(STDCELL_LIB); \
+	  abc -liberty $(STDCELL_LIB); opt_clean; tee -o build/synth/sg13g2.txt stat -liberty $(STDCELL_LIB)"
+	@grep -m1 -E "^ +[0-9]+ cells" build/synth/generic.txt | sed 's/^ */generic: /'
+	@grep -m1 -E " cells$$" build/synth/sg13g2.txt | awk '{print "sg13g2 typical: " $$1 " cells, " $$2 " um2"}'
+	@grep -m1 -iE "chip area" build/synth/sg13g2.txt || true
 
 clean:
 	rm -rf build
