@@ -43,7 +43,8 @@ module rx_ctrl #(
   output logic [15:0]  status_failures
 );
 
-  localparam int THRESHOLD_LIMIT = 200;
+  localparam int DATA_LIMIT      = 100;
+  localparam int ERROR_LIMIT     = 200;
   localparam int H1_LIMIT        = 100;
   localparam int TAP_LIMIT       = 63;
 
@@ -116,14 +117,16 @@ module rx_ctrl #(
     .code(term_value), .code_write(term_write), .done(termcal_done), .fail(termcal_fail)
   );
 
-  rx_offcal #(.LIMIT(THRESHOLD_LIMIT)) offcal (
+  rx_offcal #(.DATA_LIMIT(DATA_LIMIT), .ERROR_LIMIT(ERROR_LIMIT)) offcal (
     .ck250, .reset_n(reset_q_n), .tick, .run(offcal_run), .stale,
     .even_ones, .odd_ones, .error_ones,
     .active(calibrating), .slicer(cal_slicer), .trim(trim_value), .trim_write,
     .done(offcal_done), .fail(offcal_fail)
   );
 
-  rx_lms #(.THRESHOLD_LIMIT(THRESHOLD_LIMIT), .H1_LIMIT(H1_LIMIT), .TAP_LIMIT(TAP_LIMIT)) lms (
+  rx_lms #(
+    .DATA_LIMIT(DATA_LIMIT), .ERROR_LIMIT(ERROR_LIMIT), .H1_LIMIT(H1_LIMIT), .TAP_LIMIT(TAP_LIMIT)
+  ) lms (
     .ck250, .reset_n(reset_q_n), .tick, .run(lms_run), .clear, .bypass,
     .calibrating, .cal_slicer,
     .trim_ep, .trim_en, .trim_op, .trim_on, .trim_x, .h1, .dlev,
@@ -146,7 +149,7 @@ module rx_ctrl #(
                    status_failed, done};
 
   rx_regs #(
-    .BOOST_DEFAULT(BOOST_DEFAULT), .THRESHOLD_LIMIT(THRESHOLD_LIMIT),
+    .BOOST_DEFAULT(BOOST_DEFAULT), .DATA_LIMIT(DATA_LIMIT), .ERROR_LIMIT(ERROR_LIMIT),
     .H1_LIMIT(H1_LIMIT), .TAP_LIMIT(TAP_LIMIT)
   ) regs (
     .ck250, .reset_n(reset_q_n), .tick,

@@ -11,7 +11,8 @@
 // every change of a slice code we discard the next words, which can still hold
 // samples taken before the DAC settled (design review, case S4).
 module rx_lms #(
-  parameter int THRESHOLD_LIMIT = 200,
+  parameter int DATA_LIMIT      = 100,
+  parameter int ERROR_LIMIT     = 200,
   parameter int H1_LIMIT        = 100,
   parameter int TAP_LIMIT       = 63
 ) (
@@ -59,17 +60,19 @@ module rx_lms #(
   output logic              mute
 );
 
-  localparam logic signed [10:0] LIMIT = 11'(THRESHOLD_LIMIT);
+  localparam logic signed [10:0] DATA  = 11'(DATA_LIMIT);
+  localparam logic signed [10:0] ERROR = 11'(ERROR_LIMIT);
 
   // sign and magnitude, clamped to the range
-  function automatic logic [8:0] threshold_code(input logic signed [10:0] value);
+  function automatic logic [8:0] threshold_code(input logic signed [10:0] value,
+                                                input logic signed [10:0] limit);
     logic signed [10:0] clamped;
-    clamped = (value > LIMIT) ? LIMIT : (value < -LIMIT) ? -LIMIT : value;
+    clamped = (value > limit) ? limit : (value < -limit) ? -limit : value;
     return (clamped < 0) ? {1'b1, 8'(-clamped)} : {1'b0, 8'(clamped)};
   endfunction
 
-  function automatic logic outside(input logic signed [10:0] value);
-    return value > LIMIT || value < -LIMIT;
+  function automatic logic outside(input logic signed [10:0] value, input logic signed [10:0] limit);
+    return value > limit || value < -limit;
   endfunction
 
   function automatic logic [6:0] tap_code(input logic signed [6:0] value);
@@ -101,18 +104,18 @@ module rx_lms #(
     // the other phase parked at full scale fixes the select on the slicer under trim
     if (calibrating)
       case (cal_slicer)
-        3'd0:    begin sum_op = -LIMIT; sum_on = -LIMIT; end
-        3'd1:    begin sum_op =  LIMIT; sum_on =  LIMIT; end
-        3'd2:    begin sum_ep = -LIMIT; sum_en = -LIMIT; end
-        3'd3:    begin sum_ep =  LIMIT; sum_en =  LIMIT; end
-        default: begin sum_op = -LIMIT; sum_on = -LIMIT; end
+        3'd0:    begin sum_op = -DATA; sum_on = -DATA; end
+        3'd1:    begin sum_op =  DATA; sum_on =  DATA; end
+        3'd2:    begin sum_ep = -DATA; sum_en = -DATA; end
+        3'd3:    begin sum_ep =  DATA; sum_en =  DATA; end
+        default: begin sum_op = -DATA; sum_on = -DATA; end
       endcase
 
-    next_ep   = threshold_code(sum_ep);
-    next_en   = threshold_code(sum_en);
-    next_op   = threshold_code(sum_op);
-    next_on   = threshold_code(sum_on);
-    next_x    = threshold_code(sum_x);
+    next_ep   = threshold_code(sum_ep, DATA);
+    next_en   = threshold_code(sum_en, DATA);
+    next_op   = threshold_code(sum_op, DATA);
+    next_on   = threshold_code(sum_on, DATA);
+    next_x    = threshold_code(sum_x, ERROR);
     next_tap2 = (bypass || calibrating) ? '0 : tap_code(tap2_code);
     next_tap3 = (bypass || calibrating) ? '0 : tap_code(tap3_code);
     next_tap4 = (bypass || calibrating) ? '0 : tap_code(tap4_code);
@@ -129,7 +132,7 @@ module rx_lms #(
       thr_op      <= '0;
       thr_on      <= '0;
       thr_x       <= '0;
-      thr_d       <= threshold_code(LIMIT);
+      thr_d       <= threshold_code(ERROR, ERROR);
       tap2        <= '0;
       tap3        <= '0;
       tap4        <= '0;
@@ -142,13 +145,13 @@ module rx_lms #(
       thr_op      <= next_op;
       thr_on      <= next_on;
       thr_x       <= next_x;
-      thr_d       <= threshold_code(LIMIT);
+      thr_d       <= threshold_code(ERROR, ERROR);
       tap2        <= next_tap2;
       tap3        <= next_tap3;
       tap4        <= next_tap4;
       mute        <= next_mute;
-      sum_clamped <= !calibrating && (outside(sum_ep) || outside(sum_en) || outside(sum_op)
-                                      || outside(sum_on) || outside(sum_x));
+      sum_clamped <= !calibrating && (outside(sum_ep, DATA) || outside(sum_en, DATA) || outside(sum_op, DATA)
+                                      || outside(sum_on, DATA) || outside(sum_x, ERROR));
       if (changed)               stale_count <= discard_words;
       else if (stale_count != 0) stale_count <= stale_count - 8'd1;
     end
@@ -240,12 +243,13 @@ module rx_lms #(
   always_comb begin
     logic signed [10:0] h1_x;
     h1_x = 11'(trim_x) + dlev_trial;
-    held[0] = dlev_step != 0 && (dlev_trial < 0 || outside(h1_x + 11'(h1)) || outside(h1_x - 11'(h1)));
+    held[0] = dlev_step != 0 && (dlev_trial < 0 || outside(h1_x + 11'(h1), ERROR)
+                                 || outside(h1_x - 11'(h1), ERROR));
     held[1] = h1_step != 0 && (h1_trial > 11'(H1_LIMIT) || h1_trial < -11'(H1_LIMIT)
-                               || outside(11'(trim_ep) + h1_trial) || outside(11'(trim_en) - h1_trial)
-                               || outside(11'(trim_op) + h1_trial) || outside(11'(trim_on) - h1_trial)
-                               || outside(11'(trim_x) + 11'(dlev) + h1_trial)
-                               || outside(11'(trim_x) + 11'(dlev) - h1_trial));
+                               || outside(11'(trim_ep) + h1_trial, DATA) || outside(11'(trim_en) - h1_trial, DATA)
+                               || outside(11'(trim_op) + h1_trial, DATA) || outside(11'(trim_on) - h1_trial, DATA)
+                               || outside(11'(trim_x) + 11'(dlev) + h1_trial, ERROR)
+                               || outside(11'(trim_x) + 11'(dlev) - h1_trial, ERROR));
     held[2] = tap2_trial > 8'(TAP_LIMIT) || tap2_trial < -8'(TAP_LIMIT);
     held[3] = tap3_trial > 8'(TAP_LIMIT) || tap3_trial < -8'(TAP_LIMIT);
     held[4] = tap4_trial > 8'(TAP_LIMIT) || tap4_trial < -8'(TAP_LIMIT);

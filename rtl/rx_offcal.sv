@@ -8,7 +8,8 @@
 // nearer half. A count that does not move with the code never crosses, so it
 // runs to the range end, which is the failure; the slicer then keeps code 0.
 module rx_offcal #(
-  parameter int LIMIT = 200
+  parameter int DATA_LIMIT  = 100,
+  parameter int ERROR_LIMIT = 200
 ) (
   input  logic              ck250,
   input  logic              reset_n,
@@ -43,6 +44,7 @@ module rx_offcal #(
   logic               crossed;
   logic [10:0]        distance;
   logic [10:0]        previous_distance;
+  logic signed [8:0]  limit;
 
   // ones of the slicer under trim in this word
   always_comb
@@ -54,6 +56,7 @@ module rx_offcal #(
 
   // 64 decisions a word per data slicer, 16 for the error slicer
   assign window_words = (slicer == 3'd4) ? 7'd64 : 7'd16;
+  assign limit        = (slicer == 3'd4) ? 9'(ERROR_LIMIT) : 9'(DATA_LIMIT);
 
   assign crossed           = upward ? ones <= HALF : ones > HALF;
   assign distance          = (ones > HALF) ? ones - HALF : HALF - ones;
@@ -128,7 +131,7 @@ module rx_offcal #(
             end else if (crossed) begin
               if (distance >= previous_distance) trim <= previous_code;
               state <= STORE;
-            end else if (trim == 9'(LIMIT) || trim == -9'(LIMIT)) begin
+            end else if (trim == limit || trim == -limit) begin
               fail[slicer] <= 1'b1;
               trim         <= '0;
               state        <= STORE;

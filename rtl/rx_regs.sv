@@ -9,11 +9,12 @@ module rx_regs #(
   parameter int BOOST_DEFAULT   = 4,
   parameter int TERM_DEFAULT    = 16,
   parameter int DLEV_DEFAULT    = 48,
-  parameter int DISCARD_DEFAULT = 12,
+  parameter int DISCARD_DEFAULT = 8,
   parameter int WINDOW_DEFAULT  = 64,
   parameter int TRAIN_DEFAULT   = 512,
   parameter int SETTLE_DEFAULT  = 64,
-  parameter int THRESHOLD_LIMIT = 200,
+  parameter int DATA_LIMIT      = 100,
+  parameter int ERROR_LIMIT     = 200,
   parameter int H1_LIMIT        = 100,
   parameter int TAP_LIMIT       = 63
 ) (
@@ -126,9 +127,10 @@ module rx_regs #(
       CONTROL:                                  in_range = in_bounds(value, 0, 255);
       BOOST:                                    in_range = in_bounds(value, 0, 7);
       TERM:                                     in_range = in_bounds(value, 0, 31);
-      TRIM_EP, TRIM_EN, TRIM_OP, TRIM_ON, TRIM_X: in_range = in_bounds(value, -THRESHOLD_LIMIT, THRESHOLD_LIMIT);
+      TRIM_EP, TRIM_EN, TRIM_OP, TRIM_ON:       in_range = in_bounds(value, -DATA_LIMIT, DATA_LIMIT);
+      TRIM_X:                                   in_range = in_bounds(value, -ERROR_LIMIT, ERROR_LIMIT);
       H1:                                       in_range = in_bounds(value, -H1_LIMIT, H1_LIMIT);
-      DLEV:                                     in_range = in_bounds(value, 0, THRESHOLD_LIMIT);
+      DLEV:                                     in_range = in_bounds(value, 0, ERROR_LIMIT);
       TAP2, TAP3, TAP4:                         in_range = in_bounds(value, -TAP_LIMIT, TAP_LIMIT);
       DISCARD:                                  in_range = in_bounds(value, 1, 255);
       WINDOW:                                   in_range = in_bounds(value, 16, 1024);
