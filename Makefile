@@ -44,5 +44,12 @@ rtl-synth:
 	@grep -m1 -E " cells$$" build/synth/sg13g2.txt | awk '{print "sg13g2 typical: " $$1 " cells, " $$2 " um2"}'
 	@grep -m1 -iE "chip area" build/synth/sg13g2.txt || true
 
+# the logic's reset test (Icarus) and its bench around the model (Verilator)
+reset:
+	sh benches/logic/reset.sh
+
+logic:
+	$(PYTHON) benches/logic/logic.py
+
 clean:
 	rm -rf build

@@ -206,6 +206,9 @@ def judge(log, params, case):
     if "align" not in shown:
         results.check("rotation", code("rotation") == params["rotation"],
                       f"{code('rotation'):.0f}, model {params['rotation']:.0f}")
+        pattern = 1 if case.get("victim", "prbs7") == "prbs31" else 0
+        results.check("pattern", code("pattern31") == pattern,
+                      f"PRBS{31 if code('pattern31') else 7} found")
 
     if not case.get("trained", True):
         return results

@@ -33,17 +33,22 @@ module rx_capture (
   logic [63:0] half_old;
   logic [7:0]  errors;
   logic [7:0]  errors_old;
-  logic [5:0]  even_count;
-  logic [5:0]  odd_count;
+  logic [19:0] phase_counts;
+  logic [19:0] phase_counts_old;
   logic [3:0]  error_count;
-  logic [5:0]  even_count_old;
-  logic [5:0]  odd_count_old;
   logic [3:0]  error_count_old;
 
   // falling-edge capture (design review, case S3)
+  // Its reset is released on a falling edge, so recovery is timed over a whole period.
+  logic reset_falling_n;
+
   always_ff @(negedge ck250 or negedge reset_n)
-    if (!reset_n) falling <= '0;
-    else          falling <= lines;
+    if (!reset_n) reset_falling_n <= 1'b0;
+    else          reset_falling_n <= 1'b1;
+
+  always_ff @(negedge ck250 or negedge reset_falling_n)
+    if (!reset_falling_n) falling <= '0;
+    else                  falling <= lines;
 
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
@@ -67,19 +72,17 @@ module rx_capture (
         else
           symbols[8*j + m] = current[8*line_of(m)];
 
-  // ones per phase on the raw lines
-  function automatic logic [5:0] ones32(input logic [31:0] bits);
-    logic [5:0] sum;
-    sum = '0;
-    for (int i = 0; i < 32; i++) sum = sum + 6'(bits[i]);
-    return sum;
+  // ones per phase on the raw lines, in quarters
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [2:0] four [4];
+    for (int i = 0; i < 4; i++)
+      four[i] = 3'(bits[4*i]) + 3'(bits[4*i + 1]) + 3'(bits[4*i + 2]) + 3'(bits[4*i + 3]);
+    return (5'(four[0]) + 5'(four[1])) + (5'(four[2]) + 5'(four[3]));
   endfunction
 
   function automatic logic [3:0] ones8(input logic [7:0] bits);
-    logic [3:0] sum;
-    sum = '0;
-    for (int i = 0; i < 8; i++) sum = sum + 4'(bits[i]);
-    return sum;
+    return (4'(bits[0]) + 4'(bits[1]) + 4'(bits[2]) + 4'(bits[3]))
+         + (4'(bits[4]) + 4'(bits[5]) + 4'(bits[6]) + 4'(bits[7]));
   endfunction
 
   always_ff @(posedge ck250 or negedge reset_n)
@@ -88,23 +91,19 @@ module rx_capture (
       half_old        <= '0;
       errors          <= '0;
       errors_old      <= '0;
-      even_count      <= '0;
-      odd_count       <= '0;
-      error_count     <= '0;
-      even_count_old  <= '0;
-      odd_count_old   <= '0;
-      error_count_old <= '0;
+      phase_counts     <= '0;
+      phase_counts_old <= '0;
+      error_count      <= '0;
+      error_count_old  <= '0;
     end else begin
       half            <= symbols;
       half_old        <= half;
       errors          <= previous[71:64];
       errors_old      <= errors;
-      even_count      <= ones32(current[31:0]);
-      odd_count       <= ones32(current[63:32]);
-      error_count     <= ones8(current[71:64]);
-      even_count_old  <= even_count;
-      odd_count_old   <= odd_count;
-      error_count_old <= error_count;
+      for (int q = 0; q < 4; q++) phase_counts[5*q +: 5] <= ones16(current[16*q +: 16]);
+      phase_counts_old <= phase_counts;
+      error_count      <= ones8(current[71:64]);
+      error_count_old  <= error_count;
     end
 
   // 64 to 128 at the 125 MHz tick
@@ -118,8 +117,10 @@ module rx_capture (
     end else if (tick) begin
       word       <= {half, half_old};
       error_word <= {errors, errors_old};
-      even_ones  <= 7'(even_count) + 7'(even_count_old);
-      odd_ones   <= 7'(odd_count) + 7'(odd_count_old);
+      even_ones  <= 7'(phase_counts[4:0]) + 7'(phase_counts[9:5])
+                  + 7'(phase_counts_old[4:0]) + 7'(phase_counts_old[9:5]);
+      odd_ones   <= 7'(phase_counts[14:10]) + 7'(phase_counts[19:15])
+                  + 7'(phase_counts_old[14:10]) + 7'(phase_counts_old[19:15]);
       error_ones <= 5'(error_count) + 5'(error_count_old);
     end
 

@@ -96,10 +96,10 @@ module rx_ctrl #(
   logic [4:0]        clamp_fail;
   logic signed [8:0] h1_value, dlev_value;
   logic signed [6:0] tap2_value, tap3_value, tap4_value;
-  logic              aligning, aligned, done, align_fail;
+  logic              aligned, pattern31, done, align_fail;
   logic [2:0]        step;
   logic [3:0]        timed_out;
-  logic [21:0]       status;
+  logic [22:0]       status;
 
   rx_capture capture (
     .ck250, .reset_n(reset_q_n), .tick, .lines, .rotation,
@@ -108,7 +108,7 @@ module rx_ctrl #(
 
   rx_prbs prbs (
     .ck250, .reset_n(reset_q_n), .tick, .word,
-    .select31(select31 && !aligning), .count_enable(done), .count_clear,
+    .generator31(select31), .checker31(pattern31), .count_enable(done), .count_clear,
     .pattern, .word_errors, .locked, .error_count
   );
 
@@ -141,11 +141,11 @@ module rx_ctrl #(
   rx_seq seq (
     .ck250, .reset_n(reset_q_n), .tick, .restart, .checker_only, .freeze,
     .termcal_done, .offcal_done, .word_errors, .window_done, .train_windows,
-    .termcal_run, .offcal_run, .lms_run, .clear, .aligning, .aligned, .rotation,
+    .termcal_run, .offcal_run, .lms_run, .clear, .aligned, .rotation, .pattern31,
     .step, .done, .align_fail, .timed_out
   );
 
-  assign status = {rotation, locked, timed_out, clamp_fail, align_fail, offcal_fail, termcal_fail,
+  assign status = {pattern31, rotation, locked, timed_out, clamp_fail, align_fail, offcal_fail, termcal_fail,
                    status_failed, done};
 
   rx_regs #(

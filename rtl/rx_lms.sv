@@ -82,48 +82,83 @@ module rx_lms #(
   // error threshold mode: 0 samples 1 1, 1 samples 1 0
   logic mode;
 
-  // slice codes
+  // controls, registered
+  logic       bypassed;
+  logic       muted;
+  logic [2:0] trimmed;
+  logic       adapting;
+
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      bypassed <= 1'b0;
+      muted    <= 1'b0;
+      trimmed  <= '0;
+      adapting <= 1'b0;
+    end else if (tick) begin
+      bypassed <= bypass;
+      muted    <= calibrating;
+      trimmed  <= cal_slicer;
+      adapting <= run && !bypass && !calibrating;
+    end
+
+  // stage A: threshold sums
   logic signed [10:0] h1_used;
   logic signed [10:0] sum_ep, sum_en, sum_op, sum_on, sum_x;
-  logic [8:0]         next_ep, next_en, next_op, next_on, next_x;
-  logic [6:0]         next_tap2, next_tap3, next_tap4;
-  logic               next_mute;
+  logic signed [10:0] sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q;
+  logic [6:0]         tap2_q, tap3_q, tap4_q;
+  logic               mute_q;
+  logic [76:0]        applied;
   logic               changed;
   logic [7:0]         stale_count;
 
-  assign h1_used = (bypass || calibrating) ? '0 : 11'(h1);
+  assign h1_used = (bypassed || muted) ? '0 : 11'(h1);
 
   always_comb begin
     sum_ep = 11'(trim_ep) + h1_used;
     sum_en = 11'(trim_en) - h1_used;
     sum_op = 11'(trim_op) + h1_used;
     sum_on = 11'(trim_on) - h1_used;
-    sum_x  = calibrating ? 11'(trim_x)
+    sum_x  = muted ? 11'(trim_x)
                          : 11'(trim_x) + 11'(dlev) + (mode ? -h1_used : h1_used);
 
     // the other phase parked at full scale fixes the select on the slicer under trim
-    if (calibrating)
-      case (cal_slicer)
+    if (muted)
+      case (trimmed)
         3'd0:    begin sum_op = -DATA; sum_on = -DATA; end
         3'd1:    begin sum_op =  DATA; sum_on =  DATA; end
         3'd2:    begin sum_ep = -DATA; sum_en = -DATA; end
         3'd3:    begin sum_ep =  DATA; sum_en =  DATA; end
         default: begin sum_op = -DATA; sum_on = -DATA; end
       endcase
-
-    next_ep   = threshold_code(sum_ep, DATA);
-    next_en   = threshold_code(sum_en, DATA);
-    next_op   = threshold_code(sum_op, DATA);
-    next_on   = threshold_code(sum_on, DATA);
-    next_x    = threshold_code(sum_x, ERROR);
-    next_tap2 = (bypass || calibrating) ? '0 : tap_code(tap2_code);
-    next_tap3 = (bypass || calibrating) ? '0 : tap_code(tap3_code);
-    next_tap4 = (bypass || calibrating) ? '0 : tap_code(tap4_code);
-    next_mute = calibrating;
   end
 
-  assign changed = {next_ep, next_en, next_op, next_on, next_x, next_tap2, next_tap3, next_tap4, next_mute}
-                != {thr_ep, thr_en, thr_op, thr_on, thr_x, tap2, tap3, tap4, mute};
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      sum_ep_q <= '0;
+      sum_en_q <= '0;
+      sum_op_q <= '0;
+      sum_on_q <= '0;
+      sum_x_q  <= '0;
+      tap2_q   <= '0;
+      tap3_q   <= '0;
+      tap4_q   <= '0;
+      mute_q   <= 1'b0;
+    end else if (tick) begin
+      sum_ep_q <= sum_ep;
+      sum_en_q <= sum_en;
+      sum_op_q <= sum_op;
+      sum_on_q <= sum_on;
+      sum_x_q  <= sum_x;
+      tap2_q   <= (bypassed || muted) ? '0 : tap_code(tap2_code);
+      tap3_q   <= (bypassed || muted) ? '0 : tap_code(tap3_code);
+      tap4_q   <= (bypassed || muted) ? '0 : tap_code(tap4_code);
+      mute_q   <= muted;
+    end
+
+  // stage B: codes to the slice, and the words they make stale
+  // A change is found before the clamp, so a step that the clamp absorbs still
+  // discards words; that costs time only.
+  assign changed = {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q} != applied;
 
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
@@ -137,37 +172,43 @@ module rx_lms #(
       tap3        <= '0;
       tap4        <= '0;
       mute        <= 1'b0;
+      applied     <= '0;
       sum_clamped <= 1'b0;
       stale_count <= '0;
     end else if (tick) begin
-      thr_ep      <= next_ep;
-      thr_en      <= next_en;
-      thr_op      <= next_op;
-      thr_on      <= next_on;
-      thr_x       <= next_x;
+      thr_ep      <= threshold_code(sum_ep_q, DATA);
+      thr_en      <= threshold_code(sum_en_q, DATA);
+      thr_op      <= threshold_code(sum_op_q, DATA);
+      thr_on      <= threshold_code(sum_on_q, DATA);
+      thr_x       <= threshold_code(sum_x_q, ERROR);
       thr_d       <= threshold_code(ERROR, ERROR);
-      tap2        <= next_tap2;
-      tap3        <= next_tap3;
-      tap4        <= next_tap4;
-      mute        <= next_mute;
-      sum_clamped <= !calibrating && (outside(sum_ep, DATA) || outside(sum_en, DATA) || outside(sum_op, DATA)
-                                      || outside(sum_on, DATA) || outside(sum_x, ERROR));
+      tap2        <= tap2_q;
+      tap3        <= tap3_q;
+      tap4        <= tap4_q;
+      mute        <= mute_q;
+      applied     <= {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q};
+      sum_clamped <= !mute_q && (outside(sum_ep_q, DATA) || outside(sum_en_q, DATA) || outside(sum_op_q, DATA)
+                                 || outside(sum_on_q, DATA) || outside(sum_x_q, ERROR));
       if (changed)               stale_count <= discard_words;
       else if (stale_count != 0) stale_count <= stale_count - 8'd1;
     end
 
-  assign stale = changed || stale_count != 0;
+  assign stale = stale_count != 0;
 
   // stage 1: pattern-filtered sign products of the 16 error samples
+  // After a decision the new codes take seven words to reach the pins; quiet
+  // keeps those words out until stale takes over.
+  localparam logic [3:0] QUIET_WORDS = 4'd8;
+
   logic [3:0]   last;
   logic [131:0] stream;
   logic [15:0]  hits, level_up, tap2_up, tap3_up, tap4_up;
   logic         sampled;
+  logic [3:0]   quiet;
   logic         decide;
-  logic         adapting;
+  logic         decided;
 
-  assign stream   = {word, last};
-  assign adapting = run && !bypass && !calibrating;
+  assign stream = {word, last};
 
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
@@ -180,7 +221,7 @@ module rx_lms #(
       sampled  <= 1'b0;
     end else if (tick) begin
       last    <= word[127:124];
-      sampled <= adapting && !stale && !decide;
+      sampled <= adapting && !stale && quiet == 0 && !decide;
       for (int j = 0; j < 16; j++) begin
         logic now, earlier, hit;
         now     = stream[4 + 8*j];
@@ -194,76 +235,171 @@ module rx_lms #(
       end
     end
 
-  // stage 2: window sums
-  function automatic logic signed [12:0] ones16(input logic [15:0] bits);
-    logic signed [12:0] sum;
-    sum = '0;
-    for (int i = 0; i < 16; i++) sum = sum + 13'(bits[i]);
-    return sum;
+  // stage 2: counts of the word
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [2:0] four [4];
+    for (int i = 0; i < 4; i++)
+      four[i] = 3'(bits[4*i]) + 3'(bits[4*i + 1]) + 3'(bits[4*i + 2]) + 3'(bits[4*i + 3]);
+    return (5'(four[0]) + 5'(four[1])) + (5'(four[2]) + 5'(four[3]));
   endfunction
 
+  logic [4:0] hit_count, level_count, tap2_count, tap3_count, tap4_count;
+  logic       counted;
+
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      hit_count   <= '0;
+      level_count <= '0;
+      tap2_count  <= '0;
+      tap3_count  <= '0;
+      tap4_count  <= '0;
+      counted     <= 1'b0;
+    end else if (tick) begin
+      hit_count   <= ones16(hits);
+      level_count <= ones16(level_up);
+      tap2_count  <= ones16(tap2_up);
+      tap3_count  <= ones16(tap3_up);
+      tap4_count  <= ones16(tap4_up);
+      counted     <= sampled && !decide;
+    end
+
+  // stage 3: window sums, each vote +1 or -1
   logic signed [12:0] hit_sum, level_sum, tap2_sum, tap3_sum, tap4_sum;
-  logic signed [12:0] word_hits;
 
-  assign word_hits = ones16(hits);
-  assign decide    = adapting && hit_sum >= 13'(window_hits);
+  function automatic logic signed [12:0] votes(input logic [4:0] agree, input logic [4:0] total);
+    return 13'sd2 * 13'(agree) - 13'(total);
+  endfunction
 
-  // step decisions
   function automatic logic signed [1:0] sign_of(input logic signed [12:0] value);
     return (value > 0) ? 2'sd1 : (value < 0) ? -2'sd1 : 2'sd0;
   endfunction
 
-  logic signed [1:0]  level_sign, vote_ab_sum_sign, vote_ab_difference_sign;
-  logic signed [1:0]  first_sign;
+  assign decide = adapting && !decided && hit_sum >= 13'(window_hits);
+
+  // decision: the window's signs, applied on the next word
+  logic signed [1:0] level_sign, first_sign, tap2_sign, tap3_sign, tap4_sign;
+  logic              pair_end;
+
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      hit_sum    <= '0;
+      level_sum  <= '0;
+      tap2_sum   <= '0;
+      tap3_sum   <= '0;
+      tap4_sum   <= '0;
+      mode       <= 1'b0;
+      quiet      <= '0;
+      decided    <= 1'b0;
+      pair_end   <= 1'b0;
+      level_sign <= '0;
+      first_sign <= '0;
+      tap2_sign  <= '0;
+      tap3_sign  <= '0;
+      tap4_sign  <= '0;
+    end else if (tick) begin
+      decided <= decide;
+      if (quiet != 0) quiet <= quiet - 4'd1;
+      if (!adapting) begin
+        hit_sum   <= '0;
+        level_sum <= '0;
+        tap2_sum  <= '0;
+        tap3_sum  <= '0;
+        tap4_sum  <= '0;
+        mode      <= 1'b0;
+        quiet     <= '0;
+      end else if (decide) begin
+        hit_sum    <= '0;
+        level_sum  <= '0;
+        tap2_sum   <= '0;
+        tap3_sum   <= '0;
+        tap4_sum   <= '0;
+        mode       <= !mode;
+        quiet      <= QUIET_WORDS;
+        pair_end   <= mode;
+        level_sign <= sign_of(level_sum);
+        tap2_sign  <= sign_of(tap2_sum);
+        tap3_sign  <= sign_of(tap3_sum);
+        tap4_sign  <= sign_of(tap4_sum);
+        if (!mode) first_sign <= sign_of(level_sum);
+      end else if (counted) begin
+        hit_sum   <= hit_sum + 13'(hit_count);
+        level_sum <= level_sum + votes(level_count, hit_count);
+        tap2_sum  <= tap2_sum + votes(tap2_count, hit_count);
+        tap3_sum  <= tap3_sum + votes(tap3_count, hit_count);
+        tap4_sum  <= tap4_sum + votes(tap4_count, hit_count);
+      end
+    end
+
+  // steps: dLev by the sum of the two windows' signs, h1 by their difference
   logic signed [2:0]  vote_sum, vote_difference;
   logic signed [1:0]  dlev_step, h1_step;
-  logic signed [1:0]  tap2_step, tap3_step, tap4_step;
   logic signed [10:0] dlev_trial, h1_trial;
   logic signed [7:0]  tap2_trial, tap3_trial, tap4_trial;
-  logic [4:0]         held, held_before;
+  logic [1:0]         moved;
+  logic               stepped;
+  logic               pair_stepped;
+  logic               checked;
+  logic               pair_checked;
+  logic [4:0]         held, held_q, held_before;
 
-  assign level_sign              = sign_of(level_sum);
-  assign vote_sum                = 3'(first_sign) + 3'(level_sign);
-  assign vote_difference         = 3'(first_sign) - 3'(level_sign);
-  assign vote_ab_sum_sign        = (vote_sum > 0) ? 2'sd1 : (vote_sum < 0) ? -2'sd1 : 2'sd0;
-  assign vote_ab_difference_sign = (vote_difference > 0) ? 2'sd1 : (vote_difference < 0) ? -2'sd1 : 2'sd0;
-  assign dlev_step = mode ? vote_ab_sum_sign : 2'sd0;
-  assign h1_step   = mode ? vote_ab_difference_sign : 2'sd0;
-  assign tap2_step = sign_of(tap2_sum);
-  assign tap3_step = sign_of(tap3_sum);
-  assign tap4_step = sign_of(tap4_sum);
+  assign vote_sum        = 3'(first_sign) + 3'(level_sign);
+  assign vote_difference = 3'(first_sign) - 3'(level_sign);
+  assign dlev_step = !pair_end ? 2'sd0 : (vote_sum > 0) ? 2'sd1 : (vote_sum < 0) ? -2'sd1 : 2'sd0;
+  assign h1_step   = !pair_end ? 2'sd0 : (vote_difference > 0) ? 2'sd1
+                                       : (vote_difference < 0) ? -2'sd1 : 2'sd0;
 
-  assign dlev_trial = 11'(dlev) + 11'(dlev_step);
-  assign h1_trial   = 11'(h1) + 11'(h1_step);
-  assign tap2_trial = 8'(tap2_code) + 8'(tap2_step);
-  assign tap3_trial = 8'(tap3_code) + 8'(tap3_step);
-  assign tap4_trial = 8'(tap4_code) + 8'(tap4_step);
+  // trial codes, one word after the decision
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      dlev_trial   <= '0;
+      h1_trial     <= '0;
+      tap2_trial   <= '0;
+      tap3_trial   <= '0;
+      tap4_trial   <= '0;
+      moved        <= '0;
+      stepped      <= 1'b0;
+      pair_stepped <= 1'b0;
+    end else if (tick) begin
+      dlev_trial   <= 11'(dlev) + 11'(dlev_step);
+      h1_trial     <= 11'(h1) + 11'(h1_step);
+      tap2_trial   <= 8'(tap2_code) + 8'(tap2_sign);
+      tap3_trial   <= 8'(tap3_code) + 8'(tap3_sign);
+      tap4_trial   <= 8'(tap4_code) + 8'(tap4_sign);
+      moved        <= {h1_step != 0, dlev_step != 0};
+      stepped      <= decided && adapting;
+      pair_stepped <= pair_end;
+    end
 
   // a step is held when it leaves its own range or takes a threshold sum past the DAC's
   always_comb begin
-    logic signed [10:0] h1_x;
-    h1_x = 11'(trim_x) + dlev_trial;
-    held[0] = dlev_step != 0 && (dlev_trial < 0 || outside(h1_x + 11'(h1), ERROR)
-                                 || outside(h1_x - 11'(h1), ERROR));
-    held[1] = h1_step != 0 && (h1_trial > 11'(H1_LIMIT) || h1_trial < -11'(H1_LIMIT)
-                               || outside(11'(trim_ep) + h1_trial, DATA) || outside(11'(trim_en) - h1_trial, DATA)
-                               || outside(11'(trim_op) + h1_trial, DATA) || outside(11'(trim_on) - h1_trial, DATA)
-                               || outside(11'(trim_x) + 11'(dlev) + h1_trial, ERROR)
-                               || outside(11'(trim_x) + 11'(dlev) - h1_trial, ERROR));
+    logic signed [10:0] level_x;
+    level_x = 11'(trim_x) + dlev_trial;
+    held[0] = moved[0] && (dlev_trial < 0 || outside(level_x + 11'(h1), ERROR)
+                           || outside(level_x - 11'(h1), ERROR));
+    held[1] = moved[1] && (h1_trial > 11'(H1_LIMIT) || h1_trial < -11'(H1_LIMIT)
+                           || outside(11'(trim_ep) + h1_trial, DATA) || outside(11'(trim_en) - h1_trial, DATA)
+                           || outside(11'(trim_op) + h1_trial, DATA) || outside(11'(trim_on) - h1_trial, DATA)
+                           || outside(11'(trim_x) + 11'(dlev) + h1_trial, ERROR)
+                           || outside(11'(trim_x) + 11'(dlev) - h1_trial, ERROR));
     held[2] = tap2_trial > 8'(TAP_LIMIT) || tap2_trial < -8'(TAP_LIMIT);
     held[3] = tap3_trial > 8'(TAP_LIMIT) || tap3_trial < -8'(TAP_LIMIT);
     held[4] = tap4_trial > 8'(TAP_LIMIT) || tap4_trial < -8'(TAP_LIMIT);
   end
 
+  // held flags, one word later again
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
-      hit_sum     <= '0;
-      level_sum   <= '0;
-      tap2_sum    <= '0;
-      tap3_sum    <= '0;
-      tap4_sum    <= '0;
-      mode        <= 1'b0;
-      first_sign  <= '0;
+      held_q       <= '0;
+      checked      <= 1'b0;
+      pair_checked <= 1'b0;
+    end else if (tick) begin
+      held_q       <= held;
+      checked      <= stepped;
+      pair_checked <= pair_stepped;
+    end
+
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
       update      <= 1'b0;
       window_done <= 1'b0;
       h1_next     <= '0;
@@ -276,43 +412,23 @@ module rx_lms #(
     end else if (tick) begin
       update      <= 1'b0;
       window_done <= 1'b0;
-      if (!adapting) begin
-        hit_sum   <= '0;
-        level_sum <= '0;
-        tap2_sum  <= '0;
-        tap3_sum  <= '0;
-        tap4_sum  <= '0;
-        mode      <= 1'b0;
-        if (!run) held_before <= '0;
-        if (clear) clamp_fail <= '0;
-      end else if (decide) begin
-        hit_sum     <= '0;
-        level_sum   <= '0;
-        tap2_sum    <= '0;
-        tap3_sum    <= '0;
-        tap4_sum    <= '0;
-        mode        <= !mode;
-        first_sign  <= level_sign;
+      if (clear) clamp_fail <= '0;
+      if (!run) held_before <= '0;
+      else if (checked && adapting) begin
         update      <= 1'b1;
         window_done <= 1'b1;
-        dlev_next   <= held[0] ? dlev      : 9'(dlev_trial);
-        h1_next     <= held[1] ? h1        : 9'(h1_trial);
-        tap2_next   <= held[2] ? tap2_code : 7'(tap2_trial);
-        tap3_next   <= held[3] ? tap3_code : 7'(tap3_trial);
-        tap4_next   <= held[4] ? tap4_code : 7'(tap4_trial);
-        // dLev and h1 decide once a window pair
-        held_before[4:2] <= held[4:2];
-        clamp_fail[4:2]  <= clamp_fail[4:2] | (held[4:2] & held_before[4:2]);
-        if (mode) begin
-          held_before[1:0] <= held[1:0];
-          clamp_fail[1:0]  <= clamp_fail[1:0] | (held[1:0] & held_before[1:0]);
+        dlev_next   <= held_q[0] ? dlev      : 9'(dlev_trial);
+        h1_next     <= held_q[1] ? h1        : 9'(h1_trial);
+        tap2_next   <= held_q[2] ? tap2_code : 7'(tap2_trial);
+        tap3_next   <= held_q[3] ? tap3_code : 7'(tap3_trial);
+        tap4_next   <= held_q[4] ? tap4_code : 7'(tap4_trial);
+        // held at the end of two windows in a row: a whole window at the clamp
+        held_before[4:2] <= held_q[4:2];
+        clamp_fail[4:2]  <= clamp_fail[4:2] | (held_q[4:2] & held_before[4:2]);
+        if (pair_checked) begin
+          held_before[1:0] <= held_q[1:0];
+          clamp_fail[1:0]  <= clamp_fail[1:0] | (held_q[1:0] & held_before[1:0]);
         end
-      end else if (sampled) begin
-        hit_sum   <= hit_sum + word_hits;
-        level_sum <= level_sum + 13'sd2 * ones16(level_up) - word_hits;
-        tap2_sum  <= tap2_sum + 13'sd2 * ones16(tap2_up) - word_hits;
-        tap3_sum  <= tap3_sum + 13'sd2 * ones16(tap3_up) - word_hits;
-        tap4_sum  <= tap4_sum + 13'sd2 * ones16(tap4_up) - word_hits;
       end
     end
 

@@ -34,7 +34,7 @@ module rx_offcal #(
   state_t             state;
   logic               first;
   logic               upward;
-  logic [1:0]         hold;
+  logic [2:0]         hold;
   logic [6:0]         words;
   logic [10:0]        ones;
   logic [10:0]        previous_ones;
@@ -97,13 +97,13 @@ module rx_offcal #(
 
           WRITE: begin
             trim_write <= 1'b1;
-            hold       <= 2'd3;
+            hold       <= 3'd7;
             state      <= HOLD;
           end
 
-          // the new code reaches the outputs before stale can rise
+          // the new code takes five words to reach the pins and raise stale
           HOLD:
-            if (hold != 0) hold <= hold - 2'd1;
+            if (hold != 0) hold <= hold - 3'd1;
             else           state <= SETTLE;
 
           SETTLE:

@@ -11,7 +11,8 @@ module rx_prbs (
   input  logic         reset_n,
   input  logic         tick,
   input  logic [127:0] word,
-  input  logic         select31,
+  input  logic         generator31,
+  input  logic         checker31,
   input  logic         count_enable,
   input  logic         count_clear,
   output logic [127:0] pattern,
@@ -60,15 +61,14 @@ module rx_prbs (
     end else if (tick) begin
       state7  <= advance7;
       state31 <= advance31;
-      pattern <= select31 ? next31 : next7;
+      pattern <= generator31 ? next31 : next7;
     end
 
   // checker
   logic [30:0]  history;
   logic [158:0] stream;
   logic [127:0] flags;
-  logic [6:0]   low_errors;
-  logic [6:0]   high_errors;
+  logic [39:0]  part_errors;
   logic [2:0]   clean_words;
 
   assign stream = {word, history};
@@ -80,28 +80,29 @@ module rx_prbs (
     end else if (tick) begin
       history <= word[127:97];
       for (int i = 0; i < 128; i++)
-        flags[i] <= select31 ? stream[31 + i] ^ stream[3 + i] ^ stream[i]
+        flags[i] <= checker31 ? stream[31 + i] ^ stream[3 + i] ^ stream[i]
                              : stream[31 + i] ^ stream[25 + i] ^ stream[24 + i];
     end
 
-  function automatic logic [6:0] ones64(input logic [63:0] bits);
-    logic [6:0] sum;
-    sum = '0;
-    for (int i = 0; i < 64; i++) sum = sum + 7'(bits[i]);
-    return sum;
+  function automatic logic [4:0] ones16(input logic [15:0] bits);
+    logic [2:0] four [4];
+    for (int i = 0; i < 4; i++)
+      four[i] = 3'(bits[4*i]) + 3'(bits[4*i + 1]) + 3'(bits[4*i + 2]) + 3'(bits[4*i + 3]);
+    return (5'(four[0]) + 5'(four[1])) + (5'(four[2]) + 5'(four[3]));
   endfunction
 
-  // counts in two halves, so no path adds 128 bits
+  // counts in eighths, then their sum, so no path adds 128 bits
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
-      low_errors  <= '0;
-      high_errors <= '0;
+      part_errors <= '0;
+      word_errors <= '0;
     end else if (tick) begin
-      low_errors  <= ones64(flags[63:0]);
-      high_errors <= ones64(flags[127:64]);
+      for (int q = 0; q < 8; q++) part_errors[5*q +: 5] <= ones16(flags[16*q +: 16]);
+      word_errors <= ((8'(part_errors[4:0]) + 8'(part_errors[9:5]))
+                      + (8'(part_errors[14:10]) + 8'(part_errors[19:15])))
+                   + ((8'(part_errors[24:20]) + 8'(part_errors[29:25]))
+                      + (8'(part_errors[34:30]) + 8'(part_errors[39:35])));
     end
-
-  assign word_errors = 8'(low_errors) + 8'(high_errors);
 
   // four clean words in a row lock; a word with more than 8 flags unlocks
   always_ff @(posedge ck250 or negedge reset_n)

@@ -1,10 +1,11 @@
 // Register block
 //
-// The host reads and writes at the 125 MHz tick. A write to an unknown or
-// read-only address, or of a value outside its field's range, is refused: the
-// register keeps its value, refused pulses for one word and a sticky status bit
-// is set. The code registers are also written by the loops; a host write in the
-// same word wins.
+// The host reads and writes at the 125 MHz tick. Read data follows the address
+// by one word; a write takes effect one word after the host presents it. A write
+// to an unknown or read-only address, or of a value outside its field's range,
+// is refused: the register keeps its value, refused pulses for one word and a
+// sticky status bit is set. The loops write the code registers too; a host write
+// in the same word wins.
 module rx_regs #(
   parameter int BOOST_DEFAULT   = 4,
   parameter int TERM_DEFAULT    = 16,
@@ -43,7 +44,7 @@ module rx_regs #(
   input  logic signed [6:0] tap4_value,
 
   // status and read-back
-  input  logic [21:0]       status,
+  input  logic [22:0]       status,
   input  logic [2:0]        step,
   input  logic              sum_clamped,
   input  logic [31:0]       error_count,
@@ -111,19 +112,31 @@ module rx_regs #(
   localparam logic [5:0] SLICE_X    = 6'h15;
   localparam logic [5:0] SLICE_TAPS = 6'h16;
 
+  logic [5:0]         write_address;
+  logic               write_q;
   logic signed [31:0] value;
   logic               in_range;
   logic               sticky_refused;
   logic               sticky_clamped;
 
-  assign value = write_data;
+  // write side registered, so the range check starts from a flop
+  always_ff @(posedge ck250 or negedge reset_n)
+    if (!reset_n) begin
+      write_q       <= 1'b0;
+      write_address <= '0;
+      value         <= '0;
+    end else if (tick) begin
+      write_q       <= write;
+      write_address <= address;
+      value         <= write_data;
+    end
 
   function automatic logic in_bounds(input logic signed [31:0] number, input int low, input int high);
     return number >= low && number <= high;
   endfunction
 
   always_comb
-    case (address)
+    case (write_address)
       CONTROL:                                  in_range = in_bounds(value, 0, 255);
       BOOST:                                    in_range = in_bounds(value, 0, 7);
       TERM:                                     in_range = in_bounds(value, 0, 31);
@@ -171,7 +184,7 @@ module rx_regs #(
     end else if (tick) begin
       restart     <= 1'b0;
       count_clear <= 1'b0;
-      refused     <= write && !in_range;
+      refused     <= write_q && !in_range;
 
       // loops first, so a host write in the same word wins
       if (term_write) term_code <= term_value;
@@ -192,9 +205,9 @@ module rx_regs #(
       end
       if (sum_clamped) sticky_clamped <= 1'b1;
 
-      if (write && !in_range) sticky_refused <= 1'b1;
-      else if (write)
-        case (address)
+      if (write_q && !in_range) sticky_refused <= 1'b1;
+      else if (write_q)
+        case (write_address)
           CONTROL: begin
             restart      <= value[0];
             bypass       <= value[1];
@@ -234,7 +247,7 @@ module rx_regs #(
     else if (tick)
       case (address)
         CONTROL:    read_data <= {26'd0, pattern_out, select31, checker_only, freeze, bypass, 1'b0};
-        STATUS:     read_data <= {5'd0, step, sticky_clamped, sticky_refused, status};
+        STATUS:     read_data <= {4'd0, step, sticky_clamped, sticky_refused, status};
         ERRORS:     read_data <= error_count;
         BOOST:      read_data <= {29'd0, boost};
         TERM:       read_data <= {27'd0, term_code};

@@ -3,7 +3,7 @@
 // After reset (or a restart) we run termination calibration, the offset
 // calibration of the five slicers, line alignment and LMS training, then
 // freeze the codes. Alignment tries the eight rotations of the HBT lines until
-// the PRBS7 checker sees a clean run. Every step has its own time-out; a step
+// the PRBS checker sees a clean run, with PRBS7 and then PRBS31 at each rotation. Every step has its own time-out; a step
 // that fails or times out sets its bit and the sequence goes on, except that
 // training needs aligned lines, so a failed alignment ends the sequence.
 module rx_seq (
@@ -22,9 +22,9 @@ module rx_seq (
   output logic        offcal_run,
   output logic        lms_run,
   output logic        clear,
-  output logic        aligning,
   output logic        aligned,
   output logic [2:0]  rotation,
+  output logic        pattern31,
   output logic [2:0]  step,
   output logic        done,
   output logic        align_fail,
@@ -38,7 +38,7 @@ module rx_seq (
   localparam int TRAIN_WORDS  = 1 << 21;
 
   // alignment: words to flush, words counted, flags allowed (three per symbol error)
-  localparam logic [4:0]  FLUSH_WORDS  = 5'd6;
+  localparam logic [4:0]  FLUSH_WORDS  = 5'd8;
   localparam logic [4:0]  COUNT_WORDS  = 5'd16;
   localparam logic [11:0] ALIGN_ERRORS = 12'd48;
 
@@ -64,7 +64,6 @@ module rx_seq (
   assign termcal_run = state == TERM;
   assign offcal_run  = state == OFFSET;
   assign lms_run     = state == TRAIN && !freeze;
-  assign aligning    = state == ALIGN;
   assign done        = state == FROZEN;
 
   always_ff @(posedge ck250 or negedge reset_n)
@@ -74,14 +73,15 @@ module rx_seq (
       clear        <= 1'b0;
       aligned      <= 1'b0;
       rotation     <= '0;
+      pattern31    <= 1'b0;
       align_fail   <= 1'b0;
       timed_out    <= '0;
       align_words  <= '0;
       align_errors <= '0;
       windows      <= '0;
     end else if (tick) begin
-      clear   <= 1'b0;
-      elapsed <= elapsed + 22'd1;
+      clear <= 1'b0;
+      if (state != FROZEN) elapsed <= elapsed + 22'd1;
       if (restart) begin
         state <= START;
       end else
@@ -90,6 +90,7 @@ module rx_seq (
             clear        <= 1'b1;
             aligned      <= 1'b0;
             rotation     <= '0;
+            pattern31    <= 1'b0;
             align_fail   <= 1'b0;
             timed_out    <= '0;
             align_words  <= '0;
@@ -114,7 +115,7 @@ module rx_seq (
               state        <= ALIGN;
             end
 
-          // flush, then count the checker's flags at this rotation
+          // flush, then count the checker's flags at this rotation and pattern
           ALIGN:
             if (expired) begin
               timed_out[2] <= 1'b1;
@@ -130,11 +131,16 @@ module rx_seq (
               elapsed <= '0;
               if (checker_only) state <= FROZEN;
               else              state <= TRAIN;
+            end else if (!pattern31) begin
+              pattern31    <= 1'b1;
+              align_words  <= '0;
+              align_errors <= '0;
             end else if (rotation == 3'd7) begin
               align_fail <= 1'b1;
               state      <= FROZEN;
             end else begin
               rotation     <= rotation + 3'd1;
+              pattern31    <= 1'b0;
               align_words  <= '0;
               align_errors <= '0;
             end
@@ -145,7 +151,7 @@ module rx_seq (
             if (expired || freeze || windows == train_windows) state <= FROZEN;
           end
 
-          FROZEN: elapsed <= elapsed;
+          FROZEN: ;
 
           default: state <= START;
         endcase

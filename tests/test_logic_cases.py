@@ -32,7 +32,7 @@ def params(tmp_path):
 
 
 def log_text(name="nominal", **codes):
-    values = dict(train_us=120, status=1, failures=0, rotation=3, sum_clamped=0, term=15,
+    values = dict(train_us=120, status=1, failures=0, rotation=3, pattern31=0, sum_clamped=0, term=15,
                   trim_ep=-1, trim_en=3, trim_op=-2, trim_on=2, trim_x=0, h1=9, dlev=120,
                   tap2=0, tap3=-6, tap4=0, thr_x=130, checker_errors=0, bench_errors=0,
                   bench_words=2000, locked=1)

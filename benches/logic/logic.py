@@ -31,7 +31,9 @@ CASE_LIST = {
     "term_beyond": dict(must=["term"], cal_failure="term"),
     "error_full_scale": dict(near_full_scale=True),
     "negative_tail": dict(),
-    "code_write": dict(plusargs=["+write_at_us=60"], written=True),
+    "code_write": dict(plusargs=["+write_at_us=60"]),
+    # PRBS31 from the start: alignment finds the pattern as well as the rotation
+    "prbs31": dict(victim="prbs31"),
 }
 
 
@@ -66,8 +68,8 @@ def run(binary, folder, name, case):
     params = CASES / f"logic_{name}.txt"
     if not params.is_file():
         fail(f"missing parameter file {params.relative_to(ROOT)}")
-    command = [str(binary), f"+case={name}", f"+params={params}", "+victim=prbs7",
-               *case.get("plusargs", [])]
+    command = [str(binary), f"+case={name}", f"+params={params}",
+               f"+victim={case.get('victim', 'prbs7')}", *case.get("plusargs", [])]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS, cwd=folder)
     except subprocess.TimeoutExpired:

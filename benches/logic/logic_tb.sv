@@ -55,7 +55,9 @@ module logic_tb;
     @(posedge ck125);
     #1000;
     reg_write = 1'b0;
-    refused   = reg_refused;
+    @(posedge ck125);
+    #1000;
+    refused = reg_refused;
   endtask
 
   task automatic bus_read(input logic [5:0] address, output logic [31:0] value);
@@ -79,36 +81,59 @@ module logic_tb;
     $display("check %s = %0d", name, pass);
   endtask
 
-  // PRBS7 on the data word, counted by the bench itself
+  // PRBS7 or PRBS31 on the data word, counted by the bench itself
   logic [127:0] last_word;
   bit           counting = 0;
+  int           order = 7;
   longint       bench_errors = 0;
   longint       bench_words = 0;
 
   always @(negedge ck125) begin
     if (counting && data_valid) begin
-      logic [134:0] stream;
-      stream = {data_word, last_word[127:121]};
+      logic [158:0] stream;
+      stream = {data_word, last_word[127:97]};
       for (int i = 0; i < 128; i++)
-        if (stream[7 + i] != (stream[1 + i] ^ stream[i])) bench_errors++;
+        if (order == 7 ? stream[31 + i] != (stream[25 + i] ^ stream[24 + i])
+                       : stream[31 + i] != (stream[3 + i] ^ stream[i]))
+          bench_errors++;
       bench_words++;
     end
     last_word <= data_word;
   end
 
+  task automatic count_words(input int pattern_order, input int words);
+    order = pattern_order;
+    // a few words first, so the history is the same pattern
+    repeat (4) @(negedge ck125);
+    bench_errors = 0;
+    bench_words = 0;
+    counting = 1;
+    repeat (words) @(negedge ck125);
+    counting = 0;
+  endtask
+
   // case actions
   string   case_name;
+  int      victim_order;
   longint  limit_us;
   realtime released, finished;
 
   initial begin
     logic [31:0] value, saved, status;
     logic        refused;
+    logic [2:0]  codes_rotation;
+    logic        aligned_before;
     int          write_at_us;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
     if (!$value$plusargs("limit_us=%d", limit_us)) limit_us = 3000;
     if (!$value$plusargs("write_at_us=%d", write_at_us)) write_at_us = 0;
+    begin
+      string victim;
+      if (!$value$plusargs("victim=%s", victim)) victim = "prbs31";
+      victim_order = (victim == "prbs7") ? 7 : (victim == "prbs31") ? 31 : 0;
+      if (victim_order == 0) $fatal(1, "logic_tb: the bench checks prbs7 or prbs31, not %s", victim);
+    end
 
     #20000;
     reset_n = 1'b1;
@@ -124,7 +149,7 @@ module logic_tb;
     if (write_at_us > 0) begin
       #(write_at_us * 1.0e6 - 20000);
       bus_read(6'h01, status);
-      check("write_during_training", status[26:24] == 3'd4);
+      check("write_during_training", status[27:25] == 3'd4);
       bus_write(TAP3, 32'(-30), refused);
       check("training_write_accepted", !refused);
       bus_write(H1, 32'(-20), refused);
@@ -137,10 +162,13 @@ module logic_tb;
 
     // status and codes
     bus_read(STATUS, status);
+    codes_rotation = status[21:19];
+    aligned_before = !status[8];
     $display("code status = %0d", status);
     $display("code failures = %0d", status_failures);
     $display("code rotation = %0d", status[21:19]);
-    $display("code sum_clamped = %0d", status[23]);
+    $display("code pattern31 = %0d", status[22]);
+    $display("code sum_clamped = %0d", status[24]);
     bus_read(TERM, value);
     $display("code term = %0d", value);
     for (int i = 0; i < 5; i++) begin
@@ -168,13 +196,9 @@ module logic_tb;
       check("tap2_pin_is_register", tap_value(tap2) == $signed(value));
     end
 
-    // PRBS7 after training: the logic's checker and the bench's own count
+    // the pattern after training: the logic's checker and the bench's own count
     bus_write(CONTROL, 32'h40, refused);
-    bench_errors = 0;
-    bench_words = 0;
-    counting = 1;
-    repeat (2000) @(posedge ck125);
-    counting = 0;
+    count_words(victim_order, 2000);
     bus_read(ERRORS, value);
     $display("code checker_errors = %0d", value);
     $display("code bench_errors = %0d", bench_errors);
@@ -190,7 +214,7 @@ module logic_tb;
     bus_write(STATUS, 32'd0, refused);
     check("read_only_write_refused", refused);
     bus_read(STATUS, status);
-    check("refused_write_reported", status[22]);
+    check("refused_write_reported", status[23]);
     bus_write(TAP2, saved, refused);
     check("in_range_write_accepted", !refused);
 
@@ -211,6 +235,35 @@ module logic_tb;
       check("bypass_restores_taps", value == taps_before);
       bus_read(SLICE_EVEN, value);
       check("bypass_restores_thresholds", value == even_before);
+    end
+
+    // generator on the data word
+    bus_write(CONTROL, 32'h30, refused);
+    count_words(31, 200);
+    check("generator31", bench_errors == 0 && bench_words == 200);
+    bus_write(CONTROL, 32'h20, refused);
+    count_words(7, 200);
+    check("generator7", bench_errors == 0 && bench_words == 200);
+    bus_write(CONTROL, 32'h00, refused);
+
+    // checker only: a restart that aligns and checks, and keeps every code
+    if (!aligned_before)
+      $display("logic_tb: alignment failed, so checker only is not tried");
+    else begin
+      logic [31:0] codes_before [12], codes_after [12];
+      for (int i = 0; i < 12; i++) bus_read(6'h04 + 6'(i), codes_before[i]);
+      bus_write(CONTROL, 32'h09, refused);
+      repeat (4) @(posedge ck125);
+      check("restart_clears_done", !status_done);
+      wait (status_done);
+      for (int i = 0; i < 12; i++) bus_read(6'h04 + 6'(i), codes_after[i]);
+      check("checker_only_keeps_codes", codes_after == codes_before);
+      bus_read(STATUS, status);
+      check("checker_only_aligns", status[8] == 1'b0 && status[21:19] == codes_rotation);
+      bus_write(CONTROL, 32'h48, refused);
+      count_words(victim_order, 500);
+      bus_read(ERRORS, value);
+      check("checker_only_counts", value == 0 && bench_errors == 0 && bench_words == 500);
     end
 
     $display("logic_tb: case %s finished", case_name);

@@ -37,6 +37,8 @@ CASES = {
                           rotation=5),
     # host writes during training (design review, case S4), with a long path latency
     "code_write": dict(latency=40000),
+    # the bench sends PRBS31 from the start
+    "prbs31": dict(rotation=1),
 }
 
 
