@@ -2,10 +2,11 @@
 //
 // After reset (or a restart) we run termination calibration, the offset
 // calibration of the five slicers, line alignment and LMS training, then
-// freeze the codes. Alignment tries the eight rotations of the HBT lines until
-// the PRBS checker sees a clean run, with PRBS7 and then PRBS31 at each rotation. Every step has its own time-out; a step
-// that fails or times out sets its bit and the sequence goes on, except that
-// training needs aligned lines, so a failed alignment ends the sequence.
+// freeze the codes. Alignment tries the eight rotations of the HBT lines, each
+// with PRBS7 and then PRBS31, until the checker sees a clean run. Every step has
+// its own time-out; a step that fails or times out sets its bit and the sequence
+// goes on, except that training needs aligned lines, so a failed alignment ends
+// the sequence.
 module rx_seq (
   input  logic        ck250,
   input  logic        reset_n,
@@ -31,11 +32,11 @@ module rx_seq (
   output logic [3:0]  timed_out
 );
 
-  // words allowed for each step
+  // words allowed for each step, above its longest legal run at the widest settings
   localparam int TERM_WORDS   = 1 << 13;
   localparam int OFFSET_WORDS = 1 << 20;
   localparam int ALIGN_WORDS  = 1 << 12;
-  localparam int TRAIN_WORDS  = 1 << 21;
+  localparam int TRAIN_WORDS  = 1 << 22;
 
   // alignment: words to flush, words counted, flags allowed (three per symbol error)
   localparam logic [4:0]  FLUSH_WORDS  = 5'd8;
@@ -45,7 +46,7 @@ module rx_seq (
   typedef enum logic [2:0] {START, TERM, OFFSET, ALIGN, TRAIN, FROZEN} state_t;
 
   state_t      state;
-  logic [21:0] elapsed;
+  logic [22:0] elapsed;
   logic        expired;
   logic [4:0]  align_words;
   logic [11:0] align_errors;
@@ -53,10 +54,10 @@ module rx_seq (
 
   always_comb
     case (state)
-      TERM:    expired = elapsed == 22'(TERM_WORDS);
-      OFFSET:  expired = elapsed == 22'(OFFSET_WORDS);
-      ALIGN:   expired = elapsed == 22'(ALIGN_WORDS);
-      TRAIN:   expired = elapsed == 22'(TRAIN_WORDS);
+      TERM:    expired = elapsed == 23'(TERM_WORDS);
+      OFFSET:  expired = elapsed == 23'(OFFSET_WORDS);
+      ALIGN:   expired = elapsed == 23'(ALIGN_WORDS);
+      TRAIN:   expired = elapsed == 23'(TRAIN_WORDS);
       default: expired = 1'b0;
     endcase
 
@@ -81,7 +82,7 @@ module rx_seq (
       windows      <= '0;
     end else if (tick) begin
       clear <= 1'b0;
-      if (state != FROZEN) elapsed <= elapsed + 22'd1;
+      if (state != FROZEN) elapsed <= elapsed + 23'd1;
       if (restart) begin
         state <= START;
       end else
