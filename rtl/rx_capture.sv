@@ -2,11 +2,10 @@
 //
 // The tree's 72 lines change just after the rising edge of ck250, so we take
 // them on the falling edge and hand them to the rising edge half a period later.
-// Each tree word is put in symbol order with the rotation r of the HBT lines; the
-// 64 symbols we pass on start at the symbol of line 0, so the error decision of
-// branch 8 always pairs with bit 8j of the word. Two such words make the 128-bit
-// word of the 125 MHz domain, and the ones on the raw lines are counted per phase
-// for the offset calibration, which needs no rotation.
+// Each tree word is put in symbol order with the rotation r of the HBT lines,
+// starting at line 0's symbol, so the error decision of branch 8 always pairs with
+// bit 8j. Two such words make the 128-bit word, and the ones on the raw lines are
+// counted per phase for the offset calibration, which needs no rotation.
 module rx_capture (
   input  logic         ck250,
   input  logic         reset_n,

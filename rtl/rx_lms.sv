@@ -1,14 +1,12 @@
 // Sign-sign LMS and the slice codes
 //
-// The error slicer has one threshold, so we alternate it between
-// trim + dLev + h1, where only samples with d[n] = d[n-1] = 1 count, and
-// trim + dLev - h1, where only d[n] = 1, d[n-1] = 0 count. The two windows'
-// majority votes move dLev by the sign of their sum and h1 by the sign of their
-// difference; every window moves tap k by the sign of the summed
-// sign(e) sign(d[n-k]). A step that would take a code or any threshold sum past
-// its range is held, and a loop fails when its step is held at the end of two
-// windows in a row (held for a whole window with the gradient outward). After
-// every change of a slice code we discard the next words, which can still hold
+// The error slicer has one threshold, so we alternate it between trim + dLev + h1,
+// counting samples with d[n] = d[n-1] = 1, and trim + dLev - h1, counting
+// d[n] = 1, d[n-1] = 0; the two windows' votes move dLev by the sign of their sum
+// and h1 by the sign of their difference, and every window moves tap k by the
+// sign of the summed sign(e) sign(d[n-k]). A step past a code's range or a DAC's
+// is held, and a loop fails when its step is held at the end of two windows in a
+// row. After every change of a slice code we discard the words that can still hold
 // samples taken before the DAC settled (design review, case S4).
 module rx_lms #(
   parameter int DATA_LIMIT      = 100,
