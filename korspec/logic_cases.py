@@ -5,6 +5,7 @@ HEADER = "korspec-model-parameters 1"
 PHASES = 16
 DATA_LIMIT = 100
 ERROR_LIMIT = 200
+TAP_LIMIT = 63
 
 # status_failures, bit 0 first
 FAILURE_BITS = ["term", "offset_ep", "offset_en", "offset_op", "offset_on", "offset_x", "align",
@@ -168,7 +169,7 @@ def parse_log(text, name):
 
 
 def judge(log, params, case):
-    """Every check of one case; CASE holds must, may, trained, cal_failure, near_full_scale."""
+    """Every check of one case; CASE holds must, may, trained, cal_failure, near_full_scale, clamped."""
     results = Results()
     for name, passed in log["checks"]:
         results.check(name, passed)
@@ -228,10 +229,14 @@ def judge(log, params, case):
                   f"{code('dlev'):.0f}, pulse {dlev:.1f} +- {DLEV_TOLERANCE}")
     for k in (2, 3, 4):
         mv = cursor(params, k)
-        target = tap_codes(params, k, mv)
         value = code(f"tap{k}")
-        results.check(f"tap{k}", abs(value - target) <= TAP_TOLERANCE,
-                      f"{value:.0f}, pulse {target:.1f} +- {TAP_TOLERANCE}")
+        if k in case.get("clamped", []):
+            results.check(f"tap{k}", abs(value) == TAP_LIMIT and (value > 0) == (mv > 0),
+                          f"{value:.0f} at the clamp, pulse {mv:+.1f} mV")
+        else:
+            target = tap_codes(params, k, mv)
+            results.check(f"tap{k}", abs(value - target) <= TAP_TOLERANCE,
+                          f"{value:.0f}, pulse {target:.1f} +- {TAP_TOLERANCE}")
         if abs(mv) >= SIGN_FLOOR_MV and (value > 0) != (mv > 0):
             results.sign_errors += 1
             results.lines.append(f"tap{k} sign differs from the pulse's {mv:+.1f} mV")

@@ -121,3 +121,12 @@ def test_parameter_files_are_checked(tmp_path):
     short.write_text("korspec-model-parameters 1\nphase = 8\n")
     with pytest.raises(lc.BenchError):
         lc.read_parameters(short)
+
+
+def test_a_clamped_tap_must_sit_at_its_clamp(params):
+    params["pulse_even"][2] = [0.0] * 8 + [80.0] + [0.0] * 7
+    case = dict(must=["clamp_tap2"], clamped=[2])
+    at_clamp = lc.judge(lc.parse_log(log_text(failures=1 << 9, tap2=63), "nominal"), params, case)
+    assert at_clamp.failures == 0, at_clamp.lines
+    short = lc.judge(lc.parse_log(log_text(failures=1 << 9, tap2=60), "nominal"), params, case)
+    assert short.failures == 1

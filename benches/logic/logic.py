@@ -34,6 +34,7 @@ CASE_LIST = {
     "code_write": dict(plusargs=["+write_at_us=60"]),
     # PRBS31 from the start: alignment finds the pattern as well as the rotation
     "prbs31": dict(victim="prbs31"),
+    "tap_beyond": dict(must=["clamp_tap2"], clamped=[2]),
 }
 
 

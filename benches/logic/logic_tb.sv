@@ -237,6 +237,24 @@ module logic_tb;
       check("bypass_restores_thresholds", value == even_before);
     end
 
+    // a threshold sum pushed past the data slicer's range is clamped and reported
+    begin
+      logic [31:0] trim, h1_code;
+      bus_read(TRIM_EP, trim);
+      bus_read(H1, h1_code);
+      if ($signed(h1_code) > 0) begin
+        bus_write(TRIM_EP, 32'd100, refused);
+        repeat (4) @(posedge ck125);
+        bus_read(STATUS, status);
+        check("sum_clamp_reported", !refused && status[24] && thr_ep == 9'd100);
+        bus_write(TRIM_EP, trim, refused);
+        bus_write(CONTROL, 32'h80, refused);
+        repeat (4) @(posedge ck125);
+        bus_read(STATUS, status);
+        check("sum_clamp_cleared", !status[24] && threshold_value(thr_ep) == $signed(trim) + $signed(h1_code));
+      end
+    end
+
     // generator on the data word
     bus_write(CONTROL, 32'h30, refused);
     count_words(31, 200);

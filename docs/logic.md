@@ -262,12 +262,14 @@ The logic bench runs one simulation for each parameter file `tests/cases/logic_*
 (written by `logic_cases.py` beside them). Each run resets the logic, waits for the
 frozen state, reads the codes over the bus, runs 2000 words through the logic's checker
 and through the bench's own PRBS check of the data word, and then tries refused writes,
-bypass, the generator and a checker-only restart. `korspec/logic_cases.py` judges the
+bypass, a threshold sum pushed past its range, the generator and a checker-only
+restart. `korspec/logic_cases.py` judges the
 codes against the parameter file: the termination code against the search rule on the
 comparator table, each trim within one code of the one that cancels the slicer's and the
 muted summer's offsets, the rotation, dLev within 4 codes and h1 within 3 of the pulse's
 h0 and h1, each tap within 4 codes of its post-cursor, and the sign of each tap whose
-post-cursor is 3 mV or more.
+post-cursor is 3 mV or more (a tap whose case expects its clamp must sit at ±63 with the
+post-cursor's sign).
 
 | case | what differs from the nominal case | what it shows |
 |---|---|---|
@@ -279,6 +281,7 @@ post-cursor is 3 mV or more.
 | negative_tail | h2 -12 mV, h3 -7 mV | negative tap codes (R8) |
 | code_write | path latency 40 ns; the host writes TAP3 = -30 and H1 = -20 during training | the loops recover (S4) |
 | prbs31 | the transmitter sends PRBS31 from the start | alignment finds the pattern |
+| tap_beyond | h2 80 mV, past the tap's 63 mV | tap 2 stops at +63 and clamp_tap2 is reported; the rest trains |
 
 The planted fault `tests/faults/lms_tap_sign.patch` inverts the LMS update of tap 3. On a
 patched copy the bench printed `failures = 18` and `tap_sign_errors = 7`: tap 3 ran to
