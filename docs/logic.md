@@ -284,7 +284,7 @@ post-cursor's sign).
 | tap_beyond | h2 80 mV, past the tap's 63 mV | tap 2 stops at +63 and clamp_tap2 is reported; the rest trains |
 
 The planted fault `tests/faults/lms_tap_sign.patch` inverts the LMS update of tap 3. On a
-patched copy the bench printed `failures = 18` and `tap_sign_errors = 7`: tap 3 ran to
+patched copy the bench printed `failures = 20` and `tap_sign_errors = 8`: tap 3 ran to
 its clamp in every trained case and set clamp_tap3. With DISCARD written to 1 word in the
 code_write case, h1 came out at 13 codes against the pulse's 9 (a failed check); with the
 default, 10.
