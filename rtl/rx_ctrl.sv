@@ -130,7 +130,7 @@ module rx_ctrl #(
     .ck250, .reset_n(reset_q_n), .tick, .run(lms_run), .clear, .bypass,
     .calibrating, .cal_slicer,
     .trim_ep, .trim_en, .trim_op, .trim_on, .trim_x, .h1, .dlev,
-    .tap2_code, .tap3_code, .tap4_code, .discard_words, .window_hits,
+    .tap2_code, .tap3_code, .tap4_code, .front_codes({term_code, boost}), .discard_words, .window_hits,
     .word, .error_word,
     .update(lms_update), .h1_next(h1_value), .dlev_next(dlev_value),
     .tap2_next(tap2_value), .tap3_next(tap3_value), .tap4_next(tap4_value),

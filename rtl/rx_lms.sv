@@ -32,6 +32,7 @@ module rx_lms #(
   input  logic signed [6:0] tap2_code,
   input  logic signed [6:0] tap3_code,
   input  logic signed [6:0] tap4_code,
+  input  logic [7:0]        front_codes,
   input  logic [7:0]        discard_words,
   input  logic [10:0]       window_hits,
   input  logic [127:0]      word,
@@ -105,7 +106,8 @@ module rx_lms #(
   logic signed [10:0] sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q;
   logic [6:0]         tap2_q, tap3_q, tap4_q;
   logic               mute_q;
-  logic [76:0]        applied;
+  logic [7:0]         front_q;
+  logic [84:0]        applied;
   logic               changed;
   logic [7:0]         stale_count;
 
@@ -141,6 +143,7 @@ module rx_lms #(
       tap3_q   <= '0;
       tap4_q   <= '0;
       mute_q   <= 1'b0;
+      front_q  <= '0;
     end else if (tick) begin
       sum_ep_q <= sum_ep;
       sum_en_q <= sum_en;
@@ -151,12 +154,14 @@ module rx_lms #(
       tap3_q   <= (bypassed || muted) ? '0 : tap_code(tap3_code);
       tap4_q   <= (bypassed || muted) ? '0 : tap_code(tap4_code);
       mute_q   <= muted;
+      front_q  <= front_codes;
     end
 
   // stage B: codes to the slice, and the words they make stale
   // A change is found before the clamp, so a step that the clamp absorbs still
-  // discards words; that costs time only.
-  assign changed = {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q} != applied;
+  // discards words; that costs time only. Termination and boost changes count too.
+  assign changed = {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q, front_q}
+                != applied;
 
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
@@ -184,7 +189,7 @@ module rx_lms #(
       tap3        <= tap3_q;
       tap4        <= tap4_q;
       mute        <= mute_q;
-      applied     <= {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q};
+      applied     <= {sum_ep_q, sum_en_q, sum_op_q, sum_on_q, sum_x_q, tap2_q, tap3_q, tap4_q, mute_q, front_q};
       sum_clamped <= !mute_q && (outside(sum_ep_q, DATA) || outside(sum_en_q, DATA) || outside(sum_op_q, DATA)
                                  || outside(sum_on_q, DATA) || outside(sum_x_q, ERROR));
       if (changed)               stale_count <= discard_words;

@@ -153,7 +153,7 @@ window with the gradient outward (design review, case R8). A threshold sum that 
 write pushes past the range is clamped on the pin and reported in STATUS.sum_clamped.
 
 After every change of a threshold, tap or mute code, from the host, a calibration or the
-LMS, we discard the next DISCARD words, which can still hold decisions made before the
+LMS, and of the termination or boost code, we discard the next DISCARD words, which can still hold decisions made before the
 DAC settled (design review, case S4). The count must cover the DAC's settling plus the
 path from the summer through the HBT demultiplexer and the CMOS tree to our input; the
 default, 8 words (64 ns), passes the logic bench with a path latency of 40 ns. The LMS
