@@ -292,4 +292,5 @@ default, 10.
 Not run yet: the stock flow (rows flow_*, with the tree bench's input-delay window), and
 the time-outs, which no case reaches. A placement-based timing estimate of the mapped
 netlist at the kit's slow library (OpenROAD global placement and repair, no clock tree,
-no derate) left -0.05 ns at 4 ns; that is an estimate, not the flow's figure.
+no derate) closed at 4 ns with no negative slack; that is an estimate, not the flow's
+figure, and the flow's 5 % derate and clock tree will take from it.

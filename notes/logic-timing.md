@@ -15,5 +15,6 @@ comparing registers, and stale is a register; the LMS takes three words from a
 window's votes to its new codes and holds sampling for 8 words after a decision; the
 popcounts are trees of 4-bit counts over 16 bits at most, summed one word later; bus
 writes are registered before their range check; the capture's falling-edge registers
-take their reset release on a falling edge. The same estimate then left -0.05 ns after
-repair_timing (no clock tree, no derate); the flow's own figure is still to come.
+take their reset release on a falling edge. The same estimate then closed with no
+negative slack after repair_timing (no clock tree, no derate); the flow's own figure is
+still to come.
