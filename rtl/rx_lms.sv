@@ -213,6 +213,17 @@ module rx_lms #(
 
   assign stream = {word, last};
 
+  logic [15:0] hit_now, level_now, tap2_now, tap3_now, tap4_now;
+
+  always_comb
+    for (int j = 0; j < 16; j++) begin
+      hit_now[j]   = stream[4 + 8*j] && (mode ? !stream[3 + 8*j] : stream[3 + 8*j]);
+      level_now[j] = hit_now[j] && error_word[j];
+      tap2_now[j]  = hit_now[j] && (error_word[j] == stream[2 + 8*j]);
+      tap3_now[j]  = hit_now[j] && (error_word[j] == stream[1 + 8*j]);
+      tap4_now[j]  = hit_now[j] && (error_word[j] == stream[8*j]);
+    end
+
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
       last     <= '0;
@@ -223,19 +234,13 @@ module rx_lms #(
       tap4_up  <= '0;
       sampled  <= 1'b0;
     end else if (tick) begin
-      last    <= word[127:124];
-      sampled <= adapting && !stale && quiet == 0 && !decide;
-      for (int j = 0; j < 16; j++) begin
-        logic now, earlier, hit;
-        now     = stream[4 + 8*j];
-        earlier = stream[3 + 8*j];
-        hit     = now && (mode ? !earlier : earlier);
-        hits[j]     <= hit;
-        level_up[j] <= hit && error_word[j];
-        tap2_up[j]  <= hit && (error_word[j] == stream[2 + 8*j]);
-        tap3_up[j]  <= hit && (error_word[j] == stream[1 + 8*j]);
-        tap4_up[j]  <= hit && (error_word[j] == stream[8*j]);
-      end
+      last     <= word[127:124];
+      sampled  <= adapting && !stale && quiet == 0 && !decide;
+      hits     <= hit_now;
+      level_up <= level_now;
+      tap2_up  <= tap2_now;
+      tap3_up  <= tap3_now;
+      tap4_up  <= tap4_now;
     end
 
   // stage 2: counts of the word
@@ -338,7 +343,7 @@ module rx_lms #(
   logic signed [1:0]  dlev_step, h1_step;
   logic signed [10:0] dlev_trial, h1_trial;
   logic signed [7:0]  tap2_trial, tap3_trial, tap4_trial;
-  logic [1:0]         moved;
+  logic               dlev_moved, h1_moved;
   logic               stepped;
   logic               pair_stepped;
   logic               checked;
@@ -359,7 +364,8 @@ module rx_lms #(
       tap2_trial   <= '0;
       tap3_trial   <= '0;
       tap4_trial   <= '0;
-      moved        <= '0;
+      dlev_moved   <= 1'b0;
+      h1_moved     <= 1'b0;
       stepped      <= 1'b0;
       pair_stepped <= 1'b0;
     end else if (tick) begin
@@ -368,7 +374,8 @@ module rx_lms #(
       tap2_trial   <= 8'(tap2_code) + 8'(tap2_sign);
       tap3_trial   <= 8'(tap3_code) + 8'(tap3_sign);
       tap4_trial   <= 8'(tap4_code) + 8'(tap4_sign);
-      moved        <= {h1_step != 0, dlev_step != 0};
+      dlev_moved   <= dlev_step != 0;
+      h1_moved     <= h1_step != 0;
       stepped      <= decided && adapting;
       pair_stepped <= pair_end;
     end
@@ -377,9 +384,9 @@ module rx_lms #(
   always_comb begin
     logic signed [10:0] level_x;
     level_x = 11'(trim_x) + dlev_trial;
-    held[0] = moved[0] && (dlev_trial < 0 || outside(level_x + 11'(h1), ERROR)
-                           || outside(level_x - 11'(h1), ERROR));
-    held[1] = moved[1] && (h1_trial > 11'(H1_LIMIT) || h1_trial < -11'(H1_LIMIT)
+    held[0] = dlev_moved && (dlev_trial < 0 || outside(level_x + 11'(h1), ERROR)
+                             || outside(level_x - 11'(h1), ERROR));
+    held[1] = h1_moved && (h1_trial > 11'(H1_LIMIT) || h1_trial < -11'(H1_LIMIT)
                            || outside(11'(trim_ep) + h1_trial, DATA) || outside(11'(trim_en) - h1_trial, DATA)
                            || outside(11'(trim_op) + h1_trial, DATA) || outside(11'(trim_on) - h1_trial, DATA)
                            || outside(11'(trim_x) + 11'(dlev) + h1_trial, ERROR)

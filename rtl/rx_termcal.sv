@@ -25,6 +25,7 @@ module rx_termcal (
   logic [2:0] bit_index;
   logic [4:0] trial;
   logic [7:0] wait_count;
+  logic [4:0] kept;
 
   // comparator synchroniser
   always_ff @(posedge ck250 or negedge reset_n)
@@ -32,6 +33,9 @@ module rx_termcal (
     else          sync <= {sync[0], term_cmp};
 
   assign above = sync[1];
+
+  // the bit under trial stays while still above target
+  assign kept = above ? trial : trial & ~(5'd1 << bit_index);
 
   always_ff @(posedge ck250 or negedge reset_n)
     if (!reset_n) begin
@@ -66,8 +70,6 @@ module rx_termcal (
 
           // keep the bit while still above target, then try the next one
           DECIDE: begin
-            logic [4:0] kept;
-            kept = above ? trial : trial & ~(5'd1 << bit_index);
             wait_count <= settle_words;
             code_write <= 1'b1;
             state      <= SETTLE;

@@ -249,7 +249,7 @@ keeps them beside the codes they describe.
 | what | command | result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, `-Wall`) | no warning |
-| synthesis | `make rtl-synth` (Yosys 0.69 with `read_slang`, then the kit's typical library) | 9402 generic cells; 11071 kit cells, of them 1997 flip-flops, 0.189 mm² of cell area |
+| synthesis | `make rtl-synth` (Yosys 0.69 with `read_slang`, then the kit's typical library) | 9329 generic cells; 11085 kit cells, of them 1997 flip-flops, 0.189 mm² of cell area |
 | reset test | `make reset`, bench `reset` (Icarus 13, four-state) | `unknown_outputs = 0` |
 | logic bench | `make logic`, bench `logic` (Verilator, the model of `model/`) | `failures = 0`, `cal_failures_reported = 2`, `tap_sign_errors = 0` |
 
