@@ -55,7 +55,7 @@ after it (the reset test below).
 | `reg_write_data` | in | 32 | write data |
 | `reg_write` | in | 1 | write strobe |
 | `reg_read_data` | out | 32 | read data, one word after the address |
-| `reg_refused` | out | 1 | high for one word after a refused write |
+| `reg_refused` | out | 1 | high for one word when a write is refused |
 | `data_word` | out | 128 | symbols, bit 0 the earliest |
 | `data_valid` | out | 1 | the lines are aligned (or the generator drives the word) |
 | `status_done` | out | 1 | the power-up sequence has ended |
