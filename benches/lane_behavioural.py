@@ -131,7 +131,8 @@ def main():
         found_eye = eye.eye(t, wave["sum" + name], UI, centres[chosen], victim[chosen], thresholds[chosen])
         print(f"eye_{name}_height = {found_eye.height:.5f}")
         print(f"eye_{name}_width = {found_eye.width:.4f}")
-        print(f"eye_{name}_centre = {found_eye.centre:.4f}")
+        print(f"eye_{name}_left = {found_eye.left:.4f}")
+        print(f"eye_{name}_right = {found_eye.right:.4f}")
         print(f"eye_{name}_upper = {found_eye.upper:.5f}")
         print(f"eye_{name}_lower = {found_eye.lower:.5f}")
     return 0 if found.aligned and found.errors == 0 else 1

@@ -1,21 +1,17 @@
-"""Inner eye around each bit's selected threshold."""
+"""Inner eye at the slicer's sampling instants, against each bit's selected threshold."""
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
 
 
 @dataclass
 class Eye:
-    height: float       # V, at the best offset
-    upper: float        # V, lowest one above its threshold there
-    lower: float        # V, highest zero above its threshold there (negative when open)
-    width: float        # UI, open span around the best offset
-    centre: float       # UI, best offset from the nominal instants
-    left: float         # UI, offset of the left edge
-    right: float        # UI, offset of the right edge
-    offsets: np.ndarray  # UI, scan grid
-    opening: np.ndarray  # V, opening on the grid
+    height: float   # V, 2 min(upper, -lower)
+    upper: float    # V, lowest one minus its threshold
+    lower: float    # V, highest zero minus its threshold (negative when open)
+    width: float    # UI, span around the instants where both margins stay positive
+    left: float     # UI, offset of the left edge from the instants
+    right: float    # UI, offset of the right edge
 
 
 def speculative_thresholds(bits, h1, previous=0):
@@ -49,55 +45,53 @@ def _check(t, v, ui, instants, bits, thresholds):
     return t, v, instants, bits.astype(bool), thresholds
 
 
-def eye(t, v, ui, instants, bits, thresholds=0.0, span=1.5, steps=32):
-    """Inner eye of waveform (t, v) over the bits at INSTANTS.
+def closing(t, v, instant, threshold, sign, reach):
+    """First offset from INSTANT, towards REACH (signed), at which
+    sign (v - threshold) stops being positive; None if it stays positive.
+    The waveform is linear between its samples, so the edge is exact for it."""
+    end = instant + reach
+    low, high = sorted((instant, end))
+    inside = t[np.searchsorted(t, low, "right"):np.searchsorted(t, high, "left")]
+    times = np.concatenate(([instant], inside[::-1] if reach < 0 else inside, [end]))
+    margin = sign * (np.interp(times, t, v) - threshold)
+    shut = np.flatnonzero(margin <= 0)
+    if shut.size == 0:
+        return None
+    j = shut[0]
+    if j == 0:
+        return 0.0
+    a, b = margin[j - 1], margin[j]
+    return float(times[j - 1] + a / (a - b) * (times[j] - times[j - 1]) - instant)
 
-    At each offset the opening is the lowest one minus the highest zero, each
-    taken after subtracting that bit's own threshold. The scan covers SPAN UI
-    centred on the instants with STEPS points a UI; the best offset and both
-    edges are then refined on the interpolated waveform, so they do not sit
-    on the grid. A closed eye gives a negative height and zero width.
-    The height is a distance, so a common offset does not change it; UPPER
-    and LOWER show where the thresholds sit (upper > 0 > lower when they
-    lie inside the eye).
+
+def eye(t, v, ui, instants, bits, thresholds=0.0, span=1.5):
+    """Eye of waveform (t, v) read at INSTANTS, each bit against its own threshold.
+
+    The edges are searched over SPAN UI centred on the instants. A closed eye
+    gives a height of zero or less and zero width.
     """
     t, v, instants, ones, thresholds = _check(t, v, ui, instants, bits, thresholds)
     half = span * ui / 2
+    if not half > 0:
+        raise ValueError("span must be positive")
     if instants.min() - half < t[0] or instants.max() + half > t[-1]:
-        raise ValueError("the scan runs outside the waveform")
+        raise ValueError("the search runs outside the waveform")
 
-    def margins(offset):
-        relative = np.interp(instants + offset, t, v) - thresholds
-        return relative[ones].min(), relative[~ones].max()
-
-    def opening(offset):
-        upper, lower = margins(offset)
-        return upper - lower
-
-    count = max(int(round(span * steps)), 2)
-    grid = np.linspace(-half, half, count + 1)
-    values = np.array([opening(x) for x in grid])
-
-    best = int(np.argmax(values))
-    centre, height = grid[best], values[best]
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, count)]
-    refined = minimize_scalar(lambda x: -opening(x), bounds=(low, high), method="bounded",
-                              options={"xatol": ui * 1e-6})
-    if -refined.fun > height:
-        centre, height = refined.x, -refined.fun
-
+    sign = np.where(ones, 1.0, -1.0)
+    margin = sign * (np.interp(instants, t, v) - thresholds)
+    upper, lower = margin[ones].min(), -margin[~ones].min()
+    height = 2 * min(upper, -lower)
     if height <= 0:
-        left = right = centre
-    else:
-        closed = values <= 0
-        below = np.flatnonzero(closed & (grid < centre))
-        above = np.flatnonzero(closed & (grid > centre))
-        if below.size == 0 or above.size == 0:
-            raise ValueError("the eye is still open at the end of the scan; widen span")
-        j, k = below[-1], above[0]
-        tolerance = ui * 1e-9
-        left = brentq(opening, grid[j], min(grid[j + 1], centre), xtol=tolerance)
-        right = brentq(opening, max(grid[k - 1], centre), grid[k], xtol=tolerance)
-    upper, lower = margins(centre)
-    return Eye(height=float(height), upper=float(upper), lower=float(lower), width=float((right - left) / ui), centre=float(centre / ui),
-               left=float(left / ui), right=float(right / ui), offsets=grid / ui, opening=values)
+        return Eye(float(height), float(upper), float(lower), 0.0, 0.0, 0.0)
+
+    edges = {}
+    for side in (-1, 1):
+        found = [closing(t, v, x, level, s, side * half)
+                 for x, level, s in zip(instants, thresholds, sign)]
+        found = [abs(x) for x in found if x is not None]
+        if not found:
+            raise ValueError("the eye is still open at the end of the search; widen span")
+        edges[side] = side * min(found)
+    return Eye(height=float(height), upper=float(upper), lower=float(lower),
+               width=float((edges[1] - edges[-1]) / ui), left=float(edges[-1] / ui),
+               right=float(edges[1] / ui))
