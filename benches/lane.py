@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from korspec import bits as bitcheck  # noqa: E402
-from korspec import energy, eye, prbs, pwl, spice  # noqa: E402
+from korspec import energy, eye, fit, prbs, pwl, spice  # noqa: E402
 
 UI = 62.5e-12
 RATE = 1 / UI
@@ -29,6 +29,7 @@ LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch"
 PRBS_SEED = 0x5A          # victim PRBS7 start state
 AGGRESSOR_ORDER = 9       # aggressor runs PRBS9 from its own seed
 AGGRESSOR_SEED = 0x1C3
+AGGRESSOR_DELAY = 0.0     # aggressor's transmitter edges after the victim's
 START = 1e-9            # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 32          # bias, dividers and AC coupling settle before the compared bits
@@ -149,7 +150,7 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
 
     # transmitter, transmit pads and AC coupling, channel, aggressor far end
     lines.append(nrz_source("tx", "tx_p", "tx_n", victim, START))
-    lines.append(nrz_source("ag", "ag_p", "ag_n", aggressor, START))
+    lines.append(nrz_source("ag", "ag_p", "ag_n", aggressor, START + AGGRESSOR_DELAY))
     lines.append("Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside")
     lines.append("Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel")
     lines.append("Xag agr_p agr_n 0 farterm")
@@ -243,12 +244,35 @@ def probe_list():
     return names
 
 
-def compare_branch(line0_sent, branch):
-    """The carried branch's eight outputs against line 0's sent bits, at every word
-    boundary; the fewest errors wins."""
+LINE_BIT = 8 * UI          # one bit of a 2 Gb/s line
+# A word's latest bit leaves line 0 about BRANCH_LATENCY before the rising ck250 that
+# puts the word out: the first 1:2 takes it mid-bit on the rising ck1, the second on
+# the rising ck500 0.3 to 0.7 ns later, and ck250 rises 1.3 to 1.7 ns after that.
+# The word boundary, which the dividers' start state sets, is free within half a word
+# either way.
+BRANCH_LATENCY = 2.5e-9
+
+
+def branch_start(launches, edge):
+    """Index in LAUNCHES (line 0's launch edges) of the earliest bit that can open
+    the word put out at EDGE."""
+    centre = edge - BRANCH_LATENCY
+    latest = np.flatnonzero((launches > centre - 4 * LINE_BIT) & (launches <= centre + 4 * LINE_BIT))
+    if latest.size != 8 or (np.diff(latest) != 1).any():
+        raise LaneError(f"{latest.size} line 0 launches in the word window before the "
+                        f"250 MHz edge at {edge * 1e9:.2f} ns (expected 8)")
+    return int(latest[0]) - 7
+
+
+def compare_branch(line0_sent, branch, first):
+    """The carried branch's eight outputs against line 0's sent bits: q0 of the
+    first word is line0_sent[first + r], only the word boundary r (0 to 7) free."""
     words = min(q.size for q in branch)
-    window = max(line0_sent.size - 8 * words + 1, 1)
-    return bitcheck.compare(line0_sent, branch, stride=8, order=BRANCH_ORDER, window=window)
+    if first < 0 or first + 7 + 8 * words > len(line0_sent):
+        raise LaneError(f"the branch's {words} words from line 0 bit {first} fall outside "
+                        f"the {len(line0_sent)} bits sent on line 0")
+    return bitcheck.compare(line0_sent[first:first + 7 + 8 * words], branch, stride=8,
+                            order=BRANCH_ORDER, window=8, rotate=False)
 
 
 def termination_code(cfg, folder):
@@ -310,6 +334,146 @@ def choose_codes(cursor, term):
                 thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
 
 
+# aperture: one slicer under test behind the clock buffer, data steps swept against
+# its closing edge (design review P3)
+STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
+STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
+SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
+STEP_LEAD = 4             # clock periods before the first step
+COARSE_OFFSETS = np.arange(-30, 71, 5) * 1e-12
+FINE_STEPS = np.repeat(np.arange(-5, 6) * 1e-12, 2)
+
+
+def step_points(closing, offsets, edge, swing):
+    """One side of the data: a step at each closing edge plus its offset, rising
+    first, then alternating."""
+    times, values, level = [0.0], [-swing], -swing
+    for edge_at in np.asarray(closing) + np.asarray(offsets):
+        times += [edge_at - edge / 2, edge_at + edge / 2]
+        values += [level, -level]
+        level = -level
+    return np.column_stack((times, values))
+
+
+def aperture_deck(cfg, offsets, wrfile):
+    """Deck of the aperture sweep, and the source clock's closing edges."""
+    period = 2 * UI
+    cycles = STEP_LEAD + len(offsets) + 1
+    closing = CK_START + UI + period * (STEP_LEAD + np.arange(len(offsets)))
+    clock = pwl.nrz([1, 0] * cycles, UI, 20e-12, 0.4, -0.4, start=CK_START, initial=0.0)
+    data = step_points(closing, offsets, STEP_EDGE, STEP_SWING)
+    lines = ["* korspec aperture: one slicer behind the clock buffer, loaded as in the slice",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+
+    # clock as in the lane
+    lines.append(pwl.source_line("Vckp", "ck_ep", "0", clock))
+    lines.append(pwl.source_line("Vckn", "ck_en", "0", np.column_stack([clock[:, 0], -clock[:, 1]])))
+    lines += ["Rckp ck_ep ck_op 50", "Rckn ck_en ck_on 50", "Cckp ck_op ck8p 10p",
+              "Cckn ck_on ck8n 10p", "XCK ck8p ck8n cksp cksn vbn vcc 0 clkbuf"]
+
+    # data from the summer's common mode through its load
+    lines.append("Vcm dcm vcc -0.3")
+    lines.append(pwl.source_line("Vdp", "dsp", "dcm", data))
+    lines.append(pwl.source_line("Vdn", "dsn", "dcm", np.column_stack([data[:, 0], -data[:, 1]])))
+    lines += [f"Rdp dsp dp {SUMMER_LOAD}", f"Rdn dsn dn {SUMMER_LOAD}"]
+    lines += ["* wire est", "Cdp dp 0 10f", "Cdn dn 0 10f"]
+
+    # slicer under test at threshold code 0, into its mux
+    lines.append("XS dp dn cksp cksn qp qn 0 0 0 0 0 0 0 0 0 0 vbn vcc vdd 0 slicer")
+    lines += ["Vhi hi vcc 0", "Vlo lo vcc -0.3", "Vselp selp vcc -0.9", "Vseln seln vcc -1.2",
+              "XMX qp qn hi lo selp seln mp mn vbn vcc 0 h1mux itail=1.2m"]
+
+    # the buffer's other clock loads in the slice: five slicer latches, three retime
+    # latches, each the way round that the slice clocks it
+    loads = [("cksp", "cksn", "1.5m")] * 2 + [("cksn", "cksp", "1.5m")] * 3 \
+        + [("cksp", "cksn", "1.2m")] + [("cksn", "cksp", "1.2m")] * 2
+    for k, (plus, minus, tail) in enumerate(loads):
+        lines.append(f"XL{k} hi lo {plus} {minus} lq{k}p lq{k}n vbn vcc 0 cml_latch itail={tail}")
+
+    tstop = CK_START + cycles * period
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
+    lines += [".control", "set wr_singlescale\nset wr_vecnames\noption numdgt=7",
+              f"tran 1p {tstop:.4e} 0 2p", f"wrdata {wrfile} " + " ".join(APERTURE_PROBES),
+              ".endc", ".end", ""]
+    return "\n".join(lines), closing
+
+
+APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
+
+
+def aperture_trials(t, data, clock, decision):
+    """At each closing edge with a data crossing within half a UI: the crossing's
+    offset from the clock's, its direction, and whether the latch took the new value,
+    read at the end of its hold."""
+    closing = crossings(t, clock, rising=False)
+    opening = crossings(t, clock, rising=True)
+    edges = np.concatenate([crossings(t, data, True), crossings(t, data, False)])
+    rising = np.arange(edges.size) < crossings(t, data, True).size
+    offsets, directions, taken = [], [], []
+    for edge in closing:
+        near = np.flatnonzero(np.abs(edges - edge) < UI / 2)
+        later = opening[opening > edge]
+        if near.size == 0 or later.size == 0:
+            continue
+        if near.size > 1:
+            raise LaneError(f"{near.size} data crossings at the closing edge at {edge * 1e9:.3f} ns")
+        j = near[0]
+        held = np.interp(later[0] - 3e-12, t, decision)
+        offsets.append(edges[j] - edge)
+        directions.append(rising[j])
+        taken.append((held > 0) == rising[j])
+    return np.array(offsets), np.array(directions, bool), np.array(taken, bool)
+
+
+def sampling_offset(offsets, took_new):
+    """Data crossing offset at which the latch turns from the new value (crossing
+    early) to the old (crossing late), and the bracket around it."""
+    offsets = np.asarray(offsets, dtype=float)
+    took_new = np.asarray(took_new, dtype=bool)
+    if offsets.size == 0 or offsets.shape != took_new.shape:
+        raise LaneError("no aperture trials")
+    if took_new.all() or not took_new.any():
+        raise LaneError(f"the latch took {'the new' if took_new.all() else 'the old'} value "
+                        f"at every offset from {offsets.min() * 1e12:.1f} to "
+                        f"{offsets.max() * 1e12:.1f} ps")
+    latest_new, earliest_old = offsets[took_new].max(), offsets[~took_new].min()
+    if latest_new > earliest_old:
+        raise LaneError(f"the latch took the new value at {latest_new * 1e12:.1f} ps but the "
+                        f"old at {earliest_old * 1e12:.1f} ps")
+    return (latest_new + earliest_old) / 2, earliest_old - latest_new
+
+
+def aperture_run(cfg, folder, offsets, name):
+    text, closing = aperture_deck(cfg, offsets, f"{name}.txt")
+    spice.run(text, folder, f"{name}.sp")
+    w = spice.read_wrdata(folder / f"{name}.txt", APERTURE_PROBES)
+    t = w["time"]
+    clock = w["v(cksp)"] - w["v(cksn)"]
+    trials = aperture_trials(t, w["v(dp)"] - w["v(dn)"], clock, w["v(qp)"] - w["v(qn)"])
+    if trials[0].size != len(offsets):
+        raise LaneError(f"{name}: {trials[0].size} trials read for {len(offsets)} steps")
+    edges = crossings(t, clock, rising=False)
+    delay = np.mean([edges[np.argmin(np.abs(edges - c))] - c for c in closing])
+    return trials, float(delay)
+
+
+def measure_aperture(cfg, folder):
+    """Offset from the slicer clock's closing zero crossing to the instant at which
+    the slicer samples its input: a coarse sweep, then 1 ps steps around it, rising
+    and falling steps at each offset."""
+    folder = Path(folder) / "aperture"
+    (offsets, rising, new), delay = aperture_run(cfg, folder, COARSE_OFFSETS, "coarse")
+    centre = np.mean([sampling_offset(offsets[rising == r], new[rising == r])[0]
+                      for r in (True, False)])
+    (offsets, rising, new), _ = aperture_run(cfg, folder, centre + delay + FINE_STEPS, "fine")
+    found = {r: sampling_offset(offsets[rising == r], new[rising == r]) for r in (True, False)}
+    return dict(aperture=float(np.mean([found[r][0] for r in found])), rising=found[True][0],
+                falling=found[False][0], bracket=max(found[r][1] for r in found),
+                buffer_delay=delay)
+
+
 def eye_plot(path, t, traces, corner):
     """Folded eye of each summer around its selected thresholds; TRACES maps a title
     to (waveform, instants, thresholds)."""
@@ -326,7 +490,7 @@ def eye_plot(path, t, traces, corner):
         axis.axvline(0, color="grey", linewidth=0.5)
         axis.axhline(0, color="grey", linewidth=0.5)
         axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time from sampling edge (UI)")
+        axis.set_xlabel("time from sampling instant (UI)")
     np.atleast_1d(axes)[0].set_ylabel("summer output - selected threshold (mV)")
     fig.suptitle(f"korspec lane, {corner} corner, transistors (schematic)", fontsize=9)
     fig.tight_layout()
@@ -334,8 +498,9 @@ def eye_plot(path, t, traces, corner):
     plt.close(fig)
 
 
-def analyse(cfg, folder, w, victim, codes, latency, tstop):
-    """Bits, eyes, timing and energy from the PRBS run's waveforms."""
+def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
+    """Bits, eyes, residual ISI, timing and energy from the PRBS run's waveforms;
+    the slicers sample APERTURE after their clock's closing zero crossing."""
     total = victim.size
     folder = Path(folder)
     t = w["time"]
@@ -344,7 +509,8 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
 
     # the eight HBT demultiplexer lines, sampled mid-bit after the 2 GHz launch edge
     launches = crossings(t, diff(w, *PROBES["ck2"]), rising=True)
-    instants = launches[(launches > first) & (launches + 0.5e-9 < last)] + 0.25e-9
+    used = np.flatnonzero((launches > first) & (launches + 0.5e-9 < last))
+    instants = launches[used] + 0.25e-9
     if instants.size < 4:
         raise LaneError(f"only {instants.size} 2 GHz launch edges in the run")
     lines = [bitcheck.sample(t, w[f"v(xrx.{l}p)"] - w[f"v(xrx.{l}n)"], instants) for l in LINES]
@@ -374,9 +540,12 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
     ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
     cm_instants = ck250[(ck250 > first + WORD_AFTER) & (ck250 + 2.1e-9 < last)] + 2e-9
     if cm_instants.size >= 2:
+        # line 0's sample k, launched at launches[used[0] + k], is line0_sent[base + k]
         line0_sent = victim[line0::8]
+        base = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) // 8
+        start = base + branch_start(launches, cm_instants[0] - 2e-9) - used[0]
         branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
-        cmos = compare_branch(line0_sent, branch)
+        cmos = compare_branch(line0_sent, branch, start)
         print(f"cmos_errors = {cmos.errors}")
         print(f"cmos_bits = {cmos.bits}")
         print(f"cmos_words = {cm_instants.size}")
@@ -403,28 +572,54 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
     print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
     print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
 
-    # inner eyes around the selected thresholds, both summers (R9, R10)
-    eyes, traces = {}, {}
+    # eyes at the slicers' sampling instants, their clock's closing edge plus the
+    # aperture, against the selected +-h1 and against zero, both summers (R9, R10)
+    eyes, zero_eyes, traces, samples = {}, {}, {}, {}
     ck = diff(w, *PROBES["cks"])
     for phase, rising in (("se", False), ("so", True)):
         edges = crossings(t, ck, rising=rising)
         edges = edges[(edges > first) & (edges < last - UI)]
         index = np.rint((edges - START - latency) / UI).astype(int)
         keep = (index >= 1) & (index < total)
-        edges, index = edges[keep], index[keep]
+        sampled, index = edges[keep] + aperture, index[keep]
         plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
         minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
         thresholds = np.where(victim[index - 1] == 1, plus, minus)
-        eyes[phase] = eye.eye(t, diff(w, *PROBES[phase]), UI, edges, victim[index], thresholds)
-        e = eyes[phase]
-        traces[f"summer {phase[1].upper()}"] = (diff(w, *PROBES[phase]), edges, thresholds)
-        print(f"eye_mv_{phase[1]} = {e.height * 1e3:.1f}")
-        print(f"eye_ui_{phase[1]} = {e.width:.3f}")
-        print(f"eye_margin_mv_{phase[1]} = {min(e.upper, -e.lower) * 1e3:.1f}")
+        summer = diff(w, *PROBES[phase])
+        eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index], thresholds)
+        zero_eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index])
+        samples[phase] = (np.interp(sampled, t, summer), index)
+        traces[f"summer {phase[1].upper()}"] = (summer, sampled, thresholds)
+        name = phase[1]
+        e, z = eyes[phase], zero_eyes[phase]
+        print(f"eye_mv_{name} = {e.height * 1e3:.1f}")
+        print(f"eye_ui_{name} = {e.width:.3f}")
+        print(f"eye_edges_ui_{name} = {e.left:.3f} {e.right:.3f}")
+        print(f"eye_upper_mv_{name} = {e.upper * 1e3:.1f}")
+        print(f"eye_lower_mv_{name} = {e.lower * 1e3:.1f}")
+        print(f"eye_zero_mv_{name} = {z.height * 1e3:.1f}")
+        print(f"eye_zero_ui_{name} = {z.width:.3f}")
     eye_plot(folder / "eye.png", t, traces, cfg["corner"])
     print(f"eye plot: {folder / 'eye.png'}")
     print(f"eye_mv = {min(e.height for e in eyes.values()) * 1e3:.1f}")
     print(f"eye_ui = {min(e.width for e in eyes.values()):.3f}")
+    print(f"eye_zero_mv = {min(e.height for e in zero_eyes.values()) * 1e3:.1f}")
+    print(f"eye_zero_ui = {min(e.width for e in zero_eyes.values()):.3f}")
+
+    # residual ISI with the taps on: least squares over each summer's samples at
+    # the sampling instants, victim and aggressor lags (design review L12, L13)
+    print(f"aggressor_delay_ps = {AGGRESSOR_DELAY * 1e12:.1f}")
+    for phase, (y, index) in samples.items():
+        name = phase[1]
+        found = fit.pulses(y, index, victim, aggressor, pre=1, post=8)
+        for k, value in found.victim.items():
+            print(f"isi_{name}_{'hpre' if k == -1 else f'h{k}'}_mv = {value * 1e3:.2f}")
+        worst = max(found.aggressor, key=lambda k: abs(found.aggressor[k]))
+        print(f"isi_{name}_xtalk_mv = {found.aggressor[worst] * 1e3:.2f}")
+        print(f"isi_{name}_xtalk_lag = {worst}")
+        print(f"isi_{name}_offset_mv = {found.offset * 1e3:.2f}")
+        print(f"isi_{name}_rms_mv = {found.residual * 1e3:.2f}")
+        print(f"isi_{name}_samples = {found.samples}")
 
     # energy by block group (design review R5); the tree counts nine carried branches
     currents = {name: w[f"i(v{name})"] for name in SUPPLIES}
@@ -472,6 +667,13 @@ def main():
     print(f"data_latency_ps = {pulse['latency'] * 1e12:.1f}")
     print(f"ck_phase_ps = {ck_delay * 1e12:.1f}")
 
+    # where the slicers sample, from their clock's closing edge
+    aperture = measure_aperture(cfg, folder)
+    print(f"aperture_ps = {aperture['aperture'] * 1e12:.2f}")
+    print(f"aperture_rising_ps = {aperture['rising'] * 1e12:.2f}")
+    print(f"aperture_falling_ps = {aperture['falling'] * 1e12:.2f}")
+    print(f"aperture_bracket_ps = {aperture['bracket'] * 1e12:.2f}")
+
     # the PRBS7 run, aggressor switching
     total = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
     victim = prbs.prbs7(total, seed=PRBS_SEED)
@@ -482,7 +684,8 @@ def main():
                 start_codes=zero)
     spice.run(text, folder, "lane.sp")
     w = spice.read_wrdata(folder / "lane.txt", names)
-    analyse(cfg, folder, w, victim, codes, pulse["latency"], tstop)
+    analyse(cfg, folder, w, victim, aggressor, codes, pulse["latency"], tstop,
+            aperture["aperture"])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
     print(f"cpu_s_per_bit = {cpu / (total + 40):.2f}")

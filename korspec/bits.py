@@ -44,12 +44,13 @@ def _as_bits(array, name):
     return array.astype(np.uint8)
 
 
-def compare(sent, lines, stride=1, order=None, window=None, max_error_ratio=0.05):
+def compare(sent, lines, stride=1, order=None, window=None, max_error_ratio=0.05, rotate=True):
     """Align received LINES with SENT and count errors.
 
     Line j's i-th bit is taken as sent[start + p_j + stride*i], with the line
     positions p_j = (order[j] + rotation) % stride: the order is fixed by
     design and the rotation is free because dividers start in any state.
+    With ROTATE false the positions are the order itself.
     Every start in range(window) and every rotation is tried on the same
     number of bits; the fewest errors wins. A best fit with more than
     max_error_ratio of the bits wrong is reported as not aligned, with
@@ -81,7 +82,7 @@ def compare(sent, lines, stride=1, order=None, window=None, max_error_ratio=0.05
     if bits == 0:
         raise ValueError("sent is too short for this window")
 
-    rotations = range(stride) if len(lines) > 1 else range(1)
+    rotations = range(stride) if rotate and len(lines) > 1 else range(1)
     best = None
     for rotation in rotations:
         positions = (order + rotation) % stride

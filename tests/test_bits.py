@@ -111,3 +111,11 @@ def test_same_count_for_every_candidate():
 def test_compare_rejects(kwargs):
     with pytest.raises(ValueError):
         compare(**kwargs)
+
+
+def test_fixed_order_takes_no_rotation():
+    lines = demux(17, 3)
+    found = compare(SENT, lines, stride=8, order=ORDER, window=127, rotate=False)
+    assert not found.aligned
+    found = compare(SENT, demux(17, 0), stride=8, order=ORDER, window=127, rotate=False)
+    assert found.aligned and found.errors == 0 and (found.start, found.rotation) == (17, 0)

@@ -90,25 +90,131 @@ def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
         lane.settings()
 
 
-def branch_words(line0_sent, start, words):
+VICTIM = lane.prbs.prbs7(336, seed=lane.PRBS_SEED)
+LINE0 = 5
+
+
+def branch_words(sent, start, words):
     """What the carried CMOS branch would put out: q_j takes place j of each
-    eight-bit group of line 0, from START on."""
-    return [np.array([line0_sent[start + j + 8 * k] for k in range(words)], dtype=np.uint8)
+    eight-bit group of SENT, from START on."""
+    return [np.array([sent[start + j + 8 * k] for k in range(words)], dtype=np.uint8)
             for j in range(8)]
 
 
-@pytest.mark.parametrize("start", [0, 3, 9, 16])
-def test_branch_compare_finds_the_word_boundary(start):
-    rng = np.random.default_rng(7)
-    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
-    result = lane.compare_branch(line0_sent, branch_words(line0_sent, start, 3))
+@pytest.mark.parametrize("boundary", range(8))
+def test_branch_passes_at_every_word_boundary(boundary):
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + boundary, 3), 4)
     assert result.aligned and result.errors == 0 and result.bits == 24
+    assert result.start == boundary
 
 
-def test_branch_compare_counts_a_wrong_bit():
-    rng = np.random.default_rng(8)
-    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
-    branch = branch_words(line0_sent, 4, 3)
+def test_branch_a_word_late_fails():
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + 8, 3), 4)
+    assert result.errors > 0
+
+
+def test_branch_counts_a_wrong_bit():
+    line0_sent = VICTIM[LINE0::8]
+    branch = branch_words(line0_sent, 6, 3)
     branch[5][1] ^= 1
-    result = lane.compare_branch(line0_sent, branch)
-    assert result.best_errors == 1 and result.bits == 24
+    result = lane.compare_branch(line0_sent, branch, 4)
+    assert result.errors == 1 and result.bits == 24
+
+
+@pytest.mark.parametrize("output", range(8))
+@pytest.mark.parametrize("level", [0, 1])
+def test_branch_stuck_output_fails(output, level):
+    line0_sent = VICTIM[LINE0::8]
+    branch = branch_words(line0_sent, 3, 4)
+    assert 0 < branch[output].sum() < branch[output].size
+    branch[output][:] = level
+    assert lane.compare_branch(line0_sent, branch, 2).errors > 0
+
+
+@pytest.mark.parametrize("position", range(1, 8))
+def test_branch_on_another_line_fails(position):
+    # every eighth bit of PRBS7 is PRBS7 again, 16 x position bits later (mod 127),
+    # so a free latency would take another line for line 0
+    long = lane.prbs.prbs7(16 * 127, seed=lane.PRBS_SEED)
+    shift = 16 * position % 127
+    assert (long[LINE0 + position::8][:127] == long[LINE0::8][shift:shift + 127]).all()
+    line0_sent = VICTIM[LINE0::8]
+    other = VICTIM[LINE0 + position::8]
+    result = lane.compare_branch(line0_sent, branch_words(other, 6, 3), 4)
+    assert result.errors > 0
+
+
+def test_branch_refuses_words_outside_the_sent_bits():
+    line0_sent = VICTIM[LINE0::8]
+    with pytest.raises(lane.LaneError):
+        lane.compare_branch(line0_sent, branch_words(line0_sent, 0, 3), -1)
+    with pytest.raises(lane.LaneError):
+        lane.compare_branch(line0_sent[:30], branch_words(line0_sent, 6, 3), 4)
+    branch = branch_words(line0_sent, 6, 3)
+    branch[2][0] = 2
+    with pytest.raises(ValueError):
+        lane.compare_branch(line0_sent, branch, 4)
+
+
+def test_branch_start_from_the_latency():
+    launches = 0.1e-9 + lane.LINE_BIT * np.arange(40)
+    # latest bit launched within 2.5 ns +- 2 ns before 10.3 ns: launches 12 to 19
+    assert lane.branch_start(launches, 10.3e-9) == 5
+    assert lane.branch_start(launches, 10.8e-9) == 6
+    with pytest.raises(lane.LaneError):
+        lane.branch_start(np.delete(launches, 15), 10.3e-9)
+
+
+CLOSING = 0.3e-9 + 125e-12 * np.arange(1, 31)
+
+
+def ideal_latch(t, data, delay):
+    """Ideal latch: samples DATA at each closing edge plus DELAY and holds it
+    until the next."""
+    last = np.searchsorted(CLOSING + delay, t, side="right") - 1
+    held = np.interp(CLOSING + delay, t, data)
+    return np.where(last >= 0, np.sign(held[np.clip(last, 0, None)]), 1.0)
+
+
+def sweep(delay, sign=1.0):
+    t = np.arange(0, 4.2e-9, 0.5e-12)
+    clock = np.cos(2 * np.pi * (t - CLOSING[0]) / 125e-12 + np.pi / 2)
+    offsets = np.repeat(np.arange(-7, 8) * 1e-12, 2)
+    data = lane.step_points(CLOSING, offsets, 25e-12, 0.12)
+    data = np.interp(t, data[:, 0], data[:, 1])
+    return lane.aperture_trials(t, data, clock, sign * ideal_latch(t, data, delay))
+
+
+@pytest.mark.parametrize("delay", [3.3e-12, -2.6e-12])
+def test_aperture_of_an_ideal_latch(delay):
+    offsets, rising, new = sweep(delay)
+    assert offsets.size == 30 and rising.sum() == 15
+    for direction in (True, False):
+        found, bracket = lane.sampling_offset(offsets[rising == direction], new[rising == direction])
+        assert abs(found - delay) <= bracket / 2 + 1e-15 and bracket == pytest.approx(1e-12, abs=1e-14)
+
+
+def test_aperture_of_a_swapped_output_fails():
+    offsets, rising, new = sweep(3.3e-12, sign=-1.0)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_offset(offsets[rising], new[rising])
+
+
+@pytest.mark.parametrize("took_new, message", [
+    ([True] * 6, "new value at every"),
+    ([False] * 6, "old value at every"),
+    ([True, True, False, True, False, False], "took the new value at"),
+])
+def test_sampling_offset_refuses(took_new, message):
+    with pytest.raises(lane.LaneError, match=message):
+        lane.sampling_offset(np.arange(6) * 1e-12, took_new)
+
+
+def test_sampling_offset_in_any_order():
+    offsets = np.array([4.0, -2.0, 1.0, 3.0, -1.0]) * 1e-12
+    found, bracket = lane.sampling_offset(offsets, offsets < 2e-12)
+    assert found == pytest.approx(2e-12) and bracket == pytest.approx(2e-12)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_offset([], [])
