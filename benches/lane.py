@@ -191,8 +191,8 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
             conn.append(port)
     lines.append("Xrx " + " ".join(conn) + " rx_slice")
 
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
-                 "gminfactor=100")
+    # no rshunt here: with it this deck's operating point fails at typ
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 gminfactor=100")
     # rshunt: the summer's DAC gate nodes stall the operating point without it.
     # gminfactor: gmin stepping in steps of 100 rather than 10 steps over the fold that
     # the latches' self-heating makes at slow (notes/lane-op-convergence.md); with it the
@@ -339,9 +339,10 @@ def choose_codes(cursor, term):
 STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
 STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
 SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
-STEP_LEAD = 4             # clock periods before the first step
-COARSE_OFFSETS = np.arange(-30, 71, 5) * 1e-12
-FINE_STEPS = np.repeat(np.arange(-5, 6) * 1e-12, 2)
+STEP_LEAD = 2             # clock periods before the first step
+COARSE_OFFSETS = np.arange(-25, 46, 5) * 1e-12
+FINE_STEPS = np.repeat(np.arange(-4, 5) * 1e-12, 2)
+APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
 
 
 def step_points(closing, offsets, edge, swing):
@@ -393,38 +394,39 @@ def aperture_deck(cfg, offsets, wrfile):
         lines.append(f"XL{k} hi lo {plus} {minus} lq{k}p lq{k}n vbn vcc 0 cml_latch itail={tail}")
 
     tstop = CK_START + cycles * period
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
+    # no rshunt here: with it this deck's operating point fails at typ
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 gminfactor=100")
     lines += [".control", "set wr_singlescale\nset wr_vecnames\noption numdgt=7",
               f"tran 1p {tstop:.4e} 0 2p", f"wrdata {wrfile} " + " ".join(APERTURE_PROBES),
               ".endc", ".end", ""]
     return "\n".join(lines), closing
 
 
-APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
-
-
 def aperture_trials(t, data, clock, decision):
-    """At each closing edge with a data crossing within half a UI: the crossing's
-    offset from the clock's, its direction, and whether the latch took the new value,
-    read at the end of its hold."""
+    """For each data crossing: its offset from the nearest closing edge, its
+    direction, and whether the latch took the new value, read at the end of its hold."""
     closing = crossings(t, clock, rising=False)
     opening = crossings(t, clock, rising=True)
-    edges = np.concatenate([crossings(t, data, True), crossings(t, data, False)])
-    rising = np.arange(edges.size) < crossings(t, data, True).size
-    offsets, directions, taken = [], [], []
-    for edge in closing:
-        near = np.flatnonzero(np.abs(edges - edge) < UI / 2)
-        later = opening[opening > edge]
-        if near.size == 0 or later.size == 0:
-            continue
-        if near.size > 1:
-            raise LaneError(f"{near.size} data crossings at the closing edge at {edge * 1e9:.3f} ns")
-        j = near[0]
+    rises = crossings(t, data, True)
+    edges = np.concatenate([rises, crossings(t, data, False)])
+    rising = np.arange(edges.size) < rises.size
+    order = np.argsort(edges)
+    edges, rising = edges[order], rising[order]
+    offsets, taken, used = [], [], set()
+    for edge, up in zip(edges, rising):
+        nearest = int(np.argmin(np.abs(closing - edge))) if closing.size else -1
+        later = opening[opening > closing[nearest]] if nearest >= 0 else opening[:0]
+        if nearest < 0 or abs(edge - closing[nearest]) >= UI or later.size == 0:
+            raise LaneError(f"the data crossing at {edge * 1e9:.4f} ns has no closing edge "
+                            "within a UI, or no hold after it")
+        if nearest in used:
+            raise LaneError(f"two data crossings at the closing edge at "
+                            f"{closing[nearest] * 1e9:.4f} ns")
+        used.add(nearest)
         held = np.interp(later[0] - 3e-12, t, decision)
-        offsets.append(edges[j] - edge)
-        directions.append(rising[j])
-        taken.append((held > 0) == rising[j])
-    return np.array(offsets), np.array(directions, bool), np.array(taken, bool)
+        offsets.append(edge - closing[nearest])
+        taken.append((held > 0) == up)
+    return np.array(offsets), rising, np.array(taken, bool)
 
 
 def sampling_offset(offsets, took_new):
@@ -586,8 +588,11 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
         minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
         thresholds = np.where(victim[index - 1] == 1, plus, minus)
         summer = diff(w, *PROBES[phase])
-        eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index], thresholds)
-        zero_eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index])
+        try:
+            eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index], thresholds)
+            zero_eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index])
+        except ValueError as exc:
+            raise LaneError(f"eye of summer {phase[1].upper()}: {exc}") from exc
         samples[phase] = (np.interp(sampled, t, summer), index)
         traces[f"summer {phase[1].upper()}"] = (summer, sampled, thresholds)
         name = phase[1]
@@ -611,7 +616,10 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     print(f"aggressor_delay_ps = {AGGRESSOR_DELAY * 1e12:.1f}")
     for phase, (y, index) in samples.items():
         name = phase[1]
-        found = fit.pulses(y, index, victim, aggressor, pre=1, post=8)
+        try:
+            found = fit.pulses(y, index, victim, aggressor, pre=1, post=8)
+        except ValueError as exc:
+            raise LaneError(f"residual ISI of summer {name.upper()}: {exc}") from exc
         for k, value in found.victim.items():
             print(f"isi_{name}_{'hpre' if k == -1 else f'h{k}'}_mv = {value * 1e3:.2f}")
         worst = max(found.aggressor, key=lambda k: abs(found.aggressor[k]))

@@ -64,7 +64,7 @@ def closing(t, v, instant, threshold, sign, reach):
     return float(times[j - 1] + a / (a - b) * (times[j] - times[j - 1]) - instant)
 
 
-def eye(t, v, ui, instants, bits, thresholds=0.0, span=1.5):
+def eye(t, v, ui, instants, bits, thresholds=0.0, span=2.5):
     """Eye of waveform (t, v) read at INSTANTS, each bit against its own threshold.
 
     The edges are searched over SPAN UI centred on the instants. A closed eye

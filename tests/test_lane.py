@@ -218,3 +218,14 @@ def test_sampling_offset_in_any_order():
     assert found == pytest.approx(2e-12) and bracket == pytest.approx(2e-12)
     with pytest.raises(lane.LaneError):
         lane.sampling_offset([], [])
+
+
+def test_aperture_trials_refuse_a_glitch_or_a_dead_clock():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    clock = np.cos(2 * np.pi * (t - CLOSING[0]) / 125e-12 + np.pi / 2)
+    data = np.where((t > CLOSING[1]) & (t < CLOSING[1] + 2e-12), 0.1, -0.1)
+    decision = np.ones_like(t)
+    with pytest.raises(lane.LaneError, match="two data crossings"):
+        lane.aperture_trials(t, data, clock, decision)
+    with pytest.raises(lane.LaneError, match="no closing edge"):
+        lane.aperture_trials(t, np.where(t > CLOSING[1], 0.1, -0.1), np.ones_like(t), decision)
