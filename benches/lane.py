@@ -463,8 +463,8 @@ def aperture_run(cfg, folder, offsets, name):
 
 def measure_aperture(cfg, folder):
     """Offset from the slicer clock's closing zero crossing to the instant at which
-    the slicer samples its input: a coarse sweep, then 1 ps steps around it, rising
-    and falling steps at each offset."""
+    the slicer samples its input: a coarse sweep, then 1 ps steps around it with a
+    rising and a falling step at each offset."""
     folder = Path(folder) / "aperture"
     (offsets, rising, new), delay = aperture_run(cfg, folder, COARSE_OFFSETS, "coarse")
     centre = np.mean([sampling_offset(offsets[rising == r], new[rising == r])[0]
@@ -500,10 +500,36 @@ def eye_plot(path, t, traces, corner):
     plt.close(fig)
 
 
+def summer_eyes(t, w, victim, codes, latency, aperture, first, last):
+    """Each summer's eye at its slicers' sampling instants (their clock's closing
+    edge plus APERTURE), against the threshold the mux selects and against zero,
+    and the summer's value at each instant with its bit index."""
+    found = {}
+    ck = diff(w, *PROBES["cks"])
+    for phase, rising in (("se", False), ("so", True)):
+        edges = crossings(t, ck, rising=rising)
+        edges = edges[(edges > first) & (edges < last - UI)]
+        index = np.rint((edges - START - latency) / UI).astype(int)
+        keep = (index >= 1) & (index < victim.size)
+        sampled, index = edges[keep] + aperture, index[keep]
+        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
+        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
+        thresholds = np.where(victim[index - 1] == 1, plus, minus)
+        summer = diff(w, *PROBES[phase])
+        try:
+            selected = eye.eye(t, summer, UI, sampled, victim[index], thresholds)
+            zero = eye.eye(t, summer, UI, sampled, victim[index])
+        except ValueError as exc:
+            raise LaneError(f"eye of summer {phase[1].upper()}: {exc}") from exc
+        found[phase] = dict(eye=selected, zero=zero,
+                            samples=(np.interp(sampled, t, summer), index),
+                            trace=(summer, sampled, thresholds))
+    return found
+
+
 def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     """Bits, eyes, residual ISI, timing and energy from the PRBS run's waveforms;
     the slicers sample APERTURE after their clock's closing zero crossing."""
-    total = victim.size
     folder = Path(folder)
     t = w["time"]
     first = START + SETTLE_BITS * UI + latency
@@ -574,60 +600,46 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
     print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
 
-    # eyes at the slicers' sampling instants, their clock's closing edge plus the
-    # aperture, against the selected +-h1 and against zero, both summers (R9, R10)
-    eyes, zero_eyes, traces, samples = {}, {}, {}, {}
-    ck = diff(w, *PROBES["cks"])
-    for phase, rising in (("se", False), ("so", True)):
-        edges = crossings(t, ck, rising=rising)
-        edges = edges[(edges > first) & (edges < last - UI)]
-        index = np.rint((edges - START - latency) / UI).astype(int)
-        keep = (index >= 1) & (index < total)
-        sampled, index = edges[keep] + aperture, index[keep]
-        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
-        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
-        thresholds = np.where(victim[index - 1] == 1, plus, minus)
-        summer = diff(w, *PROBES[phase])
-        try:
-            eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index], thresholds)
-            zero_eyes[phase] = eye.eye(t, summer, UI, sampled, victim[index])
-        except ValueError as exc:
-            raise LaneError(f"eye of summer {phase[1].upper()}: {exc}") from exc
-        samples[phase] = (np.interp(sampled, t, summer), index)
-        traces[f"summer {phase[1].upper()}"] = (summer, sampled, thresholds)
+    # eyes at the slicers' sampling instants, against the selected +-h1 and against
+    # zero, both summers (R9, R10)
+    summers = summer_eyes(t, w, victim, codes, latency, aperture, first, last)
+    for phase, found in summers.items():
         name = phase[1]
-        e, z = eyes[phase], zero_eyes[phase]
+        e, z = found["eye"], found["zero"]
         print(f"eye_mv_{name} = {e.height * 1e3:.1f}")
         print(f"eye_ui_{name} = {e.width:.3f}")
-        print(f"eye_edges_ui_{name} = {e.left:.3f} {e.right:.3f}")
+        print(f"eye_left_ui_{name} = {e.left:.3f}")
+        print(f"eye_right_ui_{name} = {e.right:.3f}")
         print(f"eye_upper_mv_{name} = {e.upper * 1e3:.1f}")
         print(f"eye_lower_mv_{name} = {e.lower * 1e3:.1f}")
         print(f"eye_zero_mv_{name} = {z.height * 1e3:.1f}")
         print(f"eye_zero_ui_{name} = {z.width:.3f}")
+    traces = {f"summer {phase[1].upper()}": found["trace"] for phase, found in summers.items()}
     eye_plot(folder / "eye.png", t, traces, cfg["corner"])
     print(f"eye plot: {folder / 'eye.png'}")
-    print(f"eye_mv = {min(e.height for e in eyes.values()) * 1e3:.1f}")
-    print(f"eye_ui = {min(e.width for e in eyes.values()):.3f}")
-    print(f"eye_zero_mv = {min(e.height for e in zero_eyes.values()) * 1e3:.1f}")
-    print(f"eye_zero_ui = {min(e.width for e in zero_eyes.values()):.3f}")
+    print(f"eye_mv = {min(f['eye'].height for f in summers.values()) * 1e3:.1f}")
+    print(f"eye_ui = {min(f['eye'].width for f in summers.values()):.3f}")
+    print(f"eye_zero_mv = {min(f['zero'].height for f in summers.values()) * 1e3:.1f}")
+    print(f"eye_zero_ui = {min(f['zero'].width for f in summers.values()):.3f}")
 
     # residual ISI with the taps on: least squares over each summer's samples at
     # the sampling instants, victim and aggressor lags (design review L12, L13)
     print(f"aggressor_delay_ps = {AGGRESSOR_DELAY * 1e12:.1f}")
-    for phase, (y, index) in samples.items():
+    for phase, found in summers.items():
         name = phase[1]
+        y, index = found["samples"]
         try:
-            found = fit.pulses(y, index, victim, aggressor, pre=1, post=8)
+            pulse = fit.pulses(y, index, victim, aggressor, pre=1, post=8)
         except ValueError as exc:
             raise LaneError(f"residual ISI of summer {name.upper()}: {exc}") from exc
-        for k, value in found.victim.items():
+        for k, value in pulse.victim.items():
             print(f"isi_{name}_{'hpre' if k == -1 else f'h{k}'}_mv = {value * 1e3:.2f}")
-        worst = max(found.aggressor, key=lambda k: abs(found.aggressor[k]))
-        print(f"isi_{name}_xtalk_mv = {found.aggressor[worst] * 1e3:.2f}")
+        worst = max(pulse.aggressor, key=lambda k: abs(pulse.aggressor[k]))
+        print(f"isi_{name}_xtalk_mv = {pulse.aggressor[worst] * 1e3:.2f}")
         print(f"isi_{name}_xtalk_lag = {worst}")
-        print(f"isi_{name}_offset_mv = {found.offset * 1e3:.2f}")
-        print(f"isi_{name}_rms_mv = {found.residual * 1e3:.2f}")
-        print(f"isi_{name}_samples = {found.samples}")
+        print(f"isi_{name}_offset_mv = {pulse.offset * 1e3:.2f}")
+        print(f"isi_{name}_rms_mv = {pulse.residual * 1e3:.2f}")
+        print(f"isi_{name}_samples = {pulse.samples}")
 
     # energy by block group (design review R5); the tree counts nine carried branches
     currents = {name: w[f"i(v{name})"] for name in SUPPLIES}

@@ -229,3 +229,64 @@ def test_aperture_trials_refuse_a_glitch_or_a_dead_clock():
         lane.aperture_trials(t, data, clock, decision)
     with pytest.raises(lane.LaneError, match="no closing edge"):
         lane.aperture_trials(t, np.where(t > CLOSING[1], 0.1, -0.1), np.ones_like(t), decision)
+
+
+LATENCY = 0.8e-9
+SWING = 0.15
+
+
+def summer_waves(bits):
+    """Both summers carry BITS, bit n centred at START + LATENCY + n UI, with 20 ps
+    ramps; the slicer clock closes on the even phase at those centres."""
+    t = np.arange(0, lane.START + LATENCY + (bits.size + 2) * lane.UI, 0.5e-12)
+    points = lane.pwl.nrz(bits, lane.UI, 20e-12, SWING, -SWING, start=lane.START + LATENCY - lane.UI / 2)
+    summer = np.interp(t, points[:, 0], points[:, 1])
+    clock = -np.sin(np.pi * (t - lane.START - LATENCY) / lane.UI)
+    names = ("sep", "sen", "sop", "son", "cksp", "cksn")
+    values = (summer / 2, -summer / 2, summer / 2, -summer / 2, clock / 2, -clock / 2)
+    w = {f"v(xrx.{name})": value for name, value in zip(names, values)}
+    w["time"] = t
+    return t, w
+
+
+def eyes_of(aperture, h1_code=0):
+    bits = VICTIM[:120]
+    t, w = summer_waves(bits)
+    codes = dict(thr_ep=h1_code, thr_en=-h1_code, thr_op=h1_code, thr_on=-h1_code)
+    first = lane.START + 32 * lane.UI + LATENCY
+    return lane.summer_eyes(t, w, bits, codes, LATENCY, aperture, first, t[-1] - 0.2e-9)
+
+
+def test_summer_eyes_at_the_sampling_instant():
+    for phase, found in eyes_of(0.0).items():
+        assert found["eye"].height == pytest.approx(2 * SWING, abs=1e-9)
+        assert found["eye"].width == pytest.approx(1.0, abs=1e-6)
+        y, index = found["samples"]
+        assert (np.sign(y) == 2 * VICTIM[index] - 1.0).all()
+        assert (index % 2 == (0 if phase == "se" else 1)).all()
+
+
+def test_summer_eyes_fall_with_a_late_instant():
+    # 25 ps late is 3.75 ps into a 20 ps ramp: 0.625 of the level is left
+    for found in eyes_of(25e-12).values():
+        assert found["eye"].height == pytest.approx(2 * 0.625 * SWING, abs=1e-6)
+        assert found["eye"].left == pytest.approx(-0.9, abs=1e-6)
+        assert found["eye"].right == pytest.approx(0.1, abs=1e-6)
+    for found in eyes_of(lane.UI / 2).values():
+        assert found["eye"].height <= 0 and found["eye"].width == 0
+
+
+def test_summer_eyes_against_the_selected_threshold():
+    # this waveform has no first post-cursor, so +-50 mV thresholds cost 50 mV a side
+    for found in eyes_of(0.0, h1_code=25).values():
+        assert found["eye"].height == pytest.approx(2 * (SWING - 0.05), abs=1e-9)
+        assert found["zero"].height == pytest.approx(2 * SWING, abs=1e-9)
+
+
+def test_summer_eyes_close_with_a_wrong_latency():
+    bits = VICTIM[:120]
+    t, w = summer_waves(bits)
+    codes = dict(thr_ep=0, thr_en=0, thr_op=0, thr_on=0)
+    first = lane.START + 32 * lane.UI + LATENCY
+    found = lane.summer_eyes(t, w, bits, codes, LATENCY + lane.UI, 0.0, first, t[-1] - 0.2e-9)
+    assert all(f["eye"].height < 0 for f in found.values())
