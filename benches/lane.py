@@ -341,7 +341,7 @@ STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
 SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
 STEP_LEAD = 2             # clock periods before the first step
 COARSE_OFFSETS = np.arange(-25, 46, 5) * 1e-12
-FINE_STEPS = np.repeat(np.arange(-4, 5) * 1e-12, 2)
+FINE_STEPS = np.arange(-4, 5) * 1.3e-12
 APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
 
 
@@ -448,32 +448,41 @@ def sampling_offset(offsets, took_new):
 
 
 def aperture_run(cfg, folder, offsets, name):
+    """Source offsets of the steps, and each step's crossing offset at the slicer,
+    direction and decision."""
     text, closing = aperture_deck(cfg, offsets, f"{name}.txt")
     spice.run(text, folder, f"{name}.sp")
     w = spice.read_wrdata(folder / f"{name}.txt", APERTURE_PROBES)
-    t = w["time"]
-    clock = w["v(cksp)"] - w["v(cksn)"]
-    trials = aperture_trials(t, w["v(dp)"] - w["v(dn)"], clock, w["v(qp)"] - w["v(qn)"])
-    if trials[0].size != len(offsets):
-        raise LaneError(f"{name}: {trials[0].size} trials read for {len(offsets)} steps")
-    edges = crossings(t, clock, rising=False)
-    delay = np.mean([edges[np.argmin(np.abs(edges - c))] - c for c in closing])
-    return trials, float(delay)
+    measured, rising, took_new = aperture_trials(w["time"], w["v(dp)"] - w["v(dn)"],
+                                                 w["v(cksp)"] - w["v(cksn)"],
+                                                 w["v(qp)"] - w["v(qn)"])
+    if measured.size != len(offsets):
+        raise LaneError(f"{name}: {measured.size} trials read for {len(offsets)} steps")
+    return np.asarray(offsets), measured, rising, took_new
+
+
+def fine_offsets(offsets, measured, rising, took_new):
+    """Source offsets of the fine steps: FINE_STEPS around each direction's coarse
+    crossover, rising steps first, then alternating. The coarse bracket is 10 ps
+    wide a direction, so the fine steps cover it."""
+    centre = {}
+    for direction in (True, False):
+        pick = rising == direction
+        found, _ = sampling_offset(measured[pick], took_new[pick])
+        centre[direction] = found + np.mean(offsets[pick] - measured[pick])
+    return np.ravel([[centre[True] + step, centre[False] + step] for step in FINE_STEPS])
 
 
 def measure_aperture(cfg, folder):
     """Offset from the slicer clock's closing zero crossing to the instant at which
-    the slicer samples its input: a coarse sweep, then 1 ps steps around it with a
-    rising and a falling step at each offset."""
+    the slicer samples its input, for rising and falling steps: a coarse sweep,
+    then 1.3 ps steps around its crossover."""
     folder = Path(folder) / "aperture"
-    (offsets, rising, new), delay = aperture_run(cfg, folder, COARSE_OFFSETS, "coarse")
-    centre = np.mean([sampling_offset(offsets[rising == r], new[rising == r])[0]
-                      for r in (True, False)])
-    (offsets, rising, new), _ = aperture_run(cfg, folder, centre + delay + FINE_STEPS, "fine")
-    found = {r: sampling_offset(offsets[rising == r], new[rising == r]) for r in (True, False)}
-    return dict(aperture=float(np.mean([found[r][0] for r in found])), rising=found[True][0],
-                falling=found[False][0], bracket=max(found[r][1] for r in found),
-                buffer_delay=delay)
+    coarse = aperture_run(cfg, folder, COARSE_OFFSETS, "coarse")
+    _, measured, rising, took_new = aperture_run(cfg, folder, fine_offsets(*coarse), "fine")
+    found = {d: sampling_offset(measured[rising == d], took_new[rising == d]) for d in (True, False)}
+    return dict(aperture=float(np.mean([found[d][0] for d in found])), rising=found[True][0],
+                falling=found[False][0], bracket=max(found[d][1] for d in found))
 
 
 def eye_plot(path, t, traces, corner):

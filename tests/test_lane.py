@@ -290,3 +290,17 @@ def test_summer_eyes_close_with_a_wrong_latency():
     first = lane.START + 32 * lane.UI + LATENCY
     found = lane.summer_eyes(t, w, bits, codes, LATENCY + lane.UI, 0.0, first, t[-1] - 0.2e-9)
     assert all(f["eye"].height < 0 for f in found.values())
+
+
+def test_fine_steps_cover_each_coarse_bracket():
+    # the slicer sees each step 12 ps earlier than its source offset
+    offsets = np.arange(-25, 46, 5) * 1e-12
+    measured = offsets - 12e-12
+    rising = np.arange(offsets.size) % 2 == 0
+    took_new = np.where(rising, measured < -4e-12, measured < 1e-12)
+    fine = lane.fine_offsets(offsets, measured, rising, took_new)
+    assert fine.size == 2 * lane.FINE_STEPS.size
+    for direction, crossover in ((0, -4e-12), (1, 1e-12)):
+        steps = fine[direction::2] - 12e-12
+        assert steps.min() < crossover < steps.max()
+        assert np.diff(steps) == pytest.approx(1.3e-12)
