@@ -16,8 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from korspec import fit  # noqa: E402
 from korspec import bits as bitcheck  # noqa: E402
-from korspec import energy, eye, fit, prbs, pwl, spice  # noqa: E402
+from korspec import energy, eye, prbs, pwl, spice  # noqa: E402
 
 UI = 62.5e-12
 RATE = 1 / UI
