@@ -341,7 +341,7 @@ STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
 STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
 SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
 STEP_LEAD = 2             # clock periods before the first step
-COARSE_OFFSETS = np.arange(-25, 46, 5) * 1e-12
+COARSE_OFFSETS = np.arange(-15, 36, 5) * 1e-12
 FINE_STEPS = np.arange(-4, 5) * 1.3e-12
 APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
 
@@ -393,6 +393,12 @@ def aperture_deck(cfg, offsets, wrfile):
         + [("cksp", "cksn", "1.2m")] + [("cksn", "cksp", "1.2m")] * 2
     for k, (plus, minus, tail) in enumerate(loads):
         lines.append(f"XL{k} hi lo {plus} {minus} lq{k}p lq{k}n vbn vcc 0 cml_latch itail={tail}")
+
+    # The clock starts at its mid level, where every latch is bistable, so the
+    # operating point starts each latch in the state of its data; without this it
+    # fails at fast.
+    states = [f"v(lq{k}p)={{vcc}} v(lq{k}n)={{vcc-0.3}}" for k in range(len(loads))]
+    lines.append(".nodeset v(qp)={vcc-0.3} v(qn)={vcc} " + " ".join(states))
 
     tstop = CK_START + cycles * period
     # no rshunt here: with it this deck's operating point fails at typ

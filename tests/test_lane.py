@@ -294,7 +294,7 @@ def test_summer_eyes_close_with_a_wrong_latency():
 
 def test_fine_steps_cover_each_coarse_bracket():
     # the slicer sees each step 12 ps earlier than its source offset
-    offsets = np.arange(-25, 46, 5) * 1e-12
+    offsets = np.arange(-15, 36, 5) * 1e-12
     measured = offsets - 12e-12
     rising = np.arange(offsets.size) % 2 == 0
     took_new = np.where(rising, measured < -4e-12, measured < 1e-12)
