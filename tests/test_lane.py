@@ -90,25 +90,217 @@ def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
         lane.settings()
 
 
-def branch_words(line0_sent, start, words):
+VICTIM = lane.prbs.prbs7(336, seed=lane.PRBS_SEED)
+LINE0 = 5
+
+
+def branch_words(sent, start, words):
     """What the carried CMOS branch would put out: q_j takes place j of each
-    eight-bit group of line 0, from START on."""
-    return [np.array([line0_sent[start + j + 8 * k] for k in range(words)], dtype=np.uint8)
+    eight-bit group of SENT, from START on."""
+    return [np.array([sent[start + j + 8 * k] for k in range(words)], dtype=np.uint8)
             for j in range(8)]
 
 
-@pytest.mark.parametrize("start", [0, 3, 9, 16])
-def test_branch_compare_finds_the_word_boundary(start):
-    rng = np.random.default_rng(7)
-    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
-    result = lane.compare_branch(line0_sent, branch_words(line0_sent, start, 3))
+@pytest.mark.parametrize("boundary", range(8))
+def test_branch_passes_at_every_word_boundary(boundary):
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + boundary, 3), 4)
     assert result.aligned and result.errors == 0 and result.bits == 24
+    assert result.start == boundary
 
 
-def test_branch_compare_counts_a_wrong_bit():
-    rng = np.random.default_rng(8)
-    line0_sent = rng.integers(0, 2, 40).astype(np.uint8)
-    branch = branch_words(line0_sent, 4, 3)
+def test_branch_a_word_late_fails():
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + 8, 3), 4)
+    assert result.errors > 0
+
+
+def test_branch_counts_a_wrong_bit():
+    line0_sent = VICTIM[LINE0::8]
+    branch = branch_words(line0_sent, 6, 3)
     branch[5][1] ^= 1
-    result = lane.compare_branch(line0_sent, branch)
-    assert result.best_errors == 1 and result.bits == 24
+    result = lane.compare_branch(line0_sent, branch, 4)
+    assert result.errors == 1 and result.bits == 24
+
+
+@pytest.mark.parametrize("output", range(8))
+@pytest.mark.parametrize("level", [0, 1])
+def test_branch_stuck_output_fails(output, level):
+    line0_sent = VICTIM[LINE0::8]
+    branch = branch_words(line0_sent, 3, 4)
+    assert 0 < branch[output].sum() < branch[output].size
+    branch[output][:] = level
+    assert lane.compare_branch(line0_sent, branch, 2).errors > 0
+
+
+@pytest.mark.parametrize("position", range(1, 8))
+def test_branch_on_another_line_fails(position):
+    # every eighth bit of PRBS7 is PRBS7 again, 16 x position bits later (mod 127),
+    # so a free latency would take another line for line 0
+    long = lane.prbs.prbs7(16 * 127, seed=lane.PRBS_SEED)
+    shift = 16 * position % 127
+    assert (long[LINE0 + position::8][:127] == long[LINE0::8][shift:shift + 127]).all()
+    line0_sent = VICTIM[LINE0::8]
+    other = VICTIM[LINE0 + position::8]
+    result = lane.compare_branch(line0_sent, branch_words(other, 6, 3), 4)
+    assert result.errors > 0
+
+
+def test_branch_refuses_words_outside_the_sent_bits():
+    line0_sent = VICTIM[LINE0::8]
+    with pytest.raises(lane.LaneError):
+        lane.compare_branch(line0_sent, branch_words(line0_sent, 0, 3), -1)
+    with pytest.raises(lane.LaneError):
+        lane.compare_branch(line0_sent[:30], branch_words(line0_sent, 6, 3), 4)
+    branch = branch_words(line0_sent, 6, 3)
+    branch[2][0] = 2
+    with pytest.raises(ValueError):
+        lane.compare_branch(line0_sent, branch, 4)
+
+
+def test_branch_start_from_the_latency():
+    launches = 0.1e-9 + lane.LINE_BIT * np.arange(40)
+    # latest bit launched within 2.5 ns +- 2 ns before 10.3 ns: launches 12 to 19
+    assert lane.branch_start(launches, 10.3e-9) == 5
+    assert lane.branch_start(launches, 10.8e-9) == 6
+    with pytest.raises(lane.LaneError):
+        lane.branch_start(np.delete(launches, 15), 10.3e-9)
+
+
+CLOSING = 0.3e-9 + 125e-12 * np.arange(1, 31)
+
+
+def ideal_latch(t, data, delay):
+    """Ideal latch: samples DATA at each closing edge plus DELAY and holds it
+    until the next."""
+    last = np.searchsorted(CLOSING + delay, t, side="right") - 1
+    held = np.interp(CLOSING + delay, t, data)
+    return np.where(last >= 0, np.sign(held[np.clip(last, 0, None)]), 1.0)
+
+
+def sweep(delay, sign=1.0):
+    t = np.arange(0, 4.2e-9, 0.5e-12)
+    clock = np.cos(2 * np.pi * (t - CLOSING[0]) / 125e-12 + np.pi / 2)
+    offsets = np.repeat(np.arange(-7, 8) * 1e-12, 2)
+    data = lane.step_points(CLOSING, offsets, 25e-12, 0.12)
+    data = np.interp(t, data[:, 0], data[:, 1])
+    return lane.aperture_trials(t, data, clock, sign * ideal_latch(t, data, delay))
+
+
+@pytest.mark.parametrize("delay", [3.3e-12, -2.6e-12])
+def test_aperture_of_an_ideal_latch(delay):
+    offsets, rising, new = sweep(delay)
+    assert offsets.size == 30 and rising.sum() == 15
+    for direction in (True, False):
+        found, bracket = lane.sampling_offset(offsets[rising == direction], new[rising == direction])
+        assert abs(found - delay) <= bracket / 2 + 1e-15 and bracket == pytest.approx(1e-12, abs=1e-14)
+
+
+def test_aperture_of_a_swapped_output_fails():
+    offsets, rising, new = sweep(3.3e-12, sign=-1.0)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_offset(offsets[rising], new[rising])
+
+
+@pytest.mark.parametrize("took_new, message", [
+    ([True] * 6, "new value at every"),
+    ([False] * 6, "old value at every"),
+    ([True, True, False, True, False, False], "took the new value at"),
+])
+def test_sampling_offset_refuses(took_new, message):
+    with pytest.raises(lane.LaneError, match=message):
+        lane.sampling_offset(np.arange(6) * 1e-12, took_new)
+
+
+def test_sampling_offset_in_any_order():
+    offsets = np.array([4.0, -2.0, 1.0, 3.0, -1.0]) * 1e-12
+    found, bracket = lane.sampling_offset(offsets, offsets < 2e-12)
+    assert found == pytest.approx(2e-12) and bracket == pytest.approx(2e-12)
+    with pytest.raises(lane.LaneError):
+        lane.sampling_offset([], [])
+
+
+def test_aperture_trials_refuse_a_glitch_or_a_dead_clock():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    clock = np.cos(2 * np.pi * (t - CLOSING[0]) / 125e-12 + np.pi / 2)
+    data = np.where((t > CLOSING[1]) & (t < CLOSING[1] + 2e-12), 0.1, -0.1)
+    decision = np.ones_like(t)
+    with pytest.raises(lane.LaneError, match="two data crossings"):
+        lane.aperture_trials(t, data, clock, decision)
+    with pytest.raises(lane.LaneError, match="no closing edge"):
+        lane.aperture_trials(t, np.where(t > CLOSING[1], 0.1, -0.1), np.ones_like(t), decision)
+
+
+LATENCY = 0.8e-9
+SWING = 0.15
+
+
+def summer_waves(bits):
+    """Both summers carry BITS, bit n centred at START + LATENCY + n UI, with 20 ps
+    ramps; the slicer clock closes on the even phase at those centres."""
+    t = np.arange(0, lane.START + LATENCY + (bits.size + 2) * lane.UI, 0.5e-12)
+    points = lane.pwl.nrz(bits, lane.UI, 20e-12, SWING, -SWING, start=lane.START + LATENCY - lane.UI / 2)
+    summer = np.interp(t, points[:, 0], points[:, 1])
+    clock = -np.sin(np.pi * (t - lane.START - LATENCY) / lane.UI)
+    names = ("sep", "sen", "sop", "son", "cksp", "cksn")
+    values = (summer / 2, -summer / 2, summer / 2, -summer / 2, clock / 2, -clock / 2)
+    w = {f"v(xrx.{name})": value for name, value in zip(names, values)}
+    w["time"] = t
+    return t, w
+
+
+def eyes_of(aperture, h1_code=0):
+    bits = VICTIM[:120]
+    t, w = summer_waves(bits)
+    codes = dict(thr_ep=h1_code, thr_en=-h1_code, thr_op=h1_code, thr_on=-h1_code)
+    first = lane.START + 32 * lane.UI + LATENCY
+    return lane.summer_eyes(t, w, bits, codes, LATENCY, aperture, first, t[-1] - 0.2e-9)
+
+
+def test_summer_eyes_at_the_sampling_instant():
+    for phase, found in eyes_of(0.0).items():
+        assert found["eye"].height == pytest.approx(2 * SWING, abs=1e-9)
+        assert found["eye"].width == pytest.approx(1.0, abs=1e-6)
+        y, index = found["samples"]
+        assert (np.sign(y) == 2 * VICTIM[index] - 1.0).all()
+        assert (index % 2 == (0 if phase == "se" else 1)).all()
+
+
+def test_summer_eyes_fall_with_a_late_instant():
+    # 25 ps late is 3.75 ps into a 20 ps ramp: 0.625 of the level is left
+    for found in eyes_of(25e-12).values():
+        assert found["eye"].height == pytest.approx(2 * 0.625 * SWING, abs=1e-6)
+        assert found["eye"].left == pytest.approx(-0.9, abs=1e-6)
+        assert found["eye"].right == pytest.approx(0.1, abs=1e-6)
+    for found in eyes_of(lane.UI / 2).values():
+        assert found["eye"].height <= 0 and found["eye"].width == 0
+
+
+def test_summer_eyes_against_the_selected_threshold():
+    # this waveform has no first post-cursor, so +-50 mV thresholds cost 50 mV a side
+    for found in eyes_of(0.0, h1_code=25).values():
+        assert found["eye"].height == pytest.approx(2 * (SWING - 0.05), abs=1e-9)
+        assert found["zero"].height == pytest.approx(2 * SWING, abs=1e-9)
+
+
+def test_summer_eyes_close_with_a_wrong_latency():
+    bits = VICTIM[:120]
+    t, w = summer_waves(bits)
+    codes = dict(thr_ep=0, thr_en=0, thr_op=0, thr_on=0)
+    first = lane.START + 32 * lane.UI + LATENCY
+    found = lane.summer_eyes(t, w, bits, codes, LATENCY + lane.UI, 0.0, first, t[-1] - 0.2e-9)
+    assert all(f["eye"].height < 0 for f in found.values())
+
+
+def test_fine_steps_cover_each_coarse_bracket():
+    # the slicer sees each step 12 ps earlier than its source offset
+    offsets = np.arange(-15, 36, 5) * 1e-12
+    measured = offsets - 12e-12
+    rising = np.arange(offsets.size) % 2 == 0
+    took_new = np.where(rising, measured < -4e-12, measured < 1e-12)
+    fine = lane.fine_offsets(offsets, measured, rising, took_new)
+    assert fine.size == 2 * lane.FINE_STEPS.size
+    for direction, crossover in ((0, -4e-12), (1, 1e-12)):
+        steps = fine[direction::2] - 12e-12
+        assert steps.min() < crossover < steps.max()
+        assert np.diff(steps) == pytest.approx(1.3e-12)
