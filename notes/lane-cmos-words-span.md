@@ -1,0 +1,23 @@
+# Lane: the CMOS words do not fit in 240 UI
+
+The plan budgets the lane at 240 UI of simulated time. At typ, with the transmitter's first
+edge at 0.4 ns, a run of 239.4 UI carried 0 errors on 168 bits of the eight HBT lines, but
+the carried CMOS branch gave one 250 MHz word inside the span, too few to compare.
+
+A word at a rising ck250 edge holds the line 0 bits that reached the summer 3 to 7 ns before
+that edge, and the bench reads it 2 ns after the edge. The first bits after the idle line are
+not valid (the speculative h1 select has no real previous decision), so two clean words need
+about 8 ns of valid arrivals, 3 ns of tree latency and 2.3 ns of read time after the first
+valid bit: 14.7 ns when the ck250 phase is at its best, 18.7 ns at its worst. At typ the ck250
+edges fall at 1.63 ns + 4k ns, so the run has to reach 16.04 ns (257 UI).
+
+Tried: raising the CMOS supplies 2 ns later (at 2.1 to 2.4 ns), to start the tree's dividers
+two 1 GHz cycles later. The ck250 edges moved, but the 1 GHz clock came out with the other
+polarity. The HBT dividers leave the operating point balanced, and the supply rise
+kicks them into one state or the other, so their phase depends on the bench's timing.
+The first CMOS word then held the first bit after the idle line, and the branch
+read 1 error in 16 bits. That is over the comparison's 5 % limit, so all 16 counted as errors.
+
+Fix: the supplies rise at 0.1 to 0.4 ns as before and the run takes 257.4 UI (251 bits after
+the 0.4 ns lead-in). The other corners can put the ck250 edges elsewhere. A divider reset that
+sets the start state would make the span the same at every corner, and would let it shrink.
