@@ -19,5 +19,8 @@ The first CMOS word then held the first bit after the idle line, and the branch
 read 1 error in 16 bits. That is over the comparison's 5 % limit, so all 16 counted as errors.
 
 Fix: the supplies rise at 0.1 to 0.4 ns as before and the run takes 257.4 UI (251 bits after
-the 0.4 ns lead-in). The other corners can put the ck250 edges elsewhere. A divider reset that
+the 0.4 ns lead-in). The other corners can put the ck250 edges elsewhere. In the run of all four corners
+at this span, typ and fast compared two words (0 errors in 16 bits each). Cold put its
+edges at 2.37 ns + 4k ns and slow at 3.10 ns + 4k ns, and each compared none: cold would
+need 263 UI and slow 279 UI. A divider reset that
 sets the start state would make the span the same at every corner, and would let it shrink.
