@@ -16,3 +16,7 @@ then solved with every external node held at the first run's value, which KLU co
 on at once, and the transient starts from the sparse solver's operating point.
 
 The pulse deck (the front end alone) runs the same way.
+
+In the run of all four corners (257.4 UI, the four lanes side by side), the transient
+started from the held point at every corner, slow included. The sparse operating point of
+the whole slice took 20 s of CPU at typ, 9 s at fast, 10 s at cold and 89 s at slow.
