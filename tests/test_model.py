@@ -314,10 +314,10 @@ def test_wave_eye_reads_at_the_decision_phase(tmp_path):
     wave = model.read_wave(tmp_path / "wave.txt")
     late = model.wave_eye(wave, 0)
     assert late.height == pytest.approx(0.200, abs=1e-6)
-    assert late.centre == pytest.approx(0.0, abs=0.25)
+    assert late.left < 0 < late.right
     wave.phase = 4
     early = model.wave_eye(wave, 0)
-    assert early.centre > 0.2
+    assert early.height < 1e-6
 
 
 @pytest.mark.parametrize("edit, message", [
