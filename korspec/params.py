@@ -1,0 +1,917 @@
+"""Parameters of the real-number model, measured on transistors at one corner.
+
+Run as a command bench (python3 -m korspec.params) with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_VCC set.
+"""
+import json
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from korspec import fit, prbs, pwl, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "benches/parts/channel.spice"
+TERM_CAL = ROOT / "cells/term_cal.spice"
+
+UI = 62.5e-12
+CORNERS = ("typ", "slow", "fast", "cold")
+
+# transmitters
+START = 1e-9
+EDGE = 20e-12
+SWING = 0.4               # EMF per side, 800 mVppd into a matched load
+PRBS_SEED = 0x5A
+AGGRESSOR_ORDER = 9
+AGGRESSOR_SEED = 0x1C3
+
+# channel-only sweep
+CHANNEL_BITS = 200
+CHANNEL_SETTLE = 24
+CHANNEL_PHASES = 32
+
+# front-end run
+FRONT_BITS = 240
+FRONT_SETTLE = 24         # AC coupling and bias settle before the fitted symbols
+PHASES = 16
+PRE, POST = 1, 10
+AGGRESSOR_LAGS = (-4, 8)
+BOOST = 4                 # committed CTLE boost code
+SLICER_ROWS = 3           # slicer fronts on each summer
+
+# slicer threshold curve
+THR_LSB = 2e-3
+# summer tail taps
+TAP_LSB = 1e-3
+TAP_CODES = (-63, -32, -31, -8, -1, 0, 1, 8, 31, 32, 63)
+TAP_SETTLE = 0.01         # settled within 1 % of the step
+# summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
+PATH_LATENCY = 5e-9
+
+FORMAT = "korspec-model-parameters 1"
+
+
+class ParamsError(RuntimeError):
+    pass
+
+
+def settings(environ=None):
+    environ = os.environ if environ is None else environ
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+            "SIGNOFF_VCC"]
+    missing = [n for n in need if not environ.get(n)]
+    if missing:
+        raise ParamsError("missing environment: " + ", ".join(missing))
+    corner = environ["SIGNOFF_CORNER"]
+    if corner not in CORNERS:
+        raise ParamsError(f"unknown corner '{corner}' (expected one of {', '.join(CORNERS)})")
+    header = Path(environ["SIGNOFF_HEADER"])
+    netlist = Path(environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise ParamsError(f"missing or empty input {path}")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+        vcc = float(environ["SIGNOFF_VCC"])
+    except ValueError as exc:
+        raise ParamsError(f"supply is not a number: {exc}") from exc
+    return dict(corner=corner, header=header, netlist=netlist, vdd=vdd, vcc=vcc,
+                folder=Path(environ["SIGNOFF_DIR"]))
+
+
+def bits_of(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def sign_magnitude(code, width):
+    """Pin levels (0/1) of a signed code: WIDTH magnitude bits, then the sign (1 = negative)."""
+    code = int(code)
+    if abs(code) >= 1 << width:
+        raise ParamsError(f"code {code} does not fit {width} magnitude bits")
+    return bits_of(abs(code), width) + [1 if code < 0 else 0]
+
+
+def transmitter(name, node_p, node_n, pattern, start):
+    """EMF pair of one bench transmitter, each side starting at its mid level."""
+    points = pwl.nrz(pattern, UI, EDGE, SWING, -SWING, start=start, initial=0.0)
+    negative = np.column_stack([points[:, 0], -points[:, 1]])
+    return (pwl.source_line(f"V{name}p", node_p, "0", points) + "\n"
+            + pwl.source_line(f"V{name}n", node_n, "0", negative))
+
+
+def crossing(x, y):
+    """X where Y first changes sign, interpolated; None when it never does."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2 or not np.isfinite(y).all():
+        raise ParamsError("a sweep is empty, uneven or holds a NaN")
+    change = np.flatnonzero(np.sign(y[:-1]) * np.sign(y[1:]) <= 0)
+    if change.size == 0:
+        return None
+    i = change[0]
+    if y[i] == y[i + 1]:
+        return float(x[i])
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+# ---------------------------------------------------------------------------
+# aggressor phase (design review L8)
+
+def phase_fits(t, v, victim, aggressor, offsets, settle, pre=PRE, post=POST,
+               aggressor_lags=AGGRESSOR_LAGS, shifts=None):
+    """Least-squares pulses of V sampled at START + n UI + OFFSET, one fit per offset.
+
+    Symbol n is the victim's and the aggressor's bit n (both transmitters start at
+    START unless the caller shifts one); the first SETTLE symbols are left out.
+    With SHIFTS (whole UI, one per offset) the lags of each fit move down by its
+    shift, so that lag k + shift of every fit names the same instant.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.isfinite(v).all():
+        raise ParamsError("waveform is empty, uneven or holds a NaN")
+    fits = []
+    shifts = [0] * len(offsets) if shifts is None else shifts
+    for offset, shift in zip(offsets, shifts):
+        index = np.arange(settle, victim.size)
+        instants = START + index * UI + offset
+        inside = instants <= t[-1]
+        if inside.sum() < victim.size // 2:
+            raise ParamsError(f"the run ends before half of the symbols at offset "
+                              f"{offset * 1e12:.1f} ps")
+        index, instants = index[inside], instants[inside]
+        try:
+            fits.append(fit.pulses(np.interp(instants, t, v), index, victim, aggressor,
+                                   pre=pre + shift, post=post - shift,
+                                   aggressor_lags=(aggressor_lags[0] - shift,
+                                                   aggressor_lags[1] - shift)))
+        except ValueError as exc:
+            raise ParamsError(f"pulse fit at {offset * 1e12:.1f} ps: {exc}") from exc
+    return fits
+
+
+def worst_aggressor(fits, offsets):
+    """Aggressor delay that puts its worst crosstalk on the victim's sampling phase.
+
+    The victim samples at the offset of its largest cursor. Delaying the aggressor
+    by D puts its pulse of offset (victim - D) on that instant, so the worst D
+    maximises the peak crosstalk sum |x[k]| over the offsets. Returns the delay,
+    the victim's offset and the crosstalk at that delay and at no delay.
+    """
+    if len(fits) != len(offsets) or len(fits) < 2:
+        raise ParamsError("need one fit per offset, at least two")
+    peak = [max(f.victim.values()) for f in fits]
+    best = int(np.argmax(peak))
+    crosstalk = np.array([sum(abs(x) for x in f.aggressor.values()) for f in fits])
+    if not crosstalk.any():
+        raise ParamsError("no crosstalk at any offset: is the aggressor connected?")
+    worst = int(np.argmax(crosstalk))
+    span = len(offsets) * (offsets[1] - offsets[0])
+    delay = (offsets[best] - offsets[worst]) % span
+    return dict(delay=float(delay), victim_offset=float(offsets[best]),
+                crosstalk=float(crosstalk[worst]), crosstalk_no_delay=float(crosstalk[best]),
+                cursor=float(peak[best]))
+
+
+def channel_deck(cfg, victim, aggressor, tstop):
+    lines = ["* channel only: transmitters, channel, far-end pads and loads",
+             f".include {cfg['header']}", f".include {CHANNEL}",
+             transmitter("tx", "tx_p", "tx_n", victim, START),
+             transmitter("ag", "ag_p", "ag_n", aggressor, START),
+             "Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside",
+             "Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel",
+             "Xag agr_p agr_n 0 farterm",
+             "* victim far end: pad and ESD, 50 ohm per side",
+             "Cpadp padp 0 200f", "Cpadn padn 0 200f",
+             "Rpadp padp 0 50", "Rpadn padn 0 50",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "save v(padp) v(padn)",
+             f"tran 1p {tstop:.4e} 0 1p",
+             "wrdata channel.txt v(padp) v(padn)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def aggressor_phase(cfg, folder):
+    """The channel is linear, so one run with both pairs switching serves every
+    aggressor delay: the fit at each offset separates the two pulses."""
+    victim = prbs.prbs7(CHANNEL_BITS, seed=PRBS_SEED)
+    aggressor = prbs.prbs(AGGRESSOR_ORDER, CHANNEL_BITS, seed=AGGRESSOR_SEED)
+    tstop = START + CHANNEL_BITS * UI
+    spice.run(channel_deck(cfg, victim, aggressor, tstop), folder, "channel.sp")
+    w = spice.read_wrdata(folder / "channel.txt", ["v(padp)", "v(padn)"])
+    t, v = w["time"], w["v(padp)"] - w["v(padn)"]
+
+    # bulk delay of the channel from its victim step, then offsets over one UI past it
+    delay = bulk_delay(t, v, victim)
+    offsets = delay + np.arange(CHANNEL_PHASES) * UI / CHANNEL_PHASES
+    fits = phase_fits(t, v, victim, aggressor, offsets, CHANNEL_SETTLE, pre=2, post=12,
+                      aggressor_lags=(-4, 12))
+    result = worst_aggressor(fits, offsets)
+    result["residual"] = max(f.residual for f in fits)
+    return result
+
+
+def bulk_delay(t, v, victim, search=(0.0, 3e-9)):
+    """Whole-UI delay from the transmitter to where the victim's pulse peaks:
+    the lag of the largest cursor when the samples are taken at the bit boundary."""
+    offsets = np.arange(int(search[0] / UI), int(search[1] / UI)) * UI
+    index = np.arange(CHANNEL_SETTLE, victim.size)
+    a = 2.0 * victim - 1.0
+    score = []
+    for offset in offsets:
+        instants = START + index * UI + offset
+        keep = instants <= t[-1]
+        y = np.interp(instants[keep], t, v)
+        score.append(abs(np.mean(y * a[index[keep]])))
+    if not score or max(score) == 0:
+        raise ParamsError("the victim's bits do not reach the far end")
+    return float(offsets[int(np.argmax(score))] - UI / 2)
+
+
+# ---------------------------------------------------------------------------
+# termination code (calibration rule of the logic, on a sweep of every code)
+
+def termination_deck(cfg):
+    lines = ["* termination against code, 1 mA differential test current",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    for code in range(32):
+        pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
+        lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
+        lines.append(f"I{code} pn{code} pp{code} 1m")
+    lines += [".options rshunt=1e9", ".control", "op"]
+    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_termination(text):
+    values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", text, re.M)
+    ohms = {int(c): float(v) / 1e-3 for c, v in values}
+    if sorted(ohms) != list(range(32)):
+        raise ParamsError(f"termination sweep read {len(ohms)} of 32 codes")
+    return ohms
+
+
+def calibrated_code(ohms, target=100.0):
+    """Where the logic's binary search stops, its comparator reading 1 while the
+    resistance is above TARGET (a higher code gives a lower resistance)."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        if ohms[trial] > target:
+            code = trial
+    if (code == 0 and ohms[0] <= target) or (code == 31 and ohms[31] > target):
+        raise ParamsError(f"termination search ends at its clamp, code {code} "
+                          f"({ohms[code]:.1f} ohm)")
+    return code
+
+
+def termination(cfg, folder):
+    ohms = read_termination(spice.run(termination_deck(cfg), folder, "term.sp"))
+    code = calibrated_code(ohms)
+    return dict(code=code, ohms=ohms[code], sweep=ohms)
+
+
+# ---------------------------------------------------------------------------
+# front end in PRBS operation (design review L13)
+
+def code_sources(prefix, code, width, vdd):
+    return [f"V{prefix}{i} {prefix}{i} 0 {bit * vdd:.4f}"
+            for i, bit in enumerate(sign_magnitude(code, width))]
+
+
+def slicer_row(name, inp, inn, ckp, ckn, code_prefix):
+    pins = " ".join(f"{code_prefix}{i}" for i in range(9))
+    return [f"X{name} {inp} {inn} {ckp} {ckn} {name}_qp {name}_qn {pins} 0 vbn vcc vdd 0 slicer",
+            f"C{name}p {name}_qp 0 10f", f"C{name}n {name}_qn 0 10f"]
+
+
+def front_deck(cfg, victim, aggressor, delay, term, tstop, tmax):
+    vdd = cfg["vdd"]
+    lines = ["* front end: transmitters, channel, pads, termination, CTLE, summers, slicer rows",
+             f".include {cfg['header']}", f".include {cfg['netlist']}", f".include {CHANNEL}",
+             transmitter("tx", "tx_p", "tx_n", victim, START),
+             transmitter("ag", "ag_p", "ag_n", aggressor, START + delay),
+             "Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside",
+             "Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel",
+             "Xag agr_p agr_n 0 farterm"]
+
+    # CK8 as the lane feeds it
+    cycles = int(tstop / (2 * UI)) + 2
+    clock = pwl.nrz([1, 0] * cycles, UI, EDGE, SWING, -SWING, start=0.2e-9, initial=0.0)
+    lines += [pwl.source_line("Vckp", "ck_ep", "0", clock),
+              pwl.source_line("Vckn", "ck_en", "0", np.column_stack([clock[:, 0], -clock[:, 1]])),
+              "Rckp ck_ep ck_op 50", "Rckn ck_en ck_on 50",
+              "Cckp ck_op ck8p 10p", "Cckn ck_on ck8n 10p"]
+
+    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u"]
+    lines += code_sources("tcode", term, 5, vdd)[:5]
+    lines += code_sources("boost", BOOST, 3, vdd)[:3]
+    lines += code_sources("thr_z", 0, 8, vdd)
+    lines += code_sources("thr_park", 100, 8, vdd)
+    lines += code_sources("tap_off", 0, 6, vdd)
+    lines.append("Vmute mute 0 0")
+
+    # front end as rx_slice has it
+    lines += ["XBIAS iref vbn vtt vcc vdd 0 bias",
+              "XPADP padp vcc 0 rxpad", "XPADN padn vcc 0 rxpad",
+              "XTERM padp padn vtt " + " ".join(f"tcode{i}" for i in range(5)) + " vcc vdd 0 term",
+              "XCTLE padp padn cp cn boost0 boost1 boost2 vbn vcc vdd 0 ctle"]
+
+    # taps off; their inputs held at L2 by a follower, as the retime followers hold them
+    taps = " ".join(f"tap_off{i}" for i in range(7))
+    lines += ["Vdl1p dl1p 0 {vcc}", "Vdl1n dl1n 0 {vcc-0.3}",
+              "Rdl1p dl1p dlp 100", "Rdl1n dl1n dln 100",
+              "XFD dlp dln dp dn vbn vcc 0 emfol"]
+    for name, outp, outn in (("SUME", "sep", "sen"), ("SUMO", "sop", "son")):
+        lines.append(f"X{name} cp cn {outp} {outn} dp dn dp dn dp dn {taps} {taps} {taps} mute "
+                     "vbn vcc vdd 0 summer")
+
+    # slicer rows as in the slice: E samples on the falling ck8p, O on the rising
+    lines.append("XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf")
+    lines += slicer_row("SEP", "sep", "sen", "cksp", "cksn", "thr_z")
+    lines += slicer_row("SEN", "sep", "sen", "cksp", "cksn", "thr_z")
+    lines += slicer_row("SEX", "sep", "sen", "cksp", "cksn", "thr_z")
+    lines += slicer_row("SOP", "sop", "son", "cksn", "cksp", "thr_z")
+    lines += slicer_row("SON", "sop", "son", "cksn", "cksp", "thr_z")
+    lines += slicer_row("SOD", "sop", "son", "cksn", "cksp", "thr_park")
+
+    probes = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(padp)", "v(padn)"]
+    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+              "gminfactor=100",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes),
+              f"tran 1p {tstop:.4e} 0 {tmax:.3e}",
+              "wrdata front.txt " + " ".join(probes),
+              ".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=2e-12):
+    """PRBS7 through the front end with the aggressor DELAY late; pulses fitted at
+    PHASES instants a UI over one UI around the pulse's peak, at both summers.
+
+    The instants are whole sixteenths of a UI from the transmitter's first bit. An
+    instant S sixteenths after symbol n's bit is the model's phase S mod 16 of symbol
+    n + S // 16, so every fit's lags are moved to count from that symbol."""
+    victim = prbs.prbs7(bits, seed=PRBS_SEED)
+    aggressor = prbs.prbs(AGGRESSOR_ORDER, bits, seed=AGGRESSOR_SEED)
+    tstop = START + bits * UI
+    text, probes = front_deck(cfg, victim, aggressor, delay, term, tstop, tmax)
+    spice.run(text, folder, "front.sp")
+    w = spice.read_wrdata(folder / "front.txt", probes)
+    return fit_front(w, victim, aggressor)
+
+
+def fit_front(w, victim, aggressor):
+    t = w["time"]
+    summers = {"even": w["v(sep)"] - w["v(sen)"], "odd": w["v(sop)"] - w["v(son)"]}
+    settled = t > START + FRONT_SETTLE * UI
+    common = {name: float(np.mean((w[f"v(s{name[0]}p)"] + w[f"v(s{name[0]}n)"])[settled] / 2))
+              for name in summers}
+
+    first = int(round(bulk_delay(t, summers["even"], victim) / (UI / PHASES)))
+    sixteenths = first + np.arange(PHASES)
+    offsets = sixteenths * UI / PHASES
+    shifts = [int(s // PHASES) - first // PHASES for s in sixteenths]
+    result = dict(first=first, common=common, summers={})
+    for name, v in summers.items():
+        result["summers"][name] = phase_fits(t, v, victim, aggressor, offsets, FRONT_SETTLE,
+                                             shifts=shifts)
+    return result
+
+
+def model_tables(first, fits):
+    """Pulse tables as the model indexes them: TABLE[lag][phase], lags counted from
+    the symbol whose reference instant precedes the sample."""
+    victim, crosstalk = {}, {}
+    for j, f in enumerate(fits):
+        total = first + j
+        phase, shift = total % PHASES, total // PHASES
+        for source, table in ((f.victim, victim), (f.aggressor, crosstalk)):
+            for lag, value in source.items():
+                table.setdefault(lag + shift, [None] * PHASES)[phase] = value
+    for table in (victim, crosstalk):
+        for lag, row in table.items():
+            if any(v is None for v in row):
+                raise ParamsError(f"lag {lag} is not fitted at every phase")
+    return victim, crosstalk
+
+
+# ---------------------------------------------------------------------------
+# slicer threshold against code (DC sweeps of the slicer front)
+
+def has_cell(cfg, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", cfg["netlist"].read_text(), re.M | re.I) is not None
+
+
+def threshold_codes():
+    """Every code over the offset trim range, then steps out to the error slicer's
+    full scale with both sides of each carry of the upper bits."""
+    outer = [24, 32, 40, 48, 63, 64, 80, 96, 100, 112, 127, 128, 150, 160, 191, 192, 200]
+    return sorted(set(range(-20, 21)) | set(outer) | {-c for c in outer})
+
+
+def threshold_deck(cfg, codes, common, slope=1.85e-3, points=(-0.06, -0.03, 0.0, 0.03, 0.06)):
+    """One slicer front in a nested DC sweep: the outer sweep steps an index through
+    CODES (the code pins decoded from it), the inner sweeps the input around
+    SLOPE x code."""
+    lines = ["* slicer front: threshold against code",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias",
+             "* code pins from the swept index: magnitude bits, then the sign",
+             "Vindex index 0 dc 0"]
+    # Many switches flip at a code step, and most steps then restart from gmin
+    # stepping; a ramp between codes over fractional index steps cost more still.
+    index = ", ".join(f"{k}, {c}" for k, c in enumerate(codes))
+    lines.append(f"Bcode code 0 V = pwl(v(index), {index})")
+    words = [sign_magnitude(c, 8) for c in codes]
+    for i in range(9):
+        table = ", ".join(f"{k}, {w[i]}" for k, w in enumerate(words))
+        lines.append(f"Bthr{i} thr{i} 0 V = {{vdd}} * pwl(v(index), {table})")
+    lines += ["* input around the expected threshold, 50 ohm per side",
+              f"Vcm cm 0 {common:.4f}", "Vsweep sweep 0 dc 0",
+              f"Bip ip_s cm V = {slope / 2:.6g} * v(code) + v(sweep) / 2",
+              f"Bin in_s cm V = -{slope / 2:.6g} * v(code) - v(sweep) / 2",
+              "Rip ip_s inp 50", "Rin in_s inn 50"]
+    pins = " ".join(f"thr{i}" for i in range(9))
+    if has_cell(cfg, "slicer_front"):
+        lines += [f"XS inp inn outp outn {pins} vbn vcc vdd 0 slicer_front",
+                  "XL outp outn ckp ckn qp qn vbn vcc 0 cml_latch itail=1.5m"]
+        out = "v(outp)-v(outn)"
+    else:
+        lines.append(f"XS inp inn ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer")
+        out = "v(xs.ap)-v(xs.an)"
+    step = points[1] - points[0]
+    if not np.allclose(np.diff(points), step):
+        raise ParamsError("threshold sweep points must be evenly spaced")
+    lines += ["* latch held transparent at L2 levels",
+              "Vkp kp_s 0 {vcc}", "Vkn kn_s 0 {vcc-0.3}", "Rkp kp_s kp 100", "Rkn kn_s kn 100",
+              "XFK kp kn ckp ckn vbn vcc 0 emfol",
+              ".options rshunt=1e9 gminfactor=100", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7",
+              f"dc vsweep {points[0]:.5f} {points[-1]:.5f} {step:.5f} vindex 0 {len(codes) - 1} 1",
+              "let input = v(inp)-v(inn)", f"let output = {out}", "let level = v(code)",
+              "wrdata thresholds.txt level input output",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_thresholds(path, codes, points):
+    """Threshold of every code: the input where the front's output crosses zero."""
+    w = spice.read_wrdata(path, ["level", "input", "output"])
+    rows = len(codes)
+    if w["level"].size != rows * points:
+        raise ParamsError(f"{path}: {w['level'].size} points, expected {rows} rows of {points}")
+    level = w["level"].reshape(rows, points)
+    x = w["input"].reshape(rows, points)
+    y = w["output"].reshape(rows, points)
+    curve = {}
+    for row, code in enumerate(codes):
+        if np.any(np.abs(level[row] - code) > 1e-6):
+            raise ParamsError(f"{path}: row {row} is not code {code}")
+        found = crossing(x[row], y[row])
+        if found is None:
+            raise ParamsError(f"code {code}: the front's output does not cross zero within "
+                              f"{x[row][0] * 1e3:.1f} to {x[row][-1] * 1e3:.1f} mV")
+        curve[code] = found
+    return curve
+
+# ---------------------------------------------------------------------------
+# summer tail taps: step against code, code-write and input settling
+
+def summer_line(name, outp, outn, d, codes, mute="0"):
+    """A summer instance; D names the tap input pairs, CODES the three tap code pin prefixes."""
+    pins = " ".join(" ".join(f"{c}{i}" for i in range(7)) for c in codes)
+    return (f"X{name} inp inn {outp} {outn} {d[0]}p {d[0]}n {d[1]}p {d[1]}n {d[2]}p {d[2]}n "
+            f"{pins} {mute} vbn vcc vdd 0 summer")
+
+
+def tap_curve_deck(cfg, codes):
+    """One summer per code, all three taps at that code. A swept index flips the tap
+    inputs one at a time: 0 all ones, 1 tap 2's input low, 2 tap 3's, 3 tap 4's."""
+    vdd = cfg["vdd"]
+    lines = ["* summer tail taps: step against code",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias",
+             "* main input at the CTLE's output common mode, 50 ohm per side",
+             "Vin in_s 0 {vcc-0.3}", "Rip in_s inp 50", "Rin in_s inn 50",
+             "Vindex index 0 dc 0"]
+    # tap inputs: L1 levels from 100 ohm into a follower, as the retime followers drive them
+    for k, tap in enumerate((2, 3, 4)):
+        low = ", ".join(f"{i}, {0 if i == k + 1 else 1}" for i in range(4))
+        lines += [f"Bd{tap}p d{tap}p_s 0 V = {{vcc}} - 0.3 + 0.3 * pwl(v(index), {low})",
+                  f"Bd{tap}n d{tap}n_s 0 V = {{vcc}} - 0.3 * pwl(v(index), {low})",
+                  f"Rd{tap}p d{tap}p_s d{tap}p_l 100", f"Rd{tap}n d{tap}n_s d{tap}n_l 100",
+                  f"XFD{tap} d{tap}p_l d{tap}n_l d{tap}p d{tap}n vbn vcc 0 emfol"]
+    lines.append("Vmute mute 0 0")
+    probes = []
+    for j, code in enumerate(codes):
+        prefix = f"c{j}_"
+        lines += code_sources(prefix, code, 6, vdd)
+        lines.append(summer_line(f"S{j}", f"o{j}p", f"o{j}n", ("d2", "d3", "d4"),
+                                 (prefix, prefix, prefix), "mute"))
+        probes.append(f"v(o{j}p)-v(o{j}n)")
+    # muted summer, taps off: the offset that the slicer trim sees
+    lines += code_sources("cm_", 0, 6, vdd)
+    lines += ["Vmuted muted 0 {vdd}",
+              summer_line("SM", "omp", "omn", ("d2", "d3", "d4"), ("cm_", "cm_", "cm_"), "muted")]
+    lines += [".options rshunt=1e9 gminfactor=100", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=7", "dc vindex 0 3 0.25"]
+    lines += [f"let out{j} = {p}" for j, p in enumerate(probes)]
+    lines += ["let muted = v(omp)-v(omn)",
+              "wrdata taps.txt " + " ".join(f"out{j}" for j in range(len(codes))) + " muted",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_tap_curve(path, codes, steps=4):
+    """Each tap's step at each code: half the output change when its input goes from
+    one to zero, the sign that a positive code subtracts for d = +1."""
+    names = [f"out{j}" for j in range(len(codes))]
+    w = spice.read_wrdata(path, names + ["muted"])
+    if w["time"].size != 3 * steps + 1 or np.any(np.abs(w["time"] - np.arange(13) / steps) > 1e-6):
+        raise ParamsError(f"{path}: the index sweep is not 0 to 3 in steps of 1/{steps}")
+    curve = {2: {}, 3: {}, 4: {}}
+    for j, code in enumerate(codes):
+        y = w[names[j]][::steps]
+        for k, tap in enumerate((2, 3, 4)):
+            curve[tap][code] = float((y[k + 1] - y[0]) / 2)
+    return curve, float(w["muted"][0])
+
+
+# fast steps: the tap input and the threshold code; slow step: the tap code, whose
+# DAC gates charge through pass gates at the bias level
+FAST_EVENTS = {"tap_input": 0.1e-9, "threshold_code": 0.6e-9}
+FAST_WINDOW = 0.5e-9
+SLOW_EVENTS = {"tap_code": 0.1e-9}
+SLOW_WINDOW = 60e-9
+SLOW_TMAX = 20e-12
+SETTLE_CODE = 32
+
+
+def settling_deck(cfg, events, window, tmax):
+    """One summer loaded by three slicer rows; tap 2 at +SETTLE_CODE with its input
+    high. EVENTS (name: time) steps tap 2's code from 0, drops tap 2's input, or steps
+    the first slicer's threshold code from 0; what is not stepped is held."""
+    vdd = cfg["vdd"]
+    stop = max(events.values()) + window
+    lines = ["* summer and slicer front: settling after a code write and a tap input step",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias",
+             "Vin in_s 0 {vcc-0.3}", "Rip in_s inp 50", "Rin in_s inn 50",
+             "Vmute mute 0 0"]
+
+    def pin(name, bit, event):
+        level = bit * vdd
+        if event not in events or not bit:
+            return f"V{name} {name} 0 {level:.4f}"
+        t0 = events[event]
+        return (f"V{name} {name} 0 PWL(0 0 {t0 - EDGE / 2:.4e} 0 {t0 + EDGE / 2:.4e} "
+                f"{level:.4f})")
+
+    for i, bit in enumerate(sign_magnitude(SETTLE_CODE, 6)):
+        lines.append(pin(f"ta{i}", bit, "tap_code"))
+    lines += code_sources("tb", 0, 6, vdd)
+    for i, bit in enumerate(sign_magnitude(SETTLE_CODE, 8)):
+        lines.append(pin(f"thr_s{i}", bit, "threshold_code"))
+    lines += code_sources("thr_z", 0, 8, vdd)
+
+    # tap inputs: L1 from 100 ohm into followers
+    if "tap_input" in events:
+        t0 = events["tap_input"]
+        lines += [f"Vd2p d2p_s 0 PWL(0 {{vcc}} {t0 - EDGE / 2:.4e} {{vcc}} "
+                  f"{t0 + EDGE / 2:.4e} {{vcc-0.3}})",
+                  f"Vd2n d2n_s 0 PWL(0 {{vcc-0.3}} {t0 - EDGE / 2:.4e} {{vcc-0.3}} "
+                  f"{t0 + EDGE / 2:.4e} {{vcc}})"]
+    else:
+        lines += ["Vd2p d2p_s 0 {vcc}", "Vd2n d2n_s 0 {vcc-0.3}"]
+    lines += ["Vdhp dh_p 0 {vcc}", "Vdhn dh_n 0 {vcc-0.3}",
+              "Rd2p d2p_s d2p_l 100", "Rd2n d2n_s d2n_l 100",
+              "Rdhp dh_p dh_pl 100", "Rdhn dh_n dh_nl 100",
+              "XFD2 d2p_l d2n_l d2p d2n vbn vcc 0 emfol",
+              "XFDH dh_pl dh_nl dhp dhn vbn vcc 0 emfol",
+              summer_line("SUM", "sp", "sn", ("d2", "dh", "dh"), ("ta", "tb", "tb"), "mute")]
+
+    # slicer rows, latches held transparent at L2 levels
+    lines += ["Vkp kp_s 0 {vcc}", "Vkn kn_s 0 {vcc-0.3}", "Rkp kp_s kp 100", "Rkn kn_s kn 100",
+              "XFK kp kn ckp ckn vbn vcc 0 emfol"]
+    lines += slicer_row("S1", "sp", "sn", "ckp", "ckn", "thr_s")
+    lines += slicer_row("S2", "sp", "sn", "ckp", "ckn", "thr_z")
+    lines += slicer_row("S3", "sp", "sn", "ckp", "ckn", "thr_z")
+    front = ("v(xs1.xf.ap)", "v(xs1.xf.an)") if has_cell(cfg, "slicer_front") else \
+        ("v(xs1.ap)", "v(xs1.an)")
+    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+              "gminfactor=100",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"save v(sp) v(sn) v(d2p) v(d2n) v(ta5) v(thr_s5) {front[0]} {front[1]}",
+              f"tran {min(tmax, 1e-12):.3e} {stop:.4e} 0 {tmax:.3e}",
+              "let summer = v(sp)-v(sn)", "let tapin = v(d2p)-v(d2n)",
+              f"let front = {front[0]}-{front[1]}", "let tapcode = v(ta5)",
+              "let thrcode = v(thr_s5)",
+              "wrdata settle.txt summer tapin front tapcode thrcode",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settling_time(t, v, start, stop, tolerance=TAP_SETTLE):
+    """Step of V over (start, stop) and the time after START at which it last leaves
+    TOLERANCE of the step around its final value (the mean of the window's last 10 %)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    before = (t > start - 80e-12) & (t < start - 10e-12)
+    final = (t > stop - 0.1 * (stop - start)) & (t <= stop)
+    if before.sum() < 2 or final.sum() < 2:
+        raise ParamsError(f"too few points around the step at {start * 1e12:.0f} ps")
+    initial, settled = float(np.mean(v[before])), float(np.mean(v[final]))
+    step = settled - initial
+    if abs(step) < 1e-4:
+        raise ParamsError(f"no step at {start * 1e12:.0f} ps ({step * 1e3:.3f} mV)")
+    window = (t >= start) & (t <= stop)
+    outside = np.abs(v[window] - settled) > tolerance * abs(step)
+    last = float(t[window][outside][-1]) if outside.any() else start
+    if last > stop - 0.15 * (stop - start):
+        raise ParamsError(f"the step at {start * 1e12:.0f} ps has not settled within "
+                          f"{(stop - start) * 1e12:.0f} ps")
+    return step, last - start
+
+
+SIGNALS = {"tap_code": ("summer", "tapcode", 0.5), "tap_input": ("summer", "tapin", None),
+           "threshold_code": ("front", "thrcode", 0.5)}
+
+
+def settling(cfg, folder, events, window, tmax, name):
+    spice.run(settling_deck(cfg, events, window, tmax), folder / name, "settle.sp")
+    w = spice.read_wrdata(folder / name / "settle.txt",
+                          ["summer", "tapin", "front", "tapcode", "thrcode"])
+    t = w["time"]
+    result = {}
+    for event, t0 in events.items():
+        signal, trigger, fraction = SIGNALS[event]
+        level = fraction * cfg["vdd"] if fraction else 0.0
+        near = (t > t0 - 50e-12) & (t < t0 + 100e-12)
+        edge = crossing(t[near], w[trigger][near] - level)
+        if edge is None:
+            raise ParamsError(f"{trigger} does not switch near {t0 * 1e12:.0f} ps")
+        step, time_ = settling_time(t, w[signal], edge, t0 + window)
+        result[event] = dict(step=step, time=time_)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# termination calibration comparator against code (design review P2)
+
+def term_cal_deck(cfg):
+    """term_cal through every code in one DC sweep; each code pin is exactly 0 or vdd
+    at every step."""
+    lines = ["* termination calibration replica at every code",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Vcode code 0 0"]
+    for k in range(5):
+        lines.append(f"Bc{k} c{k} 0 V = {{vdd}} * (floor(v(code) / {2 ** k} + 0.01) "
+                     f"- 2 * floor(v(code) / {2 ** (k + 1)} + 0.01))")
+    lines += ["Iref vcc iref 100u",
+              "XC c0 c1 c2 c3 c4 iref cmp vcc vdd 0 term_cal",
+              ".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "dc vcode 0 31 1", "let level = v(code)",
+              "let comparator = v(cmp)", "wrdata term_cal.txt level comparator",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_comparator(path, vdd):
+    """Comparator at codes 0 to 31 as 0 or 1; a level between 20 and 80 % of vdd is
+    no logic level and fails."""
+    w = spice.read_wrdata(path, ["level", "comparator"])
+    if w["level"].size != 32 or np.any(np.abs(w["level"] - np.arange(32)) > 1e-6):
+        raise ParamsError(f"{path}: the code sweep is not 0 to 31")
+    levels = []
+    for code, v in enumerate(w["comparator"]):
+        if v > 0.8 * vdd:
+            levels.append(1)
+        elif v < 0.2 * vdd:
+            levels.append(0)
+        else:
+            raise ParamsError(f"term_cal comparator at code {code} reads {v:.3f} V, "
+                              f"no logic level at vdd = {vdd:.3f} V")
+    return levels
+
+
+def search(comparator):
+    """The logic's binary search: each bit from the top is set and kept while the
+    comparator still reads 1. Fails at a clamp with the comparator asking further."""
+    code = 0
+    for bit in range(4, -1, -1):
+        if comparator[code | (1 << bit)] == 1:
+            code |= 1 << bit
+    if (code == 31 and comparator[31] == 1) or (code == 0 and comparator[0] == 0):
+        raise ParamsError(f"termination calibration ends at its clamp, code {code}")
+    return code
+
+
+def term_comparator(cfg, folder):
+    if not has_cell(cfg, "term_cal"):
+        raise ParamsError("term_cal is not in this netlist (cells/term_cal.spice is not "
+                          "built on this branch), so term_cmp cannot be measured")
+    spice.run(term_cal_deck(cfg), folder, "term_cal.sp")
+    return read_comparator(folder / "term_cal.txt", cfg["vdd"])
+
+
+# ---------------------------------------------------------------------------
+# parameter file
+
+def table_lines(key, table):
+    return [f"{key}[{lag}] = " + " ".join(f"{v * 1e3:.4f}" for v in table[lag])
+            for lag in sorted(table)]
+
+
+def parameter_text(corner, measured, missing):
+    """The model's parameter file (The real-number model, section "Parameter file").
+    MEASURED holds values in volts and seconds; MISSING names keys not measured, each
+    with its reason, written as comments so that the model stops on them."""
+    lines = [f"# model parameters at corner {corner}, measured on transistors (schematic) "
+             "by korspec.params", FORMAT, f"corner = {corner}", f"ui = {UI * 1e12:g}"]
+    for key, comment in (("phase", "largest main cursor of summer E; the model bench "
+                                   "picks the phase from the model's eye"),
+                         ("boost", "committed register default")):
+        lines += [f"# {key}: {comment}", f"{key} = {measured[key]}"]
+    for name in ("even", "odd"):
+        lines += table_lines(f"pulse_{name}", measured[f"pulse_{name}"])
+        lines += table_lines(f"crosstalk_{name}", measured[f"crosstalk_{name}"])
+    lines.append("offset = " + " ".join(f"{v * 1e3:.4f}" for v in measured["offset"]))
+    lines.append("mute_offset = " + " ".join(f"{v * 1e3:.4f}" for v in measured["mute_offset"]))
+    lines += ["# slicer_offset: no mismatch in this bench, so 0 at nominal",
+              "slicer_offset = 0 0 0 0 0"]
+    codes = sorted(measured["threshold"])
+    lines.append("threshold_code = " + " ".join(str(c) for c in codes))
+    lines.append("threshold_mv = " + " ".join(f"{measured['threshold'][c] * 1e3:.4f}"
+                                             for c in codes))
+    codes = sorted(measured["tap"][2])
+    lines.append("tap_code = " + " ".join(str(c) for c in codes))
+    for tap in (2, 3, 4):
+        lines.append(f"tap{tap}_mv = " + " ".join(f"{measured['tap'][tap][c] * 1e3:.4f}"
+                                                 for c in codes))
+    lines += ["# tap_edge: assumed, the tap inputs change one UI after the decision instant "
+              "(the retime path is timed in the lane)", f"tap_edge = {measured['tap_edge']}"]
+    lines.append(f"settle = {measured['settle'] * 1e12:.1f}")
+    lines += ["# latency: the lane bench's summer-to-word allowance, not measured here",
+              f"latency = {PATH_LATENCY * 1e12:.0f}"]
+    lines += ["# rotation: the HBT dividers' start state belongs to the lane; 0 here",
+              "rotation = 0"]
+    if "noise" in measured:
+        lines.append(f"noise = {measured['noise'] * 1e3:.4f}")
+    if "term_cmp" in measured:
+        lines.append("term_cmp = " + " ".join(str(b) for b in measured["term_cmp"]))
+    for key, reason in missing.items():
+        lines.append(f"# {key} missing: {reason}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# command bench
+
+class Clock:
+    """CPU seconds of this process and its ngspice children, by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        return time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    def lap(self, name):
+        now = self.now()
+        self.parts[name] = now - self.last
+        self.last = now
+
+
+def figure(name, value, digits=2):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def measure(cfg, clock):
+    folder = cfg["folder"]
+    measured, missing = {"boost": BOOST}, {}
+
+    # aggressor phase from the channel alone
+    aggressor = aggressor_phase(cfg, folder / "channel")
+    clock.lap("channel")
+    figure("aggressor_phase_ps", aggressor["delay"] * 1e12, 1)
+    figure("crosstalk_mv", aggressor["crosstalk"] * 1e3)
+    figure("crosstalk_no_delay_mv", aggressor["crosstalk_no_delay"] * 1e3)
+    figure("channel_residual_mv", aggressor["residual"] * 1e3)
+
+    # termination code where the logic's search stops
+    term = termination(cfg, folder / "term")
+    try:
+        comparator = term_comparator(cfg, folder / "term_cal")
+        measured["term_cmp"] = comparator
+        code = search(comparator)
+        print("termination code from term_cal's comparator")
+    except ParamsError as exc:
+        missing["term_cmp"] = str(exc)
+        code = term["code"]
+        print("termination code from the termination sweep, comparator at 100 ohm "
+              "(term_cal missing)")
+    clock.lap("termination")
+    print(f"term_code = {code}")
+    figure("rdiff_ohm", term["sweep"][code], 1)
+
+    # front end in PRBS operation
+    front = front_end(cfg, folder / "front", aggressor["delay"], code)
+    clock.lap("front_end")
+    peak = None
+    for name in ("even", "odd"):
+        fits = front["summers"][name]
+        victim, crosstalk = model_tables(front["first"], fits)
+        measured[f"pulse_{name}"] = victim
+        measured[f"crosstalk_{name}"] = crosstalk
+        main = max(victim, key=lambda lag: max(victim[lag]))
+        if name == "even":
+            peak = (main, int(np.argmax(victim[main])))
+        lag, phase = peak
+        figure(f"front_residual_mv_{name}", max(f.residual for f in fits) * 1e3)
+        figure(f"h0_mv_{name}", victim[lag][phase] * 1e3)
+        figure(f"hpre_mv_{name}", victim.get(lag - 1, [0.0] * PHASES)[phase] * 1e3)
+        figure(f"h1_mv_{name}", victim.get(lag + 1, [0.0] * PHASES)[phase] * 1e3)
+        figure(f"summer_cm_v_{name}", front["common"][name], 4)
+    measured["phase"] = peak[1]
+    measured["offset"] = [float(np.mean([f.offset for f in front["summers"][name]]))
+                          for name in ("even", "odd")]
+    print(f"phase = {peak[1]}")
+
+    # slicer threshold against code at the summer's common mode
+    common = float(np.mean(list(front["common"].values())))
+    codes = threshold_codes()
+    spice.run(threshold_deck(cfg, codes, common), folder / "threshold", "threshold.sp")
+    measured["threshold"] = read_thresholds(folder / "threshold" / "thresholds.txt", codes, 5)
+    clock.lap("threshold")
+    curve = measured["threshold"]
+    figure("threshold_mv_per_code", (curve[20] - curve[-20]) / 40 * 1e3, 4)
+    figure("threshold_mv_200", curve[200] * 1e3)
+    figure("threshold_mv_minus_200", curve[-200] * 1e3)
+    steps = np.diff([curve[c] for c in codes])
+    print(f"threshold_reversals = {int(np.sum(steps <= 0))}")
+
+    # tail taps
+    spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp")
+    measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES)
+    measured["mute_offset"] = [muted, muted]
+    for tap in (2, 3, 4):
+        figure(f"tap{tap}_mv_per_code", (measured["tap"][tap][63] - measured["tap"][tap][-63])
+               / 126 * 1e3, 4)
+    figure("mute_offset_mv", muted * 1e3, 3)
+    clock.lap("taps")
+
+    # settling
+    fast = settling(cfg, folder / "settle", FAST_EVENTS, FAST_WINDOW, 0.5e-12, "fast")
+    slow = settling(cfg, folder / "settle", SLOW_EVENTS, SLOW_WINDOW, SLOW_TMAX, "slow")
+    clock.lap("settling")
+    figure("tap_settle_ps", fast["tap_input"]["time"] * 1e12, 1)
+    figure("threshold_code_settle_ps", fast["threshold_code"]["time"] * 1e12, 1)
+    figure("tap_code_settle_ps", slow["tap_code"]["time"] * 1e12, 1)
+    measured["settle"] = max(fast["threshold_code"]["time"], slow["tap_code"]["time"])
+    measured["tap_edge"] = measured["phase"] + PHASES
+    print(f"path_latency_ps = {PATH_LATENCY * 1e12:.0f} (the lane's allowance, not measured)")
+
+    missing.setdefault("noise", "the front end's .noise run is not written yet")
+    return measured, missing
+
+
+def main(argv=None):
+    clock = Clock()
+    cfg = settings()
+    cfg["folder"].mkdir(parents=True, exist_ok=True)
+    print(f"model parameters, corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V, "
+          "transistors (schematic)")
+    measured, missing = measure(cfg, clock)
+    path = cfg["folder"] / "model_params.txt"
+    path.write_text(parameter_text(cfg["corner"], measured, missing))
+    print(f"parameter file: {path}")
+    for name, seconds in clock.parts.items():
+        figure(f"cpu_s_{name}", seconds, 1)
+    figure("cpu_s", sum(clock.parts.values()), 1)
+    if missing:
+        raise ParamsError("parameter file incomplete: " + "; ".join(
+            f"{key} ({reason})" for key, reason in missing.items()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ParamsError, spice.SpiceError, ValueError) as exc:
+        print(f"params: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,301 @@
+"""Tests of the model parameter measurement: fits, tables, parsing and choices."""
+import numpy as np
+import pytest
+
+from korspec import params, prbs
+from korspec.fit import Fit
+
+UI = params.UI
+
+
+def pulse_shape(t):
+    """A pulse with a pre-cursor, a peak 1.2 UI after its bit starts and a signed tail."""
+    return (0.25 * np.exp(-((t - 1.2 * UI) / (0.55 * UI)) ** 2)
+            - 0.02 * np.exp(-((t - 3.1 * UI) / (0.8 * UI)) ** 2))
+
+
+def crosstalk_shape(t):
+    return 0.01 * np.exp(-((t - 0.9 * UI) / (0.4 * UI)) ** 2) \
+        - 0.012 * np.exp(-((t - 1.6 * UI) / (0.4 * UI)) ** 2)
+
+
+def waveform(bits=220, delay=0.0, latency=12.3 * UI):
+    """A linear channel's output: every bit's pulse, LATENCY after it is sent."""
+    victim = prbs.prbs7(bits, seed=0x5A)
+    aggressor = prbs.prbs(9, bits, seed=0x1C3)
+    t = np.arange(0, params.START + (bits + 2) * UI, 0.5e-12)
+    v = np.zeros_like(t)
+    for n in range(bits):
+        v += (2.0 * victim[n] - 1) * pulse_shape(t - params.START - n * UI - latency)
+        v += (2.0 * aggressor[n] - 1) * crosstalk_shape(t - params.START - n * UI - latency
+                                                         - delay)
+    return t, v, victim, aggressor
+
+
+def test_sign_magnitude():
+    assert params.sign_magnitude(5, 6) == [1, 0, 1, 0, 0, 0, 0]
+    assert params.sign_magnitude(-5, 6) == [1, 0, 1, 0, 0, 0, 1]
+    assert params.sign_magnitude(0, 8) == [0] * 9
+    with pytest.raises(params.ParamsError):
+        params.sign_magnitude(64, 6)
+
+
+def test_crossing():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    assert params.crossing(x, np.array([-3.0, -1.0, 1.0, 3.0])) == pytest.approx(1.5)
+    assert params.crossing(x, np.array([2.0, 1.0, -1.0, -2.0])) == pytest.approx(1.5)
+    assert params.crossing(x, np.array([1.0, 2.0, 3.0, 4.0])) is None
+    with pytest.raises(params.ParamsError):
+        params.crossing(x, np.array([1.0, np.nan, 3.0, 4.0]))
+
+
+def test_model_tables_hold_the_pulse_at_its_instants():
+    t, v, victim, aggressor = waveform()
+    first = 196
+    sixteenths = first + np.arange(16)
+    shifts = [int(s // 16) - first // 16 for s in sixteenths]
+    fits = params.phase_fits(t, v, victim, aggressor, sixteenths * UI / 16, 24, pre=1, post=6,
+                             aggressor_lags=(-2, 6), shifts=shifts)
+    table, crosstalk = params.model_tables(first, fits)
+    assert min(table) == 11 and max(table) == 18
+    for lag, row in table.items():
+        for phase, value in enumerate(row):
+            expected = pulse_shape((lag + phase / 16) * UI - 12.3 * UI)
+            assert value == pytest.approx(expected, abs=2e-5), (lag, phase)
+    for lag, row in crosstalk.items():
+        for phase, value in enumerate(row):
+            expected = crosstalk_shape((lag + phase / 16) * UI - 12.3 * UI)
+            assert value == pytest.approx(expected, abs=2e-5), (lag, phase)
+    assert max(f.residual for f in fits) < 1e-4
+
+
+def test_bulk_delay_finds_the_latency():
+    t, v, victim, _ = waveform(latency=12.3 * UI)
+    delay = params.bulk_delay(t, v, victim)
+    # the window of one UI that starts at DELAY holds the pulse's peak (12.3 + 1.2 UI)
+    assert delay <= 13.5 * UI < delay + UI
+
+
+def fits_with(crosstalk_by_offset, cursor_by_offset):
+    return [Fit(victim={0: c}, aggressor={0: x, 1: -x / 2}, offset=0.0, residual=0.0, samples=100)
+            for x, c in zip(crosstalk_by_offset, cursor_by_offset)]
+
+
+def test_worst_aggressor_delay_in_both_orders():
+    offsets = np.arange(8) * UI / 8
+    cursor = [0.1, 0.2, 0.25, 0.2, 0.1, 0.05, 0.02, 0.05]      # victim samples at offset 2
+    crosstalk = [0.001, 0.002, 0.003, 0.004, 0.010, 0.004, 0.002, 0.001]
+    result = params.worst_aggressor(fits_with(crosstalk, cursor), offsets)
+    assert result["victim_offset"] == pytest.approx(2 * UI / 8)
+    assert result["delay"] == pytest.approx(6 * UI / 8)      # (2 - 4) mod 8
+    assert result["crosstalk"] == pytest.approx(0.015)
+    assert result["crosstalk_no_delay"] == pytest.approx(0.0045)
+    reverse = params.worst_aggressor(fits_with(crosstalk[::-1], cursor[::-1]), offsets)
+    assert reverse["victim_offset"] == pytest.approx(5 * UI / 8)
+    assert reverse["delay"] == pytest.approx(2 * UI / 8)     # (5 - 3) mod 8
+
+
+def test_worst_aggressor_from_a_waveform():
+    """The delay found on the undelayed run puts the worst crosstalk on the victim's
+    sampling instant when the aggressor is really delayed by it."""
+    t, v, victim, aggressor = waveform()
+    offsets = 12 * UI + np.arange(32) * UI / 32
+    fits = params.phase_fits(t, v, victim, aggressor, offsets, 24, pre=2, post=6,
+                             aggressor_lags=(-3, 6))
+    result = params.worst_aggressor(fits, offsets)
+    t2, v2, _, _ = waveform(delay=result["delay"])
+    sample = params.phase_fits(t2, v2, victim, aggressor, [result["victim_offset"]], 24,
+                               pre=2, post=6, aggressor_lags=(-3, 6))[0]
+    assert sum(abs(x) for x in sample.aggressor.values()) == pytest.approx(
+        result["crosstalk"], rel=0.02)
+    assert result["crosstalk"] > 1.2 * result["crosstalk_no_delay"]
+
+
+def test_worst_aggressor_refuses_bad_input():
+    offsets = np.arange(4) * UI / 4
+    with pytest.raises(params.ParamsError):
+        params.worst_aggressor(fits_with([0, 0, 0, 0], [1, 2, 3, 4]), offsets)
+    with pytest.raises(params.ParamsError):
+        params.worst_aggressor(fits_with([1, 2, 3], [1, 2, 3]), offsets)
+
+
+def test_phase_fits_refuse_a_short_or_broken_run():
+    t, v, victim, aggressor = waveform(bits=220)
+    with pytest.raises(params.ParamsError):
+        params.phase_fits(t[: t.size // 3], v[: t.size // 3], victim, aggressor, [12 * UI], 24)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(params.ParamsError):
+        params.phase_fits(t, broken, victim, aggressor, [12 * UI], 24)
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def threshold_file(path, codes, slope=1.85e-3, step=0.97e-3, points=5, drop=None):
+    """Rows of one code each: input around SLOPE x code, output crossing at STEP x code."""
+    levels, inputs, outputs = [], [], []
+    for code in codes:
+        for offset in np.linspace(-0.06, 0.06, points):
+            x = slope * code + offset
+            levels.append(code)
+            inputs.append(x)
+            outputs.append(0.33 * (x - step * code * 2))
+    if drop is not None:
+        del levels[drop], inputs[drop], outputs[drop]
+    write_columns(path, ["v-sweep", "level", "input", "output"],
+                  [np.zeros(len(levels)), levels, inputs, outputs])
+
+
+def test_read_thresholds_known_curve(tmp_path):
+    codes = [-20, -1, 0, 1, 20]
+    threshold_file(tmp_path / "t.txt", codes)
+    curve = params.read_thresholds(tmp_path / "t.txt", codes, 5)
+    for code in codes:
+        assert curve[code] == pytest.approx(1.94e-3 * code, abs=1e-9)
+    assert curve[-20] < 0 < curve[20]
+
+
+def test_read_thresholds_garbled_fails(tmp_path):
+    codes = [-1, 0, 1]
+    threshold_file(tmp_path / "short.txt", codes, drop=4)
+    with pytest.raises(params.ParamsError):
+        params.read_thresholds(tmp_path / "short.txt", codes, 5)
+    threshold_file(tmp_path / "order.txt", [-1, 1, 0])
+    with pytest.raises(params.ParamsError):
+        params.read_thresholds(tmp_path / "order.txt", codes, 5)
+    threshold_file(tmp_path / "far.txt", codes, step=0.5)
+    with pytest.raises(params.ParamsError):
+        params.read_thresholds(tmp_path / "far.txt", codes, 5)
+    with pytest.raises(Exception):
+        params.read_thresholds(tmp_path / "missing.txt", codes, 5)
+
+
+def tap_file(path, codes, lsb=0.93e-3, muted=0.2e-3, index=None):
+    index = np.arange(13) / 4 if index is None else index
+    columns = [index]
+    for code in codes:
+        # a positive code subtracts d; each tap's input goes low over its index step
+        d = [np.clip(1 - 2 * (1 - np.abs(index - k)), -1, 1) for k in (1, 2, 3)]
+        columns.append(-lsb * code * (d[0] + d[1] + d[2]))
+    columns.append(np.full(index.size, muted))
+    write_columns(path, ["v-sweep"] + [f"out{j}" for j in range(len(codes))] + ["muted"], columns)
+
+
+def test_read_tap_curve_sign_and_size(tmp_path):
+    codes = [-63, 0, 32]
+    tap_file(tmp_path / "taps.txt", codes)
+    curve, muted = params.read_tap_curve(tmp_path / "taps.txt", codes)
+    for tap in (2, 3, 4):
+        assert curve[tap][32] == pytest.approx(0.93e-3 * 32, rel=1e-6)
+        assert curve[tap][-63] == pytest.approx(-0.93e-3 * 63, rel=1e-6)
+        assert curve[tap][0] == pytest.approx(0.0, abs=1e-12)
+    assert muted == pytest.approx(0.2e-3)
+
+
+def test_read_tap_curve_garbled_fails(tmp_path):
+    codes = [-63, 63]
+    tap_file(tmp_path / "taps.txt", codes, index=np.arange(12) / 4)
+    with pytest.raises(params.ParamsError):
+        params.read_tap_curve(tmp_path / "taps.txt", codes)
+    tap_file(tmp_path / "few.txt", [-63])
+    with pytest.raises(Exception):
+        params.read_tap_curve(tmp_path / "few.txt", codes)
+
+
+def test_settling_time_of_an_exponential():
+    tau = 20e-12
+    t = np.arange(0, 3e-9, 0.5e-12)
+    start = 0.2e-9
+    v = np.where(t < start, 0.0, -0.03 * (1 - np.exp(-(t - start) / tau)))
+    step, settle = params.settling_time(t, v, start, 0.8e-9)
+    assert step == pytest.approx(-0.03, rel=1e-3)
+    assert settle == pytest.approx(tau * np.log(100), rel=0.02)
+    slow = np.where(t < start, 0.0, 0.03 * (1 - np.exp(-(t - start) / (10 * tau))))
+    assert params.settling_time(t, slow, start, 2.9e-9)[1] == pytest.approx(10 * settle, rel=0.02)
+    with pytest.raises(params.ParamsError):
+        params.settling_time(t, slow, start, 0.8e-9)
+    with pytest.raises(params.ParamsError):
+        params.settling_time(t, np.zeros_like(t), start, 0.8e-9)
+    with pytest.raises(params.ParamsError):
+        params.settling_time(t, np.where(t < start, 0.0, (t - start) * 1e7), start, 0.8e-9)
+
+
+def test_comparator_levels_and_search(tmp_path):
+    vdd = 1.2
+    levels = [vdd if code < 17 else 0.0 for code in range(32)]
+    write_columns(tmp_path / "c.txt", ["v-sweep", "level", "comparator"],
+                  [np.arange(32), np.arange(32), levels])
+    comparator = params.read_comparator(tmp_path / "c.txt", vdd)
+    assert params.search(comparator) == 16
+    assert params.search([1 if code < 5 else 0 for code in range(32)]) == 4
+    with pytest.raises(params.ParamsError):
+        params.search([1] * 32)
+    with pytest.raises(params.ParamsError):
+        params.search([0] * 32)
+    levels[7] = 0.6
+    write_columns(tmp_path / "mid.txt", ["v-sweep", "level", "comparator"],
+                  [np.arange(32), np.arange(32), levels])
+    with pytest.raises(params.ParamsError):
+        params.read_comparator(tmp_path / "mid.txt", vdd)
+    write_columns(tmp_path / "short.txt", ["v-sweep", "level", "comparator"],
+                  [np.arange(31), np.arange(31), levels[:31]])
+    with pytest.raises(params.ParamsError):
+        params.read_comparator(tmp_path / "short.txt", vdd)
+
+
+def test_calibrated_code_stops_above_target():
+    ohms = {code: 132.0 - 2.0 * code for code in range(32)}
+    assert params.calibrated_code(ohms) == 15          # 102 ohm; 16 gives exactly 100
+    ohms = {code: 120.0 - 2.0 * code for code in range(32)}
+    assert params.calibrated_code(ohms) == 9
+    with pytest.raises(params.ParamsError):
+        params.calibrated_code({code: 200.0 - code for code in range(32)})
+    with pytest.raises(params.ParamsError):
+        params.calibrated_code({code: 90.0 - code for code in range(32)})
+
+
+def test_read_termination_needs_every_code():
+    text = "\n".join(f"v(pp{c})-v(pn{c}) = {0.1 - 0.002 * c:.6e}" for c in range(32))
+    ohms = params.read_termination(text)
+    assert ohms[0] == pytest.approx(100.0) and ohms[31] == pytest.approx(38.0)
+    with pytest.raises(params.ParamsError):
+        params.read_termination(text.replace("v(pp7)", "v(qq7)"))
+
+
+def test_settings_refuse_missing_or_garbled_input(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* header\n")
+    env = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_CORNER="slow", SIGNOFF_VDD="1.14", SIGNOFF_VCC="2.375")
+    assert params.settings(env)["vcc"] == pytest.approx(2.375)
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.1x"),
+                       ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))):
+        with pytest.raises(params.ParamsError):
+            params.settings({**env, key: value})
+    with pytest.raises(params.ParamsError):
+        params.settings({k: v for k, v in env.items() if k != "SIGNOFF_DIR"})
+
+
+def test_parameter_text():
+    table = {12: list(np.linspace(0.1, 0.25, 16)), 13: [0.01] * 16}
+    measured = dict(phase=3, boost=4, pulse_even=table, pulse_odd=table, crosstalk_even=table,
+                    crosstalk_odd=table, offset=[1e-4, -2e-4], mute_offset=[0.0, 0.0],
+                    threshold={-200: -0.37, 0: 0.0, 200: 0.37},
+                    tap={k: {-63: -0.058, 0: 0.0, 63: 0.058} for k in (2, 3, 4)},
+                    tap_edge=19, settle=41e-9, term_cmp=[1] * 16 + [0] * 16)
+    text = params.parameter_text("typ", measured, {"noise": "not run"})
+    lines = [l for l in text.splitlines() if l and not l.startswith("#")]
+    assert lines[0] == params.FORMAT
+    values = dict(l.split(" = ", 1) for l in lines[1:])
+    assert values["pulse_even[12]"].split()[0] == "100.0000"
+    assert len(values["crosstalk_odd[13]"].split()) == 16
+    assert values["threshold_mv"] == "-370.0000 0.0000 370.0000"
+    assert values["tap3_mv"].split()[-1] == "58.0000"
+    assert values["settle"] == "41000.0"
+    assert values["term_cmp"].split().count("1") == 16
+    assert "noise" not in values and "# noise missing: not run" in text
