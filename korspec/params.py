@@ -406,6 +406,34 @@ def model_tables(first, fits):
     return victim, crosstalk
 
 
+NOISE_BAND = (1e7, 4e10)
+
+
+def noise_deck(cfg, term):
+    """The front end's deck at rest, for .noise at summer E: transmitters at their mid
+    level, clock held at its common mode."""
+    quiet = np.zeros(8, dtype=int)
+    text, _ = front_deck(cfg, quiet, quiet, 0.0, term, START + 8 * UI, 2e-12)
+    body = text[:text.index(".options")]
+    body = re.sub(r"^(V(?:txp|txn|agp|agn|ckp|ckn)) (\S+) 0 PWL\((?:.|\n\+)*?\)$",
+                  r"\1 \2 0 dc 0", body, flags=re.M)
+    body = body.replace("Vtxp tx_p 0 dc 0", "Vtxp tx_p 0 dc 0 ac 1")
+    if body.count(" dc 0") < 6 or "PWL" in body:
+        raise ParamsError("the noise deck still holds a transient source")
+    low, high = NOISE_BAND
+    return body + "\n".join([
+        ".options rshunt=1e9 gminfactor=100", ".control",
+        f"noise v(sep,sen) vtxp dec 20 {low:.3e} {high:.3e}",
+        "setplot noise2", "print onoise_total", ".endc", ".end", ""])
+
+
+def front_noise(cfg, folder, term):
+    found = spice.figures(spice.run(noise_deck(cfg, term), folder, "noise.sp"))
+    if "onoise_total" not in found:
+        raise ParamsError("the .noise run printed no onoise_total")
+    return found["onoise_total"]
+
+
 # ---------------------------------------------------------------------------
 # slicer threshold against code (DC sweeps of the slicer front)
 
@@ -665,7 +693,9 @@ def settling(cfg, folder, events, window, tmax, name):
         if edge is None:
             raise ParamsError(f"{trigger} does not switch near {t0 * 1e12:.0f} ps")
         step, time_ = settling_time(t, w[signal], edge, t0 + window)
-        result[event] = dict(step=step, time=time_)
+        after = t >= edge
+        half = crossing(t[after], w[signal][after] - (w[signal][after][0] + step / 2))
+        result[event] = dict(step=step, time=time_, delay=half - edge)
     return result
 
 
@@ -882,12 +912,16 @@ def measure(cfg, clock):
     clock.lap("settling")
     figure("tap_settle_ps", fast["tap_input"]["time"] * 1e12, 1)
     figure("threshold_code_settle_ps", fast["threshold_code"]["time"] * 1e12, 1)
+    figure("tap_delay_ps", fast["tap_input"]["delay"] * 1e12, 1)
     figure("tap_code_settle_ps", slow["tap_code"]["time"] * 1e12, 1)
     measured["settle"] = max(fast["threshold_code"]["time"], slow["tap_code"]["time"])
     measured["tap_edge"] = measured["phase"] + PHASES
     print(f"path_latency_ps = {PATH_LATENCY * 1e12:.0f} (the lane's allowance, not measured)")
 
-    missing.setdefault("noise", "the front end's .noise run is not written yet")
+    # noise at the summer output, integrated over NOISE_BAND
+    measured["noise"] = front_noise(cfg, folder / "noise", code)
+    clock.lap("noise")
+    figure("noise_mv", measured["noise"] * 1e3, 3)
     return measured, missing
 
 
