@@ -291,7 +291,8 @@ def code_sources(prefix, code, width, vdd):
 def slicer_row(name, inp, inn, ckp, ckn, code_prefix):
     pins = " ".join(f"{code_prefix}{i}" for i in range(9))
     return [f"X{name} {inp} {inn} {ckp} {ckn} {name}_qp {name}_qn {pins} 0 vbn vcc vdd 0 slicer",
-            f"C{name}p {name}_qp 0 10f", f"C{name}n {name}_qn 0 10f"]
+            "* wire est, outputs left without the h1 mux", f"C{name}p {name}_qp 0 10f",
+            f"C{name}n {name}_qn 0 10f"]
 
 
 def front_deck(cfg, victim, aggressor, delay, term, tstop, tmax):
@@ -882,6 +883,7 @@ def measure(cfg, clock):
     measured["offset"] = [float(np.mean([f.offset for f in front["summers"][name]]))
                           for name in ("even", "odd")]
     print(f"phase = {peak[1]}")
+    figure("first_instant_ps", front["first"] * UI / PHASES * 1e12, 1)
 
     # slicer threshold against code at the summer's common mode
     common = float(np.mean(list(front["common"].values())))
