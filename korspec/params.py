@@ -343,7 +343,12 @@ def front_deck(cfg, victim, aggressor, delay, term, tstop, tmax):
     lines += slicer_row("SEX", "sep", "sen", "cksp", "cksn", "thr_z")
     lines += slicer_row("SOP", "sop", "son", "cksn", "cksp", "thr_z")
     lines += slicer_row("SON", "sop", "son", "cksn", "cksp", "thr_z")
-    lines += slicer_row("SOD", "sop", "son", "cksn", "cksp", "thr_park")
+    if has_cell(cfg, "slicer_front"):
+        pins = " ".join(f"thr_park{i}" for i in range(9))
+        lines += ["* parked dummy: a bare slicer front",
+                  f"XSOD sop son SOD_p SOD_n {pins} vbn vcc vdd 0 slicer_front"]
+    else:
+        lines += slicer_row("SOD", "sop", "son", "cksn", "cksp", "thr_park")
 
     probes = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(padp)", "v(padn)"]
     lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
@@ -639,8 +644,7 @@ def settling_deck(cfg, events, window, tmax):
     lines += slicer_row("S1", "sp", "sn", "ckp", "ckn", "thr_s")
     lines += slicer_row("S2", "sp", "sn", "ckp", "ckn", "thr_z")
     lines += slicer_row("S3", "sp", "sn", "ckp", "ckn", "thr_z")
-    front = ("v(xs1.xf.ap)", "v(xs1.xf.an)") if has_cell(cfg, "slicer_front") else \
-        ("v(xs1.ap)", "v(xs1.an)")
+    front = ("v(xs1.ap)", "v(xs1.an)")
     lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
               "gminfactor=100",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

@@ -299,3 +299,46 @@ def test_parameter_text():
     assert values["settle"] == "41000.0"
     assert values["term_cmp"].split().count("1") == 16
     assert "noise" not in values and "# noise missing: not run" in text
+
+
+def deck_config(tmp_path, cells="* no slicer front\n.subckt slicer a b\n.ends slicer\n"):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return dict(corner="typ", header=header, netlist=netlist, vdd=1.2, vcc=2.5, folder=tmp_path)
+
+
+def test_front_deck_delays_the_aggressor(tmp_path):
+    cfg = deck_config(tmp_path)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    text, probes = params.front_deck(cfg, bits, bits, 20e-12, 15, params.START + 8 * UI, 2e-12)
+    first_edge = {}
+    for name in ("Vtxp", "Vagp"):
+        line = text[text.index(name + " "):]
+        values = [float(x) for x in line[line.index("PWL(") + 4:line.index(")")]
+                  .replace("\n+", " ").split()]
+        first_edge[name] = values[2]
+    assert first_edge["Vagp"] - first_edge["Vtxp"] == pytest.approx(20e-12)
+    assert "Vtcode0 tcode0 0 1.2000" in text and "Vtcode4 tcode4 0 0.0000" in text
+    assert "XSOD sop son cksn cksp" in text
+    assert probes[:4] == ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
+
+
+def test_front_deck_parks_a_bare_front_when_the_cell_exists(tmp_path):
+    cfg = deck_config(tmp_path, ".subckt slicer_front a b\n.ends slicer_front\n")
+    bits = np.array([0, 1, 1, 0])
+    text, _ = params.front_deck(cfg, bits, bits, 0.0, 15, params.START + 4 * UI, 2e-12)
+    assert "slicer_front" in text.split("XSOD", 1)[1].splitlines()[0]
+
+
+def test_noise_deck_is_at_rest(tmp_path):
+    text = params.noise_deck(deck_config(tmp_path), 15)
+    assert "PWL" not in text
+    assert "Vtxp tx_p 0 dc 0 ac 1" in text
+    assert "noise v(sep,sen) vtxp" in text
+
+
+def test_term_cal_missing_fails_plainly(tmp_path):
+    with pytest.raises(params.ParamsError, match="term_cal"):
+        params.term_comparator(deck_config(tmp_path), tmp_path)
