@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Time step study of the params bench's transient runs against 1 ps.
-
-Run with the params bench's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VCC); the result is kept in
-notes/params-time-step.md.
-"""
+"""Time step study of the params bench's transient runs (parts: front, settle)."""
 import sys
 from pathlib import Path
 
@@ -15,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from korspec import params, spice  # noqa: E402
 
-BITS = 120
+BITS = 96
 DELAY = 33.2e-12          # typ aggressor phase
 TERM = 15                 # typ calibrated code
 
@@ -32,9 +27,16 @@ def slow_settle(cfg, folder, tmax):
     return result["tap_code"]
 
 
-def main():
+def main(parts):
     cfg = params.settings()
     folder = cfg["folder"]
+    if "front" in parts:
+        front(cfg, folder)
+    if "settle" in parts:
+        settle(cfg, folder)
+
+
+def front(cfg, folder):
     reference = tables(cfg, folder / "front_1ps", 1e-12)
     trial = tables(cfg, folder / "front_2ps", 2e-12)
     for name in reference:
@@ -45,6 +47,9 @@ def main():
         print(f"front_{name}_worst_difference_mv = {worst * 1e3:.3f}")
         print(f"front_{name}_worst_difference_percent = {worst / peak * 100:.2f}")
 
+
+
+def settle(cfg, folder):
     fine = slow_settle(cfg, folder, 5e-12)
     coarse = slow_settle(cfg, folder, params.SLOW_TMAX)
     print(f"tap_code_settle_ps_5ps = {fine['time'] * 1e12:.0f}")
@@ -55,7 +60,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:] or ["front", "settle"])
     except (params.ParamsError, spice.SpiceError) as exc:
         print(f"step study: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,6 @@
 Run as a command bench (python3 -m korspec.params) with SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_VCC set.
 """
-import json
 import os
 import re
 import resource
@@ -17,7 +16,6 @@ from korspec import fit, prbs, pwl, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches/parts/channel.spice"
-TERM_CAL = ROOT / "cells/term_cal.spice"
 
 UI = 62.5e-12
 CORNERS = ("typ", "slow", "fast", "cold")
@@ -42,12 +40,8 @@ PHASES = 16
 PRE, POST = 1, 10
 AGGRESSOR_LAGS = (-4, 8)
 BOOST = 4                 # committed CTLE boost code
-SLICER_ROWS = 3           # slicer fronts on each summer
 
-# slicer threshold curve
-THR_LSB = 2e-3
 # summer tail taps
-TAP_LSB = 1e-3
 TAP_CODES = (-63, -32, -31, -8, -1, 0, 1, 8, 31, 32, 63)
 TAP_SETTLE = 0.01         # settled within 1 % of the step
 # summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
