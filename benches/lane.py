@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through transmitter, channel, pads and the transistor slice.
-
-Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_CORNER set), or by hand with the same variables.
-"""
+"""The transistor lane: PRBS7 through transmitter, channel, pads and the slice, on the
+codes and sampling phase that the model bench supplies (benches/model.py --lane)."""
 import os
 import re
 import resource
@@ -30,7 +27,6 @@ LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch"
 PRBS_SEED = 0x5A          # victim PRBS7 start state
 AGGRESSOR_ORDER = 9       # aggressor runs PRBS9 from its own seed
 AGGRESSOR_SEED = 0x1C3
-AGGRESSOR_DELAY = 0.0     # aggressor's transmitter edges after the victim's
 START = 0.4e-9          # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 16          # codes and dividers settle before the compared bits
@@ -40,8 +36,6 @@ LANE_BITS = 258           # the whole run, lead-in included, in UI
 # The plan's budget is 240 UI. The tree's 250 MHz words need 258 at typ: a word holds the
 # bits that reached the summer 3 to 7 ns before its edge, the first bits after the idle
 # line are not valid, and the last word is read 2 ns after its edge.
-PULSE_POSITION = 16       # the pulse deck's one among zeros
-PULSE_AFTER = 24
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63
@@ -170,7 +164,7 @@ def bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None)
 
     # transmitter, transmit pads and AC coupling, channel, aggressor far end
     lines.append(nrz_source("tx", "tx_p", "tx_n", victim, START))
-    lines.append(nrz_source("ag", "ag_p", "ag_n", aggressor, START + AGGRESSOR_DELAY))
+    lines.append(nrz_source("ag", "ag_p", "ag_n", aggressor, START + cfg["aggressor_delay"]))
     lines.append("Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside")
     lines.append("Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel")
     lines.append("Xag agr_p agr_n 0 farterm")
@@ -231,37 +225,6 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
     lines.append("XLNC 0 ck250 0 0 sg13_lv_nmos w=1.2u l=0.13u")
     lines.append("XLPC vdd_logic ck250 vdd_logic vdd_logic sg13_lv_pmos w=1.8u l=0.13u")
     lines.append("CLWC ck250 0 30f")
-    return lines
-
-
-def front_deck(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None):
-    """rx_front alone, with the slice's loads on its outputs: three slicer fronts on
-    each summer, the eight latches' clock inputs on the slicer clock, and the slice's
-    wire estimates. The tap inputs sit at their high level (taps off)."""
-    lines = bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes)
-    taps = " ".join(f"tap{k}_{i}" for k in (2, 3, 4) for i in range(7))
-    lines.append("Xfr padp padn ck8p ck8n iref tcode0 tcode1 tcode2 tcode3 tcode4 boost0 boost1 "
-                 f"boost2 {taps} mute dh dh dh dh dh dh dh dh dh dh dh dh "
-                 "sep sen sop son cksp cksn ckbp ckbn vbn vcc_fe vcc_dfe vcc_clk vdd_code 0 "
-                 "rx_front")
-    # tap inputs: the retimed outputs' high level, through an emitter follower's
-    # output resistance
-    lines.append("Vdh dhs 0 {vcc-0.85}\nRdh dhs dh 100")
-    zero = " ".join(["0"] * 9)
-    for summer in ("e", "o"):
-        for k in range(3):
-            lines.append(f"XF{summer}{k} s{summer}p s{summer}n f{summer}{k}p f{summer}{k}n {zero} "
-                         "vbn vcc_dfe vdd_code 0 slicer_front")
-    # latch clock inputs: four slicers, two retime latches, the error slicer and its
-    # retime latch; each latch holds its own state
-    for k in range(8):
-        ck = "cksp cksn" if k % 2 == 0 else "cksn cksp"
-        lines.append(f"XCL{k} cl{k}p cl{k}n {ck} cl{k}p cl{k}n vbn vcc_dfe 0 cml_latch")
-    # wire est, as in rx_slice
-    for k, net in enumerate(("sep", "sen", "sop", "son")):
-        lines.append(f"CW{k} {net} 0 10f")
-    for k, net in enumerate(("cksp", "cksn", "ckbp", "ckbn", "vbn")):
-        lines.append(f"CWC{k} {net} 0 30f")
     return lines
 
 
@@ -368,67 +331,6 @@ def compare_branch(line0_sent, branch, first):
                         f"the {len(line0_sent)} bits sent on line 0")
     return bitcheck.compare(line0_sent[first:first + 7 + 8 * words], branch, stride=8,
                             order=BRANCH_ORDER, window=8, rotate=False)
-
-
-def termination_code(cfg, folder):
-    """Every trim code of the termination at this corner, 1 mA differential test
-    current; the code nearest 100 ohm (the bench's stand-in for the calibration loop)."""
-    lines = ["* termination codes", f".include {cfg['header']}", f".include {cfg['netlist']}",
-             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
-             "XBIAS iref vbn vtt vcc vdd 0 bias"]
-    for code in range(32):
-        pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
-        lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
-        lines.append(f"I{code} pn{code} pp{code} 1m")
-    lines += [".options rshunt=1e9", ".control", "op"]
-    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
-    lines += [".endc", ".end", ""]
-    out = spice.run("\n".join(lines), folder, "term.sp")
-    values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", out, re.M)
-    ohms = {int(c): float(v) / 1e-3 for c, v in values}
-    if sorted(ohms) != list(range(32)):
-        raise LaneError(f"termination sweep read {len(ohms)} of 32 codes")
-    code = min(ohms, key=lambda c: abs(ohms[c] - 100.0))
-    return code, ohms[code], ohms[16]
-
-
-def pulse_response(cfg, codes, folder):
-    """Single one among zeros, aggressor quiet: cursors at the even summer."""
-    position = PULSE_POSITION
-    pattern = np.zeros(position + PULSE_AFTER, dtype=int)
-    pattern[position] = 1
-    quiet = np.zeros_like(pattern)
-    tstop = START + len(pattern) * UI
-    probes = ["v(sep)", "v(sen)", "v(cksp)", "v(cksn)"]
-    lines = front_deck(cfg, pattern, quiet, codes, 0.0, tstop)
-    start = operating_point(cfg, folder, "pulse", lines)
-    transient(cfg, folder, "pulse", lines, start, tstop, probes, "pulse.txt")
-    w = spice.read_wrdata(folder / "pulse.txt", probes)
-    t = w["time"]
-    v = diff(w, "v(sep)", "v(sen)")
-    sent = START + position * UI
-    before = (t > sent - 6 * UI + 0.3e-9) & (t < sent + 0.3e-9)
-    base = float(np.mean(v[before]))
-    window = (t > sent) & (t < sent + 3e-9)
-    peak = float(t[window][np.argmax(v[window])])
-    cursor = {k: (float(np.interp(peak + k * UI, t, v)) - base) / 2 for k in range(-1, 5)}
-    ck = diff(w, "v(cksp)", "v(cksn)")
-    falls = crossings(t, ck, rising=False)
-    falls = falls[falls > START]
-    if cursor[0] <= 0 or falls.size == 0:
-        raise LaneError(f"no pulse or no slicer clock at the even summer (h0 = {cursor[0]:.4f} V)")
-    # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
-    delay = float((falls[0] - CK_START - UI) % (2 * UI))
-    return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
-                edge=float(falls[0]))
-
-
-def choose_codes(cursor, term):
-    h1 = cursor[1]
-    thr = int(round(h1 / THR_LSB))
-    taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
-    return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
-                thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
 
 
 # aperture: one slicer under test behind the clock buffer, data steps swept against
@@ -561,10 +463,22 @@ def aperture_run(cfg, folder, offsets, name):
                                                  w["v(qp)"] - w["v(qn)"])
     if measured.size != len(offsets):
         raise LaneError(f"{name}: {measured.size} trials read for {len(offsets)} steps")
-    return np.asarray(offsets), measured, rising, took_new
+    return np.asarray(offsets), measured, rising, took_new, buffer_delay(w, closing)
 
 
-def fine_offsets(offsets, measured, rising, took_new):
+def buffer_delay(w, closing):
+    """Source clock's closing edges to the buffered slicer clock's."""
+    falls = crossings(w["time"], w["v(cksp)"] - w["v(cksn)"], rising=False)
+    delays = []
+    for edge in closing:
+        later = falls[(falls > edge) & (falls < edge + UI)]
+        if later.size == 0:
+            raise LaneError(f"no buffered closing edge within a UI of {edge * 1e9:.4f} ns")
+        delays.append(later[0] - edge)
+    return float(np.median(delays))
+
+
+def fine_offsets(offsets, measured, rising, took_new, delay=None):
     """Source offsets of the fine steps: FINE_STEPS around each direction's coarse
     crossover, rising steps first, then alternating. The coarse bracket is 10 ps
     wide a direction, so the fine steps cover it."""
@@ -582,10 +496,10 @@ def measure_aperture(cfg, folder):
     then 1.3 ps steps around its crossover."""
     folder = Path(folder) / "aperture"
     coarse = aperture_run(cfg, folder, COARSE_OFFSETS, "coarse")
-    _, measured, rising, took_new = aperture_run(cfg, folder, fine_offsets(*coarse), "fine")
+    _, measured, rising, took_new, delay = aperture_run(cfg, folder, fine_offsets(*coarse), "fine")
     found = {d: sampling_offset(measured[rising == d], took_new[rising == d]) for d in (True, False)}
     return dict(aperture=float(np.mean([found[d][0] for d in found])), rising=found[True][0],
-                falling=found[False][0], bracket=max(found[d][1] for d in found))
+                falling=found[False][0], bracket=max(found[d][1] for d in found), clock_delay=delay)
 
 
 def eye_plot(path, t, traces, corner):
@@ -633,7 +547,7 @@ def summer_eyes(t, w, victim, codes, latency, aperture, first, last):
             zero = eye.eye(t, summer, UI, sampled, victim[index])
         except ValueError as exc:
             raise LaneError(f"eye of summer {phase[1].upper()}: {exc}") from exc
-        found[phase] = dict(eye=selected, zero=zero,
+        found[phase] = dict(eye=selected, zero=zero, instants=sampled,
                             samples=(np.interp(sampled, t, summer), index),
                             trace=(summer, sampled, thresholds))
     return found
@@ -736,7 +650,7 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
 
     # residual ISI with the taps on: least squares over each summer's samples at
     # the sampling instants, victim and aggressor lags (design review L12, L13)
-    print(f"aggressor_delay_ps = {AGGRESSOR_DELAY * 1e12:.1f}")
+    print(f"aggressor_delay_ps = {cfg['aggressor_delay'] * 1e12:.1f}")
     for phase, found in summers.items():
         name = phase[1]
         y, index = found["samples"]
@@ -764,49 +678,43 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
         print(f"energy_{name}_pjb = {energy.energy_per_bit(scaled, RATE) * 1e12:.3f}")
     print(f"power_mw = {total_power * 1e3:.2f}")
     print(f"energy_pjb = {energy.energy_per_bit(total_power, RATE) * 1e12:.3f}")
+    return dict(eye_mv=min(f["eye"].height for f in summers.values()) * 1e3,
+                eye_ui=min(f["eye"].width for f in summers.values()),
+                instants=np.concatenate([f["instants"] for f in summers.values()]))
 
 
+def clock_phase(instant, clock_delay, aperture):
+    """Delay of the bench clock that puts a slicer's closing edge plus its APERTURE on
+    START + n UI + INSTANT; with no delay the source closes at CK_START + UI + n 2 UI
+    and the buffer adds CLOCK_DELAY."""
+    return float((START + instant - CK_START - UI - clock_delay - aperture) % UI)
 
-def main():
+
+def run(cfg, codes, instant, aggressor_delay):
+    """The PRBS7 lane on CODES, the slicers sampling symbol n at START + n UI + INSTANT
+    and the aggressor AGGRESSOR_DELAY late. Returns the worse summer's eye."""
     started = time.process_time()
-    cfg = settings()
-    folder = cfg["folder"]
-    print(f"lane corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
+    cpu_start = children_cpu()
+    cfg = dict(cfg, aggressor_delay=aggressor_delay)
+    folder = cfg["folder"] / "lane"
+    print(f"lane corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V, transistors "
+          "(schematic), on the codes that the logic found on the model")
+    for name in ("term", "boost", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2",
+                 "tap3", "tap4"):
+        print(f"lane_{name} = {codes[name]}")
 
-    # termination code at this corner
-    term, rdiff, raw = termination_code(cfg, folder)
-    print(f"term_code = {term}")
-    print(f"rdiff_ohm = {rdiff:.1f}")
-    print(f"rdiff_mid_ohm = {raw:.1f}")
-
-    # pulse response with taps off and thresholds at zero, on the front end alone
-    zero = dict(term=term, boost=BOOST, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0,
-                thr_d=PARK_CODE, tap2=0, tap3=0, tap4=0)
-    cpu_mark = children_cpu()
-    pulse = pulse_response(cfg, zero, folder)
-    cpu_pulse = children_cpu() - cpu_mark
-    cur = pulse["cursor"]
-    print("pulse response at the even summer, from this corner's transistors:")
-    for k in range(-1, 5):
-        print(f"h{k}_mv = {cur[k] * 1e3:.2f}".replace("h-1", "hpre"))
-    codes = choose_codes(cur, term)
-    print("codes computed by this bench by zero-forcing the pulse response "
-          "(until the logic finds them on the model):")
-    for name in ("term", "boost", "thr_ep", "thr_en", "thr_x", "tap2", "tap3", "tap4"):
-        print(f"  {name} {codes[name]}")
-
-    # sampling phase: slicer falling edge at the summer's pulse peak
-    ck_delay = float((pulse["peak"] - pulse["edge"]) % UI)
-    print(f"clock_delay_ps = {pulse['clock_delay'] * 1e12:.1f}")
-    print(f"data_latency_ps = {pulse['latency'] * 1e12:.1f}")
-    print(f"ck_phase_ps = {ck_delay * 1e12:.1f}")
-
-    # where the slicers sample, from their clock's closing edge
+    # the clock's phase that puts the slicers' sampling instant at INSTANT
     aperture = measure_aperture(cfg, folder)
     print(f"aperture_ps = {aperture['aperture'] * 1e12:.2f}")
     print(f"aperture_rising_ps = {aperture['rising'] * 1e12:.2f}")
     print(f"aperture_falling_ps = {aperture['falling'] * 1e12:.2f}")
     print(f"aperture_bracket_ps = {aperture['bracket'] * 1e12:.2f}")
+    print(f"clock_delay_ps = {aperture['clock_delay'] * 1e12:.1f}")
+    ck_delay = clock_phase(instant, aperture["clock_delay"], aperture["aperture"])
+    latency = instant - aperture["aperture"]
+    print(f"ck_phase_ps = {ck_delay * 1e12:.1f}")
+    print(f"data_latency_ps = {instant * 1e12:.1f}")
+    cpu_aperture = children_cpu() - cpu_start
 
     # the PRBS7 run, aggressor switching
     total = SETTLE_BITS + COMPARED_BITS + TAIL_BITS
@@ -815,6 +723,9 @@ def main():
     tstop = START + total * UI
     if tstop > LANE_BITS * UI * (1 + 1e-9):
         raise LaneError(f"the run spans {tstop / UI:.1f} UI, over the {LANE_BITS} UI budget")
+    # the operating point is solved on zero thresholds and taps; the codes step in at
+    # CODES_AT (notes/lane-op-convergence.md)
+    zero = dict(codes, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0, tap2=0, tap3=0, tap4=0)
     names = probe_list()
     lines = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt",
                  start_codes=zero)
@@ -824,24 +735,19 @@ def main():
     transient(cfg, folder, "lane", lines, start, tstop, names, "lane.txt")
     cpu_tran = children_cpu() - cpu_mark - cpu_op
     w = spice.read_wrdata(folder / "lane.txt", names)
-    analyse(cfg, folder, w, victim, aggressor, codes, pulse["latency"], tstop,
-            aperture["aperture"])
+    found = analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop,
+                    aperture["aperture"])
 
-    # cost: every CPU second of this bench (termination sweep, pulse deck, the lane's
-    # operating point and transient, this script) over the UI that the lane simulates
-    cpu = children_cpu() + time.process_time() - started
+    # where the lane really sampled, against the instant asked for
+    late = (found["instants"] - START - instant + UI / 2) % UI - UI / 2
+    print(f"lane_instant_error_ps = {float(np.max(np.abs(late))) * 1e12:.2f}")
+
+    cpu = children_cpu() - cpu_start + time.process_time() - started
     bits = tstop / UI
     print(f"bits_simulated = {bits:.1f}")
-    print(f"cpu_pulse_s = {cpu_pulse:.1f}")
+    print(f"cpu_aperture_s = {cpu_aperture:.1f}")
     print(f"cpu_op_s = {cpu_op:.1f}")
     print(f"cpu_tran_s = {cpu_tran:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_lane_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (LaneError, spice.SpiceError) as exc:
-        print(f"lane: {exc}", file=sys.stderr)
-        sys.exit(1)
+    return found

@@ -838,6 +838,7 @@ def measure(cfg, clock):
     # aggressor phase from the channel alone
     aggressor = aggressor_phase(cfg, folder / "channel")
     clock.lap("channel")
+    measured["aggressor_delay"] = aggressor["delay"]
     figure("aggressor_phase_ps", aggressor["delay"] * 1e12, 1)
     figure("crosstalk_mv", aggressor["crosstalk"] * 1e3)
     figure("crosstalk_no_delay_mv", aggressor["crosstalk_no_delay"] * 1e3)

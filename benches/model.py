@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters on transistors at the corner, then the logic on the
+real-number model. With --lane it goes on to the transistor lane on the logic's codes."""
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from korspec import model, params, prbs, spice  # noqa: E402
+import lane  # noqa: E402
+
+PHASES = 16
+# random jitter of the sampling clock, rms, assumed for the margin at 1e-12 (not measured)
+JITTER_PS = 0.5
+PRBS31_BITS = 1_000_000
+VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--no-sched-zero-delay",
+                   "--assert", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
+                   "-Wno-UNUSEDPARAM", "-Wno-WIDTHEXPAND", "-Wno-SYNCASYNCNET", "-j", "2"]
+CODES = ("term_code", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2", "tap3", "tap4")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_now():
+    return time.process_time() + params.resource.getrusage(
+        params.resource.RUSAGE_CHILDREN).ru_utime
+
+
+def build(folder):
+    """rx_ctrl from rtl/ on the model, compiled into the run folder."""
+    sources = [ROOT / "model/rx_model.sv", ROOT / "model/tb_model.sv"]
+    sources += sorted((ROOT / "rtl").glob("rx_*.sv"))
+    if not (ROOT / "rtl/rx_ctrl.sv").is_file():
+        raise BenchError("no rtl/rx_ctrl.sv")
+    command = (["verilator"] + VERILATOR_FLAGS + ["--top-module", "tb_model", "-Mdir",
+                                                  str(folder / "obj"), "-o", "tb_model"]
+               + [str(s) for s in sources])
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise BenchError(f"verilator did not run: {exc}") from exc
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    binary = folder / "obj/tb_model"
+    if done.returncode != 0 or not binary.is_file():
+        raise BenchError("verilator failed, see " + str(folder / "verilator.log"))
+    return binary
+
+
+def main_lag(table):
+    """Lag of the largest sample of a pulse table."""
+    return max(table, key=lambda lag: max(table[lag]))
+
+
+def shifted(table, lag0):
+    return {lag - lag0: row for lag, row in table.items()}
+
+
+def model_parameters(measured, lag0, phase):
+    """The measured pulses count their lags from the transmitter's bit; the model
+    decides symbol n from its main cursor, so every table moves by the main cursor's
+    lag, which the bench keeps as part of the path's delay."""
+    chosen = dict(measured)
+    for key in ("pulse_even", "pulse_odd", "crosstalk_even", "crosstalk_odd"):
+        chosen[key] = shifted(measured[key], lag0)
+        if min(chosen[key]) < -8 or max(chosen[key]) > 23:
+            raise BenchError(f"{key} spans lags {min(chosen[key])} to {max(chosen[key])} "
+                             "after the shift, outside the model's -8 to 23")
+    chosen["phase"] = phase
+    chosen["tap_edge"] = phase + PHASES
+    return chosen
+
+
+def term_comparator(cfg, folder, measured, missing):
+    """term_cal's comparator where the cell exists; otherwise an ideal comparator at
+    100 ohm on the termination's own sweep, stated as such."""
+    if "term_cmp" in measured:
+        print("term_cmp_source: term_cal on transistors")
+        return measured, missing
+    sweep = params.termination(cfg, folder / "term_ideal")["sweep"]
+    measured = dict(measured, term_cmp=[1 if sweep[c] > 100.0 else 0 for c in range(32)])
+    reason = missing.pop("term_cmp")
+    print(f"term_cmp_source: ideal comparator at 100 ohm on the termination sweep ({reason})")
+    return measured, missing
+
+
+def write_parameters(path, corner, measured, missing):
+    text = params.parameter_text(corner, measured, missing)
+    if missing:
+        raise BenchError("parameter file incomplete: " + "; ".join(missing.values()))
+    path.write_text(text)
+    return path
+
+
+def run_model(binary, parameter_file, folder, bits=0, eye_bits=None, jitter=None):
+    """model/run.py in its own folder; its figures, not printed here."""
+    command = [sys.executable, str(ROOT / "model/run.py"), str(parameter_file), str(folder),
+               "--binary", str(binary), "--prbs31-bits", str(bits), "--eye"]
+    if eye_bits:
+        command += ["--eye-bits", str(eye_bits[0]), "--eye-aggressor", str(eye_bits[1])]
+    if jitter is not None:
+        command += ["--jitter-ps", f"{jitter}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"model run in {folder} failed: "
+                         + (done.stderr.strip().splitlines() or ["no message"])[-1])
+    return model.figures(done.stdout)
+
+
+def pick_phase(binary, measured, lag0, corner, folder, eye_bits):
+    """Train the logic at every phase of the table and keep the phase whose model eye
+    (DFE on, worse summer) is highest; a phase whose training fails is out."""
+    found = {}
+    for phase in range(PHASES):
+        path = write_parameters(folder / f"phase{phase}.txt", corner,
+                                model_parameters(measured, lag0, phase), {})
+        try:
+            figures = run_model(binary, path, folder / f"phase{phase}", eye_bits=eye_bits)
+        except BenchError as exc:
+            print(f"phase {phase}: {exc}".splitlines()[0])
+            continue
+        found[phase] = figures
+        print(f"phase {phase:2d}: eye {figures['model_eye_mv']:6.1f} mV "
+              f"{figures['model_eye_ui']:.3f} UI, DFE off {figures['model_eye_mv_nodfe']:6.1f} mV, "
+              f"train {figures['train_us']:.1f} us")
+    return best_phase(found)
+
+
+def best_phase(found):
+    """Phase of the highest eye, the wider on a tie; FOUND maps phase to figures."""
+    if not found:
+        raise BenchError("the logic trained at no phase")
+    best = max(found, key=lambda p: (found[p]["model_eye_mv"], found[p]["model_eye_ui"]))
+    if found[best]["model_eye_mv"] <= 0:
+        raise BenchError("the model's eye is closed at every phase")
+    return best
+
+
+def model_part(cfg, clock, eye_bits=None, prefix=""):
+    """Parameters, the phase, training, PRBS31, eyes and the margin. Returns the
+    codes, the phase and the model's eye."""
+    folder = cfg["folder"]
+    measured, missing = params.measure(cfg, clock)
+    measured, missing = term_comparator(cfg, folder, measured, missing)
+    lag0 = main_lag(measured["pulse_even"])
+    print(f"main_cursor_lag = {lag0}")
+    clock.lap("parameters")
+
+    binary = build(folder / "verilator")
+    clock.lap("build")
+
+    phase = pick_phase(binary, measured, lag0, cfg["corner"], folder / "phases", eye_bits)
+    clock.lap("phase_sweep")
+    print(f"sampling_phase = {phase}")
+    print(f"sampling_phase_ps = {phase / PHASES * params.UI * 1e12:.2f}")
+
+    parameter_file = write_parameters(folder / "model_params.txt", cfg["corner"],
+                                      model_parameters(measured, lag0, phase), {})
+    print(f"parameter file: {parameter_file}")
+    found = run_model(binary, parameter_file, folder / "model", bits=PRBS31_BITS,
+                      eye_bits=eye_bits, jitter=JITTER_PS)
+    clock.lap("model_run")
+    codes = {name: int(found[name]) for name in CODES}
+    print("codes found by the logic on the model: "
+          + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    print(f"{prefix}train_us = {found['train_us']:.2f}")
+    print(f"{prefix}errors = {int(found['errors'])}")
+    print(f"{prefix}bits = {int(found['bits'])}")
+    for name in ("model_eye_mv", "model_eye_ui", "model_eye_mv_nodfe", "model_eye_ui_nodfe",
+                 "model_eye_mv_e", "model_eye_mv_o"):
+        print(f"{name} = {found[name]:.3f}")
+    print(f"{prefix}margin_ui = {found['margin_ui']:.3f}")
+    print(f"margin_noise_mv = {found['margin_noise_mv']:.3f} (rms, the front end's .noise)")
+    print(f"margin_jitter_ps = {JITTER_PS:.2f} (rms, assumed)")
+    print("the error count and the margin are model estimates for that noise and jitter")
+    return dict(codes=codes, phase=phase, lag0=lag0, eye_mv=found["model_eye_mv"],
+                eye_ui=found["model_eye_ui"], measured=measured)
+
+
+def lane_part(cfg, clock, bits_folder):
+    total = lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
+    victim = prbs.prbs7(total, seed=lane.PRBS_SEED)
+    aggressor = prbs.prbs(lane.AGGRESSOR_ORDER, total, seed=lane.AGGRESSOR_SEED)
+    bits_folder.mkdir(parents=True, exist_ok=True)
+    eye_bits = (bits_folder / "lane_bits.txt", bits_folder / "lane_aggressor.txt")
+    for path, pattern in zip(eye_bits, (victim, aggressor)):
+        path.write_text(" ".join(str(int(b)) for b in pattern) + "\n")
+
+    found = model_part(cfg, clock, eye_bits=eye_bits, prefix="model_")
+    codes = dict(found["codes"])
+    codes = dict(term=codes["term_code"], boost=params.BOOST, thr_ep=codes["thr_ep"],
+                 thr_en=codes["thr_en"], thr_op=codes["thr_op"], thr_on=codes["thr_on"],
+                 thr_x=codes["thr_x"], thr_d=lane.PARK_CODE, tap2=codes["tap2"],
+                 tap3=codes["tap3"], tap4=codes["tap4"])
+    delay = found["measured"]["aggressor_delay"]
+    instant = (found["lag0"] + found["phase"] / PHASES) * params.UI
+    eye = lane.run(cfg, codes, instant, delay)
+    clock.lap("lane")
+    for name, value, reference in (("mv", found["eye_mv"], eye["eye_mv"]),
+                                   ("ui", found["eye_ui"], eye["eye_ui"])):
+        if reference <= 0:
+            raise BenchError(f"the lane's eye {name} is {reference}: nothing to compare with")
+        print(f"model_eye_{name}_err_pct = {abs(value - reference) / reference * 100:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lane", action="store_true", help="go on to the transistor lane")
+    options = parser.parse_args()
+    clock = params.Clock()
+    cfg = params.settings()
+    cfg["folder"].mkdir(parents=True, exist_ok=True)
+    print(f"model bench, corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V; "
+          "parameters from transistors (schematic), figures from the model")
+    if options.lane:
+        lane_part(cfg, clock, cfg["folder"] / "bits")
+    else:
+        model_part(cfg, clock)
+    for name, seconds in clock.parts.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s = {sum(clock.parts.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, lane.LaneError, model.ModelError, params.ParamsError, spice.SpiceError,
+            ValueError,
+            subprocess.TimeoutExpired) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,90 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+import lane  # noqa: E402
+
+UI = 62.5e-12
+
+
+def tables(main):
+    pulse = {main - 1: [0.01] * 16, main: [0.1 + 0.01 * j for j in range(16)],
+             main + 1: [0.02] * 16, main + 3: [-0.01] * 16}
+    crosstalk = {main - 2: [0.003] * 16, main + 2: [0.004] * 16}
+    return dict(pulse_even=pulse, pulse_odd=dict(pulse), crosstalk_even=crosstalk,
+                crosstalk_odd=dict(crosstalk), phase=3, tap_edge=19)
+
+
+def test_main_lag_is_the_largest_sample():
+    assert bench.main_lag(tables(12)["pulse_even"]) == 12
+    assert bench.main_lag({0: [0.3] * 16, 1: [0.1] * 15 + [0.5]}) == 1
+    assert bench.main_lag({0: [0.1] * 15 + [0.5], 1: [0.3] * 16}) == 0
+
+
+def test_tables_move_to_the_main_cursor():
+    chosen = bench.model_parameters(tables(12), 12, 9)
+    assert sorted(chosen["pulse_even"]) == [-1, 0, 1, 3]
+    assert chosen["pulse_even"][0][15] == pytest.approx(0.25)
+    assert sorted(chosen["crosstalk_odd"]) == [-2, 2]
+    assert chosen["phase"] == 9 and chosen["tap_edge"] == 25
+
+
+def test_tables_outside_the_model_lags_fail():
+    with pytest.raises(bench.BenchError):
+        bench.model_parameters(tables(12), -10, 0)
+    with pytest.raises(bench.BenchError):
+        bench.model_parameters(tables(12), 21, 0)
+
+
+def eye(mv, ui):
+    return {"model_eye_mv": mv, "model_eye_ui": ui}
+
+
+def test_best_phase_takes_the_highest_eye_in_either_order():
+    assert bench.best_phase({3: eye(100, 0.5), 7: eye(150, 0.4)}) == 7
+    assert bench.best_phase({7: eye(100, 0.5), 3: eye(150, 0.4)}) == 3
+    assert bench.best_phase({2: eye(100, 0.4), 5: eye(100, 0.6)}) == 5
+
+
+def test_best_phase_fails_closed_or_empty():
+    with pytest.raises(bench.BenchError):
+        bench.best_phase({})
+    with pytest.raises(bench.BenchError):
+        bench.best_phase({4: eye(0, 0.0), 5: eye(-3, 0.0)})
+
+
+def test_clock_phase_puts_the_instant_on_the_symbol():
+    for instant in (0.3 * UI, 12.7 * UI):
+        for buffer, aperture in ((21e-12, 4e-12), (35e-12, -2e-12)):
+            delay = lane.clock_phase(instant, buffer, aperture)
+            assert 0 <= delay < UI
+            sampled = lane.CK_START + delay + lane.UI + buffer + aperture
+            late = (sampled - lane.START - instant) / UI
+            assert late == pytest.approx(round(late), abs=1e-9)
+    # a shift of the buffer moves the delay the other way
+    a = lane.clock_phase(5 * UI, 20e-12, 0.0)
+    b = lane.clock_phase(5 * UI, 25e-12, 0.0)
+    assert (a - b) % UI == pytest.approx(5e-12)
+
+
+def test_buffer_delay_reads_the_closing_edges():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    closing = np.array([0.3e-9, 0.425e-9, 0.55e-9])
+    delay = 17e-12
+    # buffered clock: falls DELAY after each source closing edge, rises half a period later
+    v = np.ones_like(t)
+    for edge in closing:
+        v[(t >= edge + delay) & (t < edge + delay + UI)] = -1.0
+    w = {"time": t, "v(cksp)": v / 2, "v(cksn)": -v / 2}
+    assert lane.buffer_delay(w, closing) == pytest.approx(delay, abs=1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.buffer_delay({"time": t, "v(cksp)": np.ones_like(t), "v(cksn)": -np.ones_like(t)},
+                          closing)

@@ -218,6 +218,31 @@ rms `noise` at the summer output, no random jitter (the sampling phase is fixed)
 the pulses of one least-squares fit. A run of 10^6 bits without error shows a rate below
 about 3e-6 at that noise, not a rate at 1e-12.
 
+## The model and lane benches
+
+The `model` bench (`benches/model.py`) measures the blocks on transistors at its corner
+(`korspec/params.py`), writes the parameter file into its run folder, builds the logic on
+the model there, and runs it. The fitted pulses count their lags from the transmitter's
+bit, so the bench moves every table down by the lag of summer E's largest sample and
+keeps that lag as part of the path's delay. Where `term_cal` is not built, `term_cmp`
+comes from an ideal comparator at 100 ohm on the termination's own sweep, and the bench
+says so.
+
+The sampling phase is picked from the model's eye. The logic trains on the model at each
+of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on, worse
+summer) is highest; a phase at which training ends in a failure is left out. At that
+phase it trains again, runs 10^6 PRBS31 bits, reads the eyes with the DFE on and off and
+the margin at 1e-12 for the front end's noise from `.noise` and 0.5 ps rms of assumed
+random jitter.
+
+The `lane` bench (`benches/model.py --lane`) does the same in its own run, with the
+eye window on the lane's bits and aggressor pattern, and then runs the transistor lane
+on the codes that the logic found, with the aggressor at the delay of the channel sweep
+(design review L8). Its slicer clock is placed so that the sampling instant, the clock
+buffer's delay and the slicer's aperture (both measured in the same script) included,
+falls on the model's phase; the lane prints how far its real instants are from it. It
+prints the model's eye against the lane's as absolute percentages.
+
 ## Cost
 
 The model evaluates each symbol once: a sum over the lags in use, one Gaussian draw per
