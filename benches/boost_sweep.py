@@ -82,13 +82,13 @@ def main():
             measured[f"pulse_{name}"], measured[f"crosstalk_{name}"] = victim, crosstalk
         measured["offset"] = [float(np.mean([f.offset for f in front["summers"][name]]))
                               for name in ("even", "odd")]
-        lag0 = bench.main_lag(measured["pulse_even"])
-        phase = bench.pick_phase(binary, measured, lag0, corner, folder / "phases", None)
+        shift = bench.peak_instant(measured["pulse_even"]) - 8
+        phase = bench.pick_phase(binary, measured, shift, corner, folder / "phases", None)
         found = bench.run_model(binary, bench.write_parameters(
-            folder / "model_params.txt", corner, bench.model_parameters(measured, lag0, phase), {}),
+            folder / "model_params.txt", corner, bench.model_parameters(measured, shift, phase), {}),
             folder / "model")
-        pulse = measured["pulse_even"]
-        cursor = {k: pulse.get(lag0 + k, [0.0] * 16)[phase] * 1e3 for k in (-1, 0, 1, 2)}
+        pulse = bench.recentred(measured["pulse_even"], shift)
+        cursor = {k: pulse.get(k, [0.0] * 16)[phase] * 1e3 for k in (-1, 0, 1, 2)}
         rows.append((code, phase, cursor, found))
         print(f"boost {code}: phase {phase}, hpre {cursor[-1]:.1f} h0 {cursor[0]:.1f} "
               f"h1 {cursor[1]:.1f} h2 {cursor[2]:.1f} mV, eye {found['model_eye_mv']:.1f} mV "

@@ -2,6 +2,7 @@
 """Model bench: block parameters on transistors at the corner, then the logic on the
 real-number model. With --lane it goes on to the transistor lane on the logic's codes."""
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -20,6 +21,9 @@ PHASES = 16
 # random jitter of the sampling clock, rms, assumed for the margin at 1e-12 (not measured)
 JITTER_PS = 0.5
 PRBS31_BITS = 1_000_000
+# The HBT dividers have no reset, so the lines can start in any rotation; the phase
+# sweep and the long run use this one, and the model bench trains at all eight.
+ROTATION = 1
 VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--no-sched-zero-delay",
                    "--assert", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
                    "-Wno-UNUSEDPARAM", "-Wno-WIDTHEXPAND", "-Wno-SYNCASYNCNET", "-j", "2"]
@@ -37,6 +41,7 @@ def cpu_now():
 
 def build(folder):
     """rx_ctrl from rtl/ on the model, compiled into the run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
     sources = [ROOT / "model/rx_model.sv", ROOT / "model/tb_model.sv"]
     sources += sorted((ROOT / "rtl").glob("rx_*.sv"))
     if not (ROOT / "rtl/rx_ctrl.sv").is_file():
@@ -55,27 +60,43 @@ def build(folder):
     return binary
 
 
-def main_lag(table):
-    """Lag of the largest sample of a pulse table."""
-    return max(table, key=lambda lag: max(table[lag]))
+def peak_instant(table):
+    """Sixteenths of a UI from the transmitter's bit to the largest sample of a pulse
+    table."""
+    lag = max(table, key=lambda k: max(table[k]))
+    return PHASES * lag + int(np.argmax(table[lag]))
 
 
-def shifted(table, lag0):
-    return {lag - lag0: row for lag, row in table.items()}
+def recentred(table, shift):
+    """TABLE with its instants counted from SHIFT sixteenths after the transmitter's
+    bit: row k, phase j holds the sample at 16 k + j + SHIFT sixteenths."""
+    moved = {}
+    low = (PHASES * min(table) - shift) // PHASES
+    high = (PHASES * (max(table) + 1) - shift) // PHASES
+    for k in range(low, high + 1):
+        row = []
+        for j in range(PHASES):
+            lag, phase = divmod(PHASES * k + j + shift, PHASES)
+            row.append(table[lag][phase] if lag in table else 0.0)
+        if any(row):
+            moved[k] = row
+    return moved
 
 
-def model_parameters(measured, lag0, phase):
-    """The measured pulses count their lags from the transmitter's bit; the model
-    decides symbol n from its main cursor, so every table moves by the main cursor's
-    lag, which the bench keeps as part of the path's delay."""
+def model_parameters(measured, shift, phase, rotation=ROTATION):
+    """The measured pulses count their instants from the transmitter's bit; the model
+    decides symbol n from lag 0 at a phase of 0 to 15. Every table is recentred on
+    SHIFT sixteenths (the main cursor's peak less half a UI), which the bench keeps as
+    part of the path's delay."""
     chosen = dict(measured)
     for key in ("pulse_even", "pulse_odd", "crosstalk_even", "crosstalk_odd"):
-        chosen[key] = shifted(measured[key], lag0)
+        chosen[key] = recentred(measured[key], shift)
         if min(chosen[key]) < -8 or max(chosen[key]) > 23:
             raise BenchError(f"{key} spans lags {min(chosen[key])} to {max(chosen[key])} "
                              "after the shift, outside the model's -8 to 23")
     chosen["phase"] = phase
     chosen["tap_edge"] = phase + PHASES
+    chosen["rotation"] = rotation
     return chosen
 
 
@@ -94,6 +115,11 @@ def term_comparator(cfg, folder, measured, missing):
 
 def write_parameters(path, corner, measured, missing):
     text = params.parameter_text(corner, measured, missing)
+    text, count = re.subn(r"^rotation = \d+$", f"rotation = {measured.get('rotation', 0)}",
+                          text, flags=re.M)
+    if count != 1:
+        raise BenchError("the parameter file has no rotation line")
+    path.parent.mkdir(parents=True, exist_ok=True)
     if missing:
         raise BenchError("parameter file incomplete: " + "; ".join(missing.values()))
     path.write_text(text)
@@ -117,13 +143,14 @@ def run_model(binary, parameter_file, folder, bits=0, eye_bits=None, jitter=None
     return model.figures(done.stdout)
 
 
-def pick_phase(binary, measured, lag0, corner, folder, eye_bits):
+def pick_phase(binary, measured, shift, corner, folder, eye_bits):
     """Train the logic at every phase of the table and keep the phase whose model eye
     (DFE on, worse summer) is highest; a phase whose training fails is out."""
     found = {}
+    folder.mkdir(parents=True, exist_ok=True)
     for phase in range(PHASES):
         path = write_parameters(folder / f"phase{phase}.txt", corner,
-                                model_parameters(measured, lag0, phase), {})
+                                model_parameters(measured, shift, phase), {})
         try:
             figures = run_model(binary, path, folder / f"phase{phase}", eye_bits=eye_bits)
         except BenchError as exc:
@@ -146,34 +173,66 @@ def best_phase(found):
     return best
 
 
-def model_part(cfg, clock, eye_bits=None, prefix=""):
+def rotations(binary, measured, shift, phase, corner, folder):
+    """Training at every rotation of the lines; the longest time, or None when the
+    logic failed at any rotation."""
+    times = {}
+    for rotation in range(8):
+        path = write_parameters(folder / f"rotation{rotation}.txt", corner,
+                                model_parameters(measured, shift, phase, rotation), {})
+        try:
+            found = run_model(binary, path, folder / f"rotation{rotation}")
+        except BenchError as exc:
+            out = (folder / f"rotation{rotation}" / "run.out").read_text()
+            failures = re.search(r"status_failures = (\S+)", out)
+            print(f"rotation {rotation}: training failed, status_failures "
+                  f"{failures.group(1) if failures else 'not printed'} ({str(exc).splitlines()[0]})")
+            times[rotation] = None
+            continue
+        times[rotation] = found["train_us"]
+        print(f"rotation {rotation}: train {found['train_us']:.2f} us, "
+              f"rotation found {int(found.get('rotation_found', -1))}")
+    failed = [r for r, t in times.items() if t is None]
+    print(f"rotations_failed = {len(failed)}")
+    return None if failed else max(times.values())
+
+
+def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     """Parameters, the phase, training, PRBS31, eyes and the margin. Returns the
     codes, the phase and the model's eye."""
     folder = cfg["folder"]
     measured, missing = params.measure(cfg, clock)
     measured, missing = term_comparator(cfg, folder, measured, missing)
-    lag0 = main_lag(measured["pulse_even"])
-    print(f"main_cursor_lag = {lag0}")
+    shift = peak_instant(measured["pulse_even"]) - PHASES // 2
+    print(f"main_cursor_sixteenths = {shift + PHASES // 2}")
     clock.lap("parameters")
 
     binary = build(folder / "verilator")
     clock.lap("build")
 
-    phase = pick_phase(binary, measured, lag0, cfg["corner"], folder / "phases", eye_bits)
+    phase = pick_phase(binary, measured, shift, cfg["corner"], folder / "phases", eye_bits)
     clock.lap("phase_sweep")
     print(f"sampling_phase = {phase}")
-    print(f"sampling_phase_ps = {phase / PHASES * params.UI * 1e12:.2f}")
+    print(f"sampling_instant_ps = {(shift + phase) / PHASES * params.UI * 1e12:.2f} "
+          "(from the transmitter's bit)")
 
     parameter_file = write_parameters(folder / "model_params.txt", cfg["corner"],
-                                      model_parameters(measured, lag0, phase), {})
-    print(f"parameter file: {parameter_file}")
+                                      model_parameters(measured, shift, phase), {})
+    print(f"parameter file: {parameter_file} (rotation {ROTATION})")
     found = run_model(binary, parameter_file, folder / "model", bits=PRBS31_BITS,
                       eye_bits=eye_bits, jitter=JITTER_PS)
     clock.lap("model_run")
+    train_us = found["train_us"]
+    if every_rotation:
+        train_us = rotations(binary, measured, shift, phase, cfg["corner"], folder / "rotations")
+        clock.lap("rotations")
     codes = {name: int(found[name]) for name in CODES}
     print("codes found by the logic on the model: "
           + ", ".join(f"{name} {value}" for name, value in codes.items()))
-    print(f"{prefix}train_us = {found['train_us']:.2f}")
+    if train_us is None:
+        print(f"the logic failed to train at some rotation of the lines, so no {prefix}train_us")
+    else:
+        print(f"{prefix}train_us = {train_us:.2f}")
     print(f"{prefix}errors = {int(found['errors'])}")
     print(f"{prefix}bits = {int(found['bits'])}")
     for name in ("model_eye_mv", "model_eye_ui", "model_eye_mv_nodfe", "model_eye_ui_nodfe",
@@ -183,7 +242,7 @@ def model_part(cfg, clock, eye_bits=None, prefix=""):
     print(f"margin_noise_mv = {found['margin_noise_mv']:.3f} (rms, the front end's .noise)")
     print(f"margin_jitter_ps = {JITTER_PS:.2f} (rms, assumed)")
     print("the error count and the margin are model estimates for that noise and jitter")
-    return dict(codes=codes, phase=phase, lag0=lag0, eye_mv=found["model_eye_mv"],
+    return dict(codes=codes, phase=phase, shift=shift, train_us=train_us, eye_mv=found["model_eye_mv"],
                 eye_ui=found["model_eye_ui"], measured=measured)
 
 
@@ -196,14 +255,14 @@ def lane_part(cfg, clock, bits_folder):
     for path, pattern in zip(eye_bits, (victim, aggressor)):
         path.write_text(" ".join(str(int(b)) for b in pattern) + "\n")
 
-    found = model_part(cfg, clock, eye_bits=eye_bits, prefix="model_")
+    found = model_part(cfg, clock, eye_bits=eye_bits, prefix="model_", every_rotation=False)
     codes = dict(found["codes"])
     codes = dict(term=codes["term_code"], boost=params.BOOST, thr_ep=codes["thr_ep"],
                  thr_en=codes["thr_en"], thr_op=codes["thr_op"], thr_on=codes["thr_on"],
                  thr_x=codes["thr_x"], thr_d=lane.PARK_CODE, tap2=codes["tap2"],
                  tap3=codes["tap3"], tap4=codes["tap4"])
     delay = found["measured"]["aggressor_delay"]
-    instant = (found["lag0"] + found["phase"] / PHASES) * params.UI
+    instant = (found["shift"] + found["phase"]) / PHASES * params.UI
     eye = lane.run(cfg, codes, instant, delay)
     clock.lap("lane")
     for name, value, reference in (("mv", found["eye_mv"], eye["eye_mv"]),
@@ -225,10 +284,12 @@ def main():
     if options.lane:
         lane_part(cfg, clock, cfg["folder"] / "bits")
     else:
-        model_part(cfg, clock)
+        found = model_part(cfg, clock)
     for name, seconds in clock.parts.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     print(f"cpu_s = {sum(clock.parts.values()):.1f}")
+    if not options.lane and found["train_us"] is None:
+        raise BenchError("training failed at some rotation of the lines")
 
 
 if __name__ == "__main__":

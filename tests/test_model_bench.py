@@ -23,25 +23,42 @@ def tables(main):
                 crosstalk_odd=dict(crosstalk), phase=3, tap_edge=19)
 
 
-def test_main_lag_is_the_largest_sample():
-    assert bench.main_lag(tables(12)["pulse_even"]) == 12
-    assert bench.main_lag({0: [0.3] * 16, 1: [0.1] * 15 + [0.5]}) == 1
-    assert bench.main_lag({0: [0.1] * 15 + [0.5], 1: [0.3] * 16}) == 0
+def test_peak_instant_is_the_largest_sample():
+    assert bench.peak_instant(tables(12)["pulse_even"]) == 12 * 16 + 15
+    assert bench.peak_instant({0: [0.3] * 16, 1: [0.1] * 15 + [0.5]}) == 31
+    assert bench.peak_instant({0: [0.1] * 15 + [0.5], 1: [0.3] * 16}) == 15
+
+
+def ramp():
+    """A pulse whose sample at S sixteenths is S, over lags 10 to 13."""
+    return {lag: [float(16 * lag + j) for j in range(16)] for lag in range(10, 14)}
+
+
+def test_recentred_tables_hold_each_sample_at_its_instant():
+    for shift in (160, 171, 183, 150):
+        moved = bench.recentred(ramp(), shift)
+        for k, row in moved.items():
+            for j, value in enumerate(row):
+                instant = 16 * k + j + shift
+                expected = float(instant) if 160 <= instant < 224 else 0.0
+                assert value == expected, (shift, k, j)
+        assert any(row[0] == 160.0 or 160.0 in row for row in moved.values())
 
 
 def test_tables_move_to_the_main_cursor():
-    chosen = bench.model_parameters(tables(12), 12, 9)
-    assert sorted(chosen["pulse_even"]) == [-1, 0, 1, 3]
-    assert chosen["pulse_even"][0][15] == pytest.approx(0.25)
-    assert sorted(chosen["crosstalk_odd"]) == [-2, 2]
+    chosen = bench.model_parameters(tables(12), 12 * 16 + 15 - 8, 9)
+    # the peak (lag 12, phase 15) sits at phase 8 of lag 0
+    assert chosen["pulse_even"][0][8] == pytest.approx(0.25)
+    assert chosen["pulse_even"][0][9] == pytest.approx(0.02)
+    assert chosen["pulse_even"][0][7] == pytest.approx(0.24)
     assert chosen["phase"] == 9 and chosen["tap_edge"] == 25
 
 
 def test_tables_outside_the_model_lags_fail():
     with pytest.raises(bench.BenchError):
-        bench.model_parameters(tables(12), -10, 0)
+        bench.model_parameters(tables(12), -10 * 16, 0)
     with pytest.raises(bench.BenchError):
-        bench.model_parameters(tables(12), 21, 0)
+        bench.model_parameters(tables(12), 21 * 16, 0)
 
 
 def eye(mv, ui):
