@@ -223,8 +223,8 @@ about 3e-6 at that noise, not a rate at 1e-12.
 The `model` bench (`benches/model.py`) measures the blocks on transistors at its corner
 (`korspec/params.py`), writes the parameter file into its run folder, builds the logic on
 the model there, and runs it. The fitted pulses count their lags from the transmitter's
-bit, so the bench moves every table down by the lag of summer E's largest sample and
-keeps that lag as part of the path's delay. Where `term_cal` is not built, `term_cmp`
+bit, so the bench recentres every table on summer E's largest sample less half a UI
+and keeps that delay as part of the path's. The peak then sits at phase 8. Where `term_cal` is not built, `term_cmp`
 comes from an ideal comparator at 100 ohm on the termination's own sweep, and the bench
 says so.
 
@@ -233,7 +233,9 @@ of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on,
 summer) is highest; a phase at which training ends in a failure is left out. At that
 phase it trains again, runs 10^6 PRBS31 bits, reads the eyes with the DFE on and off and
 the margin at 1e-12 for the front end's noise from `.noise` and 0.5 ps rms of assumed
-random jitter.
+random jitter. The HBT dividers have no reset, so the lines may start in any rotation:
+the phase sweep and the long run use rotation 1, and the bench then trains at each of
+the eight rotations and prints the longest `train_us`, or fails when any rotation fails.
 
 The `lane` bench (`benches/model.py --lane`) does the same in its own run, with the
 eye window on the lane's bits and aggressor pattern, and then runs the transistor lane

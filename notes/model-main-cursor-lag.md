@@ -9,8 +9,10 @@ every decision of the model would look at a bit sent a dozen UI earlier.
 Cause: two conventions for the reference instant. The fit's is the transmitter's bit
 edge, the model's the main cursor.
 
-Fix: the model bench moves every table (victim and crosstalk, both summers) down by the
-lag of summer E's largest sample and keeps that lag as part of the path's delay. The
-lane bench adds it back when it places the slicers' sampling instant: symbol n is sampled
-at the transmitter's bit edge plus the lag and the phase. The bench stops when a table
-would leave the model's lags of -8 to 23 after the move.
+Fix: the model bench recentres every table (victim and crosstalk, both summers) so that
+its instants count from summer E's largest sample less half a UI, and keeps that delay
+as part of the path. The peak then sits at phase 8 and the 16 phases span half a UI on
+each side of it. A whole-lag move alone left the peak at phase 0 at typ, where the
+phases before the peak could not be reached. The lane bench adds the delay back when it
+places the slicers' sampling instant. The bench stops when a table would leave the
+model's lags of -8 to 23.
