@@ -1,0 +1,15 @@
+# Parameters: the threshold sweep misses the full-scale codes at cold
+
+Seen: in the lane bench at cold (schematic), the parameter measurement stopped with
+"code -200: the front's output does not cross zero within -430.0 to -310.0 mV". The
+slicer front's output at code -200 was still +9.8 mV at -430 mV input and rose 10 mV per
+30 mV of input, so the threshold sits near -459 mV: about 2.3 mV a code at cold, against
+2.0 at typ. Codes up to 128 crossed inside their windows.
+
+Cause: the sweep looks for each code's threshold within 60 mV of 1.85 mV times the code,
+which holds at typ but not at the ends of the error slicer's range at cold.
+
+Fix: open. A window that scales with the corner's own step (for example from a first pass
+at codes -20 and 20), or a wider one, would find it. Note that a threshold of 459 mV at
+full scale is also past the slicer's linear range of 400 mV that the plan asks for at
+-40 C, which the latch bench should confirm.
