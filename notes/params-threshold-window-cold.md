@@ -10,6 +10,4 @@ Cause: the sweep looks for each code's threshold within 60 mV of 1.85 mV times t
 which holds at typ but not at the ends of the error slicer's range at cold.
 
 Fix: open. A window that scales with the corner's own step (for example from a first pass
-at codes -20 and 20), or a wider one, would find it. Note that a threshold of 459 mV at
-full scale is also past the slicer's linear range of 400 mV that the plan asks for at
--40 C, which the latch bench should confirm.
+at codes -20 and 20), or a wider one, would find it.
