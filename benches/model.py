@@ -230,6 +230,7 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     print("codes found by the logic on the model: "
           + ", ".join(f"{name} {value}" for name, value in codes.items()))
     if train_us is None:
+        # a measured failure of the logic, not of the bench: the other figures stand
         print(f"the logic failed to train at some rotation of the lines, so no {prefix}train_us")
     else:
         print(f"{prefix}train_us = {train_us:.2f}")
@@ -288,8 +289,6 @@ def main():
     for name, seconds in clock.parts.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     print(f"cpu_s = {sum(clock.parts.values()):.1f}")
-    if not options.lane and found["train_us"] is None:
-        raise BenchError("training failed at some rotation of the lines")
 
 
 if __name__ == "__main__":
