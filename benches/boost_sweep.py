@@ -60,7 +60,7 @@ def main():
     parser.add_argument("run", type=Path, help="a model bench run folder (signoff sim)")
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7")
     options = parser.parse_args()
-    run = options.run
+    run = options.run.resolve()
     corner = run.name
     log = (run / "command.log").read_text()
     vdd, vcc = SUPPLIES[corner]
