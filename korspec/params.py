@@ -779,21 +779,27 @@ def parameter_text(corner, measured, missing):
         lines += table_lines(f"pulse_{name}", measured[f"pulse_{name}"])
         lines += table_lines(f"crosstalk_{name}", measured[f"crosstalk_{name}"])
     lines.append("offset = " + " ".join(f"{v * 1e3:.4f}" for v in measured["offset"]))
-    lines.append("mute_offset = " + " ".join(f"{v * 1e3:.4f}" for v in measured["mute_offset"]))
     lines += ["# slicer_offset: no mismatch in this bench, so 0 at nominal",
               "slicer_offset = 0 0 0 0 0"]
-    codes = sorted(measured["threshold"])
-    lines.append("threshold_code = " + " ".join(str(c) for c in codes))
-    lines.append("threshold_mv = " + " ".join(f"{measured['threshold'][c] * 1e3:.4f}"
-                                             for c in codes))
-    codes = sorted(measured["tap"][2])
-    lines.append("tap_code = " + " ".join(str(c) for c in codes))
-    for tap in (2, 3, 4):
-        lines.append(f"tap{tap}_mv = " + " ".join(f"{measured['tap'][tap][c] * 1e3:.4f}"
+    if "mute_offset" in measured:
+        lines.append("mute_offset = " + " ".join(f"{v * 1e3:.4f}"
+                                                for v in measured["mute_offset"]))
+    if "threshold" in measured:
+        codes = sorted(measured["threshold"])
+        lines.append("threshold_code = " + " ".join(str(c) for c in codes))
+        lines.append("threshold_mv = " + " ".join(f"{measured['threshold'][c] * 1e3:.4f}"
                                                  for c in codes))
-    lines += ["# tap_edge: assumed, the tap inputs change one UI after the decision instant "
-              "(the retime path is timed in the lane)", f"tap_edge = {measured['tap_edge']}"]
-    lines.append(f"settle = {measured['settle'] * 1e12:.1f}")
+    if "tap" in measured:
+        codes = sorted(measured["tap"][2])
+        lines.append("tap_code = " + " ".join(str(c) for c in codes))
+        for tap in (2, 3, 4):
+            lines.append(f"tap{tap}_mv = " + " ".join(f"{measured['tap'][tap][c] * 1e3:.4f}"
+                                                     for c in codes))
+    if "settle" in measured:
+        lines += ["# tap_edge: assumed, the tap inputs change one UI after the decision "
+                  "instant (the retime path is timed in the lane)",
+                  f"tap_edge = {measured['tap_edge']}",
+                  f"settle = {measured['settle'] * 1e12:.1f}"]
     lines += ["# latency: the lane bench's summer-to-word allowance, not measured here",
               f"latency = {PATH_LATENCY * 1e12:.0f}"]
     lines += ["# rotation: the HBT dividers' start state belongs to the lane; 0 here",
@@ -883,45 +889,52 @@ def measure(cfg, clock):
     print(f"phase = {peak[1]}")
     figure("first_instant_ps", front["first"] * UI / PHASES * 1e12, 1)
 
-    # slicer threshold against code at the summer's common mode
+    # the block parts; one that fails is reported and the others still run
     common = float(np.mean(list(front["common"].values())))
-    codes = threshold_codes()
-    spice.run(threshold_deck(cfg, codes, common), folder / "threshold", "threshold.sp")
-    measured["threshold"] = read_thresholds(folder / "threshold" / "thresholds.txt", codes, 5)
-    clock.lap("threshold")
-    curve = measured["threshold"]
-    figure("threshold_mv_per_code", (curve[20] - curve[-20]) / 40 * 1e3, 4)
-    figure("threshold_mv_200", curve[200] * 1e3)
-    figure("threshold_mv_minus_200", curve[-200] * 1e3)
-    steps = np.diff([curve[c] for c in codes])
-    print(f"threshold_reversals = {int(np.sum(steps <= 0))}")
 
-    # tail taps
-    spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp")
-    measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES)
-    measured["mute_offset"] = [muted, muted]
-    for tap in (2, 3, 4):
-        figure(f"tap{tap}_mv_per_code", (measured["tap"][tap][63] - measured["tap"][tap][-63])
-               / 126 * 1e3, 4)
-    figure("mute_offset_mv", muted * 1e3, 3)
-    clock.lap("taps")
+    def threshold():
+        codes = threshold_codes()
+        spice.run(threshold_deck(cfg, codes, common), folder / "threshold", "threshold.sp")
+        curve = read_thresholds(folder / "threshold" / "thresholds.txt", codes, 5)
+        measured["threshold"] = curve
+        figure("threshold_mv_per_code", (curve[20] - curve[-20]) / 40 * 1e3, 4)
+        figure("threshold_mv_200", curve[200] * 1e3)
+        figure("threshold_mv_minus_200", curve[-200] * 1e3)
+        steps = np.diff([curve[c] for c in codes])
+        print(f"threshold_reversals = {int(np.sum(steps <= 0))}")
 
-    # settling
-    fast = settling(cfg, folder / "settle", FAST_EVENTS, FAST_WINDOW, 0.5e-12, "fast")
-    slow = settling(cfg, folder / "settle", SLOW_EVENTS, SLOW_WINDOW, SLOW_TMAX, "slow")
-    clock.lap("settling")
-    figure("tap_settle_ps", fast["tap_input"]["time"] * 1e12, 1)
-    figure("threshold_code_settle_ps", fast["threshold_code"]["time"] * 1e12, 1)
-    figure("tap_delay_ps", fast["tap_input"]["delay"] * 1e12, 1)
-    figure("tap_code_settle_ps", slow["tap_code"]["time"] * 1e12, 1)
-    measured["settle"] = max(fast["threshold_code"]["time"], slow["tap_code"]["time"])
-    measured["tap_edge"] = measured["phase"] + PHASES
+    def taps():
+        spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp")
+        measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES)
+        measured["mute_offset"] = [muted, muted]
+        for tap in (2, 3, 4):
+            figure(f"tap{tap}_mv_per_code",
+                   (measured["tap"][tap][63] - measured["tap"][tap][-63]) / 126 * 1e3, 4)
+        figure("mute_offset_mv", muted * 1e3, 3)
+
+    def settle():
+        fast = settling(cfg, folder / "settle", FAST_EVENTS, FAST_WINDOW, 0.5e-12, "fast")
+        figure("tap_settle_ps", fast["tap_input"]["time"] * 1e12, 1)
+        figure("threshold_code_settle_ps", fast["threshold_code"]["time"] * 1e12, 1)
+        figure("tap_delay_ps", fast["tap_input"]["delay"] * 1e12, 1)
+        slow = settling(cfg, folder / "settle", SLOW_EVENTS, SLOW_WINDOW, SLOW_TMAX, "slow")
+        figure("tap_code_settle_ps", slow["tap_code"]["time"] * 1e12, 1)
+        measured["settle"] = max(fast["threshold_code"]["time"], slow["tap_code"]["time"])
+        measured["tap_edge"] = measured["phase"] + PHASES
+
+    def noise():
+        measured["noise"] = front_noise(cfg, folder / "noise", code)
+        figure("noise_mv", measured["noise"] * 1e3, 3)
+
+    for name, part in (("threshold", threshold), ("taps", taps), ("settling", settle),
+                       ("noise", noise)):
+        try:
+            part()
+        except (ParamsError, spice.SpiceError) as exc:
+            missing[name] = " ".join(str(exc).split())
+            print(f"{name} failed: {exc}")
+        clock.lap(name)
     print(f"path_latency_ps = {PATH_LATENCY * 1e12:.0f} (the lane's allowance, not measured)")
-
-    # noise at the summer output, integrated over NOISE_BAND
-    measured["noise"] = front_noise(cfg, folder / "noise", code)
-    clock.lap("noise")
-    figure("noise_mv", measured["noise"] * 1e3, 3)
     return measured, missing
 
 

@@ -342,3 +342,12 @@ def test_noise_deck_is_at_rest(tmp_path):
 def test_term_cal_missing_fails_plainly(tmp_path):
     with pytest.raises(params.ParamsError, match="term_cal"):
         params.term_comparator(deck_config(tmp_path), tmp_path)
+
+
+def test_parameter_text_leaves_out_a_failed_part():
+    table = {12: [0.1] * 16}
+    measured = dict(phase=3, boost=4, pulse_even=table, pulse_odd=table, crosstalk_even=table,
+                    crosstalk_odd=table, offset=[0.0, 0.0])
+    text = params.parameter_text("slow", measured, {"threshold": "DC sweep failed"})
+    assert "threshold_code" not in text and "tap_code" not in text and "settle =" not in text
+    assert "# threshold missing: DC sweep failed" in text
