@@ -1,0 +1,32 @@
+# Look-ahead loop: a delay sum that could not fail
+
+The first ring bench added a slicer clock-to-Q, a mux delay and a retime set-up and printed the sum
+against one UI. Its late inputs crossed zero 22 to 57 ps before the sampling edge, while the slicer
+latch was still transparent, so the slicer output had flipped before the edge and its clock-to-Q came
+out negative. At slow the sum was 1.1 ps and the slack 61 ps. Nothing in that figure depended on
+whether the retime latch captured the right bit, and the retime outputs drove one follower and
+nothing else.
+
+Fix: the bench (`benches/spec_pair.py`) now finds the slack by making the capture fail. A copy of
+phase E, built from the same cells, takes the real retime O output as its select and has its
+retime latch on a clock of its own. That clock's closing edge moves 4 ps earlier per E bit until
+the copy captures a wrong bit. Moving the capture earlier takes margin from both paths into the
+latch: the slicer decision through the mux, and the select from the other phase. The retime
+outputs carry the slice's loads. The input crosses its threshold just ahead of the slicer's
+aperture, which a first run measures per phase, and the pattern (1100) makes every E bit a
+transition after a run, with its select changing at the same time.
+
+A first version placed the input a fixed time ahead of the bench clock. The clock buffer's delay
+moves by about 6 ps between the fast and the slow corner, so at fast the input crossed after the
+aperture and 34 of 64 bits were wrong at nominal timing, a fault of the bench and not of the loop.
+The aperture run now also measures the clock buffer's delay, and the loop run places its inputs
+from both.
+
+Two start-up faults of the bench showed at slow. With the bias line fed by 3.7 mA the loop run's
+slicer clock was still 2.4 ps late at the first compared bit, because the line carries several
+picofarads of gate. The bench now feeds it 14.8 mA at the bias cell's current density. Then 7 of
+46 bits came out wrong in the first nanosecond: the slicer's DAC cascode base filter (about 9 kohm
+and 150 fF) was still charging, so the threshold currents were short. An operating point would
+start the filter settled, but it does not converge (gmin and source stepping both fail on the loop
+run at slow, and on the aperture run at cold and fast). Both runs therefore start with uic and
+hold their clocks and data for 2.5 ns, until the filter has settled.
