@@ -166,7 +166,7 @@ def aperture_deck(header, netlist):
     cycles = int(np.ceil(stop / (2 * UI))) + 1
     clock = clock_points(START, np.zeros(cycles), stop)
     steps = " ".join(f"{(crossings[n]) * 1e12:.3f}" for n in range(APERTURE_SETTLE, count))
-    text = APERTURE.format(header=header, netlist=netlist,
+    text = APERTURE.format(header=header, netlist=netlist, level=ROOT / "cells/levels/spec_pair.spice",
                            ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
                            inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
                            stop=f"{stop * 1e12:.1f}p", steps=steps, count=count - APERTURE_SETTLE,
@@ -178,6 +178,7 @@ APERTURE = """\
 * spec_pair slicers: aperture and clock-to-Q at the +h1 threshold
 .include {header}
 .include {netlist}
+.include {level}
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
 
 * supplies ramp from zero, the run starts with uic
@@ -196,37 +197,40 @@ Rckp ck0p ck8p 50
 Rckn ck0n ck8n 50
 XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
 
-* summer output: alternating around +h1, each crossing 1 ps later than the last per phase
+* summer outputs: alternating around +h1, each crossing 1 ps later than the last per phase
 Vsum sum vcc dc -0.3
 Bsp sump sum {inp}
 Bsn sumn sum {inn}
-Rsp sump sp 160
-Rsn sumn sn 160
+Rsep sump sep 160
+Rsen sumn sen 160
+Rsop sump sop 160
+Rson sumn son 160
 * wire est
-Csp sp 0 10f
-Csn sn 0 10f
+Csep sep 0 10f
+Csen sen 0 10f
+Csop sop 0 10f
+Cson son 0 10f
 
-* +h1 slicers of both phases, code 32
-XSE sp sn cksp cksn qep qen 0 0 0 0 0 vdd 0 0 0 vcc vbn vcc vdd 0 slicer
-XSO sp sn cksn cksp qop qon 0 0 0 0 0 vdd 0 0 0 vcc vbn vcc vdd 0 slicer
-
-* the other seven latches on the slice's slicer clock, inputs at L1 levels
+* one pair per phase as in the loop, the select held on the +h1 slicer, so that
+* each slicer drives its mux
 Vlow low vcc dc -0.3
+XSEL vcc low selp seln vbn vcc 0 emfol
+XE sep sen cksp cksn selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rep ren fep fen vbn vcc vdd 0 spec_pair
+XO sop son cksn cksp selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rop ron fop fon vbn vcc vdd 0 spec_pair
+
+* the other three latches on the slice's slicer clock, inputs at L1 levels
 XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.5m
-XL2 vcc low cksp cksn l2p l2n vbn vcc 0 cml_latch itail=1.5m
-XL3 vcc low cksp cksn l3p l3n vbn vcc 0 cml_latch itail=1.5m
-XL4 vcc low cksn cksp l4p l4n vbn vcc 0 cml_latch itail=1.5m
-XL5 vcc low cksn cksp l5p l5n vbn vcc 0 cml_latch itail=1.2m
-XL6 vcc low cksn cksp l6p l6n vbn vcc 0 cml_latch itail=1.2m
-XL7 vcc low cksp cksn l7p l7n vbn vcc 0 cml_latch itail=1.2m
+XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=1.5m
+XL3 vcc low cksn cksp l3p l3n vbn vcc 0 cml_latch itail=1.2m
 
 .control
 tran 1p {stop} 0 2p uic
 compose tcross values {steps}
 let ck = v(cksp)-v(cksn)
-let xin = v(sp)-v(sn)-{h1}
-let qe = v(qep)-v(qen)
-let qo = v(qop)-v(qon)
+let xin_e = v(sep)-v(sen)-{h1}
+let xin_o = v(sop)-v(son)-{h1}
+let qe = v(xe.ap)-v(xe.an)
+let qo = v(xo.ap)-v(xo.an)
 let k = 0
 let tn = {first}
 while k < {count}
@@ -236,12 +240,13 @@ while k < {count}
   let ts0 = te - 45e-12
   let ts1 = te + 45e-12
   let tr = te + 40e-12
-  meas tran tin when xin=0 cross=LAST from=$&ts0 to=$&ts1
   if k % 2 = 0
+    meas tran tin when xin_o=0 cross=LAST from=$&ts0 to=$&ts1
     meas tran qv find qo at=$&tr
     let sent = 1
     let q = qo
   else
+    meas tran tin when xin_e=0 cross=LAST from=$&ts0 to=$&ts1
     meas tran qv find qe at=$&tr
     let sent = 0
     let q = qe

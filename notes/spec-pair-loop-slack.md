@@ -30,3 +30,19 @@ and 150 fF) was still charging, so the threshold currents were short. An operati
 start the filter settled, but it does not converge (gmin and source stepping both fail on the loop
 run at slow, and on the aperture run at cold and fast). Both runs therefore start with uic and
 hold their clocks and data for 2.5 ns, until the filter has settled.
+
+A check run at slow that waited 15 ns instead of 2.5 ns, about three thermal time constants of an
+npn13G2 with Nx = 1, put 10 of 42 bits wrong. The aperture run had measured bare slicers whose
+outputs drove nothing, while in the loop each slicer drives its h1 mux. That load moves the aperture
+later by 1 to 2 ps at slow, so inputs placed 2 ps ahead of the bare aperture crossed inside the
+loaded one. The shorter wait had hidden it by chance. The aperture run now measures the +h1 slicers
+of two spec_pair instances, one per phase, with their selects held. With that fix the 15 ns and the
+2.5 ns runs at slow give the same slack and apertures within 0.01 ps, so the benches keep the short
+wait.
+
+The measurement was checked by hand at slow on patched copies of the bench, before the aperture
+fix above. With the select taken from the tap delay latch after the retime O output, which passes
+the same bit about 20 ps later, the slack fell from 40 to 28 ps with no error at nominal timing.
+With the select from the second tap delay latch, two UI late, 18 of 42 bits were wrong and the
+copy failed at the first step (slack -4 ps). With the retime latch's clock swapped in the pair and
+in the copy, 21 of 42 bits were wrong and the slack was -4 ps.
