@@ -40,9 +40,9 @@ of two spec_pair instances, one per phase, with their selects held. With that fi
 2.5 ns runs at slow give the same slack and apertures within 0.01 ps, so the benches keep the short
 wait.
 
-The measurement was checked by hand at slow on patched copies of the bench, before the aperture
-fix above. With the select taken from the tap delay latch after the retime O output, which passes
-the same bit about 20 ps later, the slack fell from 40 to 28 ps with no error at nominal timing.
-With the select from the second tap delay latch, two UI late, 18 of 42 bits were wrong and the
-copy failed at the first step (slack -4 ps). With the retime latch's clock swapped in the pair and
-in the copy, 21 of 42 bits were wrong and the slack was -4 ps.
+The measurement was checked by hand at slow on patched copies of the bench. With the select taken
+from the second tap delay latch, two UI late, 18 of 42 bits were wrong and the copy failed at the
+first step (slack -4 ps). With the retime latch's clock swapped in the pair and in the copy, 21 of
+42 bits were wrong and the slack was -4 ps. Before the aperture fix above, a select taken from the
+first tap delay latch, which passes the same bit about 20 ps later, lowered the slack from 40 to
+28 ps with no error at nominal timing.
