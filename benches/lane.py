@@ -17,13 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from korspec import bits as bitcheck  # noqa: E402
-from korspec import energy, eye, prbs, pwl, spice  # noqa: E402
+from korspec import energy, eye, prbs, pwl, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 RATE = 1 / UI
 CORNERS = ("typ", "slow", "fast", "cold")
 LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch", "cmos_load",
-          "cmos_tree_lane", "rx_slice"]
+          "cmos_clocks", "cmos_tree_lane", "rx_slice"]
 
 # bench settings
 PRBS_SEED = 0x5A          # victim PRBS7 start state
@@ -235,10 +235,32 @@ WORD_AFTER = 5e-9         # CMOS words: line 0 to cm0 (about 1.5 ns) and one wor
 CMOS = [f"q{k}" for k in range(8)]
 
 
+# the first 1:2's two capture latches: output, clock pin and complementary clock pin
+FIRST_STAGE = (("v(xrx.xtree.xb0.1ma)", "v(xrx.xtree.ck1b)", "v(xrx.xtree.ck1)"),
+               ("v(xrx.xtree.xb0.1mb)", "v(xrx.xtree.ck1)", "v(xrx.xtree.ck1b)"))
+FIRST_STAGE_PROBES = ["v(xrx.xtree.xb0.1ma)", "v(xrx.xtree.xb0.1mb)", "v(xrx.xtree.ck1b)"]
+
+
+def first_stage_timing(t, w, vdd, first, last):
+    """Worst set-up and hold of the carried branch's two capture latches, each read at
+    its own closing edge (korspec.timing.latch_timing), as the tree bench reads them."""
+    setup, hold = [], []
+    for q, clk, clkb in FIRST_STAGE:
+        r = timing.latch_timing(t, w["v(xrx.cm0)"], w[q], w[clk], w[clkb], vdd / 2,
+                                start=first, stop=last - 1e-9)
+        if r.setup.size == 0 or r.hold.size == 0:
+            raise LaneError(f"first CMOS 1:2, latch {q}: no set-up or hold reading over "
+                            f"{r.closings} closing edges")
+        setup.append(r.setup.min())
+        hold.append(r.hold.min())
+    return min(setup), min(hold)
+
+
 def probe_list():
     names = [n for pair in PROBES.values() for n in pair]
     names += [f"v(xrx.{l}p)" for l in LINES] + [f"v(xrx.{l}n)" for l in LINES]
     names += [f"v({q})" for q in CMOS] + ["v(ck250)", "v(xrx.cm0)", "v(xrx.xtree.ck1)"]
+    names += FIRST_STAGE_PROBES
     names += [f"i(v{name})" for name in SUPPLIES]
     return names
 
@@ -386,22 +408,9 @@ def analyse(cfg, folder, w, victim, codes, latency, tstop):
         print("cmos_bits = 0")
 
     # set-up and hold at the first CMOS 1:2 of the carried branch (design review R6)
-    data = crossings(t, w["v(xrx.cm0)"] - vdd / 2, True)
-    data = np.sort(np.concatenate([data, crossings(t, w["v(xrx.cm0)"] - vdd / 2, False)]))
-    clock = crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, True)
-    clock = np.sort(np.concatenate([clock, crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, False)]))
-    clock = clock[(clock > first) & (clock < last)]
-    setup, hold = [], []
-    for edge in clock:
-        before = data[data <= edge]
-        after = data[data > edge]
-        if before.size and after.size:
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    if not setup:
-        raise LaneError("no capture edge of the first CMOS 1:2 with data on both sides")
-    print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
-    print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
+    setup, hold = first_stage_timing(t, w, vdd, first, last)
+    print(f"cmos_setup_ps = {setup * 1e12:.1f}")
+    print(f"cmos_hold_ps = {hold * 1e12:.1f}")
 
     # inner eyes around the selected thresholds, both summers (R9, R10)
     eyes, traces = {}, {}

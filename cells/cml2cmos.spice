@@ -1,6 +1,6 @@
 * cml2cmos: HBT CML at L1 to a rail-to-rail vdd signal
 * MOS junction areas come from the kit model (pre_layout)
-.subckt cml2cmos inp inn out ibias vcc vdd gnd
+.subckt cml2cmos inp inn out outb ibias vcc vdd gnd
 
 * followers, one VBE down; VCE 1.16 V at worst (fast and cold)
 XQ1 vcc inp ep gnd npn13G2 Nx=1
@@ -24,12 +24,12 @@ XC2N gn gnd cap_cmim w=3.6u l=3.6u
 * 2 um pairs steer fully on the 0.36 Vppd at the gates
 XMN1 a gp t gnd sg13_lv_nmos w=2u l=0.13u
 XMN2 o1 gn t gnd sg13_lv_nmos w=2u l=0.13u
-XMN3 ab gn tb gnd sg13_lv_nmos w=2u l=0.13u
-XMN4 o1b gp tb gnd sg13_lv_nmos w=2u l=0.13u
+XMN3 ab gn t gnd sg13_lv_nmos w=2u l=0.13u
+XMN4 o1b gp t gnd sg13_lv_nmos w=2u l=0.13u
 
-* tails: 120 uA each from vbn, 40 uA/um at L = 0.5 um
-XMT1 t ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
-XMT2 tb ibias gnd gnd sg13_lv_nmos w=3u l=0.5u ng=2
+* one tail for both pairs, 240 uA from vbn, 40 uA/um at L = 0.5 um; the pairs are
+* matched and driven alike, so they split it as two tails of 120 uA would
+XMT1 t ibias gnd gnd sg13_lv_nmos w=6u l=0.5u ng=4
 
 * mirror loads, 2 um like the pair
 XMP1 a a vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -55,21 +55,18 @@ XMP7 o2 o2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMN8 o2b o2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 XMP8 o2b o2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* output inverters, 2/4 um for 25 fF; the dummy keeps both sides loaded alike
+* complementary output inverters, 2/4 um for 25 fF; the 1 GHz instance drives the
+* tree's two clock phases from out and outb
 XMN9 out o2 gnd gnd sg13_lv_nmos w=2u l=0.13u
 XMP9 out o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMN10 dum o2b gnd gnd sg13_lv_nmos w=2u l=0.13u
-XMP10 dum o2b vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMN10 outb o2b gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMP10 outb o2b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* cross-coupled at 25 %: out and dum cross midway, so out rises and falls alike
-XMN11 out dum gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMP11 out dum vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMN12 dum out gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMP12 dum out vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* gate load on dum, about one cmos_branch data input
-XMN13 gnd dum gnd gnd sg13_lv_nmos w=2u l=0.13u
-XMP13 vdd dum vdd vdd sg13_lv_pmos w=2u l=0.13u
+* cross-coupled at 25 %: out and outb cross midway, so out rises and falls alike
+XMN11 out outb gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMP11 out outb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN12 outb out gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMP12 outb out vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire est
 C1 gp gnd 5f
@@ -81,9 +78,8 @@ C6 o1b gnd 5f
 C7 o2 gnd 5f
 C8 o2b gnd 5f
 C9 out gnd 10f
-C10 dum gnd 10f
+C10 outb gnd 10f
 C11 ep gnd 5f
 C12 en gnd 5f
 C13 t gnd 5f
-C14 tb gnd 5f
 .ends cml2cmos

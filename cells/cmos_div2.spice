@@ -1,39 +1,43 @@
-* cmos_div2: TSPC divide-by-two on the rising clk, no reset
+* cmos_div2: static divide-by-two on the rising clk, no reset
 * MOS junction areas come from the kit model (pre_layout)
-.subckt cmos_div2 clk q qb vdd gnd
+.subckt cmos_div2 clk clkb q qb vdd gnd
+* Two transmission-gate latches in a ring with one inversion, every node driven at all
+* times; the dynamic (TSPC) divider put 1.36 V across its stacked PMOS at fast.
 * z toggles on every rising clk from whatever state it powers up in
 
-* p stage, transparent while clk is low: x = not z
-XMP1 m z vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMP2 x clk m vdd sg13_lv_pmos w=1.5u l=0.13u
-XMN1 x z gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+* master, open while clk is low: m = not z
+XMN1 zb clkb xm gnd sg13_lv_nmos w=0.6u l=0.13u
+XMP1 zb clk xm vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN2 ym xm gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMP2 ym xm vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMN3 m ym gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMP3 m ym vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMN4 m clk xm gnd sg13_lv_nmos w=0.3u l=0.13u
+XMP4 m clkb xm vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* precharged n stage: y precharged while clk is low, y = not x after the edge
-XMP3 y clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMN2 y x n gnd sg13_lv_nmos w=1u l=0.13u
-XMN3 n clk gnd gnd sg13_lv_nmos w=1u l=0.13u
+* slave, open while clk is high: z = m
+XMN5 m clk xs gnd sg13_lv_nmos w=0.6u l=0.13u
+XMP5 m clkb xs vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN6 zb xs gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMP6 zb xs vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMN7 z zb gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMP7 z zb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMN8 z clkb xs gnd sg13_lv_nmos w=0.3u l=0.13u
+XMP8 z clk xs vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* output stage, z = not y while clk is high, held while low
-XMP4 z y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMN4 z clk p gnd sg13_lv_nmos w=1u l=0.13u
-XMN5 p y gnd gnd sg13_lv_nmos w=1u l=0.13u
-
-* buffers: qb one inverter after z, q two
-XMN6 qb z gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMP6 qb z vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN7 zb z gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMP7 zb z vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMN8 q zb gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMP8 q zb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* buffers, one inverter each: q after zb, qb after z
+XMN9 q zb gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMP9 q zb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN10 qb z gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMP10 qb z vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire est
-C1 x gnd 5f
-C2 y gnd 5f
-C3 z gnd 5f
-C4 zb gnd 5f
-C5 q gnd 10f
-C6 qb gnd 10f
-C7 m gnd 5f
-C8 n gnd 5f
-C9 p gnd 5f
+C1 xm gnd 5f
+C2 ym gnd 5f
+C3 m gnd 5f
+C4 xs gnd 5f
+C5 zb gnd 5f
+C6 z gnd 5f
+C7 q gnd 10f
+C8 qb gnd 10f
 .ends cmos_div2

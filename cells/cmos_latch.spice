@@ -1,21 +1,26 @@
-* cmos_latch: TSPC n-latch, transparent while clk is high, holds while clk is low
+* cmos_latch: static transmission-gate latch, transparent while clk is high
 * MOS junction areas come from the kit model (pre_layout)
-.subckt cmos_latch d clk q vdd gnd k=1
+.subckt cmos_latch d clk clkb q vdd gnd k=1
 * k scales every width: 2 for the 1 GHz stage, 1 below it
+* Every node is driven by a gate at all times, so no clock edge can kick a floating
+* node past the rails; the dynamic (TSPC) latch put 1.47 V across its clocked NMOS at fast.
 
-* first clocked inverter; x can only rise while clk is low
-XMP1 x d vdd vdd sg13_lv_pmos w={k*1u} l=0.13u
-XMN1 x clk a gnd sg13_lv_nmos w={k*1u} l=0.13u
-XMN2 a d gnd gnd sg13_lv_nmos w={k*1u} l=0.13u
+* input gate, open while clk is high
+XMN1 d clk x gnd sg13_lv_nmos w={k*0.6u} l=0.13u
+XMP1 d clkb x vdd sg13_lv_pmos w={k*0.6u} l=0.13u
 
-* second clocked inverter; q is held while clk is low
-XMP2 q x vdd vdd sg13_lv_pmos w={k*1.5u} l=0.13u
-XMN3 q clk b gnd sg13_lv_nmos w={k*1.5u} l=0.13u
-XMN4 b x gnd gnd sg13_lv_nmos w={k*1.5u} l=0.13u
+* storage inverters; y drives only q
+XMN2 y x gnd gnd sg13_lv_nmos w={k*0.5u} l=0.13u
+XMP2 y x vdd vdd sg13_lv_pmos w={k*1u} l=0.13u
+XMN3 q y gnd gnd sg13_lv_nmos w={k*0.8u} l=0.13u
+XMP3 q y vdd vdd sg13_lv_pmos w={k*1.6u} l=0.13u
 
-* wire est; they also limit the clock's kick on the stack nodes a and b
+* feedback gate from q, closed while clk is high; minimum width, it only holds x
+XMN4 q clkb x gnd sg13_lv_nmos w={k*0.3u} l=0.13u
+XMP4 q clk x vdd sg13_lv_pmos w={k*0.3u} l=0.13u
+
+* wire est
 C1 x gnd 5f
-C2 q gnd 10f
-C3 a gnd 5f
-C4 b gnd 5f
+C2 y gnd 5f
+C3 q gnd 10f
 .ends cmos_latch

@@ -87,3 +87,28 @@ def read_wrdata(path, names):
             raise SpiceError(f"{path}: no column {name} (has {', '.join(header[:8])} ...)")
         out[name] = columns[key]
     return out
+
+
+def run_batch(folder, name, rawfile, timeout=3600):
+    """ngspice -b on FOLDER/NAME with its waveforms written to RAWFILE (binary).
+
+    The deck has no .control section, so ngspice streams the saved vectors to the
+    file instead of holding them. Raises SpiceError as run() does.
+    """
+    folder = Path(folder)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-r", str(rawfile), name], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {folder / name}") from exc
+    out = proc.stdout + proc.stderr
+    (folder / (name + ".log")).write_text(out)
+    bad = [l for l in out.splitlines()
+           if re.search(r"\b(error|fatal|singular matrix|timestep too small|aborted)\b", l, re.I)
+           and "no error" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join((bad or out.splitlines())[-15:])
+        raise SpiceError(f"ngspice failed in {folder / name} (exit {proc.returncode}):\n{tail}")
+    if not Path(rawfile).is_file():
+        raise SpiceError(f"ngspice wrote no waveforms to {rawfile}")
+    return out

@@ -85,19 +85,20 @@ XDMO rop ron c4qp c4qn c2qp c2qn l4p l4n l5p l5n l6p l6n l7p l7n vbn vcc_dmx gnd
 XEF1 xrp xrn c2qn c2qp xf1p xf1n vbn vcc_dmx gnd cml_latch itail=0.4m
 XEF2 xf1p xf1n c2qp c2qn erp ern vbn vcc_dmx gnd cml_latch itail=0.4m
 
-* into CMOS: eight lines, the error line and the 1 GHz clock
-XC0 l0p l0n cm0 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC1 l1p l1n cm1 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC2 l2p l2n cm2 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC3 l3p l3n cm3 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC4 l4p l4n cm4 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC5 l5p l5n cm5 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC6 l6p l6n cm6 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XC7 l7p l7n cm7 vbn vcc_c2c vdd_c2c gnd cml2cmos
-XCE erp ern cmerr vbn vcc_c2c vdd_c2c gnd cml2cmos
-XCK c1qp c1qn ck1c vbn vcc_c2c vdd_c2c gnd cml2cmos
+* into CMOS: eight lines, the error line and the 1 GHz clock; a line's complementary
+* output (cmNb) stays unused, the clock's is the tree's ck1b
+XC0 l0p l0n cm0 cm0b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC1 l1p l1n cm1 cm1b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC2 l2p l2n cm2 cm2b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC3 l3p l3n cm3 cm3b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC4 l4p l4n cm4 cm4b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC5 l5p l5n cm5 cm5b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC6 l6p l6n cm6 cm6b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XC7 l7p l7n cm7 cm7b vbn vcc_c2c vdd_c2c gnd cml2cmos
+XCE erp ern cmerr cmerrb vbn vcc_c2c vdd_c2c gnd cml2cmos
+XCK c1qp c1qn ck1c ck1cb vbn vcc_c2c vdd_c2c gnd cml2cmos
 
 * CMOS tree: the carried branch on line 0, the others as matched loads
-XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c q0 q1 q2 q3 q4 q5 q6 q7 ck250
+XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c ck1cb q0 q1 q2 q3 q4 q5 q6 q7 ck250
 + vdd_branch vdd_div vdd_load gnd cmos_tree_lane
 .ends rx_slice
