@@ -78,8 +78,8 @@ XL2q21 dh dl ck2qn ck2qp l2q21p l2q21n vbn vcc 0 cml_latch itail=0.4m
 
 * 2 to 1 GHz at L1, each phase into a cml2cmos as in the lane
 XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn vbn vcc_d2 0 div2_l1 itail=0.4m
-XC1I ck1ip ck1in c1i vbn vcc vdd 0 cml2cmos
-XC1Q ck1qp ck1qn c1q vbn vcc vdd 0 cml2cmos
+XC1I ck1ip ck1in c1i c1ib vbn vcc vdd 0 cml2cmos
+XC1Q ck1qp ck1qn c1q c1qb vbn vcc vdd 0 cml2cmos
 
 .control
 option noinit

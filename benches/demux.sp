@@ -42,8 +42,8 @@ XL8b1 dh dl ck8n ck8p l8b1p l8b1n vbn vcc 0 cml_latch itail=0.8m
 XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn vbn vcc 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
 XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
 XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn vbn vcc 0 div2_l1 itail=0.4m
-XC1I ck1ip ck1in c1i vbn vcc vdd 0 cml2cmos
-XC1Q ck1qp ck1qn c1q vbn vcc vdd 0 cml2cmos
+XC1I ck1ip ck1in c1i c1ib vbn vcc vdd 0 cml2cmos
+XC1Q ck1qp ck1qn c1q c1qb vbn vcc vdd 0 cml2cmos
 
 * error flip-flop on ck2q
 XL2q0 dh dl ck2qp ck2qn l2q0p l2q0n vbn vcc 0 cml_latch itail=0.4m
@@ -136,14 +136,14 @@ XDE dep den ck4ip ck4in ck2qp ck2qn e0p e0n e1p e1n e2p e2n e3p e3n vbn vcc_de 0
 XDO dop don ck4qp ck4qn ck2qp ck2qn o0p o0n o1p o1n o2p o2n o3p o3n vbn vcc_do 0 demux14
 
 * lines into cml2cmos as in the lane
-XCE0 e0p e0n ce0 vbn vcc vdd 0 cml2cmos
-XCE1 e1p e1n ce1 vbn vcc vdd 0 cml2cmos
-XCE2 e2p e2n ce2 vbn vcc vdd 0 cml2cmos
-XCE3 e3p e3n ce3 vbn vcc vdd 0 cml2cmos
-XCO0 o0p o0n co0 vbn vcc vdd 0 cml2cmos
-XCO1 o1p o1n co1 vbn vcc vdd 0 cml2cmos
-XCO2 o2p o2n co2 vbn vcc vdd 0 cml2cmos
-XCO3 o3p o3n co3 vbn vcc vdd 0 cml2cmos
+XCE0 e0p e0n ce0 ce0b vbn vcc vdd 0 cml2cmos
+XCE1 e1p e1n ce1 ce1b vbn vcc vdd 0 cml2cmos
+XCE2 e2p e2n ce2 ce2b vbn vcc vdd 0 cml2cmos
+XCE3 e3p e3n ce3 ce3b vbn vcc vdd 0 cml2cmos
+XCO0 o0p o0n co0 co0b vbn vcc vdd 0 cml2cmos
+XCO1 o1p o1n co1 co1b vbn vcc vdd 0 cml2cmos
+XCO2 o2p o2n co2 co2b vbn vcc vdd 0 cml2cmos
+XCO3 o3p o3n co3 co3b vbn vcc vdd 0 cml2cmos
 
 .control
 option noinit

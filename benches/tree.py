@@ -27,10 +27,10 @@ CK4_PERIOD = 250e-12
 EDGE = 20e-12             # bench edges, 20 % to 80 % about 12 ps
 BIT = 500e-12             # a line's bit at 2 Gb/s
 DATA_AFTER = 40e-12       # bench data change this long after a rising 4 GHz edge (see deck())
-SETTLE = 8e-9             # dividers started, tree filled, before the compared words
+SETTLE = 10e-9            # bias, dividers and tree settled before the compared words
 MIN_BITS = 127            # compared bits a line
 WORDS = 17                # 250 MHz words compared a line (136 bits)
-STEP_MAX = 2e-12          # transient step limit; notes/tree-step.md
+STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
 WINDOW_BITS = 48          # latency search, in bits of a line
 
 

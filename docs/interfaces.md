@@ -76,9 +76,9 @@ written once at 0.6 ns, as the logic writes them after power-up.
 | `cml_latch` | dp dn ckp ckn qp qn ibias vcc gnd |
 | `emfol` | inp inn outp outn ibias vcc gnd |
 | `clkbuf` | ckinp ckinn ckp ckn ibias vcc gnd |
-| `cml2cmos` | inp inn out ibias vcc vdd gnd |
-| `cmos_latch` | d clk q vdd gnd |
-| `cmos_div2` | clk q qb vdd gnd |
+| `cml2cmos` | inp inn out outb ibias vcc vdd gnd (outb the complement; the 1 GHz instance drives ck1b from it) |
+| `cmos_latch` | d clk clkb q vdd gnd (static, open while clk is high and clkb low) |
+| `cmos_div2` | clk clkb q qb vdd gnd (static, q toggles on the rising clk) |
 
 Wire loads are estimated until a block is drawn: 5 fF on a net inside a cell,
 10 fF on a cell output that stays local, and 30 fF a side on a clock net that
@@ -92,8 +92,9 @@ stay in `signoff/pending` (`review_S3`, `review_S4`) until its benches show them
 - **Tree to logic.** The tree's 72 lines change just after the rising edge of its
   250 MHz clock. The logic captures them on the opposite (falling) edge, about 2 ns
   after they change, not on the edge that launched them. The flow constrains the
-  minimum and maximum input delay of those lines with the values that the tree bench
-  measures at each corner, not with a share of the period.
+  minimum and maximum input delay of those lines with a committed window
+  (`rtl/tree_window.sdc`), not with a share of the period, and the tree bench holds
+  the delays it measures at every corner inside that window.
 - **Stale samples.** After every write of a threshold, tap or mute code, the logic
   discards the data and error words that can still hold samples taken before the new
   code settled: the DAC's settling time (the summer and slicer benches measure it)

@@ -18,3 +18,14 @@ notes/spec-bias-density.md), run by hand with signoff's corner headers outside t
 repository, gave set-up / hold of 271.3 / 199.9 ps at typ, 225.3 / 242.9 ps at fast and
 285.6 / 121.1 ps at cold. A shift of 250 ps (the other phase of the 1 GHz divider) was
 also possible; it would have left fast with about 105 ps of set-up.
+
+## With the static latches
+
+The transmission-gate latch samples at its closing edge rather than one d-to-q delay
+ahead of it, so the same clock phase left little set-up: 75 ps of set-up against 250 ps
+of hold at typ, and 13 ps of set-up at cold (one-branch variant of the tree bench deck,
+carried branch only, schematic, TMAX 10 ps, dev runs not committed). Each ck1 buffer
+chain in `cmos_clocks` now has a third stage (0.8/1.6 um) and takes the opposite
+cml2cmos output, which delays capture by 50 to 70 ps. The same dev deck then gave
+77 / 80 ps at cold and 80 / 65 ps at slow (set-up / hold, worse latch of the two);
+the tree bench's own figures at every corner are in its run logs.
