@@ -62,7 +62,9 @@ First review
      - Lines are launched on one 2 GHz edge and the 1 GHz capture clock is
        placed mid-bit, with insertion delay budgeted.
      - The lane prints set-up and hold at the first CMOS 1:2 of its carried
-       branch; ``benches/branch.sp`` scans the clock phase.
+       branch; the tree bench prints them for all nine branches at every
+       corner, each latch read at its own closing edge (rows tree_setup and
+       tree_hold).
    * - R7
      - Error samples were paired with the wrong data bits.
      - serious
@@ -123,9 +125,10 @@ Second review
    * - S3
      - The hand-off from the tree to the routed logic had no timing budget.
      - serious
-     - The logic captures the tree outputs on the opposite 250 MHz edge, with
-       input delays measured by the tree bench at each corner.
-     - Flow rows (the logic is not built yet).
+     - The logic captures the tree outputs on the opposite 250 MHz edge; the
+       flow constrains them with a committed input window, and the tree bench
+       holds its measured delays inside it at each corner.
+     - Rows tree_delay_min and tree_delay_max; flow rows.
    * - S4
      - LMS could use error samples taken before the threshold changed, and
        push h1 to its clamp.
