@@ -110,8 +110,15 @@ def deck(cfg, sent, tstop, saves):
     # The CML dividers are exactly symmetric in simulation and would sit at their
     # balance point; a current pulse into one side of each over the first clock
     # periods stands for the noise that starts them in silicon.
-    kick = f"PULSE(0 100u {CK4_START:.4e} 50p 50p 500p 1)"
+    kick = f"PULSE(0 100u {CK4_START - 0.2e-9:.4e} 100p 100p 500p 1)"
     lines.append(f"Ikick2 xd2.ilp 0 {kick}\nIkick1 c1p 0 {kick}")
+
+    # The divider's first edges stopped one run at a step too small with TMAX = 10 ps;
+    # this source's breakpoints hold the step to 2 ps while the dividers start.
+    start = np.arange(CK4_START - 0.3e-9, CK4_START + 1.5e-9, 2e-12)
+    marks = np.column_stack([np.concatenate([[0.0], start]), np.zeros(start.size + 1)])
+    lines.append(pwl.source_line("Vstart", "start", "0", marks))
+    lines.append("Rstart start 0 1k")
 
     # Line data at L1, 50 ohm a side. The quadrature 2 GHz changes after a falling
     # 4 GHz edge, and which of two falling edges depends on the divider's power-up
