@@ -19,3 +19,11 @@ every node driven by a gate at all times. The latch takes both clock phases
 TSPC latch's 6. The first 1:2 keeps k = 2. The two phases of ck1 come from cml2cmos's
 complementary outputs through equal buffer chains, so the gates open and close
 together. The tree bench checks every sg13_lv device against 1.32 V at every corner.
+
+What is left: the worst pair is now the output node of the first 1:2's capture latches
+(k = 2), whose output inverter kicks it past the rails through its own gate-drain
+capacitance when its input switches: 1.314 V at fast (vdd 1.26 V), 1.252 V at typ and
+1.210 V at cold (one-branch variant of the tree bench deck, schematic, TMAX 10 ps).
+That is inside the limit by 6 mV at fast. A smaller output inverter at k = 2 (0.6/1.2 um
+per unit of k rather than 0.8/1.6) would cut the kick, at some cost in d-to-q delay at
+cold; it has not been tried.
