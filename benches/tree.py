@@ -28,6 +28,7 @@ EDGE = 20e-12             # bench edges, 20 % to 80 % about 12 ps
 BIT = 500e-12             # a line's bit at 2 Gb/s
 DATA_AFTER = 40e-12       # bench data change this long after a rising 4 GHz edge (see deck())
 SETTLE = 10e-9            # bias, dividers and tree settled before the compared words
+LAUNCH_AFTER = 1.5e-9     # the bench bias settles over the first launches
 MIN_BITS = 127            # compared bits a line
 WORDS = 17                # 250 MHz words compared a line (136 bits)
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
@@ -226,12 +227,14 @@ def analyse(cfg, devices, rawfile, sent):
     def w(net):
         return data.wave(net)
 
-    # every line must change on a rising quadrature 2 GHz edge
+    # every line must change on a rising quadrature 2 GHz edge, once the bias has settled
     q2 = timing.crossings(t, w("c2qp") - w("c2qn"), 0.0, True)
     launch = []
     for b in range(BRANCHES):
         moves = timing.all_crossings(t, w(f"l{b}p") - w(f"l{b}n"), 0.0)
-        moves = moves[moves > q2[0]]
+        moves = moves[moves > CK4_START + LAUNCH_AFTER]
+        if moves.size < 10:
+            raise TreeError(f"line {b} changed only {moves.size} times")
         launch.append((moves - q2[np.searchsorted(q2, moves, side="right") - 1]).max())
     print(f"launch_max_ps = {max(launch) * 1e12:.1f}")
     if max(launch) > 0.5 * BIT / 2:
