@@ -27,5 +27,6 @@ of hold at typ, and 13 ps of set-up at cold (one-branch variant of the tree benc
 carried branch only, schematic, TMAX 10 ps, dev runs not committed). Each ck1 buffer
 chain in `cmos_clocks` now has a third stage (0.8/1.6 um) and takes the opposite
 cml2cmos output, which delays capture by 50 to 70 ps. The same dev deck then gave
-77 / 80 ps at cold and 80 / 65 ps at slow (set-up / hold, worse latch of the two);
-the tree bench's own figures at every corner are in its run logs.
+77 / 80 ps at cold and 80 / 65 ps at slow (set-up / hold, worse latch of the two).
+The typical lane (`signoff sim` of bench lane at typ, schematic, 20 December) reads
+120.0 / 191.1 ps on its carried branch, each latch at its own closing edge.

@@ -1,0 +1,18 @@
+# tree bench: over its CPU budget
+
+Seen: the tree bench took 2,432 CPU seconds at typ (`signoff sim` of bench tree,
+schematic, 20 December, on a machine shared with other runs), against a budget of
+5 CPU minutes a corner.
+
+Cause: every time point evaluates every device. The bench holds 2,899 sg13_lv devices
+(2,582 of them in the tree: 315 static latches of 8 devices, clock buffers and two
+dividers; 290 in ten cml2cmos) and 156 HBTs, and it needs about 85 ns: 2 ns of supply
+ramp, 1 ns to start the dividers, 10 ns for the bias and the tree to settle, and 17
+words of 4 ns for 136 compared bits a line. At the 10 ps step limit (notes/tree-step.md)
+that is about 16,600 time points at about 0.1 CPU second each; the 2 ps window while
+the dividers start adds about 700 more. A 20 ps limit stopped at the dividers' start.
+
+Not fixed. The levers left are the device count (the static latch has two devices
+more than the dynamic one it replaced, and a 1:8 branch needs 35 latches) and the
+settling time (the bench bias takes about 2 ns; the compared words start 10 ns after
+the clock).
