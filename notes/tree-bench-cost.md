@@ -9,8 +9,9 @@ Cause: every time point evaluates every device. The bench holds 2,899 sg13_lv de
 dividers; 290 in ten cml2cmos) and 156 HBTs, and it needs about 85 ns: 2 ns of supply
 ramp, 1 ns to start the dividers, 10 ns for the bias and the tree to settle, and 17
 words of 4 ns for 136 compared bits a line. At the 10 ps step limit (notes/tree-step.md)
-that is about 16,600 time points at about 0.1 CPU second each; the 2 ps window while
-the dividers start adds about 700 more. A 20 ps limit stopped at the dividers' start.
+the typical run took 17,860 time points, about 0.14 CPU second each, with about 900 of
+them in the 2 ps window while the dividers start. A 20 ps limit stopped at the
+dividers' start.
 
 Not fixed. The levers left are the device count (the static latch has two devices
 more than the dynamic one it replaced, and a 1:8 branch needs 35 latches) and the
