@@ -21,9 +21,12 @@ complementary outputs through equal buffer chains, so the gates open and close
 together. The tree bench checks every sg13_lv device against 1.32 V at every corner.
 
 What is left: the worst pair is now the output node of the first 1:2's capture latches
-(k = 2), whose output inverter kicks it past the rails through its own gate-drain
-capacitance when its input switches: 1.314 V at fast (vdd 1.26 V), 1.252 V at typ and
-1.210 V at cold (one-branch variant of the tree bench deck, schematic, TMAX 10 ps).
-That is inside the limit by 6 mV at fast. A smaller output inverter at k = 2 (0.6/1.2 um
-per unit of k rather than 0.8/1.6) would cut the kick, at some cost in d-to-q delay at
-cold; it has not been tried.
+(k = 2), which its own output inverter kicks past the rails through its gate-drain
+capacitance when the inverter's input switches. The tree bench at fast (`signoff sim`
+of bench tree at fast, schematic, 20 December) reads 1.3214 V on 2 of its 2,899
+thin-oxide devices: the output NMOS and feedback gate of `x1mb` in the error line's
+branch and the input gate of the `x1sb` behind it (node `1mb` reaches 1.311 V and
+-0.032 V in the data branches). Row tree_stress misses at fast by 1.4 mV; typ reads
+1.2566 V. Not fixed yet. The candidate is a smaller output inverter at k = 2
+(0.6/1.2 um per unit of k rather than 0.8/1.6), which cuts the kick at some cost in
+d-to-q delay at cold, then a rerun of the tree bench at every corner.

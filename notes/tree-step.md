@@ -19,6 +19,9 @@ figures that the tree bench prints. Typical corner, schematic, first run of the 
 
 At 10 ps every timing figure is within 1.6 ps of the 1 ps run and the stress figure
 within 1.7 mV, against budgets of 50 ps and a 1.32 V limit, so 10 ps is the limit.
+After a whole-tree run at typ stopped at a step too small where the dividers start,
+the bench holds the step to 2 ps over that start (2.7 to 4.5 ns); `benches/tree_step.py
+10e-12` with that window gives the same figures as the 10 ps row above.
 The first 250 MHz word after start-up differed between runs (the dividers' power-up
 states depend on the step); the tree bench compares words only after its settling time.
 The study was run at typ only.
