@@ -24,4 +24,6 @@ the bench holds the step to 2 ps over that start (2.7 to 4.5 ns); `benches/tree_
 10e-12` with that window gives the same figures as the 10 ps row above.
 The first 250 MHz word after start-up differed between runs (the dividers' power-up
 states depend on the step); the tree bench compares words only after its settling time.
-The study was run at typ only.
+At cold, `benches/tree_step.py 10e-12 1e-12` (with the start window) gave set-up
+77.4 against 78.4 ps, hold 80.1 against 80.5 ps, output delay 262.1 to 270.0 against
+262.0 to 269.8 ps and stress 1.2100 against 1.2125 V. Slow and fast were not studied.
