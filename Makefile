@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye rtl-lint rtl-synth reset logic
+  model-prbs31 model-eye rtl-lint rtl-synth reset logic tree
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -99,6 +99,11 @@ reset:
 
 logic:
 	$(PYTHON) benches/logic/logic.py
+
+# the whole CMOS tree at every corner, outside CI (40 to 52 CPU minutes a corner)
+TREE_CORNERS ?= typ,slow,fast,cold
+tree:
+	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
 
 clean:
 	rm -rf build

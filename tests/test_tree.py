@@ -91,7 +91,7 @@ def rows_of(config):
 
 def test_window_file_and_rows_agree():
     sdc = window_of((ROOT / "rtl/tree_window.sdc").read_text())
-    config = tomllib.loads((ROOT / "signoff/korspec.toml").read_text())
+    config = tomllib.loads((ROOT / "benches/tree.toml").read_text())
     assert rows_of(config) == sdc
     assert 0 < sdc["min"] < sdc["max"] < 2.0
 
