@@ -2,6 +2,7 @@
 .include cells/cml_latch.spice
 .include cells/emfol.spice
 .include cells/h1mux.spice
+.include cells/slicer_front.spice
 .include cells/slicer.spice
 .include cells/levels/spec_pair.spice
 

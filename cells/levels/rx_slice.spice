@@ -52,9 +52,10 @@ XSX sep sen cksp cksn xsp xsn thr_x0 thr_x1 thr_x2 thr_x3 thr_x4 thr_x5 thr_x6 t
 XMX xsp xsn xsp xsn d2op d2on xmp xmn vbn vcc_dfe gnd h1mux
 XRX xmp xmn cksn cksp xrp xrn vbn vcc_dfe gnd cml_latch
 
-* parked dummy on summer O, the load of the error slicer
-XSD sop son cksn cksp xdp xdn thr_d0 thr_d1 thr_d2 thr_d3 thr_d4 thr_d5 thr_d6 thr_d7 thr_d8
-+ vdd_code vbn vcc_dfe vdd_code gnd slicer
+* parked dummy on summer O, the load of the error slicer: a front alone, since a
+* latch behind it would match nothing and each latch loads both clock lines alike
+XSD sop son xdp xdn thr_d0 thr_d1 thr_d2 thr_d3 thr_d4 thr_d5 thr_d6 thr_d7 thr_d8
++ vbn vcc_dfe vdd_code gnd slicer_front
 
 * tap delays: latch 1 gives the stream 1 UI later than its retime, latch 2 2 UI later
 XTE1 rep ren ckbp ckbn te1p te1n vbn vcc_dfe gnd cml_latch itail=0.8m
