@@ -1,4 +1,5 @@
 * summer bench: output common mode against tap codes, tap step, sign, gain, bandwidth, tap settling
+.include cells/bias.spice
 .include cells/summer.spice
 
 .param c2=0 c3=0 c4=0 mu=0
@@ -8,9 +9,9 @@ Vcc vcc 0 {vcc}
 Vccs vccs 0 {vcc}
 Vdds vdds 0 {vdd}
 
-* bias line as the bias cell makes it: 100 uA into a W = 2.5u mirror diode
-Iref vcc vbn 100u
-XMr vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u
+* bias line through the bias cell, as in the slice
+Iref vcc iref 100u
+XBIAS iref vbn vtt vcc vdds 0 bias
 
 * main input: CTLE output common mode, 50 ohm a side; 0.6 Vppd at 1 GHz from 2.7 ns for compression
 Vip sip 0 dc {vcc-0.3} ac 0.5 PWL(0 {vcc-0.3} 2.7n {vcc-0.3} 2.72n {vcc-0.15} 3.2n {vcc-0.15} 3.22n {vcc-0.45} 3.7n {vcc-0.45} 3.72n {vcc-0.15} 4.2n {vcc-0.15} 4.22n {vcc-0.45} 4.7n {vcc-0.45} 4.72n {vcc-0.3})
@@ -80,7 +81,7 @@ set c2list = ( 0 63 -63 0 0 0 0 63 -63 0 )
 set c3list = ( 0 0 0 63 -63 0 0 63 -63 0 )
 set c4list = ( 0 0 0 0 0 63 -63 63 -63 0 )
 set mulist = ( 0 0 0 0 0 0 0 0 0 1 )
-set lvnodes = ( x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en )
+set lvnodes = ( x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en x1.xt2.sum x1.xt3.sum x1.xt4.sum )
 set lvop = 0
 set k = 1
 set cmhi = -1e9
@@ -208,6 +209,8 @@ let lsb4 = -steps[4]/64
 echo "tap_lsb_mv = $&lsb"
 echo "tap3_lsb_fullscale_mv = $&lsb3"
 echo "tap4_lsb_negative_mv = $&lsb4"
+let range = steps[2]/2
+echo "tap_range_mv = $&range"
 let sgp = 0
 let sgn = 0
 if steps[0] > 0
@@ -232,9 +235,9 @@ echo "out_mvppd_at_600 = $&outpp"
 echo "compression_pct = $&comp"
 
 * stress over the whole run: HBT VCE, forward VBC and the highest node on a thin-oxide device
-set clist = ( outn outp outn outp outp outn x1.xp x1.xn x1.vq x1.vb x1.vmt x1.vm x1.t x1.t2 x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp )
+set clist = ( outn outp outn outp outp outn x1.xp x1.xn x1.vq x1.vb x1.vmt x1.vmc x1.t x1.t2 x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp x1.xp x1.xn x1.xn x1.xp )
 set elist = ( x1.e1 x1.e2 x1.e3 x1.e4 x1.xp x1.xn x1.ec x1.ec x1.vb x1.vs x1.vm x1.vs2 x1.tm x1.tm2 x1.xt2.ep x1.xt2.ep x1.xt2.en x1.xt2.en x1.xt3.ep x1.xt3.ep x1.xt3.en x1.xt3.en x1.xt4.ep x1.xt4.ep x1.xt4.en x1.xt4.en )
-set blist = ( inp inn x1.vq x1.vq x1.vq x1.vq x1.vm x1.vm x1.vq x1.vb x1.vmt x1.vm x1.vm x1.vm d2p d2n d2p d2n d3p d3n d3p d3n d4p d4n d4p d4n )
+set blist = ( inp inn x1.vq x1.vq x1.vq x1.vq x1.vm x1.vm x1.vq x1.vb x1.vmt x1.vmc x1.vmc x1.vmc d2p d2n d2p d2n d3p d3n d3p d3n d4p d4n d4p d4n )
 let vcemax = 0
 let vbcmax = -10
 set k = 1
@@ -254,13 +257,119 @@ let lvmax = vecmax(v(vdds))
 if $lvop > lvmax
   let lvmax = $lvop
 end
-foreach n x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en
+foreach n x1.tm x1.tm2 x1.vs x1.vs2 x1.ec x1.xt2.ep x1.xt2.en x1.xt3.ep x1.xt3.en x1.xt4.ep x1.xt4.en x1.xt2.sum x1.xt3.sum x1.xt4.sum
   let a = vecmax(v($n))
   if a > lvmax
     let lvmax = a
   end
 end
 let tailmin = vecmin(v(x1.tm))
+
+* tail cascode and tap pairs, the devices that saturate first at slow and cold
+let a = vecmin(v(x1.t)-v(x1.tm))
+let b = vecmax(v(x1.vmc)-v(x1.t))
+echo "tail_cascode_vce_min_v = $&a"
+echo "tail_cascode_vbc_max_v = $&b"
+let vcemin = 10
+let vbcmax = -10
+let a = vecmin(v(x1.xp)-v(x1.xt2.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt2.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt2.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xp)-v(x1.xt2.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmax(v(d2p)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d2n)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d2p)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d2n)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmin(v(x1.xp)-v(x1.xt3.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt3.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt3.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xp)-v(x1.xt3.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmax(v(d3p)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d3n)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d3p)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d3n)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmin(v(x1.xp)-v(x1.xt4.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt4.ep))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xn)-v(x1.xt4.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmin(v(x1.xp)-v(x1.xt4.en))
+if a < vcemin
+  let vcemin = a
+end
+let a = vecmax(v(d4p)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d4n)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d4p)-v(x1.xn))
+if a > vbcmax
+  let vbcmax = a
+end
+let a = vecmax(v(d4n)-v(x1.xp))
+if a > vbcmax
+  let vbcmax = a
+end
+echo "tap_pair_vce_min_v = $&vcemin"
+echo "tap_pair_vbc_max_v = $&vbcmax"
 echo "vce_max_v = $&vcemax"
 echo "vbc_fwd_max_v = $&vbcmax"
 echo "lv_max_v = $&lvmax"

@@ -34,17 +34,18 @@ XQBN outp vsn sb gnd npn13G2 Nx=1
 XMBB sb ibias gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 
 * sign bases: 0.76 vcc selected, 0.64 vcc deselected, 25 uA per divider
-* The switch shorts the lower third of the divider, below 0.9 V at fast.
+* The switch shorts the lower third of the divider, below 0.9 V at fast. The base
+* capacitors stay small so a new sign settles within 1 ns (18 k source).
 XRAP vcc vsp gnd rppd w=0.5u l=44.3u
 XRBP vsp xp gnd rppd w=0.5u l=78.9u
 XRCP xp gnd gnd rppd w=0.5u l=61.6u
 XMSP xp thr8 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XCSP vsp gnd cap_cmim w=10u l=10u
+XCSP vsp gnd cap_cmim w=3u l=3u
 XRAN vcc vsn gnd rppd w=0.5u l=44.3u
 XRBN vsn xn gnd rppd w=0.5u l=78.9u
 XRCN xn gnd gnd rppd w=0.5u l=61.6u
 XMSN xn thr8b gnd gnd sg13_lv_nmos w=1u l=0.13u
-XCSN vsn gnd cap_cmim w=10u l=10u
+XCSN vsn gnd cap_cmim w=3u l=3u
 
 * sign inverter
 XIS1 thr8b thr8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -15,26 +15,17 @@ XMqb goff b ibias ibias sg13_lv_pmos w=0.6u l=0.13u
 XMqd goff b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 .ends summer_gate
 
-* one DAC bit: its units go to the straight pair (ep), the crossed pair (en) or the balanced pair (ec)
-.subckt summer_bit b vp vn ep en ec ibias vdd gnd units=1
+* one DAC bit: its units go to the tap's sum (b = 1) or to the balanced pair
+* Both switches run as cascodes at the same current density, so a unit's drain
+* stays where it is when its bit changes, and the load current with it.
+.subckt summer_bit b sum ec ibias vdd gnd units=1
 XMip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMin bb b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-
-* gate switches; vp and vn carry vbn or ground from the sign bit
-XMp1 vp b gp gnd sg13_lv_nmos w=0.3u l=0.13u
-XMp2 gp bb vp ibias sg13_lv_pmos w=0.6u l=0.13u
-XMp3 gp bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-XMn1 vn b gn gnd sg13_lv_nmos w=0.3u l=0.13u
-XMn2 gn bb vn ibias sg13_lv_pmos w=0.6u l=0.13u
-XMn3 gn bb gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-XMc1 ibias bb gc gnd sg13_lv_nmos w=0.3u l=0.13u
-XMc2 gc b ibias ibias sg13_lv_pmos w=0.6u l=0.13u
-XMc3 gc b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+XMon sum b d gnd sg13_lv_nmos w=0.3u l=0.13u m={units}
+XMoff ec bb d gnd sg13_lv_nmos w=0.3u l=0.13u m={units}
 
 * unit 6.4 uA, 1 mV on the load; L = 2u for matching and output resistance
-XMdp ep gp gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
-XMdn en gn gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
-XMdc ec gc gnd gnd sg13_lv_nmos w=0.46u l=2u m={units}
+XMd d ibias gnd gnd sg13_lv_nmos w=0.508u l=2u m={units}
 .ends summer_bit
 
 * signed tail tap
@@ -47,24 +38,29 @@ XQp2 xn dn ep gnd npn13G2 Nx=1
 XQn1 xn dp en gnd npn13G2 Nx=1
 XQn2 xp dn en gnd npn13G2 Nx=1
 
-* sign: vn = vbn when s, vp = vbn when not s
-Xs s vn vp ibias vdd gnd summer_gate
+* sign pair: the sum goes to the crossed pair when s
+* Wide, so its drop at full scale (0.4 mA) leaves the bit switches in saturation.
+XMsp ep sb sum gnd sg13_lv_nmos w=20u l=0.13u ng=4
+XMsn en s sum gnd sg13_lv_nmos w=20u l=0.13u ng=4
+XMip sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMin sb s gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * Equal bleeds keep the idle pair biased. The two pairs steer them in opposite senses and they cancel.
 XMbp ep ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
 XMbn en ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
 
 * 63 units full scale
-X0 b0 vp vn ep en ec ibias vdd gnd summer_bit units=1
-X1 b1 vp vn ep en ec ibias vdd gnd summer_bit units=2
-X2 b2 vp vn ep en ec ibias vdd gnd summer_bit units=4
-X3 b3 vp vn ep en ec ibias vdd gnd summer_bit units=8
-X4 b4 vp vn ep en ec ibias vdd gnd summer_bit units=16
-X5 b5 vp vn ep en ec ibias vdd gnd summer_bit units=32
+X0 b0 sum ec ibias vdd gnd summer_bit units=1
+X1 b1 sum ec ibias vdd gnd summer_bit units=2
+X2 b2 sum ec ibias vdd gnd summer_bit units=4
+X3 b3 sum ec ibias vdd gnd summer_bit units=8
+X4 b4 sum ec ibias vdd gnd summer_bit units=16
+X5 b5 sum ec ibias vdd gnd summer_bit units=32
 
 * wire est
 C1 ep gnd 5f
 C2 en gnd 5f
+C3 sum gnd 5f
 .ends summer_tap
 
 .subckt summer inp inn outp outn d2p d2n d3p d3n d4p d4n
@@ -83,9 +79,9 @@ XQ2 outp inn e2 gnd npn13G2 Nx=1
 * degeneration, 75 ohm a side: gain about 1.15 with the device's own 50 ohm
 XRe1 e1 t gnd rppd w=4u l=0.89u
 XRe2 e2 t gnd rppd w=4u l=0.89u
-* tail cascode: it holds the NMOS drain near vm - VBE, also while mute switches
+* tail cascode: it holds the NMOS drain near vmc - VBE, also while mute switches
 * this tail off (a resistor drop let that drain float to 1.66 V)
-XQt t vm tm gnd npn13G2 Nx=2
+XQt t vmc tm gnd npn13G2 Nx=2
 * tail 2.4 mA: 47 uA/um at 0.8 V drain with 8 fingers
 XMt tm gmain gnd gnd sg13_lv_nmos w=51u l=0.5u ng=8
 
@@ -94,7 +90,7 @@ XQ3 outn vq e3 gnd npn13G2 Nx=1
 XQ4 outp vq e4 gnd npn13G2 Nx=1
 XRe3 e3 t2 gnd rppd w=4u l=0.89u
 XRe4 e4 t2 gnd rppd w=4u l=0.89u
-XQt2 t2 vm tm2 gnd npn13G2 Nx=2
+XQt2 t2 vmc tm2 gnd npn13G2 Nx=2
 XMt2 tm2 gmute gnd gnd sg13_lv_nmos w=51u l=0.5u ng=8
 Xmute mute gmute gmain ibias vdd gnd summer_gate
 
@@ -108,8 +104,9 @@ XQu2 xn vm ec gnd npn13G2 Nx=1
 * bleed: ec stays below 1.32 V with every tap at full scale
 XMbc ec ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
 
-* vq = vcc - 0.27 V, 75 uA
-XRq vcc vq gnd rppd w=1u l=13.6u
+* vq = vcc - 0.22 V, 75 uA: the tap pairs keep their base-collector junction
+* under 0.3 V forward at slow and cold
+XRq vcc vq gnd rppd w=1u l=10.8u
 XQb1 vq vq vb gnd npn13G2 Nx=1
 XQb2 vb vb vs gnd npn13G2 Nx=1
 XMb vs ibias gnd gnd sg13_lv_nmos w=2u l=0.5u
@@ -119,7 +116,11 @@ XCq vq vcc cap_cmim w=10u l=10u
 * The 1 k keeps the first Newton steps off a bare diode from vcc.
 XRm vcc vmt gnd rppd w=1u l=3.6u
 XQm1 vmt vmt vm gnd npn13G2 Nx=1
-XQm2 vm vm vs2 gnd npn13G2 Nx=1
+* vmc = vm - 0.2 V for the tail cascodes, whose base-collector junction was 0.49 V
+* forward at slow with their bases at vm
+XRmc vm vmc gnd rppd w=1u l=18.4u
+XCm vmc gnd cap_cmim w=10u l=10u
+XQm2 vmc vmc vs2 gnd npn13G2 Nx=1
 XMm vs2 ibias gnd gnd sg13_lv_nmos w=1u l=0.5u
 
 * taps
