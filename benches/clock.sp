@@ -1,4 +1,5 @@
 * clock: CK8 through clkbuf and the three div2 stages, loaded as in the lane
+.include cells/bias.spice
 .include cells/cml_latch.spice
 .include cells/emfol.spice
 .include cells/cml2cmos.spice
@@ -13,9 +14,9 @@ Vid8 vcc vcc_d8 0
 Vid4 vcc vcc_d4 0
 Vid2 vcc vcc_d2 0
 
-* bias: the bias cell's reference diode, 100 uA
-Iref vcc vbn 100u
-XMB vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+* bias line through the bias cell, as in the slice
+Iref vcc iref 100u
+XBIAS iref vbn vtt vcc vdd 0 bias
 
 * static data for the dummy latch loads
 Vdh dh 0 {vcc}

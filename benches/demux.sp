@@ -1,4 +1,5 @@
 * demux: 16 Gb/s PRBS7 split into the two 8 Gb/s phase streams, each through demux14 on the real dividers
+.include cells/bias.spice
 .include cells/cml_latch.spice
 .include cells/emfol.spice
 .include cells/cml2cmos.spice
@@ -15,9 +16,9 @@ Rm2 vmid 0 10k
 Vide vcc vcc_de 0
 Vido vcc vcc_do 0
 
-* bias: the bias cell's reference diode, 100 uA
-Iref vcc vbn 100u
-XMB vbn vbn 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+* bias line through the bias cell, as in the slice
+Iref vcc iref 100u
+XBIAS iref vbn vtt vcc vdd 0 bias
 
 * static data for the dummy latch loads
 Vdh dh 0 {vcc}

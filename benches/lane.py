@@ -23,17 +23,23 @@ UI = 62.5e-12
 RATE = 1 / UI
 CORNERS = ("typ", "slow", "fast", "cold")
 LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch", "cmos_load",
-          "cmos_tree_lane", "rx_slice"]
+          "cmos_tree_lane", "rx_front", "rx_slice"]
 
 # bench settings
 PRBS_SEED = 0x5A          # victim PRBS7 start state
 AGGRESSOR_ORDER = 9       # aggressor runs PRBS9 from its own seed
 AGGRESSOR_SEED = 0x1C3
-START = 1e-9            # transmitter's first edge
+START = 0.4e-9          # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
-SETTLE_BITS = 32          # bias, dividers and AC coupling settle before the compared bits
+SETTLE_BITS = 16          # codes and dividers settle before the compared bits
 COMPARED_BITS = 136       # at least 127 PRBS7 bits reach the demultiplexer outputs
-TAIL_BITS = 168           # latency of the HBT demultiplexer, then three 250 MHz words
+TAIL_BITS = 99            # latency of the HBT demultiplexer, then two 250 MHz words
+LANE_BITS = 258           # the whole run, lead-in included, in UI
+# The plan's budget is 240 UI. The tree's 250 MHz words need 258 at typ: a word holds the
+# bits that reached the summer 3 to 7 ns before its edge, the first bits after the idle
+# line are not valid, and the last word is read 2 ns after its edge.
+PULSE_POSITION = 16       # the pulse deck's one among zeros
+PULSE_AFTER = 24
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63
@@ -42,6 +48,8 @@ THR_ERR_MAX = 200
 PARK_CODE = 100           # dummy slicer threshold, parked at full scale
 BOOST = 4                 # CTLE boost code
 CODES_AT = 0.6e-9         # the PRBS run's codes step from the pulse run's here
+TRAN_STEP = "1p"          # print step
+TMAX = "2p"               # accuracy control (tool notes: TMAX sets the step)
 
 # supply groups of rx_slice, with the multiplier that takes the lane's carried
 # CMOS branch to the whole tree (eight data branches and the error branch)
@@ -49,10 +57,12 @@ SUPPLIES = {
     "vcc_fe": ("vcc", 1), "vcc_dfe": ("vcc", 1), "vcc_clk": ("vcc", 1), "vcc_dmx": ("vcc", 1),
     "vcc_c2c": ("vcc", 1), "vdd_c2c": ("vdd", 1), "vdd_code": ("vdd", 1),
     "vdd_branch": ("vdd", 9), "vdd_div": ("vdd", 1), "vdd_load": ("vdd", 1),
+    "vcc_ref": ("vcc", 1),
 }
 
 
 RAMPED = ("vdd_c2c", "vdd_branch", "vdd_div", "vdd_load")
+RAMP = (0.1e-9, 0.4e-9)     # CMOS supplies rise between these times
 
 
 class LaneError(RuntimeError):
@@ -122,18 +132,27 @@ def code_levels(codes, vdd):
     return levels
 
 
+def bench_source(element, plus, minus, points):
+    """A breakpoint-free bench source, `B... V = pwl(time, ...)`. A PWL V source puts a
+    breakpoint at every corner of its wave, and the simulator steps down to each."""
+    pairs = [f"{t:.6e}, {v:.6g}" for t, v in points]
+    rows = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return f"{element} {plus} {minus} V = pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
 def nrz_source(name, node_p, node_n, pattern, start):
     """One side pair of a transmitter EMF: +-0.4 V a side, 20 ps edges, so that
     800 mVppd reach a matched load through txside's 50 ohm a side. Each starts at
     its mid level, because the operating point charges the AC-coupling capacitors."""
     points = pwl.nrz(pattern, UI, 20e-12, 0.4, -0.4, start=start, initial=0.0)
     negative = np.column_stack([points[:, 0], -points[:, 1]])
-    return (pwl.source_line(f"V{name}p", node_p, "0", points) + "\n"
-            + pwl.source_line(f"V{name}n", node_n, "0", negative) + "\n")
+    return (bench_source(f"B{name}p", node_p, "0", points) + "\n"
+            + bench_source(f"B{name}n", node_n, "0", negative) + "\n")
 
 
-def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_codes=None):
-    ports = slice_ports()
+def bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None):
+    """Transmitter, channel, clock, reference, supplies and code sources: every
+    part of a deck outside the slice."""
     levels = code_levels(codes, cfg["vdd"])
     # The codes start as START_CODES and step at CODES_AT, as the logic writes them
     # after power-up. With the pulse run's codes at t = 0 the operating point is the
@@ -159,19 +178,20 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
     cycles = int(tstop / (2 * UI)) + 2
     clock = pwl.nrz([1, 0] * cycles, UI, 20e-12, 0.4, -0.4, start=CK_START + ck_delay,
                     initial=0.0)
-    lines.append(pwl.source_line("Vckp", "ck_ep", "0", clock))
-    lines.append(pwl.source_line("Vckn", "ck_en", "0",
-                                 np.column_stack([clock[:, 0], -clock[:, 1]])))
+    lines.append(bench_source("Bckp", "ck_ep", "0", clock))
+    lines.append(bench_source("Bckn", "ck_en", "0",
+                              np.column_stack([clock[:, 0], -clock[:, 1]])))
     lines.append("Rckp ck_ep ck_op 50\nRckn ck_en ck_on 50")
     lines.append("Cckp ck_op ck8p 10p\nCckn ck_on ck8n 10p")
 
-    # reference current, supplies by group, codes
-    lines.append("Iref vcc_ref iref 100u\nVref vcc_ref 0 {vcc}")
+    # reference current on its own supply, so that its power is counted; supplies by
+    # group; codes
+    lines.append("Iref vcc_ref iref 100u")
     # The CMOS supplies rise over the first 0.3 ns: the TSPC cells have no DC
     # state with their clocks at mid-rail, and a real power-up starts them too.
     for name, (rail, _) in SUPPLIES.items():
         if name in RAMPED:
-            lines.append(f"V{name} {name} 0 PWL(0 0 0.1n 0 0.4n {cfg[rail]})")
+            lines.append(f"V{name} {name} 0 PWL(0 0 {RAMP[0]:.4e} 0 {RAMP[1]:.4e} {cfg[rail]})")
         else:
             lines.append(f"V{name} {name} 0 {{{rail}}}")
     for name, value in levels.items():
@@ -181,27 +201,101 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
         else:
             lines.append(f"Vc_{name} {name} 0 PWL(0 {first:.4f} {CODES_AT:.4e} {first:.4f} "
                          f"{CODES_AT + 20e-12:.4e} {value:.4f})")
+    return lines
 
-    conn = []
-    for port in ports:
-        if port == "gnd":
-            conn.append("0")
-        else:
-            conn.append(port)
-    lines.append("Xrx " + " ".join(conn) + " rx_slice")
 
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
-                 "gminfactor=100")
-    # rshunt: the summer's DAC gate nodes stall the operating point without it.
-    # gminfactor: gmin stepping in steps of 100 rather than 10 steps over the fold that
-    # the latches' self-heating makes at slow (notes/lane-op-convergence.md); with it the
-    # pulse deck's operating point converged at all four corners, without it not at slow
-    lines.append(".control")
-    lines.append("set wr_singlescale\nset wr_vecnames\noption numdgt=7")
-    lines.append(f"tran 1p {tstop:.4e} 0 2p")
-    lines.append("wrdata " + wrfile + " " + " ".join(probes))
-    lines.append(".endc\n.end\n")
-    return "\n".join(lines)
+OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+           "gminfactor=100")
+# rshunt: the summer's DAC gate nodes stall the operating point without it.
+# gminfactor: gmin stepping in steps of 100 rather than 10 steps over the fold that
+# the latches' self-heating makes at slow (notes/lane-op-convergence.md); with it the
+# pulse deck's operating point converged at all four corners, without it not at slow
+
+
+def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_codes=None):
+    """The whole slice behind the bench, as a list of lines without a control block."""
+    lines = bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes)
+    ports = slice_ports()
+    lines.append("Xrx " + " ".join("0" if port == "gnd" else port for port in ports)
+                 + " rx_slice")
+
+    # the logic's inputs on the tree's outputs: a flip-flop's data input on each line
+    # and a clock-tree buffer on ck250, on the logic's own supply (not counted)
+    lines.append("Vlogic vdd_logic 0 {vdd}")
+    for k in range(8):
+        lines.append(f"XLN{k} 0 q{k} 0 0 sg13_lv_nmos w=0.42u l=0.13u")
+        lines.append(f"XLP{k} vdd_logic q{k} vdd_logic vdd_logic sg13_lv_pmos w=0.64u l=0.13u")
+        lines.append(f"CLW{k} q{k} 0 10f")
+    lines.append("XLNC 0 ck250 0 0 sg13_lv_nmos w=1.2u l=0.13u")
+    lines.append("XLPC vdd_logic ck250 vdd_logic vdd_logic sg13_lv_pmos w=1.8u l=0.13u")
+    lines.append("CLWC ck250 0 30f")
+    return lines
+
+
+def front_deck(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None):
+    """rx_front alone, with the slice's loads on its outputs: three slicer fronts on
+    each summer, the eight latches' clock inputs on the slicer clock, and the slice's
+    wire estimates. The tap inputs sit at their high level (taps off)."""
+    lines = bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes)
+    taps = " ".join(f"tap{k}_{i}" for k in (2, 3, 4) for i in range(7))
+    lines.append("Xfr padp padn ck8p ck8n iref tcode0 tcode1 tcode2 tcode3 tcode4 boost0 boost1 "
+                 f"boost2 {taps} mute dh dh dh dh dh dh dh dh dh dh dh dh "
+                 "sep sen sop son cksp cksn ckbp ckbn vbn vcc_fe vcc_dfe vcc_clk vdd_code 0 "
+                 "rx_front")
+    # tap inputs: the retimed outputs' high level, through an emitter follower's
+    # output resistance
+    lines.append("Vdh dhs 0 {vcc-0.85}\nRdh dhs dh 100")
+    zero = " ".join(["0"] * 9)
+    for summer in ("e", "o"):
+        for k in range(3):
+            lines.append(f"XF{summer}{k} s{summer}p s{summer}n f{summer}{k}p f{summer}{k}n {zero} "
+                         "vbn vcc_dfe vdd_code 0 slicer_front")
+    # latch clock inputs: four slicers, two retime latches, the error slicer and its
+    # retime latch; each latch holds its own state
+    for k in range(8):
+        ck = "cksp cksn" if k % 2 == 0 else "cksn cksp"
+        lines.append(f"XCL{k} cl{k}p cl{k}n {ck} cl{k}p cl{k}n vbn vcc_dfe 0 cml_latch")
+    # wire est, as in rx_slice
+    for k, net in enumerate(("sep", "sen", "sop", "son")):
+        lines.append(f"CW{k} {net} 0 10f")
+    for k, net in enumerate(("cksp", "cksn", "ckbp", "ckbn", "vbn")):
+        lines.append(f"CWC{k} {net} 0 30f")
+    return lines
+
+
+def operating_point(cfg, folder, name, lines):
+    """Operating point with the default (sparse) solver; every node's voltage. The
+    transient runs under KLU, whose own operating point fails at slow (tool notes),
+    so the transient deck takes these as initial conditions."""
+    text = "\n".join(lines + [OPTIONS, ".control", f"op", f"print all > {name}_op.txt",
+                              ".endc", ".end", ""])
+    spice.run(text, folder, f"{name}_op.sp")
+    path = Path(folder) / f"{name}_op.txt"
+    if not path.exists():
+        raise LaneError(f"the operating point of {name} wrote no {path.name}")
+    values = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*([^\s=]+)\s*=\s*([-+\d.eE]+)\s*$", line)
+        if m and "#" not in m.group(1) and ":" not in m.group(1) and "(" not in m.group(1):
+            values[m.group(1)] = float(m.group(2))
+    if len(values) < 50:
+        raise LaneError(f"the operating point of {name} gave {len(values)} node voltages")
+    return values
+
+
+def transient(cfg, folder, name, lines, start, tstop, probes, wrfile):
+    """KLU transient from the sparse solver's operating point, saving the probes only."""
+    ic = [f".ic v({node})={value:.9g}" for node, value in start.items()]
+    control = [".control", "save " + " ".join(probes), "option klu",
+               f"tran {TRAN_STEP} {tstop:.4e} 0 {TMAX}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               "wrdata " + wrfile + " " + " ".join(probes), ".endc", ".end", ""]
+    spice.run("\n".join(lines + ic + [OPTIONS] + control), folder, f"{name}.sp")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def crossings(t, v, rising=True):
@@ -275,23 +369,25 @@ def termination_code(cfg, folder):
 
 def pulse_response(cfg, codes, folder):
     """Single one among zeros, aggressor quiet: cursors at the even summer."""
-    position = 16
-    pattern = np.zeros(position + 24, dtype=int)
+    position = PULSE_POSITION
+    pattern = np.zeros(position + PULSE_AFTER, dtype=int)
     pattern[position] = 1
     quiet = np.zeros_like(pattern)
     tstop = START + len(pattern) * UI
-    text = deck(cfg, pattern, quiet, codes, 0.0, tstop, probe_list()[:6], "pulse.txt")
-    spice.run(text, folder, "pulse.sp")
-    w = spice.read_wrdata(folder / "pulse.txt", probe_list()[:6])
+    probes = ["v(sep)", "v(sen)", "v(cksp)", "v(cksn)"]
+    lines = front_deck(cfg, pattern, quiet, codes, 0.0, tstop)
+    start = operating_point(cfg, folder, "pulse", lines)
+    transient(cfg, folder, "pulse", lines, start, tstop, probes, "pulse.txt")
+    w = spice.read_wrdata(folder / "pulse.txt", probes)
     t = w["time"]
-    v = diff(w, *PROBES["se"])
+    v = diff(w, "v(sep)", "v(sen)")
     sent = START + position * UI
     before = (t > sent - 6 * UI + 0.3e-9) & (t < sent + 0.3e-9)
     base = float(np.mean(v[before]))
     window = (t > sent) & (t < sent + 3e-9)
     peak = float(t[window][np.argmax(v[window])])
     cursor = {k: (float(np.interp(peak + k * UI, t, v)) - base) / 2 for k in range(-1, 5)}
-    ck = diff(w, *PROBES["cks"])
+    ck = diff(w, "v(cksp)", "v(cksn)")
     falls = crossings(t, ck, rising=False)
     falls = falls[falls > START]
     if cursor[0] <= 0 or falls.size == 0:
@@ -452,10 +548,12 @@ def main():
     print(f"rdiff_ohm = {rdiff:.1f}")
     print(f"rdiff_mid_ohm = {raw:.1f}")
 
-    # pulse response with taps off and thresholds at zero
+    # pulse response with taps off and thresholds at zero, on the front end alone
     zero = dict(term=term, boost=BOOST, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0,
                 thr_d=PARK_CODE, tap2=0, tap3=0, tap4=0)
+    cpu_mark = children_cpu()
     pulse = pulse_response(cfg, zero, folder)
+    cpu_pulse = children_cpu() - cpu_mark
     cur = pulse["cursor"]
     print("pulse response at the even summer, from this corner's transistors:")
     for k in range(-1, 5):
@@ -477,15 +575,29 @@ def main():
     victim = prbs.prbs7(total, seed=PRBS_SEED)
     aggressor = prbs.prbs(AGGRESSOR_ORDER, total, seed=AGGRESSOR_SEED)
     tstop = START + total * UI
+    if tstop > LANE_BITS * UI * (1 + 1e-9):
+        raise LaneError(f"the run spans {tstop / UI:.1f} UI, over the {LANE_BITS} UI budget")
     names = probe_list()
-    text = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt",
-                start_codes=zero)
-    spice.run(text, folder, "lane.sp")
+    lines = deck(cfg, victim, aggressor, codes, ck_delay, tstop, names, "lane.txt",
+                 start_codes=zero)
+    cpu_mark = children_cpu()
+    start = operating_point(cfg, folder, "lane", lines)
+    cpu_op = children_cpu() - cpu_mark
+    transient(cfg, folder, "lane", lines, start, tstop, names, "lane.txt")
+    cpu_tran = children_cpu() - cpu_mark - cpu_op
     w = spice.read_wrdata(folder / "lane.txt", names)
     analyse(cfg, folder, w, victim, codes, pulse["latency"], tstop)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
-    print(f"cpu_s_per_bit = {cpu / (total + 40):.2f}")
+    # cost: every CPU second of this bench (termination sweep, pulse deck, the lane's
+    # operating point and transient, this script) over the UI that the lane simulates
+    cpu = children_cpu() + time.process_time() - started
+    bits = tstop / UI
+    print(f"bits_simulated = {bits:.1f}")
+    print(f"cpu_pulse_s = {cpu_pulse:.1f}")
+    print(f"cpu_op_s = {cpu_op:.1f}")
+    print(f"cpu_tran_s = {cpu_tran:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_bit = {cpu / bits:.2f}")
 
 
 if __name__ == "__main__":

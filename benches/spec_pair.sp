@@ -1,4 +1,5 @@
 * spec_pair ring: E and O phases closed through their h1 muxes, 8 GHz clock, h1 pattern at 16 Gb/s
+.include cells/bias.spice
 .include cells/cml_latch.spice
 .include cells/emfol.spice
 .include cells/h1mux.spice
@@ -6,13 +7,13 @@
 .include cells/slicer.spice
 .include cells/levels/spec_pair.spice
 
-* supplies ramp from zero, the run starts with uic
-Vcc vcc 0 pwl(0 0 1n {vcc})
-Vdd vdd 0 pwl(0 0 1n {vdd})
+* supplies
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
 
-* bias line: 4 mA into 100 um (forty 2.5 um fingers), 40 uA/um as the bias cell's mirror; the large reference charges the gates of some 30 cells within the settling time
-Iref vcc vbn pwl(0 0 1n 4m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=100u l=0.5u ng=40
+* bias line through the bias cell, as in the slice; the run starts from the operating point
+Iref vcc iref 100u
+XBIAS iref vbn vtt vcc vdd 0 bias
 
 * CK8 at L1 levels, 20 ps edges, 50 ohm a side, into an emfol: L2 clock
 Vckp ck0p vcc pulse(-0.3 0 0 20p 20p 42.5p 125p)
@@ -226,7 +227,7 @@ Rlb7 lb7 lan7 50
 XSL7 lap7 lan7 sckp5 sckn5 lqp7 lqn7 0 0 0 0 0 0 0 0 0 0 vbn vcc vdd 0 slicer
 
 .control
-tran 2p 9.1875n uic
+tran 2p 9.1875n
 let vck = v(ckp)-v(ckn)
 compose pat values 1 1 0 0 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 0 1 1 1 0 0 0 0 1 0 1 1 0 1 0 0 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1
 let nerr = 0
@@ -359,23 +360,23 @@ print loop_ps loop_slack_ps errors bits
 
 * stress, phase E and the clock emfol
 let lvm = 0
-meas tran x max v(xe.xsp.cp) from=6.0n
-echo lv xe.xsp.cp $&x
+meas tran x max v(xe.xsp.xf.s) from=6.0n
+echo lv xe.xsp.xf.s $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.cn) from=6.0n
-echo lv xe.xsp.cn $&x
+meas tran x max v(xe.xsp.xf.sb) from=6.0n
+echo lv xe.xsp.xf.sb $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.t1) from=6.0n
-echo lv xe.xsp.t1 $&x
+meas tran x max v(xe.xsp.xf.t1) from=6.0n
+echo lv xe.xsp.xf.t1 $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.t2) from=6.0n
-echo lv xe.xsp.t2 $&x
+meas tran x max v(xe.xsp.xf.t2) from=6.0n
+echo lv xe.xsp.xf.t2 $&x
 if x > lvm
   let lvm = x
 end
@@ -414,38 +415,38 @@ echo lv xck.sn $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.d7) from=6.0n
-echo lv xe.xsp.d7 $&x
+meas tran x max v(xe.xsp.xf.d7) from=6.0n
+echo lv xe.xsp.xf.d7 $&x
 if x > lvm
   let lvm = x
 end
-meas tran x max v(xe.xsp.d0) from=6.0n
-echo lv xe.xsp.d0 $&x
+meas tran x max v(xe.xsp.xf.d0) from=6.0n
+echo lv xe.xsp.xf.d0 $&x
 if x > lvm
   let lvm = x
 end
 let vcem = 0
-let dv = v(xe.xsp.an)-v(xe.xsp.e1)
+let dv = v(xe.xsp.an)-v(xe.xsp.xf.e1)
 meas tran x max dv from=6.0n
-echo vce xe.xsp.an xe.xsp.e1 $&x
+echo vce xe.xsp.an xe.xsp.xf.e1 $&x
 if x > vcem
   let vcem = x
 end
-let dv = v(xe.xsp.ap)-v(xe.xsp.e2)
+let dv = v(xe.xsp.ap)-v(xe.xsp.xf.e2)
 meas tran x max dv from=6.0n
-echo vce xe.xsp.ap xe.xsp.e2 $&x
+echo vce xe.xsp.ap xe.xsp.xf.e2 $&x
 if x > vcem
   let vcem = x
 end
-let dv = v(xe.xsp.ap)-v(xe.xsp.cp)
+let dv = v(xe.xsp.ap)-v(xe.xsp.xf.s)
 meas tran x max dv from=6.0n
-echo vce xe.xsp.ap xe.xsp.cp $&x
+echo vce xe.xsp.ap xe.xsp.xf.s $&x
 if x > vcem
   let vcem = x
 end
-let dv = v(xe.xsp.an)-v(xe.xsp.cn)
+let dv = v(xe.xsp.an)-v(xe.xsp.xf.s)
 meas tran x max dv from=6.0n
-echo vce xe.xsp.an xe.xsp.cn $&x
+echo vce xe.xsp.an xe.xsp.xf.s $&x
 if x > vcem
   let vcem = x
 end

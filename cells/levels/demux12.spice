@@ -9,4 +9,12 @@ XT0 s0p s0n ckp ckn q0p q0n ibias vcc gnd cml_latch itail={itail}
 * later bit: master-slave, sampled on the rising clock
 XM1 dp dn ckn ckp m1p m1n ibias vcc gnd cml_latch itail={itail}
 XS1 m1p m1n ckp ckn q1p q1n ibias vcc gnd cml_latch itail={itail}
+
+* wire est: latch to latch
+C1 m0p gnd 10f
+C2 m0n gnd 10f
+C3 s0p gnd 10f
+C4 s0n gnd 10f
+C5 m1p gnd 10f
+C6 m1n gnd 10f
 .ends demux12

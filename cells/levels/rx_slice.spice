@@ -13,27 +13,13 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 ck250
 + vcc_fe vcc_dfe vcc_clk vcc_dmx vcc_c2c vdd_c2c vdd_code vdd_branch vdd_div vdd_load gnd
 
-* bias and front end
-XBIAS iref vbn vtt vcc_fe vdd_code gnd bias
-XPADP padp vcc_fe gnd rxpad
-XPADN padn vcc_fe gnd rxpad
-XTERM padp padn vtt tcode0 tcode1 tcode2 tcode3 tcode4 vcc_fe vdd_code gnd term
-XCTLE padp padn cp cn boost0 boost1 boost2 vbn vcc_fe vdd_code gnd ctle
-
-* summers: E takes its own retime (h2), odd stream 3 UI back (h3), even 4 UI back (h4)
-XSUME cp cn sep sen d2ep d2en do1p do1n de2p de2n
+* bias, front end, summers and CK8 buffers
+XFRONT padp padn ck8p ck8n iref tcode0 tcode1 tcode2 tcode3 tcode4 boost0 boost1 boost2
 + tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6
 + tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6
-+ tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 mute vbn vcc_dfe vdd_code gnd summer
-XSUMO cp cn sop son d2op d2on de1p de1n do2p do2n
-+ tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6
-+ tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6
-+ tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 mute vbn vcc_dfe vdd_code gnd summer
-
-* CK8 to slicers and retime (a), tap delays and first divider (b); b bridges
-* CK8 without its own 50 ohm, so the input stays terminated once
-XCKA ck8p ck8n cksp cksn vbn vcc_clk gnd clkbuf
-XCKB ck8p ck8n ckbp ckbn vbn vcc_clk gnd clkbuf rterm=5k
++ tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 mute
++ d2ep d2en do1p do1n de2p de2n d2op d2on de1p de1n do2p do2n
++ sep sen sop son cksp cksn ckbp ckbn vbn vcc_fe vcc_dfe vcc_clk vdd_code gnd rx_front
 
 * look-ahead pairs: E samples on the falling ck8p, O on the rising; each mux is
 * selected by the other phase's retime output
@@ -101,4 +87,78 @@ XCK c1qp c1qn ck1c vbn vcc_c2c vdd_c2c gnd cml2cmos
 * CMOS tree: the carried branch on line 0, the others as matched loads
 XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c q0 q1 q2 q3 q4 q5 q6 q7 ck250
 + vdd_branch vdd_div vdd_load gnd cmos_tree_lane
+
+* wire est between blocks: 10 fF a side on local nets, 30 fF a side on the
+* clock nets and the bias line that cross the slice
+CW1 sep gnd 10f
+CW2 sen gnd 10f
+CW3 sop gnd 10f
+CW4 son gnd 10f
+CW5 cksp gnd 30f
+CW6 cksn gnd 30f
+CW7 ckbp gnd 30f
+CW8 ckbn gnd 30f
+CW9 vbn gnd 30f
+CW10 d2ep gnd 10f
+CW11 d2en gnd 10f
+CW12 d2op gnd 10f
+CW13 d2on gnd 10f
+CW14 rep gnd 10f
+CW15 ren gnd 10f
+CW16 rop gnd 10f
+CW17 ron gnd 10f
+CW18 te1p gnd 10f
+CW19 te1n gnd 10f
+CW20 te2p gnd 10f
+CW21 te2n gnd 10f
+CW22 to1p gnd 10f
+CW23 to1n gnd 10f
+CW24 to2p gnd 10f
+CW25 to2n gnd 10f
+CW26 de1p gnd 10f
+CW27 de1n gnd 10f
+CW28 de2p gnd 10f
+CW29 de2n gnd 10f
+CW30 do1p gnd 10f
+CW31 do1n gnd 10f
+CW32 do2p gnd 10f
+CW33 do2n gnd 10f
+CW34 xsp gnd 10f
+CW35 xsn gnd 10f
+CW36 xmp gnd 10f
+CW37 xmn gnd 10f
+CW38 xrp gnd 10f
+CW39 xrn gnd 10f
+CW40 xf1p gnd 10f
+CW41 xf1n gnd 10f
+CW42 erp gnd 10f
+CW43 ern gnd 10f
+CW44 c1qp gnd 10f
+CW45 c1qn gnd 10f
+CW46 l0p gnd 10f
+CW47 l0n gnd 10f
+CW48 l1p gnd 10f
+CW49 l1n gnd 10f
+CW50 l2p gnd 10f
+CW51 l2n gnd 10f
+CW52 l3p gnd 10f
+CW53 l3n gnd 10f
+CW54 l4p gnd 10f
+CW55 l4n gnd 10f
+CW56 l5p gnd 10f
+CW57 l5n gnd 10f
+CW58 l6p gnd 10f
+CW59 l6n gnd 10f
+CW60 l7p gnd 10f
+CW61 l7n gnd 10f
+CW62 cm0 gnd 10f
+CW63 cm1 gnd 10f
+CW64 cm2 gnd 10f
+CW65 cm3 gnd 10f
+CW66 cm4 gnd 10f
+CW67 cm5 gnd 10f
+CW68 cm6 gnd 10f
+CW69 cm7 gnd 10f
+CW70 cmerr gnd 10f
+CW71 ck1c gnd 10f
 .ends rx_slice

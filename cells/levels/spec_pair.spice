@@ -13,4 +13,12 @@ XRT mp mn ckn ckp rp rn ibias vcc gnd cml_latch itail=1.2m
 
 * retime output at L2 for the other mux and the taps
 XEF rp rn rfp rfn ibias vcc gnd emfol ief=0.5m
+
+* wire est: slicers to the mux, mux to the retime latch
+C1 ap gnd 10f
+C2 an gnd 10f
+C3 bp gnd 10f
+C4 bn gnd 10f
+C5 mp gnd 10f
+C6 mn gnd 10f
 .ends spec_pair

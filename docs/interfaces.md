@@ -72,6 +72,7 @@ written once at 0.6 ns, as the logic writes them after power-up.
 | `term_cal` | code0 code1 code2 code3 code4 iref cmp vcc vdd gnd (`iref` takes its own 100 uA) |
 | `ctle` | inp inn outp outn boost0 boost1 boost2 ibias vcc vdd gnd |
 | `summer` | inp inn outp outn d2p d2n d3p d3n d4p d4n tap2_0 .. tap2_6 tap3_0 .. tap3_6 tap4_0 .. tap4_6 mute ibias vcc vdd gnd |
+| `slicer_front` | inp inn outp outn thr0 .. thr8 ibias vcc vdd gnd |
 | `slicer` | inp inn ckp ckn qp qn thr0 .. thr8 range ibias vcc vdd gnd |
 | `h1mux` | ap an bp bn selp seln outp outn ibias vcc gnd (select high passes a) |
 | `cml_latch` | dp dn ckp ckn qp qn ibias vcc gnd |
