@@ -27,7 +27,7 @@ NAMES = {"ep": "even +h1", "en": "even -h1", "op": "odd +h1", "on": "odd -h1", "
 PHASE = {"ep": "e", "en": "e", "x": "e", "op": "o", "on": "o"}
 PARK = 100                # full scale of a data slicer, the parked code
 DUMMY = 100               # the parked dummy front on summer O
-TAP_RULER = 32            # tap 2 code that carries the bench's input, 32 mV full scale
+TAP_RULER = 63            # tap 2 code that carries the bench's input, 63 mV full scale
 THR_LSB = 2e-3            # nominal threshold step at the slicer input
 
 
@@ -84,7 +84,7 @@ def step_points(levels, edge=EDGE):
     return points
 
 
-def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, nodeset=""):
+def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     """Bias, clock buffer, both summers muted, both look-ahead pairs, the error slicer
     with its mux and retime, and the parked dummy, wired as in rx_slice. CODES maps each
     slicer to its (time, code) changes, D2 is the tap 2 input as (time, volts) points.
@@ -142,37 +142,43 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, nodeset=""):
               f"XSX sep sen cksp cksn xsp xsn {thr('x')} vdd vbn vcc vdd 0 slicer",
               "XMX xsp xsn xsp xsn rfop rfon xmp xmn vbn vcc 0 h1mux",
               "XRX xmp xmn cksn cksp xrp xrn vbn vcc 0 cml_latch",
-              f"XSD sop son cksn cksp xdp xdn {thr('d')} vdd vbn vcc vdd 0 slicer",
+              f"XSD sop son xdp xdn {thr('d')} vbn vcc vdd 0 slicer_front",
               "* next stages: tap delay latches and the error decimator's first latch",
               "XTE rep ren cksp cksn tep ten vbn vcc 0 cml_latch itail=0.8m",
               "XTO rop ron cksn cksp top ton vbn vcc 0 cml_latch itail=0.8m",
               "XEF xrp xrn cksn cksp efp efn vbn vcc 0 cml_latch itail=0.4m",
-              "* wire est", "Crep rep 0 10f", "Cren ren 0 10f", "Crop rop 0 10f",
+              "* wire est, as in rx_slice", "Csep sep 0 10f", "Csen sen 0 10f",
+              "Csop sop 0 10f", "Cson son 0 10f", "Cvbn vbn 0 30f",
+              "Crep rep 0 10f", "Cren ren 0 10f", "Crop rop 0 10f",
               "Cron ron 0 10f", "Cxrp xrp 0 10f", "Cxrn xrn 0 10f"]
 
     lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 "
                  "rshunt=1e9 gminfactor=100")
-    if nodeset:
-        lines.append(nodeset)
+    if start:
+        lines.append(start)
     lines.append(".control")
     if probes:
-        lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"tran 1p {tstop:.4e} 0 2p", "wrdata " + wrfile + " " + " ".join(probes)]
+        # KLU from the held start: 3 times faster than the sparse solver here
+        lines += ["save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=7", "option klu", f"tran 1p {tstop:.4e} 0 2p",
+                  "wrdata " + wrfile + " " + " ".join(probes)]
     else:
         lines += ["op", "print all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-COARSE = list(range(-96, 97, 8))   # codes of the coarse pass, one sample each
-STEP = 8
-START = 0.3e-9            # every run starts at code 0, where the first guess was made
-FIRST_E = 3               # first even-phase sample used (0.64 ns), after settling
-FIRST_O = 2               # first odd-phase sample used (0.58 ns)
+START = 0.3e-9            # every run starts at code 0, where the start state was made
+SETTLE = 1.2e-9           # a new code settles within this (a new sign within 1 ns)
+FIRST = 0.6e-9            # no sample before this is used
+HOLD_SAMPLES = 4          # samples of the held input before a ramp
 READ_OWN = 50e-12         # a slicer's own output is read this long after its sample
 READ_MUX = 107e-12        # and the retime output after the mux, while it holds
-RAMP_MV = 17.0            # the fine ramp spans this much each side of the held input
-RAMP_SAMPLES = 24
+WIDE_MV = 56.0            # the raw ramp spans this much each side of the held input
+FINE_MV = 13.0            # and the fine ramp this much
+WIDE_SAMPLES = 20         # samples each way
+FINE_SAMPLES = 20
+CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
 OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
        "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
 MUX = {"e": ("rep", "ren"), "o": ("rop", "ron"), "x": ("xrp", "xrn")}
@@ -193,13 +199,13 @@ def nominal_header(cfg):
     return path
 
 
-def nodeset(cfg):
-    """Node voltages of the nominal circuit as .nodeset: the mismatch circuit's
-    operating point fails in gmin and source stepping from scratch, and converges
-    at once from here."""
+def start_state(cfg):
+    """Node voltages of the nominal circuit at code 0 as .ic lines. The mismatch
+    circuit's own operating point fails in gmin and source stepping, with or without
+    these as .nodeset; held at them, it solves at once, and the transient lets go."""
     codes = {name: [(0.0, 0)] for name in SLICERS}
     text = deck(cfg, codes, [(0.0, 0.0)], 1e-9, None, None, header=nominal_header(cfg))
-    out = spice.run(text, cfg["folder"], "nodeset.sp", timeout=600)
+    out = spice.run(text, cfg["folder"], "start.sp", timeout=600)
     values = []
     for line in out.splitlines():
         parts = line.split()
@@ -210,7 +216,7 @@ def nodeset(cfg):
                 continue
     if len(values) < 100:
         raise BenchError(f"the nominal operating point gave only {len(values)} node voltages")
-    return ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in values)
+    return ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in values)
 
 
 def edges(t, v, rising):
@@ -218,21 +224,6 @@ def edges(t, v, rising):
     idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
         np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
     return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def instants(w, phase, count, first):
-    """Measured sampling instants: crossings of the buffered clock, nearest the nominal ones."""
-    t = w["time"]
-    ck = w["v(cksp)"] - w["v(cksn)"]
-    found = edges(t, ck, rising=(phase == "o"))
-    out = []
-    for m in range(first, first + count):
-        nominal = sample_time(phase, m)
-        near = found[np.abs(found - nominal) < UI / 2]
-        if near.size != 1:
-            raise BenchError(f"no clock edge near {nominal * 1e9:.4f} ns")
-        out.append(float(near[0]))
-    return np.array(out)
 
 
 def read(w, p, n, times):
@@ -259,92 +250,115 @@ def probe_list():
     return [f"v({n})" for n in nodes]
 
 
-def coarse(cfg, ns):
-    """Held input, every slicer's code stepped through COARSE, one sample a code."""
-    count = len(COARSE)
-    codes = {}
-    for name in SLICERS:
-        phase, first = (PHASE[name], FIRST_E if PHASE[name] == "e" else FIRST_O)
-        changes = [(0.0, 0), (START, COARSE[0])]
-        for n in range(1, count):
-            changes.append((sample_time(phase, first + n - 1) + 30e-12, COARSE[n]))
-        codes[name] = changes
-    tstop = max(sample_time("e", FIRST_E + count), sample_time("o", FIRST_O + count))
-    probes = probe_list()
-    text = deck(cfg, codes, [(0.0, 0.0)], tstop, probes, "coarse.txt", nodeset=ns)
-    spice.run(text, cfg["folder"], "coarse.sp", timeout=1800)
-    w = spice.read_wrdata(cfg["folder"] / "coarse.txt", probes)
-    seen, held = {}, {}
-    for phase in ("e", "o"):
-        times = instants(w, phase, count, FIRST_E if phase == "e" else FIRST_O)
-        held[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
-        for name in SLICERS:
-            if PHASE[name] != phase:
-                continue
-            d = decisions(read(w, *OWN[name], times + READ_OWN), f"coarse pass, {NAMES[name]}")
-            seen[name] = {COARSE[n]: int(d[n]) for n in range(count)}
-    return seen, held
+def first_after(phase, t):
+    """Index of the first sample of PHASE at or after time T."""
+    offset = UI if phase == "e" else PERIOD
+    return int(np.ceil((t - CK_START - offset) / PERIOD - 1e-9))
 
 
-def bracket(seen):
-    """The two coarse codes, from the nominal code outwards, between which the decision
-    on the held input turns: (last code on the nominal code's side, first beyond)."""
-    first = seen[0]
-    step = -STEP if first == 0 else STEP
-    code = 0
-    while code + step in seen:
-        if seen[code + step] != first:
-            return code, code + step
-        code += step
-    raise BenchError(f"the decision does not turn between code 0 and code {code}")
+def instants_at(w, phase, slots):
+    """Measured sampling instants of the given sample indices."""
+    t = w["time"]
+    found = edges(t, w["v(cksp)"] - w["v(cksn)"], rising=(phase == "o"))
+    out = []
+    for m in slots:
+        nominal = sample_time(phase, m)
+        near = found[np.abs(found - nominal) < UI / 2]
+        if near.size != 1:
+            raise BenchError(f"no clock edge near {nominal * 1e9:.4f} ns")
+        out.append(float(near[0]))
+    return np.array(out)
 
 
-def check_and_ramp(cfg, ns, brackets):
-    """Through the muxes, the other phase parked: the slicer under trim at both codes of
-    its bracket. Then every slicer at the nearer code of its bracket, with the input
-    ramped slowly across the held level."""
-    phases = ["ep", "en", "op", "on"]
-    park = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
-    codes = {name: [(0.0, 0), (START, brackets[name][0])] for name in SLICERS}
-    reads = {}
-    for j, name in enumerate(phases):
-        phase = PHASE[name]
-        other = "o" if phase == "e" else "e"
-        first = (FIRST_E if phase == "e" else FIRST_O) + 3 * j
-        start = sample_time(phase, first - 1) + 30e-12
-        for partner in SLICERS:
-            if PHASE[partner] == other and partner != "x":
-                codes[partner].append((start, park[name]))
-        codes[name].append((start, brackets[name][0]))
-        turn_at = sample_time(phase, first + 1) + 30e-12
-        codes[name].append((turn_at, brackets[name][1]))
-        if name == "ep":
-            codes["x"].append((turn_at, brackets["x"][1]))
-        reads[name] = (phase, first + 1)
-
-    # every slicer back at the nearer code of its bracket for the ramp
-    ramp_first = {p: (FIRST_E if p == "e" else FIRST_O) + 3 * len(phases) + 2 for p in "eo"}
-    back = min(sample_time("e", ramp_first["e"] - 2), sample_time("o", ramp_first["o"] - 2))
-    for name in SLICERS:
-        codes[name].append((back, brackets[name][0]))
-
-    # tap 2 input shaped so that the summer output ramps about evenly
+def ramp(cfg, t0, half, samples, hold_until=0.0):
+    """Tap 2 input points: held at zero, then up from -HALF to +HALF (volts at the
+    summer output) over SAMPLES samples from T0 and down again over as many, shaped so
+    that the output moves about evenly. Returns the points, the first sample of each
+    phase and the end."""
+    first = {p: first_after(p, t0) for p in "eo"}
+    start = min(sample_time(p, first[p]) for p in "eo") - 0.05e-9
+    top = max(sample_time(p, first[p] + samples - 1) for p in "eo") + 0.05e-9
+    end = max(sample_time(p, first[p] + 2 * samples - 1) for p in "eo") + 0.05e-9
     vt = thermal_voltage(cfg["temp"])
-    d2_start = sample_time("e", ramp_first["e"] - 1)
-    d2_end = sample_time("e", ramp_first["e"] + RAMP_SAMPLES)
-    d2 = [(0.0, 0.0)]
+    points = [(0.0, 0.0), (hold_until, 0.0),
+              (start - 0.1e-9, 2 * vt * np.arctanh(-half / (TAP_RULER * 1e-3)))]
     for u in np.linspace(-1, 1, 9):
-        level = u * RAMP_MV / TAP_RULER
-        d2.append((d2_start + (u + 1) / 2 * (d2_end - d2_start), 2 * vt * np.arctanh(level)))
-    tstop = max(sample_time(p, ramp_first[p] + RAMP_SAMPLES) for p in "eo") + 0.05e-9
+        level = u * half / (TAP_RULER * 1e-3)
+        points.append((start + (u + 1) / 2 * (top - start), 2 * vt * np.arctanh(level)))
+    for u in np.linspace(1, -1, 9)[1:]:
+        level = u * half / (TAP_RULER * 1e-3)
+        points.append((top + (1 - u) / 2 * (end - top), 2 * vt * np.arctanh(level)))
+    return points, first, end
+
+
+def trips_from(w, first, samples, what):
+    """Each slicer's trip points on the rising and the falling half of a ramp, read at
+    its own output: (centre, rising less falling). A delay between the input and the
+    decision, or a latch that keeps part of its last decision, moves the two apart;
+    the centre is free of both."""
+    trips = {}
+    for phase in "eo":
+        times = instants_at(w, phase, range(first[phase], first[phase] + 2 * samples))
+        inputs = read(w, *SUMMER[phase], times)
+        for name in SLICERS:
+            if PHASE[name] == phase:
+                d = decisions(read(w, *OWN[name], times + READ_OWN), f"{what}, {NAMES[name]}")
+                up = offcal.trip(inputs[:samples], d[:samples])
+                down = offcal.trip(inputs[samples:], d[samples:])
+                trips[name] = ((up + down) / 2, up - down)
+    return trips
+
+
+def raw_run(cfg, ns):
+    """Every code at 0: the held input, then a wide ramp across it."""
+    hold = {p: first_after(p, FIRST) for p in "eo"}
+    t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
+    d2, first, end = ramp(cfg, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES, hold_until=t0)
+    codes = {name: [(0.0, 0)] for name in SLICERS}
     probes = probe_list()
-    text = deck(cfg, codes, d2, tstop, probes, "check.txt", nodeset=ns)
-    spice.run(text, cfg["folder"], "check.sp", timeout=1800)
-    w = spice.read_wrdata(cfg["folder"] / "check.txt", probes)
+    text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
+    spice.run(text, cfg["folder"], "raw.sp", timeout=1800)
+    w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
+    held = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
+        w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
+    return trips_from(w, first, WIDE_SAMPLES, "wide ramp"), held
+
+
+def fine_run(cfg, ns, trimmed, direction):
+    """Every slicer at its trimmed code with a fine ramp across the held input; then,
+    through the muxes with the other phase parked, the slicer under trim four codes
+    each side of it."""
+    park = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
+    codes = {name: [(0.0, 0), (START, trimmed[name])] for name in SLICERS}
+    d2, first, end = ramp(cfg, START + SETTLE, FINE_MV * 1e-3, FINE_SAMPLES, hold_until=START)
+    t = end + 0.05e-9
+    d2.append((t, 0.0))
+    plan = []
+    for name in ("ep", "en", "op", "on"):
+        phase = PHASE[name]
+        riders = [name] + (["x"] if name == "ep" else [])
+        for partner in SLICERS:
+            if PHASE[partner] != phase and partner != "x":
+                codes[partner].append((t, park[name]))
+        for who in riders:
+            codes[who].append((t, trimmed[who] - CHECK_CODES * direction[who]))
+        m_near = first_after(phase, t + SETTLE)
+        turn = sample_time(phase, m_near) + 30e-12
+        for who in riders:
+            codes[who].append((turn, trimmed[who] + CHECK_CODES * direction[who]))
+        m_far = first_after(phase, turn + SETTLE)
+        plan.append((name, phase, m_near, m_far))
+        t = sample_time(phase, m_far) + READ_MUX + 0.02e-9
+    for name in SLICERS:
+        codes[name].append((t, trimmed[name]))
+    probes = probe_list()
+    text = deck(cfg, codes, d2, t + 0.05e-9, probes, "fine.txt", start=ns)
+    spice.run(text, cfg["folder"], "fine.sp", timeout=1800)
+    w = spice.read_wrdata(cfg["folder"] / "fine.txt", probes)
 
     through, held = {}, {}
-    for name, (phase, first) in reads.items():
-        times = instants(w, phase, 2, first)
+    for name, phase, m_near, m_far in plan:
+        times = instants_at(w, phase, [m_near, m_far])
         held[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
         pairs = [(name, MUX[phase])] + ([("x", MUX["x"])] if name == "ep" else [])
         for who, mux in pairs:
@@ -354,16 +368,10 @@ def check_and_ramp(cfg, ns, brackets):
                 raise BenchError(f"with the other phase parked the mux does not pass "
                                  f"{NAMES[who]}'s decisions ({list(own)} -> "
                                  f"{list(through[who])})")
-
-    trips = {}
-    for phase in ("e", "o"):
-        times = instants(w, phase, RAMP_SAMPLES, ramp_first[phase])
-        inputs = read(w, *SUMMER[phase], times)
-        for name in SLICERS:
-            if PHASE[name] == phase:
-                d = decisions(read(w, *OWN[name], times + READ_OWN), f"ramp, {NAMES[name]}")
-                trips[name] = offcal.trip(inputs, d)
-    return through, trips, held
+            if through[who][0] == through[who][1]:
+                raise BenchError(f"{NAMES[who]}: the count through the mux did not move "
+                                 f"with the code")
+    return trips_from(w, first, FINE_SAMPLES, "fine ramp"), through, held
 
 
 def thermal_voltage(temp_c):
@@ -411,7 +419,7 @@ def curve(cfg, header):
 def main():
     started = time.process_time()
     cfg = settings()
-    ns = nodeset(cfg)
+    ns = start_state(cfg)
 
     thresholds = curve(cfg, cfg["folder"] / "nominal_header.spice")
     codes = np.array(CURVE, dtype=float)
@@ -424,41 +432,55 @@ def main():
     print(f"slope_err_pct = {abs(slope / THR_LSB - 1) * 100:.2f}")
     print(f"curve_max_dev_mv = {np.max(np.abs(values - (slope * codes + intercept))) * 1e3:.3f}")
 
-    seen, held = coarse(cfg, ns)
+    raw_trips, held = raw_run(cfg, ns)
     print(f"held_e_mv = {held['e'] * 1e3:.3f}")
     print(f"held_o_mv = {held['o'] * 1e3:.3f}")
-    brackets = {name: bracket(seen[name]) for name in SLICERS}
-    through, trips, again = check_and_ramp(cfg, ns, brackets)
+
+    # the rule on the held input, from the raw trip and the front's step
+    predicted, direction = {}, {}
+    for name in SLICERS:
+        level = held[PHASE[name]]
+        ones = {k: int(level > raw_trips[name][0] + slope * k)
+                for k in range(-LIMIT[name], LIMIT[name] + 1)}
+        code, failed = offcal.trim(ones, 1, LIMIT[name])
+        if failed:
+            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
+        predicted[name] = code
+        direction[name] = 1 if ones[0] == 1 else -1
+
+    fine_trips, through, again = fine_run(cfg, ns, predicted, direction)
     for phase in ("e", "o"):
         # both runs must hold the same sample: the held level shows its mismatch
         if abs(again[phase] - held[phase]) > 0.3e-3:
             raise BenchError(f"the held level moved from {held[phase] * 1e3:.2f} mV to "
                              f"{again[phase] * 1e3:.2f} mV between runs")
 
-    residual, raw, trimmed = {}, {}, {}
+    residual, raw, trimmed, step = {}, {}, {}, {}
     for name in SLICERS:
-        lo, hi = brackets[name]
-        if [seen[name][lo], seen[name][hi]] != list(through[name]):
-            raise BenchError(f"{NAMES[name]} through the mux decides {list(through[name])} "
-                             f"at codes {lo} and {hi}, not as in the coarse pass")
         level = held[PHASE[name]]
-        # trip at every code from the trip at lo and the front's measured step
-        ones = {k: int(level > trips[name] + slope * (k - lo))
+        k0 = predicted[name]
+        # the slicer's own mean step from code 0 to k0, where it differs from the
+        # nominal front's (DAC mismatch); near k0 the rule runs on it
+        step[name] = (fine_trips[name][0] - raw_trips[name][0]) / k0 if k0 else slope
+        ones = {k: int(level > fine_trips[name][0] + step[name] * (k - k0))
                 for k in range(-LIMIT[name], LIMIT[name] + 1)}
-        if ones[lo] != seen[name][lo] or ones[hi] != seen[name][hi]:
-            raise BenchError(f"{NAMES[name]}: the ramp's trip point does not lie between "
-                             f"codes {lo} and {hi}")
         code, failed = offcal.trim(ones, 1, LIMIT[name])
         if failed:
-            raise BenchError(f"trim of {NAMES[name]} failed: no crossing up to its range end")
+            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
+        if abs(code - k0) > 3:
+            raise BenchError(f"{NAMES[name]}: trimmed code {code} is far from the code "
+                             f"{k0} of the fine ramp")
         trimmed[name] = code
-        residual[name] = trips[name] + slope * (code - lo) - level
-        raw[name] = trips[name] - slope * lo - level
-        print(f"{NAMES[name]}: turns between codes {lo} and {hi} on the held input, "
-              f"through the mux {through[name][0]} then {through[name][1]}; trimmed code {code}")
+        residual[name] = fine_trips[name][0] + step[name] * (code - k0) - level
+        raw[name] = raw_trips[name][0]
+        print(f"{NAMES[name]}: trimmed code {code} (fine ramp at {k0}); through the mux "
+              f"{through[name][0]} at code {k0 - CHECK_CODES * direction[name]}, "
+              f"{through[name][1]} at code {k0 + CHECK_CODES * direction[name]}")
         print(f"code_{name} = {code}")
+        print(f"step_mv_{name} = {step[name] * 1e3:.3f}")
         print(f"residual_mv_{name} = {residual[name] * 1e3:.3f}")
         print(f"raw_mv_{name} = {raw[name] * 1e3:.3f}")
+        print(f"split_mv_{name} = {fine_trips[name][1] * 1e3:.3f}")
     print(f"residual_mv = {max(abs(v) for v in residual.values()) * 1e3:.3f}")
     print(f"raw_mv = {max(abs(v) for v in raw.values()) * 1e3:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started

@@ -56,3 +56,21 @@ def trip(inputs, decisions):
         raise TrimError(f"decisions change {steps.size} times over the ramp, not once")
     i = int(steps[0])
     return float((inputs[i] + inputs[i + 1]) / 2)
+
+
+def bracket(seen, step):
+    """Decisions on the held input at codes STEP apart (SEEN: code -> 0 or 1): the two
+    codes, from code 0 outwards in the direction that the rule would take, between
+    which the decision turns, as (last code on code 0's side, first code beyond)."""
+    if 0 not in seen:
+        raise TrimError("no decision at code 0")
+    first = seen[0]
+    if first not in (0, 1):
+        raise TrimError(f"decision {first} at code 0 is not 0 or 1")
+    direction = step if first == 1 else -step
+    code = 0
+    while code + direction in seen:
+        if seen[code + direction] != first:
+            return code, code + direction
+        code += direction
+    raise TrimError(f"the decision does not turn between code 0 and code {code}")

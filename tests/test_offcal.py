@@ -55,3 +55,17 @@ def test_trip_rejects_no_turn_or_two_turns():
         offcal.trip([0.0, 1.0, 2.0, 3.0], [0, 1, 0, 0])
     with pytest.raises(offcal.TrimError, match="0 or 1"):
         offcal.trip([0.0, 1.0], [0, 2])
+
+
+def test_bracket_follows_the_rule_direction_both_ways():
+    seen = {c: 1 if c < 20 else 0 for c in range(-96, 97, 8)}
+    assert offcal.bracket(seen, 8) == (16, 24)
+    seen = {c: 1 if c <= -30 else 0 for c in range(-96, 97, 8)}
+    assert offcal.bracket(seen, 8) == (-24, -32)
+
+
+def test_bracket_rejects_no_turn_and_missing_code_zero():
+    with pytest.raises(offcal.TrimError, match="does not turn"):
+        offcal.bracket({c: 1 for c in range(-96, 97, 8)}, 8)
+    with pytest.raises(offcal.TrimError, match="code 0"):
+        offcal.bracket({8: 1, 16: 0}, 8)
