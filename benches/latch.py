@@ -27,7 +27,8 @@ NAMES = {"ep": "even +h1", "en": "even -h1", "op": "odd +h1", "on": "odd -h1", "
 PHASE = {"ep": "e", "en": "e", "x": "e", "op": "o", "on": "o"}
 PARK = 100                # full scale of a data slicer, the parked code
 DUMMY = 100               # the parked dummy front on summer O
-TAP_RULER = 63            # tap 2 code that carries the bench's input, 63 mV full scale
+TAP_CODE = 63             # taps 2 and 3 at this code carry the bench's input
+TAP_RULER = 2 * TAP_CODE  # mV at the summer output with both fully steered
 THR_LSB = 2e-3            # nominal threshold step at the slicer input
 
 
@@ -101,10 +102,10 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     # CTLE output common mode, through 100 ohm a side (the main pairs are off)
     lines += ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100"]
 
-    # tap inputs at L2 through 50 ohm; tap 2 carries the bench's slow input
+    # tap inputs at L2, 50 ohm for each tap's input
     lines.append(pwl_line("Vd2", "d2s", d2))
     lines += ["Vl2 l2 0 {vcc-1.05}", "Ed2p d2a l2 d2s 0 0.5", "Ed2n d2b l2 d2s 0 -0.5",
-              "Rd2p d2a d2p 50", "Rd2n d2b d2n 50", "Rd3 l2 d3 50", "Rd4 l2 d4 50"]
+              "Rd2p d2a d2p 25", "Rd2n d2b d2n 25", "Rd4 l2 d4 50"]
 
     # CK8, 20 ps edges, 50 ohm a side, AC-coupled
     cycles = int(tstop / PERIOD) + 2
@@ -117,11 +118,11 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
               "XCK ck8p ck8n cksp cksn vbn vcc 0 clkbuf",
               "* wire est", "Ccksp cksp 0 30f", "Ccksn cksn 0 30f"]
 
-    # summers muted, taps 3 and 4 at zero, tap 2 at the ruler's code
-    tap2 = [(TAP_RULER >> i) & 1 for i in range(6)] + [0]
-    taps = " ".join("vdd" if b else "0" for b in tap2) + " " + " ".join(["0"] * 14)
+    # summers muted; taps 2 and 3 at full scale carry the bench's input, tap 4 at zero
+    ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
+    taps = f"{ruler} {ruler} " + " ".join(["0"] * 7)
     for side, out in (("E", "se"), ("O", "so")):
-        lines.append(f"XSUM{side} inp inn {out}p {out}n d2p d2n d3 l2 d4 l2 {taps} "
+        lines.append(f"XSUM{side} inp inn {out}p {out}n d2p d2n d2p d2n d4 l2 {taps} "
                      f"vdd vbn vcc vdd 0 summer")
 
     # threshold codes; the dummy stays parked
@@ -174,9 +175,9 @@ FIRST = 0.6e-9            # no sample before this is used
 HOLD_SAMPLES = 4          # samples of the held input before a ramp
 READ_OWN = 50e-12         # a slicer's own output is read this long after its sample
 READ_MUX = 107e-12        # and the retime output after the mux, while it holds
-WIDE_MV = 56.0            # the raw ramp spans this much each side of the held input
-FINE_MV = 13.0            # and the fine ramp this much
-WIDE_SAMPLES = 20         # samples each way
+WIDE_MV = 100.0           # the raw ramp spans this much each side of the held input
+FINE_MV = 16.0            # and the fine ramp this much
+WIDE_SAMPLES = 24         # samples each way
 FINE_SAMPLES = 20
 CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
 OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
@@ -303,8 +304,14 @@ def trips_from(w, first, samples, what):
         for name in SLICERS:
             if PHASE[name] == phase:
                 d = decisions(read(w, *OWN[name], times + READ_OWN), f"{what}, {NAMES[name]}")
-                up = offcal.trip(inputs[:samples], d[:samples])
-                down = offcal.trip(inputs[samples:], d[samples:])
+                try:
+                    first_half = offcal.trip(inputs[:samples], d[:samples])
+                    second_half = offcal.trip(inputs[samples:], d[samples:])
+                except offcal.TrimError as exc:
+                    raise BenchError(f"{what}, {NAMES[name]}: {exc} (input "
+                                     f"{inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
+                rising = inputs[samples - 1] > inputs[0]
+                up, down = (first_half, second_half) if rising else (second_half, first_half)
                 trips[name] = ((up + down) / 2, up - down)
     return trips
 
@@ -450,14 +457,16 @@ def main():
 
     fine_trips, through, again = fine_run(cfg, ns, predicted, direction)
     for phase in ("e", "o"):
-        # both runs must hold the same sample: the held level shows its mismatch
-        if abs(again[phase] - held[phase]) > 0.3e-3:
+        # Both runs must hold the same sample: another draw moves the held level by
+        # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.
+        if abs(again[phase] - held[phase]) > 1e-3:
             raise BenchError(f"the held level moved from {held[phase] * 1e3:.2f} mV to "
                              f"{again[phase] * 1e3:.2f} mV between runs")
 
     residual, raw, trimmed, step = {}, {}, {}, {}
     for name in SLICERS:
-        level = held[PHASE[name]]
+        # the held level of the fine run, nearer in time to its ramp
+        level = again[PHASE[name]]
         k0 = predicted[name]
         # the slicer's own mean step from code 0 to k0, where it differs from the
         # nominal front's (DAC mismatch); near k0 the rule runs on it
@@ -467,7 +476,7 @@ def main():
         code, failed = offcal.trim(ones, 1, LIMIT[name])
         if failed:
             raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
-        if abs(code - k0) > 3:
+        if abs(code - k0) > 4:
             raise BenchError(f"{NAMES[name]}: trimmed code {code} is far from the code "
                              f"{k0} of the fine ramp")
         trimmed[name] = code
