@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye rtl-lint rtl-synth reset logic tree
+  model-prbs31 model-eye rtl-lint rtl-synth reset logic tree latch
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -104,6 +104,11 @@ logic:
 TREE_CORNERS ?= typ,slow,fast,cold
 tree:
 	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
+
+# the latch mismatch bench, eight samples at every corner, outside CI (4 to 6 CPU minutes a sample)
+LATCH_CORNERS ?= typ,slow,fast,cold
+latch:
+	signoff sim benches/latch.toml latch --corner $(LATCH_CORNERS) --out build/latch
 
 clean:
 	rm -rf build

@@ -1,0 +1,504 @@
+#!/usr/bin/env python3
+"""Latch offset bench: the five slicers through their muxes, with the kit's mismatch.
+
+Run by signoff as a command bench, once a sample (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP set), or by hand with the same
+variables.
+"""
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from korspec import offcal, pwl, spice  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+EDGE = 20e-12
+CK_START = 0.2e-9
+SLICERS = ("ep", "en", "op", "on", "x")
+NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer O-", "x": "slicer X (error path)"}
+PHASE = {"ep": "e", "en": "e", "x": "e", "op": "o", "on": "o"}
+PARK = 100                # full scale of a data slicer, the parked code
+DUMMY = 100               # the parked dummy front on summer O
+TAP_CODE = 63             # taps 2 and 3 at this code carry the bench's input
+TAP_RULER = 2 * TAP_CODE  # mV at the summer output with both fully steered
+THR_LSB = 2e-3            # nominal threshold step at the slicer input
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def settings():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC",
+            "SIGNOFF_TEMP"]
+    missing = [n for n in need if not os.environ.get(n)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise BenchError(f"missing or empty input {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vcc = float(os.environ["SIGNOFF_VCC"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as exc:
+        raise BenchError(f"corner setting is not a number: {exc}") from exc
+    return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc, temp=temp,
+                folder=Path(os.environ["SIGNOFF_DIR"]))
+
+
+def code_bits(code):
+    """Threshold code as nine pin levels: magnitude bits, then the sign (1 = negative)."""
+    magnitude = abs(int(code))
+    if magnitude > 255:
+        raise BenchError(f"threshold code {code} is out of range")
+    return [(magnitude >> i) & 1 for i in range(8)] + [1 if code < 0 else 0]
+
+
+def pwl_line(name, node, points):
+    """A PWL source through (time, volts) points; a last point of None holds to its time."""
+    if points[-1][1] is None:
+        points = points[:-1] + [(points[-1][0], points[-2][1])] if points[-1][0] > points[-2][0] \
+            else points[:-1]
+    if len(points) == 1:
+        return f"{name} {node} 0 {points[0][1]:.6f}"
+    text = " ".join(f"{t:.5e} {v:.6f}" for t, v in points)
+    return f"{name} {node} 0 PWL({text})"
+
+
+def step_points(levels, edge=EDGE):
+    """(start, value) changes as PWL points with EDGE-long ramps."""
+    points = [(0.0, levels[0][1])]
+    for start, value in levels[1:]:
+        if value != points[-1][1]:
+            points += [(start, points[-1][1]), (start + edge, value)]
+    return points
+
+
+def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
+    """Bias, clock buffer, both summers muted, both look-ahead pairs, the error slicer
+    with its mux and retime, and the parked dummy, wired as in rx_slice. CODES maps each
+    slicer to its (time, code) changes, D2 is the tap 2 input as (time, volts) points.
+    The circuit text never depends on the schedule, so every run of a sample draws the
+    same mismatch."""
+    vdd = cfg["vdd"]
+    lines = ["* five slicers through their muxes, summers muted",
+             f".include {header or cfg['header']}", f".include {cfg['netlist']}",
+             f".include {ROOT / 'cells/levels/spec_pair.spice'}",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
+             "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+
+    # CTLE output common mode, through 100 ohm a side (the main pairs are off)
+    lines += ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100"]
+
+    # tap inputs at L2, 50 ohm for each tap's input
+    lines.append(pwl_line("Vd2", "d2s", d2))
+    lines += ["Vl2 l2 0 {vcc-1.05}", "Ed2p d2a l2 d2s 0 0.5", "Ed2n d2b l2 d2s 0 -0.5",
+              "Rd2p d2a d2p 25", "Rd2n d2b d2n 25", "Rd4 l2 d4 50"]
+
+    # CK8, 20 ps edges, 50 ohm a side, AC-coupled
+    cycles = int(tstop / PERIOD) + 2
+    clock = pwl.nrz([1, 0] * cycles, UI, EDGE, 0.4, -0.4, start=CK_START, initial=0.0)
+    lines.append(pwl.source_line("Vckp", "ck_ep", "0", clock))
+    lines.append(pwl.source_line("Vckn", "ck_en", "0",
+                                 np.column_stack([clock[:, 0], -clock[:, 1]])))
+    lines += ["Rckp ck_ep ck_op 50", "Rckn ck_en ck_on 50",
+              "Cckp ck_op ck8p 10p", "Cckn ck_on ck8n 10p",
+              "XCK ck8p ck8n cksp cksn vbn vcc 0 clkbuf",
+              "* wire est", "Ccksp cksp 0 30f", "Ccksn cksn 0 30f"]
+
+    # summers muted; taps 2 and 3 at full scale carry the bench's input, tap 4 at zero
+    ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
+    taps = f"{ruler} {ruler} " + " ".join(["0"] * 7)
+    for side, out in (("E", "se"), ("O", "so")):
+        lines.append(f"XSUM{side} inp inn {out}p {out}n d2p d2n d2p d2n d4 l2 {taps} "
+                     f"vdd vbn vcc vdd 0 summer")
+
+    # threshold codes; the dummy stays parked
+    schedule = dict(codes, d=[(0.0, DUMMY)])
+    for name in SLICERS + ("d",):
+        for bit in range(9):
+            levels = [(t, vdd * code_bits(code)[bit]) for t, code in schedule[name]]
+            pin = f"thr_{name}{bit}"
+            lines.append(pwl_line(f"Vc_{pin}", pin, step_points(levels) + [(tstop, None)]))
+
+    def thr(name):
+        return " ".join(f"thr_{name}{b}" for b in range(9))
+
+    lines += [f"XPE sep sen cksp cksn rfop rfon {thr('ep')} {thr('en')} "
+              f"rep ren rfep rfen vbn vcc vdd 0 spec_pair",
+              f"XPO sop son cksn cksp rfep rfen {thr('op')} {thr('on')} "
+              f"rop ron rfop rfon vbn vcc vdd 0 spec_pair",
+              f"XSX sep sen cksp cksn xsp xsn {thr('x')} vdd vbn vcc vdd 0 slicer",
+              "XMX xsp xsn xsp xsn rfop rfon xmp xmn vbn vcc 0 h1mux",
+              "XRX xmp xmn cksn cksp xrp xrn vbn vcc 0 cml_latch",
+              f"XSD sop son xdp xdn {thr('d')} vbn vcc vdd 0 slicer_front",
+              "* next stages: tap delay latches and the error decimator's first latch",
+              "XTE rep ren cksp cksn tep ten vbn vcc 0 cml_latch itail=0.8m",
+              "XTO rop ron cksn cksp top ton vbn vcc 0 cml_latch itail=0.8m",
+              "XEF xrp xrn cksn cksp efp efn vbn vcc 0 cml_latch itail=0.4m",
+              "* wire est, as in rx_slice", "Csep sep 0 10f", "Csen sen 0 10f",
+              "Csop sop 0 10f", "Cson son 0 10f", "Cvbn vbn 0 30f",
+              "Crep rep 0 10f", "Cren ren 0 10f", "Crop rop 0 10f",
+              "Cron ron 0 10f", "Cxrp xrp 0 10f", "Cxrn xrn 0 10f"]
+
+    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 "
+                 "rshunt=1e9 gminfactor=100")
+    if start:
+        lines.append(start)
+    lines.append(".control")
+    if probes:
+        # KLU from the held start: 3 times faster than the sparse solver here
+        lines += ["save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=7", "option klu", f"tran 1p {tstop:.4e} 0 2p",
+                  "wrdata " + wrfile + " " + " ".join(probes)]
+    else:
+        lines += ["op", "print all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+START = 0.3e-9            # every run starts at code 0, where the start state was made
+SETTLE = 1.2e-9           # a new code settles within this (a new sign within 1 ns)
+FIRST = 0.6e-9            # no sample before this is used
+HOLD_SAMPLES = 4          # samples of the held input before a ramp
+READ_OWN = 50e-12         # a slicer's own output is read this long after its sample
+READ_MUX = 107e-12        # and the retime output after the mux, while it holds
+WIDE_MV = 100.0           # the raw ramp spans this much each side of the held input
+FINE_MV = 16.0            # and the fine ramp this much
+WIDE_SAMPLES = 24         # samples each way
+FINE_SAMPLES = 20
+CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
+OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
+       "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
+MUX = {"e": ("rep", "ren"), "o": ("rop", "ron"), "x": ("xrp", "xrn")}
+SUMMER = {"e": ("sep", "sen"), "o": ("sop", "son")}
+LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
+
+
+def sample_time(phase, m):
+    """Nominal sampling instant m of a phase: E on the falling CK8p, O on the rising."""
+    return CK_START + (UI if phase == "e" else PERIOD) + m * PERIOD
+
+
+def nominal_header(cfg):
+    """The corner's header with nominal devices, for the first guess of the operating point."""
+    text = cfg["header"].read_text()
+    path = cfg["folder"] / "nominal_header.spice"
+    path.write_text(text.replace("_mismatch ", " ").replace("_mismatch\n", "\n"))
+    return path
+
+
+def start_state(cfg):
+    """Node voltages of the nominal circuit at code 0 as .ic lines. The mismatch
+    circuit's own operating point fails in gmin and source stepping, with or without
+    these as .nodeset; held at them, it solves at once, and the transient lets go."""
+    codes = {name: [(0.0, 0)] for name in SLICERS}
+    text = deck(cfg, codes, [(0.0, 0.0)], 1e-9, None, None, header=nominal_header(cfg))
+    out = spice.run(text, cfg["folder"], "start.sp", timeout=600)
+    values = []
+    for line in out.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and "#" not in parts[0] and "(" not in parts[0]:
+            try:
+                values.append((parts[0], float(parts[2])))
+            except ValueError:
+                continue
+    if len(values) < 100:
+        raise BenchError(f"the nominal operating point gave only {len(values)} node voltages")
+    return ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in values)
+
+
+def edges(t, v, rising):
+    s = np.sign(v)
+    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
+        np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def read(w, p, n, times):
+    t = w["time"]
+    return np.interp(times, t, w[f"v({p})"] - w[f"v({n})"])
+
+
+def decisions(values, what):
+    """Signs of differential outputs as 0 or 1; an output under 20 mV is no decision."""
+    values = np.asarray(values)
+    weak = np.flatnonzero(np.abs(values) < 0.02)
+    if weak.size:
+        raise BenchError(f"{what}: output under 20 mV at sample {int(weak[0])} "
+                         f"({values[weak[0]] * 1e3:.1f} mV)")
+    return (values > 0).astype(int)
+
+
+def probe_list():
+    nodes = ["cksp", "cksn", "sep", "sen", "sop", "son"]
+    for p, n in OWN.values():
+        nodes += [p, n]
+    for p, n in MUX.values():
+        nodes += [p, n]
+    return [f"v({n})" for n in nodes]
+
+
+def first_after(phase, t):
+    """Index of the first sample of PHASE at or after time T."""
+    offset = UI if phase == "e" else PERIOD
+    return int(np.ceil((t - CK_START - offset) / PERIOD - 1e-9))
+
+
+def instants_at(w, phase, slots):
+    """Measured sampling instants of the given sample indices."""
+    t = w["time"]
+    found = edges(t, w["v(cksp)"] - w["v(cksn)"], rising=(phase == "o"))
+    out = []
+    for m in slots:
+        nominal = sample_time(phase, m)
+        near = found[np.abs(found - nominal) < UI / 2]
+        if near.size != 1:
+            raise BenchError(f"no clock edge near {nominal * 1e9:.4f} ns")
+        out.append(float(near[0]))
+    return np.array(out)
+
+
+def ramp(cfg, t0, half, samples, hold_until=0.0):
+    """Tap 2 input points: held at zero, then up from -HALF to +HALF (volts at the
+    summer output) over SAMPLES samples from T0 and down again over as many, shaped so
+    that the output moves about evenly. Returns the points, the first sample of each
+    phase and the end."""
+    first = {p: first_after(p, t0) for p in "eo"}
+    start = min(sample_time(p, first[p]) for p in "eo") - 0.05e-9
+    top = max(sample_time(p, first[p] + samples - 1) for p in "eo") + 0.05e-9
+    end = max(sample_time(p, first[p] + 2 * samples - 1) for p in "eo") + 0.05e-9
+    vt = thermal_voltage(cfg["temp"])
+    points = [(0.0, 0.0), (hold_until, 0.0),
+              (start - 0.1e-9, 2 * vt * np.arctanh(-half / (TAP_RULER * 1e-3)))]
+    for u in np.linspace(-1, 1, 9):
+        level = u * half / (TAP_RULER * 1e-3)
+        points.append((start + (u + 1) / 2 * (top - start), 2 * vt * np.arctanh(level)))
+    for u in np.linspace(1, -1, 9)[1:]:
+        level = u * half / (TAP_RULER * 1e-3)
+        points.append((top + (1 - u) / 2 * (end - top), 2 * vt * np.arctanh(level)))
+    return points, first, end
+
+
+def trips_from(w, first, samples, what):
+    """Each slicer's trip points on the rising and the falling half of a ramp, read at
+    its own output: (centre, rising less falling). A delay between the input and the
+    decision, or a latch that keeps part of its last decision, moves the two apart;
+    the centre is free of both."""
+    trips = {}
+    for phase in "eo":
+        times = instants_at(w, phase, range(first[phase], first[phase] + 2 * samples))
+        inputs = read(w, *SUMMER[phase], times)
+        for name in SLICERS:
+            if PHASE[name] == phase:
+                d = decisions(read(w, *OWN[name], times + READ_OWN), f"{what}, {NAMES[name]}")
+                try:
+                    first_half = offcal.trip(inputs[:samples], d[:samples])
+                    second_half = offcal.trip(inputs[samples:], d[samples:])
+                except offcal.TrimError as exc:
+                    raise BenchError(f"{what}, {NAMES[name]}: {exc} (input "
+                                     f"{inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
+                rising = inputs[samples - 1] > inputs[0]
+                up, down = (first_half, second_half) if rising else (second_half, first_half)
+                trips[name] = ((up + down) / 2, up - down)
+    return trips
+
+
+def raw_run(cfg, ns):
+    """Every code at 0: the held input, then a wide ramp across it."""
+    hold = {p: first_after(p, FIRST) for p in "eo"}
+    t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
+    d2, first, end = ramp(cfg, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES, hold_until=t0)
+    codes = {name: [(0.0, 0)] for name in SLICERS}
+    probes = probe_list()
+    text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
+    spice.run(text, cfg["folder"], "raw.sp", timeout=1800)
+    w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
+    held = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
+        w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
+    return trips_from(w, first, WIDE_SAMPLES, "wide ramp"), held
+
+
+def fine_run(cfg, ns, trimmed, direction):
+    """Every slicer at its trimmed code with a fine ramp across the held input; then,
+    through the muxes with the other phase parked, the slicer under trim four codes
+    each side of it."""
+    park = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
+    codes = {name: [(0.0, 0), (START, trimmed[name])] for name in SLICERS}
+    d2, first, end = ramp(cfg, START + SETTLE, FINE_MV * 1e-3, FINE_SAMPLES, hold_until=START)
+    t = end + 0.05e-9
+    d2.append((t, 0.0))
+    plan = []
+    for name in ("ep", "en", "op", "on"):
+        phase = PHASE[name]
+        riders = [name] + (["x"] if name == "ep" else [])
+        for partner in SLICERS:
+            if PHASE[partner] != phase and partner != "x":
+                codes[partner].append((t, park[name]))
+        for who in riders:
+            codes[who].append((t, trimmed[who] - CHECK_CODES * direction[who]))
+        m_near = first_after(phase, t + SETTLE)
+        turn = sample_time(phase, m_near) + 30e-12
+        for who in riders:
+            codes[who].append((turn, trimmed[who] + CHECK_CODES * direction[who]))
+        m_far = first_after(phase, turn + SETTLE)
+        plan.append((name, phase, m_near, m_far))
+        t = sample_time(phase, m_far) + READ_MUX + 0.02e-9
+    for name in SLICERS:
+        codes[name].append((t, trimmed[name]))
+    probes = probe_list()
+    text = deck(cfg, codes, d2, t + 0.05e-9, probes, "fine.txt", start=ns)
+    spice.run(text, cfg["folder"], "fine.sp", timeout=1800)
+    w = spice.read_wrdata(cfg["folder"] / "fine.txt", probes)
+
+    through, held = {}, {}
+    for name, phase, m_near, m_far in plan:
+        times = instants_at(w, phase, [m_near, m_far])
+        held[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
+        pairs = [(name, MUX[phase])] + ([("x", MUX["x"])] if name == "ep" else [])
+        for who, mux in pairs:
+            through[who] = decisions(read(w, *mux, times + READ_MUX), f"mux, {NAMES[who]}")
+            own = decisions(read(w, *OWN[who], times + READ_OWN), f"check, {NAMES[who]}")
+            if list(through[who]) != list(own):
+                raise BenchError(f"with the other phase parked the mux does not pass "
+                                 f"{NAMES[who]}'s decisions ({list(own)} -> "
+                                 f"{list(through[who])})")
+            if through[who][0] == through[who][1]:
+                raise BenchError(f"{NAMES[who]}: the count through the mux did not move "
+                                 f"with the code")
+    return trips_from(w, first, FINE_SAMPLES, "fine ramp"), through, held
+
+
+def thermal_voltage(temp_c):
+    return 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+
+
+CURVE = (-100, -60, -30, -10, -1, 0, 1, 10, 30, 60, 100)
+
+
+def curve(cfg, header):
+    """Threshold against code of one slicer front at DC, nominal devices: the input at
+    which the preamp output crosses zero, with the latch held transparent."""
+    vdd = cfg["vdd"]
+    lines = ["* slicer front threshold against code",
+             f".include {header}", f".include {cfg['netlist']}",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias",
+             "Vcm cm 0 {vcc-0.3}", "Vdiff vd 0 0",
+             "Ep ip0 cm vd 0 0.5", "En in0 cm vd 0 -0.5", "Rp ip0 ip 50", "Rn in0 in 50",
+             "Vckp ckp 0 {vcc-0.9}", "Vckn ckn 0 {vcc-1.2}"]
+    lines += [f"Vc{b} c{b} 0 0" for b in range(9)]
+    pins = " ".join(f"c{b}" for b in range(9))
+    lines += [f"XS ip in ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer",
+              ".options rshunt=1e9", ".control"]
+    for code in CURVE:
+        lines += [f"alter vc{b} dc = {vdd * bit:.4f}" for b, bit in enumerate(code_bits(code))]
+        tag = f"m{-code}" if code < 0 else f"{code}"
+        # four points 20 mV apart around the nominal threshold, none on it; the front is
+        # linear there, and a point where the output is exactly zero fails the measure
+        centre = code * THR_LSB
+        lines += [f"dc vdiff {centre - 0.035:.4f} {centre + 0.025:.4f} 0.02",
+                  "let f = v(xs.ap)-v(xs.an)", f"meas dc thr_{tag} when f=0"]
+    lines += [".endc", ".end", ""]
+    out = spice.run("\n".join(lines), cfg["folder"], "curve.sp", timeout=600)
+    found = spice.figures(out)
+    thresholds = {}
+    for code in CURVE:
+        tag = f"thr_m{-code}" if code < 0 else f"thr_{code}"
+        if tag not in found:
+            raise BenchError(f"the threshold curve has no crossing at code {code}")
+        thresholds[code] = found[tag]
+    return thresholds
+
+
+def main():
+    started = time.process_time()
+    cfg = settings()
+    ns = start_state(cfg)
+
+    thresholds = curve(cfg, cfg["folder"] / "nominal_header.spice")
+    codes = np.array(CURVE, dtype=float)
+    values = np.array([thresholds[c] for c in CURVE])
+    slope, intercept = np.polyfit(codes, values, 1)
+    print("threshold against code, one front at DC, nominal devices:")
+    for c in CURVE:
+        print(f"  code {c:4d}: {thresholds[c] * 1e3:8.3f} mV")
+    print(f"thr_step_mv = {slope * 1e3:.4f}")
+    print(f"slope_err_pct = {abs(slope / THR_LSB - 1) * 100:.2f}")
+    print(f"curve_max_dev_mv = {np.max(np.abs(values - (slope * codes + intercept))) * 1e3:.3f}")
+
+    raw_trips, held = raw_run(cfg, ns)
+    print(f"held_e_mv = {held['e'] * 1e3:.3f}")
+    print(f"held_o_mv = {held['o'] * 1e3:.3f}")
+
+    # the rule on the held input, from the raw trip and the front's step
+    predicted, direction = {}, {}
+    for name in SLICERS:
+        level = held[PHASE[name]]
+        ones = {k: int(level > raw_trips[name][0] + slope * k)
+                for k in range(-LIMIT[name], LIMIT[name] + 1)}
+        code, failed = offcal.trim(ones, 1, LIMIT[name])
+        if failed:
+            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
+        predicted[name] = code
+        direction[name] = 1 if ones[0] == 1 else -1
+
+    fine_trips, through, again = fine_run(cfg, ns, predicted, direction)
+    for phase in ("e", "o"):
+        # Both runs must hold the same sample: another draw moves the held level by
+        # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.
+        if abs(again[phase] - held[phase]) > 1e-3:
+            raise BenchError(f"the held level moved from {held[phase] * 1e3:.2f} mV to "
+                             f"{again[phase] * 1e3:.2f} mV between runs")
+
+    residual, raw, trimmed, step = {}, {}, {}, {}
+    for name in SLICERS:
+        # the held level of the fine run, nearer in time to its ramp
+        level = again[PHASE[name]]
+        k0 = predicted[name]
+        # the slicer's own mean step from code 0 to k0, where it differs from the
+        # nominal front's (DAC mismatch); near k0 the rule runs on it
+        step[name] = (fine_trips[name][0] - raw_trips[name][0]) / k0 if k0 else slope
+        ones = {k: int(level > fine_trips[name][0] + step[name] * (k - k0))
+                for k in range(-LIMIT[name], LIMIT[name] + 1)}
+        code, failed = offcal.trim(ones, 1, LIMIT[name])
+        if failed:
+            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
+        if abs(code - k0) > 4:
+            raise BenchError(f"{NAMES[name]}: trimmed code {code} is far from the code "
+                             f"{k0} of the fine ramp")
+        trimmed[name] = code
+        residual[name] = fine_trips[name][0] + step[name] * (code - k0) - level
+        raw[name] = raw_trips[name][0]
+        print(f"{NAMES[name]}: trimmed code {code} (fine ramp at {k0}); through the mux "
+              f"{through[name][0]} at code {k0 - CHECK_CODES * direction[name]}, "
+              f"{through[name][1]} at code {k0 + CHECK_CODES * direction[name]}")
+        print(f"code_{name} = {code}")
+        print(f"step_mv_{name} = {step[name] * 1e3:.3f}")
+        print(f"residual_mv_{name} = {residual[name] * 1e3:.3f}")
+        print(f"raw_mv_{name} = {raw[name] * 1e3:.3f}")
+        print(f"split_mv_{name} = {fine_trips[name][1] * 1e3:.3f}")
+    print(f"residual_mv = {max(abs(v) for v in residual.values()) * 1e3:.3f}")
+    print(f"raw_mv = {max(abs(v) for v in raw.values()) * 1e3:.3f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, offcal.TrimError, spice.SpiceError) as exc:
+        print(f"latch: {exc}", file=sys.stderr)
+        sys.exit(1)
