@@ -1,23 +1,43 @@
 # Review status
 
 Each item of the design review (see the design review document, sections First
-review and Second review) has a test in the project. This table gives the test
-and what it showed so far. "Schematic" is the transistor netlist of `cells/` with
-estimated wire loads.
+review, Second review, Review of the first lane and Review of the updated plan) has a
+test in the project. This table gives the test and what it showed so far. "Schematic"
+is the transistor netlist of `cells/` with estimated wire loads; no block is drawn yet.
+A "dev run" is a `signoff sim` run of the named bench outside CI, on the commit named
+in the closing record of its branch; CI's own runs are named as such.
 
 | item | test | status |
 |---|---|---|
-| R1 h1 loop held by the retime latches | `benches/spec_pair.sp`: loop delay against 62.5 ps; the lane's PRBS7 carries every 7-bit pattern, including alternation that toggles the select every UI | met on the schematic at slow and fast (one run each): loop 1.1 ps at slow and -4.5 ps at fast, slack 61.4 and 67.0 ps, 0 errors in 62 bits; the slicers decide during their track phase at 20 mV of overdrive, so clock-to-Q reads negative. Typ and cold have not been run with the final bench |
-| R2 trim through the muxes | `latch` bench and logic bench cases | open: neither is built yet |
-| R3 error slicer range | logic bench and model assertion | open: neither is built yet |
-| R4 linear thresholds | `benches/slicer.sp`: threshold against code and slope error | open: at typ the step is 1.973 mV a code for data and 1.985 mV for the error range (one run), but the printed slope error is 10.7 %, set by the code-0 point (2.6 mV, against 1.0 to 1.25 mV implied by the other points); its cause is not found yet. Other corners not run |
-| R5 energy by block group | the lane prints energy per bit by supply group | met on the schematic at typ in CI's run of commit ddfa537: 11.60 pJ/bit against 12 (summers, slicers, muxes, retime and taps 6.30; dividers and HBT demultiplexers 2.71; clock buffers 1.00; CMOS 0.91; front end 0.68), after the bias diode was widened (12.35 pJ/bit before, notes/spec-bias-density.md); 10.32 slow, 13.16 fast, 10.46 cold |
-| R6 capture into CMOS | the lane prints set-up and hold at the first CMOS 1:2 of its carried branch; `benches/branch.sp` at every corner | met on the schematic in CI's run of commit ddfa537: set-up / hold in the lane 270.1 / 207.0 ps at typ, 300.5 / 111.8 slow, 225.7 / 242.6 fast, 287.8 / 120.5 cold, all over the 50 ps budget, after the 1 GHz divider moved to the in-phase 2 GHz (hold had been 14.4 ps at cold and 2.0 ps at slow; notes/cmos-capture-phase.md). `benches/branch.sp` (one run a corner, 20 December): 250 / 150 ps typ, 214 / 197 slow, 246 / 200 fast, 223 / 195 cold, 0 errors in 136 bits at each. The budget to all nine branches waits for the whole-tree bench |
-| R7 error samples aligned with data | the lane prints the error line's bit index against line 0 and its mismatches | met on the schematic at every corner in CI's run of commit ddfa537: error line at bit index 0 against line 0, 0 mismatches in 34 samples |
-| R8 signed taps, constant common mode | `benches/summer.sp`: output common mode against tap codes | met on the schematic: the worst shift is 0.30 mV at typ, 0.24 mV slow, 0.25 mV fast, 0.33 mV cold (one run each); a positive code subtracts and a negative one adds at every corner |
-| R9 one eye routine | `tests/test_eye.py`: analytic eyes whose edges fall between samples, uniform and non-uniform sampling, 0.30 told from 0.3125 UI | passes in CI |
-| R10 both summers' eyes | the lane prints `eye_mv_e`, `eye_mv_o` and the worse of the two | printed on the schematic at every corner in CI's run of commit ddfa537: even / odd 351.1 / 340.9 mVppd typ, 325.1 / 321.1 slow, 369.2 / 359.0 fast, 384.8 / 397.8 cold |
-| S1 CMOS branch compared | the lane compares the carried branch's outputs (`cmos_errors`, row `lane_cmos_errors`) | met on the schematic in CI's run of commit ddfa537: the carried branch's outputs against the sent bits, 0 errors in 24 bits at typ, slow and fast and 0 in 16 at cold (row lane_cmos_errors, typ); capture into CMOS now lands near mid-bit (R6). The tree bench driven through the real HBT launch latches is not built yet (rows tree_errors and tree_lines stay pending) |
-| S2 one threshold step | the slicer has 2 mV a code in both ranges (`benches/slicer.sp`) | fixed in the design: every slicer has 2 mV a code and its preamp is linear to +-400 mV, so the `range` pin is not needed; at typ the error-range step is 1.985 mV (0.73 % off) |
-| S3 tree-to-logic hand-off | flow rows | open: the logic is not built yet |
-| S4 stale error samples | logic bench and model | open: neither is built yet |
+| R1 h1 loop held by the retime latches | `benches/spec_pair.py`: the closed loop's slack (rows `loop_slack`, `loop_errors`) | met on the schematic in dev runs at every corner: slack 48 ps typ, 40 slow, 52 fast, 44 cold against 10; 0 errors in 42 bits at nominal timing |
+| R2 trim through the muxes | latch bench (outside CI, `make latch`) and logic bench cases | partly shown: the logic bench trims offsets of both sign patterns around the model; the latch bench trims through the muxes with the other phase parked and checks that the count moves with the code (dev run at typ, 7 of 8 samples at most 1.96 mV); it runs outside CI and the other corners are not run |
+| R3 error slicer range | logic bench case with dLev + h1 near full scale; model assertion on every threshold | met: the logic bench case converges with the error threshold near full scale; the model stops on a code beyond its range |
+| R4 linear thresholds | `benches/slicer.sp`: DC sweep of `slicer_front`, step and slope error | met on the schematic in dev runs: 2.001 mV per code and 0.49 % worst slope error at typ, 2.002 mV and 1.39 % at slow, 1.98 mV and 1.56 % at fast. The old 10.7 % came mostly from a low step on the old cell (7.05 % measured by a DC sweep of it) |
+| R5 energy by block group | the lane prints energy per bit by supply group, reference current included | met on the schematic at typ in the dev run of the cheaper lane: 11.80 pJ/bit against 12 (10.63 slow, 13.16 fast, 10.65 cold); `term_cal` is not yet placed in the slice, and its 0.7 mA (about 0.11 pJ/bit) is not counted |
+| R6 capture into CMOS | the lane and the tree bench print set-up and hold at each first-stage latch's own closing edge | met on the schematic in dev runs: the lane 120.0 / 191.1 ps at typ; the tree bench, worst of nine branches, 117.4 / 175.7 ps typ and 129.5 / 241.5 ps fast. Slow and cold of the tree bench are not run |
+| R7 error samples aligned with data | the lane prints the error line's bit index against line 0 and its mismatches | met on the schematic in dev runs at every corner: index 0, 0 mismatches in 23 samples |
+| R8 signed taps, constant common mode | `benches/summer.sp`: common mode against tap codes | met on the schematic in dev runs: shift 0.76 mV typ, 1.37 mV slow with the new DAC |
+| R9 one eye routine | `tests/test_eye.py`: analytic eyes, shifted instants, offset thresholds, 16 samples per UI | passes in CI |
+| R10 both summers' eyes | the lane prints both summers' eyes and the worse of the two | printed on the schematic at every corner |
+| S1 CMOS branch compared | the lane compares the carried branch at a latency pinned to line 0 (row `lane_cmos_errors`) | met on the schematic at typ and fast; at slow and cold the lane's 257 UI hold one 250 MHz word, too few to compare (pending `lane_span`) |
+| S2 one threshold step | `benches/slicer.sp` | fixed in the design: 2 mV per code in both ranges |
+| S3 tree-to-logic hand-off | the logic captures on the falling ck250; the tree bench holds its output delay inside `rtl/tree_window.sdc` (0.08 to 0.40 ns) | partly shown: capture edge in the RTL; tree delay 0.179 to 0.191 ns at typ and 0.128 to 0.135 ns at fast in dev runs; the flow that uses the window is not built |
+| S4 stale error samples | logic bench case with a code write during training; the model delays every code write and word | met: with 40 ns path latency, discarding one word left h1 at 13 codes against 9; the default of 8 words gives 10 |
+| L1 loop judged by its slack | `benches/spec_pair.py` | met on the schematic (see R1); row `pair_errors` of the drawn pair is not built |
+| L2 eye at the sampling instant | `korspec/eye.py` and its tests; lane and model eyes | fixed: the eye is read at the clock's closing edge plus the aperture measured in the lane script, against the selected threshold; tests with a shifted instant and offset thresholds |
+| L3 thin-oxide stress | tree bench figure `stress_v` (project row `tree_stress`, max 1.32 V) | open: static CMOS latches and dividers replace the TSPC cells; 1.257 V at typ, but 1.3214 V at fast on the error branch's first capture latch (dev runs); slow and cold not run |
+| L4 carried branch pinned | `tests/test_lane.py`: stuck outputs and every wrong line fail | fixed |
+| L5 set-up and hold at the latch's own edge | lane and tree benches | fixed (see R6) |
+| L6 branch bench did not run | the tree bench replaces it | fixed; the old deck is removed |
+| L7 lane cost | the lane prints CPU seconds per simulated bit | partly met: 2.48 CPU s per bit at typ (4.20 slow, 3.21 fast and cold) in the four-corner dev run, MOS devices 2,223 to 1,202; the run spans 257 UI against 240 (pending `lane_span`) |
+| L8 aggressor phase | channel-only sweep in the parameter measurement | measured: worst phase 33.2 ps, 17.1 mV against 11.2 mV at no delay (dev run); the lane does not yet run at that phase |
+| L9 boost and h1 | lane eye against zero beside the eye against +-h1; model eye with the DFE off and on | printed: the lane prints both eyes; the model bench's eyes wait for the join of model and lane |
+| L10 bias through the bias cell | block benches | fixed: summer, slicer, loop, clock, demux, latch and term benches bias through `bias` |
+| L11 summer junctions | `benches/summer.sp` prints VBC | met on the schematic in dev runs: tail cascode 0.240 V slow, 0.273 V cold; tap pairs 0.281 V slow, 0.262 V cold |
+| L12 loads and accounting | lane deck | fixed: wire estimates at every level, the logic's input load on q0..q7 and ck250, the reference current counted; the clock bench does not yet load the buffer as the slice does |
+| L13 pulse by least squares | `korspec/fit.py`; the lane prints residual ISI from h-1 to h8 | printed: at typ the taps from the single pulse leave +6, +11 and +12 mV at h2 to h4 (re-analysed dev run); the codes from the logic on the model wait for the join |
+| P1 committed boost | `ctle` bench at the committed code 4 | met at slow: boost 8.03 dB (earlier dev run); the model sweep that chooses the code is not run |
+| P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`) | met on the schematic in dev runs: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it |
+| P3 no borrowed figures | tree window committed; aperture measured in the lane script | fixed |
+| P4 CI budget | CPU minutes of each CI run | open: the tree bench (40 to 52 CPU minutes per corner) and the latch bench (4 to 6 per sample) run outside CI; their rows stay pending |
+| P5 bare dummy front | lane energy | fixed: the dummy on summer O is a bare `slicer_front` |
