@@ -701,11 +701,15 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     vdd = cfg["vdd"]
     ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
     cm_instants = ck250[(ck250 > first + WORD_AFTER) & (ck250 + 2.1e-9 < last)] + 2e-9
-    if cm_instants.size >= 2:
-        # line 0's sample k, launched at launches[used[0] + k], is line0_sent[base + k]
-        line0_sent = victim[line0::8]
-        base = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) // 8
+    # line 0's sample k, launched at launches[used[0] + k], is line0_sent[base + k]
+    line0_sent = victim[line0::8]
+    base = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) // 8
+    if cm_instants.size:
         start = base + branch_start(launches, cm_instants[0] - 2e-9) - used[0]
+        # a word that still holds bits from before the PRBS began is not compared
+        while start < 0 and cm_instants.size:
+            cm_instants, start = cm_instants[1:], start + 8
+    if cm_instants.size >= 2:
         branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
         cmos = compare_branch(line0_sent, branch, start)
         print(f"cmos_errors = {cmos.errors}")
