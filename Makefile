@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic
+  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -106,6 +106,21 @@ reset:
 
 logic:
 	$(PYTHON) benches/logic/logic.py
+
+# the whole CMOS tree at every corner, outside CI (40 to 52 CPU minutes a corner)
+TREE_CORNERS ?= typ,slow,fast,cold
+tree:
+	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
+
+# the latch mismatch bench, eight samples at every corner, outside CI (4 to 6 CPU minutes a sample)
+LATCH_CORNERS ?= typ,slow,fast,cold
+latch:
+	signoff sim benches/latch.toml latch --corner $(LATCH_CORNERS) --out build/latch
+
+# the lane on the logic's codes found on the model, outside CI
+LANE_CORNERS ?= typ
+lane-logic:
+	signoff sim benches/lane_logic.toml lane --corner $(LANE_CORNERS) --out build/lane_logic
 
 clean:
 	rm -rf build

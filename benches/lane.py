@@ -15,13 +15,13 @@ sys.path.insert(0, str(ROOT))
 
 from korspec import fit  # noqa: E402
 from korspec import bits as bitcheck  # noqa: E402
-from korspec import energy, eye, prbs, pwl, spice  # noqa: E402
+from korspec import energy, eye, params, prbs, pwl, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 RATE = 1 / UI
 CORNERS = ("typ", "slow", "fast", "cold")
 LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch", "cmos_load",
-          "cmos_tree_lane", "rx_front", "rx_slice"]
+          "cmos_clocks", "cmos_tree_lane", "rx_front", "rx_slice"]
 
 # bench settings
 PRBS_SEED = 0x5A          # victim PRBS7 start state
@@ -42,6 +42,8 @@ TAP_MAX = 63
 THR_DATA_MAX = 100
 THR_ERR_MAX = 200
 PARK_CODE = 100           # dummy slicer threshold, parked at full scale
+PULSE_POSITION = 16       # the pulse deck's one among zeros
+PULSE_AFTER = 24
 BOOST = 4                 # CTLE boost code
 CODES_AT = 0.6e-9         # the PRBS run's codes step from the pulse run's here
 TRAN_STEP = "1p"          # print step
@@ -228,6 +230,37 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
     return lines
 
 
+def front_deck(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None):
+    """rx_front alone, with the slice's loads on its outputs: three slicer fronts on
+    each summer, the eight latches' clock inputs on the slicer clock, and the slice's
+    wire estimates. The tap inputs sit at their high level (taps off)."""
+    lines = bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes)
+    taps = " ".join(f"tap{k}_{i}" for k in (2, 3, 4) for i in range(7))
+    lines.append("Xfr padp padn ck8p ck8n iref tcode0 tcode1 tcode2 tcode3 tcode4 boost0 boost1 "
+                 f"boost2 {taps} mute dh dh dh dh dh dh dh dh dh dh dh dh "
+                 "sep sen sop son cksp cksn ckbp ckbn vbn vcc_fe vcc_dfe vcc_clk vdd_code 0 "
+                 "rx_front")
+    # tap inputs: the retimed outputs' high level, through an emitter follower's
+    # output resistance
+    lines.append("Vdh dhs 0 {vcc-0.85}\nRdh dhs dh 100")
+    zero = " ".join(["0"] * 9)
+    for summer in ("e", "o"):
+        for k in range(3):
+            lines.append(f"XF{summer}{k} s{summer}p s{summer}n f{summer}{k}p f{summer}{k}n {zero} "
+                         "vbn vcc_dfe vdd_code 0 slicer_front")
+    # latch clock inputs: four slicers, two retime latches, the error slicer and its
+    # retime latch; each latch holds its own state
+    for k in range(8):
+        ck = "cksp cksn" if k % 2 == 0 else "cksn cksp"
+        lines.append(f"XCL{k} cl{k}p cl{k}n {ck} cl{k}p cl{k}n vbn vcc_dfe 0 cml_latch")
+    # wire est, as in rx_slice
+    for k, net in enumerate(("sep", "sen", "sop", "son")):
+        lines.append(f"CW{k} {net} 0 10f")
+    for k, net in enumerate(("cksp", "cksn", "ckbp", "ckbn", "vbn")):
+        lines.append(f"CWC{k} {net} 0 30f")
+    return lines
+
+
 def operating_point(cfg, folder, name, lines):
     """Operating point with the default (sparse) solver; every node's voltage. The
     transient runs under KLU, whose own operating point fails at slow (tool notes),
@@ -294,10 +327,32 @@ WORD_AFTER = 5e-9         # CMOS words: line 0 to cm0 (about 1.5 ns) and one wor
 CMOS = [f"q{k}" for k in range(8)]
 
 
+# the first 1:2's two capture latches: output, clock pin and complementary clock pin
+FIRST_STAGE = (("v(xrx.xtree.xb0.1ma)", "v(xrx.xtree.ck1b)", "v(xrx.xtree.ck1)"),
+               ("v(xrx.xtree.xb0.1mb)", "v(xrx.xtree.ck1)", "v(xrx.xtree.ck1b)"))
+FIRST_STAGE_PROBES = ["v(xrx.xtree.xb0.1ma)", "v(xrx.xtree.xb0.1mb)", "v(xrx.xtree.ck1b)"]
+
+
+def first_stage_timing(t, w, vdd, first, last):
+    """Worst set-up and hold of the carried branch's two capture latches, each read at
+    its own closing edge (korspec.timing.latch_timing), as the tree bench reads them."""
+    setup, hold = [], []
+    for q, clk, clkb in FIRST_STAGE:
+        r = timing.latch_timing(t, w["v(xrx.cm0)"], w[q], w[clk], w[clkb], vdd / 2,
+                                start=first, stop=last - 1e-9)
+        if r.setup.size == 0 or r.hold.size == 0:
+            raise LaneError(f"first CMOS 1:2, latch {q}: no set-up or hold reading over "
+                            f"{r.closings} closing edges")
+        setup.append(r.setup.min())
+        hold.append(r.hold.min())
+    return min(setup), min(hold)
+
+
 def probe_list():
     names = [n for pair in PROBES.values() for n in pair]
     names += [f"v(xrx.{l}p)" for l in LINES] + [f"v(xrx.{l}n)" for l in LINES]
     names += [f"v({q})" for q in CMOS] + ["v(ck250)", "v(xrx.cm0)", "v(xrx.xtree.ck1)"]
+    names += FIRST_STAGE_PROBES
     names += [f"i(v{name})" for name in SUPPLIES]
     return names
 
@@ -613,22 +668,9 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
         print("cmos_bits = 0")
 
     # set-up and hold at the first CMOS 1:2 of the carried branch (design review R6)
-    data = crossings(t, w["v(xrx.cm0)"] - vdd / 2, True)
-    data = np.sort(np.concatenate([data, crossings(t, w["v(xrx.cm0)"] - vdd / 2, False)]))
-    clock = crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, True)
-    clock = np.sort(np.concatenate([clock, crossings(t, w["v(xrx.xtree.ck1)"] - vdd / 2, False)]))
-    clock = clock[(clock > first) & (clock < last)]
-    setup, hold = [], []
-    for edge in clock:
-        before = data[data <= edge]
-        after = data[data > edge]
-        if before.size and after.size:
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    if not setup:
-        raise LaneError("no capture edge of the first CMOS 1:2 with data on both sides")
-    print(f"cmos_setup_ps = {min(setup) * 1e12:.1f}")
-    print(f"cmos_hold_ps = {min(hold) * 1e12:.1f}")
+    setup, hold = first_stage_timing(t, w, vdd, first, last)
+    print(f"cmos_setup_ps = {setup * 1e12:.1f}")
+    print(f"cmos_hold_ps = {hold * 1e12:.1f}")
 
     # eyes at the slicers' sampling instants, against the selected +-h1 and against
     # zero, both summers (R9, R10)
@@ -685,6 +727,78 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     return dict(eye_mv=min(f["eye"].height for f in summers.values()) * 1e3,
                 eye_ui=min(f["eye"].width for f in summers.values()),
                 instants=np.concatenate([f["instants"] for f in summers.values()]))
+
+
+def termination_code(cfg, folder):
+    """Every trim code of the termination at this corner, 1 mA differential test
+    current; the code nearest 100 ohm (the bench's stand-in for the calibration loop)."""
+    lines = ["* termination codes", f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    for code in range(32):
+        pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
+        lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
+        lines.append(f"I{code} pn{code} pp{code} 1m")
+    lines += [".options rshunt=1e9", ".control", "op"]
+    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
+    lines += [".endc", ".end", ""]
+    out = spice.run("\n".join(lines), folder, "term.sp")
+    values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", out, re.M)
+    ohms = {int(c): float(v) / 1e-3 for c, v in values}
+    if sorted(ohms) != list(range(32)):
+        raise LaneError(f"termination sweep read {len(ohms)} of 32 codes")
+    code = min(ohms, key=lambda c: abs(ohms[c] - 100.0))
+    return code, ohms[code], ohms[16]
+
+
+def pulse_response(cfg, codes, folder):
+    """Single one among zeros, aggressor quiet: cursors at the even summer."""
+    position = PULSE_POSITION
+    pattern = np.zeros(position + PULSE_AFTER, dtype=int)
+    pattern[position] = 1
+    quiet = np.zeros_like(pattern)
+    tstop = START + len(pattern) * UI
+    probes = ["v(sep)", "v(sen)", "v(cksp)", "v(cksn)"]
+    lines = front_deck(cfg, pattern, quiet, codes, 0.0, tstop)
+    start = operating_point(cfg, folder, "pulse", lines)
+    transient(cfg, folder, "pulse", lines, start, tstop, probes, "pulse.txt")
+    w = spice.read_wrdata(folder / "pulse.txt", probes)
+    t = w["time"]
+    v = diff(w, "v(sep)", "v(sen)")
+    sent = START + position * UI
+    before = (t > sent - 6 * UI + 0.3e-9) & (t < sent + 0.3e-9)
+    base = float(np.mean(v[before]))
+    window = (t > sent) & (t < sent + 3e-9)
+    peak = float(t[window][np.argmax(v[window])])
+    cursor = {k: (float(np.interp(peak + k * UI, t, v)) - base) / 2 for k in range(-1, 5)}
+    ck = diff(w, "v(cksp)", "v(cksn)")
+    falls = crossings(t, ck, rising=False)
+    falls = falls[falls > START]
+    if cursor[0] <= 0 or falls.size == 0:
+        raise LaneError(f"no pulse or no slicer clock at the even summer (h0 = {cursor[0]:.4f} V)")
+    # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
+    delay = float((falls[0] - CK_START - UI) % (2 * UI))
+    return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
+                edge=float(falls[0]))
+
+
+def choose_codes(cursor, term):
+    h1 = cursor[1]
+    thr = int(round(h1 / THR_LSB))
+    taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
+    return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
+                thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
+
+
+# aperture: one slicer under test behind the clock buffer, data steps swept against
+# its closing edge (design review P3)
+STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
+STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
+SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
+STEP_LEAD = 2             # clock periods before the first step
+COARSE_OFFSETS = np.arange(-15, 36, 5) * 1e-12
+FINE_STEPS = np.arange(-4, 5) * 1.3e-12
+APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
 
 
 def clock_phase(instant, clock_delay, aperture):
@@ -755,3 +869,48 @@ def run(cfg, codes, instant, aggressor_delay):
     print(f"cpu_lane_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
     return found
+
+
+def main():
+    """The lane on codes zero-forced from the front end's pulse at this corner. The
+    codes that the logic finds on the model (`benches/model.py --lane`) do not yet hold
+    every lane row (notes/lane-logic-codes.md), so this stays the lane of CI."""
+    cfg = settings()
+    cfg["aggressor_delay"] = 0.0
+    folder = cfg["folder"]
+    print(f"lane corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
+
+    # termination code at this corner
+    term, rdiff, raw = termination_code(cfg, folder)
+    print(f"term_code = {term}")
+    print(f"rdiff_ohm = {rdiff:.1f}")
+    print(f"rdiff_mid_ohm = {raw:.1f}")
+
+    # aggressor at its worst phase, from a channel-only run (design review L8)
+    channel = folder / "channel"
+    channel.mkdir(parents=True, exist_ok=True)
+    delay = params.aggressor_phase(cfg, channel)["delay"]
+
+    # pulse response with taps off and thresholds at zero, on the front end alone
+    zero = dict(term=term, boost=BOOST, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0,
+                thr_d=PARK_CODE, tap2=0, tap3=0, tap4=0)
+    pulse = pulse_response(dict(cfg, aggressor_delay=delay), zero, folder)
+    cur = pulse["cursor"]
+    print("pulse response at the even summer, from this corner's transistors:")
+    for k in range(-1, 5):
+        print(f"h{k}_mv = {cur[k] * 1e3:.2f}".replace("h-1", "hpre"))
+    codes = choose_codes(cur, term)
+    print("codes zero-forced by this bench from the pulse response:")
+    for name in ("term", "boost", "thr_ep", "thr_en", "thr_x", "tap2", "tap3", "tap4"):
+        print(f"  {name} {codes[name]}")
+
+    # the slicers sample at the summer's pulse peak
+    run(cfg, codes, pulse["latency"], delay)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, params.ParamsError, spice.SpiceError, ValueError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        sys.exit(1)
