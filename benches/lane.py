@@ -452,6 +452,9 @@ def aperture_deck(cfg, offsets, wrfile):
     # fails at fast.
     states = [f"v(lq{k}p)={{vcc}} v(lq{k}n)={{vcc-0.3}}" for k in range(len(loads))]
     lines.append(".nodeset v(qp)={vcc-0.3} v(qn)={vcc} " + " ".join(states))
+    # The buffer's termination centre and outputs too: at slow, gmin stepping otherwise
+    # meets a singular matrix at the termination resistor (notes/lane-aperture-slow.md).
+    lines.append(".nodeset v(xck.cm)={0.8*vcc} v(cksp)={vcc-1.05} v(cksn)={vcc-1.05}")
 
     tstop = CK_START + cycles * period
     # no rshunt here: with it this deck's operating point fails at typ

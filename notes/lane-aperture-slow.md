@@ -7,5 +7,8 @@ completed and the transient ran to its end. The project's ngspice wrapper takes 
 singular-matrix warning as a failure, so the bench stopped before the lane's own deck.
 The aperture deck itself did not change in this step.
 
-Cause: not found. Fix: open; a nodeset on the clock buffer's outputs, as the deck already
-gives the latches, is the first thing to try.
+Cause: the deck gave nodesets to the latches but none to the clock buffer, whose
+termination centre and outputs were left to gmin stepping; the same deck failed the same
+way on the zero-forced codes. Fix: nodesets on the buffer's termination centre (0.8 vcc,
+its divider) and on its outputs (vcc - 1.05 V). The slow deck then ran with no
+singular-matrix warning (dev run of the deck alone).
