@@ -31,11 +31,11 @@ START = 0.4e-9          # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 16          # codes and dividers settle before the compared bits
 COMPARED_BITS = 136       # at least 127 PRBS7 bits reach the demultiplexer outputs
-TAIL_BITS = 99            # latency of the HBT demultiplexer, then two 250 MHz words
-LANE_BITS = 258           # the whole run, lead-in included, in UI
-# The plan's budget is 240 UI. The tree's 250 MHz words need 258 at typ: a word holds the
-# bits that reached the summer 3 to 7 ns before its edge, the first bits after the idle
-# line are not valid, and the last word is read 2 ns after its edge.
+TAIL_BITS = 163           # latency of the HBT demultiplexer, then three 250 MHz words
+LANE_BITS = 322           # the whole run, lead-in included, in UI
+# The plan's budget is 240 UI. Two clean 250 MHz words need up to 279 UI at slow, since
+# the HBT dividers start in any state (notes/lane-cmos-words-span.md), and the static
+# tree's later capture drops the first word at typ, so the run holds one word more.
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63

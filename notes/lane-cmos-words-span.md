@@ -24,3 +24,9 @@ at this span, typ and fast compared two words (0 errors in 16 bits each). Cold p
 edges at 2.37 ns + 4k ns and slow at 3.10 ns + 4k ns, and each compared none: cold would
 need 263 UI and slow 279 UI. A divider reset that
 sets the start state would make the span the same at every corner, and would let it shrink.
+
+Later: with the static CMOS latches, whose ck1 chains delay capture by about 60 ps, the
+first word at typ still held bits from before the PRBS began and is dropped, so at 257 UI
+typ compared one word, too few. The run now takes 322 UI (one more 250 MHz word) at every
+corner. This costs about a quarter more CPU per corner and stays over the plan's 240 UI
+until the dividers get a reset.
