@@ -733,23 +733,10 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
 
 
 def termination_code(cfg, folder):
-    """Every trim code of the termination at this corner, 1 mA differential test
-    current; the code nearest 100 ohm (the bench's stand-in for the calibration loop)."""
-    lines = ["* termination codes", f".include {cfg['header']}", f".include {cfg['netlist']}",
-             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
-             "XBIAS iref vbn vtt vcc vdd 0 bias"]
-    for code in range(32):
-        pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
-        lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
-        lines.append(f"I{code} pn{code} pp{code} 1m")
-    lines += [".options rshunt=1e9", ".control", "op"]
-    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
-    lines += [".endc", ".end", ""]
-    out = spice.run("\n".join(lines), folder, "term.sp")
-    values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", out, re.M)
-    ohms = {int(c): float(v) / 1e-3 for c, v in values}
-    if sorted(ohms) != list(range(32)):
-        raise LaneError(f"termination sweep read {len(ohms)} of 32 codes")
+    """Every trim code of the termination at this corner; the code nearest 100 ohm
+    (the bench's stand-in for the calibration loop)."""
+    out = spice.run(params.termination_deck(cfg), folder, "term.sp")
+    ohms = params.read_termination(out)
     code = min(ohms, key=lambda c: abs(ohms[c] - 100.0))
     return code, ohms[code], ohms[16]
 
@@ -791,17 +778,6 @@ def choose_codes(cursor, term):
     taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
     return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
                 thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
-
-
-# aperture: one slicer under test behind the clock buffer, data steps swept against
-# its closing edge (design review P3)
-STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
-STEP_EDGE = 25e-12        # 0-100 %, about the summer output's edge
-SUMMER_LOAD = 160         # ohm per side, the summer's load: the source impedance
-STEP_LEAD = 2             # clock periods before the first step
-COARSE_OFFSETS = np.arange(-15, 36, 5) * 1e-12
-FINE_STEPS = np.arange(-4, 5) * 1.3e-12
-APERTURE_PROBES = ["v(dp)", "v(dn)", "v(cksp)", "v(cksn)", "v(qp)", "v(qn)"]
 
 
 def clock_phase(instant, clock_delay, aperture):
