@@ -101,11 +101,12 @@ def model_parameters(measured, shift, phase, rotation=ROTATION):
 
 
 def term_comparator(cfg, folder, measured, missing):
-    """term_cal's comparator where the cell exists; otherwise an ideal comparator at
-    100 ohm on the termination's own sweep, stated as such."""
-    if "term_cmp" in measured:
-        print("term_cmp_source: term_cal on transistors")
-        return measured, missing
+    """term_cal's comparator on transistors; the bench fails without it (design review
+    P2)."""
+    if "term_cmp" not in measured:
+        raise BenchError(f"no term_cal comparator: {missing.get('term_cmp', 'not measured')}")
+    print("term_cmp_source: term_cal on transistors")
+    return measured, missing
     sweep = params.termination(cfg, folder / "term_ideal")["sweep"]
     measured = dict(measured, term_cmp=[1 if sweep[c] > 100.0 else 0 for c in range(32)])
     reason = missing.pop("term_cmp")

@@ -751,8 +751,7 @@ def search(comparator):
 
 def term_comparator(cfg, folder):
     if not has_cell(cfg, "term_cal"):
-        raise ParamsError("term_cal is not in this netlist (cells/term_cal.spice is not "
-                          "built on this branch), so term_cmp cannot be measured")
+        raise ParamsError("term_cal is not in this netlist, so term_cmp cannot be measured")
     spice.run(term_cal_deck(cfg), folder, "term_cal.sp")
     return read_comparator(folder / "term_cal.txt", cfg["vdd"])
 

@@ -8,3 +8,7 @@ comparator at 100 ohm on the termination's own sweep at the corner (the rule tha
 logic's binary search then stops on), and prints that it did. The logic's code is then
 the code nearest above 100 ohm on transistors, but the comparator's own offset and
 ratio error are not in it. This stays open with the `term_cal` cell.
+
+Later: term_cal is built and is one of the model bench's cells, so term_cmp now comes from
+its sweep on transistors, and the bench fails when the cell is missing rather than falling
+back to the ideal comparator.
