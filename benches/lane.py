@@ -854,6 +854,7 @@ def main():
     """The lane on codes zero-forced from the front end's pulse at this corner. The
     codes that the logic finds on the model (`benches/model.py --lane`) do not yet hold
     every lane row (notes/lane-logic-codes.md), so this stays the lane of CI."""
+    started = time.process_time()
     cfg = settings()
     cfg["aggressor_delay"] = 0.0
     folder = cfg["folder"]
@@ -885,6 +886,12 @@ def main():
 
     # the slicers sample at the summer's pulse peak
     run(cfg, codes, pulse["latency"], delay)
+
+    # every CPU second of the bench, the termination, channel and pulse runs included
+    cpu = children_cpu() + time.process_time() - started
+    print(f"cpu_bench_s = {cpu:.1f}")
+    bits = START / UI + SETTLE_BITS + COMPARED_BITS + TAIL_BITS
+    print(f"cpu_bench_s_per_bit = {cpu / bits:.2f}")
 
 
 if __name__ == "__main__":
