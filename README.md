@@ -33,7 +33,17 @@ with its run. "Schematic" means the transistor netlists of `cells/` with estimat
 loads (no block is drawn yet); "model" means the real-number model with parameters
 measured on the schematic at the corner.
 
-RESULTS_TABLE
+| figure | result | limit | source |
+|---|---|---|---|
+| PRBS7 at 16 Gb/s, aggressor switching, eight HBT lines | 0 errors in 248 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit b94fee7 |
+| inner eye at slow, worse summer, at the sampling instant | 263.8 mVppd, 0.835 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
+| energy at typ, whole tree counted | 11.73 pJ/bit | at most 12 | schematic, same run |
+| termination after calibration | 96.8 to 106.7 ohm over the corners | 90 to 110 | schematic, same run |
+| CTLE boost at slow, committed code 4 | 8.03 dB | at least 6 | schematic, same run |
+| h1 loop slack | 44 to 52 ps over the corners | at least 10 (project) | schematic, same run |
+| PRBS31 after training | 0 errors in 1,000,696 bits at typ, slow and fast | 0, at least 10^6 bits | model, same run |
+| training from reset to frozen codes | 139.5 us at slow; no figure at typ, fast and cold | at most 400 | model, same run |
+| logic bench, reset test | 0 failed checks, 2 calibration failures reported; 0 unknown outputs | | logic, same run |
 
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
