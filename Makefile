@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic
+  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -121,6 +121,13 @@ latch:
 LANE_CORNERS ?= typ
 lane-logic:
 	signoff sim benches/lane_logic.toml lane --corner $(LANE_CORNERS) --out build/lane_logic
+
+# training trace on the logic bench's typical parameters; writes docs/plots/training_typ.png
+training-plot: model-bench
+	mkdir -p build/model/trace
+	$(PYTHON) model/run.py $(PARAMS) build/model/trace --prbs31-bits 0 --trace build/model/trace/codes.txt
+	$(PYTHON) model/plot_training.py build/model/trace/codes.txt docs/plots/training_typ.png \
+	  "korspec training on the model, logic bench parameters at typ (make training-plot)"
 
 clean:
 	rm -rf build

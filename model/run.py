@@ -35,6 +35,7 @@ def arguments():
     parser.add_argument("--train-windows", type=int, default=0,
                         help="LMS windows written to the TRAIN register (0: the register default)")
     parser.add_argument("--timeout", type=float, default=600)
+    parser.add_argument("--trace", type=Path, help="file for the codes at every change")
     return parser.parse_args()
 
 
@@ -51,6 +52,8 @@ def main():
     plusargs = [f"+params={options.params.resolve()}", "+victim=prbs7",
                 f"+noise_seed={options.noise_seed}", f"+prbs31_bits={options.prbs31_bits}",
                 f"+train_windows={options.train_windows}"]
+    if options.trace is not None:
+        plusargs.append(f"+code_trace={options.trace.resolve()}")
     if options.jitter_ps is not None and not options.eye:
         raise model.ModelError("--jitter-ps gives the margin, which needs --eye")
     if (options.eye_bits is None) != (options.eye_aggressor is None):

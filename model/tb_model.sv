@@ -65,6 +65,17 @@ module tb_model;
     return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
   endfunction
 
+  // code trace, on request
+  int trace = 0;
+  string trace_file;
+  initial if ($value$plusargs("code_trace=%s", trace_file)) trace = $fopen(trace_file, "w");
+
+  always @(term_code, thr_ep, thr_en, thr_x, tap2, tap3, tap4, mute)
+    if (trace != 0)
+      $fwrite(trace, "%.4f %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime / 1e6, term_code,
+              threshold(thr_ep), threshold(thr_en), threshold(thr_x), tap(tap2), tap(tap3),
+              tap(tap4), mute);
+
   initial begin
     realtime released, limit, frozen;
     longint bits, first;

@@ -61,7 +61,12 @@ carried CMOS branch does not align with line 0 at slow and cold, although its fi
 has set-up and hold to spare; the cause is open and listed. The CPU figure was taken with
 up to eight simulations sharing the eight cores.
 
+The eye plots are written by `benches/lane.py` in each lane run; these two are CI's run
+of commit b94fee7 at typ and slow.
+
 ![eyes at the typical corner](plots/eye_typ.png)
+
+![eyes at the slow corner](plots/eye_slow.png)
 
 ## Lane on the logic's codes
 
@@ -103,6 +108,12 @@ At cold the threshold sweep does not reach code -200 inside its window, so the p
 file is incomplete and the model does not run. At typ and fast the logic fails its line
 alignment at rotation 0 when the code settling is 4.6 ns or more, so training_time has no
 figure there; both are listed in `signoff/pending`.
+
+The training trace below comes from `make training-plot` (model, the logic bench's own
+parameters at typ): offset trim of the five slicers in the first 10 us, then LMS, with
+the error threshold alternating between trim + dLev + h1 and trim + dLev - h1.
+
+![training on the model](plots/training_typ.png)
 
 The logic bench (CI's run) closes calibration and LMS around the model in its own cases:
 0 failed checks, 2 calibration failures reported where offsets were beyond the DAC's

@@ -37,7 +37,7 @@ in the closing record of its branch; CI's own runs are named as such.
 | L12 loads and accounting | lane deck | fixed: wire estimates at every level, the logic's input load on q0..q7 and ck250, the reference current counted; the clock bench does not yet load the buffer as the slice does |
 | L13 pulse by least squares | `korspec/fit.py`; the lane prints residual ISI from h-1 to h8 | printed: at typ the taps from the single pulse leave +6, +11 and +12 mV at h2 to h4 (re-analysed dev run); the codes from the logic on the model wait for the join |
 | P1 committed boost | `ctle` bench at the committed code 4 | met at slow: boost 8.03 dB (earlier dev run); the model sweep that chooses the code is not run |
-| P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`) | met on the schematic in dev runs: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it |
+| P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`); the model bench drives `term_cmp` from `term_cal`'s sweep | met on the schematic in CI's run of commit b94fee7: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it. The model's comparator from `term_cal` stopped at code 15 at typ (dev run after that commit) |
 | P3 no borrowed figures | tree window committed; aperture measured in the lane script | fixed |
 | P4 CI budget | CPU minutes of each CI run | open: the tree bench (40 to 52 CPU minutes per corner) and the latch bench (4 to 6 per sample) run outside CI; their rows stay pending |
 | P5 bare dummy front | lane energy | fixed: the dummy on summer O is a bare `slicer_front` |
