@@ -448,7 +448,13 @@ def threshold_codes():
     return sorted(set(range(-20, 21)) | set(outer) | {-c for c in outer})
 
 
-def threshold_deck(cfg, codes, common, slope=1.85e-3, points=(-0.06, -0.03, 0.0, 0.03, 0.06)):
+# The step runs from 1.72 mV per code at fast to about 2.3 at cold, so the window around
+# the expected threshold must reach 90 mV at the full-scale codes.
+THRESHOLD_SLOPE = 2.1e-3
+THRESHOLD_POINTS = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
+
+
+def threshold_deck(cfg, codes, common, slope=THRESHOLD_SLOPE, points=THRESHOLD_POINTS):
     """One slicer front in a nested DC sweep: the outer sweep steps an index through
     CODES (the code pins decoded from it), the inner sweeps the input around
     SLOPE x code."""
@@ -895,7 +901,8 @@ def measure(cfg, clock):
     def threshold():
         codes = threshold_codes()
         spice.run(threshold_deck(cfg, codes, common), folder / "threshold", "threshold.sp")
-        curve = read_thresholds(folder / "threshold" / "thresholds.txt", codes, 5)
+        curve = read_thresholds(folder / "threshold" / "thresholds.txt", codes,
+                                len(THRESHOLD_POINTS))
         measured["threshold"] = curve
         figure("threshold_mv_per_code", (curve[20] - curve[-20]) / 40 * 1e3, 4)
         figure("threshold_mv_200", curve[200] * 1e3)

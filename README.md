@@ -41,7 +41,7 @@ measured on the schematic at the corner.
 | termination after calibration | 96.8 to 106.7 ohm over the corners | 90 to 110 | schematic, same run |
 | CTLE boost at slow, committed code 4 | 8.03 dB | at least 6 | schematic, same run |
 | h1 loop slack | 44 to 52 ps over the corners | at least 10 (project) | schematic, same run |
-| PRBS31 after training | 0 errors in 1,000,696 bits at typ, slow and fast | 0, at least 10^6 bits | model, same run |
+| PRBS31 after training | 0 errors in 1,000,696 bits at typ, slow and fast; cold the same in a dev run on the final commit | 0, at least 10^6 bits | model, same run |
 | training from reset to frozen codes | 139.5 us at slow; no figure at typ, fast and cold | at most 400 | model, same run |
 | logic bench, reset test | 0 failed checks, 2 calibration failures reported; 0 unknown outputs | | logic, same run |
 

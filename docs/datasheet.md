@@ -104,8 +104,12 @@ runs PRBS31.
 
 The error counts and the margin are model estimates, for the front end's measured noise
 and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate below about 1e-6.
-At cold the threshold sweep does not reach code -200 inside its window, so the parameter
-file is incomplete and the model does not run. At typ and fast the logic fails its line
+In CI's run of b94fee7 the threshold sweep did not reach code -200 at cold, so the model
+did not run there. With the sweep's window widened (notes/params-threshold-window-cold.md),
+a dev run of the model bench at every corner on the final commit gave, at cold, 0 errors
+in 1,000,696 PRBS31 bits, an eye of 447.4 mVppd and 0.905 UI with the DFE on (356.9
+without) and a margin of 0.766 UI; typ was unchanged and fast read 445.5 mVppd. At typ,
+fast and cold the logic fails its line
 alignment at rotation 0 when the code settling is 4.6 ns or more, so training_time has no
 figure there; both are listed in `signoff/pending`.
 

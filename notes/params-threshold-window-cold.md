@@ -9,5 +9,8 @@ slicer front's output at code -200 was still +9.8 mV at -430 mV input and rose 1
 Cause: the sweep looks for each code's threshold within 60 mV of 1.85 mV times the code,
 which holds at typ but not at the ends of the error slicer's range at cold.
 
-Fix: open. A window that scales with the corner's own step (for example from a first pass
-at codes -20 and 20), or a wider one, would find it.
+Fix: the window is centred on 2.1 mV per code and reaches 90 mV either side (seven points,
+30 mV apart as before), which covers 1.72 mV per code at fast and 2.3 at cold. In a dev run
+of the model bench at all four corners the sweep then found every code, 2.27 mV per code
+at cold (+-459.2 mV at +-200), and the model ran PRBS31 with 0 errors in 1,000,696 bits at
+every corner. The sweep costs 7/5 of its old CPU.
