@@ -27,20 +27,11 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="deck.sp", timeout=3600, kit=True):
-    """Write DECK (text) into FOLDER and run ngspice in batch mode there.
-
-    Returns ngspice's output. Raises SpiceError when ngspice fails, times out
-    or reports an error, so that a failed simulation is never read as a pass.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if kit:
-        (folder / ".spiceinit").write_text(spiceinit_text())
-    (folder / name).write_text(deck)
+def _ngspice(command, folder, name, timeout):
+    """Run COMMAND in FOLDER, keep its log beside the deck, and fail on any error line."""
     try:
-        proc = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
+        proc = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"ngspice timed out after {timeout} s on {folder / name}") from exc
     out = proc.stdout + proc.stderr
@@ -52,6 +43,20 @@ def run(deck, folder, name="deck.sp", timeout=3600, kit=True):
         tail = "\n".join((bad or out.splitlines())[-15:])
         raise SpiceError(f"ngspice failed in {folder / name} (exit {proc.returncode}):\n{tail}")
     return out
+
+
+def run(deck, folder, name="deck.sp", timeout=3600, kit=True):
+    """Write DECK (text) into FOLDER and run ngspice in batch mode there.
+
+    Returns ngspice's output. Raises SpiceError when ngspice fails, times out
+    or reports an error, so that a failed simulation is never read as a pass.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if kit:
+        (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / name).write_text(deck)
+    return _ngspice(["ngspice", "-b", name], folder, name, timeout)
 
 
 def figures(text):
@@ -96,19 +101,7 @@ def run_batch(folder, name, rawfile, timeout=3600):
     file instead of holding them. Raises SpiceError as run() does.
     """
     folder = Path(folder)
-    try:
-        proc = subprocess.run(["ngspice", "-b", "-r", str(rawfile), name], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"ngspice timed out after {timeout} s on {folder / name}") from exc
-    out = proc.stdout + proc.stderr
-    (folder / (name + ".log")).write_text(out)
-    bad = [l for l in out.splitlines()
-           if re.search(r"\b(error|fatal|singular matrix|timestep too small|aborted)\b", l, re.I)
-           and "no error" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        tail = "\n".join((bad or out.splitlines())[-15:])
-        raise SpiceError(f"ngspice failed in {folder / name} (exit {proc.returncode}):\n{tail}")
+    out = _ngspice(["ngspice", "-b", "-r", str(rawfile), name], folder, name, timeout)
     if not Path(rawfile).is_file():
         raise SpiceError(f"ngspice wrote no waveforms to {rawfile}")
     return out
