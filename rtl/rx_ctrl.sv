@@ -140,7 +140,7 @@ module rx_ctrl #(
 
   rx_seq seq (
     .ck250, .reset_n(reset_q_n), .tick, .restart, .checker_only, .freeze,
-    .termcal_done, .offcal_done, .word_errors, .window_done, .train_windows,
+    .termcal_done, .offcal_done, .stale, .word_errors, .window_done, .train_windows,
     .termcal_run, .offcal_run, .lms_run, .clear, .aligned, .rotation, .pattern31,
     .step, .done, .align_fail, .timed_out
   );

@@ -3,7 +3,9 @@
 // After reset (or a restart) we run termination calibration, the offset
 // calibration of the five slicers, line alignment and LMS training, then
 // freeze the codes. Alignment tries the eight rotations of the HBT lines, each
-// with PRBS7 and then PRBS31, until the checker sees a clean run. Every step has
+// with PRBS7 and then PRBS31, until the checker sees a clean run. A trial waits
+// out the words that a code write leaves stale, since the last trims and the
+// unmute reach the pins just as alignment starts. Every step has
 // its own time-out; a step that fails or times out sets its bit and the sequence
 // goes on, except that training needs aligned lines, so a failed alignment ends
 // the sequence.
@@ -16,6 +18,7 @@ module rx_seq (
   input  logic        freeze,
   input  logic        termcal_done,
   input  logic        offcal_done,
+  input  logic        stale,
   input  logic [7:0]  word_errors,
   input  logic        window_done,
   input  logic [11:0] train_windows,
@@ -116,12 +119,15 @@ module rx_seq (
               state        <= ALIGN;
             end
 
-          // flush, then count the checker's flags at this rotation and pattern
+          // wait out stale words, flush, then count the checker's flags
           ALIGN:
             if (expired) begin
               timed_out[2] <= 1'b1;
               align_fail   <= 1'b1;
               state        <= FROZEN;
+            end else if (stale) begin
+              align_words  <= '0;
+              align_errors <= '0;
             end else if (align_words < FLUSH_WORDS) begin
               align_words <= align_words + 5'd1;
             end else if (align_words < FLUSH_WORDS + COUNT_WORDS) begin

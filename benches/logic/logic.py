@@ -35,6 +35,7 @@ CASE_LIST = {
     # PRBS31 from the start: alignment finds the pattern as well as the rotation
     "prbs31": dict(victim="prbs31"),
     "tap_beyond": dict(must=["clamp_tap2"], clamped=[2]),
+    "slow_settle": dict(),
 }
 
 

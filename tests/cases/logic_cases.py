@@ -39,6 +39,9 @@ CASES = {
     "code_write": dict(latency=40000),
     # the bench sends PRBS31 from the start
     "prbs31": dict(rotation=1),
+    # code settling as slow as the summer's at fast, lines at rotation 0: the first
+    # alignment trial follows the offset trim's last writes
+    "slow_settle": dict(settle=6300, rotation=0),
     # h2 beyond the tap's 63 mV: tap 2 must stop at its clamp and report it
     "tap_beyond": dict(cursors={-2: 0, -1: 20, 0: 250, 1: 15, 2: 80, 3: 4, 4: 3, 5: 0}, rotation=2),
 }

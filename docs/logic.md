@@ -166,8 +166,10 @@ registers keep h1, dLev and the taps, so leaving bypass restores them.
 
 The checker predicts each symbol from the received ones before it (PRBS7:
 s[n] = s[n-6] xor s[n-7]; PRBS31: s[n] = s[n-28] xor s[n-31]), so it needs no seed, and
-one symbol error shows as three flags. For each rotation and pattern, alignment flushes
-8 words and counts flags over 16 words (2048 symbols); 48 flags or fewer is a clean run.
+one symbol error shows as three flags. For each rotation and pattern, alignment waits out
+the stale words of the last code write (the offset trim's last writes and the unmute reach
+the pins as alignment starts), flushes 8 words and counts flags over 16 words (2048
+symbols); 48 flags or fewer is a clean run.
 The pattern found is kept in STATUS.pattern31, and the checker uses it from then on; a
 host that changes the transmitter's pattern restarts in checker-only mode to align again.
 The checker locks after five clean words in a row and unlocks on a word with more than 8
@@ -282,6 +284,7 @@ post-cursor's sign).
 | code_write | path latency 40 ns; the host writes TAP3 = -30 and H1 = -20 during training | the loops recover (S4) |
 | prbs31 | the transmitter sends PRBS31 from the start | alignment finds the pattern |
 | tap_beyond | h2 80 mV, past the tap's 63 mV | tap 2 stops at +63 and clamp_tap2 is reported; the rest trains |
+| slow_settle | code settling 6.3 ns (the summer's at fast), rotation 0 | the first alignment trial, right after the unmute, still finds the lines |
 
 The planted fault `tests/faults/lms_tap_sign.patch` inverts the LMS update of tap 3. On a
 patched copy the bench printed `failures = 20` and `tap_sign_errors = 8`: tap 3 ran to
