@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot
+  model-prbs31 model-eye budget boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -73,6 +73,10 @@ JITTER_PS ?= 0.5
 
 model-eye: model-bench
 	$(PYTHON) model/run.py $(PARAMS) build/model/eye --prbs31-bits 0 --eye --jitter-ps $(JITTER_PS)
+
+# worst-case vertical margin budget at the sampling phase
+budget:
+	$(PYTHON) model/budget.py $(PARAMS) --jitter-ps $(JITTER_PS)
 
 # model eye at every boost code, slow and typ (P1); outside CI, some CPU hours a corner
 boost-sweep: setup

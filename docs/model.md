@@ -252,3 +252,28 @@ summer and two comparisons. On the logic bench's parameters, a training run stre
 385 us by the `TRAIN` register (`model/run.py --train-windows 1700`), followed by 10^6
 PRBS31 bits, took 3.3 CPU seconds in Verilator 5.046 on the shared machine, against the
 plan's 3 CPU minutes; the build takes about 25 s more.
+
+## Margin budget
+
+`model/budget.py` (`make budget PARAMS=file`) reads a parameter file and sums, at the
+sampling phase, what closes each summer's eye at its worst case. The channel's loss shows
+as the main cursor that is left at the summer and the ISI around it. We count as ISI the
+pre-cursors, the lags past h4, half a tap step on each tail tap and half a threshold step
+on h1's speculation. Crosstalk is the aggressor pulse's peak distortion. The offset is the
+specification's 6 mV residual after trim plus half a threshold step. Noise and random
+jitter are taken at 1e-12 (7.03 times their rms), the jitter through the sum of the
+cursors' slopes at the phase. What is left of the main cursor is the margin per side.
+
+On the parameters that CI's model bench measured at each corner on the schematic (run of
+commit 2d1a8b7), with 0.5 ps rms of assumed jitter, the budget reads (mV per side, worse
+summer):
+
+| corner | h0 | ISI | crosstalk | offset | noise | jitter | margin |
+|---|---|---|---|---|---|---|---|
+| typ | 254.6 | 38.7 | 18.2 | 7.0 | 9.7 | 24.2 | 156.8 |
+| slow | 237.2 | 37.6 | 18.1 | 7.0 | 9.9 | 24.8 | 139.7 |
+| fast | 269.2 | 39.4 | 20.2 | 7.0 | 9.3 | 18.4 | 174.9 |
+| cold | 274.5 | 41.5 | 20.2 | 7.1 | 9.4 | 25.0 | 171.3 |
+
+Every term is a worst case added to the others, so the budget sits below the model's eye
+(at slow 2 x 139.7 mVppd against the noiseless 386.7 with the DFE on).
