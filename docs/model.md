@@ -276,4 +276,4 @@ summer):
 | cold | 274.5 | 41.5 | 20.2 | 7.1 | 9.4 | 25.0 | 171.3 |
 
 Every term is a worst case added to the others, so the budget sits below the model's eye
-(at slow 2 x 139.7 mVppd against the noiseless 386.7 with the DFE on).
+(at slow 279.4 mVppd against the noiseless model eye of 378.3 mVppd with the DFE on, worse summer, in the same run).
