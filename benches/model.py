@@ -207,6 +207,7 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     shift = peak_instant(measured["pulse_even"]) - PHASES // 2
     print(f"main_cursor_sixteenths = {shift + PHASES // 2}")
     clock.lap("parameters")
+    print(f"cpu_s_parameter_part = {sum(clock.parts.values()):.1f}")
 
     binary = build(folder / "verilator")
     clock.lap("build")

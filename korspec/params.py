@@ -34,8 +34,11 @@ CHANNEL_SETTLE = 24
 CHANNEL_PHASES = 32
 
 # front-end run
-FRONT_BITS = 240
-FRONT_SETTLE = 24         # AC coupling and bias settle before the fitted symbols
+FRONT_BITS = 120
+FRONT_SETTLE = 12         # AC coupling and bias settle before the fitted symbols
+FRONT_TMAX = 2e-12        # convergence study against 1 ps (notes)
+FRONT_START = 0.4e-9
+CLOCK_START = FRONT_START - 0.3e-9     # 2.4 clock periods ahead of the data
 PHASES = 16
 PRE, POST = 1, 10
 AGGRESSOR_LAGS = (-4, 8)
@@ -44,6 +47,9 @@ BOOST = 4                 # committed CTLE boost code
 # summer tail taps
 TAP_CODES = (-63, -32, -31, -8, -1, 0, 1, 8, 31, 32, 63)
 TAP_SETTLE = 0.01         # settled within 1 % of the step
+# Away from typ every point of the tap sweep restarts from gmin stepping, so it takes
+# the four input states only.
+TAP_STEPS = 1
 # summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
 PATH_LATENCY = 5e-9
 
@@ -90,12 +96,25 @@ def sign_magnitude(code, width):
     return bits_of(abs(code), width) + [1 if code < 0 else 0]
 
 
+def bench_source(element, plus, minus, points):
+    """A breakpoint-free bench source, `B... V = pwl(time, ...)`. A PWL V source puts a
+    breakpoint at every corner of its wave, and the simulator steps down to each."""
+    pairs = [f"{t:.6e}, {v:.6g}" for t, v in points]
+    rows = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return f"{element} {plus} {minus} V = pwl(time, " + ",\n+ ".join(rows) + ")"
+
+
+def differential(name, node_p, node_n, points):
+    """A bench source pair, the negative side mirrored."""
+    negative = np.column_stack([points[:, 0], -points[:, 1]])
+    return (bench_source(f"B{name}p", node_p, "0", points) + "\n"
+            + bench_source(f"B{name}n", node_n, "0", negative))
+
+
 def transmitter(name, node_p, node_n, pattern, start):
     """EMF pair of one bench transmitter, each side starting at its mid level."""
     points = pwl.nrz(pattern, UI, EDGE, SWING, -SWING, start=start, initial=0.0)
-    negative = np.column_stack([points[:, 0], -points[:, 1]])
-    return (pwl.source_line(f"V{name}p", node_p, "0", points) + "\n"
-            + pwl.source_line(f"V{name}n", node_n, "0", negative))
+    return differential(name, node_p, node_n, points)
 
 
 def crossing(x, y):
@@ -117,7 +136,7 @@ def crossing(x, y):
 # aggressor phase (design review L8)
 
 def phase_fits(t, v, victim, aggressor, offsets, settle, pre=PRE, post=POST,
-               aggressor_lags=AGGRESSOR_LAGS, shifts=None):
+               aggressor_lags=AGGRESSOR_LAGS, shifts=None, start=START):
     """Least-squares pulses of V sampled at START + n UI + OFFSET, one fit per offset.
 
     Symbol n is the victim's and the aggressor's bit n (both transmitters start at
@@ -133,7 +152,7 @@ def phase_fits(t, v, victim, aggressor, offsets, settle, pre=PRE, post=POST,
     shifts = [0] * len(offsets) if shifts is None else shifts
     for offset, shift in zip(offsets, shifts):
         index = np.arange(settle, victim.size)
-        instants = START + index * UI + offset
+        instants = start + index * UI + offset
         inside = instants <= t[-1]
         if inside.sum() < victim.size // 2:
             raise ParamsError(f"the run ends before half of the symbols at offset "
@@ -211,7 +230,7 @@ def aggressor_phase(cfg, folder):
     return result
 
 
-def bulk_delay(t, v, victim, search=(0.0, 3e-9)):
+def bulk_delay(t, v, victim, search=(0.0, 3e-9), start=START):
     """Whole-UI delay from the transmitter to where the victim's pulse peaks:
     the lag of the largest cursor when the samples are taken at the bit boundary."""
     offsets = np.arange(int(search[0] / UI), int(search[1] / UI)) * UI
@@ -219,8 +238,11 @@ def bulk_delay(t, v, victim, search=(0.0, 3e-9)):
     a = 2.0 * victim - 1.0
     score = []
     for offset in offsets:
-        instants = START + index * UI + offset
+        instants = start + index * UI + offset
         keep = instants <= t[-1]
+        if not keep.any():
+            score.append(0.0)
+            continue
         y = np.interp(instants[keep], t, v)
         score.append(abs(np.mean(y * a[index[keep]])))
     if not score or max(score) == 0:
@@ -231,26 +253,26 @@ def bulk_delay(t, v, victim, search=(0.0, 3e-9)):
 # ---------------------------------------------------------------------------
 # termination code (calibration rule of the logic, on a sweep of every code)
 
-def termination_deck(cfg):
+def termination_deck(cfg, codes=range(32)):
     lines = ["* termination against code, 1 mA differential test current",
              f".include {cfg['header']}", f".include {cfg['netlist']}",
              "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias"]
-    for code in range(32):
+    for code in codes:
         pins = " ".join("vdd" if bit else "0" for bit in bits_of(code, 5))
         lines.append(f"XT{code} pp{code} pn{code} vtt {pins} vcc vdd 0 term")
         lines.append(f"I{code} pn{code} pp{code} 1m")
     lines += [".options rshunt=1e9", ".control", "op"]
-    lines += [f"print v(pp{code})-v(pn{code})" for code in range(32)]
+    lines += [f"print v(pp{code})-v(pn{code})" for code in codes]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_termination(text):
+def read_termination(text, codes=range(32)):
     values = re.findall(r"^v\(pp(\d+)\)-v\(pn\d+\)\s*=\s*([-+\d.eE]+)", text, re.M)
     ohms = {int(c): float(v) / 1e-3 for c, v in values}
-    if sorted(ohms) != list(range(32)):
-        raise ParamsError(f"termination sweep read {len(ohms)} of 32 codes")
+    if sorted(ohms) != sorted(codes):
+        raise ParamsError(f"termination sweep read {len(ohms)} of {len(codes)} codes")
     return ohms
 
 
@@ -268,8 +290,11 @@ def calibrated_code(ohms, target=100.0):
     return code
 
 
-def termination(cfg, folder):
-    ohms = read_termination(spice.run(termination_deck(cfg), folder, "term.sp"))
+def termination(cfg, folder, codes=range(32)):
+    """Termination at CODES; with every code, also where the logic's search stops."""
+    ohms = read_termination(spice.run(termination_deck(cfg, codes), folder, "term.sp"), codes)
+    if len(ohms) < 32:
+        return dict(sweep=ohms)
     code = calibrated_code(ohms)
     return dict(code=code, ohms=ohms[code], sweep=ohms)
 
@@ -289,21 +314,24 @@ def slicer_row(name, inp, inn, ckp, ckn, code_prefix):
             f"C{name}n {name}_qn 0 10f"]
 
 
-def front_deck(cfg, victim, aggressor, delay, term, tstop, tmax):
+def front_circuit(cfg, victim, aggressor, delay, term, tstop):
+    """The front end's deck without its analysis: transmitters, channel, pads, the
+    slice's front end and both summers with their slicers."""
     vdd = cfg["vdd"]
     lines = ["* front end: transmitters, channel, pads, termination, CTLE, summers, slicer rows",
              f".include {cfg['header']}", f".include {cfg['netlist']}", f".include {CHANNEL}",
-             transmitter("tx", "tx_p", "tx_n", victim, START),
-             transmitter("ag", "ag_p", "ag_n", aggressor, START + delay),
+             transmitter("tx", "tx_s", "tx_n", victim, FRONT_START),
+             "* ac input of the noise run",
+             "Vtxac tx_p tx_s dc 0 ac 1",
+             transmitter("ag", "ag_p", "ag_n", aggressor, FRONT_START + delay),
              "Xtx tx_p tx_n ag_p ag_n ch_tp ch_tn ch_ap ch_an 0 txside",
              "Xch ch_tp ch_tn ch_ap ch_an padp padn agr_p agr_n 0 channel",
              "Xag agr_p agr_n 0 farterm"]
 
     # CK8 as the lane feeds it
     cycles = int(tstop / (2 * UI)) + 2
-    clock = pwl.nrz([1, 0] * cycles, UI, EDGE, SWING, -SWING, start=0.2e-9, initial=0.0)
-    lines += [pwl.source_line("Vckp", "ck_ep", "0", clock),
-              pwl.source_line("Vckn", "ck_en", "0", np.column_stack([clock[:, 0], -clock[:, 1]])),
+    clock = pwl.nrz([1, 0] * cycles, UI, EDGE, SWING, -SWING, start=CLOCK_START, initial=0.0)
+    lines += [differential("ck", "ck_ep", "ck_en", clock),
               "Rckp ck_ep ck_op 50", "Rckn ck_en ck_on 50",
               "Cckp ck_op ck8p 10p", "Cckn ck_on ck8n 10p"]
 
@@ -343,19 +371,57 @@ def front_deck(cfg, victim, aggressor, delay, term, tstop, tmax):
                   f"XSOD sop son SOD_p SOD_n {pins} vbn vcc vdd 0 slicer_front"]
     else:
         lines += slicer_row("SOD", "sop", "son", "cksn", "cksp", "thr_park")
-
-    probes = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(padp)", "v(padn)"]
-    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
-              "gminfactor=100",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(probes),
-              f"tran 1p {tstop:.4e} 0 {tmax:.3e}",
-              "wrdata front.txt " + " ".join(probes),
-              ".endc", ".end", ""]
-    return "\n".join(lines), probes
+    lines.append(OPTIONS)
+    return lines
 
 
-def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=2e-12):
+# rshunt: the summers' DAC gate nodes stall the operating point without it; gminfactor:
+# gmin stepping in steps of 100 over the fold that the latches' self-heating makes at slow
+OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+           "gminfactor=100")
+FRONT_PROBES = ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
+
+
+def read_operating_point(path):
+    """Node voltages that `print all` wrote; device-internal, branch and device
+    parameter names are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"the operating point wrote no {path.name}")
+    values = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*([^\s=]+)\s*=\s*([-+\d.eE]+)\s*$", line)
+        if m and not any(c in m.group(1) for c in "#:(@["):
+            values[m.group(1)] = float(m.group(2))
+    if len(values) < 20:
+        raise ParamsError(f"{path.name} holds {len(values)} node voltages")
+    return values
+
+
+def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=()):
+    """The operating point under the default solver, then the transient under KLU from
+    it, held by .ic lines: KLU's own operating point fails at slow (tool notes). Nodes
+    whose names start with FREE are not held. Only PROBES are saved. AT_REST holds
+    control lines for the operating point's run after the point (KLU breaks .noise);
+    that run's output is returned."""
+    op = lines + [".control", "op", f"print all > {name}_op.txt", *at_rest, ".endc", ".end", ""]
+    out = spice.run("\n".join(op), folder, f"{name}_op.sp")
+    start = read_operating_point(Path(folder) / f"{name}_op.txt")
+    ic = [f".ic v({node})={value:.9g}" for node, value in start.items()
+          if not node.startswith(tuple(free))]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               "save " + " ".join(probes), "option klu", tran,
+               f"wrdata {wrfile} " + " ".join(probes), ".endc", ".end", ""]
+    spice.run("\n".join(lines + ic + control), folder, f"{name}.sp")
+    return out
+
+
+# Transmitters, channel and the clock's source network stay free in the held initial
+# point, which is slow at slow with them held (notes/params-held-start.md).
+BENCH_NODES = ("xtx.", "xch.", "xag.", "tx_", "ag_", "agr_", "ch_", "ck_")
+
+
+def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=FRONT_TMAX):
     """PRBS7 through the front end with the aggressor DELAY late; pulses fitted at
     PHASES instants a UI over one UI around the pulse's peak, at both summers.
 
@@ -364,28 +430,38 @@ def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=2e-12):
     n + S // 16, so every fit's lags are moved to count from that symbol."""
     victim = prbs.prbs7(bits, seed=PRBS_SEED)
     aggressor = prbs.prbs(AGGRESSOR_ORDER, bits, seed=AGGRESSOR_SEED)
-    tstop = START + bits * UI
-    text, probes = front_deck(cfg, victim, aggressor, delay, term, tstop, tmax)
-    spice.run(text, folder, "front.sp")
-    w = spice.read_wrdata(folder / "front.txt", probes)
-    return fit_front(w, victim, aggressor)
+    tstop = FRONT_START + bits * UI
+    lines = front_circuit(cfg, victim, aggressor, delay, term, tstop)
+    low, high = NOISE_BAND
+    at_rest = [f"noise v(sep,sen) vtxac dec 20 {low:.3e} {high:.3e}", "setplot noise2",
+               "print onoise_total"]
+    out = held_transient(lines, folder, "front", FRONT_PROBES,
+                         f"tran 1p {tstop:.4e} 0 {tmax:.3e}", "front.txt", at_rest,
+                         BENCH_NODES)
+    w = spice.read_wrdata(Path(folder) / "front.txt", FRONT_PROBES)
+    result = fit_front(w, victim, aggressor)
+    result["at_rest"] = out
+    return result
 
 
 def fit_front(w, victim, aggressor):
     t = w["time"]
     summers = {"even": w["v(sep)"] - w["v(sen)"], "odd": w["v(sop)"] - w["v(son)"]}
-    settled = t > START + FRONT_SETTLE * UI
+    settled = t > FRONT_START + FRONT_SETTLE * UI
+    if settled.sum() < 2:
+        raise ParamsError("the front-end run ends before its settling time")
     common = {name: float(np.mean((w[f"v(s{name[0]}p)"] + w[f"v(s{name[0]}n)"])[settled] / 2))
               for name in summers}
 
-    first = int(round(bulk_delay(t, summers["even"], victim) / (UI / PHASES)))
+    first = int(round(bulk_delay(t, summers["even"], victim, start=FRONT_START)
+                      / (UI / PHASES)))
     sixteenths = first + np.arange(PHASES)
     offsets = sixteenths * UI / PHASES
     shifts = [int(s // PHASES) - first // PHASES for s in sixteenths]
     result = dict(first=first, common=common, summers={})
     for name, v in summers.items():
         result["summers"][name] = phase_fits(t, v, victim, aggressor, offsets, FRONT_SETTLE,
-                                             shifts=shifts)
+                                             shifts=shifts, start=FRONT_START)
     return result
 
 
@@ -406,31 +482,16 @@ def model_tables(first, fits):
     return victim, crosstalk
 
 
+# .noise of the front end at rest, at summer E, in the front-end run's operating point
 NOISE_BAND = (1e7, 4e10)
 
 
-def noise_deck(cfg, term):
-    """The front end's deck at rest, for .noise at summer E: transmitters at their mid
-    level, clock held at its common mode."""
-    quiet = np.zeros(8, dtype=int)
-    text, _ = front_deck(cfg, quiet, quiet, 0.0, term, START + 8 * UI, 2e-12)
-    body = text[:text.index(".options")]
-    body = re.sub(r"^(V(?:txp|txn|agp|agn|ckp|ckn)) (\S+) 0 PWL\((?:.|\n\+)*?\)$",
-                  r"\1 \2 0 dc 0", body, flags=re.M)
-    body = body.replace("Vtxp tx_p 0 dc 0", "Vtxp tx_p 0 dc 0 ac 1")
-    if body.count(" dc 0") < 6 or "PWL" in body:
-        raise ParamsError("the noise deck still holds a transient source")
-    low, high = NOISE_BAND
-    return body + "\n".join([
-        ".options rshunt=1e9 gminfactor=100", ".control",
-        f"noise v(sep,sen) vtxp dec 20 {low:.3e} {high:.3e}",
-        "setplot noise2", "print onoise_total", ".endc", ".end", ""])
-
-
-def front_noise(cfg, folder, term):
-    found = spice.figures(spice.run(noise_deck(cfg, term), folder, "noise.sp"))
+def read_noise(text):
+    found = spice.figures(text)
     if "onoise_total" not in found:
         raise ParamsError("the .noise run printed no onoise_total")
+    if not 0 < found["onoise_total"] < 1:
+        raise ParamsError(f"the front end's noise reads {found['onoise_total']:g} V rms")
     return found["onoise_total"]
 
 
@@ -448,16 +509,19 @@ def threshold_codes():
     return sorted(set(range(-20, 21)) | set(outer) | {-c for c in outer})
 
 
-# The step runs from 1.72 mV per code at fast to about 2.3 at cold, so the window around
-# the expected threshold must reach 90 mV at the full-scale codes.
+# The step runs from 1.72 mV per code at fast to about 2.3 at cold, so the first pass
+# looks within 90 mV of 2.1 mV per code at a few codes; the second brackets every code
+# 30 mV wide around the first pass's curve, which is as fine as the first pass's grid.
 THRESHOLD_SLOPE = 2.1e-3
 THRESHOLD_POINTS = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
+THRESHOLD_COARSE = (-200, -128, -64, 0, 64, 128, 200)
+THRESHOLD_BRACKET = (-0.015, 0.015)
 
 
-def threshold_deck(cfg, codes, common, slope=THRESHOLD_SLOPE, points=THRESHOLD_POINTS):
+def threshold_deck(cfg, codes, common, centres, points):
     """One slicer front in a nested DC sweep: the outer sweep steps an index through
-    CODES (the code pins decoded from it), the inner sweeps the input around
-    SLOPE x code."""
+    CODES (the code pins decoded from it), the inner sweeps the input by POINTS around
+    each code's CENTRES (volts)."""
     lines = ["* slicer front: threshold against code",
              f".include {cfg['header']}", f".include {cfg['netlist']}",
              "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
@@ -465,17 +529,19 @@ def threshold_deck(cfg, codes, common, slope=THRESHOLD_SLOPE, points=THRESHOLD_P
              "* code pins from the swept index: magnitude bits, then the sign",
              "Vindex index 0 dc 0"]
     # Many switches flip at a code step, and most steps then restart from gmin
-    # stepping; a ramp between codes over fractional index steps cost more still.
+    # stepping; at slow, fast and cold every point does, so the points are few.
     index = ", ".join(f"{k}, {c}" for k, c in enumerate(codes))
     lines.append(f"Bcode code 0 V = pwl(v(index), {index})")
+    centre = ", ".join(f"{k}, {c:.6g}" for k, c in enumerate(centres))
+    lines.append(f"Bcentre centre 0 V = pwl(v(index), {centre})")
     words = [sign_magnitude(c, 8) for c in codes]
     for i in range(9):
         table = ", ".join(f"{k}, {w[i]}" for k, w in enumerate(words))
         lines.append(f"Bthr{i} thr{i} 0 V = {{vdd}} * pwl(v(index), {table})")
     lines += ["* input around the expected threshold, 50 ohm per side",
               f"Vcm cm 0 {common:.4f}", "Vsweep sweep 0 dc 0",
-              f"Bip ip_s cm V = {slope / 2:.6g} * v(code) + v(sweep) / 2",
-              f"Bin in_s cm V = -{slope / 2:.6g} * v(code) - v(sweep) / 2",
+              "Bip ip_s cm V = v(centre) / 2 + v(sweep) / 2",
+              "Bin in_s cm V = -v(centre) / 2 - v(sweep) / 2",
               "Rip ip_s inp 50", "Rin in_s inn 50"]
     pins = " ".join(f"thr{i}" for i in range(9))
     if has_cell(cfg, "slicer_front"):
@@ -486,8 +552,8 @@ def threshold_deck(cfg, codes, common, slope=THRESHOLD_SLOPE, points=THRESHOLD_P
         lines.append(f"XS inp inn ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer")
         out = "v(xs.ap)-v(xs.an)"
     step = points[1] - points[0]
-    if not np.allclose(np.diff(points), step):
-        raise ParamsError("threshold sweep points must be evenly spaced")
+    if len(codes) != len(centres) or not np.allclose(np.diff(points), step):
+        raise ParamsError("threshold sweep: one centre per code, evenly spaced points")
     lines += ["* latch held transparent at L2 levels",
               "Vkp kp_s 0 {vcc}", "Vkn kn_s 0 {vcc-0.3}", "Rkp kp_s kp 100", "Rkn kn_s kn 100",
               "XFK kp kn ckp ckn vbn vcc 0 emfol",
@@ -498,6 +564,20 @@ def threshold_deck(cfg, codes, common, slope=THRESHOLD_SLOPE, points=THRESHOLD_P
               "wrdata thresholds.txt level input output",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def threshold_curve(cfg, folder, common):
+    """Every code's threshold in two passes: the coarse codes over a wide window, then
+    every code over a narrow one around the coarse curve."""
+    coarse = list(THRESHOLD_COARSE)
+    spice.run(threshold_deck(cfg, coarse, common, [THRESHOLD_SLOPE * c for c in coarse],
+                             THRESHOLD_POINTS), folder / "coarse", "threshold.sp")
+    found = read_thresholds(folder / "coarse" / "thresholds.txt", coarse, len(THRESHOLD_POINTS))
+    codes = threshold_codes()
+    centres = np.interp(codes, coarse, [found[c] for c in coarse])
+    spice.run(threshold_deck(cfg, codes, common, list(centres), THRESHOLD_BRACKET),
+              folder / "fine", "threshold.sp")
+    return read_thresholds(folder / "fine" / "thresholds.txt", codes, len(THRESHOLD_BRACKET))
 
 
 def read_thresholds(path, codes, points):
@@ -561,7 +641,7 @@ def tap_curve_deck(cfg, codes):
     lines += ["Vmuted muted 0 {vdd}",
               summer_line("SM", "omp", "omn", ("d2", "d3", "d4"), ("cm_", "cm_", "cm_"), "muted")]
     lines += [".options rshunt=1e9 gminfactor=100", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7", "dc vindex 0 3 0.25"]
+              "set wr_vecnames", "option numdgt=7", f"dc vindex 0 3 {1 / TAP_STEPS:g}"]
     lines += [f"let out{j} = {p}" for j, p in enumerate(probes)]
     lines += ["let muted = v(omp)-v(omn)",
               "wrdata taps.txt " + " ".join(f"out{j}" for j in range(len(codes))) + " muted",
@@ -569,12 +649,13 @@ def tap_curve_deck(cfg, codes):
     return "\n".join(lines)
 
 
-def read_tap_curve(path, codes, steps=4):
+def read_tap_curve(path, codes, steps=TAP_STEPS):
     """Each tap's step at each code: half the output change when its input goes from
     one to zero, the sign that a positive code subtracts for d = +1."""
     names = [f"out{j}" for j in range(len(codes))]
     w = spice.read_wrdata(path, names + ["muted"])
-    if w["time"].size != 3 * steps + 1 or np.any(np.abs(w["time"] - np.arange(13) / steps) > 1e-6):
+    if (w["time"].size != 3 * steps + 1
+            or np.any(np.abs(w["time"] - np.arange(3 * steps + 1) / steps) > 1e-6)):
         raise ParamsError(f"{path}: the index sweep is not 0 to 3 in steps of 1/{steps}")
     curve = {2: {}, 3: {}, 4: {}}
     for j, code in enumerate(codes):
@@ -588,9 +669,10 @@ def read_tap_curve(path, codes, steps=4):
 # DAC gates charge through pass gates at the bias level
 FAST_EVENTS = {"tap_input": 0.1e-9, "threshold_code": 0.6e-9}
 FAST_WINDOW = 0.5e-9
+FAST_TMAX = 1e-12
 SLOW_EVENTS = {"tap_code": 0.1e-9}
 SLOW_WINDOW = 60e-9
-SLOW_TMAX = 20e-12
+SLOW_TMAX = 50e-12        # convergence study against 5 ps (notes)
 SETTLE_CODE = 32
 
 
@@ -855,8 +937,8 @@ def measure(cfg, clock):
     figure("crosstalk_no_delay_mv", aggressor["crosstalk_no_delay"] * 1e3)
     figure("channel_residual_mv", aggressor["residual"] * 1e3)
 
-    # termination code where the logic's search stops
-    term = termination(cfg, folder / "term")
+    # termination code where the logic's search stops; the termination itself at that
+    # code, or at every code when term_cal is missing
     try:
         comparator = term_comparator(cfg, folder / "term_cal")
         measured["term_cmp"] = comparator
@@ -864,6 +946,10 @@ def measure(cfg, clock):
         print("termination code from term_cal's comparator")
     except ParamsError as exc:
         missing["term_cmp"] = str(exc)
+        code = None
+    clock.lap("term_cal")
+    term = termination(cfg, folder / "term", range(32) if code is None else [code])
+    if code is None:
         code = term["code"]
         print("termination code from the termination sweep, comparator at 100 ohm "
               "(term_cal missing)")
@@ -900,9 +986,7 @@ def measure(cfg, clock):
 
     def threshold():
         codes = threshold_codes()
-        spice.run(threshold_deck(cfg, codes, common), folder / "threshold", "threshold.sp")
-        curve = read_thresholds(folder / "threshold" / "thresholds.txt", codes,
-                                len(THRESHOLD_POINTS))
+        curve = threshold_curve(cfg, folder / "threshold", common)
         measured["threshold"] = curve
         figure("threshold_mv_per_code", (curve[20] - curve[-20]) / 40 * 1e3, 4)
         figure("threshold_mv_200", curve[200] * 1e3)
@@ -919,22 +1003,30 @@ def measure(cfg, clock):
                    (measured["tap"][tap][63] - measured["tap"][tap][-63]) / 126 * 1e3, 4)
         figure("mute_offset_mv", muted * 1e3, 3)
 
-    def settle():
-        fast = settling(cfg, folder / "settle", FAST_EVENTS, FAST_WINDOW, 0.5e-12, "fast")
+    fast_settling = {}
+
+    def settle_fast():
+        fast = settling(cfg, folder / "settle", FAST_EVENTS, FAST_WINDOW, FAST_TMAX, "fast")
         figure("tap_settle_ps", fast["tap_input"]["time"] * 1e12, 1)
         figure("threshold_code_settle_ps", fast["threshold_code"]["time"] * 1e12, 1)
         figure("tap_delay_ps", fast["tap_input"]["delay"] * 1e12, 1)
+        fast_settling.update(fast)
+
+    def settle_slow():
         slow = settling(cfg, folder / "settle", SLOW_EVENTS, SLOW_WINDOW, SLOW_TMAX, "slow")
         figure("tap_code_settle_ps", slow["tap_code"]["time"] * 1e12, 1)
-        measured["settle"] = max(fast["threshold_code"]["time"], slow["tap_code"]["time"])
+        if "threshold_code" not in fast_settling:
+            raise ParamsError("no threshold code settling from the fast run, so no settle")
+        measured["settle"] = max(fast_settling["threshold_code"]["time"],
+                                 slow["tap_code"]["time"])
         measured["tap_edge"] = measured["phase"] + PHASES
 
     def noise():
-        measured["noise"] = front_noise(cfg, folder / "noise", code)
+        measured["noise"] = read_noise(front["at_rest"])
         figure("noise_mv", measured["noise"] * 1e3, 3)
 
-    for name, part in (("threshold", threshold), ("taps", taps), ("settling", settle),
-                       ("noise", noise)):
+    for name, part in (("threshold", threshold), ("taps", taps), ("settling", settle_fast),
+                       ("code_settling", settle_slow), ("noise", noise)):
         try:
             part()
         except (ParamsError, spice.SpiceError) as exc:

@@ -19,17 +19,50 @@ def crosstalk_shape(t):
         - 0.012 * np.exp(-((t - 1.6 * UI) / (0.4 * UI)) ** 2)
 
 
-def waveform(bits=220, delay=0.0, latency=12.3 * UI):
+def waveform(bits=220, delay=0.0, latency=12.3 * UI, start=params.START):
     """A linear channel's output: every bit's pulse, LATENCY after it is sent."""
     victim = prbs.prbs7(bits, seed=0x5A)
     aggressor = prbs.prbs(9, bits, seed=0x1C3)
-    t = np.arange(0, params.START + (bits + 2) * UI, 0.5e-12)
+    t = np.arange(0, start + (bits + 2) * UI, 0.5e-12)
     v = np.zeros_like(t)
     for n in range(bits):
-        v += (2.0 * victim[n] - 1) * pulse_shape(t - params.START - n * UI - latency)
-        v += (2.0 * aggressor[n] - 1) * crosstalk_shape(t - params.START - n * UI - latency
-                                                         - delay)
+        v += (2.0 * victim[n] - 1) * pulse_shape(t - start - n * UI - latency)
+        v += (2.0 * aggressor[n] - 1) * crosstalk_shape(t - start - n * UI - latency - delay)
     return t, v, victim, aggressor
+
+
+def front_waves(start, common=2.2, odd_gain=1.0):
+    """Summer outputs of the front-end run on the analytic channel, each side about
+    COMMON; summer O's pulse scaled by ODD_GAIN."""
+    t, v, victim, aggressor = waveform(bits=params.FRONT_BITS, start=start)
+    w = {"time": t, "v(sep)": common + v / 2, "v(sen)": common - v / 2,
+         "v(sop)": common + odd_gain * v / 2, "v(son)": common - odd_gain * v / 2}
+    return w, victim, aggressor
+
+
+def test_fit_front_reads_the_run_from_its_start():
+    w, victim, aggressor = front_waves(params.FRONT_START, odd_gain=0.8)
+    found = params.fit_front(w, victim, aggressor)
+    # the pulse peaks 13.5 UI after its bit, so the fitted UI starts 8 sixteenths before
+    assert found["first"] == 13 * 16 - 8
+    assert found["common"]["even"] == pytest.approx(2.2, abs=1e-3)
+    even, _ = params.model_tables(found["first"], found["summers"]["even"])
+    odd, _ = params.model_tables(found["first"], found["summers"]["odd"])
+    for lag, row in even.items():
+        for phase, value in enumerate(row):
+            expected = pulse_shape((lag + phase / 16) * UI - 12.3 * UI)
+            assert value == pytest.approx(expected, abs=5e-5), (lag, phase)
+            assert odd[lag][phase] == pytest.approx(0.8 * value, abs=5e-5)
+    # the same waves started at the channel run's START land 9.6 UI late
+    late, _, _ = front_waves(params.START)
+    assert params.fit_front(late, victim, aggressor)["first"] != found["first"]
+
+
+def test_fit_front_refuses_a_short_run():
+    w, victim, aggressor = front_waves(params.FRONT_START)
+    short = {key: value[: value.size // 4] for key, value in w.items()}
+    with pytest.raises(params.ParamsError):
+        params.fit_front(short, victim, aggressor)
 
 
 def test_sign_magnitude():
@@ -176,7 +209,7 @@ def test_read_thresholds_garbled_fails(tmp_path):
 
 
 def tap_file(path, codes, lsb=0.93e-3, muted=0.2e-3, index=None):
-    index = np.arange(13) / 4 if index is None else index
+    index = np.arange(4.0) if index is None else index
     columns = [index]
     for code in codes:
         # a positive code subtracts d; each tap's input goes low over its index step
@@ -199,7 +232,7 @@ def test_read_tap_curve_sign_and_size(tmp_path):
 
 def test_read_tap_curve_garbled_fails(tmp_path):
     codes = [-63, 63]
-    tap_file(tmp_path / "taps.txt", codes, index=np.arange(12) / 4)
+    tap_file(tmp_path / "taps.txt", codes, index=np.arange(3.0))
     with pytest.raises(params.ParamsError):
         params.read_tap_curve(tmp_path / "taps.txt", codes)
     tap_file(tmp_path / "few.txt", [-63])
@@ -267,6 +300,16 @@ def test_read_termination_needs_every_code():
         params.read_termination(text.replace("v(pp7)", "v(qq7)"))
 
 
+def test_termination_at_the_calibrated_code_only(tmp_path):
+    cfg = deck_config(tmp_path)
+    deck = params.termination_deck(cfg, [15])
+    assert deck.count(" term\n") == 1 and "print v(pp15)-v(pn15)" in deck
+    assert params.read_termination("v(pp15)-v(pn15) = 1.017e-01", [15]) == {
+        15: pytest.approx(101.7)}
+    with pytest.raises(params.ParamsError):
+        params.read_termination("v(pp14)-v(pn14) = 1.017e-01", [15])
+
+
 def test_settings_refuse_missing_or_garbled_input(tmp_path):
     header = tmp_path / "h.spice"
     header.write_text("* header\n")
@@ -309,34 +352,63 @@ def deck_config(tmp_path, cells="* no slicer front\n.subckt slicer a b\n.ends sl
     return dict(corner="typ", header=header, netlist=netlist, vdd=1.2, vcc=2.5, folder=tmp_path)
 
 
-def test_front_deck_delays_the_aggressor(tmp_path):
+def source_times(text, name):
+    """Times of a bench source's pwl(time, ...) points."""
+    line = text[text.index(name + " "):]
+    values = [float(x) for x in line[line.index("pwl(time,") + 9:line.index(")")]
+              .replace("\n+", " ").split(",")]
+    return values[0::2]
+
+
+def test_front_circuit_delays_the_aggressor(tmp_path):
     cfg = deck_config(tmp_path)
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
-    text, probes = params.front_deck(cfg, bits, bits, 20e-12, 15, params.START + 8 * UI, 2e-12)
-    first_edge = {}
-    for name in ("Vtxp", "Vagp"):
-        line = text[text.index(name + " "):]
-        values = [float(x) for x in line[line.index("PWL(") + 4:line.index(")")]
-                  .replace("\n+", " ").split()]
-        first_edge[name] = values[2]
-    assert first_edge["Vagp"] - first_edge["Vtxp"] == pytest.approx(20e-12)
+    text = "\n".join(params.front_circuit(cfg, bits, bits, 20e-12, 15, params.START + 8 * UI))
+    first_edge = {name: source_times(text, name)[1] for name in ("Btxp", "Bagp")}
+    assert first_edge["Bagp"] - first_edge["Btxp"] == pytest.approx(20e-12)
+    assert "PWL" not in text
     assert "Vtcode0 tcode0 0 1.2000" in text and "Vtcode4 tcode4 0 0.0000" in text
     assert "XSOD sop son cksn cksp" in text
-    assert probes[:4] == ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
+    assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
 
 
-def test_front_deck_parks_a_bare_front_when_the_cell_exists(tmp_path):
+def test_front_circuit_parks_a_bare_front_when_the_cell_exists(tmp_path):
     cfg = deck_config(tmp_path, ".subckt slicer_front a b\n.ends slicer_front\n")
     bits = np.array([0, 1, 1, 0])
-    text, _ = params.front_deck(cfg, bits, bits, 0.0, 15, params.START + 4 * UI, 2e-12)
+    text = "\n".join(params.front_circuit(cfg, bits, bits, 0.0, 15, params.START + 4 * UI))
     assert "slicer_front" in text.split("XSOD", 1)[1].splitlines()[0]
 
 
-def test_noise_deck_is_at_rest(tmp_path):
-    text = params.noise_deck(deck_config(tmp_path), 15)
-    assert "PWL" not in text
-    assert "Vtxp tx_p 0 dc 0 ac 1" in text
-    assert "noise v(sep,sen) vtxp" in text
+def test_read_noise():
+    assert params.read_noise("onoise_total = 1.373e-03\n") == pytest.approx(1.373e-3)
+    with pytest.raises(params.ParamsError):
+        params.read_noise("inoise_total = 1e-3\n")
+    with pytest.raises(params.ParamsError):
+        params.read_noise("onoise_total = 2.5e+01\n")
+
+
+def test_front_end_fits_the_run_and_reads_noise_at_rest(tmp_path, monkeypatch):
+    """ngspice stood in for by the analytic channel: the op run's output comes back
+    for the noise, the transient's waves are fitted."""
+    w, _, _ = front_waves(params.FRONT_START)
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        if name == "front_op.sp":
+            (folder / "front_op.txt").write_text(
+                "\n".join(f"n{k} = 0.5" for k in range(30)) + "\n")
+            return "onoise_total = 1.4e-03\n"
+        names = ["time"] + params.FRONT_PROBES
+        write_columns(folder / "front.txt", names, [w[key] for key in names])
+        return ""
+
+    monkeypatch.setattr(params.spice, "run", run)
+    found = params.front_end(deck_config(tmp_path), tmp_path, 33.2e-12, 15)
+    assert "noise v(sep,sen) vtxac" in decks["front_op.sp"]
+    assert "Vtxac tx_p tx_s dc 0 ac 1" in decks["front.sp"]
+    assert params.read_noise(found["at_rest"]) == pytest.approx(1.4e-3)
+    assert found["first"] == 13 * 16 - 8
 
 
 def test_term_cal_missing_fails_plainly(tmp_path):
@@ -351,3 +423,64 @@ def test_parameter_text_leaves_out_a_failed_part():
     text = params.parameter_text("slow", measured, {"threshold": "DC sweep failed"})
     assert "threshold_code" not in text and "tap_code" not in text and "settle =" not in text
     assert "# threshold missing: DC sweep failed" in text
+
+
+def test_bench_source_holds_its_points():
+    points = np.array([[0.0, 0.0], [1e-9, 0.0], [1.02e-9, 0.4], [2e-9, -0.4], [3e-9, 0.1]])
+    line = params.bench_source("Btx", "a", "0", points)
+    assert line.startswith("Btx a 0 V = pwl(time, ")
+    values = [float(x) for x in line[line.index("pwl(time,") + 9:line.rindex(")")]
+              .replace("\n+", " ").split(",")]
+    assert np.allclose(np.reshape(values, (-1, 2)), points)
+
+
+def test_read_operating_point_keeps_nodes_only(tmp_path):
+    names = [f"n{k}" for k in range(25)]
+    text = "\n".join(f"{name} = {k * 0.1:.3e}" for k, name in enumerate(names))
+    text += "\nvcc#branch = -1.2e-02\nxq1:int = 3.0\n@m1[id] = 1e-3\nv(sep) = 2.2\n"
+    (tmp_path / "op.txt").write_text(text)
+    values = params.read_operating_point(tmp_path / "op.txt")
+    assert sorted(values) == sorted(names)
+    assert values["n3"] == pytest.approx(0.3)
+    (tmp_path / "few.txt").write_text("a = 1\nb = 2\n")
+    with pytest.raises(params.ParamsError):
+        params.read_operating_point(tmp_path / "few.txt")
+    with pytest.raises(params.ParamsError):
+        params.read_operating_point(tmp_path / "missing.txt")
+
+
+def test_held_transient_starts_klu_from_the_sparse_point(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append((name, deck))
+        if name.endswith("_op.sp"):
+            (folder / "front_op.txt").write_text(
+                "\n".join(f"n{k} = {k / 10:.2f}" for k in range(30)) + "\nvcc#branch = 1\n")
+        return ""
+
+    monkeypatch.setattr(params.spice, "run", run)
+    params.held_transient(["* deck", params.OPTIONS], tmp_path, "front", ["v(n1)"],
+                          "tran 1p 1n 0 2p", "front.txt", free=("n2",))
+    (op_name, op), (tran_name, tran) = decks
+    assert op_name == "front_op.sp" and "option klu" not in op and "\nop\n" in op
+    assert tran_name == "front.sp" and ".ic v(n3)=0.3" in tran and "branch" not in tran
+    assert ".ic v(n2)=" not in tran and ".ic v(n20)=" not in tran and ".ic v(n1)=" in tran
+    assert tran.index("option klu") < tran.index("tran 1p 1n 0 2p")
+    assert "save v(n1)" in tran
+
+
+def test_held_transient_fails_without_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(params.spice, "run", lambda deck, folder, name: "")
+    with pytest.raises(params.ParamsError):
+        params.held_transient(["* deck"], tmp_path, "front", ["v(n1)"], "tran 1p 1n", "f.txt")
+
+
+def test_threshold_deck_sweeps_around_each_centre(tmp_path):
+    cfg = deck_config(tmp_path, ".subckt slicer_front a b\n.ends slicer_front\n")
+    text = params.threshold_deck(cfg, [-200, 0, 200], 2.1, [-0.43, 0.001, 0.41],
+                                 params.THRESHOLD_BRACKET)
+    assert "Bcentre centre 0 V = pwl(v(index), 0, -0.43, 1, 0.001, 2, 0.41)" in text
+    assert "dc vsweep -0.01500 0.01500 0.03000 vindex 0 2 1" in text
+    with pytest.raises(params.ParamsError):
+        params.threshold_deck(cfg, [-200, 0, 200], 2.1, [0.0, 0.0], params.THRESHOLD_BRACKET)

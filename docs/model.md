@@ -112,12 +112,12 @@ or a word where a number belongs stops the model with a message naming the line.
 | `offset` | 2 | summer offsets `o_E o_O`, mV | same fit (its constant) |
 | `mute_offset` | 2 | summer offsets while muted, `E O`, mV | DC run with `mute` set |
 | `slicer_offset` | 5 | own offsets of slicers E+ E- O+ O- and the error slicer, mV | mismatch sample, 0 at nominal |
-| `threshold_code` | list | signed codes of the threshold curve, increasing, from -200 to 200 | DC sweep of `slicer_front` |
+| `threshold_code` | list | signed codes of the threshold curve, increasing, from -200 to 200 | DC sweeps of `slicer_front`: a few codes over a wide input window, then every code over a narrow one |
 | `threshold_mv` | list | threshold at each of those codes, mV at the slicer input | as above |
 | `tap_code` | list | signed codes of the tap curves, increasing, from -63 to 63 | `summer` with a tap input held |
 | `tap2_mv`, `tap3_mv`, `tap4_mv` | list | step of each tap at each of those codes, mV subtracted for `d = +1` | as above |
 | `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
-| `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end |
+| `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end at its PRBS run's operating point |
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
 | `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | lane |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |

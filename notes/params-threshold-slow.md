@@ -17,3 +17,8 @@ Fix: none on this branch. The threshold curve at slow and cold waits for the sli
 front; the bench reports the part as missing, runs the other parts and exits non-zero.
 A transient sweep, which never leaves the solution path, is the fallback if the slicer
 front does not hold at cold either.
+
+Since then the slicer front has one long unit per bit and the sweep completes at every
+corner, still restarting at every point away from typ. The sweep now runs in two
+passes, seven codes over the wide window and then every code over a 30 mV bracket
+around their curve, 199 points in place of 525 (notes/params-cpu.md).
