@@ -484,3 +484,43 @@ def test_threshold_deck_sweeps_around_each_centre(tmp_path):
     assert "dc vsweep -0.01500 0.01500 0.03000 vindex 0 2 1" in text
     with pytest.raises(params.ParamsError):
         params.threshold_deck(cfg, [-200, 0, 200], 2.1, [0.0, 0.0], params.THRESHOLD_BRACKET)
+
+
+def study():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "params_step_study.py"
+    spec = importlib.util.spec_from_file_location("params_step_study", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_study_worst_counts_a_missing_lag_against_zero():
+    worst = study().worst
+    a = {12: [0.1] * 16, 13: [0.02] * 16}
+    b = {12: [0.1] * 15 + [0.13], 14: [-0.01] * 16}
+    assert worst(a, b) == pytest.approx(0.03)
+    assert worst(b, a) == pytest.approx(0.03)
+    assert worst(a, {12: [0.1] * 16}) == pytest.approx(0.02)
+
+
+def test_study_reads_parameter_files(tmp_path):
+    read = study().read_parameters
+    measured = dict(phase=3, boost=4, pulse_even={12: [0.26] * 16}, pulse_odd={12: [0.26] * 16},
+                    crosstalk_even={12: [0.01] * 16}, crosstalk_odd={12: [0.01] * 16},
+                    offset=[0.001, 0.0], threshold={-1: -0.002, 0: 0.0, 1: 0.002},
+                    tap={2: {1: 0.001}, 3: {1: 0.001}, 4: {1: 0.001}}, mute_offset=[0, 0],
+                    settle=5.04e-9, tap_edge=19, noise=1.37e-3, term_cmp=[1] * 16 + [0] * 16)
+    (tmp_path / "p.txt").write_text(params.parameter_text("typ", measured, {}))
+    found = read(tmp_path / "p.txt")
+    assert found["pulse_even"][12] == pytest.approx([260.0] * 16)
+    assert found["threshold_mv"] == pytest.approx([-2.0, 0.0, 2.0])
+    assert found["settle"] == pytest.approx([5040.0]) and found["phase"] == [3.0]
+    (tmp_path / "cut.txt").write_text("\n".join(
+        line for line in (tmp_path / "p.txt").read_text().splitlines()
+        if not line.startswith("noise")))
+    with pytest.raises(params.ParamsError):
+        read(tmp_path / "cut.txt")
+    with pytest.raises(params.ParamsError):
+        read(tmp_path / "missing.txt")
