@@ -107,11 +107,6 @@ def term_comparator(cfg, folder, measured, missing):
         raise BenchError(f"no term_cal comparator: {missing.get('term_cmp', 'not measured')}")
     print("term_cmp_source: term_cal on transistors")
     return measured, missing
-    sweep = params.termination(cfg, folder / "term_ideal")["sweep"]
-    measured = dict(measured, term_cmp=[1 if sweep[c] > 100.0 else 0 for c in range(32)])
-    reason = missing.pop("term_cmp")
-    print(f"term_cmp_source: ideal comparator at 100 ohm on the termination sweep ({reason})")
-    return measured, missing
 
 
 def write_parameters(path, corner, measured, missing):

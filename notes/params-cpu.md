@@ -34,45 +34,46 @@ Fix:
 The blocks that load the summers, the aggressor and its phase, the fit and its lags, the
 code lists, the windows and the channel run stay as they were.
 
-After, in `signoff sim signoff/korspec.toml model --corner typ,slow -j 2` on commit
-99c9012 (schematic, CPU s):
+After, in `signoff sim signoff/korspec.toml model --corner typ,slow -j 2` and the same
+with `--corner fast,cold` on commit 99c9012 (schematic, CPU s):
 
-| step | typ | slow |
-|---|---|---|
-| front-end run with its noise | 103.0 | 133.7 |
-| threshold | 9.7 | 88.4 |
-| taps | 16.1 | 60.9 |
-| settling, fast and tap code | 17.3 | 17.7 |
-| term_cal and termination | 8.7 | 22.8 |
-| channel | 13.6 | 14.2 |
-| parameter part | 168.4 | 337.6 |
-| whole model bench | 259.8 | 426.1 |
+| step | typ | slow | fast | cold |
+|---|---|---|---|---|
+| front-end run with its noise | 103.0 | 133.7 | 115.7 | 106.6 |
+| threshold | 9.7 | 88.4 | 32.4 | 21.4 |
+| taps | 16.1 | 60.9 | 44.2 | 43.7 |
+| settling, fast and tap code | 17.3 | 17.7 | 21.0 | 18.1 |
+| term_cal and termination | 8.7 | 22.8 | 5.0 | 6.6 |
+| channel | 13.6 | 14.2 | 12.8 | 13.0 |
+| parameter part | 168.4 | 337.6 | 231.1 | 209.3 |
+| whole model bench | 259.8 | 426.1 | 322.7 | 299.9 |
 
-Fast and cold were not run after the change. CPU seconds depend on the machine's load:
-the same front-end deck at typ took 94 and 124 CPU s at load averages of about 10 and 17
-on the shared eight cores.
+The rest of the model bench, about 90 s at every corner, is the Verilator build (43 s),
+the phase sweep (30 s) and the eight trainings (16 s). CPU seconds depend on the
+machine's load: the same front-end deck at typ took 94 and 124 CPU s at load averages of
+about 10 and 17 on the shared eight cores.
 
 Parameters side by side, the same runs against CI's (recentred tables as the model
-bench writes them, `benches/params_step_study.py files`):
+bench writes them, `benches/params_step_study.py files`); the tables are judged against
+CI's model eye at each corner (419.4, 378.3, 445.5 and 447.4 mV):
 
-| parameter | tolerance | typ | slow |
-|---|---|---|---|
-| pulse tables, worst entry | 2 % of the model's eye | 1.97 mV, 0.47 % of 419.4 mV | 1.44 mV, 0.38 % of 378.3 mV |
-| crosstalk tables, worst entry | as above | 1.94 mV, 0.46 % | 1.62 mV, 0.43 % |
-| summer offsets | as above | 0.98 mV, 0.23 % | 0.84 mV, 0.22 % |
-| mute offsets | as above | the same | the same |
-| threshold curve, worst code | 2 % of its threshold | 0.002 mV | 0.003 mV |
-| tap curves, worst code | 2 % of its step | the same to 0.001 mV | the same to 0.001 mV |
-| settle | 10 % | 5041.9 against 5040.4 ps | 3796.4 against 3795.1 ps |
-| noise | 10 % | 1.373 mV in both | 1.410 mV in both |
-| term_cmp | equal | equal | equal |
+| parameter | tolerance | typ | slow | fast | cold |
+|---|---|---|---|---|---|
+| pulse tables, worst entry | 2 % of the eye | 1.97 mV, 0.47 % | 1.44 mV, 0.38 % | 2.66 mV, 0.60 % | 1.86 mV, 0.42 % |
+| crosstalk tables, worst entry | as above | 1.94 mV, 0.46 % | 1.62 mV, 0.43 % | 1.83 mV, 0.41 % | 2.85 mV, 0.64 % |
+| summer offsets | as above | 0.98 mV | 0.84 mV | 1.08 mV | 1.03 mV |
+| threshold curve, worst code | 2 % | 0.002 mV | 0.003 mV | 0.003 mV | 0.005 mV |
+| tap curves and mute offsets | 2 % | equal to 0.001 mV | equal | equal | equal |
+| settle | 10 % | 0.03 % | 0.03 % | 0.31 % | 0.20 % |
+| noise and term_cmp | 10 %, equal | equal | equal | equal | equal |
 
-The logic on the model still holds at both corners: training at all eight rotations
-(142.96 us at typ, 140.01 us at slow at the longest), 0 errors in 1,000,696 PRBS31 bits,
-margins of 0.764 and 0.759 UI. At typ the model's eye moved from 419.4 to 412.4 mV at
-the same sampling phase, and the same build of the logic gives those two eyes on the two
-parameter files, the LMS stopping one code apart on thr_ep and tap2; with the DFE off
-the eye moved from 320.1 to 316.7 mV. At slow the picked phase moved from 6 to 7 (their
-eyes were 0.6 mV apart in CI's run), and the eye is 378.0 mV. Against a 1 ps run of the
-new deck, the old run's tables (240 bits) are 3.51 mV off at their worst entry and the
-new run's 4.83 mV: both sit about as far from the reference.
+The logic on the model holds at every corner: training at all eight rotations (139.5 to
+143.0 us at the longest), 0 errors in 1,000,696 PRBS31 bits, margins of 0.756 to 0.782 UI.
+With the DFE off, the model's eye at a given phase moved by 4.3 mV at most (typ, slow,
+fast and cold, phases 6 to 8). With the DFE on it moved by up to 19.7 mV, 4.4 % (fast,
+phase 7), where the same build of the logic on the two parameter files stops its LMS one
+or two codes apart (h1 12 against 13, tap 4 8 against 6); the phase that the bench picks
+moved by one at slow, fast and cold, and the picked eye is 412.4, 378.0, 434.9 and
+440.2 mV. Against a 1 ps run of the new deck at typ, the old run's tables (240 bits) are
+3.51 mV off at their worst entry and the new run's 4.83 mV: both sit about as far from
+the reference.

@@ -14,9 +14,9 @@ study. The other three were checked at typ with `benches/params_step_study.py`
 
 The lane's rule (eye and cursors within 2 % of the eye height) holds for the front end:
 the model's eye at typ is 419.4 mV (CI's run of commit 2d1a8b7), so the worst entry is
-1.15 % of it. With breakpoint-free sources every step is the 2 ps step; the PWL sources
-of the earlier bench added a step at each corner of their waves and cut the same
-difference to 3.70 mV. The tap code settles as a slow RC with a creeping tail, so its
+1.15 % of it. With breakpoint-free sources every step is the 2 ps step; in the earlier
+bench, whose PWL sources added a step at each corner of their waves, the same comparison
+over 96 bits gave 3.70 mV. The tap code settles as a slow RC with a creeping tail, so its
 reference is 5 ps rather than 1 ps, which costs about 15 CPU minutes over 60 ns; its
 window stays 60 ns, because the creep moves the last 1 % crossing (the settling read
 over a 40 ns window is 9 to 12 % shorter at the four corners).
