@@ -224,9 +224,8 @@ The `model` bench (`benches/model.py`) measures the blocks on transistors at its
 (`korspec/params.py`), writes the parameter file into its run folder, builds the logic on
 the model there, and runs it. The fitted pulses count their lags from the transmitter's
 bit, so the bench recentres every table on summer E's largest sample less half a UI
-and keeps that delay as part of the path's. The peak then sits at phase 8. Where `term_cal` is not built, `term_cmp`
-comes from an ideal comparator at 100 ohm on the termination's own sweep, and the bench
-says so.
+and keeps that delay as part of the path's. The peak then sits at phase 8. `term_cmp` comes from `term_cal`'s own sweep
+on transistors, and the bench fails when that cell is missing (design review P2).
 
 The sampling phase is picked from the model's eye. The logic trains on the model at each
 of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on, worse
