@@ -566,13 +566,30 @@ def threshold_deck(cfg, codes, common, centres, points):
     return "\n".join(lines)
 
 
+def coarse_thresholds(measure, coarse):
+    """The coarse codes' thresholds, looked for along the expected slope and then, when
+    a code does not cross there, along the opposite one: a DAC whose sign is inverted
+    must be measured as it is, so that the logic meets it on the model."""
+    failures = []
+    for sign in (1.0, -1.0):
+        try:
+            return measure([sign * THRESHOLD_SLOPE * c for c in coarse], sign)
+        except ParamsError as error:
+            failures.append(str(error))
+    raise ParamsError("no threshold along either slope: " + "; ".join(failures))
+
+
 def threshold_curve(cfg, folder, common):
     """Every code's threshold in two passes: the coarse codes over a wide window, then
     every code over a narrow one around the coarse curve."""
     coarse = list(THRESHOLD_COARSE)
-    spice.run(threshold_deck(cfg, coarse, common, [THRESHOLD_SLOPE * c for c in coarse],
-                             THRESHOLD_POINTS), folder / "coarse", "threshold.sp")
-    found = read_thresholds(folder / "coarse" / "thresholds.txt", coarse, len(THRESHOLD_POINTS))
+
+    def measure(centres, sign):
+        run = folder / ("coarse" if sign > 0 else "coarse_inverted")
+        spice.run(threshold_deck(cfg, coarse, common, centres, THRESHOLD_POINTS), run, "threshold.sp")
+        return read_thresholds(run / "thresholds.txt", coarse, len(THRESHOLD_POINTS))
+
+    found = coarse_thresholds(measure, coarse)
     codes = threshold_codes()
     centres = np.interp(codes, coarse, [found[c] for c in coarse])
     spice.run(threshold_deck(cfg, codes, common, list(centres), THRESHOLD_BRACKET),

@@ -524,3 +524,45 @@ def test_study_reads_parameter_files(tmp_path):
         read(tmp_path / "cut.txt")
     with pytest.raises(params.ParamsError):
         read(tmp_path / "missing.txt")
+
+
+def fake_front(step, tmp_path):
+    """A measure() for coarse_thresholds: the front crosses at STEP x code, seen only
+    within the sweep's window around each centre."""
+    calls = []
+
+    def measure(centres, sign):
+        calls.append(sign)
+        path = tmp_path / f"coarse{len(calls)}.txt"
+        codes = list(params.THRESHOLD_COARSE)
+        levels, inputs, outputs = [], [], []
+        for code, centre in zip(codes, centres):
+            for offset in params.THRESHOLD_POINTS:
+                levels.append(code)
+                inputs.append(centre + offset)
+                outputs.append(0.33 * (centre + offset - step * code))
+        write_columns(path, ["v-sweep", "level", "input", "output"],
+                      [np.zeros(len(levels)), levels, inputs, outputs])
+        return params.read_thresholds(path, codes, len(params.THRESHOLD_POINTS))
+    return measure, calls
+
+
+def test_coarse_thresholds_take_the_expected_slope_first(tmp_path):
+    measure, calls = fake_front(2.0e-3, tmp_path)
+    curve = params.coarse_thresholds(measure, list(params.THRESHOLD_COARSE))
+    assert calls == [1.0]
+    assert curve[200] == pytest.approx(0.4, abs=1e-6) and curve[-200] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_coarse_thresholds_measure_an_inverted_dac(tmp_path):
+    measure, calls = fake_front(-2.0e-3, tmp_path)
+    curve = params.coarse_thresholds(measure, list(params.THRESHOLD_COARSE))
+    assert calls == [1.0, -1.0]
+    assert curve[200] == pytest.approx(-0.4, abs=1e-6) and curve[-200] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_coarse_thresholds_fail_when_neither_slope_crosses(tmp_path):
+    measure, calls = fake_front(6.0e-3, tmp_path)
+    with pytest.raises(params.ParamsError, match="either slope"):
+        params.coarse_thresholds(measure, list(params.THRESHOLD_COARSE))
+    assert calls == [1.0, -1.0]
