@@ -3,7 +3,8 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot
+  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot \
+  crossed
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -116,6 +117,21 @@ tree:
 LATCH_CORNERS ?= typ,slow,fast,cold
 latch:
 	signoff sim benches/latch.toml latch --corner $(LATCH_CORNERS) --out build/latch
+
+# the blocks' shortest benches at the crossed corners, outside CI
+# Every part runs even when one before it fails, and the target then fails. The latch
+# bench takes two samples, the fewest that signoff draws.
+CROSSED_CORNERS ?= fast_hot_low,fast_hot_low_rcwide,slow_hot_rcnarrow,slow_cold_rcnarrow,fast_cold_rcwide,slow_hot_high,typ_rcwide,typ_rcnarrow
+CROSSED_TREE_CORNER ?= fast_cold_rcwide
+crossed: setup
+	status=0; \
+	signoff sim benches/crossed.toml slicer summer ctle term spec_pair --corner $(CROSSED_CORNERS) \
+	  -j 2 --out build/crossed/blocks || status=1; \
+	signoff sim benches/crossed.toml latch --corner $(CROSSED_CORNERS) --samples 2 \
+	  -j 2 --out build/crossed/latch || status=1; \
+	signoff sim benches/crossed.toml tree --corner $(CROSSED_TREE_CORNER) \
+	  -j 1 --out build/crossed/tree || status=1; \
+	exit $$status
 
 # the lane on the logic's codes found on the model, outside CI
 LANE_CORNERS ?= typ
