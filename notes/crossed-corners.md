@@ -1,9 +1,9 @@
 # Crossed corners
 
-The four locked corners move every device family together. The specification's ranges
-also allow the families to part: supplies anywhere within 5 %, the junction anywhere from
--40 to 105 C, and rppd, cap_cmim, the HBTs and the MOS devices each at either end of their
-own spread. We ran the blocks' shortest benches once at such crossings, outside CI, to see
+The four locked corners move every device family together. The specification's ranges also
+allow the families to part: supplies anywhere within 5 %, the junction anywhere from -40
+to 105 C, and rppd, cap_cmim, the HBTs and the MOS devices each at either end of their own
+spread. We ran the blocks' shortest benches once at such crossings, outside CI, to see
 whether any block stops working or misses a row where the locked corners do not look.
 
 ## The crossings
@@ -24,76 +24,78 @@ set.
 | typ_rcnarrow | tt | typ | bcs | 27 C | 2.5 / 1.2 V |
 
 wcs rppd has a sheet of 286 ohm against 260 typical and 234 bcs, and wcs cap_cmim is 10 %
-above typical. The signoff headers of the runs carry these model sections, which is how
-we checked that the corners are read as meant.
+above typical. The signoff headers of the runs carry these model sections, which is how we
+checked that the corners are read as meant.
 
-The file also holds project rows for the figures that the block benches print against
-the plan's device limits (thin oxide 1.32 V, HBT VCE 1.5 V, base-collector forward 0.3 V
-from design review L11, tap settling 125 ps, the error slicer's 400 mV full scale), and
-the tree bench's own rows. With `--corner`, signoff judges every row of a bench at the
-corner named, so ctle_boost_slow is judged at every crossing as well.
+The file also holds project rows for the figures that the block benches print against the
+plan's device limits (thin oxide 1.32 V, HBT VCE 1.5 V, base-collector forward 0.3 V from
+design review L11, tap settling 125 ps, the error slicer's 400 mV full scale), and the
+tree bench's own rows. With `--corner`, signoff judges every row of a bench at the corner
+named, so ctle_boost_slow is judged at every crossing as well.
 
 ## Results
 
-Every figure is schematic, from `signoff sim benches/crossed.toml` on 20 December, on
-the cells of the commit that carries this note. Slicer, summer, ctle and term ran as one
-call over the seven first crossings, spec_pair one call per crossing, latch two samples
-per crossing (the worse is shown), and slow_hot_high had its own calls. Where one corner
-of a multi-corner call stops, signoff records the row as not measured at every corner, so
-the slicer figures at the other six crossings are read from their runs' logs against the
-same limits. "stopped" means that the bench exited before printing the figure, and the
-notes below hold the causes. The tree ran once, by hand, as the last section says.
+Every figure is schematic, from `signoff sim benches/crossed.toml` on 20 December, on the
+cells of commit e7d3f96, which this work leaves unchanged. Slicer, summer, ctle and term
+ran as one call over the seven first crossings, spec_pair one call per crossing, latch two
+samples per crossing (the worse is shown), and slow_hot_high had its own calls. Where one
+corner of a multi-corner call stops, signoff records the row as not measured at every
+corner, so the slicer figures at the other six crossings are read from their runs' logs
+against the same limits. "stopped" means that the bench exited before printing the figure,
+and the notes below hold the causes. The tree ran once, by hand, as the next section says.
 
 | row | limit | fast_hot_low | fast_hot_low_rcwide | slow_hot_rcnarrow | slow_cold_rcnarrow | fast_cold_rcwide | slow_hot_high | typ_rcwide | typ_rcnarrow |
 |---|---|---|---|---|---|---|---|---|---|
-| slicer_thin_oxide | <= 1.32 | 1.188 | 1.188 | 1.183 | 1.011 | stopped | 1.372 miss | 1.184 | 1.184 |
-| slicer_range_pos | >= 400 | 440.8 | 518.2 | 435.9 | 500.4 | stopped | 540 | 553.8 | 470.7 |
-| slicer_range_neg | <= -400 | -440.8 | -518.2 | -435.9 | -500.4 | stopped | -540 | -553.8 | -470.7 |
-| summer_thin_oxide | <= 1.32 | 1.14 | 1.14 | 1.14 | 1.14 | 1.26 | 1.285 | 1.2 | 1.2 |
-| summer_vce | <= 1.5 | 1.064 | 1.057 | 1.097 | 1.216 | 1.183 | 1.088 | 1.142 | 1.149 |
-| summer_cascode_forward | <= 0.3 | 0.2889 | 0.2562 | 0.2772 | 0.2986 | 0.2453 | 0.2331 | 0.2558 | 0.2862 |
-| summer_tap_forward | <= 0.3 | 0.2396 | 0.2814 | 0.2391 | 0.2261 | 0.273 | 0.285 | 0.2761 | 0.236 |
-| summer_tap_settle | <= 125 | 90.35 | 92.35 | 99.42 | 95.13 | 81.08 | 97.01 | 90.29 | 88.29 |
-| ctle_boost_slow | >= 6 | 7.886 | 8.944 | 7.162 | 7.758 | 10.05 | 8.215 | 9.069 | 7.985 |
-| ctle_tail_drain | <= 1.32 | 0.9815 | 0.9529 | 0.9335 | 0.8262 | 1.03 | 1.101 | 0.9675 | 0.9965 |
-| ctle_vce | <= 1.5 | 0.9362 | 0.8875 | 0.9908 | 1.076 | 1.019 | 0.9826 | 0.9824 | 1.031 |
-| termination | 90 to 110 | 95.77 | 97.42 | 96.27 | 97.38 | 105.5 | 107.1 | 101.9 | 101.2 |
-| termination_raw | none | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
-| loop_slack | >= 10 | stopped | stopped | 44 | 48 | stopped | 44 | 48 | 48 |
-| loop_errors | <= 0 | stopped | stopped | 1 miss | 0 | stopped | 0 | 0 | 0 |
-| latch_offset_trimmed | <= 6 | stopped | 1.776 | stopped | 2.422 | stopped | stopped | stopped | stopped |
-| latch_offset_raw | none | stopped | 70.1 | stopped | 69.29 | stopped | stopped | stopped | stopped |
-| tree_errors | <= 0 | not run | not run | not run | not run | 0 | not run | not run | not run |
-| tree_lines | >= 64 | not run | not run | not run | not run | 64 | not run | not run | not run |
-| tree_stress | <= 1.32 | not run | not run | not run | not run | 1.323 miss | not run | not run | not run |
-| tree_setup | >= 50 | not run | not run | not run | not run | 135.8 | not run | not run | not run |
-| tree_hold | >= 50 | not run | not run | not run | not run | 238.1 | not run | not run | not run |
-| tree_delay_min | >= 0.08 | not run | not run | not run | not run | 0.1287 | not run | not run | not run |
-| tree_delay_max | <= 0.4 | not run | not run | not run | not run | 0.1351 | not run | not run | not run |
+| slicer_thin_oxide | at most 1.32 V | 1.188 | 1.188 | 1.183 | 1.011 | stopped | 1.372 miss | 1.184 | 1.184 |
+| slicer_range_pos | at least 400 mV | 440.8 | 518.2 | 435.9 | 500.4 | stopped | 540 | 553.8 | 470.7 |
+| slicer_range_neg | at most -400 mV | -440.8 | -518.2 | -435.9 | -500.4 | stopped | -540 | -553.8 | -470.7 |
+| summer_thin_oxide | at most 1.32 V | 1.14 | 1.14 | 1.14 | 1.14 | 1.26 | 1.285 | 1.2 | 1.2 |
+| summer_vce | at most 1.5 V | 1.064 | 1.057 | 1.097 | 1.216 | 1.183 | 1.088 | 1.142 | 1.149 |
+| summer_cascode_forward | at most 0.3 V | 0.2889 | 0.2562 | 0.2772 | 0.2986 | 0.2453 | 0.2331 | 0.2558 | 0.2862 |
+| summer_tap_forward | at most 0.3 V | 0.2396 | 0.2814 | 0.2391 | 0.2261 | 0.273 | 0.285 | 0.2761 | 0.236 |
+| summer_tap_settle | at most 125 ps | 90.35 | 92.35 | 99.42 | 95.13 | 81.08 | 97.01 | 90.29 | 88.29 |
+| ctle_boost_slow | at least 6 dB | 7.886 | 8.944 | 7.162 | 7.758 | 10.05 | 8.215 | 9.069 | 7.985 |
+| ctle_tail_drain | at most 1.32 V | 0.9815 | 0.9529 | 0.9335 | 0.8262 | 1.03 | 1.101 | 0.9675 | 0.9965 |
+| ctle_vce | at most 1.5 V | 0.9362 | 0.8875 | 0.9908 | 1.076 | 1.019 | 0.9826 | 0.9824 | 1.031 |
+| termination | 90 to 110 ohm | 95.77 | 97.42 | 96.27 | 97.38 | 105.5 | 107.1 | 101.9 | 101.2 |
+| termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
+| loop_slack | at least 10 ps | stopped | stopped | 44 | 48 | stopped | 44 | 48 | 48 |
+| loop_errors | at most 0 bits | stopped | stopped | 1 miss | 0 | stopped | 0 | 0 | 0 |
+| latch_offset_trimmed | at most 6 mV | stopped | 1.776 | stopped | 2.422 | stopped | stopped | stopped | stopped |
+| latch_offset_raw | none (mV) | stopped | 70.1 | stopped | 69.29 | stopped | stopped | stopped | stopped |
+| tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | not run | not run |
+| tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | not run | not run |
+| tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | not run | not run |
+| tree_setup | at least 50 ps | not run | not run | not run | not run | 135.8 | not run | not run | not run |
+| tree_hold | at least 50 ps | not run | not run | not run | not run | 238.1 | not run | not run | not run |
+| tree_delay_min | at least 0.08 ns | not run | not run | not run | not run | 0.1287 | not run | not run | not run |
+| tree_delay_max | at most 0.4 ns | not run | not run | not run | not run | 0.1351 | not run | not run | not run |
 
 ## What failed
 
 No block of the front end (rxpad, term, term_cal, ctle, cml2cmos) missed a row or stopped
-at any crossing, so nothing was mended. The CTLE keeps 7.16 dB of boost at
-slow_hot_rcnarrow, where the fastest RC meets slow transistors. The termination
-calibrates to 95.8 to 107.1 ohm with one comparator step at every crossing, highest at
-slow_hot_high, where its target rises with vcc. cml2cmos ran inside the termination's
-comparator at every crossing and inside the tree at fast_cold_rcwide.
+at any crossing, so nothing was mended. The CTLE boosts least at slow_hot_rcnarrow, where
+the fastest RC meets slow transistors. The termination calibrates with one comparator step
+at every crossing and is highest at the high supply, because its target rises with vcc. A
+run of the term bench at slow_hot_high and fast_cold_rcwide with the junction at -40, 27
+and 105 C (`--at temp=`) gave 105.5 to 107.1 ohm, so the calibrated pair keeps 2.9 ohm
+from the limit there. cml2cmos ran inside the termination's comparator at every crossing
+and inside the tree at fast_cold_rcwide.
 
 Three rows miss in blocks that other work owns:
 
-- slicer_thin_oxide at slow_hot_high: the slicer's DAC puts 1.372 V on its thin-oxide bit
-  switches, because their source sits one VBE under a base at 0.76 vcc and no locked
-  corner joins 105 C with the high supply (note "Slicer DAC: bit switch sources past
-  1.32 V when hot at the high supply").
-- tree_stress at fast_cold_rcwide: 1.3234 V on 10 of 2,899 thin-oxide devices, the worst
-  `xtree.xb8.x1ma.xmn4` and `xtree.xb8.x1sa.xmn1` in the error line's branch. This is the
-  kick that the note "CMOS latches: clock kicks past the thin-oxide limit at fast"
+- slicer_thin_oxide at slow_hot_high: the node that joins the slicer DAC's thin-oxide bit
+  switches sits one VBE under a base at 0.76 vcc, and no locked corner joins 105 C with
+  the high supply (note "Slicer DAC: bit switches past 1.32 V when hot at the high
+  supply").
+- tree_stress at fast_cold_rcwide: 10 of 2,899 thin-oxide devices are over the limit, the
+  worst `xtree.xb8.x1ma.xmn4` and `xtree.xb8.x1sa.xmn1` in the error line's branch. This
+  is the kick that the note "CMOS latches: clock kicks past the thin-oxide limit at fast"
   describes (1.3214 V at the locked fast corner), a little higher with the wcs passives.
-- loop_errors at slow_hot_rcnarrow: 1 bit of 42, phase O's only critical bit, while the
-  loop keeps 44 ps of slack. With inputs 1 ps further ahead of the measured aperture the
-  bit is right (note "Loop bench at the crossed corners: two bench faults and one missed
-  bit").
+- loop_errors at slow_hot_rcnarrow: the wrong bit of 42 is phase O's only critical bit,
+  while the loop keeps its slack. With inputs 1 ps further ahead of the measured aperture
+  the bit is right (note "Loop bench at the crossed corners: two bench faults and one
+  missed bit").
 
 The other stops are faults of the benches, and the blocks behind them work:
 
@@ -106,9 +108,12 @@ The other stops are faults of the benches, and the blocks behind them work:
   corner, because its sweep ends at 560 mV (note "Slicer bench: full scale beyond the
   sweep at cold and fast_cold_rcwide").
 - The latch bench stops in its threshold curve at five crossings, because its windows
-  assume 2 mV per code. At slow_hot_high it passes the curve and stops on an undecided
-  output near the trip point, where the slicer latches regenerate more slowly (note
-  "Latch bench at the crossed corners: curve windows and undecided outputs").
+  assume 2 mV per code. At slow_hot_high it passes the curve and then stops on its rule
+  that an output under 20 mV 50 ps after the sample is no decision, for a sample that
+  landed near the trip. A comparison run at the locked slow corner met
+  latch_offset_trimmed with 2.401 mV, with as many slow decisions and its smallest output
+  at 29 mV (note "Latch bench at the crossed corners: curve windows and undecided
+  outputs").
 - The tree bench accepts only the four locked corner names. We ran it by hand on the
   header and netlist that `signoff sim benches/crossed.toml tree --corner
   fast_cold_rcwide` had written, with the corner's supplies and the name fast, which the

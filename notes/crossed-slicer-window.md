@@ -1,12 +1,12 @@
 # Slicer bench: full scale beyond the sweep at cold and fast_cold_rcwide
 
 Seen: `signoff sim benches/crossed.toml slicer` stopped at the locked cold corner and at
-the crossing fast_cold_rcwide with `measure t255, tm255 found nothing` (schematic,
-20 December). Every other code was read at both.
+the crossing fast_cold_rcwide with `measure t255, tm255 found nothing` (schematic, 20
+December). Every other code was read at both.
 
 Cause: the deck sweeps the input from -0.28 to 0.28 V per side, so it reaches thresholds
-of 560 mV at most. The threshold step grows at cold and with high-sheet rppd, and code
-255 lands beyond that window. A copy of the deck swept over 0.36 V per side (run by hand
+of 560 mV at most. The threshold step grows at cold and with high-sheet rppd, and code 255
+lands beyond that window. A copy of the deck swept over 0.36 V per side (run by hand
 through a scratch configuration that includes `benches/crossed.toml`) read:
 
 | corner | step (mV per code) | full scale, codes +255 / -255 (mV) | slope error (%) |
