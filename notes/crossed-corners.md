@@ -80,7 +80,10 @@ at every crossing and is highest at the high supply, because its target rises wi
 run of the term bench at slow_hot_high and fast_cold_rcwide with the junction at -40, 27
 and 105 C (`--at temp=`) gave 105.5 to 107.1 ohm, so the calibrated pair keeps 2.9 ohm
 from the limit there. cml2cmos ran inside the termination's comparator at every crossing
-and inside the tree at fast_cold_rcwide.
+and inside the tree at fast_cold_rcwide. Its input pair's gates follow the input one VBE
+down and then through a 0.6 divider, so they too rise when VBE falls hot at the high
+supply. An operating point of cml2cmos alone at slow_hot_high, input high at vcc, put them
+at 1.138 V (by hand, on the header of that corner's term run).
 
 Three rows miss in blocks that other work owns:
 
