@@ -85,6 +85,25 @@ down and then through a 0.6 divider, so they too rise when VBE falls hot at the 
 supply. An operating point of cml2cmos alone at slow_hot_high, input high at vcc, put them
 at 1.138 V (by hand, on the header of that corner's term run).
 
+The ctle bench reads the CTLE's tail drain only at the operating point, and that drain is
+highest hot at the high supply. We therefore ran its generated deck by hand as a
+transient, with a 1 GHz square of 20 ps edges at the source (about 0.8 Vppd at the pads,
+no channel), a harder input than the channel can deliver:
+
+| corner | tail drain, peak (V) | input pair VCE, peak (V) | input pair base over collector, peak (V) |
+|---|---|---|---|
+| slow_hot_high | 1.268 | 1.371 | 0.571 |
+| fast_hot_low | 1.136 | 1.270 | 0.531 |
+| fast | 1.214 | 1.447 | 0.593 |
+| slow | 1.067 | 1.329 | 0.587 |
+| cold | 0.963 | 1.445 | 0.658 |
+
+The tail drain keeps 52 mV from the thin-oxide limit at slow_hot_high, and VCE stays under
+1.5 V everywhere. The base-collector junction comes 0.53 to 0.66 V forward on the edges of
+this input at the locked corners as much as at the crossings, so it belongs to the
+stimulus, which puts the full swing into the CTLE's peaking. We did not repeat it behind
+the channel.
+
 Three rows miss in blocks that other work owns:
 
 - slicer_thin_oxide at slow_hot_high: the node that joins the slicer DAC's thin-oxide bit
