@@ -99,10 +99,10 @@ no channel), a harder input than the channel can deliver:
 | cold | 0.963 | 1.445 | 0.658 |
 
 The tail drain keeps 52 mV from the thin-oxide limit at slow_hot_high, and VCE stays under
-1.5 V everywhere. The base-collector junction comes 0.53 to 0.66 V forward on the edges of
-this input at the locked corners as much as at the crossings, so we read it as a property
-of this stimulus, which puts the full swing into the CTLE's peaking, and not of the
-crossings. We did not repeat it behind the channel.
+1.5 V at all five. The base-collector junction comes 0.53 to 0.66 V forward on the edges
+of this input at the locked corners as much as at the crossings, so we read it as a
+property of this stimulus, which puts the full swing into the CTLE's peaking, and not of
+the crossings. We did not repeat it behind the channel.
 
 Three rows miss in blocks that other work owns:
 
