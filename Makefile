@@ -117,10 +117,10 @@ LATCH_CORNERS ?= typ,slow,fast,cold
 latch:
 	signoff sim benches/latch.toml latch --corner $(LATCH_CORNERS) --out build/latch
 
-# the lane on the logic's codes found on the model, outside CI
+# CI's lane at the corners given, two at a time
 LANE_CORNERS ?= typ
 lane-logic:
-	signoff sim benches/lane_logic.toml lane --corner $(LANE_CORNERS) --out build/lane_logic
+	signoff sim signoff/korspec.toml lane --corner $(LANE_CORNERS) -j 2 --out build/lane
 
 # training trace on the logic bench's typical parameters; writes docs/plots/training_typ.png
 training-plot: model-bench

@@ -1,11 +1,10 @@
-#!/usr/bin/env python3
 """The transistor lane: PRBS7 through transmitter, channel, pads and the slice, on the
-codes and sampling phase that the model bench supplies (benches/model.py --lane)."""
-import os
+codes and sampling phase that the logic finds on the model (benches/model.py --lane)."""
 import re
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,6 @@ from korspec import energy, eye, params, prbs, pwl, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 RATE = 1 / UI
-CORNERS = ("typ", "slow", "fast", "cold")
 LEVELS = ["emfol_pair", "spec_pair", "div2", "demux12", "demux14", "cmos_branch", "cmos_load",
           "cmos_clocks", "cmos_tree_lane", "rx_front", "rx_slice"]
 
@@ -42,10 +40,7 @@ TAP_MAX = 63
 THR_DATA_MAX = 100
 THR_ERR_MAX = 200
 PARK_CODE = 100           # dummy slicer threshold, parked at full scale
-PULSE_POSITION = 16       # the pulse deck's one among zeros
-PULSE_AFTER = 24
-BOOST = 4                 # CTLE boost code
-CODES_AT = 0.6e-9         # the PRBS run's codes step from the pulse run's here
+CODES_AT = 0.6e-9         # the codes step from zero thresholds and taps here
 TRAN_STEP = "1p"          # print step
 TMAX = "2p"               # accuracy control (tool notes: TMAX sets the step)
 
@@ -65,32 +60,6 @@ RAMP = (0.1e-9, 0.4e-9)     # CMOS supplies rise between these times
 
 class LaneError(RuntimeError):
     pass
-
-
-def settings():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-            "SIGNOFF_VCC"]
-    missing = [n for n in need if not os.environ.get(n)]
-    if missing:
-        raise LaneError("missing environment: " + ", ".join(missing))
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in CORNERS:
-        raise LaneError(f"unknown corner '{corner}' (expected one of {', '.join(CORNERS)})")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file() or path.stat().st_size == 0:
-            raise LaneError(f"missing or empty input {path}")
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    if seed and not seed.isdigit():
-        raise LaneError(f"seed '{seed}' is not a whole number")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vcc = float(os.environ["SIGNOFF_VCC"])
-    except ValueError as exc:
-        raise LaneError(f"supply is not a number: {exc}") from exc
-    return dict(corner=corner, header=header, netlist=netlist, vdd=vdd, vcc=vcc,
-                folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
 def slice_ports():
@@ -153,9 +122,9 @@ def bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None)
     part of a deck outside the slice."""
     levels = code_levels(codes, cfg["vdd"])
     # The codes start as START_CODES and step at CODES_AT, as the logic writes them
-    # after power-up. With the pulse run's codes at t = 0 the operating point is the
-    # pulse run's, which converged; other codes at t = 0 can leave gmin stepping on a
-    # fold in the summer's taps (notes/lane-op-convergence.md).
+    # after power-up. With zero thresholds and taps at t = 0 the operating point
+    # converges; other codes at t = 0 can leave gmin stepping on a fold in the summer's
+    # taps (notes/lane-op-convergence.md).
     initial = code_levels(start_codes, cfg["vdd"]) if start_codes else levels
     lines = ["* korspec lane", f".include {cfg['header']}", f".include {cfg['netlist']}"]
     for level in LEVELS:
@@ -207,7 +176,7 @@ OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rs
 # rshunt: the summer's DAC gate nodes stall the operating point without it.
 # gminfactor: gmin stepping in steps of 100 rather than 10 steps over the fold that
 # the latches' self-heating makes at slow (notes/lane-op-convergence.md); with it the
-# pulse deck's operating point converged at all four corners, without it not at slow
+# operating point converged at all four corners, without it not at slow
 
 
 def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_codes=None):
@@ -227,37 +196,6 @@ def deck(cfg, victim, aggressor, codes, ck_delay, tstop, probes, wrfile, start_c
     lines.append("XLNC 0 ck250 0 0 sg13_lv_nmos w=1.2u l=0.13u")
     lines.append("XLPC vdd_logic ck250 vdd_logic vdd_logic sg13_lv_pmos w=1.8u l=0.13u")
     lines.append("CLWC ck250 0 30f")
-    return lines
-
-
-def front_deck(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None):
-    """rx_front alone, with the slice's loads on its outputs: three slicer fronts on
-    each summer, the eight latches' clock inputs on the slicer clock, and the slice's
-    wire estimates. The tap inputs sit at their high level (taps off)."""
-    lines = bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes)
-    taps = " ".join(f"tap{k}_{i}" for k in (2, 3, 4) for i in range(7))
-    lines.append("Xfr padp padn ck8p ck8n iref tcode0 tcode1 tcode2 tcode3 tcode4 boost0 boost1 "
-                 f"boost2 {taps} mute dh dh dh dh dh dh dh dh dh dh dh dh "
-                 "sep sen sop son cksp cksn ckbp ckbn vbn vcc_fe vcc_dfe vcc_clk vdd_code 0 "
-                 "rx_front")
-    # tap inputs: the retimed outputs' high level, through an emitter follower's
-    # output resistance
-    lines.append("Vdh dhs 0 {vcc-0.85}\nRdh dhs dh 100")
-    zero = " ".join(["0"] * 9)
-    for summer in ("e", "o"):
-        for k in range(3):
-            lines.append(f"XF{summer}{k} s{summer}p s{summer}n f{summer}{k}p f{summer}{k}n {zero} "
-                         "vbn vcc_dfe vdd_code 0 slicer_front")
-    # latch clock inputs: four slicers, two retime latches, the error slicer and its
-    # retime latch; each latch holds its own state
-    for k in range(8):
-        ck = "cksp cksn" if k % 2 == 0 else "cksn cksp"
-        lines.append(f"XCL{k} cl{k}p cl{k}n {ck} cl{k}p cl{k}n vbn vcc_dfe 0 cml_latch")
-    # wire est, as in rx_slice
-    for k, net in enumerate(("sep", "sen", "sop", "son")):
-        lines.append(f"CW{k} {net} 0 10f")
-    for k, net in enumerate(("cksp", "cksn", "ckbp", "ckbn", "vbn")):
-        lines.append(f"CWC{k} {net} 0 30f")
     return lines
 
 
@@ -388,6 +326,56 @@ def compare_branch(line0_sent, branch, first):
                             order=BRANCH_ORDER, window=8, rotate=False)
 
 
+# The error slicer decides summer E against the threshold that the logic trained
+# (dLev + h1), so its line carries sign(y - threshold) and not the data (design review
+# R7). A sample this close to the threshold is not judged, since the slicer's own
+# offset and the interpolated instant can tip it.
+ERROR_GUARD = 5e-3
+ERROR_MIN_SAMPLES = 12
+ERROR_INDEX_UNJUDGED = 8      # no index, outside 0 to 7
+
+
+@dataclass
+class ErrorCheck:
+    offset: int        # bits from line 0's sample to the error line's, at the best fit
+    mismatches: int    # judged samples whose decision differs from summer E's sign
+    compared: int      # samples judged at that offset
+    guarded: int       # samples left out at that offset, inside the guard
+
+
+def error_line_check(line, margin, first, window=ALIGN_WINDOW, guard=ERROR_GUARD):
+    """The error line against the error slicer's own decisions. LINE holds the line's
+    decisions at line 0's sampling instants; MARGIN[b] is summer E's sample of bit b
+    less the error threshold, NaN for a bit the error slicer does not decide; FIRST is
+    the bit of line 0's first sample. Sample k is taken as the decision on bit
+    FIRST + 8 k + offset for every offset within WINDOW bits either way, and the offset
+    with the fewest mismatches wins among those that judge enough samples."""
+    line = np.asarray(line)
+    margin = np.asarray(margin, dtype=float)
+    if line.ndim != 1 or line.size == 0 or not np.isin(line, (0, 1)).all():
+        raise LaneError("the error line holds no decisions, or values other than 0 and 1")
+    if margin.ndim != 1 or not np.isfinite(margin).any():
+        raise LaneError("no summer E sample to judge the error line by")
+    best = None
+    for offset in range(-window, window + 1):
+        bits = first + offset + 8 * np.arange(line.size)
+        inside = (bits >= 0) & (bits < margin.size)
+        values = np.full(line.size, np.nan)
+        values[inside] = margin[bits[inside]]
+        judged = np.isfinite(values) & (np.abs(values) > guard)
+        guarded = int(np.count_nonzero(np.isfinite(values) & ~judged))
+        compared = int(np.count_nonzero(judged))
+        if compared < max(ERROR_MIN_SAMPLES, (compared + guarded) // 2):
+            continue
+        wrong = int(np.count_nonzero((values[judged] > 0) != (line[judged] == 1)))
+        if best is None or wrong < best.mismatches:
+            best = ErrorCheck(offset, wrong, compared, guarded)
+    if best is None:
+        raise LaneError(f"no offset within {window} bits judges {ERROR_MIN_SAMPLES} or more "
+                        "samples of the error line")
+    return best
+
+
 # aperture: one slicer under test behind the clock buffer, data steps swept against
 # its closing edge (design review P3)
 STEP_SWING = 0.12         # per side at the slicer input, about the summer's h0
@@ -440,10 +428,10 @@ def aperture_deck(cfg, offsets, wrfile):
     lines += ["Vhi hi vcc 0", "Vlo lo vcc -0.3", "Vselp selp vcc -0.9", "Vseln seln vcc -1.2",
               "XMX qp qn hi lo selp seln mp mn vbn vcc 0 h1mux itail=1.2m"]
 
-    # the buffer's other clock loads in the slice: five slicer latches, three retime
-    # latches, each the way round that the slice clocks it
-    loads = [("cksp", "cksn", "1.5m")] * 2 + [("cksn", "cksp", "1.5m")] * 3 \
-        + [("cksp", "cksn", "1.2m")] + [("cksn", "cksp", "1.2m")] * 2
+    # the buffer's other clock loads in the slice: four slicer latches and three retime
+    # latches (the error path's at 0.6 mA), each the way round that the slice clocks it
+    loads = [("cksp", "cksn", "1.2m")] * 2 + [("cksn", "cksp", "1.2m")] * 2 \
+        + [("cksp", "cksn", "1.2m"), ("cksn", "cksp", "1.2m"), ("cksn", "cksp", "0.6m")]
     for k, (plus, minus, tail) in enumerate(loads):
         lines.append(f"XL{k} hi lo {plus} {minus} lq{k}p lq{k}n vbn vcc 0 cml_latch itail={tail}")
 
@@ -584,7 +572,18 @@ def eye_plot(path, t, traces, corner):
     plt.close(fig)
 
 
-def summer_eyes(t, w, victim, codes, latency, aperture, first, last):
+def threshold_volts(code, curve=None):
+    """A slicer's threshold at CODE, referred to its input: the measured curve (code to
+    volts) interpolated, or the nominal step where no curve is given."""
+    if curve is None:
+        return code * THR_LSB
+    codes = sorted(curve)
+    if not codes or not codes[0] <= code <= codes[-1]:
+        raise LaneError(f"threshold code {code} lies outside the measured curve")
+    return float(np.interp(code, codes, [curve[c] for c in codes]))
+
+
+def summer_eyes(t, w, victim, codes, latency, aperture, first, last, curve=None):
     """Each summer's eye at its slicers' sampling instants (their clock's closing
     edge plus APERTURE), against the threshold the mux selects and against zero,
     and the summer's value at each instant with its bit index."""
@@ -596,8 +595,8 @@ def summer_eyes(t, w, victim, codes, latency, aperture, first, last):
         index = np.rint((edges - START - latency) / UI).astype(int)
         keep = (index >= 1) & (index < victim.size)
         sampled, index = edges[keep] + aperture, index[keep]
-        plus = codes["thr_ep" if phase == "se" else "thr_op"] * THR_LSB
-        minus = codes["thr_en" if phase == "se" else "thr_on"] * THR_LSB
+        plus = threshold_volts(codes["thr_ep" if phase == "se" else "thr_op"], curve)
+        minus = threshold_volts(codes["thr_en" if phase == "se" else "thr_on"], curve)
         thresholds = np.where(victim[index - 1] == 1, plus, minus)
         summer = diff(w, *PROBES[phase])
         try:
@@ -611,9 +610,10 @@ def summer_eyes(t, w, victim, codes, latency, aperture, first, last):
     return found
 
 
-def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
+def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, curve=None):
     """Bits, eyes, residual ISI, timing and energy from the PRBS run's waveforms;
-    the slicers sample APERTURE after their clock's closing zero crossing."""
+    the slicers sample APERTURE after their clock's closing zero crossing and decide
+    against CURVE (threshold code to volts, the nominal step without it)."""
     folder = Path(folder)
     t = w["time"]
     first = START + SETTLE_BITS * UI + latency
@@ -634,15 +634,8 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     print(f"aligned = {int(hbt.aligned)}")
     print("line errors: " + " ".join(str(e) for e in hbt.line_errors))
 
-    # error line (design review R7): its bit index against line 0's
-    error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
-    err = bitcheck.compare(victim, [error_line], stride=8, window=ALIGN_WINDOW)
-    # line 0's place in the sent bits, mod 8; the CMOS branch below uses it too
+    # line 0's place in the sent bits; the error line and the CMOS branch use it
     line0 = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) % 8
-    index = (err.start - line0) % 8
-    print(f"err_index = {index}")
-    print(f"err_mismatch = {err.best_errors}")
-    print(f"err_bits = {err.bits}")
 
     # the carried CMOS branch (second review, case S1): its outputs against the sent
     # bits that HBT line 0 carries, 250 MHz words sampled 2 ns after their clock edge.
@@ -677,7 +670,7 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
 
     # eyes at the slicers' sampling instants, against the selected +-h1 and against
     # zero, both summers (R9, R10)
-    summers = summer_eyes(t, w, victim, codes, latency, aperture, first, last)
+    summers = summer_eyes(t, w, victim, codes, latency, aperture, first, last, curve)
     for phase, found in summers.items():
         name = phase[1]
         e, z = found["eye"], found["zero"]
@@ -689,6 +682,27 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
         print(f"eye_lower_mv_{name} = {e.lower * 1e3:.1f}")
         print(f"eye_zero_mv_{name} = {z.height * 1e3:.1f}")
         print(f"eye_zero_ui_{name} = {z.width:.3f}")
+    # error line (design review R7): the error slicer's decisions on summer E against
+    # the trained threshold, one even bit in eight, at a fixed index from line 0's
+    error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
+    threshold = threshold_volts(codes["thr_x"], curve)
+    y, index = summers["se"]["samples"]
+    margin = np.full(victim.size, np.nan)
+    margin[index] = y - threshold
+    if hbt.aligned:
+        err = error_line_check(error_line, margin, hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8)
+        print(f"err_threshold_mv = {threshold * 1e3:.1f}")
+        print(f"err_offset = {err.offset}")
+        print(f"err_index = {err.offset % 8}")
+        print(f"err_mismatch = {err.mismatches}")
+        print(f"err_bits = {err.compared}")
+        print(f"err_guarded = {err.guarded}")
+    else:
+        print("error line: the HBT lines did not align, so its index is not judged")
+        print(f"err_index = {ERROR_INDEX_UNJUDGED}")
+        print(f"err_mismatch = {error_line.size}")
+        print("err_bits = 0")
+
     traces = {f"summer {phase[1].upper()}": found["trace"] for phase, found in summers.items()}
     eye_plot(folder / "eye.png", t, traces, cfg["corner"])
     print(f"eye plot: {folder / 'eye.png'}")
@@ -732,54 +746,6 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
                 instants=np.concatenate([f["instants"] for f in summers.values()]))
 
 
-def termination_code(cfg, folder):
-    """Every trim code of the termination at this corner; the code nearest 100 ohm
-    (the bench's stand-in for the calibration loop)."""
-    out = spice.run(params.termination_deck(cfg), folder, "term.sp")
-    ohms = params.read_termination(out)
-    code = min(ohms, key=lambda c: abs(ohms[c] - 100.0))
-    return code, ohms[code], ohms[16]
-
-
-def pulse_response(cfg, codes, folder):
-    """Single one among zeros, aggressor quiet: cursors at the even summer."""
-    position = PULSE_POSITION
-    pattern = np.zeros(position + PULSE_AFTER, dtype=int)
-    pattern[position] = 1
-    quiet = np.zeros_like(pattern)
-    tstop = START + len(pattern) * UI
-    probes = ["v(sep)", "v(sen)", "v(cksp)", "v(cksn)"]
-    lines = front_deck(cfg, pattern, quiet, codes, 0.0, tstop)
-    start = operating_point(cfg, folder, "pulse", lines)
-    transient(cfg, folder, "pulse", lines, start, tstop, probes, "pulse.txt")
-    w = spice.read_wrdata(folder / "pulse.txt", probes)
-    t = w["time"]
-    v = diff(w, "v(sep)", "v(sen)")
-    sent = START + position * UI
-    before = (t > sent - 6 * UI + 0.3e-9) & (t < sent + 0.3e-9)
-    base = float(np.mean(v[before]))
-    window = (t > sent) & (t < sent + 3e-9)
-    peak = float(t[window][np.argmax(v[window])])
-    cursor = {k: (float(np.interp(peak + k * UI, t, v)) - base) / 2 for k in range(-1, 5)}
-    ck = diff(w, "v(cksp)", "v(cksn)")
-    falls = crossings(t, ck, rising=False)
-    falls = falls[falls > START]
-    if cursor[0] <= 0 or falls.size == 0:
-        raise LaneError(f"no pulse or no slicer clock at the even summer (h0 = {cursor[0]:.4f} V)")
-    # with no delay set, the source's falling edges cross zero at CK_START + UI + n 2 UI
-    delay = float((falls[0] - CK_START - UI) % (2 * UI))
-    return dict(cursor=cursor, peak=peak, latency=peak - sent, clock_delay=delay,
-                edge=float(falls[0]))
-
-
-def choose_codes(cursor, term):
-    h1 = cursor[1]
-    thr = int(round(h1 / THR_LSB))
-    taps = {k: int(round(cursor[k] / TAP_LSB)) for k in (2, 3, 4)}
-    return dict(term=term, boost=BOOST, thr_ep=thr, thr_en=-thr, thr_op=thr, thr_on=-thr,
-                thr_x=thr, thr_d=PARK_CODE, tap2=taps[2], tap3=taps[3], tap4=taps[4])
-
-
 def clock_phase(instant, clock_delay, aperture):
     """Delay of the bench clock that puts a slicer's closing edge plus its APERTURE on
     START + n UI + INSTANT; with no delay the source closes at CK_START + UI + n 2 UI
@@ -787,9 +753,10 @@ def clock_phase(instant, clock_delay, aperture):
     return float((START + instant - CK_START - UI - clock_delay - aperture) % UI)
 
 
-def run(cfg, codes, instant, aggressor_delay):
+def run(cfg, codes, instant, aggressor_delay, curve=None):
     """The PRBS7 lane on CODES, the slicers sampling symbol n at START + n UI + INSTANT
-    and the aggressor AGGRESSOR_DELAY late. Returns the worse summer's eye."""
+    and the aggressor AGGRESSOR_DELAY late; CURVE is the slicers' measured threshold
+    against code. Returns the worse summer's eye."""
     started = time.process_time()
     cpu_start = children_cpu()
     cfg = dict(cfg, aggressor_delay=aggressor_delay)
@@ -833,7 +800,7 @@ def run(cfg, codes, instant, aggressor_delay):
     cpu_tran = children_cpu() - cpu_mark - cpu_op
     w = spice.read_wrdata(folder / "lane.txt", names)
     found = analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop,
-                    aperture["aperture"])
+                    aperture["aperture"], curve)
 
     # where the lane really sampled, against the instant asked for
     late = (found["instants"] - START - instant + UI / 2) % UI - UI / 2
@@ -848,55 +815,3 @@ def run(cfg, codes, instant, aggressor_delay):
     print(f"cpu_lane_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / bits:.2f}")
     return found
-
-
-def main():
-    """The lane on codes zero-forced from the front end's pulse at this corner. The
-    codes that the logic finds on the model (`benches/model.py --lane`) do not yet hold
-    every lane row (notes/lane-logic-codes.md), so this stays the lane of CI."""
-    started = time.process_time()
-    cfg = settings()
-    cfg["aggressor_delay"] = 0.0
-    folder = cfg["folder"]
-    print(f"lane corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
-
-    # termination code at this corner
-    term, rdiff, raw = termination_code(cfg, folder)
-    print(f"term_code = {term}")
-    print(f"rdiff_ohm = {rdiff:.1f}")
-    print(f"rdiff_mid_ohm = {raw:.1f}")
-
-    # aggressor at its worst phase, from a channel-only run (design review L8)
-    channel = folder / "channel"
-    channel.mkdir(parents=True, exist_ok=True)
-    delay = params.aggressor_phase(cfg, channel)["delay"]
-
-    # pulse response with taps off and thresholds at zero, on the front end alone
-    zero = dict(term=term, boost=BOOST, thr_ep=0, thr_en=0, thr_op=0, thr_on=0, thr_x=0,
-                thr_d=PARK_CODE, tap2=0, tap3=0, tap4=0)
-    pulse = pulse_response(dict(cfg, aggressor_delay=delay), zero, folder)
-    cur = pulse["cursor"]
-    print("pulse response at the even summer, from this corner's transistors:")
-    for k in range(-1, 5):
-        print(f"h{k}_mv = {cur[k] * 1e3:.2f}".replace("h-1", "hpre"))
-    codes = choose_codes(cur, term)
-    print("codes zero-forced by this bench from the pulse response:")
-    for name in ("term", "boost", "thr_ep", "thr_en", "thr_x", "tap2", "tap3", "tap4"):
-        print(f"  {name} {codes[name]}")
-
-    # the slicers sample at the summer's pulse peak
-    run(cfg, codes, pulse["latency"], delay)
-
-    # every CPU second of the bench, the termination, channel and pulse runs included
-    cpu = children_cpu() + time.process_time() - started
-    print(f"cpu_bench_s = {cpu:.1f}")
-    bits = START / UI + SETTLE_BITS + COMPARED_BITS + TAIL_BITS
-    print(f"cpu_bench_s_per_bit = {cpu / bits:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (LaneError, params.ParamsError, spice.SpiceError, ValueError) as exc:
-        print(f"lane: {exc}", file=sys.stderr)
-        sys.exit(1)

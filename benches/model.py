@@ -249,6 +249,9 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
 
 
 def lane_part(cfg, clock, bits_folder):
+    """The lane of CI: parameters at the corner, the logic trained on the model at the
+    phase of its best eye on the lane's own bits, then the transistor lane on the
+    logic's codes at that phase, and the model's eye against the lane's."""
     total = lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
     victim = prbs.prbs7(total, seed=lane.PRBS_SEED)
     aggressor = prbs.prbs(lane.AGGRESSOR_ORDER, total, seed=lane.AGGRESSOR_SEED)
@@ -257,18 +260,43 @@ def lane_part(cfg, clock, bits_folder):
     for path, pattern in zip(eye_bits, (victim, aggressor)):
         path.write_text(" ".join(str(int(b)) for b in pattern) + "\n")
 
-    found = model_part(cfg, clock, eye_bits=eye_bits, prefix="model_", every_rotation=False)
-    codes = dict(found["codes"])
+    # parameters and the phase, as the model bench finds them
+    folder = cfg["folder"]
+    measured, missing = params.measure(cfg, clock)
+    measured, missing = term_comparator(cfg, folder, measured, missing)
+    if missing:
+        raise BenchError("parameters incomplete: " + "; ".join(missing.values()))
+    shift = peak_instant(measured["pulse_even"]) - PHASES // 2
+    print(f"main_cursor_sixteenths = {shift + PHASES // 2}")
+    clock.lap("parameters")
+    binary = build(folder / "verilator")
+    clock.lap("build")
+    phase = pick_phase(binary, measured, shift, cfg["corner"], folder / "phases", eye_bits)
+    print(f"sampling_phase = {phase}")
+    clock.lap("phase_sweep")
+
+    # the logic's codes and the model's eye on the lane's bits at that phase
+    parameter_file = write_parameters(folder / "model_params.txt", cfg["corner"],
+                                      model_parameters(measured, shift, phase), missing)
+    found = run_model(binary, parameter_file, folder / "model", eye_bits=eye_bits)
+    clock.lap("model_run")
+    codes = {name: int(found[name]) for name in CODES}
+    print("codes found by the logic on the model: "
+          + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    for name in ("model_eye_mv", "model_eye_ui", "model_eye_mv_nodfe", "model_eye_ui_nodfe",
+                 "model_eye_mv_e", "model_eye_mv_o"):
+        print(f"{name} = {found[name]:.3f}")
     codes = dict(term=codes["term_code"], boost=params.BOOST, thr_ep=codes["thr_ep"],
                  thr_en=codes["thr_en"], thr_op=codes["thr_op"], thr_on=codes["thr_on"],
                  thr_x=codes["thr_x"], thr_d=lane.PARK_CODE, tap2=codes["tap2"],
                  tap3=codes["tap3"], tap4=codes["tap4"])
-    delay = found["measured"]["aggressor_delay"]
-    instant = (found["shift"] + found["phase"]) / PHASES * params.UI
-    eye = lane.run(cfg, codes, instant, delay)
+
+    # the transistor lane on those codes, sampling where the model did
+    instant = (shift + phase) / PHASES * params.UI
+    eye = lane.run(cfg, codes, instant, measured["aggressor_delay"], measured["threshold"])
     clock.lap("lane")
-    for name, value, reference in (("mv", found["eye_mv"], eye["eye_mv"]),
-                                   ("ui", found["eye_ui"], eye["eye_ui"])):
+    for name, value, reference in (("mv", found["model_eye_mv"], eye["eye_mv"]),
+                                   ("ui", found["model_eye_ui"], eye["eye_ui"])):
         if reference <= 0:
             raise BenchError(f"the lane's eye {name} is {reference}: nothing to compare with")
         print(f"model_eye_{name}_err_pct = {abs(value - reference) / reference * 100:.1f}")

@@ -218,10 +218,10 @@ XSEL vcc low selp seln vbn vcc 0 emfol
 XE sep sen cksp cksn selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rep ren fep fen vbn vcc vdd 0 spec_pair
 XO sop son cksn cksp selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rop ron fop fon vbn vcc vdd 0 spec_pair
 
-* the other three latches on the slice's slicer clock, inputs at L1 levels
-XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.5m
-XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=1.5m
-XL3 vcc low cksn cksp l3p l3n vbn vcc 0 cml_latch itail=1.2m
+* the other two latches on the slice's slicer clock, the error slicer's and the error
+* retime, inputs at L1 levels
+XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.2m
+XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=0.6m
 
 .control
 tran 1p {stop} 0 2p uic
@@ -381,7 +381,7 @@ XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
 XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
 
 * the same clock with each cycle moved earlier by the sweep's shift, for the
-* copy's retime latch; its buffer carries nine latch loads, as XCKA does
+* copy's retime latch; its buffer carries eight latch loads, as XCKA does
 Bcrp cr0p vcc {crp}
 Bcrn cr0n vcc {crn}
 Rcrp cr0p ck8rp 50
@@ -419,16 +419,16 @@ XMC cap can cbp cbn d2op d2on cmp cmn vbn vcc 0 h1mux itail=1.2m
 XRC cmp cmn ckrn ckrp rcp rcn vbn vcc 0 cml_latch itail=1.2m
 XFC rcp rcn fcp fcn vbn vcc 0 emfol ief=0.5m
 
-* the error path's retime latch, the ninth load of XCKA, inputs at L1 levels
+* the error path's retime latch, inputs at L1 levels
 Vlow low vcc dc -0.3
-XL0 vcc low cksn cksp l0p l0n vbn vcc 0 cml_latch itail=1.2m
+XL0 vcc low cksn cksp l0p l0n vbn vcc 0 cml_latch itail=0.6m
 
 * retime loads as in the slice: tap delay latches and the demultiplexer's first two latches
-XTE1 rep ren ckbp ckbn te1p te1n vbn vcc 0 cml_latch itail=0.8m
-XTE2 te1p te1n ckbn ckbp te2p te2n vbn vcc 0 cml_latch itail=0.8m
-XTO1 rop ron ckbn ckbp to1p to1n vbn vcc 0 cml_latch itail=0.8m
-XTO2 to1p to1n ckbp ckbn to2p to2n vbn vcc 0 cml_latch itail=0.8m
-XTC1 rcp rcn ckbp ckbn tc1p tc1n vbn vcc 0 cml_latch itail=0.8m
+XTE1 rep ren ckbp ckbn te1p te1n vbn vcc 0 cml_latch itail=0.6m
+XTE2 te1p te1n ckbn ckbp te2p te2n vbn vcc 0 cml_latch itail=0.6m
+XTO1 rop ron ckbn ckbp to1p to1n vbn vcc 0 cml_latch itail=0.6m
+XTO2 to1p to1n ckbp ckbn to2p to2n vbn vcc 0 cml_latch itail=0.6m
+XTC1 rcp rcn ckbp ckbn tc1p tc1n vbn vcc 0 cml_latch itail=0.6m
 XDE0 rep ren c4p c4n de0p de0n vbn vcc 0 cml_latch itail=0.4m
 XDE1 rep ren c4n c4p de1p de1n vbn vcc 0 cml_latch itail=0.4m
 XDO0 rop ron c4qp c4qn do0p do0n vbn vcc 0 cml_latch itail=0.4m
@@ -479,15 +479,15 @@ R4qn c40qn c41qn 50
 XF4 c41p c41n c4p c4n vbn vcc 0 emfol
 XF4Q c41qp c41qn c4qp c4qn vbn vcc 0 emfol
 
-* the other eight loads of the moved clock: six slicer latches and two retime latches
-XL1 vcc low ckrp ckrn l1p l1n vbn vcc 0 cml_latch itail=1.5m
-XL2 vcc low ckrp ckrn l2p l2n vbn vcc 0 cml_latch itail=1.5m
-XL3 vcc low ckrp ckrn l3p l3n vbn vcc 0 cml_latch itail=1.5m
-XL4 vcc low ckrn ckrp l4p l4n vbn vcc 0 cml_latch itail=1.5m
-XL5 vcc low ckrn ckrp l5p l5n vbn vcc 0 cml_latch itail=1.5m
-XL6 vcc low ckrp ckrn l6p l6n vbn vcc 0 cml_latch itail=1.5m
-XL7 vcc low ckrn ckrp l7p l7n vbn vcc 0 cml_latch itail=1.2m
-XL8 vcc low ckrp ckrn l8p l8n vbn vcc 0 cml_latch itail=1.2m
+* the other seven loads of the moved clock: five slicer latches, the error retime and
+* phase O's retime
+XL1 vcc low ckrp ckrn l1p l1n vbn vcc 0 cml_latch itail=1.2m
+XL2 vcc low ckrp ckrn l2p l2n vbn vcc 0 cml_latch itail=1.2m
+XL3 vcc low ckrp ckrn l3p l3n vbn vcc 0 cml_latch itail=1.2m
+XL4 vcc low ckrn ckrp l4p l4n vbn vcc 0 cml_latch itail=1.2m
+XL5 vcc low ckrn ckrp l5p l5n vbn vcc 0 cml_latch itail=1.2m
+XL6 vcc low ckrn ckrp l6p l6n vbn vcc 0 cml_latch itail=0.6m
+XL7 vcc low ckrp ckrn l7p l7n vbn vcc 0 cml_latch itail=1.2m
 
 .control
 tran 1p {stop} 0 2p uic

@@ -55,41 +55,6 @@ def test_code_levels_drive_every_slice_code_pin():
     assert not missing
 
 
-def signoff_env(monkeypatch, header, folder, **changes):
-    values = dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=folder,
-                  SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5")
-    values.update(changes)
-    for name, value in values.items():
-        monkeypatch.setenv(name, str(value))
-
-
-def test_settings_refuse_a_wrong_corner(monkeypatch, tmp_path):
-    header = tmp_path / "h.spice"
-    header.write_text("* h\n")
-    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_CORNER="nokit_tt")
-    with pytest.raises(lane.LaneError, match="unknown corner"):
-        lane.settings()
-
-
-def test_settings_refuse_missing_or_empty_inputs(monkeypatch, tmp_path):
-    empty = tmp_path / "empty.spice"
-    empty.write_text("")
-    signoff_env(monkeypatch, empty, tmp_path)
-    with pytest.raises(lane.LaneError, match="missing or empty"):
-        lane.settings()
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    with pytest.raises(lane.LaneError, match="missing environment"):
-        lane.settings()
-
-
-def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
-    header = tmp_path / "h.spice"
-    header.write_text("* h\n")
-    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_SEED="x1")
-    with pytest.raises(lane.LaneError, match="seed"):
-        lane.settings()
-
-
 VICTIM = lane.prbs.prbs7(336, seed=lane.PRBS_SEED)
 LINE0 = 5
 
@@ -304,3 +269,84 @@ def test_fine_steps_cover_each_coarse_bracket():
         steps = fine[direction::2] - 12e-12
         assert steps.min() < crossover < steps.max()
         assert np.diff(steps) == pytest.approx(1.3e-12)
+
+
+def error_case(offset=6, first=10, samples=24, seed=3):
+    """Summer E's margin against the error threshold on even bits (odd bits NaN), no
+    sample inside 10 mV of it, and the error line that decides bit first + 8 k + offset."""
+    rng = np.random.default_rng(seed)
+    margin = np.full(first + offset + 8 * samples + 40, np.nan)
+    even = np.arange(0, margin.size, 2)
+    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.01, 0.1, even.size)
+    line = (margin[first + offset + 8 * np.arange(samples)] > 0).astype(np.uint8)
+    return line, margin
+
+
+def test_error_line_at_its_offset():
+    line, margin = error_case(offset=6)
+    found = lane.error_line_check(line, margin, 10)
+    assert (found.offset, found.mismatches, found.compared, found.guarded) == (6, 0, 24, 0)
+    assert found.offset % 8 == 6
+    line, margin = error_case(offset=-4)
+    assert lane.error_line_check(line, margin, 10).offset == -4
+
+
+def test_error_line_swapped_fails():
+    line, margin = error_case()
+    found = lane.error_line_check(1 - line, margin, 10)
+    assert found.mismatches >= 4
+
+
+def test_error_line_against_an_offset_threshold_fails():
+    # the line decided against a threshold 40 mV above the one the check assumes
+    line, margin = error_case()
+    line = (margin[16 + 8 * np.arange(24)] > 0.04).astype(np.uint8)
+    found = lane.error_line_check(line, margin, 10)
+    assert found.mismatches > 0
+
+
+def test_error_line_stuck_fails():
+    _, margin = error_case()
+    for level in (0, 1):
+        assert lane.error_line_check(np.full(24, level), margin, 10).mismatches >= 4
+
+
+def test_error_line_guard_leaves_out_near_samples():
+    line, margin = error_case()
+    bits = 16 + 8 * np.arange(24)
+    margin[bits[:3]] = np.sign(margin[bits[:3]]) * 0.002
+    line[:3] = 1 - line[:3]
+    found = lane.error_line_check(line, margin, 10)
+    assert (found.offset, found.mismatches, found.compared, found.guarded) == (6, 0, 21, 3)
+
+
+def test_error_line_picks_the_fewer_mismatches_in_either_order():
+    # two offsets carry the line, one with one wrong sample; either may come first
+    line, margin = error_case(offset=6)
+    for wrong in (-4, 12):
+        shifted = margin.copy()
+        bits = 10 + wrong + 8 * np.arange(24)
+        shifted[bits] = np.where(line == 1, 0.05, -0.05)
+        shifted[bits[5]] = -shifted[bits[5]]
+        assert lane.error_line_check(line, shifted, 10).offset == 6
+
+
+def test_error_line_refuses_garbled_input():
+    line, margin = error_case()
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(np.array([], dtype=int), margin, 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line * 2, margin, 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line, np.full(margin.size, np.nan), 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line[:4], margin, 10)
+
+
+def test_threshold_volts_from_the_curve():
+    curve = {-20: -0.041, 0: 0.001, 20: 0.043, 128: 0.27, 150: 0.316}
+    assert lane.threshold_volts(145, curve) == pytest.approx(0.27 + 17 / 22 * 0.046)
+    assert lane.threshold_volts(-10, curve) == pytest.approx(-0.02)
+    assert lane.threshold_volts(18) == pytest.approx(0.036)
+    with pytest.raises(lane.LaneError):
+        lane.threshold_volts(160, curve)

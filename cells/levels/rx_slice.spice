@@ -33,10 +33,12 @@ XPO sop son cksn cksp d2ep d2en
 + rop ron d2op d2on vbn vcc_dfe vdd_code gnd spec_pair
 
 * error path on summer E: the data path's stages, the mux with both inputs tied
+* Mux and retime run at half the data path's 1.2 mA: each drives one latch input, and
+* the decimating latch after them takes a bit that holds for 2 UI.
 XSX sep sen cksp cksn xsp xsn thr_x0 thr_x1 thr_x2 thr_x3 thr_x4 thr_x5 thr_x6 thr_x7 thr_x8
 + vdd_code vbn vcc_dfe vdd_code gnd slicer
-XMX xsp xsn xsp xsn d2op d2on xmp xmn vbn vcc_dfe gnd h1mux
-XRX xmp xmn cksn cksp xrp xrn vbn vcc_dfe gnd cml_latch
+XMX xsp xsn xsp xsn d2op d2on xmp xmn vbn vcc_dfe gnd h1mux itail=0.6m
+XRX xmp xmn cksn cksp xrp xrn vbn vcc_dfe gnd cml_latch itail=0.6m
 
 * parked dummy on summer O, the load of the error slicer: a front alone, since a
 * latch behind it would match nothing and each latch loads both clock lines alike
@@ -44,14 +46,17 @@ XSD sop son xdp xdn thr_d0 thr_d1 thr_d2 thr_d3 thr_d4 thr_d5 thr_d6 thr_d7 thr_
 + vbn vcc_dfe vdd_code gnd slicer_front
 
 * tap delays: latch 1 gives the stream 1 UI later than its retime, latch 2 2 UI later
-XTE1 rep ren ckbp ckbn te1p te1n vbn vcc_dfe gnd cml_latch itail=0.8m
-XTE2 te1p te1n ckbn ckbp te2p te2n vbn vcc_dfe gnd cml_latch itail=0.8m
-XTO1 rop ron ckbn ckbp to1p to1n vbn vcc_dfe gnd cml_latch itail=0.8m
-XTO2 to1p to1n ckbp ckbn to2p to2n vbn vcc_dfe gnd cml_latch itail=0.8m
-XFE1 te1p te1n de1p de1n vbn vcc_dfe gnd emfol
-XFE2 te2p te2n de2p de2n vbn vcc_dfe gnd emfol
-XFO1 to1p to1n do1p do1n vbn vcc_dfe gnd emfol
-XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol
+* 0.6 mA per latch: each drives a follower and at most one latch input
+XTE1 rep ren ckbp ckbn te1p te1n vbn vcc_dfe gnd cml_latch itail=0.6m
+XTE2 te1p te1n ckbn ckbp te2p te2n vbn vcc_dfe gnd cml_latch itail=0.6m
+XTO1 rop ron ckbn ckbp to1p to1n vbn vcc_dfe gnd cml_latch itail=0.6m
+XTO2 to1p to1n ckbp ckbn to2p to2n vbn vcc_dfe gnd cml_latch itail=0.6m
+* followers at 0.4 mA per side: each drives one summer's tap pairs (four bases) and
+* 10 fF, and its input changes every 2 UI
+XFE1 te1p te1n de1p de1n vbn vcc_dfe gnd emfol ief=0.4m
+XFE2 te2p te2n de2p de2n vbn vcc_dfe gnd emfol ief=0.4m
+XFO1 to1p to1n do1p do1n vbn vcc_dfe gnd emfol ief=0.4m
+XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol ief=0.4m
 
 * dividers 8 -> 4 -> 2 -> 1 GHz
 XD4 ckbp ckbn c4p c4n c4qp c4qn vbn vcc_dmx gnd div2 itail=1.2m
