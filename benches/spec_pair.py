@@ -381,7 +381,7 @@ XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
 XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
 
 * the same clock with each cycle moved earlier by the sweep's shift, for the
-* copy's retime latch; its buffer carries eight latch loads, as XCKA does
+* copy's retime latch; its buffer carries nine latch loads, as XCKA does
 Bcrp cr0p vcc {crp}
 Bcrn cr0n vcc {crn}
 Rcrp cr0p ck8rp 50
@@ -479,15 +479,16 @@ R4qn c40qn c41qn 50
 XF4 c41p c41n c4p c4n vbn vcc 0 emfol
 XF4Q c41qp c41qn c4qp c4qn vbn vcc 0 emfol
 
-* the other seven loads of the moved clock: five slicer latches, the error retime and
-* phase O's retime
+* the other eight loads of the moved clock, as XCKA's: six slicer latches, the error
+* retime and phase O's retime
 XL1 vcc low ckrp ckrn l1p l1n vbn vcc 0 cml_latch itail=1.2m
 XL2 vcc low ckrp ckrn l2p l2n vbn vcc 0 cml_latch itail=1.2m
 XL3 vcc low ckrp ckrn l3p l3n vbn vcc 0 cml_latch itail=1.2m
 XL4 vcc low ckrn ckrp l4p l4n vbn vcc 0 cml_latch itail=1.2m
 XL5 vcc low ckrn ckrp l5p l5n vbn vcc 0 cml_latch itail=1.2m
-XL6 vcc low ckrn ckrp l6p l6n vbn vcc 0 cml_latch itail=0.6m
-XL7 vcc low ckrp ckrn l7p l7n vbn vcc 0 cml_latch itail=1.2m
+XL6 vcc low ckrp ckrn l6p l6n vbn vcc 0 cml_latch itail=1.2m
+XL7 vcc low ckrn ckrp l7p l7n vbn vcc 0 cml_latch itail=0.6m
+XL8 vcc low ckrp ckrn l8p l8n vbn vcc 0 cml_latch itail=1.2m
 
 .control
 tran 1p {stop} 0 2p uic
@@ -567,8 +568,11 @@ while k < {count}
 
 * the copy: E bits of the PRBS at nominal timing, then the sweep
   if kind[$&k] > 0
+* The last steps close within a few ps of the slicer's edge, on either side of it at
+* slow and cold, so the search starts 30 ps ahead of that edge.
+    let tc0 = te - 30e-12
     let tc1 = te + 100e-12
-    meas tran tcl when ckr=0 rise=1 from=$&te to=$&tc1
+    meas tran tcl when ckr=0 rise=1 from=$&tc0 to=$&tc1
     let tcr = tcl + 30e-12
     meas tran cv find copy at=$&tcr
     let cdec = 0

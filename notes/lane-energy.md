@@ -1,0 +1,46 @@
+# Lane energy on the logic's codes, and the currents cut to the plan's budget
+
+Seen: the lane on the codes that the logic finds on the model spent 12.05 pJ/bit at typ in
+an earlier dev run, against 11.73 in CI's lane on codes zero-forced from the front end's
+pulse, and the difference was not accounted for.
+
+Both lanes were run again at typ on one commit (e7d3f96, schematic, dev runs of
+`benches/model.py --lane` and of the zero-forced `benches/lane.py`):
+
+| supply group | zero-forced codes (pJ/bit) | logic's codes (pJ/bit) | difference |
+|---|---|---|---|
+| vcc_fe: bias, termination, CTLE | 0.703 | 0.713 | +0.010 |
+| vcc_dfe: summers, slicers, muxes, retime, taps | 6.270 | 6.434 | +0.164 |
+| vcc_clk: clock buffers | 1.036 | 1.051 | +0.015 |
+| vcc_dmx: dividers, HBT demultiplexers, error decimator | 2.818 | 2.865 | +0.047 |
+| vcc_c2c and vdd_c2c: cml2cmos | 0.615 | 0.610 | -0.005 |
+| vdd_branch, vdd_div: CMOS tree | 0.272 | 0.236 | -0.036 |
+| vcc_ref: reference current | 0.016 | 0.016 | 0 |
+| total | 11.730 | 11.925 | +0.195 |
+
+The earlier 12.05 came from a dev run on an older commit; on one commit the difference is
+0.195 pJ/bit. The threshold DACs draw current in proportion to their code: the logic's
+codes (+-18 on the data slicers, 145 on the error slicer) hold 212 codes more than the
+zero-forced ones (+-1 and 1), and at about 1.9 uA per code that is 0.4 mA on vcc, or
+0.06 pJ/bit. The CMOS tree's share moves by a few hundredths because its 250 MHz
+activity does not fill the window evenly, and the window starts 11 ps earlier with the
+model's phase. The remaining 0.13 pJ/bit is a rise of 1.4 to 1.9 % in every vcc group,
+also in the clock buffers and the front end, which hold no code. The operating points of
+both decks are equal (38.83 mA on vcc_dfe, vbn 620.26 mV), so the rise comes during the
+transient, where every group also drifts down by about 0.4 % over the run. A tail bias
+that sits higher while the codes step in is the likely cause; the bias line was not
+probed in these runs, so this part stays an estimate.
+
+Fix: the currents were cut where a stage drives less than the current was sized for,
+and none of them sits in the front end or the dividers:
+
+| stage | before | after | why it holds |
+|---|---|---|---|
+| slicer latches (five) | 1.5 mA | 1.2 mA | each drives one mux input and 10 fF, as the retime latches at 1.2 mA do |
+| error path mux and retime | 1.2 mA | 0.6 mA | each drives one latch input; the decimating latch takes a bit that holds for 2 UI |
+| tap delay latches (four) | 0.8 mA | 0.6 mA | each drives a follower and at most one latch input |
+| tap delay followers (four pairs) | 0.5 mA per side | 0.4 mA per side | each drives one summer's tap pairs, with inputs that change every 2 UI |
+
+That is about 4.4 mA on vcc at the cells' nominal currents, some 0.7 pJ/bit at typ. The
+slicer latches also lighten the slicer clock buffer's load. The loop bench at slow, typ
+and fast kept its slack (44, 48 and 52 ps, as before the change) with no error.
