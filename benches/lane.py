@@ -328,9 +328,10 @@ def compare_branch(line0_sent, branch, first):
 
 # The error slicer decides summer E against the threshold that the logic trained
 # (dLev + h1), so its line carries sign(y - threshold) and not the data (design review
-# R7). A sample this close to the threshold is not judged, since the slicer's own
-# offset and the interpolated instant can tip it.
-ERROR_GUARD = 5e-3
+# R7). Its decisions must fit one threshold within ERROR_TOLERANCE of the trained one: at
+# typ the slicer decided 6 to 24 mV above the threshold that its DC curve gives at code
+# 145 (notes/lane-error-line.md).
+ERROR_TOLERANCE = 30e-3
 ERROR_MIN_SAMPLES = 12
 ERROR_INDEX_UNJUDGED = 8      # no index, outside 0 to 7
 
@@ -338,18 +339,35 @@ ERROR_INDEX_UNJUDGED = 8      # no index, outside 0 to 7
 @dataclass
 class ErrorCheck:
     offset: int        # bits from line 0's sample to the error line's, at the best fit
-    mismatches: int    # judged samples whose decision differs from summer E's sign
-    compared: int      # samples judged at that offset
-    guarded: int       # samples left out at that offset, inside the guard
+    mismatches: int    # samples that no threshold within the tolerance explains
+    compared: int      # samples compared at that offset
+    shift: float       # V, the fitted threshold less the trained one
+    stuck: bool        # the line held one level over every compared sample
 
 
-def error_line_check(line, margin, first, window=ALIGN_WINDOW, guard=ERROR_GUARD):
+def fitted_threshold(margin, decided, tolerance):
+    """The threshold, within TOLERANCE of zero, that explains the most DECIDED ones
+    and zeros of samples MARGIN: fewest mismatches, then the middle of the span of
+    such thresholds. Returns (mismatches, threshold)."""
+    inside = np.sort(margin[np.abs(margin) < tolerance])
+    candidates = np.unique(np.concatenate(([-tolerance, tolerance], inside)))
+    wrong = np.array([np.count_nonzero((margin > t) != decided) for t in candidates])
+    best = np.flatnonzero(wrong == wrong.min())
+    # the span from the first best candidate to the next candidate after the last
+    low = candidates[best[0]]
+    high = candidates[min(best[-1] + 1, candidates.size - 1)]
+    return int(wrong.min()), float((low + high) / 2)
+
+
+def error_line_check(line, margin, first, window=ALIGN_WINDOW, tolerance=ERROR_TOLERANCE):
     """The error line against the error slicer's own decisions. LINE holds the line's
     decisions at line 0's sampling instants; MARGIN[b] is summer E's sample of bit b
-    less the error threshold, NaN for a bit the error slicer does not decide; FIRST is
-    the bit of line 0's first sample. Sample k is taken as the decision on bit
-    FIRST + 8 k + offset for every offset within WINDOW bits either way, and the offset
-    with the fewest mismatches wins among those that judge enough samples."""
+    less the trained error threshold, NaN for a bit the error slicer does not decide;
+    FIRST is the bit of line 0's first sample. Sample k is taken as the decision on bit
+    FIRST + 8 k + offset for every offset within WINDOW bits either way, the threshold
+    is fitted within TOLERANCE, and the offset with the fewest mismatches wins among
+    those that compare enough samples. A line held at one level is a mismatch on
+    every sample."""
     line = np.asarray(line)
     margin = np.asarray(margin, dtype=float)
     if line.ndim != 1 or line.size == 0 or not np.isin(line, (0, 1)).all():
@@ -362,16 +380,19 @@ def error_line_check(line, margin, first, window=ALIGN_WINDOW, guard=ERROR_GUARD
         inside = (bits >= 0) & (bits < margin.size)
         values = np.full(line.size, np.nan)
         values[inside] = margin[bits[inside]]
-        judged = np.isfinite(values) & (np.abs(values) > guard)
-        guarded = int(np.count_nonzero(np.isfinite(values) & ~judged))
+        judged = np.isfinite(values)
         compared = int(np.count_nonzero(judged))
-        if compared < max(ERROR_MIN_SAMPLES, (compared + guarded) // 2):
+        if compared < max(ERROR_MIN_SAMPLES, line.size // 2):
             continue
-        wrong = int(np.count_nonzero((values[judged] > 0) != (line[judged] == 1)))
+        decided = line[judged] == 1
+        stuck = bool(decided.all() or not decided.any())
+        wrong, threshold = fitted_threshold(values[judged], decided, tolerance)
+        if stuck:
+            wrong = compared
         if best is None or wrong < best.mismatches:
-            best = ErrorCheck(offset, wrong, compared, guarded)
+            best = ErrorCheck(offset, wrong, compared, threshold, stuck)
     if best is None:
-        raise LaneError(f"no offset within {window} bits judges {ERROR_MIN_SAMPLES} or more "
+        raise LaneError(f"no offset within {window} bits compares {ERROR_MIN_SAMPLES} or more "
                         "samples of the error line")
     return best
 
@@ -691,12 +712,14 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, 
     margin[index] = y - threshold
     if hbt.aligned:
         err = error_line_check(error_line, margin, hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8)
+        if err.stuck:
+            print("error line: one level over every compared sample")
         print(f"err_threshold_mv = {threshold * 1e3:.1f}")
+        print(f"err_shift_mv = {err.shift * 1e3:.1f}")
         print(f"err_offset = {err.offset}")
         print(f"err_index = {err.offset % 8}")
         print(f"err_mismatch = {err.mismatches}")
         print(f"err_bits = {err.compared}")
-        print(f"err_guarded = {err.guarded}")
     else:
         print("error line: the HBT lines did not align, so its index is not judged")
         print(f"err_index = {ERROR_INDEX_UNJUDGED}")

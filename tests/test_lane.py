@@ -272,12 +272,12 @@ def test_fine_steps_cover_each_coarse_bracket():
 
 
 def error_case(offset=6, first=10, samples=24, seed=3):
-    """Summer E's margin against the error threshold on even bits (odd bits NaN), no
-    sample inside 10 mV of it, and the error line that decides bit first + 8 k + offset."""
+    """Summer E's margin against the error threshold on even bits (odd bits NaN), and
+    the error line that decides bit first + 8 k + offset against that threshold."""
     rng = np.random.default_rng(seed)
     margin = np.full(first + offset + 8 * samples + 40, np.nan)
     even = np.arange(0, margin.size, 2)
-    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.01, 0.1, even.size)
+    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.002, 0.1, even.size)
     line = (margin[first + offset + 8 * np.arange(samples)] > 0).astype(np.uint8)
     return line, margin
 
@@ -285,10 +285,31 @@ def error_case(offset=6, first=10, samples=24, seed=3):
 def test_error_line_at_its_offset():
     line, margin = error_case(offset=6)
     found = lane.error_line_check(line, margin, 10)
-    assert (found.offset, found.mismatches, found.compared, found.guarded) == (6, 0, 24, 0)
-    assert found.offset % 8 == 6
+    assert (found.offset, found.mismatches, found.compared) == (6, 0, 24)
+    assert abs(found.shift) < 0.01 and not found.stuck
     line, margin = error_case(offset=-4)
     assert lane.error_line_check(line, margin, 10).offset == -4
+
+
+def test_error_line_fits_a_threshold_inside_the_tolerance():
+    # the slicer decides 15 mV above the trained threshold: no mismatch, shift read
+    line, margin = error_case()
+    bits = 16 + 8 * np.arange(24)
+    margin[bits] = np.random.default_rng(5).permutation(np.linspace(-0.08, 0.08, 24))
+    line = (margin[bits] > 0.015).astype(np.uint8)
+    found = lane.error_line_check(line, margin, 10)
+    assert found.mismatches == 0 and found.offset == 6
+    assert 0.008 < found.shift < 0.022
+
+
+def test_error_line_against_an_offset_threshold_fails():
+    # decided 60 mV above the trained threshold, twice the tolerance
+    line, margin = error_case()
+    bits = 16 + 8 * np.arange(24)
+    margin[bits] = np.random.default_rng(7).permutation(np.linspace(-0.1, 0.1, 24))
+    for shift in (0.06, -0.06):
+        line = (margin[bits] > shift).astype(np.uint8)
+        assert lane.error_line_check(line, margin, 10).mismatches > 0
 
 
 def test_error_line_swapped_fails():
@@ -297,31 +318,16 @@ def test_error_line_swapped_fails():
     assert found.mismatches >= 4
 
 
-def test_error_line_against_an_offset_threshold_fails():
-    # the line decided against a threshold 40 mV above the one the check assumes
-    line, margin = error_case()
-    line = (margin[16 + 8 * np.arange(24)] > 0.04).astype(np.uint8)
-    found = lane.error_line_check(line, margin, 10)
-    assert found.mismatches > 0
-
-
 def test_error_line_stuck_fails():
     _, margin = error_case()
     for level in (0, 1):
-        assert lane.error_line_check(np.full(24, level), margin, 10).mismatches >= 4
-
-
-def test_error_line_guard_leaves_out_near_samples():
-    line, margin = error_case()
-    bits = 16 + 8 * np.arange(24)
-    margin[bits[:3]] = np.sign(margin[bits[:3]]) * 0.002
-    line[:3] = 1 - line[:3]
-    found = lane.error_line_check(line, margin, 10)
-    assert (found.offset, found.mismatches, found.compared, found.guarded) == (6, 0, 21, 3)
+        found = lane.error_line_check(np.full(24, level), margin, 10)
+        assert found.stuck and found.mismatches == found.compared
 
 
 def test_error_line_picks_the_fewer_mismatches_in_either_order():
-    # two offsets carry the line, one with one wrong sample; either may come first
+    # two offsets carry the line, one with one wrong sample far from the threshold;
+    # either may come first
     line, margin = error_case(offset=6)
     for wrong in (-4, 12):
         shifted = margin.copy()
@@ -341,6 +347,14 @@ def test_error_line_refuses_garbled_input():
         lane.error_line_check(line, np.full(margin.size, np.nan), 10)
     with pytest.raises(lane.LaneError):
         lane.error_line_check(line[:4], margin, 10)
+
+
+def test_fitted_threshold_in_either_order():
+    margin = np.array([-0.05, -0.01, 0.004, 0.02, 0.06])
+    decided = np.array([False, False, False, True, True])
+    for order in (slice(None), slice(None, None, -1)):
+        wrong, threshold = lane.fitted_threshold(margin[order], decided[order], 0.03)
+        assert wrong == 0 and threshold == pytest.approx(0.012)
 
 
 def test_threshold_volts_from_the_curve():
