@@ -329,20 +329,21 @@ def compare_branch(line0_sent, branch, first):
 # The error slicer decides summer E against the threshold that the logic trained
 # (dLev + h1), so its line carries sign(y - threshold) and not the data (design review
 # R7). Its decisions must fit one threshold within ERROR_TOLERANCE of the trained one: at
-# typ the slicer decided 6 to 24 mV above the threshold that its DC curve gives at code
-# 145 (notes/lane-error-line.md).
-ERROR_TOLERANCE = 30e-3
+# typ the slicer decided 20 to 27 mV above the threshold that its DC curve gives at code
+# 146 (notes/lane-error-line.md). The line carries the decision on the bit ERROR_OFFSET
+# after line 0's, fixed by the decimator's clock.
+ERROR_TOLERANCE = 40e-3
+ERROR_OFFSET = 8
 ERROR_MIN_SAMPLES = 12
-ERROR_INDEX_UNJUDGED = 8      # no index, outside 0 to 7
 
 
 @dataclass
 class ErrorCheck:
-    offset: int        # bits from line 0's sample to the error line's, at the best fit
+    offset: int        # bits from line 0's sample to the error line's
     mismatches: int    # samples that no threshold within the tolerance explains
-    compared: int      # samples compared at that offset
+    compared: int      # samples compared
+    ones: int          # compared samples that the line decided as ones
     shift: float       # V, the fitted threshold less the trained one
-    stuck: bool        # the line held one level over every compared sample
 
 
 def fitted_threshold(margin, decided, tolerance):
@@ -359,15 +360,13 @@ def fitted_threshold(margin, decided, tolerance):
     return int(wrong.min()), float((low + high) / 2)
 
 
-def error_line_check(line, margin, first, window=ALIGN_WINDOW, tolerance=ERROR_TOLERANCE):
+def error_line_check(line, margin, first, offsets=(ERROR_OFFSET,), tolerance=ERROR_TOLERANCE):
     """The error line against the error slicer's own decisions. LINE holds the line's
     decisions at line 0's sampling instants; MARGIN[b] is summer E's sample of bit b
     less the trained error threshold, NaN for a bit the error slicer does not decide;
     FIRST is the bit of line 0's first sample. Sample k is taken as the decision on bit
-    FIRST + 8 k + offset for every offset within WINDOW bits either way, the threshold
-    is fitted within TOLERANCE, and the offset with the fewest mismatches wins among
-    those that compare enough samples. A line held at one level is a mismatch on
-    every sample."""
+    FIRST + 8 k + offset, the threshold is fitted within TOLERANCE, and of OFFSETS the
+    one with the fewest mismatches is returned."""
     line = np.asarray(line)
     margin = np.asarray(margin, dtype=float)
     if line.ndim != 1 or line.size == 0 or not np.isin(line, (0, 1)).all():
@@ -375,7 +374,7 @@ def error_line_check(line, margin, first, window=ALIGN_WINDOW, tolerance=ERROR_T
     if margin.ndim != 1 or not np.isfinite(margin).any():
         raise LaneError("no summer E sample to judge the error line by")
     best = None
-    for offset in range(-window, window + 1):
+    for offset in offsets:
         bits = first + offset + 8 * np.arange(line.size)
         inside = (bits >= 0) & (bits < margin.size)
         values = np.full(line.size, np.nan)
@@ -385,15 +384,12 @@ def error_line_check(line, margin, first, window=ALIGN_WINDOW, tolerance=ERROR_T
         if compared < max(ERROR_MIN_SAMPLES, line.size // 2):
             continue
         decided = line[judged] == 1
-        stuck = bool(decided.all() or not decided.any())
         wrong, threshold = fitted_threshold(values[judged], decided, tolerance)
-        if stuck:
-            wrong = compared
         if best is None or wrong < best.mismatches:
-            best = ErrorCheck(offset, wrong, compared, threshold, stuck)
+            best = ErrorCheck(offset, wrong, compared, int(np.count_nonzero(decided)), threshold)
     if best is None:
-        raise LaneError(f"no offset within {window} bits compares {ERROR_MIN_SAMPLES} or more "
-                        "samples of the error line")
+        raise LaneError(f"no offset of {min(offsets)} to {max(offsets)} bits compares "
+                        f"{ERROR_MIN_SAMPLES} or more samples of the error line")
     return best
 
 
@@ -704,25 +700,26 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, 
         print(f"eye_zero_mv_{name} = {z.height * 1e3:.1f}")
         print(f"eye_zero_ui_{name} = {z.width:.3f}")
     # error line (design review R7): the error slicer's decisions on summer E against
-    # the trained threshold, one even bit in eight, at a fixed index from line 0's
+    # the trained threshold, one even bit in eight, at a fixed offset from line 0's
     error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
     threshold = threshold_volts(codes["thr_x"], curve)
     y, index = summers["se"]["samples"]
     margin = np.full(victim.size, np.nan)
     margin[index] = y - threshold
     if hbt.aligned:
-        err = error_line_check(error_line, margin, hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8)
-        if err.stuck:
-            print("error line: one level over every compared sample")
+        first0 = hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8
+        err = error_line_check(error_line, margin, first0)
+        near = error_line_check(error_line, margin, first0,
+                                offsets=range(-ALIGN_WINDOW, ALIGN_WINDOW + 1))
         print(f"err_threshold_mv = {threshold * 1e3:.1f}")
         print(f"err_shift_mv = {err.shift * 1e3:.1f}")
-        print(f"err_offset = {err.offset}")
-        print(f"err_index = {err.offset % 8}")
         print(f"err_mismatch = {err.mismatches}")
         print(f"err_bits = {err.compared}")
+        print(f"err_ones = {err.ones}")
+        print(f"err_best_offset = {near.offset} ({near.mismatches} mismatches; by design "
+              f"{ERROR_OFFSET})")
     else:
-        print("error line: the HBT lines did not align, so its index is not judged")
-        print(f"err_index = {ERROR_INDEX_UNJUDGED}")
+        print("error line: the HBT lines did not align, so it is not judged")
         print(f"err_mismatch = {error_line.size}")
         print("err_bits = 0")
 

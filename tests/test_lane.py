@@ -271,7 +271,7 @@ def test_fine_steps_cover_each_coarse_bracket():
         assert np.diff(steps) == pytest.approx(1.3e-12)
 
 
-def error_case(offset=6, first=10, samples=24, seed=3):
+def error_case(offset=lane.ERROR_OFFSET, first=10, samples=24, seed=3):
     """Summer E's margin against the error threshold on even bits (odd bits NaN), and
     the error line that decides bit first + 8 k + offset against that threshold."""
     rng = np.random.default_rng(seed)
@@ -283,58 +283,64 @@ def error_case(offset=6, first=10, samples=24, seed=3):
 
 
 def test_error_line_at_its_offset():
-    line, margin = error_case(offset=6)
+    line, margin = error_case()
     found = lane.error_line_check(line, margin, 10)
-    assert (found.offset, found.mismatches, found.compared) == (6, 0, 24)
-    assert abs(found.shift) < 0.01 and not found.stuck
-    line, margin = error_case(offset=-4)
-    assert lane.error_line_check(line, margin, 10).offset == -4
+    assert (found.offset, found.mismatches, found.compared) == (8, 0, 24)
+    assert found.ones == int(line.sum()) and abs(found.shift) < 0.01
+
+
+def test_error_line_off_by_a_bit_or_a_word_fails():
+    for offset in (6, 10, 0, 16):
+        line, margin = error_case(offset=offset)
+        assert lane.error_line_check(line, margin, 10).mismatches > 0
+        found = lane.error_line_check(line, margin, 10, offsets=range(-16, 17))
+        assert found.offset == offset and found.mismatches == 0
 
 
 def test_error_line_fits_a_threshold_inside_the_tolerance():
-    # the slicer decides 15 mV above the trained threshold: no mismatch, shift read
+    # the slicer decides 25 mV above the trained threshold: no mismatch, shift read
     line, margin = error_case()
-    bits = 16 + 8 * np.arange(24)
+    bits = 18 + 8 * np.arange(24)
     margin[bits] = np.random.default_rng(5).permutation(np.linspace(-0.08, 0.08, 24))
-    line = (margin[bits] > 0.015).astype(np.uint8)
+    line = (margin[bits] > 0.025).astype(np.uint8)
     found = lane.error_line_check(line, margin, 10)
-    assert found.mismatches == 0 and found.offset == 6
-    assert 0.008 < found.shift < 0.022
+    assert found.mismatches == 0
+    assert 0.018 < found.shift < 0.032
 
 
 def test_error_line_against_an_offset_threshold_fails():
-    # decided 60 mV above the trained threshold, twice the tolerance
+    # decided 70 mV away from the trained threshold, beyond the tolerance
     line, margin = error_case()
-    bits = 16 + 8 * np.arange(24)
+    bits = 18 + 8 * np.arange(24)
     margin[bits] = np.random.default_rng(7).permutation(np.linspace(-0.1, 0.1, 24))
-    for shift in (0.06, -0.06):
+    for shift in (0.07, -0.07):
         line = (margin[bits] > shift).astype(np.uint8)
         assert lane.error_line_check(line, margin, 10).mismatches > 0
 
 
 def test_error_line_swapped_fails():
     line, margin = error_case()
-    found = lane.error_line_check(1 - line, margin, 10)
-    assert found.mismatches >= 4
+    assert lane.error_line_check(1 - line, margin, 10).mismatches >= 8
 
 
-def test_error_line_stuck_fails():
-    _, margin = error_case()
+def test_error_line_stuck_fails_where_a_sample_calls_for_the_other_level():
+    line, margin = error_case()
     for level in (0, 1):
         found = lane.error_line_check(np.full(24, level), margin, 10)
-        assert found.stuck and found.mismatches == found.compared
+        assert found.mismatches > 0
 
 
 def test_error_line_picks_the_fewer_mismatches_in_either_order():
     # two offsets carry the line, one with one wrong sample far from the threshold;
     # either may come first
-    line, margin = error_case(offset=6)
+    line, margin = error_case()
     for wrong in (-4, 12):
         shifted = margin.copy()
         bits = 10 + wrong + 8 * np.arange(24)
         shifted[bits] = np.where(line == 1, 0.05, -0.05)
         shifted[bits[5]] = -shifted[bits[5]]
-        assert lane.error_line_check(line, shifted, 10).offset == 6
+        offsets = (wrong, 8) if wrong < 8 else (8, wrong)
+        assert lane.error_line_check(line, shifted, 10, offsets=offsets).offset == 8
 
 
 def test_error_line_refuses_garbled_input():

@@ -11,14 +11,20 @@ zero-forced codes.
 
 Fix: the lane reads summer E at the slicers' sampling instant, subtracts the trained
 threshold (the slicer's measured curve at that code), and compares the error line's
-samples with the signs so found, one even bit in eight, at every offset within 64 bits
-of line 0's. The decisions must fit one threshold within 30 mV of the trained one. On
-the same run's waveforms (dev run on commit e7d3f96, typ, schematic) the check found
-offset 8 (index 0), no mismatch in 34 samples, and the slicer deciding between 6 and
-24 mV above its curve, fitted as 15 mV. The same samples fail the check with the line
-swapped (15 of 26 wrong at the best offset), held at one level, taken two bits off, or
-judged against a threshold 40 mV lower.
+samples with the signs so found on the bit 8 after line 0's, which the decimator's clock
+fixes. The decisions must fit one threshold within 40 mV of the trained one. A search
+over every offset within 64 bits is printed beside it, but it does not judge: with two or
+three ones in 34 samples, a wrong offset can fit as well (it did, 42 bits early, in the
+lane run at typ after the currents were cut).
 
-The 15 mV is not in the model, which places the error slicer on its DC curve. It moves
-the dLev that the logic trains on the model against the one that the transistor slicer
-would train to by about that much; we have not looked into it further.
+On the waveforms of the dev run on commit e7d3f96 at typ (schematic) the check found no
+mismatch in 34 samples, with the slicer deciding between 6 and 24 mV above its curve at
+code 145; in the run after the currents were cut (code 146) it decided between 20 and
+27 mV above. The same samples fail the check with the line swapped (29 of 34 wrong), held
+high, taken from the bit two earlier or a word either way, or judged against a threshold
+60 mV lower. A line held low passes whenever no sample lies more than 40 mV above the
+threshold, as at typ, so the check cannot see that fault there.
+
+The shift of about 20 mV is not in the model, which places the error slicer on its DC
+curve. It moves the dLev that the logic trains on the model against the one that the
+transistor slicer would train to by about that much; we have not looked into it further.

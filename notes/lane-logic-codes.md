@@ -17,9 +17,9 @@ trained error slicer sits at code 145 (dLev plus h1) where the bench's own codes
 near h1. At about 1.9 uA a code (2 mV a code through a preamp gain of 0.34 into 356 ohm)
 that is some 0.3 mA more on vcc, about 0.05 pJ/bit, and the data slicers at +-18 add
 less. The earlier runs on the bench's own codes were not repeated on this commit, so the
-rest of the difference is not accounted for. Fix: open; a DAC that steers its unused
-current into the other output, as the tail taps do, would make the current independent
-of the code.
+rest of the difference is not accounted for. Fix: both lanes were run again on one
+commit, and the currents of the error path, the tap delays and the slicer latches were
+cut (notes/lane-energy.md).
 
 ## Carried CMOS branch: one word inside the run
 
@@ -34,5 +34,6 @@ open; a longer run or a divider reset.
 Seen: err_index 5 with 6 mismatches in 23 samples. The check compares the error line
 with the sent data, which holds while the error slicer's threshold is near h1. The logic
 trains it to dLev plus h1 (290 mV), so the error line carries the sign of the error and
-not the data, and the check no longer reads the bit index. Fix: open; compare the error
-line with the signs that the summer's samples give against that threshold.
+not the data, and the check no longer reads the bit index. Fix: the error line is
+compared with the signs that the summer's samples give against that threshold
+(notes/lane-error-line.md).
