@@ -41,6 +41,21 @@ and none of them sits in the front end or the dividers:
 | tap delay latches (four) | 0.8 mA | 0.6 mA | each drives a follower and at most one latch input |
 | tap delay followers (four pairs) | 0.5 mA per side | 0.4 mA per side | each drives one summer's tap pairs, with inputs that change every 2 UI |
 
-That is about 4.4 mA on vcc at the cells' nominal currents, some 0.7 pJ/bit at typ. The
-slicer latches also lighten the slicer clock buffer's load. The loop bench at slow, typ
-and fast kept its slack (44, 48 and 52 ps, as before the change) with no error.
+That is 4.3 mA on vcc at the cells' nominal currents. The loop bench kept its slack at
+every corner (44 ps at slow, 48 at typ and cold, 52 at fast, dev runs of `spec_pair` on
+the schematic, as in CI's run before the change) with no error.
+
+The lane of CI on the logic's codes then spent 11.136 pJ/bit at typ (dev run of commit
+accca1c, schematic), with 0 errors in 248 bits and an eye of 397.5 mVppd and 0.875 UI
+(393.2 mVppd and 0.874 UI before). Only vcc_dfe moved by more than 0.02 pJ/bit, from
+6.434 to 5.631, that is 5.1 mA, a little more than the nominal 4.3 mA because every tail
+runs some 7 % above its nominal current (notes/spec-bias-density.md).
+
+Seen next: at slow the same bench stopped in the parameter measurement, where the
+threshold sweep (korspec/params.py) reported singular-matrix warnings, which the
+simulator helper counts as a failure. The deck differs from the one that ran in CI's
+previous run only in the summers' common mode, 2.1013 V against 2.1012 V, since the
+slicer latches load the summers a little less. That sweep restarts from gmin stepping at
+every point away from typ (notes/params-threshold-slow.md), so it tips on such a change.
+The two-pass sweep of the parameter rework completed on this deck at slow (dev run, about
+2 CPU minutes), and the slow and cold lanes below were run with it.
