@@ -58,4 +58,4 @@ previous run only in the summers' common mode, 2.1013 V against 2.1012 V, since 
 slicer latches load the summers a little less. That sweep restarts from gmin stepping at
 every point away from typ (notes/params-threshold-slow.md), so it tips on such a change.
 The two-pass sweep of the parameter rework completed on this deck at slow (dev run, about
-2 CPU minutes), and the slow and cold lanes below were run with it.
+2 CPU minutes), and the lanes at slow and cold were run with it.

@@ -25,6 +25,20 @@ high, taken from the bit two earlier or a word either way, or judged against a t
 60 mV lower. A line held low passes whenever no sample lies more than 40 mV above the
 threshold, as at typ, so the check cannot see that fault there.
 
-The shift of about 20 mV is not in the model, which places the error slicer on its DC
+In the lanes on the logic's codes after the currents were cut (dev runs of commit
+b171ca7 with the parameter rework's measurement, schematic) the line matched at every
+corner, with the slicer deciding above its curve by about 25 mV:
+
+| corner | samples | ones | fitted shift (mV) |
+|---|---|---|---|
+| typ | 34 | 2 | 24.9 |
+| slow | 34 | 0 | none; the highest sample lies 17.4 mV above the trained threshold |
+| fast | 34 | 2 | 22.8 |
+| cold | 34 | 4 | 23.7 |
+
+At slow the line stayed low over all 34 samples, which fits a slicer deciding 17 mV or
+more above its curve, so there the check reads only that no sample called for a one.
+
+The shift of about 25 mV is not in the model, which places the error slicer on its DC
 curve. It moves the dLev that the logic trains on the model against the one that the
 transistor slicer would train to by about that much; we have not looked into it further.

@@ -37,3 +37,19 @@ trains it to dLev plus h1 (290 mV), so the error line carries the sign of the er
 not the data, and the check no longer reads the bit index. Fix: the error line is
 compared with the signs that the summer's samples give against that threshold
 (notes/lane-error-line.md).
+
+## After the fixes
+
+CI's lane now runs on the logic's codes at every corner. Dev runs of commit b171ca7, with
+the parameter rework's measurement in place of ours (the threshold sweep of ours stops at
+slow, notes/lane-energy.md), schematic, 322 UI:
+
+| corner | errors / bits | eye (mVppd, UI) | model against lane, height / width | energy (pJ/bit) | CMOS branch errors / bits | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 0 / 248 | 398.7, 0.876 | 3.4 % / 3.4 % | 11.136 | 0 / 16 | 952 |
+| slow | 0 / 248 | 367.0, 0.890 | 2.9 % / 1.8 % | 10.024 | 16 / 16 | 1471 |
+| fast | 0 / 248 | 383.8, 0.867 | 12.5 % / 6.8 % | 12.320 | 0 / 16 | 1211 |
+| cold | 0 / 248 | 415.5, 0.874 | 5.3 % / 2.1 % | 10.014 | 16 / 16 | 1261 |
+
+The carried CMOS branch still does not align with line 0 at slow and cold, as in CI's
+run of commit b94fee7; its row is judged at typ.
