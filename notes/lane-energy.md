@@ -26,10 +26,17 @@ zero-forced ones (+-1 and 1), and at about 1.9 uA per code that is 0.4 mA on vcc
 activity does not fill the window evenly, and the window starts 11 ps earlier with the
 model's phase. The remaining 0.13 pJ/bit is a rise of 1.4 to 1.9 % in every vcc group,
 also in the clock buffers and the front end, which hold no code. The operating points of
-both decks are equal (38.83 mA on vcc_dfe, vbn 620.26 mV), so the rise comes during the
-transient, where every group also drifts down by about 0.4 % over the run. A tail bias
-that sits higher while the codes step in is the likely cause; the bias line was not
-probed in these runs, so this part stays an estimate.
+both decks are equal (38.83 mA on vcc_dfe, vbn 620.26 mV). Short copies of both decks
+(5 ns, the bias line probed, dev runs) show where it comes from: until the codes step in
+at 0.6 ns the two runs agree, and after the step the bias line sits at 629.6 mV with the
+logic's codes against 625.8 mV with the zero-forced ones, and falls by only 0.6 mV over
+the next 3.4 ns. The threshold DACs' units hang on that line, and when 212 codes' worth
+of them switch on, their gate charge most likely kicks the line up; the line recovers
+through the bias cell's 2 kOhm filter and every tail's gate capacitance, which by the
+decay seen takes some 40 ns, twice the run. So 0.13 pJ/bit is an artefact of writing the codes 1.6 ns before the energy
+window opens, as the lane does because its operating point fails with the codes set at
+t = 0 (notes/lane-op-codes.md); in operation the codes are written long before, and the
+lane's energy on the logic's codes reads about 0.13 pJ/bit high.
 
 Fix: the currents were cut where a stage drives less than the current was sized for,
 and none of them sits in the front end or the dividers:
