@@ -137,10 +137,11 @@ crossed: setup
 	  -j 1 --out build/crossed/tree || status=1; \
 	exit $$status
 
-# the lane on the logic's codes found on the model, outside CI
+
+# CI's lane at the corners given, two at a time
 LANE_CORNERS ?= typ
 lane-logic:
-	signoff sim benches/lane_logic.toml lane --corner $(LANE_CORNERS) --out build/lane_logic
+	signoff sim signoff/korspec.toml lane --corner $(LANE_CORNERS) -j 2 --out build/lane
 
 # training trace on the logic bench's typical parameters; writes docs/plots/training_typ.png
 training-plot: model-bench

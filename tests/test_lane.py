@@ -55,41 +55,6 @@ def test_code_levels_drive_every_slice_code_pin():
     assert not missing
 
 
-def signoff_env(monkeypatch, header, folder, **changes):
-    values = dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=header, SIGNOFF_DIR=folder,
-                  SIGNOFF_CORNER="typ", SIGNOFF_VDD="1.2", SIGNOFF_VCC="2.5")
-    values.update(changes)
-    for name, value in values.items():
-        monkeypatch.setenv(name, str(value))
-
-
-def test_settings_refuse_a_wrong_corner(monkeypatch, tmp_path):
-    header = tmp_path / "h.spice"
-    header.write_text("* h\n")
-    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_CORNER="nokit_tt")
-    with pytest.raises(lane.LaneError, match="unknown corner"):
-        lane.settings()
-
-
-def test_settings_refuse_missing_or_empty_inputs(monkeypatch, tmp_path):
-    empty = tmp_path / "empty.spice"
-    empty.write_text("")
-    signoff_env(monkeypatch, empty, tmp_path)
-    with pytest.raises(lane.LaneError, match="missing or empty"):
-        lane.settings()
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    with pytest.raises(lane.LaneError, match="missing environment"):
-        lane.settings()
-
-
-def test_settings_refuse_a_bad_seed(monkeypatch, tmp_path):
-    header = tmp_path / "h.spice"
-    header.write_text("* h\n")
-    signoff_env(monkeypatch, header, tmp_path, SIGNOFF_SEED="x1")
-    with pytest.raises(lane.LaneError, match="seed"):
-        lane.settings()
-
-
 VICTIM = lane.prbs.prbs7(336, seed=lane.PRBS_SEED)
 LINE0 = 5
 
@@ -304,3 +269,104 @@ def test_fine_steps_cover_each_coarse_bracket():
         steps = fine[direction::2] - 12e-12
         assert steps.min() < crossover < steps.max()
         assert np.diff(steps) == pytest.approx(1.3e-12)
+
+
+def error_case(offset=lane.ERROR_OFFSET, first=10, samples=24, seed=3):
+    """Summer E's margin against the error threshold on even bits (odd bits NaN), and
+    the error line that decides bit first + 8 k + offset against that threshold."""
+    rng = np.random.default_rng(seed)
+    margin = np.full(first + offset + 8 * samples + 40, np.nan)
+    even = np.arange(0, margin.size, 2)
+    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.002, 0.1, even.size)
+    line = (margin[first + offset + 8 * np.arange(samples)] > 0).astype(np.uint8)
+    return line, margin
+
+
+def test_error_line_at_its_offset():
+    line, margin = error_case()
+    found = lane.error_line_check(line, margin, 10)
+    assert (found.offset, found.mismatches, found.compared) == (8, 0, 24)
+    assert found.ones == int(line.sum()) and abs(found.shift) < 0.01
+
+
+def test_error_line_off_by_a_bit_or_a_word_fails():
+    for offset in (6, 10, 0, 16):
+        line, margin = error_case(offset=offset)
+        assert lane.error_line_check(line, margin, 10).mismatches > 0
+        found = lane.error_line_check(line, margin, 10, offsets=range(-16, 17))
+        assert found.offset == offset and found.mismatches == 0
+
+
+def test_error_line_fits_a_threshold_inside_the_tolerance():
+    # the slicer decides 25 mV above the trained threshold: no mismatch, shift read
+    line, margin = error_case()
+    bits = 18 + 8 * np.arange(24)
+    margin[bits] = np.random.default_rng(5).permutation(np.linspace(-0.08, 0.08, 24))
+    line = (margin[bits] > 0.025).astype(np.uint8)
+    found = lane.error_line_check(line, margin, 10)
+    assert found.mismatches == 0
+    assert 0.018 < found.shift < 0.032
+
+
+def test_error_line_against_an_offset_threshold_fails():
+    # decided 70 mV away from the trained threshold, beyond the tolerance
+    line, margin = error_case()
+    bits = 18 + 8 * np.arange(24)
+    margin[bits] = np.random.default_rng(7).permutation(np.linspace(-0.1, 0.1, 24))
+    for shift in (0.07, -0.07):
+        line = (margin[bits] > shift).astype(np.uint8)
+        assert lane.error_line_check(line, margin, 10).mismatches > 0
+
+
+def test_error_line_swapped_fails():
+    line, margin = error_case()
+    assert lane.error_line_check(1 - line, margin, 10).mismatches >= 8
+
+
+def test_error_line_stuck_fails_where_a_sample_calls_for_the_other_level():
+    line, margin = error_case()
+    for level in (0, 1):
+        found = lane.error_line_check(np.full(24, level), margin, 10)
+        assert found.mismatches > 0
+
+
+def test_error_line_picks_the_fewer_mismatches_in_either_order():
+    # two offsets carry the line, one with one wrong sample far from the threshold;
+    # either may come first
+    line, margin = error_case()
+    for wrong in (-4, 12):
+        shifted = margin.copy()
+        bits = 10 + wrong + 8 * np.arange(24)
+        shifted[bits] = np.where(line == 1, 0.05, -0.05)
+        shifted[bits[5]] = -shifted[bits[5]]
+        offsets = (wrong, 8) if wrong < 8 else (8, wrong)
+        assert lane.error_line_check(line, shifted, 10, offsets=offsets).offset == 8
+
+
+def test_error_line_refuses_garbled_input():
+    line, margin = error_case()
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(np.array([], dtype=int), margin, 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line * 2, margin, 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line, np.full(margin.size, np.nan), 10)
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line[:4], margin, 10)
+
+
+def test_fitted_threshold_in_either_order():
+    margin = np.array([-0.05, -0.01, 0.004, 0.02, 0.06])
+    decided = np.array([False, False, False, True, True])
+    for order in (slice(None), slice(None, None, -1)):
+        wrong, threshold = lane.fitted_threshold(margin[order], decided[order], 0.03)
+        assert wrong == 0 and threshold == pytest.approx(0.012)
+
+
+def test_threshold_volts_from_the_curve():
+    curve = {-20: -0.041, 0: 0.001, 20: 0.043, 128: 0.27, 150: 0.316}
+    assert lane.threshold_volts(145, curve) == pytest.approx(0.27 + 17 / 22 * 0.046)
+    assert lane.threshold_volts(-10, curve) == pytest.approx(-0.02)
+    assert lane.threshold_volts(18) == pytest.approx(0.036)
+    with pytest.raises(lane.LaneError):
+        lane.threshold_volts(160, curve)
