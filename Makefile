@@ -137,7 +137,6 @@ crossed: setup
 	  -j 1 --out build/crossed/tree || status=1; \
 	exit $$status
 
-
 # CI's lane at the corners given, two at a time
 LANE_CORNERS ?= typ
 lane-logic:
