@@ -40,7 +40,7 @@ XL8b0 dh dl ck8p ck8n l8b0p l8b0n vbn vcc 0 cml_latch itail=0.8m
 XL8b1 dh dl ck8n ck8p l8b1p l8b1n vbn vcc 0 cml_latch itail=0.8m
 
 * 8 to 4 GHz; ck4i clocks the 2 GHz divider and demux E (5 pairs), ck4q demux O (5 pairs)
-XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn vbn vcc_d8 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
+XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn 0 vbn vcc_d8 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
 XL4i0 dh dl ck4ip ck4in l4i0p l4i0n vbn vcc 0 cml_latch itail=0.6m
 XL4i1 dh dl ck4in ck4ip l4i1p l4i1n vbn vcc 0 cml_latch itail=0.6m
 XL4i2 dh dl ck4ip ck4in l4i2p l4i2n vbn vcc 0 cml_latch itail=0.6m
@@ -53,7 +53,7 @@ XL4q3 dh dl ck4qn ck4qp l4q3p l4q3n vbn vcc 0 cml_latch itail=0.6m
 XL4q4 dh dl ck4qp ck4qn l4q4p l4q4n vbn vcc 0 cml_latch itail=0.6m
 
 * 4 to 2 GHz; ck2q launches the nine 2 Gb/s lines: four demux12 and the error flip-flop (22 pairs)
-XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn vbn vcc_d4 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
+XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn 0 vbn vcc_d4 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
 XL2q0 dh dl ck2qp ck2qn l2q0p l2q0n vbn vcc 0 cml_latch itail=0.4m
 XL2q1 dh dl ck2qn ck2qp l2q1p l2q1n vbn vcc 0 cml_latch itail=0.4m
 XL2q2 dh dl ck2qp ck2qn l2q2p l2q2n vbn vcc 0 cml_latch itail=0.4m
@@ -78,7 +78,7 @@ XL2q20 dh dl ck2qp ck2qn l2q20p l2q20n vbn vcc 0 cml_latch itail=0.4m
 XL2q21 dh dl ck2qn ck2qp l2q21p l2q21n vbn vcc 0 cml_latch itail=0.4m
 
 * 2 to 1 GHz at L1, each phase into a cml2cmos as in the lane
-XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn vbn vcc_d2 0 div2_l1 itail=0.4m
+XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn 0 vbn vcc_d2 0 div2_l1 itail=0.4m
 XC1I ck1ip ck1in c1i c1ib vbn vcc vdd 0 cml2cmos
 XC1Q ck1qp ck1qn c1q c1qb vbn vcc vdd 0 cml2cmos
 

@@ -40,9 +40,9 @@ XL8a2 dh dl ck8p ck8n l8a2p l8a2n vbn vcc 0 cml_latch itail=1.2m
 XL8a3 dh dl ck8n ck8p l8a3p l8a3n vbn vcc 0 cml_latch itail=1.2m
 XL8b0 dh dl ck8p ck8n l8b0p l8b0n vbn vcc 0 cml_latch itail=0.8m
 XL8b1 dh dl ck8n ck8p l8b1p l8b1n vbn vcc 0 cml_latch itail=0.8m
-XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn vbn vcc 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
-XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
-XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn vbn vcc 0 div2_l1 itail=0.4m
+XD8 ck8p ck8n ck4ip ck4in ck4qp ck4qn 0 vbn vcc 0 div2 itail=1.2m iefi=0.5m iefq=0.5m
+XD4 ck4ip ck4in ck2ip ck2in ck2qp ck2qn 0 vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m
+XD2 ck2qp ck2qn ck1ip ck1in ck1qp ck1qn 0 vbn vcc 0 div2_l1 itail=0.4m
 XC1I ck1ip ck1in c1i c1ib vbn vcc vdd 0 cml2cmos
 XC1Q ck1qp ck1qn c1q c1qb vbn vcc vdd 0 cml2cmos
 

@@ -31,11 +31,8 @@ START = 0.4e-9          # transmitter's first edge
 CK_START = 0.2e-9       # clock's first edge with no phase delay
 SETTLE_BITS = 16          # codes and dividers settle before the compared bits
 COMPARED_BITS = 136       # at least 127 PRBS7 bits reach the demultiplexer outputs
-TAIL_BITS = 163           # latency of the HBT demultiplexer, then three 250 MHz words
-LANE_BITS = 322           # the whole run, lead-in included, in UI
-# The plan's budget is 240 UI. Two clean 250 MHz words need up to 279 UI at slow, since
-# the HBT dividers start in any state (notes/lane-cmos-words-span.md), and the static
-# tree's later capture drops the first word at typ, so the run holds one word more.
+TAIL_BITS = 81            # latency of the HBT demultiplexer, then two 250 MHz words
+LANE_BITS = 240           # the whole run, lead-in included, in UI
 THR_LSB = 2e-3            # slicer threshold step at its input
 TAP_LSB = 1e-3            # tail tap step at the summer output
 TAP_MAX = 63
@@ -61,6 +58,12 @@ SUPPLIES = {
 
 RAMPED = ("vdd_c2c", "vdd_branch", "vdd_div", "vdd_load")
 RAMP = (0.1e-9, 0.4e-9)     # CMOS supplies rise between these times
+# The dividers' reset falls here. The second 250 MHz word after release then holds line 0
+# bits from the compared range only, and the third is read before the run ends: its
+# rising ck250 comes 12.2 ns after release at typ and 12.8 ns at cold.
+RESET_AT = 0.7e-9
+RESET_EDGE = 50e-12
+RESET_SOURCE = 1e3          # ohm, a logic output
 
 
 class LaneError(RuntimeError):
@@ -185,13 +188,16 @@ def bench_part(cfg, victim, aggressor, codes, ck_delay, tstop, start_codes=None)
     # reference current on its own supply, so that its power is counted; supplies by
     # group; codes
     lines.append("Iref vcc_ref iref 100u")
-    # The CMOS supplies rise over the first 0.3 ns: the TSPC cells have no DC
-    # state with their clocks at mid-rail, and a real power-up starts them too.
+    # The CMOS supplies rise over the first 0.3 ns, as at power-up, with the dividers'
+    # reset held high until RESET_AT.
     for name, (rail, _) in SUPPLIES.items():
         if name in RAMPED:
             lines.append(f"V{name} {name} 0 PWL(0 0 {RAMP[0]:.4e} 0 {RAMP[1]:.4e} {cfg[rail]})")
         else:
             lines.append(f"V{name} {name} 0 {{{rail}}}")
+    lines.append(f"Vreset reset_source 0 PWL(0 {{vdd}} {RESET_AT:.4e} {{vdd}} "
+                 f"{RESET_AT + RESET_EDGE:.4e} 0)")
+    lines.append(f"Rreset reset_source reset {RESET_SOURCE:g}")
     for name, value in levels.items():
         first = initial[name]
         if first == value:
@@ -320,10 +326,9 @@ LINES = [f"l{k}" for k in range(8)]
 LINE_ORDER = [0, 2, 4, 6, 1, 3, 5, 7]
 # q0..q7 of cmos_branch hold eight consecutive bits of line 0, q0 the earliest
 # (traced through the three 1:2 stages of cells/levels/cmos_branch.spice; the branch
-# bench reads them in the same order); the word boundary is free
+# bench reads them in the same order); the reset sets the word boundary
 BRANCH_ORDER = list(range(8))
 ALIGN_WINDOW = 64         # latency search, in bits
-WORD_AFTER = 5e-9         # CMOS words: line 0 to cm0 (about 1.5 ns) and one word of the tree
 CMOS = [f"q{k}" for k in range(8)]
 
 
@@ -358,34 +363,46 @@ def probe_list():
 
 
 LINE_BIT = 8 * UI          # one bit of a 2 Gb/s line
-# A word's latest bit leaves line 0 about BRANCH_LATENCY before the rising ck250 that
-# puts the word out: the first 1:2 takes it mid-bit on the rising ck1, the second on
-# the rising ck500 0.3 to 0.7 ns later, and ck250 rises 1.3 to 1.7 ns after that.
-# The word boundary, which the dividers' start state sets, is free within half a word
-# either way.
-BRANCH_LATENCY = 2.5e-9
+# The reset fixes the word boundary. Counting line 0's launches from the first after
+# the release, the k-th rising ck250 after it puts out launches 8k + WORD_LAST - 7 to
+# 8k + WORD_LAST, q0 the earliest: the launch-to-word latency is a whole number of
+# clock edges, whatever the corner (cells/levels/cmos_branch.spice).
+WORD_LAST = 2
+WORD_READ = 0.6e-9         # the tree's outputs change within 0.4 ns of the rising ck250
 
 
-def branch_start(launches, edge):
-    """Index in LAUNCHES (line 0's launch edges) of the earliest bit that can open
-    the word put out at EDGE."""
-    centre = edge - BRANCH_LATENCY
-    latest = np.flatnonzero((launches > centre - 4 * LINE_BIT) & (launches <= centre + 4 * LINE_BIT))
-    if latest.size != 8 or (np.diff(latest) != 1).any():
-        raise LaneError(f"{latest.size} line 0 launches in the word window before the "
-                        f"250 MHz edge at {edge * 1e9:.2f} ns (expected 8)")
-    return int(latest[0]) - 7
+def branch_schedule(launches, edges, release, first_used, last):
+    """The carried branch's words to compare: the index in LAUNCHES (line 0's launch
+    edges) of the earliest bit of the first compared word, and the read instants of
+    the compared words. A word is compared when all its bits are at or after launch
+    FIRST_USED and it is read before LAST."""
+    launches, edges = np.asarray(launches, float), np.asarray(edges, float)
+    after = np.flatnonzero(launches > release)
+    edges = edges[edges > release]
+    if after.size == 0 or edges.size == 0:
+        raise LaneError(f"no line 0 launch or no rising 250 MHz edge after the reset's "
+                        f"release at {release * 1e9:.2f} ns")
+    if (np.diff(launches[after]) > 1.5 * LINE_BIT).any():
+        raise LaneError("line 0's launch edges after the reset's release are not regular")
+    earliest = after[0] + 8 * np.arange(edges.size) + WORD_LAST - 7
+    use = (earliest >= first_used) & (edges + WORD_READ < last)
+    if use.any() and not (np.diff(np.flatnonzero(use)) == 1).all():
+        raise LaneError("the compared 250 MHz words are not consecutive")
+    if use.any() and earliest[use][-1] + 7 > after[-1]:
+        raise LaneError("a compared word holds a bit launched after the run's last launch")
+    return (int(earliest[use][0]) if use.any() else -1), edges[use] + WORD_READ
 
 
-def compare_branch(line0_sent, branch, first):
+def compare_branch(line0_sent, branch, first, window=1):
     """The carried branch's eight outputs against line 0's sent bits: q0 of the
-    first word is line0_sent[first + r], only the word boundary r (0 to 7) free."""
+    first word is line0_sent[first]; with WINDOW w the boundaries first to
+    first + w - 1 are tried (a diagnosis only: the reset fixes the boundary)."""
     words = min(q.size for q in branch)
-    if first < 0 or first + 7 + 8 * words > len(line0_sent):
+    if first < 0 or first + window - 1 + 8 * words > len(line0_sent):
         raise LaneError(f"the branch's {words} words from line 0 bit {first} fall outside "
                         f"the {len(line0_sent)} bits sent on line 0")
-    return bitcheck.compare(line0_sent[first:first + 7 + 8 * words], branch, stride=8,
-                            order=BRANCH_ORDER, window=8, rotate=False)
+    return bitcheck.compare(line0_sent[first:first + window - 1 + 8 * words], branch,
+                            stride=8, order=BRANCH_ORDER, window=window, rotate=False)
 
 
 # aperture: one slicer under test behind the clock buffer, data steps swept against
@@ -645,26 +662,26 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture):
     print(f"err_bits = {err.bits}")
 
     # the carried CMOS branch (second review, case S1): its outputs against the sent
-    # bits that HBT line 0 carries, 250 MHz words sampled 2 ns after their clock edge.
-    # A word is compared when its edge comes WORD_AFTER past the first compared bit's
-    # arrival at the summer: earlier words hold bits from before the PRBS began.
+    # bits that HBT line 0 carries, each word at the boundary that the reset sets
     vdd = cfg["vdd"]
     ck250 = crossings(t, w["v(ck250)"] - vdd / 2, rising=True)
-    cm_instants = ck250[(ck250 > first + WORD_AFTER) & (ck250 + 2.1e-9 < last)] + 2e-9
     # line 0's sample k, launched at launches[used[0] + k], is line0_sent[base + k]
     line0_sent = victim[line0::8]
     base = (hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8) // 8
-    if cm_instants.size:
-        start = base + branch_start(launches, cm_instants[0] - 2e-9) - used[0]
-        # a word that still holds bits from before the PRBS began is not compared
-        while start < 0 and cm_instants.size:
-            cm_instants, start = cm_instants[1:], start + 8
+    earliest, cm_instants = branch_schedule(launches, ck250, RESET_AT, used[0], last)
     if cm_instants.size >= 2:
         branch = [bitcheck.sample(t, w[f"v({q})"], cm_instants, vdd / 2) for q in CMOS]
+        start = base + earliest - used[0]
         cmos = compare_branch(line0_sent, branch, start)
         print(f"cmos_errors = {cmos.errors}")
         print(f"cmos_bits = {cmos.bits}")
         print(f"cmos_words = {cm_instants.size}")
+        # the best boundary within half a word either way, as a diagnosis
+        low = max(start - 4, 0)
+        if low + 7 + 8 * cm_instants.size <= len(line0_sent):
+            free = compare_branch(line0_sent, branch, low, window=8)
+            print(f"cmos_boundary_best = {low + free.start - start}")
+            print(f"cmos_boundary_best_errors = {free.best_errors}")
     else:
         print(f"cmos branch: {cm_instants.size} words of 250 MHz inside the run, too few to compare")
         print(f"cmos_errors = {COMPARED_BITS}")

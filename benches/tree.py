@@ -28,6 +28,7 @@ EDGE = 20e-12             # bench edges, 20 % to 80 % about 12 ps
 BIT = 500e-12             # a line's bit at 2 Gb/s
 DATA_AFTER = 40e-12       # bench data change this long after a rising 4 GHz edge (see deck())
 SETTLE = 10e-9            # bias, dividers and tree settled before the compared words
+RESET_AT = CK4_START + 1e-9   # the dividers' reset falls
 LAUNCH_AFTER = 1.5e-9     # the bench bias settles over the first launches
 MIN_BITS = 127            # compared bits a line
 WORDS = 17                # 250 MHz words compared a line (136 bits)
@@ -105,14 +106,14 @@ def deck(cfg, sent, tstop, saves):
 
     # 2 GHz divider as in rx_slice: launch latches on its quadrature output, the
     # 1 GHz divider on its in-phase output
-    lines.append("XD2 c4p c4n c2p c2n c2qp c2qn vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m")
-    lines.append("XD1 c2p c2n c1p c1n c1qp c1qn vbn vcc 0 div2_l1 itail=0.4m")
+    lines.append("XD2 c4p c4n c2p c2n c2qp c2qn rst vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m")
+    lines.append("XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc 0 div2_l1 itail=0.4m")
 
-    # The CML dividers are exactly symmetric in simulation and would sit at their
-    # balance point; a current pulse into one side of each over the first clock
-    # periods stands for the noise that starts them in silicon.
-    kick = f"PULSE(0 100u {CK4_START - 0.2e-9:.4e} 100p 100p 500p 1)"
-    lines.append(f"Ikick2 xd2.ilp 0 {kick}\nIkick1 c1p 0 {kick}")
+    # The dividers' reset, as the slice's buffer drives it, holds them through the ramp
+    # and falls once the 4 GHz clock runs, so they start from the state it sets.
+    lines.append(f"Vrst rst_source 0 PWL(0 {{vdd}} {RESET_AT:.4e} {{vdd}} "
+                 f"{RESET_AT + 50e-12:.4e} 0)")
+    lines.append("Rrst rst_source rst 1k\nCrst rst 0 30f")
 
     # The divider's first edges stopped one run at a step too small with TMAX = 10 ps;
     # this source's breakpoints hold the step to 2 ps while the dividers start.
@@ -149,7 +150,7 @@ def deck(cfg, sent, tstop, saves):
 
     outs = " ".join(f"q{k}" for k in range(BRANCHES * OUTPUTS))
     data = " ".join(data_name(b) for b in range(BRANCHES))
-    lines.append(f"XTREE {data} ck1c ck1cb {outs} ck250 vdd_branch vdd_div 0 cmos_tree")
+    lines.append(f"XTREE {data} ck1c ck1cb {outs} ck250 rst vdd_branch vdd_div 0 cmos_tree")
 
     # The logic's input on every line and on ck250: one flip-flop D pin (1.4 fF in the
     # kit's standard-cell Liberty, typ) and 10 fF of wire est

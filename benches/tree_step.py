@@ -19,7 +19,7 @@ from korspec import netlist, raw, stress, timing  # noqa: E402
 TSTOP = 16e-9
 LEVELS = ["div2", "cmos_clocks", "cmos_branch", "cmos_load", "cmos_tree_lane"]
 CARRIED = ("XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c ck1cb q0 q1 q2 q3 q4 q5 q6 q7 "
-           "ck250 vdd_branch vdd_div vdd_branch 0 cmos_tree_lane")
+           "ck250 rst vdd_branch vdd_div vdd_branch 0 cmos_tree_lane")
 
 
 def one_branch(text, step):

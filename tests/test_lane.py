@@ -101,12 +101,25 @@ def branch_words(sent, start, words):
             for j in range(8)]
 
 
-@pytest.mark.parametrize("boundary", range(8))
-def test_branch_passes_at_every_word_boundary(boundary):
+def test_branch_passes_at_its_boundary():
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4, 3), 4)
+    assert result.aligned and result.errors == 0 and result.bits == 24
+
+
+@pytest.mark.parametrize("boundary", range(1, 8))
+def test_branch_off_its_boundary_fails(boundary):
     line0_sent = VICTIM[LINE0::8]
     result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + boundary, 3), 4)
-    assert result.aligned and result.errors == 0 and result.bits == 24
-    assert result.start == boundary
+    assert result.errors > 0
+
+
+@pytest.mark.parametrize("boundary", range(8))
+def test_branch_diagnosis_finds_the_boundary(boundary):
+    line0_sent = VICTIM[LINE0::8]
+    result = lane.compare_branch(line0_sent, branch_words(line0_sent, 4 + boundary, 3), 4,
+                                 window=8)
+    assert result.errors == 0 and result.start == boundary
 
 
 def test_branch_a_word_late_fails():
@@ -119,7 +132,7 @@ def test_branch_counts_a_wrong_bit():
     line0_sent = VICTIM[LINE0::8]
     branch = branch_words(line0_sent, 6, 3)
     branch[5][1] ^= 1
-    result = lane.compare_branch(line0_sent, branch, 4)
+    result = lane.compare_branch(line0_sent, branch, 6)
     assert result.errors == 1 and result.bits == 24
 
 
@@ -130,19 +143,22 @@ def test_branch_stuck_output_fails(output, level):
     branch = branch_words(line0_sent, 3, 4)
     assert 0 < branch[output].sum() < branch[output].size
     branch[output][:] = level
-    assert lane.compare_branch(line0_sent, branch, 2).errors > 0
+    assert lane.compare_branch(line0_sent, branch, 3).errors > 0
+
+
+@pytest.mark.parametrize("first, second", [(2, 5), (5, 2), (0, 7)])
+def test_branch_swapped_outputs_fail(first, second):
+    line0_sent = VICTIM[LINE0::8]
+    branch = branch_words(line0_sent, 3, 3)
+    branch[first], branch[second] = branch[second], branch[first]
+    assert lane.compare_branch(line0_sent, branch, 3).errors > 0
 
 
 @pytest.mark.parametrize("position", range(1, 8))
 def test_branch_on_another_line_fails(position):
-    # every eighth bit of PRBS7 is PRBS7 again, 16 x position bits later (mod 127),
-    # so a free latency would take another line for line 0
-    long = lane.prbs.prbs7(16 * 127, seed=lane.PRBS_SEED)
-    shift = 16 * position % 127
-    assert (long[LINE0 + position::8][:127] == long[LINE0::8][shift:shift + 127]).all()
     line0_sent = VICTIM[LINE0::8]
     other = VICTIM[LINE0 + position::8]
-    result = lane.compare_branch(line0_sent, branch_words(other, 6, 3), 4)
+    result = lane.compare_branch(line0_sent, branch_words(other, 6, 3), 6)
     assert result.errors > 0
 
 
@@ -151,20 +167,60 @@ def test_branch_refuses_words_outside_the_sent_bits():
     with pytest.raises(lane.LaneError):
         lane.compare_branch(line0_sent, branch_words(line0_sent, 0, 3), -1)
     with pytest.raises(lane.LaneError):
-        lane.compare_branch(line0_sent[:30], branch_words(line0_sent, 6, 3), 4)
+        lane.compare_branch(line0_sent[:30], branch_words(line0_sent, 6, 3), 7)
     branch = branch_words(line0_sent, 6, 3)
     branch[2][0] = 2
     with pytest.raises(ValueError):
-        lane.compare_branch(line0_sent, branch, 4)
+        lane.compare_branch(line0_sent, branch, 6)
 
 
-def test_branch_start_from_the_latency():
-    launches = 0.1e-9 + lane.LINE_BIT * np.arange(40)
-    # latest bit launched within 2.5 ns +- 2 ns before 10.3 ns: launches 12 to 19
-    assert lane.branch_start(launches, 10.3e-9) == 5
-    assert lane.branch_start(launches, 10.8e-9) == 6
-    with pytest.raises(lane.LaneError):
-        lane.branch_start(np.delete(launches, 15), 10.3e-9)
+# launches every 0.5 ns, the reset's release between the 3rd and the 4th
+LAUNCHES = 0.1e-9 + lane.LINE_BIT * np.arange(40)
+RELEASE = 1.3e-9
+EDGES = 5.05e-9 + 4e-9 * np.arange(4)
+
+
+def test_branch_schedule_counts_from_the_release():
+    # the first launch after 1.3 ns is index 3, and word k ends at launch
+    # 3 + 8k + WORD_LAST, so word 0 reaches back before the run's first launch
+    earliest, reads = lane.branch_schedule(LAUNCHES, EDGES, RELEASE, 0, 30e-9)
+    assert earliest == 3 + 8 + lane.WORD_LAST - 7
+    assert np.allclose(reads, EDGES[1:] + lane.WORD_READ)
+    earliest, reads = lane.branch_schedule(LAUNCHES, EDGES, RELEASE, earliest + 1, 30e-9)
+    assert earliest == 3 + 16 + lane.WORD_LAST - 7
+    assert np.allclose(reads, EDGES[2:] + lane.WORD_READ)
+
+
+def test_branch_schedule_moves_with_the_release():
+    early, _ = lane.branch_schedule(LAUNCHES, EDGES, 0.9e-9, 0, 30e-9)
+    late, _ = lane.branch_schedule(LAUNCHES, EDGES, 1.7e-9, 0, 30e-9)
+    assert (early, late) == (2 + 8 + lane.WORD_LAST - 7, 4 + 8 + lane.WORD_LAST - 7)
+
+
+def test_branch_schedule_drops_words_read_after_the_run():
+    last = EDGES[2] + lane.WORD_READ - 10e-12
+    _, reads = lane.branch_schedule(LAUNCHES, EDGES, RELEASE, 0, last)
+    assert np.allclose(reads, EDGES[1:2] + lane.WORD_READ)
+    last = EDGES[1] + lane.WORD_READ - 10e-12
+    earliest, reads = lane.branch_schedule(LAUNCHES, EDGES, RELEASE, 0, last)
+    assert earliest == -1 and reads.size == 0
+
+
+def test_branch_schedule_ignores_edges_before_the_release():
+    edges = np.concatenate([[0.5e-9, 1.0e-9], EDGES])
+    assert lane.branch_schedule(LAUNCHES, edges, RELEASE, 4, 18e-9)[0] == \
+        lane.branch_schedule(LAUNCHES, EDGES, RELEASE, 4, 18e-9)[0]
+
+
+def test_branch_schedule_refuses_a_missing_launch_or_edge():
+    with pytest.raises(lane.LaneError, match="not regular"):
+        lane.branch_schedule(np.delete(LAUNCHES, 20), EDGES, RELEASE, 4, 18e-9)
+    with pytest.raises(lane.LaneError, match="no line 0 launch"):
+        lane.branch_schedule(LAUNCHES, EDGES, 30e-9, 4, 40e-9)
+    with pytest.raises(lane.LaneError, match="no line 0 launch"):
+        lane.branch_schedule(LAUNCHES, EDGES[:0], RELEASE, 4, 18e-9)
+    with pytest.raises(ValueError):
+        lane.branch_schedule(["x"] * 5, EDGES, RELEASE, 4, 18e-9)
 
 
 CLOSING = 0.3e-9 + 125e-12 * np.arange(1, 31)

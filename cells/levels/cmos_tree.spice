@@ -6,9 +6,9 @@
 + q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
 + q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71
-+ ck250o vdd_branch vdd_div gnd
++ ck250o reset vdd_branch vdd_div gnd
 
-XCK ck1in ck1bin ck1 ck1b ck500 ck500b ck250 ck250b ck250o vdd_div gnd cmos_clocks
+XCK ck1in ck1bin ck1 ck1b ck500 ck500b ck250 ck250b ck250o reset vdd_div gnd cmos_clocks
 
 * branch b carries line b (8 the error line) to q(8b) .. q(8b+7), earliest first
 XB0 d0 ck1 ck1b ck500 ck500b ck250 ck250b q0 q1 q2 q3 q4 q5 q6 q7 vdd_branch gnd cmos_branch

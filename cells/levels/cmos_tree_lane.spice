@@ -1,8 +1,8 @@
 * cmos_tree_lane: the tree's clocks, the carried branch on line 0 and eight sibling loads
 .subckt cmos_tree_lane d0 d1 d2 d3 d4 d5 d6 d7 derr ck1in ck1bin q0 q1 q2 q3 q4 q5 q6 q7 ck250o
-+ vdd_branch vdd_div vdd_load gnd
++ reset vdd_branch vdd_div vdd_load gnd
 
-XCK ck1in ck1bin ck1 ck1b ck500 ck500b ck250 ck250b ck250o vdd_div gnd cmos_clocks
+XCK ck1in ck1bin ck1 ck1b ck500 ck500b ck250 ck250b ck250o reset vdd_div gnd cmos_clocks
 
 * carried branch, line 0
 XB0 d0 ck1 ck1b ck500 ck500b ck250 ck250b q0 q1 q2 q3 q4 q5 q6 q7 vdd_branch gnd cmos_branch

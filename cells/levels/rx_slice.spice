@@ -10,7 +10,7 @@
 + tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6
 + tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3_6
 + tap4_0 tap4_1 tap4_2 tap4_3 tap4_4 tap4_5 tap4_6 mute
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck250
++ q0 q1 q2 q3 q4 q5 q6 q7 ck250 reset
 + vcc_fe vcc_dfe vcc_clk vcc_dmx vcc_c2c vdd_c2c vdd_code vdd_branch vdd_div vdd_load gnd
 
 * bias, front end, summers and CK8 buffers
@@ -53,14 +53,26 @@ XFE2 te2p te2n de2p de2n vbn vcc_dfe gnd emfol
 XFO1 to1p to1n do1p do1n vbn vcc_dfe gnd emfol
 XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol
 
-* dividers 8 -> 4 -> 2 -> 1 GHz
-XD4 ckbp ckbn c4p c4n c4qp c4qn vbn vcc_dmx gnd div2 itail=1.2m
-XD2 c4p c4n c2p c2n c2qp c2qn vbn vcc_dmx gnd div2 itail=0.6m iefi=0.2m iefq=0.6m
+* dividers 8 -> 4 -> 2 -> 1 GHz, held while reset is high: the HBT chain then starts
+* at the first 8 GHz edge after release, and its first 1 GHz edge reaches the CMOS
+* dividers some 0.7 ns later, long after their own release, so every start puts the
+* same 250 MHz phase on the same HBT launch edge
+XD4 ckbp ckbn c4p c4n c4qp c4qn rst vbn vcc_dmx gnd div2 itail=1.2m
+XD2 c4p c4n c2p c2n c2qp c2qn rst vbn vcc_dmx gnd div2 itail=0.6m iefi=0.2m iefq=0.6m
 * The 1 GHz divider runs on the in-phase 2 GHz, a quarter period (125 ps) ahead of
 * the quadrature edge that launches the lines: the CMOS capture clock, which has
 * four more CMOS stages than the data, then lands near mid-bit (design review R6;
 * notes/cmos-capture-phase.md)
-XD1 c2p c2n c1p c1n c1qp c1qn vbn vcc_dmx gnd div2_l1 itail=0.4m
+XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc_dmx gnd div2_l1 itail=0.4m
+
+* reset buffer: about 50 fF of switch and NOR gates and the wire across the dividers
+* It sits on the code supply, so the HBT dividers are held from the operating point
+* on; left balanced there with the reset branches in place, the operating point of
+* the lane did not converge in 6 CPU minutes at typ.
+XMR1 rstb reset gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMR2 rstb reset vdd_code vdd_code sg13_lv_pmos w=1u l=0.13u
+XMR3 rst rstb gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMR4 rst rstb vdd_code vdd_code sg13_lv_pmos w=2u l=0.13u
 
 * 1:4 demultiplexers, lines 0-3 even and 4-7 odd, in order of arrival; the odd
 * stream is half a UI later, so it takes the quadrature 4 GHz; every line is
@@ -87,7 +99,7 @@ XCK c1qp c1qn ck1c ck1cb vbn vcc_c2c vdd_c2c gnd cml2cmos
 
 * CMOS tree: the carried branch on line 0, the others as matched loads
 XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c ck1cb q0 q1 q2 q3 q4 q5 q6 q7 ck250
-+ vdd_branch vdd_div vdd_load gnd cmos_tree_lane
++ rst vdd_branch vdd_div vdd_load gnd cmos_tree_lane
 
 * wire est between blocks: 10 fF a side on local nets, 30 fF a side on the
 * clock nets and the bias line that cross the slice
@@ -162,4 +174,6 @@ CW68 cm6 gnd 10f
 CW69 cm7 gnd 10f
 CW70 cmerr gnd 10f
 CW71 ck1c gnd 10f
+CW72 rst gnd 30f
+CW73 rstb gnd 5f
 .ends rx_slice

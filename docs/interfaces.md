@@ -46,6 +46,19 @@ so they track while `ck8p` is high and hold while it is low. The odd phase (O)
 takes the clock swapped. Each retime latch is open while its own slicers hold.
 The h1 mux of one phase is selected by the other phase's retime output.
 
+The dividers have a reset, the `reset` pin of `rx_slice` (a vdd-level signal, high to
+reset). It comes from the receiver's power-on reset, as the complement of the logic's
+`reset_n`, and is released asynchronously. While it is high, latch q of each HBT divider
+is held low by a current of 1.5 times its tail, its latch i follows, and the 4, 2 and
+1 GHz clocks stand still, so the CMOS tree's clocks stand still too and its two dividers
+hold their outputs high. After release the HBT chain starts at the first 8 GHz edge, and
+its first 1 GHz edge reaches the CMOS dividers some 0.8 ns later, long after their own
+release. The 250 MHz clock therefore falls on the same 2 GHz launch edge at every start:
+counting line launches from the first after release, the k-th rising ck250 puts out the
+bits of launches 8k - 5 to 8k + 2. Only the 8 GHz edge at which the chain starts is left to
+chance, and it moves every clock together. `ck250` stands still while reset is high, and
+the logic's own reset is asynchronous, so it needs no clock then.
+
 ## Codes
 
 Code pins are static sg13_lv logic levels (0 or vdd), one port a bit, least
@@ -76,11 +89,12 @@ written once at 0.6 ns, as the logic writes them after power-up.
 | `slicer` | inp inn ckp ckn qp qn thr0 .. thr8 range ibias vcc vdd gnd |
 | `h1mux` | ap an bp bn selp seln outp outn ibias vcc gnd (select high passes a) |
 | `cml_latch` | dp dn ckp ckn qp qn ibias vcc gnd |
+| `cml_latch_reset` | dp dn ckp ckn qp qn reset rbase ibias vcc gnd (reset high holds q low; `rbase` about 0.76 vcc) |
 | `emfol` | inp inn outp outn ibias vcc gnd |
 | `clkbuf` | ckinp ckinn ckp ckn ibias vcc gnd |
 | `cml2cmos` | inp inn out outb ibias vcc vdd gnd (outb the complement; the 1 GHz instance drives ck1b from it) |
 | `cmos_latch` | d clk clkb q vdd gnd (static, open while clk is high and clkb low) |
-| `cmos_div2` | clk clkb q qb vdd gnd (static, q toggles on the rising clk) |
+| `cmos_div2` | clk clkb reset q qb vdd gnd (static, q toggles on the rising clk; reset high holds q high) |
 
 Wire loads are estimated until a block is drawn: 5 fF on a net inside a cell,
 10 fF on a cell output that stays local, and 30 fF a side on a clock net that
@@ -120,8 +134,9 @@ the model where the slice will be.
 
 HBT line `b` carries the symbols at position `(ORDER[b] + r) mod 8` of each group of
 eight, with `ORDER = [0, 2, 4, 6, 1, 3, 5, 7]` (lines 0 to 3 the even phase, 4 to 7 the odd,
-each in order of arrival). The rotation `r` (0 to 7) is set by the start state of the HBT
-dividers, which have no reset, so the logic finds it from the training pattern. A word
+each in order of arrival). The rotation `r` (0 to 7) depends on the path's latency and on
+the 8 GHz edge at which the dividers leave reset, so the logic finds it from the training
+pattern. A word
 of the tree therefore holds 64 consecutive symbols, symbol `8k + position(b)` on
 `lines[8*b + k]`. The error line samples the even summer once in eight symbols, on the
 symbol that line 0 carries in the same group (design review R7), so `lines[64 + k]` is
