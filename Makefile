@@ -3,7 +3,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
-  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot
+  model-prbs31 model-eye boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot divider-reset
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -111,6 +111,12 @@ logic:
 TREE_CORNERS ?= typ,slow,fast,cold
 tree:
 	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
+
+# the dividers released from reset at six instants, every corner, outside CI (about 4 CPU
+# minutes a corner)
+RESET_CORNERS ?= typ,slow,fast,cold
+divider-reset:
+	signoff sim benches/divider_reset.toml divider_reset --corner $(RESET_CORNERS) --out build/divider_reset
 
 # the latch mismatch bench, eight samples at every corner, outside CI (4 to 6 CPU minutes a sample)
 LATCH_CORNERS ?= typ,slow,fast,cold

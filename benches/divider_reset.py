@@ -161,7 +161,7 @@ def main():
     print(f"reset_held_edges = {sum(one['held'] for one in found)}")
     print(f"reset_phase_spread = {max(counts) - min(counts)}")
     print(f"reset_launches_to_ck250 = {min(counts)}")
-    print(f"reset_ck1_after_ns = {min(one['ck1_after'] for one in found):.3f}")
+    print(f"reset_ck1_after_ns = {min(one['ck1_after'] for one in found) * 1e9:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"cpu_s = {cpu:.1f}")
 

@@ -22,7 +22,9 @@ XQ6 eh ckn tail gnd npn13G2 Nx=1
 XMT tail ibias gnd gnd sg13_lv_nmos w={itail/40e-6*1e-6} l=0.5u ng=4
 
 * reset: 1.5 itail drawn from qp outweighs the tail in either pair, so q falls and
-* the hold pair keeps it there; qp sits 0.75 V down while reset is high
+* the hold pair keeps it there. qp then sits 0.75 V down, and XQ4's base-collector
+* junction is forward by as much; its stored charge only slows the first edge after
+* release.
 XQR qp rbase sr gnd npn13G2 Nx=1
 XMR sr ibias ir gnd sg13_lv_nmos w={1.5*itail/40e-6*1e-6} l=0.5u ng=4
 XMS ir reset gnd gnd sg13_lv_nmos w={itail*6e-3} l=0.13u ng=2

@@ -55,7 +55,7 @@ XFO2 to2p to2n do2p do2n vbn vcc_dfe gnd emfol
 
 * dividers 8 -> 4 -> 2 -> 1 GHz, held while reset is high: the HBT chain then starts
 * at the first 8 GHz edge after release, and its first 1 GHz edge reaches the CMOS
-* dividers some 0.7 ns later, long after their own release, so every start puts the
+* dividers about 1 ns later, long after their own release, so every start puts the
 * same 250 MHz phase on the same HBT launch edge
 XD4 ckbp ckbn c4p c4n c4qp c4qn rst vbn vcc_dmx gnd div2 itail=1.2m
 XD2 c4p c4n c2p c2n c2qp c2qn rst vbn vcc_dmx gnd div2 itail=0.6m iefi=0.2m iefq=0.6m

@@ -52,7 +52,7 @@ reset). It comes from the receiver's power-on reset, as the complement of the lo
 is held low by a current of 1.5 times its tail, its latch i follows, and the 4, 2 and
 1 GHz clocks stand still, so the CMOS tree's clocks stand still too and its two dividers
 hold their outputs high. After release the HBT chain starts at the first 8 GHz edge, and
-its first 1 GHz edge reaches the CMOS dividers some 0.8 ns later, long after their own
+its first 1 GHz edge reaches the CMOS dividers about 1 ns later, long after their own
 release. The 250 MHz clock therefore falls on the same 2 GHz launch edge at every start:
 counting line launches from the first after release, the k-th rising ck250 puts out the
 bits of launches 8k - 5 to 8k + 2. Only the 8 GHz edge at which the chain starts is left to

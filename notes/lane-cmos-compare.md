@@ -15,3 +15,9 @@ place that the HBT comparison found for line 0), only words whose 250 MHz edge c
 5 ns after the first compared bit reaches the summer are used, and the run is 64 bits
 longer so that three words fit. Re-analysing the earlier dev runs' waveforms (schematic) with this code read 0 errors in
 16 bits at typ, slow, fast and cold; CI's run of commit ddfa537 read 0 in 24 at typ.
+
+Later: with the divider reset, the boundary is no longer searched. The branch's words are
+taken at the boundary that the reset sets (notes/lane-cmos-words-span.md), so a branch that
+holds the right bits one position off, or a tree whose stages pair bits of two different
+clock periods, fails. For diagnosis the lane also prints the boundary that fits best within
+half a word either way (`cmos_boundary_best`, 0 when the pinned one is best).

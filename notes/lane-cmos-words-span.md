@@ -30,3 +30,19 @@ first word at typ still held bits from before the PRBS began and is dropped, so 
 typ compared one word, too few. The run now takes 322 UI (one more 250 MHz word) at every
 corner. This costs about a quarter more CPU per corner and stays over the plan's 240 UI
 until the dividers get a reset.
+
+## With the divider reset
+
+The dividers now have a reset (Block interfaces, section "Clocking"), which the lane holds
+high from the operating point and releases at 0.7 ns. The HBT chain then starts on the first
+8 GHz edge after release, and the k-th rising ck250 after release puts out line 0's launches
+8k - 5 to 8k + 2, counted from the first launch after release, at every corner. The word
+boundary is therefore fixed and the branch is compared with it pinned, which lets a word be
+used as soon as its eight bits lie in the compared range: the second word after release is
+the first compared, and it needs no margin for an unknown boundary. The first rising ck250
+comes 4.2 ns after release at typ and 4.8 ns at cold (hand runs of `benches/lane.py` with
+the corner headers, schematic, before the release moved from 1.3 to 0.7 ns), so the third
+word's edge falls 12.2 to 12.8 ns after release. Released at 0.7 ns, the second word's
+earliest bit is the fourth launch after release, at about 2.6 ns, after the first compared
+launch, and the third word is read 0.6 ns after its edge, before the run's end at 14.96 ns.
+The run now takes 239.4 UI (233 bits after the 0.4 ns lead-in), inside the plan's 240.
