@@ -212,6 +212,11 @@ def test_branch_schedule_ignores_edges_before_the_release():
         lane.branch_schedule(LAUNCHES, EDGES, RELEASE, 4, 18e-9)[0]
 
 
+def test_branch_schedule_refuses_a_word_past_the_last_launch():
+    with pytest.raises(lane.LaneError, match="after the run's last launch"):
+        lane.branch_schedule(LAUNCHES[:15], EDGES, RELEASE, 0, 30e-9)
+
+
 def test_branch_schedule_refuses_a_missing_launch_or_edge():
     with pytest.raises(lane.LaneError, match="not regular"):
         lane.branch_schedule(np.delete(LAUNCHES, 20), EDGES, RELEASE, 4, 18e-9)

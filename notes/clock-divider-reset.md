@@ -33,3 +33,22 @@ balance point this was enough to stall the sparse solver's gmin stepping.
 Fix: the reset buffer sits on the code supply, which is up at the operating point, so the
 dividers are held there and have one solution. The same deck's operating point then
 converged in 23 CPU seconds at typ.
+
+## The divider reset bench
+
+`benches/divider_reset.py` (`make divider-reset`, outside CI for its 4 CPU minutes per
+corner) runs six copies of the slice's clock chain (a clock buffer, the three HBT dividers,
+the reset buffer, cml2cmos and `cmos_clocks` with the clock pins of nine branches),
+released 31 ps apart over 1.25 periods of 8 GHz. `signoff sim benches/divider_reset.toml
+divider_reset` on the schematic, 20 December:
+
+| corner | start edges met | edges while held | launches from the first after release to the first rising ck250 | first ck1 after release |
+|---|---|---|---|---|
+| typ | 2 | 0 | 8 at every release | 0.931 ns or later |
+| slow | 2 | 0 | 9 at every release | 1.174 ns or later |
+| fast | 2 | 0 | 7 at every release | 0.782 ns or later |
+| cold | 2 | 0 | 9 at every release | 1.106 ns or later |
+
+The count differs between corners because the CMOS clock path is faster or slower;
+what the branch puts out follows from the order of clock edges, which is the same at every
+corner (the lane's pinned word boundary holds at all four).

@@ -25,5 +25,7 @@ Fix: ck500 and ck500b now reach the branches through four more small inverters e
 inverters each, schematic) the time from an `a` or `b` change to the next ck500 edge went
 from 0.30 to 0.45 ns at cold and read 0.24 ns at fast, with 0.43 and 0.70 ns to the
 following change; the words matched line 0's bits at the same boundary before and after the
-change, at cold and at fast. The lane at every corner with this change is in
-notes/lane-cmos-words-span.md.
+change, at cold and at fast. With this change and the divider reset, the lane's carried
+branch read 0 errors in 16 bits at every corner, cold included, with set-up / hold at the
+first 1:2 of 62.9 / 89.4 ps at cold (notes/lane-cmos-words-span.md has the runs). The tree
+bench, which carries all nine branches, has not been rerun with it.

@@ -46,3 +46,20 @@ word's edge falls 12.2 to 12.8 ns after release. Released at 0.7 ns, the second 
 earliest bit is the fourth launch after release, at about 2.6 ns, after the first compared
 launch, and the third word is read 0.6 ns after its edge, before the run's end at 14.96 ns.
 The run now takes 239.4 UI (233 bits after the 0.4 ns lead-in), inside the plan's 240.
+
+Runs at 239.4 UI, each `signoff sim signoff/korspec.toml lane --corner X` on the schematic,
+20 December (slow and cold on commit 1718cea, typ and fast on b16cd67, which changes only
+comments and adds the divider reset bench), on a machine shared with other runs:
+
+| corner | HBT errors / bits | CMOS errors / bits, words | first CMOS 1:2 set-up / hold | CPU per simulated bit, lane / whole bench | energy |
+|---|---|---|---|---|---|
+| typ | 0 / 168 | 0 / 16, 2 | 106.0 / 202.7 ps | 2.39 / 2.65 s | 11.856 pJ/bit |
+| slow | 0 / 168 | 0 / 16, 2 | 74.6 / 75.3 ps | 3.73 / 4.44 s | 10.700 pJ/bit |
+| fast | 0 / 168 | 0 / 16, 2 | 122.5 / 254.1 ps | 3.15 / 3.47 s | 13.204 pJ/bit |
+| cold | 0 / 168 | 0 / 16, 2 | 62.9 / 89.4 ps | 3.16 / 3.41 s | 10.707 pJ/bit |
+
+At every corner the best boundary within half a word either way was the pinned one
+(`cmos_boundary_best = 0`). All four ran two at a time beside other work on 8 shared
+cores, so their CPU figures are high by an unknown share. The plan's budget of 2.5 CPU s
+per simulated bit is set at typ, where the lane part reads 2.39 s and the whole bench,
+termination, channel and pulse runs included, 2.65 s.
