@@ -113,7 +113,7 @@ tree:
 	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
 
 # the dividers released from reset at six instants, every corner, outside CI (about 4 CPU
-# minutes a corner)
+# minutes per corner)
 RESET_CORNERS ?= typ,slow,fast,cold
 divider-reset:
 	signoff sim benches/divider_reset.toml divider_reset --corner $(RESET_CORNERS) --out build/divider_reset

@@ -50,7 +50,7 @@ def settings():
 
 def deck(cfg, releases, wrfile):
     """One clock source and its terminated buffer; behind it one copy of the slice's
-    divider chain a release instant, each with its own unterminated buffer (as the
+    divider chain per release instant, each with its own unterminated buffer (as the
     slice's second buffer), reset buffer, cml2cmos and the tree's clocks with the
     clock pins of nine branches."""
     lines = ["* korspec divider reset", f".include {cfg['header']}", f".include {cfg['netlist']}"]

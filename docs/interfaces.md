@@ -53,11 +53,11 @@ is held low by a current of 1.5 times its tail, its latch i follows, and the 4, 
 1 GHz clocks stand still, so the CMOS tree's clocks stand still too and its two dividers
 hold their outputs high. After release the HBT chain starts at the first 8 GHz edge, and
 its first 1 GHz edge reaches the CMOS dividers about 1 ns later, long after their own
-release. The 250 MHz clock therefore falls on the same 2 GHz launch edge at every start:
-counting line launches from the first after release, the k-th rising ck250 puts out the
-bits of launches 8k - 5 to 8k + 2. Only the 8 GHz edge at which the chain starts is left to
-chance, and it moves every clock together. `ck250` stands still while reset is high, and
-the logic's own reset is asynchronous, so it needs no clock then.
+release. The 250 MHz clock therefore keeps one phase against the 2 GHz launches at every
+start: counting line launches from the first after release, the k-th rising ck250 puts
+out the bits of launches 8k - 5 to 8k + 2. Only the 8 GHz edge at which the chain starts
+is left to chance, and it moves every clock together. `ck250` stands still while reset is
+high, and the logic's own reset is asynchronous, so it needs no clock then.
 
 ## Codes
 
@@ -132,15 +132,14 @@ the model where the slice will be.
 | `lines` | 72 | `lines[8*b + k]`: branch `b` (0 to 7 the HBT lines, 8 the error line), bit `k` of its word, `k = 0` the earliest |
 | `term_cmp` | 1 | `term_cal`'s comparator, asynchronous: 1 while the replica leg is above the reference ratio |
 
-HBT line `b` carries the symbols at position `(ORDER[b] + r) mod 8` of each group of
-eight, with `ORDER = [0, 2, 4, 6, 1, 3, 5, 7]` (lines 0 to 3 the even phase, 4 to 7 the odd,
-each in order of arrival). The rotation `r` (0 to 7) depends on the path's latency and on
-the 8 GHz edge at which the dividers leave reset, so the logic finds it from the training
-pattern. A word
-of the tree therefore holds 64 consecutive symbols, symbol `8k + position(b)` on
-`lines[8*b + k]`. The error line samples the even summer once in eight symbols, on the
-symbol that line 0 carries in the same group (design review R7), so `lines[64 + k]` is
-the error decision for the symbol on `lines[k]`.
+HBT line `b` carries the symbols at position `(ORDER[b] + r) mod 8` of each group of eight,
+with `ORDER = [0, 2, 4, 6, 1, 3, 5, 7]` (lines 0 to 3 the even phase, 4 to 7 the odd, each
+in order of arrival). The rotation `r` (0 to 7) depends on the path's latency and on the
+8 GHz edge at which the dividers leave reset, so the logic finds it from the training
+pattern. A word of the tree therefore holds 64 consecutive symbols, symbol
+`8k + position(b)` on `lines[8*b + k]`. The error line samples the even summer once in
+eight symbols, on the symbol that line 0 carries in the same group (design review R7), so
+`lines[64 + k]` is the error decision for the symbol on `lines[k]`.
 
 ### From the logic to the slice (or the model)
 

@@ -33,7 +33,7 @@ of `ck250` with the window that the tree bench measures.
 
 `reset_n` is asserted asynchronously and released through two flip-flops on the rising
 edge. The slice's dividers share the receiver's power-on reset, so `ck250` stands still
-while `reset_n` is low and first rises about 4 ns after its release (Block interfaces,
+while `reset_n` is low and first rises 4 to 5 ns after its release (Block interfaces,
 section "Clocking"); the asynchronous assertion needs no clock. The falling-edge capture
 takes its own release one falling edge later, so its recovery is timed over a whole
 period. Every output is known while reset is held and after it (the reset test below).
