@@ -27,5 +27,14 @@ from 0.30 to 0.45 ns at cold and read 0.24 ns at fast, with 0.43 and 0.70 ns to 
 following change; the words matched line 0's bits at the same boundary before and after the
 change, at cold and at fast. With this change and the divider reset, the lane's carried
 branch read 0 errors in 16 bits at every corner, cold included, with set-up / hold at the
-first 1:2 of 62.9 / 89.4 ps at cold (notes/lane-cmos-words-span.md has the runs). The tree
-bench, which carries all nine branches, has not been rerun with it.
+first 1:2 of 62.9 / 89.4 ps at cold (notes/lane-cmos-words-span.md has the runs).
+
+The tree bench, which carries all nine branches on independent data, ran at slow and cold
+with this change and the reset (`signoff sim benches/tree.toml tree` on commit 88a49da,
+schematic, 38 and 45 CPU minutes); it had not run at those corners before. Typ and fast
+were not rerun.
+
+| corner | errors | lines, bits per line | set-up / hold at the first 1:2 | output delay after ck250 | worst thin-oxide difference |
+|---|---|---|---|---|---|
+| slow | 0 | 64 and the error line's 8, 136 | 86.0 / 60.4 ps | 0.2586 to 0.2734 ns | 1.2865 V |
+| cold | 0 | 64 and the error line's 8, 136 | 73.5 / 70.1 ps | 0.2546 to 0.2694 ns | 1.2117 V |
