@@ -30,7 +30,7 @@ branch read 0 errors in 16 bits at every corner, cold included, with set-up / ho
 first 1:2 of 62.9 / 89.4 ps at cold (notes/lane-cmos-words-span.md has the runs).
 
 The tree bench, which carries all nine branches on independent data, ran at slow and cold
-with this change and the reset (`signoff sim benches/tree.toml tree` on commit 88a49da,
+with this change and the reset (`signoff sim benches/tree.toml tree` on commit 069ff80,
 schematic, 38 and 45 CPU minutes); it had not run at those corners before. Typ and fast
 were not rerun.
 
