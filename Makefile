@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
   model-prbs31 model-eye budget boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot \
-  crossed
+  crossed divider-reset
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -116,6 +116,12 @@ logic:
 TREE_CORNERS ?= typ,slow,fast,cold
 tree:
 	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
+
+# the dividers released from reset at six instants, every corner, outside CI (about 4 CPU
+# minutes per corner)
+RESET_CORNERS ?= typ,slow,fast,cold
+divider-reset:
+	signoff sim benches/divider_reset.toml divider_reset --corner $(RESET_CORNERS) --out build/divider_reset
 
 # the latch mismatch bench, eight samples at every corner, outside CI (4 to 6 CPU minutes a sample)
 LATCH_CORNERS ?= typ,slow,fast,cold
