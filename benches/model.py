@@ -21,8 +21,9 @@ PHASES = 16
 # random jitter of the sampling clock, rms, assumed for the margin at 1e-12 (not measured)
 JITTER_PS = 0.5
 PRBS31_BITS = 1_000_000
-# The HBT dividers have no reset, so the lines can start in any rotation; the phase
-# sweep and the long run use this one, and the model bench trains at all eight.
+# The lines can start in any rotation (the reset's release and the path latency place
+# the word boundary); the phase sweep and the long run use this one, and the model
+# bench trains at all eight.
 ROTATION = 1
 VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--no-sched-zero-delay",
                    "--assert", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",

@@ -121,7 +121,7 @@ or a word where a number belongs stops the model with a message naming the line.
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
 | `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | lane |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
-| `rotation` | 1 | `r`, 0 to 7 | start state of the HBT dividers |
+| `rotation` | 1 | `r`, 0 to 7 | where the word boundary falls on the lines, set by the path latency and the 8 GHz edge on which the dividers leave reset |
 
 Lags run from -8 to 23; a lag that is not given is zero, and `pulse_even[k]` and
 `pulse_odd[k]` may be given for different lags. A lag given twice is an error. The
@@ -232,8 +232,9 @@ of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on,
 summer) is highest; a phase at which training ends in a failure is left out. At that
 phase it trains again, runs 10^6 PRBS31 bits, reads the eyes with the DFE on and off and
 the margin at 1e-12 for the front end's noise from `.noise` and 0.5 ps rms of assumed
-random jitter. The HBT dividers have no reset, so the lines may start in any rotation:
-the phase sweep and the long run use rotation 1, and the bench then trains at each of
+random jitter. The dividers' reset fixes the word boundary for one slice, but the path
+latency and the 8 GHz edge on which the reset is released still place it anywhere, so
+the lines may start in any rotation: the phase sweep and the long run use rotation 1, and the bench then trains at each of
 the eight rotations and prints the longest `train_us`, or fails when any rotation fails.
 
 The `lane` bench (`benches/model.py --lane`) does the same in its own run, with the
