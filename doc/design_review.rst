@@ -70,7 +70,9 @@ First review
      - serious
      - The error path copies the data path (a mux and a retime latch) before
        its decimating flip-flop, which is clocked with data line 0.
-     - The lane checks each error sample against its data bit.
+     - The lane checks each error sample, on the bit 8 after line 0's, against
+       summer E at the sampling instant and the trained error threshold (row
+       lane_error_line).
    * - R8
      - Unipolar taps pinned at a clamp on a negative post-cursor, and unused
        tap current moved the summer's common mode.
