@@ -30,6 +30,7 @@ DUMMY = 100               # the parked dummy front on summer O
 TAP_CODE = 63             # taps 2 and 3 at this code carry the bench's input
 TAP_RULER = 2 * TAP_CODE  # mV at the summer output with both fully steered
 THR_LSB = 2e-3            # nominal threshold step at the slicer input
+WEAK = 0.02               # an output under this at the end of its hold is undecided
 
 
 class BenchError(RuntimeError):
@@ -173,7 +174,7 @@ START = 0.3e-9            # every run starts at code 0, where the start state wa
 SETTLE = 1.2e-9           # a new code settles within this (a new sign within 1 ns)
 FIRST = 0.6e-9            # no sample before this is used
 HOLD_SAMPLES = 4          # samples of the held input before a ramp
-READ_OWN = 50e-12         # a slicer's own output is read this long after its sample
+READ_BEFORE = 5e-12       # a slicer's own output is read this long before it reopens
 READ_MUX = 107e-12        # and the retime output after the mux, while it holds
 WIDE_MV = 100.0           # the raw ramp spans this much each side of the held input
 FINE_MV = 16.0            # and the fine ramp this much
@@ -233,13 +234,42 @@ def read(w, p, n, times):
 
 
 def decisions(values, what):
-    """Signs of differential outputs as 0 or 1; an output under 20 mV is no decision."""
-    values = np.asarray(values)
-    weak = np.flatnonzero(np.abs(values) < 0.02)
+    """Signs of differential outputs as 0 or 1; an output under WEAK is no decision."""
+    values = np.asarray(values, dtype=float)
+    if not np.isfinite(values).all():
+        raise BenchError(f"{what}: output is not a number")
+    weak = np.flatnonzero(np.abs(values) < WEAK)
     if weak.size:
-        raise BenchError(f"{what}: output under 20 mV at sample {int(weak[0])} "
+        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(weak[0])} "
                          f"({values[weak[0]] * 1e3:.1f} mV)")
     return (values > 0).astype(int)
+
+
+def ramp_trip(inputs, values, step, what):
+    """Trip point of a ramp from the outputs at the end of each hold. An output under
+    WEAK is a latch still resolving: it is left out when its input lies within one
+    threshold step of the two decided samples that bracket the trip, and stops the
+    bench anywhere else, where a working latch has long decided."""
+    inputs = np.asarray(inputs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if inputs.size != values.size or not (np.isfinite(inputs).all() and np.isfinite(values).all()):
+        raise BenchError(f"{what}: inputs and outputs are garbled")
+    weak = np.abs(values) < WEAK
+    kept = np.flatnonzero(~weak)
+    try:
+        bits = (values[kept] > 0).astype(int)
+        trip = offcal.trip(inputs[kept], bits)
+    except offcal.TrimError as exc:
+        raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
+                         f"{inputs.max() * 1e3:.1f} mV)")
+    i = int(np.flatnonzero(np.diff(bits))[0])
+    low, high = sorted((inputs[kept[i]], inputs[kept[i + 1]]))
+    for j in np.flatnonzero(weak):
+        if not low - abs(step) <= inputs[j] <= high + abs(step):
+            raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(j)} "
+                             f"({values[j] * 1e3:.1f} mV), {(inputs[j] - trip) * 1e3:.1f} mV "
+                             f"from the trip")
+    return trip
 
 
 def probe_list():
@@ -271,6 +301,26 @@ def instants_at(w, phase, slots):
     return np.array(out)
 
 
+def reopening(t, clock, phase, instants):
+    """Measured end of each sample's hold: the first clock edge of the other sense
+    after its closing edge, where the latch opens again and the next stage has taken
+    its decision."""
+    found = edges(t, clock, rising=(phase == "e"))
+    out = []
+    for closing in instants:
+        later = found[(found > closing + UI / 2) & (found < closing + 3 * UI / 2)]
+        if later.size != 1:
+            raise BenchError(f"no reopening edge after the sample at {closing * 1e9:.4f} ns")
+        out.append(float(later[0]))
+    return np.array(out)
+
+
+def at_hold_end(w, phase, pair, instants):
+    """Each sample's own output at the end of its hold."""
+    ends = reopening(w["time"], w["v(cksp)"] - w["v(cksn)"], phase, instants)
+    return read(w, *pair, ends - READ_BEFORE)
+
+
 def ramp(cfg, t0, half, samples, hold_until=0.0):
     """Tap 2 input points: held at zero, then up from -HALF to +HALF (volts at the
     summer output) over SAMPLES samples from T0 and down again over as many, shaped so
@@ -292,31 +342,28 @@ def ramp(cfg, t0, half, samples, hold_until=0.0):
     return points, first, end
 
 
-def trips_from(w, first, samples, what):
+def trips_from(w, first, samples, what, step):
     """Each slicer's trip points on the rising and the falling half of a ramp, read at
-    its own output: (centre, rising less falling). A delay between the input and the
-    decision, or a latch that keeps part of its last decision, moves the two apart;
-    the centre is free of both."""
+    its own output at the end of each hold: (centre, rising less falling). A delay
+    between the input and the decision, or a latch that keeps part of its last
+    decision, moves the two apart; the centre is free of both."""
     trips = {}
     for phase in "eo":
         times = instants_at(w, phase, range(first[phase], first[phase] + 2 * samples))
         inputs = read(w, *SUMMER[phase], times)
         for name in SLICERS:
             if PHASE[name] == phase:
-                d = decisions(read(w, *OWN[name], times + READ_OWN), f"{what}, {NAMES[name]}")
-                try:
-                    first_half = offcal.trip(inputs[:samples], d[:samples])
-                    second_half = offcal.trip(inputs[samples:], d[samples:])
-                except offcal.TrimError as exc:
-                    raise BenchError(f"{what}, {NAMES[name]}: {exc} (input "
-                                     f"{inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
+                outputs = at_hold_end(w, phase, OWN[name], times)
+                label = f"{what}, {NAMES[name]}"
+                first_half = ramp_trip(inputs[:samples], outputs[:samples], step, label)
+                second_half = ramp_trip(inputs[samples:], outputs[samples:], step, label)
                 rising = inputs[samples - 1] > inputs[0]
                 up, down = (first_half, second_half) if rising else (second_half, first_half)
                 trips[name] = ((up + down) / 2, up - down)
     return trips
 
 
-def raw_run(cfg, ns):
+def raw_run(cfg, ns, step):
     """Every code at 0: the held input, then a wide ramp across it."""
     hold = {p: first_after(p, FIRST) for p in "eo"}
     t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
@@ -326,12 +373,12 @@ def raw_run(cfg, ns):
     text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
     spice.run(text, cfg["folder"], "raw.sp", timeout=1800)
     w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
-    held = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
+    level = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
         w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
-    return trips_from(w, first, WIDE_SAMPLES, "wide ramp"), held
+    return trips_from(w, first, WIDE_SAMPLES, "wide ramp", step), level
 
 
-def fine_run(cfg, ns, trimmed, direction):
+def fine_run(cfg, ns, trimmed, direction, step):
     """Every slicer at its trimmed code with a fine ramp across the held input; then,
     through the muxes with the other phase parked, the slicer under trim four codes
     each side of it."""
@@ -363,14 +410,14 @@ def fine_run(cfg, ns, trimmed, direction):
     spice.run(text, cfg["folder"], "fine.sp", timeout=1800)
     w = spice.read_wrdata(cfg["folder"] / "fine.txt", probes)
 
-    through, held = {}, {}
+    through, level = {}, {}
     for name, phase, m_near, m_far in plan:
         times = instants_at(w, phase, [m_near, m_far])
-        held[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
+        level[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
         pairs = [(name, MUX[phase])] + ([("x", MUX["x"])] if name == "ep" else [])
         for who, mux in pairs:
             through[who] = decisions(read(w, *mux, times + READ_MUX), f"mux, {NAMES[who]}")
-            own = decisions(read(w, *OWN[who], times + READ_OWN), f"check, {NAMES[who]}")
+            own = decisions(at_hold_end(w, phase, OWN[who], times), f"check, {NAMES[who]}")
             if list(through[who]) != list(own):
                 raise BenchError(f"with the other phase parked the mux does not pass "
                                  f"{NAMES[who]}'s decisions ({list(own)} -> "
@@ -378,7 +425,7 @@ def fine_run(cfg, ns, trimmed, direction):
             if through[who][0] == through[who][1]:
                 raise BenchError(f"{NAMES[who]}: the count through the mux did not move "
                                  f"with the code")
-    return trips_from(w, first, FINE_SAMPLES, "fine ramp"), through, held
+    return trips_from(w, first, FINE_SAMPLES, "fine ramp", step), through, level
 
 
 def thermal_voltage(temp_c):
@@ -386,11 +433,19 @@ def thermal_voltage(temp_c):
 
 
 CURVE = (-100, -60, -30, -10, -1, 0, 1, 10, 30, 60, 100)
+COARSE = (-100, 0, 100)
+# The step runs from 1.7 mV per code hot with low-sheet rppd to 2.4 at cold, so the
+# coarse pass looks within 120 mV of 2 mV per code; the fine pass looks 25 mV about the
+# coarse curve. ngspice finds no crossing between a sweep's first two points, and a
+# point on the threshold itself fails the measure, so no point sits on a centre.
+COARSE_POINTS = tuple(-0.125 + 0.03 * k for k in range(9))
+FINE_POINTS = (-0.025, -0.015, -0.005, 0.005, 0.015, 0.025)
 
 
-def curve(cfg, header):
-    """Threshold against code of one slicer front at DC, nominal devices: the input at
-    which the preamp output crosses zero, with the latch held transparent."""
+def curve_deck(cfg, header, codes, centres, points):
+    """One slicer front at DC, nominal devices, the latch held transparent: a sweep of
+    the input by POINTS about each code's centre, and the input at which the preamp
+    output crosses zero."""
     vdd = cfg["vdd"]
     lines = ["* slicer front threshold against code",
              f".include {header}", f".include {cfg['netlist']}",
@@ -403,24 +458,51 @@ def curve(cfg, header):
     pins = " ".join(f"c{b}" for b in range(9))
     lines += [f"XS ip in ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer",
               ".options rshunt=1e9", ".control"]
-    for code in CURVE:
+    step = points[1] - points[0]
+    for code, centre in zip(codes, centres):
         lines += [f"alter vc{b} dc = {vdd * bit:.4f}" for b, bit in enumerate(code_bits(code))]
-        tag = f"m{-code}" if code < 0 else f"{code}"
-        # four points 20 mV apart around the nominal threshold, none on it; the front is
-        # linear there, and a point where the output is exactly zero fails the measure
-        centre = code * THR_LSB
-        lines += [f"dc vdiff {centre - 0.035:.4f} {centre + 0.025:.4f} 0.02",
-                  "let f = v(xs.ap)-v(xs.an)", f"meas dc thr_{tag} when f=0"]
+        lines += [f"dc vdiff {centre + points[0]:.5f} {centre + points[-1]:.5f} {step:.5f}",
+                  "let f = v(xs.ap)-v(xs.an)", f"meas dc thr_{code_tag(code)} when f=0"]
     lines += [".endc", ".end", ""]
-    out = spice.run("\n".join(lines), cfg["folder"], "curve.sp", timeout=600)
-    found = spice.figures(out)
-    thresholds = {}
-    for code in CURVE:
-        tag = f"thr_m{-code}" if code < 0 else f"thr_{code}"
-        if tag not in found:
-            raise BenchError(f"the threshold curve has no crossing at code {code}")
-        thresholds[code] = found[tag]
-    return thresholds
+    return "\n".join(lines)
+
+
+def code_tag(code):
+    return f"m{-code}" if code < 0 else f"{code}"
+
+
+def thresholds_from(found, codes, what):
+    """The measured threshold of every code, or a plain stop for the first missing."""
+    out = {}
+    for code in codes:
+        value = found.get(f"thr_{code_tag(code)}")
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"{what}: no crossing at code {code}")
+        out[code] = value
+    return out
+
+
+def fine_centres(coarse, codes):
+    """Centre of each code's fine window, on the coarse curve, so that the window
+    follows the step that the coarse pass measured."""
+    known = sorted(coarse)
+    if len(known) < 2 or min(codes) < known[0] or max(codes) > known[-1]:
+        raise BenchError("the coarse curve does not span the codes")
+    return list(np.interp(codes, known, [coarse[c] for c in known]))
+
+
+def curve(cfg, header):
+    """Threshold against code of one slicer front in two passes: the coarse codes over a
+    wide window along 2 mV per code, then every code over a narrow one about the
+    coarse curve."""
+    coarse_found = spice.figures(spice.run(
+        curve_deck(cfg, header, COARSE, [c * THR_LSB for c in COARSE], COARSE_POINTS),
+        cfg["folder"], "curve_coarse.sp", timeout=600))
+    coarse = thresholds_from(coarse_found, COARSE, "coarse threshold curve")
+    centres = fine_centres(coarse, CURVE)
+    found = spice.figures(spice.run(curve_deck(cfg, header, CURVE, centres, FINE_POINTS),
+                                    cfg["folder"], "curve.sp", timeout=600))
+    return thresholds_from(found, CURVE, "threshold curve")
 
 
 def main():
@@ -439,7 +521,7 @@ def main():
     print(f"slope_err_pct = {abs(slope / THR_LSB - 1) * 100:.2f}")
     print(f"curve_max_dev_mv = {np.max(np.abs(values - (slope * codes + intercept))) * 1e3:.3f}")
 
-    raw_trips, held = raw_run(cfg, ns)
+    raw_trips, held = raw_run(cfg, ns, slope)
     print(f"held_e_mv = {held['e'] * 1e3:.3f}")
     print(f"held_o_mv = {held['o'] * 1e3:.3f}")
 
@@ -455,7 +537,7 @@ def main():
         predicted[name] = code
         direction[name] = 1 if ones[0] == 1 else -1
 
-    fine_trips, through, again = fine_run(cfg, ns, predicted, direction)
+    fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope)
     for phase in ("e", "o"):
         # Both runs must hold the same sample: another draw moves the held level by
         # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.

@@ -11,14 +11,14 @@ Vms vcc vccs dc 0
 Iref vcc iref 100u
 XBIAS iref vbn vtt vcc vdd 0 bias
 
-* input at the summer's common mode, 50 ohm a side; vid is swept
+* input at the summer's common mode, 50 ohm per side; vid is swept
 Vcm cm vcc dc -0.3
 Vid ip0 cm dc 0
 Ein in0 cm ip0 cm -1
 Rp ip0 ip 50
 Rn in0 in 50
 
-* one front per code; each output loaded by a sampling latch's input, 15 fF a side
+* one front per code; each output loaded by a sampling latch's input, 15 fF per side
 XF0 ip in op0 on0 0 0 0 0 0 0 0 0 0 vbn vccs vdd 0 slicer_front
 Cp0 op0 0 15f
 Cn0 on0 0 15f
@@ -130,7 +130,29 @@ if v(xfm255.s) > lv_s_max_v
   let lv_s_max_v = v(xfm255.s)
 end
 print lv_s_max_v
-dc vid -0.28 0.28 1m
+* sign pair VCE, input at zero: s is lowest at full scale
+let sign_vce_max_v = 0
+if v(op0)-v(xf0.s) > sign_vce_max_v
+  let sign_vce_max_v = v(op0)-v(xf0.s)
+end
+if v(on0)-v(xf0.s) > sign_vce_max_v
+  let sign_vce_max_v = v(on0)-v(xf0.s)
+end
+if v(op255)-v(xf255.s) > sign_vce_max_v
+  let sign_vce_max_v = v(op255)-v(xf255.s)
+end
+if v(on255)-v(xf255.s) > sign_vce_max_v
+  let sign_vce_max_v = v(on255)-v(xf255.s)
+end
+if v(opm255)-v(xfm255.s) > sign_vce_max_v
+  let sign_vce_max_v = v(opm255)-v(xfm255.s)
+end
+if v(onm255)-v(xfm255.s) > sign_vce_max_v
+  let sign_vce_max_v = v(onm255)-v(xfm255.s)
+end
+print sign_vce_max_v
+* +-360 mV per side: full scale reaches 600 mV at cold with high-sheet rppd
+dc vid -0.36 0.36 1m
 meas dc t0 when v(op0)=v(on0) cross=1
 let thr_mv_0 = 2000*t0
 print thr_mv_0

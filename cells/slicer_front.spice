@@ -10,7 +10,7 @@ XRL2 vcc outp gnd rppd w=2u l=2.333u
 XQ1 outn inp e1 gnd npn13G2 Nx=1
 XQ2 outp inn e2 gnd npn13G2 Nx=1
 
-* degeneration 2078 ohm: the trip point stays linear to +-400 mV at -40 C and sets 2 mV a code
+* degeneration 2078 ohm: the trip point stays linear to +-400 mV at -40 C and sets 2 mV per code
 XRE e1 e2 gnd rppd w=1u l=7.437u
 
 * 0.42 V drop keeps the tail drains under 1.32 V at fast
@@ -25,25 +25,33 @@ XMT2 t2 ibias gnd gnd sg13_lv_nmos w=11.25u l=0.5u ng=2
 XQSP outp vsp s gnd npn13G2 Nx=1
 XQSN outn vsn s gnd npn13G2 Nx=1
 
-* The bleed holds s one VBE under the selected base at code 0, so the bit switches
-* stay under 1.32 V at fast. It follows the sign, so a second bleed behind a crossed
-* pair loads the other output by the same current and code 0 stays at zero.
+* The bleed holds s one VBE under the selected base at code 0. It follows the
+* sign, so a second bleed behind a crossed pair loads the other output by the
+* same current and code 0 stays at zero.
 XMB s ibias gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 XQBP outn vsp sb gnd npn13G2 Nx=1
 XQBN outp vsn sb gnd npn13G2 Nx=1
 XMBB sb ibias gnd gnd sg13_lv_nmos w=0.15u l=0.5u
 
-* sign bases: 0.76 vcc selected, 0.64 vcc deselected, 25 uA per divider
-* The switch shorts the lower third of the divider, below 0.9 V at fast. The base
-* capacitors stay small so a new sign settles within 1 ns (18 k source).
-XRAP vcc vsp gnd rppd w=0.5u l=44.3u
-XRBP vsp xp gnd rppd w=0.5u l=78.9u
-XRCP xp gnd gnd rppd w=0.5u l=61.6u
+* sign bases: a diode under each divider
+* The selected base sits a VBE plus 0.63 of (vcc - VBE) high, so s, a VBE under it,
+* loses only 0.63 of the fall of VBE when hot: 1.29 V at most, hot at the high supply,
+* for the bit switches' 1.32 V; cold at the high supply it sits at 1.17 V, which holds
+* the sign pair's VCE under 1.5 V. The switch shorts RC and the diode: the deselected base
+* at 0.60 vcc stays 0.29 V under the selected one, hot at the low supply.
+* 11 k sources: a new sign settles within 0.7 ns; 38 uA selected, 59 uA deselected
+XRAP vcc vsp gnd rppd w=0.5u l=32.4u
+XRBP vsp xp gnd rppd w=0.5u l=49.52u
+XRCP xp zp gnd rppd w=0.5u l=5.58u
+XQDP zp zp gnd gnd npn13G2 Nx=1
+* sign switch, below 1 V off
 XMSP xp thr8 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XCSP vsp gnd cap_cmim w=3u l=3u
-XRAN vcc vsn gnd rppd w=0.5u l=44.3u
-XRBN vsn xn gnd rppd w=0.5u l=78.9u
-XRCN xn gnd gnd rppd w=0.5u l=61.6u
+XRAN vcc vsn gnd rppd w=0.5u l=32.4u
+XRBN vsn xn gnd rppd w=0.5u l=49.52u
+XRCN xn zn gnd rppd w=0.5u l=5.58u
+XQDN zn zn gnd gnd npn13G2 Nx=1
+* sign switch, below 1 V off
 XMSN xn thr8b gnd gnd sg13_lv_nmos w=1u l=0.13u
 XCSN vsn gnd cap_cmim w=3u l=3u
 
@@ -51,7 +59,7 @@ XCSN vsn gnd cap_cmim w=3u l=3u
 XIS1 thr8b thr8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XIS2 thr8b thr8 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
-* DAC units: one device a bit, at L = 2 um or longer, since units
+* DAC units: one device per bit, at L = 2 um or longer, since units
 * at L = 0.5 um moved 5 to 9 % against the long ones over the corners
 XU0 d0 ibias gnd gnd sg13_lv_nmos w=0.5406u l=8u
 XU1 d1 ibias gnd gnd sg13_lv_nmos w=0.5815u l=4u

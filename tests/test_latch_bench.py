@@ -1,0 +1,167 @@
+"""Tests of the latch bench's curve windows, hold-end reading and ramp trips."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("latch_bench", ROOT / "benches" / "latch.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PS = 1e-12
+MV = 1e-3
+
+
+def clock(shift):
+    """CK8 as a differential square, 20 ps edges, falling first at CK_START + UI."""
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    phase = (t - bench.CK_START - shift) / bench.UI
+    v = np.where(np.floor(phase) % 2 == 0, 0.4, -0.4)
+    v = np.where(t < bench.CK_START + shift, 0.4, v)
+    return t, v
+
+
+def latch_output(t, closings, reopenings, signs, tau=6 * PS, start=1 * MV):
+    """A latch that regenerates from START at each closing edge and tracks zero again
+    once it reopens."""
+    v = np.zeros_like(t)
+    for c, r, s in zip(closings, reopenings, signs):
+        on = (t >= c) & (t < r)
+        v[on] = s * np.minimum(start * np.exp((t[on] - c) / tau), 0.3)
+    return v
+
+
+@pytest.mark.parametrize("shift", [0.0, 17 * PS, -13 * PS])
+def test_reopening_follows_the_measured_clock(shift):
+    t, v = clock(shift)
+    closing = bench.edges(t, v, rising=False)[2:5]
+    ends = bench.reopening(t, v, "e", closing)
+    assert ends == pytest.approx(closing + bench.UI, abs=1 * PS)
+
+
+def test_reopening_of_phase_o_is_a_falling_edge():
+    t, v = clock(0.0)
+    closing = bench.edges(t, v, rising=True)[1:3]
+    ends = bench.reopening(t, v, "o", closing)
+    assert ends == pytest.approx(closing + bench.UI, abs=1 * PS)
+
+
+def test_a_missing_reopening_edge_stops():
+    t, v = clock(0.0)
+    closing = bench.edges(t, v, rising=False)
+    with pytest.raises(bench.BenchError):
+        bench.reopening(t, v, "e", [t[-1] - 10 * PS])
+
+
+@pytest.mark.parametrize("shift", [0.0, 15 * PS])
+def test_hold_end_reads_a_slow_decision_that_50_ps_misses(shift):
+    t, ck = clock(shift)
+    closing = bench.edges(t, ck, rising=False)[2:6]
+    ends = closing + bench.UI
+    signs = [1, -1, 1, -1]
+    w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
+         "v(a)": latch_output(t, closing, ends, signs, tau=5 * PS, start=0.5e-6), "v(b)": np.zeros_like(t)}
+    early = bench.read(w, "a", "b", closing + 50 * PS)
+    assert np.abs(early).min() < bench.WEAK
+    late = bench.at_hold_end(w, "e", ("a", "b"), closing)
+    assert np.sign(late) == pytest.approx(signs)
+    assert np.abs(late).min() > bench.WEAK
+
+
+def test_hold_end_of_a_shifted_instant_differs():
+    # read on the nominal instant while the clock runs 40 ps late, the same latch is
+    # read after it has reopened on one sample and before it has resolved on another
+    t, ck = clock(40 * PS)
+    closing = bench.edges(t, ck, rising=False)[2:4]
+    w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
+         "v(a)": latch_output(t, closing, closing + bench.UI, [1, -1], tau=5 * PS,
+                                  start=0.5e-6),
+         "v(b)": np.zeros_like(t)}
+    nominal = closing - 40 * PS
+    assert np.abs(bench.read(w, "a", "b", nominal + bench.UI - bench.READ_BEFORE)).min() \
+        < bench.WEAK
+    assert np.abs(bench.at_hold_end(w, "e", ("a", "b"), closing)).min() > bench.WEAK
+
+
+def ramp_outputs(inputs, trip, slow_within=0.0):
+    """Decided outputs of a latch whose trip is TRIP; within SLOW_WITHIN of it, still weak."""
+    v = np.where(inputs > trip, 0.3, -0.3)
+    v[np.abs(inputs - trip) < slow_within] = np.sign(v[np.abs(inputs - trip) < slow_within]) * 5 * MV
+    return v
+
+
+@pytest.mark.parametrize("offset", [3.3 * MV, -3.3 * MV, 11.7 * MV])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_ramp_trip_reads_an_offset_threshold(offset, direction):
+    inputs = np.linspace(-16, 16, 20)[::direction] * MV
+    trip = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), 2 * MV, "test")
+    assert trip == pytest.approx(offset, abs=0.85 * MV)
+
+
+def test_ramp_trip_leaves_out_a_weak_sample_at_the_trip():
+    inputs = np.linspace(-16, 16, 20) * MV
+    outputs = ramp_outputs(inputs, 0.9 * MV, slow_within=1.0 * MV)
+    assert np.sum(np.abs(outputs) < bench.WEAK) == 1
+    assert bench.ramp_trip(inputs, outputs, 2 * MV, "test") == pytest.approx(0.9 * MV, abs=1.7 * MV)
+
+
+def test_ramp_trip_stops_on_a_weak_sample_far_from_the_trip():
+    inputs = np.linspace(-16, 16, 20) * MV
+    outputs = ramp_outputs(inputs, 0.9 * MV)
+    outputs[2] = -5 * MV
+    with pytest.raises(bench.BenchError, match="from the trip"):
+        bench.ramp_trip(inputs, outputs, 2 * MV, "test")
+
+
+@pytest.mark.parametrize("broken", ["stuck", "nan", "short"])
+def test_ramp_trip_stops_on_a_stuck_or_garbled_ramp(broken):
+    inputs = np.linspace(-16, 16, 20) * MV
+    outputs = ramp_outputs(inputs, 0.0)
+    if broken == "stuck":
+        outputs[:] = 0.3
+    elif broken == "nan":
+        outputs[4] = np.nan
+    else:
+        outputs = outputs[:-1]
+    with pytest.raises(bench.BenchError):
+        bench.ramp_trip(inputs, outputs, 2 * MV, "test")
+
+
+@pytest.mark.parametrize("step", [1.7 * MV, 2.0 * MV, 2.4 * MV])
+def test_windows_follow_the_measured_step(step):
+    offset = 1.5 * MV
+    coarse = {c: offset + step * c for c in bench.COARSE}
+    first = bench.COARSE_POINTS[1] - bench.COARSE_POINTS[0]
+    for c in bench.COARSE:
+        centre = c * bench.THR_LSB
+        assert centre + bench.COARSE_POINTS[0] + first < coarse[c] < centre + bench.COARSE_POINTS[-1]
+    centres = bench.fine_centres(coarse, bench.CURVE)
+    gap = bench.FINE_POINTS[1] - bench.FINE_POINTS[0]
+    for c, centre in zip(bench.CURVE, centres):
+        true = offset + step * c * (1 + 0.01 * np.sign(c))
+        assert centre + bench.FINE_POINTS[0] + gap < true < centre + bench.FINE_POINTS[-1]
+
+
+def test_fixed_windows_would_miss_code_100_at_cold():
+    # the earlier window, 15 mV below to 25 mV above code times 2 mV, ends at 225 mV
+    assert 100 * 2.29 * MV > 100 * bench.THR_LSB + 0.025
+
+
+def test_a_missing_or_garbled_threshold_stops():
+    with pytest.raises(bench.BenchError, match="code 100"):
+        bench.thresholds_from({"thr_m100": -0.2, "thr_0": 0.0}, bench.COARSE, "test")
+    with pytest.raises(bench.BenchError):
+        bench.thresholds_from({"thr_m100": -0.2, "thr_0": float("nan"), "thr_100": 0.2},
+                              bench.COARSE, "test")
+    with pytest.raises(bench.BenchError):
+        bench.fine_centres({0: 0.0, 100: 0.2}, bench.CURVE)
+
+
+def test_the_curve_deck_sweeps_about_each_centre():
+    cfg = {"vdd": 1.2, "netlist": Path("n.spice")}
+    text = bench.curve_deck(cfg, Path("h.spice"), (-100, 100), (-0.229, 0.229), bench.FINE_POINTS)
+    assert "dc vdiff -0.25400 -0.20400 0.01000" in text
+    assert "dc vdiff 0.20400 0.25400 0.01000" in text
+    assert "meas dc thr_m100 when f=0" in text and "meas dc thr_100 when f=0" in text

@@ -3,12 +3,12 @@
 Seen: `signoff sim benches/crossed.toml latch --samples 2` stopped in both samples at five
 of the eight crossings (schematic, 20 December), each time in its first deck with `measure
 thr_... when(WHEN) : out of interval`. No sample reached the trim there, so rows
-latch_offset_trimmed and latch_offset_raw have no figure at those crossings.
+latch_offset_trimmed and latch_offset_raw had no figure at those crossings.
 
-Cause: that deck reads one slicer front's threshold at codes -100 to 100, each by a DC
+Cause: that deck read one slicer front's threshold at codes -100 to 100, each by a DC
 sweep of four points 20 mV apart from 35 mV below to 25 mV above code times 2 mV. ngspice
-found no crossing between the first two points of a sweep, so the window that works runs
-from 15 mV below to 25 mV above. At code 100 that holds only steps of 1.85 to 2.25 mV per
+finds no crossing between the first two points of a sweep, so the window that worked ran
+from 15 mV below to 25 mV above. At code 100 that held only steps of 1.85 to 2.25 mV per
 code, and the step moves further than that with the passives:
 
 | crossing | step, slicer bench (mV per code) | codes whose threshold the deck missed |
@@ -20,20 +20,14 @@ code, and the step moves further than that with the passives:
 | typ_rcnarrow | 1.836 | 100 |
 
 At fast_hot_low_rcwide (2.025) and slow_cold_rcnarrow (1.951) the bench ran through. The
-slicer is not at fault. Its own bench reads a straight curve at every one of these
-crossings, with slope errors of 0.4 to 2.1 %. The locked cold corner, where the slicer
-bench reads 2.290 mV per code, would put code 100 at 229 mV, past the window's top. The
-latch bench has not run at cold.
-
-Fix for the bench's owner: centre each window on a step taken from codes 0 and 30 of the
-same curve, and start every sweep one point earlier.
+slicer was not at fault: its own bench read a straight curve at every one of these
+crossings. The locked cold corner would have put code 100 past the window's top.
 
 ## Undecided outputs at slow_hot_high
 
-At slow_hot_high (step 2.103 mV per code) the curve was read, and both samples stopped
-later, on the bench's rule that an output under 20 mV 50 ps after its sample is no
-decision: sample 1 at slicer X on the fine ramp (-9.9 mV), sample 2 at slicer E- on the
-wide ramp (18.2 mV).
+At slow_hot_high the curve was read, and both samples stopped later, on the bench's rule
+that an output under 20 mV 50 ps after its sample is no decision: sample 1 at slicer X on
+the fine ramp (-9.9 mV), sample 2 at slicer E- on the wide ramp (18.2 mV).
 
 We read the fine ramp again at the bench's own instants and counted, over the 120 outputs
 of the three phase E slicers, those below 80 % of the full swing and those below 20 mV.
@@ -49,9 +43,30 @@ latch_offset_trimmed with 2.401 mV:
 | fast_hot_low_rcwide, sample 1 | 343 | 1 | 0 | 225.7 |
 
 Every output under 80 % came from an input within 2.5 mV of the trip. Slow HBTs at 105 C
-regenerate slowly at the locked slow corner as much as at slow_hot_high, and there the
-smallest output was 29 mV. The stop at slow_hot_high is a sample that landed nearer the
-trip, and another draw can stop the bench at slow in the same way. So the rule stops the
-bench on where a ramp sample happens to land. Whether the slicer resolves such an input in
-time is the loop bench's question. Fix for the bench's owner: read near-trip outputs later
-in the hold phase, or leave out samples within a step of the trip.
+regenerate slowly at the locked slow corner as much as at slow_hot_high. So the rule
+stopped the bench on where a ramp sample happened to land, and read the output at a fixed
+time that the latch does not decide by.
+
+## Fix
+
+The curve is now read in two passes, as the model bench's threshold sweep does. The first
+reads codes -100, 0 and 100 over a window of 240 mV about code times 2 mV, which holds
+steps of 1.05 to 3.15 mV per code; the second reads every code of the curve over 50 mV
+about the straight pieces through the first pass's three points. No point of either sweep
+sits on its centre, and the windows leave the first interval out of their reach.
+
+A slicer's own output is now read 5 ps before the measured clock edge at which its latch
+opens again: that is the end of its hold, and the edge at which the retime latch behind
+the mux closes on it, so it is where the slicer's decision is taken. The clock there is
+still a third of its swing from the crossing, and the hold pair carries the tail. An
+output still under 20 mV at that instant is left out of the trip when its input lies
+within one measured threshold step of the two decided samples about the trip; anywhere
+else it stops the bench, because a working latch has long decided there. The mux check,
+whose inputs sit eight codes from the trip, still stops on any undecided output.
+
+Tests (tests/test_latch_bench.py) give the reading a clock shifted by up to 17 ps and a
+latch that resolves only after 50 ps, and check that a read on the nominal instant with
+the clock 40 ps late finds the output unresolved; they give the trip search offset
+thresholds of both signs on rising and falling ramps, a weak output at the trip and one
+far from it, a stuck, a garbled and a short ramp; and they check that the windows hold
+steps of 1.7 to 2.4 mV per code, and that a missing or garbled threshold stops the curve.
