@@ -70,3 +70,12 @@ the clock 40 ps late finds the output unresolved; they give the trip search offs
 thresholds of both signs on rising and falling ramps, a weak output at the trip and one
 far from it, a stuck, a garbled and a short ramp; and they check that the windows hold
 steps of 1.7 to 2.4 mV per code, and that a missing or garbled threshold stops the curve.
+
+## Run at cold
+
+`signoff sim benches/latch.toml latch --corner cold --samples 2 -j 1` (schematic, 20
+December, two samples, the fewest that signoff draws) ran through in both samples. The
+coarse pass read code 100 at 228.7 mV, beyond the old window's top, and the curve's step
+was 2.2857 mV per code. Row latch_offset_trimmed read 2.201 and 2.366 mV, and
+latch_offset_raw 56.0 and 19.6 mV. A sample cost 340 and 354 CPU s. An earlier run of the
+same two samples, reading 3 ps before the reopening edge, gave the same figures.

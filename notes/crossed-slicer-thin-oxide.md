@@ -96,5 +96,11 @@ front 3.5 ns later:
 
 The magnitude step's last percent is a tail of about 2 mV that decays over nanoseconds in
 both cells; at cold the two waveforms differ by at most 0.5 mV from 150 ps on, and the
-1 % crossing of that tail moves by 42 ps. The model bench's own figure for a code write,
-threshold_code_settle_ps (code 0 to 32), reads the same path at every corner.
+1 % crossing of that tail moves by 42 ps.
+
+The model bench at cold on the new cell (`signoff sim signoff/korspec.toml model --corner
+cold`, schematic, 20 December) read its own code-write figure, threshold_code_settle_ps
+(code 0 to 32, 1 %), as 202.5 ps; the repository holds no earlier figure at cold to set
+beside it. Its two-pass threshold sweep read 2.2747 mV per code with no reversal, and the
+logic on the model trained in 142.46 us, ran 1,000,696 PRBS31 bits without error and kept
+a margin of 0.754 UI at 1e-12.

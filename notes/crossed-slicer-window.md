@@ -21,4 +21,5 @@ schematic, 20 December; the copies were not committed). A threshold beyond 720 m
 crossing, and the bench then stops with the measure that found nothing.
 
 The deck also prints the sign pair's largest VCE, which project row slicer_sign_vce holds
-under the plan's 1.5 V.
+under the plan's 1.5 V. With a scratch copy of the cell whose sign base diodes were
+shorted, the row missed at fast with 1.687 V.
