@@ -79,3 +79,13 @@ coarse pass read code 100 at 228.7 mV, beyond the old window's top, and the curv
 was 2.2857 mV per code. Row latch_offset_trimmed read 2.201 and 2.366 mV, and
 latch_offset_raw 56.0 and 19.6 mV. A sample cost 340 and 354 CPU s. An earlier run of the
 same two samples, reading 3 ps before the reopening edge, gave the same figures.
+
+## Run at slow_hot_high
+
+`signoff sim benches/crossed.toml latch --corner slow_hot_high --samples 2 -j 1`
+(schematic, 20 December) ran through in both samples, where both had stopped before: row
+latch_offset_trimmed read 2.284 and 1.899 mV, latch_offset_raw 71.7 and 29.4 mV. Over
+every sampling instant of both samples' ramps and checks, four of the slicers' own outputs
+were under 20 mV 50 ps after their sample, and two at the end of their hold (5.6 and
+17.3 mV, one in each sample); since the bench ran through, those two lay near their trips
+or outside the samples that it reads.
