@@ -245,11 +245,10 @@ def decisions(values, what):
     return (values > 0).astype(int)
 
 
-def ramp_trip(inputs, values, step, what):
-    """Trip point of a ramp from the outputs at the end of each hold. An output under
-    WEAK is a latch still resolving: it is left out when its input lies within one
-    threshold step of the two decided samples that bracket the trip, and stops the
-    bench anywhere else, where a working latch has long decided."""
+def ramp_trip(inputs, values, what):
+    """Trip point of one half of a ramp from the outputs at the end of each hold, with
+    the two decided inputs that bracket it and the inputs whose outputs are under WEAK
+    there. Those are latches still resolving, and are left out of the trip."""
     inputs = np.asarray(inputs, dtype=float)
     values = np.asarray(values, dtype=float)
     if inputs.size != values.size or not (np.isfinite(inputs).all() and np.isfinite(values).all()):
@@ -263,13 +262,23 @@ def ramp_trip(inputs, values, step, what):
         raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
                          f"{inputs.max() * 1e3:.1f} mV)")
     i = int(np.flatnonzero(np.diff(bits))[0])
-    low, high = sorted((inputs[kept[i]], inputs[kept[i + 1]]))
-    for j in np.flatnonzero(weak):
-        if not low - abs(step) <= inputs[j] <= high + abs(step):
-            raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(j)} "
-                             f"({values[j] * 1e3:.1f} mV), {(inputs[j] - trip) * 1e3:.1f} mV "
-                             f"from the trip")
-    return trip
+    bracket = tuple(sorted((inputs[kept[i]], inputs[kept[i + 1]])))
+    return trip, bracket, inputs[weak]
+
+
+def check_undecided(halves, step, what):
+    """An undecided output is allowed only about the trip: within one threshold step of
+    the band that the two halves' brackets span, since the latch's memory of its last
+    decision moves its trip by the split between them. Anywhere else a working latch
+    has long decided, and the bench stops."""
+    low = min(h[1][0] for h in halves) - abs(step)
+    high = max(h[1][1] for h in halves) + abs(step)
+    for h in halves:
+        for x in h[2]:
+            if not low <= x <= high:
+                raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at an input "
+                                 f"of {x * 1e3:.1f} mV, outside {low * 1e3:.1f} to "
+                                 f"{high * 1e3:.1f} mV about the trip")
 
 
 def probe_list():
@@ -355,8 +364,10 @@ def trips_from(w, first, samples, what, step):
             if PHASE[name] == phase:
                 outputs = at_hold_end(w, phase, OWN[name], times)
                 label = f"{what}, {NAMES[name]}"
-                first_half = ramp_trip(inputs[:samples], outputs[:samples], step, label)
-                second_half = ramp_trip(inputs[samples:], outputs[samples:], step, label)
+                halves = (ramp_trip(inputs[:samples], outputs[:samples], label),
+                          ramp_trip(inputs[samples:], outputs[samples:], label))
+                check_undecided(halves, step, label)
+                first_half, second_half = halves[0][0], halves[1][0]
                 rising = inputs[samples - 1] > inputs[0]
                 up, down = (first_half, second_half) if rising else (second_half, first_half)
                 trips[name] = ((up + down) / 2, up - down)

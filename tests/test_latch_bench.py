@@ -96,23 +96,42 @@ def ramp_outputs(inputs, trip, slow_within=0.0):
 @pytest.mark.parametrize("direction", [1, -1])
 def test_ramp_trip_reads_an_offset_threshold(offset, direction):
     inputs = np.linspace(-16, 16, 20)[::direction] * MV
-    trip = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), 2 * MV, "test")
+    trip, bracket, weak = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), "test")
     assert trip == pytest.approx(offset, abs=0.85 * MV)
+    assert bracket[0] < offset < bracket[1] and weak.size == 0
 
 
 def test_ramp_trip_leaves_out_a_weak_sample_at_the_trip():
     inputs = np.linspace(-16, 16, 20) * MV
     outputs = ramp_outputs(inputs, 0.9 * MV, slow_within=1.0 * MV)
-    assert np.sum(np.abs(outputs) < bench.WEAK) == 1
-    assert bench.ramp_trip(inputs, outputs, 2 * MV, "test") == pytest.approx(0.9 * MV, abs=1.7 * MV)
+    trip, bracket, weak = bench.ramp_trip(inputs, outputs, "test")
+    assert weak.size == 1
+    assert trip == pytest.approx(0.9 * MV, abs=1.7 * MV)
+    bench.check_undecided([(trip, bracket, weak)], 2 * MV, "test")
 
 
-def test_ramp_trip_stops_on_a_weak_sample_far_from_the_trip():
-    inputs = np.linspace(-16, 16, 20) * MV
-    outputs = ramp_outputs(inputs, 0.9 * MV)
-    outputs[2] = -5 * MV
-    with pytest.raises(bench.BenchError, match="from the trip"):
-        bench.ramp_trip(inputs, outputs, 2 * MV, "test")
+def halves_with_split(split, weak_at):
+    """A falling and a rising half whose trips lie SPLIT apart, the rising half with
+    one undecided output at WEAK_AT."""
+    inputs = np.linspace(16, -16, 20) * MV
+    down = bench.ramp_trip(inputs, ramp_outputs(inputs, -split / 2), "test")
+    up_inputs = inputs[::-1]
+    outputs = ramp_outputs(up_inputs, split / 2)
+    outputs[np.argmin(np.abs(up_inputs - weak_at))] = -4 * MV
+    up = bench.ramp_trip(up_inputs, outputs, "test")
+    assert up[2].size == 1
+    return down, up
+
+
+def test_an_undecided_output_inside_the_split_is_left_out():
+    down, up = halves_with_split(8 * MV, -2.5 * MV)
+    bench.check_undecided([down, up], 2 * MV, "test")
+
+
+def test_an_undecided_output_far_from_the_trip_stops():
+    down, up = halves_with_split(8 * MV, -11 * MV)
+    with pytest.raises(bench.BenchError, match="about the trip"):
+        bench.check_undecided([down, up], 2 * MV, "test")
 
 
 @pytest.mark.parametrize("broken", ["stuck", "nan", "short"])
@@ -126,7 +145,13 @@ def test_ramp_trip_stops_on_a_stuck_or_garbled_ramp(broken):
     else:
         outputs = outputs[:-1]
     with pytest.raises(bench.BenchError):
-        bench.ramp_trip(inputs, outputs, 2 * MV, "test")
+        bench.ramp_trip(inputs, outputs, "test")
+
+
+def test_a_dead_latch_stops():
+    inputs = np.linspace(-16, 16, 20) * MV
+    with pytest.raises(bench.BenchError):
+        bench.ramp_trip(inputs, np.full(20, 2 * MV), "test")
 
 
 @pytest.mark.parametrize("step", [1.7 * MV, 2.0 * MV, 2.4 * MV])
