@@ -59,16 +59,21 @@ A slicer's own output is now read 5 ps before the measured clock edge at which i
 opens again: that is the end of its hold, and the edge at which the retime latch behind
 the mux closes on it, so it is where the slicer's decision is taken. The clock there is
 still a third of its swing from the crossing, and the hold pair carries the tail. An
-output still under 20 mV at that instant is left out of the trip when its input lies
-within one measured threshold step of the two decided samples about the trip; anywhere
-else it stops the bench, because a working latch has long decided there. The mux check,
-whose inputs sit eight codes from the trip, still stops on any undecided output.
+output still under 20 mV at that instant is left out of the trip. It stops the bench
+unless its input lies within one measured threshold step of the band that the decided
+samples about the two halves' trips span: the latch keeps part of its last decision, so
+its trip on a rising ramp lies 5 to 16 mV above that on a falling one, and a neighbour
+slicer flipping on the same summer moves it too. At slow_hot_rcnarrow slicer X gave
+-3.8 mV at an input 4.4 mV under its rising trip and inside that band, while the
+samples on either side decided fully. The mux check, whose inputs sit eight codes from
+the trip, still stops on any undecided output.
 
 Tests (tests/test_latch_bench.py) give the reading a clock shifted by up to 17 ps and a
 latch that resolves only after 50 ps, and check that a read on the nominal instant with
 the clock 40 ps late finds the output unresolved; they give the trip search offset
-thresholds of both signs on rising and falling ramps, a weak output at the trip and one
-far from it, a stuck, a garbled and a short ramp; and they check that the windows hold
+thresholds of both signs on rising and falling ramps, a weak output at the trip, one
+inside the split between the halves and one outside it, a stuck, a dead, a garbled and
+a short ramp; and they check that the windows hold
 steps of 1.7 to 2.4 mV per code, and that a missing or garbled threshold stops the curve.
 
 ## Run at cold
@@ -89,3 +94,16 @@ every sampling instant of both samples' ramps and checks, four of the slicers' o
 were under 20 mV 50 ps after their sample, and two at the end of their hold (5.6 and
 17.3 mV, one in each sample); since the bench ran through, those two lay near their trips
 or outside the samples that it reads.
+
+## Run at slow_hot_rcnarrow
+
+`signoff sim benches/crossed.toml latch --corner slow_hot_rcnarrow --samples 2 -j 2`
+(schematic, 20 December) read the curve in both samples, code 100 at 169.8 mV, under the
+old window's bottom, with a step of 1.6976 mV per code. Sample 2 ran through: row
+latch_offset_trimmed 1.594 mV, latch_offset_raw 30.1 mV. Sample 1 stopped on the wide
+ramp: slicer O+ did not change its decision between -69.2 and 64.3 mV at the summer
+output. Not mended: the ramp is set for 100 mV per side through the tap 2 and 3 ruler at
+1 mV per code, and at this corner it reaches only about two thirds of that, so a slicer
+whose raw offset lies beyond about 65 mV falls outside it. The same limit is what stopped
+a sample at typ earlier (its error slicer tripped outside the ramp). The fix is to scale
+the ramp by the summer's measured tap step, or to widen it.
