@@ -348,7 +348,12 @@ def compare_branch(line0_sent, branch, first, window=1):
 # R7). Its decisions must fit one threshold within ERROR_TOLERANCE of the trained one: at
 # typ the slicer decided 20 to 27 mV above the threshold that its DC curve gives at code
 # 146 (notes/lane-error-line.md). The line carries the decision on the bit ERROR_OFFSET
-# after line 0's, fixed by the decimator's clock.
+# after line 0's. The decimating flip-flop closes on the rising quadrature 2 GHz, which
+# launches line 0, shortly before summer E's next closing edge; its retime latch then
+# still holds the bit sampled one closing edge earlier, the bit 8 after the one that
+# line 0 launches on the same edge. Both count from the same 2 GHz edge, so the dividers'
+# start moves the rotation but not this offset (traced on the error path's nodes in a
+# rerun of the lane at typ).
 ERROR_TOLERANCE = 40e-3
 ERROR_OFFSET = 8
 ERROR_MIN_SAMPLES = 12
@@ -377,20 +382,20 @@ def fitted_threshold(margin, decided, tolerance):
     return int(wrong.min()), float((low + high) / 2)
 
 
-def error_line_check(line, margin, first, offsets=(ERROR_OFFSET,), tolerance=ERROR_TOLERANCE):
-    """The error line against the error slicer's own decisions. LINE holds the line's
-    decisions at line 0's sampling instants; MARGIN[b] is summer E's sample of bit b
-    less the trained error threshold, NaN for a bit the error slicer does not decide;
-    FIRST is the bit of line 0's first sample. Sample k is taken as the decision on bit
-    FIRST + 8 k + offset, the threshold is fitted within TOLERANCE, and of OFFSETS the
-    one with the fewest mismatches is returned."""
+def error_line_fits(line, margin, first, offsets, tolerance=ERROR_TOLERANCE, min_compared=0):
+    """The error line against the error slicer's own decisions, at each of OFFSETS that
+    compares at least MIN_COMPARED samples (and ERROR_MIN_SAMPLES, and half the line).
+    LINE holds the line's decisions at line 0's sampling instants; MARGIN[b] is summer
+    E's sample of bit b less the trained error threshold, NaN for a bit the error slicer
+    does not decide; FIRST is the bit of line 0's first sample. Sample k is taken as the
+    decision on bit FIRST + 8 k + offset, and the threshold is fitted within TOLERANCE."""
     line = np.asarray(line)
     margin = np.asarray(margin, dtype=float)
     if line.ndim != 1 or line.size == 0 or not np.isin(line, (0, 1)).all():
         raise LaneError("the error line holds no decisions, or values other than 0 and 1")
     if margin.ndim != 1 or not np.isfinite(margin).any():
         raise LaneError("no summer E sample to judge the error line by")
-    best = None
+    fits = []
     for offset in offsets:
         bits = first + offset + 8 * np.arange(line.size)
         inside = (bits >= 0) & (bits < margin.size)
@@ -398,16 +403,23 @@ def error_line_check(line, margin, first, offsets=(ERROR_OFFSET,), tolerance=ERR
         values[inside] = margin[bits[inside]]
         judged = np.isfinite(values)
         compared = int(np.count_nonzero(judged))
-        if compared < max(ERROR_MIN_SAMPLES, line.size // 2):
+        if compared < max(ERROR_MIN_SAMPLES, line.size // 2, min_compared):
             continue
         decided = line[judged] == 1
         wrong, threshold = fitted_threshold(values[judged], decided, tolerance)
-        if best is None or wrong < best.mismatches:
-            best = ErrorCheck(offset, wrong, compared, int(np.count_nonzero(decided)), threshold)
-    if best is None:
+        fits.append(ErrorCheck(offset, wrong, compared, int(np.count_nonzero(decided)), threshold))
+    return fits
+
+
+def error_line_check(line, margin, first, offsets=(ERROR_OFFSET,), tolerance=ERROR_TOLERANCE,
+                     min_compared=0):
+    """Of error_line_fits at OFFSETS, the first with the fewest mismatches; an error when
+    no offset compares enough samples."""
+    fits = error_line_fits(line, margin, first, offsets, tolerance, min_compared)
+    if not fits:
         raise LaneError(f"no offset of {min(offsets)} to {max(offsets)} bits compares "
-                        f"{ERROR_MIN_SAMPLES} or more samples of the error line")
-    return best
+                        f"{max(ERROR_MIN_SAMPLES, min_compared)} or more samples of the error line")
+    return min(fits, key=lambda f: f.mismatches)
 
 
 # aperture: one slicer under test behind the clock buffer, data steps swept against
@@ -726,15 +738,21 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, 
     if hbt.aligned:
         first0 = hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8
         err = error_line_check(error_line, margin, first0)
-        near = error_line_check(error_line, margin, first0,
-                                offsets=range(-ALIGN_WINDOW, ALIGN_WINDOW + 1))
+        # every offset within the search, on as many samples as the pinned one: with a
+        # few ones a wrong offset can fit as well, so this diagnoses and does not judge
+        fits = error_line_fits(error_line, margin, first0,
+                               range(-ALIGN_WINDOW, ALIGN_WINDOW + 1), min_compared=err.compared)
+        fewest = min(f.mismatches for f in fits)
+        best = [f.offset for f in fits if f.mismatches == fewest]
         print(f"err_threshold_mv = {threshold * 1e3:.1f}")
         print(f"err_shift_mv = {err.shift * 1e3:.1f}")
         print(f"err_mismatch = {err.mismatches}")
         print(f"err_bits = {err.compared}")
         print(f"err_ones = {err.ones}")
-        print(f"err_best_offset = {near.offset} ({near.mismatches} mismatches; by design "
-              f"{ERROR_OFFSET})")
+        print(f"err_best_offset = {ERROR_OFFSET if ERROR_OFFSET in best else best[0]}")
+        print(f"error line: {fewest} mismatches at offsets {' '.join(str(b) for b in best)}, the "
+              f"fewest of {len(fits)} offsets comparing {err.compared} samples or more "
+              f"(by design {ERROR_OFFSET})")
     else:
         print("error line: the HBT lines did not align, so it is not judged")
         print(f"err_mismatch = {error_line.size}")

@@ -404,6 +404,38 @@ def test_error_line_picks_the_fewer_mismatches_in_either_order():
         assert lane.error_line_check(line, shifted, 10, offsets=offsets).offset == 8
 
 
+def test_error_line_fits_skip_offsets_with_fewer_samples():
+    # summer E read on bits 0 to 203 only: offsets before -10 lose a sample at the
+    # start, offsets past 8 at the end
+    line, margin = error_case()
+    margin[204:] = np.nan
+    fits = lane.error_line_fits(line, margin, 10, range(-16, 17), min_compared=24)
+    assert [f.offset for f in fits] == [-10, -8, -6, -4, -2, 0, 2, 4, 6, 8]
+    assert all(f.compared == 24 for f in fits)
+    assert [f.offset for f in fits if f.mismatches == 0] == [8]
+    with pytest.raises(lane.LaneError):
+        lane.error_line_check(line, margin, 10, offsets=(10, 12), min_compared=24)
+
+
+def test_error_line_trip_that_follows_the_previous_decision_fails():
+    # a slicer that trips at 15 mV after a one and at 25 mV after a zero: a one at
+    # 17 mV and a zero at 22 mV fit no single threshold
+    line, margin = error_case()
+    bits = 18 + 8 * np.arange(24)
+    margin[bits] = -0.2
+    margin[bits - 2] = -0.3
+    margin[bits[3] - 2], margin[bits[3]] = 0.03, 0.017
+    margin[bits[14] - 2], margin[bits[14]] = -0.3, 0.022
+    margin[bits[19]] = 0.034
+    trip = np.where(margin[bits - 2] > 0.02, 0.015, 0.025)
+    line = (margin[bits] > trip).astype(np.uint8)
+    assert line.tolist().count(1) == 2
+    found = lane.error_line_check(line, margin, 10)
+    assert (found.mismatches, found.compared) == (1, 24)
+    # the same samples on a slicer with one trip pass
+    assert lane.error_line_check((margin[bits] > 0.02).astype(np.uint8), margin, 10).mismatches == 0
+
+
 def test_error_line_refuses_garbled_input():
     line, margin = error_case()
     with pytest.raises(lane.LaneError):

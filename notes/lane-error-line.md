@@ -42,3 +42,76 @@ more above its curve, so there the check reads only that no sample called for a 
 The shift of about 25 mV is not in the model, which places the error slicer on its DC
 curve. It moves the dLev that the logic trains on the model against the one that the
 transistor slicer would train to by about that much; we have not looked into it further.
+
+## After the dividers' reset: the offset holds, the pairing does not
+
+Seen: in a dev run of the lane at typ on commit d3b181c (the dividers' reset and the
+240 UI span merged; schematic) the check found 1 mismatch in 24 samples (3 ones) at the
+pinned offset, while the search printed offset 62 with none.
+
+We traced the error path on the waveforms. The run's summer E, launch clock and error line
+were saved, but not the error path's inner nodes, so we reran the same deck at typ to 6 ns
+with the slicer, mux, retime and decimator outputs probed; its summer E and error line
+match the saved ones within 0.1 mV. The retime output changes 15 to 28 ps after summer
+E's closing edge and holds for 2 UI. The decimating flip-flop closes on the rising
+quadrature 2 GHz, the edge that launches line 0, which comes 15 ps before summer E's next
+closing edge (at every launch of the run). So at its edge the retime latch still holds the
+bit sampled one closing edge earlier, 116 ps before the launch: the bit 8 after the one
+that line 0 launches on the same edge. In the rerun the retime output was high for bits
+41, 43 and 45 and the line's sample 3, taken at the launch that carries bit 35 on line 0,
+read bit 43. The flip-flop's hold margin is that gap plus the retime latch's own delay:
+the retime output changes about 30 ps after the flip-flop closes at typ.
+
+The offset does not depend on the dividers' start. The decimator and line 0's last latch
+share the quadrature 2 GHz edge, and which bit line 0 launches on it is set by the 4 GHz
+and 2 GHz clocks, whose relation the dividers' structure fixes. The start moves both by
+the same rotation.
+
+The mismatch is the error slicer's, not the offset's. Its decisions near the trip follow
+the previous even bit (margins against the trained threshold, from summer E at the
+slicers' sampling instant):
+
+| bit | margin (mV) | decided | previous even bit (mV) |
+|---|---|---|---|
+| 27 | 10.3 | 0 | -41.7 |
+| 41 | 30.5 | 1 | -468.9 |
+| 43 | 15.1 | 1 | 30.5 |
+| 73 | 20.8 | 0 | -70.6 |
+| 131 | 22.5 | 0 | -486.0 |
+
+After a one it trips at 15.1 mV, after a zero not at 22.5 mV, so no single threshold fits
+these samples. Reading summer E up to 12 ps either side of the sampling instant does not
+remove the mismatch. Whether the latch's memory or the slicer front's own settling moves
+the trip, we have not separated.
+
+The search's offset 62 compared only 18 samples; with 3 ones a shorter stretch fits more
+easily. The search now keeps the offsets that compare as many samples as the pinned one
+and prints every offset that ties: on this run 6 and 8, 1 mismatch each. With three ones
+the line alone cannot tell those two apart; the trace above does.
+
+On the saved waveforms of this run the pinned check reads 19 mismatches with the line
+swapped, 16 held high, 3 taken from offset 0 or 16, 2 from offset 10, and 3 against a
+threshold 60 mV lower. From offset 6, or against a threshold 60 mV higher, it reads 1, as
+the run itself; held low it reads none, since no sample lies 40 mV above the threshold.
+
+### The pairing against the logic and the model
+
+The interface document (section "Logic and model") says the error line samples the symbol
+that line 0 carries in the same group, and both the logic (the capture pairs error bit j
+with line 0's bit j) and the model (word_of) pair them so. The slice's error line carries
+the symbol 8 later, the one that line 0 launches on the next 2 GHz edge: `lines[64 + k]`
+is the error decision for the symbol on `lines[k + 1]`, and `lines[71]` for the next
+word's `lines[0]`. On the same run, the check at offset 0, the pairing of the logic, reads
+3 mismatches where offset 8 reads 1. This is the fault of design review R7: the LMS sets
+dLev and h1 from errors whose symbols the pattern filter did not select, and correlates
+each error with data 8 symbols further back than the tap it adapts. The logic bench does
+not see it, since its model pairs as the logic does, and the lane does not, since it runs
+on the codes trained on the model.
+
+Either side can be mended. In the slice, a second flip-flop on the quadrature 2 GHz after
+the decimator delays the error line by one launch; that costs two latches and keeps the
+contract. In the logic, the capture pairs line 0's bit j with error bit j - 1 and bit 0
+with error bit 7 of the word before, one more register; the model's word_of and the
+interface document then change with it. Either way the decimator's hold margin decides
+the offset at every corner: a 2 GHz edge later by that margin against summer E's clock
+would take bit 10. Neither is done.
