@@ -94,6 +94,26 @@ swapped, 16 held high, 3 taken from offset 0 or 16, 2 from offset 10, and 3 agai
 threshold 60 mV lower. From offset 6, or against a threshold 60 mV higher, it reads 1, as
 the run itself; held low it reads none, since no sample lies 40 mV above the threshold.
 
+CI's lanes of commit 107552e (schematic), read again through the bench's analysis on
+their saved waveforms, give the gap from the launch edge to summer E's next closing edge
+at each corner beside the check:
+
+| corner | mismatches at 8 | ones | offsets with the fewest mismatches | gap (ps) |
+|---|---|---|---|---|
+| typ | 1 | 3 | 6, 8 (1 each) | 15 |
+| slow | 0 | 2 | 8 | 2 |
+| fast | 1 | 1 | 6 (none) | 25.5 |
+| cold | 0 | 2 | 8 | 10.6 |
+
+At typ the run repeats the dev run's pattern (a one at 16.4 mV after a one, a zero at
+23.8 mV after a zero). At fast the single one lies at 27.9 mV after a one and a zero at
+28.0 mV after a zero, the same memory within a tenth of a millivolt; offset 6 fits there
+only because its one lies clear of its zeros, and the retime latch cannot be 100 ps late
+at fast. The gap shrinks from fast to slow as the dividers slow more than the clock
+buffer: at slow the decimator's hold rests on the retime latch's own delay alone. We did
+not probe the error path at slow, so its margin there is not measured; a crossing that
+moves the 2 GHz edge past that delay would put bit 10 on the line.
+
 ### The pairing against the logic and the model
 
 The interface document (section "Logic and model") says the error line samples the symbol
