@@ -109,8 +109,8 @@ At typ the run repeats the dev run's pattern (a one at 16.4 mV after a one, a ze
 23.8 mV after a zero). At fast the single one lies at 27.9 mV after a one and a zero at
 28.0 mV after a zero, the same memory within a tenth of a millivolt; offset 6 fits there
 only because its one lies clear of its zeros, and the retime latch cannot be 100 ps late
-at fast. The gap shrinks from fast to slow as the dividers slow more than the clock
-buffer: at slow the decimator's hold rests on the retime latch's own delay alone. We did
+at fast. The gap shrinks from fast to slow, the 2 GHz edge coming later against summer E's
+clock: at slow the decimator's hold rests on the retime latch's own delay alone. We did
 not probe the error path at slow, so its margin there is not measured; a crossing that
 moves the 2 GHz edge past that delay would put bit 10 on the line.
 
