@@ -661,16 +661,18 @@ module rx_model (
     longint first;
     logic [71:0] word;
     first = 64 * group - rotation;
-    while (decided < first + 64) decide(decided);
+    while (decided < first + 72) decide(decided);
     for (int b = 0; b < 8; b++)
       for (int k = 0; k < 8; k++) begin
         longint n;
         n = first + 8 * k + (ORDER[b] + rotation) % 8;
         word[8 * b + k] = (n >= 0) ? decision[slot(n)] : 1'b0;
       end
+    // the error line's decimator closes on the edge that launches line 0, so it
+    // carries the error of line 0's next symbol
     for (int k = 0; k < 8; k++) begin
       longint n;
-      n = first + 8 * k + rotation % 8;
+      n = first + 8 * (k + 1) + rotation % 8;
       word[64 + k] = (n >= 0) ? error_decision[slot(n)] : 1'b0;
     end
     return word;

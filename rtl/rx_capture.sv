@@ -3,9 +3,10 @@
 // The tree's 72 lines change just after the rising edge of ck250, so we take
 // them on the falling edge and hand them to the rising edge half a period later.
 // Each tree word is put in symbol order with the rotation r of the HBT lines,
-// starting at line 0's symbol, so the error decision of branch 8 always pairs with
-// bit 8j. Two such words make the 128-bit word, and the ones on the raw lines are
-// counted per phase for the offset calibration, which needs no rotation.
+// starting at line 0's symbol. Error bit j of a tree word judges line 0's next
+// symbol, so it is moved one place on (bit 7 into the next word) to pair with bit
+// 8j of the symbols. Two such words make the 128-bit word, and the ones on the raw
+// lines are counted per phase for the offset calibration, which needs no rotation.
 module rx_capture (
   input  logic         ck250,
   input  logic         reset_n,
@@ -32,6 +33,7 @@ module rx_capture (
   logic [63:0] half_old;
   logic [7:0]  errors;
   logic [7:0]  errors_old;
+  logic        error_last;
   logic [19:0] phase_counts;
   logic [19:0] phase_counts_old;
   logic [3:0]  error_count;
@@ -90,6 +92,7 @@ module rx_capture (
       half_old        <= '0;
       errors          <= '0;
       errors_old      <= '0;
+      error_last      <= 1'b0;
       phase_counts     <= '0;
       phase_counts_old <= '0;
       error_count      <= '0;
@@ -97,7 +100,8 @@ module rx_capture (
     end else begin
       half            <= symbols;
       half_old        <= half;
-      errors          <= previous[71:64];
+      errors          <= {previous[70:64], error_last};
+      error_last      <= previous[71];
       errors_old      <= errors;
       for (int q = 0; q < 4; q++) phase_counts[5*q +: 5] <= ones16(current[16*q +: 16]);
       phase_counts_old <= phase_counts;

@@ -144,14 +144,15 @@ def test_error_slicer_and_words(binary, tmp_path, rotation):
         rising = float(edge) - 32 * UI
         group = int(np.floor((rising - LATENCY) / (64 * UI) - 8 / (64 * 16) + rotation / 64))
         first = 64 * group - rotation
-        if first < 0 or first + 64 > 1500:
+        if first < 0 or first + 72 > 1500:
             continue
         for b in range(8):
             for k in range(8):
                 n = first + 8 * k + (ORDER[b] + rotation) % 8
                 assert (word >> (8 * b + k)) & 1 == decided[n], (group, b, k)
+        # the error line carries line 0's next symbol
         for k in range(8):
-            n = first + 8 * k + rotation % 8
+            n = first + 8 * (k + 1) + rotation % 8
             assert n % 8 == 0
             assert (word >> (64 + k)) & 1 == error[n]
         checked += 1

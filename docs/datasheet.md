@@ -58,9 +58,9 @@ row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
 eye_width_slow, energy_typ, model_eye_height, model_eye_width and the project row
 lane_cmos_errors met. The project row lane_error_line misses at typ and fast by one
 sample: the error slicer's trip follows its previous decision by 7 mV or more. The trace
-of the error path also showed that the error line carries the error of the symbol one
-word after the line 0 bit that the logic pairs it with (design review R7), a design
-fault that is listed and not yet fixed. The lane writes the logic's codes 1.6 ns before
+of the error path also showed that the error line judges the symbol that line 0 carries
+next, which the logic and the model had paired with the symbol before (design review R7);
+both now pair as the slice does, and these lane figures predate that fix. The lane writes the logic's codes 1.6 ns before
 its energy window, while the bias line still recovers, so its energy reads about
 0.13 pJ/bit high. The CPU figure was taken with the benches of CI and two tree runs
 sharing the eight cores; a dev run at typ with fewer runs beside it gave 2.39.
@@ -163,9 +163,8 @@ benches stopped on faults of their own; each is listed in `signoff/pending`.
 
 ## Known limits of this cut
 
-- The error line carries the error of the symbol one word after the line 0 bit that the
-  logic pairs it with (design review R7), and it mismatches one sample in 24 at typ and
-  fast, where the error slicer's trip follows its previous decision.
+- The error line mismatches one sample in 24 at typ and fast, where the error slicer's
+  trip follows its previous decision.
 - The whole-tree bench put 1.3214 V across two thin-oxide devices at fast before the
   tree's last changes (limit 1.32 V); the tree and latch benches run outside CI for
   their cost.

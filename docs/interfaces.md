@@ -138,8 +138,10 @@ in order of arrival). The rotation `r` (0 to 7) depends on the path's latency an
 8 GHz edge at which the dividers leave reset, so the logic finds it from the training
 pattern. A word of the tree therefore holds 64 consecutive symbols, symbol
 `8k + position(b)` on `lines[8*b + k]`. The error line samples the even summer once in
-eight symbols, on the symbol that line 0 carries in the same group (design review R7), so
-`lines[64 + k]` is the error decision for the symbol on `lines[k]`.
+eight symbols. Its decimating flip-flop closes on the 2 GHz edge that launches line 0,
+so it takes the symbol that line 0 carries next: `lines[64 + k]` is the error decision
+for the symbol on `lines[k + 1]`, and `lines[71]` for the symbol on line 0's bit 0 of the
+next word. The logic pairs them accordingly (design review R7).
 
 ### From the logic to the slice (or the model)
 

@@ -15,7 +15,7 @@ in the closing record of its branch; CI's own runs are named as such.
 | R4 linear thresholds | `benches/slicer.sp`: DC sweep of `slicer_front`, step, slope error and full scale | met on the schematic in CI's run of commit 107552e: 2.000 mV per code typ and slow, 1.981 fast, 2.290 cold, full scale at least +-507.7 mV; slope error 0.49 % typ, 1.51 % slow, 1.57 % fast and 4.57 % cold (dev runs of the slicer front with its sign bases on a diode) |
 | R5 energy by block group | the lane prints energy per bit by supply group, reference current included | met on the schematic at typ in CI's run of commit 107552e on the logic's codes: 11.37 pJ/bit against 12 (10.20 slow, 12.60 fast, 10.20 cold); `term_cal` is not yet placed in the slice, and its 0.7 mA (about 0.11 pJ/bit) is not counted |
 | R6 capture into CMOS | the lane and the tree bench print set-up and hold at each first-stage latch's own closing edge | met on the schematic: in CI's run of commit 107552e the lane read 106.5 / 202.3 ps typ, 75.6 / 80.5 slow, 122.8 / 254.2 fast, 64.9 / 86.8 cold; the tree bench on the present tree met its rows at slow and cold (dev runs); at cold the second 1:2 lost bits until its ck500 was delayed (notes/cmos-tree-second-stage.md) |
-| R7 error samples aligned with data | the lane checks the error line against summer E at the sampling instant and the trained error threshold (row `lane_error_line`) | open: 1 mismatch in 24 samples at typ and fast in CI's run of commit 107552e, from the error slicer's memory; a trace of the error path showed that the slice's error sample k is the error of the symbol on line 0's sample k+1, while the logic and the model pair it with sample k (listed, `error_line_pairing`) |
+| R7 error samples aligned with data | the lane checks the error line against summer E at the sampling instant and the trained error threshold (row `lane_error_line`); the model pairs error and data as the slice does, so the logic bench runs on the slice's pairing | partly met: a trace of the error path showed that the error line judges line 0's next symbol, which the logic and the model had paired with the symbol before; both now pair as the slice does (notes/logic-error-pairing.md). The lane's check still misses by 1 sample in 24 at typ and fast in CI's run of commit 107552e, from the error slicer's memory (listed, `lane_error_line`) |
 | R8 signed taps, constant common mode | `benches/summer.sp`: common mode against tap codes | met on the schematic in dev runs: shift 0.76 mV typ, 1.37 mV slow with the new DAC |
 | R9 one eye routine | `tests/test_eye.py`: analytic eyes, shifted instants, offset thresholds, 16 samples per UI | passes in CI |
 | R10 both summers' eyes | the lane prints both summers' eyes and the worse of the two | printed on the schematic at every corner in CI's run of commit 107552e: even / odd 398.6 / 406.1 mVppd typ, 361.4 / 368.8 slow, 410.0 / 415.4 fast, 421.1 / 422.4 cold |
