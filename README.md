@@ -35,7 +35,7 @@ measured on the schematic at the corner.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit 107552e |
+| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit ad17de5 |
 | carried CMOS branch, two 250 MHz words | 0 errors in 16 bits at every corner | 0 (project) | schematic, same run |
 | inner eye at slow, worse summer, at the sampling instant | 361.4 mVppd, 0.898 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
 | energy at typ, whole tree counted | 11.37 pJ/bit | at most 12 | schematic, same run |

@@ -25,7 +25,7 @@ a 100 uA reference current.
 ## Lane on transistors
 
 These figures come from CI's command (`.ci/run`, `signoff run` inside) in a fresh clone
-of commit 107552e on 20 December 2026, one run of the `lane` bench per corner. Each run
+of commit ad17de5 on 20 December 2026, one run of the `lane` bench per corner. Each run
 measures the blocks at its corner, trains the logic on the model, and then runs the whole
 transistor slice on the codes the logic found, with its slicers sampling at the model's
 phase. The victim sends PRBS7 from 0x5A and the aggressor PRBS9 from 0x1C3, 33.2 ps late,
@@ -51,7 +51,7 @@ the worst phase of a channel-only run (design review L8). The dividers leave res
 | of which cml2cmos and CMOS tree | 0.89 | 0.73 | 1.03 | 0.69 | schematic |
 | front end's pulse at summer E, hpre / h0 / h1 (mV) | 32.1 / 261.1 / 15.9 | 33.9 / 244.2 / 23.8 | 26.6 / 270.1 / 13.1 | 31.6 / 277.3 / 20.5 | schematic |
 | slicer aperture from the clock's closing edge (ps) | -6.20 | -7.94 | -5.52 | -7.49 | schematic |
-| CPU seconds per simulated bit, lane part | 3.91 | 3.82 | 3.26 | 3.30 | |
+| CPU seconds per simulated bit, lane part | 3.69 | 3.68 | 2.94 | 2.86 | |
 
 `signoff run` judged prbs16_typ, prbs16 (on the schematic; the drawn latch pair that the
 row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
@@ -60,7 +60,8 @@ lane_cmos_errors met. The project row lane_error_line misses at typ and fast by 
 sample: the error slicer's trip follows its previous decision by 7 mV or more. The trace
 of the error path also showed that the error line judges the symbol that line 0 carries
 next, which the logic and the model had paired with the symbol before (design review R7);
-both now pair as the slice does, and these lane figures predate that fix. The lane writes the logic's codes 1.6 ns before
+both now pair as the slice does. The logic found the same codes with the fix as in CI's
+run of commit 107552e before it, so the lane's figures did not move. The lane writes the logic's codes 1.6 ns before
 its energy window, while the bias line still recovers, so its energy reads about
 0.13 pJ/bit high. The CPU figure was taken with the benches of CI and two tree runs
 sharing the eight cores; a dev run at typ with fewer runs beside it gave 2.39.
@@ -93,7 +94,7 @@ of the eight rotations of the lines and then runs PRBS31.
 | threshold step (mV per code) | 2.00 | 2.00 | 1.99 | 2.27 | schematic |
 | tap step (mV per code) | 0.98 | 0.95 | 1.01 | 1.08 | schematic |
 | tap code settling to 1 % (ns) | 5.04 | 3.80 | 6.33 | 4.59 | schematic |
-| CPU seconds of the bench, of which the parameter part | 260, 178 | 401, 315 | 299, 212 | 290, 203 | |
+| CPU seconds of the bench, of which the parameter part | 245, 168 | 373, 291 | 276, 195 | 274, 191 | |
 
 The error counts and the margin are model estimates, for the front end's measured noise
 and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate below about 1e-6.
@@ -118,21 +119,21 @@ which 1,997 flip-flops, in 0.189 mm2.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of 107552e (`term`) |
+| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of ad17de5 (`term`) |
 | CTLE boost at 8 GHz over DC, committed code 4, loaded by the summers (dB) | | 8.03 | | | schematic, same run (`ctle`, judged at slow) |
 | h1 loop slack (ps) and errors at nominal timing | 48, 0 / 42 | 44, 0 / 42 | 52, 0 / 42 | 48, 0 / 42 | schematic, same run (`spec_pair`) |
 | threshold step (mV per code), full scale (mV) | 2.000, +-512.5 | 2.000, +-510.8 | 1.981, +-507.7 | 2.290, +-586.8 | schematic, same run (`slicer`) |
 | slicer DAC: highest bit-switch source, sign pair VCE (V) | 1.142, 1.329 | 1.127, 1.259 | 1.167, 1.400 | 1.011, 1.316 | schematic, same run |
 | tap step (mV per code), range (mV), settling to 1 % (ps) | 0.995, 62.5, 89 | 0.969, 60.6, 101 | | | schematic, dev runs of `summer` |
 | summer tail cascode / tap pair VBC (V) | | 0.240 / 0.281 | | 0.273 / 0.262 | schematic, dev runs of `summer` |
-| whole CMOS tree: errors, lines compared | not run | 0, 64 (and 8 error lines) | not run | 0, 64 (and 8 error lines) | schematic, dev runs of `make tree` on the present tree |
-| whole tree, worst thin-oxide terminal difference (V) | | 1.2865 | | 1.2117 | schematic, same runs |
+| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, dev runs of `make tree` on the present tree |
+| whole tree, worst first-1:2 set-up / hold (ps) | 118.1 / 174.7 | | 131.9 / 238.7 | | schematic, same runs |
+| whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | | 0.129 to 0.135 | | schematic, same runs |
+| whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3214 | 1.2117 | schematic, same runs |
 | latch residual offset after trim, worst of five (mV) | 1.96 (7 of 8 samples) | not run | not run | 2.20, 2.37 (2 samples) | schematic, dev runs of `make latch` |
 
-At typ and fast the present tree (with the second 1:2's delayed ck500 and the dividers'
-reset) has not been run; before those changes it gave 0 errors on 64 lines at both, and
-1.257 V (typ) and 1.3214 V (fast) across its worst thin-oxide device, the second over the
-1.32 V limit.
+At fast the tree still puts 1.3214 V across two thin-oxide devices of the error branch's
+first capture latch, over the 1.32 V limit (notes/cmos-latch-stress.md).
 
 The calibrated termination follows vcc because `term_cal` compares its replica with a
 fraction of vcc, so it lands near 97 ohm at the low supply and 107 ohm at the high one.
@@ -165,11 +166,10 @@ benches stopped on faults of their own; each is listed in `signoff/pending`.
 
 - The error line mismatches one sample in 24 at typ and fast, where the error slicer's
   trip follows its previous decision.
-- The whole-tree bench put 1.3214 V across two thin-oxide devices at fast before the
-  tree's last changes (limit 1.32 V); the tree and latch benches run outside CI for
-  their cost.
-- The model bench costs 4 to 7 CPU minutes per corner against the 3 of the CI budget,
-  and the lane 3.3 to 3.9 CPU seconds per bit on a loaded machine against 2.5.
+- The whole-tree bench puts 1.3214 V across two thin-oxide devices at fast (limit
+  1.32 V); the tree and latch benches run outside CI for their cost.
+- The model bench costs 4 to 6 CPU minutes per corner against the 3 of the CI budget,
+  and the lane 2.9 to 3.7 CPU seconds per bit on a loaded machine against 2.5.
 - `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs
   its transient under KLU from a sparse-solver operating point.

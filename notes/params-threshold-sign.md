@@ -15,3 +15,9 @@ faulty copy at typ the sweep now reads -1.9992 mV per code; the logic trains to 
 time-out at every phase and reports offset and clamp failures (status_failures 0x04b4),
 so the model bench prints no training time (`signoff sim` on a patched copy of commit
 74206cd with this fix). The correct DAC still takes the first pass only.
+
+Later: entered as a fault on row training_time, it was not counted as caught in CI's run
+of commit ad17de5. The model bench stops ("the logic trained at no phase") and prints no
+training time, which signoff takes as an error of the row rather than a row going from
+pass to fail. The fault stays out of the configuration until the bench reports a failed
+training as a figure that fails.
