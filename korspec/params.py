@@ -47,9 +47,9 @@ BOOST = 4                 # committed CTLE boost code
 # summer tail taps
 TAP_CODES = (-63, -32, -31, -8, -1, 0, 1, 8, 31, 32, 63)
 TAP_SETTLE = 0.01         # settled within 1 % of the step
-# Away from typ every point of the tap sweep restarts from gmin stepping, so it takes
-# the four input states only.
-TAP_STEPS = 1
+# A step of a whole input swing fails Newton from the point before away from typ and
+# restarts from gmin stepping; a quarter swing does not (notes/params-cpu.md).
+TAP_STEPS = 4
 # summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
 PATH_LATENCY = 5e-9
 
@@ -203,7 +203,7 @@ def channel_deck(cfg, victim, aggressor, tstop):
              "Cpadp padp 0 200f", "Cpadn padn 0 200f",
              "Rpadp padp 0 50", "Rpadn padn 0 50",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "save v(padp) v(padn)",
+             "save v(padp) v(padn)", "option klu",
              f"tran 1p {tstop:.4e} 0 1p",
              "wrdata channel.txt v(padp) v(padn)",
              ".endc", ".end", ""]
@@ -399,21 +399,52 @@ def read_operating_point(path):
 
 
 def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=()):
-    """The operating point under the default solver, then the transient under KLU from
-    it, held by .ic lines: KLU's own operating point fails at slow (tool notes). Nodes
-    whose names start with FREE are not held. Only PROBES are saved. AT_REST holds
-    control lines for the operating point's run after the point (KLU breaks .noise);
-    that run's output is returned."""
+    """The operating point under the default solver, then the transient under KLU.
+    Only PROBES are saved. AT_REST holds control lines for the operating point's run
+    after the point (KLU breaks .noise); that run's output is returned.
+
+    The transient first solves its own initial point under KLU, which may print
+    "singular matrix" on its way at slow before gmin stepping converges (tool notes);
+    its first sample of every probe must then equal the default solver's point within
+    START_MATCH. When that run fails or starts elsewhere, the transient runs again from
+    the default solver's point held by .ic lines, except on nodes whose names start
+    with FREE. Each hold costs KLU a search of every matrix column at every iteration
+    of the initial point (notes/params-held-start.md)."""
     op = lines + [".control", "op", f"print all > {name}_op.txt", *at_rest, ".endc", ".end", ""]
     out = spice.run("\n".join(op), folder, f"{name}_op.sp")
     start = read_operating_point(Path(folder) / f"{name}_op.txt")
-    ic = [f".ic v({node})={value:.9g}" for node, value in start.items()
-          if not node.startswith(tuple(free))]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                "save " + " ".join(probes), "option klu", tran,
                f"wrdata {wrfile} " + " ".join(probes), ".endc", ".end", ""]
-    spice.run("\n".join(lines + ic + control), folder, f"{name}.sp")
+    try:
+        spice.run("\n".join(lines + control), folder, f"{name}.sp", allow=("singular matrix",))
+        start_matches(Path(folder) / wrfile, probes, start)
+        return out
+    except (spice.SpiceError, ParamsError) as exc:
+        print(f"{name}: KLU's own initial point not used ({str(exc).splitlines()[0]}); "
+              "held start")
+    ic = [f".ic v({node})={value:.9g}" for node, value in start.items()
+          if not node.startswith(tuple(free))]
+    spice.run("\n".join(lines + ic + control), folder, f"{name}_held.sp")
     return out
+
+
+# KLU's initial point against the default solver's, per probe
+START_MATCH = 1e-4
+
+
+def start_matches(path, probes, start):
+    """The first sample of every probe `v(NODE)` in PATH equals the node in START."""
+    w = spice.read_wrdata(path, probes)
+    if w["time"][0] != 0:
+        raise ParamsError(f"{path.name} does not start at time 0")
+    for probe in probes:
+        node = probe[2:-1]
+        if node not in start:
+            raise ParamsError(f"the operating point has no node {node}")
+        if abs(w[probe][0] - start[node]) > START_MATCH:
+            raise ParamsError(f"{probe} starts at {w[probe][0]:.6f} V, the default solver's "
+                              f"point is {start[node]:.6f} V")
 
 
 # Transmitters, channel and the clock's source network stay free in the held initial
@@ -519,17 +550,25 @@ THRESHOLD_BRACKET = (-0.015, 0.015)
 
 
 def threshold_deck(cfg, codes, common, centres, points):
-    """One slicer front in a nested DC sweep: the outer sweep steps an index through
-    CODES (the code pins decoded from it), the inner sweeps the input by POINTS around
-    each code's CENTRES (volts)."""
+    """One slicer front in one DC sweep of a step count: each code of CODES in turn
+    (an index, the code pins decoded from it), the input at each of POINTS around the
+    code's CENTRES (volts)."""
+    if len(codes) != len(centres):
+        raise ParamsError("threshold sweep: one centre per code")
     lines = ["* slicer front: threshold against code",
              f".include {cfg['header']}", f".include {cfg['netlist']}",
              "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias",
-             "* code pins from the swept index: magnitude bits, then the sign",
-             "Vindex index 0 dc 0"]
-    # Many switches flip at a code step, and most steps then restart from gmin
-    # stepping; at slow, fast and cold every point does, so the points are few.
+             "* code index and input point from the swept step"]
+    # A nested sweep starts each outer step from the junction start, which away from
+    # typ falls back to gmin stepping (notes/params-threshold-slow.md); one sweep starts
+    # every point from the one before, code steps included where Newton holds.
+    steps = [(k, j) for k in range(len(codes)) for j in range(len(points))]
+    lines += ["Vstep step 0 dc 0",
+              "Bindex index 0 V = pwl(v(step), "
+              + ", ".join(f"{n}, {k}" for n, (k, j) in enumerate(steps)) + ")",
+              "Bsweep sweep 0 V = pwl(v(step), "
+              + ", ".join(f"{n}, {points[j]:.6g}" for n, (k, j) in enumerate(steps)) + ")"]
     index = ", ".join(f"{k}, {c}" for k, c in enumerate(codes))
     lines.append(f"Bcode code 0 V = pwl(v(index), {index})")
     centre = ", ".join(f"{k}, {c:.6g}" for k, c in enumerate(centres))
@@ -539,7 +578,7 @@ def threshold_deck(cfg, codes, common, centres, points):
         table = ", ".join(f"{k}, {w[i]}" for k, w in enumerate(words))
         lines.append(f"Bthr{i} thr{i} 0 V = {{vdd}} * pwl(v(index), {table})")
     lines += ["* input around the expected threshold, 50 ohm per side",
-              f"Vcm cm 0 {common:.4f}", "Vsweep sweep 0 dc 0",
+              f"Vcm cm 0 {common:.4f}",
               "Bip ip_s cm V = v(centre) / 2 + v(sweep) / 2",
               "Bin in_s cm V = -v(centre) / 2 - v(sweep) / 2",
               "Rip ip_s inp 50", "Rin in_s inn 50"]
@@ -551,15 +590,12 @@ def threshold_deck(cfg, codes, common, centres, points):
     else:
         lines.append(f"XS inp inn ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer")
         out = "v(xs.ap)-v(xs.an)"
-    step = points[1] - points[0]
-    if len(codes) != len(centres) or not np.allclose(np.diff(points), step):
-        raise ParamsError("threshold sweep: one centre per code, evenly spaced points")
     lines += ["* latch held transparent at L2 levels",
               "Vkp kp_s 0 {vcc}", "Vkn kn_s 0 {vcc-0.3}", "Rkp kp_s kp 100", "Rkn kn_s kn 100",
               "XFK kp kn ckp ckn vbn vcc 0 emfol",
               ".options rshunt=1e9 gminfactor=100", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=7",
-              f"dc vsweep {points[0]:.5f} {points[-1]:.5f} {step:.5f} vindex 0 {len(codes) - 1} 1",
+              f"dc vstep 0 {len(steps) - 1} 1",
               "let input = v(inp)-v(inn)", f"let output = {out}", "let level = v(code)",
               "wrdata thresholds.txt level input output",
               ".endc", ".end", ""]
@@ -586,14 +622,15 @@ def threshold_curve(cfg, folder, common):
 
     def measure(centres, sign):
         run = folder / ("coarse" if sign > 0 else "coarse_inverted")
-        spice.run(threshold_deck(cfg, coarse, common, centres, THRESHOLD_POINTS), run, "threshold.sp")
+        spice.run(threshold_deck(cfg, coarse, common, centres, THRESHOLD_POINTS), run, "threshold.sp",
+                  hspice=False)
         return read_thresholds(run / "thresholds.txt", coarse, len(THRESHOLD_POINTS))
 
     found = coarse_thresholds(measure, coarse)
     codes = threshold_codes()
     centres = np.interp(codes, coarse, [found[c] for c in coarse])
     spice.run(threshold_deck(cfg, codes, common, list(centres), THRESHOLD_BRACKET),
-              folder / "fine", "threshold.sp")
+              folder / "fine", "threshold.sp", hspice=False)
     return read_thresholds(folder / "fine" / "thresholds.txt", codes, len(THRESHOLD_BRACKET))
 
 
@@ -857,7 +894,7 @@ def search(comparator):
 def term_comparator(cfg, folder):
     if not has_cell(cfg, "term_cal"):
         raise ParamsError("term_cal is not in this netlist, so term_cmp cannot be measured")
-    spice.run(term_cal_deck(cfg), folder, "term_cal.sp")
+    spice.run(term_cal_deck(cfg), folder, "term_cal.sp", hspice=False)
     return read_comparator(folder / "term_cal.txt", cfg["vdd"])
 
 
@@ -1012,7 +1049,7 @@ def measure(cfg, clock):
         print(f"threshold_reversals = {int(np.sum(steps <= 0))}")
 
     def taps():
-        spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp")
+        spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp", hspice=False)
         measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES)
         measured["mute_offset"] = [muted, muted]
         for tap in (2, 3, 4):

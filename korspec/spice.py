@@ -13,12 +13,16 @@ class SpiceError(RuntimeError):
     pass
 
 
-def spiceinit_text():
+def spiceinit_text(hspice=True):
+    """The kit's OSDI models, one thread, and HSPICE compatibility unless HSPICE is
+    false. In that mode ngspice solves every point of a DC sweep from the junction
+    start (its dctrcurv.c), which away from 27 C falls back to gmin stepping at every
+    point; in its own mode a point starts from the one before."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SpiceError("PDK_ROOT is not set")
     osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    lines = ["set num_threads=1"] + (["set ngbehavior=hsa"] if hspice else [])
     for name in OSDI:
         path = osdi / name
         if not path.exists():
@@ -27,8 +31,17 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def _ngspice(command, folder, name, timeout):
-    """Run COMMAND in FOLDER, keep its log beside the deck, and fail on any error line."""
+def allowed_out(line, allow):
+    """LINE without the phrases in ALLOW, in any case."""
+    for phrase in allow:
+        line = re.sub(re.escape(phrase), "", line, flags=re.I)
+    return line
+
+
+def _ngspice(command, folder, name, timeout, allow=()):
+    """Run COMMAND in FOLDER, keep its log beside the deck, and fail on any error line.
+    The phrases in ALLOW do not make a line an error line; the caller that allows one
+    checks the result itself."""
     try:
         proc = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                               timeout=timeout)
@@ -37,7 +50,8 @@ def _ngspice(command, folder, name, timeout):
     out = proc.stdout + proc.stderr
     (folder / (name + ".log")).write_text(out)
     bad = [l for l in out.splitlines()
-           if re.search(r"\b(error|fatal|singular matrix|timestep too small|aborted)\b", l, re.I)
+           if re.search(r"\b(error|fatal|singular matrix|timestep too small|aborted)\b",
+                        allowed_out(l, allow), re.I)
            and "no error" not in l.lower()]
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or out.splitlines())[-15:])
@@ -45,18 +59,19 @@ def _ngspice(command, folder, name, timeout):
     return out
 
 
-def run(deck, folder, name="deck.sp", timeout=3600, kit=True):
+def run(deck, folder, name="deck.sp", timeout=3600, kit=True, hspice=True, allow=()):
     """Write DECK (text) into FOLDER and run ngspice in batch mode there.
 
     Returns ngspice's output. Raises SpiceError when ngspice fails, times out
     or reports an error, so that a failed simulation is never read as a pass.
+    HSPICE and ALLOW as for spiceinit_text and _ngspice.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if kit:
-        (folder / ".spiceinit").write_text(spiceinit_text())
+        (folder / ".spiceinit").write_text(spiceinit_text(hspice))
     (folder / name).write_text(deck)
-    return _ngspice(["ngspice", "-b", name], folder, name, timeout)
+    return _ngspice(["ngspice", "-b", name], folder, name, timeout, allow)
 
 
 def figures(text):

@@ -209,7 +209,7 @@ def test_read_thresholds_garbled_fails(tmp_path):
 
 
 def tap_file(path, codes, lsb=0.93e-3, muted=0.2e-3, index=None):
-    index = np.arange(4.0) if index is None else index
+    index = np.arange(3 * params.TAP_STEPS + 1) / params.TAP_STEPS if index is None else index
     columns = [index]
     for code in codes:
         # a positive code subtracts d; each tap's input goes low over its index step
@@ -235,6 +235,9 @@ def test_read_tap_curve_garbled_fails(tmp_path):
     tap_file(tmp_path / "taps.txt", codes, index=np.arange(3.0))
     with pytest.raises(params.ParamsError):
         params.read_tap_curve(tmp_path / "taps.txt", codes)
+    tap_file(tmp_path / "whole.txt", codes, index=np.arange(4.0))
+    with pytest.raises(params.ParamsError):
+        params.read_tap_curve(tmp_path / "whole.txt", codes)
     tap_file(tmp_path / "few.txt", [-63])
     with pytest.raises(Exception):
         params.read_tap_curve(tmp_path / "few.txt", codes)
@@ -393,11 +396,12 @@ def test_front_end_fits_the_run_and_reads_noise_at_rest(tmp_path, monkeypatch):
     w, _, _ = front_waves(params.FRONT_START)
     decks = {}
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, **options):
         decks[name] = deck
         if name == "front_op.sp":
             (folder / "front_op.txt").write_text(
-                "\n".join(f"n{k} = 0.5" for k in range(30)) + "\n")
+                "\n".join(f"n{k} = 0.5" for k in range(30)) + "\n"
+                + "".join(f"{p[2:-1]} = {w[p][0]:.9g}\n" for p in params.FRONT_PROBES))
             return "onoise_total = 1.4e-03\n"
         names = ["time"] + params.FRONT_PROBES
         write_columns(folder / "front.txt", names, [w[key] for key in names])
@@ -406,7 +410,7 @@ def test_front_end_fits_the_run_and_reads_noise_at_rest(tmp_path, monkeypatch):
     monkeypatch.setattr(params.spice, "run", run)
     found = params.front_end(deck_config(tmp_path), tmp_path, 33.2e-12, 15)
     assert "noise v(sep,sen) vtxac" in decks["front_op.sp"]
-    assert "Vtxac tx_p tx_s dc 0 ac 1" in decks["front.sp"]
+    assert "Vtxac tx_p tx_s dc 0 ac 1" in decks["front.sp"] and "front_held.sp" not in decks
     assert params.read_noise(found["at_rest"]) == pytest.approx(1.4e-3)
     assert found["first"] == 13 * 16 - 8
 
@@ -449,29 +453,65 @@ def test_read_operating_point_keeps_nodes_only(tmp_path):
         params.read_operating_point(tmp_path / "missing.txt")
 
 
-def test_held_transient_starts_klu_from_the_sparse_point(tmp_path, monkeypatch):
+def held_decks(tmp_path, monkeypatch, first=0.3, fail=False):
+    """The decks that held_transient runs when KLU's own transient starts its probe n3
+    at FIRST (the default solver's point holds 0.3 V there), or fails when FAIL."""
     decks = []
+    tmp_path.mkdir(exist_ok=True)
 
-    def run(deck, folder, name):
-        decks.append((name, deck))
+    def run(deck, folder, name, **options):
+        decks.append((name, deck, options))
         if name.endswith("_op.sp"):
             (folder / "front_op.txt").write_text(
                 "\n".join(f"n{k} = {k / 10:.2f}" for k in range(30)) + "\nvcc#branch = 1\n")
+        elif name == "front.sp" and fail:
+            raise params.spice.SpiceError("ngspice failed: timestep too small")
+        else:
+            value = 0.3 if name == "front_held.sp" else first
+            write_columns(folder / "front.txt", ["time", "v(n3)"],
+                          [np.array([0.0, 1e-12]), np.array([value, value + 0.01])])
         return ""
 
     monkeypatch.setattr(params.spice, "run", run)
-    params.held_transient(["* deck", params.OPTIONS], tmp_path, "front", ["v(n1)"],
+    params.held_transient(["* deck", params.OPTIONS], tmp_path, "front", ["v(n3)"],
                           "tran 1p 1n 0 2p", "front.txt", free=("n2",))
-    (op_name, op), (tran_name, tran) = decks
-    assert op_name == "front_op.sp" and "option klu" not in op and "\nop\n" in op
-    assert tran_name == "front.sp" and ".ic v(n3)=0.3" in tran and "branch" not in tran
-    assert ".ic v(n2)=" not in tran and ".ic v(n20)=" not in tran and ".ic v(n1)=" in tran
-    assert tran.index("option klu") < tran.index("tran 1p 1n 0 2p")
-    assert "save v(n1)" in tran
+    return decks
+
+
+def test_held_transient_starts_klu_from_its_own_point(tmp_path, monkeypatch):
+    decks = held_decks(tmp_path, monkeypatch, first=0.30004)
+    assert [name for name, _, _ in decks] == ["front_op.sp", "front.sp"]
+    (_, op, _), (_, tran, options) = decks
+    assert "option klu" not in op and "\nop\n" in op
+    assert ".ic" not in tran and tran.index("option klu") < tran.index("tran 1p 1n 0 2p")
+    assert "save v(n3)" in tran and options["allow"] == ("singular matrix",)
+
+
+def test_held_transient_holds_the_sparse_point_when_klu_starts_elsewhere(tmp_path, monkeypatch):
+    for decks in (held_decks(tmp_path / "far", monkeypatch, first=0.3002),
+                  held_decks(tmp_path / "low", monkeypatch, first=0.2998),
+                  held_decks(tmp_path / "fail", monkeypatch, fail=True)):
+        assert [name for name, _, _ in decks] == ["front_op.sp", "front.sp", "front_held.sp"]
+        _, held, options = decks[2]
+        assert ".ic v(n3)=0.3" in held and "branch" not in held and "allow" not in options
+        assert ".ic v(n2)=" not in held and ".ic v(n20)=" not in held and ".ic v(n1)=" in held
+        assert held.index("option klu") < held.index("tran 1p 1n 0 2p")
+
+
+def test_start_matches_needs_every_probe_at_time_zero(tmp_path):
+    write_columns(tmp_path / "late.txt", ["time", "v(a)"], [np.array([1e-12]), np.array([1.0])])
+    with pytest.raises(params.ParamsError):
+        params.start_matches(tmp_path / "late.txt", ["v(a)"], {"a": 1.0})
+    write_columns(tmp_path / "w.txt", ["time", "v(a)"], [np.array([0.0]), np.array([1.0])])
+    params.start_matches(tmp_path / "w.txt", ["v(a)"], {"a": 1.00005})
+    with pytest.raises(params.ParamsError):
+        params.start_matches(tmp_path / "w.txt", ["v(a)"], {"b": 1.0})
+    with pytest.raises(Exception):
+        params.start_matches(tmp_path / "w.txt", ["v(b)"], {"b": 1.0})
 
 
 def test_held_transient_fails_without_its_operating_point(tmp_path, monkeypatch):
-    monkeypatch.setattr(params.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(params.spice, "run", lambda deck, folder, name, **options: "")
     with pytest.raises(params.ParamsError):
         params.held_transient(["* deck"], tmp_path, "front", ["v(n1)"], "tran 1p 1n", "f.txt")
 
@@ -481,7 +521,10 @@ def test_threshold_deck_sweeps_around_each_centre(tmp_path):
     text = params.threshold_deck(cfg, [-200, 0, 200], 2.1, [-0.43, 0.001, 0.41],
                                  params.THRESHOLD_BRACKET)
     assert "Bcentre centre 0 V = pwl(v(index), 0, -0.43, 1, 0.001, 2, 0.41)" in text
-    assert "dc vsweep -0.01500 0.01500 0.03000 vindex 0 2 1" in text
+    # one sweep, code by code, each code's points in turn
+    assert "Bindex index 0 V = pwl(v(step), 0, 0, 1, 0, 2, 1, 3, 1, 4, 2, 5, 2)" in text
+    assert "Bsweep sweep 0 V = pwl(v(step), 0, -0.015, 1, 0.015, 2, -0.015, 3, 0.015" in text
+    assert "dc vstep 0 5 1" in text and "vindex" not in text
     with pytest.raises(params.ParamsError):
         params.threshold_deck(cfg, [-200, 0, 200], 2.1, [0.0, 0.0], params.THRESHOLD_BRACKET)
 
@@ -566,3 +609,29 @@ def test_coarse_thresholds_fail_when_neither_slope_crosses(tmp_path):
     with pytest.raises(params.ParamsError, match="either slope"):
         params.coarse_thresholds(measure, list(params.THRESHOLD_COARSE))
     assert calls == [1.0, -1.0]
+
+
+def test_ngspice_allows_only_the_phrases_given(tmp_path):
+    def log(text, allow=()):
+        command = ["sh", "-c", f"printf '{text}\\n' >&2"]
+        return params.spice._ngspice(command, tmp_path, "deck.sp", 30, allow)
+
+    warning = "Warning: singular matrix:  check node xsume.t"
+    with pytest.raises(params.spice.SpiceError):
+        log(warning)
+    assert warning in log(warning, allow=("singular matrix",))
+    with pytest.raises(params.spice.SpiceError):
+        log("Warning: Singular Matrix; timestep too small", allow=("singular matrix",))
+    with pytest.raises(params.spice.SpiceError):
+        log("Error: no such vector", allow=("singular matrix",))
+
+
+def test_spiceinit_leaves_hspice_mode_out_on_request(monkeypatch, tmp_path):
+    osdi = tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    for name in params.spice.OSDI:
+        (osdi / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert "set ngbehavior=hsa" in params.spice.spiceinit_text()
+    assert "ngbehavior" not in params.spice.spiceinit_text(hspice=False)
+    assert "set num_threads=1" in params.spice.spiceinit_text(hspice=False)
