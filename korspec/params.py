@@ -47,9 +47,15 @@ BOOST = 4                 # committed CTLE boost code
 # summer tail taps
 TAP_CODES = (-63, -32, -31, -8, -1, 0, 1, 8, 31, 32, 63)
 TAP_SETTLE = 0.01         # settled within 1 % of the step
-# A step of a whole input swing fails Newton from the point before away from typ and
-# restarts from gmin stepping; a quarter swing does not (notes/params-cpu.md).
-TAP_STEPS = 4
+# Sub-steps per input state of the tap sweep. At 105 C every fresh operating point
+# needs gmin stepping, so the sweep walks from point to point in quarter swings; at
+# 27 and -40 C most such steps fail Newton, and a fresh point per state costs less
+# (notes/params-cpu.md).
+TAP_STEPS = {"slow": 4}
+
+
+def tap_steps(corner):
+    return TAP_STEPS.get(corner, 1)
 # summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
 PATH_LATENCY = 5e-9
 
@@ -664,7 +670,7 @@ def summer_line(name, outp, outn, d, codes, mute="0"):
             f"{pins} {mute} vbn vcc vdd 0 summer")
 
 
-def tap_curve_deck(cfg, codes):
+def tap_curve_deck(cfg, codes, steps=1):
     """One summer per code, all three taps at that code. A swept index flips the tap
     inputs one at a time: 0 all ones, 1 tap 2's input low, 2 tap 3's, 3 tap 4's."""
     vdd = cfg["vdd"]
@@ -695,7 +701,7 @@ def tap_curve_deck(cfg, codes):
     lines += ["Vmuted muted 0 {vdd}",
               summer_line("SM", "omp", "omn", ("d2", "d3", "d4"), ("cm_", "cm_", "cm_"), "muted")]
     lines += [".options rshunt=1e9 gminfactor=100", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7", f"dc vindex 0 3 {1 / TAP_STEPS:g}"]
+              "set wr_vecnames", "option numdgt=7", f"dc vindex 0 3 {1 / steps:g}"]
     lines += [f"let out{j} = {p}" for j, p in enumerate(probes)]
     lines += ["let muted = v(omp)-v(omn)",
               "wrdata taps.txt " + " ".join(f"out{j}" for j in range(len(codes))) + " muted",
@@ -703,7 +709,7 @@ def tap_curve_deck(cfg, codes):
     return "\n".join(lines)
 
 
-def read_tap_curve(path, codes, steps=TAP_STEPS):
+def read_tap_curve(path, codes, steps=1):
     """Each tap's step at each code: half the output change when its input goes from
     one to zero, the sign that a positive code subtracts for d = +1."""
     names = [f"out{j}" for j in range(len(codes))]
@@ -1049,8 +1055,12 @@ def measure(cfg, clock):
         print(f"threshold_reversals = {int(np.sum(steps <= 0))}")
 
     def taps():
-        spice.run(tap_curve_deck(cfg, TAP_CODES), folder / "taps", "taps.sp", hspice=False)
-        measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES)
+        # a walk in ngspice's own mode; one step per state in HSPICE mode, which
+        # starts every point afresh
+        steps = tap_steps(cfg["corner"])
+        spice.run(tap_curve_deck(cfg, TAP_CODES, steps), folder / "taps", "taps.sp",
+                  hspice=steps == 1)
+        measured["tap"], muted = read_tap_curve(folder / "taps" / "taps.txt", TAP_CODES, steps)
         measured["mute_offset"] = [muted, muted]
         for tap in (2, 3, 4):
             figure(f"tap{tap}_mv_per_code",

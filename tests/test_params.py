@@ -209,7 +209,7 @@ def test_read_thresholds_garbled_fails(tmp_path):
 
 
 def tap_file(path, codes, lsb=0.93e-3, muted=0.2e-3, index=None):
-    index = np.arange(3 * params.TAP_STEPS + 1) / params.TAP_STEPS if index is None else index
+    index = np.arange(4.0) if index is None else index
     columns = [index]
     for code in codes:
         # a positive code subtracts d; each tap's input goes low over its index step
@@ -221,13 +221,22 @@ def tap_file(path, codes, lsb=0.93e-3, muted=0.2e-3, index=None):
 
 def test_read_tap_curve_sign_and_size(tmp_path):
     codes = [-63, 0, 32]
-    tap_file(tmp_path / "taps.txt", codes)
-    curve, muted = params.read_tap_curve(tmp_path / "taps.txt", codes)
-    for tap in (2, 3, 4):
-        assert curve[tap][32] == pytest.approx(0.93e-3 * 32, rel=1e-6)
-        assert curve[tap][-63] == pytest.approx(-0.93e-3 * 63, rel=1e-6)
-        assert curve[tap][0] == pytest.approx(0.0, abs=1e-12)
-    assert muted == pytest.approx(0.2e-3)
+    for steps in (1, 4):
+        tap_file(tmp_path / f"taps{steps}.txt", codes, index=np.arange(3 * steps + 1) / steps)
+        curve, muted = params.read_tap_curve(tmp_path / f"taps{steps}.txt", codes, steps)
+        for tap in (2, 3, 4):
+            assert curve[tap][32] == pytest.approx(0.93e-3 * 32, rel=1e-6)
+            assert curve[tap][-63] == pytest.approx(-0.93e-3 * 63, rel=1e-6)
+            assert curve[tap][0] == pytest.approx(0.0, abs=1e-12)
+        assert muted == pytest.approx(0.2e-3)
+
+
+def test_tap_sweep_walks_in_quarter_swings_at_slow_only(tmp_path):
+    assert params.tap_steps("slow") == 4
+    assert [params.tap_steps(c) for c in ("typ", "fast", "cold")] == [1, 1, 1]
+    cfg = deck_config(tmp_path)
+    assert "dc vindex 0 3 0.25" in params.tap_curve_deck(cfg, [0, 8], 4)
+    assert "dc vindex 0 3 1\n" in params.tap_curve_deck(cfg, [0, 8])
 
 
 def test_read_tap_curve_garbled_fails(tmp_path):
@@ -235,9 +244,9 @@ def test_read_tap_curve_garbled_fails(tmp_path):
     tap_file(tmp_path / "taps.txt", codes, index=np.arange(3.0))
     with pytest.raises(params.ParamsError):
         params.read_tap_curve(tmp_path / "taps.txt", codes)
-    tap_file(tmp_path / "whole.txt", codes, index=np.arange(4.0))
+    tap_file(tmp_path / "whole.txt", codes)
     with pytest.raises(params.ParamsError):
-        params.read_tap_curve(tmp_path / "whole.txt", codes)
+        params.read_tap_curve(tmp_path / "whole.txt", codes, steps=4)
     tap_file(tmp_path / "few.txt", [-63])
     with pytest.raises(Exception):
         params.read_tap_curve(tmp_path / "few.txt", codes)
