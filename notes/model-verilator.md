@@ -12,3 +12,21 @@ Fix: the variables that a testbench reads in the model are marked `public_flat_r
 the comparator's settling is a forked process that waits `settle` and then assigns. The
 tests read the counter and `term_cmp` at both sides of the table's step, so a return of
 either trap fails them.
+
+# Model: the build's CPU
+
+Seen: every run of the model bench compiled the logic on the model, 30 to 46 CPU s per
+bench and corner (dev runs of commit c53a576, 20 December), against the 180 s that the
+plan's CI budget gives the whole model bench.
+
+Cause: Verilator itself takes 1.2 s; the rest is g++ on 3.4 MB of generated C++ and on
+Verilator's runtime library. Cheaper flags gave little (one build each, load average
+about 6 to 9 on the shared eight cores): `OPT_FAST=-O1 OPT_GLOBAL=-O1` took 30.3 user
+seconds against 34.6 with the defaults, and `-O0` 23.7 but made each model run take 7.6
+CPU s against 2.1, where the bench makes 25 runs.
+
+Fix: the benches take the binary from the Makefile's model-bench target, built once per
+checkout under a lock (`build/model/bench.lock`), so the model and lane benches and
+their corners that run side by side wait for one build; make rebuilds when a source, the
+Makefile or the RTL folder changes, and each bench copies the binary into its run folder
+and says whether it built it. The flags stay as they were.

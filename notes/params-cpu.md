@@ -77,3 +77,81 @@ moved by one at slow, fast and cold, and the picked eye is 412.4, 378.0, 434.9 a
 440.2 mV. Against a 1 ps run of the new deck at typ, the old run's tables (240 bits) are
 3.51 mV off at their worst entry and the new run's 4.83 mV: both sit about as far from
 the reference.
+
+## Second pass: the model bench against its 180 s
+
+Seen: CI's run of commit ad17de5 gave the whole model bench 245 CPU s at typ, 373 at
+slow, 276 at fast and 274 at cold. Our dev runs of commit c53a576 (`signoff sim
+signoff/korspec.toml model --corner X`, schematic, one corner at a time, 20 December)
+gave the "before" column below, at load averages rising from 1 to 6 at typ and between
+6 and 9 at the other corners.
+
+Cause, beyond the front end's transient itself:
+- The DC sweeps ran in HSPICE compatibility, which solves every point from the junction
+  start, and the threshold sweep was nested, which starts every code from it in either
+  mode; at 105 C each such start falls back to gmin stepping (notes/params-threshold-slow.md).
+  The tap sweep's whole-swing steps, started from the point before, fail Newton at slow.
+- The front end's held initial point spent about 30 s in KLU's search for the held
+  rows, at every corner (notes/params-held-start.md).
+- The channel-only run used the default solver.
+- Every bench and corner compiled the logic on the model (notes/model-verilator.md).
+
+Fix:
+- Threshold: one DC sweep of a step count in ngspice's own mode, code by code.
+- term_cal: ngspice's own mode, so a code starts from the one before where Newton holds.
+- Taps: at slow, ngspice's own mode and a walk in quarter swings (13 points, only the
+  first from the junction start); at typ, fast and cold the four states as before, one
+  fresh point each, because there most quarter-swing steps fail Newton (the walk took
+  85 and 114 CPU s at fast and cold in dev runs of commit 757c154).
+- Front end: KLU's own initial point, checked against the default solver's, with the
+  held start kept as the fallback; it was not needed at any corner.
+- Channel: KLU, the same waves within 0.0001 mV.
+- The logic on the model: built once per checkout by make under a lock.
+
+After, in dev runs of commit 8df70b2 (load averages 9 to 10 at typ, 6 to 8 at slow,
+7 to 9 at fast and cold), CPU s:
+
+| step | typ | slow | fast | cold |
+|---|---|---|---|---|
+| channel | 13.0 to 9.7 | 13.6 to 11.7 | 12.7 to 10.0 | 14.0 to 9.7 |
+| term_cal and termination | 7.8 to 8.3 | 22.5 to 13.4 | 5.5 to 3.9 | 7.8 to 6.7 |
+| front-end run with its noise | 115.3 to 92.9 | 134.2 to 71.7 | 120.8 to 107.6 | 142.4 to 130.7 |
+| threshold | 8.0 to 2.1 | 71.7 to 3.9 | 38.1 to 3.0 | 23.6 to 3.7 |
+| taps | 11.9 to 16.9 | 57.3 to 15.1 | 48.1 to 43.6 | 36.1 to 43.6 |
+| settling, fast and tap code (decks unchanged) | 12.5 to 17.6 | 17.2 to 10.0 | 24.3 to 13.5 | 13.5 to 14.9 |
+| parameter part | 168.4 to 147.4 | 316.5 to 125.9 | 249.4 to 181.6 | 237.4 to 209.4 |
+| build of the logic on the model | 30.3 to 0 | 41.2 to 0 | 45.5 to 0 | 38.0 to 0 |
+| phase sweep, long run and eight trainings | 36.0 to 43.4 | 42.7 to 32.4 | 46.8 to 42.3 | 42.4 to 39.7 |
+| whole model bench | 234.7 to 190.9 | 400.4 to 158.3 | 341.6 to 223.9 | 317.8 to 249.1 |
+
+The steps that did not change (settling, the model runs, the taps at typ, fast and
+cold) moved by up to 45 % with the load, which is the scale of what one run tells. The
+build now falls on the first bench of a checkout: 29.3 CPU s in the dev run at typ of
+commit 757c154, whose bench took 206.0 CPU s with it (176.7 without) at load averages of
+7 to 10.
+
+Parameters side by side, the two runs' files at each corner (`benches/params_step_study.py
+files`): the pulse and crosstalk entries agree within 0.0002 mV, the tap curves within
+0.0003 mV and the threshold curve within 0.0006 mV (cold), against tolerances of 2 % of
+a 378 to 447 mV eye and 2 % of a step; the offsets, mute offsets, settle, noise and
+term_cmp are the same to the digits written. The logic on the model picks the same
+phase and finds the same codes, training time, eye and margin at every corner.
+
+Left over: slow meets the 180 s, typ sits about at it (above it at load 9 to 10), and
+fast and cold stay above it. At -40 C the front end's transient takes about a fifth more
+Newton iterations per step than at typ (3,799 against 3,220 over its first 2 ns, the
+same 1,016 time points), and each fresh operating point of the tap deck falls back to
+gmin stepping (409 iterations, about 11 CPU s). The 25 runs of the logic on the model
+(phase sweep, long run, trainings) each spend about 1.2 CPU s starting Python and its
+imports against 0.9 s in the model itself.
+
+Tried and not kept, at slow or fast in dev decks: `itl2` of 10, 200 and 500, `noopiter`
+and `gminfactor=10` on the threshold sweep (no gain, or a 0.027 mV shift); ramped code
+pins and a Gray-ordered term_cal sweep (more restarts, or no CPU gain); eight sub-steps
+per tap state at fast (156 s); one summer walking through the codes (66 restarts at
+fast, and 0.35 % off from the lighter load on the tap followers); the first operating
+point given as `.nodeset` on every node of the tap deck at fast (the sweep 22.6 s plus
+11 s for the point, against 48 s, and no convergence with the top-level nodes only);
+32 term_cal cells in one operating point (no convergence in ten minutes); `uic` from
+the operating point (ngspice takes no `.ic` on device-internal nodes, and the run stops
+at its first step).
