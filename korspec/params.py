@@ -52,10 +52,6 @@ TAP_SETTLE = 0.01         # settled within 1 % of the step
 # 27 and -40 C most such steps fail Newton, and a fresh point per state costs less
 # (notes/params-cpu.md).
 TAP_STEPS = {"slow": 4}
-
-
-def tap_steps(corner):
-    return TAP_STEPS.get(corner, 1)
 # summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
 PATH_LATENCY = 5e-9
 
@@ -566,8 +562,8 @@ def threshold_deck(cfg, codes, common, centres, points):
              "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias",
              "* code index and input point from the swept step"]
-    # A nested sweep starts each outer step from the junction start, which away from
-    # typ falls back to gmin stepping (notes/params-threshold-slow.md); one sweep starts
+    # A nested sweep starts each outer step from the junction start, which at slow
+    # falls back to gmin stepping (notes/params-threshold-slow.md); one sweep starts
     # every point from the one before, code steps included where Newton holds.
     steps = [(k, j) for k in range(len(codes)) for j in range(len(points))]
     lines += ["Vstep step 0 dc 0",
@@ -707,6 +703,10 @@ def tap_curve_deck(cfg, codes, steps=1):
               "wrdata taps.txt " + " ".join(f"out{j}" for j in range(len(codes))) + " muted",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def tap_steps(corner):
+    return TAP_STEPS.get(corner, 1)
 
 
 def read_tap_curve(path, codes, steps=1):
