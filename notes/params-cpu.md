@@ -83,14 +83,15 @@ the reference.
 Seen: CI's run of commit ad17de5 gave the whole model bench 245 CPU s at typ, 373 at
 slow, 276 at fast and 274 at cold. Our dev runs of commit c53a576 (`signoff sim
 signoff/korspec.toml model --corner X`, schematic, one corner at a time, 20 December)
-gave the "before" column below, at load averages rising from 1 to 6 at typ and between
-6 and 9 at the other corners.
+gave the first figure of each cell below, at load averages rising from 1 to 6 at typ and
+between 6 and 9 at the other corners.
 
 Cause, beyond the front end's transient itself:
 - The DC sweeps ran in HSPICE compatibility, which solves every point from the junction
   start, and the threshold sweep was nested, which starts every code from it in either
-  mode; at 105 C each such start falls back to gmin stepping (notes/params-threshold-slow.md).
-  The tap sweep's whole-swing steps, started from the point before, fail Newton at slow.
+  mode; at 105 C each such start falls back to gmin stepping
+  (notes/params-threshold-slow.md). The tap sweep's whole-swing steps, started from the
+  point before, fail Newton at slow.
 - The front end's held initial point spent about 30 s in KLU's search for the held
   rows, at every corner (notes/params-held-start.md).
 - The channel-only run used the default solver.
@@ -108,8 +109,8 @@ Fix:
 - Channel: KLU, the same waves within 0.0001 mV.
 - The logic on the model: built once per checkout by make under a lock.
 
-After, in dev runs of commit 8df70b2 (load averages 9 to 10 at typ, 6 to 8 at slow,
-7 to 9 at fast and cold), CPU s:
+After, the second figure of each cell, in dev runs of commit 8df70b2 (load averages 9 to
+10 at typ, 6 to 8 at slow, 7 to 9 at fast and cold), CPU s:
 
 | step | typ | slow | fast | cold |
 |---|---|---|---|---|
@@ -137,21 +138,24 @@ a 378 to 447 mV eye and 2 % of a step; the offsets, mute offsets, settle, noise 
 term_cmp are the same to the digits written. The logic on the model picks the same
 phase and finds the same codes, training time, eye and margin at every corner.
 
-Left over: slow meets the 180 s, typ sits about at it (above it at load 9 to 10), and
-fast and cold stay above it. At -40 C the front end's transient takes about a fifth more
-Newton iterations per step than at typ (3,799 against 3,220 over its first 2 ns, the
-same 1,016 time points), and each fresh operating point of the tap deck falls back to
-gmin stepping (409 iterations, about 11 CPU s). The 25 runs of the logic on the model
-(phase sweep, long run, trainings) each spend about 1.2 CPU s starting Python and its
-imports against 0.9 s in the model itself.
+Left over: slow meets the 180 s; typ meets it only at the lighter load of the run of
+commit 757c154 above, and a second run of commit 8df70b2 at typ, at load averages of 9
+to 10, took 198.6 CPU s (parameter part 158.0); fast and cold stay above it. At -40 C
+the front end's transient takes about a fifth more Newton iterations per step than at
+typ (3,799 against 3,220 over its first 2 ns, the same 1,016 time points), and each
+fresh operating point of the tap deck falls back to gmin stepping (409 iterations, about
+11 CPU s). The 25 runs of the logic on the model (phase sweep, long run, trainings) each
+spend about 1.2 CPU s starting Python and its imports against 0.9 s in the model itself.
 
 Tried and not kept, at slow or fast in dev decks: `itl2` of 10, 200 and 500, `noopiter`
-and `gminfactor=10` on the threshold sweep (no gain, or a 0.027 mV shift); ramped code
-pins and a Gray-ordered term_cal sweep (more restarts, or no CPU gain); eight sub-steps
-per tap state at fast (156 s); one summer walking through the codes (66 restarts at
-fast, and 0.35 % off from the lighter load on the tap followers); the first operating
-point given as `.nodeset` on every node of the tap deck at fast (the sweep 22.6 s plus
-11 s for the point, against 48 s, and no convergence with the top-level nodes only);
-32 term_cal cells in one operating point (no convergence in ten minutes); `uic` from
-the operating point (ngspice takes no `.ic` on device-internal nodes, and the run stops
-at its first step).
+and `gminfactor=10` on the threshold sweep and on the tap deck (no gain, or a 0.027 mV
+shift); ramped code pins and a Gray-ordered term_cal sweep (more restarts, or no CPU
+gain); eight sub-steps per tap state at fast (156 s); one summer walking through the
+codes (66 restarts at fast, and 0.35 % off from the lighter load on the tap followers);
+the first operating point given as `.nodeset` on every node of the tap deck at fast
+(22.6 s for the sweep and 11 s for the point against 43.6 s for the sweep as kept, in a
+second deck with 1,762 held rows at about 0.34 s per iteration, which at typ would cost
+more than the sweep; with the top-level nodes only it did not converge); 32 term_cal
+cells in one operating point (no convergence in ten minutes); `uic` from the operating
+point (ngspice takes no `.ic` on device-internal nodes, and the run stops at its first
+step).
