@@ -44,8 +44,7 @@ build/model/codes/tb_codes: model/rx_model.sv model/tb_codes.sv
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_codes -Mdir build/model/codes -o tb_codes \
 	  model/rx_model.sv model/tb_codes.sv
 
-# the logic on the model (model and lane benches); RTL_DIR holds rx_ctrl. The benches
-# build it here once per checkout, under a lock (benches/model.py).
+# the logic on the model (model and lane benches); RTL_DIR holds rx_ctrl
 RTL_DIR ?= rtl
 model-bench: build/model/bench/tb_model
 
@@ -55,7 +54,7 @@ build/model/bench/rtl_dir: FORCE
 	@echo "$(abspath $(RTL_DIR))" | cmp -s - $@ || echo "$(abspath $(RTL_DIR))" > $@
 
 build/model/bench/tb_model: model/rx_model.sv model/tb_model.sv $(wildcard $(RTL_DIR)/rx_*.sv) \
-  build/model/bench/rtl_dir Makefile
+  build/model/bench/rtl_dir
 	@test -f $(RTL_DIR)/rx_ctrl.sv || { echo "model-bench: no $(RTL_DIR)/rx_ctrl.sv"; exit 1; }
 	mkdir -p build/model/bench
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module tb_model -Mdir build/model/bench -o tb_model \

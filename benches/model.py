@@ -2,9 +2,7 @@
 """Model bench: block parameters on transistors at the corner, then the logic on the
 real-number model. With --lane it goes on to the transistor lane on the logic's codes."""
 import argparse
-import fcntl
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -27,11 +25,9 @@ PRBS31_BITS = 1_000_000
 # the word boundary); the phase sweep and the long run use this one, and the model
 # bench trains at all eight.
 ROTATION = 1
-# The logic on the model is built once per checkout by the Makefile's model-bench target;
-# the benches and corners that run side by side take turns on this lock, and make
-# rebuilds only when a source, the Makefile or the RTL folder has changed.
-BUILD_LOCK = ROOT / "build/model/bench.lock"
-BUILT = ROOT / "build/model/bench/tb_model"
+VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "--no-sched-zero-delay",
+                   "--assert", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
+                   "-Wno-UNUSEDPARAM", "-Wno-WIDTHEXPAND", "-Wno-SYNCASYNCNET", "-j", "2"]
 CODES = ("term_code", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2", "tap3", "tap4")
 
 
@@ -45,29 +41,23 @@ def cpu_now():
 
 
 def build(folder):
-    """rx_ctrl from rtl/ on the model, built by make under the lock and copied into the
-    run folder, so that no later build can change the binary under a running bench."""
+    """rx_ctrl from rtl/ on the model, compiled into the run folder."""
     folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / "model/rx_model.sv", ROOT / "model/tb_model.sv"]
+    sources += sorted((ROOT / "rtl").glob("rx_*.sv"))
     if not (ROOT / "rtl/rx_ctrl.sv").is_file():
         raise BenchError("no rtl/rx_ctrl.sv")
-    BUILD_LOCK.parent.mkdir(parents=True, exist_ok=True)
-    log = folder / "verilator.log"
-    with BUILD_LOCK.open("w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        before = BUILT.stat().st_mtime_ns if BUILT.is_file() else None
-        try:
-            done = subprocess.run(["make", "-C", str(ROOT), "model-bench", f"RTL_DIR={ROOT / 'rtl'}"],
-                                  capture_output=True, text=True, timeout=900)
-        except (OSError, subprocess.TimeoutExpired) as exc:
-            raise BenchError(f"make model-bench did not run: {exc}") from exc
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or not BUILT.is_file():
-            raise BenchError(f"make model-bench failed, see {log}")
-        binary = folder / "obj/tb_model"
-        binary.parent.mkdir(exist_ok=True)
-        shutil.copy2(BUILT, binary)
-        fresh = before != BUILT.stat().st_mtime_ns
-    print("logic on the model: " + ("built here" if fresh else "built earlier in this checkout"))
+    command = (["verilator"] + VERILATOR_FLAGS + ["--top-module", "tb_model", "-Mdir",
+                                                  str(folder / "obj"), "-o", "tb_model"]
+               + [str(s) for s in sources])
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise BenchError(f"verilator did not run: {exc}") from exc
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    binary = folder / "obj/tb_model"
+    if done.returncode != 0 or not binary.is_file():
+        raise BenchError("verilator failed, see " + str(folder / "verilator.log"))
     return binary
 
 

@@ -106,37 +106,3 @@ def test_buffer_delay_reads_the_closing_edges():
         lane.buffer_delay({"time": t, "v(cksp)": np.ones_like(t), "v(cksn)": -np.ones_like(t)},
                           closing)
 
-
-class Done:
-    def __init__(self, returncode, stdout=""):
-        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
-
-
-def test_build_copies_the_checkout_binary_under_the_lock(tmp_path, monkeypatch):
-    built = tmp_path / "bench/tb_model"
-    monkeypatch.setattr(bench, "BUILT", built)
-    monkeypatch.setattr(bench, "BUILD_LOCK", tmp_path / "bench.lock")
-    calls = []
-
-    def make(command, **options):
-        calls.append(command)
-        built.parent.mkdir(exist_ok=True)
-        built.write_text("binary")
-        return Done(0, "verilator ...")
-
-    monkeypatch.setattr(bench.subprocess, "run", make)
-    binary = bench.build(tmp_path / "run")
-    assert binary == tmp_path / "run/obj/tb_model" and binary.read_text() == "binary"
-    assert calls[0][:4] == ["make", "-C", str(bench.ROOT), "model-bench"]
-    assert calls[0][4] == f"RTL_DIR={bench.ROOT / 'rtl'}"
-
-
-def test_build_fails_when_make_fails_or_leaves_no_binary(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "BUILT", tmp_path / "bench/tb_model")
-    monkeypatch.setattr(bench, "BUILD_LOCK", tmp_path / "bench.lock")
-    monkeypatch.setattr(bench.subprocess, "run", lambda command, **options: Done(2))
-    with pytest.raises(bench.BenchError, match="make model-bench failed"):
-        bench.build(tmp_path / "failed")
-    monkeypatch.setattr(bench.subprocess, "run", lambda command, **options: Done(0))
-    with pytest.raises(bench.BenchError, match="make model-bench failed"):
-        bench.build(tmp_path / "empty")

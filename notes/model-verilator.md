@@ -25,8 +25,8 @@ about 6 to 9 on the shared eight cores): `OPT_FAST=-O1 OPT_GLOBAL=-O1` took 30.3
 seconds against 34.6 with the defaults, and `-O0` 23.7 but made each model run take 7.6
 CPU s against 2.1, where the bench makes 25 runs.
 
-Fix: the benches take the binary from the Makefile's model-bench target, built once per
-checkout under a lock (`build/model/bench.lock`), so the model and lane benches and
-their corners that run side by side wait for one build; make rebuilds when a source, the
-Makefile or the RTL folder changes, and each bench copies the binary into its run folder
-and says whether it built it. The flags stay as they were.
+Tried and withdrawn: the benches took the binary from the Makefile's model-bench
+target, built once per checkout under a lock, so that the model and lane benches and
+their corners waited for one build. The plan's tool notes say benches share no results
+and write no cache, so each bench builds the logic in its own run folder again, with the
+flags as they were; the build stays in the model bench's cost (row model_cost).

@@ -107,7 +107,9 @@ Fix:
 - Front end: KLU's own initial point, checked against the default solver's, with the
   held start kept as the fallback; it was not needed at any corner.
 - Channel: KLU, the same waves within 0.0001 mV.
-- The logic on the model: built once per checkout by make under a lock.
+- The logic on the model: still built by every bench and corner. A build shared by the
+  benches of a checkout was tried and withdrawn, since the plan's tool notes say benches
+  share no results and write no cache (notes/model-verilator.md).
 
 After, the second figure of each cell, in dev runs of commit 8df70b2 (load averages 9 to
 10 at typ, 6 to 8 at slow, 7 to 9 at fast and cold), CPU s:
@@ -121,15 +123,19 @@ After, the second figure of each cell, in dev runs of commit 8df70b2 (load avera
 | taps | 11.9 to 16.9 | 57.3 to 15.1 | 48.1 to 43.6 | 36.1 to 43.6 |
 | settling, fast and tap code (decks unchanged) | 12.5 to 17.6 | 17.2 to 10.0 | 24.3 to 13.5 | 13.5 to 14.9 |
 | parameter part | 168.4 to 147.4 | 316.5 to 125.9 | 249.4 to 181.6 | 237.4 to 209.4 |
-| build of the logic on the model | 30.3 to 0 | 41.2 to 0 | 45.5 to 0 | 38.0 to 0 |
+| build of the logic on the model (see below) | 30.3 | 41.2 | 45.5 | 38.0 |
 | phase sweep, long run and eight trainings | 36.0 to 43.4 | 42.7 to 32.4 | 46.8 to 42.3 | 42.4 to 39.7 |
-| whole model bench | 234.7 to 190.9 | 400.4 to 158.3 | 341.6 to 223.9 | 317.8 to 249.1 |
+| whole model bench, without the build | 204.4 to 190.9 | 359.2 to 158.3 | 296.1 to 223.9 | 279.8 to 249.1 |
+| whole model bench, with the build of the run before | 234.7 to 221.2 | 400.4 to 199.5 | 341.6 to 269.4 | 317.8 to 287.1 |
+
+The runs of commit 8df70b2 took the logic on the model from a build shared by the
+checkout, since withdrawn; each bench builds it again, so the last row adds the build
+that the run before the change paid at the same corner.
 
 The steps that did not change (settling, the model runs, the taps at typ, fast and
 cold) moved by up to 45 % with the load, which is the scale of what one run tells. The
-build now falls on the first bench of a checkout: 29.3 CPU s in the dev run at typ of
-commit 757c154, whose bench took 206.0 CPU s with it (176.7 without) at load averages of
-7 to 10.
+dev run at typ of commit 757c154 built the logic in 29.3 CPU s, and its bench took 206.0
+CPU s with it at load averages of 7 to 10.
 
 Parameters side by side, the two runs' files at each corner (`benches/params_step_study.py
 files`): the pulse and crosstalk entries agree within 0.0002 mV, the tap curves within
@@ -138,9 +144,9 @@ a 378 to 447 mV eye and 2 % of a step; the offsets, mute offsets, settle, noise 
 term_cmp are the same to the digits written. The logic on the model picks the same
 phase and finds the same codes, training time, eye and margin at every corner.
 
-Left over: slow meets the 180 s; typ meets it only at the lighter load of the run of
-commit 757c154 above, and a second run of commit 8df70b2 at typ, at load averages of 9
-to 10, took 198.6 CPU s (parameter part 158.0); fast and cold stay above it. At -40 C
+Left over: with the build, no corner meets the 180 s (slow comes closest, 199.5); a
+second run of commit 8df70b2 at typ, at load averages of 9 to 10, took 198.6 CPU s
+without the build (parameter part 158.0). At -40 C
 the front end's transient takes about a fifth more Newton iterations per step than at
 typ (3,799 against 3,220 over its first 2 ns, the same 1,016 time points), and each
 fresh operating point of the tap deck falls back to gmin stepping (409 iterations, about
