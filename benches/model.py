@@ -140,10 +140,17 @@ def run_model(binary, parameter_file, folder, bits=0, eye_bits=None, jitter=None
     return model.figures(done.stdout)
 
 
+def trained(figures):
+    """The logic froze its codes with no failure bit set."""
+    return int(figures["train_failures"]) == 0
+
+
 def pick_phase(binary, measured, shift, corner, folder, eye_bits):
     """Train the logic at every phase of the table and keep the phase whose model eye
-    (DFE on, worse summer) is highest; a phase whose training fails is out."""
-    found = {}
+    (DFE on, worse summer) is highest; a phase whose training fails is out. When the
+    logic fails at every phase, the pulse's peak is taken, so that the long run counts
+    the errors on the codes the logic left."""
+    found, ran = {}, 0
     folder.mkdir(parents=True, exist_ok=True)
     for phase in range(PHASES):
         path = write_parameters(folder / f"phase{phase}.txt", corner,
@@ -153,10 +160,19 @@ def pick_phase(binary, measured, shift, corner, folder, eye_bits):
         except BenchError as exc:
             print(f"phase {phase}: {exc}".splitlines()[0])
             continue
-        found[phase] = figures
+        ran += 1
         print(f"phase {phase:2d}: eye {figures['model_eye_mv']:6.1f} mV "
               f"{figures['model_eye_ui']:.3f} UI, DFE off {figures['model_eye_mv_nodfe']:6.1f} mV, "
-              f"train {figures['train_us']:.1f} us")
+              f"train {figures['train_us']:.1f} us, "
+              f"{int(figures['train_failures'])} failure bits")
+        if trained(figures):
+            found[phase] = figures
+    print(f"phases_trained = {len(found)}")
+    if not ran:
+        raise BenchError("the model ran at no phase")
+    if not found:
+        print(f"the logic trained at no phase; the pulse's peak, phase {PHASES // 2}, is taken")
+        return PHASES // 2
     return best_phase(found)
 
 
@@ -171,8 +187,8 @@ def best_phase(found):
 
 
 def rotations(binary, measured, shift, phase, corner, folder):
-    """Training at every rotation of the lines; the longest time, or None when the
-    logic failed at any rotation."""
+    """Training at every rotation of the lines; the time per rotation, None where the
+    logic failed."""
     times = {}
     for rotation in range(8):
         path = write_parameters(folder / f"rotation{rotation}.txt", corner,
@@ -186,12 +202,16 @@ def rotations(binary, measured, shift, phase, corner, folder):
                   f"{failures.group(1) if failures else 'not printed'} ({str(exc).splitlines()[0]})")
             times[rotation] = None
             continue
+        if not trained(found):
+            print(f"rotation {rotation}: the logic reported "
+                  f"{int(found['train_failures'])} failure bits at freeze")
+            times[rotation] = None
+            continue
         times[rotation] = found["train_us"]
         print(f"rotation {rotation}: train {found['train_us']:.2f} us, "
               f"rotation found {int(found.get('rotation_found', -1))}")
-    failed = [r for r, t in times.items() if t is None]
-    print(f"rotations_failed = {len(failed)}")
-    return None if failed else max(times.values())
+    print(f"rotations_failed = {sum(t is None for t in times.values())}")
+    return times
 
 
 def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
@@ -220,18 +240,23 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     found = run_model(binary, parameter_file, folder / "model", bits=PRBS31_BITS,
                       eye_bits=eye_bits, jitter=JITTER_PS)
     clock.lap("model_run")
-    train_us = found["train_us"]
+    times = {ROTATION: found["train_us"] if trained(found) else None}
     if every_rotation:
-        train_us = rotations(binary, measured, shift, phase, cfg["corner"], folder / "rotations")
+        times = rotations(binary, measured, shift, phase, cfg["corner"], folder / "rotations")
+        times["long run"] = found["train_us"] if trained(found) else None
         clock.lap("rotations")
     codes = {name: int(found[name]) for name in CODES}
     print("codes found by the logic on the model: "
           + ", ".join(f"{name} {value}" for name, value in codes.items()))
-    if train_us is None:
-        # a measured failure of the logic, not of the bench: the other figures stand
-        print(f"the logic failed to train at some rotation of the lines, so no {prefix}train_us")
+    # a failure of the logic, not of the bench: the other figures stand
+    failed = [str(key) for key, value in times.items() if value is None]
+    print(f"{prefix}trainings = {len(times)}")
+    print(f"{prefix}trainings_failed = {len(failed)}")
+    if failed:
+        print(f"the logic failed to train at {', '.join(failed)}, so no {prefix}train_us")
     else:
-        print(f"{prefix}train_us = {train_us:.2f}")
+        print(f"{prefix}train_us = {max(times.values()):.2f}")
+    train_us = None if failed else max(times.values())
     print(f"{prefix}errors = {int(found['errors'])}")
     print(f"{prefix}bits = {int(found['bits'])}")
     for name in ("model_eye_mv", "model_eye_ui", "model_eye_mv_nodfe", "model_eye_ui_nodfe",
@@ -277,6 +302,9 @@ def lane_part(cfg, clock, bits_folder):
                                       model_parameters(measured, shift, phase), missing)
     found = run_model(binary, parameter_file, folder / "model", eye_bits=eye_bits)
     clock.lap("model_run")
+    if not trained(found):
+        print(f"the logic reported {int(found['train_failures'])} failure bits at freeze; "
+              "the lane runs on the codes it left")
     codes = {name: int(found[name]) for name in CODES}
     print("codes found by the logic on the model: "
           + ", ".join(f"{name} {value}" for name, value in codes.items()))

@@ -16,7 +16,7 @@ LANE_BITS = 336
 LANE_SEED = 0x5A
 LANE_AGGRESSOR_ORDER = 9
 LANE_AGGRESSOR_SEED = 0x1C3
-REQUIRED = ("train_us", "term_code", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2",
+REQUIRED = ("train_us", "train_failures", "term_code", "thr_ep", "thr_en", "thr_op", "thr_on", "thr_x", "tap2",
             "tap3", "tap4", "h1_code", "dlev_code")
 
 

@@ -105,3 +105,42 @@ def test_buffer_delay_reads_the_closing_edges():
     with pytest.raises(lane.LaneError):
         lane.buffer_delay({"time": t, "v(cksp)": np.ones_like(t), "v(cksn)": -np.ones_like(t)},
                           closing)
+
+
+def test_trained_reads_the_failure_bits():
+    assert bench.trained({"train_failures": 0.0})
+    assert not bench.trained({"train_failures": 3.0})
+    with pytest.raises(KeyError):
+        bench.trained({"train_us": 120.0})
+
+
+def test_no_phase_run_is_a_bench_failure(tmp_path, monkeypatch):
+    def broken(*args, **kwargs):
+        raise bench.BenchError("model run failed")
+    monkeypatch.setattr(bench, "run_model", broken)
+    monkeypatch.setattr(bench, "write_parameters", lambda path, *a: path)
+    monkeypatch.setattr(bench, "model_parameters", lambda *a: {})
+    with pytest.raises(bench.BenchError, match="at no phase"):
+        bench.pick_phase(None, {}, 0, "typ", tmp_path, None)
+
+
+def test_failed_training_at_every_phase_takes_the_peak(tmp_path, monkeypatch):
+    def failed(*args, **kwargs):
+        return dict(model_eye_mv=40.0, model_eye_ui=0.3, model_eye_mv_nodfe=300.0,
+                    train_us=300.0, train_failures=5.0)
+    monkeypatch.setattr(bench, "run_model", failed)
+    monkeypatch.setattr(bench, "write_parameters", lambda path, *a: path)
+    monkeypatch.setattr(bench, "model_parameters", lambda *a: {})
+    assert bench.pick_phase(None, {}, 0, "typ", tmp_path, None) == bench.PHASES // 2
+
+
+def test_a_trained_phase_beats_a_higher_failed_eye(tmp_path, monkeypatch):
+    def by_phase(binary, path, folder, **kwargs):
+        phase = int(folder.name.removeprefix("phase"))
+        return dict(model_eye_mv=400.0 if phase == 3 else 100.0 + phase, model_eye_ui=0.8,
+                    model_eye_mv_nodfe=300.0, train_us=140.0,
+                    train_failures=2.0 if phase == 3 else 0.0)
+    monkeypatch.setattr(bench, "run_model", by_phase)
+    monkeypatch.setattr(bench, "write_parameters", lambda path, *a: path)
+    monkeypatch.setattr(bench, "model_parameters", lambda *a: {})
+    assert bench.pick_phase(None, {}, 0, "typ", tmp_path, None) == bench.PHASES - 1
