@@ -184,9 +184,20 @@ in checker-only mode, which keeps the codes. It clears the counter and runs the 
 number of bits. It prints two counts: `errors` and `bits` compare the
 model's decisions with the sent bits directly, and `checker_flags` is the logic's own
 counter (three flags for each wrong symbol). The run fails when the two disagree about
-whether there were errors, when the checker has not locked, when the logic reports a
-failure at freeze, or when the codes are not frozen within `+train_limit_us` (1000 us).
-Last, with `+wave=FILE`, it opens the eye window.
+whether there were errors, when the checker has not locked, or when the codes are not
+frozen within `+train_limit_us` (1000 us). A failure that the logic reports at freeze is a
+result, not a fault of the run: the bench prints `train_failures` (the failure bits set),
+skips the checker's realignment and its comparison, and counts the model's own errors on
+the codes the logic left. Last, with `+wave=FILE`, it opens the eye window.
+
+The model bench (`benches/model.py`) trains at every phase and keeps the trained phase
+with the highest eye; when the logic fails at every phase it takes the pulse's peak.
+It prints `trainings_failed`, the runs of the long run and the eight rotations whose
+codes froze with a failure bit set (row `training_failures`), and `train_us` only when
+that is zero. The planted fault `threshold_sign_pair` (the slicer front's sign switches
+on swapped gates) is caught there: at typ every training failed (9 of 9) and the long
+run counted 17 errors in 1,000,696 bits (a dev run of the model bench at typ on a
+patched copy of this change, parameters from the schematic, figures from the model).
 
 `model/run.py PARAMS FOLDER` builds the plusargs, runs the binary, keeps its log in the
 run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
