@@ -99,29 +99,35 @@ def main():
             measured[f"pulse_{name}"], measured[f"crosstalk_{name}"] = victim, crosstalk
         measured["offset"] = [float(np.mean([f.offset for f in front["summers"][name]]))
                               for name in ("even", "odd")]
+        # the CTLE's peaking raises the noise at the decision: measured per code
+        measured["noise"] = params.read_noise(front["at_rest"])
         shift = bench.peak_instant(measured["pulse_even"]) - 8
         phase = bench.pick_phase(binary, measured, shift, corner, folder / "phases", None)
         found = bench.run_model(binary, bench.write_parameters(
             folder / "model_params.txt", corner, bench.model_parameters(measured, shift, phase), {}),
-            folder / "model")
+            folder / "model", eye_bits=None, jitter=bench.JITTER_PS)
         pulse = bench.recentred(measured["pulse_even"], shift)
         cursor = {k: pulse.get(k, [0.0] * 16)[phase] * 1e3 for k in (-1, 0, 1, 2)}
-        rows.append((code, phase, cursor, found))
+        rows.append((code, phase, cursor, found, measured["noise"]))
         print(f"boost {code}: phase {phase}, hpre {cursor[-1]:.1f} h0 {cursor[0]:.1f} "
               f"h1 {cursor[1]:.1f} h2 {cursor[2]:.1f} mV, eye {found['model_eye_mv']:.1f} mV "
               f"{found['model_eye_ui']:.3f} UI, DFE off {found['model_eye_mv_nodfe']:.1f} mV "
-              f"{found['model_eye_ui_nodfe']:.3f} UI", flush=True)
+              f"{found['model_eye_ui_nodfe']:.3f} UI, noise {measured['noise'] * 1e3:.2f} mV rms, "
+              f"margin {found['margin_ui']:.3f} UI", flush=True)
 
+    shown = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
     table = [f"\n## Corner {corner}\n",
-             f"Front end on transistors (schematic) from model bench run `{run}`, aggressor "
+             f"Front end on transistors (schematic) from model bench run `{shown}`, aggressor "
              f"{delay * 1e12:.1f} ps late, termination code {term}; eyes from the model on the "
              "logic's codes, worse summer, lane bits (336 PRBS7).\n",
              "| boost | phase | hpre / h0 / h1 / h2 (mV, summer E) | eye DFE on (mV, UI) | "
-             "eye DFE off (mV, UI) |", "|---|---|---|---|---|"]
-    for code, phase, c, found in rows:
+             "eye DFE off (mV, UI) | noise (mV rms) | margin at 1e-12 (UI) |",
+             "|---|---|---|---|---|---|---|"]
+    for code, phase, c, found, noise in rows:
         table.append(f"| {code} | {phase} | {c[-1]:.1f} / {c[0]:.1f} / {c[1]:.1f} / {c[2]:.1f} | "
                      f"{found['model_eye_mv']:.1f}, {found['model_eye_ui']:.3f} | "
-                     f"{found['model_eye_mv_nodfe']:.1f}, {found['model_eye_ui_nodfe']:.3f} |")
+                     f"{found['model_eye_mv_nodfe']:.1f}, {found['model_eye_ui_nodfe']:.3f} | "
+                     f"{noise * 1e3:.2f} | {found['margin_ui']:.3f} |")
     with open(ROOT / "notes/boost-sweep.md", "a") as out:
         out.write("\n".join(table) + "\n")
 
