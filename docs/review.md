@@ -36,7 +36,7 @@ in the closing record of its branch; CI's own runs are named as such.
 | L11 summer junctions | `benches/summer.sp` prints VBC | met on the schematic in dev runs: tail cascode 0.240 V slow, 0.273 V cold; tap pairs 0.281 V slow, 0.262 V cold |
 | L12 loads and accounting | lane deck | fixed: wire estimates at every level, the logic's input load on q0..q7 and ck250, the reference current counted; the clock bench does not yet load the buffer as the slice does |
 | L13 pulse by least squares | `korspec/fit.py`; the model's pulses fitted over a PRBS run; the lane prints residual ISI from h-1 to h8 | fixed: on the logic's codes CI's lane (commit ad17de5) leaves -2.1, 1.5 and -0.4 mV at h2 to h4 of summer E at typ |
-| P1 committed boost | `ctle` bench at the committed code 4 | met at slow: boost 8.03 dB (earlier dev run); the model sweep that chooses the code is not run |
+| P1 committed boost | `make boost-sweep`: the model at every boost code at slow and typ, the front end on transistors per code with its noise, eye and margin at 1e-12 (notes/boost-sweep.md); `ctle` bench at the committed code | met: code 2 is the floor that keeps 6 dB at slow; every code leaves h1 to the speculation; code 4 gives the best margin at 1e-12 at slow (0.762 UI) and keeps h2 within 8.3 mV of zero, so it stays the default (dev runs of commit 3782107, model on schematic parameters); the `ctle` bench reads 8.03 dB there |
 | P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`); the model bench drives `term_cmp` from `term_cal`'s sweep | met on the schematic in CI's run of commit ad17de5: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it; the planted fault `term_cal_mirror` reads 128.2 ohm at typ |
 | P3 no borrowed figures | tree window committed; aperture measured in the lane script | fixed |
 | P4 CI budget | CPU minutes of each CI run | open: about 125 CPU minutes in CI's run of commit ad17de5 (lane 76, model 21), but the model bench (4 to 7 CPU minutes per corner against 3), the tree bench (40 to 52 per corner) and the latch bench (about 5 per sample) are over their shares; the last two run outside CI |
