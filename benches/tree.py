@@ -4,6 +4,7 @@ import os
 import resource
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from korspec import netlist, prbs, pwl, raw, spice, stress, timing  # noqa: E402
 
-CORNERS = ("typ", "slow", "fast", "cold")
+CORNER_FILES = ("signoff/korspec.limits.toml", "benches/crossed.toml")   # locked, crossed
 LEVELS = ["div2", "cmos_clocks", "cmos_branch", "cmos_tree"]
 BRANCHES = 9              # eight HBT lines and the error line
 OUTPUTS = 8               # a branch's outputs, q(8b) earliest
@@ -33,11 +34,26 @@ LAUNCH_AFTER = 1.5e-9     # the bench bias settles over the first launches
 MIN_BITS = 127            # compared bits a line
 WORDS = 17                # 250 MHz words compared a line (136 bits)
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
+TIMEOUT_S = 7000          # ngspice's wall time, inside the configuration's 120 minutes
 WINDOW_BITS = 48          # latency search, in bits of a line
 
 
 class TreeError(RuntimeError):
     pass
+
+
+def corner_names(files=CORNER_FILES):
+    """The corners that the locked limits and the crossings define."""
+    names = set()
+    for name in files:
+        path = ROOT / name
+        if not path.is_file():
+            raise TreeError(f"missing corner file {path}")
+        corners = tomllib.loads(path.read_text()).get("corner", [])
+        if not corners:
+            raise TreeError(f"no corner in {path}")
+        names.update(c["name"] for c in corners)
+    return names
 
 
 def settings():
@@ -47,8 +63,9 @@ def settings():
     if missing:
         raise TreeError("missing environment: " + ", ".join(missing))
     corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in CORNERS:
-        raise TreeError(f"unknown corner '{corner}' (expected one of {', '.join(CORNERS)})")
+    known = corner_names()
+    if corner not in known:
+        raise TreeError(f"unknown corner '{corner}' (expected one of {', '.join(sorted(known))})")
     header = Path(os.environ["SIGNOFF_HEADER"])
     net = Path(os.environ["SIGNOFF_NETLIST"])
     for path in (header, net):
@@ -179,7 +196,7 @@ def run(text, folder, name):
     rawfile = folder / (Path(name).stem + ".raw")
     if rawfile.exists():
         rawfile.unlink()
-    out = spice.run_batch(folder, name, rawfile)
+    out = spice.run_batch(folder, name, rawfile, timeout=TIMEOUT_S)
     return out, rawfile
 
 

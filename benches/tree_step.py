@@ -2,7 +2,8 @@
 """Step study of the tree bench: its deck with one carried branch, at several step limits.
 
 Usage, with the signoff environment of one corner set (as for benches/tree.py):
-    python3 benches/tree_step.py 1e-12 5e-12 10e-12
+    python3 benches/tree_step.py [--line 8] 1e-12 5e-12 10e-12
+--line carries that line (8 the error line) in the branch, in place of line 0.
 """
 import sys
 from pathlib import Path
@@ -18,34 +19,41 @@ from korspec import netlist, raw, stress, timing  # noqa: E402
 
 TSTOP = 16e-9
 LEVELS = ["div2", "cmos_clocks", "cmos_branch", "cmos_load", "cmos_tree_lane"]
-CARRIED = ("XTREE cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cmerr ck1c ck1cb q0 q1 q2 q3 q4 q5 q6 q7 "
-           "ck250 rst vdd_branch vdd_div vdd_branch 0 cmos_tree_lane")
 
 
-def one_branch(text, step):
+def carried(line):
+    """The lane's tree with LINE on its carried branch and line 0 among the loads."""
+    data = [tree.data_name(b) for b in range(tree.BRANCHES)]
+    data[0], data[line] = data[line], data[0]
+    outs = " ".join(f"q{k}" for k in range(tree.OUTPUTS))
+    return (f"XTREE {' '.join(data)} ck1c ck1cb {outs} ck250 rst vdd_branch vdd_div "
+            "vdd_branch 0 cmos_tree_lane")
+
+
+def one_branch(text, step, line=0):
     lines = []
-    for line in text.splitlines():
-        if line.startswith("XTREE"):
-            line = CARRIED
-        elif line.startswith("Cq") and int(line.split()[0][2:]) >= tree.OUTPUTS:
+    for row in text.splitlines():
+        if row.startswith("XTREE"):
+            row = carried(line)
+        elif row.startswith("Cq") and int(row.split()[0][2:]) >= tree.OUTPUTS:
             continue
-        elif line.startswith(".save"):
-            line = ".save all"
-        elif line.startswith(".tran"):
-            line = f".tran 1p {TSTOP:.4e} 0 {step:.1e}"
-        elif line.startswith(".include") and "cells/levels" in line:
+        elif row.startswith(".save"):
+            row = ".save all"
+        elif row.startswith(".tran"):
+            row = f".tran 1p {TSTOP:.4e} 0 {step:.1e}"
+        elif row.startswith(".include") and "cells/levels" in row:
             continue
-        lines.append(line)
+        lines.append(row)
     levels = [f".include {ROOT / 'cells/levels' / name}.spice" for name in LEVELS]
     return "\n".join(lines[:3] + levels + lines[3:]) + "\n"
 
 
-def figures(rawfile, devices, vdd):
+def figures(rawfile, devices, vdd, line=0):
     data = raw.Raw(rawfile)
     t = data.time()
     setup, hold = [], []
     for latch, clk, clkb in (("1ma", "ck1b", "ck1"), ("1mb", "ck1", "ck1b")):
-        r = timing.latch_timing(t, data.wave("cm0"), data.wave(f"xtree.xb0.{latch}"),
+        r = timing.latch_timing(t, data.wave(tree.data_name(line)), data.wave(f"xtree.xb0.{latch}"),
                                 data.wave(f"xtree.{clk}"), data.wave(f"xtree.{clkb}"),
                                 vdd / 2, start=5e-9, stop=t[-1] - 1e-9)
         setup.append(r.setup.min())
@@ -53,6 +61,8 @@ def figures(rawfile, devices, vdd):
     delays = timing.output_delays(t, [data.wave(f"q{k}") for k in range(tree.OUTPUTS)],
                                   data.wave("ck250"), vdd / 2, start=8e-9)
     worst = stress.worst(devices, data.blocks(), data.columns, start=tree.CK4_START)
+    for k in np.argsort(worst)[::-1][:3]:
+        print(f"  {devices[k].path} ({devices[k].model}): {worst[k]:.4f} V")
     return min(setup), min(hold), delays.min(), delays.max(), worst.max(), data.points
 
 
@@ -61,14 +71,22 @@ def main():
     sent = tree.line_bits(int(TSTOP / tree.BIT) + 4)
     texts = [cfg["netlist"].read_text()]
     texts += [(ROOT / "cells/levels" / f"{n}.spice").read_text() for n in LEVELS]
-    for arg in sys.argv[1:]:
+    args = sys.argv[1:]
+    line = 0
+    if args[:1] == ["--line"]:
+        if len(args) < 2 or not args[1].isdigit() or int(args[1]) >= tree.BRANCHES:
+            raise ValueError(f"--line takes a line from 0 to {tree.BRANCHES - 1}")
+        line, args = int(args[1]), args[2:]
+    if not args:
+        raise ValueError("no step limit given")
+    for arg in args:
         step = float(arg)
-        text = one_branch(tree.deck(cfg, sent, TSTOP, ["vdd"]), step)
+        text = one_branch(tree.deck(cfg, sent, TSTOP, ["vdd"]), step, line)
         devices = netlist.thin_oxide_devices(texts + [text])
-        folder = cfg["folder"] / f"step_{arg}"
+        folder = cfg["folder"] / f"step_{arg}_line{line}"
         out, rawfile = tree.run(text, folder, "step.sp")
         seconds = [l for l in out.splitlines() if "Total analysis time" in l]
-        su, ho, dmin, dmax, worst, points = figures(rawfile, devices, cfg["vdd"])
+        su, ho, dmin, dmax, worst, points = figures(rawfile, devices, cfg["vdd"], line)
         print(f"step {arg}: set-up {su * 1e12:.1f} ps, hold {ho * 1e12:.1f} ps, delay "
               f"{dmin * 1e12:.1f} to {dmax * 1e12:.1f} ps, stress {worst:.4f} V, "
               f"{points} points, {seconds[-1].split('=')[-1].strip() if seconds else '?'} s")

@@ -1,12 +1,13 @@
 * cmos_branch: CMOS 1:8 of one 2 Gb/s line, q0 the earliest bit of a word, q7 the latest
 .subckt cmos_branch d ck1 ck1b ck500 ck500b ck250 ck250b q0 q1 q2 q3 q4 q5 q6 q7 vdd gnd
 
-* 2 Gb/s to 2 x 1 Gb/s on both ck1 edges; a (rising) holds the later bit of each pair
-X1MA d ck1b ck1 1ma vdd gnd cmos_latch k=2
-X1SA 1ma ck1 ck1b a vdd gnd cmos_latch k=2
-X1MB d ck1 ck1b 1mb vdd gnd cmos_latch k=2
-X1SB 1mb ck1b ck1 1sb vdd gnd cmos_latch k=2
-X1TB 1sb ck1 ck1b b vdd gnd cmos_latch k=2
+* 2 Gb/s to 2 x 1 Gb/s on both ck1 edges; a (rising) holds the later bit of each pair;
+* weak storage pull-ups keep the outputs' kick under the thin-oxide limit (cmos_latch)
+X1MA d ck1b ck1 1ma vdd gnd cmos_latch k=2 storage_pmos=0.4u
+X1SA 1ma ck1 ck1b a vdd gnd cmos_latch k=2 storage_pmos=0.4u
+X1MB d ck1 ck1b 1mb vdd gnd cmos_latch k=2 storage_pmos=0.4u
+X1SB 1mb ck1b ck1 1sb vdd gnd cmos_latch k=2 storage_pmos=0.4u
+X1TB 1sb ck1 ck1b b vdd gnd cmos_latch k=2 storage_pmos=0.4u
 
 * 1 Gb/s to 500 Mb/s on both ck500 edges, which sit midway between ck1 rising edges
 X2AMA a ck500b ck500 2Ama vdd gnd cmos_latch
