@@ -103,3 +103,44 @@ def test_window_reader_refuses_garbled_files():
         window_of("set_input_delay -clock ck250 -min 0.1 [get_ports {lines[*]}]\n" * 2)
     with pytest.raises(ValueError):
         rows_of({"spec": [{"name": "tree_delay_min", "min": 0.1}]})
+
+
+def test_corner_names_hold_locked_and_crossed_corners():
+    names = tree.corner_names()
+    assert {"typ", "slow", "fast", "cold", "fast_cold_rcwide"} <= names
+    assert "fast_cold" not in names
+
+
+def test_corner_names_refuse_missing_or_empty_files(tmp_path):
+    empty = tmp_path / "empty.toml"
+    empty.write_text('include = "x.toml"\n')
+    with pytest.raises(tree.TreeError):
+        tree.corner_names([str(tmp_path / "none.toml")])
+    with pytest.raises(tree.TreeError):
+        tree.corner_names([str(empty)])
+
+
+def test_settings_refuse_an_unknown_corner(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* x\n")
+    env = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+           "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.26", "SIGNOFF_VCC": "2.625"}
+    for key, value in env.items():
+        monkeypatch.setenv(key, str(value))
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_cold_rcwide")
+    assert tree.settings()["corner"] == "fast_cold_rcwide"
+    monkeypatch.setenv("SIGNOFF_CORNER", "fastest")
+    with pytest.raises(tree.TreeError):
+        tree.settings()
+
+
+step_spec = importlib.util.spec_from_file_location("tree_step", ROOT / "benches" / "tree_step.py")
+tree_step = importlib.util.module_from_spec(step_spec)
+step_spec.loader.exec_module(tree_step)
+
+
+def test_step_deck_carries_the_line_asked_for():
+    data = tree_step.carried(8).split()[1:10]
+    assert data[0] == "cmerr" and data[8] == "cm0" and data[1:8] == [f"cm{b}" for b in range(1, 8)]
+    assert tree_step.carried(0).split()[1:10] == [tree.data_name(b) for b in range(9)]
+    assert tree_step.carried(3).split()[1:5] == ["cm3", "cm1", "cm2", "cm0"]

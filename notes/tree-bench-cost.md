@@ -17,3 +17,8 @@ Not fixed. The levers left are the device count (the static latch has two device
 more than the dynamic one it replaced, and a 1:8 branch needs 35 latches) and the
 settling time (the bench bias takes about 2 ns; the compared words start 10 ns after
 the clock).
+
+Later: a run at the crossing fast_cold_rcwide took 3,363 s of wall time against the 3,600 s
+that the bench then allowed ngspice (note "Crossed corners"), so on a busier machine it
+would have stopped. The bench now allows 7,000 s, inside the 120 minutes that its
+configuration gives it.

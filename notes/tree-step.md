@@ -27,3 +27,5 @@ states depend on the step); the tree bench compares words only after its settlin
 At cold, `benches/tree_step.py 10e-12 1e-12` (with the start window) gave set-up
 77.4 against 78.4 ps, hold 80.1 against 80.5 ps, output delay 262.1 to 270.0 against
 262.0 to 269.8 ps and stress 1.2100 against 1.2125 V. Slow and fast were not studied.
+With `--line 8` the script carries the error line, whose launch latches run at a higher
+tail current, on the branch in place of line 0.
