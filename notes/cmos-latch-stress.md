@@ -93,4 +93,9 @@ step deck put at 45 mV over vdd.
 What is left: the row holds with 8.4 mV at fast, not the 20 mV we aim at. The follower
 sink's drain is set by the follower cell's resistor. The tree dividers' `ym` is kicked
 the same way as the latches' q, by the rise of `xm` when the master's input gate opens
-(read in the step deck at fast); we have not changed the dividers.
+(read in the step deck at fast). In that deck (error line, fixed latches, dev variant as above), a master
+input gate of 0.4 um in `cmos_div2` against 0.6 um brought `ym` from 1.3041 to 1.2992 V at
+fast, and the worst tree device in the deck is then an inverter of the ck500 chain at
+1.3016 V. The ck500 and ck250 edges stayed within 3 ps of where they were at fast and at
+cold, but at cold the master's output `m` settled 66 ps before the rising ck1 that closes
+the master, against 116 ps. We have not taken it: the whole tree bench has not run on it.
