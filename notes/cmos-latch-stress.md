@@ -62,7 +62,10 @@ sets; the latches below keep 1 um. In the deck the masters' outputs now stay 33 
 vdd, under every other node of the tree. The slower rise of y costs set-up at fast, where
 there is most; at cold the smaller gate on x makes x faster and the set-up grew. At cold
 the first 1:2's outputs `a` and `b` changed 274 to 293 ps after the rising ck1, against 220
-to 296 ps before, so the second 1:2 sees them no later.
+to 296 ps before, so the second 1:2 sees them no later. On commit abf477c,
+`benches/tree_step.py --line 8 10e-12` under `signoff sim` with the tree bench's cells gave
+the same figures at fast as the variant, and a set-up and hold of 111.5 and 66.7 ps on the
+error line at cold.
 
 The whole tree bench on this fix (`signoff sim benches/tree.toml tree --corner C`,
 commit abf477c, schematic, 20 December; the crossing through a copy of
