@@ -1,0 +1,142 @@
+"""Tests of the error slicer bench's measurement."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("error_slicer", ROOT / "benches" / "error_slicer.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+UI = bench.UI
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.sin(2 * np.pi * 3e9 * t + 0.3)
+    period = 1 / 3e9
+    assert bench.crossings(t, v, True)[0] == pytest.approx((2 * np.pi - 0.3) / (2 * np.pi) * period, abs=2e-13)
+    assert bench.crossings(t, v, False)[0] == pytest.approx((np.pi - 0.3) / (2 * np.pi) * period, abs=2e-13)
+
+
+def test_trip_lies_between_the_highest_zero_and_the_lowest_one():
+    margin = np.array([-4, -2, 0, 2, 4, 6]) * 1e-3
+    trip = bench.trip_of(margin, margin > 1e-3)
+    assert trip.trip == pytest.approx(1e-3)
+    assert (trip.low, trip.high, trip.overlap) == pytest.approx((0.0, 2e-3, 0.0))
+    # the same tests in another order
+    order = [3, 0, 5, 1, 4, 2]
+    assert bench.trip_of(margin[order], (margin > 1e-3)[order]).trip == pytest.approx(1e-3)
+
+
+def test_trip_reports_zeros_above_ones():
+    margin = np.array([-4, -2, 0, 2, 4, 6]) * 1e-3
+    one = np.array([False, False, True, False, True, True])
+    trip = bench.trip_of(margin, one)
+    assert trip.overlap == pytest.approx(2e-3)
+    assert trip.trip == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("one", [np.ones(4, bool), np.zeros(4, bool)])
+def test_trip_outside_the_tests_fails(one):
+    with pytest.raises(bench.BenchError):
+        bench.trip_of(np.array([-1, 0, 1, 2]) * 1e-3, one)
+
+
+def test_trip_needs_decisions():
+    with pytest.raises(bench.BenchError):
+        bench.trip_of(np.array([]), np.array([], bool))
+
+
+def synthetic(levels, start, delay, tail=3):
+    """A clock closing DELAY after each even bit's centre, a summer holding LEVELS per
+    UI, a front equal to the summer, and a latch deciding the summer's sign at each
+    closing edge and holding it until the next."""
+    t = np.arange(0, start + (len(levels) + tail) * UI, 0.25e-12)
+    bit = np.clip(np.floor((t - start) / UI).astype(int), 0, len(levels) - 1)
+    summer = np.asarray(levels)[bit]
+    phase = (t - start - 0.5 * UI - delay) % (2 * UI)
+    clock = np.where(phase < UI, -1.0, 1.0)     # falls at every even bit's centre + delay
+    closing = start + (np.arange(0, len(levels), 2) + 0.5) * UI + delay
+    output = np.zeros_like(t)
+    for k, edge in enumerate(closing):
+        output[t >= edge] = 1.0 if levels[2 * k] > 0 else -1.0
+    return t, summer, clock, summer.copy(), output
+
+
+def test_decisions_read_each_even_bit_at_its_closing_edge():
+    levels = [0.3, -0.1, -0.2, 0.4, 0.5, 0.0, -0.6, 0.1]
+    t, summer, clock, front, output = synthetic(levels, 0.2e-9, 8e-12)
+    found = bench.decisions(t, summer, clock, front, output, 0.2e-9, 2e-12)
+    assert {0, 2, 4, 6} <= set(found) and all(b % 2 == 0 for b in found)
+    assert [found[b][0] for b in (0, 2, 4, 6)] == pytest.approx([0.3, -0.2, 0.5, -0.6])
+    assert [found[b][2] for b in (0, 2, 4, 6)] == [True, False, True, False]
+
+
+def test_a_shifted_instant_reads_the_next_bit():
+    levels = [0.3, -0.1, -0.2, 0.4, 0.5, 0.0, -0.6, 0.1]
+    t, summer, clock, front, output = synthetic(levels, 0.2e-9, 8e-12)
+    found = bench.decisions(t, summer, clock, front, output, 0.2e-9, 0.6 * UI)
+    assert found[1][0] == pytest.approx(-0.1)
+    assert all(b % 2 == 1 for b in found)
+
+
+def test_decisions_need_a_clock():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(bench.BenchError):
+        bench.decisions(t, t, np.ones_like(t), t, t, 0.0, 0.0)
+
+
+def test_tests_check_the_previous_decision():
+    found = {0: (0.35, 0.01, True), 2: (0.30, 0.0, True), 4: (-0.2, -0.1, False), 6: (0.29, 0.0, False)}
+    tables = bench.tests_of(found, [(2, "one"), (6, "zero")], 0.29)
+    assert tables["one"][0] == pytest.approx([0.01, 0.0, 1.0])
+    assert tables["zero"][0] == pytest.approx([0.0, 0.0, 0.0])
+    with pytest.raises(bench.BenchError):
+        bench.tests_of(found, [(2, "zero")], 0.29)
+    with pytest.raises(bench.BenchError):
+        bench.tests_of(found, [(8, "one")], 0.29)
+
+
+def rows_for(trip, gain=0.32, lag=0.0):
+    """Tests 0.5 mV apart around TRIP (volts), the front LAG volts behind the summer."""
+    margin = trip + np.arange(-3, 3.01, 0.5) * 1e-3 + 0.25e-3
+    return np.column_stack([margin, gain * (margin - lag), margin > trip])
+
+
+def test_figures_split_latch_and_front():
+    tables = {"one": rows_for(2e-3), "zero": rows_for(10e-3, lag=3e-3)}
+    result, memory, shift = bench.figures_of(tables, 0.32)
+    assert result["one"]["trip"].trip == pytest.approx(2e-3, abs=0.3e-3)
+    assert result["zero"]["trip"].trip == pytest.approx(10e-3, abs=0.3e-3)
+    assert memory == pytest.approx(8e-3, abs=0.1e-3)
+    assert shift == pytest.approx(10e-3, abs=0.3e-3)
+    assert result["zero"]["front"] == pytest.approx(-3e-3, abs=1e-6)
+    assert result["one"]["front"] == pytest.approx(0.0, abs=1e-6)
+    assert result["zero"]["latch"] == pytest.approx(7e-3, abs=0.3e-3)
+
+
+@pytest.mark.parametrize("one, zero", [(-12e-3, 4e-3), (4e-3, -12e-3)])
+def test_shift_takes_the_larger_trip_in_both_orders(one, zero):
+    _, memory, shift = bench.figures_of({"one": rows_for(one), "zero": rows_for(zero)}, 0.32)
+    assert shift == pytest.approx(12e-3, abs=0.3e-3)
+    assert memory == pytest.approx(16e-3, abs=0.1e-3)
+
+
+def test_an_offset_threshold_moves_the_trips():
+    found = {}
+    tests = []
+    for k, m in enumerate(np.arange(-3, 3.01, 0.5) * 1e-3):
+        found[4 * k] = (0.4, 0.0, True)
+        found[4 * k + 2] = (0.29 + m + 0.25e-3, 0.0, m > 0)
+        tests.append((4 * k + 2, "one"))
+    base = bench.trip_of(*np.array(bench.tests_of(found, tests, 0.29)["one"])[:, [0, 2]].T).trip
+    offset = bench.trip_of(*np.array(bench.tests_of(found, tests, 0.30)["one"])[:, [0, 2]].T).trip
+    assert offset - base == pytest.approx(-10e-3)
+
+
+def test_figures_need_both_classes():
+    with pytest.raises(bench.BenchError):
+        bench.figures_of({"one": rows_for(0.0)}, 0.32)
