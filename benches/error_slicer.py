@@ -40,8 +40,9 @@ FOLLOW = +0.02              # the odd bit after the test bit
 BACKGROUND = (-0.58, -0.51, -0.09, -0.06)
 BACKGROUND_UI = 6
 LEAD_UI = 32                # background before the first test
-COARSE = np.arange(-12, 49, 4) * 1e-3
-FINE = np.arange(-3, 3.01, 0.5) * 1e-3
+COARSE = np.arange(-8, 41, 4) * 1e-3
+FINE = np.arange(-3, 3.01, 0.75) * 1e-3
+NEAR = 8e-3                # coarse tests this near a trip place the fine ones
 
 
 class BenchError(RuntimeError):
@@ -389,10 +390,15 @@ def main():
     found, ones, _ = slice_run(cfg, folder / "coarse", code, drive, tests, aperture)
     tables = tests_of(found, tests, threshold)
     first = {name: trip_of(rows[:, 0], rows[:, 2] > 0.5).trip for name, rows in tables.items()}
-    # each class's placement error in the coarse pass is taken out of its fine tests
-    bias = {name: float(np.median([found[bit][0] - threshold - m
-                                   for (bit, n), (_, m) in zip(tests, coarse) if n == name]))
-            for name in CLASSES}
+    # each class's placement error near its trip in the coarse pass is taken out of its
+    # fine tests; further up the summer may be at the top of its range
+    bias = {}
+    for name in CLASSES:
+        near = [found[bit][0] - threshold - m for (bit, n), (_, m) in zip(tests, coarse)
+                if n == name and abs(m - first[name]) <= NEAR]
+        if not near:
+            raise BenchError(f"no coarse test within {NEAR * 1e3:.0f} mV of the {name} trip")
+        bias[name] = float(np.median(near))
     fine = [(name, first[name] - bias[name] + m) for m in FINE for name in CLASSES]
     levels, tests = pattern(fine, rng)
     drive = inputs_for(levels, threshold, (inputs, outputs))
