@@ -285,7 +285,9 @@ def slice_deck(cfg, start, levels, code, tstop):
 
 def summer_transfer(cfg, folder):
     """Summer E's output against its input at DC: (inputs, outputs, common mode)."""
-    inputs = np.arange(-0.6, 0.6001, 0.01)
+    # At 10 mV steps this sweep took 7 minutes at fast, so the points are few; the coarse
+    # pass takes out what the interpolation misses.
+    inputs = np.arange(-0.6, 0.6001, 0.04)
     spice.run(summer_deck(cfg, inputs), folder, "transfer.sp")
     w = spice.read_wrdata(folder / "transfer.txt", ["input", "output", "common"])
     if w["output"].size < 10 or np.any(np.diff(w["output"]) <= 0):
