@@ -1,11 +1,11 @@
 * slicer: slicer_front and its own CML sampling latch
 
 * sampling latch: a cml_latch at half its swing, transparent while ckp > ckn
-* The front's gain is 0.32, so whatever the latch keeps from its last decision shows
-* three times larger at the slicer input. At the full 0.3 V swing the outputs did not
-* settle within the track phase (about 16 ps into a mux input pair and 20 fF of wire)
-* and the trip followed the previous decision by 13 mV; half the load halves that time
-* constant, and 0.15 V per side still switches the mux's input pair fully.
+* The front's gain is 0.33, so whatever the latch keeps of its last decision shows three
+* times larger at the slicer input. At 0.3 V per side its outputs did not settle within
+* the track phase and the error slicer's trip followed its last decision by 17 mV; half
+* the load resistance halves that time constant, and 0.15 V per side still switches a
+* mux input pair fully.
 * MOS junction areas come from the kit model (pre_layout)
 .subckt slicer_latch dp dn ckp ckn qp qn ibias vcc gnd
 
@@ -17,8 +17,9 @@ XRL2 vcc qp gnd rppd w=2u l=0.667u
 XQ1 qn dp et gnd npn13G2 Nx=1
 XQ2 qp dn et gnd npn13G2 Nx=1
 
-* hold pair, Nx=2: the side that holds the usual decision runs warmer, and at Nx=1
-* its self-heating moved the trip by 14 mV on a slicer deciding zeros nine times in ten
+* hold pair, Nx=2: the side that holds the usual decision runs warmer, and at Nx=1 its
+* self-heating moved the error slicer's trip 12 mV further up when it decided zeros nine
+* times in ten
 XQ3 qn qp eh gnd npn13G2 Nx=2
 XQ4 qp qn eh gnd npn13G2 Nx=2
 

@@ -140,3 +140,35 @@ def test_an_offset_threshold_moves_the_trips():
 def test_figures_need_both_classes():
     with pytest.raises(bench.BenchError):
         bench.figures_of({"one": rows_for(0.0)}, 0.32)
+
+
+def test_settings_refuse_a_missing_or_empty_input(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.settings()
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+    with pytest.raises(bench.BenchError):
+        bench.settings()
+    monkeypatch.setenv("SIGNOFF_VDD", "one")
+    with pytest.raises(bench.BenchError):
+        bench.settings()
+
+
+def test_the_pattern_puts_each_test_on_an_even_bit_after_its_class():
+    levels, tests = bench.pattern([("one", 0.001), ("zero", -0.002)], np.random.default_rng(1))
+    assert [name for _, name in tests] == ["one", "zero"]
+    for bit, name in tests:
+        assert bit % 2 == 0
+        assert levels[bit] == ("rel", 0.001 if name == "one" else -0.002)
+        assert levels[bit - 2] == ("rel", bench.CLASSES[name]["previous"])
+        assert levels[bit - 1] == ("rel", bench.CLASSES[name]["odd"])
+    assert all(kind == "abs" for kind, _ in levels[:bench.LEAD_UI])

@@ -135,3 +135,28 @@ with error bit 7 of the word before, one more register; the model's word_of and 
 interface document then change with it. Either way the decimator's hold margin decides
 the offset at every corner: a 2 GHz edge later by that margin against summer E's clock
 would take bit 10. Neither is done.
+
+## After the slicer's own latch
+
+We traced the memory on a bench of its own (the note "Error slicer: its trip follows its
+previous decision"). It sat in the slicer's latch: its outputs did not settle within the
+track phase and its track pair kicked the front, both in the sense of the last decision.
+The slicer now has its own latch at 0.15 V per side with a larger hold pair. On that
+bench the memory fell to a third at typ; the rest of the shift from the DC curve is the
+latch's self-heating on a slicer that mostly decides zeros.
+
+The lanes at typ and fast were rerun on it (dev runs of `signoff sim signoff/korspec.toml
+lane` on commit d0f1a86, schematic; the fast run from a copy of that tree):
+
+| corner | mismatches at 8 | samples | ones | offsets with the fewest mismatches | fitted shift (mV) |
+|---|---|---|---|---|---|
+| typ | 0 | 24 | 5 | 8 (none) | 13.6 |
+| fast | 1 | 24 | 1 | 6 (none) | 31.7 |
+
+At typ the slicer decided ones at 23.0 mV (after a one) and at 34.2 mV (after a zero) and
+zeros at 4.0 mV and below, so one threshold fits. At fast the pattern of CI's run of
+commit 107552e repeats: bit 99 at 29.0 mV after a one was decided one and bit 131 at
+29.1 mV after a zero was decided zero. Those two samples lie 0.1 mV apart, so any memory
+in the sense of the last decision larger than that fails them, and the error slicer's own
+bench still reads a few mV at every corner. The lane's row therefore stays open at fast,
+and the error slicer's row is the one that holds the memory to a figure.
