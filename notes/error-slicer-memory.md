@@ -119,16 +119,18 @@ corners). On the bench of commit deaefe7 at fast, the slicer as it was read a me
 ## What is still open
 
 The memory stays above the project's row of 1 mV (half the 2 mV code step), so the row
-`error_slicer_memory` fails. Neither self-heating nor the outputs' time constant (0.1 V per
-side) nor the kick holds the rest (the first table). In the committed latch's run of that
-table, at the tests next to each trip the latch decides one once its output at the closing edge passes
-about 4 mV in both classes, while the front's output there is 1.75 mV higher after a zero
-than after a one, and its average over the last 8 to 20 ps before the edge differs by as
-much. So the latch still carries its last decision into the closing edge, and a larger
-hold pair makes that worse (Nx=4). Our next suspect is the hold pair, which keeps
-regenerating the old state while the clock turns over at the start of the track phase; we
-have not tested it. In the lane at fast the error line still has one mismatch (the error
-line note, section "After the slicer's own latch").
+`error_slicer_memory` fails. Neither self-heating nor the outputs' time constant (0.1 V
+per side) nor the kick holds the rest (the first table). In the committed latch's run of
+that table, at the tests next to each trip the latch decides one once its output at the
+closing edge passes about 4 mV in both classes, while the front's output there is 1.75 mV
+higher after a zero than after a one, and its average over the last 8 to 20 ps before the
+edge differs by as much. So the latch still carries its last decision into the closing
+edge, and a larger hold pair makes that worse (Nx=4). The hand-over at the clock edge is
+not all of it either: with the clock pair weighted towards the track pair (its track side
+at Nx=2) the memory read 3.75 mV at typ, as without, and weighted towards the hold pair
+6.14 mV (dev runs of the bench of commit 16be736 on the latch so changed, schematic). We
+have not found what holds the rest. In the lane at fast the error line still has one
+mismatch (the error line note, section "After the slicer's own latch").
 
 The shift is not removed, so it must be modelled. The model's error slicer decides at its
 DC curve; on transistors it decides higher by the bench's shift while the data hold it
