@@ -132,13 +132,13 @@ at Nx=2) the memory read 3.75 mV at typ, as without, and weighted towards the ho
 held the front's output and drove the latch alone, in a dev deck that we did not keep: the
 bench's clock, mux and retime latch, and the latch's inputs driven through 355 ohm and 20
 fF per side (the front's load and our estimate of its output capacitance) with the same
-classes, at typ on the netlist of
-commit 16be736. The committed latch tripped at 3.43 mV after a one and 4.58 mV after a
-zero at its own input, a memory of 1.15 mV there, or 3.5 mV at the summer through the
-front's gain, as in the bench; the old latch tripped below 2.8 mV after a one and at 4.9
-mV after a zero. So the rest sits in the latch and not in the front's settling, but we
-have not found what in the latch holds it. In the lane at fast the error line still has
-one mismatch (the error line note, section "After the slicer's own latch").
+classes, at typ on the netlist of commit 16be736. The committed latch tripped at 3.43 mV
+after a one and 4.58 mV after a zero at its own input, a memory of 1.15 mV there, or 3.5
+mV at the summer through the front's gain, as in the bench; the old latch tripped below
+2.8 mV after a one and at 4.9 mV after a zero. So the rest sits in the latch and not in
+the front's settling, but we have not found what in the latch holds it. In the lane at
+fast the error line still has one mismatch (the error line note, section "After the
+slicer's own latch").
 
 The shift is not removed, so it must be modelled. The model's error slicer decides at its
 DC curve; on transistors it decides higher by the bench's shift while the data hold it
