@@ -25,8 +25,12 @@ than 1.32 V. The `bias` cell also makes `vtt`, the termination's common mode.
 
 | level | common mode | swing | carried by |
 |---|---|---|---|
-| L1 | vcc - 0.15 V | 0.3 V single-ended (0.6 Vppd) | latch, mux and slicer outputs; latch data inputs; mux data inputs |
+| L1 | vcc - 0.15 V | 0.3 V single-ended (0.6 Vppd) | latch and mux outputs; latch data inputs; mux data inputs |
 | L2 | L1 - one VBE (about 1.45 V) | 0.3 V single-ended | every clock input; mux select; summer tap inputs |
+| S | vcc - 0.075 V | 0.15 V single-ended (0.3 Vppd) | slicer outputs (`slicer_latch`), into one mux input each |
+
+The slicers' own latch swings half of L1, so it settles from its last decision within
+its track phase and heats its pair less unevenly (notes/error-slicer-memory.md).
 
 An `emfol` cell (an emitter-follower pair) takes L1 to L2. `clkbuf` and `div2`
 deliver their clocks at L2. A `cml_latch` is transparent while `ckp` > `ckn`
