@@ -2,8 +2,7 @@
 """Latch offset bench: the five slicers through their muxes, with the kit's mismatch.
 
 Run by signoff as a command bench, once a sample (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP set), or by hand with the same
-variables.
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VCC set), or by hand with the same variables.
 """
 import os
 import resource
@@ -27,8 +26,7 @@ NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer 
 PHASE = {"ep": "e", "en": "e", "x": "e", "op": "o", "on": "o"}
 PARK = 100                # full scale of a data slicer, the parked code
 DUMMY = 100               # the parked dummy front on summer O
-TAP_CODE = 63             # taps 2 and 3 at this code carry the bench's input
-TAP_RULER = 2 * TAP_CODE  # mV at the summer output with both fully steered
+TAP_CODE = 63             # taps 2, 3 and 4 at this code carry the bench's input
 THR_LSB = 2e-3            # nominal threshold step at the slicer input
 WEAK = 0.02               # an output under this at the end of its hold is undecided
 
@@ -38,8 +36,7 @@ class BenchError(RuntimeError):
 
 
 def settings():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC",
-            "SIGNOFF_TEMP"]
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
     missing = [n for n in need if not os.environ.get(n)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -51,10 +48,9 @@ def settings():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
     except ValueError as exc:
         raise BenchError(f"corner setting is not a number: {exc}") from exc
-    return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc, temp=temp,
+    return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc,
                 folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
@@ -86,6 +82,25 @@ def step_points(levels, edge=EDGE):
     return points
 
 
+def summer_inputs(source):
+    """The summers' main and tap inputs, the tap input from SOURCE (node d2s)."""
+    # CTLE output common mode, through 100 ohm per side (the main pairs are off)
+    lines = ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100", source]
+    # tap inputs at L2, 50 ohm for each tap's input
+    lines += ["Vl2 l2 0 {vcc-1.05}", "Ed2p d2a l2 d2s 0 0.5", "Ed2n d2b l2 d2s 0 -0.5",
+              "Rd2p d2a d2p 16.7", "Rd2n d2b d2n 16.7"]
+    return lines
+
+
+def summers():
+    # Summers muted; taps 2, 3 and 4 at full scale carry the bench's input. Two taps
+    # steer only 100 mV hot with low-sheet rppd, short of the wide ramp.
+    ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
+    taps = f"{ruler} {ruler} {ruler}"
+    return [f"XSUM{side} inp inn {out}p {out}n d2p d2n d2p d2n d2p d2n {taps} "
+            f"vdd vbn vcc vdd 0 summer" for side, out in (("E", "se"), ("O", "so"))]
+
+
 def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     """Bias, clock buffer, both summers muted, both look-ahead pairs, the error slicer
     with its mux and retime, and the parked dummy, wired as in rx_slice. CODES maps each
@@ -100,13 +115,7 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
              "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias"]
 
-    # CTLE output common mode, through 100 ohm a side (the main pairs are off)
-    lines += ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100"]
-
-    # tap inputs at L2, 50 ohm for each tap's input
-    lines.append(pwl_line("Vd2", "d2s", d2))
-    lines += ["Vl2 l2 0 {vcc-1.05}", "Ed2p d2a l2 d2s 0 0.5", "Ed2n d2b l2 d2s 0 -0.5",
-              "Rd2p d2a d2p 25", "Rd2n d2b d2n 25", "Rd4 l2 d4 50"]
+    lines += summer_inputs(pwl_line("Vd2", "d2s", d2))
 
     # CK8, 20 ps edges, 50 ohm a side, AC-coupled
     cycles = int(tstop / PERIOD) + 2
@@ -119,12 +128,7 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
               "XCK ck8p ck8n cksp cksn vbn vcc 0 clkbuf",
               "* wire est", "Ccksp cksp 0 30f", "Ccksn cksn 0 30f"]
 
-    # summers muted; taps 2 and 3 at full scale carry the bench's input, tap 4 at zero
-    ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
-    taps = f"{ruler} {ruler} " + " ".join(["0"] * 7)
-    for side, out in (("E", "se"), ("O", "so")):
-        lines.append(f"XSUM{side} inp inn {out}p {out}n d2p d2n d2p d2n d4 l2 {taps} "
-                     f"vdd vbn vcc vdd 0 summer")
+    lines += summers()
 
     # threshold codes; the dummy stays parked
     schedule = dict(codes, d=[(0.0, DUMMY)])
@@ -170,6 +174,31 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     return "\n".join(lines)
 
 
+TRANSFER_SPAN = 0.4       # the tap input swept over +-this (volts), past full steering
+TRANSFER_HOLD = 1e-9
+TRANSFER_RAMP = 4e-9
+
+
+def transfer_deck(cfg, header):
+    """The bias and both summers alone, nominal devices, the tap input ramped slowly
+    up across its span and down again. Ramps, not a DC sweep: away from typ every
+    point of a DC sweep restarts from gmin stepping. The slicers' bases load the
+    summers by microamps and are left out."""
+    top = TRANSFER_HOLD + TRANSFER_RAMP
+    source = (f"Vd2 d2s 0 PWL(0 {-TRANSFER_SPAN} {TRANSFER_HOLD:.3e} {-TRANSFER_SPAN} "
+              f"{top:.3e} {TRANSFER_SPAN} {top + TRANSFER_RAMP:.3e} {-TRANSFER_SPAN})")
+    lines = ["* summers' output against the tap input",
+             f".include {header}", f".include {cfg['netlist']}",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    lines += summer_inputs(source) + summers()
+    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 10p {top + TRANSFER_RAMP:.3e} 0 10p",
+              "wrdata transfer.txt v(d2s) v(sep) v(sen) v(sop) v(son)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 START = 0.3e-9            # every run starts at code 0, where the start state was made
 SETTLE = 1.2e-9           # a new code settles within this (a new sign within 1 ns)
 FIRST = 0.6e-9            # no sample before this is used
@@ -181,6 +210,8 @@ FINE_MV = 16.0            # and the fine ramp this much
 WIDE_SAMPLES = 24         # samples each way
 FINE_SAMPLES = 20
 CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
+REACH = 1.2               # the summers' transfer must reach this times the wide ramp
+SPAN_SHARE = 0.9          # and a ramp's samples span at least this share of it
 OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
        "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
 MUX = {"e": ("rep", "ren"), "o": ("rop", "ron"), "x": ("xrp", "xrn")}
@@ -330,28 +361,94 @@ def at_hold_end(w, phase, pair, instants):
     return read(w, *pair, ends - READ_BEFORE)
 
 
-def ramp(cfg, t0, half, samples, hold_until=0.0):
-    """Tap 2 input points: held at zero, then up from -HALF to +HALF (volts at the
-    summer output) over SAMPLES samples from T0 and down again over as many, shaped so
-    that the output moves about evenly. Returns the points, the first sample of each
-    phase and the end."""
+def transfer_from(inputs, outputs, half):
+    """The summers' output against the tap input, as the monotonic piece about zero
+    input, sorted by rising output. It must reach REACH times HALF each way, where
+    the tap still steers, or a ramp of HALF cannot be placed."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size != outputs.size or inputs.size < 3 or \
+            not (np.isfinite(inputs).all() and np.isfinite(outputs).all()):
+        raise BenchError("the summers' transfer is garbled")
+    order = np.argsort(inputs)
+    x, y = inputs[order], outputs[order]
+    centre = int(np.argmin(np.abs(x)))
+    sense = np.sign(y[min(centre + 1, x.size - 1)] - y[max(centre - 1, 0)])
+    if sense == 0:
+        raise BenchError("the summers' output does not move with the tap input")
+    low, high = centre, centre
+    while low > 0 and (y[low] - y[low - 1]) * sense > 0:
+        low -= 1
+    while high < x.size - 1 and (y[high + 1] - y[high]) * sense > 0:
+        high += 1
+    x, y = x[low:high + 1], y[low:high + 1]
+    if sense < 0:
+        x, y = x[::-1], y[::-1]
+    if y[0] > -REACH * half or y[-1] < REACH * half:
+        raise BenchError(f"the summers reach {y[0] * 1e3:.1f} to {y[-1] * 1e3:.1f} mV, short "
+                         f"of {REACH:.1f} times the ramp's +-{half * 1e3:.0f} mV")
+    return x, y
+
+
+def measure_transfer(cfg, header):
+    """Both summers' transfer, nominal devices, as the mean of a rising and a falling
+    ramp of the tap input, so that the summers' delay drops out."""
+    probes = ["v(d2s)", "v(sep)", "v(sen)", "v(sop)", "v(son)"]
+    spice.run(transfer_deck(cfg, header), cfg["folder"], "transfer.sp", timeout=600)
+    w = spice.read_wrdata(cfg["folder"] / "transfer.txt", probes)
+    return both_ways(w["time"], w["v(d2s)"],
+                     ((w["v(sep)"] - w["v(sen)"]) + (w["v(sop)"] - w["v(son)"])) / 2)
+
+
+def both_ways(t, inputs, outputs):
+    """The mean of the rising and the falling ramp's outputs on a common input grid."""
+    top = TRANSFER_HOLD + TRANSFER_RAMP
+    up = (t >= TRANSFER_HOLD) & (t <= top)
+    down = t >= top
+    if up.sum() < 10 or down.sum() < 10:
+        raise BenchError("the summers' transfer ramps are missing or short")
+    grid = np.linspace(-TRANSFER_SPAN, TRANSFER_SPAN, 161)
+    rising = np.interp(grid, inputs[up], outputs[up])
+    falling = np.interp(grid, inputs[down][::-1], outputs[down][::-1])
+    return grid, (rising + falling) / 2
+
+
+def tap_input(transfer, level):
+    """Tap input that puts the summers' output at LEVEL (volts)."""
+    x, y = transfer
+    if np.any(np.abs(level) > np.max(np.abs(y))):
+        raise BenchError(f"a ramp level of {np.max(np.abs(level)) * 1e3:.1f} mV is beyond "
+                         "the summers' transfer")
+    return np.interp(level, y, x)
+
+
+def ramp(transfer, t0, half, samples, hold_until=0.0):
+    """Tap input points: held at zero, then up from -HALF to +HALF (volts at the
+    summer output) over SAMPLES samples from T0 and down again over as many, placed
+    on the measured transfer so that the output moves about evenly. Returns the
+    points, the first sample of each phase and the end."""
     first = {p: first_after(p, t0) for p in "eo"}
     start = min(sample_time(p, first[p]) for p in "eo") - 0.05e-9
     top = max(sample_time(p, first[p] + samples - 1) for p in "eo") + 0.05e-9
     end = max(sample_time(p, first[p] + 2 * samples - 1) for p in "eo") + 0.05e-9
-    vt = thermal_voltage(cfg["temp"])
-    points = [(0.0, 0.0), (hold_until, 0.0),
-              (start - 0.1e-9, 2 * vt * np.arctanh(-half / (TAP_RULER * 1e-3)))]
+    points = [(0.0, 0.0), (hold_until, 0.0), (start - 0.1e-9, tap_input(transfer, -half))]
     for u in np.linspace(-1, 1, 9):
-        level = u * half / (TAP_RULER * 1e-3)
-        points.append((start + (u + 1) / 2 * (top - start), 2 * vt * np.arctanh(level)))
+        points.append((start + (u + 1) / 2 * (top - start), tap_input(transfer, u * half)))
     for u in np.linspace(1, -1, 9)[1:]:
-        level = u * half / (TAP_RULER * 1e-3)
-        points.append((top + (1 - u) / 2 * (end - top), 2 * vt * np.arctanh(level)))
-    return points, first, end
+        points.append((top + (1 - u) / 2 * (end - top), tap_input(transfer, u * half)))
+    return [(t, float(v)) for t, v in points], first, end
 
 
-def trips_from(w, first, samples, what, step):
+def check_span(inputs, half, what):
+    """The ramp's samples at the summer must span most of +-HALF; a ramp that falls
+    short leaves the slicers with trips outside it."""
+    span = float(np.max(inputs) - np.min(inputs))
+    if span < SPAN_SHARE * 2 * half:
+        raise BenchError(f"{what}: the summer output spans {span * 1e3:.1f} mV, short of "
+                         f"{SPAN_SHARE * 2 * half * 1e3:.0f} mV")
+
+
+def trips_from(w, first, samples, half, what, step):
     """Each slicer's trip points on the rising and the falling half of a ramp, read at
     its own output at the end of each hold: (centre, rising less falling). A delay
     between the input and the decision, or a latch that keeps part of its last
@@ -360,6 +457,7 @@ def trips_from(w, first, samples, what, step):
     for phase in "eo":
         times = instants_at(w, phase, range(first[phase], first[phase] + 2 * samples))
         inputs = read(w, *SUMMER[phase], times)
+        check_span(inputs, half, f"{what}, phase {phase.upper()}")
         for name in SLICERS:
             if PHASE[name] == phase:
                 outputs = at_hold_end(w, phase, OWN[name], times)
@@ -374,11 +472,11 @@ def trips_from(w, first, samples, what, step):
     return trips
 
 
-def raw_run(cfg, ns, step):
+def raw_run(cfg, ns, step, transfer):
     """Every code at 0: the held input, then a wide ramp across it."""
     hold = {p: first_after(p, FIRST) for p in "eo"}
     t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
-    d2, first, end = ramp(cfg, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES, hold_until=t0)
+    d2, first, end = ramp(transfer, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES, hold_until=t0)
     codes = {name: [(0.0, 0)] for name in SLICERS}
     probes = probe_list()
     text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
@@ -386,16 +484,16 @@ def raw_run(cfg, ns, step):
     w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
     level = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
         w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
-    return trips_from(w, first, WIDE_SAMPLES, "wide ramp", step), level
+    return trips_from(w, first, WIDE_SAMPLES, WIDE_MV * 1e-3, "wide ramp", step), level
 
 
-def fine_run(cfg, ns, trimmed, direction, step):
+def fine_run(cfg, ns, trimmed, direction, step, transfer):
     """Every slicer at its trimmed code with a fine ramp across the held input; then,
     through the muxes with the other phase parked, the slicer under trim four codes
     each side of it."""
     park = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
     codes = {name: [(0.0, 0), (START, trimmed[name])] for name in SLICERS}
-    d2, first, end = ramp(cfg, START + SETTLE, FINE_MV * 1e-3, FINE_SAMPLES, hold_until=START)
+    d2, first, end = ramp(transfer, START + SETTLE, FINE_MV * 1e-3, FINE_SAMPLES, hold_until=START)
     t = end + 0.05e-9
     d2.append((t, 0.0))
     plan = []
@@ -436,11 +534,7 @@ def fine_run(cfg, ns, trimmed, direction, step):
             if through[who][0] == through[who][1]:
                 raise BenchError(f"{NAMES[who]}: the count through the mux did not move "
                                  f"with the code")
-    return trips_from(w, first, FINE_SAMPLES, "fine ramp", step), through, level
-
-
-def thermal_voltage(temp_c):
-    return 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    return trips_from(w, first, FINE_SAMPLES, FINE_MV * 1e-3, "fine ramp", step), through, level
 
 
 CURVE = (-100, -60, -30, -10, -1, 0, 1, 10, 30, 60, 100)
@@ -532,7 +626,10 @@ def main():
     print(f"slope_err_pct = {abs(slope / THR_LSB - 1) * 100:.2f}")
     print(f"curve_max_dev_mv = {np.max(np.abs(values - (slope * codes + intercept))) * 1e3:.3f}")
 
-    raw_trips, held = raw_run(cfg, ns, slope)
+    transfer = transfer_from(*measure_transfer(cfg, cfg["folder"] / "nominal_header.spice"),
+                             WIDE_MV * 1e-3)
+    print(f"tap_reach_mv = {min(-transfer[1][0], transfer[1][-1]) * 1e3:.1f}")
+    raw_trips, held = raw_run(cfg, ns, slope, transfer)
     print(f"held_e_mv = {held['e'] * 1e3:.3f}")
     print(f"held_o_mv = {held['o'] * 1e3:.3f}")
 
@@ -548,7 +645,7 @@ def main():
         predicted[name] = code
         direction[name] = 1 if ones[0] == 1 else -1
 
-    fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope)
+    fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope, transfer)
     for phase in ("e", "o"):
         # Both runs must hold the same sample: another draw moves the held level by
         # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.

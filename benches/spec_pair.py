@@ -24,7 +24,9 @@ H1 = 0.064                  # first post-cursor, threshold code 32
 MARGIN = 2e-12              # the loop's inputs cross this far ahead of the aperture
 CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the aperture run
 
-# aperture run: the input alternates every UI, crossing 1 ps later at each step
+# aperture run: 1100 about the +h1 threshold, so that every crossing comes after a run
+# as the loop's critical bits do; per phase a rise and a fall at each lead, 1 ps later
+# at each step
 APERTURE_SETTLE = 8
 APERTURE_LEADS = np.arange(14, -1, -1) * 1e-12
 
@@ -151,27 +153,52 @@ def edge_time(start, n, delay):
 
 # ---- aperture run
 
+def aperture_bits():
+    """Sent bits of the aperture run and its measured steps as (n, phase, lead index).
+
+    1100 puts every change on bits of one parity, so each phase has a sweep of its own:
+    phase O's first, then one bit more of the run and phase E's. Each lead covers one
+    rise and one fall of its phase, and each sweep starts after settling bits at the
+    first lead.
+    """
+    group = 4 * APERTURE_LEADS.size
+    bits, steps = [], []
+    for phase, offset in ((0, 0), (1, 1)):
+        first = len(bits)
+        if offset:
+            bits.append(bits[-1])
+        for n in range(APERTURE_SETTLE - offset + group):
+            bits.append(1 if (n // 2) % 2 == 0 else 0)
+        for n in range(first + APERTURE_SETTLE, first + APERTURE_SETTLE + group):
+            if bits[n] != bits[n - 1]:
+                steps.append((n, phase, (n - first - APERTURE_SETTLE) // 4))
+    return bits, steps
+
+
 def aperture_deck(header, netlist):
-    count = APERTURE_SETTLE + 2 * APERTURE_LEADS.size
+    bits, steps = aperture_bits()
+    count = len(bits)
     stop = START + (count + 2) * UI
     # expected buffer delay, which only centres the steps on the aperture
     nominal = (10e-12, 10e-12)
-    crossings, levels = [], []
-    for n in range(count):
-        step = max(n - APERTURE_SETTLE, 0) // 2
-        lead = APERTURE_LEADS[step] if n >= APERTURE_SETTLE else APERTURE_LEADS[0]
-        crossings.append(edge_time(START, n, nominal) - lead)
-        levels.append(H1 + (MAIN if n % 2 == 0 else -MAIN))
-    wave = ramps(crossings, levels, H1 - MAIN, stop)
+    lead = {n: APERTURE_LEADS[k] for n, _, k in steps}
+    crossings = [edge_time(START, n, nominal) - lead.get(n, APERTURE_LEADS[0]) for n in range(count)]
+    levels = [H1 + (MAIN if b else -MAIN) for b in bits]
+    wave = ramps(crossings, levels, levels[0], stop)
     cycles = int(np.ceil(stop / (2 * UI))) + 1
     clock = clock_points(START, np.zeros(cycles), stop)
-    steps = " ".join(f"{(crossings[n]) * 1e12:.3f}" for n in range(APERTURE_SETTLE, count))
-    text = APERTURE.format(header=header, netlist=netlist, level=ROOT / "cells/levels/spec_pair.spice",
+
+    def vector(values, fmt):
+        return " ".join(fmt.format(v) for v in values)
+
+    return APERTURE.format(header=header, netlist=netlist, level=ROOT / "cells/levels/spec_pair.spice",
                            ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
                            inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
-                           stop=f"{stop * 1e12:.1f}p", steps=steps, count=count - APERTURE_SETTLE,
-                           first=f"{START + APERTURE_SETTLE * UI:.4e}", h1=H1)
-    return text
+                           stop=f"{stop * 1e12:.1f}p", count=len(steps), h1=H1,
+                           tedge=vector([(START + n * UI) * 1e12 for n, _, _ in steps], "{:.3f}"),
+                           tcross=vector([crossings[n] * 1e12 for n, _, _ in steps], "{:.3f}"),
+                           phase=vector([p for _, p, _ in steps], "{}"),
+                           sent=vector([bits[n] for n, _, _ in steps], "{}"))
 
 
 APERTURE = """\
@@ -197,7 +224,7 @@ Rckp ck0p ck8p 50
 Rckn ck0n ck8n 50
 XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
 
-* summer outputs: alternating around +h1, each crossing 1 ps later than the last per phase
+* summer outputs: 1100 about +h1, each lead step of a phase crossing 1 ps later
 Vsum sum vcc dc -0.3
 Bsp sump sum {inp}
 Bsn sumn sum {inn}
@@ -225,30 +252,33 @@ XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=0.6m
 
 .control
 tran 1p {stop} 0 2p uic
-compose tcross values {steps}
+compose tedge values {tedge}
+compose tcross values {tcross}
+compose phases values {phase}
+compose sents values {sent}
 let ck = v(cksp)-v(cksn)
 let xin_e = v(sep)-v(sen)-{h1}
 let xin_o = v(sop)-v(son)-{h1}
 let qe = v(xe.ap)-v(xe.an)
 let qo = v(xo.ap)-v(xo.an)
 let k = 0
-let tn = {first}
 while k < {count}
+  let tn = tedge[$&k]*1e-12
   let ta = tn - 30e-12
   let tb = tn + 30e-12
   meas tran te when ck=0 cross=1 from=$&ta to=$&tb
   let ts0 = te - 45e-12
   let ts1 = te + 45e-12
   let tr = te + 40e-12
-  if k % 2 = 0
+  let phase = phases[$&k]
+  let sent = sents[$&k]
+  if phase = 0
     meas tran tin when xin_o=0 cross=LAST from=$&ts0 to=$&ts1
     meas tran qv find qo at=$&tr
-    let sent = 1
     let q = qo
   else
     meas tran tin when xin_e=0 cross=LAST from=$&ts0 to=$&ts1
     meas tran qv find qe at=$&tr
-    let sent = 0
     let q = qe
   end
   let dec = 0
@@ -259,13 +289,11 @@ while k < {count}
   if dec = sent
     meas tran tout when q=0 cross=LAST from=$&ts0 to=$&tr
   end
-  let phase = k % 2
   let source_ps = (te - tcross[$&k]*1e-12)*1e12
   let pin_ps = (te - tin)*1e12
   let delay_ps = (te - tn)*1e12
   let cq_ps = (tout - te)*1e12
   echo aperture_step $&phase $&source_ps $&pin_ps $&dec $&sent $&cq_ps $&delay_ps
-  let tn = tn + 62.5e-12
   let k = k + 1
 end
 .endc
@@ -275,18 +303,25 @@ end
 
 def read_aperture(text):
     """Per phase (0 = O, rising clock; 1 = E, falling): source lead and pin lead at the
-    aperture, clock-to-Q there, and the clock buffer's delay."""
+    aperture of the later of its rise and fall, clock-to-Q there, both pin leads, and
+    the clock buffer's delay."""
     rows = records(text, "aperture_step", 7)
     result = {}
     for phase in (0, 1):
         mine = rows[rows[:, 0] == phase]
-        if mine.shape[0] != APERTURE_LEADS.size:
-            raise BenchError(f"phase {phase}: {mine.shape[0]} aperture steps, expected "
-                             f"{APERTURE_LEADS.size}")
-        right = mine[:, 3] == mine[:, 4]
-        source, cq = aperture(mine[:, 1] * 1e-12, right, mine[:, 5] * 1e-12)
-        pin, _ = aperture(mine[:, 2] * 1e-12, right, mine[:, 5] * 1e-12)
-        result[phase] = dict(source=source, pin=pin, cq=cq,
+        found = {}
+        for sent, name in ((1, "rise"), (0, "fall")):
+            these = mine[mine[:, 4] == sent]
+            if these.shape[0] != APERTURE_LEADS.size:
+                raise BenchError(f"phase {phase}: {these.shape[0]} aperture steps on a {name}, "
+                                 f"expected {APERTURE_LEADS.size}")
+            right = these[:, 3] == these[:, 4]
+            source, cq = aperture(these[:, 1] * 1e-12, right, these[:, 5] * 1e-12)
+            pin, _ = aperture(these[:, 2] * 1e-12, right, these[:, 5] * 1e-12)
+            found[name] = dict(source=source, pin=pin, cq=cq)
+        # the later aperture needs the larger lead
+        worst = max(found.values(), key=lambda f: f["source"])
+        result[phase] = dict(worst, rise=found["rise"]["pin"], fall=found["fall"]["pin"],
                              delay=float(np.median(mine[:, 6])) * 1e-12)
     return result
 
@@ -438,7 +473,9 @@ XDC1 rcp rcn c4n c4p dc1p dc1n vbn vcc 0 cml_latch itail=0.4m
 
 * summer tap 2 inputs: the tap's straight and crossed pairs at full scale (63
 * units and the bleed on the straight pair), collectors at the cascode emitters
-Vtc tapc vcc dc -1.12
+* The collectors ramp with vcc: held 1.12 V under a vcc still at zero, their junctions
+* start 1.1 V forward, and with fast HBTs hot the first steps fail.
+Vtc tapc vcc pwl(0 0 0.5n -1.12)
 XQTE1 tapc d2ep tee 0 npn13G2 Nx=1
 XQTE2 tapc d2en tee 0 npn13G2 Nx=1
 XQTE3 tapc d2ep tex 0 npn13G2 Nx=1
@@ -568,10 +605,10 @@ while k < {count}
 
 * the copy: E bits of the PRBS at nominal timing, then the sweep
   if kind[$&k] > 0
-* The last steps close within a few ps of the slicer's edge, on either side of it at
-* slow and cold, so the search starts 30 ps ahead of that edge.
-    let tc0 = te - 30e-12
-    let tc1 = te + 100e-12
+* The moved closing is searched half a UI either side of one UI after the slicer's
+* edge less the shift: the last steps close on either side of that edge.
+    let tc0 = te + 31.25e-12 - shift[$&k]*1e-12
+    let tc1 = te + 93.75e-12 - shift[$&k]*1e-12
     meas tran tcl when ckr=0 rise=1 from=$&tc0 to=$&tc1
     let tcr = tcl + 30e-12
     meas tran cv find copy at=$&tcr
@@ -601,15 +638,36 @@ def read_loop(text):
     sweep = records(text, "sweep_step", 4)
     if sweep.shape[0] != SWEEP_STEPS:
         raise BenchError(f"{sweep.shape[0]} sweep steps, expected {SWEEP_STEPS}")
+    # each step's closing must sit its shift ahead of the first step's
+    moved = sweep[0, 1] - sweep[:, 1]
+    off = np.flatnonzero(np.abs(moved - sweep[:, 0]) > CLOCK_TOLERANCE * 1e12)
+    if off.size:
+        row = sweep[off[0]]
+        raise BenchError(f"the sweep step {row[0]:.0f} ps early closes {row[1]:.1f} ps after "
+                         f"the sample, not its shift ahead of the first step's "
+                         f"{sweep[0, 1]:.1f} ps")
     return dict(
         errors=int(np.sum(bits[:, 1] != bits[:, 2])), bits=bits.shape[0],
         clock_offset=float(np.max(np.abs(bits[:, 3]))) * 1e-12,
         copy_errors=int(np.sum(copy[:, 0] != copy[:, 1])), copy_bits=copy.shape[0],
         ring_cq=(float(np.max(critical[critical[:, 2] < 1e6, 2])) * 1e-12
                  if np.any(critical[:, 2] < 1e6) else None),
-        input_lead=float(np.min(critical[:, 1])) * 1e-12,
+        input_lead=float(np.min(critical[:, 1])) * 1e-12, critical=critical,
         slack=slack(sweep[:, 0] * 1e-12, sweep[:, 2] == sweep[:, 3], SWEEP_STEP),
         sweep=sweep)
+
+
+def check_leads(critical, apertures):
+    """Every critical bit of the loop must cross its threshold at the pins ahead of its
+    phase's aperture, or the loop's inputs are not where the rows say they are."""
+    for phase, name in ((0, "O"), (1, "E")):
+        leads = critical[critical[:, 0] == phase, 1] * 1e-12
+        if leads.size == 0:
+            raise BenchError(f"phase {name} has no critical bit in the loop run")
+        if leads.min() < apertures[phase]["pin"]:
+            raise BenchError(f"a critical bit of phase {name} crosses {leads.min() * 1e12:.2f} ps "
+                             f"ahead of its clock at the pins, inside the aperture of "
+                             f"{apertures[phase]['pin'] * 1e12:.2f} ps")
 
 
 def main():
@@ -621,11 +679,14 @@ def main():
     if loop["clock_offset"] > CLOCK_TOLERANCE:
         raise BenchError(f"the loop run's slicer clock is {loop['clock_offset'] * 1e12:.1f} ps off "
                          "the aperture run's, so its inputs are not placed at the aperture")
+    check_leads(loop["critical"], apertures)
     for row in loop["sweep"]:
         print(f"sweep: capture {row[0]:.0f} ps early (closing {row[1]:.1f} ps after the sample), "
               f"captured {row[2]:.0f}, sent {row[3]:.0f}")
     for phase, name in ((0, "o"), (1, "e")):
         ap = apertures[phase]
+        print(f"aperture_{name}_rise_ps = {ap['rise'] * 1e12:.2f}")
+        print(f"aperture_{name}_fall_ps = {ap['fall'] * 1e12:.2f}")
         print(f"aperture_{name}_ps = {ap['pin'] * 1e12:.2f}")
         print(f"slicer_cq_{name}_ps = {ap['cq'] * 1e12:.2f}")
     print(f"slicer_cq_ps = {max(a['cq'] for a in apertures.values()) * 1e12:.2f}")

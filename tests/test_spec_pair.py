@@ -81,28 +81,59 @@ def test_records_missing_or_garbled_fail(text):
 
 
 def aperture_text(fail_below):
+    """Aperture steps of both phases, each wrong below its own lead per (phase, sent)."""
     lines = []
     for k, lead in enumerate(bench.APERTURE_LEADS):
         for phase in (0, 1):
-            source = lead * 1e12 + 2
-            sent = 1 - phase
-            dec = sent if source > fail_below[phase] else 1 - sent
-            lines.append(f"aperture_step {phase} {source} {source - 3} {dec} {sent} {k} 12")
+            for sent in (1, 0):
+                source = lead * 1e12 + 2
+                dec = sent if source > fail_below[phase, sent] else 1 - sent
+                lines.append(f"aperture_step {phase} {source} {source - 3} {dec} {sent} {k} 12")
     return "\n".join(lines)
 
 
-def test_read_aperture_per_phase():
-    result = bench.read_aperture(aperture_text((7.5, 9.5)))
-    assert result[0]["source"] == pytest.approx(8 * PS)
-    assert result[1]["source"] == pytest.approx(10 * PS)
-    assert result[1]["pin"] == pytest.approx(7 * PS)
+@pytest.mark.parametrize("later", [1, 0])
+def test_read_aperture_takes_the_later_of_rise_and_fall(later):
+    fail_below = {(0, later): 9.5, (0, 1 - later): 7.5, (1, later): 5.5, (1, 1 - later): 10.5}
+    result = bench.read_aperture(aperture_text(fail_below))
+    assert result[0]["source"] == pytest.approx(10 * PS)
+    assert result[0]["pin"] == pytest.approx(7 * PS)
+    assert result[1]["source"] == pytest.approx(11 * PS)
+    names = {1: "rise", 0: "fall"}
+    assert result[0][names[later]] == pytest.approx(7 * PS)
+    assert result[0][names[1 - later]] == pytest.approx(5 * PS)
+    assert result[1][names[later]] == pytest.approx(4 * PS)
     assert result[0]["delay"] == pytest.approx(12 * PS)
 
 
-def test_read_aperture_with_a_phase_missing_fails():
-    text = "\n".join(l for l in aperture_text((7.5, 9.5)).splitlines() if l.split()[1] == "0")
+@pytest.mark.parametrize("drop", [(0, 1), (0, 0), (1, 1), (1, 0)])
+def test_read_aperture_with_a_phase_or_a_direction_missing_fails(drop):
+    text = aperture_text({(0, 1): 7.5, (0, 0): 7.5, (1, 1): 7.5, (1, 0): 7.5})
+    text = "\n".join(l for l in text.splitlines()
+                     if (int(l.split()[1]), int(l.split()[5])) != drop)
     with pytest.raises(bench.BenchError):
         bench.read_aperture(text)
+
+
+def test_aperture_steps_are_changes_after_a_run():
+    bits, steps = bench.aperture_bits()
+    counts = {}
+    for n, phase, k in steps:
+        assert n % 2 == phase
+        assert bits[n - 2] == bits[n - 1] != bits[n]
+        counts[phase, bits[n], k] = counts.get((phase, bits[n], k), 0) + 1
+    assert len(counts) == 4 * bench.APERTURE_LEADS.size and set(counts.values()) == {1}
+
+
+def test_aperture_deck_moves_each_step_by_its_lead():
+    bits, steps = bench.aperture_bits()
+    text = bench.aperture_deck("h.spice", "n.spice")
+    edge = [float(v) for v in text.split("compose tedge values ")[1].splitlines()[0].split()]
+    cross = [float(v) for v in text.split("compose tcross values ")[1].splitlines()[0].split()]
+    leads = np.array(edge) - np.array(cross)
+    # the crossings follow the bench edge by 10 ps of expected buffer delay less the lead
+    expected = [bench.APERTURE_LEADS[k] * 1e12 - 10 for _, _, k in steps]
+    assert leads == pytest.approx(expected, abs=1e-3)
 
 
 def loop_text(fail_from, wrong_bit=None):
@@ -132,3 +163,42 @@ def test_read_loop_with_a_sweep_step_missing_fails():
     text = "\n".join(loop_text(fail_from=44).splitlines()[:-1])
     with pytest.raises(bench.BenchError):
         bench.read_loop(text)
+
+
+def test_read_loop_with_a_sweep_closing_off_its_shift_fails():
+    # the last step read on the slicer's own edge instead of the moved one
+    lines = loop_text(fail_from=44).splitlines()
+    last = lines[-1].split()
+    last[2] = "62.0"
+    lines[-1] = " ".join(last)
+    with pytest.raises(bench.BenchError, match="sweep step 60"):
+        bench.read_loop("\n".join(lines))
+
+
+def apertures(pin_o, pin_e):
+    return {0: {"pin": pin_o * PS}, 1: {"pin": pin_e * PS}}
+
+
+def test_critical_bits_ahead_of_the_aperture_pass():
+    critical = np.array([[0, 8.0, 9.0], [1, 7.5, 6.0], [1, 7.0, 5.0]])
+    bench.check_leads(critical, apertures(7.9, 6.9))
+
+
+@pytest.mark.parametrize("pins", [(8.1, 6.9), (7.9, 7.1)])
+def test_a_critical_bit_inside_the_aperture_fails(pins):
+    critical = np.array([[0, 8.0, 9.0], [1, 7.5, 6.0], [1, 7.0, 5.0]])
+    with pytest.raises(bench.BenchError, match="inside the aperture"):
+        bench.check_leads(critical, apertures(*pins))
+
+
+def test_a_phase_without_critical_bits_fails():
+    with pytest.raises(bench.BenchError):
+        bench.check_leads(np.array([[1, 7.5, 6.0]]), apertures(5, 5))
+
+
+def test_loop_deck_ramps_the_tap_collectors_and_searches_about_the_moved_edge():
+    ap = {p: {"source": 8 * PS, "delay": 11 * PS} for p in (0, 1)}
+    text = bench.loop_deck("h.spice", "n.spice", ap)
+    assert "Vtc tapc vcc pwl(0 0 0.5n -1.12)" in text
+    assert "let tc0 = te + 31.25e-12 - shift[$&k]*1e-12" in text
+    assert "let tc1 = te + 93.75e-12 - shift[$&k]*1e-12" in text
