@@ -384,6 +384,10 @@ def transfer_from(inputs, outputs, half):
     x, y = x[low:high + 1], y[low:high + 1]
     if sense < 0:
         x, y = x[::-1], y[::-1]
+    # ramp points are interpolated on it, so no step of the input may jump the output
+    if np.max(np.diff(y)) > half / 4:
+        raise BenchError(f"the summers' transfer jumps by {np.max(np.diff(y)) * 1e3:.1f} mV "
+                         "between neighbouring inputs")
     if y[0] > -REACH * half or y[-1] < REACH * half:
         raise BenchError(f"the summers reach {y[0] * 1e3:.1f} to {y[-1] * 1e3:.1f} mV, short "
                          f"of {REACH:.1f} times the ramp's +-{half * 1e3:.0f} mV")

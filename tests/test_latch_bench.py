@@ -190,3 +190,95 @@ def test_the_curve_deck_sweeps_about_each_centre():
     assert "dc vdiff -0.25400 -0.20400 0.01000" in text
     assert "dc vdiff 0.20400 0.25400 0.01000" in text
     assert "meas dc thr_m100 when f=0" in text and "meas dc thr_100 when f=0" in text
+
+
+def soft_transfer(reach, sense=-1, knee=0.07):
+    """Summer output against tap input: softer than tanh, REACH volts at full steering."""
+    x = np.linspace(-0.4, 0.4, 161)
+    return x, sense * reach * np.tanh(x / knee) ** 1.0 * (1 - 0.1 * np.exp(-(x / 0.05) ** 2))
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_transfer_is_sorted_by_rising_output(sense):
+    x, y = soft_transfer(0.15, sense)
+    tx, ty = bench.transfer_from(x, y, 0.1)
+    assert np.all(np.diff(ty) > 0)
+    assert bench.tap_input((tx, ty), 0.0) == pytest.approx(0.0, abs=1e-4)
+    assert np.sign(bench.tap_input((tx, ty), 0.05)) == sense
+
+
+def test_a_transfer_short_of_the_ramp_stops():
+    # two taps hot with low-sheet rppd steer 99.5 mV, short of 1.2 times 100 mV
+    x, y = soft_transfer(0.0995)
+    with pytest.raises(bench.BenchError, match="short"):
+        bench.transfer_from(x, y, 0.1)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "dead", "garbled"])
+def test_a_garbled_or_dead_transfer_stops(broken):
+    x, y = soft_transfer(0.15)
+    if broken == "nan":
+        y[40] = np.nan
+    elif broken == "short":
+        y = y[:-1]
+    elif broken == "dead":
+        y = np.zeros_like(y)
+    else:
+        y = np.random.default_rng(1).permutation(y)
+    with pytest.raises(bench.BenchError):
+        bench.transfer_from(x, y, 0.1)
+
+
+def test_transfer_keeps_the_monotonic_piece_about_zero():
+    x, y = soft_transfer(0.15)
+    y[:5] = y[5] - np.linspace(0.002, 0, 5)   # saturated end turning back
+    tx, ty = bench.transfer_from(x, y, 0.1)
+    assert np.all(np.diff(ty) > 0) and tx.size < x.size
+
+
+@pytest.mark.parametrize("reach", [0.13, 0.15, 0.19])
+def test_ramp_spans_the_half_on_the_measured_transfer(reach):
+    # the old ramp assumed 1 mV per code and reached two thirds of its half hot
+    x, y = soft_transfer(reach)
+    transfer = bench.transfer_from(x, y, 0.1)
+    points, first, end = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9)
+    out = np.interp([v for _, v in points], x, y)
+    assert out[0] == pytest.approx(0.0, abs=1e-3) and out[1] == pytest.approx(0.0, abs=1e-3)
+    assert out[3:12] == pytest.approx(np.linspace(-0.1, 0.1, 9), abs=0.5e-3)
+    assert out[12:] == pytest.approx(np.linspace(0.1, -0.1, 9)[1:], abs=0.5e-3)
+
+
+def test_a_ramp_level_beyond_the_transfer_stops():
+    x, y = soft_transfer(0.15)
+    with pytest.raises(bench.BenchError):
+        bench.tap_input(bench.transfer_from(x, y, 0.1), 0.16)
+
+
+def test_both_ways_cancels_the_summers_delay():
+    x, y = soft_transfer(0.15)
+    top = bench.TRANSFER_HOLD + bench.TRANSFER_RAMP
+    t = np.linspace(0, top + bench.TRANSFER_RAMP, 4001)
+    rate = 2 * bench.TRANSFER_SPAN / bench.TRANSFER_RAMP
+    inputs = np.where(t < bench.TRANSFER_HOLD, -bench.TRANSFER_SPAN,
+                      np.where(t < top, -bench.TRANSFER_SPAN + rate * (t - bench.TRANSFER_HOLD),
+                               bench.TRANSFER_SPAN - rate * (t - top)))
+    # the output lags its input by 20 ps on both ramps
+    late = np.interp(t - 20 * PS, t, inputs)
+    outputs = np.interp(late, x, y)
+    grid, mean = bench.both_ways(t, inputs, outputs)
+    assert mean == pytest.approx(np.interp(grid, x, y), abs=0.5e-3)
+    rising_only = np.interp(grid, inputs[t <= top][t[t <= top] >= bench.TRANSFER_HOLD],
+                            outputs[t <= top][t[t <= top] >= bench.TRANSFER_HOLD])
+    assert np.max(np.abs(rising_only - np.interp(grid, x, y))) > 2e-3
+
+
+def test_both_ways_without_the_falling_ramp_stops():
+    t = np.linspace(0, bench.TRANSFER_HOLD + bench.TRANSFER_RAMP * 0.99, 500)
+    with pytest.raises(bench.BenchError):
+        bench.both_ways(t, np.linspace(-0.4, 0.4, 500), np.linspace(0.1, -0.1, 500))
+
+
+def test_a_ramp_short_of_its_span_stops():
+    bench.check_span(np.linspace(-0.095, 0.096, 24), 0.1, "test")
+    with pytest.raises(bench.BenchError, match="short"):
+        bench.check_span(np.linspace(-0.069, 0.064, 24), 0.1, "test")
