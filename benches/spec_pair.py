@@ -24,9 +24,8 @@ H1 = 0.064                  # first post-cursor, threshold code 32
 MARGIN = 2e-12              # the loop's inputs cross this far ahead of the aperture
 CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the aperture run
 
-# aperture run: 1100 about the +h1 threshold, so that every crossing comes after a run
-# as the loop's critical bits do; per phase a rise and a fall at each lead, 1 ps later
-# at each step
+# aperture run: 1100 about the +h1 threshold; per phase, each fall after a run of ones
+# crosses 1 ps later than the last
 APERTURE_SETTLE = 8
 APERTURE_LEADS = np.arange(14, -1, -1) * 1e-12
 
@@ -156,10 +155,13 @@ def edge_time(start, n, delay):
 def aperture_bits():
     """Sent bits of the aperture run and its measured steps as (n, phase, lead index).
 
-    1100 puts every change on bits of one parity, so each phase has a sweep of its own:
-    phase O's first, then one bit more of the run and phase E's. Each lead covers one
-    rise and one fall of its phase, and each sweep starts after settling bits at the
-    first lead.
+    The loop's critical bits are changes after a run, and a slicer selected by its
+    previous bit only ever sees its threshold crossed from a run on one side: the +h1
+    slicer falling after ones, the -h1 slicer rising after zeros, its mirror image.
+    The steps are therefore the falls of 1100 about +h1; its rises, from a run on the
+    other side, come at the first lead and are not timed. 1100 puts every change on
+    bits of one parity, so each phase has a sweep of its own: phase O's first, then one
+    bit more of the run and phase E's, each after settling bits at the first lead.
     """
     group = 4 * APERTURE_LEADS.size
     bits, steps = [], []
@@ -170,7 +172,7 @@ def aperture_bits():
         for n in range(APERTURE_SETTLE - offset + group):
             bits.append(1 if (n // 2) % 2 == 0 else 0)
         for n in range(first + APERTURE_SETTLE, first + APERTURE_SETTLE + group):
-            if bits[n] != bits[n - 1]:
+            if bits[n - 1] == 1 and bits[n] == 0:
                 steps.append((n, phase, (n - first - APERTURE_SETTLE) // 4))
     return bits, steps
 
@@ -224,7 +226,7 @@ Rckp ck0p ck8p 50
 Rckn ck0n ck8n 50
 XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
 
-* summer outputs: 1100 about +h1, each lead step of a phase crossing 1 ps later
+* summer outputs: 1100 about +h1, each fall of a phase crossing 1 ps later than the last
 Vsum sum vcc dc -0.3
 Bsp sump sum {inp}
 Bsn sumn sum {inn}
@@ -303,25 +305,20 @@ end
 
 def read_aperture(text):
     """Per phase (0 = O, rising clock; 1 = E, falling): source lead and pin lead at the
-    aperture of the later of its rise and fall, clock-to-Q there, both pin leads, and
-    the clock buffer's delay."""
+    aperture, clock-to-Q there, and the clock buffer's delay."""
     rows = records(text, "aperture_step", 7)
+    if np.any(rows[:, 4] != 0):
+        raise BenchError("an aperture step was not a fall")
     result = {}
     for phase in (0, 1):
         mine = rows[rows[:, 0] == phase]
-        found = {}
-        for sent, name in ((1, "rise"), (0, "fall")):
-            these = mine[mine[:, 4] == sent]
-            if these.shape[0] != APERTURE_LEADS.size:
-                raise BenchError(f"phase {phase}: {these.shape[0]} aperture steps on a {name}, "
-                                 f"expected {APERTURE_LEADS.size}")
-            right = these[:, 3] == these[:, 4]
-            source, cq = aperture(these[:, 1] * 1e-12, right, these[:, 5] * 1e-12)
-            pin, _ = aperture(these[:, 2] * 1e-12, right, these[:, 5] * 1e-12)
-            found[name] = dict(source=source, pin=pin, cq=cq)
-        # the later aperture needs the larger lead
-        worst = max(found.values(), key=lambda f: f["source"])
-        result[phase] = dict(worst, rise=found["rise"]["pin"], fall=found["fall"]["pin"],
+        if mine.shape[0] != APERTURE_LEADS.size:
+            raise BenchError(f"phase {phase}: {mine.shape[0]} aperture steps, expected "
+                             f"{APERTURE_LEADS.size}")
+        right = mine[:, 3] == mine[:, 4]
+        source, cq = aperture(mine[:, 1] * 1e-12, right, mine[:, 5] * 1e-12)
+        pin, _ = aperture(mine[:, 2] * 1e-12, right, mine[:, 5] * 1e-12)
+        result[phase] = dict(source=source, pin=pin, cq=cq,
                              delay=float(np.median(mine[:, 6])) * 1e-12)
     return result
 
@@ -685,8 +682,6 @@ def main():
               f"captured {row[2]:.0f}, sent {row[3]:.0f}")
     for phase, name in ((0, "o"), (1, "e")):
         ap = apertures[phase]
-        print(f"aperture_{name}_rise_ps = {ap['rise'] * 1e12:.2f}")
-        print(f"aperture_{name}_fall_ps = {ap['fall'] * 1e12:.2f}")
         print(f"aperture_{name}_ps = {ap['pin'] * 1e12:.2f}")
         print(f"slicer_cq_{name}_ps = {ap['cq'] * 1e12:.2f}")
     print(f"slicer_cq_ps = {max(a['cq'] for a in apertures.values()) * 1e12:.2f}")

@@ -80,49 +80,44 @@ def test_records_missing_or_garbled_fail(text):
         bench.records(text, "sweep_step", 4)
 
 
-def aperture_text(fail_below):
-    """Aperture steps of both phases, each wrong below its own lead per (phase, sent)."""
+def aperture_text(fail_below, sent=0):
     lines = []
     for k, lead in enumerate(bench.APERTURE_LEADS):
         for phase in (0, 1):
-            for sent in (1, 0):
-                source = lead * 1e12 + 2
-                dec = sent if source > fail_below[phase, sent] else 1 - sent
-                lines.append(f"aperture_step {phase} {source} {source - 3} {dec} {sent} {k} 12")
+            source = lead * 1e12 + 2
+            dec = sent if source > fail_below[phase] else 1 - sent
+            lines.append(f"aperture_step {phase} {source} {source - 3} {dec} {sent} {k} 12")
     return "\n".join(lines)
 
 
-@pytest.mark.parametrize("later", [1, 0])
-def test_read_aperture_takes_the_later_of_rise_and_fall(later):
-    fail_below = {(0, later): 9.5, (0, 1 - later): 7.5, (1, later): 5.5, (1, 1 - later): 10.5}
+@pytest.mark.parametrize("fail_below", [(7.5, 9.5), (9.5, 7.5)])
+def test_read_aperture_per_phase(fail_below):
     result = bench.read_aperture(aperture_text(fail_below))
-    assert result[0]["source"] == pytest.approx(10 * PS)
-    assert result[0]["pin"] == pytest.approx(7 * PS)
-    assert result[1]["source"] == pytest.approx(11 * PS)
-    names = {1: "rise", 0: "fall"}
-    assert result[0][names[later]] == pytest.approx(7 * PS)
-    assert result[0][names[1 - later]] == pytest.approx(5 * PS)
-    assert result[1][names[later]] == pytest.approx(4 * PS)
+    assert result[0]["source"] == pytest.approx((fail_below[0] + 0.5) * PS)
+    assert result[1]["source"] == pytest.approx((fail_below[1] + 0.5) * PS)
+    assert result[1]["pin"] == pytest.approx((fail_below[1] - 2.5) * PS)
     assert result[0]["delay"] == pytest.approx(12 * PS)
 
 
-@pytest.mark.parametrize("drop", [(0, 1), (0, 0), (1, 1), (1, 0)])
-def test_read_aperture_with_a_phase_or_a_direction_missing_fails(drop):
-    text = aperture_text({(0, 1): 7.5, (0, 0): 7.5, (1, 1): 7.5, (1, 0): 7.5})
-    text = "\n".join(l for l in text.splitlines()
-                     if (int(l.split()[1]), int(l.split()[5])) != drop)
+def test_read_aperture_with_a_phase_missing_fails():
+    text = "\n".join(l for l in aperture_text((7.5, 9.5)).splitlines() if l.split()[1] == "0")
     with pytest.raises(bench.BenchError):
         bench.read_aperture(text)
 
 
-def test_aperture_steps_are_changes_after_a_run():
+def test_read_aperture_of_rises_fails():
+    with pytest.raises(bench.BenchError, match="not a fall"):
+        bench.read_aperture(aperture_text((7.5, 9.5), sent=1))
+
+
+def test_aperture_steps_are_falls_after_a_run_of_ones():
     bits, steps = bench.aperture_bits()
     counts = {}
     for n, phase, k in steps:
         assert n % 2 == phase
-        assert bits[n - 2] == bits[n - 1] != bits[n]
-        counts[phase, bits[n], k] = counts.get((phase, bits[n], k), 0) + 1
-    assert len(counts) == 4 * bench.APERTURE_LEADS.size and set(counts.values()) == {1}
+        assert bits[n - 2] == bits[n - 1] == 1 and bits[n] == 0
+        counts[phase, k] = counts.get((phase, k), 0) + 1
+    assert len(counts) == 2 * bench.APERTURE_LEADS.size and set(counts.values()) == {1}
 
 
 def test_aperture_deck_moves_each_step_by_its_lead():
