@@ -102,8 +102,46 @@ or outside the samples that it reads.
 old window's bottom, with a step of 1.6976 mV per code. Sample 2 ran through: row
 latch_offset_trimmed 1.594 mV, latch_offset_raw 30.1 mV. Sample 1 stopped on the wide
 ramp: slicer O+ did not change its decision between -69.2 and 64.3 mV at the summer
-output. Not mended: the ramp is set for 100 mV per side through the tap 2 and 3 ruler at
-1 mV per code, and at this corner it reaches only about two thirds of that, so a slicer
-whose raw offset lies beyond about 65 mV falls outside it. The same limit is what stopped
-a sample at typ earlier (its error slicer tripped outside the ramp). The fix is to scale
-the ramp by the summer's measured tap step, or to widen it.
+output.
+
+## The wide ramp fell short of its span
+
+Cause: the bench drove its input through taps 2 and 3 at full scale and placed the ramp's
+points as if the pair steered 126 mV, 1 mV per code, along an ideal tanh at the junction's
+thermal voltage. A slow ramp of the tap input into the two summers alone, nominal devices
+at slow_hot_rcnarrow, showed that both taps together steer 99.5 mV there, and more softly
+than an ideal pair: at 80 mV of input the output had 77 % of full scale, against 84 % for
+the tanh. So the ramp that was meant for 100 mV per side reached about 65, and no shaping
+of two taps could have reached 100.
+
+Fix: taps 2, 3 and 4 now carry the input, through 16.7 ohm per side so that each tap
+still sees 50 ohm, and each sample first measures the summers' transfer: the bias and
+both summers with nominal devices, the tap input ramped from -0.4 to 0.4 V over 4 ns and
+back, the two ways averaged so that the summers' delay drops out (about 6 CPU seconds).
+The wide and fine ramps place their points on that curve. The bench stops if the
+transfer's monotonic piece about zero reaches less than 1.2 times the wide ramp's 100 mV
+either way, or jumps by more than a quarter of it between neighbouring inputs, and if the
+samples of any ramp span less than 90 % of its intended range at the summer. At
+slow_hot_rcnarrow the three taps reach 149.6 mV.
+
+Tests (tests/test_latch_bench.py) give the transfer both senses and a saturated end that
+turns back, check that a ramp placed on transfers of 130 to 190 mV full scale hits its
+levels within 0.5 mV, that the two ways cancel a 20 ps lag that one way alone does not,
+and that a transfer of 99.5 mV, a garbled, shuffled, short or dead one, a missing falling
+ramp, a level beyond the transfer and a ramp short of its span stop the bench.
+
+## Runs after the fix
+
+Each corner ran `signoff sim benches/crossed.toml latch --corner NAME --samples 2 -j 1`
+(two samples, the fewest that signoff draws; schematic, 20 December), on commit a9fc68e
+at slow_hot_rcnarrow and on commit 9e3e735 at the others; the latch bench is the same in
+both, and sample 1 at slow_hot_rcnarrow ran on commit 47a2b6b, whose bench lacks only the
+transfer's jump check.
+
+| corner | step (mV per code) | tap reach (mV) | latch_offset_trimmed (mV) | latch_offset_raw (mV) | CPU per sample (s) |
+|---|---|---|---|---|---|
+| slow_hot_rcnarrow | 1.6976 | 149.6 | 1.731, 1.798 | 65.96, 32.38 | 377, SHR2_CPU |
+LATCH_ROWS
+
+At slow_hot_rcnarrow sample 1, which had stopped before, slicer O+ now trips at a raw
+65.96 mV and trims to code -37.

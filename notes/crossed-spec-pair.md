@@ -1,65 +1,99 @@
 # Loop bench at the crossed corners: two bench faults and one missed bit
 
-We ran `signoff sim benches/crossed.toml spec_pair` once at each of the eight crossed
-corners (schematic, 20 December). Three stopped in the bench. Five gave their figures, and
-one of those met loop_slack but missed loop_errors. The cells and `benches/spec_pair.py`
-belong to the slicer and loop work, so none of this is mended here.
+We first ran `signoff sim benches/crossed.toml spec_pair` once at each of the eight crossed
+corners (schematic, 20 December, on the cells of commit e7d3f96). Three stopped in the
+bench. Five gave their figures, and one of those met loop_slack but missed loop_errors.
+All three causes lay in the bench (`benches/spec_pair.py`), and each is mended below.
 
-## The loop run stops at 1 ps at fast_hot_low and fast_hot_low_rcwide
+## The loop run stopped at 1 ps at fast_hot_low and fast_hot_low_rcwide
 
-Seen: `Timestep too small; time = 9.975e-13 ... trouble with xqte1`, and the bench exits
-on the measures that follow. The aperture run before it completes.
+Seen: `Timestep too small; time = 9.975e-13 ... trouble with xqte1`, and the bench exited
+on the measures that follow. The aperture run before it completed.
 
-Cause: the summer tap loads on the retime outputs have their collectors on `Vtc tapc vcc
+Cause: the summer tap loads on the retime outputs had their collectors on `Vtc tapc vcc
 dc -1.12`. The loop run starts with uic while vcc ramps from zero, so at t = 0 those
-collectors sit at -1.12 V and the base-collector junctions of XQTE1 to XQTO4 are 1.1 V
-forward. With fast HBTs at 105 C that current is large enough that the first steps
-collapse. The locked slow corner is as hot, but its HBTs are the worst-case ones, and
-there it starts.
+collectors sat at -1.12 V and the base-collector junctions of XQTE1 to XQTO4 were 1.1 V
+forward. With fast HBTs at 105 C that current was large enough that the first steps
+collapsed. The locked slow corner is as hot, but its HBTs are the worst-case ones, and
+there it started.
 
-Check: a copy of the generated loop deck with `Vtc tapc vcc pwl(0 0 0.5n -1.12)`, so the
-collectors ramp with vcc, ran through at both crossings (ngspice by hand on the deck and
-header that signoff had generated). It read 0 of 42 bits wrong, 0 of 4 copy bits wrong and
-a slack of 48 ps at each, so the loop works there and the fault is the bench's start.
+Fix: `Vtc` ramps with vcc, as the supplies and the reference do.
 
-Fix for the bench's owner: ramp `Vtc` with vcc, as the supplies and the reference are.
+## The last sweep step had no closing edge at fast_cold_rcwide
 
-## The last sweep step has no closing edge at fast_cold_rcwide
+Seen: `measure tcl when(WHEN) : out of interval` at the 60 ps step, and the bench exited.
 
-Seen: `measure tcl when(WHEN) : out of interval` at the 60 ps step, and the bench exits.
+Cause: the sweep moves the copy's retime closing from about 62 ps after the slicer's edge
+to within 2 ps of it, on either side at cold. The window that the first run searched
+began at the slicer's edge.
 
-Cause: at that step the moved clock closes the copy's retime latch 60 ps early. At
-fast_cold_rcwide that edge lands just before the slicer's own clock edge, outside the
-window `from=te to=te+100p` that the deck searches. Every earlier step was read. The loop
-log shows 0 of 42 bits wrong, 0 of 4 copy bits wrong and the first wrong capture at the
-52 ps step, which would print a slack of 48 ps.
-
-Fix for the bench's owner: search the moved edge from before the slicer's edge, or stop
-the sweep at its first failure.
+Fix: each step's moved closing is now searched within half a UI of where the shift puts
+it, one UI after the slicer's edge less the shift, and the bench stops unless every step
+closes its own shift ahead of the first step's, within 1.5 ps.
 
 ## One bit wrong at slow_hot_rcnarrow
 
 Seen: loop_slack met with 44 ps, and loop_errors missed with 1 of 42 bits wrong. The wrong
-bit is phase O's only critical bit (a transition after a run, with its select changing at
-the same time), decided 1 where 0 was sent. Its input crossed the selected threshold
+bit was phase O's only critical bit (a transition after a run, with its select changing
+at the same time), decided 1 where 0 was sent. Its input crossed the selected threshold
 7.75 ps ahead of the slicer clock at the pin.
 
-Reading: the aperture run measures each slicer with an alternating input and finds phase
-O's aperture at 5.03 ps, where its clock-to-Q has already grown to 20 ps. The loop places
-every input 2 ps of source lead ahead of that aperture. Slow HBTs with low-sheet rppd
-loads give the slicer's preamp and latch the least gain at the bench's fixed tail current,
-and a transition after a run needs more lead than the alternating probe showed. Two
-by-hand runs of a copy of the bench on the same header tell a start-up fault from a lack
-of lead:
+The bench first measured each slicer's aperture on an alternating input about the +h1
+threshold, so phase O (rising clock) only ever saw rising crossings and phase E only
+falling ones, each one UI after the last. In the loop, a slicer selected by its previous
+bit sees its threshold crossed from a run on one side only: the +h1 slicer falls after
+ones, and the -h1 slicer, its mirror image, rises after zeros. Those are the critical
+bits. So phase O's aperture was measured on a crossing that its critical bits never
+make.
 
-| change to the copy | bits wrong | slack (ps) | lead of the critical bit (ps) |
-|---|---|---|---|
-| first clock at 5 ns in place of 2.5 ns | 1 of 42 | 44 | 7.80 |
-| inputs 3 ps ahead of the aperture in place of 2 ps | 0 of 42 | 48 | 8.75, clock-to-Q 8.2 |
+The present cells no longer show the miss, so we took a netlist of the present cells,
+put the slicer front and the 1.5 mA slicer latch of commit e7d3f96 back, and ran by hand,
+on the header of slow_hot_rcnarrow, the bench of commit b23fab5 that the first run used
+and copies of it with the aperture run of this fix (schematic). On 1100 about +h1, which
+makes every crossing a change after a run, the apertures at the pin came out as follows:
 
-The later start leaves the error, so no start-up settling is involved. One picosecond more
-lead removes it, so phase O's aperture for this pattern lies between 7.8 and 8.75 ps at
-the pin, about 3 ps later than the alternating probe found. The loop itself keeps its
-slack. The miss belongs to the slicer and loop work: either the slicer's regeneration at
-slow with low-sheet loads, or the bench's aperture probe, which does not use the pattern
-that it then judges.
+| bench | phase O rise | phase O fall | phase E rise | phase E fall | bits wrong | slack (ps) |
+|---|---|---|---|---|---|---|
+| alternating probe, as first run | 5.03 | not measured | not measured | 7.05 | 1 of 42 | 44 |
+| 1100 probe, rise and fall timed | 5.01 | 8.03 | 5.04 | 9.06 | 0 of 42 | 48 |
+| 1100 probe, falls timed (the bench now) | not timed | 8.03 | not timed | 9.06 | 0 of 42 | 48 |
+
+A fall after a run needs 3 ps more lead than a rise in phase O, and the run adds 2 ps in
+phase E. The earlier by-hand check, which moved the inputs 1 ps further ahead and found
+the aperture for this pattern between 7.8 and 8.75 ps, agrees. The miss was therefore
+the bench's: its inputs crossed inside the aperture of the pattern that it then judged.
+The loop kept its slack, and with its inputs ahead of that aperture it decides every bit.
+
+Fix: the aperture run times the falls of 1100 about +h1, one sweep per phase; the rises
+come at the first lead and are not timed. The loop places its inputs 2 ps of source lead
+ahead of that aperture, and the bench now stops unless every critical bit of the loop
+crosses its threshold at the pins ahead of its phase's aperture.
+
+The rise of 1100 about +h1 does not bound the loop, and it can be slow: in a run with
+rises and falls timed on the present cells at fast_cold_rcwide, every rise came out
+wrong, up to 11.9 ps of source lead, while the falls had their aperture at 7.36 ps at the
+pin. A selected slicer never sees that crossing: the +h1 slicer is selected after a one,
+so its input cannot come from a run of zeros.
+
+## Runs after the fixes
+
+On the present cells, with the bench at commit 9e3e735 (schematic, 20 December); the typ
+and slow rows from `signoff sim signoff/korspec.toml spec_pair --corner NAME`, the
+others from `signoff sim benches/crossed.toml spec_pair --corner NAME`:
+
+| corner | loop_slack (ps) | loop_errors (bits) | aperture O / E at the pin (ps) | critical bits' least lead at the pin (ps) |
+|---|---|---|---|---|
+| fast_hot_low | 52 | 0 of 42 | 8.21 / 9.21 | 11.21 |
+| fast_hot_low_rcwide | 48 | 0 of 42 | 8.92 / 8.89 | 11.98 |
+| slow_hot_rcnarrow | 48 | 0 of 42 | 10.18 / 10.17 | 13.28 |
+| fast_cold_rcwide | 48 | 0 of 42 | 7.36 / 7.37 | 10.40 |
+| typ | 48 | 0 of 42 | 8.61 / 9.59 | 11.71 |
+| slow | 44 | 0 of 42 | 10.95 / 10.95 | 14.13 |
+
+Typ and slow give the slack of CI's run of commit ad17de5 (48 and 44 ps). The copy's
+bits were right in every run (4 of 4). Before the fixes, on the same cells, the first bench
+already read 0 of 42 bits and 44 ps at slow_hot_rcnarrow (`signoff sim
+benches/crossed.toml spec_pair --corner slow_hot_rcnarrow` on commit c53a576), with
+phase O's aperture at 6.15 ps: the present slicer, whose latch runs at 1.2 mA, did not
+show the miss. At that corner the slack grows by 4 ps with the fix, because its inputs now
+come 2 to 4 ps earlier.

@@ -36,7 +36,10 @@ npn13G2 with Nx = 1, put 10 of 42 bits wrong. The aperture run had measured bare
 outputs drove nothing, while in the loop each slicer drives its h1 mux. That load moves the aperture
 later by 1 to 2 ps at slow, so inputs placed 2 ps ahead of the bare aperture crossed inside the
 loaded one. The shorter wait had hidden it by chance. The aperture run now measures the +h1 slicers
-of two spec_pair instances, one per phase, with their selects held. With that fix the 15 ns and the
+of two spec_pair instances, one per phase, with their selects held. It times them on the falls of
+1100, the crossing from a run that the loop's critical bits make; an alternating input put phase O's
+aperture 3 ps early at one crossed corner (note "Loop bench at the crossed corners: two bench faults
+and one missed bit"). With that fix the 15 ns and the
 2.5 ns runs at slow give the same slack and apertures within 0.01 ps, so the benches keep the short
 wait.
 
