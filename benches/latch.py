@@ -82,13 +82,17 @@ def step_points(levels, edge=EDGE):
     return points
 
 
-def summer_inputs(source):
-    """The summers' main and tap inputs, the tap input from SOURCE (node d2s)."""
+def summer_inputs(sources):
+    """The summers' main and tap inputs, each summer's tap input from its own source
+    (nodes d2se and d2so)."""
     # CTLE output common mode, through 100 ohm per side (the main pairs are off)
-    lines = ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100", source]
+    lines = ["Vin in 0 {vcc-0.3}", "Rinp in inp 100", "Rinn in inn 100"] + list(sources)
     # tap inputs at L2, 50 ohm for each tap's input
-    lines += ["Vl2 l2 0 {vcc-1.05}", "Ed2p d2a l2 d2s 0 0.5", "Ed2n d2b l2 d2s 0 -0.5",
-              "Rd2p d2a d2p 16.7", "Rd2n d2b d2n 16.7"]
+    lines.append("Vl2 l2 0 {vcc-1.05}")
+    for side in "eo":
+        lines += [f"Ed2p{side} d2a{side} l2 d2s{side} 0 0.5",
+                  f"Ed2n{side} d2b{side} l2 d2s{side} 0 -0.5",
+                  f"Rd2p{side} d2a{side} d2p{side} 16.7", f"Rd2n{side} d2b{side} d2n{side} 16.7"]
     return lines
 
 
@@ -97,14 +101,15 @@ def summers():
     # steer only 100 mV hot with low-sheet rppd, short of the wide ramp.
     ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
     taps = f"{ruler} {ruler} {ruler}"
-    return [f"XSUM{side} inp inn {out}p {out}n d2p d2n d2p d2n d2p d2n {taps} "
-            f"vdd vbn vcc vdd 0 summer" for side, out in (("E", "se"), ("O", "so"))]
+    return [f"XSUM{side.upper()} inp inn s{side}p s{side}n d2p{side} d2n{side} d2p{side} "
+            f"d2n{side} d2p{side} d2n{side} {taps} vdd vbn vcc vdd 0 summer" for side in "eo"]
 
 
 def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     """Bias, clock buffer, both summers muted, both look-ahead pairs, the error slicer
     with its mux and retime, and the parked dummy, wired as in rx_slice. CODES maps each
-    slicer to its (time, code) changes, D2 is the tap 2 input as (time, volts) points.
+    slicer to its (time, code) changes, D2 the tap input as (time, volts) points, one
+    list for both summers or a dict of one per phase.
     The circuit text never depends on the schedule, so every run of a sample draws the
     same mismatch."""
     vdd = cfg["vdd"]
@@ -115,7 +120,9 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
              "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias"]
 
-    lines += summer_inputs(pwl_line("Vd2", "d2s", d2))
+    if not isinstance(d2, dict):
+        d2 = {"e": d2, "o": d2}
+    lines += summer_inputs(pwl_line(f"Vd2{side}", f"d2s{side}", d2[side]) for side in "eo")
 
     # CK8, 20 ps edges, 50 ohm a side, AC-coupled
     cycles = int(tstop / PERIOD) + 2
@@ -185,17 +192,17 @@ def transfer_deck(cfg, header):
     point of a DC sweep restarts from gmin stepping. The slicers' bases load the
     summers by microamps and are left out."""
     top = TRANSFER_HOLD + TRANSFER_RAMP
-    source = (f"Vd2 d2s 0 PWL(0 {-TRANSFER_SPAN} {TRANSFER_HOLD:.3e} {-TRANSFER_SPAN} "
-              f"{top:.3e} {TRANSFER_SPAN} {top + TRANSFER_RAMP:.3e} {-TRANSFER_SPAN})")
+    wave = (f"PWL(0 {-TRANSFER_SPAN} {TRANSFER_HOLD:.3e} {-TRANSFER_SPAN} "
+            f"{top:.3e} {TRANSFER_SPAN} {top + TRANSFER_RAMP:.3e} {-TRANSFER_SPAN})")
     lines = ["* summers' output against the tap input",
              f".include {header}", f".include {cfg['netlist']}",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias"]
-    lines += summer_inputs(source) + summers()
+    lines += summer_inputs(f"Vd2{side} d2s{side} 0 {wave}" for side in "eo") + summers()
     lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 10p {top + TRANSFER_RAMP:.3e} 0 10p",
-              "wrdata transfer.txt v(d2s) v(sep) v(sen) v(sop) v(son)", ".endc", ".end", ""]
+              "wrdata transfer.txt v(d2se) v(sep) v(sen) v(sop) v(son)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -205,8 +212,8 @@ FIRST = 0.6e-9            # no sample before this is used
 HOLD_SAMPLES = 4          # samples of the held input before a ramp
 READ_BEFORE = 5e-12       # a slicer's own output is read this long before it reopens
 READ_MUX = 107e-12        # the retime output after the mux, this long after the sample
-WIDE_MV = 100.0           # the raw ramp spans this much each side of the held input
-FINE_MV = 16.0            # and the fine ramp this much
+WIDE_MV = 100.0           # the raw ramp spans this much each side of zero
+FINE_MV = 16.0            # and the fine ramp this much about the held input
 WIDE_SAMPLES = 24         # samples each way
 FINE_SAMPLES = 20
 CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
@@ -397,10 +404,10 @@ def transfer_from(inputs, outputs, half):
 def measure_transfer(cfg, header):
     """Both summers' transfer, nominal devices, as the mean of a rising and a falling
     ramp of the tap input, so that the summers' delay drops out."""
-    probes = ["v(d2s)", "v(sep)", "v(sen)", "v(sop)", "v(son)"]
+    probes = ["v(d2se)", "v(sep)", "v(sen)", "v(sop)", "v(son)"]
     spice.run(transfer_deck(cfg, header), cfg["folder"], "transfer.sp", timeout=600)
     w = spice.read_wrdata(cfg["folder"] / "transfer.txt", probes)
-    return both_ways(w["time"], w["v(d2s)"],
+    return both_ways(w["time"], w["v(d2se)"],
                      ((w["v(sep)"] - w["v(sen)"]) + (w["v(sop)"] - w["v(son)"])) / 2)
 
 
@@ -426,20 +433,23 @@ def tap_input(transfer, level):
     return np.interp(level, y, x)
 
 
-def ramp(transfer, t0, half, samples, hold_until=0.0):
+def ramp(transfer, t0, half, samples, hold_until=0.0, offset=0.0):
     """Tap input points: held at zero, then up from -HALF to +HALF (volts at the
     summer output) over SAMPLES samples from T0 and down again over as many, placed
-    on the measured transfer so that the output moves about evenly. Returns the
-    points, the first sample of each phase and the end."""
+    on the measured transfer so that the output moves about evenly. OFFSET is the
+    summer's own output at zero input, which the ramp takes out. Returns the points,
+    the first sample of each phase and the end."""
     first = {p: first_after(p, t0) for p in "eo"}
     start = min(sample_time(p, first[p]) for p in "eo") - 0.05e-9
     top = max(sample_time(p, first[p] + samples - 1) for p in "eo") + 0.05e-9
     end = max(sample_time(p, first[p] + 2 * samples - 1) for p in "eo") + 0.05e-9
-    points = [(0.0, 0.0), (hold_until, 0.0), (start - 0.1e-9, tap_input(transfer, -half))]
+    points = [(0.0, 0.0), (hold_until, 0.0),
+              (start - 0.1e-9, tap_input(transfer, -half - offset))]
     for u in np.linspace(-1, 1, 9):
-        points.append((start + (u + 1) / 2 * (top - start), tap_input(transfer, u * half)))
+        points.append((start + (u + 1) / 2 * (top - start),
+                       tap_input(transfer, u * half - offset)))
     for u in np.linspace(1, -1, 9)[1:]:
-        points.append((top + (1 - u) / 2 * (end - top), tap_input(transfer, u * half)))
+        points.append((top + (1 - u) / 2 * (end - top), tap_input(transfer, u * half - offset)))
     return [(t, float(v)) for t, v in points], first, end
 
 
@@ -476,19 +486,39 @@ def trips_from(w, first, samples, half, what, step):
     return trips
 
 
-def raw_run(cfg, ns, step, transfer):
-    """Every code at 0: the held input, then a wide ramp across it."""
+def held_levels(w, hold):
+    return {p: float(np.mean(read(w, *SUMMER[p], instants_at(
+        w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
+
+
+def held_run(cfg, ns):
+    """Every code at 0 and the held input only: each summer's own output there."""
+    hold = {p: first_after(p, FIRST) for p in "eo"}
+    end = max(sample_time(p, hold[p] + HOLD_SAMPLES - 1) for p in "eo") + 0.05e-9
+    codes = {name: [(0.0, 0)] for name in SLICERS}
+    probes = probe_list()
+    text = deck(cfg, codes, [(0.0, 0.0)], end, probes, "held.txt", start=ns)
+    spice.run(text, cfg["folder"], "held.sp", timeout=600)
+    return held_levels(spice.read_wrdata(cfg["folder"] / "held.txt", probes), hold)
+
+
+def raw_run(cfg, ns, step, transfer, offset):
+    """Every code at 0: the held input, then a wide ramp about zero at each summer
+    output. Its span holds the slicers' offsets, which the summers' own (OFFSET, up to
+    40 mV) would otherwise move out of it."""
     hold = {p: first_after(p, FIRST) for p in "eo"}
     t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
-    d2, first, end = ramp(transfer, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES, hold_until=t0)
+    d2 = {}
+    for p in "eo":
+        d2[p], first, end = ramp(transfer, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES,
+                                 hold_until=t0, offset=offset[p])
     codes = {name: [(0.0, 0)] for name in SLICERS}
     probes = probe_list()
     text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
     spice.run(text, cfg["folder"], "raw.sp", timeout=1800)
     w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
-    level = {p: float(np.mean(read(w, *SUMMER[p], instants_at(
-        w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
-    return trips_from(w, first, WIDE_SAMPLES, WIDE_MV * 1e-3, "wide ramp", step), level
+    return trips_from(w, first, WIDE_SAMPLES, WIDE_MV * 1e-3, "wide ramp", step), \
+        held_levels(w, hold)
 
 
 def fine_run(cfg, ns, trimmed, direction, step, transfer):
@@ -633,7 +663,8 @@ def main():
     transfer = transfer_from(*measure_transfer(cfg, cfg["folder"] / "nominal_header.spice"),
                              WIDE_MV * 1e-3)
     print(f"tap_reach_mv = {min(-transfer[1][0], transfer[1][-1]) * 1e3:.1f}")
-    raw_trips, held = raw_run(cfg, ns, slope, transfer)
+    offset = held_run(cfg, ns)
+    raw_trips, held = raw_run(cfg, ns, slope, transfer, offset)
     print(f"held_e_mv = {held['e'] * 1e3:.3f}")
     print(f"held_o_mv = {held['o'] * 1e3:.3f}")
 
@@ -651,11 +682,12 @@ def main():
 
     fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope, transfer)
     for phase in ("e", "o"):
-        # Both runs must hold the same sample: another draw moves the held level by
+        # Every run must hold the same sample: another draw moves the held level by
         # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.
-        if abs(again[phase] - held[phase]) > 1e-3:
-            raise BenchError(f"the held level moved from {held[phase] * 1e3:.2f} mV to "
-                             f"{again[phase] * 1e3:.2f} mV between runs")
+        for before, after in ((offset, held), (held, again)):
+            if abs(after[phase] - before[phase]) > 1e-3:
+                raise BenchError(f"the held level moved from {before[phase] * 1e3:.2f} mV "
+                                 f"to {after[phase] * 1e3:.2f} mV between runs")
 
     residual, raw, trimmed, step = {}, {}, {}, {}
     for name in SLICERS:

@@ -282,3 +282,25 @@ def test_a_ramp_short_of_its_span_stops():
     bench.check_span(np.linspace(-0.095, 0.096, 24), 0.1, "test")
     with pytest.raises(bench.BenchError, match="short"):
         bench.check_span(np.linspace(-0.069, 0.064, 24), 0.1, "test")
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_the_wide_ramp_takes_out_the_summer_offset(offset):
+    # a summer whose own output sits OFFSET away from zero at zero input
+    x, y = soft_transfer(0.15)
+    transfer = bench.transfer_from(x, y, 0.1)
+    points, _, _ = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9, offset=offset)
+    out = np.interp([v for _, v in points], x, y) + offset
+    assert out[1] == pytest.approx(offset, abs=1e-3)
+    assert out[3:12] == pytest.approx(np.linspace(-0.1, 0.1, 9), abs=0.5e-3)
+    unshifted, _, _ = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9)
+    assert np.interp(unshifted[3][1], x, y) + offset == pytest.approx(-0.1 + offset, abs=1e-3)
+
+
+def test_each_summer_takes_its_own_tap_input():
+    cfg = {"vdd": 1.2, "header": Path("h.spice"), "netlist": Path("n.spice")}
+    codes = {name: [(0.0, 0)] for name in bench.SLICERS}
+    text = bench.deck(cfg, codes, {"e": [(0.0, 0.01)], "o": [(0.0, -0.02)]}, 1e-9, None, None)
+    assert "Vd2e d2se 0 0.010000" in text and "Vd2o d2so 0 -0.020000" in text
+    assert "XSUME inp inn sep sen d2pe d2ne d2pe d2ne d2pe d2ne" in text
+    assert "XSUMO inp inn sop son d2po d2no d2po d2no d2po d2no" in text
