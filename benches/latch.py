@@ -50,8 +50,10 @@ def settings():
         vcc = float(os.environ["SIGNOFF_VCC"])
     except ValueError as exc:
         raise BenchError(f"corner setting is not a number: {exc}") from exc
-    return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc,
-                folder=Path(os.environ["SIGNOFF_DIR"]))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"missing run folder {folder}")
+    return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc, folder=folder)
 
 
 def code_bits(code):

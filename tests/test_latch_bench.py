@@ -304,3 +304,25 @@ def test_each_summer_takes_its_own_tap_input():
     assert "Vd2e d2se 0 0.010000" in text and "Vd2o d2so 0 -0.020000" in text
     assert "XSUME inp inn sep sen d2pe d2ne d2pe d2ne d2pe d2ne" in text
     assert "XSUMO inp inn sop son d2po d2no d2po d2no d2po d2no" in text
+
+
+def test_missing_inputs_or_run_folder_stop(tmp_path, monkeypatch):
+    header = tmp_path / "h.spice"
+    netlist = tmp_path / "n.spice"
+    header.write_text("* h\n")
+    netlist.write_text("* n\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}
+    for name, value in env.items():
+        monkeypatch.setenv(name, value)
+    assert bench.settings()["folder"] == tmp_path
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    with pytest.raises(bench.BenchError, match="run folder"):
+        bench.settings()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5V")
+    with pytest.raises(bench.BenchError):
+        bench.settings()
+    monkeypatch.delenv("SIGNOFF_VCC")
+    with pytest.raises(bench.BenchError, match="SIGNOFF_VCC"):
+        bench.settings()
