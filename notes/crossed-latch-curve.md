@@ -124,11 +124,29 @@ either way, or jumps by more than a quarter of it between neighbouring inputs, a
 samples of any ramp span less than 90 % of its intended range at the summer. At
 slow_hot_rcnarrow the three taps reach 149.6 mV.
 
+A second limit showed in a by-hand run of sample 7 at typ on commit 9e3e735, on a header
+written as signoff writes it for that sample (seed 7). With three taps the wide ramp
+spanned its 100 mV per side, but about the summers' own output at zero input, 21.6 mV at
+summer E, so it ran from -79.7 to 117.5 mV, and slicer E-, whose trip lay lower, did not
+change its decision over it. With the kit's mismatch the summers' own outputs reach about
+20 mV either way (two samples at slow_hot_rcnarrow read -17.3 to 22.2 mV). The wide ramp
+now spans its 100 mV per side about zero at each summer output: a short run first reads
+each summer's output at zero input, each summer has a tap input of its own, and the ramp
+takes that output out. The fine ramp stays about the held input, on which the trim rule
+works. On commit 73025f4 the same sample ran through: slicer E- tripped at -87.6 mV at
+code 0 and trimmed to code 50, and the sample's figures were 2.315 mV trimmed and
+87.6 mV raw (273.8 CPU s). This sample had stopped the bench at typ before, on older
+cells and with two taps, on its error slicer; on the present cells its error slicer trips
+at 21.9 mV, and it was slicer E- that the ramp missed. At typ the three taps reach
+185.7 mV, so there the span was not short: the summers' own output moved the ramp.
+
 Tests (tests/test_latch_bench.py) give the transfer both senses and a saturated end that
 turns back, check that a ramp placed on transfers of 130 to 190 mV full scale hits its
 levels within 0.5 mV, that the two ways cancel a 20 ps lag that one way alone does not,
-and that a transfer of 99.5 mV, a garbled, shuffled, short or dead one, a missing falling
-ramp, a level beyond the transfer and a ramp short of its span stop the bench.
+that a ramp with the summer's own output taken out spans its levels about zero, and that
+a transfer of 99.5 mV, a garbled, shuffled, short or dead one, a missing falling ramp, a
+level beyond the transfer, a ramp short of its span and a missing run folder stop the
+bench.
 
 ## Runs after the fix
 

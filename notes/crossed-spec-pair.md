@@ -77,9 +77,10 @@ so its input cannot come from a run of zeros.
 
 ## Runs after the fixes
 
-On the present cells, with the bench at commit 9e3e735 (schematic, 20 December); the typ
-and slow rows from `signoff sim signoff/korspec.toml spec_pair --corner NAME`, the
-others from `signoff sim benches/crossed.toml spec_pair --corner NAME`:
+On the present cells, with the bench at commit 9e3e735 (schematic, 20 December), one call
+per corner; the typ and slow rows from `signoff sim signoff/korspec.toml spec_pair
+--corner NAME`, the crossings from `signoff sim benches/crossed.toml spec_pair --corner
+NAME`:
 
 | corner | loop_slack (ps) | loop_errors (bits) | aperture O / E at the pin (ps) | critical bits' least lead at the pin (ps) |
 |---|---|---|---|---|
@@ -87,10 +88,15 @@ others from `signoff sim benches/crossed.toml spec_pair --corner NAME`:
 | fast_hot_low_rcwide | 48 | 0 of 42 | 8.92 / 8.89 | 11.98 |
 | slow_hot_rcnarrow | 48 | 0 of 42 | 10.18 / 10.17 | 13.28 |
 | fast_cold_rcwide | 48 | 0 of 42 | 7.36 / 7.37 | 10.40 |
+| slow_cold_rcnarrow | 48 | 0 of 42 | 8.44 / 8.43 | 11.55 |
+| slow_hot_high | 48 | 0 of 42 | 9.88 / 10.87 | 13.07 |
+| typ_rcwide | 48 | 0 of 42 | 8.97 / 9.93 | 12.10 |
+| typ_rcnarrow | 48 | 0 of 42 | 9.23 / 9.23 | 12.28 |
 | typ | 48 | 0 of 42 | 8.61 / 9.59 | 11.71 |
 | slow | 44 | 0 of 42 | 10.95 / 10.95 | 14.13 |
 
-Typ and slow give the slack of CI's run of commit ad17de5 (48 and 44 ps). The copy's
+Typ and slow give the slack of CI's run of commit ad17de5 (48 and 44 ps), and the first
+runs' 44 ps at slow_hot_high is now 48. The copy's
 bits were right in every run (4 of 4). Before the fixes, on the same cells, the first bench
 already read 0 of 42 bits and 44 ps at slow_hot_rcnarrow (`signoff sim
 benches/crossed.toml spec_pair --corner slow_hot_rcnarrow` on commit c53a576), with
