@@ -35,14 +35,21 @@ named, so ctle_boost_slow is judged at every crossing as well.
 
 ## Results
 
-Every figure is schematic, from `signoff sim benches/crossed.toml` on 20 December, on the
-cells of commit e7d3f96, which this work leaves unchanged. Slicer, summer, ctle and term
-ran as one call over the seven first crossings, spec_pair one call per crossing, latch two
-samples per crossing (the worse is shown), and slow_hot_high had its own calls. Where one
-corner of a multi-corner call stops, signoff records the row as not measured at every
-corner, so the slicer figures at the other six crossings are read from their runs' logs
-against the same limits. "stopped" means that the bench exited before printing the figure,
-and the notes below hold the causes. The tree ran once, by hand, as the next section says.
+Every figure is schematic, from `signoff sim benches/crossed.toml` on 20 December. The
+rows of the slicer, summer, ctle, term and tree benches come from a first set of runs on
+the cells of commit e7d3f96. Slicer, summer, ctle and term ran as one call over the seven
+first crossings, and slow_hot_high had its own calls. Where one corner of a multi-corner
+call stops, signoff records the row as not measured at every corner, so the slicer
+figures at the other six crossings are read from their runs' logs against the same
+limits. "stopped" means that the bench exited before printing the figure, and the notes
+below hold the causes. The tree ran once, by hand, as the next section says.
+
+The loop and latch benches stopped at several crossings in that first set, for faults of
+their own, and were mended and run again on the present cells: the loop rows come from
+one call per crossing on commit 9e3e735, and the latch rows from one call per crossing of
+two samples on commit 73025f4 (the worse sample is shown). Since the first set, the
+slicer's sampling latch went from 1.5 to 1.2 mA and its front's sign bases gained a
+diode; the slicer bench was not run again here.
 
 | row | limit | fast_hot_low | fast_hot_low_rcwide | slow_hot_rcnarrow | slow_cold_rcnarrow | fast_cold_rcwide | slow_hot_high | typ_rcwide | typ_rcnarrow |
 |---|---|---|---|---|---|---|---|---|---|
@@ -59,8 +66,8 @@ and the notes below hold the causes. The tree ran once, by hand, as the next sec
 | ctle_vce | at most 1.5 V | 0.9362 | 0.8875 | 0.9908 | 1.076 | 1.019 | 0.9826 | 0.9824 | 1.031 |
 | termination | 90 to 110 ohm | 95.77 | 97.42 | 96.27 | 97.38 | 105.5 | 107.1 | 101.9 | 101.2 |
 | termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
-| loop_slack | at least 10 ps | stopped | stopped | 44 | 48 | stopped | 44 | 48 | 48 |
-| loop_errors | at most 0 bits | stopped | stopped | 1 miss | 0 | stopped | 0 | 0 | 0 |
+| loop_slack | at least 10 ps | 52 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
+| loop_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | latch_offset_trimmed | at most 6 mV | stopped | 1.776 | stopped | 2.422 | stopped | stopped | stopped | stopped |
 | latch_offset_raw | none (mV) | stopped | 70.1 | stopped | 69.29 | stopped | stopped | stopped | stopped |
 | tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | not run | not run |
@@ -104,7 +111,7 @@ of this input at the locked corners as much as at the crossings, so we read it a
 property of this stimulus, which puts the full swing into the CTLE's peaking, and not of
 the crossings. We did not repeat it behind the channel.
 
-Three rows miss in blocks that other work owns:
+Two rows missed in the first set, in blocks that other work owns:
 
 - slicer_thin_oxide at slow_hot_high: the node that joins the slicer DAC's thin-oxide bit
   switches sits one VBE under a base at 0.76 vcc, and no locked corner joins 105 C with
@@ -114,28 +121,31 @@ Three rows miss in blocks that other work owns:
   worst `xtree.xb8.x1ma.xmn4` and `xtree.xb8.x1sa.xmn1` in the error line's branch. This
   is the kick that the note "CMOS latches: clock kicks past the thin-oxide limit at fast"
   describes (1.3214 V at the locked fast corner), a little higher with the wcs passives.
-- loop_errors at slow_hot_rcnarrow: the wrong bit of 42 is phase O's only critical bit,
-  while the loop keeps its slack. With inputs 1 ps further ahead of the measured aperture
-  the bit is right (note "Loop bench at the crossed corners: two bench faults and one
-  missed bit").
+The other stops and the one missed bit were faults of the benches, and the blocks behind
+them work:
 
-The other stops are faults of the benches, and the blocks behind them work:
-
-- The loop bench stops at its first picosecond at fast_hot_low and fast_hot_low_rcwide,
-  because its summer tap loads start with their collectors 1.12 V below ground. A copy
-  with those collectors ramped read 0 bits wrong and 48 ps of slack at both. It stops at
-  its last sweep step at fast_cold_rcwide, where the log shows 0 bits wrong and 48 ps of
-  slack (same note).
+- The loop bench stopped at its first picosecond at fast_hot_low and fast_hot_low_rcwide,
+  because its summer tap loads started with their collectors 1.12 V below ground, and at
+  its last sweep step at fast_cold_rcwide, where it searched the moved closing from the
+  slicer's edge on. At slow_hot_rcnarrow it read 1 bit of 42 wrong, phase O's only
+  critical bit, while the loop kept its slack: its aperture probe, an alternating input,
+  timed phase O on rises, while the critical bits cross from a run the other way, and
+  that aperture is 3 ps later there. All three are mended, and the loop now meets both
+  rows at every crossing (note "Loop bench at the crossed corners: two bench faults and
+  one missed bit").
 - The slicer bench cannot read code 255 at fast_cold_rcwide, nor at the locked cold
   corner, because its sweep ends at 560 mV (note "Slicer bench: full scale beyond the
   sweep at cold and fast_cold_rcwide").
-- The latch bench stops in its threshold curve at five crossings, because its windows
-  assume 2 mV per code. At slow_hot_high it passes the curve and then stops on its rule
+- The latch bench stopped in its threshold curve at five crossings, because its windows
+  assumed 2 mV per code. At slow_hot_high it passed the curve and then stopped on its rule
   that an output under 20 mV 50 ps after the sample is no decision, for a sample that
   landed near the trip. A comparison run at the locked slow corner met
   latch_offset_trimmed with 2.401 mV, with as many slow decisions and its smallest output
-  at 29 mV (note "Latch bench at the crossed corners: curve windows and undecided
-  outputs").
+  at 29 mV. Once those were mended, its wide ramp fell short at slow_hot_rcnarrow, where
+  the two taps that carried its input steer only 99.5 mV, and it sat about the summers'
+  own output at zero input rather than about zero. Three taps now carry the input, the
+  ramp is placed on the summers' measured transfer and spans 100 mV per side about zero
+  (note "Latch bench at the crossed corners: curve windows and undecided outputs").
 - The tree bench accepts only the four locked corner names. We ran it by hand on the
   header and netlist that `signoff sim benches/crossed.toml tree --corner
   fast_cold_rcwide` had written, with the corner's supplies and the name fast, which the
@@ -148,5 +158,5 @@ The other stops are faults of the benches, and the blocks behind them work:
 The lane and the model bench's parameter measurement were not run at the crossings (about
 10 CPU minutes per corner for the parameters alone). The latch bench ran two samples per
 crossing, the fewest that `signoff sim` draws, against the eight of its locked row. The
-tree ran at fast_cold_rcwide only. `make crossed` has not been run as a whole, and until
-the benches above are mended it ends in a failure.
+tree ran at fast_cold_rcwide only. `make crossed` has not been run as a whole; with the
+misses above it ends in a failure.
