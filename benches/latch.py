@@ -219,6 +219,7 @@ FINE_MV = 16.0            # and the fine ramp this much about the held input
 WIDE_SAMPLES = 24         # samples each way
 FINE_SAMPLES = 20
 CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
+HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
 REACH = 1.2               # the summers' transfer must reach this times the wide ramp
 SPAN_SHARE = 0.9          # and a ramp's samples span at least this share of it
 OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
@@ -685,9 +686,10 @@ def main():
     fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope, transfer)
     for phase in ("e", "o"):
         # Every run must hold the same sample: another draw moves the held level by
-        # about 10 mV, while the bias line's slow settling moves it by under 0.5 mV.
+        # 10 mV or more, while the start's settling and the slicers' codes moved it by
+        # up to 1.05 mV between the raw and the fine run (fast_cold_rcwide, three taps).
         for before, after in ((offset, held), (held, again)):
-            if abs(after[phase] - before[phase]) > 1e-3:
+            if abs(after[phase] - before[phase]) > HELD_TOLERANCE:
                 raise BenchError(f"the held level moved from {before[phase] * 1e3:.2f} mV "
                                  f"to {after[phase] * 1e3:.2f} mV between runs")
 
