@@ -613,6 +613,17 @@ def code_tag(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
+def check_held(*runs):
+    """Every run must hold the same sample: another draw moves the held level by 10 mV
+    or more, while the start's settling and the slicers' codes moved it by up to
+    1.05 mV between the raw and the fine run (fast_cold_rcwide, three taps)."""
+    for before, after in zip(runs[:-1], runs[1:]):
+        for phase in ("e", "o"):
+            if not abs(after[phase] - before[phase]) <= HELD_TOLERANCE:
+                raise BenchError(f"the held level moved from {before[phase] * 1e3:.2f} mV "
+                                 f"to {after[phase] * 1e3:.2f} mV between runs")
+
+
 def thresholds_from(found, codes, what):
     """The measured threshold of every code, or a plain stop for the first missing."""
     out = {}
@@ -684,14 +695,7 @@ def main():
         direction[name] = 1 if ones[0] == 1 else -1
 
     fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope, transfer)
-    for phase in ("e", "o"):
-        # Every run must hold the same sample: another draw moves the held level by
-        # 10 mV or more, while the start's settling and the slicers' codes moved it by
-        # up to 1.05 mV between the raw and the fine run (fast_cold_rcwide, three taps).
-        for before, after in ((offset, held), (held, again)):
-            if abs(after[phase] - before[phase]) > HELD_TOLERANCE:
-                raise BenchError(f"the held level moved from {before[phase] * 1e3:.2f} mV "
-                                 f"to {after[phase] * 1e3:.2f} mV between runs")
+    check_held(offset, held, again)
 
     residual, raw, trimmed, step = {}, {}, {}, {}
     for name in SLICERS:

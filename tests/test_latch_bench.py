@@ -326,3 +326,14 @@ def test_missing_inputs_or_run_folder_stop(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCC")
     with pytest.raises(bench.BenchError, match="SIGNOFF_VCC"):
         bench.settings()
+
+
+def test_runs_of_one_sample_hold_the_same_level():
+    held = {"e": -28.32 * MV, "o": 27.07 * MV}
+    bench.check_held(held, dict(held), {"e": -29.37 * MV, "o": 27.0 * MV})
+    for moved in ({"e": -38.3 * MV, "o": 27.07 * MV}, {"e": -28.32 * MV, "o": 17.1 * MV},
+                  {"e": float("nan"), "o": 27.07 * MV}):
+        with pytest.raises(bench.BenchError, match="held level moved"):
+            bench.check_held(held, moved)
+        with pytest.raises(bench.BenchError, match="held level moved"):
+            bench.check_held(moved, held, held)
