@@ -148,18 +148,48 @@ a transfer of 99.5 mV, a garbled, shuffled, short or dead one, a missing falling
 level beyond the transfer, a ramp short of its span and a missing run folder stop the
 bench.
 
-## Runs after the fix
+## Held level between runs
 
-Each corner ran `signoff sim benches/crossed.toml latch --corner NAME --samples 2 -j 1`
-(two samples, the fewest that signoff draws; schematic, 20 December), on commit a9fc68e
-at slow_hot_rcnarrow and on commit 9e3e735 at the others; the latch bench is the same in
-both, and sample 1 at slow_hot_rcnarrow ran on commit 47a2b6b, whose bench lacks only the
-transfer's jump check.
+The bench stops unless every run of a sample holds the same level at zero input, since
+another draw moves it by 10 mV or more. With three taps, sample 2 at fast_cold_rcwide
+stopped there on commit 73025f4: summer E's output at zero input read -28.32 mV at the
+start of the raw run and -29.37 mV at the fine run's checks, and stayed within 0.6 mV of
+the latter from 7 to 16 ns. That is the start's settling and the slicers' codes, not
+another draw, so the bench now allows 2 mV.
 
-| corner | step (mV per code) | tap reach (mV) | latch_offset_trimmed (mV) | latch_offset_raw (mV) | CPU per sample (s) |
-|---|---|---|---|---|---|
-| slow_hot_rcnarrow | 1.6976 | 149.6 | 1.731, 1.798 | 65.96, 32.38 | 377, SHR2_CPU |
-LATCH_ROWS
+## Runs after the fixes
 
-At slow_hot_rcnarrow sample 1, which had stopped before, slicer O+ now trips at a raw
-65.96 mV and trims to code -37.
+Each crossing ran `signoff sim benches/crossed.toml latch --corner NAME --samples 2 -j 1`
+(two samples, the fewest that signoff draws; schematic, 20 December), on commit 73025f4
+at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level within
+1 mV, and on commit 9350a05 at the others.
+
+LATCH_TABLE
+
+## The fine ramp at slow_hot_high
+
+At slow_hot_high both samples stopped in the fine ramp (commit 9350a05): in sample 1
+slicers E+, E- and X, and in sample 2 slicers E+ and X, did not change their decision on
+one half of the ramp or on both, though the wide ramp had put their centres within a few
+millivolts of the held input. The latch's memory of its last decision is larger there.
+Over the halves of the ramps that did bracket a trip, the rising trip lay above the
+falling one by:
+
+| run | wide ramp (mV) | fine ramp (mV) |
+|---|---|---|
+| slow_hot_high, sample 1 | 10.9 to 27.9 | 16.6 and 21.5 (O+, O-) |
+| slow_hot_high, sample 2 | 19.1 to 19.8 | 16.1 to 19.6 (E-, O+, O-) |
+| typ_rcwide, both samples | | 11.4 to 15.1 |
+| slow_hot_rcnarrow, both samples | | 8.4 to 11.8 |
+| typ_rcnarrow and fast_hot_low, both samples | | 3.7 to 8.6 |
+
+A split that does not shrink from the wide ramp's 8 mV per sample to the fine ramp's
+1.5 is a memory of the slicer, not a lag of the reading, and it grows with the load
+resistors: it is larger with wcs rppd (typ_rcwide) than with bcs (typ_rcnarrow). The fine
+ramp spans 16 mV per side about the held input, so a band of 20 mV or more, with the few
+millivolts by which the wide ramp places its centre, does not fit. Not mended here. The
+bench takes the centre of the band as the trip, and its trim rule, which it runs on that
+centre, has no memory. On a held input the logic's rule meets a slicer that keeps its last
+decision within the band, so it may stop at the band's edge, half a split from the
+centre: 8 to 11 mV at slow_hot_high against the 6 mV of row latch_offset_trimmed. The
+bench does not measure that.

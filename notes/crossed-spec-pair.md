@@ -69,10 +69,11 @@ come at the first lead and are not timed. The loop places its inputs 2 ps of sou
 ahead of that aperture, and the bench now stops unless every critical bit of the loop
 crosses its threshold at the pins ahead of its phase's aperture.
 
-The rise of 1100 about +h1 does not bound the loop, and it can be slow: in a run with
-rises and falls timed on the present cells at fast_cold_rcwide, every rise came out
+The rise of 1100 about +h1 does not bound the loop, and it can be slow: with rises and
+falls timed (the bench of commit 47a2b6b, `signoff sim benches/crossed.toml spec_pair
+--corner fast_cold_rcwide`, present cells), every rise at fast_cold_rcwide came out
 wrong, up to 11.9 ps of source lead, while the falls had their aperture at 7.36 ps at the
-pin. A selected slicer never sees that crossing: the +h1 slicer is selected after a one,
+pin, and the bench stopped. A selected slicer never sees that crossing: the +h1 slicer is selected after a one,
 so its input cannot come from a run of zeros.
 
 ## Runs after the fixes
