@@ -47,7 +47,8 @@ below hold the causes. The tree ran once, by hand, as the next section says.
 The loop and latch benches stopped at several crossings in that first set, for faults of
 their own, and were mended and run again on the present cells: the loop rows come from
 one call per crossing on commit 9e3e735, and the latch rows from one call per crossing of
-two samples on commit 73025f4 (the worse sample is shown). Since the first set, the
+two samples on commit 73025f4 or 9350a05 (the worse sample is shown; note "Latch bench at
+the crossed corners: curve windows and undecided outputs" says which). Since the first set, the
 slicer's sampling latch went from 1.5 to 1.2 mA and its front's sign bases gained a
 diode; the slicer bench was not run again here.
 
@@ -68,8 +69,8 @@ diode; the slicer bench was not run again here.
 | termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
 | loop_slack | at least 10 ps | 52 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
 | loop_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| latch_offset_trimmed | at most 6 mV | stopped | 1.776 | stopped | 2.422 | stopped | stopped | stopped | stopped |
-| latch_offset_raw | none (mV) | stopped | 70.1 | stopped | 69.29 | stopped | stopped | stopped | stopped |
+| latch_offset_trimmed | at most 6 mV | 1.954 | 2.172 | 2.635 | 1.822 | 1.441, sample 1 stopped | stopped | 1.911 | 1.675 |
+| latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 14.66, sample 1 stopped | stopped | 52.68 | 52.93 |
 | tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | not run | not run |
 | tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | not run | not run |
 | tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | not run | not run |
@@ -144,8 +145,14 @@ them work:
   at 29 mV. Once those were mended, its wide ramp fell short at slow_hot_rcnarrow, where
   the two taps that carried its input steer only 99.5 mV, and it sat about the summers'
   own output at zero input rather than about zero. Three taps now carry the input, the
-  ramp is placed on the summers' measured transfer and spans 100 mV per side about zero
-  (note "Latch bench at the crossed corners: curve windows and undecided outputs").
+  ramp is placed on the summers' measured transfer and spans 100 mV per side about zero,
+  and the bench runs through in both samples at six crossings. At slow_hot_high it now
+  stops in its fine ramp in both samples, and at fast_cold_rcwide in one: the slicers'
+  trips on a rising ramp lie 16 to 22 mV above those on a falling one at slow_hot_high,
+  and more than 14 mV for one error slicer at fast_cold_rcwide, a memory of the last
+  decision that the fine ramp's 16 mV per side does not hold, and that the logic's trim on a held input may leave as an offset of
+  half the split (note "Latch bench at the crossed corners: curve windows and undecided
+  outputs").
 - The tree bench accepts only the four locked corner names. We ran it by hand on the
   header and netlist that `signoff sim benches/crossed.toml tree --corner
   fast_cold_rcwide` had written, with the corner's supplies and the name fast, which the

@@ -164,14 +164,30 @@ Each crossing ran `signoff sim benches/crossed.toml latch --corner NAME --sample
 at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level within
 1 mV, and on commit 9350a05 at the others.
 
-LATCH_TABLE
+| corner | step (mV per code) | tap reach (mV) | latch_offset_trimmed (mV) | latch_offset_raw (mV) | CPU per sample (s) |
+|---|---|---|---|---|---|
+| typ_rcwide | 2.1588 | 202.8 | 1.911, 1.778 | 52.7, 14.9 | 338, 329 |
+| typ_rcnarrow | 1.8328 | 168.5 | 1.675, 1.630 | 52.9, 18.8 | 337, 322 |
+| fast_hot_low | 1.7203 | 163.3 | 1.954, 1.697 | 53.8, 24.1 | 343, 264 |
+| fast_cold_rcwide | 2.3390 | 231.5 | stopped, 1.441 | stopped, 14.7 | stopped, 297 |
+| slow_hot_rcnarrow | 1.6976 | 149.6 | 0.823, 2.635 | 62.7, 27.6 | 279, 262 |
+| slow_hot_high | 2.1011 | 186.1 | stopped, stopped | stopped, stopped | stopped, stopped |
+| slow_cold_rcnarrow | 1.9472 | 171.4 | 1.822, 1.761 | 52.4, 17.0 | 317, 373 |
+| fast_hot_low_rcwide | 2.0253 | 196.7 | 2.172, 1.836 | 53.6, 24.1 | 324, 281 |
 
-## The fine ramp at slow_hot_high
+The four crossings that the old windows had stopped (fast_hot_low, fast_cold_rcwide,
+typ_rcwide, typ_rcnarrow) now read their curve, and slow_hot_rcnarrow its wide ramp. Six
+crossings ran through in both samples; fast_cold_rcwide sample 1 and both samples at
+slow_hot_high stopped in the fine ramp, as the next section says.
+
+## The fine ramp at slow_hot_high and fast_cold_rcwide
 
 At slow_hot_high both samples stopped in the fine ramp (commit 9350a05): in sample 1
 slicers E+, E- and X, and in sample 2 slicers E+ and X, did not change their decision on
 one half of the ramp or on both, though the wide ramp had put their centres within a few
-millivolts of the held input. The latch's memory of its last decision is larger there.
+millivolts of the held input. At fast_cold_rcwide sample 1 the error slicer X did not trip
+on the rising half up to 21.8 mV, with the held input at 13.1 mV, and tripped on the
+falling half. The latch's memory of its last decision is larger there.
 Over the halves of the ramps that did bracket a trip, the rising trip lay above the
 falling one by:
 
@@ -179,13 +195,15 @@ falling one by:
 |---|---|---|
 | slow_hot_high, sample 1 | 10.9 to 27.9 | 16.6 and 21.5 (O+, O-) |
 | slow_hot_high, sample 2 | 19.1 to 19.8 | 16.1 to 19.6 (E-, O+, O-) |
+| fast_cold_rcwide, sample 1 | 10.5 to 11.1 | 8.5 to 10.2 (E+, E-, O+, O-); X more than 14 |
 | typ_rcwide, both samples | | 11.4 to 15.1 |
 | slow_hot_rcnarrow, both samples | | 8.4 to 11.8 |
 | typ_rcnarrow and fast_hot_low, both samples | | 3.7 to 8.6 |
 
-A split that does not shrink from the wide ramp's 8 mV per sample to the fine ramp's
+A split that hardly shrinks from the wide ramp's 8 mV per sample to the fine ramp's
 1.5 is a memory of the slicer, not a lag of the reading, and it grows with the load
-resistors: it is larger with wcs rppd (typ_rcwide) than with bcs (typ_rcnarrow). The fine
+resistors: it is larger with wcs rppd (typ_rcwide, slow_hot_high, fast_cold_rcwide) than
+with bcs (typ_rcnarrow). The fine
 ramp spans 16 mV per side about the held input, so a band of 20 mV or more, with the few
 millivolts by which the wide ramp places its centre, does not fit. Not mended here. The
 bench takes the centre of the band as the trip, and its trim rule, which it runs on that
