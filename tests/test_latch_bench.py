@@ -272,6 +272,23 @@ def test_both_ways_cancels_the_summers_delay():
     assert np.max(np.abs(rising_only - np.interp(grid, x, y))) > 2e-3
 
 
+def test_both_ways_takes_out_an_even_error():
+    # both ramps read 6 mV high about zero input, as at fast_cold_rcwide
+    x, y = soft_transfer(0.23)
+    top = bench.TRANSFER_HOLD + bench.TRANSFER_RAMP
+    t = np.linspace(0, top + bench.TRANSFER_RAMP, 4001)
+    rate = 2 * bench.TRANSFER_SPAN / bench.TRANSFER_RAMP
+    inputs = np.where(t < bench.TRANSFER_HOLD, -bench.TRANSFER_SPAN,
+                      np.where(t < top, -bench.TRANSFER_SPAN + rate * (t - bench.TRANSFER_HOLD),
+                               bench.TRANSFER_SPAN - rate * (t - top)))
+    outputs = np.interp(inputs, x, y) + 6 * MV * np.exp(-(inputs / 0.05) ** 2)
+    grid, odd = bench.both_ways(t, inputs, outputs)
+    assert np.interp(0.0, grid, odd) == pytest.approx(0.0, abs=1e-9)
+    assert odd == pytest.approx(np.interp(grid, x, y), abs=0.3e-3)
+    transfer = bench.transfer_from(grid, odd, 0.1)
+    assert bench.tap_input(transfer, 0.016) == pytest.approx(-bench.tap_input(transfer, -0.016))
+
+
 def test_both_ways_without_the_falling_ramp_stops():
     t = np.linspace(0, bench.TRANSFER_HOLD + bench.TRANSFER_RAMP * 0.99, 500)
     with pytest.raises(bench.BenchError):
