@@ -117,8 +117,11 @@ of two taps could have reached 100.
 Fix: taps 2, 3 and 4 now carry the input, through 16.7 ohm per side so that each tap
 still sees 50 ohm, and each sample first measures the summers' transfer: the bias and
 both summers with nominal devices, the tap input ramped from -0.4 to 0.4 V over 4 ns and
-back, the two ways averaged so that the summers' delay drops out (about 6 CPU seconds).
-The wide and fine ramps place their points on that curve. The bench stops if the
+back, the two ways averaged so that the summers' delay drops out (about 6 CPU seconds),
+and the curve made odd in the input, as nominal summers are: the mean of the two ways
+alone still read 1.6 mV at zero input at slow_hot_high and 5.9 mV at fast_cold_rcwide,
+and the fine ramp, which is placed on the curve about zero input, sat off the held input
+by as much. The wide and fine ramps place their points on that curve. The bench stops if the
 transfer's monotonic piece about zero reaches less than 1.2 times the wide ramp's 100 mV
 either way, or jumps by more than a quarter of it between neighbouring inputs, and if the
 samples of any ramp span less than 90 % of its intended range at the summer. At

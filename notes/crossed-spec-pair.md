@@ -71,10 +71,10 @@ crosses its threshold at the pins ahead of its phase's aperture.
 
 The rise of 1100 about +h1 does not bound the loop, and it can be slow: with rises and
 falls timed (the bench of commit 47a2b6b, `signoff sim benches/crossed.toml spec_pair
---corner fast_cold_rcwide`, present cells), every rise at fast_cold_rcwide came out
-wrong, up to 11.9 ps of source lead, while the falls had their aperture at 7.36 ps at the
-pin, and the bench stopped. A selected slicer never sees that crossing: the +h1 slicer is selected after a one,
-so its input cannot come from a run of zeros.
+--corner fast_cold_rcwide`, present cells), every rise at fast_cold_rcwide came out wrong,
+up to 11.9 ps of source lead, while the falls had their aperture at 7.36 ps at the pin,
+and the bench stopped. A selected slicer never sees that crossing: the +h1 slicer is
+selected after a one, so its input cannot come from a run of zeros.
 
 ## Runs after the fixes
 
@@ -97,10 +97,9 @@ NAME`:
 | slow | 44 | 0 of 42 | 10.95 / 10.95 | 14.13 |
 
 Typ and slow give the slack of CI's run of commit ad17de5 (48 and 44 ps), and the first
-runs' 44 ps at slow_hot_high is now 48. The copy's
-bits were right in every run (4 of 4). Before the fixes, on the same cells, the first bench
-already read 0 of 42 bits and 44 ps at slow_hot_rcnarrow (`signoff sim
-benches/crossed.toml spec_pair --corner slow_hot_rcnarrow` on commit c53a576), with
-phase O's aperture at 6.15 ps: the present slicer, whose latch runs at 1.2 mA, did not
-show the miss. At that corner the slack grows by 4 ps with the fix, because its inputs now
-come 2 to 4 ps earlier.
+runs' 44 ps at slow_hot_high is now 48. The copy's bits were right in every run (4 of 4).
+Before the fixes, on the same cells, the first bench already read 0 of 42 bits and 44 ps
+at slow_hot_rcnarrow (`signoff sim benches/crossed.toml spec_pair --corner
+slow_hot_rcnarrow` on commit c53a576), with phase O's aperture at 6.15 ps: the present
+slicer, whose latch runs at 1.2 mA, did not show the miss. At that corner the slack grows
+by 4 ps with the fix, because its inputs now come 2 to 4 ps earlier.
