@@ -220,6 +220,7 @@ WIDE_SAMPLES = 24         # samples each way
 FINE_SAMPLES = 20
 CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
 HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
+OWN_STEP_CODES = 10       # a slicer's own step is read from this many codes up
 REACH = 1.2               # the summers' transfer must reach this times the wide ramp
 SPAN_SHARE = 0.9          # and a ramp's samples span at least this share of it
 OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
@@ -617,6 +618,21 @@ def code_tag(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
+def own_step(fine_trip, raw_trip, k0, slope, what):
+    """The slicer's own mean step from code 0 to K0, where it differs from the nominal
+    front's SLOPE (DAC mismatch); near K0 the trim rule runs on it. The wide ramp's
+    samples, 8 mV apart, leave the raw trip a few millivolts uncertain, so below
+    OWN_STEP_CODES the nominal step serves: at code -2 the own step came out negative
+    (fast_cold_rcwide). Beyond it a step far from the nominal one stops the bench."""
+    if abs(k0) < OWN_STEP_CODES:
+        return slope
+    step = (fine_trip - raw_trip) / k0
+    if not 0.5 * slope <= step <= 1.5 * slope:
+        raise BenchError(f"{what}: its own step {step * 1e3:.3f} mV per code from code 0 to "
+                         f"{k0} is far from the front's {slope * 1e3:.3f}")
+    return step
+
+
 def check_held(*runs):
     """Every run must hold the same sample: another draw moves the held level by 10 mV
     or more, while the start's settling and the slicers' codes moved it by up to
@@ -706,9 +722,7 @@ def main():
         # the held level of the fine run, nearer in time to its ramp
         level = again[PHASE[name]]
         k0 = predicted[name]
-        # the slicer's own mean step from code 0 to k0, where it differs from the
-        # nominal front's (DAC mismatch); near k0 the rule runs on it
-        step[name] = (fine_trips[name][0] - raw_trips[name][0]) / k0 if k0 else slope
+        step[name] = own_step(fine_trips[name][0], raw_trips[name][0], k0, slope, NAMES[name])
         ones = {k: int(level > fine_trips[name][0] + step[name] * (k - k0))
                 for k in range(-LIMIT[name], LIMIT[name] + 1)}
         code, failed = offcal.trim(ones, 1, LIMIT[name])

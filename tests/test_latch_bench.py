@@ -354,3 +354,19 @@ def test_runs_of_one_sample_hold_the_same_level():
             bench.check_held(held, moved)
         with pytest.raises(bench.BenchError, match="held level moved"):
             bench.check_held(moved, held, held)
+
+
+def test_own_step_of_a_far_code_and_nominal_near_zero():
+    slope = 2.0 * MV
+    assert bench.own_step(40 * MV + 20 * 2.3 * MV, 40 * MV, 20, slope, "t") == \
+        pytest.approx(2.3 * MV)
+    assert bench.own_step(40 * MV - 20 * 1.7 * MV, 40 * MV, -20, slope, "t") == \
+        pytest.approx(1.7 * MV)
+    # at code -2 a raw trip 4 mV off would give a negative step
+    assert bench.own_step(17.1 * MV, 16.7 * MV, -2, slope, "t") == slope
+
+
+@pytest.mark.parametrize("step", [-2.0, 0.9, 3.1])
+def test_own_step_far_from_the_front_stops(step):
+    with pytest.raises(bench.BenchError, match="own step"):
+        bench.own_step(40 * MV + 30 * step * MV, 40 * MV, 30, 2.0 * MV, "t")
