@@ -47,8 +47,8 @@ below hold the causes. The tree ran once, by hand, as the next section says.
 The loop and latch benches stopped at several crossings in that first set, for faults of
 their own, and were mended and run again on the present cells: the loop rows come from
 one call per crossing on commit 9e3e735, and the latch rows from one call per crossing of
-two samples on commit 73025f4 or 9350a05 (the worse sample is shown; note "Latch bench at
-the crossed corners: curve windows and undecided outputs" says which). Since the first set, the
+two samples on commit 73025f4, 9350a05 or f620fcb (the worse sample is shown; note "Latch
+bench at the crossed corners: curve windows and undecided outputs" says which). Since the first set, the
 slicer's sampling latch went from 1.5 to 1.2 mA and its front's sign bases gained a
 diode; the slicer bench was not run again here.
 
@@ -146,11 +146,10 @@ them work:
   the two taps that carried its input steer only 99.5 mV, and it sat about the summers'
   own output at zero input rather than about zero. Three taps now carry the input, the
   ramp is placed on the summers' measured transfer and spans 100 mV per side about zero,
-  and the bench runs through in both samples at six crossings. At slow_hot_high it now
-  stops in its fine ramp in both samples, and at fast_cold_rcwide in one: the slicers'
-  trips on a rising ramp lie 16 to 22 mV above those on a falling one at slow_hot_high,
-  and more than 14 mV for one error slicer at fast_cold_rcwide, a memory of the last
-  decision that the fine ramp's 16 mV per side does not hold, and that the logic's trim on a held input may leave as an offset of
+  and the bench runs through in both samples at FCR_COUNT crossings. At slow_hot_high it
+  stopped in its fine ramp in both samples: the slicers' trips on a rising ramp lie 16 to
+  22 mV above those on a falling one there, a memory of the last decision that the fine
+  ramp's 16 mV per side does not hold, and that the logic's trim on a held input may leave as an offset of
   half the split (note "Latch bench at the crossed corners: curve windows and undecided
   outputs").
 - The tree bench accepts only the four locked corner names. We ran it by hand on the

@@ -165,7 +165,7 @@ another draw, so the bench now allows 2 mV.
 Each crossing ran `signoff sim benches/crossed.toml latch --corner NAME --samples 2 -j 1`
 (two samples, the fewest that signoff draws; schematic, 20 December), on commit 73025f4
 at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level within
-1 mV, and on commit 9350a05 at the others.
+1 mV, on commit f620fcb at fast_cold_rcwide, and on commit 9350a05 at the others.
 
 | corner | step (mV per code) | tap reach (mV) | latch_offset_trimmed (mV) | latch_offset_raw (mV) | CPU per sample (s) |
 |---|---|---|---|---|---|
@@ -179,18 +179,30 @@ at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level
 | fast_hot_low_rcwide | 2.0253 | 196.7 | 2.172, 1.836 | 53.6, 24.1 | 324, 281 |
 
 The four crossings that the old windows had stopped (fast_hot_low, fast_cold_rcwide,
-typ_rcwide, typ_rcnarrow) now read their curve, and slow_hot_rcnarrow its wide ramp. Six
-crossings ran through in both samples; fast_cold_rcwide sample 1 and both samples at
-slow_hot_high stopped in the fine ramp, as the next section says.
+typ_rcwide, typ_rcnarrow) now read their curve, and slow_hot_rcnarrow its wide ramp.
+FCR_SUMMARY
 
-## The fine ramp at slow_hot_high and fast_cold_rcwide
+## fast_cold_rcwide
+
+On commit 9350a05 sample 1 stopped in the fine ramp: the error slicer X did not trip on
+its rising half up to 21.8 mV, with the held input at 13.1 mV. The fine ramp sat 6.4 mV
+below the held input there, the transfer's offset at zero input before it was made odd.
+With the odd transfer (commit 03a4a2c) the fine ramp bracketed every slicer, and the
+sample stopped in the trim of slicer E+: its fine ramp sat at code -2, and the slicer's
+own step, read from code 0 to there, came out at -0.2 mV per code, because the wide
+ramp's samples, 8 mV apart, leave the raw trip a few millivolts uncertain. Below 10 codes
+the bench now takes the front's step, and beyond them it stops on an own step outside
+half to one and a half times the front's (commit f620fcb). No sample of the other
+crossings had an own step outside that range. Sample 2 read 1.441 mV on commit 9350a05
+and 2.223 mV on commit 03a4a2c: the same sample, read on ramps placed 6 mV apart, moved by
+0.8 mV.
+
+## The fine ramp at slow_hot_high
 
 At slow_hot_high both samples stopped in the fine ramp (commit 9350a05): in sample 1
 slicers E+, E- and X, and in sample 2 slicers E+ and X, did not change their decision on
 one half of the ramp or on both, though the wide ramp had put their centres within a few
-millivolts of the held input. At fast_cold_rcwide sample 1 the error slicer X did not trip
-on the rising half up to 21.8 mV, with the held input at 13.1 mV, and tripped on the
-falling half. The latch's memory of its last decision is larger there.
+millivolts of the held input. The latch's memory of its last decision is larger there.
 Over the halves of the ramps that did bracket a trip, the rising trip lay above the
 falling one by:
 
@@ -198,7 +210,7 @@ falling one by:
 |---|---|---|
 | slow_hot_high, sample 1 | 10.9 to 27.9 | 16.6 and 21.5 (O+, O-) |
 | slow_hot_high, sample 2 | 19.1 to 19.8 | 16.1 to 19.6 (E-, O+, O-) |
-| fast_cold_rcwide, sample 1 | 10.5 to 11.1 | 8.5 to 10.2 (E+, E-, O+, O-); X more than 14 |
+| fast_cold_rcwide, sample 1, commit 03a4a2c | 10.3 to 11.3 | 8.5 to 10.4 |
 | typ_rcwide, both samples | | 11.4 to 15.1 |
 | slow_hot_rcnarrow, both samples | | 8.4 to 11.8 |
 | typ_rcnarrow and fast_hot_low, both samples | | 3.7 to 8.6 |
