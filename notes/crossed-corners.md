@@ -69,8 +69,8 @@ diode; the slicer bench was not run again here.
 | termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
 | loop_slack | at least 10 ps | 52 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
 | loop_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| latch_offset_trimmed | at most 6 mV | 1.954 | 2.172 | 2.635 | 1.822 | 1.441, sample 1 stopped | stopped | 1.911 | 1.675 |
-| latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 14.66, sample 1 stopped | stopped | 52.68 | 52.93 |
+| latch_offset_trimmed | at most 6 mV | 1.954 | 2.172 | 2.635 | 1.822 | 2.677 | stopped | 1.911 | 1.675 |
+| latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 38.85 | stopped | 52.68 | 52.93 |
 | tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | not run | not run |
 | tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | not run | not run |
 | tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | not run | not run |
@@ -146,12 +146,12 @@ them work:
   the two taps that carried its input steer only 99.5 mV, and it sat about the summers'
   own output at zero input rather than about zero. Three taps now carry the input, the
   ramp is placed on the summers' measured transfer and spans 100 mV per side about zero,
-  and the bench runs through in both samples at FCR_COUNT crossings. At slow_hot_high it
+  and the bench runs through in both samples at seven crossings. At slow_hot_high it
   stopped in its fine ramp in both samples: the slicers' trips on a rising ramp lie 16 to
   22 mV above those on a falling one there, a memory of the last decision that the fine
-  ramp's 16 mV per side does not hold, and that the logic's trim on a held input may leave as an offset of
-  half the split (note "Latch bench at the crossed corners: curve windows and undecided
-  outputs").
+  ramp's 16 mV per side does not hold, and that the logic's trim on a held input may
+  leave as an offset of half the split (note "Latch bench at the crossed corners: curve
+  windows and undecided outputs").
 - The tree bench accepts only the four locked corner names. We ran it by hand on the
   header and netlist that `signoff sim benches/crossed.toml tree --corner
   fast_cold_rcwide` had written, with the corner's supplies and the name fast, which the

@@ -172,7 +172,7 @@ at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level
 | typ_rcwide | 2.1588 | 202.8 | 1.911, 1.778 | 52.7, 14.9 | 338, 329 |
 | typ_rcnarrow | 1.8328 | 168.5 | 1.675, 1.630 | 52.9, 18.8 | 337, 322 |
 | fast_hot_low | 1.7203 | 163.3 | 1.954, 1.697 | 53.8, 24.1 | 343, 264 |
-| fast_cold_rcwide | 2.3390 | 231.5 | stopped, 1.441 | stopped, 14.7 | stopped, 297 |
+| fast_cold_rcwide | 2.3390 | 233.8 | 2.677, 2.106 | 38.8, 12.3 | 300, 403 |
 | slow_hot_rcnarrow | 1.6976 | 149.6 | 0.823, 2.635 | 62.7, 27.6 | 279, 262 |
 | slow_hot_high | 2.1011 | 186.1 | stopped, stopped | stopped, stopped | stopped, stopped |
 | slow_cold_rcnarrow | 1.9472 | 171.4 | 1.822, 1.761 | 52.4, 17.0 | 317, 373 |
@@ -180,7 +180,8 @@ at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level
 
 The four crossings that the old windows had stopped (fast_hot_low, fast_cold_rcwide,
 typ_rcwide, typ_rcnarrow) now read their curve, and slow_hot_rcnarrow its wide ramp.
-FCR_SUMMARY
+Seven crossings ran through in both samples; at slow_hot_high both samples stopped in the
+fine ramp (commit 9350a05, not run again after the later fixes), as the last section says.
 
 ## fast_cold_rcwide
 
