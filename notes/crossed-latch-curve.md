@@ -165,7 +165,10 @@ another draw, so the bench now allows 2 mV.
 Each crossing ran `signoff sim benches/crossed.toml latch --corner NAME --samples 2 -j 1`
 (two samples, the fewest that signoff draws; schematic, 20 December), on commit 73025f4
 at typ_rcwide, typ_rcnarrow and fast_hot_low, whose samples all held their level within
-1 mV, on commit f620fcb at fast_cold_rcwide, and on commit 9350a05 at the others.
+1 mV, on commit f620fcb at fast_cold_rcwide, and on commit 9350a05 at the others. The
+runs on the two earlier commits came before the transfer was made odd and before the own
+step's rule below, and were not run again; the same sample at fast_cold_rcwide moved by
+0.1 mV with the latter.
 
 | corner | step (mV per code) | tap reach (mV) | latch_offset_trimmed (mV) | latch_offset_raw (mV) | CPU per sample (s) |
 |---|---|---|---|---|---|
