@@ -25,7 +25,7 @@ in the closing record of its branch; CI's own runs are named as such.
 | S4 stale error samples | logic bench case with a code write during training; the model delays every code write and word | met: with 40 ns path latency, discarding one word left h1 at 13 codes against 9; the default of 8 words gives 10 |
 | L1 loop judged by its slack | `benches/spec_pair.py` | met on the schematic (see R1); row `pair_errors` of the drawn pair is not built |
 | L2 eye at the sampling instant | `korspec/eye.py` and its tests; lane and model eyes | fixed: the eye is read at the clock's closing edge plus the aperture measured in the lane script, against the selected threshold; tests with a shifted instant and offset thresholds |
-| L3 thin-oxide stress | tree bench figure `stress_v` (project row `tree_stress`, max 1.32 V); slicer bench row `slicer_thin_oxide` in CI | open: the slicer front stays under 1.32 V at every corner and crossing; the present tree reads 1.2876 V typ, 1.2865 V slow and 1.2117 V cold, but 1.3214 V at fast (dev runs) |
+| L3 thin-oxide stress | tree bench figure `stress_v` (project row `tree_stress`, max 1.32 V); slicer bench row `slicer_thin_oxide` in CI | met on the schematic: the slicer front stays under 1.32 V at every corner and crossing; with the first 1:2's storage pull-up at 0.4 um per unit of k the tree reads 1.2876 V typ, 1.2865 V slow, 1.3116 V fast and 1.2029 V cold, and 1.3088 V at the crossing fast_cold_rcwide (dev runs of the tree bench on commit abf477c); at fast the worst device is the sink of the bench's 2 GHz divider follower, 8.4 mV under the limit |
 | L4 carried branch pinned | `tests/test_lane.py`: stuck outputs and every wrong line fail | fixed |
 | L5 set-up and hold at the latch's own edge | lane and tree benches | fixed (see R6) |
 | L6 branch bench did not run | the tree bench replaces it | fixed; the old deck is removed |
