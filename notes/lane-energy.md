@@ -66,3 +66,20 @@ slicer latches load the summers a little less. That sweep restarts from gmin ste
 every point away from typ (notes/params-threshold-slow.md), so it tips on such a change.
 The two-pass sweep of the parameter rework completed on this deck at slow (dev run, about
 2 CPU minutes), and the lanes at slow and cold were run with it.
+
+## The bias line's start, measured further
+
+Seen: a lead-in run of the lane at typ up to the energy window (dev runs of commits
+37835e7 to 3dc40a3, schematic, kept on their own branch) showed that the clock's start and
+the power-up lift the bias line by about 6.7 mV on their own, as much as the code step
+does. So the lane's energy reads high by about 0.28 pJ/bit from the code step and about
+0.3 pJ/bit from the power-up, not 0.13.
+
+Tried: the operating point solved with only the DACs on the codes (11.227 pJ/bit and 1.95
+CPU s per bit at typ, but singular-matrix warnings at slow, which the simulator helper
+counts as a failure); then the lead-in, whose measured lift starts the bias line and the
+reference node lower in the run proper (11.053 pJ/bit at typ, 0 errors in 168 bits, eye
+389.6 mVppd and 0.881 UI, the bias line still 2.5 mV above its operating point in the
+window), at 4.95 CPU s per bit with the lead-in against the plan's 2.5. Neither was run to
+the end at slow, fast or cold, so neither is taken, and the lane keeps the start described
+above; its energy is the higher, safe-side figure.
