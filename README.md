@@ -35,15 +35,15 @@ measured on the schematic at the corner.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit ad17de5 |
+| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit 6b3fd19 |
 | carried CMOS branch, two 250 MHz words | 0 errors in 16 bits at every corner | 0 (project) | schematic, same run |
-| inner eye at slow, worse summer, at the sampling instant | 361.4 mVppd, 0.898 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
-| energy at typ, whole tree counted | 11.37 pJ/bit | at most 12 | schematic, same run |
-| model eye against the lane's, worst corner | 4.7 % in height, 7.3 % in width (fast) | at most 20 % | model and schematic, same run |
+| inner eye at slow, worse summer, at the sampling instant | 360.7 mVppd, 0.896 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
+| energy at typ, whole tree counted | 11.31 pJ/bit | at most 12 | schematic, same run |
+| model eye against the lane's, worst corner | 11.8 % in height (cold), 7.6 % in width (fast) | at most 20 % | model and schematic, same run |
 | termination after calibration | 96.8 to 106.7 ohm over the corners | 90 to 110 | schematic, same run |
 | CTLE boost at slow, committed code 4 | 8.03 dB | at least 6 | schematic, same run |
-| h1 loop slack | 44 to 52 ps over the corners | at least 10 (project) | schematic, same run |
-| training from reset to frozen codes, worst of eight rotations | 140.1 to 143.0 us over the corners | at most 400 | model, same run |
+| h1 loop slack | 40 to 48 ps over the corners | at least 10 (project) | schematic, same run |
+| training from reset to frozen codes, worst of eight rotations | 139.5 to 143.1 us over the corners | at most 400 | model, same run |
 | PRBS31 after training | 0 errors in 1,000,696 bits at every corner | 0, at least 10^6 bits | model, same run |
 | logic bench, reset test | 0 failed checks, 2 calibration failures reported; 0 unknown outputs | | logic, same run |
 
@@ -64,13 +64,13 @@ Longer runs that CI does not make, with their results recorded in `notes/`:
 
 | command | what it does |
 |---|---|
-| `make tree` | the whole CMOS tree bench at every corner (40 to 52 CPU minutes per corner) |
+| `make tree` | the whole CMOS tree bench at every corner (34 to 47 CPU minutes per corner) |
 | `make latch` | the latch mismatch bench, eight samples at every corner |
 | `make lane-logic` | CI's lane at the corners in `LANE_CORNERS`, two at a time |
 | `make crossed` | the blocks' shortest benches at eight crossed corners (`benches/crossed.toml`) |
 | `make divider-reset` | the dividers' reset bench |
 | `make budget` | the margin budget from a model parameter file |
-| `make boost-sweep` | the model's eye at every boost code |
+| `make boost-sweep` | the model's eye, noise and margin at every boost code, at slow and typ |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint and a Yosys synthesis of the logic |
 | `make model-train`, `model-prbs31`, `model-eye` | the logic on the model with the logic bench's parameters |
 

@@ -25,7 +25,7 @@ a 100 uA reference current.
 ## Lane on transistors
 
 These figures come from CI's command (`.ci/run`, `signoff run` inside) in a fresh clone
-of commit ad17de5 on 20 December 2026, one run of the `lane` bench per corner. Each run
+of commit 6b3fd19 on 20 December 2026, one run of the `lane` bench per corner. Each run
 measures the blocks at its corner, trains the logic on the model, and then runs the whole
 transistor slice on the codes the logic found, with its slicers sampling at the model's
 phase. The victim sends PRBS7 from 0x5A and the aggressor PRBS9 from 0x1C3, 33.2 ps late,
@@ -34,37 +34,36 @@ the worst phase of a channel-only run (design review L8). The dividers leave res
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| codes found by the logic: term, +h1 threshold E, error threshold, taps 2 / 3 / 4 | 15, 19, 146, -2 / 4 / 6 | 24, 30, 143, -8 / 0 / 3 | 8, 11, 147, 6 / 8 / 5 | 22, 15, 136, -9 / 2 / 3 | model |
+| codes found by the logic: term, +h1 threshold E, error threshold, taps 2 / 3 / 4 | 15, 7, 139, -1 / 7 / 5 | 24, 18, 139, -10 / 0 / 4 | 8, 11, 147, 5 / 7 / 4 | 22, 8, 129, -9 / 3 / 2 | model |
 | PRBS7 errors / bits compared, eight HBT demultiplexer lines | 0 / 168 | 0 / 168 | 0 / 168 | 0 / 168 | schematic |
 | carried CMOS branch: errors / bits, two words at the reset's boundary | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 | schematic |
-| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 106.5 / 202.3 | 75.6 / 80.5 | 122.8 / 254.2 | 64.9 / 86.8 | schematic |
-| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 398.6, 0.880 | 361.4, 0.898 | 410.0, 0.869 | 421.1, 0.881 | schematic |
-| even / odd summer eye (mVppd) | 398.6 / 406.1 | 361.4 / 368.8 | 410.0 / 415.4 | 421.1 / 422.4 | schematic |
-| worse eye against a zero threshold (mVppd) | 322.7 | 241.7 | 366.1 | 352.8 | schematic |
-| model's eye against the lane's on the same bits, height / width | 3.2 % / 3.8 % | 3.7 % / 1.1 % | 4.7 % / 7.3 % | 3.9 % / 2.4 % | model and schematic |
-| error line: mismatches / samples at 8 bits after line 0's | 1 / 24 | 0 / 24 | 1 / 24 | 0 / 24 | schematic |
-| energy per bit, whole tree counted (pJ/bit) | 11.37 | 10.20 | 12.60 | 10.20 | schematic |
-| of which summers, slicers, muxes, retime and taps | 5.73 | 5.15 | 6.36 | 5.23 | schematic |
-| of which dividers and HBT demultiplexers | 2.94 | 2.69 | 3.21 | 2.61 | schematic |
-| of which clock buffers | 1.07 | 0.96 | 1.18 | 0.98 | schematic |
-| of which bias, termination, CTLE | 0.73 | 0.65 | 0.80 | 0.67 | schematic |
-| of which cml2cmos and CMOS tree | 0.89 | 0.73 | 1.03 | 0.69 | schematic |
-| front end's pulse at summer E, hpre / h0 / h1 (mV) | 32.1 / 261.1 / 15.9 | 33.9 / 244.2 / 23.8 | 26.6 / 270.1 / 13.1 | 31.6 / 277.3 / 20.5 | schematic |
-| slicer aperture from the clock's closing edge (ps) | -6.20 | -7.94 | -5.52 | -7.49 | schematic |
-| CPU seconds per simulated bit, lane part | 3.69 | 3.68 | 2.94 | 2.86 | |
+| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 90.9 / 203.8 | 74.0 / 81.6 | 99.9 / 253.7 | 70.3 / 87.4 | schematic |
+| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 377.4, 0.876 | 360.7, 0.896 | 402.8, 0.865 | 398.6, 0.879 | schematic |
+| even / odd summer eye (mVppd) | 385.1 / 377.4 | 360.7 / 369.7 | 402.8 / 412.5 | 402.8 / 398.6 | schematic |
+| worse eye against a zero threshold (mVppd) | 349.4 | 288.7 | 359.0 | 362.0 | schematic |
+| model's eye against the lane's on the same bits, height / width | 9.3 % / 4.1 % | 4.9 % / 0.7 % | 8.6 % / 7.6 % | 11.8 % / 2.2 % | model and schematic |
+| error line: mismatches / samples at 8 bits after line 0's | 0 / 24 | 0 / 24 | 1 / 24 | 0 / 24 | schematic |
+| energy per bit, whole tree counted (pJ/bit) | 11.31 | 10.14 | 12.60 | 10.10 | schematic |
+| of which summers, slicers, muxes, retime and taps | 5.69 | 5.12 | 6.36 | 5.18 | schematic |
+| of which dividers and HBT demultiplexers | 2.93 | 2.67 | 3.21 | 2.59 | schematic |
+| of which clock buffers | 1.06 | 0.96 | 1.18 | 0.98 | schematic |
+| of which bias, termination, CTLE | 0.72 | 0.65 | 0.80 | 0.67 | schematic |
+| of which cml2cmos and CMOS tree | 0.89 | 0.72 | 1.03 | 0.69 | schematic |
+| front end's pulse at summer E, hpre / h0 / h1 (mV) | 32.1 / 261.1 / 15.9 | 33.9 / 244.2 / 23.9 | 26.6 / 270.1 / 13.1 | 31.6 / 277.3 / 20.5 | schematic |
+| slicer aperture from the clock's closing edge (ps) | -3.62 | -3.43 | -2.97 | -4.28 | schematic |
+| CPU seconds per simulated bit, lane part | 3.24 | 3.24 | 2.57 | 2.58 | |
 
 `signoff run` judged prbs16_typ, prbs16 (on the schematic; the drawn latch pair that the
 row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
 eye_width_slow, energy_typ, model_eye_height, model_eye_width and the project row
-lane_cmos_errors met. The project row lane_error_line misses at typ and fast by one
-sample: the error slicer's trip follows its previous decision by 7 mV or more. The trace
-of the error path also showed that the error line judges the symbol that line 0 carries
-next, which the logic and the model had paired with the symbol before (design review R7);
-both now pair as the slice does. The logic found the same codes with the fix as in CI's
-run of commit 107552e before it, so the lane's figures did not move. The lane writes the logic's codes 1.6 ns before
-its energy window, while the bias line still recovers, so its energy reads about
-0.13 pJ/bit high. The CPU figure was taken with the benches of CI and two tree runs
-sharing the eight cores; a dev run at typ with fewer runs beside it gave 2.39.
+lane_cmos_errors met. The slicers now have their own latch at 0.15 V per side
+(notes/error-slicer-memory.md), which took the error slicer's memory at typ from 16.7 to
+3.8 mV; the project row lane_error_line is met at typ, slow and cold and misses at fast
+by one sample, where two samples 0.1 mV apart, one after a one and one after a zero, fall
+either side of the trip. The lane writes the logic's codes 1.6 ns before its energy
+window, while the bias line still recovers from the code step and from the power-up, so
+its energy reads high, by about 0.58 pJ/bit at typ by a lead-in run (notes/lane-energy.md).
+The CPU figure was taken with CI's benches sharing the eight cores.
 
 The eye plots are written by the lane bench in each run; these two are from the same
 run at typ and slow.
@@ -84,17 +83,18 @@ of the eight rotations of the lines and then runs PRBS31.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| sampling phase (sixteenths of a UI from the fitted main cursor) | 6 | 7 | 7 | 7 | model |
-| training, reset to frozen codes, aggressor on, worst of eight rotations (us) | 143.0 | 140.1 | 143.0 | 142.7 | model |
+| sampling phase (sixteenths of a UI from the fitted main cursor) | | 7 | 7 | 7 | 6 | model |
+| training, reset to frozen codes, aggressor on, worst of eight rotations (us) | | 142.5 | 139.5 | 143.0 | 143.1 | model |
+| trainings that ended in a reported failure, of nine | 0 | 0 | 0 | 0 | model |
 | PRBS31 errors / bits after training | 0 / 1,000,696 | 0 / 1,000,696 | 0 / 1,000,696 | 0 / 1,000,696 | model |
-| eye with the DFE on (mVppd, UI) | 411.2, 0.909 | 371.9, 0.908 | 429.3, 0.925 | 437.6, 0.894 | model |
-| eye with the DFE off (mVppd, UI) | 316.7, 0.882 | 293.5, 0.889 | 384.4, 0.891 | 354.5, 0.886 | model |
-| horizontal margin at 1e-12 (UI) | 0.767 | 0.762 | 0.785 | 0.755 | model |
+| eye with the DFE on (mVppd, UI) | | 407.8, 0.911 | 378.3, 0.902 | 437.3, 0.923 | 440.4, 0.891 | model |
+| eye with the DFE off (mVppd, UI) | | 342.3, 0.882 | 293.1, 0.890 | 384.4, 0.891 | 319.9, 0.886 | model |
+| horizontal margin at 1e-12 (UI) | | 0.769 | 0.756 | 0.785 | 0.751 | model |
 | front end's input noise, rms, from `.noise` (mV) | 1.37 | 1.41 | 1.32 | 1.34 | schematic |
 | threshold step (mV per code) | 2.00 | 2.00 | 1.99 | 2.27 | schematic |
 | tap step (mV per code) | 0.98 | 0.95 | 1.01 | 1.08 | schematic |
 | tap code settling to 1 % (ns) | 5.04 | 3.80 | 6.33 | 4.59 | schematic |
-| CPU seconds of the bench, of which the parameter part | 245, 168 | 373, 291 | 276, 195 | 274, 191 | |
+| CPU seconds of the bench, of which the parameter part | | 201, 128 | 208, 136 | 228, 154 | 235, 161 | |
 
 The error counts and the margin are model estimates, for the front end's measured noise
 and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate below about 1e-6.
@@ -119,21 +119,26 @@ which 1,997 flip-flops, in 0.189 mm2.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of ad17de5 (`term`) |
+| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of 6b3fd19 (`term`) |
 | CTLE boost at 8 GHz over DC, committed code 4, loaded by the summers (dB) | | 8.03 | | | schematic, same run (`ctle`, judged at slow) |
-| h1 loop slack (ps) and errors at nominal timing | 48, 0 / 42 | 44, 0 / 42 | 52, 0 / 42 | 48, 0 / 42 | schematic, same run (`spec_pair`) |
+| h1 loop slack (ps) and errors at nominal timing | 48, 0 / 42 | 40, 0 / 42 | 48, 0 / 42 | 44, 0 / 42 | schematic, same run (`spec_pair`) |
 | threshold step (mV per code), full scale (mV) | 2.000, +-512.5 | 2.000, +-510.8 | 1.981, +-507.7 | 2.290, +-586.8 | schematic, same run (`slicer`) |
 | slicer DAC: highest bit-switch source, sign pair VCE (V) | 1.142, 1.329 | 1.127, 1.259 | 1.167, 1.400 | 1.011, 1.316 | schematic, same run |
+| error slicer: trip after a zero less trip after a one, and trip above its DC curve (mV) | 3.76, 25.17 | 8.62, 27.51 | 1.90, 25.82 | 8.82, 26.31 | schematic, same run (`error_slicer`) |
 | tap step (mV per code), range (mV), settling to 1 % (ps) | 0.995, 62.5, 89 | 0.969, 60.6, 101 | | | schematic, dev runs of `summer` |
 | summer tail cascode / tap pair VBC (V) | | 0.240 / 0.281 | | 0.273 / 0.262 | schematic, dev runs of `summer` |
-| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, dev runs of `make tree` on the present tree |
-| whole tree, worst first-1:2 set-up / hold (ps) | 118.1 / 174.7 | | 131.9 / 238.7 | | schematic, same runs |
-| whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | | 0.129 to 0.135 | | schematic, same runs |
-| whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3214 | 1.2117 | schematic, same runs |
-| latch residual offset after trim, worst of five (mV) | 1.96 (7 of 8 samples) | not run | not run | 2.20, 2.37 (2 samples) | schematic, dev runs of `make latch` |
+| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, dev runs of the tree bench on commit abf477c |
+| whole tree, worst first-1:2 set-up / hold (ps) | 102.4 / 176.3 | 88.1 / 62.5 | 109.0 / 238.3 | 82.5 / 71.6 | schematic, same runs |
+| whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | 0.259 to 0.273 | 0.128 to 0.135 | 0.255 to 0.269 | schematic, same runs |
+| whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3116 | 1.2029 | schematic, same runs |
+| latch residual offset after trim, worst of five (mV) | 2.32 (8 samples, one rerun alone) | not run | not run | 2.20, 2.37 (2 samples) | schematic, dev runs of `make latch` on the slicers' earlier latch |
 
-At fast the tree still puts 1.3214 V across two thin-oxide devices of the error branch's
-first capture latch, over the 1.32 V limit (notes/cmos-latch-stress.md).
+The first 1:2's capture latches have a storage pull-up of 0.4 um per unit of k, which
+slows their storage node's rise and with it the kick that the output inverter's
+gate-drain capacitance put past vdd (1.3214 V at fast before). The worst thin-oxide
+device at fast is now the sink of the bench's 2 GHz divider follower, 8.4 mV under the
+limit, and the tree holds 1.3088 V at the crossing fast_cold_rcwide
+(notes/cmos-latch-stress.md).
 
 The calibrated termination follows vcc because `term_cal` compares its replica with a
 fraction of vcc, so it lands near 97 ohm at the low supply and 107 ohm at the high one.
@@ -158,18 +163,24 @@ process, temperature, supply and passives beyond the four locked ones
 (`benches/crossed.toml`; notes/crossed-corners.md holds the table, schematic, dev runs
 of 20 December). The front-end blocks held every row there. The slicer front's DAC
 switches reached 1.372 V at ss, 105 C and the high supplies, and now stay at 1.286 V or
-less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with worst-case
-passives, one loop bit was wrong at ss, 105 C with best-case passives, and several
-benches stopped on faults of their own; each is listed in `signoff/pending`.
+less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with
+worst-case passives, and 1.3088 V after the first 1:2's fix. The loop bench's one wrong
+bit at ss, 105 C with best-case passives was the bench's: it timed the aperture on rising
+inputs only, and the bits the loop judges fall after a run of ones; with falls timed, the
+loop holds 40 ps or more and no error at every crossing. The latch bench runs through at
+seven crossings, 2.68 mV or less after trim; at ss, 105 C and the high supplies its fine
+ramp stopped on the slicers' earlier latch, whose trip on a rising ramp sat 16 to 22 mV
+above the trip on a falling one. Each open case is listed in `signoff/pending`.
 
 ## Known limits of this cut
 
-- The error line mismatches one sample in 24 at typ and fast, where the error slicer's
-  trip follows its previous decision.
-- The whole-tree bench puts 1.3214 V across two thin-oxide devices at fast (limit
-  1.32 V); the tree and latch benches run outside CI for their cost.
-- The model bench costs 4 to 6 CPU minutes per corner against the 3 of the CI budget,
-  and the lane 2.9 to 3.7 CPU seconds per bit on a loaded machine against 2.5.
-- `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy.
+- The error slicer keeps 1.9 to 8.8 mV of memory over the corners, so the error line
+  mismatches one sample in 24 at fast; it also decides about 25 mV above its DC curve,
+  which the model leaves out.
+- The tree and latch benches run outside CI for their cost; the model bench costs 201 to
+  235 CPU s per corner against 180, and the lane 2.6 to 3.2 CPU seconds per bit against
+  2.5, with CI's benches sharing the machine.
+- `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy, and
+  the lane's energy reads high while its bias line recovers.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs
   its transient under KLU from a sparse-solver operating point.
