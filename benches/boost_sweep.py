@@ -7,7 +7,6 @@ notes/boost-sweep.md.
 """
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -49,22 +48,6 @@ def read_parameters(path):
     return measured
 
 
-def build(folder, code):
-    """The logic on the model with CODE as its boost register's default."""
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "model/rx_model.sv", ROOT / "model/tb_model.sv"]
-    sources += sorted((ROOT / "rtl").glob("rx_*.sv"))
-    command = (["verilator"] + bench.VERILATOR_FLAGS
-               + [f"-GBOOST_DEFAULT={code}", "--top-module", "tb_model", "-Mdir",
-                  str(folder / "obj"), "-o", "tb_model"] + [str(s) for s in sources])
-    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
-    (folder / "verilator.log").write_text(done.stdout + done.stderr)
-    binary = folder / "obj/tb_model"
-    if done.returncode != 0 or not binary.is_file():
-        raise bench.BenchError("verilator failed, see " + str(folder / "verilator.log"))
-    return binary
-
-
 def figure(log, name):
     m = re.search(rf"^{name} = (-?[\d.]+)", log, re.M)
     if not m:
@@ -91,7 +74,7 @@ def main():
     for code in (int(c) for c in options.codes.split(",")):
         params.BOOST = code
         folder = cfg["folder"] / f"boost{code}"
-        binary = build(folder / "verilator", code)
+        binary = bench.build(folder / "verilator", [f"-GBOOST_DEFAULT={code}"])
         front = params.front_end(cfg, folder, delay, term)
         measured = dict(base, boost=code)
         for name in ("even", "odd"):
@@ -136,6 +119,6 @@ if __name__ == "__main__":
     try:
         main()
     except (bench.BenchError, model.ModelError, params.ParamsError, spice.SpiceError,
-            OSError, KeyError, subprocess.TimeoutExpired) as exc:
+            OSError, KeyError) as exc:
         print(f"boost sweep: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,6 @@
 """Error slicer's trip on summer E just after a one and just after a zero, against the
 DC curve of the parameter measurement."""
 import importlib.util
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -58,22 +57,10 @@ class Trip:
 
 
 def settings():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
-    missing = [n for n in need if not os.environ.get(n)]
-    if missing:
-        raise BenchError("missing environment: " + ", ".join(missing))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vcc = float(os.environ["SIGNOFF_VCC"])
-    except ValueError as exc:
-        raise BenchError(f"supply is not a number: {exc}") from exc
-    cfg = dict(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-               folder=Path(os.environ["SIGNOFF_DIR"]), vdd=vdd, vcc=vcc,
-               corner=os.environ.get("SIGNOFF_CORNER", "typ"))
-    for key in ("header", "netlist"):
-        if not cfg[key].is_file() or cfg[key].stat().st_size == 0:
-            raise BenchError(f"missing or empty input {cfg[key]}")
-    return cfg
+        return params.settings()
+    except params.ParamsError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def load_lane():
@@ -183,11 +170,6 @@ def header_lines(cfg, title):
             "Vl1h l1h 0 {vcc}", "Vl1l l1l 0 {vcc-0.3}"]
 
 
-def code_pins(prefix, code, vdd):
-    bits = params.sign_magnitude(code, 8)
-    return [f"V{prefix}{i} {prefix}{i} 0 {vdd * b:.4f}" for i, b in enumerate(bits)]
-
-
 def pins(prefix):
     return " ".join(f"{prefix}{i}" for i in range(9))
 
@@ -208,7 +190,7 @@ def summer_deck(cfg, inputs):
     lines = header_lines(cfg, "korspec summer E transfer, loaded by three slicer fronts")
     lines += summer_lines()
     lines += ["Vdp dsp ccm dc 0", "Edn dsn ccm dsp ccm -1"]
-    lines += code_pins("thz", 0, cfg["vdd"])
+    lines += params.code_sources("thz", 0, 8, cfg["vdd"])
     for k in range(3):
         lines.append(f"XF{k} sep sen f{k}p f{k}n {pins('thz')} vbn vcc vdd 0 slicer_front")
     step = inputs[1] - inputs[0]
@@ -255,7 +237,9 @@ def slice_deck(cfg, start, levels, code, tstop):
               "XCK ck8p ck8n cksp cksn vbn vcc 0 clkbuf"]
     lines += summer_lines()
     lines += [f"Bdp dsp ccm {levels_pwl(start, levels, 1)}", f"Bdn dsn ccm {levels_pwl(start, levels, -1)}"]
-    lines += code_pins("thp", DATA_CODE, vdd) + code_pins("thn", -DATA_CODE, vdd) + code_pins("thx", code, vdd)
+    lines += (params.code_sources("thp", DATA_CODE, 8, vdd)
+              + params.code_sources("thn", -DATA_CODE, 8, vdd)
+              + params.code_sources("thx", code, 8, vdd))
     lines += ["* data pair of phase E, its select held",
               f"XPE sep sen cksp cksn l2h l2l {pins('thp')} {pins('thn')} rep ren rfp rfn vbn vcc vdd 0 spec_pair",
               "CW3 rep 0 10f", "CW4 ren 0 10f",

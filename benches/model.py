@@ -40,15 +40,16 @@ def cpu_now():
         params.resource.RUSAGE_CHILDREN).ru_utime
 
 
-def build(folder):
-    """rx_ctrl from rtl/ on the model, compiled into the run folder."""
+def build(folder, defines=()):
+    """rx_ctrl from rtl/ on the model, compiled into the run folder; DEFINES are extra
+    Verilator options, such as a top-level parameter."""
     folder.mkdir(parents=True, exist_ok=True)
     sources = [ROOT / "model/rx_model.sv", ROOT / "model/tb_model.sv"]
     sources += sorted((ROOT / "rtl").glob("rx_*.sv"))
     if not (ROOT / "rtl/rx_ctrl.sv").is_file():
         raise BenchError("no rtl/rx_ctrl.sv")
-    command = (["verilator"] + VERILATOR_FLAGS + ["--top-module", "tb_model", "-Mdir",
-                                                  str(folder / "obj"), "-o", "tb_model"]
+    command = (["verilator"] + VERILATOR_FLAGS + list(defines)
+               + ["--top-module", "tb_model", "-Mdir", str(folder / "obj"), "-o", "tb_model"]
                + [str(s) for s in sources])
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=900)

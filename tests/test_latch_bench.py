@@ -254,14 +254,20 @@ def test_a_ramp_level_beyond_the_transfer_stops():
         bench.tap_input(bench.transfer_from(x, y, 0.1), 0.16)
 
 
-def test_both_ways_cancels_the_summers_delay():
-    x, y = soft_transfer(0.15)
+def transfer_ramp():
+    """The transfer run's input: held low, up one ramp and down the next."""
     top = bench.TRANSFER_HOLD + bench.TRANSFER_RAMP
     t = np.linspace(0, top + bench.TRANSFER_RAMP, 4001)
     rate = 2 * bench.TRANSFER_SPAN / bench.TRANSFER_RAMP
     inputs = np.where(t < bench.TRANSFER_HOLD, -bench.TRANSFER_SPAN,
                       np.where(t < top, -bench.TRANSFER_SPAN + rate * (t - bench.TRANSFER_HOLD),
                                bench.TRANSFER_SPAN - rate * (t - top)))
+    return t, inputs, top
+
+
+def test_both_ways_cancels_the_summers_delay():
+    x, y = soft_transfer(0.15)
+    t, inputs, top = transfer_ramp()
     # the output lags its input by 20 ps on both ramps
     late = np.interp(t - 20 * PS, t, inputs)
     outputs = np.interp(late, x, y)
@@ -275,12 +281,7 @@ def test_both_ways_cancels_the_summers_delay():
 def test_both_ways_takes_out_an_even_error():
     # both ramps read 6 mV high about zero input, as at fast_cold_rcwide
     x, y = soft_transfer(0.23)
-    top = bench.TRANSFER_HOLD + bench.TRANSFER_RAMP
-    t = np.linspace(0, top + bench.TRANSFER_RAMP, 4001)
-    rate = 2 * bench.TRANSFER_SPAN / bench.TRANSFER_RAMP
-    inputs = np.where(t < bench.TRANSFER_HOLD, -bench.TRANSFER_SPAN,
-                      np.where(t < top, -bench.TRANSFER_SPAN + rate * (t - bench.TRANSFER_HOLD),
-                               bench.TRANSFER_SPAN - rate * (t - top)))
+    t, inputs, top = transfer_ramp()
     outputs = np.interp(inputs, x, y) + 6 * MV * np.exp(-(inputs / 0.05) ** 2)
     grid, odd = bench.both_ways(t, inputs, outputs)
     assert np.interp(0.0, grid, odd) == pytest.approx(0.0, abs=1e-9)
