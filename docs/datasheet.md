@@ -57,8 +57,9 @@ the worst phase of a channel-only run (design review L8). The dividers leave res
 row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
 eye_width_slow, energy_typ, model_eye_height, model_eye_width and the project row
 lane_cmos_errors met. The slicers now have their own latch at 0.15 V per side
-(notes/error-slicer-memory.md), which took the error slicer's memory at typ from 16.7 to
-3.8 mV; the project row lane_error_line is met at typ, slow and cold and misses at fast
+(notes/error-slicer-memory.md), which took the error slicer's memory at typ from 16.7 mV
+(a dev run of the `error_slicer` bench on the earlier latch, commit c53a576) to the
+figure in the table of blocks; the project row lane_error_line is met at typ, slow and cold and misses at fast
 by one sample, where two samples 0.1 mV apart, one after a one and one after a zero, fall
 either side of the trip. The lane writes the logic's codes 1.6 ns before its energy
 window, while the bias line still recovers from the code step and from the power-up, so
@@ -174,12 +175,11 @@ above the trip on a falling one. Each open case is listed in `signoff/pending`.
 
 ## Known limits of this cut
 
-- The error slicer keeps 1.9 to 8.8 mV of memory over the corners, so the error line
-  mismatches one sample in 24 at fast; it also decides about 25 mV above its DC curve,
+- The error slicer keeps some memory of its last decision (table of blocks), so the
+  error line mismatches one sample in 24 at fast; it also decides above its DC curve,
   which the model leaves out.
-- The tree and latch benches run outside CI for their cost; the model bench costs 201 to
-  235 CPU s per corner against 180, and the lane 2.6 to 3.2 CPU seconds per bit against
-  2.5, with CI's benches sharing the machine.
+- The tree and latch benches run outside CI for their cost; the model bench and the lane
+  are over their CPU shares (tables above).
 - `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy, and
   the lane's energy reads high while its bias line recovers.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs
