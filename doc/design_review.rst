@@ -288,3 +288,68 @@ Review of the updated plan
      - moderate
      - The dummy is a bare slicer front.
      - Lane energy at typ.
+
+Review of logic, model and corners
+----------------------------------
+
+The slice that trains itself on its model was read by its netlists, benches
+and notes, with one short run, a CI rerun in a fresh clone, and one stimulus
+the project had never run (another victim start state and a PRBS15 aggressor)
+at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The latch residual was the trim rule applied to a straight line through
+       one trip, so it could not exceed one step, and the trip was the mean of
+       a rising and a falling ramp, which hides a latch's memory.
+     - serious
+     - The logic's offset rule runs on the circuit on a held input, and the
+       trip at the stop code is read by a ramp up and a ramp down, the worse of
+       the two against the held level.
+     - Rows ``latch_offset_trimmed`` and ``latch_offset_raw`` in CI at four
+       corners, eight samples; a test where a latch with memory raises the
+       figure.
+   * - M2
+     - The pulse fit and the lane shared their victim and aggressor histories,
+       so the model's eye was compared on its own fitting data; the path
+       latency and the error slicer's trip were assumed.
+     - serious
+     - The fit and the lane run on independent start states; latency and the
+       error slicer's trip under the lane's pattern are measured at the
+       corner.
+     - Rows ``model_eye_height`` and ``model_eye_width`` on bits the fit never
+       saw.
+   * - M3
+     - The speculative slicers of a phase almost never disagreed in the lane,
+       so a swapped or self-fed select would still read no error.
+     - serious
+     - The lane counts the bits on which the two slicers disagreed and checks
+       on those that the retime output follows the selected slicer.
+     - Row ``lane_select_errors``; row ``pair_errors`` of the drawn pair.
+   * - M4
+     - No corner combined fast devices, 105 C and high supplies, where the
+       follower sinks sat within 1 mV of the thin-oxide limit.
+     - serious
+     - The crossing is added, and the sinks get margin.
+     - Stress figures at the new crossing.
+   * - M5
+     - The tree's rows ran in no CI configuration.
+     - serious
+     - The tree bench fits CI: a PRBS7 period on every input, bench-clocked
+       launch, held operating point, KLU and a studied step limit.
+     - Tree rows in CI at every corner.
+   * - M6
+     - The error line's check fitted a free threshold within 40 mV of the
+       trained one, so a stuck line or a far-off DAC passed.
+     - moderate
+     - The line is judged against the trained threshold within noise and one
+       step, with at least eight ones and eight zeros.
+     - Row ``lane_error_line``.
