@@ -38,10 +38,22 @@ FOLLOW = +0.02              # the odd bit after the test bit
 # slicer decides zeros about nine times in ten, as on the lane's PRBS.
 BACKGROUND = (-0.58, -0.51, -0.09, -0.06)
 BACKGROUND_UI = 6
-LEAD_UI = 32                # background before the first test
-COARSE = np.arange(-8, 41, 4) * 1e-3
-FINE = np.arange(-3, 3.01, 0.75) * 1e-3
-NEAR = 8e-3                # coarse tests this near a trip place the fine ones
+LEAD_UI = 12                # background before the lead's units
+# Units like the tests' before the first test, each test bit at its class's previous
+# level: the trip after a one falls with the ones decided over the tens of UI before it,
+# and after background alone the first test of a pass tripped higher than the others.
+LEAD_UNITS = ("one", "zero")
+DRIVE = 0.56                # V at the summer's input, well past the top of its transfer
+# Each pass is one run of PER_PASS tests per class on the same background. The trips come
+# from the tests of all passes: each later pass splits each class's bracket, or steps
+# beyond its tests while they do not bracket its trip, until both brackets are RESOLUTION
+# or narrower, in PASSES passes at most.
+FIRST = np.array([20, 30, 40]) * 1e-3   # over the trips of every corner; lands some 9 mV lower
+PER_PASS = 3
+PASSES = 6
+RESOLUTION = 1.2e-3         # the earlier bench's brackets were 1 to 1.6 mV away from fast
+OPEN_STEP = 10e-3
+TOP_GUARD = 0.5e-3
 
 
 class BenchError(RuntimeError):
@@ -158,6 +170,98 @@ def figures_of(tables, gain):
     return out, memory, shift
 
 
+def next_margins(rows):
+    """A class's next margins from its tests so far (margin, front, one), and its state:
+    "open" while its tests do not bracket its trip, "narrow" once the bracket is
+    RESOLUTION or narrower, "bracketed" between."""
+    margin, one = rows[:, 0], rows[:, 2] > 0.5
+    steps = OPEN_STEP * np.arange(1, PER_PASS + 1)
+    if one.all():
+        return margin.min() - steps, "open"
+    if not one.any():
+        return margin.max() + steps, "open"
+    low, high = margin[~one].max(), margin[one].min()
+    state = "narrow" if high - low <= RESOLUTION else "bracketed"
+    return np.linspace(low, high, PER_PASS + 2)[1:-1], state
+
+
+def at_top(point, points):
+    """Whether POINT (target, margin) lies at the summer's top: a test aimed lower
+    landed as high, within TOP_GUARD."""
+    return any(t < point[0] and m >= point[1] - TOP_GUARD for t, m in points)
+
+
+def curve(points):
+    """Target against margin along POINTS (target, margin) that rise with their target,
+    those at the summer's top left out: interpolated, extended along the end segments,
+    or at unit slope from one."""
+    points = sorted(points)
+    rising = []
+    for target, margin in points:
+        if not at_top((target, margin), points) and (not rising or margin > rising[-1][1]):
+            rising.append((target, margin))
+    targets, landed = np.array(rising).T
+
+    def target_at(margin):
+        if len(rising) == 1:
+            return targets[0] + margin - landed[0]
+        if margin < landed[0]:
+            return targets[0] + (margin - landed[0]) * (targets[1] - targets[0]) / (landed[1] - landed[0])
+        if margin > landed[-1]:
+            return targets[-1] + (margin - landed[-1]) * (targets[-1] - targets[-2]) / (landed[-1] - landed[-2])
+        return float(np.interp(margin, landed, targets))
+    return target_at, len(rising)
+
+
+def targets_for(margins, history):
+    """Targets expected to land at MARGINS, one for each place in a pass, from a class's
+    earlier (target, margin, place) tests. A test lands higher the later its place in
+    the run, so each place follows its own tests below the summer's top once two of them
+    rise; before that it follows all tests, moved by its own test's distance from them."""
+    points = [(t, m) for t, m, _ in history]
+    everywhere, _ = curve(points)
+    out = []
+    for place, margin in enumerate(margins):
+        own = [(t, m) for t, m, p in history if p == place and not at_top((t, m), points)]
+        if own:
+            here, count = curve(own)
+            if count >= 2:
+                out.append(here(margin))
+                continue
+            t, m = own[-1]
+            out.append(everywhere(margin) + t - everywhere(m))
+        else:
+            out.append(everywhere(margin))
+    return np.array(out)
+
+
+def search(run_pass):
+    """The passes. RUN_PASS takes the pass number and its (class, target) pairs, and
+    returns its tables (as tests_of) and every decision of its run. Returns each class's
+    tests over all passes and all the decisions."""
+    history = {name: [] for name in CLASSES}
+    rows = {name: [] for name in CLASSES}
+    targets = {name: FIRST for name in CLASSES}
+    decided = []
+    for number in range(1, PASSES + 1):
+        tests_for = [(name, float(targets[name][j])) for j in range(PER_PASS) for name in CLASSES]
+        tables, decisions_of_run = run_pass(number, tests_for)
+        if set(tables) != set(CLASSES):
+            raise BenchError(f"pass {number} measured {sorted(tables)}, not {sorted(CLASSES)}")
+        for name, table in tables.items():
+            mine = [target for n, target in tests_for if n == name]
+            if len(table) != len(mine):
+                raise BenchError(f"pass {number}: {len(table)} {name} tests read for {len(mine)}")
+            rows[name] += list(table)
+            history[name] += [(t, m, place) for place, (t, m) in enumerate(zip(mine, np.asarray(table)[:, 0]))]
+        decided += list(decisions_of_run)
+        following = {name: next_margins(np.array(rows[name])) for name in CLASSES}
+        if all(state == "narrow" for _, state in following.values()):
+            return {name: np.array(r) for name, r in rows.items()}, decided
+        targets = {name: targets_for(margins, history[name]) for name, (margins, _) in following.items()}
+    raise BenchError(f"the trips are not bracketed to {RESOLUTION * 1e3:.1f} mV in {PASSES} passes")
+
+
 # ---- decks
 
 def header_lines(cfg, title):
@@ -269,10 +373,11 @@ def slice_deck(cfg, start, levels, code, tstop):
 
 def summer_transfer(cfg, folder):
     """Summer E's output against its input at DC: (inputs, outputs, common mode)."""
-    # At 10 mV steps this sweep took 7 minutes at fast, so the points are few; the coarse
-    # pass takes out what the interpolation misses.
-    inputs = np.arange(-0.6, 0.6001, 0.04)
-    spice.run(summer_deck(cfg, inputs), folder, "transfer.sp")
+    # In HSPICE mode every point restarts from the junction start, which away from 27 C
+    # falls back to gmin stepping (the note "Threshold sweep stops at slow"); in ngspice's
+    # own mode each point starts from the one before.
+    inputs = np.arange(-0.6, 0.6001, 0.01)
+    spice.run(summer_deck(cfg, inputs), folder, "transfer.sp", hspice=False)
     w = spice.read_wrdata(folder / "transfer.txt", ["input", "output", "common"])
     if w["output"].size < 10 or np.any(np.diff(w["output"]) <= 0):
         raise BenchError("the summer's DC transfer is not monotonic")
@@ -285,10 +390,11 @@ def dc_threshold(cfg, folder, code, common, guess):
     CODE + 1 comes along). Returns the threshold and the front's gain around it."""
     codes = [code, code + 1]
     spice.run(params.threshold_deck(cfg, codes, common, [guess, guess + params.THRESHOLD_SLOPE],
-                                    params.THRESHOLD_POINTS), folder / "coarse", "threshold.sp")
+                                    params.THRESHOLD_POINTS), folder / "coarse", "threshold.sp",
+              hspice=False)
     first = params.read_thresholds(folder / "coarse" / "thresholds.txt", codes, len(params.THRESHOLD_POINTS))
     spice.run(params.threshold_deck(cfg, codes, common, [first[c] for c in codes], params.THRESHOLD_BRACKET),
-              folder / "fine", "threshold.sp")
+              folder / "fine", "threshold.sp", hspice=False)
     path = folder / "fine" / "thresholds.txt"
     found = params.read_thresholds(path, codes, len(params.THRESHOLD_BRACKET))
     w = spice.read_wrdata(path, ["level", "input", "output"])
@@ -305,32 +411,30 @@ def pick_code(cfg, folder, common):
 
 def pattern(tests_for, rng):
     """Summer targets per UI (relative to the threshold, background absolute) and the
-    test bits: background, then each test with its class's two bits before it."""
+    test bits: background, the lead's units, then each test with its class's two bits
+    before it."""
     levels = [("abs", rng.choice(BACKGROUND)) for _ in range(LEAD_UI)]
     tests = []
-    for name, margin in tests_for:
+    lead = [(name, CLASSES[name]["previous"]) for name in LEAD_UNITS]
+    for number, (name, margin) in enumerate(lead + list(tests_for)):
         if len(levels) % 2:
             levels.append(("abs", rng.choice(BACKGROUND)))
         cls = CLASSES[name]
         levels += [("rel", cls["previous"]), ("rel", cls["odd"])]
-        tests.append((len(levels), name))
+        if number >= len(lead):
+            tests.append((len(levels), name))
         levels += [("rel", margin), ("rel", FOLLOW)]
         levels += [("abs", rng.choice(BACKGROUND)) for _ in range(BACKGROUND_UI)]
     return levels, tests
 
 
-def inputs_for(levels, threshold, transfer, corrections=None):
-    """Summer input per UI for the targets, through the DC transfer; CORRECTIONS maps a
-    test's UI index to an input correction found in an earlier pass."""
+def inputs_for(levels, threshold, transfer):
+    """Summer input per UI for the targets, through the DC transfer, at most DRIVE."""
     inputs, outputs = transfer
     out = []
-    for k, (kind, value) in enumerate(levels):
+    for kind, value in levels:
         target = value + threshold if kind == "rel" else value * threshold / TARGET
-        target = float(np.clip(target, outputs[1], outputs[-2]))
-        x = float(np.interp(target, outputs, inputs))
-        if corrections and k in corrections:
-            x += corrections[k]
-        out.append(x)
+        out.append(float(np.clip(np.interp(target, outputs, inputs), -DRIVE, DRIVE)))
     return out
 
 
@@ -346,15 +450,15 @@ def slice_run(cfg, folder, code, inputs, tests, aperture):
     return found, ones, float(np.mean((w["v(sep)"] + w["v(sen)"]) / 2))
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def bench_cpu():
+    """CPU seconds of the bench and its ngspice runs."""
+    return sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def main():
     cfg = settings()
     folder = cfg["folder"]
-    rng = np.random.default_rng(7)
     print(f"error slicer trip, corner {cfg['corner']}, transistors (schematic)")
 
     # the lane's sampling instant: the slicers' closing edge plus their aperture
@@ -369,28 +473,16 @@ def main():
     print(f"front_gain = {gain:.4f}")
     print(f"summer_cm_v = {common:.4f}")
 
-    # coarse pass over a wide span, then fine steps around each class's trip
-    coarse = [(name, m) for m in COARSE for name in CLASSES]
-    levels, tests = pattern(coarse, rng)
-    drive = inputs_for(levels, threshold, (inputs, outputs))
-    found, ones, _ = slice_run(cfg, folder / "coarse", code, drive, tests, aperture)
-    tables = tests_of(found, tests, threshold)
-    first = {name: trip_of(rows[:, 0], rows[:, 2] > 0.5).trip for name, rows in tables.items()}
-    # each class's placement error near its trip in the coarse pass is taken out of its
-    # fine tests; further up the summer may be at the top of its range
-    bias = {}
-    for name in CLASSES:
-        near = [found[bit][0] - threshold - m for (bit, n), (_, m) in zip(tests, coarse)
-                if n == name and abs(m - first[name]) <= NEAR]
-        if not near:
-            raise BenchError(f"no coarse test within {NEAR * 1e3:.0f} mV of the {name} trip")
-        bias[name] = float(np.median(near))
-    fine = [(name, first[name] - bias[name] + m) for m in FINE for name in CLASSES]
-    levels, tests = pattern(fine, rng)
-    drive = inputs_for(levels, threshold, (inputs, outputs))
-    found, ones, _ = slice_run(cfg, folder / "fine", code, drive, tests, aperture)
-    tables = tests_of(found, tests, threshold)
+    def run_pass(number, tests_for):
+        # every pass on the same background, so that each place in it lands alike
+        levels, tests = pattern(tests_for, np.random.default_rng(7))
+        drive = inputs_for(levels, threshold, (inputs, outputs))
+        found, _, _ = slice_run(cfg, folder / f"pass{number}", code, drive, tests, aperture)
+        return tests_of(found, tests, threshold), [d[2] for d in found.values()]
+
+    tables, decided = search(run_pass)
     result, memory, shift = figures_of(tables, gain)
+    ones = float(np.mean(decided))
 
     for name in CLASSES:
         r = result[name]
@@ -401,7 +493,7 @@ def main():
     print(f"memory_mv = {memory * 1e3:.2f}")
     print(f"shift_mv = {shift * 1e3:.2f}")
     print(f"ones_fraction = {ones:.3f}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {bench_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -172,3 +172,130 @@ def test_the_pattern_puts_each_test_on_an_even_bit_after_its_class():
         assert levels[bit - 2] == ("rel", bench.CLASSES[name]["previous"])
         assert levels[bit - 1] == ("rel", bench.CLASSES[name]["odd"])
     assert all(kind == "abs" for kind, _ in levels[:bench.LEAD_UI])
+    # the lead's units before the first test, each at its class's previous level
+    lead = [levels[k] for k in range(bench.LEAD_UI, tests[0][0] - 2) if levels[k][0] == "rel"]
+    assert [value for _, value in lead] == [value for name in bench.LEAD_UNITS
+                                            for value in (bench.CLASSES[name]["previous"], bench.CLASSES[name]["odd"],
+                                                          bench.CLASSES[name]["previous"], bench.FOLLOW)]
+
+
+def test_next_margins_split_the_bracket_or_step_beyond():
+    rows = np.array([[10e-3, 0, 0], [16e-3, 0, 1], [30e-3, 0, 1]])
+    margins, state = bench.next_margins(rows)
+    assert margins == pytest.approx(np.linspace(10e-3, 16e-3, bench.PER_PASS + 2)[1:-1])
+    assert state == "bracketed"
+    margins, state = bench.next_margins(rows[1:])
+    assert margins.max() < 16e-3 and state == "open"
+    margins, state = bench.next_margins(rows[:1])
+    assert margins.min() > 10e-3 and state == "open"
+    assert bench.next_margins(np.array([[10e-3, 0, 0], [10.8e-3, 0, 1]]))[1] == "narrow"
+    assert bench.next_margins(np.array([[10e-3, 0, 1], [11e-3, 0, 0]]))[1] == "narrow"
+
+
+def landing(target, place=0):
+    """A summer that lands at 1.2 times the target less 10 mV up to 20 mV, then 3 times
+    as steeply up to its top at 29 mV, 1 mV higher at each later place."""
+    below = 1.2 * target - 10e-3 if target < 25e-3 else 20e-3 + 3 * (target - 25e-3)
+    return min(below + 1e-3 * place, 29e-3 + 1e-3 * place)
+
+
+def test_targets_follow_the_summer_up_to_its_top():
+    history = [(t, landing(t), 0) for t in np.array([20, 30, 40, 24, 26, 28]) * 1e-3]
+    margins = np.array([10e-3, 23e-3, 26e-3])
+    assert bench.targets_for(margins, history)[0] == pytest.approx(16.6667e-3, abs=1e-6)
+    assert [bench.curve([(t, m) for t, m, _ in history])[0](m) for m in margins] == \
+        pytest.approx([16.6667e-3, 26e-3, 27e-3], abs=1e-6)
+    # beyond the tests along the end segments
+    target_at, _ = bench.curve([(t, landing(t)) for t in np.array([20, 24, 26]) * 1e-3])
+    assert target_at(2e-3) == pytest.approx(20e-3 - 12e-3 / 1.2)
+    assert target_at(35e-3) == pytest.approx(26e-3 + (35e-3 - 23e-3) * 2 / 4.2)
+    # one test: unit slope from it
+    assert bench.targets_for(margins, history[:1]) == pytest.approx(20e-3 + margins - 14e-3)
+
+
+def test_each_place_follows_its_own_tests():
+    first = [(t, landing(t, place), place) for place, t in enumerate(np.array([20, 22, 24]) * 1e-3)]
+    second = [(t, landing(t, place), place) for place, t in enumerate(np.array([21, 23, 25]) * 1e-3)]
+    margins = np.array([15e-3, 15e-3, 15e-3])
+    expected = [(15e-3 - 1e-3 * place + 10e-3) / 1.2 for place in range(3)]
+    assert bench.targets_for(margins, first + second) == pytest.approx(expected)
+    # one test at each place: all tests' curve, which the drift along the run tilts
+    assert bench.targets_for(margins, first) == pytest.approx(expected, abs=1.5e-3)
+    # a place whose tests all reached the summer's top follows the others
+    top = [(t, 40e-3, 2) for t in (34e-3, 38e-3)]
+    assert bench.targets_for(margins, first + second + top)[2] < 30e-3
+
+
+def latch_pass(tests_for, trip, memory, top=1.0, seed=3):
+    """One pass on a model of the slice: summer E lands at 1.2 times a test's target less
+    10 mV, 0.05 mV higher each UI into the run (below TOP), and the latch trips TRIP above
+    the threshold after a one and TRIP + MEMORY after a zero."""
+    threshold = 0.29
+    levels, tests = bench.pattern(tests_for, np.random.default_rng(seed))
+    found, last = {}, False
+    for bit in range(0, len(levels) + 1, 2):
+        kind, value = levels[min(bit, len(levels) - 1)]
+        margin = min(1.2 * value - 10e-3 + 0.05e-3 * bit, top) if kind == "rel" else value * threshold / bench.TARGET - threshold
+        one = margin > trip + (0.0 if last else memory)
+        found[bit] = (threshold + margin, 0.32 * (margin - trip), one)
+        last = one
+    return bench.tests_of(found, tests, threshold), [d[2] for d in found.values()]
+
+
+def search_on_latch(trip, memory, top=1.0):
+    passes = []
+
+    def run_pass(number, tests_for):
+        passes.append(number)
+        return latch_pass(tests_for, trip, memory, top)
+
+    tables, _ = bench.search(run_pass)
+    result, figure, shift = bench.figures_of(tables, 0.32)
+    return result, figure, shift, len(passes)
+
+
+def test_a_latch_without_memory_reads_no_memory():
+    result, memory, shift, passes = search_on_latch(20e-3, 0.0)
+    assert memory <= bench.RESOLUTION
+    assert shift == pytest.approx(20e-3, abs=bench.RESOLUTION)
+    assert passes <= 4
+
+
+@pytest.mark.parametrize("memory", [3e-3, 6e-3])
+def test_a_latch_with_memory_raises_the_figure(memory):
+    result, figure, _, _ = search_on_latch(20e-3, memory)
+    assert figure == pytest.approx(memory, abs=bench.RESOLUTION)
+    assert result["zero"]["trip"].trip > result["one"]["trip"].trip
+
+
+def test_a_latch_that_trips_lower_after_a_zero_swaps_the_trips():
+    result, figure, _, _ = search_on_latch(22e-3, -4e-3)
+    assert figure == pytest.approx(4e-3, abs=bench.RESOLUTION)
+    assert result["one"]["trip"].trip > result["zero"]["trip"].trip
+
+
+def test_a_trip_below_the_first_pass_is_found():
+    result, figure, _, passes = search_on_latch(-2e-3, 2e-3)
+    assert result["one"]["trip"].trip == pytest.approx(-2e-3, abs=bench.RESOLUTION / 2)
+    assert figure == pytest.approx(2e-3, abs=bench.RESOLUTION)
+    assert passes <= 5
+
+
+def test_a_trip_far_below_the_first_pass_takes_its_extra_passes():
+    result, figure, _, passes = search_on_latch(-25e-3, 2e-3)
+    assert result["zero"]["trip"].trip == pytest.approx(-23e-3, abs=bench.RESOLUTION)
+    assert passes <= bench.PASSES
+
+
+def test_a_trip_above_the_summers_top_fails():
+    with pytest.raises(bench.BenchError):
+        search_on_latch(30e-3, 2e-3, top=28e-3)
+
+
+def test_a_pass_that_loses_tests_fails():
+    def run_pass(number, tests_for):
+        tables, decided = latch_pass(tests_for, 20e-3, 0.0)
+        return {"one": tables["one"][:-1], "zero": tables["zero"]}, decided
+
+    with pytest.raises(bench.BenchError):
+        bench.search(run_pass)
