@@ -12,8 +12,8 @@ through the CTLE's 143 ohm load per side and loaded by the two data slicers of i
 look-ahead pair and by the error slicer; the error slicer drives the mux with both inputs
 tied, the retime latch and the decimating latch's input; the clock comes through the
 slice's buffer with the other phase's three latches on it. Between tests the summer
-carries lane-like bits far below the threshold, so that the slicer decides zeros about
-nine times in ten, as it does on the PRBS in the lane.
+carries lane-like bits far below the threshold, so that the slicer decides mostly zeros,
+as it does on the PRBS in the lane.
 
 Each test is a bit a few mV either side of the threshold, after an odd bit 20 mV above it,
 after an even bit that the slicer decided: a one at the summer's top (45 mV above) or a
@@ -22,11 +22,22 @@ slicer's last decision and in the step that the front settles from. We read summ
 the lane's sampling instant (the slicer clock's closing edge plus the aperture that the
 lane measures), subtract the DC threshold that the parameter measurement finds with its
 own deck at the code nearest 290 mV, and take the latch's decision at the end of its
-hold. A pass in 4 mV steps finds each class's trip and a second pass brackets it with
-nine tests 0.75 mV apart (0.5 mV in the runs of the first table below). The trip is the midpoint between the highest margin decided zero and the
-lowest decided one. The memory is the difference between the two classes' trips, plus any
-overlap of zeros above ones; the shift is the larger trip. The bench costs 177 to 275 CPU
-seconds per corner (the second table below), the lane's aperture runs included.
+hold.
+
+The bench looks for both trips in passes. Each pass is one run: 12 UI of background, two
+units built like the tests (one of each class, its test bit at its class's previous
+level), then three tests per class. Every pass has the same background, so a test sees the
+same history at the same place in any pass. The first pass aims at 20, 30 and 40 mV above
+the threshold. Each later pass splits each class's bracket (from the highest margin
+decided zero to the lowest decided one, over all passes so far) into four, or steps 10 mV
+beyond the tests while they do not bracket the trip. It aims by the tests so far at the
+same place, since the summer lands some 9 mV below its DC target, a little higher at each
+later place, and at fast tops out steeply a few mV above the trips. We stop once both
+brackets are 1.2 mV or narrower, after six passes at most. The trip is the midpoint of its
+bracket. The memory is the difference between the two classes' trips, plus any overlap of
+zeros above ones, and the shift is the larger trip. The tables under "Cause" and "Fix"
+come from the earlier bench of two runs, which section "The bench in passes" compares with
+this one.
 
 To split latch from front, the bench also reads the front's output at the closing edge.
 Referred to the summer by the front's DC gain, less the summer's margin, it gives the
@@ -35,10 +46,14 @@ that error is the latch's trip (`latch_one_mv`, `latch_zero_mv`). This reading s
 front only at the closing edge, not the path by which it got there, which the latch
 integrates over its track phase.
 
-We checked the measurement on saved waveforms of the runs below: a threshold 10 mV high
-moves both trips by 10 mV and leaves the memory as it was, and an instant half a UI late
-lands on the odd bits and stops the bench. The unit tests hold a shifted instant, swapped
-classes, an offset threshold and missing decisions.
+We checked the measurement on saved waveforms of the earlier bench's runs: a threshold 10
+mV high moves both trips by 10 mV and leaves the memory as it was, and an instant half a
+UI late lands on the odd bits and stops the bench. The unit tests hold a shifted instant,
+swapped classes, an offset threshold and missing decisions, and run the search on a model
+of the slice: a latch with 3 or 6 mV of memory reads it within the bracket, a latch
+without memory reads less than the bracket, one that trips lower after a zero swaps the
+two trips, a trip below the first pass is still found, and a trip above the summer's top
+or a pass that loses tests stops the bench.
 
 ## Cause
 
@@ -115,6 +130,66 @@ they leave. At fast both trips lie within a few mV of the summer's top, where th
 crowd together, so each is bracketed only to about 2.5 mV there (1 to 1.6 mV at the other
 corners). On the bench of commit deaefe7 at fast, the slicer as it was read a memory of
 8.64 mV and a shift of 25.01 mV, and the new one 2.28 and 27.47 mV.
+
+## The bench in passes
+
+The earlier bench (commit 16be736, unchanged in its method up to commit cd3fa1f) ran a
+coarse pass of 13 tests per class 4 mV apart and a fine pass of nine per class, 504 UI of
+the slice in two runs. It ran its DC decks in HSPICE mode, in which every point of a
+sweep restarts from the junction start (the note "Threshold sweep stops at slow"), so the
+summer's transfer alone took about 40 CPU s at fast. In CI's run of commit 6b3fd19 the bench
+took 16 CPU minutes over the four corners (the review table, item P4). The present bench
+runs its DC decks in ngspice's own mode, where the summer's transfer in 10 mV steps takes
+a few seconds, and spends three or four passes of 92 UI on the trips. Each pass costs 2
+to 3 CPU s for its operating point, which gmin stepping finds through latches that sit
+bistable at the clock's mid level, and about 0.13 CPU s per UI.
+
+Dev runs of the present bench on commit b8e68c8 (schematic), on this machine while other
+jobs used all eight cores:
+
+| corner | code | after a one (mV) | after a zero (mV) | brackets (mV) | memory (mV) | shift (mV) | passes | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 145 | 22.38 | 27.17 | 1.01, 0.82 | 4.79 | 27.17 | 3 | 51.2 |
+| slow | 145 | 20.87 | 28.57 | 0.53, 0.69 | 7.70 | 28.57 | 3 | 44.8 |
+| fast | 146 | 24.26 | 25.53 | 1.10, -0.18 | 1.45 | 25.53 | 4 | 75.6 |
+| cold | 126 | 19.81 | 26.51 | 0.50, 0.77 | 6.70 | 26.51 | 3 | 52.4 |
+
+The four corners took 3.7 CPU minutes in all. A negative bracket is an overlap. At fast a
+test after a zero decided zero 0.18 mV above one that decided one, and the memory includes
+it. The earlier bench, run again on commit cd3fa1f the same day, read the figures of the
+table under "Fix" with these brackets (its runs at typ and fast while fewer other jobs
+ran):
+
+| corner | the earlier bench's brackets (mV) | its memory known to (mV) | present less earlier memory (mV) | the earlier bench's CPU (s) |
+|---|---|---|---|---|
+| typ | 1.04, 1.07 | 1.06 | +1.03 | 68.9 |
+| fast | 2.86, 2.57 | 2.72 | -0.45 | 135.6 |
+| cold | 1.35, 1.58 | 1.47 | -2.12 | 84.1 |
+
+Each trip is known to half its bracket, so the memory to the sum of the two halves. At typ
+and fast the present figure lies within the earlier bench's resolution, and at slow it
+reads 0.92 mV below the earlier table. At cold the trips after a zero agree within 0.2 mV,
+but the trip after a one reads 2.32 mV higher than the earlier bench's, beyond its
+resolution.
+
+The cause is a memory longer than one decision. The trip after a one falls with the ones
+that the slicer decided over the tens of UI before the test. The earlier bench's trip
+after a one at cold came from the last test of its fine pass, 18.17 mV above the
+threshold, which followed three tests after a zero that lay above their trip and decided
+one within the 50 UI before it. In a version of the passes that we did not keep, the first
+test of each pass followed 32 UI of background alone. At slow a test 24.02 mV above the
+threshold after a one decided zero in that place, while in another run of that version,
+with its tests aimed elsewhere, a test 21.72 mV above it decided one as the third of its
+pass. The memory read 4.63 mV in the first run and 7.58 mV in the second, as the brackets
+fell at the first place or at later ones. The two units before the tests now give the
+first test of a pass the history of the later ones, and every pass has the same
+background. In a run of the present passes that aimed its tests otherwise and stopped
+after three passes, the memory read 5.44, 7.39 and 6.69 mV at typ, slow and cold, within
+0.65 mV of the table above. The figure still depends on the history that we chose: the
+slicer decides ones in 16 to 19 % of its decisions in the passes, where it decided 12 to
+19 % in the earlier bench and about one in ten on the lane's PRBS. The same dependence
+would explain why the earlier bench's figure moved by about 2 mV between its versions
+(section "Fix").
 
 ## What is still open
 
