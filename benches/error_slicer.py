@@ -35,7 +35,7 @@ CLASSES = {
 }
 FOLLOW = +0.02              # the odd bit after the test bit
 # Between tests the summer carries lane-like bits far below the threshold, so the
-# slicer decides zeros about nine times in ten, as on the lane's PRBS.
+# slicer decides mostly zeros, as on the lane's PRBS.
 BACKGROUND = (-0.58, -0.51, -0.09, -0.06)
 BACKGROUND_UI = 6
 LEAD_UI = 12                # background before the lead's units
