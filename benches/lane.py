@@ -291,11 +291,23 @@ def first_stage_timing(t, w, vdd, first, last):
     return min(setup), min(hold)
 
 
+# each phase's +h1 and -h1 slicer outputs and its retime output
+# (cells/levels/spec_pair.spice, rx_slice.spice)
+SPECULATION = {
+    "e": dict(plus=("v(xrx.xpe.ap)", "v(xrx.xpe.an)"), minus=("v(xrx.xpe.bp)", "v(xrx.xpe.bn)"),
+              retime=("v(xrx.rep)", "v(xrx.ren)")),
+    "o": dict(plus=("v(xrx.xpo.ap)", "v(xrx.xpo.an)"), minus=("v(xrx.xpo.bp)", "v(xrx.xpo.bn)"),
+              retime=("v(xrx.rop)", "v(xrx.ron)")),
+}
+SPECULATION_PROBES = [n for phase in SPECULATION.values() for pair in phase.values() for n in pair]
+
+
 def probe_list():
     names = [n for pair in PROBES.values() for n in pair]
     names += [f"v(xrx.{l}p)" for l in LINES] + [f"v(xrx.{l}n)" for l in LINES]
     names += [f"v({q})" for q in CMOS] + ["v(ck250)", "v(xrx.cm0)", "v(xrx.xtree.ck1)"]
     names += FIRST_STAGE_PROBES
+    names += SPECULATION_PROBES
     names += [f"i(v{name})" for name in SUPPLIES]
     return names
 
@@ -345,81 +357,184 @@ def compare_branch(line0_sent, branch, first, window=1):
 
 # The error slicer decides summer E against the threshold that the logic trained
 # (dLev + h1), so its line carries sign(y - threshold) and not the data (design review
-# R7). Its decisions must fit one threshold within ERROR_TOLERANCE of the trained one: at
-# typ the slicer decided 20 to 27 mV above the threshold that its DC curve gives at code
-# 146 (notes/lane-error-line.md). The line carries the decision on the bit ERROR_OFFSET
-# after line 0's. The decimating flip-flop closes on the rising quadrature 2 GHz, which
-# launches line 0, shortly before summer E's next closing edge; its retime latch then
-# still holds the bit sampled one closing edge earlier, the bit 8 after the one that
-# line 0 launches on the same edge. Both count from the same 2 GHz edge, so the dividers'
-# start moves the rotation but not this offset (traced on the error path's nodes in a
-# rerun of the lane at typ).
-ERROR_TOLERANCE = 40e-3
+# R7). Each sample is judged against the trained threshold itself: one that lies more than
+# the tolerance above it must read one, one more than the tolerance below it must read
+# zero, and one within the tolerance is not judged. The tolerance is the summer's noise
+# plus one step of the error slicer's threshold at the trained code. The noise is the
+# front end's .noise at summer E, which the parameter measurement takes at the corner
+# (korspec.params, read_noise) and the model uses as its noise; the lane's transient
+# itself has none. The judgement needs ERROR_MIN_ONES samples that must read one and as
+# many that must read zero: with fewer, a line stuck at either level or a threshold far
+# off could pass, so the bench then prints the counts and no mismatch figure.
+#
+# The line carries the decision on the bit ERROR_OFFSET after line 0's. The decimating
+# flip-flop closes on the rising quadrature 2 GHz, which launches line 0, shortly before
+# summer E's next closing edge; its retime latch then still holds the bit sampled one
+# closing edge earlier, the bit 8 after the one that line 0 launches on the same edge.
+# Both count from the same 2 GHz edge, so the dividers' start moves the rotation but not
+# this offset (traced on the error path's nodes in a rerun of the lane at typ).
 ERROR_OFFSET = 8
-ERROR_MIN_SAMPLES = 12
+ERROR_MIN_ONES = 8
+ERROR_MIN_ZEROS = 8
 
 
 @dataclass
 class ErrorCheck:
-    offset: int        # bits from line 0's sample to the error line's
-    mismatches: int    # samples that no threshold within the tolerance explains
-    compared: int      # samples compared
-    ones: int          # compared samples that the line decided as ones
-    shift: float       # V, the fitted threshold less the trained one
+    offset: int          # bits from line 0's sample to the error line's
+    samples: int         # line samples with a summer E sample
+    ones: int            # samples more than the tolerance above the threshold
+    zeros: int           # samples more than the tolerance below it
+    mismatches: int      # of those, samples that the line decided otherwise
+    lowest_one: float    # V, lowest margin that the line decided one, NaN if none
+    highest_zero: float  # V, highest margin that the line decided zero, NaN if none
+
+    @property
+    def judged(self):
+        return self.ones >= ERROR_MIN_ONES and self.zeros >= ERROR_MIN_ZEROS
 
 
-def fitted_threshold(margin, decided, tolerance):
-    """The threshold, within TOLERANCE of zero, that explains the most DECIDED ones
-    and zeros of samples MARGIN: fewest mismatches, then the middle of the span of
-    such thresholds. Returns (mismatches, threshold)."""
-    inside = np.sort(margin[np.abs(margin) < tolerance])
-    candidates = np.unique(np.concatenate(([-tolerance, tolerance], inside)))
-    wrong = np.array([np.count_nonzero((margin > t) != decided) for t in candidates])
-    best = np.flatnonzero(wrong == wrong.min())
-    # the span from the first best candidate to the next candidate after the last
-    low = candidates[best[0]]
-    high = candidates[min(best[-1] + 1, candidates.size - 1)]
-    return int(wrong.min()), float((low + high) / 2)
+def error_tolerance(noise, code, curve=None):
+    """The summer's noise (V rms) plus one threshold step at CODE."""
+    noise = float(noise)
+    if not np.isfinite(noise) or noise <= 0:
+        raise LaneError(f"the summer's noise reads {noise:g} V rms")
+    upper = code + 1 if curve is None or code + 1 <= max(curve) else code
+    step = abs(threshold_volts(upper, curve) - threshold_volts(upper - 1, curve))
+    # a flat or wild curve there
+    if not 0 < step < 10 * THR_LSB:
+        raise LaneError(f"the error threshold's step at code {code} reads {step * 1e3:.3f} mV")
+    return noise + step
 
 
-def error_line_fits(line, margin, first, offsets, tolerance=ERROR_TOLERANCE, min_compared=0):
-    """The error line against the error slicer's own decisions, at each of OFFSETS that
-    compares at least MIN_COMPARED samples (and ERROR_MIN_SAMPLES, and half the line).
-    LINE holds the line's decisions at line 0's sampling instants; MARGIN[b] is summer
-    E's sample of bit b less the trained error threshold, NaN for a bit the error slicer
-    does not decide; FIRST is the bit of line 0's first sample. Sample k is taken as the
-    decision on bit FIRST + 8 k + offset, and the threshold is fitted within TOLERANCE."""
+def error_line_check(line, margin, first, tolerance, offset=ERROR_OFFSET):
+    """The error line against summer E at the trained threshold. LINE holds the line's
+    decisions at line 0's sampling instants; MARGIN[b] is summer E's sample of bit b less
+    the trained threshold, NaN for a bit the error slicer does not decide; FIRST is the
+    bit of line 0's first sample. Sample k is the decision on bit FIRST + 8 k + OFFSET."""
     line = np.asarray(line)
     margin = np.asarray(margin, dtype=float)
     if line.ndim != 1 or line.size == 0 or not np.isin(line, (0, 1)).all():
         raise LaneError("the error line holds no decisions, or values other than 0 and 1")
     if margin.ndim != 1 or not np.isfinite(margin).any():
         raise LaneError("no summer E sample to judge the error line by")
-    fits = []
-    for offset in offsets:
-        bits = first + offset + 8 * np.arange(line.size)
-        inside = (bits >= 0) & (bits < margin.size)
-        values = np.full(line.size, np.nan)
-        values[inside] = margin[bits[inside]]
-        judged = np.isfinite(values)
-        compared = int(np.count_nonzero(judged))
-        if compared < max(ERROR_MIN_SAMPLES, line.size // 2, min_compared):
-            continue
-        decided = line[judged] == 1
-        wrong, threshold = fitted_threshold(values[judged], decided, tolerance)
-        fits.append(ErrorCheck(offset, wrong, compared, int(np.count_nonzero(decided)), threshold))
-    return fits
+    if not np.isfinite(tolerance) or tolerance <= 0:
+        raise LaneError(f"the error line's tolerance reads {tolerance:g} V")
+    bits = first + offset + 8 * np.arange(line.size)
+    inside = (bits >= 0) & (bits < margin.size)
+    values = np.full(line.size, np.nan)
+    values[inside] = margin[bits[inside]]
+    have = np.isfinite(values)
+    values, decided = values[have], line[have] == 1
+    one, zero = values > tolerance, values < -tolerance
+    wrong = np.count_nonzero(one & ~decided) + np.count_nonzero(zero & decided)
+    return ErrorCheck(offset, int(have.sum()), int(one.sum()), int(zero.sum()), int(wrong),
+                      float(values[decided].min()) if decided.any() else np.nan,
+                      float(values[~decided].max()) if (~decided).any() else np.nan)
 
 
-def error_line_check(line, margin, first, offsets=(ERROR_OFFSET,), tolerance=ERROR_TOLERANCE,
-                     min_compared=0):
-    """Of error_line_fits at OFFSETS, the first with the fewest mismatches; an error when
-    no offset compares enough samples."""
-    fits = error_line_fits(line, margin, first, offsets, tolerance, min_compared)
-    if not fits:
-        raise LaneError(f"no offset of {min(offsets)} to {max(offsets)} bits compares "
-                        f"{max(ERROR_MIN_SAMPLES, min_compared)} or more samples of the error line")
-    return min(fits, key=lambda f: f.mismatches)
+def error_line_search(line, margin, first, tolerance, offsets):
+    """error_line_check at each of OFFSETS that finds a summer E sample for every line
+    sample, as a diagnosis: the decimator's clock fixes the offset."""
+    found = [error_line_check(line, margin, first, tolerance, k) for k in offsets]
+    return [f for f in found if f.samples == np.asarray(line).size]
+
+
+def report_error_line(err, tolerance, noise):
+    """The error line's figures; no mismatch figure when too few samples judge it."""
+    print(f"err_noise_mv = {noise * 1e3:.2f}")
+    print(f"err_tolerance_mv = {tolerance * 1e3:.2f}")
+    print(f"err_bits = {err.samples}")
+    print(f"err_ones = {err.ones}")
+    print(f"err_zeros = {err.zeros}")
+    if err.judged:
+        print(f"err_mismatch = {err.mismatches}")
+    else:
+        print(f"error line not judged: {err.ones} samples lie more than "
+              f"{tolerance * 1e3:.2f} mV above the trained threshold and {err.zeros} below it, "
+              f"against {ERROR_MIN_ONES} of each; {err.mismatches} of them mismatch")
+    for name, value in (("lowest sample decided one", err.lowest_one),
+                        ("highest sample decided zero", err.highest_zero)):
+        if np.isfinite(value):
+            print(f"error line: {name} {value * 1e3:.1f} mV from the trained threshold")
+
+
+# the look-ahead pairs (design review M3): each slicer and retime latch is read at the end
+# of the hold that follows its own closing edge, just before it reopens
+SPEC_READ = 3e-12
+
+
+@dataclass
+class Speculation:
+    bits: int            # slicer closing edges compared
+    disagree: int        # bits on which the +h1 and -h1 slicers decided differently
+    select_errors: int   # of those, retime decisions other than the selected slicer's
+
+
+def held(t, v, closing, opening):
+    """A latch's decision after each of its CLOSING edges, read SPEC_READ before its
+    next OPENING edge."""
+    after = np.searchsorted(opening, closing, side="right")
+    if (after >= opening.size).any():
+        raise LaneError("a latch closes with no opening edge after it")
+    return np.interp(opening[after] - SPEC_READ, t, v) > 0
+
+
+def speculation_check(t, w, first, last):
+    """Per phase, the compared bits on which its two slicers disagreed, and on those the
+    retime decisions that do not follow the slicer that the other phase's previous retime
+    decision selects (select high passes the +h1 slicer). E's slicers close as the slicer
+    clock falls and O's as it rises; each retime latch closes as its slicers reopen, and
+    the other phase's retime latch closes on this phase's slicers' closing edge, so it
+    holds the previous bit through this phase's decision."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or (np.diff(t) <= 0).any():
+        raise LaneError("the speculation check needs an increasing time axis")
+    waves = {}
+    for name in ["cks"] + list(SPECULATION):
+        pairs = [PROBES["cks"]] if name == "cks" else SPECULATION[name].values()
+        for p, n in pairs:
+            if p not in w or n not in w:
+                raise LaneError(f"the speculation check has no waveform {p} or {n}")
+            for v in (w[p], w[n]):
+                if np.shape(v) != t.shape or not np.isfinite(v).all():
+                    raise LaneError(f"the waveform {p} or {n} is garbled")
+    ck = diff(w, *PROBES["cks"])
+    falling, rising = crossings(t, ck, rising=False), crossings(t, ck, rising=True)
+    edges = {"e": (falling, rising), "o": (rising, falling)}
+    found = {}
+    for phase, other in (("e", "o"), ("o", "e")):
+        closing, opening = edges[phase]
+        used = closing[(closing >= first) & (closing <= last - 2 * UI)]
+        if used.size < 8:
+            raise LaneError(f"phase {phase.upper()}: {used.size} slicer closing edges "
+                            "inside the compared bits")
+        plus = held(t, diff(w, *SPECULATION[phase]["plus"]), used, opening)
+        minus = held(t, diff(w, *SPECULATION[phase]["minus"]), used, opening)
+        select = held(t, diff(w, *SPECULATION[other]["retime"]), used, opening)
+        retime_closing = opening[np.searchsorted(opening, used, side="right")]
+        retime = held(t, diff(w, *SPECULATION[phase]["retime"]), retime_closing, closing)
+        apart = plus != minus
+        chosen = np.where(select, plus, minus)
+        found[phase] = Speculation(int(used.size), int(apart.sum()),
+                                   int(np.count_nonzero(apart & (retime != chosen))))
+    return found
+
+
+def band_clearance(samples, low, high):
+    """Least distance of SAMPLES outside the band from LOW to HIGH; negative when one
+    lies inside it, where the two slicers disagree."""
+    samples = np.asarray(samples, dtype=float)
+    return float(np.min(np.maximum(samples - high, low - samples)))
+
+
+def report_speculation(found):
+    for phase, s in found.items():
+        print(f"spec_disagree_{phase} = {s.disagree}")
+        print(f"spec_bits_{phase} = {s.bits}")
+        if s.disagree == 0:
+            print(f"phase {phase.upper()}: its +h1 and -h1 slicers decided alike on all "
+                  f"{s.bits} compared bits, so its select is not exercised")
+    print(f"select_errors = {sum(s.select_errors for s in found.values())}")
 
 
 # aperture: one slicer under test behind the clock buffer, data steps swept against
@@ -656,10 +771,12 @@ def summer_eyes(t, w, victim, codes, latency, aperture, first, last, curve=None)
     return found
 
 
-def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, curve=None):
+def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, noise,
+            curve=None):
     """Bits, eyes, residual ISI, timing and energy from the PRBS run's waveforms;
     the slicers sample APERTURE after their clock's closing zero crossing and decide
-    against CURVE (threshold code to volts, the nominal step without it)."""
+    against CURVE (threshold code to volts, the nominal step without it); NOISE is the
+    summer's, V rms."""
     folder = Path(folder)
     t = w["time"]
     first = START + SETTLE_BITS * UI + latency
@@ -728,35 +845,38 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, 
         print(f"eye_lower_mv_{name} = {e.lower * 1e3:.1f}")
         print(f"eye_zero_mv_{name} = {z.height * 1e3:.1f}")
         print(f"eye_zero_ui_{name} = {z.width:.3f}")
-    # error line (design review R7): the error slicer's decisions on summer E against
+    # the look-ahead pairs: the bits on which the speculation decided, and the select
+    report_speculation(speculation_check(t, w, first, last))
+    for phase, found in summers.items():
+        names = ("thr_ep", "thr_en") if phase == "se" else ("thr_op", "thr_on")
+        low, high = sorted(threshold_volts(codes[n], curve) for n in names)
+        print(f"summer {phase[1].upper()}: its samples lie at least "
+              f"{band_clearance(found['samples'][0], low, high) * 1e3:.1f} mV outside its "
+              f"thresholds, {low * 1e3:.1f} and {high * 1e3:.1f} mV")
+
+    # error line (design review R7, M6): the error slicer's decisions on summer E against
     # the trained threshold, one even bit in eight, at a fixed offset from line 0's
     error_line = bitcheck.sample(t, diff(w, *PROBES["err"]), instants)
     threshold = threshold_volts(codes["thr_x"], curve)
+    tolerance = error_tolerance(noise, codes["thr_x"], curve)
     y, index = summers["se"]["samples"]
     margin = np.full(victim.size, np.nan)
     margin[index] = y - threshold
+    print(f"err_threshold_mv = {threshold * 1e3:.1f}")
     if hbt.aligned:
         first0 = hbt.start + (LINE_ORDER[0] + hbt.rotation) % 8
-        err = error_line_check(error_line, margin, first0)
-        # every offset within the search, on as many samples as the pinned one: with a
-        # few ones a wrong offset can fit as well, so this diagnoses and does not judge
-        fits = error_line_fits(error_line, margin, first0,
-                               range(-ALIGN_WINDOW, ALIGN_WINDOW + 1), min_compared=err.compared)
-        fewest = min(f.mismatches for f in fits)
-        best = [f.offset for f in fits if f.mismatches == fewest]
-        print(f"err_threshold_mv = {threshold * 1e3:.1f}")
-        print(f"err_shift_mv = {err.shift * 1e3:.1f}")
-        print(f"err_mismatch = {err.mismatches}")
-        print(f"err_bits = {err.compared}")
-        print(f"err_ones = {err.ones}")
-        print(f"err_best_offset = {ERROR_OFFSET if ERROR_OFFSET in best else best[0]}")
-        print(f"error line: {fewest} mismatches at offsets {' '.join(str(b) for b in best)}, the "
-              f"fewest of {len(fits)} offsets comparing {err.compared} samples or more "
-              f"(by design {ERROR_OFFSET})")
+        err = error_line_check(error_line, margin, first0, tolerance)
+        report_error_line(err, tolerance, noise)
+        # every offset within the search, as a diagnosis
+        fits = error_line_search(error_line, margin, first0, tolerance,
+                                 range(-ALIGN_WINDOW, ALIGN_WINDOW + 1))
+        if fits:
+            fewest = min(f.mismatches for f in fits)
+            best = [f.offset for f in fits if f.mismatches == fewest]
+            print(f"error line: {fewest} mismatches at offsets {' '.join(str(b) for b in best)}, "
+                  f"the fewest of {len(fits)} offsets (by design {ERROR_OFFSET})")
     else:
         print("error line: the HBT lines did not align, so it is not judged")
-        print(f"err_mismatch = {error_line.size}")
-        print("err_bits = 0")
 
     traces = {f"summer {phase[1].upper()}": found["trace"] for phase, found in summers.items()}
     eye_plot(folder / "eye.png", t, traces, cfg["corner"])
@@ -808,10 +928,10 @@ def clock_phase(instant, clock_delay, aperture):
     return float((START + instant - CK_START - UI - clock_delay - aperture) % UI)
 
 
-def run(cfg, codes, instant, aggressor_delay, curve=None):
+def run(cfg, codes, instant, aggressor_delay, noise, curve=None):
     """The PRBS7 lane on CODES, the slicers sampling symbol n at START + n UI + INSTANT
-    and the aggressor AGGRESSOR_DELAY late; CURVE is the slicers' measured threshold
-    against code. Returns the worse summer's eye."""
+    and the aggressor AGGRESSOR_DELAY late; NOISE is the summer's (V rms) and CURVE the
+    slicers' measured threshold against code. Returns the worse summer's eye."""
     started = time.process_time()
     cpu_start = children_cpu()
     cfg = dict(cfg, aggressor_delay=aggressor_delay)
@@ -855,7 +975,7 @@ def run(cfg, codes, instant, aggressor_delay, curve=None):
     cpu_tran = children_cpu() - cpu_mark - cpu_op
     w = spice.read_wrdata(folder / "lane.txt", names)
     found = analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop,
-                    aperture["aperture"], curve)
+                    aperture["aperture"], noise, curve)
 
     # where the lane really sampled, against the instant asked for
     late = (found["instants"] - START - instant + UI / 2) % UI - UI / 2

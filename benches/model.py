@@ -319,7 +319,8 @@ def lane_part(cfg, clock, bits_folder):
 
     # the transistor lane on those codes, sampling where the model did
     instant = (shift + phase) / PHASES * params.UI
-    eye = lane.run(cfg, codes, instant, measured["aggressor_delay"], measured["threshold"])
+    eye = lane.run(cfg, codes, instant, measured["aggressor_delay"], measured["noise"],
+                   measured["threshold"])
     clock.lap("lane")
     for name, value, reference in (("mv", found["model_eye_mv"], eye["eye_mv"]),
                                    ("ui", found["model_eye_ui"], eye["eye_ui"])):

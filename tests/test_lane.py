@@ -332,128 +332,148 @@ def test_fine_steps_cover_each_coarse_bracket():
         assert np.diff(steps) == pytest.approx(1.3e-12)
 
 
+NOISE = 1.4e-3
+TOLERANCE = NOISE + lane.THR_LSB
+
+
 def error_case(offset=lane.ERROR_OFFSET, first=10, samples=24, seed=3):
     """Summer E's margin against the error threshold on even bits (odd bits NaN), and
-    the error line that decides bit first + 8 k + offset against that threshold."""
+    the error line that decides bit first + 8 k + offset against that threshold; the
+    judged samples lie 4 to 100 mV from it, both signs alike."""
     rng = np.random.default_rng(seed)
     margin = np.full(first + offset + 8 * samples + 40, np.nan)
     even = np.arange(0, margin.size, 2)
-    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.002, 0.1, even.size)
-    line = (margin[first + offset + 8 * np.arange(samples)] > 0).astype(np.uint8)
+    margin[even] = rng.choice([-1, 1], even.size) * rng.uniform(0.004, 0.1, even.size)
+    bits = first + offset + 8 * np.arange(samples)
+    margin[bits] = rng.permutation(np.linspace(-0.1, 0.1, samples))
+    line = (margin[bits] > 0).astype(np.uint8)
     return line, margin
 
 
 def test_error_line_at_its_offset():
     line, margin = error_case()
-    found = lane.error_line_check(line, margin, 10)
-    assert (found.offset, found.mismatches, found.compared) == (8, 0, 24)
-    assert found.ones == int(line.sum()) and abs(found.shift) < 0.01
+    found = lane.error_line_check(line, margin, 10, TOLERANCE)
+    assert (found.offset, found.mismatches, found.samples) == (8, 0, 24)
+    assert found.ones == 12 and found.zeros == 12 and found.judged
 
 
 def test_error_line_off_by_a_bit_or_a_word_fails():
     for offset in (6, 10, 0, 16):
         line, margin = error_case(offset=offset)
-        assert lane.error_line_check(line, margin, 10).mismatches > 0
-        found = lane.error_line_check(line, margin, 10, offsets=range(-16, 17))
-        assert found.offset == offset and found.mismatches == 0
+        assert lane.error_line_check(line, margin, 10, TOLERANCE).mismatches > 0
+        found = lane.error_line_search(line, margin, 10, TOLERANCE, range(-16, 17))
+        assert [f.offset for f in found if f.mismatches == 0] == [offset]
 
 
-def test_error_line_fits_a_threshold_inside_the_tolerance():
-    # the slicer decides 25 mV above the trained threshold: no mismatch, shift read
+@pytest.mark.parametrize("level, wrong", [(0, 12), (1, 12)])
+def test_error_line_stuck_fails(level, wrong):
     line, margin = error_case()
-    bits = 18 + 8 * np.arange(24)
-    margin[bits] = np.random.default_rng(5).permutation(np.linspace(-0.08, 0.08, 24))
-    line = (margin[bits] > 0.025).astype(np.uint8)
-    found = lane.error_line_check(line, margin, 10)
-    assert found.mismatches == 0
-    assert 0.018 < found.shift < 0.032
-
-
-def test_error_line_against_an_offset_threshold_fails():
-    # decided 70 mV away from the trained threshold, beyond the tolerance
-    line, margin = error_case()
-    bits = 18 + 8 * np.arange(24)
-    margin[bits] = np.random.default_rng(7).permutation(np.linspace(-0.1, 0.1, 24))
-    for shift in (0.07, -0.07):
-        line = (margin[bits] > shift).astype(np.uint8)
-        assert lane.error_line_check(line, margin, 10).mismatches > 0
+    found = lane.error_line_check(np.full(24, level), margin, 10, TOLERANCE)
+    assert found.judged and found.mismatches == wrong
 
 
 def test_error_line_swapped_fails():
     line, margin = error_case()
-    assert lane.error_line_check(1 - line, margin, 10).mismatches >= 8
+    assert lane.error_line_check(1 - line, margin, 10, TOLERANCE).mismatches == 24
 
 
-def test_error_line_stuck_fails_where_a_sample_calls_for_the_other_level():
-    line, margin = error_case()
-    for level in (0, 1):
-        found = lane.error_line_check(np.full(24, level), margin, 10)
-        assert found.mismatches > 0
-
-
-def test_error_line_picks_the_fewer_mismatches_in_either_order():
-    # two offsets carry the line, one with one wrong sample far from the threshold;
-    # either may come first
-    line, margin = error_case()
-    for wrong in (-4, 12):
-        shifted = margin.copy()
-        bits = 10 + wrong + 8 * np.arange(24)
-        shifted[bits] = np.where(line == 1, 0.05, -0.05)
-        shifted[bits[5]] = -shifted[bits[5]]
-        offsets = (wrong, 8) if wrong < 8 else (8, wrong)
-        assert lane.error_line_check(line, shifted, 10, offsets=offsets).offset == 8
-
-
-def test_error_line_fits_skip_offsets_with_fewer_samples():
-    # summer E read on bits 0 to 203 only: offsets before -10 lose a sample at the
-    # start, offsets past 8 at the end
-    line, margin = error_case()
-    margin[204:] = np.nan
-    fits = lane.error_line_fits(line, margin, 10, range(-16, 17), min_compared=24)
-    assert [f.offset for f in fits] == [-10, -8, -6, -4, -2, 0, 2, 4, 6, 8]
-    assert all(f.compared == 24 for f in fits)
-    assert [f.offset for f in fits if f.mismatches == 0] == [8]
-    with pytest.raises(lane.LaneError):
-        lane.error_line_check(line, margin, 10, offsets=(10, 12), min_compared=24)
-
-
-def test_error_line_trip_that_follows_the_previous_decision_fails():
-    # a slicer that trips at 15 mV after a one and at 25 mV after a zero: a one at
-    # 17 mV and a zero at 22 mV fit no single threshold
+@pytest.mark.parametrize("codes", [20, -20])
+def test_error_line_against_a_threshold_20_codes_off_fails(codes):
     line, margin = error_case()
     bits = 18 + 8 * np.arange(24)
-    margin[bits] = -0.2
-    margin[bits - 2] = -0.3
-    margin[bits[3] - 2], margin[bits[3]] = 0.03, 0.017
-    margin[bits[14] - 2], margin[bits[14]] = -0.3, 0.022
-    margin[bits[19]] = 0.034
-    trip = np.where(margin[bits - 2] > 0.02, 0.015, 0.025)
-    line = (margin[bits] > trip).astype(np.uint8)
-    assert line.tolist().count(1) == 2
-    found = lane.error_line_check(line, margin, 10)
-    assert (found.mismatches, found.compared) == (1, 24)
-    # the same samples on a slicer with one trip pass
-    assert lane.error_line_check((margin[bits] > 0.02).astype(np.uint8), margin, 10).mismatches == 0
+    line = (margin[bits] > codes * lane.THR_LSB).astype(np.uint8)
+    assert lane.error_line_check(line, margin, 10, TOLERANCE).mismatches >= 4
+
+
+def test_error_line_within_the_tolerance_passes_and_twice_it_fails():
+    # samples every 1 mV from -30 to 30 mV: a slicer that trips just inside the
+    # tolerance passes, one that trips at twice it does not
+    margin = np.full(600, np.nan)
+    bits = 18 + 8 * np.arange(61)
+    margin[bits] = np.linspace(-0.03, 0.03, 61)
+    for trip, wrong in ((0.9 * TOLERANCE, 0), (-0.9 * TOLERANCE, 0),
+                        (2 * TOLERANCE, 3), (-2 * TOLERANCE, 3)):
+        line = (margin[bits] > trip).astype(np.uint8)
+        found = lane.error_line_check(line, margin, 10, TOLERANCE)
+        assert (found.ones, found.zeros, found.mismatches) == (27, 27, wrong)
+
+
+def test_error_line_reads_where_the_slicer_tripped():
+    line, margin = error_case()
+    found = lane.error_line_check(line, margin, 10, TOLERANCE)
+    bits = 18 + 8 * np.arange(24)
+    assert found.lowest_one == pytest.approx(margin[bits][margin[bits] > 0].min())
+    assert found.highest_zero == pytest.approx(margin[bits][margin[bits] < 0].max())
+
+
+@pytest.mark.parametrize("ones", [0, 3, 7])
+def test_error_line_with_too_few_ones_prints_no_mismatch(ones, capsys):
+    # a line stuck low where few samples lie above the threshold, as at slow
+    margin = np.full(400, np.nan)
+    bits = 18 + 8 * np.arange(24)
+    margin[bits] = -0.1
+    margin[bits[:ones]] = 0.05
+    found = lane.error_line_check(np.zeros(24, np.uint8), margin, 10, TOLERANCE)
+    assert (found.ones, found.zeros, found.mismatches) == (ones, 24 - ones, ones)
+    assert not found.judged
+    lane.report_error_line(found, TOLERANCE, NOISE)
+    out = capsys.readouterr().out
+    assert "err_mismatch" not in out
+    assert f"err_ones = {ones}\n" in out and f"err_zeros = {24 - ones}\n" in out
+
+
+def test_error_line_with_too_few_zeros_prints_no_mismatch(capsys):
+    margin = np.full(400, np.nan)
+    bits = 18 + 8 * np.arange(24)
+    margin[bits] = 0.1
+    margin[bits[:7]] = -0.05
+    found = lane.error_line_check((margin[bits] > 0).astype(np.uint8), margin, 10, TOLERANCE)
+    assert (found.ones, found.zeros, found.mismatches) == (17, 7, 0) and not found.judged
+    lane.report_error_line(found, TOLERANCE, NOISE)
+    assert "err_mismatch" not in capsys.readouterr().out
+
+
+def test_error_line_samples_within_the_tolerance_count_for_neither(capsys):
+    line, margin = error_case()
+    bits = 18 + 8 * np.arange(24)
+    margin[bits[:6]] = 0.5 * TOLERANCE
+    found = lane.error_line_check(line, margin, 10, TOLERANCE)
+    assert found.ones + found.zeros == 18 and found.samples == 24
+    lane.report_error_line(lane.error_line_check(line, margin, 10, TOLERANCE), TOLERANCE, NOISE)
+    assert "err_mismatch = 0\n" in capsys.readouterr().out
 
 
 def test_error_line_refuses_garbled_input():
     line, margin = error_case()
     with pytest.raises(lane.LaneError):
-        lane.error_line_check(np.array([], dtype=int), margin, 10)
+        lane.error_line_check(np.array([], dtype=int), margin, 10, TOLERANCE)
     with pytest.raises(lane.LaneError):
-        lane.error_line_check(line * 2, margin, 10)
+        lane.error_line_check(line * 2, margin, 10, TOLERANCE)
     with pytest.raises(lane.LaneError):
-        lane.error_line_check(line, np.full(margin.size, np.nan), 10)
-    with pytest.raises(lane.LaneError):
-        lane.error_line_check(line[:4], margin, 10)
+        lane.error_line_check(line, np.full(margin.size, np.nan), 10, TOLERANCE)
+    for tolerance in (0.0, -TOLERANCE, np.nan):
+        with pytest.raises(lane.LaneError):
+            lane.error_line_check(line, margin, 10, tolerance)
 
 
-def test_fitted_threshold_in_either_order():
-    margin = np.array([-0.05, -0.01, 0.004, 0.02, 0.06])
-    decided = np.array([False, False, False, True, True])
-    for order in (slice(None), slice(None, None, -1)):
-        wrong, threshold = lane.fitted_threshold(margin[order], decided[order], 0.03)
-        assert wrong == 0 and threshold == pytest.approx(0.012)
+def test_error_line_too_short_leaves_samples_out():
+    line, margin = error_case()
+    found = lane.error_line_check(line, margin[:120], 10, TOLERANCE)
+    assert found.samples == 13 and found.ones + found.zeros == 13
+
+
+def test_error_tolerance_is_the_noise_plus_one_step():
+    curve = {128: 0.27, 150: 0.314, 160: 0.335}
+    assert lane.error_tolerance(NOISE, 139, curve) == pytest.approx(NOISE + 0.002)
+    assert lane.error_tolerance(NOISE, 160, curve) == pytest.approx(NOISE + 0.0021)
+    assert lane.error_tolerance(NOISE, 40) == pytest.approx(NOISE + lane.THR_LSB)
+    for noise in (0.0, -1e-3, np.nan):
+        with pytest.raises(lane.LaneError):
+            lane.error_tolerance(noise, 139, curve)
+    with pytest.raises(lane.LaneError):
+        lane.error_tolerance(NOISE, 139, {128: 0.27, 150: 0.27})
+    with pytest.raises(lane.LaneError):
+        lane.error_tolerance(NOISE, 170, curve)
 
 
 def test_threshold_volts_from_the_curve():
