@@ -533,7 +533,7 @@ def report_speculation(found):
         print(f"spec_bits_{phase} = {s.bits}")
         if s.disagree == 0:
             print(f"phase {phase.upper()}: its +h1 and -h1 slicers decided alike on all "
-                  f"{s.bits} compared bits, so its select is not exercised")
+                  f"{s.bits} bits read after the settling bits, so its select is not exercised")
     print(f"select_errors = {sum(s.select_errors for s in found.values())}")
 
 
@@ -873,8 +873,8 @@ def analyse(cfg, folder, w, victim, aggressor, codes, latency, tstop, aperture, 
         if fits:
             fewest = min(f.mismatches for f in fits)
             best = [f.offset for f in fits if f.mismatches == fewest]
-            print(f"error line: {fewest} mismatches at offsets {' '.join(str(b) for b in best)}, "
-                  f"the fewest of {len(fits)} offsets (by design {ERROR_OFFSET})")
+            print(f"error line: the fewest mismatches of {len(fits)} offsets, {fewest}, at offsets "
+                  f"{' '.join(str(b) for b in best)} (by design {ERROR_OFFSET})")
     else:
         print("error line: the HBT lines did not align, so it is not judged")
 
