@@ -465,7 +465,7 @@ SPEC_READ = 3e-12
 
 @dataclass
 class Speculation:
-    bits: int            # slicer closing edges compared
+    bits: int            # slicer closing edges read
     disagree: int        # bits on which the +h1 and -h1 slicers decided differently
     select_errors: int   # of those, retime decisions other than the selected slicer's
 
@@ -480,7 +480,7 @@ def held(t, v, closing, opening):
 
 
 def speculation_check(t, w, first, last):
-    """Per phase, the compared bits on which its two slicers disagreed, and on those the
+    """Per phase, the bits from FIRST on which its two slicers disagreed, and on those the
     retime decisions that do not follow the slicer that the other phase's previous retime
     decision selects (select high passes the +h1 slicer). E's slicers close as the slicer
     clock falls and O's as it rises; each retime latch closes as its slicers reopen, and
@@ -489,7 +489,6 @@ def speculation_check(t, w, first, last):
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2 or (np.diff(t) <= 0).any():
         raise LaneError("the speculation check needs an increasing time axis")
-    waves = {}
     for name in ["cks"] + list(SPECULATION):
         pairs = [PROBES["cks"]] if name == "cks" else SPECULATION[name].values()
         for p, n in pairs:
@@ -505,14 +504,18 @@ def speculation_check(t, w, first, last):
     for phase, other in (("e", "o"), ("o", "e")):
         closing, opening = edges[phase]
         used = closing[(closing >= first) & (closing <= last - 2 * UI)]
+        # too few to read
         if used.size < 8:
             raise LaneError(f"phase {phase.upper()}: {used.size} slicer closing edges "
                             "inside the compared bits")
+        after = np.searchsorted(opening, used, side="right")
+        if after[-1] >= opening.size:
+            raise LaneError(f"phase {phase.upper()}: its retime latch never closes after "
+                            "the last slicer closing edge")
         plus = held(t, diff(w, *SPECULATION[phase]["plus"]), used, opening)
         minus = held(t, diff(w, *SPECULATION[phase]["minus"]), used, opening)
         select = held(t, diff(w, *SPECULATION[other]["retime"]), used, opening)
-        retime_closing = opening[np.searchsorted(opening, used, side="right")]
-        retime = held(t, diff(w, *SPECULATION[phase]["retime"]), retime_closing, closing)
+        retime = held(t, diff(w, *SPECULATION[phase]["retime"]), opening[after], closing)
         apart = plus != minus
         chosen = np.where(select, plus, minus)
         found[phase] = Speculation(int(used.size), int(apart.sum()),
