@@ -164,19 +164,19 @@ and the error slicer's row is the one that holds the memory to a figure.
 ## Judged against the trained threshold
 
 Seen (design review, finding M6): the check above fitted a free threshold within 40 mV of
-the trained one. A line stuck low then passed whenever no sample lay 40 mV above the
-trained threshold, as at slow (0 ones in 34 samples), and so did an error DAC 20 codes
-off, since 20 codes are 40 mV.
+the trained one. A line stuck low then passed whenever no sample lay that far above it,
+as at slow (0 ones in 34 samples), and so did an error DAC 20 codes off, whose 2 mV steps
+add up to the same span.
 
 Fix: the bench now judges each sample against the trained threshold itself, the slicer's
 measured curve at the trained code. A sample that lies more than the tolerance above it
 must read one, one more than the tolerance below it must read zero, and one within the
 tolerance is not judged. The tolerance is the summer's noise plus one step of the
-threshold at that code. For the noise we take the front end's `.noise` at summer E,
-which the parameter measurement runs at each corner (`read_noise` in korspec.params) and
-which the model uses as its noise parameter; the lane's transient has no noise of its
-own. The step comes from the same measured curve. The judgement needs at least 8 samples
-that must read one and 8 that must read zero. The bench prints both counts (`err_ones`,
+threshold at that code. For the noise we take the front end's `.noise` at summer E, which
+the parameter measurement runs at each corner (`read_noise` in korspec.params) and which
+the model uses as its noise parameter; the lane's transient has no noise of its own. The
+step comes from the same measured curve. The judgement needs at least 8 samples that must
+read one and as many that must read zero. The bench prints both counts (`err_ones`,
 `err_zeros`, rows lane_error_ones and lane_error_zeros), and when either is short it
 prints no `err_mismatch`, so that row lane_error_line fails as unmeasured while the
 lane's other rows stand. Two diagnosis lines give the lowest sample that the line decided
@@ -185,12 +185,14 @@ and the search over offsets now judges at the trained threshold too.
 
 The unit tests fail a line stuck low, one stuck high, one swapped, one taken a bit or a
 word off, a slicer that trips 20 codes above or below the trained threshold, and one that
-trips at twice the tolerance, while a trip at 0.9 of the tolerance passes. With 7 ones
-or 7 zeros among the judged samples no mismatch figure is printed.
+trips at twice the tolerance, while a trip at 0.9 of the tolerance passes. With one
+sample short of either count no mismatch figure is printed.
 
-The lane bench (`signoff sim signoff/korspec.toml lane`, schematic) gave these figures at typ and slow
-on commit 15ef747, and at fast and cold on commit 9d692a1, whose bench differs only in
-the wording of two diagnosis lines:
+The lane bench (`signoff sim signoff/korspec.toml lane`, schematic) gave these figures at
+typ and slow on commit 15ef747, and at fast and cold on commit 9d692a1, whose bench
+differs only in the wording of two diagnosis lines. A rerun at typ on commit b4c8846,
+whose bench also checks that a retime edge follows the last slicer edge, gave the same
+figures:
 
 | corner | trained threshold (mV) | noise (mV rms) | tolerance (mV) | samples | must read one | must read zero | mismatches | lowest decided one (mV) | highest decided zero (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -199,16 +201,16 @@ the wording of two diagnosis lines:
 | fast | 291.8 | 1.32 | 3.32 | 24 | 6 | 17 | 5 | 28.9 | 29.1 |
 | cold | 295.9 | 1.34 | 3.63 | 24 | 6 | 18 | 2 | 25.6 | 15.6 |
 
-So no corner gives the 8 samples that must read one, and the row stays open as
+So no corner gives enough samples that must read one, and the row stays open as
 unmeasured. Summer E lies above dLev + h1 only on part of the ones that follow a one, so
-about one error sample in five must read one; 8 of them would take about 38 samples, 14
-more than the run holds, or about 112 more bits of run.
+about one error sample in five must read one; enough of them would take about 38 samples,
+14 more than the run holds, or about 112 more bits of run.
 
 The mismatches among the judged samples all lie above the trained threshold and were
 decided zero: one at 4.1 mV at typ, five from 12.6 to 29.1 mV at fast and two at 7.4 and
 15.6 mV at cold. The slicer decides above its DC curve, as the error slicer's own bench
-shows (the open item on the error slicer's shift), and at fast its memory shows too. There
-bit 99, 28.9 mV above the threshold after an even bit 39.2 mV above it, was decided one,
-and bit 131, 29.1 mV above it after one 509 mV below, was decided zero, the same pair as
-in the runs before. A line stuck low at slow now fails twice over: too few ones to judge
-it, and each of its 4 samples that must read one would be a mismatch.
+shows (the open item on the error slicer's shift), and at fast its memory shows too.
+There bit 99, 28.9 mV above the threshold after an even bit 39.2 mV above it, was decided
+one, and bit 131, 29.1 mV above it after one 509 mV below, was decided zero, the same
+pair as in the runs before. A line stuck low at slow now fails twice over: too few ones
+to judge it, and each of its 4 samples that must read one would be a mismatch.
