@@ -85,6 +85,8 @@ XC1Q ck1qp ck1qn c1q c1qb vbn vcc vdd 0 cml2cmos
 .control
 option noinit
 tran 1p 10n 0 2p
+* every node, for the thin-oxide stress that clock_stress.py reads
+write clock.raw
 
 * supply current a block, mA
 meas tran i_clkbuf avg i(vicb) from=5n to=10n

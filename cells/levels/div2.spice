@@ -13,9 +13,10 @@ XLI qn qp ckp ckn ip in ibias vcc gnd cml_latch itail={itail}
 * latch q, open while ckp is low; its output toggles on the falling clock
 XLQ ip in ckn ckp qp qn reset rbase ibias vcc gnd cml_latch_reset itail={itail}
 
-* reset bases at 0.76 vcc, 25 uA, as the slicer's sign bases
-XRB1 vcc rbase gnd rppd w=0.5u l=44.3u
-XRB2 rbase gnd gnd rppd w=0.5u l=140.5u
+* reset bases at 0.70 vcc, 25 uA; at 0.76 vcc the bleeds' drains, one small VBE
+* lower, reached 1.39 V hot at the high supply
+XRB1 vcc rbase gnd rppd w=0.5u l=55.4u
+XRB2 rbase gnd gnd rppd w=0.5u l=129.4u
 .ends div2_l1
 
 * same loop with followers, outputs at L2 to clock the next stage
