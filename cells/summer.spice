@@ -101,8 +101,9 @@ XQc2 outn vq xn gnd npn13G2 Nx=1
 * balanced pair, unused DAC current of all taps
 XQu1 xp vm ec gnd npn13G2 Nx=1
 XQu2 xn vm ec gnd npn13G2 Nx=1
-* bleed: ec stays below 1.32 V with every tap at full scale
-XMbc ec ibias gnd gnd sg13_lv_nmos w=0.46u l=2u
+* bleed: with every tap at full scale it alone sets ec, one VBE under vm; six times
+* the first bleed keeps ec 45 mV under 1.32 V hot at the high supply
+XMbc ec ibias gnd gnd sg13_lv_nmos w=2.76u l=2u
 
 * vq = vcc - 0.22 V, 75 uA: the tap pairs keep their base-collector junction
 * under 0.3 V forward at slow and cold
