@@ -29,7 +29,7 @@ XMT tail ibias gnd gnd sg13_lv_nmos w={iamp/40e-6*1e-6} l=0.5u ng=4
 XQ3 vcc on ckn gnd npn13G2 Nx=2
 XQ4 vcc op ckp gnd npn13G2 Nx=2
 
-* sinks 0.68 V below the outputs, as in emfol
+* sinks 0.68 V below the outputs, which reach 1.87 V hot at the high supply
 XR3 ckn sn gnd rppd w=2u l={(0.68/ief-35)/135*1e-6}
 XR4 ckp sp gnd rppd w=2u l={(0.68/ief-35)/135*1e-6}
 XM3 sn ibias gnd gnd sg13_lv_nmos w={ief/40e-6*1e-6} l=0.5u ng=4
