@@ -20,6 +20,7 @@ set.
 | slow_cold_rcnarrow | ss | wcs | bcs | -40 C | 2.375 / 1.14 V |
 | fast_cold_rcwide | ff | bcs | wcs | -40 C | 2.625 / 1.26 V |
 | slow_hot_high | ss | wcs | wcs | 105 C | 2.625 / 1.26 V |
+| fast_hot_high | ff | bcs | bcs | 105 C | 2.625 / 1.26 V |
 | typ_rcwide | tt | typ | wcs | 27 C | 2.5 / 1.2 V |
 | typ_rcnarrow | tt | typ | bcs | 27 C | 2.5 / 1.2 V |
 
@@ -30,14 +31,18 @@ checked that the corners are read as meant.
 The file also holds project rows for the figures that the block benches print against the
 plan's device limits (thin oxide 1.32 V, HBT VCE 1.5 V, base-collector forward 0.3 V from
 design review L11, tap settling 125 ps, the error slicer's 400 mV full scale), and the
-tree bench's own rows. With `--corner`, signoff judges every row of a bench at the corner
-named, so ctle_boost_slow is judged at every crossing as well.
+tree bench's own rows. It also holds the clock bench (`benches/clock.sp`: CK8 through the
+clock buffer and the three HBT dividers with the lane's loads, 10 ns), whose script
+`benches/clock_stress.py` reads every sg13_lv device's terminal pairs, bulk included, over
+the whole transient. It costs 35 to 52 CPU s per corner, too much for CI, so `make crossed`
+runs it at the locked corners as well. With `--corner`, signoff judges every row of a bench
+at the corner named, so ctle_boost_slow is judged at every crossing as well.
 
 ## Results
 
 Every figure is schematic, from `signoff sim benches/crossed.toml` on 20 December. The
-rows of the slicer, summer, ctle, term and tree benches come from a first set of runs on
-the cells of commit e7d3f96. Slicer, summer, ctle and term ran as one call over the seven
+rows of the slicer, ctle, term and tree benches come from a first set of runs on the cells
+of commit e7d3f96, as did the summer's until its change below. Slicer, summer, ctle and term ran as one call over the seven
 first crossings, and slow_hot_high had its own calls. Where one corner of a multi-corner
 call stops, signoff records the row as not measured at every corner, so the slicer
 figures at the other six crossings are read from their runs' logs against the same
@@ -52,34 +57,62 @@ bench at the crossed corners: curve windows and undecided outputs" says which). 
 slicer's sampling latch went from 1.5 to 1.2 mA and its front's sign bases gained a
 diode; the slicer bench was not run again here.
 
-| row | limit | fast_hot_low | fast_hot_low_rcwide | slow_hot_rcnarrow | slow_cold_rcnarrow | fast_cold_rcwide | slow_hot_high | typ_rcwide | typ_rcnarrow |
-|---|---|---|---|---|---|---|---|---|---|
-| slicer_thin_oxide | at most 1.32 V | 1.188 | 1.188 | 1.183 | 1.011 | stopped | 1.372 miss | 1.184 | 1.184 |
-| slicer_range_pos | at least 400 mV | 440.8 | 518.2 | 435.9 | 500.4 | stopped | 540 | 553.8 | 470.7 |
-| slicer_range_neg | at most -400 mV | -440.8 | -518.2 | -435.9 | -500.4 | stopped | -540 | -553.8 | -470.7 |
-| summer_thin_oxide | at most 1.32 V | 1.14 | 1.14 | 1.14 | 1.14 | 1.26 | 1.285 | 1.2 | 1.2 |
-| summer_vce | at most 1.5 V | 1.064 | 1.057 | 1.097 | 1.216 | 1.183 | 1.088 | 1.142 | 1.149 |
-| summer_cascode_forward | at most 0.3 V | 0.2889 | 0.2562 | 0.2772 | 0.2986 | 0.2453 | 0.2331 | 0.2558 | 0.2862 |
-| summer_tap_forward | at most 0.3 V | 0.2396 | 0.2814 | 0.2391 | 0.2261 | 0.273 | 0.285 | 0.2761 | 0.236 |
-| summer_tap_settle | at most 125 ps | 90.35 | 92.35 | 99.42 | 95.13 | 81.08 | 97.01 | 90.29 | 88.29 |
-| ctle_boost_slow | at least 6 dB | 7.886 | 8.944 | 7.162 | 7.758 | 10.05 | 8.215 | 9.069 | 7.985 |
-| ctle_tail_drain | at most 1.32 V | 0.9815 | 0.9529 | 0.9335 | 0.8262 | 1.03 | 1.101 | 0.9675 | 0.9965 |
-| ctle_vce | at most 1.5 V | 0.9362 | 0.8875 | 0.9908 | 1.076 | 1.019 | 0.9826 | 0.9824 | 1.031 |
-| termination | 90 to 110 ohm | 95.77 | 97.42 | 96.27 | 97.38 | 105.5 | 107.1 | 101.9 | 101.2 |
-| termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 108.2 | 91.12 |
-| loop_slack | at least 10 ps | 52 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
-| loop_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| latch_offset_trimmed | at most 6 mV | 1.954 | 2.172 | 2.635 | 1.822 | 2.677 | stopped | 1.911 | 1.675 |
-| latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 38.85 | stopped | 52.68 | 52.93 |
-| tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | not run | not run |
-| tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | not run | not run |
-| tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | not run | not run |
-| tree_setup | at least 50 ps | not run | not run | not run | not run | 135.8 | not run | not run | not run |
-| tree_hold | at least 50 ps | not run | not run | not run | not run | 238.1 | not run | not run | not run |
-| tree_delay_min | at least 0.08 ns | not run | not run | not run | not run | 0.1287 | not run | not run | not run |
-| tree_delay_max | at most 0.4 ns | not run | not run | not run | not run | 0.1351 | not run | not run | not run |
+The summer rows at every crossing come from one call on commit 92b2187, after its bleed
+grew (note "Summer: the balanced pair's emitter past 1.32 V hot at the high supply").
+Against the first set, its thin-oxide figure at slow_hot_high fell from 1.285 to 1.26 V,
+the tap pairs' forward base-collector voltage rose by 1.4 mV at most, and the others
+moved by 3 mV or less.
+
+The column fast_hot_high, added for design review M4, and the row clock_thin_oxide come
+from runs on commit 92b2187, on 21 December: one call of the slicer, summer, ctle, term and loop benches,
+one call of the clock bench over the locked corners and the nine crossings, and one call
+of the latch bench with two samples. The tree ran there by hand, as the section on that
+crossing says. Where a cell changed because of that crossing, the figure before the change
+follows in brackets.
+
+| row | limit | fast_hot_low | fast_hot_low_rcwide | slow_hot_rcnarrow | slow_cold_rcnarrow | fast_cold_rcwide | slow_hot_high | fast_hot_high | typ_rcwide | typ_rcnarrow |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slicer_thin_oxide | at most 1.32 V | 1.188 | 1.188 | 1.183 | 1.011 | stopped | 1.372 miss | 1.287 | 1.184 | 1.184 |
+| slicer_range_pos | at least 400 mV | 440.8 | 518.2 | 435.9 | 500.4 | stopped | 540 | 451.6 | 553.8 | 470.7 |
+| slicer_range_neg | at most -400 mV | -440.8 | -518.2 | -435.9 | -500.4 | stopped | -540 | -451.6 | -553.8 | -470.7 |
+| summer_thin_oxide | at most 1.32 V | 1.14 | 1.14 | 1.14 | 1.14 | 1.26 | 1.26 | 1.274 (1.334 miss) | 1.2 | 1.2 |
+| summer_vce | at most 1.5 V | 1.062 | 1.055 | 1.095 | 1.213 | 1.180 | 1.085 | 1.065 | 1.139 | 1.147 |
+| summer_cascode_forward | at most 0.3 V | 0.2888 | 0.2561 | 0.2771 | 0.2985 | 0.2453 | 0.2329 | 0.2844 | 0.2558 | 0.2861 |
+| summer_tap_forward | at most 0.3 V | 0.2404 | 0.2822 | 0.2404 | 0.2272 | 0.2737 | 0.2864 | 0.2429 | 0.2771 | 0.2369 |
+| summer_tap_settle | at most 125 ps | 90.35 | 92.35 | 99.42 | 95.13 | 81.08 | 97.01 | 85.92 | 90.29 | 88.29 |
+| ctle_boost_slow | at least 6 dB | 7.886 | 8.944 | 7.162 | 7.758 | 10.05 | 8.215 | 8.005 | 9.069 | 7.985 |
+| ctle_tail_drain | at most 1.32 V | 0.9815 | 0.9529 | 0.9335 | 0.8262 | 1.03 | 1.101 | 1.183 | 0.9675 | 0.9965 |
+| ctle_vce | at most 1.5 V | 0.9362 | 0.8875 | 0.9908 | 1.076 | 1.019 | 0.9826 | 0.9722 | 0.9824 | 1.031 |
+| termination | 90 to 110 ohm | 95.77 | 97.42 | 96.27 | 97.38 | 105.5 | 107.1 | 106.3 | 101.9 | 101.2 |
+| termination_raw | none (ohm) | 91.97 | 109.3 | 94.47 | 91.63 | 105.5 | 111.2 | 91.29 | 108.2 | 91.12 |
+| loop_slack | at least 10 ps | 52 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 |
+| loop_errors | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| latch_offset_trimmed | at most 6 mV | 1.954 | 2.172 | 2.635 | 1.822 | 2.677 | stopped | stopped | 1.911 | 1.675 |
+| latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 38.85 | stopped | stopped | 52.68 | 52.93 |
+| tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | 0 | not run | not run |
+| tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | 64 | not run | not run |
+| tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | 1.391 miss | not run | not run |
+| tree_setup | at least 50 ps | not run | not run | not run | not run | 135.8 | not run | 100.2 | not run | not run |
+| tree_hold | at least 50 ps | not run | not run | not run | not run | 238.1 | not run | 221.6 | not run | not run |
+| tree_delay_min | at least 0.08 ns | not run | not run | not run | not run | 0.1287 | not run | 0.1355 | not run | not run |
+| tree_delay_max | at most 0.4 ns | not run | not run | not run | not run | 0.1351 | not run | 0.1415 | not run | not run |
+| clock_thin_oxide | at most 1.32 V | 1.150 | 1.153 | 1.156 | 1.189 | 1.281 | 1.274 | 1.269 (1.393 miss) | 1.220 | 1.215 |
 
 ## What failed
+
+Every failure met at the crossings so far, in short:
+
+| crossing | what failed | cause | state |
+|---|---|---|---|
+| slow_hot_high | slicer_thin_oxide, 1.372 V on the threshold DAC's bit switches | sign bases at 0.76 vcc from plain dividers, with VBE small when hot | fixed in the cell, 1.286 V (note "Slicer DAC: bit switches past 1.32 V when hot at the high supply") |
+| fast_cold_rcwide | tree_stress, 1.3234 V in the error branch's first 1:2 | the storage inverter's fast rise kicks q past vdd | fixed in the cell, 1.3088 V (note "CMOS latches: clock kicks past the thin-oxide limit at fast") |
+| slow_hot_rcnarrow | loop_errors, 1 bit of 42 | the loop bench's aperture probe, not the loop | mended in the bench, 0 errors at every crossing |
+| slow_hot_high | the latch bench stopped in its fine ramp in both samples | the slicers' memory of their last decision | open, pending row latch_slicer_memory |
+| fast_hot_high | clock_thin_oxide 1.393 V and summer_thin_oxide 1.334 V | follower sinks, reset bleeds and the summer's balanced-pair node sit one small VBE under levels that follow vcc | fixed in the cells, 1.269 and 1.274 V |
+| fast_hot_high | the tree bench stopped at 4.88 ns | time step too small in its 2 GHz divider at the bench's 10 ps step | open, pending row crossed_tree_fast_hot_high |
+| fast_hot_high | tree_stress 1.391 V in a hand run at 5 ps | the bench's bias line still 50 mV low where its window opens | open, same pending row |
+
+The lane and the model bench's parameter measurement were not run at any crossing.
 
 No block of the front end (rxpad, term, term_cal, ctle, cml2cmos) missed a row or stopped
 at any crossing, so nothing was mended. The CTLE boosts least at slow_hot_rcnarrow, where
@@ -159,10 +192,51 @@ them work:
   bench's own time-out of 3,600 s. It compared 136 bits on each of the 64 lines with no
   error.
 
+## The crossing fast_hot_high
+
+Fast MOS and HBTs at 105 C under the high supplies give the smallest VBE under the highest
+vcc, and with bcs rppd the smallest resistor drops. Every node that sits a VBE or a
+resistor drop under a level that follows vcc is highest there, and no locked corner joins
+these. The first runs there, on the cells of commit cd3fa1f, put two blocks over the
+thin-oxide limit:
+
+- The clock bench read 1.3934 V on the sinks of the 2 GHz divider's in-phase follower,
+  and 11 of its 126 sg13_lv devices over 1.32 V: every divider follower's sink, the clock
+  buffer's and the dividers' reset bleeds. The followers drop 0.72 V and the clock buffer
+  0.68 V to their sinks now, and the reset bases sit at 0.70 vcc (note "Follower and
+  clock-buffer sinks past 1.32 V hot at the high supply"). The bench's worst device is
+  then cml2cmos's output stage, at 1.269 V.
+- The summer read 1.3339 V on the balanced pair's emitter node with every tap at full
+  scale. Its bleed is six times wider now (note "Summer: the balanced pair's emitter past
+  1.32 V hot at the high supply").
+
+The slicer's DAC node reads 1.287 V there, 1 mV over slow_hot_high, and the CTLE's tail
+drain 1.183 V.
+
+The tree bench stopped at 4.88 ns with a time step too small in the 2 GHz divider's
+track pair, at its step limit of 10 ps, on the cells before and after the fix
+(`signoff sim benches/crossed.toml tree --corner fast_hot_high`). A dev deck of the bench's
+sources, dividers, launch latches and cml2cmos without the tree stopped the same way at
+4.63 ns and ran through with the limit at 5 or 2 ps. We therefore ran the bench's own
+script by hand with its step limit set to 5 ps, on the header that signoff had written
+for the crossing and the tree's cells of commit 92b2187; it took 1,064 CPU s. Its figures are those in the table.
+Its thin-oxide figure, 1.391 V, comes from the start of its window: the divider's reset
+holds its in-phase follower high from 3 to 4 ns, while the bench's bias line, a diode
+with a plain capacitor, is still 50 mV under its final 0.586 V, so the sink draws less
+and drops less. From 6 ns on the worst device in that run is the reset NMOS on `ym` of
+the tree's 500 MHz divider at 1.3049 V, the kick that the note "CMOS latches: clock kicks
+past the thin-oxide limit at fast" describes, and the follower sinks reach 1.2864 V over
+6 to 10 ns and 1.2656 V after 10 ns, as the bias settles. The same hand run on commit
+25a9a5e, with the follower drop at 0.68 V, read 1.4179 V and 1.2981 V after 10 ns.
+
+The latch bench stopped in both samples at its threshold curve's operating point, on a
+"singular matrix" warning that ngspice printed during gmin stepping before it converged,
+which the bench takes as a failed run.
+
 ## What was not run
 
 The lane and the model bench's parameter measurement were not run at the crossings (about
 10 CPU minutes per corner for the parameters alone). The latch bench ran two samples per
 crossing, the fewest that `signoff sim` draws, against the eight of its locked row. The
-tree ran at fast_cold_rcwide only. `make crossed` has not been run as a whole; with the
-misses above it ends in a failure.
+tree ran at fast_cold_rcwide and, by hand at a 5 ps step, at fast_hot_high. `make crossed`
+has not been run as a whole; with the misses above it ends in a failure.
