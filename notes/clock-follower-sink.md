@@ -64,6 +64,13 @@ fast_hot_high.
 
 The sinks keep 72 mV from the limit hot and 75 mV over the knee cold.
 
+The tree bench carries the same dividers. At fast (`signoff sim benches/tree.toml tree
+--corner fast`, schematic, commit 92b2187, 964 CPU s) its follower sinks reach 1.187 V
+against 1.3116 V before, and its thin-oxide row reads 1.3084 V, now set by the reset NMOS
+on `ym` of the tree's 500 MHz divider. Its other figures match the run before the change
+within 0.1 ps. At fast_hot_high the tree bench needs a finer step, and the note "Crossed
+corners" gives that run.
+
 ## What the change moves
 
 The sinks' currents fall with their drain voltage, by the output conductance alone. The

@@ -200,18 +200,18 @@ resistor drop under a level that follows vcc is highest there, and no locked cor
 these. The first runs there, on the cells of commit cd3fa1f, put two blocks over the
 thin-oxide limit:
 
-- The clock bench read 1.3934 V on the sinks of the 2 GHz divider's in-phase follower,
-  and 11 of its 126 sg13_lv devices over 1.32 V: every divider follower's sink, the clock
-  buffer's and the dividers' reset bleeds. The followers drop 0.72 V and the clock buffer
+- The clock bench missed its row on the sinks of the 2 GHz divider's in-phase follower,
+  with 11 of its 126 sg13_lv devices over 1.32 V: every divider follower's sink, the
+  clock buffer's and the dividers' reset bleeds. The followers drop 0.72 V and the clock buffer
   0.68 V to their sinks now, and the reset bases sit at 0.70 vcc (note "Follower and
   clock-buffer sinks past 1.32 V hot at the high supply"). The bench's worst device is
-  then cml2cmos's output stage, at 1.269 V.
-- The summer read 1.3339 V on the balanced pair's emitter node with every tap at full
+  then cml2cmos's output stage.
+- The summer missed its row on the balanced pair's emitter node with every tap at full
   scale. Its bleed is six times wider now (note "Summer: the balanced pair's emitter past
   1.32 V hot at the high supply").
 
-The slicer's DAC node reads 1.287 V there, 1 mV over slow_hot_high, and the CTLE's tail
-drain 1.183 V.
+The slicer's DAC node sits 1 mV above its figure at slow_hot_high, and the slicer, ctle,
+term and loop benches met every row there.
 
 The tree bench stopped at 4.88 ns with a time step too small in the 2 GHz divider's
 track pair, at its step limit of 10 ps, on the cells before and after the fix
@@ -219,8 +219,8 @@ track pair, at its step limit of 10 ps, on the cells before and after the fix
 sources, dividers, launch latches and cml2cmos without the tree stopped the same way at
 4.63 ns and ran through with the limit at 5 or 2 ps. We therefore ran the bench's own
 script by hand with its step limit set to 5 ps, on the header that signoff had written
-for the crossing and the tree's cells of commit 92b2187; it took 1,064 CPU s. Its figures are those in the table.
-Its thin-oxide figure, 1.391 V, comes from the start of its window: the divider's reset
+for the crossing and the tree's cells of commit 92b2187. It took 1,064 CPU s, and its
+figures are those in the table. Its thin-oxide figure comes from the start of its window: the divider's reset
 holds its in-phase follower high from 3 to 4 ns, while the bench's bias line, a diode
 with a plain capacitor, is still 50 mV under its final 0.586 V, so the sink draws less
 and drops less. From 6 ns on the worst device in that run is the reset NMOS on `ym` of
@@ -228,6 +228,13 @@ the tree's 500 MHz divider at 1.3049 V, the kick that the note "CMOS latches: cl
 past the thin-oxide limit at fast" describes, and the follower sinks reach 1.2864 V over
 6 to 10 ns and 1.2656 V after 10 ns, as the bias settles. The same hand run on commit
 25a9a5e, with the follower drop at 0.68 V, read 1.4179 V and 1.2981 V after 10 ns.
+
+At the locked fast corner, on the same commit, the tree bench at its own 10 ps step read
+1.3084 V, also on the reset NMOS on `ym`, with the follower sinks at 1.187 V, and the
+clock bench 1.2778 V, on cml2cmos. That reset NMOS thus keeps only 12 to 15 mV from the
+limit at both corners, short of the 30 mV we aim at. A smaller master input gate in
+`cmos_div2` moved it by 5 mV in the tree step deck (note "CMOS latches: clock kicks past
+the thin-oxide limit at fast"), and we did not change the cell.
 
 The latch bench stopped in both samples at its threshold curve's operating point, on a
 "singular matrix" warning that ngspice printed during gmin stepping before it converged,
