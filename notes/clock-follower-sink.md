@@ -81,4 +81,6 @@ loop's) lose 1 to 2 % as well, so the lane's energy can only fall, by a few hund
 pJ/bit. Output levels do not move, since a follower's output is its input less one VBE.
 The stage delays at typ moved by 0.3 ps or less. The loop bench
 (`signoff sim benches/crossed.toml spec_pair`) and the divider reset bench (`make
-divider-reset`) gave the same figures as before at the four locked corners.
+divider-reset`, run with `-j 1`) met their rows at the four locked corners on commit
+92b2187 with the same slack, edge counts and launches as before, and the first ck1 after
+release came 1 ps later.
