@@ -2,6 +2,9 @@
 """Model bench: block parameters on transistors at the corner, then the logic on the
 real-number model. With --lane it goes on to the transistor lane on the logic's codes."""
 import argparse
+import contextlib
+import importlib.util
+import io
 import re
 import subprocess
 import sys
@@ -14,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from korspec import bits as bitcheck  # noqa: E402
 from korspec import model, params, prbs, spice  # noqa: E402
 import lane  # noqa: E402
 
@@ -99,6 +103,8 @@ def model_parameters(measured, shift, phase, rotation=ROTATION):
     chosen["phase"] = phase
     chosen["tap_edge"] = phase + PHASES
     chosen["rotation"] = rotation
+    # the model counts from the word's first symbol, ROTATION symbols before line 0's
+    chosen["latency"] = measured["latency"] + rotation * params.UI
     return chosen
 
 
@@ -124,21 +130,37 @@ def write_parameters(path, corner, measured, missing):
     return path
 
 
+def runner():
+    """model/run.py as a module."""
+    spec = importlib.util.spec_from_file_location("model_run", ROOT / "model/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+RUNNER = runner()
+
+
 def run_model(binary, parameter_file, folder, bits=0, eye_bits=None, jitter=None):
-    """model/run.py in its own folder; its figures, not printed here."""
-    command = [sys.executable, str(ROOT / "model/run.py"), str(parameter_file), str(folder),
-               "--binary", str(binary), "--prbs31-bits", str(bits), "--eye"]
+    """model/run.py in its own folder, in this process; its figures, not printed here."""
+    command = [str(parameter_file), str(folder), "--binary", str(binary),
+               "--prbs31-bits", str(bits), "--eye"]
     if eye_bits:
         command += ["--eye-bits", str(eye_bits[0]), "--eye-aggressor", str(eye_bits[1])]
     if jitter is not None:
         command += ["--jitter-ps", f"{jitter}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    out, failure = io.StringIO(), None
+    try:
+        with contextlib.redirect_stdout(out):
+            RUNNER.main(command)
+    except model.ModelError as exc:
+        failure = str(exc)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    (folder / "run.out").write_text(out.getvalue() + (f"model: {failure}\n" if failure else ""))
+    if failure is not None:
         raise BenchError(f"model run in {folder} failed: "
-                         + (done.stderr.strip().splitlines() or ["no message"])[-1])
-    return model.figures(done.stdout)
+                         + (failure.strip().splitlines() or ["no message"])[-1])
+    return model.figures(out.getvalue())
 
 
 def trained(figures):
@@ -229,6 +251,11 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     binary = build(folder / "verilator")
     clock.lap("build")
 
+    eye_seeds = (RUNNER.LANE_SEED, RUNNER.LANE_AGGRESSOR_ORDER, RUNNER.LANE_AGGRESSOR_SEED)
+    if eye_bits:
+        eye_seeds = (lane.PRBS_SEED, lane.AGGRESSOR_ORDER, lane.AGGRESSOR_SEED)
+    print("eye bits: victim PRBS7 from 0x{:02X}, aggressor PRBS{} from 0x{:03X}, the lane's"
+          .format(*eye_seeds))
     phase = pick_phase(binary, measured, shift, cfg["corner"], folder / "phases", eye_bits)
     clock.lap("phase_sweep")
     print(f"sampling_phase = {phase}")
@@ -271,6 +298,47 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
                 eye_ui=found["model_eye_ui"], measured=measured)
 
 
+def word_latency(launches, ck250, lines, victim, first_used, last, instant):
+    """Decision instant of line 0's earliest symbol in the lane's first compared 250 MHz
+    word to the rising ck250 at which the tree puts that word out, and that symbol.
+
+    LAUNCHES are line 0's launch edges, LINES the eight HBT lines sampled a quarter of a
+    line bit after the launches from FIRST_USED on, and INSTANT the decision instant of
+    symbol n less n UI after the lane's first transmitter edge. The lines place each
+    launch's eight symbols among the sent bits; the reset fixes which launches a word
+    holds (lane.branch_schedule)."""
+    hbt = bitcheck.compare(victim, lines, stride=8, order=lane.LINE_ORDER,
+                           window=lane.ALIGN_WINDOW)
+    if not hbt.aligned:
+        raise BenchError(f"the HBT lines do not align ({hbt.best_errors} errors in {hbt.bits})")
+    earliest, reads = lane.branch_schedule(launches, ck250, lane.RESET_AT, first_used, last)
+    if earliest < 0:
+        raise BenchError("no 250 MHz word of the lane holds compared bits only")
+    symbol = hbt.start + 8 * (earliest - first_used) + (lane.LINE_ORDER[0] + hbt.rotation) % 8
+    edge = reads[0] - lane.WORD_READ
+    return edge - (lane.START + symbol * params.UI + instant), symbol
+
+
+def lane_word_latency(cfg, victim, instant):
+    """word_latency on the lane run's waveforms."""
+    folder = cfg["folder"] / "lane"
+    names = [f"v(xrx.{l}{side})" for l in lane.LINES for side in "pn"]
+    names += list(lane.PROBES["ck2"]) + ["v(ck250)"]
+    w = spice.read_wrdata(folder / "lane.txt", names)
+    t = w["time"]
+    tstop = lane.START + victim.size * params.UI
+    first = lane.START + lane.SETTLE_BITS * params.UI + instant
+    last = tstop - 0.2e-9
+    launches = lane.crossings(t, lane.diff(w, *lane.PROBES["ck2"]), rising=True)
+    used = np.flatnonzero((launches > first) & (launches + 0.5e-9 < last))
+    if used.size < 4:
+        raise BenchError(f"only {used.size} launch edges in the lane run")
+    lines = [bitcheck.sample(t, w[f"v(xrx.{l}p)"] - w[f"v(xrx.{l}n)"], launches[used] + 0.25e-9)
+             for l in lane.LINES]
+    ck250 = lane.crossings(t, w["v(ck250)"] - cfg["vdd"] / 2, rising=True)
+    return word_latency(launches, ck250, lines, victim, int(used[0]), last, instant)
+
+
 def lane_part(cfg, clock, bits_folder):
     """The lane of CI: parameters at the corner, the logic trained on the model at the
     phase of its best eye on the lane's own bits, then the transistor lane on the
@@ -294,6 +362,8 @@ def lane_part(cfg, clock, bits_folder):
     clock.lap("parameters")
     binary = build(folder / "verilator")
     clock.lap("build")
+    print(f"eye and lane bits: victim PRBS7 from 0x{lane.PRBS_SEED:02X}, aggressor "
+          f"PRBS{lane.AGGRESSOR_ORDER} from 0x{lane.AGGRESSOR_SEED:03X}")
     phase = pick_phase(binary, measured, shift, cfg["corner"], folder / "phases", eye_bits)
     print(f"sampling_phase = {phase}")
     clock.lap("phase_sweep")
@@ -321,6 +391,9 @@ def lane_part(cfg, clock, bits_folder):
     instant = (shift + phase) / PHASES * params.UI
     eye = lane.run(cfg, codes, instant, measured["aggressor_delay"], measured["threshold"])
     clock.lap("lane")
+    latency, symbol = lane_word_latency(cfg, victim, instant)
+    print(f"lane_path_latency_ps = {latency * 1e12:.1f} (symbol {symbol}, line 0's earliest "
+          "in the first compared word, to its rising ck250)")
     for name, value, reference in (("mv", found["model_eye_mv"], eye["eye_mv"]),
                                    ("ui", found["model_eye_ui"], eye["eye_ui"])):
         if reference <= 0:

@@ -18,6 +18,8 @@ THRESHOLD_RANGE = 200
 TAP_RANGE = 63
 PULSES = ("pulse_even", "pulse_odd", "crosstalk_even", "crosstalk_odd")
 SCALARS = ("ui", "phase", "boost", "tap_edge", "noise", "settle", "latency", "rotation")
+# the logic bench's own files leave it out, and the model takes 0
+OPTIONAL = ("error_shift",)
 LISTS = {"offset": 2, "mute_offset": 2, "slicer_offset": 5, "term_cmp": 32}
 CURVES = ("threshold_code", "threshold_mv", "tap_code", "tap2_mv", "tap3_mv", "tap4_mv")
 
@@ -42,7 +44,8 @@ def write_parameters(path, params, comment=None):
     missing += [k for k in PULSES if k not in params]
     if missing:
         raise ModelError("parameters lack " + ", ".join(missing))
-    unknown = set(params) - {"corner"} - set(SCALARS) - set(LISTS) - set(CURVES) - set(PULSES)
+    unknown = (set(params) - {"corner"} - set(SCALARS) - set(LISTS) - set(CURVES) - set(PULSES)
+               - set(OPTIONAL))
     if unknown:
         raise ModelError("unknown parameters " + ", ".join(sorted(unknown)))
     corner = str(params["corner"])
@@ -50,8 +53,9 @@ def write_parameters(path, params, comment=None):
         raise ModelError(f"corner '{corner}' must be one word")
     lines = [f"# {comment}"] if comment else []
     lines += [HEADER, f"corner = {corner}"]
-    for key in SCALARS:
-        lines.append(f"{key} = {_number(params[key])}")
+    for key in SCALARS + OPTIONAL:
+        if key in params:
+            lines.append(f"{key} = {_number(params[key])}")
     for key in PULSES:
         table = params[key]
         for lag in sorted(table):

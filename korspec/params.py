@@ -24,9 +24,12 @@ CORNERS = ("typ", "slow", "fast", "cold")
 START = 1e-9
 EDGE = 20e-12
 SWING = 0.4               # EMF per side, 800 mVppd into a matched load
-PRBS_SEED = 0x5A
+# Fit start states: the lane's (0x5A, 0x1C3) moved on by 64 and 256 bits, so that the
+# fit's aggressor bits lie clear of the lane's 233 and no lane sample carries a history
+# the fit saw. A PRBS7 victim repeats every 127 bits; its start moves by half a period.
+PRBS_SEED = 0x18
 AGGRESSOR_ORDER = 9
-AGGRESSOR_SEED = 0x1C3
+AGGRESSOR_SEED = 0x14C
 
 # channel-only sweep
 CHANNEL_BITS = 200
@@ -52,8 +55,6 @@ TAP_SETTLE = 0.01         # settled within 1 % of the step
 # 27 and -40 C most such steps fail Newton, and a fresh point per state costs less
 # (notes/params-cpu.md).
 TAP_STEPS = {"slow": 4}
-# summer to the tree's word; lane bench records (its WORD_AFTER), not measured here
-PATH_LATENCY = 5e-9
 
 FORMAT = "korspec-model-parameters 1"
 
@@ -341,6 +342,7 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
     lines += code_sources("tcode", term, 5, vdd)[:5]
     lines += code_sources("boost", BOOST, 3, vdd)[:3]
     lines += code_sources("thr_z", 0, 8, vdd)
+    lines += code_sources("thr_x", ERROR_CODE, 8, vdd)
     lines += code_sources("thr_park", 100, 8, vdd)
     lines += code_sources("tap_off", 0, 6, vdd)
     lines.append("Vmute mute 0 0")
@@ -364,7 +366,7 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
     lines.append("XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf")
     lines += slicer_row("SEP", "sep", "sen", "cksp", "cksn", "thr_z")
     lines += slicer_row("SEN", "sep", "sen", "cksp", "cksn", "thr_z")
-    lines += slicer_row("SEX", "sep", "sen", "cksp", "cksn", "thr_z")
+    lines += slicer_row("SEX", "sep", "sen", "cksp", "cksn", "thr_x")
     lines += slicer_row("SOP", "sop", "son", "cksn", "cksp", "thr_z")
     lines += slicer_row("SON", "sop", "son", "cksn", "cksp", "thr_z")
     if has_cell(cfg, "slicer_front"):
@@ -381,7 +383,8 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
 # gmin stepping in steps of 100 over the fold that the latches' self-heating makes at slow
 OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
            "gminfactor=100")
-FRONT_PROBES = ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
+FRONT_PROBES = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)", "v(sex_qp)",
+                "v(sex_qn)"]
 
 
 def read_operating_point(path):
@@ -474,6 +477,10 @@ def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=FRONT_TMAX):
     w = spice.read_wrdata(Path(folder) / "front.txt", FRONT_PROBES)
     result = fit_front(w, victim, aggressor)
     result["at_rest"] = out
+    result["error_slicer"] = dict(t=w["time"], summer=w["v(sep)"] - w["v(sen)"],
+                                  clock=w["v(cksp)"] - w["v(cksn)"],
+                                  output=w["v(sex_qp)"] - w["v(sex_qn)"],
+                                  start=FRONT_START + FRONT_SETTLE * UI)
     return result
 
 
@@ -526,6 +533,247 @@ def read_noise(text):
     if not 0 < found["onoise_total"] < 1:
         raise ParamsError(f"the front end's noise reads {found['onoise_total']:g} V rms")
     return found["onoise_total"]
+
+
+# ---------------------------------------------------------------------------
+# error slicer's trip under the front-end run's pattern
+
+# The error slicer decides at this code in the front-end run, the middle of the codes 134
+# to 149 that the logic trained at the four corners, so that it decides mostly zeros as
+# in the lane. Its latch then runs its zero side warmer and trips above its DC curve
+# (notes/error-slicer-memory.md).
+ERROR_CODE = 140
+ERROR_LEAST = 3           # ones and zeros each, for a trip
+
+
+def edges(t, v, rising):
+    """Interpolated zero crossings of V, rising or falling."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    s = np.sign(v)
+    index = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
+        np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def error_decisions(run, aperture):
+    """Summer E at each of the error slicer's sampling instants after the run's START
+    (its clock's closing edge plus APERTURE), and the slicer's decision at the end of
+    its hold, 3 ps before the next opening edge."""
+    t, summer, output = run["t"], run["summer"], run["output"]
+    if t.size < 2 or not (np.isfinite(summer).all() and np.isfinite(output).all()):
+        raise ParamsError("the error slicer's waveforms are empty or hold a NaN")
+    closing = edges(t, run["clock"], rising=False)
+    opening = edges(t, run["clock"], rising=True)
+    samples, decided = [], []
+    for edge in closing[closing > run["start"]]:
+        later = opening[opening > edge]
+        if later.size == 0 or edge + aperture > t[-1]:
+            break
+        samples.append(np.interp(edge + aperture, t, summer))
+        decided.append(np.interp(later[0] - 3e-12, t, output) > 0)
+    return np.array(samples), np.array(decided, dtype=bool)
+
+
+def slicer_trip(samples, decided, least=ERROR_LEAST):
+    """The threshold that explains the most decisions: fewest mismatches, then the
+    middle of the span of such thresholds. Returns the trip, the samples on either side
+    of that span and the mismatches."""
+    samples = np.asarray(samples, float)
+    decided = np.asarray(decided, bool)
+    if samples.ndim != 1 or samples.shape != decided.shape or not np.isfinite(samples).all():
+        raise ParamsError("the error slicer's samples are uneven or hold a NaN")
+    ones = int(decided.sum())
+    if min(ones, decided.size - ones) < least:
+        raise ParamsError(f"the error slicer decided {ones} ones and {decided.size - ones} "
+                          f"zeros, fewer than {least} of each")
+    order = np.argsort(samples)
+    y, d = samples[order], decided[order]
+    # threshold i lies between y[i - 1] and y[i]
+    ones_below = np.concatenate(([0], np.cumsum(d)))
+    zeros_above = (d.size - ones) - np.concatenate(([0], np.cumsum(~d)))
+    wrong = ones_below + zeros_above
+    best = np.flatnonzero(wrong == wrong.min())
+    first, last = best[0], best[-1]
+    if first == 0 or last == y.size:
+        raise ParamsError("the error slicer's decisions fit a threshold outside its samples")
+    low, high = float(y[first - 1]), float(y[last])
+    return dict(trip=(low + high) / 2, low=low, high=high, mismatches=int(wrong.min()),
+                ones=ones, samples=int(decided.size))
+
+
+def error_shift(run, aperture, curve, code=ERROR_CODE):
+    """The error slicer's trip in the front-end run less its DC threshold at CODE on
+    CURVE (code to volts, interpolated as the model does)."""
+    trip = slicer_trip(*error_decisions(run, aperture))
+    codes = sorted(curve)
+    if not codes[0] <= code <= codes[-1]:
+        raise ParamsError(f"code {code} lies outside the threshold curve")
+    trip["dc"] = float(np.interp(code, codes, [curve[c] for c in codes]))
+    trip["shift"] = trip["trip"] - trip["dc"]
+    return trip
+
+
+def lane_module():
+    """benches/lane.py, for the slicers' aperture; it imports this module."""
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+    return lane
+
+
+# ---------------------------------------------------------------------------
+# path latency: a decision of slicer pair E to the tree's word that carries it
+
+LEVEL_FILES = ("spec_pair", "demux12", "demux14", "div2", "cmos_clocks", "cmos_branch",
+               "cmos_load", "cmos_tree_lane")
+RAMPED = ("vdd_c2c", "vdd_branch", "vdd_div", "vdd_load")
+SUPPLY_RAMP = (0.1e-9, 0.4e-9)     # the lane's power-up
+RESET_AT = 0.7e-9                  # the lane's divider reset release
+LATENCY_CLOCK = 0.2e-9             # first CK8 edge
+LATENCY_DATA_SWING = 0.12          # per side at the slicers, about the summer's h0
+LATENCY_DATA_EDGE = 25e-12
+LATENCY_SOURCE = 160               # ohm per side, the summer's load
+# The first rising ck250 comes 4.2 ns after the release at typ and 4.8 ns at cold
+# (notes/lane-cmos-words-span.md); its word is read 0.6 ns later.
+LATENCY_STOP = 6.6e-9
+LATENCY_WORD_READ = 0.6e-9
+LATENCY_WORD_LAST = 2              # the k-th word after release ends at launch 8 k + 2
+# The first launch after the release carries a bit that the held dividers left, so the
+# line's bits are placed from one launch later still.
+LATENCY_SKIP = 2
+LATENCY_PROBES = ["v(l0p)", "v(l0n)", "v(c2qp)", "v(c2qn)", "v(ck250)"] + \
+    [f"v(q{k})" for k in range(8)]
+
+
+def latency_circuit(cfg, bits, decided_at):
+    """Slicer pair E behind the slice's clock buffer, its retime, the HBT dividers with the
+    lane's reset, the even 1:4, line 0 and the 1 GHz clock into CMOS and the tree's
+    carried branch. BITS reach the pair as 2 UI levels centred on DECIDED_AT, its
+    decision instants."""
+    vdd = cfg["vdd"]
+    lines = ["* path latency: slicer pair E to the tree's word, line 0 carried",
+             f".include {cfg['header']}", f".include {cfg['netlist']}"]
+    lines += [f".include {ROOT / 'cells/levels' / name}.spice" for name in LEVEL_FILES]
+    cycles = int(LATENCY_STOP / (2 * UI)) + 2
+    clock = pwl.nrz([1, 0] * cycles, UI, EDGE, SWING, -SWING, start=LATENCY_CLOCK, initial=0.0)
+    lines += [differential("ck", "ck_ep", "ck_en", clock),
+              "Rckp ck_ep ck_op 50", "Rckn ck_en ck_on 50",
+              "Cckp ck_op ck8p 10p", "Cckn ck_on ck8n 10p"]
+    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+              "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    for name in RAMPED:
+        lines.append(f"V{name} {name} 0 PWL(0 0 {SUPPLY_RAMP[0]:.4e} 0 {SUPPLY_RAMP[1]:.4e} {vdd})")
+    lines += [f"Vreset reset_source 0 PWL(0 {vdd} {RESET_AT:.4e} {vdd} {RESET_AT + 50e-12:.4e} 0)",
+              "Rreset reset_source reset 1k"]
+
+    # data at summer E's output: 2 UI levels that change midway between decisions
+    times = [0.0] + [t + UI for t in decided_at[:-1]]
+    levels = [LATENCY_DATA_SWING * (2 * int(b) - 1) for b in bits]
+    points = [(0.0, levels[0])]
+    for change, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        points += [(change - LATENCY_DATA_EDGE / 2, before), (change + LATENCY_DATA_EDGE / 2, after)]
+    lines += ["Vcm dcm 0 {vcc-0.3}",
+              bench_source("Bdp", "dsp", "dcm", points),
+              bench_source("Bdn", "dsn", "dcm", [(t, -v) for t, v in points]),
+              f"Rdp dsp sep {LATENCY_SOURCE}", f"Rdn dsn sen {LATENCY_SOURCE}"]
+
+    # clock buffers, the pair and its retime; the select held, both thresholds at 0
+    lines += code_sources("thr_z", 0, 8, vdd)
+    zero = " ".join(f"thr_z{i}" for i in range(9))
+    lines += ["XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf",
+              "XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k",
+              "Vselp selp 0 {vcc-0.85}", "Vseln seln 0 {vcc-1.15}",
+              f"XPE sep sen cksp cksn selp seln {zero} {zero} rep ren rfp rfn vbn vcc vdd 0 spec_pair",
+              "* the other latches on both clock buffers",
+              "Vl1h l1h 0 {vcc}", "Vl1l l1l 0 {vcc-0.3}"]
+    # pair O's slicers and retime, the error slicer and its retime, the four tap latches
+    loads = ([("cksn", "cksp", "1.2m")] * 2 + [("cksp", "cksn", "1.2m")] * 2
+             + [("cksn", "cksp", "0.6m")] + [("ckbp", "ckbn", "0.6m"), ("ckbn", "ckbp", "0.6m")] * 2)
+    for k, (plus, minus, tail) in enumerate(loads):
+        lines.append(f"XL{k} l1h l1l {plus} {minus} lq{k}p lq{k}n vbn vcc 0 cml_latch itail={tail}")
+
+    # dividers under the lane's reset, as rx_slice has them
+    lines += ["XD4 ckbp ckbn c4p c4n c4qp c4qn rst vbn vcc 0 div2 itail=1.2m",
+              "XD2 c4p c4n c2p c2n c2qp c2qn rst vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m",
+              "XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc 0 div2_l1 itail=0.4m",
+              "XMR1 rstb reset 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+              "XMR2 rstb reset vdd vdd sg13_lv_pmos w=1u l=0.13u",
+              "XMR3 rst rstb 0 0 sg13_lv_nmos w=1u l=0.13u",
+              "XMR4 rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u",
+              "XDME rep ren c4p c4n c2qp c2qn l0p l0n l1p l1n l2p l2n l3p l3n vbn vcc 0 demux14",
+              "* the odd 1:4 and the error decimation as the dividers' other loads",
+              "XDMO l1h l1l c4qp c4qn c2qp c2qn m0p m0n m1p m1n m2p m2n m3p m3n vbn vcc 0 demux14",
+              "XEF1 l1h l1l c2qn c2qp xf1p xf1n vbn vcc 0 cml_latch itail=0.4m",
+              "XEF2 xf1p xf1n c2qp c2qn erp ern vbn vcc 0 cml_latch itail=0.4m",
+              "XC0 l0p l0n cm0 cm0b vbn vcc vdd_c2c 0 cml2cmos",
+              "XCK c1qp c1qn ck1c ck1cb vbn vcc vdd_c2c 0 cml2cmos",
+              "XTREE cm0 0 0 0 0 0 0 0 0 ck1c ck1cb q0 q1 q2 q3 q4 q5 q6 q7 ck250 rst "
+              "vdd_branch vdd_div vdd_load 0 cmos_tree_lane",
+              "* the logic's inputs, as the lane loads them"]
+    for k in range(8):
+        lines += [f"XLN{k} 0 q{k} 0 0 sg13_lv_nmos w=0.42u l=0.13u",
+                  f"XLP{k} vdd q{k} vdd vdd sg13_lv_pmos w=0.64u l=0.13u", f"CLW{k} q{k} 0 10f"]
+    lines += ["XLNC 0 ck250 0 0 sg13_lv_nmos w=1.2u l=0.13u",
+              "XLPC vdd ck250 vdd vdd sg13_lv_pmos w=1.8u l=0.13u", "CLWC ck250 0 30f",
+              "* wire est",
+              "CW1 sep 0 10f", "CW2 sen 0 10f", "CW3 cksp 0 30f", "CW4 cksn 0 30f",
+              "CW5 ckbp 0 30f", "CW6 ckbn 0 30f", "CW7 vbn 0 30f", "CW8 rep 0 10f", "CW9 ren 0 10f",
+              "CW10 l0p 0 10f", "CW11 l0n 0 10f", "CW12 cm0 0 10f", "CW13 ck1c 0 10f",
+              "CW14 rst 0 30f", "CW15 rstb 0 5f", "CW16 c1qp 0 10f", "CW17 c1qn 0 10f",
+              OPTIONS]
+    return lines
+
+
+def word_latency(t, w, decided_at, bits, vdd, release=RESET_AT):
+    """Line 0's launches and their decisions, then the first rising ck250 after RELEASE
+    whose word is read before the run ends: the instant from the decision that its q7
+    carries to that edge, plus the seven line bits of 8 UI before q7 that q0 carries.
+    Returns the latency of q0's decision, the decision index of q7 and the bits checked."""
+    launches = edges(t, w["v(c2qp)"] - w["v(c2qn)"], rising=True)
+    launches = launches[launches > release]
+    inside = launches + 0.5e-9 < t[-1]
+    if inside.sum() < 6:
+        raise ParamsError(f"{int(inside.sum())} launches of line 0 after the release, too few")
+    line = np.interp(launches[inside] + 0.25e-9, t, w["v(l0p)"] - w["v(l0n)"]) > 0
+    # line 0 launch i carries decision first + 4 i of the pair (every fourth of its own)
+    bits = np.asarray(bits, dtype=bool)
+    later = line[LATENCY_SKIP:]
+    fits = [j - 4 * LATENCY_SKIP for j in range(4 * LATENCY_SKIP, bits.size - 4 * (later.size - 1))
+            if (bits[j + 4 * np.arange(later.size)] == later).all()]
+    if len(fits) != 1:
+        raise ParamsError(f"line 0's {later.size} bits from launch {LATENCY_SKIP} on fit "
+                          f"{len(fits)} places in the pair's decisions, not one")
+    first = fits[0]
+    ck250 = edges(t, w["v(ck250)"] - vdd / 2, rising=True)
+    ck250 = ck250[(ck250 > release) & (ck250 + LATENCY_WORD_READ < t[-1])]
+    if ck250.size == 0:
+        raise ParamsError("no rising ck250 after the release is read before the run ends")
+    edge = ck250[0]
+    # that word ends at the release's launch WORD_LAST; its q5 to q7 must hold launches 0 to 2
+    word = [np.interp(edge + LATENCY_WORD_READ, t, w[f"v(q{k})"]) > vdd / 2 for k in range(8)]
+    last = LATENCY_WORD_LAST
+    held = [bool(line[last - 7 + k]) for k in range(8) if last - 7 + k >= 0]
+    if [bool(b) for b in word[8 - len(held):]] != held:
+        raise ParamsError(f"the word at {edge * 1e9:.2f} ns ends in {word[8 - len(held):]}, "
+                          f"not line 0's launches 0 to {last}: {held}")
+    q7 = first + 4 * last
+    latency = edge - decided_at[q7] + 7 * 8 * UI
+    return latency, q7, len(held)
+
+
+def path_latency(cfg, folder, timing, tmax=FRONT_TMAX):
+    """Latency on transistors from a decision of pair E to the rising ck250 of the word that
+    carries it, for the earliest bit of line 0 in the word; TIMING holds the slicers'
+    clock buffer delay and aperture."""
+    cycles = int(LATENCY_STOP / (2 * UI))
+    closing = LATENCY_CLOCK + UI + 2 * UI * np.arange(cycles)
+    decided_at = closing + timing["clock_delay"] + timing["aperture"]
+    bits = prbs.prbs7(decided_at.size, seed=PRBS_SEED)
+    lines = latency_circuit(cfg, bits, decided_at)
+    held_transient(lines, folder, "latency", LATENCY_PROBES,
+                   f"tran 1p {LATENCY_STOP:.4e} 0 {tmax:.3e}", "latency.txt", free=BENCH_NODES)
+    w = spice.read_wrdata(Path(folder) / "latency.txt", LATENCY_PROBES)
+    return word_latency(w["time"], w, decided_at, bits, cfg["vdd"])
 
 
 # ---------------------------------------------------------------------------
@@ -947,8 +1195,14 @@ def parameter_text(corner, measured, missing):
                   "instant (the retime path is timed in the lane)",
                   f"tap_edge = {measured['tap_edge']}",
                   f"settle = {measured['settle'] * 1e12:.1f}"]
-    lines += ["# latency: the lane bench's summer-to-word allowance, not measured here",
-              f"latency = {PATH_LATENCY * 1e12:.0f}"]
+    if "latency" in measured:
+        lines += ["# latency: line 0's earliest bit of a word, decision to the word's ck250, "
+                  "plus the rotation in UI",
+                  f"latency = {measured['latency'] * 1e12:.1f}"]
+    if "error_shift" in measured:
+        lines += ["# error_shift: the error slicer's trip while it decides mostly zeros, less "
+                  "its DC curve",
+                  f"error_shift = {measured['error_shift'] * 1e3:.4f}"]
     lines += ["# rotation: the HBT dividers' start state belongs to the lane; 0 here",
               "rotation = 0"]
     if "noise" in measured:
@@ -987,6 +1241,8 @@ def figure(name, value, digits=2):
 def measure(cfg, clock):
     folder = cfg["folder"]
     measured, missing = {"boost": BOOST}, {}
+    print(f"fit bits: victim PRBS7 from 0x{PRBS_SEED:02X}, aggressor PRBS{AGGRESSOR_ORDER} "
+          f"from 0x{AGGRESSOR_SEED:03X}")
 
     # aggressor phase from the channel alone
     aggressor = aggressor_phase(cfg, folder / "channel")
@@ -1089,7 +1345,41 @@ def measure(cfg, clock):
         measured["noise"] = read_noise(front["at_rest"])
         figure("noise_mv", measured["noise"] * 1e3, 3)
 
-    for name, part in (("threshold", threshold), ("taps", taps), ("settling", settle_fast),
+    timing = {}
+
+    def error_slicer():
+        if "threshold" not in measured:
+            raise ParamsError("no threshold curve, so no DC threshold for the error slicer")
+        lane = lane_module()
+        try:
+            timing.update(lane.measure_aperture(cfg, folder / "error_slicer"))
+        except lane.LaneError as exc:
+            raise ParamsError(f"aperture: {exc}") from exc
+        aperture = timing["aperture"]
+        found = error_shift(front["error_slicer"], aperture, measured["threshold"])
+        measured["error_shift"] = found["shift"]
+        figure("aperture_ps", aperture * 1e12)
+        figure("clock_delay_ps", timing["clock_delay"] * 1e12, 1)
+        print(f"error_code = {ERROR_CODE}")
+        figure("error_dc_mv", found["dc"] * 1e3)
+        figure("error_trip_mv", found["trip"] * 1e3)
+        figure("error_bracket_mv", (found["high"] - found["low"]) * 1e3)
+        print(f"error_mismatches = {found['mismatches']}")
+        print(f"error_samples = {found['samples']}")
+        figure("error_ones_fraction", found["ones"] / found["samples"], 3)
+        figure("error_shift_mv", found["shift"] * 1e3)
+
+    def latency():
+        if not timing:
+            raise ParamsError("no aperture, so no decision instants for the path latency")
+        found, q7, checked = path_latency(cfg, folder / "latency", timing)
+        measured["latency"] = found
+        figure("path_latency_ps", found * 1e12, 1)
+        print(f"path_latency_decision = {q7} (q7 of the first word after the reset)")
+        print(f"path_latency_bits_checked = {checked}")
+
+    for name, part in (("threshold", threshold), ("error_slicer", error_slicer),
+                       ("latency", latency), ("taps", taps), ("settling", settle_fast),
                        ("code_settling", settle_slow), ("noise", noise)):
         try:
             part()
@@ -1097,7 +1387,6 @@ def measure(cfg, clock):
             missing[name] = " ".join(str(exc).split())
             print(f"{name} failed: {exc}")
         clock.lap(name)
-    print(f"path_latency_ps = {PATH_LATENCY * 1e12:.0f} (the lane's allowance, not measured)")
     return measured, missing
 
 

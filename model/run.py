@@ -20,7 +20,7 @@ REQUIRED = ("train_us", "train_failures", "term_code", "thr_ep", "thr_en", "thr_
             "tap3", "tap4", "h1_code", "dlev_code")
 
 
-def arguments():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", type=Path, help="parameter file")
     parser.add_argument("folder", type=Path, help="run folder")
@@ -36,15 +36,18 @@ def arguments():
                         help="LMS windows written to the TRAIN register (0: the register default)")
     parser.add_argument("--timeout", type=float, default=600)
     parser.add_argument("--trace", type=Path, help="file for the codes at every change")
-    return parser.parse_args()
+    return parser.parse_args(argv)
 
 
 def write_bits(path, bits):
     Path(path).write_text(" ".join(str(int(b)) for b in bits) + "\n")
 
 
-def main():
-    options = arguments()
+def main(argv=None):
+    """One run with the options of ARGV; the model bench calls it in its own process,
+    which saves a Python start per run."""
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    options = arguments(argv)
     folder = options.folder
     folder.mkdir(parents=True, exist_ok=True)
     if not options.params.is_file():
@@ -102,7 +105,7 @@ def main():
             print(f"margin_jitter_ps = {options.jitter_ps:.2f}")
             print(f"margin_ber = {margins[0].ber:.0e}")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
     print(f"model_cpu_s = {cpu:.2f}")
 
 

@@ -50,6 +50,7 @@ module rx_model (
   real   offset [2];
   real   mute_offset [2];
   real   slicer_offset [5];
+  real   error_shift;
   int    threshold_points;
   real   threshold_code [CURVE_POINTS];
   real   threshold_mv [CURVE_POINTS];
@@ -278,6 +279,7 @@ module rx_model (
         "noise": begin numbers(path, number, key, tokens, 1, values); noise = values[0]; end
         "settle": begin numbers(path, number, key, tokens, 1, values); settle = values[0]; end
         "latency": begin numbers(path, number, key, tokens, 1, values); latency = values[0]; end
+        "error_shift": begin numbers(path, number, key, tokens, 1, values); error_shift = values[0]; end
         "rotation": begin
           numbers(path, number, key, tokens, 1, values);
           if (values[0] != $floor(values[0])) file_error(path, number, "rotation must be a whole number");
@@ -316,6 +318,8 @@ module rx_model (
     end
     $fclose(file);
     if (!header) $fatal(1, "rx_model: %s is empty", path);
+    // the logic bench's own files model no transistor latch
+    if (!seen.exists("error_shift")) error_shift = 0.0;
 
     // every key present and in range
     required = '{"corner", "ui", "phase", "boost", "offset", "mute_offset", "slicer_offset",
@@ -531,8 +535,11 @@ module rx_model (
     chosen = (side == 0) ? (decided_symbol(n - 1) > 0 ? EP : EN) : (decided_symbol(n - 1) > 0 ? OP : ON);
     threshold = write_threshold[entry(write_now)][chosen] + slicer_offset[chosen];
     decision[slot(n)] = y > threshold;
+    // The error slicer's latch heats unevenly while it decides mostly zeros on data; a
+    // muted summer holds it at its trip, where it decides both alike.
     if (n % 8 == 0)
-      error_decision[slot(n)] = y > write_threshold[entry(write_now)][X] + slicer_offset[X];
+      error_decision[slot(n)] = y > write_threshold[entry(write_now)][X] + slicer_offset[X]
+                                    + (write_mute[entry(write_now)] ? 0.0 : error_shift);
     if (count_from >= 0 && n >= count_from) begin
       bits_counted++;
       if (decision[slot(n)] != sent[slot(n)]) errors_counted++;
@@ -788,8 +795,8 @@ module rx_model (
     codes_seen = {term_code, boost, thr_ep, thr_en, thr_op, thr_on, thr_x, thr_d, tap2, tap3, tap4, mute};
     term_cmp = term_table[term_code];
     ready = 1;
-    $display("rx_model: %s, phase %.2f/16 UI, noise %.2f mV rms, settle %.1f ps, latency %.1f ps, rotation %0d",
-             corner, phase, noise, settle, latency, rotation);
+    $display("rx_model: %s, phase %.2f/16 UI, noise %.2f mV rms, settle %.1f ps, latency %.1f ps, rotation %0d, error shift %.2f mV",
+             corner, phase, noise, settle, latency, rotation, error_shift);
   end
 
   // every code write, with its time

@@ -159,6 +159,40 @@ def test_error_slicer_and_words(binary, tmp_path, rotation):
     assert checked >= 15
 
 
+@pytest.mark.parametrize("mute", [0, 1])
+def test_error_shift_moves_the_error_slicer_unless_muted(binary, tmp_path, mute):
+    shift = 100.0           # moves the trip past the samples at 187 and 197 mV
+    codes = CODES + (f"mute = {mute}\n" if mute else "")
+    # muted, summer E sits between the two thresholds
+    done = simulate(binary, tmp_path, hand_parameters(slicer_offset=[0, 0, 0, 0, 0.5],
+                                                      mute_offset=[150.0, -7.0],
+                                                      error_shift=shift), codes=codes,
+                    symbols=2000)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error shift 100.00 mV" in done.stdout
+    trace = np.loadtxt(tmp_path / "trace.txt")
+    y = trace[:, 3]
+    errors = {}
+    for line in (tmp_path / "words.txt").read_text().split("\n"):
+        if not line:
+            continue
+        edge, text = line.split()
+        rising = float(edge) - 32 * UI
+        group = int(np.floor((rising - LATENCY) / (64 * UI) - 8 / (64 * 16) + 3 / 64))
+        first = 64 * group - 3
+        if first < 0 or first + 72 > 1500:
+            continue
+        for k in range(8):
+            errors[first + 8 * (k + 1) + 3] = (int(text, 16) >> (64 + k)) & 1
+    n = np.array(sorted(errors))
+    line = np.array([errors[k] for k in n])
+    expected = 2 * THR_X + 0.5 + (0 if mute else shift)
+    assert (line == (y[n] > expected)).all()
+    # the other threshold must disagree somewhere, or the case proves nothing
+    other = 2 * THR_X + 0.5 + (shift if mute else 0)
+    assert (line != (y[n] > other)).any()
+
+
 def test_code_write_waits_for_settling(binary, tmp_path):
     step = 200 * UI + 10.0
     codes = CODES + f"at = {step}\nthr_op = 30\n"

@@ -20,7 +20,7 @@ def tables(main):
              main + 1: [0.02] * 16, main + 3: [-0.01] * 16}
     crosstalk = {main - 2: [0.003] * 16, main + 2: [0.004] * 16}
     return dict(pulse_even=pulse, pulse_odd=dict(pulse), crosstalk_even=crosstalk,
-                crosstalk_odd=dict(crosstalk), phase=3, tap_edge=19)
+                crosstalk_odd=dict(crosstalk), phase=3, tap_edge=19, latency=7e-9)
 
 
 def test_peak_instant_is_the_largest_sample():
@@ -52,6 +52,10 @@ def test_tables_move_to_the_main_cursor():
     assert chosen["pulse_even"][0][9] == pytest.approx(0.02)
     assert chosen["pulse_even"][0][7] == pytest.approx(0.24)
     assert chosen["phase"] == 9 and chosen["tap_edge"] == 25
+    # the model's latency counts from the word's first symbol, ROTATION before line 0's
+    assert chosen["latency"] == pytest.approx(7e-9 + bench.ROTATION * UI)
+    later = bench.model_parameters(tables(12), 12 * 16 + 15 - 8, 9, rotation=5)
+    assert later["latency"] == pytest.approx(7e-9 + 5 * UI)
 
 
 def test_tables_outside_the_model_lags_fail():
@@ -144,3 +148,49 @@ def test_a_trained_phase_beats_a_higher_failed_eye(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "write_parameters", lambda path, *a: path)
     monkeypatch.setattr(bench, "model_parameters", lambda *a: {})
     assert bench.pick_phase(None, {}, 0, "typ", tmp_path, None) == bench.PHASES - 1
+
+
+def lane_lines(start, rotation, launches=24):
+    """The eight HBT lines as the lane samples them: line b's bit i is symbol
+    start + (ORDER[b] + rotation) % 8 + 8 i of the lane's victim."""
+    victim = lane.prbs.prbs7(233, seed=lane.PRBS_SEED)
+    lines = [victim[start + (lane.LINE_ORDER[b] + rotation) % 8 + 8 * np.arange(launches)]
+             for b in range(8)]
+    return victim, lines
+
+
+def word_schedule(first_launch=1.0e-9, edge=4.9e-9):
+    launches = first_launch + 8 * UI * np.arange(30)
+    ck250 = edge + 4e-9 * np.arange(3)
+    return launches, ck250
+
+
+def test_word_latency_reads_the_earliest_symbol_to_its_edge():
+    launches, ck250 = word_schedule()
+    victim, lines = lane_lines(start=21, rotation=3)
+    instant = 0.8e-9
+    latency, symbol = bench.word_latency(launches, ck250, lines, victim, 2, 14e-9, instant)
+    # every launch follows the release; the first edge puts out launches -5 to 2 and the
+    # second launches 3 to 10, the first word of compared bits, from sample 1 of the lines
+    assert symbol == 21 + 8 * 1 + 3
+    assert latency == pytest.approx(ck250[1] - (lane.START + symbol * UI + instant))
+    # a later decision instant or a later edge moves the figure by as much
+    later, _ = bench.word_latency(launches, ck250, lines, victim, 2, 14e-9, instant + 20e-12)
+    assert later == pytest.approx(latency - 20e-12)
+    moved, _ = bench.word_latency(launches, ck250 + 8 * UI, lines, victim, 2, 14e-9, instant)
+    assert moved == pytest.approx(latency + 8 * UI)
+    # lines that carry later symbols give a shorter path
+    _, later_lines = lane_lines(start=29, rotation=3)
+    shorter, _ = bench.word_latency(launches, ck250, later_lines, victim, 2, 14e-9, instant)
+    assert shorter == pytest.approx(latency - 8 * UI)
+
+
+def test_word_latency_fails_on_a_stuck_line_or_no_word():
+    launches, ck250 = word_schedule()
+    victim, lines = lane_lines(start=21, rotation=3)
+    lines[5] = np.zeros_like(lines[5])
+    with pytest.raises(bench.BenchError, match="do not align"):
+        bench.word_latency(launches, ck250, lines, victim, 2, 14e-9, 0.8e-9)
+    _, lines = lane_lines(start=21, rotation=3)
+    with pytest.raises(bench.BenchError, match="no 250 MHz word"):
+        bench.word_latency(launches, ck250, lines, victim, 2, 5.0e-9, 0.8e-9)

@@ -21,8 +21,8 @@ def crosstalk_shape(t):
 
 def waveform(bits=220, delay=0.0, latency=12.3 * UI, start=params.START):
     """A linear channel's output: every bit's pulse, LATENCY after it is sent."""
-    victim = prbs.prbs7(bits, seed=0x5A)
-    aggressor = prbs.prbs(9, bits, seed=0x1C3)
+    victim = prbs.prbs7(bits, seed=params.PRBS_SEED)
+    aggressor = prbs.prbs(params.AGGRESSOR_ORDER, bits, seed=params.AGGRESSOR_SEED)
     t = np.arange(0, start + (bits + 2) * UI, 0.5e-12)
     v = np.zeros_like(t)
     for n in range(bits):
@@ -35,8 +35,11 @@ def front_waves(start, common=2.2, odd_gain=1.0):
     """Summer outputs of the front-end run on the analytic channel, each side about
     COMMON; summer O's pulse scaled by ODD_GAIN."""
     t, v, victim, aggressor = waveform(bits=params.FRONT_BITS, start=start)
+    clock = 0.2 * np.sin(np.pi * t / UI)
     w = {"time": t, "v(sep)": common + v / 2, "v(sen)": common - v / 2,
-         "v(sop)": common + odd_gain * v / 2, "v(son)": common - odd_gain * v / 2}
+         "v(sop)": common + odd_gain * v / 2, "v(son)": common - odd_gain * v / 2,
+         "v(cksp)": 2.0 + clock, "v(cksn)": 2.0 - clock,
+         "v(sex_qp)": np.full_like(t, 2.2), "v(sex_qn)": np.full_like(t, 2.5)}
     return w, victim, aggressor
 
 
@@ -381,7 +384,11 @@ def test_front_circuit_delays_the_aggressor(tmp_path):
     assert "PWL" not in text
     assert "Vtcode0 tcode0 0 1.2000" in text and "Vtcode4 tcode4 0 0.0000" in text
     assert "XSOD sop son cksn cksp" in text
-    assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)"]
+    assert "XSEX sep sen cksp cksn SEX_qp SEX_qn " + " ".join(
+        f"thr_x{i}" for i in range(9)) in text
+    assert "Vthr_x7 thr_x7 0 1.2000" in text and "Vthr_x8 thr_x8 0 0.0000" in text
+    assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)",
+                                   "v(sex_qp)", "v(sex_qn)"]
 
 
 def test_front_circuit_parks_a_bare_front_when_the_cell_exists(tmp_path):
@@ -644,3 +651,148 @@ def test_spiceinit_leaves_hspice_mode_out_on_request(monkeypatch, tmp_path):
     assert "set ngbehavior=hsa" in params.spice.spiceinit_text()
     assert "ngbehavior" not in params.spice.spiceinit_text(hspice=False)
     assert "set num_threads=1" in params.spice.spiceinit_text(hspice=False)
+
+
+# error slicer's trip in the front-end run
+
+TRIP = 0.31
+CURVE = {0: 0.0, 140: 0.28, 200: 0.4}
+APERTURE = 5e-12
+
+
+def slicer_run(aperture=APERTURE, trip=TRIP, sign=1.0, edges=200, seed=3):
+    """Summer E knots at every closing edge plus APERTURE and, half-way, at the other
+    phase's, linear between; the latch output holds each decision until the next
+    closing edge. The clock closes at odd multiples of a UI."""
+    rng = np.random.default_rng(seed)
+    closing = (2 * np.arange(edges) + 1) * UI
+    knots = np.ravel(np.column_stack([closing + APERTURE, closing + APERTURE + UI]))
+    values = rng.uniform(0.2, 0.4, knots.size)
+    values[1::2] = rng.uniform(-0.5, 0.0, edges)
+    t = np.arange(0, closing[-1] + 2 * UI, 0.25e-12)
+    summer = np.interp(t, knots, values)
+    decided = np.interp(closing + aperture, t, summer) > trip
+    held = np.searchsorted(closing, t, side="right") - 1
+    output = np.where(held >= 0, sign * np.where(decided[np.maximum(held, 0)], 0.3, -0.3), -0.3)
+    return dict(t=t, summer=summer, clock=0.3 * np.sin(np.pi * t / UI), output=output,
+                start=0.0)
+
+
+def test_error_shift_reads_the_trip_above_the_dc_curve():
+    found = params.error_shift(slicer_run(), APERTURE, CURVE)
+    assert found["dc"] == pytest.approx(0.28)
+    assert found["shift"] == pytest.approx(TRIP - 0.28, abs=1e-3)
+    assert found["high"] - found["low"] < 2e-3
+    assert found["mismatches"] == 0
+    assert 0.2 < found["ones"] / found["samples"] < 0.7
+
+
+def test_error_shift_at_a_shifted_instant_moves_or_fails():
+    run = slicer_run()
+    for aperture in (APERTURE + UI / 2, APERTURE - UI / 4):
+        try:
+            found = params.error_shift(run, aperture, CURVE)
+        except params.ParamsError:
+            continue
+        assert abs(found["shift"] - (TRIP - 0.28)) > 5e-3 or found["mismatches"] > 10
+
+
+def test_error_shift_with_the_output_swapped_fails():
+    with pytest.raises(params.ParamsError, match="outside"):
+        params.error_shift(slicer_run(sign=-1.0), APERTURE, CURVE)
+
+
+def test_error_shift_follows_a_threshold_offset():
+    higher = params.error_shift(slicer_run(trip=TRIP + 0.02), APERTURE, CURVE)
+    assert higher["shift"] == pytest.approx(TRIP + 0.02 - 0.28, abs=1e-3)
+
+
+def test_error_shift_refuses_too_few_ones_or_a_nan():
+    with pytest.raises(params.ParamsError, match="fewer than"):
+        params.error_shift(slicer_run(trip=0.45), APERTURE, CURVE)
+    run = slicer_run()
+    run["summer"][100] = np.nan
+    with pytest.raises(params.ParamsError, match="NaN"):
+        params.error_shift(run, APERTURE, CURVE)
+    with pytest.raises(params.ParamsError, match="outside the threshold curve"):
+        params.error_shift(slicer_run(), APERTURE, {0: 0.0, 128: 0.26})
+
+
+def test_fit_bits_carry_no_history_of_the_lane():
+    """Every aggressor window over the fit's lags in the fit's runs differs from every
+    one in the lane's run."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location(
+        "lane", Path(__file__).resolve().parent.parent / "benches/lane.py")
+    lane = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lane)
+    total = lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS
+    span = params.AGGRESSOR_LAGS[1] - params.AGGRESSOR_LAGS[0] + 1
+
+    def windows(bits):
+        return {tuple(bits[i:i + span]) for i in range(bits.size - span + 1)}
+
+    seen = windows(prbs.prbs(lane.AGGRESSOR_ORDER, total, seed=lane.AGGRESSOR_SEED))
+    for bits in (params.CHANNEL_BITS, params.FRONT_BITS):
+        fit = windows(prbs.prbs(params.AGGRESSOR_ORDER, bits, seed=params.AGGRESSOR_SEED))
+        assert not fit & seen
+    # the lane's own seeds would share every window
+    same = windows(prbs.prbs(lane.AGGRESSOR_ORDER, params.FRONT_BITS, seed=lane.AGGRESSOR_SEED))
+    assert same <= seen
+    assert params.PRBS_SEED != lane.PRBS_SEED
+
+
+# path latency from pair E's decisions to the tree's word
+
+VDD = 1.2
+
+
+def latency_waves(first=3, edge=4.9e-9, stop=6.6e-9, flip_line=False, word_shift=0):
+    """Launches of line 0 every 8 UI from 1 ns, each carrying pair E's decision
+    FIRST + 4 i; the word at EDGE holds launches -5 to 2 in q0 to q7, read 0.6 ns on."""
+    t = np.arange(0, stop, 0.5e-12)
+    decided_at = 0.3e-9 + 2 * UI * np.arange(50)
+    bits = prbs.prbs7(50, seed=params.PRBS_SEED)
+    launches = 1.0e-9 + 8 * UI * np.arange(12)
+    c2q = 0.3 * np.sin(2 * np.pi * (t - launches[0]) / (8 * UI))
+    index = np.clip(np.searchsorted(launches, t, side="right") - 1, 0, None)
+    line = bits[first + 4 * index].astype(float)
+    # the first launch after the release carries a bit that the held dividers left
+    line[index == 0] = 1 - bits[first]
+    if flip_line:
+        line = 1 - line
+    line = np.where(t >= launches[0], 0.6 * line - 0.3, -0.3)
+    clock = np.where((t > edge) & (t < edge + 2e-9), VDD, 0.0)
+    w = {"v(c2qp)": c2q / 2, "v(c2qn)": -c2q / 2, "v(l0p)": line / 2, "v(l0n)": -line / 2,
+         "v(ck250)": clock}
+    for k in range(8):
+        launch = k - 5 + word_shift
+        value = (1 - bits[first] if launch == 0 else bits[first + 4 * launch]) if launch >= 0 else 0
+        w[f"v(q{k})"] = np.where(t > edge + 0.2e-9, VDD * value, 0.0)
+    return t, w, decided_at, bits
+
+
+def test_word_latency_reads_q0_from_q7():
+    t, w, decided_at, bits = latency_waves()
+    latency, q7, checked = params.word_latency(t, w, decided_at, bits, VDD)
+    assert q7 == 3 + 4 * 2 and checked == 3
+    assert latency == pytest.approx(4.9e-9 - decided_at[q7] + 56 * UI, abs=1e-12)
+    # decisions 20 ps later read 20 ps less
+    later, _, _ = params.word_latency(t, w, decided_at + 20e-12, bits, VDD)
+    assert later == pytest.approx(latency - 20e-12, abs=1e-13)
+
+
+def test_word_latency_fails_on_a_swapped_line_or_a_wrong_word():
+    t, w, decided_at, bits = latency_waves(flip_line=True)
+    with pytest.raises(params.ParamsError, match="places"):
+        params.word_latency(t, w, decided_at, bits, VDD)
+    t, w, decided_at, bits = latency_waves(word_shift=1)
+    with pytest.raises(params.ParamsError, match="ends in"):
+        params.word_latency(t, w, decided_at, bits, VDD)
+    t, w, decided_at, bits = latency_waves(edge=6.3e-9)
+    with pytest.raises(params.ParamsError, match="no rising ck250"):
+        params.word_latency(t, w, decided_at, bits, VDD)
+    t, w, decided_at, bits = latency_waves(stop=3.5e-9, edge=2.5e-9)
+    with pytest.raises(params.ParamsError, match="too few"):
+        params.word_latency(t, w, decided_at, bits, VDD)

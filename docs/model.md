@@ -40,9 +40,13 @@ where the other phase's previous decision `d[n-1]` selects the slicer: the `+h1`
 (code `thr_ep` or `thr_op`) after a one and the `-h1` slicer (`thr_en` or `thr_on`)
 after a zero. `V(c)` is the measured code-to-threshold curve, one for every slicer since
 every slicer front is the same cell, and `v_sel` the slicer's own offset. A wrong decision therefore selects the wrong slicer for the next symbol,
-as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x` on the even
-symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
-decides nothing.
+as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x + s_x` on the
+even symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
+decides nothing. Here `s_x` is the error slicer's shift, which applies while `mute` is
+clear. On data the error slicer sits near the top of the eye and decides mostly zeros, so
+its latch runs one side warmer and trips above its DC curve. With the summer muted, the
+offset trim holds it at its trip, where it decides ones and zeros alike and the shift is
+gone.
 
 The tap inputs change once every two UI. For the waveform we hold the taps of phase P's
 symbol `m` over the two UI that end at `(m + tap_edge/16) UI`; at the decision instant
@@ -89,7 +93,9 @@ alike.
 - A tap holds its value for two UI and switches at once; at the decision instant this is
   exact, between instants it shapes only the eye's edges.
 - The slicers are ideal comparators after their threshold and offset: no metastability
-  and no hysteresis.
+  and no hysteresis. The error slicer's self-heating enters as one constant per corner,
+  the shift measured under the front-end run's pattern; on transistors it follows the
+  share of zeros over some 5 ns.
 
 ## Parameter file
 
@@ -105,7 +111,7 @@ or a word where a number belongs stops the model with a message naming the line.
 | `ui` | 1 | unit interval, ps | |
 | `phase` | 1 | decision instant in sixteenths of a UI after the reference instant, `0 <= phase < 16` | the model bench, from the model's eye |
 | `boost` | 1 | CTLE boost code of the pulses | committed register default |
-| `pulse_even[k]` | 16 | summer E's response to `a[n-k] = +1` at phases `j = 0 .. 15`, mV, one line a lag | least squares over a PRBS run of the front end, aggressor on |
+| `pulse_even[k]` | 16 | summer E's response to `a[n-k] = +1` at phases `j = 0 .. 15`, mV, one line a lag | least squares over a PRBS run of the front end, aggressor on, on bits of its own (section "Fit bits and lane bits") |
 | `pulse_odd[k]` | 16 | the same for summer O | as above |
 | `crosstalk_even[k]` | 16 | summer E's response to `g[n-k] = +1`, mV | as above |
 | `crosstalk_odd[k]` | 16 | the same for summer O | as above |
@@ -119,13 +125,15 @@ or a word where a number belongs stops the model with a message naming the line.
 | `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
 | `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end at its PRBS run's operating point |
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
-| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | lane |
+| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | the path latency deck, plus `r` UI (section "Path latency") |
+| `error_shift` | 1 | `s_x`, the error slicer's trip on data less its DC curve, mV; optional, 0 when not given | the front-end run, error slicer at code 140 (section "Error slicer shift") |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
 | `rotation` | 1 | `r`, 0 to 7 | where the word boundary falls on the lines, set by the path latency and the 8 GHz edge on which the dividers leave reset |
 
 Lags run from -8 to 23; a lag that is not given is zero, and `pulse_even[k]` and
 `pulse_odd[k]` may be given for different lags. A lag given twice is an error. The
-curves are interpolated linearly between their points.
+curves are interpolated linearly between their points. Only `error_shift` may be left
+out: the logic bench's own files carry no transistor latch, and the model then takes 0.
 
 A short example (most keys left out):
 
@@ -255,6 +263,59 @@ on the codes that the logic found, with the aggressor at the delay of the channe
 buffer's delay and the slicer's aperture (both measured in the same script) included,
 falls on the model's phase; the lane prints how far its real instants are from it. It
 prints the model's eye against the lane's as absolute percentages.
+
+### Fit bits and lane bits
+
+The lane judges the model on bits that the pulse fit never saw. Both transmitters of the
+parameter measurement (the channel run and the front-end run) start from states of their
+own, and the lane, the model's eye window and the model bench's eye keep the lane's:
+
+| run | victim | aggressor | aggressor delay |
+|---|---|---|---|
+| channel and front-end fit (`korspec/params.py`) | PRBS7 from 0x18 | PRBS9 from 0x14C | the channel run's worst phase |
+| lane, and the model's eye on its bits | PRBS7 from 0x5A | PRBS9 from 0x1C3 | the same delay |
+
+The fit's states are the lane's moved on by 64 and 256 bits. The lane sends 233 bits of
+each pattern, and the fit at most 200, so the fit's aggressor bits lie 256 to 455 bits
+into PRBS9's period of 511, clear of the lane's by more than the fit's 13 aggressor lags.
+Every lane sample therefore has an aggressor history that no fitted sample had, and a
+unit test checks this. A PRBS7 victim repeats every 127 bits, so its own histories cannot
+be kept apart; its start moves by half a period. The aggressor's delay is not a history
+but a condition of the circuit: the crosstalk tables hold for one delay, so the lane runs
+at the delay that the parameter measurement found. Both benches print both pairs.
+
+### Error slicer shift
+
+The front-end run puts the error slicer at code 140, the middle of the codes that the
+logic trained at the four corners, so that it decides mostly zeros as in the lane. The
+bench measures the slicers' aperture and clock buffer delay with the lane's own aperture
+deck, reads summer E at each of the error slicer's closing edges plus the aperture, and
+reads the slicer's decision at the end of its hold. The trip is the threshold that
+explains the most decisions (the middle of the span between the highest sample decided
+zero and the lowest decided one), and `error_shift` is that trip less the DC curve at
+code 140. The bench fails with fewer than three ones or three zeros, or when the best
+threshold lies outside the samples.
+
+### Path latency
+
+A deck of its own carries a decision from slicer pair E to the tree's word: the pair
+behind the slice's clock buffers (with the latches of the other pair, the error path
+and the tap delays as the buffers' loads), its retime, the HBT dividers under the lane's
+reset, the even 1:4, line 0 and the 1 GHz clock into CMOS, and the tree's carried
+branch with the logic's inputs on it. A source drives the pair through the summer's
+160 ohm per side with PRBS7 levels of 2 UI, centred on the pair's decision instants
+(closing edge plus aperture). Line 0's bits after the release place its launches among
+the pair's decisions, which must fit one place only. The first rising `ck250` after the
+release puts out a word whose q5 to q7 hold line 0's launches 0 to 2 (the lane's word
+boundary), which the bench checks. The latency of q7's decision to that edge plus seven
+line bits of 8 UI is the latency of q0, line 0's earliest bit in the word. The model
+counts from the word's first symbol, which comes `r` symbols before line 0's, so the
+bench writes `latency` as that figure plus `r` UI for each rotation it runs. The model's
+words still leave at its own `ck250` edges, so a word can reach the logic up to one word
+later than on transistors, never earlier.
+
+The lane bench reads the same latency on its own run, from line 0's first compared word
+to its rising `ck250`, and prints it (`lane_path_latency_ps`) beside the model's.
 
 ## Cost
 
