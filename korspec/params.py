@@ -403,15 +403,15 @@ def read_operating_point(path):
     return values
 
 
-def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=()):
+def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=(), check=None):
     """The operating point under the default solver, then the transient under KLU.
     Only PROBES are saved. AT_REST holds control lines for the operating point's run
     after the point (KLU breaks .noise); that run's output is returned.
 
     The transient first solves its own initial point under KLU, which may print
     "singular matrix" on its way at slow before gmin stepping converges (tool notes);
-    its first sample of every probe must then equal the default solver's point within
-    START_MATCH. When that run fails or starts elsewhere, the transient runs again from
+    its first sample of every probe (or of those in CHECK) must then equal the default
+    solver's point within START_MATCH. When that run fails or starts elsewhere, the transient runs again from
     the default solver's point held by .ic lines, except on nodes whose names start
     with FREE. Each hold costs KLU a search of every matrix column at every iteration
     of the initial point (notes/params-held-start.md)."""
@@ -423,7 +423,7 @@ def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=(
                f"wrdata {wrfile} " + " ".join(probes), ".endc", ".end", ""]
     try:
         spice.run("\n".join(lines + control), folder, f"{name}.sp", allow=("singular matrix",))
-        start_matches(Path(folder) / wrfile, probes, start)
+        start_matches(Path(folder) / wrfile, probes if check is None else check, start)
         return out
     except (spice.SpiceError, ParamsError) as exc:
         print(f"{name}: KLU's own initial point not used ({str(exc).splitlines()[0]}); "
@@ -643,6 +643,9 @@ LATENCY_WORD_LAST = 2              # the k-th word after release ends at launch 
 LATENCY_SKIP = 2
 LATENCY_PROBES = ["v(l0p)", "v(l0n)", "v(c2qp)", "v(c2qn)", "v(ck250)"] + \
     [f"v(q{k})" for k in range(8)]
+# The 1:4's latches stand still under the reset and may start in either state, which the
+# launches before the line's placed bits absorb; the reset fixes the dividers.
+LATENCY_CHECK = ["v(c2qp)", "v(c2qn)", "v(ck250)"]
 
 
 def latency_circuit(cfg, bits, decided_at):
@@ -771,7 +774,8 @@ def path_latency(cfg, folder, timing, tmax=FRONT_TMAX):
     bits = prbs.prbs7(decided_at.size, seed=PRBS_SEED)
     lines = latency_circuit(cfg, bits, decided_at)
     held_transient(lines, folder, "latency", LATENCY_PROBES,
-                   f"tran 1p {LATENCY_STOP:.4e} 0 {tmax:.3e}", "latency.txt", free=BENCH_NODES)
+                   f"tran 1p {LATENCY_STOP:.4e} 0 {tmax:.3e}", "latency.txt", free=BENCH_NODES,
+                   check=LATENCY_CHECK)
     w = spice.read_wrdata(Path(folder) / "latency.txt", LATENCY_PROBES)
     return word_latency(w["time"], w, decided_at, bits, cfg["vdd"])
 

@@ -469,7 +469,7 @@ def test_read_operating_point_keeps_nodes_only(tmp_path):
         params.read_operating_point(tmp_path / "missing.txt")
 
 
-def held_decks(tmp_path, monkeypatch, first=0.3, fail=False):
+def held_decks(tmp_path, monkeypatch, first=0.3, fail=False, check=None):
     """The decks that held_transient runs when KLU's own transient starts its probe n3
     at FIRST (the default solver's point holds 0.3 V there), or fails when FAIL."""
     decks = []
@@ -484,13 +484,14 @@ def held_decks(tmp_path, monkeypatch, first=0.3, fail=False):
             raise params.spice.SpiceError("ngspice failed: timestep too small")
         else:
             value = 0.3 if name == "front_held.sp" else first
-            write_columns(folder / "front.txt", ["time", "v(n3)"],
-                          [np.array([0.0, 1e-12]), np.array([value, value + 0.01])])
+            write_columns(folder / "front.txt", ["time", "v(n3)", "v(n4)"],
+                          [np.array([0.0, 1e-12]), np.array([value, value + 0.01]),
+                           np.array([0.4, 0.4])])
         return ""
 
     monkeypatch.setattr(params.spice, "run", run)
-    params.held_transient(["* deck", params.OPTIONS], tmp_path, "front", ["v(n3)"],
-                          "tran 1p 1n 0 2p", "front.txt", free=("n2",))
+    params.held_transient(["* deck", params.OPTIONS], tmp_path, "front", ["v(n3)", "v(n4)"],
+                          "tran 1p 1n 0 2p", "front.txt", free=("n2",), check=check)
     return decks
 
 
@@ -512,6 +513,13 @@ def test_held_transient_holds_the_sparse_point_when_klu_starts_elsewhere(tmp_pat
         assert ".ic v(n3)=0.3" in held and "branch" not in held and "allow" not in options
         assert ".ic v(n2)=" not in held and ".ic v(n20)=" not in held and ".ic v(n1)=" in held
         assert held.index("option klu") < held.index("tran 1p 1n 0 2p")
+
+
+def test_held_transient_checks_only_the_probes_named(tmp_path, monkeypatch):
+    decks = held_decks(tmp_path / "named", monkeypatch, first=0.35, check=["v(n4)"])
+    assert [name for name, _, _ in decks] == ["front_op.sp", "front.sp"]
+    decks = held_decks(tmp_path / "all", monkeypatch, first=0.35)
+    assert [name for name, _, _ in decks][-1] == "front_held.sp"
 
 
 def test_start_matches_needs_every_probe_at_time_zero(tmp_path):
