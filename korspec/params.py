@@ -342,7 +342,7 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
     lines += code_sources("tcode", term, 5, vdd)[:5]
     lines += code_sources("boost", BOOST, 3, vdd)[:3]
     lines += code_sources("thr_z", 0, 8, vdd)
-    lines += code_sources("thr_x", ERROR_CODE, 8, vdd)
+    lines += error_code_sources(vdd, tstop)
     lines += code_sources("thr_park", 100, 8, vdd)
     lines += code_sources("tap_off", 0, 6, vdd)
     lines.append("Vmute mute 0 0")
@@ -480,7 +480,8 @@ def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=FRONT_TMAX):
     result["error_slicer"] = dict(t=w["time"], summer=w["v(sep)"] - w["v(sen)"],
                                   clock=w["v(cksp)"] - w["v(cksn)"],
                                   output=w["v(sex_qp)"] - w["v(sex_qn)"],
-                                  start=FRONT_START + FRONT_SETTLE * UI)
+                                  start=FRONT_START + FRONT_SETTLE * UI,
+                                  codes=error_code_schedule(tstop))
     return result
 
 
@@ -538,12 +539,38 @@ def read_noise(text):
 # ---------------------------------------------------------------------------
 # error slicer's trip under the front-end run's pattern
 
-# The error slicer decides at this code in the front-end run, the middle of the codes 134
-# to 149 that the logic trained at the four corners, so that it decides mostly zeros as
-# in the lane. Its latch then runs its zero side warmer and trips above its DC curve
-# (notes/error-slicer-memory.md).
-ERROR_CODE = 140
+# The error slicer's codes in the front-end run, around the codes 134 to 149 that the
+# logic trained at the four corners, so that it decides mostly zeros as in the lane. Its
+# latch then runs its zero side warmer and trips above its DC curve
+# (notes/error-slicer-memory.md). The summer's samples gather in clusters, and at fast
+# one code left no sample near the trip, so the code cycles through these, each held
+# for four of the slicer's decisions and changed just after its closing edge.
+ERROR_CODES = (132, 136, 140, 144, 148)
+ERROR_HOLD = 8 * UI
+ERROR_CHANGE = 30e-12     # after the source clock's closing edge
 ERROR_LEAST = 3           # ones and zeros each, for a trip
+ERROR_BRACKET = 8e-3      # widest gap around the trip, four codes
+
+
+def error_code_schedule(tstop):
+    """Times at which the error slicer's code changes, from time 0, and the codes."""
+    count = int(np.ceil(tstop / ERROR_HOLD)) + 1
+    times = np.concatenate(([0.0], CLOCK_START + UI + ERROR_CHANGE + ERROR_HOLD * np.arange(count)))
+    codes = [ERROR_CODES[k % len(ERROR_CODES)] for k in range(count + 1)]
+    return times, np.array(codes)
+
+
+def error_code_sources(vdd, tstop):
+    """The error slicer's code pins, stepping on the schedule."""
+    times, codes = error_code_schedule(tstop)
+    lines = []
+    for i in range(9):
+        levels = [sign_magnitude(c, 8)[i] * vdd for c in codes]
+        points = [(0.0, levels[0])]
+        for change, before, after in zip(times[1:], levels[:-1], levels[1:]):
+            points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
+        lines.append(bench_source(f"Bthr_x{i}", f"thr_x{i}", "0", points))
+    return lines
 
 
 def edges(t, v, rising):
@@ -557,21 +584,24 @@ def edges(t, v, rising):
 
 def error_decisions(run, aperture):
     """Summer E at each of the error slicer's sampling instants after the run's START
-    (its clock's closing edge plus APERTURE), and the slicer's decision at the end of
-    its hold, 3 ps before the next opening edge."""
+    (its clock's closing edge plus APERTURE), the slicer's decision at the end of its
+    hold, 3 ps before the next opening edge, and its code at the closing edge."""
     t, summer, output = run["t"], run["summer"], run["output"]
     if t.size < 2 or not (np.isfinite(summer).all() and np.isfinite(output).all()):
         raise ParamsError("the error slicer's waveforms are empty or hold a NaN")
     closing = edges(t, run["clock"], rising=False)
     opening = edges(t, run["clock"], rising=True)
-    samples, decided = [], []
+    samples, decided, at = [], [], []
     for edge in closing[closing > run["start"]]:
         later = opening[opening > edge]
         if later.size == 0 or edge + aperture > t[-1]:
             break
         samples.append(np.interp(edge + aperture, t, summer))
         decided.append(np.interp(later[0] - 3e-12, t, output) > 0)
-    return np.array(samples), np.array(decided, dtype=bool)
+        at.append(edge)
+    times, codes = run["codes"]
+    code = np.asarray(codes)[np.searchsorted(times, at, side="right") - 1]
+    return np.array(samples), np.array(decided, dtype=bool), code
 
 
 def slicer_trip(samples, decided, least=ERROR_LEAST):
@@ -601,15 +631,21 @@ def slicer_trip(samples, decided, least=ERROR_LEAST):
                 ones=ones, samples=int(decided.size))
 
 
-def error_shift(run, aperture, curve, code=ERROR_CODE):
-    """The error slicer's trip in the front-end run less its DC threshold at CODE on
-    CURVE (code to volts, interpolated as the model does)."""
-    trip = slicer_trip(*error_decisions(run, aperture))
-    codes = sorted(curve)
-    if not codes[0] <= code <= codes[-1]:
-        raise ParamsError(f"code {code} lies outside the threshold curve")
-    trip["dc"] = float(np.interp(code, codes, [curve[c] for c in codes]))
-    trip["shift"] = trip["trip"] - trip["dc"]
+def error_shift(run, aperture, curve):
+    """The error slicer's trip in the front-end run above its DC threshold: each sample
+    less the threshold of its code on CURVE (code to volts, interpolated as the model
+    does), and the trip of those margins."""
+    samples, decided, code = error_decisions(run, aperture)
+    known = sorted(curve)
+    if code.size and not (known[0] <= code.min() and code.max() <= known[-1]):
+        raise ParamsError(f"codes {code.min()} to {code.max()} lie outside the threshold curve")
+    dc = np.interp(code, known, [curve[c] for c in known])
+    trip = slicer_trip(samples - dc, decided)
+    if trip["high"] - trip["low"] > ERROR_BRACKET:
+        raise ParamsError(f"no margin lies between {trip['low'] * 1e3:.1f} and "
+                          f"{trip['high'] * 1e3:.1f} mV, so the trip is not found to "
+                          f"{ERROR_BRACKET * 1e3:.0f} mV")
+    trip["shift"] = trip["trip"]
     return trip
 
 
@@ -1364,9 +1400,7 @@ def measure(cfg, clock):
         measured["error_shift"] = found["shift"]
         figure("aperture_ps", aperture * 1e12)
         figure("clock_delay_ps", timing["clock_delay"] * 1e12, 1)
-        print(f"error_code = {ERROR_CODE}")
-        figure("error_dc_mv", found["dc"] * 1e3)
-        figure("error_trip_mv", found["trip"] * 1e3)
+        print("error_codes = " + " ".join(str(c) for c in ERROR_CODES))
         figure("error_bracket_mv", (found["high"] - found["low"]) * 1e3)
         print(f"error_mismatches = {found['mismatches']}")
         print(f"error_samples = {found['samples']}")

@@ -386,7 +386,8 @@ def test_front_circuit_delays_the_aggressor(tmp_path):
     assert "XSOD sop son cksn cksp" in text
     assert "XSEX sep sen cksp cksn SEX_qp SEX_qn " + " ".join(
         f"thr_x{i}" for i in range(9)) in text
-    assert "Vthr_x7 thr_x7 0 1.2000" in text and "Vthr_x8 thr_x8 0 0.0000" in text
+    assert "Bthr_x7 thr_x7 0 V = pwl(time, 0.000000e+00, 1.2," in text
+    assert "Bthr_x8 thr_x8 0 V = pwl(time, 0.000000e+00, 0," in text
     assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)",
                                    "v(sex_qp)", "v(sex_qn)"]
 
@@ -663,46 +664,59 @@ def test_spiceinit_leaves_hspice_mode_out_on_request(monkeypatch, tmp_path):
 
 # error slicer's trip in the front-end run
 
-TRIP = 0.31
+SHIFT = 0.025
 CURVE = {0: 0.0, 140: 0.28, 200: 0.4}
 APERTURE = 5e-12
 
 
-def slicer_run(aperture=APERTURE, trip=TRIP, sign=1.0, edges=200, seed=3):
+def slicer_run(aperture=APERTURE, shift=SHIFT, sign=1.0, edges=200, seed=3, late=0, gap=0.0):
     """Summer E knots at every closing edge plus APERTURE and, half-way, at the other
     phase's, linear between; the latch output holds each decision until the next
-    closing edge. The clock closes at odd multiples of a UI."""
+    closing edge. The clock closes at odd multiples of a UI, and the code cycles through
+    params.ERROR_CODES, four closing edges each (the schedule given LATE holds later). No
+    margin lies within GAP of the trip."""
     rng = np.random.default_rng(seed)
     closing = (2 * np.arange(edges) + 1) * UI
     knots = np.ravel(np.column_stack([closing + APERTURE, closing + APERTURE + UI]))
-    values = rng.uniform(0.2, 0.4, knots.size)
+    values = rng.uniform(0.25, 0.35, knots.size)
     values[1::2] = rng.uniform(-0.5, 0.0, edges)
+    cycle = np.array(params.ERROR_CODES)
+    code = cycle[(np.arange(edges) // 4) % cycle.size]
+    trip = 0.002 * code + shift
+    near = np.abs(values[0::2] - trip) < gap
+    values[0::2] = np.where(near, trip + np.sign(values[0::2] - trip + 1e-9) * gap, values[0::2])
     t = np.arange(0, closing[-1] + 2 * UI, 0.25e-12)
     summer = np.interp(t, knots, values)
-    decided = np.interp(closing + aperture, t, summer) > trip
+    decided = np.interp(closing + aperture, t, summer) > 0.002 * code + shift
     held = np.searchsorted(closing, t, side="right") - 1
     output = np.where(held >= 0, sign * np.where(decided[np.maximum(held, 0)], 0.3, -0.3), -0.3)
+    times = np.concatenate(([0.0], closing[3::4] + 10e-12 + 8 * UI * late))
+    codes = cycle[np.arange(times.size) % cycle.size]
     return dict(t=t, summer=summer, clock=0.3 * np.sin(np.pi * t / UI), output=output,
-                start=0.0)
+                start=0.0, codes=(times, codes))
 
 
 def test_error_shift_reads_the_trip_above_the_dc_curve():
     found = params.error_shift(slicer_run(), APERTURE, CURVE)
-    assert found["dc"] == pytest.approx(0.28)
-    assert found["shift"] == pytest.approx(TRIP - 0.28, abs=1e-3)
+    assert found["shift"] == pytest.approx(SHIFT, abs=1e-3)
     assert found["high"] - found["low"] < 2e-3
     assert found["mismatches"] == 0
-    assert 0.2 < found["ones"] / found["samples"] < 0.7
+    assert 0.1 < found["ones"] / found["samples"] < 0.6
 
 
-def test_error_shift_at_a_shifted_instant_moves_or_fails():
+def test_error_shift_at_a_shifted_instant_or_code_moves_or_fails():
     run = slicer_run()
     for aperture in (APERTURE + UI / 2, APERTURE - UI / 4):
         try:
             found = params.error_shift(run, aperture, CURVE)
         except params.ParamsError:
             continue
-        assert abs(found["shift"] - (TRIP - 0.28)) > 5e-3 or found["mismatches"] > 10
+        assert abs(found["shift"] - SHIFT) > 5e-3 or found["mismatches"] > 10
+    try:
+        found = params.error_shift(slicer_run(late=1), APERTURE, CURVE)
+    except params.ParamsError:
+        return
+    assert abs(found["shift"] - SHIFT) > 5e-3 or found["mismatches"] > 10
 
 
 def test_error_shift_with_the_output_swapped_fails():
@@ -711,19 +725,35 @@ def test_error_shift_with_the_output_swapped_fails():
 
 
 def test_error_shift_follows_a_threshold_offset():
-    higher = params.error_shift(slicer_run(trip=TRIP + 0.02), APERTURE, CURVE)
-    assert higher["shift"] == pytest.approx(TRIP + 0.02 - 0.28, abs=1e-3)
+    higher = params.error_shift(slicer_run(shift=SHIFT + 0.02), APERTURE, CURVE)
+    assert higher["shift"] == pytest.approx(SHIFT + 0.02, abs=1e-3)
+    lower = params.error_shift(slicer_run(shift=-SHIFT), APERTURE, CURVE)
+    assert lower["shift"] == pytest.approx(-SHIFT, abs=1e-3)
 
 
-def test_error_shift_refuses_too_few_ones_or_a_nan():
+def test_error_shift_refuses_too_few_ones_a_nan_or_a_wide_gap():
     with pytest.raises(params.ParamsError, match="fewer than"):
-        params.error_shift(slicer_run(trip=0.45), APERTURE, CURVE)
+        params.error_shift(slicer_run(shift=0.1), APERTURE, CURVE)
     run = slicer_run()
     run["summer"][100] = np.nan
     with pytest.raises(params.ParamsError, match="NaN"):
         params.error_shift(run, APERTURE, CURVE)
     with pytest.raises(params.ParamsError, match="outside the threshold curve"):
-        params.error_shift(slicer_run(), APERTURE, {0: 0.0, 128: 0.26})
+        params.error_shift(slicer_run(), APERTURE, {0: 0.0, 128: 0.256})
+    with pytest.raises(params.ParamsError, match="not found to"):
+        params.error_shift(slicer_run(gap=0.005), APERTURE, CURVE)
+    assert params.error_shift(slicer_run(gap=0.003), APERTURE, CURVE)["mismatches"] == 0
+
+
+def test_error_codes_step_just_after_a_closing_edge(tmp_path):
+    times, codes = params.error_code_schedule(params.FRONT_START + 20 * UI)
+    assert list(codes[:6]) == list(params.ERROR_CODES) + [params.ERROR_CODES[0]]
+    closing = params.CLOCK_START + UI + 2 * UI * np.arange(40)
+    for change in times[1:]:
+        since = change - closing[closing < change].max()
+        assert 10e-12 < since < UI - 10e-12
+    text = "\n".join(params.error_code_sources(1.2, params.FRONT_START + 20 * UI))
+    assert text.count("Bthr_x") == 9 and "PWL" not in text
 
 
 def test_fit_bits_carry_no_history_of_the_lane():
