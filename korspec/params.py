@@ -544,8 +544,9 @@ def read_noise(text):
 # latch then runs its zero side warmer and trips above its DC curve
 # (notes/error-slicer-memory.md). The summer's samples gather in clusters, and at fast
 # one code left no sample near the trip, so the code cycles through these, each held
-# for four of the slicer's decisions and changed just after its closing edge.
-ERROR_CODES = (132, 136, 140, 144, 148)
+# for four of the slicer's decisions and changed just after its closing edge. Steps of
+# 4 codes left a gap of 17 mV around the trip at typ.
+ERROR_CODES = (136, 138, 140, 142, 144)
 ERROR_HOLD = 8 * UI
 ERROR_CHANGE = 30e-12     # after the source clock's closing edge
 ERROR_LEAST = 3           # ones and zeros each, for a trip

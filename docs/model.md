@@ -126,7 +126,7 @@ or a word where a number belongs stops the model with a message naming the line.
 | `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end at its PRBS run's operating point |
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
 | `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | the path latency deck, plus `r` UI (section "Path latency") |
-| `error_shift` | 1 | `s_x`, the error slicer's trip on data less its DC curve, mV; optional, 0 when not given | the front-end run, error slicer at code 140 (section "Error slicer shift") |
+| `error_shift` | 1 | `s_x`, the error slicer's trip on data less its DC curve, mV; optional, 0 when not given | the front-end run, error slicer at codes 136 to 144 (section "Error slicer shift") |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
 | `rotation` | 1 | `r`, 0 to 7 | where the word boundary falls on the lines, set by the path latency and the 8 GHz edge on which the dividers leave reset |
 
@@ -286,15 +286,20 @@ at the delay that the parameter measurement found. Both benches print both pairs
 
 ### Error slicer shift
 
-The front-end run puts the error slicer at code 140, the middle of the codes that the
-logic trained at the four corners, so that it decides mostly zeros as in the lane. The
-bench measures the slicers' aperture and clock buffer delay with the lane's own aperture
-deck, reads summer E at each of the error slicer's closing edges plus the aperture, and
-reads the slicer's decision at the end of its hold. The trip is the threshold that
-explains the most decisions (the middle of the span between the highest sample decided
-zero and the lowest decided one), and `error_shift` is that trip less the DC curve at
-code 140. The bench fails with fewer than three ones or three zeros, or when the best
-threshold lies outside the samples.
+The front-end run drives the error slicer's code through 136, 138, 140, 142 and 144, each
+held for four of its decisions and changed just after its closing edge. These codes lie
+among the 134 to 149 that the logic trained at the four corners, so the slicer decides
+mostly zeros as in the lane. The bench measures the slicers' aperture and clock buffer
+delay with the lane's own aperture deck, reads summer E at each of the error slicer's
+closing edges plus the aperture, and reads the slicer's decision at the end of its hold.
+Each sample less the DC threshold of its code (the measured curve, interpolated as the
+model interpolates it) is a margin. The trip of the margins is the threshold that
+explains the most decisions, the middle of the span between the highest margin decided
+zero and the lowest decided one, and it is `error_shift`. The summer's samples gather in
+clusters, and one code alone left no sample near the trip at fast, while steps of four
+codes spread the margins so thin that a gap of 17 mV opened around the trip at typ. The bench fails with
+fewer than three ones or three zeros, when the best threshold lies outside the margins,
+or when no margin lies within 8 mV of the trip on either side.
 
 ### Path latency
 
@@ -324,6 +329,13 @@ summer and two comparisons. On the logic bench's parameters, a training run stre
 385 us by the `TRAIN` register (`model/run.py --train-windows 1700`), followed by 10^6
 PRBS31 bits, took 3.3 CPU seconds in Verilator 5.046 on the shared machine, against the
 plan's 3 CPU minutes; the build takes about 25 s more.
+
+The model bench runs the model 25 times (16 phases, the long run and eight rotations).
+It calls `model/run.py` in its own process, which saves a Python start of about 1.2 CPU s
+per run. Its cost by part is in the table below, from the dev run of the model bench at
+typ named in section "Path latency" (CPU s, schematic):
+
+COST_TABLE
 
 ## Margin budget
 
