@@ -712,11 +712,9 @@ def test_error_shift_at_a_shifted_instant_or_code_moves_or_fails():
         except params.ParamsError:
             continue
         assert abs(found["shift"] - SHIFT) > 5e-3 or found["mismatches"] > 10
-    try:
-        found = params.error_shift(slicer_run(late=1), APERTURE, CURVE)
-    except params.ParamsError:
-        return
-    assert abs(found["shift"] - SHIFT) > 5e-3 or found["mismatches"] > 10
+    # codes read one hold late are two codes off
+    found = params.error_shift(slicer_run(late=1), APERTURE, CURVE)
+    assert abs(found["shift"] - SHIFT) > 2e-3 and found["mismatches"] > 3
 
 
 def test_error_shift_with_the_output_swapped_fails():
