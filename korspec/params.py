@@ -550,7 +550,9 @@ ERROR_CODES = (136, 138, 140, 142, 144)
 ERROR_HOLD = 8 * UI
 ERROR_CHANGE = 30e-12     # after the source clock's closing edge
 ERROR_LEAST = 3           # ones and zeros each, for a trip
-ERROR_BRACKET = 8e-3      # widest gap around the trip, four codes
+# The slicer keeps 2 to 9 mV of its last decision (notes/error-slicer-memory.md), and
+# the front-end run's 54 samples leave gaps of up to 9 mV around the trip.
+ERROR_BRACKET = 12e-3     # widest gap around the trip, six codes
 
 
 def error_code_schedule(tstop):

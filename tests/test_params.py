@@ -739,8 +739,8 @@ def test_error_shift_refuses_too_few_ones_a_nan_or_a_wide_gap():
     with pytest.raises(params.ParamsError, match="outside the threshold curve"):
         params.error_shift(slicer_run(), APERTURE, {0: 0.0, 128: 0.256})
     with pytest.raises(params.ParamsError, match="not found to"):
-        params.error_shift(slicer_run(gap=0.005), APERTURE, CURVE)
-    assert params.error_shift(slicer_run(gap=0.003), APERTURE, CURVE)["mismatches"] == 0
+        params.error_shift(slicer_run(gap=0.007), APERTURE, CURVE)
+    assert params.error_shift(slicer_run(gap=0.005), APERTURE, CURVE)["mismatches"] == 0
 
 
 def test_error_codes_step_just_after_a_closing_edge(tmp_path):

@@ -299,7 +299,7 @@ zero and the lowest decided one, and it is `error_shift`. The summer's samples g
 clusters, and one code alone left no sample near the trip at fast, while steps of four
 codes spread the margins so thin that a gap of 17 mV opened around the trip at typ. The bench fails with
 fewer than three ones or three zeros, when the best threshold lies outside the margins,
-or when no margin lies within 8 mV of the trip on either side.
+or when no margin lies within 12 mV of the trip on either side.
 
 ### Path latency
 
