@@ -243,6 +243,9 @@ def model_part(cfg, clock, eye_bits=None, prefix="", every_rotation=True):
     folder = cfg["folder"]
     measured, missing = params.measure(cfg, clock)
     measured, missing = term_comparator(cfg, folder, measured, missing)
+    # the model would take a missing error_shift as 0
+    if missing:
+        raise BenchError("parameters incomplete: " + "; ".join(missing.values()))
     shift = peak_instant(measured["pulse_even"]) - PHASES // 2
     print(f"main_cursor_sixteenths = {shift + PHASES // 2}")
     clock.lap("parameters")

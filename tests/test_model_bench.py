@@ -194,3 +194,16 @@ def test_word_latency_fails_on_a_stuck_line_or_no_word():
     _, lines = lane_lines(start=21, rotation=3)
     with pytest.raises(bench.BenchError, match="no 250 MHz word"):
         bench.word_latency(launches, ck250, lines, victim, 2, 5.0e-9, 0.8e-9)
+
+
+def test_a_missing_parameter_stops_the_model_bench(tmp_path, monkeypatch):
+    found = dict(term_cmp=[1] * 16 + [0] * 16, pulse_even={0: [0.1] * 16})
+    monkeypatch.setattr(bench.params, "measure",
+                        lambda cfg, clock: (dict(found), {"error_slicer": "no trip"}))
+    with pytest.raises(bench.BenchError, match="no trip"):
+        bench.model_part(dict(folder=tmp_path, corner="typ"), bench.params.Clock())
+    monkeypatch.setattr(bench.params, "measure", lambda cfg, clock: (dict(found), {}))
+    monkeypatch.setattr(bench, "build", lambda folder: (_ for _ in ()).throw(
+        bench.BenchError("reached the build")))
+    with pytest.raises(bench.BenchError, match="reached the build"):
+        bench.model_part(dict(folder=tmp_path, corner="typ"), bench.params.Clock())
