@@ -104,6 +104,8 @@ def model_parameters(measured, shift, phase, rotation=ROTATION):
     chosen["tap_edge"] = phase + PHASES
     chosen["rotation"] = rotation
     # the model counts from the word's first symbol, ROTATION symbols before line 0's
+    if "latency" not in measured:
+        raise BenchError("no path latency measured")
     chosen["latency"] = measured["latency"] + rotation * params.UI
     return chosen
 

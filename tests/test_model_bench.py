@@ -56,6 +56,10 @@ def test_tables_move_to_the_main_cursor():
     assert chosen["latency"] == pytest.approx(7e-9 + bench.ROTATION * UI)
     later = bench.model_parameters(tables(12), 12 * 16 + 15 - 8, 9, rotation=5)
     assert later["latency"] == pytest.approx(7e-9 + 5 * UI)
+    unmeasured = tables(12)
+    del unmeasured["latency"]
+    with pytest.raises(bench.BenchError, match="latency"):
+        bench.model_parameters(unmeasured, 12 * 16 + 15 - 8, 9)
 
 
 def test_tables_outside_the_model_lags_fail():

@@ -297,9 +297,9 @@ model interpolates it) is a margin. The trip of the margins is the threshold tha
 explains the most decisions, the middle of the span between the highest margin decided
 zero and the lowest decided one, and it is `error_shift`. The summer's samples gather in
 clusters, and one code alone left no sample near the trip at fast, while steps of four
-codes spread the margins so thin that a gap of 17 mV opened around the trip at typ. The bench fails with
-fewer than three ones or three zeros, when the best threshold lies outside the margins,
-or when no margin lies within 12 mV of the trip on either side.
+codes spread the margins so thin that a gap of 17 mV opened around the trip at typ. The
+bench fails with fewer than three ones or three zeros, when the best threshold lies
+outside the margins, or when no margin lies within 12 mV of the trip on either side.
 
 ### Path latency
 
@@ -322,6 +322,20 @@ later than on transistors, never earlier.
 The lane bench reads the same latency on its own run, from line 0's first compared word
 to its rising `ck250`, and prints it (`lane_path_latency_ps`) beside the model's.
 
+The deck's figures, and the error slicer's shift, in dev runs of the model bench on
+commit 2e505d1 (schematic). At typ that run's gap around the trip was 9 mV, over the
+bench's 8 mV then, so typ's shift comes from a dev run of the lane bench on commit f8e74e0,
+whose parameter part is the same:
+
+| corner | path latency | shift | gap around the trip | ones decided | samples not explained by the trip |
+|---|---|---|---|---|---|
+| typ | 6986.4 ps | 20.41 mV | 9.01 mV | 13 of 54 | 1 |
+| slow | 7644.2 ps | 13.49 mV | 4.38 mV | 10 of 54 | 2 |
+| fast | 6536.7 ps | 21.82 mV | 0.77 mV | 14 of 54 | 0 |
+| cold | 7563.1 ps | 16.97 mV | 3.35 mV | 5 of 54 | 1 |
+
+At typ the lane itself read 6982.4 ps in that run of the lane bench, 4 ps from the deck.
+
 ## Cost
 
 The model evaluates each symbol once: a sum over the lags in use, one Gaussian draw per
@@ -332,10 +346,27 @@ plan's 3 CPU minutes; the build takes about 25 s more.
 
 The model bench runs the model 25 times (16 phases, the long run and eight rotations).
 It calls `model/run.py` in its own process, which saves a Python start of about 1.2 CPU s
-per run. Its cost by part is in the table below, from the dev run of the model bench at
-typ named in section "Path latency" (CPU s, schematic):
+per run. Its cost by part is in the table below, from the dev runs of the model bench
+named in section "Path latency" (CPU s, schematic):
 
-COST_TABLE
+| part | typ | slow | fast | cold |
+|---|---|---|---|---|
+| channel run | 4.4 | 4.4 | 4.6 | 4.4 |
+| termination and term_cal | 3.6 | 5.3 | 1.8 | 3.3 |
+| front-end run | 28.0 | 34.3 | 32.1 | 32.4 |
+| threshold curve | 0.7 | 1.5 | 1.2 | 1.5 |
+| aperture, for the error slicer's shift | 2.9 | 5.6 | 3.4 | 3.5 |
+| path latency deck | 38.4 | 41.6 | 50.4 | 50.1 |
+| tap curve | 4.9 | 5.9 | 12.3 | 11.7 |
+| settling runs | 5.0 | 5.3 | 5.9 | 4.8 |
+| build of the logic on the model | 12.9 | 12.7 | 13.1 | 13.3 |
+| 25 model runs | 12.2 | 12.0 | 12.2 | 11.5 |
+| whole bench | 112.8 | 128.6 | 137.0 | 136.5 |
+
+The path latency deck is the largest new part. The runs went one corner after the other
+on a machine that other benches shared, and a rerun at typ on commit 8e13f80 read 159.7 s
+with every part about a third slower, so CI, which runs its benches side by side, may
+read more.
 
 ## Margin budget
 
