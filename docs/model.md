@@ -284,6 +284,13 @@ be kept apart; its start moves by half a period. The aggressor's delay is not a 
 but a condition of the circuit: the crosstalk tables hold for one delay, so the lane runs
 at the delay that the parameter measurement found. Both benches print both pairs.
 
+On these bits the lane bench read (dev runs, schematic, worse summer, DFE on):
+
+| corner | run | model's eye | lane's eye | height off | width off |
+|---|---|---|---|---|---|
+| typ | commit f8e74e0 | 407.6 mVppd, 0.919 UI | 385.3 mVppd, 0.880 UI | 5.8 % | 4.4 % |
+| slow | commit 8e13f80 | 376.1 mVppd, 0.903 UI | 352.8 mVppd, 0.887 UI | 6.6 % | 1.8 % |
+
 ### Error slicer shift
 
 The front-end run drives the error slicer's code through 136, 138, 140, 142 and 144, each
@@ -334,7 +341,8 @@ whose parameter part is the same:
 | fast | 6536.7 ps | 21.82 mV | 0.77 mV | 14 of 54 | 0 |
 | cold | 7563.1 ps | 16.97 mV | 3.35 mV | 5 of 54 | 1 |
 
-At typ the lane itself read 6982.4 ps in that run of the lane bench, 4 ps from the deck.
+At typ the lane itself read 6982.4 ps in that run of the lane bench, 4 ps from the deck,
+and at slow 7642.4 ps (dev run of the lane bench on commit 8e13f80), 1.8 ps from it.
 
 ## Cost
 

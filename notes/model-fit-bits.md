@@ -47,3 +47,7 @@ error slicer's codes were spread, read 5.6 % and 4.7 %. CI's run of commit 6b3fd
 fitted on the lane's own bits, read 9.3 % and 4.1 %, and the design review's run on
 another victim state and a PRBS15 aggressor 5.2 % and 4.2 %. The agreement therefore
 does not rest on bits the fit had seen.
+
+At slow, a dev run of the lane bench on commit 8e13f80 read 0 errors in 168 bits and 0 in
+16, an eye of 352.8 mVppd and 0.887 UI against the model's 376.1 mVppd and 0.903 UI: 6.6 %
+in height and 1.8 % in width. Fast and cold were not run on the lane.

@@ -59,7 +59,9 @@ there one or two samples fit no single trip. Against the error slicer bench (25.
 27.51, 25.82 and 26.31 mV at typ, slow, fast and cold) these shifts read 4 to 14 mV lower.
 That bench holds its test bits after a run of background far below the threshold and
 reads one class at a time, while the front-end run's samples come straight from PRBS
-data, so the two see different recent histories.
+data, so the two see different recent histories. The lane, on PRBS data too, fitted its
+error line 22.4 mV above the DC curve at typ (commit f8e74e0) and 9.5 mV at slow (commit
+8e13f80), 2.0 and 4.0 mV from the model's shifts at those corners, on 24 samples each.
 
 ## How far one constant goes
 

@@ -33,6 +33,7 @@ Dev runs at typ (schematic); at slow, fast and cold the deck read 7644.2, 6536.7
 | the same, fed from 0x5A | 6987.6 ps | 77.4 s (held start) |
 | lane bench, commit 6d46a20, line 0's first compared word | 6982.6 ps | |
 | lane bench, commit f8e74e0, the same | 6982.4 ps | |
+| lane bench at slow, commit 8e13f80, the same (the deck read 7644.2 ps at slow) | 7642.4 ps | |
 
 The deck and the lane agree within 4 ps, the lane's own sampling instants lying within
 2.35 ps of the model's. The model's 5 ns was 2 ns short. The model bench now writes the
