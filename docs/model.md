@@ -40,9 +40,13 @@ where the other phase's previous decision `d[n-1]` selects the slicer: the `+h1`
 (code `thr_ep` or `thr_op`) after a one and the `-h1` slicer (`thr_en` or `thr_on`)
 after a zero. `V(c)` is the measured code-to-threshold curve, one for every slicer since
 every slicer front is the same cell, and `v_sel` the slicer's own offset. A wrong decision therefore selects the wrong slicer for the next symbol,
-as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x` on the even
-symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
-decides nothing.
+as in the circuit. The error slicer decides `y_E` against `V(thr_x) + v_x + s_x` on the
+even symbols that HBT line 0 carries (one in eight), and the parked dummy front on summer O
+decides nothing. Here `s_x` is the error slicer's shift, which applies while `mute` is
+clear. On data the error slicer sits near the top of the eye and decides mostly zeros, so
+its latch runs one side warmer and trips above its DC curve. With the summer muted, the
+offset trim holds it at its trip, where it decides ones and zeros alike and the shift is
+gone.
 
 The tap inputs change once every two UI. For the waveform we hold the taps of phase P's
 symbol `m` over the two UI that end at `(m + tap_edge/16) UI`; at the decision instant
@@ -89,7 +93,9 @@ alike.
 - A tap holds its value for two UI and switches at once; at the decision instant this is
   exact, between instants it shapes only the eye's edges.
 - The slicers are ideal comparators after their threshold and offset: no metastability
-  and no hysteresis.
+  and no hysteresis. The error slicer's self-heating enters as one constant per corner,
+  the shift measured under the front-end run's pattern; on transistors it follows the
+  share of zeros over some 5 ns.
 
 ## Parameter file
 
@@ -105,7 +111,7 @@ or a word where a number belongs stops the model with a message naming the line.
 | `ui` | 1 | unit interval, ps | |
 | `phase` | 1 | decision instant in sixteenths of a UI after the reference instant, `0 <= phase < 16` | the model bench, from the model's eye |
 | `boost` | 1 | CTLE boost code of the pulses | committed register default |
-| `pulse_even[k]` | 16 | summer E's response to `a[n-k] = +1` at phases `j = 0 .. 15`, mV, one line a lag | least squares over a PRBS run of the front end, aggressor on |
+| `pulse_even[k]` | 16 | summer E's response to `a[n-k] = +1` at phases `j = 0 .. 15`, mV, one line a lag | least squares over a PRBS run of the front end, aggressor on, on bits of its own (section "Fit bits and lane bits") |
 | `pulse_odd[k]` | 16 | the same for summer O | as above |
 | `crosstalk_even[k]` | 16 | summer E's response to `g[n-k] = +1`, mV | as above |
 | `crosstalk_odd[k]` | 16 | the same for summer O | as above |
@@ -119,13 +125,15 @@ or a word where a number belongs stops the model with a message naming the line.
 | `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
 | `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end at its PRBS run's operating point |
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
-| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | lane |
+| `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | the path latency deck, plus `r` UI (section "Path latency") |
+| `error_shift` | 1 | `s_x`, the error slicer's trip on data less its DC curve, mV; optional, 0 when not given | the front-end run, error slicer at codes 136 to 144 (section "Error slicer shift") |
 | `term_cmp` | 32 | `term_cal`'s comparator at codes 0 to 31, 0 or 1 | DC sweep of `term` and `term_cal` |
 | `rotation` | 1 | `r`, 0 to 7 | where the word boundary falls on the lines, set by the path latency and the 8 GHz edge on which the dividers leave reset |
 
 Lags run from -8 to 23; a lag that is not given is zero, and `pulse_even[k]` and
 `pulse_odd[k]` may be given for different lags. A lag given twice is an error. The
-curves are interpolated linearly between their points.
+curves are interpolated linearly between their points. Only `error_shift` may be left
+out: the logic bench's own files carry no transistor latch, and the model then takes 0.
 
 A short example (most keys left out):
 
@@ -256,6 +264,86 @@ buffer's delay and the slicer's aperture (both measured in the same script) incl
 falls on the model's phase; the lane prints how far its real instants are from it. It
 prints the model's eye against the lane's as absolute percentages.
 
+### Fit bits and lane bits
+
+The lane judges the model on bits that the pulse fit never saw. Both transmitters of the
+parameter measurement (the channel run and the front-end run) start from states of their
+own, and the lane, the model's eye window and the model bench's eye keep the lane's:
+
+| run | victim | aggressor | aggressor delay |
+|---|---|---|---|
+| channel and front-end fit (`korspec/params.py`) | PRBS7 from 0x18 | PRBS9 from 0x14C | the channel run's worst phase |
+| lane, and the model's eye on its bits | PRBS7 from 0x5A | PRBS9 from 0x1C3 | the same delay |
+
+The fit's states are the lane's moved on by 64 and 256 bits. The lane sends 233 bits of
+each pattern, and the fit at most 200, so the fit's aggressor bits lie 256 to 455 bits
+into PRBS9's period of 511, clear of the lane's by more than the fit's 13 aggressor lags.
+Every lane sample therefore has an aggressor history that no fitted sample had, and a
+unit test checks this. A PRBS7 victim repeats every 127 bits, so its own histories cannot
+be kept apart; its start moves by half a period. The aggressor's delay is not a history
+but a condition of the circuit: the crosstalk tables hold for one delay, so the lane runs
+at the delay that the parameter measurement found. Both benches print both pairs.
+
+On these bits the lane bench read (dev runs, schematic, worse summer, DFE on):
+
+| corner | run | model's eye | lane's eye | height off | width off |
+|---|---|---|---|---|---|
+| typ | commit f8e74e0 | 407.6 mVppd, 0.919 UI | 385.3 mVppd, 0.880 UI | 5.8 % | 4.4 % |
+| slow | commit 8e13f80 | 376.1 mVppd, 0.903 UI | 352.8 mVppd, 0.887 UI | 6.6 % | 1.8 % |
+
+### Error slicer shift
+
+The front-end run drives the error slicer's code through 136, 138, 140, 142 and 144, each
+held for four of its decisions and changed just after its closing edge. These codes lie
+among the 134 to 149 that the logic trained at the four corners, so the slicer decides
+mostly zeros as in the lane. The bench measures the slicers' aperture and clock buffer
+delay with the lane's own aperture deck, reads summer E at each of the error slicer's
+closing edges plus the aperture, and reads the slicer's decision at the end of its hold.
+Each sample less the DC threshold of its code (the measured curve, interpolated as the
+model interpolates it) is a margin. The trip of the margins is the threshold that
+explains the most decisions, the middle of the span between the highest margin decided
+zero and the lowest decided one, and it is `error_shift`. The summer's samples gather in
+clusters, and one code alone left no sample near the trip at fast, while steps of four
+codes spread the margins so thin that a gap of 17 mV opened around the trip at typ. The
+bench fails with fewer than three ones or three zeros, when the best threshold lies
+outside the margins, or when no margin lies within 12 mV of the trip on either side.
+
+### Path latency
+
+A deck of its own carries a decision from slicer pair E to the tree's word: the pair
+behind the slice's clock buffers (with the latches of the other pair, the error path
+and the tap delays as the buffers' loads), its retime, the HBT dividers under the lane's
+reset, the even 1:4, line 0 and the 1 GHz clock into CMOS, and the tree's carried
+branch with the logic's inputs on it. A source drives the pair through the summer's
+160 ohm per side with PRBS7 levels of 2 UI, centred on the pair's decision instants
+(closing edge plus aperture). Line 0's bits after the release place its launches among
+the pair's decisions, which must fit one place only. The first rising `ck250` after the
+release puts out a word whose q5 to q7 hold line 0's launches 0 to 2 (the lane's word
+boundary), which the bench checks. The latency of q7's decision to that edge plus seven
+line bits of 8 UI is the latency of q0, line 0's earliest bit in the word. The model
+counts from the word's first symbol, which comes `r` symbols before line 0's, so the
+bench writes `latency` as that figure plus `r` UI for each rotation it runs. The model's
+words still leave at its own `ck250` edges, so a word can reach the logic up to one word
+later than on transistors, never earlier.
+
+The lane bench reads the same latency on its own run, from line 0's first compared word
+to its rising `ck250`, and prints it (`lane_path_latency_ps`) beside the model's.
+
+The deck's figures, and the error slicer's shift, in dev runs of the model bench on
+commit 2e505d1 (schematic). At typ that run's gap around the trip was 9 mV, over the
+bench's 8 mV then, so typ's shift comes from a dev run of the lane bench on commit f8e74e0,
+whose parameter part is the same:
+
+| corner | path latency | shift | gap around the trip | ones decided | samples not explained by the trip |
+|---|---|---|---|---|---|
+| typ | 6986.4 ps | 20.41 mV | 9.01 mV | 13 of 54 | 1 |
+| slow | 7644.2 ps | 13.49 mV | 4.38 mV | 10 of 54 | 2 |
+| fast | 6536.7 ps | 21.82 mV | 0.77 mV | 14 of 54 | 0 |
+| cold | 7563.1 ps | 16.97 mV | 3.35 mV | 5 of 54 | 1 |
+
+At typ the lane itself read 6982.4 ps in that run of the lane bench, 4 ps from the deck,
+and at slow 7642.4 ps (dev run of the lane bench on commit 8e13f80), 1.8 ps from it.
+
 ## Cost
 
 The model evaluates each symbol once: a sum over the lags in use, one Gaussian draw per
@@ -263,6 +351,30 @@ summer and two comparisons. On the logic bench's parameters, a training run stre
 385 us by the `TRAIN` register (`model/run.py --train-windows 1700`), followed by 10^6
 PRBS31 bits, took 3.3 CPU seconds in Verilator 5.046 on the shared machine, against the
 plan's 3 CPU minutes; the build takes about 25 s more.
+
+The model bench runs the model 25 times (16 phases, the long run and eight rotations).
+It calls `model/run.py` in its own process, which saves a Python start of about 1.2 CPU s
+per run. Its cost by part is in the table below, from the dev runs of the model bench
+named in section "Path latency" (CPU s, schematic):
+
+| part | typ | slow | fast | cold |
+|---|---|---|---|---|
+| channel run | 4.4 | 4.4 | 4.6 | 4.4 |
+| termination and term_cal | 3.6 | 5.3 | 1.8 | 3.3 |
+| front-end run | 28.0 | 34.3 | 32.1 | 32.4 |
+| threshold curve | 0.7 | 1.5 | 1.2 | 1.5 |
+| aperture, for the error slicer's shift | 2.9 | 5.6 | 3.4 | 3.5 |
+| path latency deck | 38.4 | 41.6 | 50.4 | 50.1 |
+| tap curve | 4.9 | 5.9 | 12.3 | 11.7 |
+| settling runs | 5.0 | 5.3 | 5.9 | 4.8 |
+| build of the logic on the model | 12.9 | 12.7 | 13.1 | 13.3 |
+| 25 model runs | 12.2 | 12.0 | 12.2 | 11.5 |
+| whole bench | 112.8 | 128.6 | 137.0 | 136.5 |
+
+The path latency deck is the largest new part. The runs went one corner after the other
+on a machine that other benches shared, and a rerun at typ on commit 8e13f80 read 159.7 s
+with every part about a third slower, so CI, which runs its benches side by side, may
+read more.
 
 ## Margin budget
 
