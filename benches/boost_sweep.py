@@ -40,7 +40,11 @@ def read_parameters(path):
     measured = {key: tables[key] for key in TABLES}
     measured.update(offset=milli("offset"), mute_offset=milli("mute_offset"),
                     settle=float(found["settle"][0]) * 1e-12, noise=float(found["noise"][0]) * 1e-3,
-                    term_cmp=[int(b) for b in found["term_cmp"]], boost=int(found["boost"][0]))
+                    term_cmp=[int(b) for b in found["term_cmp"]], boost=int(found["boost"][0]),
+                    error_shift=float(found["error_shift"][0]) * 1e-3)
+    # the file's latency holds the rotation, which model_parameters adds again
+    rotation = int(found["rotation"][0])
+    measured["latency"] = float(found["latency"][0]) * 1e-12 - rotation * params.UI
     measured["threshold"] = dict(zip((int(c) for c in found["threshold_code"]),
                                      milli("threshold_mv")))
     codes = [int(c) for c in found["tap_code"]]
