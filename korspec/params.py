@@ -12,13 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from korspec import fit, prbs, pwl, spice
+from korspec import corners, fit, prbs, pwl, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches/parts/channel.spice"
 
 UI = 62.5e-12
-CORNERS = ("typ", "slow", "fast", "cold")
 
 # transmitters
 START = 1e-9
@@ -71,8 +70,12 @@ def settings(environ=None):
     if missing:
         raise ParamsError("missing environment: " + ", ".join(missing))
     corner = environ["SIGNOFF_CORNER"]
-    if corner not in CORNERS:
-        raise ParamsError(f"unknown corner '{corner}' (expected one of {', '.join(CORNERS)})")
+    try:
+        known = corners.names()
+    except corners.CornerError as exc:
+        raise ParamsError(str(exc)) from exc
+    if corner not in known:
+        raise ParamsError(f"unknown corner '{corner}' (expected one of {', '.join(known)})")
     header = Path(environ["SIGNOFF_HEADER"])
     netlist = Path(environ["SIGNOFF_NETLIST"])
     for path in (header, netlist):

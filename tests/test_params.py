@@ -331,6 +331,7 @@ def test_settings_refuse_missing_or_garbled_input(tmp_path):
     env = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header), SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_CORNER="slow", SIGNOFF_VDD="1.14", SIGNOFF_VCC="2.375")
     assert params.settings(env)["vcc"] == pytest.approx(2.375)
+    assert params.settings({**env, "SIGNOFF_CORNER": "fast_hot_high"})["corner"] == "fast_hot_high"
     for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.1x"),
                        ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))):
         with pytest.raises(params.ParamsError):
