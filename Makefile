@@ -123,10 +123,10 @@ RESET_CORNERS ?= typ,slow,fast,cold
 divider-reset:
 	signoff sim benches/divider_reset.toml divider_reset --corner $(RESET_CORNERS) --out build/divider_reset
 
-# the latch mismatch bench, eight samples at every corner, outside CI (4 to 6 CPU minutes a sample)
+# the latch bench as CI runs it, eight samples at every corner
 LATCH_CORNERS ?= typ,slow,fast,cold
 latch:
-	signoff sim benches/latch.toml latch --corner $(LATCH_CORNERS) --out build/latch
+	signoff sim signoff/korspec.toml latch --corner $(LATCH_CORNERS) --samples 8 -j 2 --out build/latch
 
 # the blocks' shortest benches at the crossed corners, outside CI
 # Every part runs even when one before it fails, and the target then fails. The latch

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Latch offset bench: the five slicers through their muxes, with the kit's mismatch.
-
-Run by signoff as a command bench, once a sample (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VCC set), or by hand with the same variables.
-"""
+"""Latch offset bench: the logic's offset trim on the five slicers, with the kit's mismatch."""
 import os
 import resource
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -22,13 +19,55 @@ PERIOD = 2 * UI
 EDGE = 20e-12
 CK_START = 0.2e-9
 SLICERS = ("ep", "en", "op", "on", "x")
-NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer O-", "x": "slicer X (error path)"}
+NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer O-",
+         "x": "slicer X (error path)"}
 PHASE = {"ep": "e", "en": "e", "x": "e", "op": "o", "on": "o"}
+OTHER = {"e": "o", "o": "e"}
 PARK = 100                # full scale of a data slicer, the parked code
 DUMMY = 100               # the parked dummy front on summer O
 TAP_CODE = 63             # taps 2, 3 and 4 at this code carry the bench's input
-THR_LSB = 2e-3            # nominal threshold step at the slicer input
 WEAK = 0.02               # an output under this at the end of its hold is undecided
+LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
+
+# The other phase parked at -PARK decides ones, so its mux selects the +h1 slicer.
+PARKED_FOR = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
+
+OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
+       "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
+FRONT = {"ep": ("xpe.xsp.ap", "xpe.xsp.an"), "en": ("xpe.xsn.ap", "xpe.xsn.an"),
+         "op": ("xpo.xsp.ap", "xpo.xsp.an"), "on": ("xpo.xsn.ap", "xpo.xsn.an"),
+         "x": ("xsx.ap", "xsx.an")}
+MUX = {"ep": ("rep", "ren"), "en": ("rep", "ren"), "op": ("rop", "ron"),
+       "on": ("rop", "ron"), "x": ("xrp", "xrn")}
+SUMMER = {"e": ("sep", "sen"), "o": ("sop", "son")}
+PARTNER = {"ep": "en", "en": "ep", "op": "on", "on": "op"}
+
+READ_BEFORE = 5e-12       # a slicer's own output is read this long before it reopens
+READ_MUX = 107e-12        # the retime output after the mux, this long after the sample
+READ_FRONT = 3e-12        # the front's output, this long before the closing edge
+CHANGE_AFTER = 25e-12     # codes and inputs change this long after a closing edge
+
+# The DAC's sign bases settle within 0.7 ns (an 11 k source); a parked slicer only has
+# to decide, and a step of the magnitude bits settles within one sample.
+SIGN_SETTLE = 1.2e-9
+PARK_SETTLE = 0.6e-9
+CODE_SETTLE = 0.15e-9
+FIRST = 0.45e-9           # the summers settle from the nominal start within 0.1 ns
+START = 0.05e-9           # codes leave 0 here
+
+WINDOW = 1                # decisions counted a code, the logic's window
+DROP = 1                  # decisions left out after each code step
+CHECK_SAMPLES = 1         # decisions read through each mux against its partner
+K_PROBE = 64              # the code whose front output gives the step
+PROBE_SAMPLES = 3
+DELTA_TAP = 4e-3          # tap input step that gives the gains
+WALK_BEFORE = 10          # the walk starts this many codes before the predicted stop
+WALK_CODES = 36
+RAMP_HALF = 14e-3         # the ramps span this much each side of the held level
+RAMP_SAMPLES = 18         # samples on each half
+HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
+SPAN_SHARE = 0.9          # a ramp's samples span at least this share of it
+TAIL = 0.15e-9            # the run goes on past its last sample to the hold's end
 
 
 class BenchError(RuntimeError):
@@ -55,6 +94,8 @@ def settings():
         raise BenchError(f"missing run folder {folder}")
     return dict(header=header, netlist=netlist, vdd=vdd, vcc=vcc, folder=folder)
 
+
+# ---- deck
 
 def code_bits(code):
     """Threshold code as nine pin levels: magnitude bits, then the sign (1 = negative)."""
@@ -99,8 +140,7 @@ def summer_inputs(sources):
 
 
 def summers():
-    # Summers muted; taps 2, 3 and 4 at full scale carry the bench's input. Two taps
-    # steer only 100 mV hot with low-sheet rppd, short of the wide ramp.
+    # Summers muted; taps 2, 3 and 4 at full scale carry the bench's input
     ruler = " ".join("vdd" if (TAP_CODE >> i) & 1 else "0" for i in range(6)) + " 0"
     taps = f"{ruler} {ruler} {ruler}"
     return [f"XSUM{side.upper()} inp inn s{side}p s{side}n d2p{side} d2n{side} d2p{side} "
@@ -108,12 +148,11 @@ def summers():
 
 
 def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
-    """Bias, clock buffer, both summers muted, both look-ahead pairs, the error slicer
-    with its mux and retime, and the parked dummy, wired as in rx_slice. CODES maps each
-    slicer to its (time, code) changes, D2 the tap input as (time, volts) points, one
-    list for both summers or a dict of one per phase.
-    The circuit text never depends on the schedule, so every run of a sample draws the
-    same mismatch."""
+    """Bias, clock buffer, both summers on transistors and muted, both look-ahead pairs,
+    the error slicer with its mux and retime, and the parked dummy, wired as in rx_slice.
+    CODES maps each slicer to its (time, code) changes, D2 each phase to its tap input's
+    (time, volts) points. The circuit text never depends on the schedule, so every run
+    of a sample draws the same mismatch."""
     vdd = cfg["vdd"]
     lines = ["* five slicers through their muxes, summers muted",
              f".include {header or cfg['header']}", f".include {cfg['netlist']}",
@@ -121,12 +160,10 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
              "Iref vcc iref 100u",
              "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    lines += summer_inputs(pwl_line(f"Vd2{side}", f"d2s{side}", d2[side] + [(tstop, None)])
+                           for side in "eo")
 
-    if not isinstance(d2, dict):
-        d2 = {"e": d2, "o": d2}
-    lines += summer_inputs(pwl_line(f"Vd2{side}", f"d2s{side}", d2[side]) for side in "eo")
-
-    # CK8, 20 ps edges, 50 ohm a side, AC-coupled
+    # CK8, 20 ps edges, 50 ohm per side, AC-coupled
     cycles = int(tstop / PERIOD) + 2
     clock = pwl.nrz([1, 0] * cycles, UI, EDGE, 0.4, -0.4, start=CK_START, initial=0.0)
     lines.append(pwl.source_line("Vckp", "ck_ep", "0", clock))
@@ -183,56 +220,12 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     return "\n".join(lines)
 
 
-TRANSFER_SPAN = 0.4       # the tap input swept over +-this (volts), past full steering
-TRANSFER_HOLD = 1e-9
-TRANSFER_RAMP = 4e-9
-
-
-def transfer_deck(cfg, header):
-    """The bias and both summers alone, nominal devices, the tap input ramped slowly
-    up across its span and down again. Ramps, not a DC sweep: away from typ every
-    point of a DC sweep restarts from gmin stepping. The slicers' bases load the
-    summers by microamps and are left out."""
-    top = TRANSFER_HOLD + TRANSFER_RAMP
-    wave = (f"PWL(0 {-TRANSFER_SPAN} {TRANSFER_HOLD:.3e} {-TRANSFER_SPAN} "
-            f"{top:.3e} {TRANSFER_SPAN} {top + TRANSFER_RAMP:.3e} {-TRANSFER_SPAN})")
-    lines = ["* summers' output against the tap input",
-             f".include {header}", f".include {cfg['netlist']}",
-             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u",
-             "XBIAS iref vbn vtt vcc vdd 0 bias"]
-    lines += summer_inputs(f"Vd2{side} d2s{side} 0 {wave}" for side in "eo") + summers()
-    lines += [".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 10p {top + TRANSFER_RAMP:.3e} 0 10p",
-              "wrdata transfer.txt v(d2se) v(sep) v(sen) v(sop) v(son)", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-START = 0.3e-9            # every run starts at code 0, where the start state was made
-SETTLE = 1.2e-9           # a new code settles within this (a new sign within 1 ns)
-FIRST = 0.6e-9            # no sample before this is used
-HOLD_SAMPLES = 4          # samples of the held input before a ramp
-READ_BEFORE = 5e-12       # a slicer's own output is read this long before it reopens
-READ_MUX = 107e-12        # the retime output after the mux, this long after the sample
-WIDE_MV = 100.0           # the raw ramp spans this much each side of zero
-FINE_MV = 16.0            # and the fine ramp this much about the held input
-WIDE_SAMPLES = 24         # samples each way
-FINE_SAMPLES = 20
-CHECK_CODES = 8           # the mux check puts the slicer this many codes each side
-HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
-OWN_STEP_CODES = 10       # a slicer's own step is read from this many codes up
-REACH = 1.2               # the summers' transfer must reach this times the wide ramp
-SPAN_SHARE = 0.9          # and a ramp's samples span at least this share of it
-OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
-       "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
-MUX = {"e": ("rep", "ren"), "o": ("rop", "ron"), "x": ("xrp", "xrn")}
-SUMMER = {"e": ("sep", "sen"), "o": ("sop", "son")}
-LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
-
-
-def sample_time(phase, m):
-    """Nominal sampling instant m of a phase: E on the falling CK8p, O on the rising."""
-    return CK_START + (UI if phase == "e" else PERIOD) + m * PERIOD
+def probe_list():
+    nodes = ["cksp", "cksn", "sep", "sen", "sop", "son"]
+    for pairs in (OWN, FRONT, MUX):
+        for p, n in pairs.values():
+            nodes += [p, n]
+    return [f"v({n})" for n in dict.fromkeys(nodes)]
 
 
 def nominal_header(cfg):
@@ -245,10 +238,12 @@ def nominal_header(cfg):
 
 def start_state(cfg):
     """Node voltages of the nominal circuit at code 0 as .ic lines. The mismatch
-    circuit's own operating point fails in gmin and source stepping, with or without
-    these as .nodeset; held at them, it solves at once, and the transient lets go."""
-    codes = {name: [(0.0, 0)] for name in SLICERS}
-    text = deck(cfg, codes, [(0.0, 0.0)], 1e-9, None, None, header=nominal_header(cfg))
+    circuit's own operating point needs true gmin stepping (about 30 CPU s), and the
+    nominal one fails at some codes; held at these, the mismatch circuit solves at once,
+    and the transient lets go. Every run starts at code 0."""
+    schedule = {name: [(0.0, 0)] for name in SLICERS}
+    held = {p: [(0.0, 0.0)] for p in "eo"}
+    text = deck(cfg, schedule, held, 1e-9, None, None, header=nominal_header(cfg))
     out = spice.run(text, cfg["folder"], "start.sp", timeout=600)
     values = []
     for line in out.splitlines():
@@ -263,6 +258,161 @@ def start_state(cfg):
     return ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in values)
 
 
+# ---- schedule
+
+def sample_time(phase, m):
+    """Nominal sampling instant m of a phase: E on the falling CK8p, O on the rising."""
+    return CK_START + (UI if phase == "e" else PERIOD) + m * PERIOD
+
+
+def first_after(phase, t):
+    """Index of the first sample of PHASE at or after time T."""
+    offset = UI if phase == "e" else PERIOD
+    return int(np.ceil((t - CK_START - offset) / PERIOD - 1e-9))
+
+
+@dataclass
+class Count:
+    """Decisions of one slicer at one code, on the given samples of its phase."""
+    name: str
+    code: int
+    samples: list
+    path: str             # "own" at the latch, "check" through the mux too
+
+
+@dataclass
+class Plan:
+    codes: dict
+    d2: dict
+    counts: list = field(default_factory=list)
+    reads: dict = field(default_factory=dict)     # label: {phase: samples}
+    end: float = 0.0
+
+    def set_codes(self, t, changes):
+        for name, code in changes.items():
+            self.codes[name].append((t, int(code)))
+
+    def set_input(self, phase, t, volts):
+        last = self.d2[phase][-1][1]
+        self.d2[phase] += [(t, last), (t + EDGE, volts)]
+
+    def code_at(self, name, t):
+        code = self.codes[name][0][1]
+        for when, value in self.codes[name]:
+            if when <= t:
+                code = value
+        return code
+
+
+def settle_for(plan, t, changes, watched):
+    """Time a code change at T needs: a sign change of a WATCHED slicer, whose threshold
+    must be exact, takes the sign bases' settling; of any other slicer (parked), only
+    until it decides; a magnitude step, one sample."""
+    settle = CODE_SETTLE
+    for name, code in changes.items():
+        before = plan.code_at(name, t)
+        if (before < 0) != (code < 0):
+            settle = max(settle, SIGN_SETTLE if name in watched else PARK_SETTLE)
+    return settle
+
+
+def probe_plan():
+    """Every code at 0 on the held input, then the tap input stepped, then every code at
+    K_PROBE: the front outputs there give each slicer's stop before it is walked."""
+    plan = Plan(codes={n: [(0.0, 0)] for n in SLICERS}, d2={p: [(0.0, 0.0)] for p in "eo"})
+    t = FIRST
+    for label, settle in (("zero", 0.0), ("delta", CODE_SETTLE), ("probe", CODE_SETTLE)):
+        first = {p: first_after(p, t + settle) for p in "eo"}
+        plan.reads[label] = {p: list(range(first[p], first[p] + PROBE_SAMPLES)) for p in "eo"}
+        t = max(sample_time(p, first[p] + PROBE_SAMPLES - 1) for p in "eo") + CHANGE_AFTER
+        if label == "zero":
+            for p in "eo":
+                plan.set_input(p, t, DELTA_TAP)
+        elif label == "delta":
+            for p in "eo":
+                plan.set_input(p, t, 0.0)
+            plan.set_codes(t, {n: K_PROBE for n in SLICERS})
+    plan.end = t + TAIL
+    return plan
+
+
+def parking(phase, park):
+    """The data slicers of the phase other than PHASE at PARK."""
+    return {n: park for n in SLICERS if PHASE[n] == OTHER[phase] and n != "x"}
+
+
+def walk(plan, t, names, starts, direction, length):
+    """From time T: each of NAMES at its start code and then stepped by one in its
+    direction, LENGTH codes, WINDOW decisions counted at each after DROP left out.
+    Returns the time after the last count."""
+    settle = max(settle_for(plan, 0.0, {n: starts[n] for n in names}, names), FIRST)
+    m = {p: first_after(p, t + settle) for p in "eo"}
+    for step in range(length):
+        if step:
+            t = max(sample_time(p, m[p] - 1) for p in "eo") + CHANGE_AFTER
+            plan.set_codes(t, {n: starts[n] + step * direction[n] for n in names})
+            m = {p: first_after(p, t) + DROP for p in "eo"}
+        for n in names:
+            p = PHASE[n]
+            plan.counts.append(Count(n, starts[n] + step * direction[n],
+                                     list(range(m[p], m[p] + WINDOW)), "own"))
+        m = {p: m[p] + WINDOW for p in "eo"}
+    return max(sample_time(p, m[p] - 1) for p in "eo") + CHANGE_AFTER
+
+
+def check(plan, t, name, park):
+    """From time T: the other phase parked at PARK, and the +h1 slicer of NAME's phase at
+    full scale deciding ones, the -h1 slicer zeros. CHECK_SAMPLES decisions are read
+    through the mux there, which must pass NAME's; with the other check of the phase,
+    the mux's output turns with its select alone."""
+    phase = PHASE[name]
+    plus, minus = ("ep", "en") if phase == "e" else ("op", "on")
+    changes = parking(phase, park)
+    changes.update({plus: -PARK, minus: PARK})
+    settle = settle_for(plan, t, changes, [])
+    plan.set_codes(t, changes)
+    m = first_after(phase, t + settle)
+    plan.counts.append(Count(name, changes[name], list(range(m, m + CHECK_SAMPLES)), "check"))
+    return sample_time(phase, m + CHECK_SAMPLES - 1) + CHANGE_AFTER
+
+
+def trim_plan(starts, direction, length=WALK_CODES, checks=True):
+    """All five walks together, each slicer's decisions counted at its own output, where
+    the retime latch behind its mux takes them. Then the muxes with the other phase
+    parked: at -PARK it decides ones and its mux passes the +h1 slicer, at +PARK the
+    -h1 slicer, each read against its partner at the other full scale (a second walk
+    leaves them out). Returns the plan and the time after the last read."""
+    plan = Plan(codes={n: [(0.0, 0)] for n in SLICERS}, d2={p: [(0.0, 0.0)] for p in "eo"})
+    plan.set_codes(START, starts)
+    t = walk(plan, START, list(SLICERS), starts, direction, length)
+    for name in ("ep", "en", "op", "on") if checks else ():
+        t = check(plan, t, name, PARKED_FOR[name])
+    return plan, t
+
+
+def ramp_plan(stops, gain):
+    """Every slicer at its stop code, then each summer's output ramped from RAMP_HALF
+    under its held level to RAMP_HALF over it and back, RAMP_SAMPLES samples a half."""
+    plan = Plan(codes={n: [(0.0, 0)] for n in SLICERS}, d2={p: [(0.0, 0.0)] for p in "eo"})
+    settle = max(settle_for(plan, 0.0, stops, SLICERS), FIRST)
+    plan.set_codes(START, stops)
+    first = {p: first_after(p, START + settle) for p in "eo"}
+    plan.reads["held"] = {p: [first[p], first[p] + 1] for p in "eo"}
+    for p in "eo":
+        low, high = -RAMP_HALF / gain[p], RAMP_HALF / gain[p]
+        m = first[p] + 3
+        a = sample_time(p, m) - UI
+        b = sample_time(p, m + RAMP_SAMPLES - 1)
+        c = sample_time(p, m + 2 * RAMP_SAMPLES - 1)
+        jump = sample_time(p, m - 2) + CHANGE_AFTER
+        plan.d2[p] += [(jump, 0.0), (jump + EDGE, low), (a, low), (b, high), (c, low)]
+        plan.reads[f"ramp_{p}"] = {p: list(range(m, m + 2 * RAMP_SAMPLES))}
+    plan.end = max(sample_time(p, first[p] + 3 + 2 * RAMP_SAMPLES - 1) for p in "eo") + TAIL
+    return plan
+
+
+# ---- reading
+
 def edges(t, v, rising):
     s = np.sign(v)
     idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
@@ -272,70 +422,9 @@ def edges(t, v, rising):
 
 def read(w, p, n, times):
     t = w["time"]
+    if len(times) and (np.min(times) < t[0] or np.max(times) > t[-1]):
+        raise BenchError("a read falls outside the simulated time")
     return np.interp(times, t, w[f"v({p})"] - w[f"v({n})"])
-
-
-def decisions(values, what):
-    """Signs of differential outputs as 0 or 1; an output under WEAK is no decision."""
-    values = np.asarray(values, dtype=float)
-    if not np.isfinite(values).all():
-        raise BenchError(f"{what}: output is not a number")
-    weak = np.flatnonzero(np.abs(values) < WEAK)
-    if weak.size:
-        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(weak[0])} "
-                         f"({values[weak[0]] * 1e3:.1f} mV)")
-    return (values > 0).astype(int)
-
-
-def ramp_trip(inputs, values, what):
-    """Trip point of one half of a ramp from the outputs at the end of each hold, with
-    the two decided inputs that bracket it and the inputs whose outputs are under WEAK
-    there. Those are latches still resolving, and are left out of the trip."""
-    inputs = np.asarray(inputs, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if inputs.size != values.size or not (np.isfinite(inputs).all() and np.isfinite(values).all()):
-        raise BenchError(f"{what}: inputs and outputs are garbled")
-    weak = np.abs(values) < WEAK
-    kept = np.flatnonzero(~weak)
-    try:
-        bits = (values[kept] > 0).astype(int)
-        trip = offcal.trip(inputs[kept], bits)
-    except offcal.TrimError as exc:
-        raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
-                         f"{inputs.max() * 1e3:.1f} mV)")
-    i = int(np.flatnonzero(np.diff(bits))[0])
-    bracket = tuple(sorted((inputs[kept[i]], inputs[kept[i + 1]])))
-    return trip, bracket, inputs[weak]
-
-
-def check_undecided(halves, step, what):
-    """An undecided output is allowed only about the trip: within one threshold step of
-    the band that the two halves' brackets span, since the latch's memory of its last
-    decision moves its trip by the split between them. Anywhere else a working latch
-    has long decided, and the bench stops."""
-    low = min(h[1][0] for h in halves) - abs(step)
-    high = max(h[1][1] for h in halves) + abs(step)
-    for h in halves:
-        for x in h[2]:
-            if not low <= x <= high:
-                raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at an input "
-                                 f"of {x * 1e3:.1f} mV, outside {low * 1e3:.1f} to "
-                                 f"{high * 1e3:.1f} mV about the trip")
-
-
-def probe_list():
-    nodes = ["cksp", "cksn", "sep", "sen", "sop", "son"]
-    for p, n in OWN.values():
-        nodes += [p, n]
-    for p, n in MUX.values():
-        nodes += [p, n]
-    return [f"v({n})" for n in nodes]
-
-
-def first_after(phase, t):
-    """Index of the first sample of PHASE at or after time T."""
-    offset = UI if phase == "e" else PERIOD
-    return int(np.ceil((t - CK_START - offset) / PERIOD - 1e-9))
 
 
 def instants_at(w, phase, slots):
@@ -372,378 +461,312 @@ def at_hold_end(w, phase, pair, instants):
     return read(w, *pair, ends - READ_BEFORE)
 
 
-def transfer_from(inputs, outputs, half):
-    """The summers' output against the tap input, as the monotonic piece about zero
-    input, sorted by rising output. It must reach REACH times HALF each way, where
-    the tap still steers, or a ramp of HALF cannot be placed."""
+def decisions(values, what):
+    """Signs of differential outputs as 0 or 1; an output under WEAK is no decision."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.isfinite(values).all():
+        raise BenchError(f"{what}: output missing or not a number")
+    weak = np.flatnonzero(np.abs(values) < WEAK)
+    if weak.size:
+        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(weak[0])} "
+                         f"({values[weak[0]] * 1e3:.1f} mV)")
+    return (values > 0).astype(int)
+
+
+def ramp_trip(inputs, values, what):
+    """Trip point of one half of a ramp from the outputs at the end of each hold; an
+    output under WEAK there is a latch still resolving at its trip, and is left out."""
     inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.size != outputs.size or inputs.size < 3 or \
-            not (np.isfinite(inputs).all() and np.isfinite(outputs).all()):
-        raise BenchError("the summers' transfer is garbled")
-    order = np.argsort(inputs)
-    x, y = inputs[order], outputs[order]
-    centre = int(np.argmin(np.abs(x)))
-    sense = np.sign(y[min(centre + 1, x.size - 1)] - y[max(centre - 1, 0)])
-    if sense == 0:
-        raise BenchError("the summers' output does not move with the tap input")
-    low, high = centre, centre
-    while low > 0 and (y[low] - y[low - 1]) * sense > 0:
-        low -= 1
-    while high < x.size - 1 and (y[high + 1] - y[high]) * sense > 0:
-        high += 1
-    x, y = x[low:high + 1], y[low:high + 1]
-    if sense < 0:
-        x, y = x[::-1], y[::-1]
-    # ramp points are interpolated on it, so no step of the input may jump the output
-    if np.max(np.diff(y)) > half / 4:
-        raise BenchError(f"the summers' transfer jumps by {np.max(np.diff(y)) * 1e3:.1f} mV "
-                         "between neighbouring inputs")
-    if y[0] > -REACH * half or y[-1] < REACH * half:
-        raise BenchError(f"the summers reach {y[0] * 1e3:.1f} to {y[-1] * 1e3:.1f} mV, short "
-                         f"of {REACH:.1f} times the ramp's +-{half * 1e3:.0f} mV")
-    return x, y
-
-
-def measure_transfer(cfg, header):
-    """Both summers' transfer, nominal devices, as the mean of a rising and a falling
-    ramp of the tap input, so that the summers' delay drops out."""
-    probes = ["v(d2se)", "v(sep)", "v(sen)", "v(sop)", "v(son)"]
-    spice.run(transfer_deck(cfg, header), cfg["folder"], "transfer.sp", timeout=600)
-    w = spice.read_wrdata(cfg["folder"] / "transfer.txt", probes)
-    return both_ways(w["time"], w["v(d2se)"],
-                     ((w["v(sep)"] - w["v(sen)"]) + (w["v(sop)"] - w["v(son)"])) / 2)
-
-
-def both_ways(t, inputs, outputs):
-    """The mean of the rising and the falling ramp's outputs on a common input grid, made
-    odd in the input: with nominal devices the summers are symmetric, while the mean of
-    the two ways still read 1.6 to 5.9 mV at zero input over the crossed corners, which
-    moved the fine ramp off the held input."""
-    top = TRANSFER_HOLD + TRANSFER_RAMP
-    up = (t >= TRANSFER_HOLD) & (t <= top)
-    down = t >= top
-    if up.sum() < 10 or down.sum() < 10:
-        raise BenchError("the summers' transfer ramps are missing or short")
-    grid = np.linspace(-TRANSFER_SPAN, TRANSFER_SPAN, 161)
-    rising = np.interp(grid, inputs[up], outputs[up])
-    falling = np.interp(grid, inputs[down][::-1], outputs[down][::-1])
-    mean = (rising + falling) / 2
-    return grid, (mean - mean[::-1]) / 2
-
-
-def tap_input(transfer, level):
-    """Tap input that puts the summers' output at LEVEL (volts)."""
-    x, y = transfer
-    if np.any(np.abs(level) > np.max(np.abs(y))):
-        raise BenchError(f"a ramp level of {np.max(np.abs(level)) * 1e3:.1f} mV is beyond "
-                         "the summers' transfer")
-    return np.interp(level, y, x)
-
-
-def ramp(transfer, t0, half, samples, hold_until=0.0, offset=0.0):
-    """Tap input points: held at zero, then up from -HALF to +HALF (volts at the
-    summer output) over SAMPLES samples from T0 and down again over as many, placed
-    on the measured transfer so that the output moves about evenly. OFFSET is the
-    summer's own output at zero input, which the ramp takes out. Returns the points,
-    the first sample of each phase and the end."""
-    first = {p: first_after(p, t0) for p in "eo"}
-    start = min(sample_time(p, first[p]) for p in "eo") - 0.05e-9
-    top = max(sample_time(p, first[p] + samples - 1) for p in "eo") + 0.05e-9
-    end = max(sample_time(p, first[p] + 2 * samples - 1) for p in "eo") + 0.05e-9
-    points = [(0.0, 0.0), (hold_until, 0.0),
-              (start - 0.1e-9, tap_input(transfer, -half - offset))]
-    for u in np.linspace(-1, 1, 9):
-        points.append((start + (u + 1) / 2 * (top - start),
-                       tap_input(transfer, u * half - offset)))
-    for u in np.linspace(1, -1, 9)[1:]:
-        points.append((top + (1 - u) / 2 * (end - top), tap_input(transfer, u * half - offset)))
-    return [(t, float(v)) for t, v in points], first, end
+    values = np.asarray(values, dtype=float)
+    if inputs.size != values.size or inputs.size < 4 or \
+            not (np.isfinite(inputs).all() and np.isfinite(values).all()):
+        raise BenchError(f"{what}: inputs and outputs are garbled")
+    weak = np.abs(values) < WEAK
+    kept = np.flatnonzero(~weak)
+    try:
+        bits = (values[kept] > 0).astype(int)
+        trip = offcal.trip(inputs[kept], bits)
+    except offcal.TrimError as exc:
+        raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
+                         f"{inputs.max() * 1e3:.1f} mV)")
+    i = int(np.flatnonzero(np.diff(bits))[0])
+    low, high = sorted((inputs[kept[i]], inputs[kept[i + 1]]))
+    for x in inputs[weak]:
+        if not low - abs(high - low) <= x <= high + abs(high - low):
+            raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at an input of "
+                             f"{x * 1e3:.1f} mV, away from the trip")
+    rising = inputs[-1] > inputs[0]
+    if bits[0] == bits[-1] or (bits[-1] == 1) != rising:
+        raise BenchError(f"{what}: the decision turns against the ramp")
+    return trip
 
 
 def check_span(inputs, half, what):
-    """The ramp's samples at the summer must span most of +-HALF; a ramp that falls
-    short leaves the slicers with trips outside it."""
+    """The ramp's samples at the summer must span most of +-HALF."""
     span = float(np.max(inputs) - np.min(inputs))
     if span < SPAN_SHARE * 2 * half:
         raise BenchError(f"{what}: the summer output spans {span * 1e3:.1f} mV, short of "
                          f"{SPAN_SHARE * 2 * half * 1e3:.0f} mV")
 
 
-def trips_from(w, first, samples, half, what, step):
-    """Each slicer's trip points on the rising and the falling half of a ramp, read at
-    its own output at the end of each hold: (centre, rising less falling). A delay
-    between the input and the decision, or a latch that keeps part of its last
-    decision, moves the two apart; the centre is free of both."""
-    trips = {}
+def mean_level(w, phase, samples):
+    return float(np.mean(read(w, *SUMMER[phase], instants_at(w, phase, samples))))
+
+
+def check_held(levels, what):
+    """Every reading of a sample's held input must agree: another draw moves it by 10 mV
+    or more, while the codes and the start's settling move it by about 1 mV."""
     for phase in "eo":
-        times = instants_at(w, phase, range(first[phase], first[phase] + 2 * samples))
-        inputs = read(w, *SUMMER[phase], times)
-        check_span(inputs, half, f"{what}, phase {phase.upper()}")
-        for name in SLICERS:
-            if PHASE[name] == phase:
-                outputs = at_hold_end(w, phase, OWN[name], times)
-                label = f"{what}, {NAMES[name]}"
-                halves = (ramp_trip(inputs[:samples], outputs[:samples], label),
-                          ramp_trip(inputs[samples:], outputs[samples:], label))
-                check_undecided(halves, step, label)
-                first_half, second_half = halves[0][0], halves[1][0]
-                rising = inputs[samples - 1] > inputs[0]
-                up, down = (first_half, second_half) if rising else (second_half, first_half)
-                trips[name] = ((up + down) / 2, up - down)
-    return trips
+        values = [lv[phase] for lv in levels if phase in lv]
+        if not values or not np.isfinite(values).all() or \
+                max(values) - min(values) > HELD_TOLERANCE:
+            shown = ", ".join(f"{v * 1e3:.2f}" for v in values)
+            raise BenchError(f"{what}: the held level of summer {phase.upper()} moved "
+                             f"({shown} mV)")
 
 
-def held_levels(w, hold):
-    return {p: float(np.mean(read(w, *SUMMER[p], instants_at(
-        w, p, range(hold[p], hold[p] + HOLD_SAMPLES))))) for p in "eo"}
+# ---- the rule
+
+def predicted_stop(front_zero, front_probe, ones_zero):
+    """Code at which a slicer's front output on the held input crosses zero, from its
+    value at code 0 and at K_PROBE (the DAC is linear), on the side of code 0 that the
+    rule walks to; a crossing on the other side puts it at code 0."""
+    direction = 1 if ones_zero > WINDOW / 2 else -1
+    per_code = (front_probe - front_zero) / K_PROBE
+    if not per_code < 0:
+        raise BenchError(f"the front output does not fall with the code "
+                         f"({front_zero * 1e3:.2f} mV at 0, {front_probe * 1e3:.2f} at "
+                         f"{K_PROBE})")
+    stop = -front_zero / per_code
+    if stop * direction < 0:
+        stop = 0.0
+    return stop, direction
 
 
-def held_run(cfg, ns):
-    """Every code at 0 and the held input only: each summer's own output there."""
-    hold = {p: first_after(p, FIRST) for p in "eo"}
-    end = max(sample_time(p, hold[p] + HOLD_SAMPLES - 1) for p in "eo") + 0.05e-9
-    codes = {name: [(0.0, 0)] for name in SLICERS}
+def walk_start(stop, direction, limit, before=WALK_BEFORE):
+    """First code of the walk: BEFORE codes short of the predicted stop, and past code 0,
+    whose count the probe run gives."""
+    start = direction * max(1, int(round(abs(stop))) - before)
+    last = start + direction * (WALK_CODES - 1)
+    if abs(last) > limit:
+        start = direction * max(1, limit - WALK_CODES + 1)
+    return start
+
+
+class OutsideWalk(BenchError):
+    """The rule's stop lies outside the walk; START and LENGTH give the walk to try."""
+
+    def __init__(self, text, start, length):
+        super().__init__(text)
+        self.start, self.length = start, length
+
+
+def run_rule(ones_zero, walked, limit, what):
+    """The logic's rule from code 0 on the counts: code 0's from the probe run, the walk's
+    from the walk run. Codes between 0 and the walk's first decide as code 0, which the
+    walk's first code must confirm; the rule must stop inside the walk."""
+    codes = sorted(walked, key=abs)
+    direction = 1 if ones_zero > WINDOW / 2 else -1
+    first, last = codes[0], codes[-1]
+    if any(np.sign(c) != direction for c in codes) or \
+            codes != list(range(first, last + direction, direction)):
+        raise BenchError(f"{what}: the walk's codes {codes} do not run from code 0's side "
+                         f"in the rule's direction")
+    if abs(first) > 1 and (walked[first] > WINDOW / 2) != (ones_zero > WINDOW / 2):
+        raise OutsideWalk(f"{what}: the walk's first code {first} already decides against "
+                          f"code 0", direction, abs(first) + 1)
+    ones = {0: ones_zero}
+    for code in range(direction, first, direction):
+        ones[code] = ones_zero
+    ones.update(walked)
+    try:
+        code, failed = offcal.trim(ones, WINDOW, limit)
+    except offcal.TrimError as exc:
+        if abs(last) >= limit:
+            raise BenchError(f"{what}: the trim fails, no crossing up to code {last}")
+        raise OutsideWalk(f"{what}: the rule did not stop within the walk, codes {first} "
+                          f"to {last} ({exc})", last - direction * 4,
+                          min(WALK_CODES, limit - abs(last) + 5))
+    if failed:
+        raise BenchError(f"{what}: the trim fails, no crossing up to code {limit}")
+    return code
+
+
+def residual(level, up, down):
+    """Worst distance of the two trips from the held level at which the rule stopped."""
+    return max(abs(up - level), abs(down - level))
+
+
+# ---- runs
+
+def simulate(cfg, plan, tag, start):
     probes = probe_list()
-    text = deck(cfg, codes, [(0.0, 0.0)], end, probes, "held.txt", start=ns)
-    spice.run(text, cfg["folder"], "held.sp", timeout=600)
-    return held_levels(spice.read_wrdata(cfg["folder"] / "held.txt", probes), hold)
+    text = deck(cfg, plan.codes, plan.d2, plan.end, probes, f"{tag}.txt", start=start)
+    spice.run(text, cfg["folder"], f"{tag}.sp", timeout=1800)
+    return spice.read_wrdata(cfg["folder"] / f"{tag}.txt", probes)
 
 
-def raw_run(cfg, ns, step, transfer, offset):
-    """Every code at 0: the held input, then a wide ramp about zero at each summer
-    output. Its span holds the slicers' offsets, which the summers' own (OFFSET, up to
-    40 mV) would otherwise move out of it."""
-    hold = {p: first_after(p, FIRST) for p in "eo"}
-    t0 = max(sample_time(p, hold[p] + HOLD_SAMPLES) for p in "eo")
-    d2 = {}
+def probe_run(cfg, start):
+    """Returns the held levels, the summers' gains from the tap input, and per slicer
+    its count at code 0, its front's gain and its front output at codes 0 and K_PROBE."""
+    plan = probe_plan()
+    w = simulate(cfg, plan, "probe", start)
+    level, gain, found = {}, {}, {}
+    inputs = {}
+    for label in ("zero", "delta", "probe"):
+        inputs[label] = {p: mean_level(w, p, plan.reads[label][p]) for p in "eo"}
     for p in "eo":
-        d2[p], first, end = ramp(transfer, t0 + 0.3e-9, WIDE_MV * 1e-3, WIDE_SAMPLES,
-                                 hold_until=t0, offset=offset[p])
-    codes = {name: [(0.0, 0)] for name in SLICERS}
-    probes = probe_list()
-    text = deck(cfg, codes, d2, end + 0.1e-9, probes, "raw.txt", start=ns)
-    spice.run(text, cfg["folder"], "raw.sp", timeout=1800)
-    w = spice.read_wrdata(cfg["folder"] / "raw.txt", probes)
-    return trips_from(w, first, WIDE_SAMPLES, WIDE_MV * 1e-3, "wide ramp", step), \
-        held_levels(w, hold)
-
-
-def fine_run(cfg, ns, trimmed, direction, step, transfer):
-    """Every slicer at its trimmed code with a fine ramp across the held input; then,
-    through the muxes with the other phase parked, the slicer under trim four codes
-    each side of it."""
-    park = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
-    codes = {name: [(0.0, 0), (START, trimmed[name])] for name in SLICERS}
-    d2, first, end = ramp(transfer, START + SETTLE, FINE_MV * 1e-3, FINE_SAMPLES, hold_until=START)
-    t = end + 0.05e-9
-    d2.append((t, 0.0))
-    plan = []
-    for name in ("ep", "en", "op", "on"):
-        phase = PHASE[name]
-        riders = [name] + (["x"] if name == "ep" else [])
-        for partner in SLICERS:
-            if PHASE[partner] != phase and partner != "x":
-                codes[partner].append((t, park[name]))
-        for who in riders:
-            codes[who].append((t, trimmed[who] - CHECK_CODES * direction[who]))
-        m_near = first_after(phase, t + SETTLE)
-        turn = sample_time(phase, m_near) + 30e-12
-        for who in riders:
-            codes[who].append((turn, trimmed[who] + CHECK_CODES * direction[who]))
-        m_far = first_after(phase, turn + SETTLE)
-        plan.append((name, phase, m_near, m_far))
-        t = sample_time(phase, m_far) + READ_MUX + 0.02e-9
+        level[p] = inputs["zero"][p]
+        gain[p] = (inputs["delta"][p] - level[p]) / DELTA_TAP
+        if not abs(gain[p]) > 0.5:
+            raise BenchError(f"summer {p.upper()} does not follow its tap input "
+                             f"(gain {gain[p]:.3f})")
     for name in SLICERS:
-        codes[name].append((t, trimmed[name]))
-    probes = probe_list()
-    text = deck(cfg, codes, d2, t + 0.05e-9, probes, "fine.txt", start=ns)
-    spice.run(text, cfg["folder"], "fine.sp", timeout=1800)
-    w = spice.read_wrdata(cfg["folder"] / "fine.txt", probes)
+        p = PHASE[name]
+        front = {}
+        for label in ("zero", "delta", "probe"):
+            times = instants_at(w, p, plan.reads[label][p])
+            front[label] = float(np.mean(read(w, *FRONT[name], times - READ_FRONT)))
+        times = instants_at(w, p, plan.reads["zero"][p][-WINDOW:])
+        ones = int(decisions(at_hold_end(w, p, OWN[name], times), f"code 0, {NAMES[name]}").sum())
+        front_gain = (front["delta"] - front["zero"]) / (inputs["delta"][p] - level[p])
+        if not front_gain > 0.05:
+            raise BenchError(f"{NAMES[name]}: its front does not follow the input "
+                             f"(gain {front_gain:.3f})")
+        found[name] = dict(ones=ones, front_gain=front_gain, front_zero=front["zero"],
+                           front_probe=front["probe"],
+                           step=-(front["probe"] - front["zero"]) / K_PROBE / front_gain)
+    return level, gain, found, inputs
 
-    through, level = {}, {}
-    for name, phase, m_near, m_far in plan:
-        times = instants_at(w, phase, [m_near, m_far])
-        level[phase] = float(np.mean(read(w, *SUMMER[phase], times)))
-        pairs = [(name, MUX[phase])] + ([("x", MUX["x"])] if name == "ep" else [])
-        for who, mux in pairs:
-            through[who] = decisions(read(w, *mux, times + READ_MUX), f"mux, {NAMES[who]}")
-            own = decisions(at_hold_end(w, phase, OWN[who], times), f"check, {NAMES[who]}")
-            if list(through[who]) != list(own):
+
+def walk_run(cfg, starts, direction, start, length=WALK_CODES, tag="walk"):
+    plan, t = trim_plan(starts, direction, length, checks=(tag == "walk"))
+    plan.end = t + TAIL
+    return plan, simulate(cfg, plan, tag, start)
+
+
+def ramp_run(cfg, stops, gain, start):
+    plan = ramp_plan(stops, gain)
+    return plan, simulate(cfg, plan, "ramp", start)
+
+
+def read_walks(w, plan):
+    """Counts of ones a code and the held level of each slicer's walk. X's decisions
+    through its mux, and each checked slicer's, must be its own; at a check its partner
+    must decide the other way."""
+    counts = {n: {} for n in SLICERS}
+    levels = {n: [] for n in SLICERS}
+    for c in plan.counts:
+        p = PHASE[c.name]
+        times = instants_at(w, p, c.samples)
+        own = decisions(at_hold_end(w, p, OWN[c.name], times), f"walk, {NAMES[c.name]}")
+        if c.path == "check" or c.name == "x":
+            through = decisions(read(w, *MUX[c.name], times + READ_MUX),
+                                f"walk through the mux, {NAMES[c.name]}")
+            if list(through) != list(own):
+                raise BenchError(f"the mux does not pass {NAMES[c.name]}'s decisions "
+                                 f"({list(own)} -> {list(through)})")
+        if c.path == "check":
+            partner = list(decisions(at_hold_end(w, p, OWN[PARTNER[c.name]], times),
+                                     f"check, {NAMES[PARTNER[c.name]]}"))
+            expected = int(c.code < 0)
+            if list(through) != [expected] * CHECK_SAMPLES or \
+                    partner != [1 - expected] * CHECK_SAMPLES:
                 raise BenchError(f"with the other phase parked the mux does not pass "
-                                 f"{NAMES[who]}'s decisions ({list(own)} -> "
-                                 f"{list(through[who])})")
-            if through[who][0] == through[who][1]:
-                raise BenchError(f"{NAMES[who]}: the count through the mux did not move "
-                                 f"with the code")
-    return trips_from(w, first, FINE_SAMPLES, FINE_MV * 1e-3, "fine ramp", step), through, level
+                                 f"{NAMES[c.name]} at full scale against its partner "
+                                 f"({list(through)}, partner {partner})")
+            continue
+        if len(own) != WINDOW:
+            raise BenchError(f"{NAMES[c.name]}: {len(own)} decisions at code {c.code}")
+        counts[c.name][c.code] = int(own.sum())
+        levels[c.name] += list(read(w, *SUMMER[p], times))
+    for name in SLICERS:
+        if not counts[name]:
+            raise BenchError(f"{NAMES[name]}: no decisions counted")
+    return counts, {n: float(np.mean(v)) for n, v in levels.items()}
 
 
-CURVE = (-100, -60, -30, -10, -1, 0, 1, 10, 30, 60, 100)
-COARSE = (-100, 0, 100)
-# The step runs from 1.7 mV per code hot with low-sheet rppd to 2.4 at cold, so the
-# coarse pass looks within 120 mV of 2 mV per code; the fine pass looks 25 mV about the
-# coarse curve. ngspice finds no crossing between a sweep's first two points, and a
-# point on the threshold itself fails the measure, so no point sits on a centre.
-COARSE_POINTS = tuple(-0.125 + 0.03 * k for k in range(9))
-FINE_POINTS = (-0.025, -0.015, -0.005, 0.005, 0.015, 0.025)
-
-
-def curve_deck(cfg, header, codes, centres, points):
-    """One slicer front at DC, nominal devices, the latch held transparent: a sweep of
-    the input by POINTS about each code's centre, and the input at which the preamp
-    output crosses zero."""
-    vdd = cfg["vdd"]
-    lines = ["* slicer front threshold against code",
-             f".include {header}", f".include {cfg['netlist']}",
-             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u",
-             "XBIAS iref vbn vtt vcc vdd 0 bias",
-             "Vcm cm 0 {vcc-0.3}", "Vdiff vd 0 0",
-             "Ep ip0 cm vd 0 0.5", "En in0 cm vd 0 -0.5", "Rp ip0 ip 50", "Rn in0 in 50",
-             "Vckp ckp 0 {vcc-0.9}", "Vckn ckn 0 {vcc-1.2}"]
-    lines += [f"Vc{b} c{b} 0 0" for b in range(9)]
-    pins = " ".join(f"c{b}" for b in range(9))
-    lines += [f"XS ip in ckp ckn qp qn {pins} 0 vbn vcc vdd 0 slicer",
-              ".options rshunt=1e9", ".control"]
-    step = points[1] - points[0]
-    for code, centre in zip(codes, centres):
-        lines += [f"alter vc{b} dc = {vdd * bit:.4f}" for b, bit in enumerate(code_bits(code))]
-        lines += [f"dc vdiff {centre + points[0]:.5f} {centre + points[-1]:.5f} {step:.5f}",
-                  "let f = v(xs.ap)-v(xs.an)", f"meas dc thr_{code_tag(code)} when f=0"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def code_tag(code):
-    return f"m{-code}" if code < 0 else f"{code}"
-
-
-def own_step(fine_trip, raw_trip, k0, slope, what):
-    """The slicer's own mean step from code 0 to K0, where it differs from the nominal
-    front's SLOPE (DAC mismatch); near K0 the trim rule runs on it. The wide ramp's
-    samples, 8 mV apart, leave the raw trip a few millivolts uncertain, so below
-    OWN_STEP_CODES the nominal step serves: at code -2 the own step came out negative
-    (fast_cold_rcwide). Beyond it a step far from the nominal one stops the bench."""
-    if abs(k0) < OWN_STEP_CODES:
-        return slope
-    step = (fine_trip - raw_trip) / k0
-    if not 0.5 * slope <= step <= 1.5 * slope:
-        raise BenchError(f"{what}: its own step {step * 1e3:.3f} mV per code from code 0 to "
-                         f"{k0} is far from the front's {slope * 1e3:.3f}")
-    return step
-
-
-def check_held(*runs):
-    """Every run must hold the same sample: another draw moves the held level by 10 mV
-    or more, while the start's settling and the slicers' codes moved it by up to
-    1.05 mV between the raw and the fine run (fast_cold_rcwide, three taps)."""
-    for before, after in zip(runs[:-1], runs[1:]):
-        for phase in ("e", "o"):
-            if not abs(after[phase] - before[phase]) <= HELD_TOLERANCE:
-                raise BenchError(f"the held level moved from {before[phase] * 1e3:.2f} mV "
-                                 f"to {after[phase] * 1e3:.2f} mV between runs")
-
-
-def thresholds_from(found, codes, what):
-    """The measured threshold of every code, or a plain stop for the first missing."""
-    out = {}
-    for code in codes:
-        value = found.get(f"thr_{code_tag(code)}")
-        if value is None or not np.isfinite(value):
-            raise BenchError(f"{what}: no crossing at code {code}")
-        out[code] = value
-    return out
-
-
-def fine_centres(coarse, codes):
-    """Centre of each code's fine window, on the coarse curve, so that the window
-    follows the step that the coarse pass measured."""
-    known = sorted(coarse)
-    if len(known) < 2 or min(codes) < known[0] or max(codes) > known[-1]:
-        raise BenchError("the coarse curve does not span the codes")
-    return list(np.interp(codes, known, [coarse[c] for c in known]))
-
-
-def curve(cfg, header):
-    """Threshold against code of one slicer front in two passes: the coarse codes over a
-    wide window along 2 mV per code, then every code over a narrow one about the
-    coarse curve."""
-    coarse_found = spice.figures(spice.run(
-        curve_deck(cfg, header, COARSE, [c * THR_LSB for c in COARSE], COARSE_POINTS),
-        cfg["folder"], "curve_coarse.sp", timeout=600))
-    coarse = thresholds_from(coarse_found, COARSE, "coarse threshold curve")
-    centres = fine_centres(coarse, CURVE)
-    found = spice.figures(spice.run(curve_deck(cfg, header, CURVE, centres, FINE_POINTS),
-                                    cfg["folder"], "curve.sp", timeout=600))
-    return thresholds_from(found, CURVE, "threshold curve")
+def read_ramps(w, plan):
+    """Each slicer's trip on the rising and on the falling half of its phase's ramp."""
+    trips = {}
+    for p in "eo":
+        samples = plan.reads[f"ramp_{p}"][p]
+        times = instants_at(w, p, samples)
+        inputs = read(w, *SUMMER[p], times)
+        check_span(inputs, RAMP_HALF, f"ramp of summer {p.upper()}")
+        for name in SLICERS:
+            if PHASE[name] != p:
+                continue
+            outputs = at_hold_end(w, p, OWN[name], times)
+            what = f"ramp, {NAMES[name]}"
+            up = ramp_trip(inputs[:RAMP_SAMPLES], outputs[:RAMP_SAMPLES], what + ", rising")
+            down = ramp_trip(inputs[RAMP_SAMPLES:], outputs[RAMP_SAMPLES:], what + ", falling")
+            trips[name] = (up, down)
+    return trips
 
 
 def main():
     started = time.process_time()
     cfg = settings()
-    ns = start_state(cfg)
 
-    thresholds = curve(cfg, cfg["folder"] / "nominal_header.spice")
-    codes = np.array(CURVE, dtype=float)
-    values = np.array([thresholds[c] for c in CURVE])
-    slope, intercept = np.polyfit(codes, values, 1)
-    print("threshold against code, one front at DC, nominal devices:")
-    for c in CURVE:
-        print(f"  code {c:4d}: {thresholds[c] * 1e3:8.3f} mV")
-    print(f"thr_step_mv = {slope * 1e3:.4f}")
-    print(f"slope_err_pct = {abs(slope / THR_LSB - 1) * 100:.2f}")
-    print(f"curve_max_dev_mv = {np.max(np.abs(values - (slope * codes + intercept))) * 1e3:.3f}")
-
-    transfer = transfer_from(*measure_transfer(cfg, cfg["folder"] / "nominal_header.spice"),
-                             WIDE_MV * 1e-3)
-    print(f"tap_reach_mv = {min(-transfer[1][0], transfer[1][-1]) * 1e3:.1f}")
-    offset = held_run(cfg, ns)
-    raw_trips, held = raw_run(cfg, ns, slope, transfer, offset)
-    print(f"held_e_mv = {held['e'] * 1e3:.3f}")
-    print(f"held_o_mv = {held['o'] * 1e3:.3f}")
-
-    # the rule on the held input, from the raw trip and the front's step
-    predicted, direction = {}, {}
+    start = start_state(cfg)
+    level, gain, probe, inputs = probe_run(cfg, start)
+    print(f"held_e_mv = {level['e'] * 1e3:.3f}")
+    print(f"held_o_mv = {level['o'] * 1e3:.3f}")
+    starts, direction, predicted = {}, {}, {}
     for name in SLICERS:
-        level = held[PHASE[name]]
-        ones = {k: int(level > raw_trips[name][0] + slope * k)
-                for k in range(-LIMIT[name], LIMIT[name] + 1)}
-        code, failed = offcal.trim(ones, 1, LIMIT[name])
-        if failed:
-            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
-        predicted[name] = code
-        direction[name] = 1 if ones[0] == 1 else -1
+        stop, direction[name] = predicted_stop(probe[name]["front_zero"],
+                                               probe[name]["front_probe"], probe[name]["ones"])
+        predicted[name] = stop
+        starts[name] = walk_start(stop, direction[name], LIMIT[name])
 
-    fine_trips, through, again = fine_run(cfg, ns, predicted, direction, slope, transfer)
-    check_held(offset, held, again)
-
-    residual, raw, trimmed, step = {}, {}, {}, {}
+    plan, w = walk_run(cfg, starts, direction, start)
+    counts, walk_level = read_walks(w, plan)
+    stops, moved = {}, {}
     for name in SLICERS:
-        # the held level of the fine run, nearer in time to its ramp
-        level = again[PHASE[name]]
-        k0 = predicted[name]
-        step[name] = own_step(fine_trips[name][0], raw_trips[name][0], k0, slope, NAMES[name])
-        ones = {k: int(level > fine_trips[name][0] + step[name] * (k - k0))
-                for k in range(-LIMIT[name], LIMIT[name] + 1)}
-        code, failed = offcal.trim(ones, 1, LIMIT[name])
-        if failed:
-            raise BenchError(f"trim of {NAMES[name]} fails: no crossing up to its range end")
-        if abs(code - k0) > 4:
-            raise BenchError(f"{NAMES[name]}: trimmed code {code} is far from the code "
-                             f"{k0} of the fine ramp")
-        trimmed[name] = code
-        residual[name] = fine_trips[name][0] + step[name] * (code - k0) - level
-        raw[name] = raw_trips[name][0]
-        print(f"{NAMES[name]}: trimmed code {code} (fine ramp at {k0}); through the mux "
-              f"{through[name][0]} at code {k0 - CHECK_CODES * direction[name]}, "
-              f"{through[name][1]} at code {k0 + CHECK_CODES * direction[name]}")
-        print(f"code_{name} = {code}")
-        print(f"step_mv_{name} = {step[name] * 1e3:.3f}")
-        print(f"residual_mv_{name} = {residual[name] * 1e3:.3f}")
-        print(f"raw_mv_{name} = {raw[name] * 1e3:.3f}")
-        print(f"split_mv_{name} = {fine_trips[name][1] * 1e3:.3f}")
-    print(f"residual_mv = {max(abs(v) for v in residual.values()) * 1e3:.3f}")
-    print(f"raw_mv = {max(abs(v) for v in raw.values()) * 1e3:.3f}")
+        try:
+            stops[name] = run_rule(probe[name]["ones"], counts[name], LIMIT[name], NAMES[name])
+        except OutsideWalk as exc:
+            print(f"{exc}; walked again from code {exc.start}")
+            moved[name] = exc
+    # a stop outside the walk walks those slicers again, once, over where it must lie
+    if moved:
+        again = dict(starts, **{n: exc.start for n, exc in moved.items()})
+        length = max(exc.length for exc in moved.values())
+        plan, w = walk_run(cfg, again, direction, start, length, "walk_again")
+        counts_again, level_again = read_walks(w, plan)
+        for name in moved:
+            starts[name] = again[name]
+            stops[name] = run_rule(probe[name]["ones"], counts_again[name], LIMIT[name],
+                                   NAMES[name])
+            walk_level[name] = level_again[name]
+    for name in SLICERS:
+        print(f"{NAMES[name]}: {probe[name]['ones']} ones at code 0, stop predicted at "
+              f"{predicted[name]:.1f}, walked from {starts[name]}, the rule stopped at "
+              f"{stops[name]}")
+
+    plan, w = ramp_run(cfg, stops, gain, start)
+    trips = read_ramps(w, plan)
+    ramp_level = {p: mean_level(w, p, plan.reads["held"][p]) for p in "eo"}
+    check_held([inputs["zero"], ramp_level] + [{PHASE[n]: v} for n, v in walk_level.items()],
+               "probe, walk and ramp runs")
+
+    worst_residual, worst_raw = 0.0, 0.0
+    for name in SLICERS:
+        up, down = trips[name]
+        lvl = walk_level[name]
+        res = residual(lvl, up, down)
+        raw = (up + down) / 2 - probe[name]["step"] * stops[name]
+        worst_residual = max(worst_residual, res)
+        worst_raw = max(worst_raw, abs(raw))
+        print(f"code_{name} = {stops[name]}")
+        print(f"step_mv_{name} = {probe[name]['step'] * 1e3:.3f}")
+        print(f"up_mv_{name} = {(up - lvl) * 1e3:.3f}")
+        print(f"down_mv_{name} = {(down - lvl) * 1e3:.3f}")
+        print(f"residual_mv_{name} = {res * 1e3:.3f}")
+        print(f"raw_mv_{name} = {raw * 1e3:.3f}")
+    print(f"residual_mv = {worst_residual * 1e3:.3f}")
+    print(f"raw_mv = {worst_raw * 1e3:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
     print(f"cpu_s = {cpu:.1f}")
 

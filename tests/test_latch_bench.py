@@ -1,4 +1,4 @@
-"""Tests of the latch bench's curve windows, hold-end reading and ramp trips."""
+"""Tests of the latch bench: its readings, the rule on walked counts, and the figure."""
 import importlib.util
 from pathlib import Path
 
@@ -14,9 +14,9 @@ PS = 1e-12
 MV = 1e-3
 
 
-def clock(shift):
+def clock(shift, end=2e-9, step=0.5 * PS):
     """CK8 as a differential square, 20 ps edges, falling first at CK_START + UI."""
-    t = np.arange(0, 2e-9, 0.5 * PS)
+    t = np.arange(0, end, step)
     phase = (t - bench.CK_START - shift) / bench.UI
     v = np.where(np.floor(phase) % 2 == 0, 0.4, -0.4)
     v = np.where(t < bench.CK_START + shift, 0.4, v)
@@ -32,6 +32,8 @@ def latch_output(t, closings, reopenings, signs, tau=6 * PS, start=1 * MV):
         v[on] = s * np.minimum(start * np.exp((t[on] - c) / tau), 0.3)
     return v
 
+
+# ---- reading the decisions
 
 @pytest.mark.parametrize("shift", [0.0, 17 * PS, -13 * PS])
 def test_reopening_follows_the_measured_clock(shift):
@@ -50,7 +52,6 @@ def test_reopening_of_phase_o_is_a_falling_edge():
 
 def test_a_missing_reopening_edge_stops():
     t, v = clock(0.0)
-    closing = bench.edges(t, v, rising=False)
     with pytest.raises(bench.BenchError):
         bench.reopening(t, v, "e", [t[-1] - 10 * PS])
 
@@ -59,12 +60,12 @@ def test_a_missing_reopening_edge_stops():
 def test_hold_end_reads_a_slow_decision_that_50_ps_misses(shift):
     t, ck = clock(shift)
     closing = bench.edges(t, ck, rising=False)[2:6]
-    ends = closing + bench.UI
     signs = [1, -1, 1, -1]
     w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
-         "v(a)": latch_output(t, closing, ends, signs, tau=5 * PS, start=0.5e-6), "v(b)": np.zeros_like(t)}
-    early = bench.read(w, "a", "b", closing + 50 * PS)
-    assert np.abs(early).min() < bench.WEAK
+         "v(a)": latch_output(t, closing, closing + bench.UI, signs, tau=5 * PS,
+                              start=0.5e-6),
+         "v(b)": np.zeros_like(t)}
+    assert np.abs(bench.read(w, "a", "b", closing + 50 * PS)).min() < bench.WEAK
     late = bench.at_hold_end(w, "e", ("a", "b"), closing)
     assert np.sign(late) == pytest.approx(signs)
     assert np.abs(late).min() > bench.WEAK
@@ -72,12 +73,12 @@ def test_hold_end_reads_a_slow_decision_that_50_ps_misses(shift):
 
 def test_hold_end_of_a_shifted_instant_differs():
     # read on the nominal instant while the clock runs 40 ps late, the same latch is
-    # read after it has reopened on one sample and before it has resolved on another
+    # read before it has resolved
     t, ck = clock(40 * PS)
     closing = bench.edges(t, ck, rising=False)[2:4]
     w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
          "v(a)": latch_output(t, closing, closing + bench.UI, [1, -1], tau=5 * PS,
-                                  start=0.5e-6),
+                              start=0.5e-6),
          "v(b)": np.zeros_like(t)}
     nominal = closing - 40 * PS
     assert np.abs(bench.read(w, "a", "b", nominal + bench.UI - bench.READ_BEFORE)).min() \
@@ -85,243 +86,359 @@ def test_hold_end_of_a_shifted_instant_differs():
     assert np.abs(bench.at_hold_end(w, "e", ("a", "b"), closing)).min() > bench.WEAK
 
 
+def test_a_read_past_the_run_stops():
+    t, ck = clock(0.0)
+    w = {"time": t, "v(a)": np.zeros_like(t), "v(b)": np.zeros_like(t)}
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.read(w, "a", "b", [t[-1] + 10 * PS])
+
+
+@pytest.mark.parametrize("broken", ["weak", "nan", "empty"])
+def test_an_undecided_or_missing_output_stops(broken):
+    values = {"weak": [0.3, -0.3, 5 * MV], "nan": [0.3, np.nan], "empty": []}[broken]
+    with pytest.raises(bench.BenchError):
+        bench.decisions(values, "test")
+
+
+# ---- ramps
+
 def ramp_outputs(inputs, trip, slow_within=0.0):
     """Decided outputs of a latch whose trip is TRIP; within SLOW_WITHIN of it, still weak."""
     v = np.where(inputs > trip, 0.3, -0.3)
-    v[np.abs(inputs - trip) < slow_within] = np.sign(v[np.abs(inputs - trip) < slow_within]) * 5 * MV
+    near = np.abs(inputs - trip) < slow_within
+    v[near] = np.sign(v[near]) * 5 * MV
     return v
 
 
 @pytest.mark.parametrize("offset", [3.3 * MV, -3.3 * MV, 11.7 * MV])
 @pytest.mark.parametrize("direction", [1, -1])
 def test_ramp_trip_reads_an_offset_threshold(offset, direction):
-    inputs = np.linspace(-16, 16, 20)[::direction] * MV
-    trip, bracket, weak = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), "test")
+    inputs = np.linspace(-14, 14, 18)[::direction] * MV
+    trip = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), "test")
     assert trip == pytest.approx(offset, abs=0.85 * MV)
-    assert bracket[0] < offset < bracket[1] and weak.size == 0
 
 
 def test_ramp_trip_leaves_out_a_weak_sample_at_the_trip():
-    inputs = np.linspace(-16, 16, 20) * MV
+    inputs = np.linspace(-14, 14, 18) * MV
     outputs = ramp_outputs(inputs, 0.9 * MV, slow_within=1.0 * MV)
-    trip, bracket, weak = bench.ramp_trip(inputs, outputs, "test")
-    assert weak.size == 1
-    assert trip == pytest.approx(0.9 * MV, abs=1.7 * MV)
-    bench.check_undecided([(trip, bracket, weak)], 2 * MV, "test")
-
-
-def halves_with_split(split, weak_at):
-    """A falling and a rising half whose trips lie SPLIT apart, the rising half with
-    one undecided output at WEAK_AT."""
-    inputs = np.linspace(16, -16, 20) * MV
-    down = bench.ramp_trip(inputs, ramp_outputs(inputs, -split / 2), "test")
-    up_inputs = inputs[::-1]
-    outputs = ramp_outputs(up_inputs, split / 2)
-    outputs[np.argmin(np.abs(up_inputs - weak_at))] = -4 * MV
-    up = bench.ramp_trip(up_inputs, outputs, "test")
-    assert up[2].size == 1
-    return down, up
-
-
-def test_an_undecided_output_inside_the_split_is_left_out():
-    down, up = halves_with_split(8 * MV, -2.5 * MV)
-    bench.check_undecided([down, up], 2 * MV, "test")
+    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx(0.9 * MV, abs=1.7 * MV)
 
 
 def test_an_undecided_output_far_from_the_trip_stops():
-    down, up = halves_with_split(8 * MV, -11 * MV)
-    with pytest.raises(bench.BenchError, match="about the trip"):
-        bench.check_undecided([down, up], 2 * MV, "test")
+    inputs = np.linspace(-14, 14, 18) * MV
+    outputs = ramp_outputs(inputs, 0.0)
+    outputs[1] = -4 * MV
+    with pytest.raises(bench.BenchError, match="away from the trip"):
+        bench.ramp_trip(inputs, outputs, "test")
 
 
-@pytest.mark.parametrize("broken", ["stuck", "nan", "short"])
+@pytest.mark.parametrize("broken", ["stuck", "nan", "short", "few", "against"])
 def test_ramp_trip_stops_on_a_stuck_or_garbled_ramp(broken):
-    inputs = np.linspace(-16, 16, 20) * MV
+    inputs = np.linspace(-14, 14, 18) * MV
     outputs = ramp_outputs(inputs, 0.0)
     if broken == "stuck":
         outputs[:] = 0.3
     elif broken == "nan":
         outputs[4] = np.nan
-    else:
+    elif broken == "short":
         outputs = outputs[:-1]
+    elif broken == "few":
+        inputs, outputs = inputs[8:11], outputs[8:11]
+    else:
+        outputs = -outputs        # a swapped output pair
     with pytest.raises(bench.BenchError):
         bench.ramp_trip(inputs, outputs, "test")
 
 
-def test_a_dead_latch_stops():
-    inputs = np.linspace(-16, 16, 20) * MV
-    with pytest.raises(bench.BenchError):
-        bench.ramp_trip(inputs, np.full(20, 2 * MV), "test")
-
-
-@pytest.mark.parametrize("step", [1.7 * MV, 2.0 * MV, 2.4 * MV])
-def test_windows_follow_the_measured_step(step):
-    offset = 1.5 * MV
-    coarse = {c: offset + step * c for c in bench.COARSE}
-    first = bench.COARSE_POINTS[1] - bench.COARSE_POINTS[0]
-    for c in bench.COARSE:
-        centre = c * bench.THR_LSB
-        assert centre + bench.COARSE_POINTS[0] + first < coarse[c] < centre + bench.COARSE_POINTS[-1]
-    centres = bench.fine_centres(coarse, bench.CURVE)
-    gap = bench.FINE_POINTS[1] - bench.FINE_POINTS[0]
-    for c, centre in zip(bench.CURVE, centres):
-        true = offset + step * c * (1 + 0.01 * np.sign(c))
-        assert centre + bench.FINE_POINTS[0] + gap < true < centre + bench.FINE_POINTS[-1]
-
-
-def test_fixed_windows_would_miss_code_100_at_cold():
-    # the earlier window, 15 mV below to 25 mV above code times 2 mV, ends at 225 mV
-    assert 100 * 2.29 * MV > 100 * bench.THR_LSB + 0.025
-
-
-def test_a_missing_or_garbled_threshold_stops():
-    with pytest.raises(bench.BenchError, match="code 100"):
-        bench.thresholds_from({"thr_m100": -0.2, "thr_0": 0.0}, bench.COARSE, "test")
-    with pytest.raises(bench.BenchError):
-        bench.thresholds_from({"thr_m100": -0.2, "thr_0": float("nan"), "thr_100": 0.2},
-                              bench.COARSE, "test")
-    with pytest.raises(bench.BenchError):
-        bench.fine_centres({0: 0.0, 100: 0.2}, bench.CURVE)
-
-
-def test_the_curve_deck_sweeps_about_each_centre():
-    cfg = {"vdd": 1.2, "netlist": Path("n.spice")}
-    text = bench.curve_deck(cfg, Path("h.spice"), (-100, 100), (-0.229, 0.229), bench.FINE_POINTS)
-    assert "dc vdiff -0.25400 -0.20400 0.01000" in text
-    assert "dc vdiff 0.20400 0.25400 0.01000" in text
-    assert "meas dc thr_m100 when f=0" in text and "meas dc thr_100 when f=0" in text
-
-
-def soft_transfer(reach, sense=-1, knee=0.07):
-    """Summer output against tap input: softer than tanh, REACH volts at full steering."""
-    x = np.linspace(-0.4, 0.4, 161)
-    return x, sense * reach * np.tanh(x / knee) ** 1.0 * (1 - 0.1 * np.exp(-(x / 0.05) ** 2))
-
-
-@pytest.mark.parametrize("sense", [1, -1])
-def test_transfer_is_sorted_by_rising_output(sense):
-    x, y = soft_transfer(0.15, sense)
-    tx, ty = bench.transfer_from(x, y, 0.1)
-    assert np.all(np.diff(ty) > 0)
-    assert bench.tap_input((tx, ty), 0.0) == pytest.approx(0.0, abs=1e-4)
-    assert np.sign(bench.tap_input((tx, ty), 0.05)) == sense
-
-
-def test_a_transfer_short_of_the_ramp_stops():
-    # two taps hot with low-sheet rppd steer 99.5 mV, short of 1.2 times 100 mV
-    x, y = soft_transfer(0.0995)
-    with pytest.raises(bench.BenchError, match="short"):
-        bench.transfer_from(x, y, 0.1)
-
-
-@pytest.mark.parametrize("broken", ["nan", "short", "dead", "garbled"])
-def test_a_garbled_or_dead_transfer_stops(broken):
-    x, y = soft_transfer(0.15)
-    if broken == "nan":
-        y[40] = np.nan
-    elif broken == "short":
-        y = y[:-1]
-    elif broken == "dead":
-        y = np.zeros_like(y)
-    else:
-        y = np.random.default_rng(1).permutation(y)
-    with pytest.raises(bench.BenchError):
-        bench.transfer_from(x, y, 0.1)
-
-
-def test_transfer_keeps_the_monotonic_piece_about_zero():
-    x, y = soft_transfer(0.15)
-    y[:5] = y[5] - np.linspace(0.002, 0, 5)   # saturated end turning back
-    tx, ty = bench.transfer_from(x, y, 0.1)
-    assert np.all(np.diff(ty) > 0) and tx.size < x.size
-
-
-@pytest.mark.parametrize("reach", [0.13, 0.15, 0.19])
-def test_ramp_spans_the_half_on_the_measured_transfer(reach):
-    # the old ramp assumed 1 mV per code and reached two thirds of its half hot
-    x, y = soft_transfer(reach)
-    transfer = bench.transfer_from(x, y, 0.1)
-    points, first, end = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9)
-    out = np.interp([v for _, v in points], x, y)
-    assert out[0] == pytest.approx(0.0, abs=1e-3) and out[1] == pytest.approx(0.0, abs=1e-3)
-    assert out[3:12] == pytest.approx(np.linspace(-0.1, 0.1, 9), abs=0.5e-3)
-    assert out[12:] == pytest.approx(np.linspace(0.1, -0.1, 9)[1:], abs=0.5e-3)
-
-
-def test_a_ramp_level_beyond_the_transfer_stops():
-    x, y = soft_transfer(0.15)
-    with pytest.raises(bench.BenchError):
-        bench.tap_input(bench.transfer_from(x, y, 0.1), 0.16)
-
-
-def transfer_ramp():
-    """The transfer run's input: held low, up one ramp and down the next."""
-    top = bench.TRANSFER_HOLD + bench.TRANSFER_RAMP
-    t = np.linspace(0, top + bench.TRANSFER_RAMP, 4001)
-    rate = 2 * bench.TRANSFER_SPAN / bench.TRANSFER_RAMP
-    inputs = np.where(t < bench.TRANSFER_HOLD, -bench.TRANSFER_SPAN,
-                      np.where(t < top, -bench.TRANSFER_SPAN + rate * (t - bench.TRANSFER_HOLD),
-                               bench.TRANSFER_SPAN - rate * (t - top)))
-    return t, inputs, top
-
-
-def test_both_ways_cancels_the_summers_delay():
-    x, y = soft_transfer(0.15)
-    t, inputs, top = transfer_ramp()
-    # the output lags its input by 20 ps on both ramps
-    late = np.interp(t - 20 * PS, t, inputs)
-    outputs = np.interp(late, x, y)
-    grid, mean = bench.both_ways(t, inputs, outputs)
-    assert mean == pytest.approx(np.interp(grid, x, y), abs=0.5e-3)
-    rising_only = np.interp(grid, inputs[t <= top][t[t <= top] >= bench.TRANSFER_HOLD],
-                            outputs[t <= top][t[t <= top] >= bench.TRANSFER_HOLD])
-    assert np.max(np.abs(rising_only - np.interp(grid, x, y))) > 2e-3
-
-
-def test_both_ways_takes_out_an_even_error():
-    # both ramps read 6 mV high about zero input, as at fast_cold_rcwide
-    x, y = soft_transfer(0.23)
-    t, inputs, top = transfer_ramp()
-    outputs = np.interp(inputs, x, y) + 6 * MV * np.exp(-(inputs / 0.05) ** 2)
-    grid, odd = bench.both_ways(t, inputs, outputs)
-    assert np.interp(0.0, grid, odd) == pytest.approx(0.0, abs=1e-9)
-    assert odd == pytest.approx(np.interp(grid, x, y), abs=0.3e-3)
-    transfer = bench.transfer_from(grid, odd, 0.1)
-    assert bench.tap_input(transfer, 0.016) == pytest.approx(-bench.tap_input(transfer, -0.016))
-
-
-def test_both_ways_without_the_falling_ramp_stops():
-    t = np.linspace(0, bench.TRANSFER_HOLD + bench.TRANSFER_RAMP * 0.99, 500)
-    with pytest.raises(bench.BenchError):
-        bench.both_ways(t, np.linspace(-0.4, 0.4, 500), np.linspace(0.1, -0.1, 500))
-
-
 def test_a_ramp_short_of_its_span_stops():
-    bench.check_span(np.linspace(-0.095, 0.096, 24), 0.1, "test")
+    bench.check_span(np.linspace(-13.5, 13.6, 18) * MV, bench.RAMP_HALF, "test")
     with pytest.raises(bench.BenchError, match="short"):
-        bench.check_span(np.linspace(-0.069, 0.064, 24), 0.1, "test")
+        bench.check_span(np.linspace(-7, 7, 18) * MV, bench.RAMP_HALF, "test")
 
 
-@pytest.mark.parametrize("offset", [0.03, -0.03])
-def test_the_wide_ramp_takes_out_the_summer_offset(offset):
-    # a summer whose own output sits OFFSET away from zero at zero input
-    x, y = soft_transfer(0.15)
-    transfer = bench.transfer_from(x, y, 0.1)
-    points, _, _ = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9, offset=offset)
-    out = np.interp([v for _, v in points], x, y) + offset
-    assert out[1] == pytest.approx(offset, abs=1e-3)
-    assert out[3:12] == pytest.approx(np.linspace(-0.1, 0.1, 9), abs=0.5e-3)
-    unshifted, _, _ = bench.ramp(transfer, 2e-9, 0.1, 24, hold_until=1e-9)
-    assert np.interp(unshifted[3][1], x, y) + offset == pytest.approx(-0.1 + offset, abs=1e-3)
+# ---- the rule and the figure on a model latch
+
+class ModelLatch:
+    """A slicer whose centre lies at CENTRE + STEP x code, and whose trip sits MEMORY/2
+    below the centre after a one and above it after a zero: it keeps its last decision."""
+
+    def __init__(self, centre, step=2 * MV, memory=0.0, last=0):
+        self.centre, self.step, self.memory, self.last = centre, step, memory, last
+
+    def decide(self, x, code):
+        trip = self.centre + self.step * code + (0.5 - self.last) * self.memory
+        self.last = int(x > trip)
+        return self.last
 
 
-def test_each_summer_takes_its_own_tap_input():
-    cfg = {"vdd": 1.2, "header": Path("h.spice"), "netlist": Path("n.spice")}
-    codes = {name: [(0.0, 0)] for name in bench.SLICERS}
-    text = bench.deck(cfg, codes, {"e": [(0.0, 0.01)], "o": [(0.0, -0.02)]}, 1e-9, None, None)
-    assert "Vd2e d2se 0 0.010000" in text and "Vd2o d2so 0 -0.020000" in text
-    assert "XSUME inp inn sep sen d2pe d2ne d2pe d2ne d2pe d2ne" in text
-    assert "XSUMO inp inn sop son d2po d2no d2po d2no d2po d2no" in text
+def trim_and_figure(latch, level):
+    """The bench's chain on the model: code 0's count, a walk from the predicted stop,
+    the rule, then a ramp up and a ramp down at the stop code."""
+    ones_zero = latch.decide(level, 0)
+    gain = 0.336
+    front = gain * (level - latch.centre)
+    predicted, direction = bench.predicted_stop(front, front - gain * latch.step * 64,
+                                                ones_zero)
+    start = bench.walk_start(predicted, direction, 100)
+    walked = {}
+    for i in range(bench.WALK_CODES):
+        code = start + i * direction
+        walked[code] = latch.decide(level, code)
+    stop = bench.run_rule(ones_zero, walked, 100, "model")
+    half = bench.RAMP_SAMPLES
+    up_inputs = level + np.linspace(-bench.RAMP_HALF, bench.RAMP_HALF, half)
+    down_inputs = up_inputs[::-1]
+    up = bench.ramp_trip(up_inputs, [0.3 if latch.decide(x, stop) else -0.3
+                                     for x in up_inputs], "model up")
+    down = bench.ramp_trip(down_inputs, [0.3 if latch.decide(x, stop) else -0.3
+                                         for x in down_inputs], "model down")
+    return stop, bench.residual(level, up, down)
+
+
+@pytest.mark.parametrize("centre", [-37.3 * MV, 5.1 * MV, 48.6 * MV])
+def test_a_latch_without_memory_trims_within_a_step(centre):
+    stop, figure = trim_and_figure(ModelLatch(centre), 13.6 * MV)
+    assert abs(centre + 2 * MV * stop - 13.6 * MV) <= 2 * MV
+    assert figure <= 2 * MV + bench.RAMP_HALF / (bench.RAMP_SAMPLES - 1)
+
+
+@pytest.mark.parametrize("centre", [-37.3 * MV, 5.1 * MV, 48.6 * MV])
+def test_a_latch_with_memory_raises_the_figure(centre):
+    _, clean = trim_and_figure(ModelLatch(centre), 13.6 * MV)
+    stop, figure = trim_and_figure(ModelLatch(centre, memory=9 * MV), 13.6 * MV)
+    # the rule meets the trip on the sticky side and stops up to half the memory past
+    # the centre; the ramp the other way finds the trip a whole memory from there
+    assert figure > 6 * MV
+    assert figure > clean + 5 * MV
+    _, half = trim_and_figure(ModelLatch(centre, memory=4.5 * MV), 13.6 * MV)
+    assert clean < half < figure
+
+
+def test_a_mean_of_the_two_trips_would_hide_the_memory():
+    latch = ModelLatch(5.1 * MV, memory=9 * MV)
+    stop, figure = trim_and_figure(latch, 13.6 * MV)
+    centre = latch.centre + latch.step * stop
+    assert abs(centre - 13.6 * MV) < 6 * MV < figure
+
+
+def test_the_rule_stops_where_the_walk_turns():
+    # zeros from code 0 down to -8 (the codes between 0 and the walk's first, -3,
+    # decide as code 0), ones from -9: the last code on code 0's side is kept on a tie
+    walked = {c: int(c <= -9) for c in range(-3, -3 - bench.WALK_CODES, -1)}
+    assert bench.run_rule(0, walked, 100, "test") == -8
+    walked = {c: int(c < 11) for c in range(1, 1 + bench.WALK_CODES)}
+    assert bench.run_rule(1, walked, 100, "test") == 10
+
+
+def test_a_walk_that_starts_past_the_stop_is_moved_toward_code_0():
+    walked = {c: 0 for c in range(12, 12 + bench.WALK_CODES)}
+    with pytest.raises(bench.OutsideWalk) as found:
+        bench.run_rule(1, walked, 100, "test")
+    # the stop lies between code 0 and the walk's first code
+    assert found.value.start == 1 and found.value.length >= 12
+
+
+def test_a_stuck_decision_never_stops_the_rule():
+    walked = {c: 1 for c in range(5, 5 + bench.WALK_CODES)}
+    with pytest.raises(bench.OutsideWalk) as found:
+        bench.run_rule(1, walked, 100, "test")
+    assert found.value.start > 5
+    assert found.value.start + found.value.length - 1 > 5 + bench.WALK_CODES - 1
+    walked = {c: 1 for c in range(100 - bench.WALK_CODES + 1, 101)}
+    with pytest.raises(bench.BenchError, match="trim fails"):
+        bench.run_rule(1, walked, 100, "test")
+
+
+def test_a_walk_the_wrong_way_stops():
+    walked = {c: 0 for c in range(-1, -1 - bench.WALK_CODES, -1)}
+    with pytest.raises(bench.BenchError, match="direction"):
+        bench.run_rule(1, walked, 100, "test")
+
+
+# ---- prediction from the front
+
+def test_the_front_predicts_the_stop_on_the_rule_side():
+    # the front output falls 0.7 mV per code and crosses zero at code 13.5
+    stop, direction = bench.predicted_stop(9.45 * MV, 9.45 * MV - 0.7 * MV * 64, 1)
+    assert direction == 1 and stop == pytest.approx(13.5)
+    # the latch decides zero at code 0 against its front: the walk goes down from -1
+    stop, direction = bench.predicted_stop(1.8 * MV, 1.8 * MV - 0.7 * MV * 64, 0)
+    assert direction == -1 and stop == 0.0
+    assert bench.walk_start(stop, direction, 100) == -1
+
+
+def test_a_front_that_rises_with_the_code_stops():
+    # the sign pair on swapped gates turns the threshold curve over
+    with pytest.raises(bench.BenchError, match="does not fall"):
+        bench.predicted_stop(1.8 * MV, 1.8 * MV + 0.7 * MV * 64, 1)
+
+
+def test_the_walk_stays_inside_the_range():
+    start = bench.walk_start(98, 1, 100)
+    assert start + bench.WALK_CODES - 1 <= 100
+    assert bench.walk_start(-195, -1, 200) - (bench.WALK_CODES - 1) >= -200
+
+
+# ---- schedules
+
+def test_the_walk_counts_after_each_code_has_settled():
+    starts = {"ep": -1, "en": 7, "op": -2, "on": -1, "x": 1}
+    direction = {"ep": -1, "en": 1, "op": -1, "on": -1, "x": 1}
+    plan, end = bench.trim_plan(starts, direction)
+    for name in bench.SLICERS:
+        walked = [c for c in plan.counts if c.name == name and c.path == "own"]
+        assert [c.code for c in walked] == [starts[name] + i * direction[name]
+                                            for i in range(bench.WALK_CODES)]
+        for count in walked:
+            when = max(t for t, code in plan.codes[name] if code == count.code)
+            first = bench.sample_time(bench.PHASE[name], count.samples[0])
+            # a new sign waits for the sign bases; a step of one code leaves out a sample
+            assert first - when >= min(bench.SIGN_SETTLE, bench.PERIOD + bench.UI / 2)
+            assert len(count.samples) == bench.WINDOW
+    assert end > plan.counts[-1].samples[0] * bench.PERIOD
+
+
+def test_each_check_parks_the_other_phase_so_its_mux_passes_the_slicer():
+    starts = {"ep": -1, "en": 7, "op": -2, "on": -1, "x": 1}
+    direction = {"ep": -1, "en": 1, "op": -1, "on": -1, "x": 1}
+    plan, _ = bench.trim_plan(starts, direction)
+    checks = [c for c in plan.counts if c.path == "check"]
+    assert [c.name for c in checks] == ["ep", "en", "op", "on"]
+    for c in checks:
+        at = bench.sample_time(bench.PHASE[c.name], c.samples[0])
+        other = [n for n in ("ep", "en", "op", "on") if bench.PHASE[n] != bench.PHASE[c.name]]
+        # parked at -PARK the other phase decides ones and selects the +h1 slicer
+        expected = -bench.PARK if c.name in ("ep", "op") else bench.PARK
+        assert all(plan.code_at(n, at) == expected for n in other)
+        # the +h1 slicer decides ones, the -h1 slicer zeros
+        plus = "ep" if bench.PHASE[c.name] == "e" else "op"
+        assert plan.code_at(plus, at) == -bench.PARK
+        assert plan.code_at(bench.PARTNER[plus], at) == bench.PARK
+
+
+def test_the_ramp_reads_the_held_level_before_it_moves():
+    plan = bench.ramp_plan({n: -3 for n in bench.SLICERS}, {"e": -2.75, "o": -2.6})
+    for p in "eo":
+        held_end = bench.sample_time(p, plan.reads["held"][p][-1])
+        assert min(t for t, v in plan.d2[p] if v != 0.0) > held_end
+        ramp = plan.reads[f"ramp_{p}"][p]
+        assert len(ramp) == 2 * bench.RAMP_SAMPLES
+    assert plan.end > bench.sample_time("e", plan.reads["ramp_e"]["e"][-1]) + bench.UI
+
+
+def test_the_probe_reads_do_not_overlap_a_change():
+    plan = bench.probe_plan()
+    changes = [t for t, _ in plan.d2["e"][1:]] + [t for t, _ in plan.codes["ep"][1:]]
+    for label in ("zero", "delta", "probe"):
+        for p in "eo":
+            for m in plan.reads[label][p]:
+                t = bench.sample_time(p, m)
+                assert all(t < c or t - c >= bench.CODE_SETTLE - bench.EDGE
+                           for c in changes)
+
+
+# ---- the walk's waveforms
+
+def fake_walk(plan, decide, mux_fault=None):
+    """Waveforms of a walk run: each slicer's own output holds DECIDE(name, code) from
+    its closing edge to its reopening; each mux output follows the slicer its parked
+    partner phase selects (the +h1 slicer unless the other phase sits at +PARK)."""
+    end = plan.end + 0.2e-9
+    t, ck = clock(0.0, end=end, step=1 * PS)
+    w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2}
+    for p, n in bench.SUMMER.values():
+        w[f"v({p})"] = np.full_like(t, 13.6 * MV)
+        w[f"v({n})"] = np.zeros_like(t)
+    own = {n: np.full_like(t, -0.15) for n in bench.SLICERS}
+    for name in bench.SLICERS:
+        phase = bench.PHASE[name]
+        for m in range(int(end / bench.PERIOD) + 2):
+            closing = bench.sample_time(phase, m)
+            code = plan.code_at(name, closing - bench.UI)
+            on = (t >= closing) & (t < closing + bench.UI)
+            own[name][on] = 0.15 if decide(name, code) else -0.15
+    mux = {}
+    for phase, (plus, minus) in (("e", ("ep", "en")), ("o", ("op", "on"))):
+        other = "op" if phase == "e" else "ep"
+        # the parked phase turns its decisions about 0.3 ns after its code
+        chosen = np.where([plan.code_at(other, x - 0.3e-9) == bench.PARK for x in t],
+                          own[minus], own[plus])
+        mux[phase] = np.interp(t - 60 * PS, t, chosen)
+    mux["x"] = np.interp(t - 60 * PS, t, own["x"])
+    if mux_fault == "stuck":
+        mux["e"][:] = 0.3
+    elif mux_fault == "swapped":
+        mux["e"] = -mux["e"]
+    for name in bench.SLICERS:
+        p, n = bench.OWN[name]
+        w[f"v({p})"], w[f"v({n})"] = own[name] / 2, -own[name] / 2
+    for key, (p, n) in (("e", bench.MUX["ep"]), ("o", bench.MUX["op"]), ("x", bench.MUX["x"])):
+        w[f"v({p})"], w[f"v({n})"] = mux[key], -mux[key]
+    return w
+
+
+def stair(turn, direction):
+    """Ones on code 0's side of TURN for a walk up, zeros for a walk down; full scale
+    decides as a threshold at +-200 mV would."""
+    def decide(name, code):
+        if abs(code) == bench.PARK:
+            return int(code < 0)
+        return int(code < turn[name]) if direction[name] > 0 else int(code <= turn[name])
+    return decide
+
+
+STARTS = {"ep": -1, "en": 7, "op": -2, "on": -1, "x": 1}
+DIRECTION = {"ep": -1, "en": 1, "op": -1, "on": -1, "x": 1}
+TURN = {"ep": -9, "en": 11, "op": -20, "on": -21, "x": 14}
+
+
+def test_walk_counts_read_from_consistent_waveforms():
+    plan, end = bench.trim_plan(STARTS, DIRECTION)
+    plan.end = end + bench.TAIL
+    w = fake_walk(plan, stair(TURN, DIRECTION))
+    counts, levels = bench.read_walks(w, plan)
+    assert counts["en"][10] == 1 and counts["en"][11] == 0
+    assert counts["ep"][-8] == 0 and counts["ep"][-9] == 1
+    assert levels["x"] == pytest.approx(13.6 * MV)
+
+
+@pytest.mark.parametrize("fault", ["stuck", "swapped"])
+def test_a_stuck_or_swapped_mux_fails_the_walk(fault):
+    plan, end = bench.trim_plan(STARTS, DIRECTION)
+    plan.end = end + bench.TAIL
+    w = fake_walk(plan, stair(TURN, DIRECTION), mux_fault=fault)
+    with pytest.raises(bench.BenchError, match="mux"):
+        bench.read_walks(w, plan)
+
+
+def test_a_walk_cut_short_fails():
+    plan, end = bench.trim_plan(STARTS, DIRECTION)
+    plan.end = end + bench.TAIL
+    w = fake_walk(plan, stair(TURN, DIRECTION))
+    keep = w["time"] < end - 1e-9
+    short = {k: v[keep] for k, v in w.items()}
+    with pytest.raises(bench.BenchError):
+        bench.read_walks(short, plan)
+
+
+def test_a_stuck_slicer_output_fails_the_bench_chain():
+    plan, end = bench.trim_plan(STARTS, DIRECTION)
+    plan.end = end + bench.TAIL
+    turn = dict(TURN, op=-200)    # O+ never turns over its walk
+    w = fake_walk(plan, stair(turn, DIRECTION))
+    counts, _ = bench.read_walks(w, plan)
+    with pytest.raises(bench.BenchError):
+        bench.run_rule(0, counts["op"], 100, "test")
+
+
+# ---- held level, settings, deck
+
+def test_runs_of_one_sample_hold_the_same_level():
+    held = {"e": 13.58 * MV, "o": -6.1 * MV}
+    bench.check_held([held, {"e": 13.3 * MV}, {"o": -6.17 * MV}], "test")
+    for moved in ({"e": 3.5 * MV}, {"o": 4.0 * MV}, {"e": float("nan")}):
+        with pytest.raises(bench.BenchError, match="held level"):
+            bench.check_held([held, moved], "test")
 
 
 def test_missing_inputs_or_run_folder_stop(tmp_path, monkeypatch):
@@ -344,30 +461,27 @@ def test_missing_inputs_or_run_folder_stop(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCC")
     with pytest.raises(bench.BenchError, match="SIGNOFF_VCC"):
         bench.settings()
+    header.write_text("")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+    with pytest.raises(bench.BenchError, match="empty"):
+        bench.settings()
 
 
-def test_runs_of_one_sample_hold_the_same_level():
-    held = {"e": -28.32 * MV, "o": 27.07 * MV}
-    bench.check_held(held, dict(held), {"e": -29.37 * MV, "o": 27.0 * MV})
-    for moved in ({"e": -38.3 * MV, "o": 27.07 * MV}, {"e": -28.32 * MV, "o": 17.1 * MV},
-                  {"e": float("nan"), "o": 27.07 * MV}):
-        with pytest.raises(bench.BenchError, match="held level moved"):
-            bench.check_held(held, moved)
-        with pytest.raises(bench.BenchError, match="held level moved"):
-            bench.check_held(moved, held, held)
+def test_each_summer_takes_its_own_tap_input_and_every_slicer_its_code():
+    cfg = {"vdd": 1.2, "header": Path("h.spice"), "netlist": Path("n.spice")}
+    codes = {name: [(0.0, 0), (0.05e-9, -5)] for name in bench.SLICERS}
+    text = bench.deck(cfg, codes, {"e": [(0.0, 0.01)], "o": [(0.0, -0.02)]}, 1e-9,
+                      bench.probe_list(), "w.txt")
+    assert "Vd2e d2se 0 PWL(0.00000e+00 0.010000 1.00000e-09 0.010000)" in text
+    assert "XSUME inp inn sep sen d2pe d2ne d2pe d2ne d2pe d2ne" in text
+    assert "XSUMO inp inn sop son d2po d2no d2po d2no d2po d2no" in text
+    # code -5: bits 0 and 2 and the sign pin go high 50 ps in
+    assert "Vc_thr_op8 thr_op8 0 PWL(0.00000e+00 0.000000 5.00000e-11 0.000000 " \
+           "7.00000e-11 1.200000" in text
+    assert "Vc_thr_op1 thr_op1 0 PWL(0.00000e+00 0.000000 1.00000e-09 0.000000)" in text
+    assert "v(xpo.xsn.ap)" in text and "v(xrp)" in text
 
 
-def test_own_step_of_a_far_code_and_nominal_near_zero():
-    slope = 2.0 * MV
-    assert bench.own_step(40 * MV + 20 * 2.3 * MV, 40 * MV, 20, slope, "t") == \
-        pytest.approx(2.3 * MV)
-    assert bench.own_step(40 * MV - 20 * 1.7 * MV, 40 * MV, -20, slope, "t") == \
-        pytest.approx(1.7 * MV)
-    # at code -2 a raw trip 4 mV off would give a negative step
-    assert bench.own_step(17.1 * MV, 16.7 * MV, -2, slope, "t") == slope
-
-
-@pytest.mark.parametrize("step", [-2.0, 0.9, 3.1])
-def test_own_step_far_from_the_front_stops(step):
-    with pytest.raises(bench.BenchError, match="own step"):
-        bench.own_step(40 * MV + 30 * step * MV, 40 * MV, 30, 2.0 * MV, "t")
+def test_an_out_of_range_code_stops():
+    with pytest.raises(bench.BenchError):
+        bench.code_bits(256)
