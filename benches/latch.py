@@ -17,6 +17,7 @@ from korspec import offcal, pwl, spice  # noqa: E402
 UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
+TMAX = "2p"               # time step limit
 CK_START = 0.2e-9
 SLICERS = ("ep", "en", "op", "on", "x")
 NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer O-",
@@ -47,21 +48,22 @@ READ_MUX = 107e-12        # the retime output after the mux, this long after the
 READ_FRONT = 3e-12        # the front's output, this long before the closing edge
 CHANGE_AFTER = 25e-12     # codes and inputs change this long after a closing edge
 
-# The DAC's sign bases settle within 0.7 ns (an 11 k source); a parked slicer only has
-# to decide, and a step of the magnitude bits settles within one sample.
+# The DAC's sign bases settle within 0.7 ns (an 11 k source), and a parked slicer only
+# has to decide. A step of one code is still up to 1.7 mV off at the next sample, and a
+# carry kicks the front by up to 4 mV, so a walk leaves that sample out.
 SIGN_SETTLE = 1.2e-9
-PARK_SETTLE = 0.6e-9
+PARK_SETTLE = 0.5e-9
 CODE_SETTLE = 0.15e-9
 FIRST = 0.45e-9           # the summers settle from the nominal start within 0.1 ns
 START = 0.05e-9           # codes leave 0 here
 
-WINDOW = 1                # decisions counted a code, the logic's window
+WINDOW = 1                # decisions counted a code (the logic counts 1024)
 DROP = 1                  # decisions left out after each code step
 CHECK_SAMPLES = 1         # decisions read through each mux against its partner
 K_PROBE = 64              # the code whose front output gives the step
-PROBE_SAMPLES = 3
+PROBE_SAMPLES = 2         # samples read at each probe setting
 DELTA_TAP = 4e-3          # tap input step that gives the gains
-WALK_BEFORE = 10          # the walk starts this many codes before the predicted stop
+WALK_BEFORE = 15          # the walk starts this many codes before the predicted stop
 WALK_CODES = 36
 RAMP_HALF = 14e-3         # the ramps span this much each side of the held level
 RAMP_SAMPLES = 18         # samples on each half
@@ -212,7 +214,7 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     if probes:
         # KLU from the held start: 3 times faster than the sparse solver here
         lines += ["save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=7", "option klu", f"tran 1p {tstop:.4e} 0 2p",
+                  "option numdgt=7", "option klu", f"tran 1p {tstop:.4e} 0 {TMAX}",
                   "wrdata " + wrfile + " " + " ".join(probes)]
     else:
         lines += ["op", "print all"]
@@ -461,13 +463,14 @@ def at_hold_end(w, phase, pair, instants):
     return read(w, *pair, ends - READ_BEFORE)
 
 
-def decisions(values, what):
-    """Signs of differential outputs as 0 or 1; an output under WEAK is no decision."""
+def decisions(values, what, weak_ok=False):
+    """Signs of differential outputs as 0 or 1; an output under WEAK is no decision,
+    unless WEAK_OK, when its sign counts."""
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.isfinite(values).all():
         raise BenchError(f"{what}: output missing or not a number")
     weak = np.flatnonzero(np.abs(values) < WEAK)
-    if weak.size:
+    if weak.size and not weak_ok:
         raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at sample {int(weak[0])} "
                          f"({values[weak[0]] * 1e3:.1f} mV)")
     return (values > 0).astype(int)
@@ -651,31 +654,41 @@ def ramp_run(cfg, stops, gain, start):
 
 
 def read_walks(w, plan):
-    """Counts of ones a code and the held level of each slicer's walk. X's decisions
-    through its mux, and each checked slicer's, must be its own; at a check its partner
-    must decide the other way."""
+    """Counts of ones a code, the held level of each slicer's walk, and the codes at which
+    a slicer's own output was still under WEAK at the end of its hold; such a decision
+    is counted by its sign, which the retime latch behind it regenerates. X's decisions
+    through its mux, and each checked slicer's, must be its own; at a check the two
+    slicers of the phase decide apart."""
     counts = {n: {} for n in SLICERS}
     levels = {n: [] for n in SLICERS}
+    weak = {n: [] for n in SLICERS}
     for c in plan.counts:
         p = PHASE[c.name]
         times = instants_at(w, p, c.samples)
-        own = decisions(at_hold_end(w, p, OWN[c.name], times), f"walk, {NAMES[c.name]}")
-        if c.path == "check" or c.name == "x":
-            through = decisions(read(w, *MUX[c.name], times + READ_MUX),
-                                f"walk through the mux, {NAMES[c.name]}")
-            if list(through) != list(own):
-                raise BenchError(f"the mux does not pass {NAMES[c.name]}'s decisions "
-                                 f"({list(own)} -> {list(through)})")
+        values = at_hold_end(w, p, OWN[c.name], times)
         if c.path == "check":
+            own = decisions(values, f"check, {NAMES[c.name]}")
+            through = decisions(read(w, *MUX[c.name], times + READ_MUX),
+                                f"check through the mux, {NAMES[c.name]}")
             partner = list(decisions(at_hold_end(w, p, OWN[PARTNER[c.name]], times),
                                      f"check, {NAMES[PARTNER[c.name]]}"))
             expected = int(c.code < 0)
-            if list(through) != [expected] * CHECK_SAMPLES or \
-                    partner != [1 - expected] * CHECK_SAMPLES:
+            if list(through) != list(own) or list(through) != [expected] * CHECK_SAMPLES \
+                    or partner != [1 - expected] * CHECK_SAMPLES:
                 raise BenchError(f"with the other phase parked the mux does not pass "
                                  f"{NAMES[c.name]} at full scale against its partner "
-                                 f"({list(through)}, partner {partner})")
+                                 f"({list(own)} -> {list(through)}, partner {partner})")
             continue
+        own = decisions(values, f"walk, {NAMES[c.name]}", weak_ok=True)
+        decided = np.abs(values) >= WEAK
+        if not decided.all():
+            weak[c.name].append(c.code)
+        if c.name == "x":
+            through = decisions(read(w, *MUX[c.name], times + READ_MUX),
+                                f"walk through the mux, {NAMES[c.name]}")
+            if list(through[decided]) != list(own[decided]):
+                raise BenchError(f"the mux does not pass {NAMES[c.name]}'s decisions "
+                                 f"({list(own)} -> {list(through)})")
         if len(own) != WINDOW:
             raise BenchError(f"{NAMES[c.name]}: {len(own)} decisions at code {c.code}")
         counts[c.name][c.code] = int(own.sum())
@@ -683,7 +696,16 @@ def read_walks(w, plan):
     for name in SLICERS:
         if not counts[name]:
             raise BenchError(f"{NAMES[name]}: no decisions counted")
-    return counts, {n: float(np.mean(v)) for n, v in levels.items()}
+    return counts, {n: float(np.mean(v)) for n, v in levels.items()}, weak
+
+
+def check_weak(codes, stop, what):
+    """A latch regenerates slowly only where its trip meets the held input: at the stop
+    or the code beyond it. Undecided outputs anywhere else are a dead or slow latch."""
+    far = [c for c in codes if abs(c - stop) > 1]
+    if far or len(codes) > 2:
+        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at the end of its hold "
+                         f"at codes {codes}, away from the stop at {stop}")
 
 
 def read_ramps(w, plan):
@@ -721,7 +743,7 @@ def main():
         starts[name] = walk_start(stop, direction[name], LIMIT[name])
 
     plan, w = walk_run(cfg, starts, direction, start)
-    counts, walk_level = read_walks(w, plan)
+    counts, walk_level, weak = read_walks(w, plan)
     stops, moved = {}, {}
     for name in SLICERS:
         try:
@@ -734,13 +756,14 @@ def main():
         again = dict(starts, **{n: exc.start for n, exc in moved.items()})
         length = max(exc.length for exc in moved.values())
         plan, w = walk_run(cfg, again, direction, start, length, "walk_again")
-        counts_again, level_again = read_walks(w, plan)
+        counts_again, level_again, weak_again = read_walks(w, plan)
         for name in moved:
-            starts[name] = again[name]
+            starts[name], weak[name] = again[name], weak_again[name]
             stops[name] = run_rule(probe[name]["ones"], counts_again[name], LIMIT[name],
                                    NAMES[name])
             walk_level[name] = level_again[name]
     for name in SLICERS:
+        check_weak(weak[name], stops[name], NAMES[name])
         print(f"{NAMES[name]}: {probe[name]['ones']} ones at code 0, stop predicted at "
               f"{predicted[name]:.1f}, walked from {starts[name]}, the rule stopped at "
               f"{stops[name]}")

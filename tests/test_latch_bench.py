@@ -396,7 +396,8 @@ def test_walk_counts_read_from_consistent_waveforms():
     plan, end = bench.trim_plan(STARTS, DIRECTION)
     plan.end = end + bench.TAIL
     w = fake_walk(plan, stair(TURN, DIRECTION))
-    counts, levels = bench.read_walks(w, plan)
+    counts, levels, weak = bench.read_walks(w, plan)
+    assert not any(weak.values())
     assert counts["en"][10] == 1 and counts["en"][11] == 0
     assert counts["ep"][-8] == 0 and counts["ep"][-9] == 1
     assert levels["x"] == pytest.approx(13.6 * MV)
@@ -426,9 +427,20 @@ def test_a_stuck_slicer_output_fails_the_bench_chain():
     plan.end = end + bench.TAIL
     turn = dict(TURN, op=-200)    # O+ never turns over its walk
     w = fake_walk(plan, stair(turn, DIRECTION))
-    counts, _ = bench.read_walks(w, plan)
+    counts, _, _ = bench.read_walks(w, plan)
     with pytest.raises(bench.BenchError):
         bench.run_rule(0, counts["op"], 100, "test")
+
+
+def test_a_slow_decision_counts_only_at_the_stop():
+    # sample 4 at typ: slicer E+ at -10.2 mV at the end of its hold where its trip met
+    # the held input; the retime latch took it as a zero
+    assert list(bench.decisions([0.15, -10.2 * MV], "test", weak_ok=True)) == [1, 0]
+    bench.check_weak([7], 7, "test")
+    bench.check_weak([8], 7, "test")
+    for codes in ([3], [7, 8, 9], [-7]):
+        with pytest.raises(bench.BenchError, match="away from the stop"):
+            bench.check_weak(codes, 7, "test")
 
 
 # ---- held level, settings, deck

@@ -1,0 +1,85 @@
+# Latch bench: the logic's trim rule on the circuit
+
+The latch bench (`benches/latch.py`, bench `latch` of `signoff/korspec.toml`) holds rows
+latch_offset_trimmed and latch_offset_raw. It runs the offset rule of `rx_offcal` on the
+transistor circuit with the kit's mismatch, and reads the slicers' trips at the code where
+the rule stops. The earlier bench applied the rule to a straight line through one measured
+trip and took the mean of a rising and a falling ramp as the trip, so its figure stayed
+under one code step and could not show the slicers' memory of their last decision.
+
+## Circuit
+
+Every run of a sample simulates the same circuit, so every run draws the same mismatch:
+the bias cell, the clock buffer on an AC-coupled 8 GHz clock, both summers on transistors
+and muted, both look-ahead pairs with their muxes and retime latches, the error slicer with
+its mux and retime latch, the parked dummy front on summer O, and the next stages (tap
+delay latches, the error decimator's first latch). Taps 2, 3 and 4 at full scale carry the
+bench's input into each summer through 16.7 ohm per side, so that each tap sees 50 ohm;
+with the tap input at zero the summers present the held input, their own output with the
+kit's mismatch. The mismatch circuit's operating point needs true gmin stepping, which cost
+about 30 CPU seconds in a trial, so every run starts from the nominal circuit's operating
+point at code 0 (notes/latch-mismatch-op.md) and steps its codes 50 ps in.
+
+## Method
+
+A sample takes three transient runs.
+
+1. The probe run holds every code at 0, then steps the tap input, then puts every code at
+   64. Each slicer's own decision at code 0 gives the rule's direction. Its front output
+   just before the closing edge, at code 0 and at code 64, gives the code at which the
+   front crosses zero on the held input, the front's gain and the threshold step.
+2. The walk run steps the five slicers together by one code from 10 codes short of that
+   prediction, 36 codes in the rule's direction. Each code is held for two samples and
+   the second is counted; at a step of one code the front has not settled by the first
+   (next section). The decisions are read at each slicer's own output 5 ps before its
+   latch reopens, which is where the retime latch behind its mux takes them. X's
+   decisions must also come through its mux and retime latch unchanged. Then the four
+   data slicers' muxes are checked with the other phase parked: the +h1 slicer of a
+   phase decides ones at full scale and the -h1 slicer zeros, and with the other phase
+   at -100 the mux must pass the ones, at +100 the zeros.
+3. `korspec.offcal.trim`, the logic's rule, runs from code 0 on one decision per code.
+   The codes between 0 and the walk's first are taken to decide as code 0, which the
+   walk's first code must confirm. A stop outside the walk walks that slicer again once,
+   over the codes where the stop must lie; a second miss stops the bench.
+4. The ramp run puts every slicer at its stop code, and ramps each summer's output from
+   14 mV under its held level to 14 mV over it and back, 18 samples per half. The trip on
+   each half is the midpoint of the two samples between which the slicer's own decision
+   turns. The residual of a slicer is the larger of |up - level| and |down - level|, with
+   the level held during its walk, and `latch.residual_mv` is the worst of the five. The
+   raw offset is the mean of the two trips less the front's step times the stop code.
+
+The bench stops without figures when a summer's held level moves by more than 2 mV
+between the runs, when an output is under 20 mV at the end of its hold (except at a ramp's
+trip), when a ramp does not turn a slicer's decision exactly once, when a mux does not
+pass its slicer, and when the rule does not stop. The unit tests (tests/test_latch_bench.py)
+hold a model latch whose trip follows its last decision: 9 mV of memory takes the figure
+above 6 mV, while the same latch without memory trims within one step and the mean of the
+two trips stays within 6 mV. They also hold a stuck and a swapped mux, a slicer that never
+turns, a walk cut short, a front that rises with the code, a shifted clock and garbled or
+short ramps.
+
+## Failures met while building it
+
+| seen | cause | fix |
+|---|---|---|
+| With one decision per code, a slicer turned for one sample at code -16 and then kept the new decision | at a carry such as 15 to 16 the DAC kicks the front by up to 4 mV, and one sample after a step of one code the front is still up to 1.7 mV off | each code is held two samples and only the second is counted |
+| The walk's first code already decided against code 0, or the rule ran past the walk's end | the front's zero is not the slicer's trip: the sampling latch adds 4 to 10 mV at the front output (12 to 30 mV at the summer), and mostly in the rule's direction, since the same offset sets the decision at code 0 | the walk starts 10 codes short of the prediction and runs 36 codes; a slicer whose stop lies outside is walked again once |
+| The nominal operating point at the walk's first codes failed ("timestep too small" at the clock buffer) | the start state was solved at the run's own codes | one start state at code 0 for every run |
+| A mux check with both slicers of a phase deciding ones passed a mux output stuck high | both checks read ones | the +h1 slicer decides ones and the -h1 slicer zeros at both checks, so the mux output turns with the select alone |
+
+## What the runs show
+
+The rule stops where a slicer's decision turns on the held input after a long run of one
+decision, and the latch keeps that decision. In sample 1 at typ the rule walked O+ from
+code -2 for 7 ns of zeros and stopped at code -28; the ramps at code -28 found its trip
+4.4 mV under the held level after zeros and 8.6 mV under it after ones (dev run of
+commit 0d5844b, schematic). Both trips lie under the level at which the walk still
+decided zeros, so the walk's long run of zeros raised the trip by more than the ramps'
+two nanoseconds of history do. The error slicer's note (notes/error-slicer-memory.md)
+finds the same memory in the latch's self-heating, with a time constant of about 5 ns.
+
+The logic holds each code for a window of 1024 decisions and its settling, far longer than
+the bench's 250 ps per code, so the memory builds further on the chip than in the walk.
+The bench's figure is therefore a lower estimate of the trimmed offset.
+
+RESULTS
