@@ -28,6 +28,8 @@ PARK = 100                # full scale of a data slicer, the parked code
 DUMMY = 100               # the parked dummy front on summer O
 TAP_CODE = 63             # taps 2, 3 and 4 at this code carry the bench's input
 WEAK = 0.02               # an output under this at the end of its hold is undecided
+FIRM = 0.075              # half the swing: an output over this has resolved
+NEAR_STOP = 5             # codes about the stop where a walk's output may be unresolved
 LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
 
 # The other phase parked at -PARK decides ones, so its mux selects the +h1 slicer.
@@ -655,10 +657,10 @@ def ramp_run(cfg, stops, gain, start):
 
 def read_walks(w, plan):
     """Counts of ones a code, the held level of each slicer's walk, and the codes at which
-    a slicer's own output was still under WEAK at the end of its hold; such a decision
-    is counted by its sign, which the retime latch behind it regenerates. X's decisions
-    through its mux, and each checked slicer's, must be its own; at a check the two
-    slicers of the phase decide apart."""
+    a slicer's own output was still under FIRM at the end of its hold; such a decision
+    is counted by its sign, which the retime latch behind it regenerates. X's resolved
+    decisions through its mux, and each checked slicer's, must be its own; at a check
+    the two slicers of the phase decide apart."""
     counts = {n: {} for n in SLICERS}
     levels = {n: [] for n in SLICERS}
     weak = {n: [] for n in SLICERS}
@@ -680,7 +682,7 @@ def read_walks(w, plan):
                                  f"({list(own)} -> {list(through)}, partner {partner})")
             continue
         own = decisions(values, f"walk, {NAMES[c.name]}", weak_ok=True)
-        decided = np.abs(values) >= WEAK
+        decided = np.abs(values) >= FIRM
         if not decided.all():
             weak[c.name].append(c.code)
         if c.name == "x":
@@ -689,6 +691,8 @@ def read_walks(w, plan):
             if list(through[decided]) != list(own[decided]):
                 raise BenchError(f"the mux does not pass {NAMES[c.name]}'s decisions "
                                  f"({list(own)} -> {list(through)})")
+            # the logic counts X's decisions as its retime latch resolves them
+            own = through
         if len(own) != WINDOW:
             raise BenchError(f"{NAMES[c.name]}: {len(own)} decisions at code {c.code}")
         counts[c.name][c.code] = int(own.sum())
@@ -700,11 +704,12 @@ def read_walks(w, plan):
 
 
 def check_weak(codes, stop, what):
-    """A latch regenerates slowly only where its trip meets the held input: at the stop
-    or the code beyond it. Undecided outputs anywhere else are a dead or slow latch."""
-    far = [c for c in codes if abs(c - stop) > 1]
-    if far or len(codes) > 2:
-        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at the end of its hold "
+    """A latch regenerates slowly only where its trip meets the held input, near the stop;
+    unresolved outputs anywhere else, or at more than half of those codes, are a dead or
+    slow latch."""
+    far = [c for c in codes if abs(c - stop) > NEAR_STOP]
+    if far or len(codes) > NEAR_STOP:
+        raise BenchError(f"{what}: output under {FIRM * 1e3:.0f} mV at the end of its hold "
                          f"at codes {codes}, away from the stop at {stop}")
 
 

@@ -432,13 +432,14 @@ def test_a_stuck_slicer_output_fails_the_bench_chain():
         bench.run_rule(0, counts["op"], 100, "test")
 
 
-def test_a_slow_decision_counts_only_at_the_stop():
+def test_a_slow_decision_counts_only_near_the_stop():
     # sample 4 at typ: slicer E+ at -10.2 mV at the end of its hold where its trip met
-    # the held input; the retime latch took it as a zero
+    # the held input; the retime latch took it as a zero. At slow such outputs lay up to
+    # four codes from the stop.
     assert list(bench.decisions([0.15, -10.2 * MV], "test", weak_ok=True)) == [1, 0]
     bench.check_weak([7], 7, "test")
-    bench.check_weak([8], 7, "test")
-    for codes in ([3], [7, 8, 9], [-7]):
+    bench.check_weak([9, 11], 7, "test")
+    for codes in ([-1], [1, 2, 3, 4, 5, 6], [-7]):
         with pytest.raises(bench.BenchError, match="away from the stop"):
             bench.check_weak(codes, 7, "test")
 

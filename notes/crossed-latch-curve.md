@@ -230,3 +230,10 @@ centre, has no memory. On a held input the logic's rule meets a slicer that keep
 decision within the band, so it may stop at the band's edge, half a split from the
 centre: 8 to 11 mV at slow_hot_high against the 6 mV of row latch_offset_trimmed. The
 bench does not measure that.
+
+## Replaced
+
+The bench described here was replaced by one that runs the logic's rule on the circuit
+and reads the trips at the rule's stop code (notes/latch-trim-bench.md). Its figures above
+come from the earlier bench on the slicers' earlier latch; the present bench has not been
+run at the crossings.
