@@ -29,6 +29,8 @@ DUMMY = 100               # the parked dummy front on summer O
 TAP_CODE = 63             # taps 2, 3 and 4 at this code carry the bench's input
 WEAK = 0.02               # an output under this at the end of its hold is undecided
 FIRM = 0.075              # half the swing: an output over this has resolved
+# At slow an output near the trip is still small at the end of its hold (20 mV at four
+# codes from the stop); its sign is taken, as the retime latch behind it takes it.
 NEAR_STOP = 5             # codes about the stop where a walk's output may be unresolved
 LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
 
@@ -67,6 +69,7 @@ PROBE_SAMPLES = 2         # samples read at each probe setting
 DELTA_TAP = 4e-3          # tap input step that gives the gains
 WALK_BEFORE = 15          # the walk starts this many codes before the predicted stop
 WALK_CODES = 36
+TURN_MARGIN = 6           # a second walk goes this far past the probe's turned code
 RAMP_HALF = 14e-3         # the ramps span this much each side of the held level
 RAMP_SAMPLES = 18         # samples on each half
 HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
@@ -479,8 +482,10 @@ def decisions(values, what, weak_ok=False):
 
 
 def ramp_trip(inputs, values, what):
-    """Trip point of one half of a ramp from the outputs at the end of each hold; an
-    output under WEAK there is a latch still resolving at its trip, and is left out."""
+    """Trip point of one half of a ramp from the outputs at the end of each hold. An
+    output under WEAK there is a latch still resolving, at its trip or where its
+    neighbours on the summer turn (slow sample 2: X at 6 mV, 10 mV past its trip, while
+    E+ and E- turned), and is left out; more than a quarter of them is a dead latch."""
     inputs = np.asarray(inputs, dtype=float)
     values = np.asarray(values, dtype=float)
     if inputs.size != values.size or inputs.size < 4 or \
@@ -494,12 +499,9 @@ def ramp_trip(inputs, values, what):
     except offcal.TrimError as exc:
         raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
                          f"{inputs.max() * 1e3:.1f} mV)")
-    i = int(np.flatnonzero(np.diff(bits))[0])
-    low, high = sorted((inputs[kept[i]], inputs[kept[i + 1]]))
-    for x in inputs[weak]:
-        if not low - abs(high - low) <= x <= high + abs(high - low):
-            raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at an input of "
-                             f"{x * 1e3:.1f} mV, away from the trip")
+    if weak.sum() > inputs.size // 4:
+        raise BenchError(f"{what}: {int(weak.sum())} of {inputs.size} outputs under "
+                         f"{WEAK * 1e3:.0f} mV")
     rising = inputs[-1] > inputs[0]
     if bits[0] == bits[-1] or (bits[-1] == 1) != rising:
         raise BenchError(f"{what}: the decision turns against the ramp")
@@ -566,10 +568,12 @@ class OutsideWalk(BenchError):
         self.start, self.length = start, length
 
 
-def run_rule(ones_zero, walked, limit, what):
+def run_rule(ones_zero, walked, limit, what, turned=None):
     """The logic's rule from code 0 on the counts: code 0's from the probe run, the walk's
     from the walk run. Codes between 0 and the walk's first decide as code 0, which the
-    walk's first code must confirm; the rule must stop inside the walk."""
+    walk's first code must confirm; the rule must stop inside the walk. TURNED is a code
+    beyond the walk at which the probe run saw the decision turn, which bounds a second
+    walk."""
     codes = sorted(walked, key=abs)
     direction = 1 if ones_zero > WINDOW / 2 else -1
     first, last = codes[0], codes[-1]
@@ -589,9 +593,12 @@ def run_rule(ones_zero, walked, limit, what):
     except offcal.TrimError as exc:
         if abs(last) >= limit:
             raise BenchError(f"{what}: the trim fails, no crossing up to code {last}")
+        start = last - direction * 4
+        length = min(WALK_CODES, limit - abs(start) + 1)
+        if turned is not None and turned * direction > last * direction:
+            length = min(length, abs(turned) + TURN_MARGIN - abs(start) + 1)
         raise OutsideWalk(f"{what}: the rule did not stop within the walk, codes {first} "
-                          f"to {last} ({exc})", last - direction * 4,
-                          min(WALK_CODES, limit - abs(last) + 5))
+                          f"to {last} ({exc})", start, length)
     if failed:
         raise BenchError(f"{what}: the trim fails, no crossing up to code {limit}")
     return code
@@ -634,11 +641,15 @@ def probe_run(cfg, start):
             front[label] = float(np.mean(read(w, *FRONT[name], times - READ_FRONT)))
         times = instants_at(w, p, plan.reads["zero"][p][-WINDOW:])
         ones = int(decisions(at_hold_end(w, p, OWN[name], times), f"code 0, {NAMES[name]}").sum())
+        times = instants_at(w, p, plan.reads["probe"][p][-WINDOW:])
+        turned = int(decisions(at_hold_end(w, p, OWN[name], times), f"code {K_PROBE}, "
+                               f"{NAMES[name]}", weak_ok=True).sum()) != ones
         front_gain = (front["delta"] - front["zero"]) / (inputs["delta"][p] - level[p])
         if not front_gain > 0.05:
             raise BenchError(f"{NAMES[name]}: its front does not follow the input "
                              f"(gain {front_gain:.3f})")
-        found[name] = dict(ones=ones, front_gain=front_gain, front_zero=front["zero"],
+        found[name] = dict(ones=ones, turned=K_PROBE if turned else None,
+                           front_gain=front_gain, front_zero=front["zero"],
                            front_probe=front["probe"],
                            step=-(front["probe"] - front["zero"]) / K_PROBE / front_gain)
     return level, gain, found, inputs
@@ -657,8 +668,8 @@ def ramp_run(cfg, stops, gain, start):
 
 def read_walks(w, plan):
     """Counts of ones a code, the held level of each slicer's walk, and the codes at which
-    a slicer's own output was still under FIRM at the end of its hold; such a decision
-    is counted by its sign, which the retime latch behind it regenerates. X's resolved
+    a slicer's own output was still under WEAK at the end of its hold; a decision is
+    counted by its sign, which the retime latch behind it regenerates. X's resolved
     decisions through its mux, and each checked slicer's, must be its own; at a check
     the two slicers of the phase decide apart."""
     counts = {n: {} for n in SLICERS}
@@ -682,10 +693,10 @@ def read_walks(w, plan):
                                  f"({list(own)} -> {list(through)}, partner {partner})")
             continue
         own = decisions(values, f"walk, {NAMES[c.name]}", weak_ok=True)
-        decided = np.abs(values) >= FIRM
-        if not decided.all():
+        if (np.abs(values) < WEAK).any():
             weak[c.name].append(c.code)
         if c.name == "x":
+            decided = np.abs(values) >= FIRM
             through = decisions(read(w, *MUX[c.name], times + READ_MUX),
                                 f"walk through the mux, {NAMES[c.name]}")
             if list(through[decided]) != list(own[decided]):
@@ -709,7 +720,7 @@ def check_weak(codes, stop, what):
     slow latch."""
     far = [c for c in codes if abs(c - stop) > NEAR_STOP]
     if far or len(codes) > NEAR_STOP:
-        raise BenchError(f"{what}: output under {FIRM * 1e3:.0f} mV at the end of its hold "
+        raise BenchError(f"{what}: output under {WEAK * 1e3:.0f} mV at the end of its hold "
                          f"at codes {codes}, away from the stop at {stop}")
 
 
@@ -752,7 +763,8 @@ def main():
     stops, moved = {}, {}
     for name in SLICERS:
         try:
-            stops[name] = run_rule(probe[name]["ones"], counts[name], LIMIT[name], NAMES[name])
+            stops[name] = run_rule(probe[name]["ones"], counts[name], LIMIT[name], NAMES[name],
+                                   probe[name]["turned"])
         except OutsideWalk as exc:
             print(f"{exc}; walked again from code {exc.start}")
             moved[name] = exc

@@ -124,11 +124,13 @@ def test_ramp_trip_leaves_out_a_weak_sample_at_the_trip():
     assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx(0.9 * MV, abs=1.7 * MV)
 
 
-def test_an_undecided_output_far_from_the_trip_stops():
+def test_a_few_undecided_outputs_are_left_out_and_many_stop():
     inputs = np.linspace(-14, 14, 18) * MV
-    outputs = ramp_outputs(inputs, 0.0)
-    outputs[1] = -4 * MV
-    with pytest.raises(bench.BenchError, match="away from the trip"):
+    outputs = ramp_outputs(inputs, -2 * MV)
+    outputs[[1, 12]] = [-4 * MV, 6 * MV]
+    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx(-2 * MV, abs=0.85 * MV)
+    outputs[[3, 5, 13]] = 3 * MV
+    with pytest.raises(bench.BenchError, match="outputs under"):
         bench.ramp_trip(inputs, outputs, "test")
 
 
@@ -244,6 +246,10 @@ def test_a_stuck_decision_never_stops_the_rule():
         bench.run_rule(1, walked, 100, "test")
     assert found.value.start > 5
     assert found.value.start + found.value.length - 1 > 5 + bench.WALK_CODES - 1
+    # the probe saw the decision turn by code 64: the second walk ends a margin past it
+    with pytest.raises(bench.OutsideWalk) as found:
+        bench.run_rule(1, walked, 100, "test", turned=64)
+    assert found.value.start + found.value.length - 1 == 64 + bench.TURN_MARGIN
     walked = {c: 1 for c in range(100 - bench.WALK_CODES + 1, 101)}
     with pytest.raises(bench.BenchError, match="trim fails"):
         bench.run_rule(1, walked, 100, "test")
