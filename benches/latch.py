@@ -482,30 +482,31 @@ def decisions(values, what, weak_ok=False):
 
 
 def ramp_trip(inputs, values, what):
-    """Trip point of one half of a ramp from the outputs at the end of each hold. An
-    output under WEAK there is a latch still resolving, at its trip or where its
-    neighbours on the summer turn (slow sample 2: X at 6 mV, 10 mV past its trip, while
-    E+ and E- turned), and is left out; more than a quarter of them is a dead latch."""
+    """Trip points of one half of a ramp from the outputs at the end of each hold: the
+    midpoints between the samples where the decision turns. It turns once, or three
+    times where its neighbours on the summer turn near its trip and kick it back (slow
+    sample 2: X turned back and forth while E+ and E- turned). An output under WEAK is a
+    latch still resolving, for the same reasons, and is left out; more than a quarter of
+    them is a dead latch."""
     inputs = np.asarray(inputs, dtype=float)
     values = np.asarray(values, dtype=float)
     if inputs.size != values.size or inputs.size < 4 or \
             not (np.isfinite(inputs).all() and np.isfinite(values).all()):
         raise BenchError(f"{what}: inputs and outputs are garbled")
     weak = np.abs(values) < WEAK
-    kept = np.flatnonzero(~weak)
-    try:
-        bits = (values[kept] > 0).astype(int)
-        trip = offcal.trip(inputs[kept], bits)
-    except offcal.TrimError as exc:
-        raise BenchError(f"{what}: {exc} (input {inputs.min() * 1e3:.1f} to "
-                         f"{inputs.max() * 1e3:.1f} mV)")
     if weak.sum() > inputs.size // 4:
         raise BenchError(f"{what}: {int(weak.sum())} of {inputs.size} outputs under "
                          f"{WEAK * 1e3:.0f} mV")
+    kept = np.flatnonzero(~weak)
+    x, bits = inputs[kept], (values[kept] > 0).astype(int)
+    turns = np.flatnonzero(np.diff(bits))
+    if turns.size not in (1, 3):
+        raise BenchError(f"{what}: the decision turns {turns.size} times over the ramp "
+                         f"(input {inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
     rising = inputs[-1] > inputs[0]
-    if bits[0] == bits[-1] or (bits[-1] == 1) != rising:
+    if (bits[-1] == 1) != rising:
         raise BenchError(f"{what}: the decision turns against the ramp")
-    return trip
+    return tuple(float((x[i] + x[i + 1]) / 2) for i in turns)
 
 
 def check_span(inputs, half, what):
@@ -605,8 +606,13 @@ def run_rule(ones_zero, walked, limit, what, turned=None):
 
 
 def residual(level, up, down):
-    """Worst distance of the two trips from the held level at which the rule stopped."""
-    return max(abs(up - level), abs(down - level))
+    """Worst distance of the trips from the held level at which the rule stopped."""
+    return max(abs(t - level) for t in tuple(up) + tuple(down))
+
+
+def farthest(level, trips):
+    """The trip farthest from the level."""
+    return max(trips, key=lambda t: abs(t - level))
 
 
 # ---- runs
@@ -640,7 +646,8 @@ def probe_run(cfg, start):
             times = instants_at(w, p, plan.reads[label][p])
             front[label] = float(np.mean(read(w, *FRONT[name], times - READ_FRONT)))
         times = instants_at(w, p, plan.reads["zero"][p][-WINDOW:])
-        ones = int(decisions(at_hold_end(w, p, OWN[name], times), f"code 0, {NAMES[name]}").sum())
+        ones = int(decisions(at_hold_end(w, p, OWN[name], times), f"code 0, {NAMES[name]}",
+                             weak_ok=True).sum())
         times = instants_at(w, p, plan.reads["probe"][p][-WINDOW:])
         turned = int(decisions(at_hold_end(w, p, OWN[name], times), f"code {K_PROBE}, "
                                f"{NAMES[name]}", weak_ok=True).sum()) != ones
@@ -793,9 +800,9 @@ def main():
 
     worst_residual, worst_raw = 0.0, 0.0
     for name in SLICERS:
-        up, down = trips[name]
         lvl = walk_level[name]
-        res = residual(lvl, up, down)
+        res = residual(lvl, *trips[name])
+        up, down = (farthest(lvl, t) for t in trips[name])
         raw = (up + down) / 2 - probe[name]["step"] * stops[name]
         worst_residual = max(worst_residual, res)
         worst_raw = max(worst_raw, abs(raw))

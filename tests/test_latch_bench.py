@@ -114,21 +114,21 @@ def ramp_outputs(inputs, trip, slow_within=0.0):
 @pytest.mark.parametrize("direction", [1, -1])
 def test_ramp_trip_reads_an_offset_threshold(offset, direction):
     inputs = np.linspace(-14, 14, 18)[::direction] * MV
-    trip = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), "test")
-    assert trip == pytest.approx(offset, abs=0.85 * MV)
+    trips = bench.ramp_trip(inputs, ramp_outputs(inputs, offset), "test")
+    assert trips == pytest.approx((offset,), abs=0.85 * MV)
 
 
 def test_ramp_trip_leaves_out_a_weak_sample_at_the_trip():
     inputs = np.linspace(-14, 14, 18) * MV
     outputs = ramp_outputs(inputs, 0.9 * MV, slow_within=1.0 * MV)
-    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx(0.9 * MV, abs=1.7 * MV)
+    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx((0.9 * MV,), abs=1.7 * MV)
 
 
 def test_a_few_undecided_outputs_are_left_out_and_many_stop():
     inputs = np.linspace(-14, 14, 18) * MV
     outputs = ramp_outputs(inputs, -2 * MV)
     outputs[[1, 12]] = [-4 * MV, 6 * MV]
-    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx(-2 * MV, abs=0.85 * MV)
+    assert bench.ramp_trip(inputs, outputs, "test") == pytest.approx((-2 * MV,), abs=0.85 * MV)
     outputs[[3, 5, 13]] = 3 * MV
     with pytest.raises(bench.BenchError, match="outputs under"):
         bench.ramp_trip(inputs, outputs, "test")
@@ -149,6 +149,18 @@ def test_ramp_trip_stops_on_a_stuck_or_garbled_ramp(broken):
     else:
         outputs = -outputs        # a swapped output pair
     with pytest.raises(bench.BenchError):
+        bench.ramp_trip(inputs, outputs, "test")
+
+
+def test_a_decision_kicked_back_by_its_neighbours_gives_three_trips():
+    inputs = np.linspace(14, -14, 18) * MV
+    outputs = ramp_outputs(inputs, -3 * MV)            # turns to zero at -3 mV
+    outputs[8] = -0.3                                  # turned early, then kicked back
+    trips = bench.ramp_trip(inputs, outputs, "test")
+    assert len(trips) == 3 and trips[-1] == pytest.approx(-3 * MV, abs=0.85 * MV)
+    assert bench.residual(0.0, trips, (0.0,)) == pytest.approx(max(abs(t) for t in trips))
+    outputs[[12, 14]] = 0.3
+    with pytest.raises(bench.BenchError, match="turns"):
         bench.ramp_trip(inputs, outputs, "test")
 
 
@@ -194,6 +206,7 @@ def trim_and_figure(latch, level):
                                      for x in up_inputs], "model up")
     down = bench.ramp_trip(down_inputs, [0.3 if latch.decide(x, stop) else -0.3
                                          for x in down_inputs], "model down")
+    assert len(up) == 1 and len(down) == 1
     return stop, bench.residual(level, up, down)
 
 
@@ -219,7 +232,7 @@ def test_a_latch_with_memory_raises_the_figure(centre):
 def test_a_mean_of_the_two_trips_would_hide_the_memory():
     latch = ModelLatch(5.1 * MV, memory=9 * MV)
     stop, figure = trim_and_figure(latch, 13.6 * MV)
-    centre = latch.centre + latch.step * stop
+    centre = latch.centre + latch.step * stop       # the mean of its two trips
     assert abs(centre - 13.6 * MV) < 6 * MV < figure
 
 

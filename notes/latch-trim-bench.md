@@ -28,19 +28,22 @@ A sample takes three transient runs.
    64. Each slicer's own decision at code 0 gives the rule's direction. Its front output
    just before the closing edge, at code 0 and at code 64, gives the code at which the
    front crosses zero on the held input, the front's gain and the threshold step.
-2. The walk run steps the five slicers together by one code from 10 codes short of that
+2. The walk run steps the five slicers together by one code from 15 codes short of that
    prediction, 36 codes in the rule's direction. Each code is held for two samples and
    the second is counted; at a step of one code the front has not settled by the first
-   (next section). The decisions are read at each slicer's own output 5 ps before its
-   latch reopens, which is where the retime latch behind its mux takes them. X's
-   decisions must also come through its mux and retime latch unchanged. Then the four
+   (next section). A data slicer's decision is read at its own output 5 ps before its
+   latch reopens, which is where the retime latch behind its mux takes it, and counted
+   by its sign: at slow an output near the trip is still small there, and the retime
+   latch regenerates it. X's decision is counted through its mux and retime latch, and
+   where its own output has resolved to half its swing the two must agree. Then the four
    data slicers' muxes are checked with the other phase parked: the +h1 slicer of a
    phase decides ones at full scale and the -h1 slicer zeros, and with the other phase
    at -100 the mux must pass the ones, at +100 the zeros.
 3. `korspec.offcal.trim`, the logic's rule, runs from code 0 on one decision per code.
    The codes between 0 and the walk's first are taken to decide as code 0, which the
    walk's first code must confirm. A stop outside the walk walks that slicer again once,
-   over the codes where the stop must lie; a second miss stops the bench.
+   over the codes where the stop must lie (up to the code 64 of the probe run, with a
+   margin, when the decision had turned there); a second miss stops the bench.
 4. The ramp run puts every slicer at its stop code, and ramps each summer's output from
    14 mV under its held level to 14 mV over it and back, 18 samples per half. The trip on
    each half is the midpoint of the two samples between which the slicer's own decision
@@ -49,14 +52,15 @@ A sample takes three transient runs.
    raw offset is the mean of the two trips less the front's step times the stop code.
 
 The bench stops without figures when a summer's held level moves by more than 2 mV
-between the runs, when an output is under 20 mV at the end of its hold (except at a ramp's
-trip), when a ramp does not turn a slicer's decision exactly once, when a mux does not
-pass its slicer, and when the rule does not stop. The unit tests (tests/test_latch_bench.py)
-hold a model latch whose trip follows its last decision: 9 mV of memory takes the figure
-above 6 mV, while the same latch without memory trims within one step and the mean of the
-two trips stays within 6 mV. They also hold a stuck and a swapped mux, a slicer that never
-turns, a walk cut short, a front that rises with the code, a shifted clock and garbled or
-short ramps.
+between the runs, when a walk's output is under 20 mV at the end of its hold more than
+five codes from the stop, when more than a quarter of a ramp's outputs are, when a ramp
+does not turn a slicer's decision exactly once, when a mux does not pass its slicer, and
+when the rule does not stop. The unit tests (tests/test_latch_bench.py) hold a model
+latch whose trip follows its last decision: 9 mV of memory takes the figure above 6 mV,
+while the same latch without memory trims within one step and the mean of the two trips
+stays within 6 mV. They also hold a stuck and a swapped mux, a slicer that never turns, a
+walk cut short, a front that rises with the code, a shifted clock and garbled, stuck,
+swapped or short ramps.
 
 ## Failures met while building it
 
@@ -65,7 +69,10 @@ short ramps.
 | With one decision per code, a slicer turned for one sample at code -16 and then kept the new decision | at a carry such as 15 to 16 the DAC kicks the front by up to 4 mV, and one sample after a step of one code the front is still up to 1.7 mV off | each code is held two samples and only the second is counted |
 | The walk's first code already decided against code 0, or the rule ran past the walk's end | the front's zero is not the slicer's trip: the sampling latch adds 4 to 10 mV at the front output (12 to 30 mV at the summer), and mostly in the rule's direction, since the same offset sets the decision at code 0 | the walk starts 10 codes short of the prediction and runs 36 codes; a slicer whose stop lies outside is walked again once |
 | The nominal operating point at the walk's first codes failed ("timestep too small" at the clock buffer) | the start state was solved at the run's own codes | one start state at code 0 for every run |
-| A mux check with both slicers of a phase deciding ones passed a mux output stuck high | both checks read ones | the +h1 slicer decides ones and the -h1 slicer zeros at both checks, so the mux output turns with the select alone |
+| A unit test's mux output stuck high passed a check in which both slicers of a phase decided ones | the checks read ones only | the +h1 slicer decides ones and the -h1 slicer zeros at both checks of a phase, so the mux output turns with its select alone |
+| At typ two samples of eight, and at slow seven, stopped on a walk's output under 20 mV at the end of its hold | where the trip meets the held input the latch has not regenerated by then, at slow over several codes (20 mV four codes from the stop) | the decision counts by its sign within five codes of the stop |
+| At slow one ramp stopped on X's output at 6 mV, 10 mV past its trip | E+ and E- turned on the same summer at that sample | a ramp leaves out up to a quarter of its outputs when they are under 20 mV |
+| At typ a second walk of 36 codes took a sample to 114 CPU s | E-'s latch put its stop 30 codes past the front's prediction | a second walk ends six codes past code 64 when the probe saw the decision turn there |
 
 ## What the runs show
 
