@@ -314,7 +314,7 @@ class Plan:
 def settle_for(plan, t, changes, watched):
     """Time a code change at T needs: a sign change of a WATCHED slicer, whose threshold
     must be exact, takes the sign bases' settling; of any other slicer (parked), only
-    until it decides; a magnitude step, one sample."""
+    until it decides; a step of the magnitude bits, CODE_SETTLE."""
     settle = CODE_SETTLE
     for name, code in changes.items():
         before = plan.code_at(name, t)

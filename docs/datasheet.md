@@ -132,7 +132,16 @@ which 1,997 flip-flops, in 0.189 mm2.
 | whole tree, worst first-1:2 set-up / hold (ps) | 102.4 / 176.3 | 88.1 / 62.5 | 109.0 / 238.3 | 82.5 / 71.6 | schematic, same runs |
 | whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | 0.259 to 0.273 | 0.128 to 0.135 | 0.255 to 0.269 | schematic, same runs |
 | whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3116 | 1.2029 | schematic, same runs |
-| latch residual offset after trim, worst of five (mV) | 2.32 (8 samples, one rerun alone) | not run | not run | 2.20, 2.37 (2 samples) | schematic, dev runs of `make latch` on the slicers' earlier latch |
+| latch residual offset after the logic's trim, worst of five slicers and of eight samples; worst raw offset (mV) | 8.64; 97.9 | 12.49, and beyond 14 in two samples; 68.9 | 5.49; 75.3 | 7.14; 89.3 | schematic, dev runs of the `latch` bench on commit b4c74f7 (typ, fast, cold) and 6331657 (slow) |
+
+The latch bench runs the logic's offset rule on the slicers with the kit's mismatch and
+reads each slicer's trip after a ramp up and after a ramp down at the code where the rule
+stops. Over eight samples per corner the worst residual stays under the 6 mV of row
+latch_offset_trimmed at fast only: two samples end above it at typ, three at cold and four
+at slow, where in two more a slicer did not turn within the bench's ramp. A slicer's
+latch keeps its last decision, and after a long run of one decision its trip has moved,
+so the rule stops where that moved trip meets the held input, away from the trips that
+shorter runs see (notes/latch-trim-bench.md).
 
 The first 1:2's capture latches have a storage pull-up of 0.4 um per unit of k, which
 slows their storage node's rise and with it the kick that the output inverter's
@@ -168,18 +177,20 @@ less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with
 worst-case passives, and 1.3088 V after the first 1:2's fix. The loop bench's one wrong
 bit at ss, 105 C with best-case passives was the bench's: it timed the aperture on rising
 inputs only, and the bits the loop judges fall after a run of ones; with falls timed, the
-loop holds 40 ps or more and no error at every crossing. The latch bench runs through at
-seven crossings, 2.68 mV or less after trim; at ss, 105 C and the high supplies its fine
-ramp stopped on the slicers' earlier latch, whose trip on a rising ramp sat 16 to 22 mV
-above the trip on a falling one. Each open case is listed in `signoff/pending`.
+loop holds 40 ps or more and no error at every crossing. The latch bench, which now runs
+the logic's trim rule on the circuit, has not been run at the crossings. Each open case
+is listed in `signoff/pending`.
 
 ## Known limits of this cut
 
 - The error slicer keeps some memory of its last decision (table of blocks), so the
   error line mismatches one sample in 24 at fast; it also decides above its DC curve,
   which the model leaves out.
-- The tree and latch benches run outside CI for their cost; the model bench and the lane
-  are over their CPU shares (tables above).
+- The slicers' latches keep their last decision, so the logic's offset trim on a held
+  input stops away from the trip that random data meet (row latch_offset_trimmed, table
+  of blocks).
+- The tree bench runs outside CI for its cost; the model bench and the lane are over
+  their CPU shares (tables above).
 - `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy, and
   the lane's energy reads high while its bias line recovers.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs
