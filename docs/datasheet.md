@@ -132,7 +132,7 @@ which 1,997 flip-flops, in 0.189 mm2.
 | whole tree, worst first-1:2 set-up / hold (ps) | 102.4 / 176.3 | 88.1 / 62.5 | 109.0 / 238.3 | 82.5 / 71.6 | schematic, same runs |
 | whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | 0.259 to 0.273 | 0.128 to 0.135 | 0.255 to 0.269 | schematic, same runs |
 | whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3116 | 1.2029 | schematic, same runs |
-| latch residual offset after the logic's trim, worst of five slicers and of eight samples; worst raw offset (mV) | 8.64; 97.9 | 12.49, and beyond 14 in two samples; 68.9 | 5.49; 75.3 | 7.14; 89.3 | schematic, dev runs of the `latch` bench on commit b4c74f7 (typ, fast, cold) and 6331657 (slow) |
+| latch residual offset after the logic's trim, worst of five slicers and of eight samples; worst raw offset (mV) | 8.64; 97.9 | 12.49, and beyond 14 in two samples (15.3 and 21.5 with a wider ramp by hand); 68.9 | 5.49; 75.3 | 7.14; 89.3 | schematic, dev runs of the `latch` bench on commit b4c74f7 (typ, fast, cold) and 6331657 (slow) |
 
 The latch bench runs the logic's offset rule on the slicers with the kit's mismatch and
 reads each slicer's trip after a ramp up and after a ramp down at the code where the rule

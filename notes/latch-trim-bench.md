@@ -87,8 +87,13 @@ the former stopped (schematic, 21 December). The figures are the worst of five s
 | fast | 8 | 5.49 (sample 8, E-) | 0 | 75.3 | 105.6 to 167.3 | 1 |
 | cold | 8 | 7.14 (sample 2, O+ and O-) | 3 | 89.3 | 113.9 to 157.8 | 1 |
 
-In slow samples 6 and 7 the bench stopped: after zeros, X in one and E- in the other did
-not turn on the ramp up to 14 mV over the held level, so their residual lies beyond it.
+In slow samples 6 and 7 the bench stopped: X in one and E- in the other did not turn on
+the rising ramp at all, having decided ones from its start 14 mV under the held level. We
+ran those two samples again by hand on the bench of commit 4e99aad with the ramps widened
+to 30 mV each side over 24 samples per half. Both trips then lay under the held level: X's
+at 11.0 and 15.3 mV under it in sample 6, E-'s at 17.4 and 21.5 mV in sample 7, so the
+residuals are 15.3 and 21.5 mV. In sample 7 E+ read 11.4 mV there. A wider ramp starts
+each slicer further from its trip and so changes the history that its first turn sees.
 Row latch_offset_trimmed is therefore missed at typ, slow and cold and met at fast.
 
 The CPU figures of that run were taken while the machine's eight cores were nearly all
