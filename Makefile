@@ -112,10 +112,10 @@ reset:
 logic:
 	$(PYTHON) benches/logic/logic.py
 
-# the whole CMOS tree at every corner, outside CI (40 to 52 CPU minutes a corner)
+# the whole CMOS tree at the corners given, two at a time, as CI runs it
 TREE_CORNERS ?= typ,slow,fast,cold
 tree:
-	signoff sim benches/tree.toml tree --corner $(TREE_CORNERS) --out build/tree
+	signoff sim signoff/korspec.toml tree --corner $(TREE_CORNERS) -j 2 --out build/tree
 
 # the dividers released from reset at six instants, every corner, outside CI (about 4 CPU
 # minutes per corner)

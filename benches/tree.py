@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from korspec import netlist, prbs, pwl, raw, spice, stress, timing  # noqa: E402
+from korspec import netlist, params, prbs, pwl, raw, spice, stress, timing  # noqa: E402
 
 CORNER_FILES = ("signoff/korspec.limits.toml", "benches/crossed.toml")   # locked, crossed
 LEVELS = ["div2", "cmos_clocks", "cmos_branch", "cmos_tree"]
@@ -21,21 +21,29 @@ OUTPUTS = 8               # a branch's outputs, q(8b) earliest
 LIMIT_V = 1.32            # thin-oxide limit between any two terminals
 
 # bench settings
-SEEDS = [0x1234, 0x2B67, 0x3C0F, 0x4D5A, 0x5E21, 0x6F93, 0x70C4, 0x0E38, 0x1F7D]
-RAMP = 2e-9               # supplies and reference rise from zero
-CK4_START = 3e-9          # first rising edge of the 4 GHz clock
-CK4_PERIOD = 250e-12
-EDGE = 20e-12             # bench edges, 20 % to 80 % about 12 ps
+OFFSETS = [14 * b for b in range(BRANCHES)]   # each line's place in the PRBS7 period
+PERIOD_BITS = 127         # PRBS7
 BIT = 500e-12             # a line's bit at 2 Gb/s
-DATA_AFTER = 40e-12       # bench data change this long after a rising 4 GHz edge (see deck())
-SETTLE = 10e-9            # bias, dividers and tree settled before the compared words
-RESET_AT = CK4_START + 1e-9   # the dividers' reset falls
-LAUNCH_AFTER = 1.5e-9     # the bench bias settles over the first launches
-MIN_BITS = 127            # compared bits a line
-WORDS = 17                # 250 MHz words compared a line (136 bits)
+CK2_PERIOD = 500e-12
+CMOS_RAMP = (0.1e-9, 0.4e-9)   # power-up run: the CMOS supplies rise between these times
+POWER_UP = 2e-9         # power-up run's length
+SETTLED_V = 10e-3         # its largest move over the last 0.1 ns, thermal nodes aside
+RESET_AT = 0.1e-9         # the dividers' reset falls
+CLOCK_START = 0.3e-9      # the 2 GHz clocks leave their held level
+CLOCK_SHARPNESS = 5.0     # tanh of a cosine, 20 % to 80 % in about 22 ps
+EDGE = 20e-12             # data edges, 0 to 100 %
+# The reset holds ck250 high, so it first falls about 1.7 ns after the clocks start
+# (typ), on a word of the held levels; the next holds bits from before the first launch.
+SKIP_WORDS = 2            # falling ck250 edges before the compared words
+FIRST_CAPTURE = 2.5e-9    # clock start to the first falling ck250, with a margin
+WORDS = 16                # 250 MHz words compared a line (128 bits)
+MIN_OUTPUT_BITS = 15      # compared bits an output
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
-TIMEOUT_S = 7000          # ngspice's wall time, inside the configuration's 120 minutes
+TIMEOUT_S = 3000          # each ngspice run's wall time
 WINDOW_BITS = 48          # latency search, in bits of a line
+# gminfactor: gmin stepping in steps of 100 over the HBT latches' self-heating fold
+OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
+           "gminfactor=100")
 
 
 class TreeError(RuntimeError):
@@ -81,8 +89,9 @@ def settings():
 
 
 def line_bits(count):
-    """Independent data for the nine lines: PRBS15 from nine start states."""
-    return [prbs.prbs(15, count, seed=s) for s in SEEDS]
+    """The nine lines' data: one PRBS7, each line OFFSETS[b] bits into its period."""
+    whole = prbs.prbs7(max(OFFSETS) + count)
+    return [whole[k:k + count] for k in OFFSETS]
 
 
 def level_files():
@@ -93,63 +102,72 @@ def data_name(b):
     return "cmerr" if b == BRANCHES - 1 else f"cm{b}"
 
 
-def deck(cfg, sent, tstop, saves):
-    """The bench deck: 4 GHz clock, the 2 GHz divider, master-slave HBT launch
-    latches, the 1 GHz divider, ten cml2cmos and cmos_tree."""
+def clock_source(name, plus, minus, start, sign):
+    """A 2 GHz bench clock that holds its high level until START, then runs."""
+    omega = 2 * np.pi / CK2_PERIOD
+    shape = (f"tanh({CLOCK_SHARPNESS}*cos({omega:.6e}*uramp(time-{start:.6e})))"
+             f"/tanh({CLOCK_SHARPNESS})")
+    return f"{name} {plus} {minus} V = {sign}0.15*{shape}"
+
+
+def data_start():
+    """Bit 0 starts at the first falling quadrature edge, so each master latch
+    samples a bit in its middle, at the rising edge."""
+    return CLOCK_START + CK2_PERIOD / 2
+
+
+def circuit(cfg, sent, tstop, powering=False):
+    """The bench circuit: 2 GHz bench clocks, master-slave HBT launch latches, the 1 GHz
+    divider, ten cml2cmos and cmos_tree. POWERING gives the power-up run's circuit:
+    the CMOS supplies rise, the reset stays asserted, clocks and data stand still."""
     lines = ["* korspec tree", f".include {cfg['header']}", f".include {cfg['netlist']}"]
     lines += [f".include {path}" for path in level_files()]
 
-    # Supplies and reference rise from zero, so the operating point is the trivial one
-    # and the dividers start from a power-up state (notes/cmos-bench-op-cold.md). The
-    # bias is the bias cell's reference diode with a 0.5 pF filter as a plain capacitor:
-    # the cell's own 3.7 pF behind 1.9 kohm would take about 20 ns to charge.
-    ramp = f"PWL(0 0 {RAMP:.3e} {{}})"
-    lines.append("Vcc vcc 0 " + ramp.format("{vcc}"))
-    lines.append("Vdd vdd 0 " + ramp.format("{vdd}"))
+    # The bias is the bias cell's reference diode with a 0.5 pF filter as a plain
+    # capacitor: the cell's own 3.7 pF behind 1.9 kohm would take about 20 ns to settle.
+    lines.append("Vcc vcc 0 {vcc}")
+    if powering:
+        lines.append(f"Vdd vdd 0 PWL(0 0 {CMOS_RAMP[0]:.3e} 0 {CMOS_RAMP[1]:.3e} {{vdd}})")
+    else:
+        lines.append("Vdd vdd 0 {vdd}")
     lines.append("Vbr vdd vdd_branch 0\nVdv vdd vdd_div 0")
-    lines.append(f"Iref vcc vbn PWL(0 0 {RAMP / 2:.3e} 400u {RAMP:.3e} 400u {RAMP + 0.5e-9:.3e} 100u)")
+    lines.append("Iref vcc vbn 100u")
     lines.append("XMB vbn vbn 0 0 sg13_lv_nmos w=2.7u l=0.5u")
     lines.append("Cbias vbn 0 0.5p")
 
-    # 4 GHz at L2 (vcc - 1.05 V, 0.3 V a side), 50 ohm a side
-    cycles = int((tstop - CK4_START) / CK4_PERIOD) + 2
-    clock = pwl.nrz([1, 0] * cycles, CK4_PERIOD / 2, EDGE, 0.15, -0.15, start=CK4_START,
-                    initial=0.0)
-    lines.append("Vc4cm c4cm 0 " + ramp.format("{vcc-1.05}"))
-    lines.append(pwl.source_line("Vc4p", "s4p", "c4cm", clock))
-    lines.append(pwl.source_line("Vc4n", "s4n", "c4cm",
-                                 np.column_stack([clock[:, 0], -clock[:, 1]])))
-    lines.append("Rc4p s4p c4p 50\nRc4n s4n c4n 50")
-
-    # 2 GHz divider as in rx_slice: launch latches on its quadrature output, the
-    # 1 GHz divider on its in-phase output
-    lines.append("XD2 c4p c4n c2p c2n c2qp c2qn rst vbn vcc 0 div2 itail=0.6m iefi=0.2m iefq=0.6m")
-    lines.append("XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc 0 div2_l1 itail=0.4m")
-
-    # The dividers' reset, as the slice's buffer drives it, holds them through the ramp
-    # and falls once the 4 GHz clock runs, so they start from the state it sets.
-    lines.append(f"Vrst rst_source 0 PWL(0 {{vdd}} {RESET_AT:.4e} {{vdd}} "
-                 f"{RESET_AT + 50e-12:.4e} 0)")
+    # The reset, as the slice's buffer drives it, holds the dividers at the operating
+    # point and falls before the clocks run, so they start from the state it sets.
+    if powering:
+        lines.append("Vrst rst_source 0 {vdd}")
+    else:
+        lines.append(f"Vrst rst_source 0 PWL(0 {{vdd}} {RESET_AT:.4e} {{vdd}} "
+                     f"{RESET_AT + 50e-12:.4e} 0)")
     lines.append("Rrst rst_source rst 1k\nCrst rst 0 30f")
 
-    # The divider's first edges stopped one run at a step too small with TMAX = 10 ps;
-    # this source's breakpoints hold the step to 2 ps while the dividers start.
-    start = np.arange(CK4_START - 0.3e-9, CK4_START + 1.5e-9, 2e-12)
-    marks = np.column_stack([np.concatenate([[0.0], start]), np.zeros(start.size + 1)])
-    lines.append(pwl.source_line("Vstart", "start", "0", marks))
-    lines.append("Rstart start 0 1k")
+    # 2 GHz at L2 (vcc - 1.05 V, 0.3 V per side), 50 ohm per side, in place of the
+    # slice's 4 GHz divider. The in-phase clock drives the 1 GHz divider, and the
+    # quadrature clock, a quarter period later, the launch latches, as in rx_slice.
+    # Both sit high at the operating point, where the divider's latch i then follows
+    # its reset latch q. B sources set no breakpoints.
+    lines.append("Vckcm ckcm 0 {vcc-1.05}")
+    begin = 1.0 if powering else CLOCK_START
+    for name, start in (("c2", begin), ("c2q", begin + CK2_PERIOD / 4)):
+        lines.append(clock_source(f"B{name}p", f"s{name}p", "ckcm", start, "+"))
+        lines.append(clock_source(f"B{name}n", f"s{name}n", "ckcm", start, "-"))
+        lines.append(f"R{name}p s{name}p {name}p 50\nR{name}n s{name}n {name}n 50")
+        lines.append(f"C{name}p {name}p 0 30f\nC{name}n {name}n 0 30f")
+    lines.append("XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc 0 div2_l1 itail=0.4m")
 
-    # Line data at L1, 50 ohm a side. The quadrature 2 GHz changes after a falling
-    # 4 GHz edge, and which of two falling edges depends on the divider's power-up
-    # state (it differs between corners); the data change DATA_AFTER a rising 4 GHz
-    # edge, about 125 ps from both candidates, so each master latch samples them
-    # cleanly either way.
-    lines.append("Vdcm dcm 0 " + ramp.format("{vcc-0.15}"))
+    # line data at L1, 50 ohm per side
+    lines.append("Vdcm dcm 0 {vcc-0.15}")
     for b, bits in enumerate(sent):
-        points = pwl.nrz(bits, BIT, EDGE, 0.15, -0.15, start=CK4_START + DATA_AFTER)
-        lines.append(pwl.source_line(f"Vd{b}p", f"sd{b}p", "dcm", points))
-        lines.append(pwl.source_line(f"Vd{b}n", f"sd{b}n", "dcm",
-                                     np.column_stack([points[:, 0], -points[:, 1]])))
+        points = pwl.nrz(bits, BIT, EDGE, 0.15, -0.15, start=data_start())
+        points = np.vstack([points, [tstop + 1e-9, points[-1, 1]]])
+        if powering:
+            points = np.array([[0.0, points[0, 1]], [1.0, points[0, 1]]])
+        lines.append(params.bench_source(f"Bd{b}p", f"sd{b}p", "dcm", points))
+        lines.append(params.bench_source(f"Bd{b}n", f"sd{b}n", "dcm",
+                                         np.column_stack([points[:, 0], -points[:, 1]])))
         lines.append(f"Rd{b}p sd{b}p ld{b}p 50\nRd{b}n sd{b}n ld{b}n 50")
 
     # launch: demux12's later bit, a master open while the quadrature 2 GHz is low and
@@ -175,11 +193,49 @@ def deck(cfg, sent, tstop, saves):
         lines.append(f"Cq{k} q{k} 0 11.4f")
     lines.append("Cck250 ck250 0 12.3f")
 
-    lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9")
-    lines.append(".save " + " ".join(f"v({n})" for n in saves))
-    lines.append(f".tran 1p {tstop:.4e} 0 {STEP_MAX:.1e}")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    lines.append(OPTIONS)
+    return lines
+
+
+def power_deck(lines):
+    """The power-up run under the default solver: its operating point with the CMOS
+    supplies at zero, then the supplies' rise; every node voltage to a file."""
+    return "\n".join(lines + [".control", "set wr_singlescale", "set wr_vecnames",
+                               "option numdgt=9", f"tran 1p {POWER_UP:.3e} 0 10p",
+                               "wrdata tree_power.txt all", ".endc", ".end", ""])
+
+
+def held_state(path):
+    """Every node voltage at the power-up run's end; device-internal and branch names
+    are left out. The state must have settled."""
+    if not path.is_file():
+        raise TreeError(f"the power-up run wrote no {path.name}")
+    names = [n for n in path.read_text().split("\n", 1)[0].split()[1:]
+             if not any(c in n for c in "#:(@[")]
+    w = spice.read_wrdata(path, names)
+    t = w["time"]
+    if t[-1] < POWER_UP * 0.99:
+        raise TreeError(f"the power-up run stopped at {t[-1] * 1e9:.3f} ns")
+    if len(names) < 1000:
+        raise TreeError(f"the power-up run wrote {len(names)} node voltages")
+    late = t >= t[-1] - 0.1e-9
+    # HBT thermal nodes (.t) settle over microseconds
+    moves = {n: np.ptp(w[n][late]) for n in names if not n.endswith(".t")}
+    worst = max(moves, key=moves.get)
+    if moves[worst] > SETTLED_V:
+        raise TreeError(f"{worst} still moved {moves[worst] * 1e3:.1f} mV at the end of "
+                        "the power-up run")
+    return {n: float(w[n][-1]) for n in names}
+
+
+def tran_deck(lines, start, saves, tstop, step_max=STEP_MAX):
+    """The transient from the power-up run's end, held by .ic lines. It runs under the
+    default solver: under KLU it stopped on a singular matrix in cml2cmos
+    (notes/tree-step.md)."""
+    ic = [f".ic v({node})={value:.9g}" for node, value in sorted(start.items())]
+    return "\n".join(lines + ic + [
+        ".save " + " ".join(f"v({n})" for n in saves),
+        f".tran 1p {tstop:.4e} 0 {step_max:.1e}", ".end", ""])
 
 
 def saved_nets(devices, extra):
@@ -187,32 +243,55 @@ def saved_nets(devices, extra):
     return sorted(nets | set(extra))
 
 
-def run(text, folder, name):
-    """ngspice in batch mode, waveforms to a binary raw file."""
+def run(cfg, sent, folder, saves, tstop, step_max=STEP_MAX, name="tree"):
+    """The power-up run, then the transient in batch mode, waveforms to a binary raw
+    file. Returns the transient's log and the raw file."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit_text())
-    (folder / name).write_text(text)
-    rawfile = folder / (Path(name).stem + ".raw")
+    spice.run(power_deck(circuit(cfg, sent, tstop, powering=True)), folder,
+              f"{name}_power.sp", timeout=TIMEOUT_S)
+    start = held_state(folder / "tree_power.txt")
+    lines = circuit(cfg, sent, tstop)
+    (folder / f"{name}.sp").write_text(tran_deck(lines, start, saves, tstop, step_max))
+    rawfile = folder / f"{name}.raw"
     if rawfile.exists():
         rawfile.unlink()
-    out = spice.run_batch(folder, name, rawfile, timeout=TIMEOUT_S)
+    out = spice.run_batch(folder, f"{name}.sp", rawfile, timeout=TIMEOUT_S)
     return out, rawfile
 
 
-def words(t, w, vdd, first):
-    """The tree's outputs sampled at the logic's capture edge, the falling ck250."""
+def capture_edges(t, w, vdd):
+    """The falling ck250 edges of the compared words, after SKIP_WORDS of them: the
+    reset fixes which word comes first."""
     edges = timing.crossings(t, w("ck250"), vdd / 2, False)
-    edges = edges[edges > first][:WORDS]
-    if edges.size < WORDS:
-        raise TreeError(f"only {edges.size} falling ck250 edges after {first * 1e9:.1f} ns, "
-                        f"{WORDS} needed")
+    if edges.size < SKIP_WORDS + WORDS:
+        raise TreeError(f"only {edges.size} falling ck250 edges, "
+                        f"{SKIP_WORDS + WORDS} needed")
+    return edges[SKIP_WORDS:SKIP_WORDS + WORDS]
+
+
+def words(t, w, vdd, edges):
+    """The tree's outputs sampled at the logic's capture edge, the falling ck250."""
     streams = []
     for b in range(BRANCHES):
         outs = [np.interp(edges, t, w(f"q{OUTPUTS * b + k}")) > vdd / 2
                 for k in range(OUTPUTS)]
         streams.append(np.column_stack(outs).reshape(-1).astype(np.uint8))
     return streams
+
+
+def transitions_seen(sent, latency, size):
+    """Every output's compared bits must hold a rising and a falling change; returns
+    the fewest compared bits on any output."""
+    fewest = size
+    for b, bits in enumerate(sent):
+        for k in range(OUTPUTS):
+            mine = bits[latency + k:latency + size:OUTPUTS]
+            fewest = min(fewest, mine.size)
+            pairs = {(int(x), int(y)) for x, y in zip(mine[:-1], mine[1:])}
+            if not {(0, 1), (1, 0)} <= pairs:
+                raise TreeError(f"output {OUTPUTS * b + k} sees only the bit pairs "
+                                f"{sorted(pairs)}")
+    return fewest
 
 
 def compare(sent, streams, window):
@@ -236,44 +315,10 @@ def compare(sent, streams, window):
     return best[0], best[1], size
 
 
-def analyse(cfg, devices, rawfile, sent):
-    vdd = cfg["vdd"]
-    data = raw.Raw(rawfile)
-    t = data.time()
-    first = CK4_START + SETTLE
-
-    def w(net):
-        return data.wave(net)
-
-    # every line must change on a rising quadrature 2 GHz edge, once the bias has settled
-    q2 = timing.crossings(t, w("c2qp") - w("c2qn"), 0.0, True)
-    launch = []
-    for b in range(BRANCHES):
-        moves = timing.all_crossings(t, w(f"l{b}p") - w(f"l{b}n"), 0.0)
-        moves = moves[moves > CK4_START + LAUNCH_AFTER]
-        if moves.size < 10:
-            raise TreeError(f"line {b} changed only {moves.size} times")
-        launch.append((moves - q2[np.searchsorted(q2, moves, side="right") - 1]).max())
-    print(f"launch_max_ps = {max(launch) * 1e12:.1f}")
-    if max(launch) > 0.5 * BIT / 2:
-        raise TreeError(f"a line changed {max(launch) * 1e12:.0f} ps after the rising 2 GHz "
-                        "edge, not launched by it")
-
-    # bits: 64 data outputs and 8 error outputs against their lines' sent bits
-    streams = words(t, w, vdd, first)
-    latency, per_line, size = compare(sent, streams, WINDOW_BITS)
-    if size < MIN_BITS:
-        raise TreeError(f"{size} bits compared a line, fewer than {MIN_BITS}")
-    total = sum(per_line)
-    aligned = total <= 0.05 * size * BRANCHES
-    print("line errors: " + " ".join(str(e) for e in per_line))
-    print(f"latency_bits = {latency}")
-    print(f"errors = {total if aligned else size * BRANCHES}")
-    print(f"bits_per_line = {size}")
-    print(f"lines = {OUTPUTS * (BRANCHES - 1) if aligned else 0}")
-    print(f"error_lines = {OUTPUTS if aligned else 0}")
-
-    # set-up and hold of the first 1:2's two capture latches, every branch (R6)
+def timing_figures(t, w, vdd, first):
+    """Worst set-up and hold per branch of the first 1:2's two capture latches at their
+    own closing edges (R6), and every output's delay after the rising ck250 at the
+    logic's pin (S3), from FIRST on."""
     setups, holds = [], []
     for b in range(BRANCHES):
         su, ho = [], []
@@ -288,18 +333,67 @@ def analyse(cfg, devices, rawfile, sent):
             ho.append(r.hold.min())
         setups.append(min(su))
         holds.append(min(ho))
-        print(f"branch {b}: set-up {min(su) * 1e12:.1f} ps, hold {min(ho) * 1e12:.1f} ps")
-    print(f"setup_ps = {min(setups) * 1e12:.1f}")
-    print(f"hold_ps = {min(holds) * 1e12:.1f}")
-
-    # outputs after the rising 250 MHz edge at the logic's clock pin (S3)
     delays = timing.output_delays(t, [w(f"q{k}") for k in range(BRANCHES * OUTPUTS)],
                                   w("ck250"), vdd / 2, start=first)
+    return setups, holds, delays
+
+
+def analyse(cfg, devices, rawfile, sent):
+    vdd = cfg["vdd"]
+    data = raw.Raw(rawfile)
+    t = data.time()
+    print(f"time_points = {data.points}")
+
+    def w(net):
+        return data.wave(net)
+
+    # every line must change on a rising quadrature 2 GHz edge
+    q2 = timing.crossings(t, w("c2qp") - w("c2qn"), 0.0, True)
+    launch = []
+    for b in range(BRANCHES):
+        moves = timing.all_crossings(t, w(f"l{b}p") - w(f"l{b}n"), 0.0)
+        moves = moves[moves > q2[0]]
+        if moves.size < 10:
+            raise TreeError(f"line {b} changed only {moves.size} times")
+        launch.append((moves - q2[np.searchsorted(q2, moves, side="right") - 1]).max())
+    print(f"launch_max_ps = {max(launch) * 1e12:.1f}")
+    if max(launch) > 0.5 * BIT / 2:
+        raise TreeError(f"a line changed {max(launch) * 1e12:.0f} ps after the rising 2 GHz "
+                        "edge, not launched by it")
+
+    # bits: 64 data outputs and 8 error outputs against their lines' sent bits
+    edges = capture_edges(t, w, vdd)
+    first = edges[0] - OUTPUTS * BIT
+    streams = words(t, w, vdd, edges)
+    latency, per_line, size = compare(sent, streams, WINDOW_BITS)
+    if size < PERIOD_BITS:
+        raise TreeError(f"{size} bits compared a line, fewer than a PRBS7 period")
+    fewest = transitions_seen(sent, latency, size)
+    if fewest < MIN_OUTPUT_BITS:
+        raise TreeError(f"{fewest} bits compared on an output, fewer than {MIN_OUTPUT_BITS}")
+    total = sum(per_line)
+    aligned = total <= 0.05 * size * BRANCHES
+    wrong = sum((sent[b][latency:latency + size] != streams[b][:size]).reshape(-1, OUTPUTS)
+                .sum(axis=1) for b in range(BRANCHES))
+    print("line errors: " + " ".join(str(e) for e in per_line))
+    print("word errors: " + " ".join(str(e) for e in wrong))
+    print(f"latency_bits = {latency}")
+    print(f"errors = {total if aligned else size * BRANCHES}")
+    print(f"bits_per_line = {size}")
+    print(f"bits_per_output = {fewest}")
+    print(f"lines = {OUTPUTS * (BRANCHES - 1) if aligned else 0}")
+    print(f"error_lines = {OUTPUTS if aligned else 0}")
+
+    setups, holds, delays = timing_figures(t, w, vdd, first)
+    for b in range(BRANCHES):
+        print(f"branch {b}: set-up {setups[b] * 1e12:.1f} ps, hold {holds[b] * 1e12:.1f} ps")
+    print(f"setup_ps = {min(setups) * 1e12:.1f}")
+    print(f"hold_ps = {min(holds) * 1e12:.1f}")
     print(f"delay_min_ns = {delays.min() * 1e9:.4f}")
     print(f"delay_max_ns = {delays.max() * 1e9:.4f}")
 
-    # thin-oxide stress over every sg13_lv device, once the supplies are up
-    worst = stress.worst(devices, data.blocks(), data.columns, start=CK4_START)
+    # thin-oxide stress over every sg13_lv device
+    worst = stress.worst(devices, data.blocks(), data.columns)
     order = np.argsort(worst)[::-1]
     print(f"devices over {LIMIT_V} V: {int((worst > LIMIT_V).sum())} of {len(devices)}")
     for k in order[:3]:
@@ -307,24 +401,31 @@ def analyse(cfg, devices, rawfile, sent):
     print(f"stress_v = {worst.max():.4f}")
 
 
-def main():
-    started = time.process_time()
-    cfg = settings()
-    folder = cfg["folder"]
-    print(f"tree corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
-    tstop = CK4_START + SETTLE + (WORDS + 1) * OUTPUTS * BIT
-    count = int((tstop - CK4_START) / BIT) + 2
-    sent = line_bits(count)
-    texts = [cfg["netlist"].read_text()] + [p.read_text() for p in level_files()]
-    devices = netlist.thin_oxide_devices(texts + [deck(cfg, sent, tstop, ["vdd"])])
-    print(f"thin_oxide_devices = {len(devices)}")
+def stop_time():
+    """Just after the last compared word's capture edge."""
+    return CLOCK_START + FIRST_CAPTURE + (SKIP_WORDS + WORDS - 1) * OUTPUTS * BIT
+
+
+def saves_for(devices):
     extra = ["ck250", "xtree.ck1", "xtree.ck1b", "vdd", "c2qp", "c2qn"]
     extra += [f"l{b}{side}" for b in range(BRANCHES) for side in "pn"]
     extra += [data_name(b) for b in range(BRANCHES)]
     extra += [f"xtree.xb{b}.{n}" for b in range(BRANCHES) for n in ("1ma", "1mb")]
     extra += [f"q{k}" for k in range(BRANCHES * OUTPUTS)]
-    text = deck(cfg, sent, tstop, saved_nets(devices, extra))
-    _, rawfile = run(text, folder, "tree.sp")
+    return saved_nets(devices, extra)
+
+
+def main():
+    started = time.process_time()
+    cfg = settings()
+    print(f"tree corner {cfg['corner']}, vcc {cfg['vcc']} V, vdd {cfg['vdd']} V")
+    tstop = stop_time()
+    sent = line_bits(int((tstop - data_start()) / BIT) + 2)
+    lines = circuit(cfg, sent, tstop)
+    texts = [cfg["netlist"].read_text()] + [p.read_text() for p in level_files()]
+    devices = netlist.thin_oxide_devices(texts + ["\n".join(lines)])
+    print(f"thin_oxide_devices = {len(devices)}")
+    _, rawfile = run(cfg, sent, cfg["folder"], saves_for(devices), tstop)
     analyse(cfg, devices, rawfile, sent)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
     print(f"cpu_s = {cpu:.1f}")

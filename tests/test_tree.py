@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from korspec import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("tree", ROOT / "benches" / "tree.py")
 tree = importlib.util.module_from_spec(spec)
@@ -59,14 +61,104 @@ def test_compare_refuses_garbled_input():
         tree.compare([b[:20] for b in sent], received(sent, 0, 136), 48)
 
 
-def test_lines_are_independent():
+def test_lines_differ_at_every_common_latency():
+    sent = tree.line_bits(200)
+    for latency in range(48):
+        for a in range(len(sent)):
+            for b in range(a + 1, len(sent)):
+                same = np.count_nonzero(sent[a][latency:latency + 128] ==
+                                        sent[b][latency:latency + 128])
+                assert 40 < same < 88
+
+
+def test_lines_carry_a_full_prbs7_period_from_their_own_start():
     sent = tree.line_bits(300)
-    for a in range(len(sent)):
-        for b in range(len(sent)):
-            if a != b:
-                for shift in range(48):
-                    same = np.count_nonzero(sent[a][shift:shift + 136] == sent[b][:136])
-                    assert same < 111
+    for bits in sent:
+        assert np.array_equal(bits[:127], bits[127:254])
+        assert np.count_nonzero(bits[:127]) == 64
+    starts = {tuple(bits[:7]) for bits in sent}
+    assert len(starts) == len(sent)
+
+
+def test_every_output_sees_both_changes():
+    sent = tree.line_bits(200)
+    for latency in range(48):
+        assert tree.transitions_seen(sent, latency, 128) == 16
+
+
+def test_an_output_without_a_transition_fails():
+    sent = tree.line_bits(200)
+    sent[4][13 + 2:13 + 128:8] = 1
+    with pytest.raises(tree.TreeError):
+        tree.transitions_seen(sent, 13, 128)
+    sent = tree.line_bits(200)
+    sent[4][13 + 2:13 + 64:8] = 0
+    sent[4][13 + 66:13 + 128:8] = 1
+    with pytest.raises(tree.TreeError):
+        tree.transitions_seen(sent, 13, 128)
+
+
+def test_too_few_compared_bits_show():
+    sent = tree.line_bits(200)
+    assert tree.transitions_seen(sent, 13, 8 * 14 + 3) == 14
+
+
+def wave_of_clock(falls, vdd=1.2, step=10e-12):
+    t = np.arange(0, falls * 4e-9 + 1e-9, step)
+    return t, np.where((t % 4e-9) < 2e-9, vdd, 0.0)
+
+
+def test_capture_edges_skip_the_first_words_and_count_the_rest():
+    t, ck = wave_of_clock(tree.SKIP_WORDS + tree.WORDS)
+    edges = tree.capture_edges(t, lambda net: ck, 1.2)
+    assert edges.size == tree.WORDS
+    assert edges[0] == pytest.approx(2e-9 + 4e-9 * tree.SKIP_WORDS, abs=20e-12)
+
+
+def test_capture_edges_refuse_a_short_run():
+    t, ck = wave_of_clock(tree.SKIP_WORDS + tree.WORDS - 1)
+    with pytest.raises(tree.TreeError):
+        tree.capture_edges(t, lambda net: ck, 1.2)
+
+
+def write_power(path, names, rows):
+    text = "time " + " ".join(names) + "\n"
+    text += "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n"
+    path.write_text(text)
+
+
+def power_rows(count, drift=0.0):
+    t = np.linspace(0, tree.POWER_UP, 50)
+    names = [f"n{k}" for k in range(count)] + ["xq1.t"]
+    rows = [[x] + [0.6 + drift * x / tree.POWER_UP] * count + [1.0 - x * 1e8] for x in t]
+    return names, rows
+
+
+def test_held_state_reads_the_last_row_and_lets_thermal_nodes_drift(tmp_path):
+    names, rows = power_rows(1200)
+    write_power(tmp_path / "power.txt", names, rows)
+    state = tree.held_state(tmp_path / "power.txt")
+    assert state["n5"] == pytest.approx(0.6) and "xq1.t" in state
+
+
+def test_held_state_refuses_a_moving_or_short_or_missing_run(tmp_path):
+    names, rows = power_rows(1200, drift=0.5)
+    write_power(tmp_path / "moving.txt", names, rows)
+    with pytest.raises(tree.TreeError):
+        tree.held_state(tmp_path / "moving.txt")
+    names, rows = power_rows(1200)
+    write_power(tmp_path / "short.txt", names, rows[:30])
+    with pytest.raises(tree.TreeError):
+        tree.held_state(tmp_path / "short.txt")
+    names, rows = power_rows(20)
+    write_power(tmp_path / "few.txt", names, rows)
+    with pytest.raises(tree.TreeError):
+        tree.held_state(tmp_path / "few.txt")
+    with pytest.raises(tree.TreeError):
+        tree.held_state(tmp_path / "none.txt")
+    (tmp_path / "garbled.txt").write_text("time n0 n1\n0 0.6\n")
+    with pytest.raises(spice.SpiceError):
+        tree.held_state(tmp_path / "garbled.txt")
 
 
 def window_of(text):
@@ -91,7 +183,7 @@ def rows_of(config):
 
 def test_window_file_and_rows_agree():
     sdc = window_of((ROOT / "rtl/tree_window.sdc").read_text())
-    config = tomllib.loads((ROOT / "benches/tree.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/korspec.toml").read_text())
     assert rows_of(config) == sdc
     assert 0 < sdc["min"] < sdc["max"] < 2.0
 
@@ -132,15 +224,3 @@ def test_settings_refuse_an_unknown_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fastest")
     with pytest.raises(tree.TreeError):
         tree.settings()
-
-
-step_spec = importlib.util.spec_from_file_location("tree_step", ROOT / "benches" / "tree_step.py")
-tree_step = importlib.util.module_from_spec(step_spec)
-step_spec.loader.exec_module(tree_step)
-
-
-def test_step_deck_carries_the_line_asked_for():
-    data = tree_step.carried(8).split()[1:10]
-    assert data[0] == "cmerr" and data[8] == "cm0" and data[1:8] == [f"cm{b}" for b in range(1, 8)]
-    assert tree_step.carried(0).split()[1:10] == [tree.data_name(b) for b in range(9)]
-    assert tree_step.carried(3).split()[1:5] == ["cm3", "cm1", "cm2", "cm0"]
