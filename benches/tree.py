@@ -26,7 +26,7 @@ PERIOD_BITS = 127         # PRBS7
 BIT = 500e-12             # a line's bit at 2 Gb/s
 CK2_PERIOD = 500e-12
 CMOS_RAMP = (0.1e-9, 0.4e-9)   # power-up run: the CMOS supplies rise between these times
-POWER_UP = 2e-9         # power-up run's length
+POWER_UP = 2e-9           # power-up run's length
 SETTLED_V = 10e-3         # its largest move over the last 0.1 ns, thermal nodes aside
 RESET_AT = 0.1e-9         # the dividers' reset falls
 CLOCK_START = 0.3e-9      # the 2 GHz clocks leave their held level
@@ -39,7 +39,7 @@ FIRST_CAPTURE = 2.5e-9    # clock start to the first falling ck250, with a margi
 WORDS = 16                # 250 MHz words compared a line (128 bits)
 MIN_OUTPUT_BITS = 15      # compared bits an output
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
-TIMEOUT_S = 3000          # each ngspice run's wall time
+TIMEOUT_S = 1500          # each ngspice run's wall time
 WINDOW_BITS = 48          # latency search, in bits of a line
 # gminfactor: gmin stepping in steps of 100 over the HBT latches' self-heating fold
 OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
@@ -103,7 +103,7 @@ def data_name(b):
 
 
 def clock_source(name, plus, minus, start, sign):
-    """A 2 GHz bench clock that holds its high level until START, then runs."""
+    """A 2 GHz bench clock side that holds its level until START, then runs."""
     omega = 2 * np.pi / CK2_PERIOD
     shape = (f"tanh({CLOCK_SHARPNESS}*cos({omega:.6e}*uramp(time-{start:.6e})))"
              f"/tanh({CLOCK_SHARPNESS})")
@@ -144,18 +144,21 @@ def circuit(cfg, sent, tstop, powering=False):
                      f"{RESET_AT + 50e-12:.4e} 0)")
     lines.append("Rrst rst_source rst 1k\nCrst rst 0 30f")
 
-    # 2 GHz at L2 (vcc - 1.05 V, 0.3 V per side), 50 ohm per side, in place of the
-    # slice's 4 GHz divider. The in-phase clock drives the 1 GHz divider, and the
-    # quadrature clock, a quarter period later, the launch latches, as in rx_slice.
-    # Both sit high at the operating point, where the divider's latch i then follows
-    # its reset latch q. B sources set no breakpoints.
-    lines.append("Vckcm ckcm 0 {vcc-1.05}")
+    # 2 GHz at L1 (vcc - 0.15 V, 0.15 V per side), 50 ohm per side, in place of the
+    # latch loop of the slice's 4 GHz divider; its followers and wire stay, so the
+    # in-phase clock, a quarter period ahead, drives the 1 GHz divider and the quadrature
+    # clock the launch latches, as in rx_slice. Both sit high at the operating point,
+    # where the divider's latch i then follows its reset latch q. B sources set no
+    # breakpoints.
+    lines.append("Vckcm ckcm 0 {vcc-0.15}")
     begin = 1.0 if powering else CLOCK_START
     for name, start in (("c2", begin), ("c2q", begin + CK2_PERIOD / 4)):
         lines.append(clock_source(f"B{name}p", f"s{name}p", "ckcm", start, "+"))
         lines.append(clock_source(f"B{name}n", f"s{name}n", "ckcm", start, "-"))
-        lines.append(f"R{name}p s{name}p {name}p 50\nR{name}n s{name}n {name}n 50")
-        lines.append(f"C{name}p {name}p 0 30f\nC{name}n {name}n 0 30f")
+        lines.append(f"R{name}p s{name}p l{name}p 50\nR{name}n s{name}n l{name}n 50")
+    lines.append("XEI lc2p lc2n c2p c2n vbn vcc 0 emfol ief=0.2m")
+    lines.append("XEQ lc2qp lc2qn c2qp c2qn vbn vcc 0 emfol ief=0.6m")
+    lines.append("Cc2p c2p 0 30f\nCc2n c2n 0 30f\nCc2qp c2qp 0 30f\nCc2qn c2qn 0 30f")
     lines.append("XD1 c2p c2n c1p c1n c1qp c1qn rst vbn vcc 0 div2_l1 itail=0.4m")
 
     # line data at L1, 50 ohm per side
@@ -243,12 +246,19 @@ def saved_nets(devices, extra):
     return sorted(nets | set(extra))
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(cfg, sent, folder, saves, tstop, step_max=STEP_MAX, name="tree"):
     """The power-up run, then the transient in batch mode, waveforms to a binary raw
     file. Returns the transient's log and the raw file."""
     folder = Path(folder)
+    before = children_cpu()
     spice.run(power_deck(circuit(cfg, sent, tstop, powering=True)), folder,
               f"{name}_power.sp", timeout=TIMEOUT_S)
+    print(f"power_up_cpu_s = {children_cpu() - before:.1f}")
     start = held_state(folder / "tree_power.txt")
     lines = circuit(cfg, sent, tstop)
     (folder / f"{name}.sp").write_text(tran_deck(lines, start, saves, tstop, step_max))
@@ -427,7 +437,7 @@ def main():
     print(f"thin_oxide_devices = {len(devices)}")
     _, rawfile = run(cfg, sent, cfg["folder"], saves_for(devices), tstop)
     analyse(cfg, devices, rawfile, sent)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - started
+    cpu = children_cpu() + time.process_time() - started
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -5,7 +5,6 @@ step limits.
 Usage, with the signoff environment of one corner set (as for benches/tree.py):
     python3 benches/tree_step.py 1e-12 10e-12 20e-12
 """
-import resource
 import sys
 from pathlib import Path
 
@@ -21,11 +20,6 @@ from korspec import netlist, raw, spice, stress, timing  # noqa: E402
 STUDY_STOP = 24e-9
 FIRST = 4e-9              # the tree's clocks run from here on
 MIN_READINGS = 3
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def figures(rawfile, devices, vdd):
@@ -61,10 +55,10 @@ def main():
     devices = netlist.thin_oxide_devices(texts + ["\n".join(lines)])
     for arg in steps:
         step = float(arg)
-        before = children_cpu()
+        before = tree.children_cpu()
         _, rawfile = tree.run(cfg, sent, cfg["folder"] / f"step_{arg}", tree.saves_for(devices),
                               STUDY_STOP, step)
-        cpu = children_cpu() - before
+        cpu = tree.children_cpu() - before
         su, ho, dmin, dmax, worst, points = figures(rawfile, devices, cfg["vdd"])
         print(f"step {arg}: set-up {su * 1e12:.1f} ps, hold {ho * 1e12:.1f} ps, delay "
               f"{dmin * 1e12:.1f} to {dmax * 1e12:.1f} ps, stress {worst:.4f} V, "
