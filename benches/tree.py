@@ -213,8 +213,9 @@ def held_state(path):
     are left out. The state must have settled."""
     if not path.is_file():
         raise TreeError(f"the power-up run wrote no {path.name}")
+    # `wrdata all` writes the time scale once more among the vectors
     names = [n for n in path.read_text().split("\n", 1)[0].split()[1:]
-             if not any(c in n for c in "#:(@[")]
+             if n != "time" and not any(c in n for c in "#:(@[")]
     w = spice.read_wrdata(path, names)
     t = w["time"]
     if t[-1] < POWER_UP * 0.99:

@@ -44,6 +44,16 @@ def test_compare_catches_swapped_lines_either_way():
         assert per_line[a] > 30 and per_line[b] > 30
 
 
+def test_compare_catches_two_swapped_outputs_of_a_branch():
+    sent = tree.line_bits(200)
+    streams = received(sent, 13, 128)
+    words = streams[7].reshape(-1, 8).copy()
+    words[:, [2, 5]] = words[:, [5, 2]]
+    streams[7] = words.reshape(-1)
+    latency, per_line, _ = tree.compare(sent, streams, 48)
+    assert latency == 13 and per_line[7] > 8 and sum(per_line) == per_line[7]
+
+
 def test_compare_catches_outputs_out_of_order():
     sent = tree.line_bits(200)
     streams = received(sent, 13, 136)
@@ -129,8 +139,9 @@ def write_power(path, names, rows):
 
 def power_rows(count, drift=0.0):
     t = np.linspace(0, tree.POWER_UP, 50)
-    names = [f"n{k}" for k in range(count)] + ["xq1.t"]
-    rows = [[x] + [0.6 + drift * x / tree.POWER_UP] * count + [1.0 - x * 1e8] for x in t]
+    names = [f"n{k}" for k in range(count)] + ["xq1.t", "time", "vdd#branch"]
+    rows = [[x] + [0.6 + drift * x / tree.POWER_UP] * count + [1.0 - x * 1e8, x, 1e-3]
+            for x in t]
     return names, rows
 
 
@@ -139,6 +150,7 @@ def test_held_state_reads_the_last_row_and_lets_thermal_nodes_drift(tmp_path):
     write_power(tmp_path / "power.txt", names, rows)
     state = tree.held_state(tmp_path / "power.txt")
     assert state["n5"] == pytest.approx(0.6) and "xq1.t" in state
+    assert "time" not in state and "vdd#branch" not in state
 
 
 def test_held_state_refuses_a_moving_or_short_or_missing_run(tmp_path):

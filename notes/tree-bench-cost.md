@@ -13,7 +13,7 @@ the typical run took 17,860 time points, about 0.14 CPU second each, with about 
 them in the 2 ps window while the dividers start. A 20 ps limit stopped at the
 dividers' start.
 
-Not fixed. The levers left are the device count (the static latch has two devices
+Not fixed at first. The levers left were the device count (the static latch has two devices
 more than the dynamic one it replaced, and a 1:8 branch needs 35 latches) and the
 settling time (the bench bias takes about 2 ns; the compared words start 10 ns after
 the clock).
@@ -22,3 +22,12 @@ Later: a run at the crossing fast_cold_rcwide took 3,363 s of wall time against 
 that the bench then allowed ngspice (note "Crossed corners"), so on a busier machine it
 would have stopped. The bench now allows 7,000 s, inside the 120 minutes that its
 configuration gives it.
+
+Fix: the bench was rebuilt to fit CI (commit 58742b4). Bench sources at 2 GHz, which set
+no breakpoints, drive the slice's 2 GHz followers in place of the 4 GHz divider's latch
+loop, whose start had held the step to 2 ps over 1.8 ns. The transient starts from a held
+state with the supplies up and the reset asserted (note "tree bench: a held start, and
+the solvers"), so the 2 ns ramp and the 10 ns of settling are gone, and the compared
+words start two falling ck250 edges after the clocks. Each line carries a PRBS7 period
+and 16 words are compared, 128 bits a line. The run is 70.8 ns long at the 10 ps step
+limit. The cost of each corner is in the note "tree bench: step limit".

@@ -18,3 +18,6 @@ from 2.5 ns. A 100 uA current pulse into one side of each divider over its first
 clock periods starts it. The divider's power-up state, and so the phase of the
 quadrature 2 GHz, differs between corners, so each line is launched by a master-slave
 pair, and the bench data change midway between the two candidate sampling edges.
+
+Later: the bench starts from a held state with the reset asserted and no longer ramps
+vcc or pulses the dividers (note "tree bench: a held start, and the solvers").
