@@ -234,8 +234,7 @@ def held_state(path):
 
 def tran_deck(lines, start, saves, tstop, step_max=STEP_MAX):
     """The transient from the power-up run's end, held by .ic lines. It runs under the
-    default solver: under KLU it stopped on a singular matrix in cml2cmos
-    (notes/tree-step.md)."""
+    default solver: under KLU it stopped (notes/tree-held-start.md)."""
     ic = [f".ic v({node})={value:.9g}" for node, value in sorted(start.items())]
     return "\n".join(lines + ic + [
         ".save " + " ".join(f"v({n})" for n in saves),

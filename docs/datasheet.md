@@ -128,18 +128,30 @@ which 1,997 flip-flops, in 0.189 mm2.
 | error slicer: trip after a zero less trip after a one, and trip above its DC curve (mV) | 3.76, 25.17 | 8.62, 27.51 | 1.90, 25.82 | 8.82, 26.31 | schematic, same run (`error_slicer`) |
 | tap step (mV per code), range (mV), settling to 1 % (ps) | 0.995, 62.5, 89 | 0.969, 60.6, 101 | | | schematic, dev runs of `summer` |
 | summer tail cascode / tap pair VBC (V) | | 0.240 / 0.281 | | 0.273 / 0.262 | schematic, dev runs of `summer` |
-| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, dev runs of the tree bench on commit abf477c |
-| whole tree, worst first-1:2 set-up / hold (ps) | 102.4 / 176.3 | 88.1 / 62.5 | 109.0 / 238.3 | 82.5 / 71.6 | schematic, same runs |
-| whole tree, output delay after the rising ck250 (ns) | 0.179 to 0.191 | 0.259 to 0.273 | 0.128 to 0.135 | 0.255 to 0.269 | schematic, same runs |
-| whole tree, worst thin-oxide terminal difference (V) | 1.2876 | 1.2865 | 1.3116 | 1.2029 | schematic, same runs |
+| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, `signoff sim` of CI's bench tree on commit fc483ef |
+| whole tree, worst first-1:2 set-up / hold (ps) | 103.5 / 175.2 | 91.8 / 62.4 | 109.4 / 236.9 | 85.8 / 71.4 | schematic, same runs |
+| whole tree, output delay after the rising ck250 (ns) | 0.178 to 0.192 | 0.255 to 0.274 | 0.128 to 0.135 | 0.253 to 0.270 | schematic, same runs |
+| whole tree, worst thin-oxide terminal difference (V) | 1.2446 | 1.2155 | 1.3071 | 1.2015 | schematic, same runs |
+| tree bench, CPU per corner (s) | 419 | 485 | 637 | 648 | same runs, two at a time on the shared machine |
 | latch residual offset after trim, worst of five (mV) | 2.32 (8 samples, one rerun alone) | not run | not run | 2.20, 2.37 (2 samples) | schematic, dev runs of `make latch` on the slicers' earlier latch |
 
 The first 1:2's capture latches have a storage pull-up of 0.4 um per unit of k, which
 slows their storage node's rise and with it the kick that the output inverter's
-gate-drain capacitance put past vdd (1.3214 V at fast before). The worst thin-oxide
-device at fast is now the sink of the bench's 2 GHz divider follower, 8.4 mV under the
-limit, and the tree holds 1.3088 V at the crossing fast_cold_rcwide
-(notes/cmos-latch-stress.md).
+gate-drain capacitance put past vdd (1.3214 V at fast before, notes/cmos-latch-stress.md).
+The worst thin-oxide device at fast is now a storage node's NMOS in the tree's 500 MHz
+divider, 12.9 mV under the limit.
+
+The tree bench runs in CI at every corner. Bench clocks at 2 GHz drive the slice's 2 GHz
+followers, the 1 GHz divider and the launch latches, and each of the nine lines carries
+a PRBS7 period from its own start. The transient starts from a held state with the reset
+asserted, and 16 words of 8 bits per line are compared, so every output sees 16 bits
+with both changes. Its cost depends on the machine's load: the same bench took 377 to
+438 CPU s per corner in an earlier run of commit 58742b4 and 318 s at typ in a run
+alone, against the 480 s of the CI budget (notes/tree-step.md,
+notes/tree-held-start.md). The followers' sinks read 1.2735 V at fast here. In the
+earlier bench, where the slice's own 4 GHz divider drove them, a follower sink read
+1.3116 V at fast, so the tree bench no longer judges those sinks as the slice drives
+them.
 
 The calibrated termination follows vcc because `term_cal` compares its replica with a
 fraction of vcc, so it lands near 97 ohm at the low supply and 107 ohm at the high one.
@@ -178,8 +190,8 @@ above the trip on a falling one. Each open case is listed in `signoff/pending`.
 - The error slicer keeps some memory of its last decision (table of blocks), so the
   error line mismatches one sample in 24 at fast; it also decides above its DC curve,
   which the model leaves out.
-- The tree and latch benches run outside CI for their cost; the model bench and the lane
-  are over their CPU shares (tables above).
+- The latch bench runs outside CI for its cost; the model bench and the lane are over
+  their CPU shares (tables above), and so is the tree bench when the machine is loaded.
 - `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy, and
   the lane's energy reads high while its bias line recovers.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs

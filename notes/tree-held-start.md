@@ -22,25 +22,27 @@ static latches hold a state, and the operating point has to pick one for each.
 
 ## KLU from the held state
 
-Seen: from the state described below, KLU solved the transient's initial point and then
-stopped in its first 0.5 ns on "singular matrix" at nodes inside one cml2cmos (the
-internal node of `xc2.xr1p` and an internal gate node of `xc2.xmn4`). Holding instead
-the operating point with the CMOS supplies at zero, KLU's transient took steps of 0.3 to
-1.3 ps and reached 0.1 ns after 96 CPU seconds, while the default solver ran the same
-0.1 ns in 21 time points and 0.5 s.
+Seen: from the held state described below, KLU stopped in every way we tried, while the
+default solver ran the same decks.
 
-Cause: not found. The lane runs the same cml2cmos under KLU from a held start.
+| deck | KLU |
+|---|---|
+| holds of the operating point with the CMOS supplies at zero | steps of 0.3 to 1.3 ps, 0.1 ns reached after 96 CPU s (default solver: 21 time points, 0.5 s) |
+| holds of the power-up run's end, before commit eaa89a3 | "singular matrix" at nodes inside one cml2cmos (the internal node of `xc2.xr1p`, an internal gate node of `xc2.xmn4`) in the first 0.5 ns |
+| the same, deck of commit 58742b4 at typ | initial time point failed after 1,018 iterations (trouble with `xd1.xlq.xq4`) |
+| the same without `rshunt` | stopped at once: KLU cannot add the matrix element that an `.ic` line needs |
+
+Cause: not found. The lane runs the same cells under KLU from a held start.
 
 ## Fix
 
 The bench runs ngspice twice. The power-up run, under the default solver, finds the
 operating point with the CMOS supplies at zero, the reset asserted and the clocks and
-data held (about 15 CPU seconds at typ), raises the CMOS supplies between 0.1 and
-0.4 ns and stops at 2 ns. The bench then checks that no node moved more than 10 mV over
-the last 0.1 ns. HBT thermal nodes are left out of that check, since they settle over
-microseconds: the launch latches that resolved from their balance point at the
-operating point were still cooling by about 8 mV of thermal node a 0.1 ns. Every node
-voltage at the run's end becomes an `.ic` line of the second run, whose transient starts
-with every supply at its full value and the reset asserted, releases the reset at
-0.1 ns and starts the 2 GHz clocks at 0.3 ns. That transient runs under the default
-solver, at about 0.044 CPU seconds a time point (note "tree bench: step limit").
+data held, raises the CMOS supplies between 0.1 and 0.4 ns and stops at 2 ns. It costs
+27 to 47 CPU seconds per corner. The bench then checks that no node moved more than 10
+mV over the last 0.1 ns. HBT thermal nodes are left out of that check, since they settle
+over microseconds: those of the launch latches still fell by about 8 mV per 0.1 ns at
+1.6 ns. Every node voltage at the run's end becomes an `.ic` line of the second run,
+whose transient starts with every supply at its full value and the reset asserted,
+releases the reset at 0.1 ns and starts the 2 GHz clocks at 0.3 ns. That transient runs
+under the default solver (note "tree bench: step limit" has its cost).

@@ -23,6 +23,28 @@ At 10 ps every timing figure lies within 1.9 ps of the 1 ps run and the stress f
 within 0.6 mV, against budgets of 50 ps and a 1.32 V limit, so 10 ps is the limit. It is
 also the largest that runs through.
 
+## Cost per corner
+
+The whole bench, `signoff sim signoff/korspec.toml tree --corner typ,slow,fast,cold -j 2`,
+schematic, 21 December, on the machine that six jobs shared:
+
+| corner | time points | power-up run (CPU s) | whole bench (CPU s), commit 58742b4 | whole bench (CPU s), commit fc483ef |
+|---|---|---|---|---|
+| typ | 7,097 | 34.4 / 32.1 | 377.0 | 419.0 |
+| slow | 7,097 | 32.5 / 30.2 | 417.2 | 484.5 |
+| fast | 7,097 | 26.7 / 37.4 | 438.5 | 637.3 |
+| cold | 7,097 | 28.5 / 47.0 | 438.2 | 647.7 |
+
+The two commits run the same deck and take the same time points, so the spread is the
+machine's: a run at typ alone took 318 CPU s. Against the CI budget of 480 CPU s a
+corner, the bench fits on a quiet machine and not on a loaded one.
+
+In 12 ns runs of the typical deck (commit fc483ef), device evaluation took 67 of the
+transient's 83 CPU s, at 3.9 Newton iterations a time point. A relative tolerance of
+2e-3, looser vntol and abstol, or the trapezoidal rule each changed the iterations by 3 %
+or less, and backward Euler at 20 ps took more points than the default at 10 ps. The
+trapezoidal rule at 20 ps stopped at 1.44 ns in `xck.xq2`, as Gear's did.
+
 The earlier bench (a 4 GHz clock into the slice's own 4 GHz divider and a supply ramp)
 was studied the same way on one carried branch and also settled on 10 ps. That divider's
 start had stopped a whole-tree run at 10 ps until a window of 2 ps steps was added; the
