@@ -36,8 +36,8 @@ EDGE = 20e-12             # data edges, 0 to 100 %
 # (typ), on a word of the held levels; the next holds bits from before the first launch.
 SKIP_WORDS = 2            # falling ck250 edges before the compared words
 FIRST_CAPTURE = 2.5e-9    # clock start to the first falling ck250, with a margin
-WORDS = 16                # 250 MHz words compared a line (128 bits)
-MIN_OUTPUT_BITS = 15      # compared bits an output
+WORDS = 16                # 250 MHz words compared per line (128 bits)
+MIN_OUTPUT_BITS = 15      # compared bits per output
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
 TIMEOUT_S = 1500          # each ngspice run's wall time
 WINDOW_BITS = 48          # latency search, in bits of a line
@@ -308,7 +308,7 @@ def compare(sent, streams, window):
     """Every line against its own sent bits at one latency common to all lines (they
     share their launch edge and clocks); the latency with the fewest errors wins."""
     if len(sent) != len(streams):
-        raise ValueError("one sent pattern a line")
+        raise ValueError("one sent pattern per line")
     size = min(s.size for s in streams)
     if size == 0:
         raise ValueError("no received bits")
@@ -377,7 +377,7 @@ def analyse(cfg, devices, rawfile, sent):
     streams = words(t, w, vdd, edges)
     latency, per_line, size = compare(sent, streams, WINDOW_BITS)
     if size < PERIOD_BITS:
-        raise TreeError(f"{size} bits compared a line, fewer than a PRBS7 period")
+        raise TreeError(f"{size} bits compared per line, fewer than a PRBS7 period")
     fewest = transitions_seen(sent, latency, size)
     if fewest < MIN_OUTPUT_BITS:
         raise TreeError(f"{fewest} bits compared on an output, fewer than {MIN_OUTPUT_BITS}")

@@ -145,9 +145,9 @@ The tree bench runs in CI at every corner. Bench clocks at 2 GHz drive the slice
 followers, the 1 GHz divider and the launch latches, and each of the nine lines carries
 a PRBS7 period from its own start. The transient starts from a held state with the reset
 asserted, and 16 words of 8 bits per line are compared, so every output sees 16 bits
-with both changes. Its cost depends on the machine's load: the same bench took 377 to
-438 CPU s per corner in an earlier run of commit 58742b4 and 318 s at typ in a run
-alone, against the 480 s of the CI budget (notes/tree-step.md,
+with both changes. Its cost depends on the machine's load: the same deck took 377 to
+438 CPU s per corner in an earlier run of commit 58742b4 and 493 s at typ in a later run
+of commit ccac9d9, against the 480 s of the CI budget (notes/tree-step.md,
 notes/tree-held-start.md). The followers' sinks read 1.2735 V at fast here. In the
 earlier bench, where the slice's own 4 GHz divider drove them, a follower sink read
 1.3116 V at fast, so the tree bench no longer judges those sinks as the slice drives
@@ -177,13 +177,15 @@ process, temperature, supply and passives beyond the four locked ones
 of 20 December). The front-end blocks held every row there. The slicer front's DAC
 switches reached 1.372 V at ss, 105 C and the high supplies, and now stay at 1.286 V or
 less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with
-worst-case passives, and 1.3088 V after the first 1:2's fix. The loop bench's one wrong
-bit at ss, 105 C with best-case passives was the bench's: it timed the aperture on rising
-inputs only, and the bits the loop judges fall after a run of ones; with falls timed, the
-loop holds 40 ps or more and no error at every crossing. The latch bench runs through at
-seven crossings, 2.68 mV or less after trim; at ss, 105 C and the high supplies its fine
-ramp stopped on the slicers' earlier latch, whose trip on a rising ramp sat 16 to 22 mV
-above the trip on a falling one. Each open case is listed in `signoff/pending`.
+worst-case passives, 1.3088 V after the first 1:2's fix, and 1.3079 V with every tree
+row met on the bench that CI now runs (`signoff sim` of `benches/crossed.toml`, commit
+ccac9d9). The loop bench's one wrong bit at ss, 105 C with best-case passives was the
+bench's: it timed the aperture on rising inputs only, and the bits the loop judges fall
+after a run of ones; with falls timed, the loop holds 40 ps or more and no error at
+every crossing. The latch bench runs through at seven crossings, 2.68 mV or less after
+trim; at ss, 105 C and the high supplies its fine ramp stopped on the slicers' earlier
+latch, whose trip on a rising ramp sat 16 to 22 mV above the trip on a falling one. Each
+open case is listed in `signoff/pending`.
 
 ## Known limits of this cut
 

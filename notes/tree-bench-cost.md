@@ -2,13 +2,13 @@
 
 Seen: the tree bench took 2,432 CPU seconds at typ (`signoff sim` of bench tree,
 schematic, 20 December, on a machine shared with other runs), against a budget of
-5 CPU minutes a corner.
+5 CPU minutes per corner.
 
 Cause: every time point evaluates every device. The bench holds 2,899 sg13_lv devices
 (2,582 of them in the tree: 315 static latches of 8 devices, clock buffers and two
 dividers; 290 in ten cml2cmos) and 156 HBTs, and it needs about 85 ns: 2 ns of supply
 ramp, 1 ns to start the dividers, 10 ns for the bias and the tree to settle, and 17
-words of 4 ns for 136 compared bits a line. At the 10 ps step limit (notes/tree-step.md)
+words of 4 ns for 136 compared bits per line. At the 10 ps step limit (notes/tree-step.md)
 the typical run took 17,860 time points, about 0.14 CPU second each, with about 900 of
 them in the 2 ps window while the dividers start. A 20 ps limit stopped at the
 dividers' start.
@@ -29,5 +29,5 @@ loop, whose start had held the step to 2 ps over 1.8 ns. The transient starts fr
 state with the supplies up and the reset asserted (note "tree bench: a held start, and
 the solvers"), so the 2 ns ramp and the 10 ns of settling are gone, and the compared
 words start two falling ck250 edges after the clocks. Each line carries a PRBS7 period
-and 16 words are compared, 128 bits a line. The run is 70.8 ns long at the 10 ps step
+and 16 words are compared, 128 bits per line. The run is 70.8 ns long at the 10 ps step
 limit. The cost of each corner is in the note "tree bench: step limit".
