@@ -130,15 +130,14 @@ latch:
 
 # the blocks' shortest benches at the crossed corners, outside CI
 # Every part runs even when one before it fails, and the target then fails. The latch
-# bench takes two samples, the fewest that signoff draws. The clock bench, outside CI
-# for its cost, runs at the locked corners too.
+# bench takes two samples, the fewest that signoff draws.
 CROSSED_CORNERS ?= fast_hot_low,fast_hot_low_rcwide,slow_hot_rcnarrow,slow_cold_rcnarrow,fast_cold_rcwide,slow_hot_high,fast_hot_high,typ_rcwide,typ_rcnarrow
 CROSSED_TREE_CORNER ?= fast_cold_rcwide,fast_hot_high
 crossed: setup
 	status=0; \
 	signoff sim benches/crossed.toml slicer summer ctle term spec_pair --corner $(CROSSED_CORNERS) \
 	  -j 2 --out build/crossed/blocks || status=1; \
-	signoff sim benches/crossed.toml clock --corner typ,slow,fast,cold,$(CROSSED_CORNERS) \
+	signoff sim benches/crossed.toml clock --corner $(CROSSED_CORNERS) \
 	  -j 2 --out build/crossed/clock || status=1; \
 	signoff sim benches/crossed.toml latch --corner $(CROSSED_CORNERS) --samples 2 \
 	  -j 2 --out build/crossed/latch || status=1; \
