@@ -60,14 +60,14 @@ needs first):
 | `make lane` | the main job: the typical-corner lane on transistors, through `signoff sim` |
 | `make check` | the tests: unit tests, then `signoff run signoff/korspec.toml` and the pending list; CI runs exactly this (`.ci/run`) |
 
-Longer runs that CI does not make, with their results recorded in `notes/`:
+Shortcuts and longer runs, with their results recorded in `notes/`:
 
 | command | what it does |
 |---|---|
-| `make tree` | the whole CMOS tree bench at every corner (34 to 47 CPU minutes per corner) |
-| `make latch` | the latch mismatch bench, eight samples at every corner |
+| `make tree` | CI's whole CMOS tree bench at the corners in `TREE_CORNERS` |
+| `make latch` | CI's latch mismatch bench, eight samples at every corner |
 | `make lane-logic` | CI's lane at the corners in `LANE_CORNERS`, two at a time |
-| `make crossed` | the blocks' shortest benches at eight crossed corners (`benches/crossed.toml`) |
+| `make crossed` | the blocks' shortest benches at nine crossed corners (`benches/crossed.toml`) |
 | `make divider-reset` | the dividers' reset bench |
 | `make budget` | the margin budget from a model parameter file |
 | `make boost-sweep` | the model's eye, noise and margin at every boost code, at slow and typ |
