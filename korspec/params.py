@@ -345,7 +345,7 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
     lines += code_sources("tcode", term, 5, vdd)[:5]
     lines += code_sources("boost", BOOST, 3, vdd)[:3]
     lines += code_sources("thr_z", 0, 8, vdd)
-    lines += error_code_sources(vdd, tstop)
+    lines += code_sources("thr_x", ERROR_LOAD, 8, vdd)
     lines += code_sources("thr_park", 100, 8, vdd)
     lines += code_sources("tap_off", 0, 6, vdd)
     lines.append("Vmute mute 0 0")
@@ -386,8 +386,7 @@ def front_circuit(cfg, victim, aggressor, delay, term, tstop):
 # gmin stepping in steps of 100 over the fold that the latches' self-heating makes at slow
 OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
            "gminfactor=100")
-FRONT_PROBES = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)", "v(sex_qp)",
-                "v(sex_qn)"]
+FRONT_PROBES = ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)"]
 
 
 def read_operating_point(path):
@@ -406,10 +405,34 @@ def read_operating_point(path):
     return values
 
 
-def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=(), check=None):
+def operating_point(lines, folder, name, at_rest=(), part=()):
+    """The default solver's operating point of LINES into NAME_op.txt; AT_REST as for
+    held_transient. When it fails and PART names instances, the deck without them is
+    solved first, and its point guides the whole deck's as nodesets."""
+    control = [".control", "op", f"print all > {name}_op.txt", *at_rest, ".endc", ".end", ""]
+    try:
+        return spice.run("\n".join(lines + control), folder, f"{name}_op.sp")
+    except spice.SpiceError as exc:
+        if not part:
+            raise
+        first = (str(exc).splitlines()[1:] or [str(exc)])[0].strip()
+        print(f"{name}: the operating point failed ({first}); solved again from the point "
+              "of the deck without its part")
+    kept = [line for line in lines if not line.startswith(tuple(part))]
+    spice.run("\n".join(kept + [".control", "op", f"print all > {name}_part_op.txt", ".endc",
+                                ".end", ""]), folder, f"{name}_part_op.sp")
+    start = read_operating_point(Path(folder) / f"{name}_part_op.txt")
+    pairs = [f"v({node})={value:.6g}" for node, value in start.items()]
+    guide = [".nodeset " + "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))]
+    return spice.run("\n".join(lines + guide + control), folder, f"{name}_guided_op.sp")
+
+
+def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=(), check=None,
+                   part=()):
     """The operating point under the default solver, then the transient under KLU.
     Only PROBES are saved. AT_REST holds control lines for the operating point's run
-    after the point (KLU breaks .noise); that run's output is returned.
+    after the point (KLU breaks .noise); that run's output is returned. PART as for
+    operating_point.
 
     The transient first solves its own initial point under KLU, which may print
     "singular matrix" on its way at slow before gmin stepping converges (tool notes);
@@ -418,8 +441,7 @@ def held_transient(lines, folder, name, probes, tran, wrfile, at_rest=(), free=(
     the default solver's point held by .ic lines, except on nodes whose names start
     with FREE. Each hold costs KLU a search of every matrix column at every iteration
     of the initial point (notes/params-held-start.md)."""
-    op = lines + [".control", "op", f"print all > {name}_op.txt", *at_rest, ".endc", ".end", ""]
-    out = spice.run("\n".join(op), folder, f"{name}_op.sp")
+    out = operating_point(lines, folder, name, at_rest, part)
     start = read_operating_point(Path(folder) / f"{name}_op.txt")
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                "save " + " ".join(probes), "option klu", tran,
@@ -480,11 +502,7 @@ def front_end(cfg, folder, delay, term, bits=FRONT_BITS, tmax=FRONT_TMAX):
     w = spice.read_wrdata(Path(folder) / "front.txt", FRONT_PROBES)
     result = fit_front(w, victim, aggressor)
     result["at_rest"] = out
-    result["error_slicer"] = dict(t=w["time"], summer=w["v(sep)"] - w["v(sen)"],
-                                  clock=w["v(cksp)"] - w["v(cksn)"],
-                                  output=w["v(sex_qp)"] - w["v(sex_qn)"],
-                                  start=FRONT_START + FRONT_SETTLE * UI,
-                                  codes=error_code_schedule(tstop))
+    result["summer_e"] = {name: w[name] for name in ("time", *ERROR_INPUTS)}
     return result
 
 
@@ -542,41 +560,99 @@ def read_noise(text):
 # ---------------------------------------------------------------------------
 # error slicer's trip under the front-end run's pattern
 
-# The error slicer's codes in the front-end run, around the codes 134 to 149 that the
-# logic trained at the four corners, so that it decides mostly zeros as in the lane. Its
-# latch then runs its zero side warmer and trips above its DC curve
-# (notes/error-slicer-memory.md). The summer's samples gather in clusters, and at fast
-# one code left no sample near the trip, so the code cycles through these, each held
-# for four of the slicer's decisions and changed just after its closing edge. Steps of
-# 4 codes left a gap of 17 mV around the trip at typ.
-ERROR_CODES = (136, 138, 140, 142, 144)
+# The error slicer runs in a deck of its own on summer E and the slicers' clock as the
+# front-end run recorded them, each through its driver's output resistance. Its codes
+# are placed after the front-end run, where the DC curve reads summer E's level h0 plus
+# ERROR_ABOVE, so that it decides mostly zeros as in the lane. Its latch then runs its
+# zero side warmer and trips above its DC curve (notes/error-slicer-memory.md). At the
+# four locked corners this puts the codes within the 134 to 149 that the logic trained.
+# Fixed codes 136 to 144 left the trip above every sample at slow_cold_rcnarrow
+# (notes/params-crossed-corners.md).
+ERROR_ABOVE = 19e-3
+# The summer's samples gather in clusters, and at fast one code left no sample near the
+# trip, so the code cycles through five, each held for four of the slicer's decisions
+# and changed just after its closing edge. Steps of 4 codes left a gap of 17 mV around
+# the trip at typ.
+ERROR_STEPS = (-4, -2, 0, 2, 4)
 ERROR_HOLD = 8 * UI
 ERROR_CHANGE = 30e-12     # after the source clock's closing edge
 ERROR_LEAST = 3           # ones and zeros each, for a trip
 # The slicer keeps 2 to 9 mV of its last decision (notes/error-slicer-memory.md), and
-# the front-end run's 54 samples leave gaps of up to 9 mV around the trip.
+# the run's 54 samples leave gaps of up to 9 mV around the trip.
 ERROR_BRACKET = 12e-3     # widest gap around the trip, six codes
+ERROR_LOAD = 140          # the front-end run's error slicer, a load only
+ERROR_INPUTS = ("v(sep)", "v(sen)", "v(cksp)", "v(cksn)")
+ERROR_PROBES = [*ERROR_INPUTS, "v(sex_qp)", "v(sex_qn)"]
+SUMMER_SOURCE = 160    # ohm per side, the summer's load
+CLOCK_SOURCE = 30         # ohm per side, the clock buffer's follower at 1 mA
 
 
-def error_code_schedule(tstop):
+def error_codes(curve, level, above=ERROR_ABOVE, steps=ERROR_STEPS):
+    """Codes around the one whose DC threshold on CURVE lies nearest LEVEL + ABOVE."""
+    known = np.array(sorted(curve))
+    volts = np.array([curve[c] for c in known])
+    if not np.isfinite(level) or (np.diff(volts) <= 0).any():
+        raise ParamsError("no summer level, or a threshold curve that does not rise, "
+                          "so no codes for the error slicer")
+    fine = np.arange(known[0], known[-1] + 1)
+    centre = int(fine[np.argmin(np.abs(np.interp(fine, known, volts) - level - above))])
+    codes = tuple(centre + step for step in steps)
+    if codes[0] < known[0] or codes[-1] > known[-1]:
+        raise ParamsError(f"the error slicer's codes {codes[0]} to {codes[-1]} for a level "
+                          f"of {level * 1e3:.1f} mV lie outside the threshold curve "
+                          f"({known[0]} to {known[-1]})")
+    return codes
+
+
+def error_code_schedule(tstop, codes):
     """Times at which the error slicer's code changes, from time 0, and the codes."""
     count = int(np.ceil(tstop / ERROR_HOLD)) + 1
     times = np.concatenate(([0.0], CLOCK_START + UI + ERROR_CHANGE + ERROR_HOLD * np.arange(count)))
-    codes = [ERROR_CODES[k % len(ERROR_CODES)] for k in range(count + 1)]
-    return times, np.array(codes)
+    return times, np.array([codes[k % len(codes)] for k in range(count + 1)])
 
 
-def error_code_sources(vdd, tstop):
+def error_code_sources(vdd, tstop, codes):
     """The error slicer's code pins, stepping on the schedule."""
-    times, codes = error_code_schedule(tstop)
+    times, steps = error_code_schedule(tstop, codes)
     lines = []
     for i in range(9):
-        levels = [sign_magnitude(c, 8)[i] * vdd for c in codes]
+        levels = [sign_magnitude(c, 8)[i] * vdd for c in steps]
         points = [(0.0, levels[0])]
         for change, before, after in zip(times[1:], levels[:-1], levels[1:]):
             points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
         lines.append(bench_source(f"Bthr_x{i}", f"thr_x{i}", "0", points))
     return lines
+
+
+def error_slicer_deck(cfg, recorded, codes):
+    """The error slicer alone on RECORDED summer E and slicer clock, at CODES."""
+    t = np.asarray(recorded["time"], float)
+    tstop = float(t[-1])
+    # the title leaves out the word that the runner takes for a failure
+    lines = ["* slicer X on the front-end run's summer E and clock",
+             f".include {cfg['header']}", f".include {cfg['netlist']}",
+             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref vcc iref 100u",
+             "XBIAS iref vbn vtt vcc vdd 0 bias"]
+    for node, ohms in (("sep", SUMMER_SOURCE), ("sen", SUMMER_SOURCE),
+                       ("cksp", CLOCK_SOURCE), ("cksn", CLOCK_SOURCE)):
+        lines += [pwl.source_line(f"V{node}", f"{node}_s", "0",
+                                  np.column_stack((t, recorded[f"v({node})"]))),
+                  f"R{node} {node}_s {node} {ohms}"]
+    lines += error_code_sources(cfg["vdd"], tstop, codes)
+    lines += slicer_row("SEX", "sep", "sen", "cksp", "cksn", "thr_x")
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(ERROR_PROBES), f"tran 1p {tstop:.4e} 0 {FRONT_TMAX:.3e}",
+              "wrdata error_slicer.txt " + " ".join(ERROR_PROBES), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def error_slicer_run(cfg, folder, recorded, codes):
+    """The error slicer's input, clock and output from its own deck, for error_shift."""
+    spice.run(error_slicer_deck(cfg, recorded, codes), folder, "error_slicer.sp")
+    w = spice.read_wrdata(Path(folder) / "error_slicer.txt", ERROR_PROBES)
+    return dict(t=w["time"], summer=w["v(sep)"] - w["v(sen)"], clock=w["v(cksp)"] - w["v(cksn)"],
+                output=w["v(sex_qp)"] - w["v(sex_qn)"], start=FRONT_START + FRONT_SETTLE * UI,
+                codes=error_code_schedule(float(w["time"][-1]), codes))
 
 
 def edges(t, v, rising):
@@ -674,7 +750,6 @@ RESET_AT = 0.7e-9                  # the lane's divider reset release
 LATENCY_CLOCK = 0.2e-9             # first CK8 edge
 LATENCY_DATA_SWING = 0.12          # per side at the slicers, about the summer's h0
 LATENCY_DATA_EDGE = 25e-12
-LATENCY_SOURCE = 160               # ohm per side, the summer's load
 # The first rising ck250 comes 4.2 ns after the release at typ and 4.8 ns at cold
 # (notes/lane-cmos-words-span.md); its word is read 0.6 ns later.
 LATENCY_STOP = 6.6e-9
@@ -688,6 +763,11 @@ LATENCY_PROBES = ["v(l0p)", "v(l0n)", "v(c2qp)", "v(c2qn)", "v(ck250)"] + \
 # The 1:4's latches stand still under the reset and may start in either state, which the
 # launches before the line's placed bits absorb; the reset fixes the dividers.
 LATENCY_CHECK = ["v(c2qp)", "v(c2qn)", "v(ck250)"]
+# At fast_hot_high gmin and source stepping fail with the HBT dividers in the deck, and
+# without them and what hangs on them the point converges; that point then guides the
+# whole deck's (notes/params-crossed-corners.md).
+LATENCY_PART = ("XD4 ", "XD2 ", "XD1 ", "XMR", "XDME ", "XDMO ", "XEF", "XC0 ", "XCK ",
+                "XTREE ", "XLN", "XLP")
 
 
 def latency_circuit(cfg, bits, decided_at):
@@ -720,7 +800,7 @@ def latency_circuit(cfg, bits, decided_at):
     lines += ["Vcm dcm 0 {vcc-0.3}",
               bench_source("Bdp", "dsp", "dcm", points),
               bench_source("Bdn", "dsn", "dcm", [(t, -v) for t, v in points]),
-              f"Rdp dsp sep {LATENCY_SOURCE}", f"Rdn dsn sen {LATENCY_SOURCE}"]
+              f"Rdp dsp sep {SUMMER_SOURCE}", f"Rdn dsn sen {SUMMER_SOURCE}"]
 
     # clock buffers, the pair and its retime; the select held, both thresholds at 0
     lines += code_sources("thr_z", 0, 8, vdd)
@@ -817,7 +897,7 @@ def path_latency(cfg, folder, timing, tmax=FRONT_TMAX):
     lines = latency_circuit(cfg, bits, decided_at)
     held_transient(lines, folder, "latency", LATENCY_PROBES,
                    f"tran 1p {LATENCY_STOP:.4e} 0 {tmax:.3e}", "latency.txt", free=BENCH_NODES,
-                   check=LATENCY_CHECK)
+                   check=LATENCY_CHECK, part=LATENCY_PART)
     w = spice.read_wrdata(Path(folder) / "latency.txt", LATENCY_PROBES)
     return word_latency(w["time"], w, decided_at, bits, cfg["vdd"])
 
@@ -1322,7 +1402,7 @@ def measure(cfg, clock):
     # front end in PRBS operation
     front = front_end(cfg, folder / "front", aggressor["delay"], code)
     clock.lap("front_end")
-    peak = None
+    peak, levels = None, {}
     for name in ("even", "odd"):
         fits = front["summers"][name]
         victim, crosstalk = model_tables(front["first"], fits)
@@ -1333,7 +1413,8 @@ def measure(cfg, clock):
             peak = (main, int(np.argmax(victim[main])))
         lag, phase = peak
         figure(f"front_residual_mv_{name}", max(f.residual for f in fits) * 1e3)
-        figure(f"h0_mv_{name}", victim[lag][phase] * 1e3)
+        levels[name] = victim[lag][phase]
+        figure(f"h0_mv_{name}", levels[name] * 1e3)
         figure(f"hpre_mv_{name}", victim.get(lag - 1, [0.0] * PHASES)[phase] * 1e3)
         figure(f"h1_mv_{name}", victim.get(lag + 1, [0.0] * PHASES)[phase] * 1e3)
         figure(f"summer_cm_v_{name}", front["common"][name], 4)
@@ -1402,11 +1483,13 @@ def measure(cfg, clock):
         except lane.LaneError as exc:
             raise ParamsError(f"aperture: {exc}") from exc
         aperture = timing["aperture"]
-        found = error_shift(front["error_slicer"], aperture, measured["threshold"])
-        measured["error_shift"] = found["shift"]
         figure("aperture_ps", aperture * 1e12)
         figure("clock_delay_ps", timing["clock_delay"] * 1e12, 1)
-        print("error_codes = " + " ".join(str(c) for c in ERROR_CODES))
+        codes = error_codes(measured["threshold"], levels["even"])
+        print("error_codes = " + " ".join(str(c) for c in codes))
+        run = error_slicer_run(cfg, folder / "error_slicer", front["summer_e"], codes)
+        found = error_shift(run, aperture, measured["threshold"])
+        measured["error_shift"] = found["shift"]
         figure("error_bracket_mv", (found["high"] - found["low"]) * 1e3)
         print(f"error_mismatches = {found['mismatches']}")
         print(f"error_samples = {found['samples']}")

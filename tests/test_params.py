@@ -1,4 +1,6 @@
 """Tests of the model parameter measurement: fits, tables, parsing and choices."""
+import re
+
 import numpy as np
 import pytest
 
@@ -38,8 +40,7 @@ def front_waves(start, common=2.2, odd_gain=1.0):
     clock = 0.2 * np.sin(np.pi * t / UI)
     w = {"time": t, "v(sep)": common + v / 2, "v(sen)": common - v / 2,
          "v(sop)": common + odd_gain * v / 2, "v(son)": common - odd_gain * v / 2,
-         "v(cksp)": 2.0 + clock, "v(cksn)": 2.0 - clock,
-         "v(sex_qp)": np.full_like(t, 2.2), "v(sex_qn)": np.full_like(t, 2.5)}
+         "v(cksp)": 2.0 + clock, "v(cksn)": 2.0 - clock}
     return w, victim, aggressor
 
 
@@ -387,10 +388,8 @@ def test_front_circuit_delays_the_aggressor(tmp_path):
     assert "XSOD sop son cksn cksp" in text
     assert "XSEX sep sen cksp cksn SEX_qp SEX_qn " + " ".join(
         f"thr_x{i}" for i in range(9)) in text
-    assert "Bthr_x7 thr_x7 0 V = pwl(time, 0.000000e+00, 1.2," in text
-    assert "Bthr_x8 thr_x8 0 V = pwl(time, 0.000000e+00, 0," in text
-    assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)",
-                                   "v(sex_qp)", "v(sex_qn)"]
+    assert "Vthr_x7 thr_x7 0 1.2000" in text and "Vthr_x8 thr_x8 0 0.0000" in text
+    assert params.FRONT_PROBES == ["v(sep)", "v(sen)", "v(sop)", "v(son)", "v(cksp)", "v(cksn)"]
 
 
 def test_front_circuit_parks_a_bare_front_when_the_cell_exists(tmp_path):
@@ -431,6 +430,7 @@ def test_front_end_fits_the_run_and_reads_noise_at_rest(tmp_path, monkeypatch):
     assert "Vtxac tx_p tx_s dc 0 ac 1" in decks["front.sp"] and "front_held.sp" not in decks
     assert params.read_noise(found["at_rest"]) == pytest.approx(1.4e-3)
     assert found["first"] == 13 * 16 - 8
+    assert set(found["summer_e"]) == {"time", *params.ERROR_INPUTS}
 
 
 def test_term_cal_missing_fails_plainly(tmp_path):
@@ -540,6 +540,45 @@ def test_held_transient_fails_without_its_operating_point(tmp_path, monkeypatch)
     monkeypatch.setattr(params.spice, "run", lambda deck, folder, name, **options: "")
     with pytest.raises(params.ParamsError):
         params.held_transient(["* deck"], tmp_path, "front", ["v(n1)"], "tran 1p 1n", "f.txt")
+
+
+def guided_decks(tmp_path, monkeypatch, part, part_point=True):
+    """The decks that operating_point runs when the whole deck's first point fails."""
+    decks = []
+
+    def run(deck, folder, name, **options):
+        decks.append((name, deck))
+        if name == "latency_op.sp":
+            raise params.spice.SpiceError("ngspice failed: timestep too small")
+        if name == "latency_part_op.sp" and part_point:
+            (folder / "latency_part_op.txt").write_text(
+                "\n".join(f"n{k} = {k / 10:.2f}" for k in range(30)) + "\n")
+        return "guided"
+
+    monkeypatch.setattr(params.spice, "run", run)
+    lines = ["* deck", "XBIAS iref vbn vtt vcc vdd 0 bias", "XD4 a b c d div2", "XD2 c d e f div2",
+             "XLN0 0 q0 0 0 nmos", params.OPTIONS]
+    return params.operating_point(lines, tmp_path, "latency", part=part), decks
+
+
+def test_operating_point_falls_back_to_the_point_without_the_part(tmp_path, monkeypatch):
+    out, decks = guided_decks(tmp_path, monkeypatch, ("XD4 ", "XD2 ", "XLN"))
+    assert out == "guided"
+    assert [name for name, _ in decks] == ["latency_op.sp", "latency_part_op.sp",
+                                           "latency_guided_op.sp"]
+    part, guided = decks[1][1], decks[2][1]
+    assert "XD4" not in part and "XD2" not in part and "XLN0" not in part and "XBIAS" in part
+    assert "XD4 a b c d div2" in guided and ".nodeset v(n0)=0 v(n1)=0.1" in guided
+    assert "v(n29)=2.9" in guided and guided.index(".nodeset") < guided.index(".control")
+    assert "print all > latency_op.txt" in guided
+
+
+def test_operating_point_without_a_part_or_its_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(params.spice.SpiceError):
+        guided_decks(tmp_path / "none", monkeypatch, ())
+    (tmp_path / "lost").mkdir()
+    with pytest.raises(params.ParamsError):
+        guided_decks(tmp_path / "lost", monkeypatch, ("XD4 ",), part_point=False)
 
 
 def test_threshold_deck_sweeps_around_each_centre(tmp_path):
@@ -663,25 +702,27 @@ def test_spiceinit_leaves_hspice_mode_out_on_request(monkeypatch, tmp_path):
     assert "set num_threads=1" in params.spice.spiceinit_text(hspice=False)
 
 
-# error slicer's trip in the front-end run
+# error slicer's trip in its own run on the front-end run's summer E
 
 SHIFT = 0.025
 CURVE = {0: 0.0, 140: 0.28, 200: 0.4}
 APERTURE = 5e-12
+CODES = (136, 138, 140, 142, 144)
 
 
-def slicer_run(aperture=APERTURE, shift=SHIFT, sign=1.0, edges=200, seed=3, late=0, gap=0.0):
-    """Summer E knots at every closing edge plus APERTURE and, half-way, at the other
-    phase's, linear between; the latch output holds each decision until the next
-    closing edge. The clock closes at odd multiples of a UI, and the code cycles through
-    params.ERROR_CODES, four closing edges each (the schedule given LATE holds later). No
+def slicer_run(aperture=APERTURE, shift=SHIFT, sign=1.0, edges=200, seed=3, late=0, gap=0.0,
+               codes=CODES, ones=(0.25, 0.35)):
+    """Summer E knots at every closing edge plus APERTURE, spread over ONES, and, half-way,
+    at the other phase's, linear between; the latch output holds each decision until the
+    next closing edge. The clock closes at odd multiples of a UI, and the code cycles
+    through CODES, four closing edges each (the schedule given LATE holds later). No
     margin lies within GAP of the trip."""
     rng = np.random.default_rng(seed)
     closing = (2 * np.arange(edges) + 1) * UI
     knots = np.ravel(np.column_stack([closing + APERTURE, closing + APERTURE + UI]))
-    values = rng.uniform(0.25, 0.35, knots.size)
+    values = rng.uniform(*ones, knots.size)
     values[1::2] = rng.uniform(-0.5, 0.0, edges)
-    cycle = np.array(params.ERROR_CODES)
+    cycle = np.array(codes)
     code = cycle[(np.arange(edges) // 4) % cycle.size]
     trip = 0.002 * code + shift
     near = np.abs(values[0::2] - trip) < gap
@@ -692,9 +733,9 @@ def slicer_run(aperture=APERTURE, shift=SHIFT, sign=1.0, edges=200, seed=3, late
     held = np.searchsorted(closing, t, side="right") - 1
     output = np.where(held >= 0, sign * np.where(decided[np.maximum(held, 0)], 0.3, -0.3), -0.3)
     times = np.concatenate(([0.0], closing[3::4] + 10e-12 + 8 * UI * late))
-    codes = cycle[np.arange(times.size) % cycle.size]
+    steps = cycle[np.arange(times.size) % cycle.size]
     return dict(t=t, summer=summer, clock=0.3 * np.sin(np.pi * t / UI), output=output,
-                start=0.0, codes=(times, codes))
+                start=0.0, codes=(times, steps))
 
 
 def test_error_shift_reads_the_trip_above_the_dc_curve():
@@ -744,15 +785,58 @@ def test_error_shift_refuses_too_few_ones_a_nan_or_a_wide_gap():
     assert params.error_shift(slicer_run(gap=0.005), APERTURE, CURVE)["mismatches"] == 0
 
 
-def test_error_codes_step_just_after_a_closing_edge(tmp_path):
-    times, codes = params.error_code_schedule(params.FRONT_START + 20 * UI)
-    assert list(codes[:6]) == list(params.ERROR_CODES) + [params.ERROR_CODES[0]]
+def test_error_codes_sit_where_the_dc_curve_reads_the_level_plus_the_margin():
+    assert params.error_codes(CURVE, 0.261) == (136, 138, 140, 142, 144)
+    assert params.error_codes(CURVE, 0.211) == (111, 113, 115, 117, 119)
+    with pytest.raises(params.ParamsError, match="outside the threshold curve"):
+        params.error_codes(CURVE, 0.385)
+    with pytest.raises(params.ParamsError, match="no summer level"):
+        params.error_codes(CURVE, float("nan"))
+    with pytest.raises(params.ParamsError, match="does not rise"):
+        params.error_codes({0: 0.0, 140: 0.28, 200: 0.2}, 0.261)
+
+
+def test_a_trip_below_the_old_codes_is_found_from_the_level():
+    """Summer E's ones 60 mV lower, as at slow_cold_rcnarrow: at codes 136 to 144 the
+    slicer decides no one, at the codes placed from the level its trip is found."""
+    low = (0.19, 0.29)
+    with pytest.raises(params.ParamsError, match="fewer than"):
+        params.error_shift(slicer_run(ones=low), APERTURE, CURVE)
+    codes = params.error_codes(CURVE, 0.21)
+    assert codes[-1] < CODES[0]
+    found = params.error_shift(slicer_run(ones=low, codes=codes), APERTURE, CURVE)
+    assert found["shift"] == pytest.approx(SHIFT, abs=1e-3) and found["mismatches"] == 0
+
+
+def test_a_trip_out_of_reach_of_the_placed_codes_still_fails():
+    codes = params.error_codes(CURVE, 0.21)
+    with pytest.raises(params.ParamsError, match="fewer than"):
+        params.error_shift(slicer_run(ones=(0.19, 0.29), codes=codes, shift=0.09), APERTURE, CURVE)
+
+
+def test_error_codes_step_just_after_a_closing_edge():
+    times, codes = params.error_code_schedule(params.FRONT_START + 20 * UI, CODES)
+    assert list(codes[:6]) == list(CODES) + [CODES[0]]
     closing = params.CLOCK_START + UI + 2 * UI * np.arange(40)
     for change in times[1:]:
         since = change - closing[closing < change].max()
         assert 10e-12 < since < UI - 10e-12
-    text = "\n".join(params.error_code_sources(1.2, params.FRONT_START + 20 * UI))
+    text = "\n".join(params.error_code_sources(1.2, params.FRONT_START + 20 * UI, CODES))
     assert text.count("Bthr_x") == 9 and "PWL" not in text
+
+
+def test_error_slicer_deck_feeds_the_recorded_waves_through_their_drivers(tmp_path):
+    cfg = deck_config(tmp_path)
+    t = np.linspace(0, params.FRONT_START + 20 * UI, 50)
+    recorded = {"time": t, "v(sep)": 2.2 + 0.1 * np.sin(t / UI), "v(sen)": 2.2 - 0.1 * np.sin(t / UI),
+                "v(cksp)": 1.4 + 0.2 * np.cos(t / UI), "v(cksn)": 1.4 - 0.2 * np.cos(t / UI)}
+    text = params.error_slicer_deck(cfg, recorded, CODES)
+    assert f"Rsep sep_s sep {params.SUMMER_SOURCE}" in text
+    assert f"Rcksn cksn_s cksn {params.CLOCK_SOURCE}" in text
+    assert "XSEX sep sen cksp cksn SEX_qp SEX_qn" in text and text.count("Bthr_x") == 9
+    assert "Vsep sep_s 0 PWL(0 2.2" in text
+    # the runner fails a log line that holds the word
+    assert not re.search(r"\berror\b", text, re.I)
 
 
 def test_fit_bits_carry_no_history_of_the_lane():

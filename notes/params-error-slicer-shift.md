@@ -72,3 +72,11 @@ bench read 25.17 mV at typ, and the lane's own error line read its slicer 28.3 m
 the DC curve at code 134 and 22.4 mV at code 137 (dev runs of the lane bench at typ on
 commits 6d46a20 and f8e74e0). One constant per corner is therefore a first order model,
 good to about 5 mV.
+
+## Codes placed from the level
+
+The fixed codes 136 to 144 left the trip above every sample at slow_cold_rcnarrow, where
+summer E's level is lowest. The slicer now runs in a deck of its own on the front-end
+run's recorded summer E and clock, at five codes placed around the one whose DC threshold
+equals h0 plus 19 mV, which gives the same codes at typ (notes/params-crossed-corners.md).
+The tables above come from the slicer inside the front-end run.
