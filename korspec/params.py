@@ -564,9 +564,9 @@ def read_noise(text):
 # front-end run recorded them, each through its driver's output resistance. Its codes
 # are placed after the front-end run, where the DC curve reads summer E's level h0 plus
 # ERROR_ABOVE, so that it decides mostly zeros as in the lane. Its latch then runs its
-# zero side warmer and trips above its DC curve (notes/error-slicer-memory.md). At the
-# four locked corners this puts the codes within the 134 to 149 that the logic trained.
-# Fixed codes 136 to 144 left the trip above every sample at slow_cold_rcnarrow
+# zero side warmer and trips above its DC curve (notes/error-slicer-memory.md). At typ
+# this gives codes 136 to 144, among the 134 to 149 that the logic trained at the four
+# locked corners. Fixed codes 136 to 144 left the trip above every sample at slow_cold_rcnarrow
 # (notes/params-crossed-corners.md).
 ERROR_ABOVE = 19e-3
 # The summer's samples gather in clusters, and at fast one code left no sample near the
@@ -583,7 +583,7 @@ ERROR_BRACKET = 12e-3     # widest gap around the trip, six codes
 ERROR_LOAD = 140          # the front-end run's error slicer, a load only
 ERROR_INPUTS = ("v(sep)", "v(sen)", "v(cksp)", "v(cksn)")
 ERROR_PROBES = [*ERROR_INPUTS, "v(sex_qp)", "v(sex_qn)"]
-SUMMER_SOURCE = 160    # ohm per side, the summer's load
+SUMMER_SOURCE = 160       # ohm per side, the summer's load
 CLOCK_SOURCE = 30         # ohm per side, the clock buffer's follower at 1 mA
 
 

@@ -19,7 +19,11 @@ together. Why the path fails there was not found.
 Fix: when the deck's operating point fails, the deck without those parts is solved first,
 and its point is given to the whole deck as nodesets. The whole deck then converges by
 true gmin stepping. The first attempt stays, so the locked corners solve their point as
-before.
+before. At fast_hot_high KLU's own initial point of the transient then failed as well, and
+the transient ran from the held start. The deck read 6626.5 ps there, against 6536.7 ps
+at fast, and cost 344 CPU s, of which the failed first attempt took about three minutes
+(dev run of the model bench on commit 2c09710). The crossings run outside CI, so we kept
+the first attempt rather than guide every corner's point.
 
 ## The error slicer's codes at slow_cold_rcnarrow
 
@@ -42,10 +46,17 @@ run that one decision had put the trip at 19.37 mV with a bracket of 2.21 mV, wh
 new deck leaves a gap from 18.2 to 36.4 mV. So the deck repeats the slicer, and a single
 decision near the trip moves the figure by several mV.
 
-Dev runs of the model bench (schematic, `signoff sim benches/crossed.toml model`, this
-change on top of commit 9c34f25):
+Dev runs of the model bench (schematic, `signoff sim benches/crossed.toml model`, commit
+2c09710):
 
 | corner | codes | ones | gap around the trip | shift |
 |---|---|---|---|---|
 | fast_hot_high | 139 to 147 | 9 of 54 | 10.60 mV | 25.49 mV |
 | slow_cold_rcnarrow | 114 to 122 | 9 of 54 | 9.66 mV | 27.03 mV |
+
+At typ the codes came out at 136 to 144 as before, and the shift read 20.32 mV with 13 ones
+of 54, a gap of 8.92 mV and one sample not explained, against 20.41 mV in the bench with
+the slicer inside the front-end run. The path latency read 6986.8 ps there against
+6986.4 ps, and slow_cold_rcnarrow read 7580.5 ps. The error slicer's part, its aperture
+deck included, cost 13.9 CPU s at typ, and the whole model bench 184.3 s. The model's
+rows were met at all three corners (dev runs of commit 2c09710).
