@@ -70,8 +70,10 @@ DELTA_TAP = 4e-3          # tap input step that gives the gains
 WALK_BEFORE = 15          # the walk starts this many codes before the predicted stop
 WALK_CODES = 36
 TURN_MARGIN = 6           # a second walk goes this far past the probe's turned code
-RAMP_HALF = 14e-3         # the ramps span this much each side of the held level
-RAMP_SAMPLES = 18         # samples on each half
+# A trip beyond the first ramp is ramped again over the wider one at the same slope, since
+# the ramp's rate is part of the history that the latch's memory sees.
+RAMP_SAMPLES = (18, 38)   # samples per half, first and wider ramp
+RAMP_SLOPE = 0.8e-3       # per UI on the rising half
 HELD_TOLERANCE = 2e-3     # the held level may move this much between runs of a sample
 SPAN_SHARE = 0.9          # a ramp's samples span at least this share of it
 TAIL = 0.15e-9            # the run goes on past its last sample to the hold's end
@@ -79,6 +81,18 @@ TAIL = 0.15e-9            # the run goes on past its last sample to the hold's e
 
 class BenchError(RuntimeError):
     pass
+
+
+class BeyondRamp(BenchError):
+    """A slicer's decision holds over a whole half of its ramp."""
+
+
+def ramp_half(samples):
+    """Span each side of the held level: the rising half takes 2 SAMPLES - 1 UI."""
+    return RAMP_SLOPE * (2 * samples - 1) / 2
+
+
+RAMP_HALF = ramp_half(RAMP_SAMPLES[0])
 
 
 def settings():
@@ -397,24 +411,24 @@ def trim_plan(starts, direction, length=WALK_CODES, checks=True):
     return plan, t
 
 
-def ramp_plan(stops, gain):
-    """Every slicer at its stop code, then each summer's output ramped from RAMP_HALF
-    under its held level to RAMP_HALF over it and back, RAMP_SAMPLES samples a half."""
+def ramp_plan(stops, gain, samples=RAMP_SAMPLES[0]):
+    """Every slicer at its stop code, then each summer's output ramped from its span
+    under its held level to its span over it and back, SAMPLES samples per half."""
     plan = Plan(codes={n: [(0.0, 0)] for n in SLICERS}, d2={p: [(0.0, 0.0)] for p in "eo"})
     settle = max(settle_for(plan, 0.0, stops, SLICERS), FIRST)
     plan.set_codes(START, stops)
     first = {p: first_after(p, START + settle) for p in "eo"}
     plan.reads["held"] = {p: [first[p], first[p] + 1] for p in "eo"}
     for p in "eo":
-        low, high = -RAMP_HALF / gain[p], RAMP_HALF / gain[p]
+        low, high = -ramp_half(samples) / gain[p], ramp_half(samples) / gain[p]
         m = first[p] + 3
         a = sample_time(p, m) - UI
-        b = sample_time(p, m + RAMP_SAMPLES - 1)
-        c = sample_time(p, m + 2 * RAMP_SAMPLES - 1)
+        b = sample_time(p, m + samples - 1)
+        c = sample_time(p, m + 2 * samples - 1)
         jump = sample_time(p, m - 2) + CHANGE_AFTER
         plan.d2[p] += [(jump, 0.0), (jump + EDGE, low), (a, low), (b, high), (c, low)]
-        plan.reads[f"ramp_{p}"] = {p: list(range(m, m + 2 * RAMP_SAMPLES))}
-    plan.end = max(sample_time(p, first[p] + 3 + 2 * RAMP_SAMPLES - 1) for p in "eo") + TAIL
+        plan.reads[f"ramp_{p}"] = {p: list(range(m, m + 2 * samples))}
+    plan.end = max(sample_time(p, first[p] + 3 + 2 * samples - 1) for p in "eo") + TAIL
     return plan
 
 
@@ -500,6 +514,9 @@ def ramp_trip(inputs, values, what):
     kept = np.flatnonzero(~weak)
     x, bits = inputs[kept], (values[kept] > 0).astype(int)
     turns = np.flatnonzero(np.diff(bits))
+    if turns.size == 0:
+        raise BeyondRamp(f"{what}: the decision holds over the ramp (input "
+                         f"{inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
     if turns.size not in (1, 3):
         raise BenchError(f"{what}: the decision turns {turns.size} times over the ramp "
                          f"(input {inputs.min() * 1e3:.1f} to {inputs.max() * 1e3:.1f} mV)")
@@ -668,9 +685,9 @@ def walk_run(cfg, starts, direction, start, length=WALK_CODES, tag="walk"):
     return plan, simulate(cfg, plan, tag, start)
 
 
-def ramp_run(cfg, stops, gain, start):
-    plan = ramp_plan(stops, gain)
-    return plan, simulate(cfg, plan, "ramp", start)
+def ramp_run(cfg, stops, gain, start, samples=RAMP_SAMPLES[0], tag="ramp"):
+    plan = ramp_plan(stops, gain, samples)
+    return plan, simulate(cfg, plan, tag, start)
 
 
 def read_walks(w, plan):
@@ -731,23 +748,53 @@ def check_weak(codes, stop, what):
                          f"at codes {codes}, away from the stop at {stop}")
 
 
-def read_ramps(w, plan):
-    """Each slicer's trip on the rising and on the falling half of its phase's ramp."""
+def read_ramps(w, plan, samples=RAMP_SAMPLES[0], names=SLICERS):
+    """Each slicer's trip on the rising and on the falling half of its phase's ramp, or
+    the BeyondRamp that a half held over."""
     trips = {}
     for p in "eo":
-        samples = plan.reads[f"ramp_{p}"][p]
-        times = instants_at(w, p, samples)
+        times = instants_at(w, p, plan.reads[f"ramp_{p}"][p])
+        if len(times) != 2 * samples:
+            raise BenchError(f"ramp of summer {p.upper()}: {len(times)} samples, not "
+                             f"{2 * samples}")
         inputs = read(w, *SUMMER[p], times)
-        check_span(inputs, RAMP_HALF, f"ramp of summer {p.upper()}")
-        for name in SLICERS:
+        check_span(inputs, ramp_half(samples), f"ramp of summer {p.upper()}")
+        for name in names:
             if PHASE[name] != p:
                 continue
             outputs = at_hold_end(w, p, OWN[name], times)
-            what = f"ramp, {NAMES[name]}"
-            up = ramp_trip(inputs[:RAMP_SAMPLES], outputs[:RAMP_SAMPLES], what + ", rising")
-            down = ramp_trip(inputs[RAMP_SAMPLES:], outputs[RAMP_SAMPLES:], what + ", falling")
+            what = f"ramp of {ramp_half(samples) * 1e3:.0f} mV, {NAMES[name]}"
+            try:
+                up = ramp_trip(inputs[:samples], outputs[:samples], what + ", rising")
+                down = ramp_trip(inputs[samples:], outputs[samples:], what + ", falling")
+            except BeyondRamp as exc:
+                trips[name] = exc
+                continue
             trips[name] = (up, down)
     return trips
+
+
+def ramp_trips(ramp, spans=RAMP_SAMPLES):
+    """Each slicer's trips from the first ramp over which both lie. RAMP(samples, names)
+    runs a ramp of SAMPLES per half and reads those slicers. Only the slicers beyond a
+    ramp are read on the next; beyond the last, the bench stops."""
+    trips, left = {}, list(SLICERS)
+    for samples in spans:
+        if samples != spans[0]:
+            print(f"{', '.join(NAMES[n] for n in left)}: ramped again over "
+                  f"{ramp_half(samples) * 1e3:.0f} mV")
+        found = ramp(samples, left)
+        if any(n not in found for n in left):
+            raise BenchError(f"the ramp of {samples} samples per half read "
+                             f"{sorted(found)}, not {left}")
+        beyond = [found[n] for n in left if isinstance(found[n], BeyondRamp)]
+        trips.update({n: found[n] for n in left if not isinstance(found[n], BeyondRamp)})
+        left = [n for n in left if n not in trips]
+        if not left:
+            return trips
+        for exc in beyond:
+            print(exc)
+    raise beyond[0]
 
 
 def main():
@@ -792,10 +839,16 @@ def main():
               f"{predicted[name]:.1f}, walked from {starts[name]}, the rule stopped at "
               f"{stops[name]}")
 
-    plan, w = ramp_run(cfg, stops, gain, start)
-    trips = read_ramps(w, plan)
-    ramp_level = {p: mean_level(w, p, plan.reads["held"][p]) for p in "eo"}
-    check_held([inputs["zero"], ramp_level] + [{PHASE[n]: v} for n, v in walk_level.items()],
+    ramp_levels = []
+
+    def ramp(samples, names):
+        tag = "ramp" if samples == RAMP_SAMPLES[0] else f"ramp_{samples}"
+        plan, w = ramp_run(cfg, stops, gain, start, samples, tag)
+        ramp_levels.append({p: mean_level(w, p, plan.reads["held"][p]) for p in "eo"})
+        return read_ramps(w, plan, samples, names)
+
+    trips = ramp_trips(ramp)
+    check_held([inputs["zero"]] + ramp_levels + [{PHASE[n]: v} for n, v in walk_level.items()],
                "probe, walk and ramp runs")
 
     worst_residual, worst_raw = 0.0, 0.0

@@ -170,6 +170,99 @@ def test_a_ramp_short_of_its_span_stops():
         bench.check_span(np.linspace(-7, 7, 18) * MV, bench.RAMP_HALF, "test")
 
 
+
+# ---- the wider ramp
+
+GAIN = {"e": -2.75, "o": -2.6}
+LEVEL = {"e": 13.6 * MV, "o": -6.1 * MV}
+
+
+def fake_ramp(plan, trips):
+    """Waveforms of a ramp run: each summer at its held level plus its gain times its tap
+    input, and each slicer's own output deciding, over its hold, whether the summer lay
+    over its level plus TRIPS[name] at the closing edge."""
+    end = plan.end + 0.2e-9
+    t, ck = clock(0.0, end=end, step=1 * PS)
+    w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2}
+    summer = {}
+    for phase, (p, n) in bench.SUMMER.items():
+        points = sorted(plan.d2[phase])
+        summer[phase] = LEVEL[phase] + GAIN[phase] * np.interp(t, *zip(*points))
+        w[f"v({p})"], w[f"v({n})"] = summer[phase], np.zeros_like(t)
+    for name in bench.SLICERS:
+        phase = bench.PHASE[name]
+        own = np.full_like(t, -0.15)
+        for m in range(int(end / bench.PERIOD) + 2):
+            closing = bench.sample_time(phase, m)
+            over = np.interp(closing, t, summer[phase]) > LEVEL[phase] + trips[name]
+            own[(t >= closing) & (t < closing + bench.UI)] = 0.15 if over else -0.15
+        p, n = bench.OWN[name]
+        w[f"v({p})"], w[f"v({n})"] = own / 2, -own / 2
+    return w
+
+
+def model_ramp(trips, calls):
+    def ramp(samples, names):
+        calls.append((samples, list(names)))
+        plan = bench.ramp_plan({n: -3 for n in bench.SLICERS}, GAIN, samples)
+        return bench.read_ramps(fake_ramp(plan, trips), plan, samples, names)
+    return ramp
+
+
+def test_the_wider_ramp_keeps_the_slope_per_ui():
+    slopes = []
+    for samples in bench.RAMP_SAMPLES:
+        plan = bench.ramp_plan({n: -3 for n in bench.SLICERS}, GAIN, samples)
+        for p in "eo":
+            (a, low), (b, high) = plan.d2[p][-3:-1]
+            slopes.append((high - low) * GAIN[p] / (b - a) * bench.UI)
+            assert len(plan.reads[f"ramp_{p}"][p]) == 2 * samples
+    assert slopes == pytest.approx([slopes[0]] * len(slopes), rel=1e-9)
+    assert slopes[0] == pytest.approx(bench.RAMP_SLOPE, rel=1e-9)
+    assert [bench.ramp_half(n) for n in bench.RAMP_SAMPLES] == pytest.approx([14 * MV, 30 * MV])
+
+
+@pytest.mark.parametrize("trip", [15 * MV, -15.5 * MV, -28 * MV])
+def test_a_trip_beyond_the_first_ramp_is_found_by_the_wider_one(trip):
+    trips = {"ep": 3.1 * MV, "en": -8.2 * MV, "op": 0.4 * MV, "on": 10.9 * MV, "x": trip}
+    calls = []
+    found = bench.ramp_trips(model_ramp(trips, calls))
+    assert calls == [(18, list(bench.SLICERS)), (38, ["x"])]
+    step = 2 * bench.ramp_half(38) / 37
+    for name in bench.SLICERS:
+        level = LEVEL[bench.PHASE[name]]
+        up, down = found[name]
+        assert up[0] - level == pytest.approx(trips[name], abs=step / 2 + 0.01 * MV)
+        assert down[0] - level == pytest.approx(trips[name], abs=step / 2 + 0.01 * MV)
+        assert bench.residual(level, up, down) < abs(trips[name]) + step / 2 + 0.01 * MV
+
+
+def test_trips_within_the_first_ramp_take_no_wider_one():
+    calls = []
+    trips = {"ep": 3.1 * MV, "en": -8.2 * MV, "op": 0.4 * MV, "on": 10.9 * MV, "x": -13 * MV}
+    found = bench.ramp_trips(model_ramp(trips, calls))
+    assert calls == [(18, list(bench.SLICERS))]
+    assert found["x"][0][0] - LEVEL["e"] == pytest.approx(-13 * MV, abs=1 * MV)
+
+
+@pytest.mark.parametrize("trip", [31 * MV, -30.5 * MV, 200 * MV])
+def test_a_trip_beyond_every_ramp_fails(trip):
+    trips = {"ep": 3.1 * MV, "en": trip, "op": 0.4 * MV, "on": 10.9 * MV, "x": 1 * MV}
+    calls = []
+    with pytest.raises(bench.BeyondRamp, match="E-"):
+        bench.ramp_trips(model_ramp(trips, calls))
+    assert calls == [(18, list(bench.SLICERS)), (38, ["en"])]
+
+
+def test_a_ramp_that_reads_too_few_slicers_or_samples_fails():
+    with pytest.raises(bench.BenchError, match="not"):
+        bench.ramp_trips(lambda samples, names: {})
+    plan = bench.ramp_plan({n: -3 for n in bench.SLICERS}, GAIN, 18)
+    w = fake_ramp(plan, dict.fromkeys(bench.SLICERS, 0.0))
+    with pytest.raises(bench.BenchError, match="samples"):
+        bench.read_ramps(w, plan, 38)
+
+
 # ---- the rule and the figure on a model latch
 
 class ModelLatch:
@@ -199,7 +292,7 @@ def trim_and_figure(latch, level):
         code = start + i * direction
         walked[code] = latch.decide(level, code)
     stop = bench.run_rule(ones_zero, walked, 100, "model")
-    half = bench.RAMP_SAMPLES
+    half = bench.RAMP_SAMPLES[0]
     up_inputs = level + np.linspace(-bench.RAMP_HALF, bench.RAMP_HALF, half)
     down_inputs = up_inputs[::-1]
     up = bench.ramp_trip(up_inputs, [0.3 if latch.decide(x, stop) else -0.3
@@ -214,7 +307,7 @@ def trim_and_figure(latch, level):
 def test_a_latch_without_memory_trims_within_a_step(centre):
     stop, figure = trim_and_figure(ModelLatch(centre), 13.6 * MV)
     assert abs(centre + 2 * MV * stop - 13.6 * MV) <= 2 * MV
-    assert figure <= 2 * MV + bench.RAMP_HALF / (bench.RAMP_SAMPLES - 1)
+    assert figure <= 2 * MV + bench.RAMP_HALF / (bench.RAMP_SAMPLES[0] - 1)
 
 
 @pytest.mark.parametrize("centre", [-37.3 * MV, 5.1 * MV, 48.6 * MV])
@@ -341,7 +434,7 @@ def test_the_ramp_reads_the_held_level_before_it_moves():
         held_end = bench.sample_time(p, plan.reads["held"][p][-1])
         assert min(t for t, v in plan.d2[p] if v != 0.0) > held_end
         ramp = plan.reads[f"ramp_{p}"][p]
-        assert len(ramp) == 2 * bench.RAMP_SAMPLES
+        assert len(ramp) == 2 * bench.RAMP_SAMPLES[0]
     assert plan.end > bench.sample_time("e", plan.reads["ramp_e"]["e"][-1]) + bench.UI
 
 
