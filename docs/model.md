@@ -202,10 +202,13 @@ The model bench (`benches/model.py`) trains at every phase and keeps the trained
 with the highest eye; when the logic fails at every phase it takes the pulse's peak.
 It prints `trainings_failed`, the runs of the long run and the eight rotations whose
 codes froze with a failure bit set (row `training_failures`), and `train_us` only when
-that is zero. The planted fault `threshold_sign_pair` (the slicer front's sign switches
-on swapped gates) is caught there: at typ every training failed (9 of 9) and the long
-run counted 17 errors in 1,000,696 bits (a dev run of the model bench at typ on a
-patched copy of this change, parameters from the schematic, figures from the model).
+that is zero. With the planted fault `threshold_sign_pair` (the slicer front's sign
+switches on swapped gates) every training failed at typ (9 of 9) and the long run counted
+17 errors in 1,000,696 bits (a dev run of the model bench at typ on a patched copy,
+parameters from the schematic, figures from the model). CI aims that fault at the slicer
+bench's row slicer_range_pos, which reads code +255 at -512.5 mV (typ) and -586.8 mV
+(cold) with it (dev run of the slicer bench on a patched copy of commit 5bb1d45,
+schematic), for seconds against the model bench's minutes.
 
 `model/run.py PARAMS FOLDER` builds the plusargs, runs the binary, keeps its log in the
 run folder and prints the figures. With `--eye` it reads the eye on the lane's bits
