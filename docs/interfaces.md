@@ -119,8 +119,9 @@ stay in `signoff/pending` (`review_S3`, `review_S4`) until its benches show them
   discards the data and error words that can still hold samples taken before the new
   code settled: the DAC's settling time (the summer and slicer benches measure it)
   plus the latency from the summer through the HBT demultiplexer and the CMOS tree to
-  the logic's input (the lane measures it). The model carries both delays, so that a
-  training run that ignores them fails there too.
+  the logic's input (the model bench measures it at the corner on its own deck of the
+  path). The model carries both delays, so that a training run that ignores them fails
+  there too.
 
 ## Logic and model
 
