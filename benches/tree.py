@@ -39,6 +39,9 @@ FIRST_CAPTURE = 2.5e-9    # clock start to the first falling ck250, with a margi
 WORDS = 16                # 250 MHz words compared per line (128 bits)
 MIN_OUTPUT_BITS = 15      # compared bits per output
 STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
+# The power-up run only sets the held start. At fast_cold_rcwide it stopped at 125 ps
+# with a 10 ps limit, on an emitter follower after true gmin stepping, and ran at 2 ps.
+POWER_STEPS = (10e-12, 2e-12)
 TIMEOUT_S = 1500          # each ngspice run's wall time
 WINDOW_BITS = 48          # latency search, in bits of a line
 # gminfactor: gmin stepping in steps of 100 over the HBT latches' self-heating fold
@@ -200,12 +203,27 @@ def circuit(cfg, sent, tstop, powering=False):
     return lines
 
 
-def power_deck(lines):
+def power_deck(lines, step_max=POWER_STEPS[0]):
     """The power-up run under the default solver: its operating point with the CMOS
     supplies at zero, then the supplies' rise; every node voltage to a file."""
     return "\n".join(lines + [".control", "set wr_singlescale", "set wr_vecnames",
-                               "option numdgt=9", f"tran 1p {POWER_UP:.3e} 0 10p",
+                               "option numdgt=9",
+                               f"tran 1p {POWER_UP:.3e} 0 {step_max:.1e}",
                                "wrdata tree_power.txt all", ".endc", ".end", ""])
+
+
+def power_up(lines, folder, name, steps=POWER_STEPS, runner=None):
+    """The power-up run at the first step limit, and at the next ones while ngspice
+    stops on a time step too small; any other failure stops the bench."""
+    runner = runner or (lambda deck, file: spice.run(deck, folder, file, timeout=TIMEOUT_S))
+    for k, step in enumerate(steps):
+        try:
+            return runner(power_deck(lines, step), f"{name}_power.sp")
+        except spice.SpiceError as exc:
+            if "Timestep too small" not in str(exc) or k == len(steps) - 1:
+                raise
+            print(f"power-up run: time step too small at a {step * 1e12:.0f} ps limit; "
+                  f"run again at {steps[k + 1] * 1e12:.0f} ps")
 
 
 def held_state(path):
@@ -256,8 +274,7 @@ def run(cfg, sent, folder, saves, tstop, step_max=STEP_MAX, name="tree"):
     file. Returns the transient's log and the raw file."""
     folder = Path(folder)
     before = children_cpu()
-    spice.run(power_deck(circuit(cfg, sent, tstop, powering=True)), folder,
-              f"{name}_power.sp", timeout=TIMEOUT_S)
+    power_up(circuit(cfg, sent, tstop, powering=True), folder, name)
     print(f"power_up_cpu_s = {children_cpu() - before:.1f}")
     start = held_state(folder / "tree_power.txt")
     lines = circuit(cfg, sent, tstop)

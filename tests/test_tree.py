@@ -236,3 +236,29 @@ def test_settings_refuse_an_unknown_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fastest")
     with pytest.raises(tree.TreeError):
         tree.settings()
+
+
+def test_power_up_runs_again_finer_only_on_a_step_too_small():
+    from korspec import spice
+    seen = []
+
+    def stops_once(deck, file):
+        seen.append(deck.split("tran 1p ")[1].split("\n")[0])
+        if len(seen) == 1:
+            raise spice.SpiceError("x\ndoAnalyses: TRAN:  Timestep too small; time = 1.25e-10")
+        return "ran"
+
+    assert tree.power_up(["* deck"], ".", "tree", runner=stops_once) == "ran"
+    assert [s.split()[-1] for s in seen] == ["1.0e-11", "2.0e-12"]
+
+    def other_failure(deck, file):
+        raise spice.SpiceError("x\nsingular matrix")
+
+    with pytest.raises(spice.SpiceError):
+        tree.power_up(["* deck"], ".", "tree", runner=other_failure)
+
+    def always_stops(deck, file):
+        raise spice.SpiceError("x\nTimestep too small")
+
+    with pytest.raises(spice.SpiceError):
+        tree.power_up(["* deck"], ".", "tree", runner=always_stops)
