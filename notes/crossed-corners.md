@@ -110,9 +110,14 @@ Every failure met at the crossings so far, in short:
 | slow_hot_high | the latch bench stopped in its fine ramp in both samples | the slicers' memory of their last decision | open, pending row latch_slicer_memory |
 | fast_hot_high | clock_thin_oxide 1.393 V and summer_thin_oxide 1.334 V | follower sinks, reset bleeds and the summer's balanced-pair node sit one small VBE under levels that follow vcc | fixed in the cells, 1.269 and 1.274 V |
 | fast_hot_high | the tree bench stopped at 4.88 ns | time step too small in its 2 GHz divider at the bench's 10 ps step | open, pending row crossed_tree_fast_hot_high |
-| fast_hot_high | tree_stress 1.391 V in a hand run at 5 ps | the bench's bias line still 50 mV low where its window opens | open, same pending row |
+| fast_hot_high | tree_stress 1.391 V in a hand run at 5 ps | the bench's bias line still 50 mV low where its window opens | open, pending row crossed_tree |
+| fast_hot_high | the model bench's path latency deck found no operating point | the HBT dividers; why was not found | the deck without its dividers guides the whole deck's point (note "Parameters at the crossed corners") |
+| slow_cold_rcnarrow | the error slicer's shift read 0 ones of 54 | fixed codes 136 to 144 put its trip above every sample | the codes are placed from summer E's level (same note) |
+| every crossing | `signoff sim benches/crossed.toml` refused to start | the file still named the latch bench that its include now holds | the bench comes from the include, and a test holds it |
+| fast_cold_rcwide | the CI tree bench's power-up run stopped at 125 ps | time step too small on an emitter follower at the 10 ps limit, after true gmin stepping | run again at 2 ps; its transient then passed 30 minutes on the busy machine; open, pending row crossed_tree |
+| fast_hot_high | the CI tree bench's transient passed its 1,500 s limit | not found; the earlier bench stopped there on its own divider | open, pending row crossed_tree |
+| slow_hot_high | the CI latch bench's start point failed on the clock buffer's input pair | not found; the sinks' earlier drops and a nodeset from 27 C did not help | open, pending row crossed_not_run |
 
-The lane and the model bench's parameter measurement were not run at any crossing.
 
 No block of the front end (rxpad, term, term_cal, ctle, cml2cmos) missed a row or stopped
 at any crossing, so nothing was mended. The CTLE boosts least at slow_hot_rcnarrow, where
@@ -240,10 +245,38 @@ The latch bench stopped in both samples at its threshold curve's operating point
 "singular matrix" warning that ngspice printed during gmin stepping before it converged,
 which the bench takes as a failed run.
 
+## The benches that CI runs, at the crossings
+
+On 21 December we ran the lane, the tree and the latch benches as CI now has them at the
+crossings that stress them most, with `signoff sim benches/crossed.toml` on commit
+5bb1d45 (schematic), several runs sharing the machine's eight cores.
+
+The lane at slow_cold_rcnarrow met every locked row: 0 errors in 168 bits on the eight
+lines, 0 in 16 on the carried CMOS branch, a worse eye of 304.7 mVppd and 0.873 UI at the
+sampling instant, 10.302 pJ/bit, and the model's eye within 5.0 % in height and 6.1 % in
+width. Its first CMOS 1:2 kept 54.7 ps of set-up and 68.0 ps of hold. Its project rows
+read as at the locked corners: 0 select errors, no disagreement between the +h1 and -h1
+slicers on 100 and 99 bits, 7 error samples that must read one, against 8. The bench
+cost 1,767 CPU s, 1,050 of them in the lane's transient and 277 in the path latency
+deck. The lane at fast_hot_high is in the closing record of this work.
+
+The tree bench stopped at both crossings it ran, without a figure: see the table above.
+At fast_cold_rcwide the bench now runs its power-up again at a 2 ps limit when the first
+stops on a time step too small, which took that run 523 CPU s.
+
+The latch bench ran two samples at slow_hot_high and at fast_hot_high. At slow_hot_high
+both stopped at the start deck's operating point, on the clock buffer's input pair, after
+dynamic and true gmin stepping, source stepping and the transient operating point had
+failed. By hand, the sinks' drops before the fast_hot_high fix (0.55 V) and a nodeset
+from the same deck's point at 27 C failed the same way. At fast_hot_high one sample read
+a residual of 5.37 mV and a raw offset of 39.1 mV, and the other walked O- a second time
+and passed the bench's 10 minutes.
+
 ## What was not run
 
-The lane and the model bench's parameter measurement were not run at the crossings (about
-10 CPU minutes per corner for the parameters alone). The latch bench ran two samples per
-crossing, the fewest that `signoff sim` draws, against the eight of its locked row. The
-tree ran at fast_cold_rcwide and, by hand at a 5 ps step, at fast_hot_high. `make crossed`
-has not been run as a whole; with the misses above it ends in a failure.
+The lane ran at slow_cold_rcnarrow and fast_hot_high only, about 30 CPU minutes per
+crossing. The latch bench that CI runs ran at slow_hot_high and fast_hot_high only, two
+samples each, the fewest that `signoff sim` draws, against the eight of its locked row;
+the table's latch rows come from the earlier bench. The tree figures in the table come
+from the earlier bench. `make crossed` has not been run as a whole; with the misses above
+it ends in a failure.
