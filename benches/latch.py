@@ -18,10 +18,6 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 20e-12
 TMAX = "2p"               # time step limit
-RSHUNT = 1e9
-# At slow_hot_high the start point failed through gmin, source and transient stepping
-# with 1e9 and solved with 1e7; the runs keep 1e9 from that held point
-START_SHUNTS = (RSHUNT, 1e7)
 CK_START = 0.2e-9
 SLICERS = ("ep", "en", "op", "on", "x")
 NAMES = {"ep": "slicer E+", "en": "slicer E-", "op": "slicer O+", "on": "slicer O-",
@@ -172,7 +168,7 @@ def summers():
             f"d2n{side} d2p{side} d2n{side} {taps} vdd vbn vcc vdd 0 summer" for side in "eo"]
 
 
-def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start="", shunt=RSHUNT):
+def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start=""):
     """Bias, clock buffer, both summers on transistors and muted, both look-ahead pairs,
     the error slicer with its mux and retime, and the parked dummy, wired as in rx_slice.
     CODES maps each slicer to its (time, code) changes, D2 each phase to its tap input's
@@ -230,7 +226,7 @@ def deck(cfg, codes, d2, tstop, probes, wrfile, header=None, start="", shunt=RSH
               "Cron ron 0 10f", "Cxrp xrp 0 10f", "Cxrn xrn 0 10f"]
 
     lines.append(".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 "
-                 f"rshunt={shunt:.0e} gminfactor=100")
+                 "rshunt=1e9 gminfactor=100")
     if start:
         lines.append(start)
     lines.append(".control")
@@ -268,17 +264,8 @@ def start_state(cfg):
     and the transient lets go. Every run starts at code 0."""
     schedule = {name: [(0.0, 0)] for name in SLICERS}
     held = {p: [(0.0, 0.0)] for p in "eo"}
-    header = nominal_header(cfg)
-    for k, shunt in enumerate(START_SHUNTS):
-        text = deck(cfg, schedule, held, 1e-9, None, None, header=header, shunt=shunt)
-        try:
-            out = spice.run(text, cfg["folder"], "start.sp", timeout=600)
-            break
-        except spice.SpiceError as exc:
-            if "could not be simulated" not in str(exc) or k == len(START_SHUNTS) - 1:
-                raise
-            print(f"the start point failed with rshunt {shunt:.0e}; solved again with "
-                  f"{START_SHUNTS[k + 1]:.0e}, and the runs start from that point")
+    text = deck(cfg, schedule, held, 1e-9, None, None, header=nominal_header(cfg))
+    out = spice.run(text, cfg["folder"], "start.sp", timeout=600)
     values = []
     for line in out.splitlines():
         parts = line.split()

@@ -610,30 +610,3 @@ def test_each_summer_takes_its_own_tap_input_and_every_slicer_its_code():
 def test_an_out_of_range_code_stops():
     with pytest.raises(bench.BenchError):
         bench.code_bits(256)
-
-
-def test_a_failed_start_point_is_solved_again_with_a_lower_shunt(tmp_path, monkeypatch):
-    (tmp_path / "h.spice").write_text("* corner\n.lib x mos_tt_mismatch\n")
-    cfg = {"vdd": 1.2, "header": tmp_path / "h.spice", "netlist": Path("n.spice"),
-           "folder": tmp_path}
-    decks = []
-    printed = "\n".join(f"n{k} = {0.01 * k:.3f}" for k in range(120))
-
-    def op(text, folder, name, timeout):
-        decks.append(text)
-        if len(decks) == 1:
-            raise bench.spice.SpiceError("x\nError: The operating point could not be "
-                                         "simulated successfully.")
-        return printed
-
-    monkeypatch.setattr(bench.spice, "run", op)
-    start = bench.start_state(cfg)
-    assert ["rshunt=1e+09" in d for d in decks] == [True, False]
-    assert "rshunt=1e+07" in decks[1] and start.startswith(".ic v(n0)=0")
-
-    def other(text, folder, name, timeout):
-        raise bench.spice.SpiceError("x\nsingular matrix")
-
-    monkeypatch.setattr(bench.spice, "run", other)
-    with pytest.raises(bench.spice.SpiceError):
-        bench.start_state(cfg)
