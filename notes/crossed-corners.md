@@ -115,8 +115,9 @@ Every failure met at the crossings so far, in short:
 | slow_cold_rcnarrow | the error slicer's shift read 0 ones of 54 | fixed codes 136 to 144 put its trip above every sample | the codes are placed from summer E's level (same note) |
 | every crossing | `signoff sim benches/crossed.toml` refused to start | the file still named the latch bench that its include now holds | the bench comes from the include, and a test holds it |
 | fast_cold_rcwide | the CI tree bench's power-up run stopped at 125 ps | time step too small on an emitter follower at the 10 ps limit, after true gmin stepping | run again at 2 ps; its transient then passed 30 minutes on the busy machine; open, pending row crossed_tree |
-| fast_hot_high | the CI tree bench's transient passed its 1,500 s limit | not found; the earlier bench stopped there on its own divider | open, pending row crossed_tree |
-| slow_hot_high | the CI latch bench's start point failed on the clock buffer's input pair | not found; the sinks' earlier drops and a nodeset from 27 C did not help | open, pending row crossed_not_run |
+| fast_hot_high | the CI tree bench's transient passed its 1,500 s limit | the loaded machine: by hand with 7,200 s it ran its usual 7,097 points and met every tree row | open, pending row crossed_tree |
+| fast_hot_high | the lane's operating point failed on the CTLE's input pair | not found | open, pending row crossed_not_run |
+| slow_hot_high | the CI latch bench's start point failed on the clock buffer's input pair | not found; the sinks' earlier drops and a nodeset from 27 C did not help, rshunt at 1e7 solved it by hand | open, pending row crossed_not_run |
 
 
 No block of the front end (rxpad, term, term_cal, ctle, cml2cmos) missed a row or stopped
@@ -258,17 +259,32 @@ width. Its first CMOS 1:2 kept 54.7 ps of set-up and 68.0 ps of hold. Its projec
 read as at the locked corners: 0 select errors, no disagreement between the +h1 and -h1
 slicers on 100 and 99 bits, 7 error samples that must read one, against 8. The bench
 cost 1,767 CPU s, 1,050 of them in the lane's transient and 277 in the path latency
-deck. The lane at fast_hot_high is in the closing record of this work.
+deck. At fast_hot_high the parameter part ran, its path latency deck through the
+fallback above, and the logic trained on the model; then the lane's own operating point
+failed on the CTLE's input pair. The same deck with rshunt at 1e7 had not converged after
+900 s, by hand.
 
-The tree bench stopped at both crossings it ran, without a figure: see the table above.
-At fast_cold_rcwide the bench now runs its power-up again at a 2 ps limit when the first
-stops on a time step too small, which took that run 523 CPU s.
+Through signoff the tree bench stopped at both crossings it ran, without a figure: see the
+table above. At fast_cold_rcwide the bench now runs its power-up again at a 2 ps limit
+when the first stops on a time step too small, which took that run 523 CPU s. At
+fast_hot_high we ran the bench's script by hand on the header signoff had written, with
+its ngspice time-out raised from 1,500 to 7,200 s. It met every tree row: 0 errors on the
+64 lines and the 8 error lines, 128 bits per line, tree_stress 1.3038 V with no
+thin-oxide device over 1.32 V, set-up 102.9 ps, hold 219.1 ps, output delay 0.1348 to
+0.1422 ns. Its transient took the same 7,097 time points as at the locked corners, and
+the run 2,159 CPU s and 51 minutes on the loaded machine, so the bench's time-out, not
+the circuit, stopped it through signoff. This closes design review M4 for the tree: with
+the sinks' new drops no sg13_lv device of the slicer, summer, clock or tree benches
+exceeds 1.32 V at fast_hot_high.
 
 The latch bench ran two samples at slow_hot_high and at fast_hot_high. At slow_hot_high
 both stopped at the start deck's operating point, on the clock buffer's input pair, after
 dynamic and true gmin stepping, source stepping and the transient operating point had
 failed. By hand, the sinks' drops before the fast_hot_high fix (0.55 V) and a nodeset
-from the same deck's point at 27 C failed the same way. At fast_hot_high one sample read
+from the same deck's point at 27 C failed the same way, and with rshunt at 1e7 the point
+solved by dynamic gmin stepping. A retry at 1e7 in the bench (commit 992fe61, branch
+latchshunt, not merged) never ran there: the first attempt's stepping alone passed the
+bench's 10 minutes on the loaded machine. At fast_hot_high one sample read
 a residual of 5.37 mV and a raw offset of 39.1 mV, and the other walked O- a second time
 and passed the bench's 10 minutes.
 
