@@ -66,8 +66,8 @@ moved by 3 mV or less.
 The column fast_hot_high, added for design review M4, and the row clock_thin_oxide come
 from runs on commit 92b2187, on 21 December: one call of the slicer, summer, ctle, term and loop benches,
 one call of the clock bench over the locked corners and the nine crossings, and one call
-of the latch bench with two samples. The tree ran there by hand, as the section on that
-crossing says. Where a cell changed because of that crossing, the figure before the change
+of the latch bench with two samples. Its tree rows come from the bench that CI runs, by
+hand on commit 5889d6f, as the section "The benches that CI runs, at the crossings" says. Where a cell changed because of that crossing, the figure before the change
 follows in brackets.
 
 | row | limit | fast_hot_low | fast_hot_low_rcwide | slow_hot_rcnarrow | slow_cold_rcnarrow | fast_cold_rcwide | slow_hot_high | fast_hot_high | typ_rcwide | typ_rcnarrow |
@@ -91,11 +91,11 @@ follows in brackets.
 | latch_offset_raw | none (mV) | 53.77 | 53.61 | 62.70 | 52.36 | 38.85 | stopped | stopped | 52.68 | 52.93 |
 | tree_errors | at most 0 bits | not run | not run | not run | not run | 0 | not run | 0 | not run | not run |
 | tree_lines | at least 64 lines | not run | not run | not run | not run | 64 | not run | 64 | not run | not run |
-| tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | 1.391 miss | not run | not run |
-| tree_setup | at least 50 ps | not run | not run | not run | not run | 135.8 | not run | 100.2 | not run | not run |
-| tree_hold | at least 50 ps | not run | not run | not run | not run | 238.1 | not run | 221.6 | not run | not run |
-| tree_delay_min | at least 0.08 ns | not run | not run | not run | not run | 0.1287 | not run | 0.1355 | not run | not run |
-| tree_delay_max | at most 0.4 ns | not run | not run | not run | not run | 0.1351 | not run | 0.1415 | not run | not run |
+| tree_stress | at most 1.32 V | not run | not run | not run | not run | 1.323 miss | not run | 1.304 | not run | not run |
+| tree_setup | at least 50 ps | not run | not run | not run | not run | 135.8 | not run | 102.9 | not run | not run |
+| tree_hold | at least 50 ps | not run | not run | not run | not run | 238.1 | not run | 219.1 | not run | not run |
+| tree_delay_min | at least 0.08 ns | not run | not run | not run | not run | 0.1287 | not run | 0.1348 | not run | not run |
+| tree_delay_max | at most 0.4 ns | not run | not run | not run | not run | 0.1351 | not run | 0.1422 | not run | not run |
 | clock_thin_oxide | at most 1.32 V | 1.150 | 1.153 | 1.156 | 1.189 | 1.281 | 1.274 | 1.269 (1.393 miss) | 1.220 | 1.215 |
 
 ## What failed
@@ -110,7 +110,7 @@ Every failure met at the crossings so far, in short:
 | slow_hot_high | the latch bench stopped in its fine ramp in both samples | the slicers' memory of their last decision | open, pending row latch_slicer_memory |
 | fast_hot_high | clock_thin_oxide 1.393 V and summer_thin_oxide 1.334 V | follower sinks, reset bleeds and the summer's balanced-pair node sit one small VBE under levels that follow vcc | fixed in the cells, 1.269 and 1.274 V |
 | fast_hot_high | the tree bench stopped at 4.88 ns | time step too small in its 2 GHz divider at the bench's 10 ps step | open, pending row crossed_tree_fast_hot_high |
-| fast_hot_high | tree_stress 1.391 V in a hand run at 5 ps | the bench's bias line still 50 mV low where its window opens | open, pending row crossed_tree |
+| fast_hot_high | tree_stress 1.391 V in a hand run at 5 ps | the bench's bias line still 50 mV low where its window opens | the CI bench starts from a held, settled state: 1.3038 V by hand |
 | fast_hot_high | the model bench's path latency deck found no operating point | the HBT dividers; why was not found | the deck without its dividers guides the whole deck's point (note "Parameters at the crossed corners") |
 | slow_cold_rcnarrow | the error slicer's shift read 0 ones of 54 | fixed codes 136 to 144 put its trip above every sample | the codes are placed from summer E's level (same note) |
 | every crossing | `signoff sim benches/crossed.toml` refused to start | the file still named the latch bench that its include now holds | the bench comes from the include, and a test holds it |
