@@ -42,7 +42,7 @@ STEP_MAX = 10e-12         # transient step limit, from notes/tree-step.md
 # The power-up run only sets the held start. At fast_cold_rcwide it stopped at 125 ps
 # with a 10 ps limit, on an emitter follower after true gmin stepping, and ran at 2 ps.
 POWER_STEPS = (10e-12, 2e-12)
-TIMEOUT_S = 1500          # each ngspice run's wall time
+TIMEOUT_S = 3600          # each ngspice run's wall time; 1,960 s seen on a loaded machine
 WINDOW_BITS = 48          # latency search, in bits of a line
 # gminfactor: gmin stepping in steps of 100 over the HBT latches' self-heating fold
 OPTIONS = (".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2 rshunt=1e9 "
