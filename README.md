@@ -35,18 +35,19 @@ measured on the schematic at the corner.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit 6b3fd19 |
+| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit 3513cad |
 | carried CMOS branch, two 250 MHz words | 0 errors in 16 bits at every corner | 0 (project) | schematic, same run |
-| inner eye at slow, worse summer, at the sampling instant | 360.7 mVppd, 0.896 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
-| energy at typ, whole tree counted | 11.31 pJ/bit | at most 12 | schematic, same run |
-| model eye against the lane's, worst corner | 11.8 % in height (cold), 7.6 % in width (fast) | at most 20 % | model and schematic, same run |
+| inner eye at slow, worse summer, at the sampling instant | 366.0 mVppd, 0.891 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
+| energy at typ, whole tree counted | 11.24 pJ/bit | at most 12 | schematic, same run |
+| model eye against the lane's on bits the fit never saw, worst corner | 9.6 % in height, 7.9 % in width (fast) | at most 20 % | model and schematic, same run |
+| latch residual after the logic's trim, worst of eight samples | 7.06 mV (fast) to 21.66 mV (slow) | at most 6 mV: missed, pending | schematic, same run |
+| whole CMOS tree, PRBS7 on every line | 0 errors on 64 lines and the 8 error lines at every corner, 16 bits per output | 0 errors, 64 lines | schematic, same run |
 | termination after calibration | 96.8 to 106.7 ohm over the corners | 90 to 110 | schematic, same run |
 | CTLE boost at slow, committed code 4 | 8.03 dB | at least 6 | schematic, same run |
 | h1 loop slack | 40 to 48 ps over the corners | at least 10 (project) | schematic, same run |
-| training from reset to frozen codes, worst of eight rotations | 139.5 to 143.1 us over the corners | at most 400 | model, same run |
+| training from reset to frozen codes, worst of eight rotations | 143.1 to 143.4 us over the corners | at most 400 | model, same run |
 | PRBS31 after training | 0 errors in 1,000,696 bits at every corner | 0, at least 10^6 bits | model, same run |
 | logic bench, reset test | 0 failed checks, 2 calibration failures reported; 0 unknown outputs | | logic, same run |
-
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
 

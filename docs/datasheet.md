@@ -25,46 +25,53 @@ a 100 uA reference current.
 ## Lane on transistors
 
 These figures come from CI's command (`.ci/run`, `signoff run` inside) in a fresh clone
-of commit 6b3fd19 on 20 December 2026, one run of the `lane` bench per corner. Each run
+of commit 3513cad on 21 December 2026, one run of the `lane` bench per corner. Each run
 measures the blocks at its corner, trains the logic on the model, and then runs the whole
 transistor slice on the codes the logic found, with its slicers sampling at the model's
-phase. The victim sends PRBS7 from 0x5A and the aggressor PRBS9 from 0x1C3, 33.2 ps late,
-the worst phase of a channel-only run (design review L8). The dividers leave reset at
-0.7 ns, and 239.4 UI are simulated.
+phase. The victim sends PRBS7 from 0x5A and the aggressor PRBS9 from 0x1C3, 25.4 ps late,
+the worst phase of a channel-only run (design review L8). The pulses that the model runs
+on are fitted on other start states, PRBS7 from 0x18 and PRBS9 from 0x14C, so the model
+is compared with the lane on bits the fit never saw (design review M2). The dividers
+leave reset at 0.7 ns, and 239.4 UI are simulated.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| codes found by the logic: term, +h1 threshold E, error threshold, taps 2 / 3 / 4 | 15, 7, 139, -1 / 7 / 5 | 24, 18, 139, -10 / 0 / 4 | 8, 11, 147, 5 / 7 / 4 | 22, 8, 129, -9 / 3 / 2 | model |
+| codes found by the logic: term, +h1 threshold E, error threshold, taps 2 / 3 / 4 | 15, 18, 135, -3 / 5 / 5 | 24, 24, 132, -9 / 1 / 4 | 8, 16, 137, 2 / 9 / 7 | 22, 21, 126, -10 / 2 / 2 | model |
 | PRBS7 errors / bits compared, eight HBT demultiplexer lines | 0 / 168 | 0 / 168 | 0 / 168 | 0 / 168 | schematic |
 | carried CMOS branch: errors / bits, two words at the reset's boundary | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 | schematic |
-| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 90.9 / 203.8 | 74.0 / 81.6 | 99.9 / 253.7 | 70.3 / 87.4 | schematic |
-| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 377.4, 0.876 | 360.7, 0.896 | 402.8, 0.865 | 398.6, 0.879 | schematic |
-| even / odd summer eye (mVppd) | 385.1 / 377.4 | 360.7 / 369.7 | 402.8 / 412.5 | 402.8 / 398.6 | schematic |
-| worse eye against a zero threshold (mVppd) | 349.4 | 288.7 | 359.0 | 362.0 | schematic |
-| model's eye against the lane's on the same bits, height / width | 9.3 % / 4.1 % | 4.9 % / 0.7 % | 8.6 % / 7.6 % | 11.8 % / 2.2 % | model and schematic |
-| error line: mismatches / samples at 8 bits after line 0's | 0 / 24 | 0 / 24 | 1 / 24 | 0 / 24 | schematic |
-| energy per bit, whole tree counted (pJ/bit) | 11.31 | 10.14 | 12.60 | 10.10 | schematic |
-| of which summers, slicers, muxes, retime and taps | 5.69 | 5.12 | 6.36 | 5.18 | schematic |
-| of which dividers and HBT demultiplexers | 2.93 | 2.67 | 3.21 | 2.59 | schematic |
-| of which clock buffers | 1.06 | 0.96 | 1.18 | 0.98 | schematic |
-| of which bias, termination, CTLE | 0.72 | 0.65 | 0.80 | 0.67 | schematic |
-| of which cml2cmos and CMOS tree | 0.89 | 0.72 | 1.03 | 0.69 | schematic |
-| front end's pulse at summer E, hpre / h0 / h1 (mV) | 32.1 / 261.1 / 15.9 | 33.9 / 244.2 / 23.9 | 26.6 / 270.1 / 13.1 | 31.6 / 277.3 / 20.5 | schematic |
-| slicer aperture from the clock's closing edge (ps) | -3.62 | -3.43 | -2.97 | -4.28 | schematic |
-| CPU seconds per simulated bit, lane part | 3.24 | 3.24 | 2.57 | 2.58 | |
+| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 92.7 / 190.6 | 73.8 / 77.4 | 100.1 / 253.9 | 74.5 / 89.6 | schematic |
+| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 386.6, 0.884 | 366.0, 0.891 | 397.3, 0.868 | 408.3, 0.888 | schematic |
+| even / odd summer eye (mVppd) | 387.4 / 386.6 | 366.0 / 367.4 | 397.5 / 397.3 | 408.3 / 410.6 | schematic |
+| worse eye against a zero threshold (mVppd) | 314.7 | 270.4 | 333.9 | 312.6 | schematic |
+| model's eye against the lane's on the same bits, height / width | 5.6 % / 4.2 % | 2.5 % / 1.6 % | 9.6 % / 7.9 % | 5.9 % / 2.4 % | model and schematic |
+| bits on which the +h1 and -h1 slicers decided differently, phase E / O, of the bits read | 0 of 100 / 0 of 99 | 0 of 99 / 0 of 100 | 0 of 100 / 0 of 99 | 0 of 100 / 0 of 99 | schematic |
+| error line: samples that must read one / zero, of 24 | 5 / 17 | 6 / 18 | 6 / 18 | 7 / 17 | schematic |
+| energy per bit, whole tree counted (pJ/bit) | 11.24 | 10.07 | 12.50 | 10.16 | schematic |
+| of which summers, slicers, muxes, retime and taps | 5.68 | 5.09 | 6.31 | 5.21 | schematic |
+| of which dividers and HBT demultiplexers | 2.90 | 2.65 | 3.16 | 2.59 | schematic |
+| of which clock buffers | 1.05 | 0.94 | 1.16 | 0.96 | schematic |
+| of which bias, termination, CTLE, reference current | 0.74 | 0.67 | 0.81 | 0.69 | schematic |
+| of which cml2cmos and CMOS tree | 0.87 | 0.73 | 1.06 | 0.71 | schematic |
+| front end's pulse at summer E, hpre / h0 / h1 (mV) | 33.0 / 261.7 / 15.9 | 34.5 / 244.6 / 23.8 | 27.8 / 271.1 / 13.2 | 32.3 / 277.8 / 20.1 | schematic |
+| slicer aperture from the clock's closing edge (ps) | -3.63 | -3.44 | -2.98 | -4.31 | schematic |
+| path latency, summer to the logic's input (ns) | 6.99 | 7.64 | 6.54 | 7.56 | schematic |
+| CPU seconds per simulated bit, lane part; CPU seconds of the bench | 5.54; 1,915 | 5.15; 1,897 | 4.03; 1,671 | 3.74; 1,602 | |
 
 `signoff run` judged prbs16_typ, prbs16 (on the schematic; the drawn latch pair that the
 row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
-eye_width_slow, energy_typ, model_eye_height, model_eye_width and the project row
-lane_cmos_errors met. The slicers now have their own latch at 0.15 V per side
-(notes/error-slicer-memory.md), which took the error slicer's memory at typ from 16.7 mV
-(a dev run of the `error_slicer` bench on the earlier latch, commit c53a576) to the
-figure in the table of blocks; the project row lane_error_line is met at typ, slow and cold and misses at fast
-by one sample, where two samples 0.1 mV apart, one after a one and one after a zero, fall
-either side of the trip. The lane writes the logic's codes 1.6 ns before its energy
-window, while the bias line still recovers from the code step and from the power-up, so
-its energy reads high, by about 0.58 pJ/bit at typ by a lead-in run (notes/lane-energy.md).
-The CPU figure was taken with CI's benches sharing the eight cores.
+eye_width_slow, energy_typ, model_eye_height, model_eye_width and the project rows
+lane_cmos_errors and lane_select_errors met. The speculation decided nothing in the lane:
+the trained thresholds sit at +-31.7 to +-47.8 mV and every summer sample lies 87.4 mV or
+more outside them, so the two slicers of a phase agreed on every bit read, and the select
+check has no bit to judge (rows lane_spec_disagree_e and lane_spec_disagree_o, pending;
+notes/lane-speculation.md). The error line is judged against the trained threshold
+within the summer's noise plus one step (3.33 to 3.63 mV); its 24 samples hold only 5 to
+7 that must read one, against the 8 the bench needs, so it prints no mismatch figure
+(rows lane_error_line and lane_error_ones, pending; notes/lane-error-line.md). The lane
+writes the logic's codes 1.6 ns before its energy window, while the bias line still
+recovers from the code step and from the power-up, so its energy reads high, by about
+0.58 pJ/bit at typ by a lead-in run (notes/lane-energy.md). The CPU figures were taken
+with CI's benches sharing the eight cores.
 
 The eye plots are written by the lane bench in each run; these two are from the same
 run at typ and slow.
@@ -77,25 +84,26 @@ run at typ and slow.
 
 The model figures come from the `model` bench in the same CI run. Each corner measures
 the blocks on transistors (a least-squares fit of the victim and crosstalk pulses at 16
-phases per UI over a 120-bit PRBS7 run of the front end with the aggressor on, the
-threshold and tap curves, the settling times and the front end's noise), trains the
-logic on the model at every phase, keeps the phase with the highest eye, trains at each
-of the eight rotations of the lines and then runs PRBS31.
+phases per UI over a 120-bit PRBS7 run of the front end with the aggressor on, on the
+fit's own start states; the threshold and tap curves, the settling times, the path
+latency, the error slicer's shift and the front end's noise), trains the logic on the
+model at every phase, keeps the phase with the highest eye, trains at each of the eight
+rotations of the lines and then runs PRBS31.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| sampling phase (sixteenths of a UI from the fitted main cursor) | | 7 | 7 | 7 | 6 | model |
-| training, reset to frozen codes, aggressor on, worst of eight rotations (us) | | 142.5 | 139.5 | 143.0 | 143.1 | model |
+| sampling phase (sixteenths of a UI from the fitted main cursor) | 6 | 6 | 6 | 6 | model |
+| training, reset to frozen codes, aggressor on, worst of eight rotations (us) | 143.3 | 143.2 | 143.1 | 143.4 | model |
 | trainings that ended in a reported failure, of nine | 0 | 0 | 0 | 0 | model |
 | PRBS31 errors / bits after training | 0 / 1,000,696 | 0 / 1,000,696 | 0 / 1,000,696 | 0 / 1,000,696 | model |
-| eye with the DFE on (mVppd, UI) | | 407.8, 0.911 | 378.3, 0.902 | 437.3, 0.923 | 440.4, 0.891 | model |
-| eye with the DFE off (mVppd, UI) | | 342.3, 0.882 | 293.1, 0.890 | 384.4, 0.891 | 319.9, 0.886 | model |
-| horizontal margin at 1e-12 (UI) | | 0.769 | 0.756 | 0.785 | 0.751 | model |
-| front end's input noise, rms, from `.noise` (mV) | 1.37 | 1.41 | 1.32 | 1.34 | schematic |
+| eye with the DFE on (mVppd, UI) | 408.1, 0.917 | 373.4, 0.906 | 435.6, 0.931 | 426.1, 0.907 | model |
+| eye with the DFE off (mVppd, UI) | 319.6, 0.883 | 269.1, 0.895 | 355.8, 0.894 | 320.6, 0.896 | model |
+| horizontal margin at 1e-12 (UI) | 0.776 | 0.762 | 0.793 | 0.768 | model |
+| front end's input noise, rms, from `.noise` (mV) | 1.38 | 1.42 | 1.33 | 1.35 | schematic |
 | threshold step (mV per code) | 2.00 | 2.00 | 1.99 | 2.27 | schematic |
 | tap step (mV per code) | 0.98 | 0.95 | 1.01 | 1.08 | schematic |
-| tap code settling to 1 % (ns) | 5.04 | 3.80 | 6.33 | 4.59 | schematic |
-| CPU seconds of the bench, of which the parameter part | | 201, 128 | 208, 136 | 228, 154 | 235, 161 | |
+| tap code settling to 1 % (ns) | 5.14 | 3.90 | 6.43 | 4.69 | schematic |
+| CPU seconds of the bench, of which the parameter part | 558, 457 | 638, 542 | 678, 581 | 661, 570 | |
 
 The error counts and the margin are model estimates, for the front end's measured noise
 and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate below about 1e-6.
@@ -120,47 +128,47 @@ which 1,997 flip-flops, in 0.189 mm2.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
-| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of 6b3fd19 (`term`) |
+| termination after the logic's search (code, ohm) | 15, 101.7 | 24, 96.95 | 8, 106.67 | 22, 96.84 | schematic, CI's run of commit 3513cad (`term`) |
 | CTLE boost at 8 GHz over DC, committed code 4, loaded by the summers (dB) | | 8.03 | | | schematic, same run (`ctle`, judged at slow) |
 | h1 loop slack (ps) and errors at nominal timing | 48, 0 / 42 | 40, 0 / 42 | 48, 0 / 42 | 44, 0 / 42 | schematic, same run (`spec_pair`) |
 | threshold step (mV per code), full scale (mV) | 2.000, +-512.5 | 2.000, +-510.8 | 1.981, +-507.7 | 2.290, +-586.8 | schematic, same run (`slicer`) |
 | slicer DAC: highest bit-switch source, sign pair VCE (V) | 1.142, 1.329 | 1.127, 1.259 | 1.167, 1.400 | 1.011, 1.316 | schematic, same run |
-| error slicer: trip after a zero less trip after a one, and trip above its DC curve (mV) | 3.76, 25.17 | 8.62, 27.51 | 1.90, 25.82 | 8.82, 26.31 | schematic, same run (`error_slicer`) |
+| error slicer: trip after a zero less trip after a one, and trip above its DC curve (mV) | 5.53, 27.18 | 7.70, 28.59 | 0.94, 25.19 | 6.70, 26.56 | schematic, same run (`error_slicer`) |
 | tap step (mV per code), range (mV), settling to 1 % (ps) | 0.995, 62.5, 89 | 0.969, 60.6, 101 | | | schematic, dev runs of `summer` |
 | summer tail cascode / tap pair VBC (V) | | 0.240 / 0.281 | | 0.273 / 0.262 | schematic, dev runs of `summer` |
-| whole CMOS tree: errors, lines compared | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | 0, 64 (and 8 error lines) | schematic, `signoff sim` of CI's bench tree on commit fc483ef |
-| whole tree, worst first-1:2 set-up / hold (ps) | 103.5 / 175.2 | 91.8 / 62.4 | 109.4 / 236.9 | 85.8 / 71.4 | schematic, same runs |
-| whole tree, output delay after the rising ck250 (ns) | 0.178 to 0.192 | 0.255 to 0.274 | 0.128 to 0.135 | 0.253 to 0.270 | schematic, same runs |
-| whole tree, worst thin-oxide terminal difference (V) | 1.2446 | 1.2155 | 1.3071 | 1.2015 | schematic, same runs |
-| tree bench, CPU per corner (s) | 419 | 485 | 637 | 648 | same runs, two at a time on the shared machine |
-| latch residual offset after the logic's trim, worst of five slicers and of eight samples; worst raw offset (mV) | 8.64; 97.9 | 12.49, and beyond 14 in two samples (15.3 and 21.5 with a wider ramp by hand); 68.9 | 5.49; 75.3 | 7.14; 89.3 | schematic, dev runs of the `latch` bench on commit b4c74f7 (typ, fast, cold) and 6331657 (slow) |
+| whole CMOS tree: errors, lines compared, bits per output | 0, 64 and 8 error lines, 16 | 0, 64 and 8, 16 | 0, 64 and 8, 16 | 0, 64 and 8, 16 | schematic, same run (`tree`) |
+| whole tree, worst first-1:2 set-up / hold (ps) | 103.6 / 175.1 | 91.8 / 62.3 | 109.5 / 236.8 | 85.9 / 71.3 | schematic, same run |
+| whole tree, output delay after the rising ck250 (ns) | 0.178 to 0.192 | 0.255 to 0.274 | 0.128 to 0.135 | 0.253 to 0.270 | schematic, same run |
+| whole tree, worst thin-oxide terminal difference (V) | 1.2446 | 1.1855 | 1.3072 | 1.2015 | schematic, same run |
+| clock buffer and dividers with the lane's loads, worst thin-oxide terminal difference (V) | 1.2175 | 1.1551 | 1.2778 | 1.1917 | schematic, same run (`clock`) |
+| tree bench, CPU per corner (s) | 1,399 | 1,668 | 1,669 | 1,646 | same run, every core busy |
+| latch residual offset after the logic's trim, worst of five slicers and of eight samples; samples over 6 mV; worst raw offset (mV) | 8.66; 3; 98.1 | 21.66; 7; 130.0 | 7.06; 1; 76.0 | 8.65; 4; 89.1 | schematic, CI's run of commit 3513cad (`latch`) |
 
 The latch bench runs the logic's offset rule on the slicers with the kit's mismatch and
 reads each slicer's trip after a ramp up and after a ramp down at the code where the rule
-stops. Over eight samples per corner the worst residual stays under the 6 mV of row
-latch_offset_trimmed at fast only: two samples end above it at typ, three at cold and four
-at slow, where in two more a slicer did not turn within the bench's ramp. A slicer's
-latch keeps its last decision, and after a long run of one decision its trip has moved,
-so the rule stops where that moved trip meets the held input, away from the trips that
-shorter runs see (notes/latch-trim-bench.md).
+stops. Over eight samples per corner the worst residual misses the 6 mV of row
+latch_offset_trimmed at every corner. A slicer's latch keeps its last decision, and after
+a long run of one decision its trip has moved, so the rule stops where that moved trip
+meets the held input, away from the trips that shorter runs see (notes/latch-trim-bench.md).
+At slow two samples had a trip beyond the first ramp's 14 mV and were read on the wider
+one. A sample cost 317 to 714 CPU s in that run, with every core busy.
 
 The first 1:2's capture latches have a storage pull-up of 0.4 um per unit of k, which
 slows their storage node's rise and with it the kick that the output inverter's
 gate-drain capacitance put past vdd (1.3214 V at fast before, notes/cmos-latch-stress.md).
-The worst thin-oxide device at fast is now a storage node's NMOS in the tree's 500 MHz
-divider, 12.9 mV under the limit.
+The tree's worst thin-oxide figure at fast is 1.3072 V (CI's run of commit 3513cad); the
+earlier run that named the device found a storage node's NMOS in the tree's 500 MHz
+divider there.
 
 The tree bench runs in CI at every corner. Bench clocks at 2 GHz drive the slice's 2 GHz
 followers, the 1 GHz divider and the launch latches, and each of the nine lines carries
 a PRBS7 period from its own start. The transient starts from a held state with the reset
 asserted, and 16 words of 8 bits per line are compared, so every output sees 16 bits
-with both changes. Its cost depends on the machine's load: the same deck took 377 to
-438 CPU s per corner in an earlier run of commit 58742b4 and 493 s at typ in a later run
-of commit ccac9d9, against the 480 s of the CI budget (notes/tree-step.md,
-notes/tree-held-start.md). The followers' sinks read 1.2735 V at fast here. In the
-earlier bench, where the slice's own 4 GHz divider drove them, a follower sink read
-1.3116 V at fast, so the tree bench no longer judges those sinks as the slice drives
-them.
+with both changes. Its 7,097 time points are set by the 10 ps step limit of its study
+(notes/tree-step.md); they cost 377 to 648 CPU s per corner on an earlier machine and
+1,399 to 1,669 s in this run, against the 480 s of the CI budget. The clock bench runs
+the slice's own clock buffer and HBT dividers with the lane's loads, so it judges the
+4 GHz divider's follower sinks that the tree bench's bench clocks no longer drive.
 
 The calibrated termination follows vcc because `term_cal` compares its replica with a
 fraction of vcc, so it lands near 97 ohm at the low supply and 107 ohm at the high one.
@@ -180,31 +188,43 @@ Its pulse response agrees with an FFT of its S21 within 0.12 % of the peak
 
 ## Crossed corners
 
-Outside CI, `make crossed` runs the blocks' shortest benches at eight corners that cross
+Outside CI, `make crossed` runs the blocks' shortest benches at nine corners that cross
 process, temperature, supply and passives beyond the four locked ones
 (`benches/crossed.toml`; notes/crossed-corners.md holds the table, schematic, dev runs
-of 20 December). The front-end blocks held every row there. The slicer front's DAC
-switches reached 1.372 V at ss, 105 C and the high supplies, and now stay at 1.286 V or
-less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with
-worst-case passives, 1.3088 V after the first 1:2's fix, and 1.3079 V with every tree
-row met on the bench that CI now runs (`signoff sim` of `benches/crossed.toml`, commit
-ccac9d9). The loop bench's one wrong bit at ss, 105 C with best-case passives was the
-bench's: it timed the aperture on rising inputs only, and the bits the loop judges fall
-after a run of ones; with falls timed, the loop holds 40 ps or more and no error at
-every crossing. The latch bench, which now runs the logic's trim rule on the circuit,
-has not been run at the crossings. Each open case is listed in `signoff/pending`.
+of 20 and 21 December). The front-end blocks held every row there. The slicer front's
+DAC switches reached 1.372 V at ss, 105 C and the high supplies, and now stay at 1.286 V
+or less with their sign bases on a diode. The tree read 1.3234 V at ff, -40 C with
+worst-case passives, and 1.3088 V after the first 1:2's fix. At ff, 105 C with best-case
+passives and the high supplies (fast_hot_high, design review M4) the follower and
+clock-buffer sinks reached 1.393 V and the summer's balanced-pair node 1.334 V; with the
+sinks' larger drops and the summer's wider bleed the clock bench reads 1.269 V, the
+summer 1.274 V and the slicer 1.287 V there (commit 92b2187), and the tree bench that CI
+runs read 1.3038 V with every tree row met, run by hand with a longer time-out (commit
+5889d6f). The loop bench's one wrong bit at ss, 105 C with best-case passives was the
+bench's: it timed the aperture on rising inputs only; with falls timed, the loop holds
+40 ps or more and no error at every crossing.
+
+The lane ran at slow_cold_rcnarrow and met every locked row: 0 errors in 168 bits,
+304.7 mVppd and 0.873 UI at the sampling instant, 10.302 pJ/bit, the model's eye within
+5.0 % and 6.1 % (commit 5bb1d45). At fast_hot_high its parameter part ran and then the
+lane's own operating point failed, and at slow_hot_high so did the latch bench's start
+point; both stand in `signoff/pending` with what was tried.
 
 ## Known limits of this cut
 
-- The error slicer keeps some memory of its last decision (table of blocks), so the
-  error line mismatches one sample in 24 at fast; it also decides above its DC curve,
-  which the model leaves out.
+- The error slicer keeps some memory of its last decision and decides above its DC curve
+  (table of blocks). The model carries the shift as one constant per corner, and the
+  error line in the lane holds too few samples that must read one to be judged.
 - The slicers' latches keep their last decision, so the logic's offset trim on a held
-  input stops away from the trip that random data meet (row latch_offset_trimmed, table
-  of blocks).
-- The model bench and the lane are over their CPU shares (tables above), and so is the
-  tree bench when the machine is loaded.
+  input stops away from the trip that random data meet, and row latch_offset_trimmed
+  misses at every corner (table of blocks).
+- In the lane the +h1 and -h1 slicers never disagreed, so the look-ahead select is not
+  exercised there; the drawn pair's bench is to exercise it.
+- CI took 536 CPU minutes and 71.5 minutes of wall time on this machine's eight cores,
+  against the plan's 200 and 60; the latch, lane, tree and model benches are each over
+  their shares (`signoff/pending`, rows lane_cost, model_cost, tree_cost, review_P4).
 - `term_cal` is not placed in the slice, so its 0.7 mA is not in the lane's energy, and
   the lane's energy reads high while its bias line recovers.
 - The operating point converges only with gmin steps of 100 and nodesets; the lane runs
-  its transient under KLU from a sparse-solver operating point.
+  its transient under KLU from a sparse-solver operating point. At the hot, high-supply
+  crossings the lane's and the latch bench's operating points fail.

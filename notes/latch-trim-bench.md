@@ -86,6 +86,25 @@ bench.
 
 ## What the runs show
 
+CI's run of commit 3513cad (`.ci/run` in a fresh clone, 21 December, schematic) ran all
+32 samples, every core of the machine busy. The bench is the one described below; its
+figures at typ and slow equal those of the dev runs of commit 248ac64 in every sample that
+both ran.
+
+| corner | worst residual (mV) | samples over 6 mV | worst raw offset (mV) | CPU per sample (s) | second walks | wider ramps |
+|---|---|---|---|---|---|---|
+| typ | 8.66 (sample 1, O+) | 3 | 98.1 | 373 to 529 | 1 | 0 |
+| slow | 21.66 (sample 7, E-) | 7 | 130.0 | 337 to 714 | 1 | 2 |
+| fast | 7.06 (sample 1, O+) | 1 | 76.0 | 317 to 515 | 1 | 0 |
+| cold | 8.65 (sample 6, O+) | 4 | 89.1 | 335 to 552 | 1 | 0 |
+
+Fast, which read 5.49 mV on the cells before the sinks' and the summer's changes (commit
+b4c74f7), now misses as well, so row latch_offset_trimmed misses at every corner. At typ a
+sample cost 373 to 529 CPU s there, against 77 to 83 s in the run of commit fbc570e on an
+earlier, lightly loaded machine.
+
+### Earlier runs
+
 The bench of commit 248ac64, whose cells carry the summer's wider bleed and the lower
 follower and clock-buffer sinks, ran with `signoff sim signoff/korspec.toml latch --corner
 CORNER --samples 8 -j 2` at slow and at typ (schematic, 21 December). Fast and cold come
