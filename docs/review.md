@@ -14,7 +14,7 @@ in the closing record of its branch; CI's own runs are named as such.
 | R2 trim through the muxes | latch bench in CI (`benches/latch.py`, rows `latch_offset_trimmed`, `latch_offset_raw`) and logic bench cases | partly met: the logic bench trims offsets of both sign patterns around the model; the latch bench runs the same rule through the muxes with the other phase parked and stops within its walk at every sample that ran, but the residual misses 6 mV (see M1) |
 | R3 error slicer range | logic bench case with dLev + h1 near full scale; model assertion on every threshold | met: the logic bench case converges with the error threshold near full scale; the model stops on a code beyond its range |
 | R4 linear thresholds | `benches/slicer.sp`: DC sweep of `slicer_front`, step, slope error and full scale | met on the schematic in CI's run of commit 6b3fd19: 2.000 mV per code typ and slow, 1.981 fast, 2.290 cold, full scale at least +-507.7 mV; slope error 0.49 % typ, 1.51 % slow, 1.57 % fast and 4.57 % cold |
-| R5 energy by block group | the lane prints energy per bit by supply group, reference current included | met on the schematic at typ in CI's run of commit 6b3fd19 on the logic's codes: 11.31 pJ/bit against 12 (10.14 slow, 12.60 fast, 10.10 cold); `term_cal` is not yet placed in the slice, and its 0.7 mA (about 0.11 pJ/bit) is not counted; the figure reads high while the bias line recovers (notes/lane-energy.md) |
+| R5 energy by block group | the lane prints energy per bit by supply group, reference current included | met on the schematic at typ in CI's run of commit 3513cad on the logic's codes: 11.24 pJ/bit against 12 (10.07 slow, 12.50 fast, 10.16 cold); `term_cal` is not yet placed in the slice, and its 0.7 mA (about 0.11 pJ/bit) is not counted; the figure reads high while the bias line recovers (notes/lane-energy.md) |
 | R6 capture into CMOS | the lane and the tree bench print set-up and hold at each first-stage latch's own closing edge | met on the schematic in CI's run of commit 3513cad: the lane read 92.7 / 190.6 ps typ, 73.8 / 77.4 slow, 100.1 / 253.9 fast, 74.5 / 89.6 cold; the tree bench met set-up and hold at every first 1:2, worst 85.9 / 62.3 ps (cold / slow), against 50; at cold the second 1:2 lost bits until its ck500 was delayed (notes/cmos-tree-second-stage.md) |
 | R7 error samples aligned with data | the lane checks the error line against summer E at the sampling instant and the trained error threshold (rows `lane_error_line`, `lane_error_ones`, `lane_error_zeros`); the model pairs error and data as the slice does, so the logic bench runs on the slice's pairing | partly met: a trace of the error path showed that the error line judges line 0's next symbol, which the logic and the model had paired with the symbol before; both now pair as the slice does (notes/logic-error-pairing.md). Judged within noise plus one step (see M6), the line holds too few samples that must read one for a figure (listed, `lane_error_line`, `lane_error_ones`, `error_slicer_memory`) |
 | R8 signed taps, constant common mode | `benches/summer.sp`: common mode against tap codes | met on the schematic in dev runs: shift 0.76 mV typ, 1.37 mV slow with the new DAC |
@@ -36,9 +36,9 @@ in the closing record of its branch; CI's own runs are named as such.
 | L10 bias through the bias cell | block benches | fixed: summer, slicer, loop, clock, demux, latch and term benches bias through `bias` |
 | L11 summer junctions | `benches/summer.sp` prints VBC | met on the schematic in dev runs: tail cascode 0.240 V slow, 0.273 V cold; tap pairs 0.281 V slow, 0.262 V cold |
 | L12 loads and accounting | lane deck | fixed: wire estimates at every level, the logic's input load on q0..q7 and ck250, the reference current counted; the clock bench does not yet load the buffer as the slice does |
-| L13 pulse by least squares | `korspec/fit.py`; the model's pulses fitted over a PRBS run; the lane prints residual ISI from h-1 to h8 | fixed: on the logic's codes CI's lane (commit 6b3fd19) leaves -1.8, -1.9 and 0.4 mV at h2 to h4 of summer E at typ |
+| L13 pulse by least squares | `korspec/fit.py`; the model's pulses fitted over a PRBS run; the lane prints residual ISI from h-1 to h8 | fixed: on the logic's codes CI's lane (commit 3513cad) leaves -0.31, -0.55 and 1.45 mV at h2 to h4 of summer E at typ |
 | P1 committed boost | `make boost-sweep`: the model at every boost code at slow and typ, the front end on transistors per code with its noise, eye and margin at 1e-12 (notes/boost-sweep.md); `ctle` bench at the committed code | met: code 2 is the floor that keeps 6 dB at slow; every code leaves h1 to the speculation; code 4 gives the best margin at 1e-12 at slow (0.762 UI) and keeps h2 within 8.3 mV of zero, so it stays the default (dev runs of commit 3782107, model on schematic parameters); the `ctle` bench reads 8.03 dB there |
-| P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`); the model bench drives `term_cmp` from `term_cal`'s sweep | met on the schematic in CI's run of commit 6b3fd19: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it; the planted fault `term_cal_mirror` reads 128.2 ohm at typ |
+| P2 termination on transistors | term bench with `term_cal` and the logic's search (row `termination`); the model bench drives `term_cmp` from `term_cal`'s sweep | met on the schematic in CI's run of commit 3513cad: 101.7 ohm typ, 96.95 slow, 106.67 fast, 96.84 cold; the result follows vcc because the reference is a fraction of it; the planted fault `term_cal_mirror` reads 128.2 ohm at typ |
 | P3 no borrowed figures | tree window committed; aperture measured in the lane script | fixed |
 | P4 CI budget | CPU minutes of each CI run | open: CI's run of commit 3513cad in a fresh clone took 71.5 minutes of wall time and 536 CPU minutes on this machine's eight 2.0 GHz cores, against 60 and 200: the spec stage 68.7 minutes, the three faults 71 s. By bench, in CPU minutes over the four corners, every core busy: latch 214 (32 samples of 317 to 714 s), lane 118, tree 106, model 42, error slicer 17, loop 10, term 2, and about 26 for the tests, builds and the clock, slicer, ctle, logic and reset benches. Two latch samples at typ run alone with six cores idle took 355 and 342 CPU s against 395 and 398 in CI and 77 to 83 on the earlier machine (dev run of commit 3513cad), so this machine's cores run about four times slower and the sharing adds about a tenth; scaled by the ratio of CI's latch samples to the earlier machine's (about 4.9) the run would take about 110 CPU minutes there, with each bench within its share, which no run has shown (listed, `review_P4`) |
 | P5 bare dummy front | lane energy | fixed: the dummy on summer O is a bare `slicer_front` |
