@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from korspec import offcal, pwl, spice  # noqa: E402
+from korspec import offcal, pwl, spice, timing  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -434,13 +434,6 @@ def ramp_plan(stops, gain, samples=RAMP_SAMPLES[0]):
 
 # ---- reading
 
-def edges(t, v, rising):
-    s = np.sign(v)
-    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
-        np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
-    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def read(w, p, n, times):
     t = w["time"]
     if len(times) and (np.min(times) < t[0] or np.max(times) > t[-1]):
@@ -451,7 +444,7 @@ def read(w, p, n, times):
 def instants_at(w, phase, slots):
     """Measured sampling instants of the given sample indices."""
     t = w["time"]
-    found = edges(t, w["v(cksp)"] - w["v(cksn)"], rising=(phase == "o"))
+    found = timing.crossings(t, w["v(cksp)"] - w["v(cksn)"], 0.0, rising=(phase == "o"))
     out = []
     for m in slots:
         nominal = sample_time(phase, m)
@@ -466,7 +459,7 @@ def reopening(t, clock, phase, instants):
     """Measured end of each sample's hold: the first clock edge of the other sense
     after its closing edge, where the latch opens again and the next stage has taken
     its decision."""
-    found = edges(t, clock, rising=(phase == "e"))
+    found = timing.crossings(t, clock, 0.0, rising=(phase == "e"))
     out = []
     for closing in instants:
         later = found[(found > closing + UI / 2) & (found < closing + 3 * UI / 2)]
@@ -874,6 +867,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, offcal.TrimError, spice.SpiceError) as exc:
+    except (BenchError, offcal.TrimError, spice.SpiceError, ValueError) as exc:
         print(f"latch: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from korspec import corners, fit, prbs, pwl, spice
+from korspec import corners, fit, prbs, pwl, spice, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches/parts/channel.spice"
@@ -655,15 +655,6 @@ def error_slicer_run(cfg, folder, recorded, codes):
                 codes=error_code_schedule(float(w["time"][-1]), codes))
 
 
-def edges(t, v, rising):
-    """Interpolated zero crossings of V, rising or falling."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    s = np.sign(v)
-    index = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else \
-        np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def error_decisions(run, aperture):
     """Summer E at each of the error slicer's sampling instants after the run's START
     (its clock's closing edge plus APERTURE), the slicer's decision at the end of its
@@ -671,8 +662,8 @@ def error_decisions(run, aperture):
     t, summer, output = run["t"], run["summer"], run["output"]
     if t.size < 2 or not (np.isfinite(summer).all() and np.isfinite(output).all()):
         raise ParamsError("the error slicer's waveforms are empty or hold a NaN")
-    closing = edges(t, run["clock"], rising=False)
-    opening = edges(t, run["clock"], rising=True)
+    closing = timing.crossings(t, run["clock"], 0.0, rising=False)
+    opening = timing.crossings(t, run["clock"], 0.0, rising=True)
     samples, decided, at = [], [], []
     for edge in closing[closing > run["start"]]:
         later = opening[opening > edge]
@@ -854,7 +845,7 @@ def word_latency(t, w, decided_at, bits, vdd, release=RESET_AT):
     whose word is read before the run ends: the instant from the decision that its q7
     carries to that edge, plus the seven line bits of 8 UI before q7 that q0 carries.
     Returns the latency of q0's decision, the decision index of q7 and the bits checked."""
-    launches = edges(t, w["v(c2qp)"] - w["v(c2qn)"], rising=True)
+    launches = timing.crossings(t, w["v(c2qp)"] - w["v(c2qn)"], 0.0, rising=True)
     launches = launches[launches > release]
     inside = launches + 0.5e-9 < t[-1]
     if inside.sum() < 6:
@@ -869,7 +860,7 @@ def word_latency(t, w, decided_at, bits, vdd, release=RESET_AT):
         raise ParamsError(f"line 0's {later.size} bits from launch {LATENCY_SKIP} on fit "
                           f"{len(fits)} places in the pair's decisions, not one")
     first = fits[0]
-    ck250 = edges(t, w["v(ck250)"] - vdd / 2, rising=True)
+    ck250 = timing.crossings(t, w["v(ck250)"], vdd / 2, rising=True)
     ck250 = ck250[(ck250 > release) & (ck250 + LATENCY_WORD_READ < t[-1])]
     if ck250.size == 0:
         raise ParamsError("no rising ck250 after the release is read before the run ends")

@@ -38,14 +38,14 @@ def latch_output(t, closings, reopenings, signs, tau=6 * PS, start=1 * MV):
 @pytest.mark.parametrize("shift", [0.0, 17 * PS, -13 * PS])
 def test_reopening_follows_the_measured_clock(shift):
     t, v = clock(shift)
-    closing = bench.edges(t, v, rising=False)[2:5]
+    closing = bench.timing.crossings(t, v, 0.0, rising=False)[2:5]
     ends = bench.reopening(t, v, "e", closing)
     assert ends == pytest.approx(closing + bench.UI, abs=1 * PS)
 
 
 def test_reopening_of_phase_o_is_a_falling_edge():
     t, v = clock(0.0)
-    closing = bench.edges(t, v, rising=True)[1:3]
+    closing = bench.timing.crossings(t, v, 0.0, rising=True)[1:3]
     ends = bench.reopening(t, v, "o", closing)
     assert ends == pytest.approx(closing + bench.UI, abs=1 * PS)
 
@@ -59,7 +59,7 @@ def test_a_missing_reopening_edge_stops():
 @pytest.mark.parametrize("shift", [0.0, 15 * PS])
 def test_hold_end_reads_a_slow_decision_that_50_ps_misses(shift):
     t, ck = clock(shift)
-    closing = bench.edges(t, ck, rising=False)[2:6]
+    closing = bench.timing.crossings(t, ck, 0.0, rising=False)[2:6]
     signs = [1, -1, 1, -1]
     w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
          "v(a)": latch_output(t, closing, closing + bench.UI, signs, tau=5 * PS,
@@ -75,7 +75,7 @@ def test_hold_end_of_a_shifted_instant_differs():
     # read on the nominal instant while the clock runs 40 ps late, the same latch is
     # read before it has resolved
     t, ck = clock(40 * PS)
-    closing = bench.edges(t, ck, rising=False)[2:4]
+    closing = bench.timing.crossings(t, ck, 0.0, rising=False)[2:4]
     w = {"time": t, "v(cksp)": ck / 2, "v(cksn)": -ck / 2,
          "v(a)": latch_output(t, closing, closing + bench.UI, [1, -1], tau=5 * PS,
                               start=0.5e-6),
