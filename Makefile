@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
+.PHONY: setup lane check test signoff pending netlists match channel clean model-codes model-bench model-train \
   model-prbs31 model-eye budget boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot \
   crossed divider-reset
 
@@ -14,7 +14,36 @@ lane: setup
 	signoff sim signoff/korspec.toml lane --corner typ
 
 # the tests that CI runs
-check: setup test signoff pending
+check: setup netlists test signoff pending
+
+# leaf cells: xschem schematics netlisted to build/netlists/NAME.spice, each through a
+# one-symbol sheet, since xschem writes a subcircuit's parameters only below the top
+XSCHEM ?= xschem
+LEAF_CELLS ?= bias rxpad term term_cal ctle summer slicer_front slicer h1mux cml_latch cml_latch_reset \
+  emfol clkbuf cml2cmos cmos_latch cmos_div2 latch_pair
+NETLISTS = $(LEAF_CELLS:%=build/netlists/%.spice)
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sch cells/*.sym) cells/xschemrc
+	@command -v $(XSCHEM) >/dev/null || { echo "netlists: no xschem"; exit 1; }
+	@mkdir -p $(@D)
+	@rm -f $@
+	@printf 'v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > $(@D)/$*_sheet.sch
+	@cd $(@D) && $(XSCHEM) --rcfile $(CURDIR)/cells/xschemrc -n -s -q -x -r -o . --netlist_filename $*.spice \
+	  --tcl "set top_is_subckt 1" $*_sheet.sch > $*.log 2>&1 < /dev/null || true
+	@grep -q '^\.subckt $* ' $@ 2>/dev/null || { echo "netlists: xschem wrote no .subckt $* (build/netlists/$*.log)"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlists: a symbol of $* is missing"; rm -f $@; exit 1; }
+	@echo "netlisted $*"
+
+# netgen match of a cell's xschem netlist against a hand-written one: make match CELL=x HAND=file
+match: netlists
+	@test -n "$(CELL)" -a -f "$(HAND)" || { echo "match: give CELL and HAND"; exit 1; }
+	cd build/netlists && netgen -batch lvs "$(CELL).spice $(CELL)" "$(abspath $(HAND)) $(CELL)" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $(CELL).match > $(CELL).netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/netlists/$(CELL).match && \
+	  ! grep -q 'Property errors were found' build/netlists/$(CELL).match && \
+	  echo "match $(CELL): circuits match uniquely, no property errors" || \
+	  { echo "match $(CELL): no match (build/netlists/$(CELL).match)"; exit 1; }
 
 test: model-codes
 	$(PYTHON) -m pytest -q tests
