@@ -48,8 +48,12 @@ match: netlists
 test: model-codes
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, whole; the target fails if either does
 signoff:
-	signoff run signoff/korspec.toml
+	status=0; \
+	signoff run signoff/korspec.toml || status=1; \
+	signoff run signoff/latch_pair.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending (open items):"

@@ -291,12 +291,14 @@ def first_stage_timing(t, w, vdd, first, last):
     return min(setup), min(hold)
 
 
-# each phase's +h1 and -h1 slicer outputs and its retime output
-# (cells/levels/spec_pair.spice, rx_slice.spice)
+# each phase's +h1 and -h1 sampling latch outputs, inside the drawn pair, and its retime
+# output (cells/levels/spec_pair.spice, rx_slice.spice)
 SPECULATION = {
-    "e": dict(plus=("v(xrx.xpe.ap)", "v(xrx.xpe.an)"), minus=("v(xrx.xpe.bp)", "v(xrx.xpe.bn)"),
+    "e": dict(plus=("v(xrx.xpe.xlp.qap)", "v(xrx.xpe.xlp.qan)"),
+              minus=("v(xrx.xpe.xlp.qbp)", "v(xrx.xpe.xlp.qbn)"),
               retime=("v(xrx.rep)", "v(xrx.ren)")),
-    "o": dict(plus=("v(xrx.xpo.ap)", "v(xrx.xpo.an)"), minus=("v(xrx.xpo.bp)", "v(xrx.xpo.bn)"),
+    "o": dict(plus=("v(xrx.xpo.xlp.qap)", "v(xrx.xpo.xlp.qan)"),
+              minus=("v(xrx.xpo.xlp.qbp)", "v(xrx.xpo.xlp.qbn)"),
               retime=("v(xrx.rop)", "v(xrx.ron)")),
 }
 SPECULATION_PROBES = [n for phase in SPECULATION.values() for pair in phase.values() for n in pair]

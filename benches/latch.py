@@ -37,10 +37,10 @@ LIMIT = {"ep": 100, "en": 100, "op": 100, "on": 100, "x": 200}
 # The other phase parked at -PARK decides ones, so its mux selects the +h1 slicer.
 PARKED_FOR = {"ep": -PARK, "en": PARK, "op": -PARK, "on": PARK}
 
-OWN = {"ep": ("xpe.ap", "xpe.an"), "en": ("xpe.bp", "xpe.bn"), "op": ("xpo.ap", "xpo.an"),
-       "on": ("xpo.bp", "xpo.bn"), "x": ("xsp", "xsn")}
-FRONT = {"ep": ("xpe.xsp.ap", "xpe.xsp.an"), "en": ("xpe.xsn.ap", "xpe.xsn.an"),
-         "op": ("xpo.xsp.ap", "xpo.xsp.an"), "on": ("xpo.xsn.ap", "xpo.xsn.an"),
+OWN = {"ep": ("xpe.xlp.qap", "xpe.xlp.qan"), "en": ("xpe.xlp.qbp", "xpe.xlp.qbn"),
+       "op": ("xpo.xlp.qap", "xpo.xlp.qan"), "on": ("xpo.xlp.qbp", "xpo.xlp.qbn"), "x": ("xsp", "xsn")}
+FRONT = {"ep": ("xpe.fap", "xpe.fan"), "en": ("xpe.fbp", "xpe.fbn"),
+         "op": ("xpo.fap", "xpo.fan"), "on": ("xpo.fbp", "xpo.fbn"),
          "x": ("xsx.ap", "xsx.an")}
 MUX = {"ep": ("rep", "ren"), "en": ("rep", "ren"), "op": ("rop", "ron"),
        "on": ("rop", "ron"), "x": ("xrp", "xrn")}

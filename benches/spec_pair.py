@@ -261,8 +261,8 @@ compose sents values {sent}
 let ck = v(cksp)-v(cksn)
 let xin_e = v(sep)-v(sen)-{h1}
 let xin_o = v(sop)-v(son)-{h1}
-let qe = v(xe.ap)-v(xe.an)
-let qo = v(xo.ap)-v(xo.an)
+let qe = v(xe.xlp.qap)-v(xe.xlp.qan)
+let qo = v(xo.xlp.qap)-v(xo.xlp.qan)
 let k = 0
 while k < {count}
   let tn = tedge[$&k]*1e-12
@@ -445,9 +445,9 @@ XO sop son cksn cksp d2ep d2en 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rop ron
 * Phase E again from its cells, with the real retime O output as its select (the
 * load of the error path's mux) and its retime latch on the moved clock. The sweep
 * moves that latch's closing edge earlier until it captures a wrong bit.
-XSCP scp scn cksp cksn cap can 0 0 0 0 0 vdd 0 0 0 vcc vbn vcc vdd 0 slicer
-XSCN scp scn cksp cksn cbp cbn 0 0 0 0 0 vdd 0 0 vdd vcc vbn vcc vdd 0 slicer
-XMC cap can cbp cbn d2op d2on cmp cmn vbn vcc 0 h1mux itail=1.2m
+XSCP scp scn cfap cfan 0 0 0 0 0 vdd 0 0 0 vbn vcc vdd 0 slicer_front
+XSCN scp scn cfbp cfbn 0 0 0 0 0 vdd 0 0 vdd vbn vcc vdd 0 slicer_front
+XLC cfap cfan cfbp cfbn cksp cksn d2op d2on cmp cmn vbn vcc 0 latch_pair
 XRC cmp cmn ckrn ckrp rcp rcn vbn vcc 0 cml_latch itail=1.2m
 XFC rcp rcn fcp fcn vbn vcc 0 emfol ief=0.5m
 
@@ -578,16 +578,16 @@ while k < {count}
     if phase = 1
       let sin = sin_e - th
       if previous = 1
-        let sq = v(xe.ap)-v(xe.an)
+        let sq = v(xe.xlp.qap)-v(xe.xlp.qan)
       else
-        let sq = v(xe.bp)-v(xe.bn)
+        let sq = v(xe.xlp.qbp)-v(xe.xlp.qbn)
       end
     else
       let sin = sin_o - th
       if previous = 1
-        let sq = v(xo.ap)-v(xo.an)
+        let sq = v(xo.xlp.qap)-v(xo.xlp.qan)
       else
-        let sq = v(xo.bp)-v(xo.bn)
+        let sq = v(xo.xlp.qbp)-v(xo.xlp.qbn)
       end
     end
     meas tran tin when sin=0 cross=LAST from=$&ts0 to=$&te

@@ -604,7 +604,7 @@ def test_each_summer_takes_its_own_tap_input_and_every_slicer_its_code():
     assert "Vc_thr_op8 thr_op8 0 PWL(0.00000e+00 0.000000 5.00000e-11 0.000000 " \
            "7.00000e-11 1.200000" in text
     assert "Vc_thr_op1 thr_op1 0 PWL(0.00000e+00 0.000000 1.00000e-09 0.000000)" in text
-    assert "v(xpo.xsn.ap)" in text and "v(xrp)" in text
+    assert "v(xpo.fbp)" in text and "v(xrp)" in text
 
 
 def test_an_out_of_range_code_stops():
