@@ -8,7 +8,8 @@ T {emfol: emitter-follower pair, L1 in, L2 out} -260 -340 0 0 0.35 0.35 {}
 T {Nx=1 at 0.5 mA} 0 -250 0 0 0.2 0.2 {}
 T {drop 0.72 V: hot at the high supply
 the output reaches 1.9 V; the sink
-keeps 60 mV above its knee at cold} 0 -160 0 0 0.2 0.2 {}
+keeps 60 mV above its knee at cold,
+low supply} 0 -160 0 0 0.2 0.2 {}
 T {sinks: 40 uA/um at L = 0.5 um} 0 -60 0 0 0.2 0.2 {}
 T {wire est} 260 -160 0 0 0.2 0.2 {}
 T {MOS junction areas from the kit model (pre_layout)} -260 40 0 0 0.2 0.2 {}
