@@ -6,7 +6,7 @@ latch loads at L2 through emitter followers.
 
 ## Match against the hand netlist
 
-On 2025-12-21, `make match CELL=clkbuf HAND=cells/clkbuf.spice` at commit cbaf94e
+On 2026-12-21, `make match CELL=clkbuf HAND=cells/clkbuf.spice` at commit cbaf94e
 gave "Circuits match uniquely" with no property errors.
 
 | class | devices |
@@ -20,5 +20,5 @@ gave "Circuits match uniquely" with no property errors.
 That is 22 devices and 14 nets in both netlists. The kit's netgen setup ignores ng
 and Nx, so we also compared every instance line (nodes and all parameters) against
 the hand file and found them equal. An operating point with both netlists in ngspice
-gave the same voltage on all 91 nodes, so the m=1 and b=0 that the kit symbols add
+gave the same values on all 91 printed nodes and branches, so the m=1 and b=0 that the kit symbols add
 leave the circuit unchanged. The hand netlist was then removed.
