@@ -18,5 +18,7 @@ gave "Circuits match uniquely" with no property errors.
 That is 32 devices and 15 nets in both netlists. The kit's netgen setup ignores ng, so
 we also compared every instance line (nodes and all parameters) against the hand file
 and found them equal. An operating point of both netlists in ngspice, with reset
-asserted, gave the same values on all 39 printed nodes and branches. The hand netlist
-was then removed.
+asserted, gave the same values on 94 of the 95 printed nodes and branches. The other is
+the 12 pA leakage drawn from the reset source, which differs in the fifth digit; the
+two netlists list the devices in another order, so the solver rounds differently. The
+hand netlist was then removed.
