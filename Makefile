@@ -36,12 +36,14 @@ build/netlists/%.spice: cells/%.sch cells/%.sym $(wildcard cells/*.sch cells/*.s
 	@echo "netlisted $*"
 
 # netgen match of a cell's xschem netlist against a hand-written one: make match CELL=x HAND=file
-match: netlists
+# (the kit's netgen setup drops Nx and ng: those are compared card by card in each cell's note)
+match:
+	@$(MAKE) --no-print-directory netlists LEAF_CELLS=$(CELL)
 	@test -n "$(CELL)" -a -f "$(HAND)" || { echo "match: give CELL and HAND"; exit 1; }
 	cd build/netlists && netgen -batch lvs "$(CELL).spice $(CELL)" "$(abspath $(HAND)) $(CELL)" \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $(CELL).match > $(CELL).netgen.log 2>&1
 	@grep -q 'Circuits match uniquely' build/netlists/$(CELL).match && \
-	  ! grep -q 'Property errors were found' build/netlists/$(CELL).match && \
+	  ! grep -qi 'property error' build/netlists/$(CELL).match && \
 	  echo "match $(CELL): circuits match uniquely, no property errors" || \
 	  { echo "match $(CELL): no match (build/netlists/$(CELL).match)"; exit 1; }
 

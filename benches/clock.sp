@@ -1,9 +1,9 @@
 * clock: CK8 through clkbuf and the three div2 stages, loaded as in the lane
-.include cells/bias.spice
-.include cells/cml_latch.spice
-.include cells/emfol.spice
-.include cells/cml2cmos.spice
-.include cells/clkbuf.spice
+.include build/netlists/bias.spice
+.include build/netlists/cml_latch.spice
+.include build/netlists/emfol.spice
+.include build/netlists/cml2cmos.spice
+.include build/netlists/clkbuf.spice
 .include cells/levels/div2.spice
 
 * supplies, one ammeter a block under test

@@ -1,9 +1,9 @@
 * ctle bench: gain at 8 GHz over low frequency, pads in, summer load out
-.include cells/bias.spice
-.include cells/rxpad.spice
-.include cells/term.spice
-.include cells/ctle.spice
-.include cells/summer.spice
+.include build/netlists/bias.spice
+.include build/netlists/rxpad.spice
+.include build/netlists/term.spice
+.include build/netlists/ctle.spice
+.include build/netlists/summer.spice
 
 * boost code the lane uses, termination at the middle code
 .param bcode=4

@@ -1,9 +1,9 @@
 * demux: 16 Gb/s PRBS7 split into the two 8 Gb/s phase streams, each through demux14 on the real dividers
-.include cells/bias.spice
-.include cells/cml_latch.spice
-.include cells/emfol.spice
-.include cells/cml2cmos.spice
-.include cells/clkbuf.spice
+.include build/netlists/bias.spice
+.include build/netlists/cml_latch.spice
+.include build/netlists/emfol.spice
+.include build/netlists/cml2cmos.spice
+.include build/netlists/clkbuf.spice
 .include cells/levels/div2.spice
 .include cells/levels/demux12.spice
 .include cells/levels/demux14.spice

@@ -1,6 +1,6 @@
 * slicer_front threshold against code, DC sweep of the input
-.include cells/bias.spice
-.include cells/slicer_front.spice
+.include build/netlists/bias.spice
+.include build/netlists/slicer_front.spice
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * summer bench: output common mode against tap codes, tap step, sign, gain, bandwidth, tap settling
-.include cells/bias.spice
-.include cells/summer.spice
+.include build/netlists/bias.spice
+.include build/netlists/summer.spice
 
 .param c2=0 c3=0 c4=0 mu=0
 
