@@ -37,9 +37,10 @@ Y2 = Y1 - PY               # row 2: clock, hold, select pairs
 CENTRE = 5.5 * PX          # mirror axis
 EDGE_L, EDGE_R = -3.6, 11 * PX + 3.6
 
-# channel under row 2
-CH = {"ckp": Y2 - 3.7, "ckn": Y2 - 4.3, "selp": Y2 - 4.9, "seln": Y2 - 5.5, "ibias": Y2 - 6.1}
-YM = Y2 - 14.7             # tail nMOS origin
+# channel under row 2: each differential pair between gnd shields
+CH = {"ckp": Y2 - 4.3, "ckn": Y2 - 4.9, "selp": Y2 - 6.1, "seln": Y2 - 6.7, "ibias": Y2 - 7.9}
+SHIELDS = (Y2 - 3.7, Y2 - 5.5, Y2 - 7.3)
+YM = Y2 - 16.5             # tail nMOS origin
 YR = Y1 + 5.0              # load resistor origin
 VCC_Y = (Y1 + 7.4, Y1 + 12.4)
 GND_Y = (YM - 5.3, YM - 0.3)
@@ -100,8 +101,9 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
-r_latch = pcell("rppd", w="2u", l="0.667u")
-r_mux = pcell("rppd", w="2u", l="1.593u")
+# schematic l of 0.667u and 1.593u is off the 5 nm grid: nearest grid lengths, within 0.3%
+r_latch = pcell("rppd", w="2u", l="0.665u")
+r_mux = pcell("rppd", w="2u", l="1.595u")
 tail = pcell("nmos", w="30u", l="0.5u", ng=4)
 
 rings = set()
@@ -183,13 +185,13 @@ class Half:
         x_jog_p, x_jog_n = 3.5 * PX - 0.45, 3.5 * PX + 0.45
         self.hw(M3, -RISER - 0.3, x_jog_n + 0.3, Y1 + C_LOW, 0.4)     # qn
         self.hw(M3, -RISER - 0.3, x_jog_p + 0.3, Y1 + C_HIGH, 0.4)    # qp
-        self.hw(M3, -0.5, 3 * PX + 0.5, Y1 + E_UP, 0.4)               # eh
-        self.hw(M3, PX - 0.5, 2 * PX + RISER + 0.3, Y1 + E_DOWN, 0.4)  # et
+        self.hw(M3, -0.5, 3 * PX + 0.5, Y1 + E_DOWN, 0.4)             # eh
+        self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y1 + E_UP, 0.4)           # et
         self.hw(M3, EDGE_L, PX + 0.3, Y1 + B_HIGH, 0.3)               # a p
         self.hw(M3, EDGE_L, 2 * PX + 0.3, Y1 + B_LOW, 0.3)            # a n
-        self.hw(M3, x_jog_p - 0.3, 4 * PX + 0.3, Y1 + B_HIGH, 0.3)    # qp to mux
+        self.hw(M3, x_jog_p - 0.3, 5 * PX + 0.3, Y1 + B_HIGH, 0.3)    # qp to mux, as long as qn
         self.hw(M3, x_jog_n - 0.3, 5 * PX + 0.3, Y1 + B_LOW, 0.3)     # qn to mux
-        self.hw(M3, 4 * PX - 0.5, 5 * PX + 0.5, Y1 + E_UP, 0.4)       # em
+        self.hw(M3, 4 * PX - 0.5, 5 * PX + 0.5, Y1 + E_DOWN, 0.4)     # em
 
         # track, hold and mux input pairs
         self.collector_stub(0, Y1, C_LOW)
@@ -203,11 +205,11 @@ class Half:
         self.base_stub(4, Y1, B_HIGH)
         self.base_stub(5, Y1, B_LOW)
         for c in (0, 3):
-            self.emitter(c, Y1, E_UP)
-        for c in (1, 2):
             self.emitter(c, Y1, E_DOWN)
-        for c in (4, 5):
+        for c in (1, 2):
             self.emitter(c, Y1, E_UP)
+        for c in (4, 5):
+            self.emitter(c, Y1, E_DOWN)
 
         # qp, qn into the mux
         for x, y_hi, y_lo in ((x_jog_p, C_HIGH, B_HIGH), (x_jog_n, C_LOW, B_LOW)):
@@ -235,16 +237,16 @@ class Half:
 
         # clock pair collectors up to the track and hold emitters
         self.bar_via(1, Y2, C_BAR, 1)
-        self.riser(1, 1, Y2 + C_BAR, Y1 + E_DOWN)
-        via(2, self.cx(1, RISER), Y1 + E_DOWN)
+        self.riser(1, 1, Y2 + C_BAR, Y1 + E_UP)
+        via(2, self.cx(1, RISER), Y1 + E_UP)
         self.bar_via(2, Y2, C_BAR, -1)
-        self.riser(2, -1, Y2 + E_UP, Y1 + E_UP)
+        self.riser(2, -1, Y2 + E_UP, Y1 + E_DOWN)
         via(2, self.cx(2, -RISER), Y2 + E_UP)
-        via(2, self.cx(2, -RISER), Y1 + E_UP)
+        via(2, self.cx(2, -RISER), Y1 + E_DOWN)
         # select device collector up to the mux emitters
         self.bar_via(5, Y2, C_BAR, -1)
-        self.riser(5, -1, Y2 + C_BAR, Y1 + E_UP)
-        via(2, self.cx(5, -RISER), Y1 + E_UP)
+        self.riser(5, -1, Y2 + C_BAR, Y1 + E_DOWN)
+        via(2, self.cx(5, -RISER), Y1 + E_DOWN)
 
         # row 2 emitters
         self.hw(M3, -0.5, 3 * PX + 0.5, Y2 + E_UP, 0.4)            # eh
@@ -279,9 +281,9 @@ class Half:
         # gate bar
         box(POLY, ox + 0.34, YM + 7.68, ox + 3.48, YM + 8.18)
         for i in range(7):
-            x = ox + 0.6 + i * 0.45
+            x = ox + 0.56 + i * 0.45
             box(CONT, x - 0.08, YM + 7.85, x + 0.08, YM + 8.01)
-        box(M1, ox + 0.47, YM + 7.78, ox + 3.35, YM + 8.08)
+        box(M1, ox + 0.43, YM + 7.78, ox + 3.39, YM + 8.08)
         box(V1, xc - 0.095, YM + 7.835, xc + 0.095, YM + 8.025)
         vwire(M2, xc, YM + 7.78, CH["ibias"] + 0.2, 0.4)
         via(2, xc, CH["ibias"])
@@ -339,6 +341,11 @@ for net in ("ckp", "ckn", "ibias"):
     hwire(M3, EDGE_L, EDGE_R, CH[net], 0.3)
 for net in ("selp", "seln"):
     hwire(M3, 4 * PX - 0.5, 7 * PX + 0.5, CH[net], 0.3)
+for y in SHIELDS:
+    hwire(M3, EDGE_L, EDGE_R, y, 0.3)
+    for c in (-0.5, 0.5, 2.5, 3.5, 4.5):
+        for x in (c * PX, 2 * CENTRE - c * PX):
+            stack(x, y, 1, 3)
 
 draw_rings()
 
