@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup lane check test signoff pending channel clean model-codes model-bench model-train \
   model-prbs31 model-eye budget boost-sweep rtl-lint rtl-synth reset logic tree latch lane-logic training-plot \
-  crossed divider-reset
+  crossed divider-reset gds layout-plot
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -14,7 +14,7 @@ lane: setup
 	signoff sim signoff/korspec.toml lane --corner typ
 
 # the tests that CI runs
-check: setup test signoff pending
+check: setup gds test signoff pending
 
 test: model-codes
 	$(PYTHON) -m pytest -q tests
@@ -156,6 +156,16 @@ training-plot: model-bench
 	$(PYTHON) model/run.py $(PARAMS) build/model/trace --prbs31-bits 0 --trace build/model/trace/codes.txt
 	$(PYTHON) model/plot_training.py build/model/trace/codes.txt docs/plots/training_typ.png \
 	  "korspec training on the model, logic bench parameters at typ (make training-plot)"
+
+# the drawn latch pair; the GDS is rebuilt every time and never committed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/latch_pair.py build/gds/latch_pair.gds
+
+layout-plot: gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/latch_pair.gds docs/plots/latch_pair_layout.png \
+	  "latch_pair, drawn from build/gds/latch_pair.gds by layout/plot_layout.py (make layout-plot)"
 
 clean:
 	rm -rf build

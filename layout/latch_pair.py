@@ -1,7 +1,4 @@
-"""latch_pair layout: two mirrored HBT latches and the h1 mux, by coordinates.
-
-Usage: $PYTHON_EXE layout/latch_pair.py OUT.gds
-"""
+"""latch_pair layout by coordinates: $PYTHON_EXE layout/latch_pair.py OUT.gds"""
 import os
 import sys
 
@@ -30,6 +27,7 @@ RISER = 1.5                                   # M2 risers beside the emitter
 # track heights, per row
 C_LOW, C_HIGH = 1.35, 2.25
 E_UP, E_DOWN = 0.45, -0.45
+TAIL_W = 0.8               # 1.2 mA of tail current at 2 mA/um
 B_HIGH, B_LOW = -1.4, -2.1
 
 Y1 = 0.0                   # row 1: track, hold, mux input pairs
@@ -162,13 +160,18 @@ class Half:
     def emitter(self, c, y_row, y_track):
         via(2, self.cx(c), y_row + y_track, 2, pad=False)
 
-    def bar_via(self, c, y_row, bar, side):
+    def bar_via(self, c, y_row, bar, side, count=1):
         """Via1 on a collector or base bar carried out to the riser."""
         x0 = self.cx(c)
         xr = self.cx(c, side * RISER)
         yb = y_row + bar
-        box(M1, x0, yb - 0.12, xr + (0.145 if xr > x0 else -0.145), yb + 0.12)
-        box(V1, xr - 0.095, yb - 0.095, xr + 0.095, yb + 0.095)
+        out = 1 if xr > x0 else -1
+        box(M1, x0, yb - 0.12, xr + out * 0.145, yb + 0.12)
+        for k in range(count):
+            xv = xr - out * k * 0.41
+            box(V1, xv - 0.095, yb - 0.095, xv + 0.095, yb + 0.095)
+        if count > 1:
+            box(M2, xr + out * 0.2, yb - 0.1, xr - out * (0.41 * (count - 1) + 0.145), yb + 0.1)
 
     def riser(self, c, side, y_lo, y_hi, w=0.4):
         vwire(M2, self.cx(c, side * RISER), y_lo - 0.145, y_hi + 0.145, w)
@@ -187,7 +190,7 @@ class Half:
         self.hw(M3, -RISER - 0.3, x_jog_p + 0.3, Y1 + C_HIGH, 0.4)    # qp
         self.hw(M3, -0.5, 3 * PX + 0.5, Y1 + E_DOWN, 0.4)             # eh
         self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y1 + E_UP, 0.4)           # et
-        self.hw(M3, EDGE_L, PX + 0.3, Y1 + B_HIGH, 0.3)               # a p
+        self.hw(M3, EDGE_L, PX + 1.5, Y1 + B_HIGH, 0.3)               # a p, stub for the load of a n
         self.hw(M3, EDGE_L, 2 * PX + 0.3, Y1 + B_LOW, 0.3)            # a n
         self.hw(M3, x_jog_p - 0.3, 5 * PX + 0.3, Y1 + B_HIGH, 0.3)    # qp to mux, as long as qn
         self.hw(M3, x_jog_n - 0.3, 5 * PX + 0.3, Y1 + B_LOW, 0.3)     # qn to mux
@@ -236,31 +239,31 @@ class Half:
         via(2, self.cx(3, -RISER), Y1 + C_HIGH)
 
         # clock pair collectors up to the track and hold emitters
-        self.bar_via(1, Y2, C_BAR, 1)
+        self.bar_via(1, Y2, C_BAR, 1, 2)
         self.riser(1, 1, Y2 + C_BAR, Y1 + E_UP)
         via(2, self.cx(1, RISER), Y1 + E_UP)
-        self.bar_via(2, Y2, C_BAR, -1)
+        self.bar_via(2, Y2, C_BAR, -1, 2)
         self.riser(2, -1, Y2 + E_UP, Y1 + E_DOWN)
         via(2, self.cx(2, -RISER), Y2 + E_UP)
         via(2, self.cx(2, -RISER), Y1 + E_DOWN)
         # select device collector up to the mux emitters
-        self.bar_via(5, Y2, C_BAR, -1)
+        self.bar_via(5, Y2, C_BAR, -1, 2)
         self.riser(5, -1, Y2 + C_BAR, Y1 + E_DOWN)
         via(2, self.cx(5, -RISER), Y1 + E_DOWN)
 
         # row 2 emitters
         self.hw(M3, -0.5, 3 * PX + 0.5, Y2 + E_UP, 0.4)            # eh
-        self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y2 + E_DOWN, 0.6)      # tail
+        self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y2 + E_DOWN, TAIL_W)   # tail
         for c in (0, 3):
             self.emitter(c, Y2, E_UP)
         for c in (1, 2, 5):
             self.emitter(c, Y2, E_DOWN)
 
-        # clock and select bases down to the channel
-        for c, net in ((1, "ckp"), (2, "ckn"), (5, n["sel"])):
+        # clock and select bases down to the channel, both of a pair to its lower track
+        for c, net, low in ((1, "ckp", "ckn"), (2, "ckn", "ckn"), (5, n["sel"], "seln")):
             x = self.cx(c)
             box(V1, x - 0.095, Y2 + B_BAR - 0.095, x + 0.095, Y2 + B_BAR + 0.095)
-            vwire(M2, x, CH["ckn" if c < 5 else "seln"] - 0.2, Y2 + B_BAR + 0.1, 0.3)
+            vwire(M2, x, CH[low] - 0.2, Y2 + B_BAR + 0.1, 0.3)
             via(2, x, CH[net])
 
         # tail nMOS under the clock pair, drain up to the emitters
@@ -306,9 +309,12 @@ class Half:
                 box(V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
                 box(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(M3, xc - 0.4, YM + 3.4, xc + 0.4, YM + 4.2)
-        vwire(M4, xc, YM + 3.4, y_emit + 0.35, 0.8)
-        for k in (-1, 1):
-            box(V3, xc + k * 0.205 - 0.095, y_emit - 0.095, xc + k * 0.205 + 0.095, y_emit + 0.095)
+        vwire(M4, xc, YM + 3.4, y_emit + TAIL_W / 2, 0.8)
+        box(M4, xc - 0.65, y_emit - TAIL_W / 2, xc + 0.65, y_emit + TAIL_W / 2)
+        for k in (-1, 0, 1):
+            for j in (-1, 1):
+                x, y = xc + k * 0.41, y_emit + j * 0.205
+                box(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def load(self, cell, xc, y_track):
         ox = xc - 1.0
@@ -317,7 +323,7 @@ class Half:
         via(1, xc, yt, 2, pad=False)
         box(M2, xc - 0.35, yt - 0.15, xc + 0.35, yt + 0.15)
         vwire(M2, xc, Y1 + y_track - 0.2, yt + 0.15, 0.4)
-        via(2, xc, Y1 + y_track)
+        via(2, xc, Y1 + y_track, 2)
         top_term = cell.bbox().top / 1000.0 - 0.18   # upper contact bar
         box(M1, ox + 0.02, YR + top_term - 0.3, ox + 1.98, VCC_Y[0] + 0.1)
 
@@ -331,7 +337,7 @@ for half in HALVES:
 hwire(M3, 4 * PX - 0.5, 7 * PX + 0.5, Y1 + C_HIGH, 0.4)   # outn
 hwire(M3, 4 * PX - 0.5, 7 * PX + 0.5, Y1 + C_LOW, 0.4)    # outp
 # mux tail
-hwire(M3, 5 * PX - 0.5, 6 * PX + 0.5, Y2 + E_DOWN, 0.6)
+hwire(M3, 5 * PX - 0.5, 6 * PX + 0.5, Y2 + E_DOWN, TAIL_W)
 HALVES[0].tail(CENTRE, Y2 + E_DOWN)
 for x in (4.5 * PX, 6.5 * PX):
     vwire(M1, x, GND_Y[1] - 0.1, Y2 + RING_Y0, 0.3)
