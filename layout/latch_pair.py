@@ -222,34 +222,34 @@ class Half:
             vwire(M4, xx, Y1 + y_lo - 0.2, Y1 + y_hi + 0.2, 0.4)
 
         # column 0: qp riser (hold collector, hold base), qn riser
-        self.bar_via(0, Y2, C_BAR, -1)
+        self.bar_via(0, Y2, C_BAR, -1, 2)
         self.bar_via(0, Y1, B_BAR, -1)
         self.riser(0, -1, Y2 + C_BAR, Y1 + C_HIGH)
-        via(2, self.cx(0, -RISER), Y1 + C_HIGH)
+        via(2, self.cx(0, -RISER), Y1 + C_HIGH, 2)
         self.bar_via(0, Y2, B_BAR, 1)
         self.riser(0, 1, Y2 + B_BAR, Y1 + C_LOW)
-        via(2, self.cx(0, RISER), Y1 + C_LOW)
+        via(2, self.cx(0, RISER), Y1 + C_LOW, 2)
         # column 3: the same, qn and qp exchanged
-        self.bar_via(3, Y2, C_BAR, 1)
+        self.bar_via(3, Y2, C_BAR, 1, 2)
         self.bar_via(3, Y1, B_BAR, 1)
         self.riser(3, 1, Y2 + C_BAR, Y1 + C_LOW)
-        via(2, self.cx(3, RISER), Y1 + C_LOW)
+        via(2, self.cx(3, RISER), Y1 + C_LOW, 2)
         self.bar_via(3, Y2, B_BAR, -1)
         self.riser(3, -1, Y2 + B_BAR, Y1 + C_HIGH)
-        via(2, self.cx(3, -RISER), Y1 + C_HIGH)
+        via(2, self.cx(3, -RISER), Y1 + C_HIGH, 2)
 
         # clock pair collectors up to the track and hold emitters
         self.bar_via(1, Y2, C_BAR, 1, 2)
         self.riser(1, 1, Y2 + C_BAR, Y1 + E_UP)
-        via(2, self.cx(1, RISER), Y1 + E_UP)
+        via(2, self.cx(1, RISER), Y1 + E_UP, 2)
         self.bar_via(2, Y2, C_BAR, -1, 2)
         self.riser(2, -1, Y2 + E_UP, Y1 + E_DOWN)
-        via(2, self.cx(2, -RISER), Y2 + E_UP)
-        via(2, self.cx(2, -RISER), Y1 + E_DOWN)
+        via(2, self.cx(2, -RISER), Y2 + E_UP, 2)
+        via(2, self.cx(2, -RISER), Y1 + E_DOWN, 2)
         # select device collector up to the mux emitters
         self.bar_via(5, Y2, C_BAR, -1, 2)
         self.riser(5, -1, Y2 + C_BAR, Y1 + E_DOWN)
-        via(2, self.cx(5, -RISER), Y1 + E_DOWN)
+        via(2, self.cx(5, -RISER), Y1 + E_DOWN, 2)
 
         # row 2 emitters
         self.hw(M3, -0.5, 3 * PX + 0.5, Y2 + E_UP, 0.4)            # eh
