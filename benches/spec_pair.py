@@ -247,9 +247,9 @@ XSEL vcc low selp seln vbn vcc 0 emfol
 XE sep sen cksp cksn selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rep ren fep fen vbn vcc vdd 0 spec_pair
 XO sop son cksn cksp selp seln 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rop ron fop fon vbn vcc vdd 0 spec_pair
 
-* the other two latches on the slice's slicer clock, the error slicer's and the error
-* retime, inputs at L1 levels
-XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.2m
+* the loop run's other loads on the slicer clock: its copy of phase E's pair (the error
+* slicer's latch in the slice) and the error retime, inputs at L1 levels
+XL1 vcc low vcc low cksp cksn selp seln l1p l1n vbn vcc 0 latch_pair
 XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=0.6m
 
 .control

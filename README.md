@@ -15,11 +15,11 @@ decisions.
 
 ```
  bench TX -- AC caps -- channel (coupled RLGC, aggressor pair) -- pads
- pads - term - ctle -+- summer E -+- slicer +h1 -+- h1 mux E - retime E -+- taps, 1:4 demux E -> 4 x 2 Gb/s
-                     |            +- slicer -h1 -+  (latch pair, to be drawn)
+ pads - term - ctle -+- summer E -+- front +h1 -[latch +h1 -+- h1 mux E]- retime E -+- taps, 1:4 demux E -> 4 x 2 Gb/s
+                     |            +- front -h1 -[latch -h1 -+          ]   [...] = latch_pair, drawn
                      |            +- error slicer - mux - retime - flip-flop at 2 GHz -> error line
-                     +- summer O -+- slicer +h1 -+- h1 mux O - retime O -+- taps, 1:4 demux O -> 4 x 2 Gb/s
-                                  +- slicer -h1 -+  (latch pair, to be drawn)
+                     +- summer O -+- front +h1 -[latch +h1 -+- h1 mux O]- retime O -+- taps, 1:4 demux O -> 4 x 2 Gb/s
+                                  +- front -h1 -[latch -h1 -+          ]   [...] = latch_pair, drawn
                                   +- bare slicer front (parked, load match)
  CK8 - clkbuf - slicers, retime, tap delays - div2 (4 GHz) - div2 (2 GHz) - div2 (1 GHz)
  8 lines + error line + 1 GHz - cml2cmos - CMOS tree (1:8 per line) - 72 x 250 Mb/s
