@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Pair bench: PRBS7 through the latch pair, closed in the look-ahead loop of two phases."""
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from korspec import spice  # noqa: E402
+from korspec.prbs import prbs  # noqa: E402
+from korspec.timing import all_crossings, crossings  # noqa: E402
+from spec_pair import (EDGE, H1, MAIN, UI, BenchError, clock_points, clock_pwl,  # noqa: E402
+                       edge_time, pwl_text, ramps, settings)
+
+# Clocks and data wait for the slicers' sign dividers, as in the loop bench.
+START = 2.5e-9
+SETTLE_BITS = 8
+COMPARED_BITS = 128         # one PRBS7 period and one bit
+MIN_BITS = 127
+TAIL_BITS = 2
+SEED = 0x5A
+
+# The summer output's ramps are centred LEAD ahead of the slicer clock at the source.
+# A transition after a run then crosses its selected threshold there: later than any
+# crossing of the lane's eye, and ahead of the slicer aperture at every corner.
+LEAD = 12e-12
+BUFFER_DELAY = 10e-12       # expected, only places the ramps
+
+# a held bit must sit this far from zero at the end of its hold (half the retime swing)
+HELD_MIN = 0.15
+
+WAVES = ["cksp", "cksn", "sep", "sen", "sop", "son",
+         "mep", "men", "mop", "mon", "rep", "ren", "rop", "ron"]
+
+
+# ---- measurement
+
+def retime_edges(rises, falls, nominal, phase):
+    """Sample, closing and reopening edges of one bit's retime latch.
+
+    The slicers of phase O (even bits) close on the rising slicer clock, those of
+    phase E (odd bits) on the falling one. A phase's retime latch opens on its slicers'
+    closing edge, closes one UI later and reopens one UI after that. Returns None when
+    the clock has no such edges near NOMINAL.
+    """
+    own, other = (rises, falls) if phase == 0 else (falls, rises)
+    if own.size == 0 or other.size == 0:
+        return None
+    k = int(np.argmin(np.abs(own - nominal)))
+    sample = own[k]
+    if abs(sample - nominal) > UI / 2:
+        return None
+    later = other[other > sample]
+    if later.size == 0:
+        return None
+    closing = later[0]
+    after = own[own > closing]
+    if after.size == 0:
+        return None
+    return sample, closing, after[0]
+
+
+def held_bit(t, q, at, minimum=HELD_MIN):
+    """Bit a retime latch holds at AT: 1, 0, or -1 when it sits within MINIMUM of zero."""
+    value = float(np.interp(at, t, q))
+    if value >= minimum:
+        return 1
+    if value <= -minimum:
+        return 0
+    return -1
+
+
+def decide(t, clock, muxes, outputs, times, bits, first):
+    """Every bit from FIRST on, read where its retime latch holds it.
+
+    A bit counts right only if its latch, which decides at its closing edge, still
+    holds the sent value at the end of its hold phase. Returns one row per bit:
+    n, phase, sample, closing, reopening, held, sent, mux's last crossing before
+    the closing edge, output's first crossing after the sample edge (nan if none).
+    """
+    rises = crossings(t, clock, 0.0, True)
+    falls = crossings(t, clock, 0.0, False)
+    mux_moves = [all_crossings(t, m, 0.0) for m in muxes]
+    out_moves = [all_crossings(t, q, 0.0) for q in outputs]
+    rows = []
+    for n in range(first, len(bits)):
+        phase = n % 2
+        found = retime_edges(rises, falls, times[n], phase)
+        if found is None:
+            continue
+        sample, closing, reopening = found
+        before = mux_moves[phase][mux_moves[phase] < closing]
+        last = before[-1] if before.size else np.nan
+        moves = out_moves[phase][(out_moves[phase] > sample) & (out_moves[phase] < reopening)]
+        moved = moves[0] if moves.size else np.nan
+        rows.append((n, phase, sample, closing, reopening,
+                     held_bit(t, outputs[phase], reopening), bits[n], last, moved))
+    return np.array(rows, float).reshape(-1, 9)
+
+
+def loop_slack(rows):
+    """Least time from a mux output's last crossing to its retime latch's closing edge."""
+    if np.isnan(rows[:, 7]).any():
+        raise BenchError("a mux output never crossed before its retime latch closed")
+    return float(np.min(rows[:, 3] - rows[:, 7]))
+
+
+def clock_to_q(rows):
+    """Slowest retime output move after its opening edge, over moves whose input came
+    before that edge."""
+    clocked = ~np.isnan(rows[:, 8]) & (rows[:, 7] < rows[:, 2])
+    if not clocked.any():
+        raise BenchError("no retime output moved on an input that came before its opening edge")
+    return float(np.max(rows[clocked, 8] - rows[clocked, 2]))
+
+
+def figures(rows):
+    """Errors, bits, loop slack and retime clock-to-Q from the rows of decide()."""
+    if rows.shape[0] < MIN_BITS:
+        raise BenchError(f"{rows.shape[0]} bits compared, fewer than {MIN_BITS}")
+    return dict(errors=int(np.sum(rows[:, 5] != rows[:, 6])), bits=rows.shape[0],
+                slack=loop_slack(rows), cq=clock_to_q(rows))
+
+
+def input_lead(t, pins, rows, bits):
+    """Least lead at the slicer pins of a transition after a run over its selected threshold."""
+    leads = []
+    for row in rows:
+        n, phase, sample = int(row[0]), int(row[1]), row[2]
+        if n < 2 or not (bits[n - 2] == bits[n - 1] != bits[n]):
+            continue
+        threshold = H1 if bits[n - 1] else -H1
+        moves = all_crossings(t, pins[phase] - threshold, 0.0)
+        moves = moves[(moves < sample) & (moves > sample - UI)]
+        if moves.size == 0:
+            raise BenchError(f"bit {n} never crossed its selected threshold in its UI")
+        leads.append(sample - moves[-1])
+    if not leads:
+        raise BenchError("no transition after a run among the compared bits")
+    return float(min(leads))
+
+
+# ---- deck
+
+def sent_bits():
+    if COMPARED_BITS < MIN_BITS:
+        raise BenchError(f"{COMPARED_BITS} bits to compare, fewer than {MIN_BITS}")
+    return [int(b) for b in prbs(7, SETTLE_BITS + COMPARED_BITS + TAIL_BITS, seed=SEED)]
+
+
+def deck(header, netlist, bits, wrfile):
+    count = len(bits)
+    times = np.array([edge_time(START, n, (BUFFER_DELAY, BUFFER_DELAY)) for n in range(count)])
+    stop = times[-1] + 2 * UI
+
+    # main cursor and h1 at the summer output
+    symbols = 2 * np.array(bits) - 1
+    levels = MAIN * symbols + H1 * np.concatenate(([symbols[0]], symbols[:-1]))
+    wave = ramps(times - LEAD, levels, levels[0], stop)
+    clock = clock_points(START, np.zeros(int(np.ceil(stop / (2 * UI))) + 1), stop)
+    probes = " ".join(f"v({name})" for name in WAVES)
+    text = DECK.format(header=header, netlist=netlist,
+                       ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
+                       inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
+                       start=f"{START * 1e12:.1f}p", startq=f"{(START + UI) * 1e12:.1f}p",
+                       stop=f"{stop * 1e12:.1f}p", probes=probes, wrfile=wrfile)
+    return text, times
+
+
+DECK = """\
+* pair: PRBS7 through the latch pair, two phases closed in the look-ahead loop
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
+
+* supplies ramp from zero, the run starts with uic
+Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+
+* bias line at the bias cell's current density
+Iref vcc vbn pwl(0 0 0.5n 14.8m)
+XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
+
+* CK8: 20 ps edges, 50 ohm per side, at the clkbuf's own common mode
+Bckp ck0p vcc {ckp}
+Bckn ck0n vcc {ckn}
+Rckp ck0p ck8p 50
+Rckn ck0n ck8n 50
+XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
+
+* summer outputs: main cursor and h1, 160 ohm per side
+Vsum sum vcc dc -0.3
+Bsp sump sum {inp}
+Bsn sumn sum {inn}
+Rsep sump sep 160
+Rsen sumn sen 160
+Rsop sump sop 160
+Rson sumn son 160
+
+* phase E: fronts at +h1 and -h1 (code 32), pair, retime, follower
+XFEA sep sen aep aen 0 0 0 0 0 vdd 0 0 0 vbn vcc vdd 0 slicer_front
+XFEB sep sen bep ben 0 0 0 0 0 vdd 0 0 vdd vbn vcc vdd 0 slicer_front
+XPE aep aen bep ben cksp cksn d2op d2on mep men vbn vcc 0 latch_pair
+XRE mep men cksn cksp rep ren vbn vcc 0 cml_latch itail=1.2m
+XFE rep ren d2ep d2en vbn vcc 0 emfol ief=0.5m
+
+* phase O, on the other clock edge and selected by phase E
+XFOA sop son aop aon 0 0 0 0 0 vdd 0 0 0 vbn vcc vdd 0 slicer_front
+XFOB sop son bop bon 0 0 0 0 0 vdd 0 0 vdd vbn vcc vdd 0 slicer_front
+XPO aop aon bop bon cksn cksp d2ep d2en mop mon vbn vcc 0 latch_pair
+XRO mop mon cksp cksn rop ron vbn vcc 0 cml_latch itail=1.2m
+XFO rop ron d2op d2on vbn vcc 0 emfol ief=0.5m
+
+* slicer clock's other loads: error slicer latch and error retime
+Vlow low vcc dc -0.3
+XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.2m
+XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=0.6m
+
+* retime loads: tap delay latch and the demultiplexer's first two latches
+XTE1 rep ren ckbp ckbn te1p te1n vbn vcc 0 cml_latch itail=0.6m
+XDE0 rep ren c4p c4n de0p de0n vbn vcc 0 cml_latch itail=0.4m
+XDE1 rep ren c4n c4p de1p de1n vbn vcc 0 cml_latch itail=0.4m
+XTO1 rop ron ckbn ckbp to1p to1n vbn vcc 0 cml_latch itail=0.6m
+XDO0 rop ron c4qp c4qn do0p do0n vbn vcc 0 cml_latch itail=0.4m
+XDO1 rop ron c4qn c4qp do1p do1n vbn vcc 0 cml_latch itail=0.4m
+
+* 4 GHz for the demultiplexer latches, in phase and quadrature, through followers
+V4p c40p vcc pulse(-0.45 -0.15 {start} 20p 20p 105p 250p)
+V4n c40n vcc pulse(-0.15 -0.45 {start} 20p 20p 105p 250p)
+V4qp c40qp vcc pulse(-0.45 -0.15 {startq} 20p 20p 105p 250p)
+V4qn c40qn vcc pulse(-0.15 -0.45 {startq} 20p 20p 105p 250p)
+R4p c40p c41p 50
+R4n c40n c41n 50
+R4qp c40qp c41qp 50
+R4qn c40qn c41qn 50
+XF4 c41p c41n c4p c4n vbn vcc 0 emfol
+XF4Q c41qp c41qn c4qp c4qn vbn vcc 0 emfol
+
+* follower loads: summer tap 2 pairs at full scale, and the error mux's select on phase O
+* The collectors ramp with vcc, or their junctions start forward.
+Vtc tapc vcc pwl(0 0 0.5n -1.12)
+XQTE1 tapc d2ep tee 0 npn13G2 Nx=1
+XQTE2 tapc d2en tee 0 npn13G2 Nx=1
+XQTE3 tapc d2ep tex 0 npn13G2 Nx=1
+XQTE4 tapc d2en tex 0 npn13G2 Nx=1
+XMTE1 tee vbn 0 0 sg13_lv_nmos w=0.46u l=2u m=64
+XMTE2 tex vbn 0 0 sg13_lv_nmos w=0.46u l=2u m=1
+XQTO1 tapc d2op toe 0 npn13G2 Nx=1
+XQTO2 tapc d2on toe 0 npn13G2 Nx=1
+XQTO3 tapc d2op tox 0 npn13G2 Nx=1
+XQTO4 tapc d2on tox 0 npn13G2 Nx=1
+XMTO1 toe vbn 0 0 sg13_lv_nmos w=0.46u l=2u m=64
+XMTO2 tox vbn 0 0 sg13_lv_nmos w=0.46u l=2u m=1
+XMX vcc low vcc low d2op d2on xmp xmn vbn vcc 0 h1mux itail=0.6m
+
+* wire est
+Ccksp cksp 0 30f
+Ccksn cksn 0 30f
+Csep sep 0 10f
+Csen sen 0 10f
+Csop sop 0 10f
+Cson son 0 10f
+Caep aep 0 10f
+Caen aen 0 10f
+Cbep bep 0 10f
+Cben ben 0 10f
+Caop aop 0 10f
+Caon aon 0 10f
+Cbop bop 0 10f
+Cbon bon 0 10f
+Cmep mep 0 10f
+Cmen men 0 10f
+Cmop mop 0 10f
+Cmon mon 0 10f
+Crep rep 0 10f
+Cren ren 0 10f
+Crop rop 0 10f
+Cron ron 0 10f
+Cd2ep d2ep 0 20f
+Cd2en d2en 0 20f
+Cd2op d2op 0 20f
+Cd2on d2on 0 20f
+
+.control
+save {probes}
+tran 1p {stop} 0 2p uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {wrfile} {probes}
+.endc
+.end
+"""
+
+
+def main():
+    header, netlist, folder = settings()
+    bits = sent_bits()
+    text, times = deck(header, netlist, bits, "pair.txt")
+    spice.run(text, folder, "pair.sp", kit=False)
+    waves = spice.read_wrdata(folder / "pair.txt", [f"v({name})" for name in WAVES])
+    t = waves["time"]
+    v = {name: waves[f"v({name})"] for name in WAVES}
+    try:
+        clock = v["cksp"] - v["cksn"]
+        muxes = (v["mop"] - v["mon"], v["mep"] - v["men"])
+        outputs = (v["rop"] - v["ron"], v["rep"] - v["ren"])
+        pins = (v["sop"] - v["son"], v["sep"] - v["sen"])
+        rows = decide(t, clock, muxes, outputs, times, bits, SETTLE_BITS)
+    except ValueError as exc:
+        raise BenchError(f"garbled waveform: {exc}") from exc
+    found = figures(rows)
+    for row in rows[rows[:, 5] != rows[:, 6]]:
+        print(f"wrong: bit {int(row[0])} phase {'OE'[int(row[1])]} held {int(row[5])}, "
+              f"sent {int(row[6])}")
+    lead = input_lead(t, pins, rows, bits)
+    print(f"input_lead_ps = {lead * 1e12:.2f}")
+    print(f"errors = {found['errors']}")
+    print(f"bits = {found['bits']}")
+    print(f"loop_slack_ps = {found['slack'] * 1e12:.2f}")
+    print(f"cq_ps = {found['cq'] * 1e12:.2f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SpiceError) as exc:
+        print(f"pair bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

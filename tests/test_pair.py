@@ -1,0 +1,131 @@
+"""Tests of the pair bench's bit decision and figures, on made-up waveforms."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("pair", ROOT / "benches" / "pair.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PS = 1e-12
+UI = bench.UI
+
+
+def steps(t, changes, first, swing, ramp=4 * PS):
+    """A wave at +-swing that moves to each new level with a short ramp."""
+    points = [(t[0], first)]
+    level = first
+    for time, new in changes:
+        if new != level:
+            points += [(time - ramp / 2, level), (time + ramp / 2, new)]
+            level = new
+    points.append((t[-1], level))
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def loop(bits, mux_delay=-10 * PS, out_delay=12 * PS, wrong=()):
+    """Clock, mux outputs and retime outputs of a loop that decides BITS.
+
+    Bit n is sampled at n UI: phase O (even n) on the rising clock, phase E on the
+    falling one. Each phase's mux moves MUX_DELAY after the sample and its retime
+    output OUT_DELAY after it; bits in WRONG are held inverted.
+    """
+    t = np.arange(0, (len(bits) + 3) * UI, 0.5 * PS)
+    clock = np.sin(np.pi * t / UI)
+    muxes, outputs = [], []
+    for phase in (0, 1):
+        own = [n for n in range(len(bits)) if n % 2 == phase]
+        held = [bits[n] ^ (n in wrong) for n in own]
+        muxes.append(steps(t, [(n * UI + mux_delay, 2 * bits[n] - 1) for n in own], -1, 0.3))
+        outputs.append(steps(t, [(n * UI + out_delay, 2 * h - 1) for n, h in zip(own, held)],
+                             -1, 0.3))
+    times = np.arange(len(bits)) * UI
+    return t, clock, muxes, outputs, times
+
+
+def test_retime_edges_follow_the_phase():
+    rises = np.array([0, 2, 4, 6]) * UI
+    falls = np.array([1, 3, 5, 7]) * UI
+    assert bench.retime_edges(rises, falls, 2 * UI + 3 * PS, 0) == pytest.approx(
+        (2 * UI, 3 * UI, 4 * UI))
+    assert bench.retime_edges(rises, falls, 3 * UI, 1) == pytest.approx((3 * UI, 4 * UI, 5 * UI))
+    assert bench.retime_edges(rises, falls, 7 * UI, 1) is None
+    assert bench.retime_edges(rises, falls, 20 * UI, 0) is None
+
+
+def test_held_bit_needs_half_the_swing():
+    t = np.array([0.0, 1.0])
+    assert bench.held_bit(t, np.array([0.3, 0.3]), 0.5) == 1
+    assert bench.held_bit(t, np.array([-0.3, -0.3]), 0.5) == 0
+    assert bench.held_bit(t, np.array([0.1, 0.1]), 0.5) == -1
+
+
+def test_right_loop_has_no_errors():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    found = bench.figures(rows)
+    assert found["errors"] == 0
+    assert found["bits"] == 132
+    assert found["slack"] == pytest.approx(UI + 10 * PS, abs=0.5 * PS)
+    assert found["cq"] == pytest.approx(12 * PS, abs=0.5 * PS)
+
+
+def test_wrong_held_bits_are_counted():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, wrong={20, 33, 100})
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    assert bench.figures(rows)["errors"] == 3
+    assert sorted(rows[rows[:, 5] != rows[:, 6], 0].astype(int)) == [20, 33, 100]
+
+
+def test_an_output_two_ui_late_is_read_wrong():
+    # each bit reaches the output only after its latch has reopened
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, out_delay=2.2 * UI)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    assert bench.figures(rows)["errors"] > 0
+
+
+def test_late_mux_output_shrinks_the_slack():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    assert bench.loop_slack(rows) == pytest.approx(UI - 40 * PS, abs=0.5 * PS)
+
+
+def test_clock_to_q_needs_an_input_ahead_of_the_opening_edge():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    with pytest.raises(bench.BenchError, match="opening edge"):
+        bench.clock_to_q(rows)
+
+
+def test_fewer_than_127_bits_fail():
+    bits = [int(b) for b in bench.prbs(7, 130, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    assert rows.shape[0] == 122
+    with pytest.raises(bench.BenchError, match="fewer than 127"):
+        bench.figures(rows)
+
+
+def test_a_stopped_clock_leaves_bits_out():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits)
+    clock = np.where(t > 100 * UI, -1.0, clock)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    assert rows.shape[0] < 127
+    with pytest.raises(bench.BenchError):
+        bench.figures(rows)
+
+
+def test_fewer_than_127_bits_to_send_fail(monkeypatch):
+    monkeypatch.setattr(bench, "COMPARED_BITS", 100)
+    with pytest.raises(bench.BenchError, match="fewer than 127"):
+        bench.sent_bits()
