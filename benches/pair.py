@@ -25,11 +25,13 @@ MIN_BITS = 127
 TAIL_BITS = 2
 SEED = 0x5A
 
-# The summer output's ramps are centred LEAD ahead of the slicer clock at the source.
-# A transition after a run then crosses its selected threshold there: later than any
-# crossing of the lane's eye, and ahead of the slicer aperture at every corner.
+# The summer output's ramps are centred LEAD ahead of the slicer clock, so that a
+# transition after a run crosses its selected threshold there: later than any crossing
+# of the lane's eye, ahead of the slicer aperture, and late enough that the slicer
+# decides after its own edge. A short run of the clock buffer alone gives its delay.
 LEAD = 12e-12
-BUFFER_DELAY = 10e-12       # expected, only places the ramps
+CLOCK_CYCLES = 8
+CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the clock run
 
 # a held bit must sit this far from zero at the end of its hold (half the retime swing)
 HELD_MIN = 0.15
@@ -75,8 +77,8 @@ def held_bit(t, q, at, minimum=HELD_MIN):
     return -1
 
 
-def decide(t, clock, muxes, outputs, times, bits, first):
-    """Every bit from FIRST on, read where its retime latch holds it.
+def decide(t, clock, muxes, outputs, times, bits, first, count):
+    """COUNT bits from FIRST on, read where their retime latch holds them.
 
     A bit counts right only if its latch, which decides at its closing edge, still
     holds the sent value at the end of its hold phase. Returns one row per bit:
@@ -88,7 +90,7 @@ def decide(t, clock, muxes, outputs, times, bits, first):
     mux_moves = [all_crossings(t, m, 0.0) for m in muxes]
     out_moves = [all_crossings(t, q, 0.0) for q in outputs]
     rows = []
-    for n in range(first, len(bits)):
+    for n in range(first, min(first + count, len(bits))):
         phase = n % 2
         found = retime_edges(rises, falls, times[n], phase)
         if found is None:
@@ -111,12 +113,12 @@ def loop_slack(rows):
 
 
 def clock_to_q(rows):
-    """Slowest retime output move after its opening edge, over moves whose input came
-    before that edge."""
-    clocked = ~np.isnan(rows[:, 8]) & (rows[:, 7] < rows[:, 2])
-    if not clocked.any():
-        raise BenchError("no retime output moved on an input that came before its opening edge")
-    return float(np.max(rows[clocked, 8] - rows[clocked, 2]))
+    """Slowest retime output move after its own opening edge. The loop's inputs reach the
+    retime latch after that edge, so the delay holds the slicer's decision and the mux."""
+    moved = ~np.isnan(rows[:, 8])
+    if not moved.any():
+        raise BenchError("no retime output moved")
+    return float(np.max(rows[moved, 8] - rows[moved, 2]))
 
 
 def figures(rows):
@@ -145,7 +147,73 @@ def input_lead(t, pins, rows, bits):
     return float(min(leads))
 
 
-# ---- deck
+def buffer_delay(rises, falls, start, cycles):
+    """Delay of the slicer clock's rising and falling crossings after the bench clock's,
+    as the median over the last half of CYCLES periods from START."""
+    delays = []
+    for edges, offset in ((rises, 0.0), (falls, UI)):
+        nominal = start + offset + 2 * UI * np.arange(cycles // 2, cycles)
+        found = []
+        for time in nominal:
+            near = edges[(edges > time - UI / 2) & (edges < time + UI / 2)]
+            if near.size != 1:
+                raise BenchError(f"{near.size} slicer clock crossings within half a UI of the "
+                                 f"bench clock's edge at {time * 1e12:.1f} ps")
+            found.append(near[0] - time)
+        delays.append(float(np.median(found)))
+    return tuple(delays)
+
+
+# ---- decks
+
+def clock_deck(header, netlist, wrfile):
+    stop = START + 2 * UI * CLOCK_CYCLES
+    clock = clock_points(START, np.zeros(CLOCK_CYCLES + 1), stop)
+    return CLOCK.format(header=header, netlist=netlist, ckp=clock_pwl(clock, 1),
+                        ckn=clock_pwl(clock, -1), stop=f"{stop * 1e12:.1f}p", wrfile=wrfile)
+
+
+CLOCK = """\
+* pair: the slicer clock buffer with the loop's loads
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
+
+Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+Iref vcc vbn pwl(0 0 0.5n 14.8m)
+XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
+
+Bckp ck0p vcc {ckp}
+Bckn ck0n vcc {ckn}
+Rckp ck0p ck8p 50
+Rckn ck0n ck8n 50
+XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
+
+* the loop run's eight latch loads, data held
+Vlow low vcc dc -0.3
+XPE vcc low vcc low cksp cksn vcc low mep men vbn vcc 0 latch_pair
+XPO vcc low vcc low cksn cksp vcc low mop mon vbn vcc 0 latch_pair
+XRE vcc low cksn cksp rep ren vbn vcc 0 cml_latch itail=1.2m
+XRO vcc low cksp cksn rop ron vbn vcc 0 cml_latch itail=1.2m
+XL1 vcc low cksp cksn l1p l1n vbn vcc 0 cml_latch itail=1.2m
+XL2 vcc low cksn cksp l2p l2n vbn vcc 0 cml_latch itail=0.6m
+
+* wire est
+Ccksp cksp 0 30f
+Ccksn cksn 0 30f
+
+.control
+save v(cksp) v(cksn)
+tran 1p {stop} 0 2p uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {wrfile} v(cksp) v(cksn)
+.endc
+.end
+"""
 
 def sent_bits():
     if COMPARED_BITS < MIN_BITS:
@@ -153,9 +221,9 @@ def sent_bits():
     return [int(b) for b in prbs(7, SETTLE_BITS + COMPARED_BITS + TAIL_BITS, seed=SEED)]
 
 
-def deck(header, netlist, bits, wrfile):
+def deck(header, netlist, bits, delay, wrfile):
     count = len(bits)
-    times = np.array([edge_time(START, n, (BUFFER_DELAY, BUFFER_DELAY)) for n in range(count)])
+    times = np.array([edge_time(START, n, delay) for n in range(count)])
     stop = times[-1] + 2 * UI
 
     # main cursor and h1 at the summer output
@@ -302,7 +370,16 @@ wrdata {wrfile} {probes}
 def main():
     header, netlist, folder = settings()
     bits = sent_bits()
-    text, times = deck(header, netlist, bits, "pair.txt")
+    spice.run(clock_deck(header, netlist, "clock.txt"), folder, "clock.sp", kit=False)
+    waves = spice.read_wrdata(folder / "clock.txt", ["v(cksp)", "v(cksn)"])
+    try:
+        clock = waves["v(cksp)"] - waves["v(cksn)"]
+        delay = buffer_delay(crossings(waves["time"], clock, 0.0, True),
+                             crossings(waves["time"], clock, 0.0, False), START, CLOCK_CYCLES)
+    except ValueError as exc:
+        raise BenchError(f"garbled waveform: {exc}") from exc
+
+    text, times = deck(header, netlist, bits, delay, "pair.txt")
     spice.run(text, folder, "pair.sp", kit=False)
     waves = spice.read_wrdata(folder / "pair.txt", [f"v({name})" for name in WAVES])
     t = waves["time"]
@@ -312,14 +389,20 @@ def main():
         muxes = (v["mop"] - v["mon"], v["mep"] - v["men"])
         outputs = (v["rop"] - v["ron"], v["rep"] - v["ren"])
         pins = (v["sop"] - v["son"], v["sep"] - v["sen"])
-        rows = decide(t, clock, muxes, outputs, times, bits, SETTLE_BITS)
+        rows = decide(t, clock, muxes, outputs, times, bits, SETTLE_BITS, COMPARED_BITS)
     except ValueError as exc:
         raise BenchError(f"garbled waveform: {exc}") from exc
     found = figures(rows)
+    offset = float(np.max(np.abs(rows[:, 2] - times[rows[:, 0].astype(int)])))
+    if offset > CLOCK_TOLERANCE:
+        raise BenchError(f"the loop run's slicer clock is {offset * 1e12:.1f} ps off the clock "
+                         "run's, so its inputs are not placed where LEAD puts them")
     for row in rows[rows[:, 5] != rows[:, 6]]:
         print(f"wrong: bit {int(row[0])} phase {'OE'[int(row[1])]} held {int(row[5])}, "
               f"sent {int(row[6])}")
     lead = input_lead(t, pins, rows, bits)
+    print(f"buffer_rise_ps = {delay[0] * 1e12:.2f}")
+    print(f"buffer_fall_ps = {delay[1] * 1e12:.2f}")
     print(f"input_lead_ps = {lead * 1e12:.2f}")
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")

@@ -67,10 +67,10 @@ def test_held_bit_needs_half_the_swing():
 def test_right_loop_has_no_errors():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     found = bench.figures(rows)
     assert found["errors"] == 0
-    assert found["bits"] == 132
+    assert found["bits"] == 128
     assert found["slack"] == pytest.approx(UI + 10 * PS, abs=0.5 * PS)
     assert found["cq"] == pytest.approx(12 * PS, abs=0.5 * PS)
 
@@ -78,7 +78,7 @@ def test_right_loop_has_no_errors():
 def test_wrong_held_bits_are_counted():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, wrong={20, 33, 100})
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert bench.figures(rows)["errors"] == 3
     assert sorted(rows[rows[:, 5] != rows[:, 6], 0].astype(int)) == [20, 33, 100]
 
@@ -87,29 +87,37 @@ def test_an_output_two_ui_late_is_read_wrong():
     # each bit reaches the output only after its latch has reopened
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, out_delay=2.2 * UI)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert bench.figures(rows)["errors"] > 0
 
 
 def test_late_mux_output_shrinks_the_slack():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert bench.loop_slack(rows) == pytest.approx(UI - 40 * PS, abs=0.5 * PS)
 
 
-def test_clock_to_q_needs_an_input_ahead_of_the_opening_edge():
+def test_clock_to_q_is_read_from_the_opening_edge():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
-    t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
-    with pytest.raises(bench.BenchError, match="opening edge"):
+    t, clock, muxes, outputs, times = loop(bits, mux_delay=5 * PS, out_delay=17 * PS)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
+    assert bench.clock_to_q(rows) == pytest.approx(17 * PS, abs=0.5 * PS)
+
+
+def test_an_output_that_never_moves_fails():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits)
+    outputs = [np.full_like(t, -0.3), np.full_like(t, 0.3)]
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
+    with pytest.raises(bench.BenchError, match="no retime output moved"):
         bench.clock_to_q(rows)
 
 
 def test_fewer_than_127_bits_fail():
     bits = [int(b) for b in bench.prbs(7, 130, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert rows.shape[0] == 122
     with pytest.raises(bench.BenchError, match="fewer than 127"):
         bench.figures(rows)
@@ -119,7 +127,7 @@ def test_a_stopped_clock_leaves_bits_out():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits)
     clock = np.where(t > 100 * UI, -1.0, clock)
-    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert rows.shape[0] < 127
     with pytest.raises(bench.BenchError):
         bench.figures(rows)
@@ -129,3 +137,18 @@ def test_fewer_than_127_bits_to_send_fail(monkeypatch):
     monkeypatch.setattr(bench, "COMPARED_BITS", 100)
     with pytest.raises(bench.BenchError, match="fewer than 127"):
         bench.sent_bits()
+
+
+def test_buffer_delay_per_edge():
+    start = 2500 * PS
+    rises = start + 2 * UI * np.arange(8) + 9 * PS
+    falls = start + UI + 2 * UI * np.arange(8) + 11 * PS
+    assert bench.buffer_delay(rises, falls, start, 8) == pytest.approx((9 * PS, 11 * PS))
+
+
+def test_buffer_delay_with_a_missing_edge_fails():
+    start = 2500 * PS
+    rises = start + 2 * UI * np.arange(8) + 9 * PS
+    falls = start + UI + 2 * UI * np.arange(7) + 11 * PS
+    with pytest.raises(bench.BenchError, match="0 slicer clock crossings"):
+        bench.buffer_delay(rises, falls, start, 8)
