@@ -77,13 +77,24 @@ def held_bit(t, q, at, minimum=HELD_MIN):
     return -1
 
 
+def mux_settled(t, mux, moves, closing, reopening, sent):
+    """When the mux output took the sent value: its last crossing before the closing
+    edge if it shows that value there, else its first crossing after the edge, or
+    the reopening edge if it never does within the hold. Nan if it never crossed."""
+    if (float(np.interp(closing, t, mux)) > 0) == bool(sent):
+        before = moves[moves < closing]
+        return before[-1] if before.size else np.nan
+    after = moves[(moves > closing) & (moves < reopening)]
+    return after[0] if after.size else reopening
+
+
 def decide(t, clock, muxes, outputs, times, bits, first, count):
     """COUNT bits from FIRST on, read where their retime latch holds them.
 
     A bit counts right only if its latch, which decides at its closing edge, still
     holds the sent value at the end of its hold phase. Returns one row per bit:
-    n, phase, sample, closing, reopening, held, sent, mux's last crossing before
-    the closing edge, output's first crossing after the sample edge (nan if none).
+    n, phase, sample, closing, reopening, held, sent, the time the mux output took
+    the sent value, output's first crossing after the sample edge (nan if none).
     """
     rises = crossings(t, clock, 0.0, True)
     falls = crossings(t, clock, 0.0, False)
@@ -96,17 +107,17 @@ def decide(t, clock, muxes, outputs, times, bits, first, count):
         if found is None:
             continue
         sample, closing, reopening = found
-        before = mux_moves[phase][mux_moves[phase] < closing]
-        last = before[-1] if before.size else np.nan
+        settled = mux_settled(t, muxes[phase], mux_moves[phase], closing, reopening, bits[n])
         moves = out_moves[phase][(out_moves[phase] > sample) & (out_moves[phase] < reopening)]
         moved = moves[0] if moves.size else np.nan
         rows.append((n, phase, sample, closing, reopening,
-                     held_bit(t, outputs[phase], reopening), bits[n], last, moved))
+                     held_bit(t, outputs[phase], reopening), bits[n], settled, moved))
     return np.array(rows, float).reshape(-1, 9)
 
 
 def loop_slack(rows):
-    """Least time from a mux output's last crossing to its retime latch's closing edge."""
+    """Least time from a mux output's taking the sent value to its retime latch's closing
+    edge; negative when it comes after the edge."""
     if np.isnan(rows[:, 7]).any():
         raise BenchError("a mux output never crossed before its retime latch closed")
     return float(np.min(rows[:, 3] - rows[:, 7]))

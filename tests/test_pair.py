@@ -27,12 +27,13 @@ def steps(t, changes, first, swing, ramp=4 * PS):
     return np.interp(t, times, values)
 
 
-def loop(bits, mux_delay=-10 * PS, out_delay=12 * PS, wrong=()):
+def loop(bits, mux_delay=-10 * PS, out_delay=12 * PS, wrong=(), swapped=False):
     """Clock, mux outputs and retime outputs of a loop that decides BITS.
 
     Bit n is sampled at n UI: phase O (even n) on the rising clock, phase E on the
     falling one. Each phase's mux moves MUX_DELAY after the sample and its retime
-    output OUT_DELAY after it; bits in WRONG are held inverted.
+    output OUT_DELAY after it; bits in WRONG are held inverted. SWAPPED inverts phase
+    E's mux output, as a select on the wrong slicer would on changes of bit.
     """
     t = np.arange(0, (len(bits) + 3) * UI, 0.5 * PS)
     clock = np.sin(np.pi * t / UI)
@@ -40,7 +41,9 @@ def loop(bits, mux_delay=-10 * PS, out_delay=12 * PS, wrong=()):
     for phase in (0, 1):
         own = [n for n in range(len(bits)) if n % 2 == phase]
         held = [bits[n] ^ (n in wrong) for n in own]
-        muxes.append(steps(t, [(n * UI + mux_delay, 2 * bits[n] - 1) for n in own], -1, 0.3))
+        sign = -1 if swapped and phase == 1 else 1
+        muxes.append(steps(t, [(n * UI + mux_delay, sign * (2 * bits[n] - 1)) for n in own],
+                           -sign, 0.3))
         outputs.append(steps(t, [(n * UI + out_delay, 2 * h - 1) for n, h in zip(own, held)],
                              -1, 0.3))
     times = np.arange(len(bits)) * UI
@@ -96,6 +99,20 @@ def test_late_mux_output_shrinks_the_slack():
     t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
     rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
     assert bench.loop_slack(rows) == pytest.approx(UI - 40 * PS, abs=0.5 * PS)
+
+
+def test_mux_output_after_the_closing_edge_gives_negative_slack():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, mux_delay=UI + 7 * PS, out_delay=UI + 20 * PS)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
+    assert bench.loop_slack(rows) == pytest.approx(-7 * PS, abs=0.5 * PS)
+
+
+def test_mux_output_that_never_shows_the_sent_bit_gives_minus_one_ui():
+    bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
+    t, clock, muxes, outputs, times = loop(bits, swapped=True)
+    rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
+    assert bench.loop_slack(rows) == pytest.approx(-UI, abs=0.5 * PS)
 
 
 def test_clock_to_q_is_read_from_the_opening_edge():
