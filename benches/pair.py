@@ -77,11 +77,11 @@ def held_bit(t, q, at, minimum=HELD_MIN):
     return -1
 
 
-def mux_settled(t, mux, moves, closing, reopening, sent):
-    """When the mux output took the sent value: its last crossing before the closing
-    edge if it shows that value there, else its first crossing after the edge, or
-    the reopening edge if it never does within the hold. Nan if it never crossed."""
-    if (float(np.interp(closing, t, mux)) > 0) == bool(sent):
+def settled(t, wave, moves, closing, reopening, sent):
+    """When WAVE took the sent value: its last crossing before the closing edge if it
+    shows that value there, else its first crossing after the edge, or the reopening
+    edge if it never does within the hold. Nan if it never crossed."""
+    if (float(np.interp(closing, t, wave)) > 0) == bool(sent):
         before = moves[moves < closing]
         return before[-1] if before.size else np.nan
     after = moves[(moves > closing) & (moves < reopening)]
@@ -93,8 +93,9 @@ def decide(t, clock, muxes, outputs, times, bits, first, count):
 
     A bit counts right only if its latch, which decides at its closing edge, still
     holds the sent value at the end of its hold phase. Returns one row per bit:
-    n, phase, sample, closing, reopening, held, sent, the time the mux output took
-    the sent value, output's first crossing after the sample edge (nan if none).
+    n, phase, sample, closing, reopening, held, sent, the times the mux output and
+    the latch output took the sent value, and the output's first crossing after the
+    sample edge (nan if none).
     """
     rises = crossings(t, clock, 0.0, True)
     falls = crossings(t, clock, 0.0, False)
@@ -107,29 +108,35 @@ def decide(t, clock, muxes, outputs, times, bits, first, count):
         if found is None:
             continue
         sample, closing, reopening = found
-        settled = mux_settled(t, muxes[phase], mux_moves[phase], closing, reopening, bits[n])
+        mux_at = settled(t, muxes[phase], mux_moves[phase], closing, reopening, bits[n])
+        out_at = settled(t, outputs[phase], out_moves[phase], closing, reopening, bits[n])
         moves = out_moves[phase][(out_moves[phase] > sample) & (out_moves[phase] < reopening)]
         moved = moves[0] if moves.size else np.nan
         rows.append((n, phase, sample, closing, reopening,
-                     held_bit(t, outputs[phase], reopening), bits[n], settled, moved))
-    return np.array(rows, float).reshape(-1, 9)
+                     held_bit(t, outputs[phase], reopening), bits[n], mux_at, out_at,
+                     moved))
+    return np.array(rows, float).reshape(-1, 10)
 
 
-def loop_slack(rows):
-    """Least time from a mux output's taking the sent value to its retime latch's closing
-    edge; negative when it comes after the edge."""
-    if np.isnan(rows[:, 7]).any():
-        raise BenchError("a mux output never crossed before its retime latch closed")
-    return float(np.min(rows[:, 3] - rows[:, 7]))
+def loop_slack(rows, column=8):
+    """Least time from the latch output's (or the mux output's, column 7) taking the sent
+    value to the latch's closing edge; negative when it comes after the edge.
+
+    The retime latch regenerates from its own output nodes, so the bit is captured
+    once they have crossed: read there, the slack has the latch's set-up taken off.
+    """
+    if np.isnan(rows[:, column]).any():
+        raise BenchError("a retime latch's input or output never crossed before it closed")
+    return float(np.min(rows[:, 3] - rows[:, column]))
 
 
 def clock_to_q(rows):
     """Slowest retime output move after its own opening edge. The loop's inputs reach the
     retime latch after that edge, so the delay holds the slicer's decision and the mux."""
-    moved = ~np.isnan(rows[:, 8])
+    moved = ~np.isnan(rows[:, 9])
     if not moved.any():
         raise BenchError("no retime output moved")
-    return float(np.max(rows[moved, 8] - rows[moved, 2]))
+    return float(np.max(rows[moved, 9] - rows[moved, 2]))
 
 
 def figures(rows):
@@ -137,7 +144,7 @@ def figures(rows):
     if rows.shape[0] < MIN_BITS:
         raise BenchError(f"{rows.shape[0]} bits compared, fewer than {MIN_BITS}")
     return dict(errors=int(np.sum(rows[:, 5] != rows[:, 6])), bits=rows.shape[0],
-                slack=loop_slack(rows), cq=clock_to_q(rows))
+                slack=loop_slack(rows), mux_slack=loop_slack(rows, 7), cq=clock_to_q(rows))
 
 
 def input_lead(t, pins, rows, bits):
@@ -418,6 +425,7 @@ def main():
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"loop_slack_ps = {found['slack'] * 1e12:.2f}")
+    print(f"mux_slack_ps = {found['mux_slack'] * 1e12:.2f}")
     print(f"cq_ps = {found['cq'] * 1e12:.2f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")

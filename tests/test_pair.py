@@ -74,7 +74,8 @@ def test_right_loop_has_no_errors():
     found = bench.figures(rows)
     assert found["errors"] == 0
     assert found["bits"] == 128
-    assert found["slack"] == pytest.approx(UI + 10 * PS, abs=0.5 * PS)
+    assert found["slack"] == pytest.approx(UI - 12 * PS, abs=0.5 * PS)
+    assert found["mux_slack"] == pytest.approx(UI + 10 * PS, abs=0.5 * PS)
     assert found["cq"] == pytest.approx(12 * PS, abs=0.5 * PS)
 
 
@@ -94,25 +95,27 @@ def test_an_output_two_ui_late_is_read_wrong():
     assert bench.figures(rows)["errors"] > 0
 
 
-def test_late_mux_output_shrinks_the_slack():
+def test_late_mux_and_output_shrink_the_slacks():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, mux_delay=40 * PS, out_delay=50 * PS)
     rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
-    assert bench.loop_slack(rows) == pytest.approx(UI - 40 * PS, abs=0.5 * PS)
+    assert bench.loop_slack(rows, 7) == pytest.approx(UI - 40 * PS, abs=0.5 * PS)
+    assert bench.loop_slack(rows) == pytest.approx(UI - 50 * PS, abs=0.5 * PS)
 
 
-def test_mux_output_after_the_closing_edge_gives_negative_slack():
+def test_moves_after_the_closing_edge_give_negative_slacks():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, mux_delay=UI + 7 * PS, out_delay=UI + 20 * PS)
     rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
-    assert bench.loop_slack(rows) == pytest.approx(-7 * PS, abs=0.5 * PS)
+    assert bench.loop_slack(rows, 7) == pytest.approx(-7 * PS, abs=0.5 * PS)
+    assert bench.loop_slack(rows) == pytest.approx(-20 * PS, abs=0.5 * PS)
 
 
 def test_mux_output_that_never_shows_the_sent_bit_gives_minus_one_ui():
     bits = [int(b) for b in bench.prbs(7, 140, seed=bench.SEED)]
     t, clock, muxes, outputs, times = loop(bits, swapped=True)
     rows = bench.decide(t, clock, muxes, outputs, times, bits, 8, 128)
-    assert bench.loop_slack(rows) == pytest.approx(-UI, abs=0.5 * PS)
+    assert bench.loop_slack(rows, 7) == pytest.approx(-UI, abs=0.5 * PS)
 
 
 def test_clock_to_q_is_read_from_the_opening_edge():
