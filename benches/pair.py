@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Pair bench: PRBS7 through the latch pair, closed in the look-ahead loop of two phases."""
-import os
 import resource
 import sys
 from pathlib import Path
@@ -14,8 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from korspec import spice  # noqa: E402
 from korspec.prbs import prbs  # noqa: E402
 from korspec.timing import all_crossings, crossings  # noqa: E402
-from spec_pair import (EDGE, H1, MAIN, UI, BenchError, clock_points, clock_pwl,  # noqa: E402
-                       edge_time, pwl_text, ramps, settings)
+from spec_pair import (H1, MAIN, UI, BenchError, clock_points, clock_pwl, edge_time,  # noqa: E402
+                       pwl_text, ramps, settings)
 
 # Clocks and data wait for the slicers' sign dividers, as in the loop bench.
 START = 2.5e-9
@@ -139,12 +138,18 @@ def clock_to_q(rows):
     return float(np.max(rows[moved, 9] - rows[moved, 2]))
 
 
-def figures(rows):
-    """Errors, bits, loop slack and retime clock-to-Q from the rows of decide()."""
+def compared(rows):
+    """Errors and bits compared; fewer than MIN_BITS fails."""
     if rows.shape[0] < MIN_BITS:
         raise BenchError(f"{rows.shape[0]} bits compared, fewer than {MIN_BITS}")
-    return dict(errors=int(np.sum(rows[:, 5] != rows[:, 6])), bits=rows.shape[0],
-                slack=loop_slack(rows), mux_slack=loop_slack(rows, 7), cq=clock_to_q(rows))
+    return int(np.sum(rows[:, 5] != rows[:, 6])), rows.shape[0]
+
+
+def figures(rows):
+    """Errors, bits, loop slack and retime clock-to-Q from the rows of decide()."""
+    errors, bits = compared(rows)
+    return dict(errors=errors, bits=bits, slack=loop_slack(rows), mux_slack=loop_slack(rows, 7),
+                cq=clock_to_q(rows))
 
 
 def input_lead(t, pins, rows, bits):
@@ -410,7 +415,7 @@ def main():
         rows = decide(t, clock, muxes, outputs, times, bits, SETTLE_BITS, COMPARED_BITS)
     except ValueError as exc:
         raise BenchError(f"garbled waveform: {exc}") from exc
-    found = figures(rows)
+    errors, count = compared(rows)
     offset = float(np.max(np.abs(rows[:, 2] - times[rows[:, 0].astype(int)])))
     if offset > CLOCK_TOLERANCE:
         raise BenchError(f"the loop run's slicer clock is {offset * 1e12:.1f} ps off the clock "
@@ -418,12 +423,12 @@ def main():
     for row in rows[rows[:, 5] != rows[:, 6]]:
         print(f"wrong: bit {int(row[0])} phase {'OE'[int(row[1])]} held {int(row[5])}, "
               f"sent {int(row[6])}")
-    lead = input_lead(t, pins, rows, bits)
+    print(f"errors = {errors}")
+    print(f"bits = {count}")
     print(f"buffer_rise_ps = {delay[0] * 1e12:.2f}")
     print(f"buffer_fall_ps = {delay[1] * 1e12:.2f}")
-    print(f"input_lead_ps = {lead * 1e12:.2f}")
-    print(f"errors = {found['errors']}")
-    print(f"bits = {found['bits']}")
+    found = figures(rows)
+    print(f"input_lead_ps = {input_lead(t, pins, rows, bits) * 1e12:.2f}")
     print(f"loop_slack_ps = {found['slack'] * 1e12:.2f}")
     print(f"mux_slack_ps = {found['mux_slack'] * 1e12:.2f}")
     print(f"cq_ps = {found['cq'] * 1e12:.2f}")

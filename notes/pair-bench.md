@@ -85,7 +85,8 @@ Bench of commit 5e8c3b1, one call per corner of
 | fast | 0 / 128 | 51.74 | 59.37 | 10.72 | 9.76 | 9.15 | 126 |
 | cold | 0 / 128 | 45.12 | 55.73 | 17.37 | 9.67 | 12.29 | 103 |
 
-Two runs shared the machine at a time. The budget is 3 CPU minutes per corner.
+Two runs shared the machine at a time; alone on it, typ took 67 s. The budget is 3 CPU
+minutes per corner.
 
 ## Broken cases
 
