@@ -9,7 +9,8 @@ T {latches as slicer_latch; mux as h1mux at 1.2 mA
 MOS junction areas from the kit model (pre_layout)
 no wire estimates: the extracted layout gives them} -400 -590 0 0 0.2 0.2 {}
 T {+h1 latch} -20 -540 0 0 0.3 0.3 {}
-T {loads: 0.15 V per side at 1.2 mA} 240 -450 0 0 0.2 0.2 {}
+T {loads: 0.15 V per side at 1.2 mA
+l on the 5 nm grid, as drawn} 240 -450 0 0 0.2 0.2 {}
 T {track pair} -200 -360 0 0 0.2 0.2 {}
 T {hold pair, Nx=2 per side: two Nx=1 devices
 side by side, as the kit's npn13G2 cell is drawn} 360 -400 0 0 0.2 0.2 {}
@@ -17,7 +18,8 @@ T {clock pair} 140 -210 0 0 0.2 0.2 {}
 T {tail 1.2 mA} 360 -100 0 0 0.2 0.2 {}
 T {-h1 latch, the same} 980 -540 0 0 0.3 0.3 {}
 T {h1 mux, select high passes a} -20 60 0 0 0.3 0.3 {}
-T {loads: 0.3 V per side at 1.2 mA} 240 150 0 0 0.2 0.2 {}
+T {loads: 0.3 V per side at 1.2 mA
+l on the 5 nm grid, as drawn} 240 150 0 0 0.2 0.2 {}
 T {select pair} 140 390 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -480 0 0 {name=p1 lab=ap}
 C {ipin.sym} -380 -450 0 0 {name=p2 lab=an}
@@ -32,9 +34,9 @@ C {opin.sym} -340 -210 0 0 {name=p10 lab=outn}
 C {ipin.sym} -380 -180 0 0 {name=p11 lab=ibias}
 C {iopin.sym} -380 -150 0 0 {name=p12 lab=vcc}
 C {iopin.sym} -380 -120 0 0 {name=p13 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=RA1 w=2u l=0.667u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=RA1 w=2u l=0.665u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -470 0 0 {name=la1 lab=vcc}
-C {sg13g2_pr/rppd.sym} 200 -440 0 0 {name=RA2 w=2u l=0.667u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -440 0 0 {name=RA2 w=2u l=0.665u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -470 0 0 {name=la2 lab=vcc}
 N 0 -410 0 -330 {lab=qan}
 N 200 -410 200 -330 {lab=qap}
@@ -93,9 +95,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -90 0 0 {name=MA l=0.5u w=30u ng=4 m=1 model=
 C {lab_pin.sym} 280 -90 0 0 {name=la28 lab=ibias}
 C {lab_pin.sym} 320 -90 0 1 {name=la29 lab=gnd}
 C {lab_pin.sym} 320 -60 0 0 {name=la30 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1000 -440 0 0 {name=RB1 w=2u l=0.667u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -440 0 0 {name=RB1 w=2u l=0.665u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -470 0 0 {name=lb1 lab=vcc}
-C {sg13g2_pr/rppd.sym} 1200 -440 0 0 {name=RB2 w=2u l=0.667u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -440 0 0 {name=RB2 w=2u l=0.665u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -470 0 0 {name=lb2 lab=vcc}
 N 1000 -410 1000 -330 {lab=qbn}
 N 1200 -410 1200 -330 {lab=qbp}
@@ -154,9 +156,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -90 0 0 {name=MB l=0.5u w=30u ng=4 m=1 model
 C {lab_pin.sym} 1280 -90 0 0 {name=lb28 lab=ibias}
 C {lab_pin.sym} 1320 -90 0 1 {name=lb29 lab=gnd}
 C {lab_pin.sym} 1320 -60 0 0 {name=lb30 lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RM1 w=2u l=1.593u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RM1 w=2u l=1.595u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 0 {name=lm1 lab=vcc}
-C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=RM2 w=2u l=1.593u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=RM2 w=2u l=1.595u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 130 0 0 {name=lm2 lab=vcc}
 N 0 190 0 270 {lab=outn}
 N 200 190 200 270 {lab=outp}

@@ -1,4 +1,5 @@
 """latch_pair layout by coordinates: $PYTHON_EXE layout/latch_pair.py OUT.gds"""
+import math
 import os
 import sys
 
@@ -23,11 +24,17 @@ PX, PY = 5.8, 6.21
 RING_X, RING_Y0, RING_Y1 = 2.9, -2.88, 3.33   # ring centre lines
 C_BAR, B_BAR = 1.13, -1.14                    # collector and base bars
 RISER = 1.5                                   # M2 risers beside the emitter
+RISER_W = 1.6                                 # wide risers, clear of the emitter pad
+
+# kit limits at 105 C: 0.4 mA per via, Metal1 1 mA/um, Metal2 to Metal4 2 mA/um
+N_BRANCH, W_BRANCH = 4, 0.6   # 1.2 mA DC: a tail's full current
+N_HOLD, W_HOLD = 2, 0.4       # 0.6 mA DC per hold device
+END = 0.8                     # track ends past four vias
 
 # track heights, per row
-C_LOW, C_HIGH = 1.35, 2.25
+C_LOW, C_HIGH = 1.45, 2.35
 E_UP, E_DOWN = 0.45, -0.45
-TAIL_W = 0.8               # 1.2 mA of tail current at 2 mA/um
+TAIL_W = 0.8               # 1.2 mA, 0.4 spare
 B_HIGH, B_LOW = -1.4, -2.1
 
 Y1 = 0.0                   # row 1: track, hold, mux input pairs
@@ -81,10 +88,25 @@ def stack(x, y, lo, hi, count=1):
         via(n, x, y, count)
 
 
+def via_quad(n, x, y):
+    """Four vias n in a square, 0.41 apart, with pads on both metals."""
+    for i in (-1, 1):
+        for j in (-1, 1):
+            box(VIA[n], x + i * 0.205 - 0.095, y + j * 0.205 - 0.095,
+                x + i * 0.205 + 0.095, y + j * 0.205 + 0.095)
+    for m in (n, n + 1):
+        box(METAL[m], x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+
+
 def label(layer, x, y, text, w=0.3):
     pin = (layer[0], 2)
-    txt = (layer[0], 25)
     box(pin, x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+    name(layer, x, y, text)
+
+
+def name(layer, x, y, text):
+    """A net name, no pin."""
+    txt = (layer[0], 25)
     top.shapes(ly.layer(*txt)).insert(db.Text(text, db.Trans(grid(x), grid(y))))
 
 
@@ -99,7 +121,7 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
-# schematic l of 0.667u and 1.593u is off the 5 nm grid: nearest grid lengths, within 0.3%
+# lengths on the 5 nm grid, as in the schematic
 r_latch = pcell("rppd", w="2u", l="0.665u")
 r_mux = pcell("rppd", w="2u", l="1.595u")
 tail = pcell("nmos", w="30u", l="0.5u", ng=4)
@@ -148,33 +170,40 @@ class Half:
 
     def collector_stub(self, c, y_row, y_track):
         x = self.cx(c)
-        box(M1, x - 0.355, y_row + 1.01, x + 0.355, y_row + y_track + 0.105)
-        via(1, x, y_row + y_track, 2)
-        via(2, x, y_row + y_track, 2)
+        box(M1, x - 0.925, y_row + 1.01, x + 0.925, y_row + y_track + 0.105)   # bar wide
+        via(1, x, y_row + y_track, N_BRANCH)
+        via(2, x, y_row + y_track, N_BRANCH)
 
     def base_stub(self, c, y_row, y_track):
         x = self.cx(c)
         box(M1, x - 0.2, y_row + y_track - 0.2, x + 0.2, y_row - 1.02)
         stack(x, y_row + y_track, 1, 3)
 
-    def emitter(self, c, y_row, y_track):
-        via(2, self.cx(c), y_row + y_track, 2, pad=False)
+    def emitter(self, c, y_row, y_track, count=N_BRANCH):
+        via(2, self.cx(c), y_row + y_track, count, pad=False)
 
-    def bar_via(self, c, y_row, bar, side, count=1):
-        """Via1 on a collector or base bar carried out to the riser."""
+    def collector_bar(self, c, y_row, dx, w_strip):
+        """Via1 along a collector bar, Metal2 strip out to the riser at dx."""
+        x0 = self.cx(c)
+        yb = y_row + C_BAR
+        for k in range(N_BRANCH):
+            xv = x0 + (k - (N_BRANCH - 1) / 2) * 0.41
+            box(V1, xv - 0.095, yb - 0.095, xv + 0.095, yb + 0.095)
+        x_in = x0 - self.s * math.copysign(0.765, dx)
+        x_out = self.cx(c, dx)
+        box(M2, x_in, y_row + 1.03, x_out, y_row + 1.03 + w_strip)   # clear of the emitter pad
+
+    def bar_via(self, c, y_row, bar, side):
+        """Via1 on a base bar carried out to the riser."""
         x0 = self.cx(c)
         xr = self.cx(c, side * RISER)
         yb = y_row + bar
         out = 1 if xr > x0 else -1
         box(M1, x0, yb - 0.12, xr + out * 0.145, yb + 0.12)
-        for k in range(count):
-            xv = xr - out * k * 0.41
-            box(V1, xv - 0.095, yb - 0.095, xv + 0.095, yb + 0.095)
-        if count > 1:
-            box(M2, xr + out * 0.2, yb - 0.1, xr - out * (0.41 * (count - 1) + 0.145), yb + 0.1)
+        box(V1, xr - 0.095, yb - 0.095, xr + 0.095, yb + 0.095)
 
-    def riser(self, c, side, y_lo, y_hi, w=0.4):
-        vwire(M2, self.cx(c, side * RISER), y_lo - 0.145, y_hi + 0.145, w)
+    def riser(self, c, dx, y_lo, y_hi, w=W_HOLD, end=0.145):
+        vwire(M2, self.cx(c, dx), y_lo - end, y_hi + end, w)
 
     def draw(self):
         n = self.n
@@ -186,15 +215,18 @@ class Half:
 
         # row 1 tracks
         x_jog_p, x_jog_n = 3.5 * PX - 0.45, 3.5 * PX + 0.45
-        self.hw(M3, -RISER - 0.3, x_jog_n + 0.3, Y1 + C_LOW, 0.4)     # qn
-        self.hw(M3, -RISER - 0.3, x_jog_p + 0.3, Y1 + C_HIGH, 0.4)    # qp
-        self.hw(M3, -0.5, 3 * PX + 0.5, Y1 + E_DOWN, 0.4)             # eh
-        self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y1 + E_UP, 0.4)           # et
+        self.hw(M3, -RISER - 0.3, x_jog_n + 0.3, Y1 + C_LOW, W_BRANCH)    # qn
+        self.hw(M3, -RISER - 0.3, x_jog_p + 0.3, Y1 + C_HIGH, W_BRANCH)   # qp
+        self.hw(M3, -END, 3 * PX + END, Y1 + E_DOWN, W_HOLD)              # eh
+        self.hw(M3, PX - END, 2 * PX + END, Y1 + E_UP, W_BRANCH)          # et
         self.hw(M3, EDGE_L, PX + 1.5, Y1 + B_HIGH, 0.3)               # a p, stub for the load of a n
         self.hw(M3, EDGE_L, 2 * PX + 0.3, Y1 + B_LOW, 0.3)            # a n
         self.hw(M3, x_jog_p - 0.3, 5 * PX + 0.3, Y1 + B_HIGH, 0.3)    # qp to mux, as long as qn
         self.hw(M3, x_jog_n - 0.3, 5 * PX + 0.3, Y1 + B_LOW, 0.3)     # qn to mux
-        self.hw(M3, 4 * PX - 0.5, 5 * PX + 0.5, Y1 + E_DOWN, 0.4)     # em
+        self.hw(M3, 4 * PX - END, 5 * PX + END, Y1 + E_DOWN, W_BRANCH)    # em
+        q = "qa" if self.s > 0 else "qb"
+        name(M3, self.x(0.5 * PX), Y1 + C_HIGH, q + "p")
+        name(M3, self.x(0.5 * PX), Y1 + C_LOW, q + "n")
 
         # track, hold and mux input pairs
         self.collector_stub(0, Y1, C_LOW)
@@ -208,7 +240,7 @@ class Half:
         self.base_stub(4, Y1, B_HIGH)
         self.base_stub(5, Y1, B_LOW)
         for c in (0, 3):
-            self.emitter(c, Y1, E_DOWN)
+            self.emitter(c, Y1, E_DOWN, N_HOLD)
         for c in (1, 2):
             self.emitter(c, Y1, E_UP)
         for c in (4, 5):
@@ -222,40 +254,40 @@ class Half:
             vwire(M4, xx, Y1 + y_lo - 0.2, Y1 + y_hi + 0.2, 0.4)
 
         # column 0: qp riser (hold collector, hold base), qn riser
-        self.bar_via(0, Y2, C_BAR, -1, 2)
+        self.collector_bar(0, Y2, -RISER, W_HOLD)
         self.bar_via(0, Y1, B_BAR, -1)
-        self.riser(0, -1, Y2 + C_BAR, Y1 + C_HIGH)
-        via(2, self.cx(0, -RISER), Y1 + C_HIGH, 2)
+        self.riser(0, -RISER, Y2 + C_BAR, Y1 + C_HIGH)
+        via(2, self.cx(0, -RISER), Y1 + C_HIGH, N_HOLD)
         self.bar_via(0, Y2, B_BAR, 1)
-        self.riser(0, 1, Y2 + B_BAR, Y1 + C_LOW)
+        self.riser(0, RISER, Y2 + B_BAR, Y1 + C_LOW)
         via(2, self.cx(0, RISER), Y1 + C_LOW, 2)
         # column 3: the same, qn and qp exchanged
-        self.bar_via(3, Y2, C_BAR, 1, 2)
+        self.collector_bar(3, Y2, RISER, W_HOLD)
         self.bar_via(3, Y1, B_BAR, 1)
-        self.riser(3, 1, Y2 + C_BAR, Y1 + C_LOW)
-        via(2, self.cx(3, RISER), Y1 + C_LOW, 2)
+        self.riser(3, RISER, Y2 + C_BAR, Y1 + C_LOW)
+        via(2, self.cx(3, RISER), Y1 + C_LOW, N_HOLD)
         self.bar_via(3, Y2, B_BAR, -1)
-        self.riser(3, -1, Y2 + B_BAR, Y1 + C_HIGH)
+        self.riser(3, -RISER, Y2 + B_BAR, Y1 + C_HIGH)
         via(2, self.cx(3, -RISER), Y1 + C_HIGH, 2)
 
-        # clock pair collectors up to the track and hold emitters
-        self.bar_via(1, Y2, C_BAR, 1, 2)
-        self.riser(1, 1, Y2 + C_BAR, Y1 + E_UP)
-        via(2, self.cx(1, RISER), Y1 + E_UP, 2)
-        self.bar_via(2, Y2, C_BAR, -1, 2)
-        self.riser(2, -1, Y2 + E_UP, Y1 + E_DOWN)
-        via(2, self.cx(2, -RISER), Y2 + E_UP, 2)
-        via(2, self.cx(2, -RISER), Y1 + E_DOWN, 2)
+        # clock pair collectors up to the track and hold emitters, 0.7 um for four vias
+        self.collector_bar(1, Y2, RISER_W, W_BRANCH)
+        self.riser(1, RISER_W, Y2 + C_BAR, Y1 + E_UP, 0.7, 0.35)
+        via_quad(2, self.cx(1, RISER_W), Y1 + E_UP)
+        self.collector_bar(2, Y2, -RISER_W, W_BRANCH)
+        self.riser(2, -RISER_W, Y2 + E_UP, Y1 + E_DOWN, 0.7, 0.35)
+        via(2, self.cx(2, -RISER_W), Y2 + E_UP, N_HOLD)      # 0.6 mA down
+        via(2, self.cx(2, -RISER_W), Y1 + E_DOWN, N_HOLD)    # 0.6 mA up
         # select device collector up to the mux emitters
-        self.bar_via(5, Y2, C_BAR, -1, 2)
-        self.riser(5, -1, Y2 + C_BAR, Y1 + E_DOWN)
-        via(2, self.cx(5, -RISER), Y1 + E_DOWN, 2)
+        self.collector_bar(5, Y2, -RISER_W, W_BRANCH)
+        self.riser(5, -RISER_W, Y2 + C_BAR, Y1 + E_DOWN, 0.7, 0.35)
+        via_quad(2, self.cx(5, -RISER_W), Y1 + E_DOWN)
 
         # row 2 emitters
-        self.hw(M3, -0.5, 3 * PX + 0.5, Y2 + E_UP, 0.4)            # eh
-        self.hw(M3, PX - 0.5, 2 * PX + 0.5, Y2 + E_DOWN, TAIL_W)   # tail
+        self.hw(M3, -END, 3 * PX + END, Y2 + E_UP, W_HOLD)         # eh
+        self.hw(M3, PX - END, 2 * PX + END, Y2 + E_DOWN, TAIL_W)   # tail
         for c in (0, 3):
-            self.emitter(c, Y2, E_UP)
+            self.emitter(c, Y2, E_UP, N_HOLD)
         for c in (1, 2, 5):
             self.emitter(c, Y2, E_DOWN)
 
@@ -290,10 +322,9 @@ class Half:
         box(V1, xc - 0.095, YM + 7.835, xc + 0.095, YM + 8.025)
         vwire(M2, xc, YM + 7.78, CH["ibias"] + 0.2, 0.4)
         via(2, xc, CH["ibias"])
-        # sources to the rail
+        # sources to the rail, full length: the middle one carries 0.6 mA
         for dx in (0.15, 1.91, 3.67):
-            box(M1, ox + dx - 0.3, GND_Y[1] - 0.1, ox + dx + 0.3, YM - 0.05)
-            box(M1, ox + dx - 0.08, YM - 0.1, ox + dx + 0.08, YM + 0.1)
+            box(M1, ox + dx - 0.35, GND_Y[1] - 0.1, ox + dx + 0.35, YM + 7.5)
         # drains: Metal2 over both strips, joined across the middle
         for dx in (1.03, 2.79):
             x = ox + dx
@@ -320,10 +351,10 @@ class Half:
         ox = xc - 1.0
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(grid(ox), grid(YR))))
         yt = YR - 0.28
-        via(1, xc, yt, 2, pad=False)
-        box(M2, xc - 0.35, yt - 0.15, xc + 0.35, yt + 0.15)
-        vwire(M2, xc, Y1 + y_track - 0.2, yt + 0.15, 0.4)
-        via(2, xc, Y1 + y_track, 2)
+        via(1, xc, yt, N_BRANCH, pad=False)
+        box(M2, xc - 0.765, yt - 0.15, xc + 0.765, yt + 0.15)
+        vwire(M2, xc, Y1 + y_track, yt + 0.15, 0.7)
+        via_quad(2, xc, Y1 + y_track)   # clear of the collector's vias
         top_term = cell.bbox().top / 1000.0 - 0.18   # upper contact bar
         box(M1, ox + 0.02, YR + top_term - 0.3, ox + 1.98, VCC_Y[0] + 0.1)
 
@@ -334,10 +365,10 @@ for half in HALVES:
     half.draw()
 
 # mux outputs, equal lengths
-hwire(M3, 4 * PX - 0.5, 7 * PX + 0.5, Y1 + C_HIGH, 0.4)   # outn
-hwire(M3, 4 * PX - 0.5, 7 * PX + 0.5, Y1 + C_LOW, 0.4)    # outp
+hwire(M3, 4 * PX - END, 7 * PX + END, Y1 + C_HIGH, W_BRANCH)   # outn
+hwire(M3, 4 * PX - END, 7 * PX + END, Y1 + C_LOW, W_BRANCH)    # outp
 # mux tail
-hwire(M3, 5 * PX - 0.5, 6 * PX + 0.5, Y2 + E_DOWN, TAIL_W)
+hwire(M3, 5 * PX - END, 6 * PX + END, Y2 + E_DOWN, TAIL_W)
 HALVES[0].tail(CENTRE, Y2 + E_DOWN)
 for x in (4.5 * PX, 6.5 * PX):
     vwire(M1, x, GND_Y[1] - 0.1, Y2 + RING_Y0, 0.3)
