@@ -23,3 +23,7 @@ also compared the instance lines of both netlists, with the symbols' m=1 and b=0
 and the `.op` of one instance of each netlist on the kit's typical models, node by node.
 Both were equal, so the split hold devices are there one by one, which netgen's merged
 count of 18 cannot show.
+
+The loads now carry the drawn lengths on the 5 nm grid, 0.665 um in the latches and
+1.595 um in the mux, so LVS compares equal sizes; slicer_latch keeps its 0.667 um, which
+moves the swing here by under a millivolt.

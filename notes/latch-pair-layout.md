@@ -36,13 +36,16 @@ with its sources on the gnd rail.
 
 ## Wiring
 
-Inside a cell, a Metal1 stub goes up from the collector bar or down from the
-base bar to a via stack, and two vias land on the emitter's Metal2 pad. The
-horizontal tracks are Metal3. Collectors run above the emitters and bases run
-below them, so a collector stub and a base stub never cross. Connections that
+Inside a cell, a Metal1 stub as wide as the collector bar goes up to a via
+stack, or a narrow one goes down from the base bar, and the emitter's Metal2 pad
+takes its vias from the track above. The horizontal tracks are Metal3.
+Collectors run above the emitters and bases run below them, so a collector stub
+and a base stub never cross. In row 2 the collector's vias sit on the bar
+itself and a Metal2 strip carries the current out to a riser. Connections that
 must pass a cell (the hold cross-coupling, the clock collectors into the
-emitter nodes above them and the resistor taps) are Metal2 risers placed
-1.5 um either side of the emitter. Metal4 carries qap and qan down into the mux
+emitter nodes above them and the resistor taps) are Metal2 risers beside the
+emitter: 1.5 um out for the hold and base risers and the loads, 1.6 um out for
+the wider clock and select risers. Metal4 carries qap and qan down into the mux
 and each tail's drain up to its emitter track.
 
 A channel under row 2 holds, from the top, a gnd shield, ckp and ckn, a gnd
@@ -54,10 +57,13 @@ different neighbours, we chose which track sits next to the emitter nodes
 (outp, outn), or extended the shorter one as a stub (qap into the mux, ap and
 bp), until the extracted wiring matched.
 
-The rails are Metal1, 5 um wide each. At the kit's 1 mA/um this carries the
-block's 3.6 mA with about 40 % to spare. Tail tracks and drops are 0.8 um wide
-with at least four vias at each change of layer, and every collector, emitter
-and load connection has two vias per level. A p+ tie runs under the whole gnd rail.
+Every connection is sized for its DC worst case, which for a branch is its
+tail's full 1.2 mA (see the note on current per via). Each tail's drain, each
+clock, select, track and mux device and each load has four vias per level and
+at least 0.6 um of Metal2 to Metal4; each hold device, which shares its side
+with its twin, has two vias and 0.4 um. The rails are Metal1, 5 um wide each,
+and carry the block's 3.6 mA with about 40 % to spare. A p+ tie runs under the
+whole gnd rail.
 
 ## Ports
 
@@ -71,14 +77,16 @@ and load connection has two vias per level. A p+ tie runs under the whole gnd ra
 | vcc, gnd | Metal1 | top and bottom rails |
 
 Each label is a text on the layer's text purpose (datatype 25) over a small
-pin shape (datatype 2).
+pin shape (datatype 2). The four latch outputs qap, qan, qbp and qbn carry a
+text alone, on their Metal3 tracks, so the extracted netlist keeps their names
+for the benches' probes without making them ports.
 
 ## Results
 
-Commit e54390c, `signoff run signoff/latch_pair.toml --only drc,lvs,pex,faults`:
+Commit 3069f28, `signoff run signoff/latch_pair.toml --only drc,lvs,pex,faults`:
 the kit's DRC deck finds no violation, LVS matches 31 devices and 13 ports, the
 select-swap fault is caught by LVS, and the figures are latch_pair.area_um2 =
-2869.1 (71.0 by 40.41 um) and latch_pair.wiring_fF = 169.4. The extracted
+2869.1 (71.0 by 40.41 um) and latch_pair.wiring_fF = 184.8. The extracted
 nMOS come out as four fingers of 7.5 um each, which simulate as the
 schematic's one device with ng = 4.
 
@@ -88,16 +96,19 @@ build/signoff/latch_pair/netlists/latch_pair.spice`:
 
 | nodes | wiring (fF) |
 |---|---|
-| ap, an | 2.44, 2.52 |
-| qap, qan | 10.72, 10.72 |
-| qbp, qbn | 10.72, 10.71 |
-| outp, outn | 4.21, 4.15 |
-| ckp, ckn | 23.35, 23.34 |
-| selp, seln | 6.68, 6.69 |
-| taila, tailb, tailm | 7.32, 7.32, 6.23 |
+| ap, an | 2.46, 2.56 |
+| qap, qan | 13.27, 13.29 |
+| qbp, qbn | 13.27, 13.29 |
+| outp, outn | 6.06, 6.06 |
+| ckp, ckn | 23.36, 23.34 |
+| selp, seln | 6.69, 6.69 |
+| taila, tailb, tailm | 8.82, 8.82, 7.66 |
 
-The two latches are equal node for node. The largest loads are the clock
-lines, which span the block from one latch to the other.
+The two latches are equal node for node. The wider emitter track under qan
+first gave qan 0.46 fF more than qap; we moved both collector tracks 0.1 um up,
+away from the emitter tracks, which brought the pair within 0.02 fF. The
+largest loads are still the clock lines, which span the block from one latch
+to the other.
 
 The space to the left and right of each tail nMOS, under the channel, is empty.
 Turning the nMOS on its side would save about 4 um of height, but its drains

@@ -11,3 +11,5 @@ accepts them, because both are within its 1 % size tolerance, and the
 schematic keeps its values. The extracted netlist carries the drawn lengths,
 so the latch loads there are 0.3 % lower and the mux loads 0.1 % higher than
 in the schematic, which moves the swing by well under a millivolt.
+
+The schematic has since taken the drawn lengths, so the two now agree.
