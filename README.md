@@ -59,12 +59,15 @@ needs first):
 | command | what it does |
 |---|---|
 | `make lane` | the main job: the typical-corner lane on transistors, through `signoff sim` |
-| `make check` | the tests: unit tests, then `signoff run signoff/korspec.toml` and the pending list; CI runs exactly this (`.ci/run`) |
+| `make check` | the tests: the leaf cells netlisted by xschem, the drawn pair's GDS, unit tests, then `signoff run` on `signoff/korspec.toml` and `signoff/latch_pair.toml` and the pending list; CI runs exactly this (`.ci/run`) |
 
 Shortcuts and longer runs, with their results recorded in `notes/`:
 
 | command | what it does |
 |---|---|
+| `make netlists` | the leaf cells' xschem schematics netlisted into `build/netlists/` |
+| `make gds`, `make layout-plot` | the drawn `latch_pair` from its KLayout script, and its plot |
+| `make match CELL=x HAND=file` | netgen match of a cell's xschem netlist against a SPICE file |
 | `make tree` | CI's whole CMOS tree bench at the corners in `TREE_CORNERS` |
 | `make latch` | CI's latch mismatch bench, eight samples at every corner |
 | `make lane-logic` | CI's lane at the corners in `LANE_CORNERS`, two at a time |
@@ -76,15 +79,17 @@ Shortcuts and longer runs, with their results recorded in `notes/`:
 | `make model-train`, `model-prbs31`, `model-eye` | the logic on the model with the logic bench's parameters |
 
 The project needs `signoff`, the sign-off command of this workplace, together with
-ngspice 45, Verilator 5, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and
-Python 3.11. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While
+ngspice 45, xschem, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen (which
+`signoff` runs for the drawn block), Verilator 5, Icarus Verilog, Yosys, the IHP SG13G2 kit
+under `$PDK_ROOT` and Python 3.11. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. While
 items stand in `signoff/pending`, the run ends in `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Layout of the repository
 
 | folder | what is in it |
 |---|---|
-| `cells/` | leaf cells, one hand-written SPICE subcircuit per file |
+| `cells/` | leaf cells, one xschem schematic and symbol per subcircuit (`make netlists` writes their SPICE); `latch_pair` is the drawn block |
+| `layout/` | the KLayout script that draws `latch_pair` with the kit's cells, its plot and a wiring-capacitance listing |
 | `cells/levels/` | plain SPICE levels built of those cells (`rx_front`, `spec_pair`, `div2`, `demux12`, `demux14`, `cmos_branch`, `cmos_clocks`, `cmos_tree`, `cmos_tree_lane`, `rx_slice`) |
 | `rtl/` | the logic, synthesisable SystemVerilog (`rx_ctrl` and its blocks), and the tree's input window for the flow |
 | `model/` | the real-number model `rx_model` and the testbench that runs the logic on it |
