@@ -14,7 +14,11 @@ XRT mp mn ckn ckp rp rn ibias vcc gnd cml_latch itail=1.2m
 * retime output at L2 for the other mux and the taps
 XEF rp rn rfp rfn ibias vcc gnd emfol ief=0.5m
 
-* wire est: the pair's mux to the retime latch
+* wire est: fronts to the pair, the pair's mux to the retime latch
+C1 fap gnd 10f
+C2 fan gnd 10f
+C3 fbp gnd 10f
+C4 fbn gnd 10f
 C5 mp gnd 10f
 C6 mn gnd 10f
 .ends spec_pair
