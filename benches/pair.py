@@ -35,6 +35,10 @@ CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the clock run
 # a held bit must sit this far from zero at the end of its hold (half the retime swing)
 HELD_MIN = 0.15
 
+# The loop around the drawn pair is the bench's fixture, simulated from the schematics
+# that `make netlists` writes; the configuration names only the drawn pair.
+FIXTURE = ["slicer_front", "cml_latch", "emfol", "clkbuf", "h1mux"]
+
 WAVES = ["cksp", "cksn", "sep", "sen", "sop", "son",
          "mep", "men", "mop", "mon", "rep", "ren", "rop", "ron"]
 
@@ -192,14 +196,16 @@ def buffer_delay(rises, falls, start, cycles):
 def clock_deck(header, netlist, wrfile):
     stop = START + 2 * UI * CLOCK_CYCLES
     clock = clock_points(START, np.zeros(CLOCK_CYCLES + 1), stop)
-    return CLOCK.format(header=header, netlist=netlist, ckp=clock_pwl(clock, 1),
-                        ckn=clock_pwl(clock, -1), stop=f"{stop * 1e12:.1f}p", wrfile=wrfile)
+    return CLOCK.format(header=header, netlist=netlist, fixture=fixture_lines(),
+                        ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
+                        stop=f"{stop * 1e12:.1f}p", wrfile=wrfile)
 
 
 CLOCK = """\
 * pair: the slicer clock buffer with the loop's loads
 .include {header}
 .include {netlist}
+{fixture}
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
 
 Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
@@ -255,7 +261,7 @@ def deck(header, netlist, bits, delay, wrfile):
     wave = ramps(times - LEAD, levels, levels[0], stop)
     clock = clock_points(START, np.zeros(int(np.ceil(stop / (2 * UI))) + 1), stop)
     probes = " ".join(f"v({name})" for name in WAVES)
-    text = DECK.format(header=header, netlist=netlist,
+    text = DECK.format(header=header, netlist=netlist, fixture=fixture_lines(),
                        ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
                        inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
                        start=f"{START * 1e12:.1f}p", startq=f"{(START + UI) * 1e12:.1f}p",
@@ -267,6 +273,7 @@ DECK = """\
 * pair: PRBS7 through the latch pair, two phases closed in the look-ahead loop
 .include {header}
 .include {netlist}
+{fixture}
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
 
 * supplies ramp from zero, the run starts with uic
@@ -388,6 +395,16 @@ wrdata {wrfile} {probes}
 .endc
 .end
 """
+
+
+def fixture_lines():
+    lines = []
+    for name in FIXTURE:
+        path = ROOT / "build" / "netlists" / f"{name}.spice"
+        if not path.is_file() or path.stat().st_size == 0:
+            raise BenchError(f"missing or empty fixture netlist {path} (make netlists)")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
 
 
 def main():
