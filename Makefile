@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 # the main job: the typical lane on transistors
-lane: setup
+lane: setup netlists gds
 	signoff sim signoff/korspec.toml lane --corner typ
 
 # the tests that CI runs
@@ -51,7 +51,7 @@ test: model-codes
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the target fails if either does
-signoff:
+signoff: netlists gds
 	status=0; \
 	signoff run signoff/korspec.toml || status=1; \
 	signoff run signoff/latch_pair.toml || status=1; \
@@ -115,7 +115,7 @@ budget:
 	$(PYTHON) model/budget.py $(PARAMS) --jitter-ps $(JITTER_PS)
 
 # model eye at every boost code, slow and typ (P1); outside CI, some CPU hours a corner
-boost-sweep: setup
+boost-sweep: setup netlists gds
 	for corner in slow typ; do \
 	  signoff sim signoff/korspec.toml model --corner $$corner && \
 	  $(PYTHON) benches/boost_sweep.py build/signoff/korspec.sim.model/spec/model/$$corner || exit 1; \
@@ -149,18 +149,18 @@ logic:
 
 # the whole CMOS tree at the corners given, two at a time, as CI runs it
 TREE_CORNERS ?= typ,slow,fast,cold
-tree:
+tree: netlists gds
 	signoff sim signoff/korspec.toml tree --corner $(TREE_CORNERS) -j 2 --out build/tree
 
 # the dividers released from reset at six instants, every corner, outside CI (about 4 CPU
 # minutes per corner)
 RESET_CORNERS ?= typ,slow,fast,cold
-divider-reset:
+divider-reset: netlists gds
 	signoff sim benches/divider_reset.toml divider_reset --corner $(RESET_CORNERS) --out build/divider_reset
 
 # the latch bench as CI runs it, eight samples at every corner
 LATCH_CORNERS ?= typ,slow,fast,cold
-latch:
+latch: netlists gds
 	signoff sim signoff/korspec.toml latch --corner $(LATCH_CORNERS) --samples 8 -j 2 --out build/latch
 
 # the blocks' shortest benches at the crossed corners, outside CI
@@ -168,7 +168,7 @@ latch:
 # bench takes two samples, the fewest that signoff draws.
 CROSSED_CORNERS ?= fast_hot_low,fast_hot_low_rcwide,slow_hot_rcnarrow,slow_cold_rcnarrow,fast_cold_rcwide,slow_hot_high,fast_hot_high,typ_rcwide,typ_rcnarrow
 CROSSED_TREE_CORNER ?= fast_cold_rcwide,fast_hot_high
-crossed: setup
+crossed: setup netlists gds
 	status=0; \
 	signoff sim benches/crossed.toml slicer summer ctle term spec_pair --corner $(CROSSED_CORNERS) \
 	  -j 2 --out build/crossed/blocks || status=1; \
@@ -182,7 +182,7 @@ crossed: setup
 
 # CI's lane at the corners given, two at a time
 LANE_CORNERS ?= typ
-lane-logic:
+lane-logic: netlists gds
 	signoff sim signoff/korspec.toml lane --corner $(LANE_CORNERS) -j 2 --out build/lane
 
 # training trace on the logic bench's typical parameters; writes docs/plots/training_typ.png
