@@ -14,7 +14,7 @@ from korspec import spice  # noqa: E402
 from korspec.prbs import prbs  # noqa: E402
 from korspec.timing import all_crossings, crossings  # noqa: E402
 from spec_pair import (H1, MAIN, UI, BenchError, clock_points, clock_pwl, edge_time,  # noqa: E402
-                       pwl_text, ramps, settings)
+                       pwl_text, ramps, settings, sources)
 
 # Clocks and data wait for the slicers' sign dividers, as in the loop bench.
 START = 2.5e-9
@@ -197,7 +197,7 @@ def clock_deck(header, netlist, wrfile):
     stop = START + 2 * UI * CLOCK_CYCLES
     clock = clock_points(START, np.zeros(CLOCK_CYCLES + 1), stop)
     return CLOCK.format(header=header, netlist=netlist, fixture=fixture_lines(),
-                        ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
+                        sources=sources(clock_pwl(clock, 1), clock_pwl(clock, -1)),
                         stop=f"{stop * 1e12:.1f}p", wrfile=wrfile)
 
 
@@ -206,18 +206,8 @@ CLOCK = """\
 .include {header}
 .include {netlist}
 {fixture}
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
-
-Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
-Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-Iref vcc vbn pwl(0 0 0.5n 14.8m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
-
-Bckp ck0p vcc {ckp}
-Bckn ck0n vcc {ckn}
-Rckp ck0p ck8p 50
-Rckn ck0n ck8n 50
-XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+{sources}
+* tap delay clock
 XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
 
 * the loop run's eight latch loads, data held
@@ -262,7 +252,7 @@ def deck(header, netlist, bits, delay, wrfile):
     clock = clock_points(START, np.zeros(int(np.ceil(stop / (2 * UI))) + 1), stop)
     probes = " ".join(f"v({name})" for name in WAVES)
     text = DECK.format(header=header, netlist=netlist, fixture=fixture_lines(),
-                       ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
+                       sources=sources(clock_pwl(clock, 1), clock_pwl(clock, -1)),
                        inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
                        start=f"{START * 1e12:.1f}p", startq=f"{(START + UI) * 1e12:.1f}p",
                        stop=f"{stop * 1e12:.1f}p", probes=probes, wrfile=wrfile)
@@ -274,22 +264,8 @@ DECK = """\
 .include {header}
 .include {netlist}
 {fixture}
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
-
-* supplies ramp from zero, the run starts with uic
-Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
-Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-
-* bias line at the bias cell's current density
-Iref vcc vbn pwl(0 0 0.5n 14.8m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
-
-* CK8: 20 ps edges, 50 ohm per side, at the clkbuf's own common mode
-Bckp ck0p vcc {ckp}
-Bckn ck0n vcc {ckn}
-Rckp ck0p ck8p 50
-Rckn ck0n ck8n 50
-XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+{sources}
+* tap delay clock
 XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
 
 * summer outputs: main cursor and h1, 160 ohm per side

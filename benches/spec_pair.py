@@ -152,6 +152,32 @@ def edge_time(start, n, delay):
 
 # ---- aperture run
 
+def sources(ckp, ckn):
+    """Supplies, the bias line and CK8 into the slicer clock's buffer, for every loop deck."""
+    return SOURCES.format(ckp=ckp, ckn=ckn)
+
+
+SOURCES = """\
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
+
+* supplies ramp from zero, the run starts with uic
+Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+
+* bias line: 148 copies of the bias cell's reference diode (2.7 um fingers, 100 uA
+* each), so the line has the cell's current density and settles within the ramp
+Iref vcc vbn pwl(0 0 0.5n 14.8m)
+XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
+
+* CK8: 20 ps edges, 50 ohm per side, DC-coupled at the clkbuf's own common mode
+Bckp ck0p vcc {ckp}
+Bckn ck0n vcc {ckn}
+Rckp ck0p ck8p 50
+Rckn ck0n ck8n 50
+XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+"""
+
+
 def aperture_bits():
     """Sent bits of the aperture run and its measured steps as (n, phase, lead index).
 
@@ -194,7 +220,7 @@ def aperture_deck(header, netlist):
         return " ".join(fmt.format(v) for v in values)
 
     return APERTURE.format(header=header, netlist=netlist, level=ROOT / "cells/levels/spec_pair.spice",
-                           ckp=clock_pwl(clock, 1), ckn=clock_pwl(clock, -1),
+                           sources=sources(clock_pwl(clock, 1), clock_pwl(clock, -1)),
                            inp=pwl_text(wave, 1), inn=pwl_text(wave, -1),
                            stop=f"{stop * 1e12:.1f}p", count=len(steps), h1=H1,
                            tedge=vector([(START + n * UI) * 1e12 for n, _, _ in steps], "{:.3f}"),
@@ -208,24 +234,7 @@ APERTURE = """\
 .include {header}
 .include {netlist}
 .include {level}
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
-
-* supplies ramp from zero, the run starts with uic
-Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
-Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-
-* bias line: 148 copies of the bias cell's reference diode (2.7 um fingers, 100 uA
-* each), so the line has the cell's current density and settles within the ramp
-Iref vcc vbn pwl(0 0 0.5n 14.8m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
-
-* CK8: 20 ps edges, 50 ohm per side, DC-coupled at the clkbuf's own common mode
-Bckp ck0p vcc {ckp}
-Bckn ck0n vcc {ckn}
-Rckp ck0p ck8p 50
-Rckn ck0n ck8n 50
-XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
-
+{sources}
 * summer outputs: 1100 about +h1, each fall of a phase crossing 1 ps later than the last
 Vsum sum vcc dc -0.3
 Bsp sump sum {inp}
@@ -376,7 +385,7 @@ def loop_deck(header, netlist, apertures):
 
     return LOOP.format(
         header=header, netlist=netlist, level=ROOT / "cells/levels/spec_pair.spice",
-        ckp=clock_pwl(nominal, 1), ckn=clock_pwl(nominal, -1),
+        sources=sources(clock_pwl(nominal, 1), clock_pwl(nominal, -1)),
         crp=clock_pwl(moved, 1), crn=clock_pwl(moved, -1),
         inp=pwl_text(wave, 1), inn=pwl_text(wave, -1), stop=f"{stop * 1e12:.1f}p",
         tbit=vector([times[n] * 1e12 for n in compared], "{:.3f}"),
@@ -393,23 +402,8 @@ LOOP = """\
 .include {header}
 .include {netlist}
 .include {level}
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 maxord=2
-
-* supplies ramp from zero, the run starts with uic
-Vcc vcc 0 pwl(0 0 0.5n {{vcc}})
-Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-
-* bias line: 148 copies of the bias cell's reference diode (2.7 um fingers, 100 uA
-* each), so the line has the cell's current density and settles within the ramp
-Iref vcc vbn pwl(0 0 0.5n 14.8m)
-XMB vbn vbn 0 0 sg13_lv_nmos w=399.6u l=0.5u ng=148
-
-* CK8: 20 ps edges, 50 ohm per side, DC-coupled at the clkbuf's own common mode
-Bckp ck0p vcc {ckp}
-Bckn ck0n vcc {ckn}
-Rckp ck0p ck8p 50
-Rckn ck0n ck8n 50
-XCKA ck8p ck8n cksp cksn vbn vcc 0 clkbuf
+{sources}
+* tap delay clock
 XCKB ck8p ck8n ckbp ckbn vbn vcc 0 clkbuf rterm=5k
 
 * the same clock with each cycle moved earlier by the sweep's shift, for the
