@@ -207,8 +207,10 @@ def aperture_deck(header, netlist):
     bits, steps = aperture_bits()
     count = len(bits)
     stop = START + (count + 2) * UI
-    # expected buffer delay, which only centres the steps on the aperture
-    nominal = (10e-12, 10e-12)
+    # expected buffer delay, which only centres the steps on the aperture: 15 ps with
+    # the drawn pair's clock wiring (16 typ, 19 slow); at 10 ps the sweep ended before
+    # the aperture at slow
+    nominal = (15e-12, 15e-12)
     lead = {n: APERTURE_LEADS[k] for n, _, k in steps}
     crossings = [edge_time(START, n, nominal) - lead.get(n, APERTURE_LEADS[0]) for n in range(count)]
     levels = [H1 + (MAIN if b else -MAIN) for b in bits]

@@ -25,7 +25,8 @@ a 100 uA reference current.
 ## Lane on transistors
 
 These figures come from CI's command (`.ci/run`, `signoff run` inside) in a fresh clone
-of commit 3513cad on 21 December 2026, one run of the `lane` bench per corner. Each run
+of commit 9e7f10c on 21 December 2026, one run of the `lane` bench per corner, with the
+extracted `latch_pair` in place in both phases and the rest of the slice on its schematics. Each run
 measures the blocks at its corner, trains the logic on the model, and then runs the whole
 transistor slice on the codes the logic found, with its slicers sampling at the model's
 phase. The victim sends PRBS7 from 0x5A and the aggressor PRBS9 from 0x1C3, 25.4 ps late,
@@ -37,25 +38,25 @@ leave reset at 0.7 ns, and 239.4 UI are simulated.
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
 | codes found by the logic: term, +h1 threshold E, error threshold, taps 2 / 3 / 4 | 15, 18, 135, -3 / 5 / 5 | 24, 24, 132, -9 / 1 / 4 | 8, 16, 137, 2 / 9 / 7 | 22, 21, 126, -10 / 2 / 2 | model |
-| PRBS7 errors / bits compared, eight HBT demultiplexer lines | 0 / 168 | 0 / 168 | 0 / 168 | 0 / 168 | schematic |
-| carried CMOS branch: errors / bits, two words at the reset's boundary | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 | schematic |
-| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 92.7 / 190.6 | 73.8 / 77.4 | 100.1 / 253.9 | 74.5 / 89.6 | schematic |
-| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 386.6, 0.884 | 366.0, 0.891 | 397.3, 0.868 | 408.3, 0.888 | schematic |
-| even / odd summer eye (mVppd) | 387.4 / 386.6 | 366.0 / 367.4 | 397.5 / 397.3 | 408.3 / 410.6 | schematic |
-| worse eye against a zero threshold (mVppd) | 314.7 | 270.4 | 333.9 | 312.6 | schematic |
-| model's eye against the lane's on the same bits, height / width | 5.6 % / 4.2 % | 2.5 % / 1.6 % | 9.6 % / 7.9 % | 5.9 % / 2.4 % | model and schematic |
-| bits on which the +h1 and -h1 slicers decided differently, phase E / O, of the bits read | 0 of 100 / 0 of 99 | 0 of 99 / 0 of 100 | 0 of 100 / 0 of 99 | 0 of 100 / 0 of 99 | schematic |
-| error line: samples that must read one / zero, of 24 | 5 / 17 | 6 / 18 | 6 / 18 | 7 / 17 | schematic |
-| energy per bit, whole tree counted (pJ/bit) | 11.24 | 10.07 | 12.50 | 10.16 | schematic |
-| of which summers, slicers, muxes, retime and taps | 5.68 | 5.09 | 6.31 | 5.21 | schematic |
-| of which dividers and HBT demultiplexers | 2.90 | 2.65 | 3.16 | 2.59 | schematic |
-| of which clock buffers | 1.05 | 0.94 | 1.16 | 0.96 | schematic |
-| of which bias, termination, CTLE, reference current | 0.74 | 0.67 | 0.81 | 0.69 | schematic |
-| of which cml2cmos and CMOS tree | 0.87 | 0.73 | 1.06 | 0.71 | schematic |
+| PRBS7 errors / bits compared, eight HBT demultiplexer lines | 0 / 168 | 0 / 168 | 0 / 168 | 0 / 168 | schematic, extracted pair |
+| carried CMOS branch: errors / bits, two words at the reset's boundary | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 | schematic, extracted pair |
+| first CMOS 1:2, set-up / hold at the latch's own closing edge (ps) | 92.7 / 190.6 | 73.9 / 81.6 | 100.1 / 253.9 | 74.5 / 89.6 | schematic, extracted pair |
+| inner eye, worse summer, at the sampling instant against the selected threshold (mVppd, UI) | 396.1, 0.882 | 345.5, 0.889 | 420.8, 0.869 | 414.9, 0.885 | schematic, extracted pair |
+| even / odd summer eye (mVppd) | 396.1 / 401.0 | 349.7 / 345.5 | 420.8 / 421.7 | 414.9 / 415.1 | schematic, extracted pair |
+| worse eye against a zero threshold (mVppd) | 338.6 | 295.0 | 357.4 | 346.3 | schematic, extracted pair |
+| model's eye against the lane's on the same bits, height / width | 3.0 % / 4.4 % | 8.6 % / 2.0 % | 3.5 % / 7.8 % | 4.2 % / 2.7 % | model, and schematic with the extracted pair |
+| bits on which the +h1 and -h1 slicers decided differently, phase E / O, of the bits read | 0 of 100 / 0 of 99 | 0 of 99 / 0 of 100 | 0 of 100 / 0 of 99 | 0 of 100 / 0 of 99 | schematic, extracted pair |
+| error line: samples that must read one / zero, of 24 | 5 / 17 | 5 / 18 | 7 / 17 | 4 / 19 | schematic, extracted pair |
+| energy per bit, whole tree counted (pJ/bit) | 11.25 | 10.07 | 12.51 | 10.16 | schematic, extracted pair |
+| of which summers, slicers, muxes, retime and taps | 5.68 | 5.09 | 6.31 | 5.21 | schematic, extracted pair |
+| of which dividers and HBT demultiplexers | 2.90 | 2.65 | 3.16 | 2.59 | schematic, extracted pair |
+| of which clock buffers | 1.05 | 0.94 | 1.16 | 0.96 | schematic, extracted pair |
+| of which bias, termination, CTLE, reference current | 0.74 | 0.67 | 0.81 | 0.69 | schematic, extracted pair |
+| of which cml2cmos and CMOS tree | 0.87 | 0.73 | 1.06 | 0.71 | schematic, extracted pair |
 | front end's pulse at summer E, hpre / h0 / h1 (mV) | 33.0 / 261.7 / 15.9 | 34.5 / 244.6 / 23.8 | 27.8 / 271.1 / 13.2 | 32.3 / 277.8 / 20.1 | schematic |
 | slicer aperture from the clock's closing edge (ps) | -3.63 | -3.44 | -2.98 | -4.31 | schematic |
 | path latency, summer to the logic's input (ns) | 6.99 | 7.64 | 6.54 | 7.56 | schematic |
-| CPU seconds per simulated bit, lane part; CPU seconds of the bench | 5.54; 1,915 | 5.15; 1,897 | 4.03; 1,671 | 3.74; 1,602 | |
+| CPU seconds per simulated bit, lane part; CPU seconds of the bench | 5.35; 1,720 | 5.16; 1,740 | 3.35; 1,310 | 3.38; 1,332 | |
 
 `signoff run` judged prbs16_typ, prbs16 (on the schematic; the drawn latch pair that the
 row names is not in place yet), prbs16_bits, prbs16_lines, eye_height_slow,
