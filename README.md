@@ -29,25 +29,27 @@ decisions.
 ## Results
 
 Headline figures; the datasheet (`docs/datasheet.md`) holds the full tables, each figure
-with its run. "Schematic" means the transistor netlists of `cells/` with estimated wire
-loads (no block is drawn yet); "model" means the real-number model with parameters
-measured on the schematic at the corner.
+with its run. "Schematic" means the netlists that xschem writes from `cells/`, with
+estimated wire loads; "extracted pair" means a run with the drawn `latch_pair` as its
+layout's capacitance extraction and the rest on schematics; "model" means the
+real-number model with parameters measured on the schematic at the corner.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | schematic, lane, CI's run of commit 3513cad |
-| carried CMOS branch, two 250 MHz words | 0 errors in 16 bits at every corner | 0 (project) | schematic, same run |
-| inner eye at slow, worse summer, at the sampling instant | 366.0 mVppd, 0.891 UI | at least 40 mVppd, 0.30 UI | schematic, same run |
-| energy at typ, whole tree counted | 11.24 pJ/bit | at most 12 | schematic, same run |
-| model eye against the lane's on bits the fit never saw, worst corner | 9.6 % in height, 7.9 % in width (fast) | at most 20 % | model and schematic, same run |
-| latch residual after the logic's trim, worst of eight samples | 7.06 mV (fast) to 21.66 mV (slow) | at most 6 mV: missed, pending | schematic, same run |
+| PRBS7 at 16 Gb/s, aggressor switching, on the logic's codes, eight HBT lines | 0 errors in 168 bits at each of typ, slow, fast and cold | 0, at least 127 bits | extracted pair, lane, CI's run of commit 9e7f10c |
+| drawn latch pair closed in its look-ahead loop, PRBS7, wrong select an error | 0 errors in 128 bits at every corner; loop slack 25.68 ps at slow | 0, at least 127 bits | extracted pair, pair bench, same run |
+| drawn latch pair: DRC, LVS, area, wiring | no violation, match, 2869.1 um2, 184.8 fF | 0 violations, match | layout, same run |
+| inner eye at slow, worse summer, at the sampling instant | 345.5 mVppd, 0.889 UI | at least 40 mVppd, 0.30 UI | extracted pair, lane, same run |
+| energy at typ, whole tree counted | 11.25 pJ/bit | at most 12 | extracted pair, lane, same run |
+| model eye against the lane's on bits the fit never saw, worst corner | 8.6 % in height (slow), 7.8 % in width (fast) | at most 20 % | model and extracted pair, same run |
+| latch residual after the logic's trim, worst sample | 5.49 mV (fast) to 12.58 mV (slow) | at most 6 mV: missed at typ, slow and cold, pending | extracted pair, latch bench, same run |
 | whole CMOS tree, PRBS7 on every line | 0 errors on 64 lines and the 8 error lines at every corner, 16 bits per output | 0 errors, 64 lines | schematic, same run |
 | termination after calibration | 96.8 to 106.7 ohm over the corners | 90 to 110 | schematic, same run |
 | CTLE boost at slow, committed code 4 | 8.03 dB | at least 6 | schematic, same run |
-| h1 loop slack | 40 to 48 ps over the corners | at least 10 (project) | schematic, same run |
 | training from reset to frozen codes, worst of eight rotations | 143.1 to 143.4 us over the corners | at most 400 | model, same run |
 | PRBS31 after training | 0 errors in 1,000,696 bits at every corner | 0, at least 10^6 bits | model, same run |
 | logic bench, reset test | 0 failed checks, 2 calibration failures reported; 0 unknown outputs | | logic, same run |
+
 Every figure that is not met, and every part of the specification not yet built, is in
 `signoff/pending`, which CI prints.
 

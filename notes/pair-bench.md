@@ -88,6 +88,20 @@ Bench of commit 5e8c3b1, one call per corner of
 Two runs shared the machine at a time; alone on it, typ took 67 s. The budget is 3 CPU
 minutes per corner.
 
+## Figures on the extracted pair
+
+The configuration names only `latch_pair`; the fronts, retime latches, followers, clock
+buffers and loads are the bench's fixture, which it reads from `build/netlists` (note
+"Pair bench: the row judged on the extraction"). CI's run of commit 9e7f10c, one run per
+corner with every core busy:
+
+| corner | errors / bits | loop_slack_ps | mux_slack_ps | cq_ps | input_lead_ps | buffer delay, rise (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 0 / 128 | 38.78 | 50.10 | 23.70 | 9.68 | 15.70 | 79 |
+| slow | 0 / 128 | 25.68 | 41.98 | 36.83 | 9.53 | 19.12 | 72 |
+| fast | 0 / 128 | 46.83 | 55.06 | 15.66 | 9.77 | 12.73 | 104 |
+| cold | 0 / 128 | 38.27 | 49.99 | 24.20 | 9.69 | 16.93 | 103 |
+
 ## Broken cases
 
 We broke the loop by hand at typ, on copies of the bench's deck read by the bench's own
