@@ -27,6 +27,10 @@ CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the aperture 
 # aperture run: 1100 about the +h1 threshold; per phase, each fall after a run of ones
 # crosses 1 ps later than the last
 APERTURE_SETTLE = 8
+# expected clock buffer delay, which only centres the steps on the aperture: 15 ps with
+# the drawn pair's clock wiring (16 typ, 19 slow); at 10 ps the sweep ended before the
+# aperture at slow
+BUFFER_DELAY = 15e-12
 APERTURE_LEADS = np.arange(14, -1, -1) * 1e-12
 
 # loop run
@@ -207,10 +211,7 @@ def aperture_deck(header, netlist):
     bits, steps = aperture_bits()
     count = len(bits)
     stop = START + (count + 2) * UI
-    # expected buffer delay, which only centres the steps on the aperture: 15 ps with
-    # the drawn pair's clock wiring (16 typ, 19 slow); at 10 ps the sweep ended before
-    # the aperture at slow
-    nominal = (15e-12, 15e-12)
+    nominal = (BUFFER_DELAY, BUFFER_DELAY)
     lead = {n: APERTURE_LEADS[k] for n, _, k in steps}
     crossings = [edge_time(START, n, nominal) - lead.get(n, APERTURE_LEADS[0]) for n in range(count)]
     levels = [H1 + (MAIN if b else -MAIN) for b in bits]

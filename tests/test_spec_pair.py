@@ -126,8 +126,8 @@ def test_aperture_deck_moves_each_step_by_its_lead():
     edge = [float(v) for v in text.split("compose tedge values ")[1].splitlines()[0].split()]
     cross = [float(v) for v in text.split("compose tcross values ")[1].splitlines()[0].split()]
     leads = np.array(edge) - np.array(cross)
-    # the crossings follow the bench edge by 10 ps of expected buffer delay less the lead
-    expected = [bench.APERTURE_LEADS[k] * 1e12 - 10 for _, _, k in steps]
+    # the crossings follow the bench edge by the expected buffer delay less the lead
+    expected = [(bench.APERTURE_LEADS[k] - bench.BUFFER_DELAY) * 1e12 for _, _, k in steps]
     assert leads == pytest.approx(expected, abs=1e-3)
 
 
