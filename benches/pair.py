@@ -35,12 +35,14 @@ CLOCK_TOLERANCE = 1.5e-12   # slicer clock of the loop run against the clock run
 # a held bit must sit this far from zero at the end of its hold (half the retime swing)
 HELD_MIN = 0.15
 
-# The loop around the drawn pair is the bench's fixture, simulated from the schematics
-# that `make netlists` writes; the configuration names only the drawn pair.
+# The loop around the drawn pair is the bench's fixture: the slice's spec_pair level and
+# the cells around it, simulated from the schematics that `make netlists` writes; the
+# configuration names only the drawn pair.
 FIXTURE = ["slicer_front", "cml_latch", "emfol", "clkbuf", "h1mux"]
+LEVEL = ROOT / "cells" / "levels" / "spec_pair.spice"
 
 WAVES = ["cksp", "cksn", "sep", "sen", "sop", "son",
-         "mep", "men", "mop", "mon", "rep", "ren", "rop", "ron"]
+         "xe.mp", "xe.mn", "xo.mp", "xo.mn", "rep", "ren", "rop", "ron"]
 
 
 # ---- measurement
@@ -277,19 +279,10 @@ Rsen sumn sen 160
 Rsop sump sop 160
 Rson sumn son 160
 
-* phase E: fronts at +h1 and -h1 (code 32), pair, retime, follower
-XFEA sep sen aep aen 0 0 0 0 0 vdd 0 0 0 vbn vcc vdd 0 slicer_front
-XFEB sep sen bep ben 0 0 0 0 0 vdd 0 0 vdd vbn vcc vdd 0 slicer_front
-XPE aep aen bep ben cksp cksn d2op d2on mep men vbn vcc 0 latch_pair
-XRE mep men cksn cksp rep ren vbn vcc 0 cml_latch itail=1.2m
-XFE rep ren d2ep d2en vbn vcc 0 emfol ief=0.5m
-
-* phase O, on the other clock edge and selected by phase E
-XFOA sop son aop aon 0 0 0 0 0 vdd 0 0 0 vbn vcc vdd 0 slicer_front
-XFOB sop son bop bon 0 0 0 0 0 vdd 0 0 vdd vbn vcc vdd 0 slicer_front
-XPO aop aon bop bon cksn cksp d2ep d2en mop mon vbn vcc 0 latch_pair
-XRO mop mon cksp cksn rop ron vbn vcc 0 cml_latch itail=1.2m
-XFO rop ron d2op d2on vbn vcc 0 emfol ief=0.5m
+* both phases as in the slice (spec_pair: fronts at +h1 and -h1 at code 32, the pair,
+* retime and follower), each selected by the other
+XE sep sen cksp cksn d2op d2on 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rep ren d2ep d2en vbn vcc vdd 0 spec_pair
+XO sop son cksn cksp d2ep d2en 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 vdd rop ron d2op d2on vbn vcc vdd 0 spec_pair
 
 * slicer clock's other loads: error slicer latch and error retime
 Vlow low vcc dc -0.3
@@ -340,18 +333,6 @@ Csep sep 0 10f
 Csen sen 0 10f
 Csop sop 0 10f
 Cson son 0 10f
-Caep aep 0 10f
-Caen aen 0 10f
-Cbep bep 0 10f
-Cben ben 0 10f
-Caop aop 0 10f
-Caon aon 0 10f
-Cbop bop 0 10f
-Cbon bon 0 10f
-Cmep mep 0 10f
-Cmen men 0 10f
-Cmop mop 0 10f
-Cmon mon 0 10f
 Crep rep 0 10f
 Cren ren 0 10f
 Crop rop 0 10f
@@ -380,6 +361,7 @@ def fixture_lines():
         if not path.is_file() or path.stat().st_size == 0:
             raise BenchError(f"missing or empty fixture netlist {path} (make netlists)")
         lines.append(f".include {path}")
+    lines.append(f".include {LEVEL}")
     return "\n".join(lines)
 
 
@@ -402,7 +384,7 @@ def main():
     v = {name: waves[f"v({name})"] for name in WAVES}
     try:
         clock = v["cksp"] - v["cksn"]
-        muxes = (v["mop"] - v["mon"], v["mep"] - v["men"])
+        muxes = (v["xo.mp"] - v["xo.mn"], v["xe.mp"] - v["xe.mn"])
         outputs = (v["rop"] - v["ron"], v["rep"] - v["ren"])
         pins = (v["sop"] - v["son"], v["sep"] - v["sen"])
         rows = decide(t, clock, muxes, outputs, times, bits, SETTLE_BITS, COMPARED_BITS)

@@ -1,7 +1,7 @@
 # Pair bench: the latch pair in the closed look-ahead loop
 
 The pair bench (`benches/pair.py`, bench `pair` of the latch_pair configuration) holds
-row pair_errors. It builds both phases of the look-ahead decoder as the slice has them.
+row pair_errors. It builds both phases of the look-ahead decoder from the slice's own `spec_pair` level.
 Each phase has two slicer fronts at code 32 (one at +h1, one at -h1), one latch pair,
 the retime latch at 1.2 mA and its follower at 0.5 mA, and each pair's mux is selected by
 the other phase's follower. We feed PRBS7 and count the bits that the retime latches
