@@ -22,7 +22,9 @@ every bench that holds the pair run that way. "Model" is the real-number model
 | cold | ss, worst case | 2.375 V | 1.14 V | -40 C |
 
 The bench supplies a differential 8 GHz clock through 50 ohm per side, AC-coupled, and
-a 100 uA reference current.
+100 uA reference currents, one into `bias`'s `iref` pin and one into `term_cal`'s. The
+termination figures below assume exactly 100 uA into `term_cal`'s `iref`: the
+reference's error adds to the calibrated termination one for one (section "Blocks").
 
 ## Lane on transistors
 
@@ -90,9 +92,9 @@ The model figures come from the `model` bench in the same CI run. Each corner me
 the blocks on transistors (a least-squares fit of the victim and crosstalk pulses at 16
 phases per UI over a 120-bit PRBS7 run of the front end with the aggressor on, on the
 fit's own start states; the threshold and tap curves, the settling times, the path
-latency, the error slicer's shift and the front end's noise), trains the logic on the
-model at every phase, keeps the phase with the highest eye, trains at each of the eight
-rotations of the lines and then runs PRBS31.
+latency, the error slicer's shift and the front end's noise at summer E's output),
+trains the logic on the model at every phase, keeps the phase with the highest eye,
+trains at each of the eight rotations of the lines and then runs PRBS31.
 
 | figure | typ | slow | fast | cold | source |
 |---|---|---|---|---|---|
@@ -103,14 +105,16 @@ rotations of the lines and then runs PRBS31.
 | eye with the DFE on (mVppd, UI) | 408.1, 0.917 | 373.4, 0.906 | 435.6, 0.931 | 426.1, 0.907 | model |
 | eye with the DFE off (mVppd, UI) | 319.6, 0.883 | 269.1, 0.895 | 355.8, 0.894 | 320.6, 0.896 | model |
 | horizontal margin at 1e-12 (UI) | 0.776 | 0.762 | 0.793 | 0.768 | model |
-| front end's input noise, rms, from `.noise` (mV) | 1.38 | 1.42 | 1.33 | 1.35 | schematic |
+| front end's noise at summer E's output, rms, `.noise` from 10 MHz to 40 GHz (mV) | 1.38 | 1.42 | 1.33 | 1.35 | schematic |
 | threshold step (mV per code) | 2.00 | 2.00 | 1.99 | 2.27 | schematic |
 | tap step (mV per code) | 0.98 | 0.95 | 1.01 | 1.08 | schematic |
 | tap code settling to 1 % (ns) | 5.14 | 3.90 | 6.43 | 4.69 | schematic |
 | CPU seconds of the bench, of which the parameter part | 449, 381 | 512, 438 | 528, 441 | 524, 443 | |
 
-The error counts and the margin are model estimates, for the front end's measured noise
-and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate below about 1e-6.
+The error counts and the margin are model estimates, for the front end's noise at summer
+E's output over 10 MHz to 40 GHz (the table's noise row), which the model adds at each
+summer's output, and an assumed 0.5 ps rms of clock jitter; a million bits prove no rate
+below about 1e-6.
 The logic now aligns at every rotation: a trial waits out the stale words of the last
 code write (notes/logic-align-rotation.md). The margin budget (`make budget`, model
 document, section "Margin budget") leaves 139.7 mV per side at slow on the parameters of
@@ -177,8 +181,14 @@ with both changes. Its 7,097 time points are set by the 10 ps step limit of its 
 the slice's own clock buffer and HBT dividers with the lane's loads, so it judges the
 4 GHz divider's follower sinks that the tree bench's bench clocks no longer drive.
 
-The calibrated termination follows vcc because `term_cal` compares its replica with a
-fraction of vcc, so it lands near 97 ohm at the low supply and 107 ohm at the high one.
+`term_cal`'s replica carries 2.5 times the current into its `iref` pin, and the logic's
+search stops where the replica's drop meets 0.16 vcc, so the calibrated termination is
+proportional to vcc over that current. With exactly 100 uA into `iref`, as in every
+bench here, it lands near 97 ohm at the low supply and 107 ohm at the high one. An error
+of the reference current adds to the termination one for one and is not in the table's
+figures: a reference about 3 % low takes the termination at fast to the 110 ohm of the
+specification's row "Differential termination after calibration", and one about 8 % high
+takes it at cold to the row's 90 ohm.
 The tree's output window committed for the logic's flow is 0.08 to 0.40 ns after the
 rising ck250 (`rtl/tree_window.sdc`).
 

@@ -33,10 +33,13 @@ of `ck250` with the window that the tree bench measures.
 
 `reset_n` is asserted asynchronously and released through two flip-flops on the rising
 edge. The slice's dividers share the receiver's power-on reset, so `ck250` stands still
-while `reset_n` is low and first rises 4 to 5 ns after its release (Block interfaces,
-section "Clocking"); the asynchronous assertion needs no clock. The falling-edge capture
-takes its own release one falling edge later, so its recovery is timed over a whole
-period. Every output is known while reset is held and after it (the reset test below).
+while `reset_n` is low and first rises a few nanoseconds after its release (Block
+interfaces, section "Clocking"): from the first 2 GHz launch after release to the first
+rising `ck250`, the divider reset bench counts 8, 9, 7 and 9 launches at typ, slow, fast
+and cold (`signoff sim benches/divider_reset.toml divider_reset` on the schematic, 20
+December; notes/clock-divider-reset.md). The asynchronous assertion needs no clock. The
+falling-edge capture takes its own release one falling edge later, so its recovery is
+timed over a whole period. Every output is known while reset is held and after it (the reset test below).
 
 ## Ports
 

@@ -123,7 +123,7 @@ or a word where a number belongs stops the model with a message naming the line.
 | `tap_code` | list | signed codes of the tap curves, increasing, from -63 to 63 | `summer` with a tap input held |
 | `tap2_mv`, `tap3_mv`, `tap4_mv` | list | step of each tap at each of those codes, mV subtracted for `d = +1` | as above |
 | `tap_edge` | 1 | end of a tap's two-UI hold, sixteenths of a UI; `phase < tap_edge <= phase + 32` | `summer` step response |
-| `noise` | 1 | rms of `w`, mV at the summer output | `.noise` of the front end at its PRBS run's operating point |
+| `noise` | 1 | rms of `w`, mV, added at each summer's output | `.noise` of the front end at summer E's output (`v(sep,sen)`) from 10 MHz to 40 GHz, at its PRBS run's operating point |
 | `settle` | 1 | DAC and `term_cal` settling after a code write, ps | slicer and summer steps, to 1 % |
 | `latency` | 1 | first symbol's decision instant to its word's `ck250` edge, ps; at least 64 UI | the path latency deck, plus `r` UI (section "Path latency") |
 | `error_shift` | 1 | `s_x`, the error slicer's trip on data less its DC curve, mV; optional, 0 when not given | the front-end run, error slicer at codes 136 to 144 (section "Error slicer shift") |
@@ -218,10 +218,10 @@ transistors have none, and prints the eye of each summer with the DFE on and off
 (`model_eye_mv`, `model_eye_ui` for the worse summer, `_nodfe` with the DFE off). With
 `--jitter-ps J` it also prints `margin_ui`, the horizontal margin at a bit error rate of
 1e-12: on the noiseless window, the span around the decision instant where every bit
-stays q = 7.03 noise rms (the parameter file's `noise`) from its selected threshold, less
-q times the jitter rms `J` at each edge. Noise and jitter add here as the worst case
-of the window's bits, which is a pessimistic estimate for those patterns and says
-nothing of longer ones.
+stays q = 7.03 noise rms (the parameter file's `noise`, summer E's output from 10 MHz to
+40 GHz) from its selected threshold, less q times the jitter rms `J` at each edge. Noise
+and jitter add here as the worst case of the window's bits, which is a pessimistic
+estimate for those patterns and says nothing of longer ones.
 
 | make target | what it runs |
 |---|---|
@@ -253,11 +253,12 @@ The sampling phase is picked from the model's eye. The logic trains on the model
 of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on, worse
 summer) is highest; a phase at which training ends in a failure is left out. At that
 phase it trains again, runs 10^6 PRBS31 bits, reads the eyes with the DFE on and off and
-the margin at 1e-12 for the front end's noise from `.noise` and 0.5 ps rms of assumed
-random jitter. The dividers' reset fixes the word boundary for one slice, but the path
-latency and the 8 GHz edge on which the reset is released still place it anywhere, so
-the lines may start in any rotation: the phase sweep and the long run use rotation 1, and the bench then trains at each of
-the eight rotations and prints the longest `train_us`, or fails when any rotation fails.
+the margin at 1e-12 for the front end's `.noise` at summer E's output from 10 MHz to
+40 GHz and 0.5 ps rms of assumed random jitter. The dividers' reset fixes the word boundary
+for one slice, but the path latency and the 8 GHz edge on which the reset is released
+still place it anywhere, so the lines may start in any rotation: the phase sweep and the
+long run use rotation 1, and the bench then trains at each of the eight rotations and
+prints the longest `train_us`, or fails when any rotation fails.
 
 The `lane` bench (`benches/model.py --lane`) does the same in its own run, with the
 eye window on the lane's bits and aggressor pattern, and then runs the transistor lane
@@ -382,13 +383,15 @@ read more.
 ## Margin budget
 
 `model/budget.py` (`make budget PARAMS=file`) reads a parameter file and sums, at the
-sampling phase, what closes each summer's eye at its worst case. The channel's loss shows
-as the main cursor that is left at the summer and the ISI around it. We count as ISI the
-pre-cursors, the lags past h4, half a tap step on each tail tap and half a threshold step
-on h1's speculation. Crosstalk is the aggressor pulse's peak distortion. The offset is the
-specification's 6 mV residual after trim plus half a threshold step. Noise and random
-jitter are taken at 1e-12 (7.03 times their rms), the jitter through the sum of the
-cursors' slopes at the phase. What is left of the main cursor is the margin per side.
+sampling phase, what closes each summer's eye at its worst case. The channel's loss
+shows as the main cursor that is left at the summer and the ISI around it. We count as
+ISI the pre-cursors, the lags past h4, half a tap step on each tail tap and half a
+threshold step on h1's speculation. Crosstalk is the aggressor pulse's peak distortion.
+The offset is the specification's 6 mV residual after trim plus half a threshold step.
+Noise (the parameter `noise`, the front end's `.noise` at summer E's output from 10 MHz
+to 40 GHz) and random jitter are taken at 1e-12 (7.03 times their rms), the jitter
+through the sum of the cursors' slopes at the phase. What is left of the main cursor is
+the margin per side.
 
 On the parameters that CI's model bench measured at each corner on the schematic (run of
 commit 2d1a8b7), with 0.5 ps rms of assumed jitter, the budget reads (mV per side, worse
