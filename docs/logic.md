@@ -39,7 +39,8 @@ rising `ck250`, the divider reset bench counts 8, 9, 7 and 9 launches at typ, sl
 and cold (`signoff sim benches/divider_reset.toml divider_reset` on the schematic, 20
 December; notes/clock-divider-reset.md). The asynchronous assertion needs no clock. The
 falling-edge capture takes its own release one falling edge later, so its recovery is
-timed over a whole period. Every output is known while reset is held and after it (the reset test below).
+timed over a whole period. Every output is known while reset is held and after it (the
+reset test below).
 
 ## Ports
 

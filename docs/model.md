@@ -254,11 +254,11 @@ of the 16 phases of the tables, and the bench keeps the phase whose eye (DFE on,
 summer) is highest; a phase at which training ends in a failure is left out. At that
 phase it trains again, runs 10^6 PRBS31 bits, reads the eyes with the DFE on and off and
 the margin at 1e-12 for the front end's `.noise` at summer E's output from 10 MHz to
-40 GHz and 0.5 ps rms of assumed random jitter. The dividers' reset fixes the word boundary
-for one slice, but the path latency and the 8 GHz edge on which the reset is released
-still place it anywhere, so the lines may start in any rotation: the phase sweep and the
-long run use rotation 1, and the bench then trains at each of the eight rotations and
-prints the longest `train_us`, or fails when any rotation fails.
+40 GHz and 0.5 ps rms of assumed
+random jitter. The dividers' reset fixes the word boundary for one slice, but the path
+latency and the 8 GHz edge on which the reset is released still place it anywhere, so
+the lines may start in any rotation: the phase sweep and the long run use rotation 1, and the bench then trains at each of
+the eight rotations and prints the longest `train_us`, or fails when any rotation fails.
 
 The `lane` bench (`benches/model.py --lane`) does the same in its own run, with the
 eye window on the lane's bits and aggressor pattern, and then runs the transistor lane
@@ -383,15 +383,14 @@ read more.
 ## Margin budget
 
 `model/budget.py` (`make budget PARAMS=file`) reads a parameter file and sums, at the
-sampling phase, what closes each summer's eye at its worst case. The channel's loss
-shows as the main cursor that is left at the summer and the ISI around it. We count as
-ISI the pre-cursors, the lags past h4, half a tap step on each tail tap and half a
-threshold step on h1's speculation. Crosstalk is the aggressor pulse's peak distortion.
-The offset is the specification's 6 mV residual after trim plus half a threshold step.
-Noise (the parameter `noise`, the front end's `.noise` at summer E's output from 10 MHz
-to 40 GHz) and random jitter are taken at 1e-12 (7.03 times their rms), the jitter
-through the sum of the cursors' slopes at the phase. What is left of the main cursor is
-the margin per side.
+sampling phase, what closes each summer's eye at its worst case. The channel's loss shows
+as the main cursor that is left at the summer and the ISI around it. We count as ISI the
+pre-cursors, the lags past h4, half a tap step on each tail tap and half a threshold step
+on h1's speculation. Crosstalk is the aggressor pulse's peak distortion. The offset is the
+specification's 6 mV residual after trim plus half a threshold step. Noise (the
+parameter `noise`, the front end's `.noise` at summer E's output from 10 MHz to 40 GHz)
+and random jitter are taken at 1e-12 (7.03 times their rms), the jitter through the sum
+of the cursors' slopes at the phase. What is left of the main cursor is the margin per side.
 
 On the parameters that CI's model bench measured at each corner on the schematic (run of
 commit 2d1a8b7), with 0.5 ps rms of assumed jitter, the budget reads (mV per side, worse
